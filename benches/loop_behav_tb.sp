@@ -3,15 +3,17 @@ Behavioural closed loop of pll_ctrl in d_cosim around an ideal DCO, divider and 
 .include header.spice
 .options method=trap reltol=1e-4
 
-.param tref=10n fnom=3.2e9 kfine=78e3 kprop=20e3
-.param fine_start=128 ferr=300e3 terr_start=92
-.param fzero={fnom + kfine*fine_start + kprop*4 + ferr}
+.param tref=10n fnom=3.2e9 kfine=78e3 kprop=10e3
+.param fine_start=128 ferr=300e3
+.param fzero={fnom + kfine*fine_start + kprop + ferr}
 .param tedge=20p tfirst=1n
+* in ps; a braced product after a division in a B-source loses its parentheses
+.param tref_ps={1e12*tref} tgrid_ps={1e12*(tfirst + 0.5*tedge)}
 
 * pll_ctrl with its warm-start register master; compiled into the run folder by the control block
 .model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p
-+ sim_args=["loop_ctrl" "+coarse=32" "+fine=128" "+alpha_acq=3" "+beta_acq=12"
-+ "+alpha_trk=5" "+beta_trk=4" "+window=5" "+threshold=8"]
++ sim_args=["loop_ctrl" "+coarse=32" "+fine=128" "+alpha_acq=3" "+beta_acq=8"
++ "+alpha_trk=5" "+beta_trk=4" "+window=6" "+threshold=8"]
 
 * bridges between the analog deck and loop_ctrl
 .include benches/ctrl_bridge.spice
@@ -32,7 +34,8 @@ rreset reset_source rst_n 50
 creset rst_n 0 2f
 
 * logic
-xcontrol ref rst_n early d8 div_out c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 locked cal_fail state0 state1 state2 ctrl_bridge rline=1k
+xcontrol ref rst_n early d8 div_out c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7
++ div_rst_n locked cal_fail state0 state1 state2 ctrl_bridge rline=1k
 
 * line loads
 cload_locked locked 0 2f
@@ -62,10 +65,11 @@ cline_p4 p4 0 2f
 cline_p5 p5 0 2f
 cline_p6 p6 0 2f
 cline_p7 p7 0 2f
+cline_div_rst_n div_rst_n 0 2f
 
 * code register beside the banks
-abank_in [c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7]
-+ [c0_in c1_in c2_in c3_in c4_in c5_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f7_in p0_in p1_in p2_in p3_in p4_in p5_in p6_in p7_in] bench_adc
+abank_in [c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 div_rst_n]
++ [c0_in c1_in c2_in c3_in c4_in c5_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f7_in p0_in p1_in p2_in p3_in p4_in p5_in p6_in p7_in dr_in] bench_adc
 abank_c0 c0_in ref_d null null bc0_q null bench_dff
 abank_c1 c1_in ref_d null null bc1_q null bench_dff
 abank_c2 c2_in ref_d null null bc2_q null bench_dff
@@ -88,8 +92,9 @@ abank_p4 p4_in ref_d null null bp4_q null bench_dff
 abank_p5 p5_in ref_d null null bp5_q null bench_dff
 abank_p6 p6_in ref_d null null bp6_q null bench_dff
 abank_p7 p7_in ref_d null null bp7_q null bench_dff
-abank_out [bc0_q bc1_q bc2_q bc3_q bc4_q bc5_q bf0_q bf1_q bf2_q bf3_q bf4_q bf5_q bf6_q bf7_q bp0_q bp1_q bp2_q bp3_q bp4_q bp5_q bp6_q bp7_q]
-+ [bc0_v bc1_v bc2_v bc3_v bc4_v bc5_v bf0_v bf1_v bf2_v bf3_v bf4_v bf5_v bf6_v bf7_v bp0_v bp1_v bp2_v bp3_v bp4_v bp5_v bp6_v bp7_v] bench_dac
+abank_dr dr_in ref_d null null bdr_q null bench_dff
+abank_out [bc0_q bc1_q bc2_q bc3_q bc4_q bc5_q bf0_q bf1_q bf2_q bf3_q bf4_q bf5_q bf6_q bf7_q bp0_q bp1_q bp2_q bp3_q bp4_q bp5_q bp6_q bp7_q bdr_q]
++ [bc0_v bc1_v bc2_v bc3_v bc4_v bc5_v bf0_v bf1_v bf2_v bf3_v bf4_v bf5_v bf6_v bf7_v bp0_v bp1_v bp2_v bp3_v bp4_v bp5_v bp6_v bp7_v bdr_v] bench_dac
 rbank_c0 bc0_v bc0 1k
 cbank_c0 bc0 0 5f
 rbank_c1 bc1_v bc1 1k
@@ -134,28 +139,37 @@ rbank_p6 bp6_v bp6 1k
 cbank_p6 bp6 0 5f
 rbank_p7 bp7_v bp7 1k
 cbank_p7 bp7 0 5f
+rbank_dr bdr_v bdr 1k
+cbank_dr bdr 0 5f
 
-* ideal DCO and divider as the edge error of the divided clock, ps, positive when early
+* ideal DCO and divider
+* The divider runs while the banked div_rst_n is high, and its first edge comes a full divided
+* period after the release. reset_ps counts the ps spent in reset and drift_ps the ps that the
+* DCO gains on the reference once released, so terr, the edge error of the divided clock in ps
+* (positive when early), is their difference on the reference grid.
 bfine fine_code 0 v=(v(bf0) + 2*v(bf1) + 4*v(bf2) + 8*v(bf3) + 16*v(bf4) + 32*v(bf5)
 + + 64*v(bf6) + 128*v(bf7))/{vdd}
 bprop prop_units 0 v=(v(bp0) + v(bp1) + v(bp2) + v(bp3) + v(bp4) + v(bp5) + v(bp6) + v(bp7))/{vdd}
 bcoarse coarse_code 0 v=(v(bc0) + 2*v(bc1) + 4*v(bc2) + 8*v(bc3) + 16*v(bc4) + 32*v(bc5))/{vdd}
-* the edge error is held until the first reference edge has loaded the code register
-bdco 0 terr i=time < {tfirst + tref/2} ? 0 :
-+ 1e12*({fzero} - {kfine}*v(fine_code) - {kprop}*v(prop_units) - {fnom})/{fnom}
-cdco terr 0 1 ic={terr_start}
+brun divider_run 0 v=min(max(v(bdr)/{vdd}, 0), 1)
+breset 0 reset_ps i=1e12*(1 - v(divider_run))
+creset_ps reset_ps 0 1 ic=0
+bdco 0 drift_ps i=1e12*v(divider_run)*({fzero} - {kfine}*v(fine_code) - {kprop}*v(prop_units) - {fnom})/{fnom}
+cdrift drift_ps 0 1 ic=0
+bgrid grid_error 0 v=v(drift_ps) - v(reset_ps) + {tgrid_ps}
+bterr terr 0 v=v(grid_error) - {tref_ps}*floor(v(grid_error)/{tref_ps} + 0.5)
+* divided periods since the release
+bcycles div_cycles 0 v=(1e12*time - v(reset_ps) + v(drift_ps))/{tref_ps}
 
 * divided clocks for the logic's d8 and div_out ports
-bdiv32 div_out 0 v=((time - {tfirst + 0.5*tedge} + 1e-12*v(terr))/{tref}
-+ - floor((time - {tfirst + 0.5*tedge} + 1e-12*v(terr))/{tref})) < 0.5 ? {vdd} : 0
-bdiv8 d8 0 v=((time - {tfirst + 0.5*tedge} + 1e-12*v(terr))/{0.25*tref}
-+ - floor((time - {tfirst + 0.5*tedge} + 1e-12*v(terr))/{0.25*tref})) < 0.5 ? {vdd} : 0
+bdiv32 div_out 0 v=(v(div_cycles) >= 1 && v(div_cycles) - floor(v(div_cycles)) < 0.5) ? {vdd} : 0
+bdiv8 d8 0 v=(v(div_cycles) >= 0.25 && 4*v(div_cycles) - floor(4*v(div_cycles)) < 0.5) ? {vdd} : 0
 
 * detector and capture flop
 * The detector samples the level that the divided clock has at the ideal reference edge, which is
-* set by the sign of the edge error. Sampling div_out itself would let the time step decide
-* between two edges a few ps apart.
-blead lead 0 v=v(terr) > 0 ? {vdd} : 0
+* set by the sign of the edge error once the first divided edge is due. Sampling div_out itself
+* would let the time step decide between two edges a few ps apart.
+blead lead 0 v=(v(terr) > 0 && v(div_cycles) > 0.5) ? {vdd} : 0
 bsize terr_size 0 v=abs(v(terr))
 adetector_in [ref lead] [ref_d lead_d] bench_adc
 adetector lead_d ref_d null null bbpd_q null bench_dff
@@ -167,12 +181,13 @@ ccapture early 0 2f
 
 .control
 shell iverilog -g2012 -o loop_ctrl benches/loop_ctrl.sv rtl/pll_ctrl.sv
-tran 10p 2.601u 0 50p uic
+tran 10p 3.201u 0 50p uic
 
 * the last 32 reference cycles end on a rising edge
-let tend = 2.601e-6
+let tend = 3.201e-6
 let twindow = tend - 32*10e-9
 meas tran t_acquire when v(state0)=0.9 rise=1
+meas tran t_release when v(bdr)=0.9 rise=1
 meas tran t_lock when v(locked)=0.9 rise=1
 meas tran t_settle when v(terr_size)=10 cross=last
 meas tran terr_acquire find v(terr) at=t_acquire
@@ -184,6 +199,7 @@ meas tran edge_pp pp v(terr) from=twindow to=tend
 meas tran supply find v(vdd) at=tend
 
 let acquire_terr_ps = terr_acquire
+let release_ps = (t_release - t_acquire)*1e12
 let settle_ns = (t_settle - t_acquire)*1e9
 let lock_ns = (t_lock - t_acquire)*1e9
 let tracking_cycles = floor((tend - t_lock)/10e-9)
@@ -191,8 +207,10 @@ let early_count = floor(early_time/(supply*10e-9) + 0.5)
 let late_count = 32 - early_count
 let edge_pp_ps = edge_pp
 let held = (locked_min gt 0.9) and (tracking_cycles ge 64) and (coarse_high - coarse_low lt 0.5)
-let behav_locked = held and (early_count ge 8) and (late_count ge 8) and (edge_pp_ps lt 40)
+let released = abs(release_ps) lt 200
+let behav_locked = held and released and (early_count ge 8) and (late_count ge 8) and (edge_pp_ps lt 40)
 echo acquire_terr_ps = $&acquire_terr_ps
+echo release_ps = $&release_ps
 echo settle_ns = $&settle_ns
 echo lock_ns = $&lock_ns
 echo tracking_cycles = $&tracking_cycles
@@ -200,6 +218,6 @@ echo early_count = $&early_count
 echo late_count = $&late_count
 echo edge_pp_ps = $&edge_pp_ps
 echo behav_locked = $&behav_locked
-write loop_behav.raw v(terr) v(fine_code) v(prop_units) v(coarse_code) v(early) v(locked) v(state0) v(state1) v(state2) v(ref)
+write loop_behav.raw v(terr) v(fine_code) v(prop_units) v(coarse_code) v(early) v(locked) v(state0) v(state1) v(state2) v(ref) v(bdr) v(div_out)
 .endc
 .end

@@ -9,6 +9,7 @@ module loop_ctrl (
     output logic [5:0] coarse,
     output logic [7:0] fine,
     output logic [7:0] prop,
+    output logic       div_rst_n,
     output logic       locked,
     output logic       cal_fail,
     output logic [2:0] state
@@ -16,7 +17,7 @@ module loop_ctrl (
 
   // start-up settings
   integer alpha_acq = 2, beta_acq = 16, alpha_trk = 5, beta_trk = 4;
-  integer window = 5, threshold = 8, coarse_start = 32, fine_start = 128;
+  integer window = 5, threshold = 8, coarse_start = 32, fine_start = 128, hold_cycles = 0;
 
   initial begin
     void'($value$plusargs("alpha_acq=%d", alpha_acq));
@@ -27,79 +28,80 @@ module loop_ctrl (
     void'($value$plusargs("threshold=%d", threshold));
     void'($value$plusargs("coarse=%d", coarse_start));
     void'($value$plusargs("fine=%d", fine_start));
-    $display("loop_ctrl: gears %0d/%0d %0d/%0d window %0d threshold %0d start %0d/%0d",
+    void'($value$plusargs("hold=%d", hold_cycles));
+    if (hold_cycles < 0 || hold_cycles > 60000) $fatal(1, "loop_ctrl: +hold=%0d", hold_cycles);
+    $display("loop_ctrl: gears %0d/%0d %0d/%0d window %0d threshold %0d start %0d/%0d hold %0d",
              alpha_acq, beta_acq, alpha_trk, beta_trk, window, threshold, coarse_start,
-             fine_start);
+             fine_start, hold_cycles);
   end
 
   // register master
-  logic [3:0]  sequence_step = 4'd0;
+  logic [15:0] sequence_step = 16'd0;
   logic [2:0]  reg_addr;
   logic [15:0] reg_wdata;
   logic        reg_we;
   logic [15:0] reg_rdata;
   logic [5:0]  control_coarse;
   logic [7:0]  control_fine, control_prop;
-  logic        control_locked, control_cal_fail;
+  logic        control_div_rst_n, control_locked, control_cal_fail;
   logic [2:0]  control_state;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sequence_step <= 4'd0;
-    else if (sequence_step != 4'd15) sequence_step <= sequence_step + 4'd1;
+    if (!rst_n) sequence_step <= 16'd0;
+    else if (sequence_step != 16'hffff) sequence_step <= sequence_step + 16'd1;
 
   // the first write waits two cycles for the reset synchroniser inside pll_ctrl
   always_comb begin
     reg_we    = 1'b1;
     reg_addr  = 3'd0;
     reg_wdata = 16'd0;
-    case (sequence_step)
-      4'd2: begin
-        reg_addr  = 3'd4;
-        reg_wdata = 16'((fine_start & 255) << 6 | (coarse_start & 63));
-      end
-      4'd3: begin
-        reg_addr  = 3'd1;
-        reg_wdata = 16'((beta_acq & 31) << 4 | (alpha_acq & 15));
-      end
-      4'd4: begin
-        reg_addr  = 3'd2;
-        reg_wdata = 16'((beta_trk & 7) << 4 | (alpha_trk & 15));
-      end
-      4'd5: begin
-        reg_addr  = 3'd3;
-        reg_wdata = 16'((threshold & 63) << 4 | (window & 15));
-      end
-      4'd6: begin
-        reg_addr  = 3'd0;
-        reg_wdata = 16'h0007;
-      end
-      default: reg_we = 1'b0;
-    endcase
+    if (sequence_step == 16'd2) begin
+      reg_addr  = 3'd4;
+      reg_wdata = 16'((fine_start & 255) << 6 | (coarse_start & 63));
+    end else if (sequence_step == 16'd3) begin
+      reg_addr  = 3'd1;
+      reg_wdata = 16'((beta_acq & 31) << 4 | (alpha_acq & 15));
+    end else if (sequence_step == 16'd4) begin
+      reg_addr  = 3'd2;
+      reg_wdata = 16'((beta_trk & 7) << 4 | (alpha_trk & 15));
+    end else if (sequence_step == 16'd5) begin
+      reg_addr  = 3'd3;
+      reg_wdata = 16'((threshold & 63) << 4 | (window & 15));
+    end else if (sequence_step == 16'd6) begin
+      reg_wdata = hold_cycles > 0 ? 16'h000f : 16'h0007;
+    end else if (hold_cycles > 0 && sequence_step == 16'(6 + hold_cycles)) begin
+      reg_wdata = 16'h0007;
+    end else begin
+      reg_we = 1'b0;
+    end
   end
 
   pll_ctrl control (
       .clk(clk), .rst_n(rst_n), .early(early), .d8(d8), .div_out(div_out),
       .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
       .coarse(control_coarse), .fine(control_fine), .prop(control_prop),
-      .locked(control_locked), .cal_fail(control_cal_fail), .state(control_state));
+      .div_rst_n(control_div_rst_n), .locked(control_locked), .cal_fail(control_cal_fail),
+      .state(control_state));
 
   // Present the start codes until MANUAL holds them, so the bank register keeps the preset
   // codes through reset instead of the reset value of MANUAL.
   always_comb
-    if (sequence_step < 4'd3) begin
-      coarse   = 6'(coarse_start);
-      fine     = 8'(fine_start);
-      prop     = 8'h0f;
-      locked   = 1'b0;
-      cal_fail = 1'b0;
-      state    = 3'd0;
+    if (sequence_step < 16'd3) begin
+      coarse    = 6'(coarse_start);
+      fine      = 8'(fine_start);
+      prop      = 8'h01;
+      div_rst_n = 1'b0;
+      locked    = 1'b0;
+      cal_fail  = 1'b0;
+      state     = 3'd0;
     end else begin
-      coarse   = control_coarse;
-      fine     = control_fine;
-      prop     = control_prop;
-      locked   = control_locked;
-      cal_fail = control_cal_fail;
-      state    = control_state;
+      coarse    = control_coarse;
+      fine      = control_fine;
+      prop      = control_prop;
+      div_rst_n = control_div_rst_n;
+      locked    = control_locked;
+      cal_fail  = control_cal_fail;
+      state     = control_state;
     end
 
 endmodule

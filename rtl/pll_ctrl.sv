@@ -13,6 +13,7 @@ module pll_ctrl (
     output logic [5:0]  coarse,
     output logic [7:0]  fine,
     output logic [7:0]  prop,
+    output logic        div_rst_n,
     output logic        locked,
     output logic        cal_fail,
     output logic [2:0]  state
@@ -33,8 +34,7 @@ module pll_ctrl (
   localparam logic [2:0] ADDR_CODES    = 3'd6;
   localparam logic [2:0] ADDR_COUNT    = 3'd7;
 
-  localparam logic [7:0] PROP_MID = 8'h0f;
-  localparam int         RUN_LIMIT = 16;
+  localparam int RUN_LIMIT = 16;
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -82,6 +82,7 @@ module pll_ctrl (
   // loop state
   logic [2:0]         state_q;
   logic               locked_q;
+  logic               entry_q;
   logic [19:0]        integral;
   logic [5:0]         coarse_q;
   logic [7:0]         fine_q;
@@ -90,15 +91,15 @@ module pll_ctrl (
   logic [4:0]         run_length;
   logic               run_too_long;
   logic               last_early;
+  logic [24:0]        code_sum;
 
   // filter arithmetic
   logic [3:0]         alpha;
   logic [12:0]        step;
   logic signed [21:0] integral_moved;
   logic [19:0]        integral_low, integral_high, integral_inside, integral_filtered;
-  logic [7:0]         integer_held, integer_part;
-  logic [2:0]         track_beta;
-  logic [3:0]         prop_units;
+  logic [7:0]         integer_part, integer_held;
+  logic [3:0]         track_beta;
 
   assign alpha = (state_q == STATE_TRACK) ? trk_alpha : acq_alpha;
   assign step  = 13'h1000 >> alpha;
@@ -107,7 +108,6 @@ module pll_ctrl (
   assign integral_low  = {3'd0, acq_beta, 12'd0};
   assign integral_high = {8'd255 - {3'd0, acq_beta}, 12'd0};
   assign integral_inside = integral_moved[19:0];
-  assign integer_held = integral[19:12];
 
   always_comb
     if (integral_moved < $signed({2'b00, integral_low})) integral_filtered = integral_low;
@@ -115,8 +115,37 @@ module pll_ctrl (
     else integral_filtered = integral_inside;
 
   assign integer_part = integral_filtered[19:12];
-  assign track_beta   = (trk_beta > 3'd4) ? 3'd4 : trk_beta;
-  assign prop_units   = early ? 4'd4 + {1'b0, track_beta} : 4'd4 - {1'b0, track_beta};
+  assign integer_held = integral[19:12];
+
+  // One unit either side is all that the 8-unit bank holds around the outer centres 1 and 7,
+  // so GEAR_TRK.beta saturates here and reads back as written.
+  assign track_beta = {3'd0, |trk_beta};
+
+  // mean code of the lock window
+  logic [9:0]  code_applied;
+  logic [24:0] code_sum_next;
+  logic [34:0] mean_wide;
+  logic [19:0] mean_code, integral_mean;
+  logic [7:0]  integer_mean;
+
+  assign code_applied  = {fine_q, integral[11:10]};
+  assign code_sum_next = code_sum + {15'd0, code_applied};
+  assign mean_wide     = {code_sum_next, 10'd0} >> lock_window;
+  assign mean_code     = mean_wide[19:0];
+
+  always_comb
+    if (mean_code < integral_low) integral_mean = integral_low;
+    else if (mean_code > integral_high) integral_mean = integral_high;
+    else integral_mean = mean_code;
+
+  assign integer_mean = integral_mean[19:12];
+
+  // proportional bank, centred on the top two fraction bits of the integral
+  logic [3:0] centre_held, centre_filtered, centre_mean;
+
+  assign centre_held     = {1'b0, integral[11:10], 1'b1};
+  assign centre_filtered = {1'b0, integral_filtered[11:10], 1'b1};
+  assign centre_mean     = {1'b0, integral_mean[11:10], 1'b1};
 
   // lock detector arithmetic
   logic [15:0]        window_last;
@@ -142,7 +171,8 @@ module pll_ctrl (
   logic [19:0] integral_next;
   logic [5:0]  coarse_next;
   logic [7:0]  fine_next;
-  logic [7:0]  prop_next;
+  logic [3:0]  prop_units;
+  logic        divider_run;
   logic        detector_clear, detector_count;
 
   always_comb begin
@@ -151,7 +181,7 @@ module pll_ctrl (
     integral_next  = integral;
     coarse_next    = manual_coarse;
     fine_next      = manual_fine;
-    prop_next      = PROP_MID;
+    prop_units     = 4'd1;
     detector_clear = 1'b0;
     detector_count = 1'b0;
 
@@ -174,21 +204,28 @@ module pll_ctrl (
 
         STATE_ACQUIRE, STATE_TRACK: begin
           coarse_next = coarse_q;
-          if (ctrl_hold) begin
-            fine_next = integer_held;
-          end else begin
+          // The first decision after entry was taken while the divider was still in reset,
+          // so that cycle is held like CTRL.hold.
+          if (ctrl_hold || entry_q) begin
+            fine_next  = integer_held;
+            prop_units = centre_held;
+          end else if (state_q == STATE_TRACK) begin
             integral_next = integral_filtered;
-            if (state_q == STATE_ACQUIRE) begin
-              fine_next = early ? integer_part + {3'd0, acq_beta} : integer_part - {3'd0, acq_beta};
-              detector_count = 1'b1;
-              if (window_done && window_passed) begin
-                state_next  = STATE_TRACK;
-                locked_next = 1'b1;
-              end
-            end else begin
-              fine_next = integer_part;
-              prop_next = ~(8'hff << prop_units);
-            end
+            fine_next     = integer_part;
+            prop_units    = early ? centre_filtered + track_beta : centre_filtered - track_beta;
+          end else if (window_done && window_passed) begin
+            state_next     = STATE_TRACK;
+            locked_next    = 1'b1;
+            integral_next  = integral_mean;
+            fine_next      = integer_mean;
+            prop_units     = early ? centre_mean + track_beta : centre_mean - track_beta;
+            detector_count = 1'b1;
+          end else begin
+            integral_next  = integral_filtered;
+            fine_next      = early ? integer_part + {3'd0, acq_beta}
+                                   : integer_part - {3'd0, acq_beta};
+            prop_units     = centre_filtered;
+            detector_count = 1'b1;
           end
         end
 
@@ -197,23 +234,34 @@ module pll_ctrl (
     end
   end
 
-  // The codes leave as the next state, so the code register beside the banks is their only
-  // register. early reaches them from the falling-edge capture flop: a half-cycle path.
-  assign coarse = coarse_next;
-  assign fine   = fine_next;
-  assign prop   = prop_next;
+  // divider released in the filter states
+  always_comb
+    case (state_next)
+      STATE_ACQUIRE, STATE_TRACK: divider_run = 1'b1;
+      default:                    divider_run = 1'b0;
+    endcase
+
+  // The codes and the divider reset leave as the next state, so the register beside the banks
+  // is their only register. early reaches them from the falling-edge capture flop: a half-cycle
+  // path.
+  assign coarse    = coarse_next;
+  assign fine      = fine_next;
+  assign prop      = ~(8'hff << prop_units);
+  assign div_rst_n = divider_run;
 
   // state registers
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state_q  <= STATE_OFF;
       locked_q <= 1'b0;
+      entry_q  <= 1'b0;
       integral <= {8'd128, 12'd0};
       coarse_q <= 6'd32;
       fine_q   <= 8'd128;
     end else begin
       state_q  <= state_next;
       locked_q <= locked_next;
+      entry_q  <= state_next == STATE_ACQUIRE && state_q != STATE_ACQUIRE;
       integral <= integral_next;
       coarse_q <= coarse_next;
       fine_q   <= fine_next;
@@ -227,11 +275,13 @@ module pll_ctrl (
       run_length   <= 5'd0;
       run_too_long <= 1'b0;
       last_early   <= 1'b0;
+      code_sum     <= 25'd0;
     end else if (detector_clear) begin
       window_count <= 16'd0;
       sign_sum     <= 17'sd0;
       run_length   <= 5'd0;
       run_too_long <= 1'b0;
+      code_sum     <= 25'd0;
     end else if (detector_count) begin
       last_early <= early;
       run_length <= run_next;
@@ -239,10 +289,12 @@ module pll_ctrl (
         window_count <= 16'd0;
         sign_sum     <= 17'sd0;
         run_too_long <= 1'b0;
+        code_sum     <= 25'd0;
       end else begin
         window_count <= window_count + 16'd1;
         sign_sum     <= sign_sum_next;
         run_too_long <= run_too_long_next;
+        code_sum     <= code_sum_next;
       end
     end
 

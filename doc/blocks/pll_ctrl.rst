@@ -4,11 +4,13 @@ Loop logic (pll_ctrl)
 ``rtl/pll_ctrl.sv`` is the synthesisable logic of the loop. It runs on the 100 MHz reference,
 holds the register block, the proportional-integral filter with its acquisition and tracking
 gears, the warm start and a first lock detector, and drives the coarse, fine and proportional
-codes of the DCO through the code register beside the banks. The start-up sequencer, the band
-search, loss of lock and the ``fail`` state are not built yet (see `Not built yet`_).
+codes of the DCO and the reset of the divider through the code register beside the banks. The
+start-up sequencer, the band search, loss of lock and the ``fail`` state are not built yet (see
+`Not built yet`_). ``model/filter.py`` is a Python model of the same logic, bit-true cycle by
+cycle (see `Python model`_).
 
 The source compiles in Icarus Verilog 13 with ``-g2012`` and in Yosys through ``read_slang``
-(0 errors, 0 warnings). A generic ``synth`` gives 124 flip-flops and 1077 cells in all. The
+(0 errors, 0 warnings). A generic ``synth`` gives 150 flip-flops and 1521 cells in all. The
 flow on sky130hd has not been run.
 
 Ports
@@ -49,6 +51,9 @@ Ports
    * - ``prop[7:0]``
      - out
      - proportional bank, thermometer (``prop[0]`` is the first unit), to ``p0..p7``
+   * - ``div_rst_n``
+     - out
+     - reset of ``div32``, low holds the divider, through the code register
    * - ``locked``
      - out
      - lock flag, registered
@@ -63,11 +68,13 @@ Timing and latency
 ------------------
 
 The detector decides on rising edge n, the kit capture flop takes its output on the falling
-edge n + 1/2, and the 22 kit flip-flops of the code register beside the banks take the codes on
-rising edge n + 1. The ``coarse``, ``fine`` and ``prop`` outputs are therefore the filter's next
-state, computed combinationally from the logic's registers and ``early``. The logic's own
-registers take the same next state on the same edge. The code register is the only register
-on the code path, and the loop latency is exactly one reference cycle.
+edge n + 1/2, and the kit flip-flops of the code register beside the banks take the codes on
+rising edge n + 1. The ``coarse``, ``fine``, ``prop`` and ``div_rst_n`` outputs are therefore
+the logic's next state, computed combinationally from its registers and ``early``. The logic's
+own registers take the same next state on the same edge. The code register is the only register
+on the code path, and the loop latency is exactly one reference cycle. The register holds one
+flip-flop for ``div_rst_n`` beside the 22 of the codes, so the divider is released on the same
+reference edge at which the state enters acquisition.
 
 The path from the capture flop through the filter to the code register is a half-cycle path
 (5 ns at 100 MHz) and must be constrained as such in the flow. The register port and every
@@ -129,9 +136,9 @@ Every register is a 16-bit word. Writes take effect on the rising edge of ``clk`
      - RO
      - 0x0000, reads 0 until the band search exists
 
-The reset value of GEAR_TRK holds the noiseless behavioural loop below. A tracking gear of
-alpha 8 and beta 1 did not (see ``doc/failures/rtl_tracking_gear.md``). The tracking gear for
-silicon is to be set from the loop model with the simulated noise.
+GEAR_TRK.beta reads back as written, but the datapath uses min(beta, 1), because one unit is the
+most that the 8-unit bank holds on both sides of every centre (see `Filter`_). The tracking
+gear for silicon is to be set from the loop model with the simulated noise.
 
 States
 ------
@@ -145,20 +152,20 @@ States
      - Condition and codes
    * - 0
      - off
-     - ``en`` low. Codes from MANUAL, proportional bank at mid (4 units)
+     - ``en`` low. Codes from MANUAL, 1 proportional unit, divider in reset
    * - 1
      - manual
-     - ``en`` high, ``auto`` low. Codes from MANUAL, proportional bank at mid
+     - ``en`` high, ``auto`` low. As off
    * - 2
      - start
      - ``en`` and ``auto`` high, ``warm`` low. The cold start belongs here and is not built, so
-       the state holds the MANUAL codes until ``en`` or ``auto`` falls
+       the state holds the codes and the divider reset of off until ``en`` or ``auto`` falls
    * - 3
      - acquisition
-     - filter in the acquisition gear
+     - filter in the acquisition gear, divider running
    * - 4
      - tracking
-     - filter in the tracking gear, ``locked`` high
+     - filter in the tracking gear, divider running, ``locked`` high
    * - 5
      - fail
      - not entered yet
@@ -166,51 +173,84 @@ States
 Automatic operation begins when ``en`` and ``auto`` are both set while the state is off or
 manual. With ``warm`` set, the coarse code is loaded from MANUAL.coarse and the integral from
 MANUAL.fine with a zero fraction, the band search is skipped and the state goes straight to
-acquisition. The codes presented in that cycle are the MANUAL codes, so a change from manual to
-automatic codes does not jump. MANUAL.fine must lie inside the integral's clamp, otherwise the
-first filter step moves it onto the clamp. Clearing ``en`` or ``auto`` returns to off or
-manual and clears ``locked``.
+acquisition. The codes presented in that cycle are the MANUAL codes with 1 proportional unit,
+which is the centre of an integral with a zero fraction, so a change from manual to automatic
+codes does not jump. MANUAL.fine must lie inside the integral's clamp, otherwise the first
+filter step moves it onto the clamp. Clearing ``en`` or ``auto`` returns to off or manual,
+clears ``locked`` and puts the divider back into reset.
+
+``div_rst_n`` is high exactly in acquisition and tracking. The divider is released on the edge
+that enters acquisition, and the detector's decision on that edge was taken while the divider
+was still in reset. That decision is read on the next edge and discarded: the integral and the
+lock detector do not move, and the codes stay at the entry codes. Acquisition is entered only
+from off and manual for now. The band search will keep the divider running while it counts,
+which adds its state to the states that release the divider.
 
 Filter
 ------
 
 The integral is an unsigned 8.12 fixed-point word (8 integer and 12 fractional bits). With
-s = +1 when ``early`` is 1 and s = -1 otherwise, each cycle in acquisition or tracking moves it
-by s · (4096 >> alpha), where alpha is the field of the gear in use, and clamps it to
+s = +1 when ``early`` is 1 and s = -1 otherwise, each counted cycle in acquisition or tracking
+moves it by s · (4096 >> alpha), where alpha is the field of the gear in use, and clamps it to
 [beta_acq, 255 - beta_acq] whole LSB. The clamp uses beta_acq in both gears, so the
 proportional term can never clip.
 
+A proportional unit is about an eighth of a fine LSB. The bank is held at a centre that follows
+the top two fraction bits of the integral that drives the cycle's codes, q = integral[11:10],
+with c = 1 + 2q units (1, 3, 5 or 7). Integer part and centre together apply the integral to
+within an eighth of an LSB, and both gears apply the same frequency for the same integral.
+
 .. list-table::
    :header-rows: 1
-   :widths: 16 42 42
+   :widths: 22 40 38
 
-   * - Gear
+   * - Cycle
      - ``fine``
-     - ``prop``
+     - ``prop`` units
    * - acquisition
      - integer part of the new integral + s · beta_acq
-     - 4 units (0x0f)
+     - c of the new integral
    * - tracking
      - integer part of the new integral
-     - thermometer of 4 + s · beta_trk units, beta_trk limited to 4
+     - c + s · min(beta_trk, 1) of the new integral
+   * - gear change
+     - integer part of the window mean
+     - c + s · min(beta_trk, 1) of the window mean
+   * - hold, or first cycle after entry
+     - integer part of the integral
+     - c of the integral
+   * - off, manual, start, warm-start edge
+     - MANUAL.fine
+     - 1
 
-The integral keeps its value at the gear change. The gear that is registered at the start of a
-cycle sets that cycle's step and codes, so the cycle in which the lock detector passes still
-applies acquisition codes.
+The gear that is registered at the start of a cycle sets that cycle's step. In acquisition a
+sum register adds, on every counted cycle, the code applied during the cycle that has just
+ended in quarter LSB, 4 · fine + integral[11:10], where ``fine`` is the fine code last put out
+and the integral is the one that produced it. The sum is cleared wherever the lock window
+restarts. When a window ends and passes, the state goes to tracking, ``locked`` is set and the
+integral takes the window's mean applied code, (sum · 2^12) / (4 · 2^window), formed as a shift
+(right where window exceeds 10) and clamped as above. The codes of that same cycle are the
+tracking codes of the new integral with the current decision.
 
-While ``hold`` is set the integral and the lock detector are frozen, ``fine`` is the integer
-part of the integral and ``prop`` is at mid, so the codes stay constant whatever the detector
-decides.
+The mean lands the integral within the tracking reach only when the acquisition limit cycle
+leaves about the same phase at both ends of the window. With beta_acq 12 and a window of 32
+cycles it landed 1.1 LSB off in the behavioural loop (see
+``doc/failures/rtl_gear_change_mean.md``).
+
+While ``hold`` is set in acquisition or tracking the integral, the sum and the lock detector
+are frozen and the codes are those of the integral, whatever the detector decides. The first
+cycle after the entry into acquisition is treated in the same way.
 
 Lock detector
 -------------
 
-In acquisition the decisions are counted over consecutive windows of 2^window cycles, starting
-with the first cycle of acquisition. At the end of a window the loop is declared locked and
-moves to the tracking gear when the sum of the signs in the window lies within ±threshold and
-no run of equal decisions longer than 16 has ended or continued inside the window. The run
-counter is not cleared at a window boundary, so a run that straddles two windows is counted
-whole. Lock is checked only in acquisition.
+In acquisition the decisions are counted over consecutive windows of 2^window counted cycles,
+starting with the first decision after the discarded one. Held cycles are not counted. At the
+end of a window the loop is declared locked and moves to the tracking gear when the sum of the
+signs in the window lies within ±threshold and no run of equal decisions longer than 16 has
+ended or continued inside the window. The run counter is not cleared at a window boundary, so
+a run that straddles two windows is counted whole. A warm start clears the window, the sign
+sum, the run counter and the code sum. Lock is checked only in acquisition.
 
 Not built yet
 -------------
@@ -223,23 +263,53 @@ The following parts of the plan are left to the next step and are not in the RTL
 * the div_out count test of the lock detector,
 * loss of lock (``lol`` reads 0), the return to acquisition and the relock search.
 
+``d8`` and ``div_out`` are not used yet.
+
 Filter test
 -----------
 
 ``tests/test_filter.py`` compiles ``rtl/pll_ctrl.sv`` with ``tests/cases/filter_tb.sv`` in
-Icarus, runs it with ``vvp`` and compares its output with a code sequence worked by hand. A
-missing ``iverilog`` or ``vvp`` fails the test. The bench models the code register with a
-flip-flop on the rising edge, applies each sign of ``tests/cases/filter_signs.txt`` on the
-falling edge before it and prints the codes that the register holds after each rising edge,
-with the state and ``locked``. ``tests/cases/filter_codes.txt`` holds the expected rows, which
-were worked by hand from the rules above and were not generated with the RTL.
+Icarus, runs it with ``vvp`` once a case and compares its output with code sequences worked by
+hand. A missing ``iverilog`` or ``vvp`` fails the test. The bench models the code register with
+a flip-flop on the rising edge, and each row it prints holds the codes and ``div_rst_n`` that
+this register holds after an edge, with the state and ``locked``. A case is a signs file and a
+file of expected rows in ``tests/cases/``. The signs file begins with a ``setup`` line (GEAR_ACQ,
+GEAR_TRK, LOCK_CFG, MANUAL and the CTRL word of the warm start, in hex), followed by one decision
+(0 or 1) a cycle. A ``hold``, ``free``, ``manual`` or ``auto`` line sets or clears that CTRL bit
+on the edge that reads the next decision. Row -1 is the edge that writes CTRL and row 0 the
+warm-start edge. The expected rows were derived cycle by cycle from the rules above and were not
+generated with the RTL or the model. The Python model gives the same rows.
 
-The case uses GEAR_ACQ alpha 2 beta 8 (a quarter LSB a step), GEAR_TRK alpha 3 beta 2, a lock
-window of 8 cycles with threshold 2, and a warm start at coarse 21, fine 12. Seventeen late
-decisions walk the integral from 12 down to its clamp at 8, where the last one is held. The third window has a
-sign sum of 0 but inherits a run of 17 and fails, and the fourth window passes with a sum of
-+2, so cycle 32 enters tracking. Fourteen tracking cycles follow, with an eighth of an LSB a
-step and 6 or 2 proportional units.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Case
+     - What it holds
+   * - main
+     - alpha 2 beta 8, alpha 3 beta 2, window 8, threshold 2, coarse 21, fine 12. Seventeen
+       late decisions walk the integral from 12 to its clamp at 8. The third window has a sign
+       sum of 0 but inherits a run of 17 and fails. The fourth passes at cycle 33 with a mean
+       of 8.625 where the integral would have stood at 8.75. Tracking with beta 2 saturated to
+       1 walks through every centre, then six held cycles at 9.75 (7 units) and two more
+       tracking cycles
+   * - quarter0 to quarter3
+     - windows of 4 cycles. The first fails, and the second passes with a mean of 59.0, 102.25,
+       193.625 or 100.75, giving centres 1, 3, 5 and 7 at the gear change, with beta_trk 1, 0,
+       7 and 3 and the gear change on a late, late, early and early decision. Each runs on in
+       tracking across the quarters
+   * - hold
+     - warm start with ``hold`` set, released two cycles later, then a hold inside a 2-cycle
+       window in acquisition (integral 40.5, 5 units) and another in tracking (41.25, 3 units).
+       The window completes only with counted cycles and passes with a mean of 40.75
+   * - clamp
+     - a window mean of 2.0 clamped to 4.0 at beta_acq 4, and the tracking step clamped there
+   * - restart
+     - a return to manual three cycles into a window, then a second warm start from manual,
+       whose first window must not include the old entries (mean 79.0)
+
+Every case starts with a discarded decision of the sign that would move the codes, and every
+case checks the rise of ``div_rst_n`` on the warm-start edge.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +317,8 @@ step and 6 or 2 proportional units.
 
    * - Check
      - Pass condition
-   * - codes, 48 rows
-     - every row equals ``filter_codes.txt``
+   * - codes
+     - every row equals the case's expected rows (174 rows in 8 cases)
    * - reset
      - no output bit and no bit of any register read is x or z, checked before the first clock
        edge after ``rst_n`` falls, during reset and after its release
@@ -256,47 +326,139 @@ step and 6 or 2 proportional units.
      - each register reads its reset value, and unused bits of GEAR_TRK and LOCK_CFG read 0
        after writing 0xffff
    * - warm start
-     - the codes before and after the warm-start edge equal MANUAL (21, 12, 0x0f)
-   * - hold
-     - six cycles of alternating decisions leave the codes at the held integral and mid
-   * - off
-     - clearing CTRL returns the codes to MANUAL with ``locked`` low
+     - rows -1 and 0 hold the MANUAL codes with 1 unit, in state 0 and then 3
+   * - divider reset
+     - ``div_rst_n`` is low in row -1 and high from row 0, and in every row it is high exactly
+       in states 3 and 4
+   * - first decision
+     - row 1 holds the codes of row 0
+   * - thermometer
+     - every ``prop`` word is a thermometer code
+   * - off, start, manual
+     - after each case, CTRL 0x0000, 0x0003 and 0x0001 give the MANUAL codes with 1 unit, the
+       divider in reset, ``locked`` low and states 0, 2 and 1
    * - bad input
-     - a missing signs file, a non-numeric sign and a short row all fail
+     - a missing signs file, a missing or garbled setup line, a non-numeric sign, a CTRL write
+       with no decision after it and a short row all fail
 
-Each of the following faults was applied to a copy of the RTL outside the product and the test
-run against the copy through ``PLL_CTRL_SOURCE``. The test failed on every one.
+Each fault below was applied to a copy of the RTL outside the product, and the test was run
+against the copy through ``PLL_CTRL_SOURCE``. The test failed on all 42. The second column
+names the cases whose codes differ. The comparison with the model (`Python model`_) caught 38
+of them, missing those marked with an asterisk.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 44 56
 
    * - Fault in the copy
-     - Failing tests
+     - Cases whose codes fail
    * - integral sign swapped
-     - codes
-   * - acquisition proportional sign swapped
-     - codes
+     - all
+   * - acquisition fine sign swapped
+     - all
    * - tracking proportional sign swapped
-     - codes
-   * - step of 8192 >> alpha (alpha one too small, both gears)
-     - codes
-   * - step of 2048 >> alpha (alpha one too large, both gears)
-     - codes
-   * - tracking alpha + 1 alone, acquisition alpha - 1 alone
-     - codes
+     - all but quarter1 (beta_trk 0)
+   * - step of 8192 >> alpha, step of 2048 >> alpha
+     - all but clamp
+   * - tracking alpha + 1 alone
+     - main, quarter0 to quarter3, hold
+   * - acquisition alpha - 1 alone
+     - all but clamp
    * - beta_acq doubled in ``fine``
-     - codes
+     - all
    * - beta_trk doubled in ``prop``
-     - codes
-   * - codes registered in the logic (one extra cycle of latency)
-     - codes, bench checks, reset
+     - all but quarter1
+   * - codes and ``div_rst_n`` registered in the logic
+     - all, and the reset, divider and bench checks
+   * - ``div_rst_n`` alone registered in the logic
+     - all, and the reset, divider and bench checks
    * - run limit raised from 16 to 30
-     - codes
-   * - clamp removed
-     - codes
+     - main
+   * - clamp removed (*)
+     - main, clamp
+   * - centre without its odd unit (2q)
+     - all
+   * - centre from integral[10:9]
+     - all but clamp
+   * - acquisition centre from the old integral
+     - all but clamp
+   * - tracking centre from the old integral
+     - main, quarter0 to quarter3, hold
+   * - off and manual at 4 units
+     - all
+   * - beta_trk not saturated
+     - main, quarter2, quarter3
+   * - beta_trk always 1 (*)
+     - quarter1
+   * - gear-change proportional sign swapped
+     - all but quarter1
+   * - integral kept at the gear change
+     - all but quarter0
+   * - acquisition codes at the gear change
+     - all
+   * - gear change without the decision
+     - all but quarter1
+   * - mean over a window one longer, one shorter
+     - all but clamp
+   * - sum without the fraction
+     - all but clamp
+   * - sum with the fraction of the new integral (*)
+     - quarter2
+   * - mean without the last entry
+     - all but clamp
+   * - sum kept at the window end
+     - main, quarter0 to quarter3, hold
+   * - sum kept at the warm start
+     - restart
+   * - mean clamp removed (*)
+     - clamp
+   * - hold at 4 units
+     - all
+   * - hold ``fine`` from the moved integral
+     - hold, quarter1, quarter3
+   * - hold counted by the lock detector
+     - hold
+   * - hold moves the integral
+     - all but clamp
+   * - first decision used
+     - all but hold, whose first decision falls in a hold
+   * - first decision counted by the lock detector
+     - all
+   * - a decision discarded at every state change
+     - all
+   * - warm start with half a fraction
+     - all
+   * - ``div_rst_n`` high in start
+     - none, the off, start and manual check fails
+   * - ``div_rst_n`` inverted
+     - all
 
-The Python test takes 0.2 s.
+The Python test takes 0.6 s.
+
+Python model
+------------
+
+``model/filter.py`` holds ``LoopFilter``, the registers, filter, gear change, centre, hold,
+first-decision discard, lock detector and divider reset of ``pll_ctrl`` in the same arithmetic.
+It is built with the register fields (``alpha_acq``, ``beta_acq``, ``alpha_trk``, ``beta_trk``,
+``window``, ``threshold``, ``manual_coarse``, ``manual_fine``) and the CTRL bits (``enable``,
+``auto``, ``warm``, ``hold``), which default to the reset values, and starts in the state that
+reset leaves. ``step(early)`` takes the decision that the logic reads on one edge and returns
+the coarse and fine codes, the proportional units, the state, ``locked`` and ``div_rst_n`` that
+leave the logic for that edge. ``write(address, data)`` is a register-port write taken on the
+same edge as the ``step`` before it. A field that does not fit its width and a decision other
+than 0 or 1 raise ``ValueError``.
+
+``tests/test_filter_model.py`` runs the RTL in Icarus (``tests/cases/filter_model_tb.sv``) and
+the model on the same 10,000 cycles and compares every output on every cycle. The decisions
+come from a sampled loop around the model with white phase noise (Python ``random``, seed 5),
+and the register writes follow a fixed schedule: a warm start from manual (window 32), a hold
+in tracking, returns to manual from tracking and from the middle of a window, then a second
+configuration (window 2048, so the mean is a right shift) entered through start and manual with
+a warm start under hold, and a second hold in tracking. The test also checks that the sequence
+changes gear three times, holds in both gears, has both signs in tracking and uses every
+proportional setting from 0 to 8 units. A mismatch, a missing ``iverilog`` or ``vvp``, an
+unparsed row and a missing, garbled or short stimulus line all fail. The test takes 0.7 s.
 
 Closed loop in d_cosim
 ----------------------
@@ -327,12 +489,20 @@ writes go out one per cycle, counted in rising edges after the release of ``rst_
      - ``+window``, ``+threshold``
    * - 7
      - CTRL
-     - 0x0007 (en, auto, warm)
+     - 0x0007 (en, auto, warm), or 0x000f with ``hold`` when ``+hold`` is above 0
+   * - 7 + ``+hold``
+     - CTRL
+     - 0x0007, only when ``+hold`` is above 0
 
-The warm start is taken on edge 8, and the state reads acquisition from then on. A plusarg that
-is not given takes the register's reset value. Until MANUAL has been written the wrapper
-presents the ``+coarse`` and ``+fine`` codes itself (proportional bank at mid, state 0), so the
-code register holds the preset codes through reset instead of the reset value of MANUAL.
+The warm start is taken on edge 8, where the state reads acquisition and the divider is
+released. The decision read on edge 9 is discarded, so the filter first moves on edge 10, or
+with ``+hold=N`` on edge 8 + N when N is 2 or more. ``+hold`` runs from 0 (the default) to
+60,000, and a value outside that range stops the simulation. A plusarg that is not given takes
+the register's reset value. Until MANUAL has been written the wrapper presents the ``+coarse``
+and ``+fine`` codes itself with 1 proportional unit, ``div_rst_n`` low and state 0, so the code
+register holds the preset codes through reset instead of the reset value of MANUAL. These edges
+were checked with an Icarus bench around the wrapper (``+hold=6``) in the run folder, which is
+not part of the tests.
 
 The wrapper's ports are the ``d_cosim`` vectors. Icarus sends the inputs of the top module and
 then its outputs, each in declaration order and each vector with its most significant bit
@@ -347,15 +517,15 @@ first:
    * - ``d_in``
      - ``clk rst_n early d8 div_out``
    * - ``d_out``
-     - ``coarse[5] .. coarse[0]``, ``fine[7] .. fine[0]``, ``prop[7] .. prop[0]``, ``locked``,
-       ``cal_fail``, ``state[2] .. state[0]`` (27 bits)
+     - ``coarse[5] .. coarse[0]``, ``fine[7] .. fine[0]``, ``prop[7] .. prop[0]``,
+       ``div_rst_n``, ``locked``, ``cal_fail``, ``state[2] .. state[0]`` (28 bits)
 
-The subcircuit ``ctrl_bridge`` in ``benches/loop_behav_tb.sp`` holds the bridges and the
-``d_cosim`` instance, and is meant to be copied unchanged into the transistor loop. Its ports
-are analog nodes:
+The subcircuit ``ctrl_bridge`` in ``benches/ctrl_bridge.spice`` holds the bridges and the
+``d_cosim`` instance, and is included unchanged by the behavioural and the transistor loop.
+Its ports are analog nodes:
 
 ``clk rst_n early d8 div_out c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7
-locked cal_fail state0 state1 state2``, with the parameter ``rline`` (default 1 kΩ).
+div_rst_n locked cal_fail state0 state1 state2``, with the parameter ``rline`` (default 1 kΩ).
 
 Inside it, one ``adc_bridge`` (``ctrl_adc``) turns the five inputs into digital nodes with a
 threshold at vdd/2 and 20 ps delays, and one ``dac_bridge`` (``ctrl_dac``, 0 to vdd, 20 ps edges)
@@ -368,11 +538,11 @@ the subcircuit, so that each deck sets its own plusargs:
 .. code-block:: text
 
    .model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p
-   + sim_args=["loop_ctrl" "+coarse=32" "+fine=128" "+alpha_acq=3" "+beta_acq=12"
-   + "+alpha_trk=5" "+beta_trk=4" "+window=5" "+threshold=8"]
+   + sim_args=["loop_ctrl" "+coarse=32" "+fine=128" "+alpha_acq=3" "+beta_acq=8"
+   + "+alpha_trk=5" "+beta_trk=4" "+window=6" "+threshold=8"]
 
    xcontrol ref rst_n early d8 div_out c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
-   + p0 p1 p2 p3 p4 p5 p6 p7 locked cal_fail state0 state1 state2 ctrl_bridge rline=1k
+   + p0 p1 p2 p3 p4 p5 p6 p7 div_rst_n locked cal_fail state0 state1 state2 ctrl_bridge rline=1k
 
 The first string of ``sim_args`` names the compiled Icarus file in the run folder. The deck
 compiles it in its control block before the transient, with the run folder's links to
@@ -387,11 +557,11 @@ a failed run. The ``d_cosim`` outputs follow the Icarus events by ``delay`` (100
 default 1 ns). A rising reference edge changes the code lines at least 100 ps after the code
 register has sampled them, which is the register's hold margin. In the behavioural bench the
 decision captured on the falling edge reaches the code lines about 250 ps later, 4.7 ns ahead
-of the next rising edge. In the
-transistor loop, ``early`` is the Q of the kit capture flop, ``clk`` the ``ref_buf`` output,
-and each code line drives the D input of its kit code-register flop. Text that the Icarus
-simulation prints with ``$display`` did not reach the ngspice log in every run. Tracing is
-better written to a file with ``$fdisplay`` and ``$fflush``.
+of the next rising edge. In the transistor loop, ``early`` is the Q of the kit capture flop,
+``clk`` the ``ref_buf`` output, and each code line and ``div_rst_n`` drive the D input of their
+kit code-register flop. Text that the Icarus simulation prints with ``$display`` did not reach
+the ngspice log in every run. Tracing is better written to a file with ``$fdisplay`` and
+``$fflush``.
 
 Behavioural loop bench
 ----------------------
@@ -399,30 +569,34 @@ Behavioural loop bench
 ``benches/loop_behav_tb.sp`` closes the loop around ``pll_ctrl`` on ideal elements. It is a
 stepping stone towards the transistor loop and contains no kit device.
 
-* The DCO and the divider by 32 are one phase integrator. A B-source current into a 1 F
-  capacitor integrates (f − 3.2 GHz)/3.2 GHz into the edge error of the divided clock in ps
-  (positive when early), with f = f0 − 78 kHz · fine − 20 kHz · prop units. f0 puts the DCO
-  300 kHz fast at fine 128 with 4 units on. The coarse code does not enter f, and the bench
-  checks that it stays at its start value. The integrator is held until the first reference
-  edge has loaded the code register.
-* ``div_out`` and ``d8`` are square waves built from the same edge error and drive the
-  logic's ports, which do not use them yet.
+* The DCO is f = f0 − 78 kHz · fine − 10 kHz · prop units, which puts it 300 kHz fast at fine
+  128 with 1 unit on. The coarse code does not enter f, and the bench checks that it stays at
+  its start value.
+* The divider by 32 is held while the banked ``div_rst_n`` is low, and its first edge comes a
+  full divided period after the release. Two B-source currents into 1 F capacitors count the
+  time spent in reset and the phase that the DCO gains on 3.2 GHz once released, both in ps and
+  both weighted by the released fraction of the ``div_rst_n`` line. Their difference, wrapped
+  onto the reference period, is the edge error of the divided clock against the reference
+  (positive when early).
+* ``div_out`` and ``d8`` are square waves built from the divided phase and drive the logic's
+  ports, which do not use them yet.
 * The detector is an XSPICE flip-flop on the rising reference edge and the capture flop an
   XSPICE flip-flop on its inverted clock. The detector samples the level that the divided
-  clock has at the ideal reference edge, which the sign of the edge error sets. Sampling the
-  square wave itself would let the time step decide between two edges a few ps apart.
-* The code register is 22 XSPICE flip-flops on the rising reference edge, each with a
-  ``dac_bridge``, 1 kΩ and 5 fF in front of the DCO's code inputs. The code lines from
-  ``ctrl_bridge`` are loaded with 2 fF.
+  clock has at the ideal reference edge, which is low until the first divided edge is due and
+  then set by the sign of the edge error. Sampling the square wave itself would let the time
+  step decide between two edges a few ps apart.
+* The code register is 23 XSPICE flip-flops on the rising reference edge (22 codes and
+  ``div_rst_n``), each with a ``dac_bridge``, 1 kΩ and 5 fF in front of the DCO's code inputs
+  and the divider. The lines from ``ctrl_bridge`` are loaded with 2 fF.
 * The reference is a 100 MHz pulse with 20 ps edges behind 50 Ω, and ``rst_n`` is released
   at 15 ns.
-* The transient runs 2.601 µs with trap, a 50 ps step limit and ``uic``. The edge error starts
-  at 92 ps and has drifted to 100 ps when acquisition begins.
+* The transient runs 3.201 µs with trap, a 50 ps step limit and ``uic``.
 
-The bench uses GEAR_ACQ alpha 3 beta 12, GEAR_TRK alpha 5 beta 4, a lock window of 32 cycles
-and threshold 8, coarse 32 and fine 128. With alpha 2 beta 16 in acquisition the integral was
-further from the target at the gear change, and the tracking gear then ran 28 equal decisions
-in a row. The figures are measured by ``meas`` in the deck and printed as ``name = value``:
+The bench uses GEAR_ACQ alpha 3 beta 8, GEAR_TRK alpha 5 beta 4 (1 unit in the datapath), a
+lock window of 64 cycles and threshold 8, coarse 32 and fine 128. With beta_acq 12 and a window
+of 32 cycles the window mean landed 1.1 LSB below the code the loop needed, and the tracking
+gear ran one-sided (see ``doc/failures/rtl_gear_change_mean.md``). The figures are measured by
+``meas`` in the deck and printed as ``name = value``:
 
 .. list-table::
    :header-rows: 1
@@ -432,8 +606,12 @@ in a row. The figures are measured by ``meas`` in the deck and printed as ``name
      - Definition
      - Limit of the run
    * - ``acquire_terr_ps``
-     - edge error when the state enters acquisition
-     - about 100 ps
+     - edge error when the state enters acquisition, which is that of the first divided edge
+     -
+   * - ``release_ps``
+     - from the entry into acquisition (``state0`` line) to the release (banked
+       ``div_rst_n``), negative when the release comes first
+     - within ±200 ps
    * - ``settle_ns``
      - from the entry into acquisition to the last time the edge error leaves ±10 ps
      -
@@ -454,58 +632,53 @@ in a row. The figures are measured by ``meas`` in the deck and printed as ``name
        not move
      - 1
 
-Results (behavioural, ideal DCO, divider and detector; the corner sets only the supply of the
-bridges and the temperature, which nothing in the deck depends on):
+Results at tt (behavioural, ideal DCO, divider and detector). The ss_hot and ff_cold corners
+were not run with this deck. The corner sets only the supply of the bridges and the
+temperature, which nothing in the deck depends on.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13
+   :widths: 30 14
 
    * - Figure
      - tt
-     - ss_hot
-     - ff_cold
    * - ``acquire_terr_ps``
-     - 100.0
-     - 100.0
-     - 100.0
+     - -68.3
+   * - ``release_ps``
+     - -67.3
    * - ``settle_ns``
-     - 379
-     - 379
-     - 379
+     - 197
    * - ``lock_ns``
-     - 960
-     - 960
-     - 960
+     - 1930
    * - ``tracking_cycles``
-     - 154
-     - 154
-     - 154
+     - 117
    * - ``early_count`` / ``late_count``
-     - 12 / 20
-     - 13 / 19
-     - 13 / 19
+     - 16 / 16
    * - ``edge_pp_ps``
-     - 0.90
-     - 0.90
-     - 0.90
+     - 0.20
    * - ``behav_locked``
      - 1
-     - 1
-     - 1
 
-The edge error slews from 100 ps at 2 to 3 ps a cycle, crosses zero after 41 cycles and stays
-within ±10 ps from 38 cycles on. The first two lock windows contain the run of the slew and
-fail, and the third passes, 96 cycles after the entry into acquisition. In tracking the fine code rests at 132 and the proportional bank
-moves between 0 and 8 units. The run is noiseless, so its edge error says nothing about jitter.
+The divider is released 70 ps after the warm-start reference edge (91.01 ns), so its first edge
+arrives 68 ps after the next reference edge and the loop starts 68 ps late instead of the
+earlier deck's preset 100 ps early. The edge error is within ±10 ps from 20 cycles after the
+entry into acquisition and crosses zero 3 cycles later. The first window holds the slew and
+the second a sign sum above 8 while the integral still climbs, and the third passes, 192
+counted cycles after the discarded decision. The gear change applies fine 131 with 6 units
+(centre 7 of a window mean between 131.75 and 132, less one unit for a late decision), within
+one unit of the code that the loop needs (131.97 in fine steps). The edge error is still
++1.4 ps at the change. The tracking gear, whose unit moves the edge by 0.03 ps a cycle, works it
+off with runs of 21 early and 27 late decisions and then settles to runs of 4 to 6, with fine
+131 or 132 and the bank between 0 and 8 units. The run is noiseless, so its edge error says
+nothing about jitter.
 
-The tt run takes 7.2 s of CPU time (user and system from ``/usr/bin/time`` around
+The tt run takes 7.8 s of CPU time (user and system from ``/usr/bin/time`` around
 ``python3 benches/spice.py benches/loop_behav_tb.sp --corner tt``, including the corner header,
-the Icarus compile and the co-simulation). The ss_hot and ff_cold runs take 8.8 s and 9.2 s.
+the Icarus compile and the co-simulation).
 
 Not run
 -------
 
 The Yosys run above is a generic synthesis only. The kit's OpenROAD flow, its timing with
 the half-cycle path and the logic's cocotb bench around the loop model have not been run. No
-transistor loop has been run with ``ctrl_bridge``.
+transistor loop has been run with the present ``ctrl_bridge`` and its ``div_rst_n`` port.

@@ -12,6 +12,7 @@ module filter_tb;
   wire  [5:0]  coarse;
   wire  [7:0]  fine;
   wire  [7:0]  prop;
+  wire         div_rst_n;
   wire         locked;
   wire         cal_fail;
   wire  [2:0]  state;
@@ -19,8 +20,8 @@ module filter_tb;
   pll_ctrl dut (
       .clk(clk), .rst_n(rst_n), .early(early), .d8(1'b0), .div_out(1'b0),
       .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-      .coarse(coarse), .fine(fine), .prop(prop), .locked(locked), .cal_fail(cal_fail),
-      .state(state));
+      .coarse(coarse), .fine(fine), .prop(prop), .div_rst_n(div_rst_n), .locked(locked),
+      .cal_fail(cal_fail), .state(state));
 
   always #5 clk = ~clk;
 
@@ -28,20 +29,27 @@ module filter_tb;
   logic [5:0] bank_coarse = 6'd0;
   logic [7:0] bank_fine = 8'd0;
   logic [7:0] bank_prop = 8'd0;
+  logic       bank_div_rst_n = 1'b0;
 
   always @(posedge clk) begin
-    bank_coarse <= coarse;
-    bank_fine   <= fine;
-    bank_prop   <= prop;
+    bank_coarse    <= coarse;
+    bank_fine      <= fine;
+    bank_prop      <= prop;
+    bank_div_rst_n <= div_rst_n;
   end
 
   integer failures = 0;
   integer unknown_bits = 0;
 
+  // GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL and CTRL of the case
+  logic [15:0] setup [5];
+  logic [15:0] control;
+  logic        control_pending;
+
   task automatic count_unknown();
-    logic [36:0] outputs;
-    outputs = {coarse, fine, prop, locked, cal_fail, state, reg_rdata[10:0]};
-    for (int i = 0; i < 37; i++)
+    logic [37:0] outputs;
+    outputs = {coarse, fine, prop, div_rst_n, locked, cal_fail, state, reg_rdata[10:0]};
+    for (int i = 0; i < 38; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
     for (int i = 11; i < 16; i++)
       if (reg_rdata[i] !== 1'b0 && reg_rdata[i] !== 1'b1) unknown_bits++;
@@ -75,13 +83,44 @@ module filter_tb;
   endtask
 
   task automatic print_row(input integer cycle, input string sign);
-    $display("row %0d %s %0d %0d %h %0d %0d", cycle, sign, bank_coarse, bank_fine, bank_prop,
-             state, locked);
+    $display("row %0d %s %0d %0d %h %0d %0d %0d", cycle, sign, bank_coarse, bank_fine, bank_prop,
+             state, locked, bank_div_rst_n);
   endtask
 
-  integer signs_file, sign_value, cycle, scanned;
-  string  signs_path;
-  logic [7:0] held_fine;
+  task automatic expect_manual(input logic [2:0] expected_state);
+    @(posedge clk);
+    #1;
+    if (bank_coarse !== setup[3][5:0] || bank_fine !== setup[3][13:6] || bank_prop !== 8'h01
+        || bank_div_rst_n !== 1'b0 || state !== expected_state || locked !== 1'b0) begin
+      $display("state %0d: codes %0d %0d %h div_rst_n %b state %0d locked %b", expected_state,
+               bank_coarse, bank_fine, bank_prop, bank_div_rst_n, state, locked);
+      failures++;
+    end
+  endtask
+
+  integer signs_file, cycle;
+  string  signs_path, token, comment;
+
+  function automatic logic [15:0] hex_word(input string word);
+    logic [15:0] value;
+    if (word.len() == 0 || word.len() > 4) $fatal(1, "bad setup word '%s'", word);
+    for (int i = 0; i < word.len(); i++)
+      if (!((word[i] >= "0" && word[i] <= "9") || (word[i] >= "a" && word[i] <= "f")
+            || (word[i] >= "A" && word[i] <= "F")))
+        $fatal(1, "bad setup word '%s'", word);
+    void'($sscanf(word, "%h", value));
+    return value;
+  endfunction
+
+  // next token of the signs file past any comment, or empty at its end
+  task automatic next_token(output string word);
+    word = "";
+    while ($fscanf(signs_file, " %s", word) == 1) begin
+      if (word.substr(0, 0) != "#") return;
+      void'($fgets(comment, signs_file));
+      word = "";
+    end
+  endtask
 
   initial begin
     if (!$value$plusargs("signs=%s", signs_path)) $fatal(1, "no +signs= file given");
@@ -121,21 +160,30 @@ module filter_tb;
     write_register(3'd3, 16'hffff);
     expect_register(3'd3, 16'h03ff);
 
-    // case setup: alpha 2 beta 8, alpha 3 beta 2, window 8 threshold 2, coarse 21 fine 12
-    write_register(3'd1, 16'h0082);
-    write_register(3'd2, 16'h0023);
-    write_register(3'd3, 16'h0023);
-    write_register(3'd4, 16'h0315);
-    expect_register(3'd4, 16'h0315);
-    if (coarse !== 6'd21 || fine !== 8'd12 || prop !== 8'h0f) begin
-      $display("codes off: %0d %0d %h", coarse, fine, prop);
+    // case setup
+    next_token(token);
+    if (token != "setup") $fatal(1, "%s does not begin with a setup line", signs_path);
+    for (int i = 0; i < 5; i++) begin
+      next_token(token);
+      setup[i] = hex_word(token);
+    end
+    if ((setup[4] & 16'h0007) != 16'h0007) $fatal(1, "setup CTRL %h is no warm start", setup[4]);
+    write_register(3'd1, setup[0]);
+    write_register(3'd2, setup[1]);
+    write_register(3'd3, setup[2]);
+    write_register(3'd4, setup[3]);
+    expect_register(3'd4, setup[3] & 16'h3fff);
+    if (coarse !== setup[3][5:0] || fine !== setup[3][13:6] || prop !== 8'h01
+        || div_rst_n !== 1'b0) begin
+      $display("codes off: %0d %0d %h %b", coarse, fine, prop, div_rst_n);
       failures++;
     end
 
     // warm start
     @(negedge clk);
+    control   = setup[4];
     reg_addr  = 3'd0;
-    reg_wdata = 16'h0007;
+    reg_wdata = control;
     reg_we    = 1'b1;
     @(posedge clk);
     #1;
@@ -145,53 +193,48 @@ module filter_tb;
     #1;
     print_row(0, "-");
 
-    // sign sequence
+    // A hold, free, manual or auto line writes CTRL on the edge that reads the next decision,
+    // so it acts from the decision after that one.
     cycle = 0;
-    while (!$feof(signs_file)) begin
-      scanned = $fscanf(signs_file, " %d", sign_value);
-      if (scanned == 1) begin
-        if (sign_value !== 0 && sign_value !== 1) $fatal(1, "bad sign %0d", sign_value);
+    control_pending = 1'b0;
+    next_token(token);
+    while (token != "") begin
+      if (token == "hold" || token == "free" || token == "manual" || token == "auto") begin
+        if (token == "hold") control = control | 16'h0008;
+        else if (token == "free") control = control & ~16'h0008;
+        else if (token == "manual") control = control & ~16'h0002;
+        else control = control | 16'h0002;
+        control_pending = 1'b1;
+      end else if (token == "0" || token == "1") begin
         cycle++;
         @(negedge clk);
-        early = sign_value[0];
+        early = token == "1";
+        if (control_pending) begin
+          reg_addr  = 3'd0;
+          reg_wdata = control;
+          reg_we    = 1'b1;
+        end
         @(posedge clk);
         #1;
-        print_row(cycle, sign_value ? "1" : "0");
-      end else if (scanned != -1 && !$feof(signs_file)) begin
-        $fatal(1, "unreadable sign after cycle %0d", cycle);
+        reg_we = 1'b0;
+        control_pending = 1'b0;
+        print_row(cycle, token);
+      end else begin
+        $fatal(1, "unreadable token '%s' after cycle %0d", token, cycle);
       end
+      next_token(token);
     end
     $fclose(signs_file);
     if (cycle == 0) $fatal(1, "no signs read from %s", signs_path);
+    if (control_pending) $fatal(1, "%s ends with a CTRL write", signs_path);
 
-    // hold keeps the codes at the integral whatever the detector says
-    reg_addr = 3'd6;
-    #0.1;
-    held_fine = reg_rdata[13:6];
-    write_register(3'd0, 16'h000f);
-    repeat (6) begin
-      @(negedge clk);
-      early = ~early;
-      @(posedge clk);
-      #1;
-      if (bank_coarse !== 6'd21 || bank_fine !== held_fine || bank_prop !== 8'h0f
-          || state !== 3'd4) begin
-        $display("hold: codes %0d %0d %h state %0d, expected fine %0d", bank_coarse, bank_fine,
-                 bank_prop, state, held_fine);
-        failures++;
-      end
-    end
-
-    // disable returns to the manual codes
+    // off, start and manual give the manual codes and hold the divider in reset
     write_register(3'd0, 16'h0000);
-    @(posedge clk);
-    #1;
-    if (bank_coarse !== 6'd21 || bank_fine !== 8'd12 || bank_prop !== 8'h0f || state !== 3'd0
-        || locked !== 1'b0) begin
-      $display("off: codes %0d %0d %h state %0d locked %b", bank_coarse, bank_fine, bank_prop,
-               state, locked);
-      failures++;
-    end
+    expect_manual(3'd0);
+    write_register(3'd0, 16'h0003);
+    expect_manual(3'd2);
+    write_register(3'd0, 16'h0001);
+    expect_manual(3'd1);
 
     $display("failures = %0d", failures);
     $finish;

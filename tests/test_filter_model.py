@@ -1,0 +1,200 @@
+import os
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model.filter import ACQUIRE, TRACK, LoopFilter, thermometer
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SOURCE = Path(os.environ.get("PLL_CTRL_SOURCE", ROOT / "rtl" / "pll_ctrl.sv"))
+
+SEED = 5
+CYCLES = 10_000
+ROW_WORDS = 7
+
+# register writes by cycle: address, data
+WRITES = {
+    2: (1, 0x0102),     # GEAR_ACQ alpha 2 beta 16
+    3: (2, 0x0045),     # GEAR_TRK alpha 5 beta 4
+    4: (3, 0x0085),     # LOCK_CFG window 32 threshold 8
+    5: (4, 120 << 6 | 30),
+    6: (0, 0x0001),     # manual
+    12: (0, 0x0007),    # warm start from manual
+    3000: (0, 0x000f),
+    3150: (0, 0x0007),
+    4000: (0, 0x0001),  # back to manual from tracking
+    4004: (0, 0x0007),
+    4020: (0, 0x0001),  # and from the middle of a lock window
+    4024: (0, 0x0007),
+    5000: (0, 0x0000),
+    5002: (3, 0x028b),  # window 2048 threshold 40
+    5003: (1, 0x0093),  # alpha 3 beta 9
+    5004: (2, 0x0016),  # alpha 6 beta 1
+    5005: (4, 150 << 6 | 12),
+    5006: (0, 0x0003),  # start, which holds the manual codes
+    5010: (0, 0x0001),
+    5014: (0, 0x000f),  # warm start with hold
+    5060: (0, 0x0007),
+    9500: (0, 0x000f),
+    9600: (0, 0x0007),
+}
+# frequency wanted by the loop, in fine LSB, from each cycle on
+TARGETS = {0: 117.3, 5000: 146.6}
+NOISE = 0.4
+
+
+def stimulus():
+    """Decisions of a sampled loop around the model, and the writes, one tuple a cycle.
+
+    The phase moves each cycle by the distance of the applied code (fine plus an eighth of an
+    LSB a unit) from the target, plus white noise, and the detector reads its sign.
+    """
+    generator = random.Random(SEED)
+    model = LoopFilter()
+    lines, target, phase, detector, applied = [], TARGETS[0], 0.0, 0, None
+    for cycle in range(CYCLES):
+        target = TARGETS.get(cycle, target)
+        write = WRITES.get(cycle)
+        lines.append((detector, write))
+        codes = model.step(detector)
+        if write:
+            model.write(*write)
+
+        # the divider is held in reset while div_rst_n is low, so the detector reads late
+        if applied is None or not applied.div_rst_n:
+            phase, decision = -0.5, 0
+        else:
+            phase += target - (applied.fine + applied.prop_units / 8) + generator.gauss(0, NOISE)
+            decision = int(phase > 0)
+        applied, detector = codes, decision
+    return lines
+
+
+def write_stimulus(path, lines):
+    text = []
+    for early, write in lines:
+        address, data = write if write else (0, 0)
+        text.append(f"{early} {int(write is not None)} {address} {data:04x}")
+    path.write_text("\n".join(text) + "\n")
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def simulate(folder, stimulus_path):
+    binary = folder / "filter_model_tb.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), str(SOURCE),
+                    str(CASES / "filter_model_tb.sv")], check=True, capture_output=True,
+                   text=True, timeout=120)
+    return subprocess.run([tool("vvp"), "-n", str(binary), f"+stimulus={stimulus_path}"],
+                          capture_output=True, text=True, timeout=600)
+
+
+def parse(text):
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["row"]:
+            if len(words) != ROW_WORDS + 1:
+                raise ValueError(f"unparsed row: {line!r}")
+            cycle, coarse, fine, prop, div_rst_n, state, locked = words[1:]
+            rows.append((int(cycle), int(coarse), int(fine), int(prop, 16), int(div_rst_n),
+                         int(state), int(locked)))
+    return rows
+
+
+def model_rows(lines):
+    model = LoopFilter()
+    rows = []
+    for cycle, (early, write) in enumerate(lines):
+        codes = model.step(early)
+        if write:
+            model.write(*write)
+        rows.append((cycle, codes.coarse, codes.fine, thermometer(codes.prop_units),
+                     int(codes.div_rst_n), codes.state, int(codes.locked)))
+    return rows
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("filter_model")
+    lines = stimulus()
+    path = folder / "stimulus.txt"
+    write_stimulus(path, lines)
+    result = simulate(folder, path)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    return lines, parse(result.stdout), model_rows(lines)
+
+
+def test_logic_matches_model_every_cycle(runs):
+    _, logic, model = runs
+    assert len(logic) == CYCLES, f"{len(logic)} rows from the logic, {CYCLES} expected"
+    names = ("cycle", "coarse", "fine", "prop", "div_rst_n", "state", "locked")
+    for got, want in zip(logic, model):
+        if got != want:
+            differences = {name: (a, b) for name, a, b in zip(names, got, want) if a != b}
+            pytest.fail(f"cycle {want[0]}: logic against model {differences}")
+
+
+def test_sequence_covers_both_gears_hold_and_signs(runs):
+    lines, _, model = runs
+    states = [row[5] for row in model]
+    changes = [cycle for cycle in range(1, CYCLES)
+               if states[cycle - 1] == ACQUIRE and states[cycle] == TRACK]
+    assert len(changes) == 3, changes
+    assert changes[0] < 3000 and 4024 < changes[1] < 5000 and 5060 < changes[2] < 9500, changes
+
+    held = {states[cycle] for cycle in range(CYCLES) if lines[cycle][1] is None
+            and any(start < cycle <= stop for start, stop in ((3000, 3150), (5014, 5060),
+                                                              (9500, 9600)))}
+    assert held == {ACQUIRE, TRACK}, held
+
+    decisions = [early for early, _ in lines]
+    tracking = [lines[cycle][0] for cycle in range(CYCLES) if states[cycle - 1] == TRACK]
+    assert 0.3 < sum(decisions) / CYCLES < 0.7
+    assert 0.3 < sum(tracking) / len(tracking) < 0.7
+
+
+def test_prop_units_span_the_bank(runs):
+    _, _, model = runs
+    units = {row[3] for row in model}
+    assert units == {thermometer(count) for count in range(9)}, sorted(units)
+
+
+def test_missing_stimulus_fails(tmp_path):
+    result = simulate(tmp_path, tmp_path / "absent.txt")
+    assert result.returncode != 0
+
+
+def test_garbled_stimulus_fails(tmp_path):
+    path = tmp_path / "stimulus.txt"
+    path.write_text("0 0 0 0000\n1 0 x 0000\n")
+    result = simulate(tmp_path, path)
+    assert result.returncode != 0
+
+
+def test_short_stimulus_line_fails(tmp_path):
+    path = tmp_path / "stimulus.txt"
+    path.write_text("0 0 0 0000\n1 0\n")
+    result = simulate(tmp_path, path)
+    assert result.returncode != 0
+
+
+def test_garbled_row_is_not_parsed():
+    with pytest.raises(ValueError):
+        parse("row 3 21 9 0f 1 4\n")
+
+
+def test_model_rejects_a_field_that_does_not_fit():
+    with pytest.raises(ValueError):
+        LoopFilter(beta_trk=8)
+    with pytest.raises(ValueError):
+        LoopFilter().step(2)
