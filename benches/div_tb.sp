@@ -20,7 +20,12 @@ rtankn srcn inn 200
 vsensep sensep inp 0
 
 xbuffer inp inn clk vdd_buf vss div_buf
-xdivider clk d8 out outb vdd_div vss div32
+* Hold the reset for the first ns. With it released at the operating point, the dynamic nodes
+* have no unique solution and the ff_cold operating point failed every stepping method.
+vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
+rreset reset_source rst_n 1k
+
+xdivider clk rst_n d8 out outb vdd_div vss div32
 
 * detector inputs and the counter clock pin, as kit MIM of about 3 fF
 xloadp out vss sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22

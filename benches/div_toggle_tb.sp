@@ -9,12 +9,16 @@ first divider stage toggle frequency
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
+* reset held only through the operating point, as in div_tb
+vreset reset_source 0 pwl(0 0 50p 0 100p {vdd})
+rreset reset_source rst_n 1k
+
 * rail-to-rail clock with real edges through a 50 ohm source
 vclock src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 rsource src clk 50
 
-xfirst clk q1 qb1 vdd vss div2_tspc
-xsecond q1 q2 qb2 vdd vss div2_tspc
+xfirst clk rst_n q1 qb1 vdd vss div2_tspc
+xsecond q1 rst_n q2 qb2 vdd vss div2_tspc
 
 * the same stage behind div_buf, from a 0.5 V peak tank stand-in through 200 ohm a side
 vtankp tankp 0 sin({vdd/2} 0.5 {fin})
@@ -22,8 +26,8 @@ vtankn tankn 0 sin({vdd/2} -0.5 {fin})
 rtankp tankp inp 200
 rtankn tankn inn 200
 xbuffer inp inn bclk vdd vss div_buf
-xbuffered bclk b1 bb1 vdd vss div2_tspc
-xbufferedload b1 b2 bb2 vdd vss div2_tspc
+xbuffered bclk rst_n b1 bb1 vdd vss div2_tspc
+xbufferedload b1 rst_n b2 bb2 vdd vss div2_tspc
 
 * wire estimates as in div32
 cwire_clk clk vss 4f

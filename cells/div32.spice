@@ -1,11 +1,11 @@
-.subckt div32 clk d8 out outb vdd vss
+.subckt div32 clk rst_n d8 out outb vdd vss
 
 * five toggle stages
-xstage1 clk q1 qb1 vdd vss div2_tspc
-xstage2 q1 q2 qb2 vdd vss div2_tspc
-xstage3 q2 d8 qb3 vdd vss div2_tspc
-xstage4 d8 q4 qb4 vdd vss div2_tspc
-xstage5 q4 q5 qb5 vdd vss div2_tspc
+xstage1 clk rst_n q1 qb1 vdd vss div2_tspc
+xstage2 q1 rst_n q2 qb2 vdd vss div2_tspc
+xstage3 q2 rst_n d8 qb3 vdd vss div2_tspc
+xstage4 d8 rst_n q4 qb4 vdd vss div2_tspc
+xstage5 q4 rst_n q5 qb5 vdd vss div2_tspc
 
 * complementary outputs
 xoutput q5 out outb vdd vss div_out
@@ -19,5 +19,6 @@ cw_q4 q4 vss 3f
 cw_q5 q5 vss 2f
 cw_out out vss 5f
 cw_outb outb vss 5f
+cw_rst rst_n vss 4f
 
 .ends div32

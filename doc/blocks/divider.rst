@@ -8,6 +8,12 @@ stages and delivers it as the complementary pair out and outb. The third stage's
 brought out as d8 (400 MHz at lock), which the band search counts. ``div_buf`` is not part of
 ``div32``, so the parent that joins them carries the wire between them.
 
+``div32`` has an active-low reset, ``rst_n``. While it is low, every stage holds q high with
+the input clock running, and the logic releases it on a reference edge when acquisition
+starts. The first rising edge of out then follows the 32nd clk edge after the release by the
+divider's own delay, so the first phase error of the loop is set by design rather than by the
+tank's start-up.
+
 Every figure on this page comes from schematic simulations in ngspice with the kit's models.
 
 Ports
@@ -23,14 +29,14 @@ Ports
      - inp inn out vdd vss
      - AC-coupled self-biased inverter pair, rail-to-rail clock on out, in phase with inp
    * - ``div2_tspc``
-     - clk q qb vdd vss
-     - TSPC divide-by-2, toggles on the rising edge of clk
+     - clk rst_n q qb vdd vss
+     - TSPC divide-by-2, toggles on the rising edge of clk, q held high while rst_n is low
    * - ``div_out``
      - in out outb vdd vss
      - phase splitter, out in phase with in and outb its complement
    * - ``div32`` (parent)
-     - clk d8 out outb vdd vss
-     - five ``div2_tspc`` in series and one ``div_out``
+     - clk rst_n d8 out outb vdd vss
+     - five ``div2_tspc`` in series sharing rst_n, and one ``div_out``
 
 Input buffer
 ------------
@@ -55,13 +61,41 @@ face the gate node rather than the tank.
 Toggle stage
 ------------
 
-``div2_tspc`` is a nine-transistor true single-phase flip-flop whose output node x3 is fed back
-to its data input. The input latch (mp1, mp2, mn1) is transparent while clk is low, the
+``div2_tspc`` is built around a nine-transistor true single-phase flip-flop whose output node
+x3 is fed back to its data input. The input latch (mp1, mp2, mn1) is transparent while clk is low, the
 precharged stage (mp3, mn2, mn3) evaluates on the rising edge, and the output stage (mp4, mn4,
 mn5) writes the inverted state to x3. Because x3 is a dynamic node while clk is low, it carries
 only a 0.5/0.84 µm inverter, which makes qb. A 1/2 µm inverter makes q from qb and clocks the
 next stage. All five stages of ``div32`` use the same cell, so the later stages are larger
 than they need to be.
+
+Reset
+-----
+
+Each stage inverts ``rst_n`` locally into ``reset``. While ``reset`` is high, mnr holds x2 low
+and mpr, which sits in series with the precharge device mp3, cuts the precharge. With x2 low,
+mp4 holds x3 high and mn5 is off, and x3 high holds x1 low through mn1 with mp1 off. Every
+storage node is driven in both clock phases, no two devices fight, and the stage
+draws no static current. Only the internal stack nodes (n1 to n4), which drive no gate, float
+for part of a cycle. The held state (x1 low, x2 low, x3 and q high) is the state a stage is in
+just after a rising clk edge. A stage released with clk high therefore does nothing until its
+clk falls and rises again, and a stage released with clk low precharges x2 and toggles on the
+next rising edge.
+
+The five q outputs form a ripple counter in which each stage toggles on the rising edge of the
+one before it, and out rises when the count wraps. With every q high at release, the count is
+at its start, so out falls after 16 clk edges and rises after 32. d8 (stage 3's q) is high
+during reset, falls after 4 edges and rises after 8. Stages 2 to 5 see a static high clock
+during reset, and the first rising edge of q1 comes one input cycle after the first edge that
+stage 1 takes, so the skew of ``rst_n`` along the five stages only has to stay well below one
+input cycle. Stage 1 alone sets the phase. When the release meets a rising clk edge, x2 is only
+partly precharged and the first toggle of q1 can come up to 254 ps late (tt), but it resolves
+before the next clk edge and the count is not disturbed.
+
+The release is driven by a kit flip-flop clocked by the reference and a kit buffer
+(``sky130_fd_sc_hd__dfxtp_1`` and ``sky130_fd_sc_hd__buf_2`` in ``div_reset_tb``). ``rst_n``
+presents 12.0 to 12.1 fF at the ``div32`` port, which includes the 4 fF wire estimate along the
+stages (``div_reset_tb``, schematic, all corners).
 
 Parent and output splitter
 --------------------------
@@ -70,8 +104,8 @@ In ``div32`` each stage is clocked by the previous stage's q, d8 is stage 3's q,
 q drives ``div_out``. ``div_out`` makes out through two inverters and outb through an always-on
 pass gate and one inverter, with a cross-coupled pair (0.6/1.0 µm) between the two middle
 nodes. The 3/1.3 µm output inverters drive the detector input and its wire. The parent
-carries wire estimates as plain capacitors (cw_clk 4 fF, cw_q1, cw_q2, cw_q4 3 fF, cw_q5 2 fF,
-cw_d8, cw_out, cw_outb 5 fF), which are removed once the block is drawn.
+carries wire estimates as plain capacitors (cw_clk, cw_rst 4 fF, cw_q1, cw_q2, cw_q4 3 fF,
+cw_q5 2 fF, cw_d8, cw_out, cw_outb 5 fF), which are removed once the block is drawn.
 
 Devices
 -------
@@ -115,6 +149,12 @@ All devices have L = 0.15 µm. Widths are in µm.
    * - mp3 / mn2, mn3
      - 1.5 / 2.0, 2.0
      - precharge and stacked evaluate
+   * - mpr
+     - 3.0
+     - cuts the precharge in reset, wide to keep the stack fast
+   * - mnr
+     - 0.42
+     - holds x2 low in reset, minimum to keep x2 light
    * - mp4 / mn4, mn5
      - 2.0 / 2.0, 2.0
      - output stage, stacked pull-down
@@ -124,6 +164,9 @@ All devices have L = 0.15 µm. Widths are in µm.
    * - mn7/mp7
      - 1.0 / 2.0
      - next stage's clock
+   * - mni/mpi
+     - 0.42 / 0.84
+     - reset inverter, static load, small input
 
 .. list-table:: ``div_out``
    :header-rows: 1
@@ -151,28 +194,50 @@ Testbenches
 through 200 Ω a side, with 0.5 V and then 0.8 V peak a side in the same ngspice process. The
 buffer clocks ``div32``. out and outb are each loaded by a 3 fF MIM capacitor in place of the
 detector's input pair, which was not available, and d8 by another in place of the counter's
-clock pin. The buffer and the divider have separate supplies. The run is 50 ns with a 6.25 ps
-step (50 points a cycle), and everything is measured after 18 ns over two periods of out.
-Skew is the time from out crossing vdd/2 to outb crossing vdd/2 in the opposite direction, for
-the rising and the falling edge of out. Rise and fall times are 10 to 90 %.
+clock pin. The buffer and the divider have separate supplies. ``rst_n`` is held low through the
+operating point and released at 1 ns through 1 kΩ
+(``doc/failures/div_reset_operating_point.md``). The run is 50 ns with a 6.25 ps step (50
+points a cycle), and everything is measured after 18 ns over two periods of out. Skew is the
+time from out crossing vdd/2 to outb crossing vdd/2 in the opposite direction, for the rising
+and the falling edge of out. Rise and fall times are 10 to 90 %.
 
 ``benches/div_toggle_tb.sp`` steps the input frequency with ``alterparam`` in one ngspice
 process, at 0.2 GHz and then from 3.0 to 6.0 GHz in 0.25 GHz steps, each for 40 input cycles.
 Two copies of the first stage run side by side, each loaded by a second stage and the parent's
 wire estimates. One is clocked by a 30 ps-edge rail-to-rail pulse through 50 Ω. The other is
-clocked by ``div_buf`` from a 0.5 V peak sine through 200 Ω a side. A step passes when the
-stage output shows exactly 10 periods in 20 input cycles (the measured ratio within 0.01 of 2,
-where one missed edge shifts it by 0.1) and swings below 10 % and above 90 % of vdd. The
-highest toggle frequency is the last step of the unbroken passing run from 3.0 GHz. The
-0.2 GHz step checks that the dynamic nodes hold at the clock rate of the fifth stage.
+clocked by ``div_buf`` from a 0.5 V peak sine through 200 Ω a side. ``rst_n`` is released at
+50 ps. A step passes when the stage output shows exactly 10 periods in 20 input cycles (the
+measured ratio within 0.01 of 2, where one missed edge shifts it by 0.1) and swings below 10 %
+and above 90 % of vdd. The highest toggle frequency is the last step of the unbroken passing
+run from 3.0 GHz. The 0.2 GHz step checks that the dynamic nodes hold at the clock rate of the
+fifth stage.
+
+``benches/div_reset_tb.sp`` clocks ``div32`` from ``div_buf`` and the same 0.5 V peak tank
+stand-in as ``div_tb``, with the same loads. A 100 MHz reference with 50 ps edges through 50 Ω
+clocks a kit ``sky130_fd_sc_hd__dfxtp_1``, whose D input rises 5 ns before the release edge at
+21 ns. Its Q drives a kit ``sky130_fd_sc_hd__buf_2``, a 20 fF wire estimate and ``rst_n``, so
+the divider is held in reset for about 20 ns with its clock running. The reference is shifted
+against the input clock in 16 steps over one input cycle, and then halved six times around the
+phase at which the first out edge moves by one input cycle, all in one ngspice process with
+``alterparam``. The delay is taken from the reference crossing vdd/2 at the flop's clock pin to
+the first rising crossing of out. A phase passes when:
+
+* q1, d8 and out stay above 90 % of vdd over the last 9 ns of the reset,
+* the first period holds 32 input cycles, counted from the second toggle of q1 to the first
+  out edge and compared with the same span one period later, and
+* the second period, between the first two out edges, holds 32 input cycles.
+
+A missing or extra edge moves either count by at least one. The input capacitance of
+``rst_n`` is the charge through a 0 V source at the ``div32`` port over 1.5 ns from the release
+edge, divided by vdd.
 
 Results
 -------
 
-Schematic figures from ``benches/div_tb.sp``. Where the two amplitudes differ, both are given
-as 0.5 V / 0.8 V peak.
+All figures are schematic. ``div_tb`` figures, where the two amplitudes differ, are given as
+0.5 V / 0.8 V peak.
 
-.. list-table::
+.. list-table:: ``div_tb``
    :header-rows: 1
 
    * - Figure
@@ -189,7 +254,7 @@ as 0.5 V / 0.8 V peak.
      - 2.500
    * - out duty (%)
      - 48.7
-     - 48.5
+     - 48.4
      - 48.9
    * - skew at out rising (ps)
      - 0.0
@@ -198,18 +263,18 @@ as 0.5 V / 0.8 V peak.
    * - skew at out falling (ps)
      - 2.0
      - 4.1
-     - -1.9
+     - -2.0
    * - out rise / fall time (ps)
      - 59 / 42
-     - 76 / 62
+     - 77 / 62
      - 47 / 31
-   * - ``div_buf`` out low / high (V)
+   * - ``div_buf`` out low / high at 0.5 V peak (V)
      - -0.04 / 1.89
-     - -0.03 / 1.81
+     - -0.04 / 1.81
      - -0.04 / 1.98
    * - ``div_buf`` out duty (%)
      - 48.1 / 47.8
-     - 50.9 / 49.7
+     - 51.0 / 49.7
      - 46.9 / 46.9
    * - ``div_buf`` supply current (mA)
      - 0.38 / 0.41
@@ -218,7 +283,7 @@ as 0.5 V / 0.8 V peak.
    * - ``div32`` supply current (mA)
      - 0.27
      - 0.27
-     - 0.27
+     - 0.28
    * - ``div_buf`` input capacitance, large signal (fF)
      - 0.7 / 1.5
      - 1.7 / 1.9
@@ -230,39 +295,103 @@ as 0.5 V / 0.8 V peak.
 
 The input capacitance, measured at inp, stays below 2 fF at every corner and amplitude, well
 within the 10 fF allowed on each tank node. The inn side is built identically and carries the
-same load. The parallel resistance of 11.5 kΩ or more per side is over 100
-times the tank's own parallel resistance (about 100 Ω per side at a Q of 10), so it lowers
-the tank Q by under 1 %.
+same load. The parallel resistance of 11.5 kΩ or more per side is over 100 times the tank's own
+parallel resistance (about 100 Ω per side at a Q of 10), so it lowers the tank Q by under 1 %.
+Every ``div_tb`` figure is within 1 ps, 0.1 % and 0.01 mA of the figure recorded before the
+reset was added.
 
-Schematic figures from ``benches/div_toggle_tb.sp``:
+.. list-table:: ``div_toggle_tb``
+   :header-rows: 1
 
-.. list-table::
+   * - Figure
+     - tt
+     - ss_hot
+   * - highest toggle frequency, first stage on the pulse clock (GHz)
+     - 6.0 or more
+     - 5.5
+   * - highest toggle frequency, first stage behind ``div_buf`` (GHz)
+     - 5.75
+     - 4.5
+   * - division at 0.2 GHz, both copies
+     - correct
+     - correct
+
+Behind ``div_buf`` at ss_hot the stage divides by 2.29 at 4.75 GHz and not at all from 5.0 GHz,
+so the buffered path toggles 0.9 GHz above 3.6 GHz. Before the reset was added it reached
+4.75 GHz at ss_hot and the top of the sweep at tt. At ss_hot the two reset devices cost about
+the same: a cell without mnr and a cell without mpr each reached 4.5 GHz, and only the cell
+without either reached 4.75 GHz. Neither a 5 µm mpr nor a 2 µm mp3 behind a 4 µm mpr
+recovered the step. "6.0 or more" means that the top of the sweep passed. The toggle bench
+was not rerun at ff_cold after the reset was added.
+
+.. list-table:: ``div_reset_tb``, 22 release phases a corner
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-   * - highest toggle frequency, first stage on the pulse clock (GHz)
-     - 6.0 or more
-     - 5.0
-     - 6.0 or more
-   * - highest toggle frequency, first stage behind ``div_buf`` (GHz)
-     - 6.0 or more
-     - 4.75
-     - 6.0 or more
-   * - division at 0.2 GHz, both copies
-     - correct
-     - correct
-     - correct
+   * - reference edge to ``rst_n`` at the ``div32`` port (ps)
+     - 361
+     - 482
+     - 289
+   * - reference edge to first out rising edge (ns)
+     - 11.295 to 11.607
+     - 11.806 to 12.118
+     - 10.959 to 11.271
+   * - first out edge after the next reference edge (ns)
+     - 1.30 to 1.61
+     - 1.81 to 2.12
+     - 0.96 to 1.27
+   * - spread over release phase (ps)
+     - 312
+     - 312
+     - 312
+   * - input cycles in the first and second periods
+     - 32 and 32
+     - 32 and 32
+     - 32 and 32
+   * - latest first toggle of q1 (ps)
+     - 254
+     - 240
+     - 207
+   * - ``rst_n`` input capacitance at the ``div32`` port (fF)
+     - 12.0
+     - 12.1
+     - 12.1
 
-At ss_hot the stage on the pulse clock still divides at 5.25 GHz, but its output no longer
-reaches 90 % of vdd. Behind ``div_buf`` it stops dividing at 5.0 GHz, so the buffered path
-toggles 1.15 GHz above 3.6 GHz at ss_hot. "6.0 or more" means that the top of the sweep
-passed.
+The delay falls linearly with the release phase and jumps back by one input cycle where the
+release meets a clk edge, so the spread at each corner is one input cycle. Over the three
+corners the first out edge comes 0.96 to 2.12 ns after the reference edge one period after
+the release. The detector decides 28 to 45 ps after its clock crossing, so the start error of
+the loop is that much smaller. About 0.3 to 0.5 ns of it is the flop and buffer, and the rest
+is the divider's own delay from clk to out and the wait for the first clk edge.
 
-CPU time of the final tt runs (user seconds from ``/usr/bin/time``, model loading included):
-``div_tb`` 20.8 s for both amplitudes, ``div_toggle_tb`` 43.5 s for all 14 steps.
+CPU time
+--------
+
+User seconds from ``/usr/bin/time`` for a whole run, model loading included, on a machine
+shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``div_tb``, both amplitudes
+     - 13.9
+     - 13.1
+     - 13.9
+   * - ``div_toggle_tb``, 14 steps
+     - 20.2
+     - 19.0
+     - not run
+   * - ``div_reset_tb``, 22 phases
+     - 216
+     - 209
+     - 232
 
 Not run
 -------
@@ -270,8 +399,11 @@ Not run
 - The detector's real input pair loads out and outb only as a 3 fF capacitor each. The
   skew and edge figures must be rerun with a copy of the ``bbpd_saff`` input pair.
 - ``div_buf`` was driven by a sine through 200 Ω, not by the DCO tank, so the frequency pull
-  of its input capacitance on the tank was not simulated.
+  of its input capacitance on the tank was not simulated. The reset bench uses the same
+  stand-in, so the tank's own phase at release was not simulated either.
+- The reset was not simulated inside ``pll_analog`` or the closed loop, and its assertion
+  while the divider runs was not checked for edges at out.
 - No mismatch run and no extracted netlist. Supply noise and jitter of the divider path were
   not simulated.
-- The operating point at ff_cold needs source stepping after dynamic gmin stepping fails.
-  ngspice reports it as a warning and the transient runs normally.
+- The operating point at ff_cold needs dynamic gmin stepping. ngspice reports it as a note and
+  the transient runs normally.
