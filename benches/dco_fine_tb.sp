@@ -42,9 +42,9 @@ vp7 p7 0 {(prop>7)*vdd}
 
 xdco outp outn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 en vdd vss dco
 
-* divider and output buffer inputs
-xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* inputs of div_buf and clk_buf, about 6 fF a side
+xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
 * preset at the oscillating common mode; the offset across the coil sets its starting
 * current, which brings the tank close to its steady amplitude in the first cycles
@@ -56,13 +56,12 @@ set numdgt=10
 setplot new
 set results = $curplot
 
-* five settings in each band
+* four fine codes in each band, proportional bank at mid
 foreach coarse 0 27
   alterparam coarse = $coarse
-  foreach setting 1 2 3 4 5
+  foreach setting 1 2 3 4
     if $setting = 1
       alterparam fine = 128
-      alterparam prop = 4
     end
     if $setting = 2
       alterparam fine = 127
@@ -72,10 +71,6 @@ foreach coarse 0 27
     end
     if $setting = 4
       alterparam fine = 255
-    end
-    if $setting = 5
-      alterparam fine = 128
-      alterparam prop = 5
     end
     reset
     tran 2p 30n 0 2p
@@ -100,8 +95,7 @@ foreach coarse 0 27
   let fine_range = freq3 - freq4
   let lsb_mean = fine_range / 255
   let carry_step = freq2 - freq1
-  let prop_unit = freq1 - freq5
-  print fine_mid fine_range lsb_mean carry_step prop_unit
+  print fine_mid fine_range lsb_mean carry_step
 end
 .endc
 .end

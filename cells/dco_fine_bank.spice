@@ -48,10 +48,10 @@ xminvp7 sd7 f7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 xminvn7 sd7 f7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sd line driver
 
 * proportional bank divider
-xcpa outp pa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ quarter-lsb divider
-xcpb outn pb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ quarter-lsb divider
-xcqa pa vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ quarter-lsb divider
-xcqb pb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ quarter-lsb divider
+xcpa outp pa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ eighth-lsb divider
+xcpb outn pb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ eighth-lsb divider
+xcqa pa vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ eighth-lsb divider
+xcqb pb vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ eighth-lsb divider
 xrpa pa vdd vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 xrpb pb vdd vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 

@@ -54,10 +54,15 @@ anti-parallel 7.6 µm plates across the tank (240 fF differential) set the top b
 Each integral bit is one inversion-mode nfet_01v8 varactor per side, 0.42 µm wide times 2^k, with
 its gate on a common node behind a 10.2 µm series MIM (214 fF). The gate node is biased to vdd
 through a resistor, and a local inverter drives the source and drain of both sides' varactors.
-A bit at 1 pulls source and drain low, the channel inverts and the capacitance rises. Each
-proportional unit is one minimum varactor per side on a second gate node, which sits between a
-2 µm series MIM (9 fF) and a 2.85 µm shunt MIM (18 fF) to vss, so one unit moves the tank by
-about a quarter of an LSB.
+A bit at 1 pulls source and drain low, the channel inverts and the capacitance rises.
+
+Each proportional unit is one minimum varactor per side on a second gate node (pa, pb), driven
+like an integral bit. The node sits between a 2 µm series MIM (9.2 fF) and a 3.8 µm shunt MIM
+(31 fF) to vss and is biased to vdd through the same resistor as the integral node (about
+11 kΩ, a time constant near 0.5 ns). The divider passes about a fifth of the varactor's swing
+to the tank, so one unit moves the tank by about an eighth of a fine LSB near 3.2 GHz. Every
+unit that is on adds capacitance to the node, so the next one moves the tank slightly less, and
+the step falls by about 10 % from the first unit to the eighth.
 
 The coil is a pi model: 1.13 Ω, 1.5 nH and 1.13 Ω in series between the tank nodes, and at each
 end 150 fF to a 287 Ω substrate resistor. Its differential Q is 9.7 at 2.89 GHz, 10.0 at
@@ -104,12 +109,15 @@ Devices
    * - integral series MIM
      - 10.2 x 10.2
      - LSB of 60 to 95 kHz near 3.2 GHz
+   * - proportional varactors
+     - W 0.42, L 0.15, one a side per unit
+     - smallest varactor of the kit
    * - proportional series and shunt MIM
-     - 2 x 2 and 2.85 x 2.85
-     - unit about a quarter of an LSB
+     - 2 x 2 and 3.8 x 3.8
+     - unit of 7 to 10 kHz, about an eighth of an LSB
    * - varactor gate resistors
      - res_high_po 0.35 x 10
-     - gate bias settles in about 6 ns
+     - gate bias settles in about 6 ns (integral) and 0.5 ns (proportional)
 
 The pair widths and the tail current are the map's. The tail width was first scaled from the
 1.0 nH design by the ratio of the currents and came out at 4.36 mA in the operating point, so it
@@ -165,9 +173,12 @@ the varactors.
 Testbenches
 -----------
 
-All three are plain decks run with ``python3 benches/spice.py benches/NAME.sp --corner CORNER``.
-They drive the code bits from vdd or ground, load each tank node with a 3 x 3 µm MIM (20 fF) to
-vss for the divider and output buffer inputs, and use trap integration.
+All four are plain decks run with ``python3 benches/spice.py benches/NAME.sp --corner CORNER``.
+They drive the code bits from vdd or ground and use trap integration. ``dco_start_tb.sp`` and
+``dco_margin_tb.sp`` load each tank node with a 3 x 3 µm MIM (20 fF) to vss for the divider and
+output buffer inputs. ``dco_fine_tb.sp`` and ``dco_prop_tb.sp`` use the load of the ``dco``
+bench, a 1.7 x 1.7 µm MIM (about 6 fF), which is the input capacitance of ``div_buf`` and
+``clk_buf`` at their bias point.
 
 ``dco_start_tb.sp`` raises en at 0.2 ns through 50 Ω with a 30 ps edge and starts the tank from a
 10 mV imbalance. It runs 60 ns at 5 ps steps for coarse codes 0, 32 and 63 with the fine code at
@@ -175,25 +186,50 @@ vss for the divider and output buffer inputs, and use trap integration.
 amplitude and supply current are taken over 45 to 60 ns, and the start-up time is the time at
 which the differential swing first reaches 90 % of its final value.
 
-``dco_fine_tb.sp`` measures the fine and proportional steps in coarse bands 27 (3.2 GHz) and 0
-(top band) in one ngspice process, with ``alterparam`` and ``reset`` between runs. Each run is
-30 ns at 2 ps steps, with the tank preset at 1.15 V and 1.06 V, near its steady common mode of
-1.10 V and its swing, and the frequency is the mean over rising zero crossings 60 to 90 of
-outp - outn. The settings are fine 128, 127, 0 and 255 with four proportional units, and fine
-128 with five. Differences between settings share the time step, so the frequency warping of
-trap integration cancels from the steps.
+``dco_fine_tb.sp`` measures the fine steps in coarse bands 27 and 0 (top band) in one ngspice
+process, with ``alterparam`` and ``reset`` between runs. Each run is 30 ns at 2 ps steps, with
+the tank preset at 1.15 V and 1.06 V, near its steady common mode of 1.10 V and its swing, and
+the frequency is the mean over rising zero crossings 60 to 90 of outp - outn. The settings are
+fine 128, 127, 0 and 255 with four proportional units. Differences between settings share the
+time step, so the frequency warping of trap integration cancels from the steps.
+
+``dco_prop_tb.sp`` measures the proportional unit and the mean fine LSB in the band nearest
+3.2 GHz. Each code line is driven through about 1 kΩ of res_high_po, as in the ``dco`` bench.
+The deck first runs bands 20 to 31 for 40 ns at fine code 128 with four units and keeps the band
+whose frequency over 40 cycles after 20 ns is nearest 3.2 GHz, as the band search does. In that
+band it runs 0 to 8 units at fine code 128, then fine codes 0 and 255 with four units. Each of
+these runs lasts 1 µs from a preset tank, whose common mode is taken from the run before, and
+is written with ``wrdata`` from 200 ns on. The step is fixed at 6.25 ps. ``benches/period.py``
+then fits the period to every zero crossing of outp - outn in two windows of 399 ns:
+
+.. code-block:: sh
+
+   python3 benches/spice.py benches/dco_prop_tb.sp --corner tt --dir build/run/prop_tt
+   python3 benches/period.py build/run/prop_tt/prop_?.txt build/run/prop_tt/fine_0.txt \
+       build/run/prop_tt/fine_255.txt --start 201e-9 --length 399e-9 --step 6.25e-12
+
+Each crossing is the root of a cubic through the four nearest samples, and the fit has its own
+offset for rising and falling crossings. A crossing that is missing or extra stops the script
+with a non-zero exit. The frequency is corrected for the warping of trap at a fixed step h with
+f = tan(πf'h)/(πh). The script prints the frequency of each window, the spread between windows,
+the rms residual of the crossing times and the step from the file before. The unit is an eighth
+of f(0 units) - f(8 units), and the mean LSB is (f(fine 0) - f(fine 255))/255.
+
+At 6.25 ps a 3.2 GHz cycle is exactly 50 steps, and near 3.2 GHz the tank frequency can beat
+with the time grid. The beat shows as a residual of tens of fs or more, where a clean run has
+1 to 10 fs (``doc/failures/dco_prop_grid_beat.md``). The windows are long enough to span
+several beat periods, and every corner was also run at 6.195 ps, by changing the ``step``
+variable in a copy of the deck, to check the figures.
 
 ``dco_margin_tb.sp`` takes the operating point with en high and a 1 A differential AC current
 into the tank at the band frequency (3.5, 3.2 and 2.89 GHz for codes 0, 27 and 63). The pair's
 negative conductance is (gmn + gmp)/2, the tank loss is that plus the real part of the measured
 admittance, and the margin is their ratio.
 
-Two variants of ``dco_fine_tb.sp`` were run once and are not kept as testbenches. One steps the
-fine code through the carries 0 to 1, 63 to 64, 127 to 128, 191 to 192 and 254 to 255 in band 0
-(with the earlier preset of 1.19 V and 1.10 V). The other runs band 0 and band 27 with none and
-all eight proportional units, and the unit is an eighth of that difference. The single-unit
-figure of ``dco_fine_tb.sp`` was found to move by up to 4.1 kHz when only the preset changed, so
-the eight-unit figure is the one given for the proportional unit.
+A variant of ``dco_fine_tb.sp`` was run once and is not kept as a testbench. It steps the fine
+code through the carries 0 to 1, 63 to 64, 127 to 128, 191 to 192 and 254 to 255 in band 0
+(with the earlier preset of 1.19 V and 1.10 V, 20 fF loads and the quarter-LSB proportional
+divider).
 
 Results
 -------
@@ -239,7 +275,88 @@ Schematic simulations, fine code 128 and four proportional units on unless state
 The coarse range covers 3.12 to 3.28 GHz at every corner, with at least 187 MHz to spare at the
 top (ff_cold) and 202 MHz at the bottom (ff_cold).
 
-.. list-table:: Fine and proportional steps (``dco_fine_tb.sp`` and the eight-unit variant)
+.. list-table:: Proportional unit and mean fine LSB in the band nearest 3.2 GHz (``dco_prop_tb.sp``, schematic, 6.25 ps)
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Frequency, fine 128, 4 units
+     - Unit
+     - Mean LSB
+     - Unit in LSB
+   * - tt
+     - 27
+     - 3.20353 GHz
+     - 8.62 kHz
+     - 67.91 kHz
+     - 0.127
+   * - ss_hot
+     - 24
+     - 3.19861 GHz
+     - 8.44 kHz
+     - 73.05 kHz
+     - 0.116
+   * - ff_cold
+     - 28
+     - 3.19574 GHz
+     - 8.60 kHz
+     - 60.71 kHz
+     - 0.142
+
+The 6.195 ps runs gave the same units within 0.003 kHz and the same LSB within 0.06 kHz. The
+two windows of every 6.25 ps run agreed within 0.044 kHz. The unit runs at tt carry a beat with
+the time grid of about ±12 kHz (26 to 30 fs rms), and fine code 0 at ff_cold one of 144 fs rms.
+Every other run at 6.25 ps stays under 10 fs. The unit scales with the cube of the frequency,
+so it should change by under 1 % over the fine range of a band, which was not measured. The
+larger shunt MIM lowered the tank by 0.55 MHz (tt, band 27, no unit, 6.195 ps), so the band
+edges above, which were simulated with the quarter-LSB divider, move by less than their last
+digit.
+
+.. list-table:: Step of each proportional unit at fine code 128 (``dco_prop_tb.sp``, schematic, 6.25 ps)
+   :header-rows: 1
+
+   * - Units
+     - tt, band 27
+     - ss_hot, band 24
+     - ff_cold, band 28
+   * - 0 to 1
+     - 9.06 kHz
+     - 8.84 kHz
+     - 9.21 kHz
+   * - 1 to 2
+     - 9.01 kHz
+     - 8.72 kHz
+     - 9.02 kHz
+   * - 2 to 3
+     - 8.83 kHz
+     - 8.60 kHz
+     - 8.85 kHz
+   * - 3 to 4
+     - 8.69 kHz
+     - 8.49 kHz
+     - 8.67 kHz
+   * - 4 to 5
+     - 8.51 kHz
+     - 8.38 kHz
+     - 8.51 kHz
+   * - 5 to 6
+     - 8.44 kHz
+     - 8.27 kHz
+     - 8.33 kHz
+   * - 6 to 7
+     - 8.31 kHz
+     - 8.16 kHz
+     - 8.19 kHz
+   * - 7 to 8
+     - 8.11 kHz
+     - 8.06 kHz
+     - 8.02 kHz
+
+Each step at tt agrees with the 6.195 ps run within 0.07 kHz. The steps fall steadily from the
+first unit to the eighth and stay within ±8 % of the mean at every corner. Around the centres
+1, 3, 5 and 7 a step of one unit is 9.0, 8.8, 8.5 and 8.2 kHz at tt.
+
+.. list-table:: Fine steps (``dco_fine_tb.sp``, schematic, four proportional units)
    :header-rows: 1
 
    * - Figure
@@ -247,45 +364,37 @@ top (ff_cold) and 202 MHz at the bottom (ff_cold).
      - ss_hot
      - ff_cold
    * - band 27: frequency at fine 128
-     - 3.1968 GHz
-     - 3.1556 GHz
-     - 3.1988 GHz
+     - 3.2024 GHz
+     - 3.1619 GHz
+     - 3.2035 GHz
    * - band 27: fine range (0 to 255)
-     - 17.18 MHz
-     - 17.84 MHz
-     - 15.52 MHz
+     - 17.28 MHz
+     - 17.96 MHz
+     - 15.59 MHz
    * - band 27: mean LSB
-     - 67.4 kHz
-     - 70.0 kHz
-     - 60.9 kHz
+     - 67.8 kHz
+     - 70.4 kHz
+     - 61.1 kHz
    * - band 27: step 127 to 128
-     - 81.8 kHz
-     - 86.3 kHz
-     - 71.6 kHz
-   * - band 27: proportional unit (eighth of 0 to 8)
-     - 18.7 kHz (0.28 LSB)
-     - 17.0 kHz (0.24 LSB)
-     - 19.2 kHz (0.32 LSB)
+     - 82.0 kHz
+     - 90.0 kHz
+     - 71.8 kHz
    * - band 0: frequency at fine 128
-     - 3.5021 GHz
-     - 3.4877 GHz
-     - 3.4699 GHz
+     - 3.5094 GHz
+     - 3.4962 GHz
+     - 3.4759 GHz
    * - band 0: fine range
-     - 22.72 MHz
-     - 24.02 MHz
-     - 20.06 MHz
+     - 22.87 MHz
+     - 24.20 MHz
+     - 20.17 MHz
    * - band 0: mean LSB
-     - 89.1 kHz
-     - 94.2 kHz
-     - 78.7 kHz
+     - 89.7 kHz
+     - 94.9 kHz
+     - 79.1 kHz
    * - band 0: step 127 to 128
-     - 114.5 kHz
-     - 121.6 kHz
-     - 88.3 kHz
-   * - band 0: proportional unit (eighth of 0 to 8)
-     - 24.5 kHz
-     - 23.3 kHz
-     - 25.1 kHz
+     - 119.1 kHz
+     - 122.2 kHz
+     - 96.7 kHz
 
 .. list-table:: Steps at the carries in band 0 (carry variant of ``dco_fine_tb.sp``)
    :header-rows: 1
@@ -359,10 +468,18 @@ shared the machine.
      - 55 s
      - 44 s
      - 55 s
-   * - ``dco_fine_tb.sp`` (10 runs of 30 ns)
-     - 203 s
-     - 191 s
-     - 210 s
+   * - ``dco_fine_tb.sp`` (8 runs of 30 ns)
+     - 85 s
+     - 78 s
+     - 72 s
+   * - ``dco_prop_tb.sp`` (12 runs of 40 ns, 11 of 1 µs)
+     - 1451 s
+     - 1519 s
+     - 1446 s
+   * - ``dco_prop_tb.sp`` at 6.195 ps (same runs)
+     - 1439 s
+     - 1530 s
+     - 1457 s
    * - ``dco_margin_tb.sp``
      - 1.6 s
      - 1.4 s
@@ -371,10 +488,6 @@ shared the machine.
      - 193 s
      - 183 s
      - 188 s
-   * - eight-unit variant (4 runs of 30 ns)
-     - 90 s
-     - 74 s
-     - 80 s
 
 Not run and open
 ----------------
@@ -384,10 +497,11 @@ Not run and open
   above the 0.45 V that the divider and output buffer need, so a smaller tail could close the
   gap. This was not tried, because the tail is the map's.
 * At ff_cold the swing is 0.83 to 0.88 V a side, above the 0.5 to 0.8 V of the interface.
-* The proportional unit is 0.24 to 0.32 LSB in band 27 across the corners, and 25.1 kHz in band 0
-  at ff_cold, at the top of the 15 to 25 kHz window.
-* The mean LSB in band 0 at ss_hot is 94.2 kHz, near the 95 kHz top of the window, and in band
-  27 at ff_cold it is 60.9 kHz, near the bottom.
+* The proportional unit was measured only in the band nearest 3.2 GHz at each corner. Band 0
+  was not run with the present divider.
+* The unit is 0.142 LSB at ff_cold, above an eighth, because the LSB is smallest there.
+* The mean LSB in band 0 at ss_hot is 94.9 kHz, near the 95 kHz top of the window, and in band
+  27 at ff_cold it is 61.1 kHz, near the bottom.
 * Per-bit weights in the bottom and middle bands, the carries outside band 0 and the overlap of
   adjacent bands are left to the ``dco`` command bench, which was not run with this design.
 * The crossings of the ranges (slow and cold, fast and hot at low supply, passives against

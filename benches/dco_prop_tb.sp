@@ -1,0 +1,160 @@
+dco proportional unit and fine lsb in the band nearest 3.2 GHz
+.include header.spice
+.include cells/dco_core.spice
+.include cells/dco_fine_bank.spice
+.include cells/dco_bias.spice
+.include cells/dco.spice
+
+.param coarse=27 fine=128 prop=4
+.param c0={coarse-2*floor(coarse/2)} c1={floor(coarse/2)-2*floor(coarse/4)} c2={floor(coarse/4)-2*floor(coarse/8)}
+.param c3={floor(coarse/8)-2*floor(coarse/16)} c4={floor(coarse/16)-2*floor(coarse/32)} c5={floor(coarse/32)}
+.param f0={fine-2*floor(fine/2)} f1={floor(fine/2)-2*floor(fine/4)} f2={floor(fine/4)-2*floor(fine/8)}
+.param f3={floor(fine/8)-2*floor(fine/16)} f4={floor(fine/16)-2*floor(fine/32)} f5={floor(fine/32)-2*floor(fine/64)}
+.param f6={floor(fine/64)-2*floor(fine/128)} f7={floor(fine/128)}
+
+vsupply vdd 0 {vdd}
+vsupplyn vss 0 0
+ven en 0 {vdd}
+
+* code lines through about 1 kohm of kit poly, as from a kit buffer
+vc0 c0_drive 0 {c0*vdd}
+vc1 c1_drive 0 {c1*vdd}
+vc2 c2_drive 0 {c2*vdd}
+vc3 c3_drive 0 {c3*vdd}
+vc4 c4_drive 0 {c4*vdd}
+vc5 c5_drive 0 {c5*vdd}
+vf0 f0_drive 0 {f0*vdd}
+vf1 f1_drive 0 {f1*vdd}
+vf2 f2_drive 0 {f2*vdd}
+vf3 f3_drive 0 {f3*vdd}
+vf4 f4_drive 0 {f4*vdd}
+vf5 f5_drive 0 {f5*vdd}
+vf6 f6_drive 0 {f6*vdd}
+vf7 f7_drive 0 {f7*vdd}
+vp0 p0_drive 0 {(prop>0)*vdd}
+vp1 p1_drive 0 {(prop>1)*vdd}
+vp2 p2_drive 0 {(prop>2)*vdd}
+vp3 p3_drive 0 {(prop>3)*vdd}
+vp4 p4_drive 0 {(prop>4)*vdd}
+vp5 p5_drive 0 {(prop>5)*vdd}
+vp6 p6_drive 0 {(prop>6)*vdd}
+vp7 p7_drive 0 {(prop>7)*vdd}
+xrc0 c0_drive c0 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrc1 c1_drive c1 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrc2 c2_drive c2 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrc3 c3_drive c3 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrc4 c4_drive c4 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrc5 c5_drive c5 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrf0 f0_drive f0 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrf1 f1_drive f1 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrf2 f2_drive f2 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrf3 f3_drive f3 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrf4 f4_drive f4 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrf5 f5_drive f5 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrf6 f6_drive f6 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrf7 f7_drive f7 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrp0 p0_drive p0 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrp1 p1_drive p1 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrp2 p2_drive p2 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrp3 p3_drive p3 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrp4 p4_drive p4 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrp5 p5_drive p5 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrp6 p6_drive p6 vss sky130_fd_pr__res_high_po w=0.69 l=1
+xrp7 p7_drive p7 vss sky130_fd_pr__res_high_po w=0.69 l=1
+
+xdco outp outn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 en vdd vss dco
+
+* inputs of div_buf and clk_buf, about 6 fF a side
+xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+
+* The operating point holds the preset difference as a current in the coil, which starts the
+* tank near its final swing. The common mode follows the run before.
+.param cm=1.1
+.ic v(outp)={cm+0.045} v(outn)={cm-0.045}
+
+* tight newton tolerance, and a trtol so large that the step stays fixed
+.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13 trtol=1e4 itl4=50
+
+.control
+save v(outp) v(outn)
+set numdgt = 15
+set step = 6.25e-12
+setplot new
+set results = $curplot
+let best = -1
+let error = 1e12
+
+* band search, fine 128 and four units, 40 cycles after 20 ns
+foreach band 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam coarse = $band
+  reset
+  tran $step 40n 0 $step
+  let vd = v(outp) - v(outn)
+  let vcm = (v(outp) + v(outn)) / 2
+  let span = 0
+  let common = 0
+  meas tran span trig vd val=0 td=20n rise=1 targ vd val=0 td=20n rise=41
+  meas tran common avg vcm from=20n to=40n
+  if span <= 0
+    echo error: no oscillation in band $band
+    quit 1
+  end
+  let freq = tan(pi * $step * 40 / span) / (pi * $step)
+  alterparam cm = $&common
+  set simulation = $curplot
+  setplot $results
+  let found = {$simulation}.freq
+  echo search band $band frequency $&found
+  if abs(found - 3.2e9) < error
+    let error = abs(found - 3.2e9)
+    let best = $band
+  end
+  destroy $simulation
+end
+echo band = $&best
+alterparam coarse = $&best
+
+* long runs, written from 200 ns on and read in two windows by benches/period.py
+foreach prop 0 1 2 3 4 5 6 7 8
+  alterparam prop = $prop
+  reset
+  tran $step 1000n 200n $step
+  let vd = v(outp) - v(outn)
+  let vcm = (v(outp) + v(outn)) / 2
+  let swing = 0
+  let common = 0
+  meas tran swing pp vd from=200n to=1000n
+  meas tran common avg vcm from=200n to=1000n
+  if swing < 0.2
+    echo error: no oscillation at prop $prop
+    quit 1
+  end
+  echo prop $prop swing $&swing common $&common
+  wrdata prop_{$prop}.txt vd
+  alterparam cm = $&common
+  destroy $curplot
+end
+
+alterparam prop = 4
+foreach fine 0 255
+  alterparam fine = $fine
+  reset
+  tran $step 1000n 200n $step
+  let vd = v(outp) - v(outn)
+  let vcm = (v(outp) + v(outn)) / 2
+  let swing = 0
+  let common = 0
+  meas tran swing pp vd from=200n to=1000n
+  meas tran common avg vcm from=200n to=1000n
+  if swing < 0.2
+    echo error: no oscillation at fine $fine
+    quit 1
+  end
+  echo fine $fine swing $&swing common $&common
+  wrdata fine_{$fine}.txt vd
+  alterparam cm = $&common
+  destroy $curplot
+end
+.endc
+.end
