@@ -2,6 +2,7 @@ div32 reset release from a reference-clocked kit flop
 .include header.spice
 .include cells/div_buf.spice
 .include cells/div2_tspc.spice
+.include cells/div2_tspc_clear.spice
 .include cells/div_out.spice
 .include cells/div32.spice
 * the pdk root is fixed at /opt/pdk here because ngspice expands no environment variable in .include
@@ -47,7 +48,11 @@ let half = supply/2
 let frequency = 3.2e9
 let phases = 16
 let halvings = 6
+let first_cycles = 28
+let period_cycles = 32
 let delays = vector(phases)
+let offsets = vector(phases + halvings)
+let counts = vector(phases + halvings)
 let lower = -1
 let upper = -1
 let middle = 0
@@ -55,6 +60,9 @@ let delay_min = 1e6
 let delay_max = -1e6
 let failures = 0
 let cin_ff = -1
+let tout = vector(2)
+let wrap = vector(2)
+let ripple = vector(2)
 
 * a grid over one input cycle, then halvings at the phase where the first edge moves a cycle
 let k = 0
@@ -84,44 +92,83 @@ while k < phases + halvings
 
   let tref = -1
   let trst = -1
+  let tclk = -1
   let t1 = -1
   let t2 = -1
   let q1a = -1
-  let q1b = -1
   let q1c = -1
-  let q1d = -1
-  let q1held = -1
-  let d8held = -1
-  let outheld = -1
   meas tran tref when v(ref)=$&half rise=1 td=20n
   meas tran trst when v(rst_n)=$&half rise=1 td=$&tref
+  meas tran tclk when v(clk)=$&half rise=1 td=$&trst
   meas tran t1 when v(out)=$&half rise=1 td=$&trst
   meas tran t2 when v(out)=$&half rise=2 td=$&trst
   meas tran q1a when v(xdivider.q1)=$&half cross=1 td=$&trst
-  meas tran q1b when v(xdivider.q1)=$&half cross=2 td=$&trst
   meas tran q1c when v(xdivider.q1)=$&half cross=33 td=$&trst
-  meas tran q1d when v(xdivider.q1)=$&half cross=34 td=$&trst
-  let theld = tref - 9n
-  meas tran q1held min v(xdivider.q1) from=$&theld to=$&tref
-  meas tran d8held min v(d8) from=$&theld to=$&tref
-  meas tran outheld min v(out) from=$&theld to=$&tref
 
-  * Count the first period from the second toggle of stage 1, against the same span one period
-  * later. The first toggle can come most of a cycle late when the release meets a clk edge.
+  * reset state 27, every q high but d8
+  let theld = tref - 9n
+  let q1held = -1
+  let q2held = -1
+  let q4held = -1
+  let outheld = -1
+  let d8held = 99
+  meas tran q1held min v(xdivider.q1) from=$&theld to=$&tref
+  meas tran q2held min v(xdivider.q2) from=$&theld to=$&tref
+  meas tran q4held min v(xdivider.q4) from=$&theld to=$&tref
+  meas tran outheld min v(out) from=$&theld to=$&tref
+  meas tran d8held max v(d8) from=$&theld to=$&tref
+  let held = (q1held gt 0.9*supply) & (q2held gt 0.9*supply) & (q4held gt 0.9*supply)
+  let held = held & (outheld gt 0.9*supply) & (d8held lt 0.1*supply)
+
+  * Trace each out edge back through q5, q4, d8, q2 and q1 to the clk edge that wrapped the
+  * counter, taking at each stage the last rise of its clock before its own rise. The count runs
+  * in clk edges from the first clk rise after the release, because q1 can make a runt or lose
+  * an edge when the release meets a clk edge.
+  let traced = 1
+  let tout[0] = t1
+  let tout[1] = t2
+  let e = 0
+  while e < 2
+    let tcause = tout[e]
+    foreach node xdivider.q5 xdivider.q4 d8 xdivider.q2 xdivider.q1 clk
+      let window = v($node)*(time lt tcause)
+      let tstage = -1
+      meas tran tstage when window=$&half rise=last
+      if tstage < trst
+        let traced = 0
+      end
+      let tcause = tstage
+    end
+    let wrap[e] = tcause
+    let ripple[e] = (tout[e] - tcause)*1e12
+    unlet window
+    let e = e + 1
+  end
+
   let shift_ps = shift*1e12
   let delay_ps = 0
-  if tref < 0 | trst < 0 | t1 < 0 | t2 < 0 | q1a < 0 | q1b < 0 | q1c < 0 | q1d < 0
+  let counts[k] = 0
+  if tref < 0 | trst < 0 | tclk < 0 | t1 < 0 | t2 < 0 | q1a < 0 | q1c < 0 | traced = 0
     echo phase $&shift_ps ps measure failed
     let failures = failures + 1
   else
     let delay_ps = (t1 - tref)*1e12
+    let next_ps = delay_ps - 10e3
     let release_ps = (trst - tref)*1e12
+    let offset_ps = (tclk - trst)*1e12
     let late_ps = (q1a + 32/frequency - q1c)*1e12
-    let cycles_first = 32 + ((t1 - q1b) - (t2 - q1d))*frequency
-    let cycles_second = (t2 - t1)*frequency
-    let held = (q1held gt 0.9*supply) & (d8held gt 0.9*supply) & (outheld gt 0.9*supply)
-    let good = (abs(cycles_first - 32) lt 0.5) & (abs(cycles_second - 32) lt 0.5) & held
-    echo phase $&shift_ps ps release $&release_ps ps first_out $&delay_ps ps first_toggle_late $&late_ps ps cycles $&cycles_first $&cycles_second held $&held pass $&good
+    let edges_first = 1 + floor((wrap[0] - tclk)*frequency + 0.5)
+    let edges_second = floor((wrap[1] - wrap[0])*frequency + 0.5)
+    let period_second = (t2 - t1)*frequency
+    let ripple_ps = ripple[0]
+    let offsets[k] = offset_ps
+    let counts[k] = edges_first
+
+    * the first clk rise after the release counts only if stage 1 takes it
+    let good = (edges_first eq first_cycles) | (edges_first eq first_cycles + 1)
+    let good = good & (edges_second eq period_cycles) & (abs(period_second - period_cycles) lt 0.1)
+    let good = good & (abs(ripple[1] - ripple[0]) lt 5) & held
+    echo phase $&shift_ps ps release $&release_ps ps clk_after_release $&offset_ps ps first_out $&delay_ps ps after_next_ref $&next_ps ps clk_to_out $&ripple_ps ps first_toggle_late $&late_ps ps edges $&edges_first $&edges_second held $&held pass $&good
     if good
       if delay_ps < delay_min
         let delay_min = delay_ps
@@ -155,14 +202,50 @@ while k < phases + halvings
   let k = k + 1
 end
 
+* A phase that counts one edge more must have its first clk rise sooner after the release than
+* every phase that counts 28, so that the extra edge is the one stage 1 did not take.
+let skipped_latest = -1
+let taken_earliest = 1e6
+let k = 0
+while k < phases + halvings
+  if counts[k] eq first_cycles + 1
+    if offsets[k] > skipped_latest
+      let skipped_latest = offsets[k]
+    end
+  end
+  if counts[k] eq first_cycles
+    if offsets[k] < taken_earliest
+      let taken_earliest = offsets[k]
+    end
+  end
+  let k = k + 1
+end
+if skipped_latest ge taken_earliest
+  echo first count does not follow the release phase
+  let failures = failures + 1
+end
+
 let reset_delay_min_ns = delay_min/1e3
 let reset_delay_max_ns = delay_max/1e3
+let reset_next_ref_min_ns = delay_min/1e3 - 10
+let reset_next_ref_max_ns = delay_max/1e3 - 10
 let reset_delay_spread_ps = delay_max - delay_min
+let reset_skipped_latest_ps = skipped_latest
+let reset_taken_earliest_ps = taken_earliest
 echo reset_delay_min_ns = $&reset_delay_min_ns
 echo reset_delay_max_ns = $&reset_delay_max_ns
+echo reset_next_ref_min_ns = $&reset_next_ref_min_ns
+echo reset_next_ref_max_ns = $&reset_next_ref_max_ns
 echo reset_delay_spread_ps = $&reset_delay_spread_ps
+echo reset_skipped_latest_ps = $&reset_skipped_latest_ps
+echo reset_taken_earliest_ps = $&reset_taken_earliest_ps
 echo reset_failures = $&failures
 echo rst_n_cin_ff = $&cin_ff
 rusage time
+
+* a wrong count or a failed measure fails the run
+if failures > 0
+  quit 1
+end
 .endc
 .end

@@ -2,6 +2,7 @@ divider front end from the tank outputs to the detector inputs
 .include header.spice
 .include cells/div_buf.spice
 .include cells/div2_tspc.spice
+.include cells/div2_tspc_clear.spice
 .include cells/div_out.spice
 .include cells/div32.spice
 

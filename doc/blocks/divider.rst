@@ -3,16 +3,16 @@ Divider path
 
 The divider path turns the DCO's differential tank voltage into the 100 MHz divided clock that
 ``bbpd_saff`` samples. ``div_buf`` takes outp and outn through coupling capacitors and makes a
-rail-to-rail single-ended clock. ``div32`` divides that clock by 32 in five ``div2_tspc`` toggle
-stages and delivers it as the complementary pair out and outb. The third stage's output is
+rail-to-rail single-ended clock. ``div32`` divides that clock by 32 in five TSPC toggle stages
+and delivers it as the complementary pair out and outb. The third stage's output is
 brought out as d8 (400 MHz at lock), which the band search counts. ``div_buf`` is not part of
 ``div32``, so the parent that joins them carries the wire between them.
 
-``div32`` has an active-low reset, ``rst_n``. While it is low, every stage holds q high with
-the input clock running, and the logic releases it on a reference edge when acquisition
-starts. The first rising edge of out then follows the 32nd clk edge after the release by the
-divider's own delay, so the first phase error of the loop is set by design rather than by the
-tank's start-up.
+``div32`` has an active-low reset, ``rst_n``. While it is low, stage 3 holds q low and the
+other stages hold q high with the input clock running, and the logic releases it on a
+reference edge when acquisition starts. out first rises 28 input cycles after the release and
+every 32 cycles after that, so the first divided edge lands close to the next reference edge
+and the first phase error of the loop is set by design rather than by the tank's start-up.
 
 Every figure on this page comes from schematic simulations in ngspice with the kit's models.
 
@@ -31,12 +31,16 @@ Ports
    * - ``div2_tspc``
      - clk rst_n q qb vdd vss
      - TSPC divide-by-2, toggles on the rising edge of clk, q held high while rst_n is low
+   * - ``div2_tspc_clear``
+     - clk rst_n q qb vdd vss
+     - as ``div2_tspc``, but q held low while rst_n is low
    * - ``div_out``
      - in out outb vdd vss
      - phase splitter, out in phase with in and outb its complement
    * - ``div32`` (parent)
      - clk rst_n d8 out outb vdd vss
-     - five ``div2_tspc`` in series sharing rst_n, and one ``div_out``
+     - five toggle stages in series sharing rst_n (stage 3 ``div2_tspc_clear``, the others
+       ``div2_tspc``), and one ``div_out``
 
 Input buffer
 ------------
@@ -66,35 +70,61 @@ x3 is fed back to its data input. The input latch (mp1, mp2, mn1) is transparent
 precharged stage (mp3, mn2, mn3) evaluates on the rising edge, and the output stage (mp4, mn4,
 mn5) writes the inverted state to x3. Because x3 is a dynamic node while clk is low, it carries
 only a 0.5/0.84 µm inverter, which makes qb. A 1/2 µm inverter makes q from qb and clocks the
-next stage. All five stages of ``div32`` use the same cell, so the later stages are larger
-than they need to be.
+next stage. Stage 3 of ``div32`` uses ``div2_tspc_clear``, which differs only in its reset, and
+the other four use ``div2_tspc``, so the later stages are larger than they need to be.
 
 Reset
 -----
 
-Each stage inverts ``rst_n`` locally into ``reset``. While ``reset`` is high, mnr holds x2 low
-and mpr, which sits in series with the precharge device mp3, cuts the precharge. With x2 low,
-mp4 holds x3 high and mn5 is off, and x3 high holds x1 low through mn1 with mp1 off. Every
-storage node is driven in both clock phases, no two devices fight, and the stage
-draws no static current. Only the internal stack nodes (n1 to n4), which drive no gate, float
+Each stage inverts ``rst_n`` locally into ``reset``. In ``div2_tspc``, while ``reset`` is high,
+mnr holds x2 low and mpr, which sits in series with the precharge device mp3, cuts the
+precharge. With x2 low, mp4 holds x3 high and mn5 is off, and x3 high holds x1 low through mn1
+with mp1 off. Every storage node is driven in both clock phases, no two devices fight, and the
+stage draws no static current. Only the internal stack nodes (n1 to n4), which drive no gate, float
 for part of a cycle. The held state (x1 low, x2 low, x3 and q high) is the state a stage is in
 just after a rising clk edge. A stage released with clk high therefore does nothing until its
 clk falls and rises again, and a stage released with clk low precharges x2 and toggles on the
 next rising edge.
 
-The five q outputs form a ripple counter in which each stage toggles on the rising edge of the
-one before it, and out rises when the count wraps. With every q high at release, the count is
-at its start, so out falls after 16 clk edges and rises after 32. d8 (stage 3's q) is high
-during reset, falls after 4 edges and rises after 8. Stages 2 to 5 see a static high clock
-during reset, and the first rising edge of q1 comes one input cycle after the first edge that
-stage 1 takes, so the skew of ``rst_n`` along the five stages only has to stay well below one
-input cycle. Stage 1 alone sets the phase. When the release meets a rising clk edge, x2 is only
-partly precharged and the first toggle of q1 can come up to 254 ps late (tt), but it resolves
-before the next clk edge and the count is not disturbed.
+``div2_tspc_clear`` holds q low instead. While ``reset`` is high, mnr1 holds x1 low and
+mpr, at the supply end of the input latch's pull-up stack, cuts that stack. mpr2, driven by
+``rst_n`` directly, holds x2 high, and mnr3 holds x3 low with mp4 off. mn1 is off because x3 is
+low, and the evaluate path is off because x1 is low, so again no two devices fight in either
+clock phase. The held state (x1 low, x2 high, x3 and q low) is the state just after a rising clk
+edge that leaves q low, so this stage also makes no edge when it is released with clk high. A
+short transient of the cell alone at tt, which is not kept as a bench, drew about 1 nA from its
+supply in reset with clk held low or high, and q stayed below 5 mV while clk ran.
+
+The five q outputs form a ripple counter that counts down, because each stage toggles on the
+rising edge of the stage before it. With q1 as the least significant bit, the reset state is 27
+(q3 low, every other q high). out rises when the count wraps from 0 to 31, which is 28 clk edges
+after the release and every 32 edges after that, and out falls 12 edges after the release. d8 is
+low during reset, rises after 4 edges and then toggles every 4 edges. Stages 2, 3 and 5 see a
+static high clock during reset and stage 4 a static low clock. Stage 4 therefore precharges x2
+at the release and toggles on the first rising edge of d8, which is the count from 24 to 23 and
+so a real edge of the counter. The first rising edge of q1 comes one input cycle after the first
+edge that stage 1 takes, so the skew of ``rst_n`` along the five stages only has to stay well
+below one input cycle. Stage 1 alone sets the phase.
+
+The reset state sets where the first divided edge lands. With every stage held high (state 31),
+out first rose 32 input cycles after the release, and the release flop, the buffer and the
+ripple from clk to out put the first edge 1.30 to 1.61 ns after the next reference edge at tt
+(``doc/failures/div_reset_first_edge_late.md``). State 27 takes 4 input cycles (1.25 ns) out of
+the first period, which puts the edge 0.05 to 0.36 ns after the next reference edge at tt, near
+the detector's balance point of about +42 ps. Only stage 3 is changed, because a clear stage 2
+or 4 would move the edge by 2 or 8 cycles, and stage 1 runs at the full input rate and keeps
+the cell whose toggle margin was measured.
+
+Stage 1 takes the first clk edge that rises more than about 160 ps (tt) after ``rst_n``
+crosses vdd/2 at the port (222 ps at ss_hot, 116 ps at ff_cold). Near that boundary x2 is only partly
+precharged when clk rises, and the first toggle of q1 can come up to 257 ps late (tt) but still
+resolves before the next clk edge. In a window of about 0.02 ps at the boundary (tt), stage 1
+loses one input edge instead, and the first divided edge comes one input cycle late
+(``doc/failures/div_reset_lost_edge.md``).
 
 The release is driven by a kit flip-flop clocked by the reference and a kit buffer
 (``sky130_fd_sc_hd__dfxtp_1`` and ``sky130_fd_sc_hd__buf_2`` in ``div_reset_tb``). ``rst_n``
-presents 12.0 to 12.1 fF at the ``div32`` port, which includes the 4 fF wire estimate along the
+presents 12.5 to 12.6 fF at the ``div32`` port, which includes the 4 fF wire estimate along the
 stages (``div_reset_tb``, schematic, all corners).
 
 Parent and output splitter
@@ -168,6 +198,28 @@ All devices have L = 0.15 µm. Widths are in µm.
      - 0.42 / 0.84
      - reset inverter, static load, small input
 
+``div2_tspc_clear`` has the same mp1 to mp7, mn1 to mn7, mni and mpi as ``div2_tspc``, with mp3
+tied to the supply, and these reset devices:
+
+.. list-table:: ``div2_tspc_clear``
+   :header-rows: 1
+
+   * - Devices
+     - Size
+     - Reason
+   * - mpr
+     - 2.0
+     - cuts the latch pull-up in reset, at the supply end to keep x1 light
+   * - mnr1
+     - 0.42
+     - holds x1 low in reset
+   * - mpr2
+     - 0.42
+     - holds x2 high in reset
+   * - mnr3
+     - 0.42
+     - holds x3 low in reset, minimum on the dynamic node
+
 .. list-table:: ``div_out``
    :header-rows: 1
 
@@ -220,14 +272,20 @@ the divider is held in reset for about 20 ns with its clock running. The referen
 against the input clock in 16 steps over one input cycle, and then halved six times around the
 phase at which the first out edge moves by one input cycle, all in one ngspice process with
 ``alterparam``. The delay is taken from the reference crossing vdd/2 at the flop's clock pin to
-the first rising crossing of out. A phase passes when:
+the first rising crossing of out. Each out edge is traced back through q5, q4, d8, q2 and q1
+to the clk edge that wrapped the counter, taking at each stage the last rise of its clock
+before its own rise. The first period is counted in clk edges from the first clk rise after
+``rst_n`` crosses vdd/2, so it reads 29 where that rise comes too soon after the release for
+stage 1 to take it (``doc/failures/div_reset_count.md``). A phase passes when:
 
-* q1, d8 and out stay above 90 % of vdd over the last 9 ns of the reset,
-* the first period holds 32 input cycles, counted from the second toggle of q1 to the first
-  out edge and compared with the same span one period later, and
-* the second period, between the first two out edges, holds 32 input cycles.
+* q1, q2, q4 and out stay above 90 % of vdd and d8 below 10 % over the last 9 ns of the reset,
+* the first out edge follows 28 or 29 clk edges as above,
+* the second period holds exactly 32 clk edges and lasts 32 input cycles to within 0.1, and
+* the delay from the wrapping clk edge to out is the same for both edges to within 5 ps.
 
-A missing or extra edge moves either count by at least one. The input capacitance of
+Over the run, every phase that counts 29 must have its first clk rise sooner after the release
+than every phase that counts 28. A missing or extra edge moves a count by one. A failed phase or measure makes ngspice exit
+with status 1. The input capacitance of
 ``rst_n`` is the charge through a 0 V source at the ``div32`` port over 1.5 ns from the release
 edge, divided by vdd.
 
@@ -298,7 +356,8 @@ within the 10 fF allowed on each tank node. The inn side is built identically an
 same load. The parallel resistance of 11.5 kΩ or more per side is over 100 times the tank's own
 parallel resistance (about 100 Ω per side at a Q of 10), so it lowers the tank Q by under 1 %.
 Every ``div_tb`` figure is within 1 ps, 0.1 % and 0.01 mA of the figure recorded before the
-reset was added.
+reset was added. With ``div2_tspc_clear`` as stage 3, ``div_tb`` was rerun at tt and every
+figure in the table repeated to the digits shown. It was not rerun at ss_hot or ff_cold.
 
 .. list-table:: ``div_toggle_tb``
    :header-rows: 1
@@ -322,7 +381,8 @@ so the buffered path toggles 0.9 GHz above 3.6 GHz. Before the reset was added i
 the same: a cell without mnr and a cell without mpr each reached 4.5 GHz, and only the cell
 without either reached 4.75 GHz. Neither a 5 µm mpr nor a 2 µm mp3 behind a 4 µm mpr
 recovered the step. "6.0 or more" means that the top of the sweep passed. The toggle bench
-was not rerun at ff_cold after the reset was added.
+was not rerun at ff_cold after the reset was added, and it was not rerun for the reset state
+27, which left stages 1 and 2 unchanged.
 
 .. list-table:: ``div_reset_tb``, 22 release phases a corner
    :header-rows: 1
@@ -331,41 +391,62 @@ was not rerun at ff_cold after the reset was added.
      - tt
      - ss_hot
      - ff_cold
+   * - phases passed
+     - 21
+     - 22
+     - 22
    * - reference edge to ``rst_n`` at the ``div32`` port (ps)
-     - 361
-     - 482
-     - 289
+     - 363
+     - 485
+     - 291
    * - reference edge to first out rising edge (ns)
-     - 11.295 to 11.607
-     - 11.806 to 12.118
-     - 10.959 to 11.271
+     - 10.048 to 10.360
+     - 10.558 to 10.871
+     - 9.711 to 10.023
    * - first out edge after the next reference edge (ns)
-     - 1.30 to 1.61
-     - 1.81 to 2.12
-     - 0.96 to 1.27
+     - 0.05 to 0.36
+     - 0.56 to 0.87
+     - -0.29 to 0.02
    * - spread over release phase (ps)
      - 312
      - 312
      - 312
-   * - input cycles in the first and second periods
-     - 32 and 32
-     - 32 and 32
-     - 32 and 32
+   * - clk edges to the first out edge, then in the second period
+     - 28 or 29, then 32
+     - 28 or 29, then 32
+     - 28 or 29, then 32
+   * - first clk rise that stage 1 takes, after ``rst_n`` (ps)
+     - 160
+     - 222
+     - 116
+   * - wrapping clk edge to out (ps)
+     - 1085
+     - 1412
+     - 864
    * - latest first toggle of q1 (ps)
-     - 254
-     - 240
-     - 207
+     - 232
+     - 242
+     - 228
    * - ``rst_n`` input capacitance at the ``div32`` port (fF)
-     - 12.0
-     - 12.1
-     - 12.1
+     - 12.5
+     - 12.5
+     - 12.6
 
 The delay falls linearly with the release phase and jumps back by one input cycle where the
 release meets a clk edge, so the spread at each corner is one input cycle. Over the three
-corners the first out edge comes 0.96 to 2.12 ns after the reference edge one period after
-the release. The detector decides 28 to 45 ps after its clock crossing, so the start error of
-the loop is that much smaller. About 0.3 to 0.5 ns of it is the flop and buffer, and the rest
-is the divider's own delay from clk to out and the wait for the first clk edge.
+corners the first out edge comes -0.29 to +0.87 ns from the reference edge one period after
+the release, against the detector's balance point of about +42 ps at tt. The flop and buffer
+account for 0.29 to 0.49 ns of the delay and the wrapping clk edge to out for 0.86 to 1.41 ns.
+The detector decides 28 to 45 ps after its clock crossing, so the start error of the loop is
+that much smaller.
+
+The phase that failed at tt (163.879 ps) lost one input edge in stage 1 and put the first out
+edge 0.67 ns after the next reference edge, with 30 clk edges counted. A scan of the same deck
+at tt in 0.002 ps steps from 163.862 ps found the lost edge from 163.878 to 163.898 ps, with
+correct counts on both sides and a first toggle of q1 up to 257 ps late just before the window.
+``div32`` built only from ``div2_tspc`` (state 31) loses the edge in the same way at tt, at
+166.373 and 166.378 ps. With that all-high ``div32`` the bench counted 33 and 32 clk edges at two
+phases and failed, which checks that it catches a wrong reset state.
 
 CPU time
 --------
@@ -389,9 +470,9 @@ shared with other runs.
      - 19.0
      - not run
    * - ``div_reset_tb``, 22 phases
-     - 216
-     - 209
-     - 232
+     - 211
+     - 202
+     - 221
 
 Not run
 -------
@@ -403,6 +484,10 @@ Not run
   stand-in, so the tank's own phase at release was not simulated either.
 - The reset was not simulated inside ``pll_analog`` or the closed loop, and its assertion
   while the divider runs was not checked for edges at out.
+- The lost input edge at the release boundary was scanned at tt only. ss_hot and ff_cold met
+  it at none of their 22 phases, which does not show that they are free of it.
+- The highest toggle frequency of ``div2_tspc_clear`` was not measured. It divides correctly at
+  800 MHz in ``div_tb`` (tt) and ``div_reset_tb`` (all corners).
 - No mismatch run and no extracted netlist. Supply noise and jitter of the divider path were
   not simulated.
 - The operating point at ff_cold needs dynamic gmin stepping. ngspice reports it as a note and
