@@ -12,8 +12,8 @@ Behavioural closed loop of pll_ctrl in d_cosim around an ideal DCO, divider and 
 
 * pll_ctrl with its warm-start register master; compiled into the run folder by the control block
 .model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p
-+ sim_args=["loop_ctrl" "+coarse=32" "+fine=128" "+alpha_acq=3" "+beta_acq=8"
-+ "+alpha_trk=5" "+beta_trk=4" "+window=6" "+threshold=8"]
++ sim_args=["loop_ctrl" "+coarse=32" "+fine=128" "+alpha_acq=2" "+beta_acq=16"
++ "+alpha_trk=5" "+beta_trk=4" "+window=4" "+threshold=6"]
 
 * bridges between the analog deck and loop_ctrl
 .include benches/ctrl_bridge.spice

@@ -8,7 +8,10 @@ CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES = range(5)
 
 FRACTION_BITS = 12
 ONE = 1 << FRACTION_BITS
+HALF_QUARTER = ONE >> 3
 RUN_LIMIT = 16
+SUM_BITS = 25
+WINDOW_COUNT_BITS = 16
 
 FIELDS = {"alpha_acq": 4, "beta_acq": 5, "alpha_trk": 4, "beta_trk": 3, "window": 4,
           "threshold": 6, "manual_coarse": 6, "manual_fine": 8}
@@ -34,7 +37,7 @@ def thermometer(units):
 
 
 class LoopFilter:
-    """Registers, filter, gear change and lock detector of pll_ctrl.
+    """Registers, filter, acquisition stages, gear change and lock detector of pll_ctrl.
 
     step() takes the decision that the logic reads on one rising edge and returns what leaves
     the logic for that edge: the codes and div_rst_n that the bank register takes, and the
@@ -58,6 +61,7 @@ class LoopFilter:
 
         # state registers at reset
         self.state = OFF
+        self.stage = 0
         self.locked = False
         self.entry = False
         self.integral = 128 * ONE
@@ -92,7 +96,14 @@ class LoopFilter:
         early = bool(early)
 
         # filter arithmetic
-        alpha = self.alpha_trk if self.state == TRACK else self.alpha_acq
+        stage_beta = self.beta_acq >> 2 * self.stage
+        following_beta = self.beta_acq >> 2 * (self.stage + 1)
+        if self.state == TRACK:
+            alpha = self.alpha_trk
+        elif self.alpha_acq > FRACTION_BITS:
+            alpha = self.alpha_acq
+        else:
+            alpha = min(self.alpha_acq + 2 * self.stage, FRACTION_BITS)
         step = ONE >> alpha
         moved = self.integral + step if early else self.integral - step
         low = self.beta_acq * ONE
@@ -103,8 +114,8 @@ class LoopFilter:
 
         # mean code of the lock window, in quarter LSB
         code_applied = 4 * self.fine + (self.integral >> 10 & 3)
-        code_sum_next = self.code_sum + code_applied
-        mean = (code_sum_next << 10 >> self.window) & (1 << 20) - 1
+        code_sum_next = (self.code_sum + code_applied) & (1 << SUM_BITS) - 1
+        mean = ((code_sum_next << 10 >> self.window) + HALF_QUARTER) & (1 << 20) - 1
         mean = min(max(mean, low), high)
 
         # lock detector arithmetic
@@ -120,6 +131,7 @@ class LoopFilter:
 
         # next state and codes
         state_next = self.state
+        stage_next = 0
         locked_next = self.locked
         integral_next = self.integral
         coarse_next = self.manual_coarse
@@ -140,6 +152,7 @@ class LoopFilter:
                 state_next = START
         elif self.state in (ACQUIRE, TRACK):
             coarse_next = self.coarse
+            stage_next = self.stage
             if self.hold or self.entry:
                 fine_next = self.integral >> FRACTION_BITS
                 units = centre(self.integral)
@@ -147,16 +160,23 @@ class LoopFilter:
                 integral_next = filtered
                 fine_next = integer_part
                 units = centre(filtered) + (track_beta if early else -track_beta)
+            elif window_done and window_passed and following_beta:
+                stage_next = self.stage + 1
+                integral_next = mean
+                fine_next = (mean >> FRACTION_BITS) + (following_beta if early
+                                                       else -following_beta)
+                units = centre(mean)
+                detector_count = True
             elif window_done and window_passed:
-                state_next, locked_next = TRACK, True
+                state_next, stage_next, locked_next = TRACK, 0, True
                 integral_next = mean
                 fine_next = mean >> FRACTION_BITS
                 units = centre(mean) + (track_beta if early else -track_beta)
                 detector_count = True
             else:
                 integral_next = filtered
-                fine_next = (integer_part + self.beta_acq if early
-                             else integer_part - self.beta_acq) & 255
+                fine_next = (integer_part + stage_beta if early
+                             else integer_part - stage_beta) & 255
                 units = centre(filtered)
                 detector_count = True
 
@@ -173,7 +193,7 @@ class LoopFilter:
                 self.window_count = self.sign_sum = self.code_sum = 0
                 self.run_too_long = False
             else:
-                self.window_count += 1
+                self.window_count = (self.window_count + 1) & (1 << WINDOW_COUNT_BITS) - 1
                 self.sign_sum = sign_sum_next
                 self.run_too_long = run_too_long_next
                 self.code_sum = code_sum_next
@@ -181,6 +201,7 @@ class LoopFilter:
         # state registers
         self.entry = state_next == ACQUIRE and self.state != ACQUIRE
         self.state = state_next
+        self.stage = stage_next
         self.locked = locked_next
         self.integral = integral_next
         self.coarse = coarse_next

@@ -81,6 +81,7 @@ module pll_ctrl (
 
   // loop state
   logic [2:0]         state_q;
+  logic [1:0]         stage;
   logic               locked_q;
   logic               entry_q;
   logic [19:0]        integral;
@@ -94,6 +95,8 @@ module pll_ctrl (
   logic [24:0]        code_sum;
 
   // filter arithmetic
+  logic [4:0]         stage_beta, following_beta;
+  logic [4:0]         stage_alpha;
   logic [3:0]         alpha;
   logic [12:0]        step;
   logic signed [21:0] integral_moved;
@@ -101,7 +104,15 @@ module pll_ctrl (
   logic [7:0]         integer_part, integer_held;
   logic [3:0]         track_beta;
 
-  assign alpha = (state_q == STATE_TRACK) ? trk_alpha : acq_alpha;
+  // acquisition stage k: beta >> 2k, alpha + 2k saturated at 12
+  assign stage_beta     = acq_beta >> {stage, 1'b0};
+  assign following_beta = acq_beta >> ({stage, 1'b0} + 3'd2);
+  assign stage_alpha    = {1'b0, acq_alpha} + {2'd0, stage, 1'b0};
+
+  // An alpha above 12 still gives no integral step, in every stage.
+  assign alpha = (state_q == STATE_TRACK) ? trk_alpha
+               : (acq_alpha > 4'd12)      ? acq_alpha
+               : (stage_alpha > 5'd12)    ? 4'd12 : stage_alpha[3:0];
   assign step  = 13'h1000 >> alpha;
   assign integral_moved = early ? $signed({2'b00, integral}) + $signed({9'd0, step})
                                 : $signed({2'b00, integral}) - $signed({9'd0, step});
@@ -131,7 +142,10 @@ module pll_ctrl (
   assign code_applied  = {fine_q, integral[11:10]};
   assign code_sum_next = code_sum + {15'd0, code_applied};
   assign mean_wide     = {code_sum_next, 10'd0} >> lock_window;
-  assign mean_code     = mean_wide[19:0];
+
+  // The bank centre 1 + 2q stands for q/4 + 1/8 LSB, so half a quarter LSB (512) is added.
+  // Without it the new integral sits an eighth of an LSB below the mean frequency applied.
+  assign mean_code = mean_wide[19:0] + 20'd512;
 
   always_comb
     if (mean_code < integral_low) integral_mean = integral_low;
@@ -167,6 +181,7 @@ module pll_ctrl (
 
   // next state and codes
   logic [2:0]  state_next;
+  logic [1:0]  stage_next;
   logic        locked_next;
   logic [19:0] integral_next;
   logic [5:0]  coarse_next;
@@ -177,6 +192,7 @@ module pll_ctrl (
 
   always_comb begin
     state_next     = state_q;
+    stage_next     = 2'd0;
     locked_next    = locked_q;
     integral_next  = integral;
     coarse_next    = manual_coarse;
@@ -204,6 +220,7 @@ module pll_ctrl (
 
         STATE_ACQUIRE, STATE_TRACK: begin
           coarse_next = coarse_q;
+          stage_next  = stage;
           // The first decision after entry was taken while the divider was still in reset,
           // so that cycle is held like CTRL.hold.
           if (ctrl_hold || entry_q) begin
@@ -213,8 +230,16 @@ module pll_ctrl (
             integral_next = integral_filtered;
             fine_next     = integer_part;
             prop_units    = early ? centre_filtered + track_beta : centre_filtered - track_beta;
+          end else if (window_done && window_passed && following_beta != 5'd0) begin
+            stage_next     = stage + 2'd1;
+            integral_next  = integral_mean;
+            fine_next      = early ? integer_mean + {3'd0, following_beta}
+                                   : integer_mean - {3'd0, following_beta};
+            prop_units     = centre_mean;
+            detector_count = 1'b1;
           end else if (window_done && window_passed) begin
             state_next     = STATE_TRACK;
+            stage_next     = 2'd0;
             locked_next    = 1'b1;
             integral_next  = integral_mean;
             fine_next      = integer_mean;
@@ -222,8 +247,8 @@ module pll_ctrl (
             detector_count = 1'b1;
           end else begin
             integral_next  = integral_filtered;
-            fine_next      = early ? integer_part + {3'd0, acq_beta}
-                                   : integer_part - {3'd0, acq_beta};
+            fine_next      = early ? integer_part + {3'd0, stage_beta}
+                                   : integer_part - {3'd0, stage_beta};
             prop_units     = centre_filtered;
             detector_count = 1'b1;
           end
@@ -253,6 +278,7 @@ module pll_ctrl (
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state_q  <= STATE_OFF;
+      stage    <= 2'd0;
       locked_q <= 1'b0;
       entry_q  <= 1'b0;
       integral <= {8'd128, 12'd0};
@@ -260,6 +286,7 @@ module pll_ctrl (
       fine_q   <= 8'd128;
     end else begin
       state_q  <= state_next;
+      stage    <= stage_next;
       locked_q <= locked_next;
       entry_q  <= state_next == STATE_ACQUIRE && state_q != STATE_ACQUIRE;
       integral <= integral_next;

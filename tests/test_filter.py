@@ -20,6 +20,11 @@ FILES = {
     "hold": ("filter_hold_signs.txt", "filter_hold_codes.txt"),
     "clamp": ("filter_clamp_signs.txt", "filter_clamp_codes.txt"),
     "restart": ("filter_restart_signs.txt", "filter_restart_codes.txt"),
+    "stages16": ("filter_stages16_signs.txt", "filter_stages16_codes.txt"),
+    "stages5": ("filter_stages5_signs.txt", "filter_stages5_codes.txt"),
+    "stage_restart": ("filter_stage_restart_signs.txt", "filter_stage_restart_codes.txt"),
+    "step_floor": ("filter_step_floor_signs.txt", "filter_step_floor_codes.txt"),
+    "no_integral": ("filter_no_integral_signs.txt", "filter_no_integral_codes.txt"),
 }
 ROW_WORDS = 8
 

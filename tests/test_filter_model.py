@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from model.filter import ACQUIRE, TRACK, LoopFilter, thermometer
+from model.filter import (ACQUIRE, CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES, ONE, TRACK,
+                          LoopFilter, thermometer)
+from test_filter import FILES, expected_rows, normalise
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -18,30 +20,37 @@ ROW_WORDS = 7
 
 # register writes by cycle: address, data
 WRITES = {
-    2: (1, 0x0102),     # GEAR_ACQ alpha 2 beta 16
+    2: (1, 0x0102),     # GEAR_ACQ alpha 2 beta 16, stages 16, 4 and 1
     3: (2, 0x0045),     # GEAR_TRK alpha 5 beta 4
     4: (3, 0x0085),     # LOCK_CFG window 32 threshold 8
     5: (4, 120 << 6 | 30),
     6: (0, 0x0001),     # manual
     12: (0, 0x0007),    # warm start from manual
+    100: (0, 0x0001),   # back to manual from stage 2
+    104: (0, 0x0007),
     3000: (0, 0x000f),
     3150: (0, 0x0007),
     4000: (0, 0x0001),  # back to manual from tracking
     4004: (0, 0x0007),
     4020: (0, 0x0001),  # and from the middle of a lock window
     4024: (0, 0x0007),
+    4062: (0, 0x000f),  # hold in stage 1
+    4070: (0, 0x0007),
     5000: (0, 0x0000),
     5002: (3, 0x028b),  # window 2048 threshold 40
-    5003: (1, 0x0093),  # alpha 3 beta 9
+    5003: (1, 0x0093),  # alpha 3 beta 9, stages 9 and 2
     5004: (2, 0x0016),  # alpha 6 beta 1
-    5005: (4, 150 << 6 | 12),
+    5005: (4, 148 << 6 | 12),
     5006: (0, 0x0003),  # start, which holds the manual codes
     5010: (0, 0x0001),
     5014: (0, 0x000f),  # warm start with hold
     5060: (0, 0x0007),
+    8000: (0, 0x000f),
+    8100: (0, 0x0007),
     9500: (0, 0x000f),
     9600: (0, 0x0007),
 }
+HOLDS = ((3000, 3150), (4062, 4070), (5014, 5060), (8000, 8100), (9500, 9600))
 # frequency wanted by the loop, in fine LSB, from each cycle on
 TARGETS = {0: 117.3, 5000: 146.6}
 NOISE = 0.4
@@ -113,14 +122,15 @@ def parse(text):
 
 def model_rows(lines):
     model = LoopFilter()
-    rows = []
+    rows, stages = [], []
     for cycle, (early, write) in enumerate(lines):
         codes = model.step(early)
+        stages.append(model.stage)
         if write:
             model.write(*write)
         rows.append((cycle, codes.coarse, codes.fine, thermometer(codes.prop_units),
                      int(codes.div_rst_n), codes.state, int(codes.locked)))
-    return rows
+    return rows, stages
 
 
 @pytest.fixture(scope="module")
@@ -131,11 +141,11 @@ def runs(tmp_path_factory):
     write_stimulus(path, lines)
     result = simulate(folder, path)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr
-    return lines, parse(result.stdout), model_rows(lines)
+    return (lines, parse(result.stdout), *model_rows(lines))
 
 
 def test_logic_matches_model_every_cycle(runs):
-    _, logic, model = runs
+    _, logic, model, _ = runs
     assert len(logic) == CYCLES, f"{len(logic)} rows from the logic, {CYCLES} expected"
     names = ("cycle", "coarse", "fine", "prop", "div_rst_n", "state", "locked")
     for got, want in zip(logic, model):
@@ -144,18 +154,26 @@ def test_logic_matches_model_every_cycle(runs):
             pytest.fail(f"cycle {want[0]}: logic against model {differences}")
 
 
-def test_sequence_covers_both_gears_hold_and_signs(runs):
-    lines, _, model = runs
+def test_sequence_covers_stages_gears_hold_and_signs(runs):
+    lines, _, model, stages = runs
     states = [row[5] for row in model]
     changes = [cycle for cycle in range(1, CYCLES)
                if states[cycle - 1] == ACQUIRE and states[cycle] == TRACK]
     assert len(changes) == 3, changes
-    assert changes[0] < 3000 and 4024 < changes[1] < 5000 and 5060 < changes[2] < 9500, changes
+    assert 104 < changes[0] < 3000 and 4070 < changes[1] < 5000, changes
+    assert 8100 < changes[2] < 9500, changes
 
-    held = {states[cycle] for cycle in range(CYCLES) if lines[cycle][1] is None
-            and any(start < cycle <= stop for start, stop in ((3000, 3150), (5014, 5060),
-                                                              (9500, 9600)))}
-    assert held == {ACQUIRE, TRACK}, held
+    steps = [(cycle, stages[cycle]) for cycle in range(1, CYCLES)
+             if states[cycle] == ACQUIRE and stages[cycle] == stages[cycle - 1] + 1]
+    assert {stage for cycle, stage in steps if cycle < 100} == {1, 2}, steps
+    assert {stage for cycle, stage in steps if 104 < cycle < 5000} == {1, 2}, steps
+    assert {stage for cycle, stage in steps if cycle > 5060} == {1}, steps
+    assert stages[100] == 2 and stages[101] == 0 and states[105] == ACQUIRE, stages[98:106]
+    assert all(stages[change] == 0 for change in changes)
+
+    held = {(states[cycle], stages[cycle]) for cycle in range(CYCLES)
+            if lines[cycle][1] is None and any(start < cycle <= stop for start, stop in HOLDS)}
+    assert held == {(ACQUIRE, 0), (ACQUIRE, 1), (TRACK, 0)}, held
 
     decisions = [early for early, _ in lines]
     tracking = [lines[cycle][0] for cycle in range(CYCLES) if states[cycle - 1] == TRACK]
@@ -164,9 +182,66 @@ def test_sequence_covers_both_gears_hold_and_signs(runs):
 
 
 def test_prop_units_span_the_bank(runs):
-    _, _, model = runs
+    _, _, model, _ = runs
     units = {row[3] for row in model}
     assert units == {thermometer(count) for count in range(9)}, sorted(units)
+
+
+# hand-worked cases of test_filter.py
+
+CONTROL_EDITS = {"hold": (0x8, 0x8), "free": (0x8, 0x0), "manual": (0x2, 0x0), "auto": (0x2, 0x2)}
+
+
+def case_rows(signs):
+    words = [word for line in (CASES / signs).read_text().splitlines()
+             if not line.startswith("#") for word in line.split()]
+    setup = [int(word, 16) for word in words[1:6]]
+    model = LoopFilter()
+    for address, data in zip((GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES), setup):
+        model.step(0)
+        model.write(address, data)
+
+    def row(cycle, sign, codes):
+        return [cycle, sign, codes.coarse, codes.fine, thermometer(codes.prop_units),
+                codes.state, int(codes.locked), int(codes.div_rst_n)]
+
+    control = setup[4]
+    rows = [row(-1, "-", model.step(0))]
+    model.write(CTRL, control)
+    rows.append(row(0, "-", model.step(0)))
+    cycle, pending = 0, False
+    for word in words[6:]:
+        if word in CONTROL_EDITS:
+            mask, value = CONTROL_EDITS[word]
+            control, pending = control & ~mask | value, True
+            continue
+        cycle += 1
+        rows.append(row(cycle, word, model.step(int(word))))
+        if pending:
+            model.write(CTRL, control)
+            pending = False
+    return rows
+
+
+@pytest.mark.parametrize("name", sorted(FILES))
+def test_model_follows_hand_worked_case(name):
+    signs, codes = FILES[name]
+    expected = [normalise(row) for row in expected_rows(codes)]
+    assert case_rows(signs) == expected
+
+
+@pytest.mark.parametrize("alpha, stage, step", [
+    (2, 0, ONE >> 2), (2, 1, ONE >> 4), (2, 2, ONE >> 6), (11, 0, 2), (11, 1, 1), (10, 2, 1),
+    (12, 0, 1), (13, 0, 0), (13, 2, 0)])
+def test_model_integral_step_by_stage(alpha, stage, step):
+    model = LoopFilter(alpha_acq=alpha, beta_acq=16, window=15, enable=True, auto=True)
+    model.state, model.stage = ACQUIRE, stage
+    start = model.integral
+    model.step(1)
+    assert (model.integral - start, model.stage) == (step, stage)
+    model.step(0)
+    model.step(0)
+    assert (start - model.integral, model.stage) == (step, stage)
 
 
 def test_missing_stimulus_fails(tmp_path):

@@ -2,15 +2,15 @@ Loop logic (pll_ctrl)
 =====================
 
 ``rtl/pll_ctrl.sv`` is the synthesisable logic of the loop. It runs on the 100 MHz reference,
-holds the register block, the proportional-integral filter with its acquisition and tracking
-gears, the warm start and a first lock detector, and drives the coarse, fine and proportional
-codes of the DCO and the reset of the divider through the code register beside the banks. The
-start-up sequencer, the band search, loss of lock and the ``fail`` state are not built yet (see
-`Not built yet`_). ``model/filter.py`` is a Python model of the same logic, bit-true cycle by
-cycle (see `Python model`_).
+holds the register block, the proportional-integral filter with a staged acquisition gear and
+a tracking gear, the warm start and a first lock detector, and drives the coarse, fine and
+proportional codes of the DCO and the reset of the divider through the code register beside the
+banks. The start-up sequencer, the band search, loss of lock and the ``fail`` state are not
+built yet (see `Not built yet`_). ``model/filter.py`` is a Python model of the same logic,
+bit-true cycle by cycle (see `Python model`_).
 
 The source compiles in Icarus Verilog 13 with ``-g2012`` and in Yosys through ``read_slang``
-(0 errors, 0 warnings). A generic ``synth`` gives 150 flip-flops and 1521 cells in all. The
+(0 errors, 0 warnings). A generic ``synth`` gives 152 flip-flops and 1671 cells in all. The
 flow on sky130hd has not been run.
 
 Ports
@@ -122,7 +122,8 @@ Every register is a 16-bit word. Writes take effect on the rising edge of ``clk`
      - 0x2020 (coarse 32, fine 128)
    * - 5
      - STATUS
-     - locked[0], lol[1], cal_fail[2], state[5:3]
+     - locked[0], lol[1], cal_fail[2], state[5:3]. The state reads 3 (acquisition) in every
+       acquisition stage, because the stage is not a register field
      - RO
      - 0x0000 (lol and cal_fail read 0)
    * - 6
@@ -162,7 +163,7 @@ States
        the state holds the codes and the divider reset of off until ``en`` or ``auto`` falls
    * - 3
      - acquisition
-     - filter in the acquisition gear, divider running
+     - filter in the acquisition gear, in one of its stages, divider running
    * - 4
      - tracking
      - filter in the tracking gear, divider running, ``locked`` high
@@ -191,14 +192,54 @@ Filter
 
 The integral is an unsigned 8.12 fixed-point word (8 integer and 12 fractional bits). With
 s = +1 when ``early`` is 1 and s = -1 otherwise, each counted cycle in acquisition or tracking
-moves it by s · (4096 >> alpha), where alpha is the field of the gear in use, and clamps it to
-[beta_acq, 255 - beta_acq] whole LSB. The clamp uses beta_acq in both gears, so the
-proportional term can never clip.
+moves it by s · (4096 >> shift) and clamps it to [beta_acq, 255 - beta_acq] whole LSB, where
+beta_acq is the GEAR_ACQ field in every stage and in both gears, so the proportional term can
+never clip. In tracking the shift is GEAR_TRK.alpha. In acquisition stage k it is
+GEAR_ACQ.alpha + 2k, saturated at 12, which is a step of one fraction bit. A GEAR_ACQ.alpha
+above 12 gives no integral step in any stage, so a proportional-only acquisition gear can still
+be set (``doc/failures/rtl_stage_alpha_saturation.md``).
 
 A proportional unit is about an eighth of a fine LSB. The bank is held at a centre that follows
 the top two fraction bits of the integral that drives the cycle's codes, q = integral[11:10],
 with c = 1 + 2q units (1, 3, 5 or 7). Integer part and centre together apply the integral to
 within an eighth of an LSB, and both gears apply the same frequency for the same integral.
+
+Acquisition stages
+~~~~~~~~~~~~~~~~~~
+
+Acquisition runs in stages of falling gain. Stage k has the proportional term
+beta_k = GEAR_ACQ.beta >> 2k fine LSB and the integral shift above. The stage is 0 when
+acquisition is entered and in every other state. When a lock window ends and passes in stage
+k, the loop moves to stage k + 1 if beta_(k+1) is not zero. Otherwise the gear changes to
+tracking. Each step and the gear change set the integral to the window mean, so every stage
+starts from the frequency that the previous one applied on average, and a fresh window starts.
+
+.. list-table:: Stages of the reset gear (alpha 2, beta 16)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Stage
+     - Proportional term
+     - Integral step
+     - Next
+   * - 0
+     - 16 LSB
+     - 1/4 LSB
+     - stage 1
+   * - 1
+     - 4 LSB
+     - 1/16 LSB
+     - stage 2
+   * - 2
+     - 1 LSB
+     - 1/64 LSB
+     - tracking
+
+With beta 5 the stages are 5 and 1, and with beta 3 or less the first window that passes changes
+the gear directly.
+
+Codes
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -207,9 +248,12 @@ within an eighth of an LSB, and both gears apply the same frequency for the same
    * - Cycle
      - ``fine``
      - ``prop`` units
-   * - acquisition
-     - integer part of the new integral + s · beta_acq
+   * - acquisition, stage k
+     - integer part of the new integral + s · beta_k
      - c of the new integral
+   * - stage step from k
+     - integer part of the window mean + s · beta_(k+1)
+     - c of the window mean
    * - tracking
      - integer part of the new integral
      - c + s · min(beta_trk, 1) of the new integral
@@ -223,34 +267,45 @@ within an eighth of an LSB, and both gears apply the same frequency for the same
      - MANUAL.fine
      - 1
 
-The gear that is registered at the start of a cycle sets that cycle's step. In acquisition a
-sum register adds, on every counted cycle, the code applied during the cycle that has just
-ended in quarter LSB, 4 · fine + integral[11:10], where ``fine`` is the fine code last put out
-and the integral is the one that produced it. The sum is cleared wherever the lock window
-restarts. When a window ends and passes, the state goes to tracking, ``locked`` is set and the
-integral takes the window's mean applied code, (sum · 2^12) / (4 · 2^window), formed as a shift
-(right where window exceeds 10) and clamped as above. The codes of that same cycle are the
-tracking codes of the new integral with the current decision.
+The gear and stage that are registered at the start of a cycle set that cycle's step.
 
-The mean lands the integral within the tracking reach only when the acquisition limit cycle
-leaves about the same phase at both ends of the window. With beta_acq 12 and a window of 32
-cycles it landed 1.1 LSB off in the behavioural loop (see
-``doc/failures/rtl_gear_change_mean.md``).
+Window mean
+~~~~~~~~~~~
 
-While ``hold`` is set in acquisition or tracking the integral, the sum and the lock detector
-are frozen and the codes are those of the integral, whatever the detector decides. The first
-cycle after the entry into acquisition is treated in the same way.
+In acquisition a sum register adds, on every counted cycle, the code applied during the cycle
+that has just ended in quarter LSB, 4 · fine + integral[11:10], where ``fine`` is the fine code
+last put out and the integral is the one that produced it. The sum is cleared wherever the lock
+window restarts. The window mean, in the integral's units, is
+(sum · 2^12) / (4 · 2^window) + 512, formed as a shift (right where window exceeds 10) and
+clamped like the integral. The 512 is half a quarter LSB. The bank's centre of 1 + 2q units
+stands for q/4 + 1/8 LSB, and without the half quarter the new integral would sit an eighth of an
+LSB below the mean frequency that was applied over the window.
+
+A single gear change from beta 16 with a 32-cycle window landed the integral 1 to 2 LSB from
+the code that the loop needed, outside the reach of the tracking gear, and the loop model needed
+a 512-cycle window and beta 5 to avoid it (``doc/failures/rtl_gear_change_mean.md``,
+``doc/failures/rtl_gear_change_window_length.md``). The stages shrink the proportional term by
+four at each step, so each mean only has to land within the reach of the next stage.
+
+Hold
+~~~~
+
+While ``hold`` is set in acquisition or tracking the integral, the stage, the sum and the lock
+detector are frozen and the codes are those of the integral, whatever the detector decides. The
+first cycle after the entry into acquisition is treated in the same way.
 
 Lock detector
 -------------
 
 In acquisition the decisions are counted over consecutive windows of 2^window counted cycles,
-starting with the first decision after the discarded one. Held cycles are not counted. At the
-end of a window the loop is declared locked and moves to the tracking gear when the sum of the
-signs in the window lies within ±threshold and no run of equal decisions longer than 16 has
-ended or continued inside the window. The run counter is not cleared at a window boundary, so
-a run that straddles two windows is counted whole. A warm start clears the window, the sign
-sum, the run counter and the code sum. Lock is checked only in acquisition.
+starting with the first decision after the discarded one. Held cycles are not counted. A window
+passes when the sum of its signs lies within ±threshold and no run of equal decisions longer than
+16 has ended or continued inside it. A window that passes in the last stage sets ``locked`` and
+moves the loop to the tracking gear, and one that passes in an earlier stage steps the stage.
+The same threshold applies in every stage. The run counter is not cleared at a window boundary or
+a stage step, so a run that straddles two windows is counted whole. A warm start clears the
+window, the sign sum, the run counter, the code sum and the stage. Lock is checked only in
+acquisition.
 
 Not built yet
 -------------
@@ -278,7 +333,8 @@ GEAR_TRK, LOCK_CFG, MANUAL and the CTRL word of the warm start, in hex), followe
 (0 or 1) a cycle. A ``hold``, ``free``, ``manual`` or ``auto`` line sets or clears that CTRL bit
 on the edge that reads the next decision. Row -1 is the edge that writes CTRL and row 0 the
 warm-start edge. The expected rows were derived cycle by cycle from the rules above and were not
-generated with the RTL or the model. The Python model gives the same rows.
+generated with the RTL or the model. ``tests/test_filter_model.py`` checks that the Python model
+gives the same rows.
 
 .. list-table::
    :header-rows: 1
@@ -287,26 +343,49 @@ generated with the RTL or the model. The Python model gives the same rows.
    * - Case
      - What it holds
    * - main
-     - alpha 2 beta 8, alpha 3 beta 2, window 8, threshold 2, coarse 21, fine 12. Seventeen
-       late decisions walk the integral from 12 to its clamp at 8. The third window has a sign
-       sum of 0 but inherits a run of 17 and fails. The fourth passes at cycle 33 with a mean
-       of 8.625 where the integral would have stood at 8.75. Tracking with beta 2 saturated to
-       1 walks through every centre, then six held cycles at 9.75 (7 units) and two more
-       tracking cycles
+     - alpha 2 beta 8 (stages 8 and 2), alpha 3 beta 2, window 8, threshold 2, coarse 21, fine
+       12. Seventeen late decisions walk the integral from 12 to its clamp at 8. The third
+       window has a sign sum of 0 but inherits a run of 17 and fails. The fourth passes at cycle
+       33 with a mean of 8.75 and steps to stage 1, where the integral crosses 9.0 on the fourth
+       early decision and the window passes at cycle 41 with a mean of 9.40625. Tracking with
+       beta 2 saturated to 1 walks through every centre, then six held cycles at 9.90625 (7
+       units) and one more tracking cycle
    * - quarter0 to quarter3
-     - windows of 4 cycles. The first fails, and the second passes with a mean of 59.0, 102.25,
-       193.625 or 100.75, giving centres 1, 3, 5 and 7 at the gear change, with beta_trk 1, 0,
-       7 and 3 and the gear change on a late, late, early and early decision. Each runs on in
-       tracking across the quarters
+     - beta_acq 3 or 2, so the first window that passes changes the gear, and windows of 4
+       cycles. The first fails, and the second passes with a mean of 59.125, 102.375, 197.5 or
+       100.875, giving centres 1, 3, 5 and 7 at the gear change, with beta_trk 1, 0, 7 and 3
+       and the gear change on a late, late, early and early decision. Each runs on in tracking
+       across the quarters
    * - hold
      - warm start with ``hold`` set, released two cycles later, then a hold inside a 2-cycle
-       window in acquisition (integral 40.5, 5 units) and another in tracking (41.25, 3 units).
-       The window completes only with counted cycles and passes with a mean of 40.75
+       window in acquisition (integral 40.5, 5 units) and another in tracking (41.375, 3
+       units). The window completes only with counted cycles and passes with a mean of 40.875
    * - clamp
-     - a window mean of 2.0 clamped to 4.0 at beta_acq 4, and the tracking step clamped there
+     - beta_acq 4 (stages 4 and 1). A window mean of 2.125 is clamped to 4.0 at the stage step,
+       a window of stage 1 fails at the clamp, and a mean of 3.125 is clamped to 4.0 again at
+       the gear change. The tracking step is clamped there too, and eight early decisions then
+       take the integral from 4.0 to 4.25
    * - restart
      - a return to manual three cycles into a window, then a second warm start from manual,
-       whose first window must not include the old entries (mean 79.0)
+       whose first window must not include the old entries (mean 79.125, a step to stage 1)
+   * - stages16
+     - the reset gear alpha 2 beta 16, window 4, threshold 2, fine 100. Stage steps at cycles 5
+       and 13 (means 96.0 and 96.1875, then fine offsets of ±4 and ±1), a failing window in
+       each of stages 1 and 2 in which the integral crosses a quarter on the fourth early
+       decision (steps of 1/16 and 1/64 LSB), and the gear change from stage 2 at cycle 21
+       (mean 96.25)
+   * - stages5
+     - beta 5, window 2. Stage 0 steps to stage 1 at cycle 3 (mean 202.75), a hold inside
+       stage 1 is followed by the gear change at cycle 11 (mean 203.5), so there are exactly two
+       stages
+   * - stage_restart
+     - beta 8, window 2. A stage step at cycle 3, a return to manual in stage 1 and a second
+       warm start, which runs in stage 0 again (fine ±8) and steps to stage 1, not to tracking
+   * - step_floor
+     - alpha 11 beta 4. The shift of 13 in stage 1 saturates at 12, so one late decision takes
+       the integral from 28.0 below the boundary (fine 26, 7 units)
+   * - no_integral
+     - alpha 13 beta 4. Neither stage moves the integral, so a late decision leaves it at 30.0
 
 Every case starts with a discarded decision of the sign that would move the codes, and every
 case checks the rise of ``div_rst_n`` on the warm-start edge.
@@ -318,7 +397,7 @@ case checks the rise of ``div_rst_n`` on the warm-start edge.
    * - Check
      - Pass condition
    * - codes
-     - every row equals the case's expected rows (174 rows in 8 cases)
+     - every row equals the case's expected rows (262 rows in 13 cases)
    * - reset
      - no output bit and no bit of any register read is x or z, checked before the first clock
        edge after ``rst_n`` falls, during reset and after its release
@@ -342,8 +421,8 @@ case checks the rise of ``div_rst_n`` on the warm-start edge.
        with no decision after it and a short row all fail
 
 Each fault below was applied to a copy of the RTL outside the product, and the test was run
-against the copy through ``PLL_CTRL_SOURCE``. The test failed on all 42. The second column
-names the cases whose codes differ. The comparison with the model (`Python model`_) caught 38
+against the copy through ``PLL_CTRL_SOURCE``. The test failed on all 61. The second column
+names the cases whose codes differ. The comparison with the model (`Python model`_) caught 54
 of them, missing those marked with an asterisk.
 
 .. list-table::
@@ -357,108 +436,158 @@ of them, missing those marked with an asterisk.
    * - acquisition fine sign swapped
      - all
    * - tracking proportional sign swapped
-     - all but quarter1 (beta_trk 0)
-   * - step of 8192 >> alpha, step of 2048 >> alpha
-     - all but clamp
+     - all but quarter1, restart, stage_restart
+   * - step of 8192 >> alpha
+     - all but step_floor
+   * - step of 2048 >> alpha
+     - all but no_integral
    * - tracking alpha + 1 alone
-     - main, quarter0 to quarter3, hold
+     - main, quarter0 to quarter3, hold, clamp
    * - acquisition alpha - 1 alone
-     - all but clamp
+     - all but clamp, step_floor, no_integral
    * - beta_acq doubled in ``fine``
      - all
    * - beta_trk doubled in ``prop``
-     - all but quarter1
+     - all but quarter1, restart, stage_restart
    * - codes and ``div_rst_n`` registered in the logic
      - all, and the reset, divider and bench checks
-   * - ``div_rst_n`` alone registered in the logic
-     - all, and the reset, divider and bench checks
-   * - run limit raised from 16 to 30
+   * - run limit raised from 16 to 30 (*)
      - main
    * - clamp removed (*)
      - main, clamp
    * - centre without its odd unit (2q)
      - all
-   * - centre from integral[10:9]
-     - all but clamp
    * - acquisition centre from the old integral
-     - all but clamp
+     - all but clamp, no_integral
    * - tracking centre from the old integral
-     - main, quarter0 to quarter3, hold
+     - all but restart, stage_restart, no_integral
+   * - centre from integral[10:9]
+     - all but step_floor
    * - off and manual at 4 units
      - all
    * - beta_trk not saturated
-     - main, quarter2, quarter3
+     - main, quarter2, quarter3, stages16
    * - beta_trk always 1 (*)
      - quarter1
    * - gear-change proportional sign swapped
-     - all but quarter1
+     - all but quarter1, restart, stage_restart
    * - integral kept at the gear change
-     - all but quarter0
+     - all but restart, stages16, stage_restart, step_floor, no_integral
    * - acquisition codes at the gear change
-     - all
+     - all but restart, stage_restart
    * - gear change without the decision
-     - all but quarter1
-   * - mean over a window one longer, one shorter
+     - all but quarter1, restart, stage_restart
+   * - mean over a window one longer
      - all but clamp
+   * - mean over a window one shorter
+     - all
    * - sum without the fraction
-     - all but clamp
-   * - sum with the fraction of the new integral (*)
-     - quarter2
+     - all but clamp, no_integral
+   * - sum with the fraction of the new integral
+     - main
    * - mean without the last entry
      - all but clamp
    * - sum kept at the window end
-     - main, quarter0 to quarter3, hold
+     - all but restart, stage_restart
    * - sum kept at the warm start
-     - restart
+     - restart, stage_restart
    * - mean clamp removed (*)
      - clamp
    * - hold at 4 units
      - all
    * - hold ``fine`` from the moved integral
-     - hold, quarter1, quarter3
+     - main, quarter1, quarter3, hold, stages5
    * - hold counted by the lock detector
-     - hold
+     - hold, stages5
    * - hold moves the integral
-     - all but clamp
+     - all but clamp, no_integral
    * - first decision used
-     - all but hold, whose first decision falls in a hold
+     - all but hold
    * - first decision counted by the lock detector
      - all
    * - a decision discarded at every state change
-     - all
+     - all but restart, stage_restart
    * - warm start with half a fraction
      - all
+   * - stage beta not shifted
+     - all but quarter0 to quarter3, hold
+   * - stage beta shifted by k, not 2k
+     - all but quarter0 to quarter3, hold
+   * - stage alpha not raised
+     - main, restart, stages16, stages5, stage_restart
+   * - stage alpha raised by k, not 2k
+     - main, restart, stages16, stages5, stage_restart
+   * - stage alpha not saturated (*)
+     - step_floor
+   * - alpha above 12 saturated as well (*)
+     - no_integral
+   * - no stages
+     - all but quarter0 to quarter3, hold
+   * - one stage too many
+     - all but restart, stage_restart
+   * - stage step on a failed window
+     - main, stages16
+   * - stage step keeps the integral
+     - restart, stages16, stages5, stage_restart, step_floor, no_integral
+   * - stage step with the old beta
+     - all but quarter0 to quarter3, hold
+   * - stage step without the decision
+     - all but quarter0 to quarter3, hold
+   * - stage step with the tracking proportional codes
+     - all but quarter0 to quarter3, hold
+   * - stage step without a fresh window
+     - main, clamp, restart, stages16, stages5, step_floor, no_integral
+   * - stage kept through manual and the warm start
+     - stage_restart
+   * - stage cleared by a hold
+     - stages5
+   * - mean without the half quarter
+     - all but hold, clamp, restart
+   * - mean with a whole quarter
+     - all but clamp
+   * - half quarter added after the clamp (*)
+     - clamp
+   * - ``div_rst_n`` alone registered in the logic
+     - all, and the reset, divider and bench checks
    * - ``div_rst_n`` high in start
      - none, the off, start and manual check fails
    * - ``div_rst_n`` inverted
      - all
 
-The Python test takes 0.6 s.
+The Python test takes about 0.9 s.
 
 Python model
 ------------
 
-``model/filter.py`` holds ``LoopFilter``, the registers, filter, gear change, centre, hold,
-first-decision discard, lock detector and divider reset of ``pll_ctrl`` in the same arithmetic.
-It is built with the register fields (``alpha_acq``, ``beta_acq``, ``alpha_trk``, ``beta_trk``,
-``window``, ``threshold``, ``manual_coarse``, ``manual_fine``) and the CTRL bits (``enable``,
-``auto``, ``warm``, ``hold``), which default to the reset values, and starts in the state that
-reset leaves. ``step(early)`` takes the decision that the logic reads on one edge and returns
-the coarse and fine codes, the proportional units, the state, ``locked`` and ``div_rst_n`` that
-leave the logic for that edge. ``write(address, data)`` is a register-port write taken on the
-same edge as the ``step`` before it. A field that does not fit its width and a decision other
-than 0 or 1 raise ``ValueError``.
+``model/filter.py`` holds ``LoopFilter``, the registers, filter, acquisition stages, gear
+change, centre, hold, first-decision discard, lock detector and divider reset of ``pll_ctrl``
+in the same arithmetic. It is built with the register fields (``alpha_acq``, ``beta_acq``,
+``alpha_trk``, ``beta_trk``, ``window``, ``threshold``, ``manual_coarse``, ``manual_fine``) and
+the CTRL bits (``enable``, ``auto``, ``warm``, ``hold``), which default to the reset values, and
+starts in the state that reset leaves. The acquisition stage is the attribute ``stage``.
+``step(early)`` takes the decision that the logic reads on one edge and returns the coarse and
+fine codes, the proportional units, the state, ``locked`` and ``div_rst_n`` that leave the logic
+for that edge. ``write(address, data)`` is a register-port write taken on the same edge as the
+``step`` before it. A field that does not fit its width and a decision other than 0 or 1 raise
+``ValueError``.
 
 ``tests/test_filter_model.py`` runs the RTL in Icarus (``tests/cases/filter_model_tb.sv``) and
 the model on the same 10,000 cycles and compares every output on every cycle. The decisions
 come from a sampled loop around the model with white phase noise (Python ``random``, seed 5),
-and the register writes follow a fixed schedule: a warm start from manual (window 32), a hold
-in tracking, returns to manual from tracking and from the middle of a window, then a second
-configuration (window 2048, so the mean is a right shift) entered through start and manual with
-a warm start under hold, and a second hold in tracking. The test also checks that the sequence
-changes gear three times, holds in both gears, has both signs in tracking and uses every
+and the register writes follow a fixed schedule. The first configuration (the reset gears,
+window 32) is warm-started from manual, returns to manual from stage 2 and starts again, holds
+in tracking, returns to manual from tracking and from the middle of a window, and holds inside
+stage 1. A second configuration (alpha 3 beta 9, window 2048, so the mean is a right shift) is
+entered through start and manual with a warm start under hold, and holds in stage 1 and in
+tracking. The test checks that the sequence changes gear three times, steps to stages 1 and 2
+in the first configuration and to stage 1 in the second, resets the stage on the return to
+manual, holds in stage 0, stage 1 and tracking, has both signs in tracking and uses every
 proportional setting from 0 to 8 units. A mismatch, a missing ``iverilog`` or ``vvp``, an
-unparsed row and a missing, garbled or short stimulus line all fail. The test takes 0.7 s.
+unparsed row and a missing, garbled or short stimulus line all fail.
+
+The same file runs the model through every hand-worked case of the filter test and compares its
+rows, and checks the integral step of the model in each stage, including the saturation at one
+fraction bit and the zero step of an alpha above 12. The file takes about 1 s.
 
 Closed loop in d_cosim
 ----------------------
@@ -538,8 +667,8 @@ the subcircuit, so that each deck sets its own plusargs:
 .. code-block:: text
 
    .model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p
-   + sim_args=["loop_ctrl" "+coarse=32" "+fine=128" "+alpha_acq=3" "+beta_acq=8"
-   + "+alpha_trk=5" "+beta_trk=4" "+window=6" "+threshold=8"]
+   + sim_args=["loop_ctrl" "+coarse=32" "+fine=128" "+alpha_acq=2" "+beta_acq=16"
+   + "+alpha_trk=5" "+beta_trk=4" "+window=4" "+threshold=6"]
 
    xcontrol ref rst_n early d8 div_out c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
    + p0 p1 p2 p3 p4 p5 p6 p7 div_rst_n locked cal_fail state0 state1 state2 ctrl_bridge rline=1k
@@ -592,11 +721,12 @@ stepping stone towards the transistor loop and contains no kit device.
   at 15 ns.
 * The transient runs 3.201 µs with trap, a 50 ps step limit and ``uic``.
 
-The bench uses GEAR_ACQ alpha 3 beta 8, GEAR_TRK alpha 5 beta 4 (1 unit in the datapath), a
-lock window of 64 cycles and threshold 8, coarse 32 and fine 128. With beta_acq 12 and a window
-of 32 cycles the window mean landed 1.1 LSB below the code the loop needed, and the tracking
-gear ran one-sided (see ``doc/failures/rtl_gear_change_mean.md``). The figures are measured by
-``meas`` in the deck and printed as ``name = value``:
+The bench uses GEAR_ACQ alpha 2 beta 16 (stages 16, 4 and 1), GEAR_TRK alpha 5 beta 4 (1 unit
+in the datapath), a lock window of 16 cycles and threshold 6, coarse 32 and fine 128. Before the
+acquisition stages existed, a single gear change with beta_acq 12 and a window of 32 cycles
+landed 1.1 LSB below the code the loop needed, and the tracking gear ran one-sided (see
+``doc/failures/rtl_gear_change_mean.md``). The figures are measured by ``meas`` in the deck and
+printed as ``name = value``:
 
 .. list-table::
    :header-rows: 1
@@ -632,47 +762,64 @@ gear ran one-sided (see ``doc/failures/rtl_gear_change_mean.md``). The figures a
        not move
      - 1
 
-Results at tt (behavioural, ideal DCO, divider and detector). The ss_hot and ff_cold corners
-were not run with this deck. The corner sets only the supply of the bridges and the
-temperature, which nothing in the deck depends on.
+Results (behavioural, ideal DCO, divider and detector). The corner sets only the supply of the
+bridges and the temperature, and the deck scales every level with the supply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14
+   :widths: 30 14 14 14
 
    * - Figure
      - tt
+     - ss_hot
+     - ff_cold
    * - ``acquire_terr_ps``
      - -68.3
+     - -69.9
+     - -67.8
    * - ``release_ps``
      - -67.3
+     - -67.2
+     - -67.3
    * - ``settle_ns``
-     - 197
+     - 129
+     - 131
+     - 128
    * - ``lock_ns``
-     - 1930
+     - 810
+     - 810
+     - 970
    * - ``tracking_cycles``
-     - 117
+     - 229
+     - 229
+     - 213
    * - ``early_count`` / ``late_count``
-     - 16 / 16
+     - 14 / 18
+     - 14 / 18
+     - 17 / 15
    * - ``edge_pp_ps``
+     - 0.20
+     - 0.20
      - 0.20
    * - ``behav_locked``
      - 1
+     - 1
+     - 1
 
-The divider is released 70 ps after the warm-start reference edge (91.01 ns), so its first edge
-arrives 68 ps after the next reference edge and the loop starts 68 ps late instead of the
-earlier deck's preset 100 ps early. The edge error is within ±10 ps from 20 cycles after the
-entry into acquisition and crosses zero 3 cycles later. The first window holds the slew and
-the second a sign sum above 8 while the integral still climbs, and the third passes, 192
-counted cycles after the discarded decision. The gear change applies fine 131 with 6 units
-(centre 7 of a window mean between 131.75 and 132, less one unit for a late decision), within
-one unit of the code that the loop needs (131.97 in fine steps). The edge error is still
-+1.4 ps at the change. The tracking gear, whose unit moves the edge by 0.03 ps a cycle, works it
-off with runs of 21 early and 27 late decisions and then settles to runs of 4 to 6, with fine
-131 or 132 and the bank between 0 and 8 units. The run is noiseless, so its edge error says
-nothing about jitter.
+The divider is released 67 ps before the state line shows acquisition, and the loop starts
+68 ps late. At tt the edge error is within ±10 ps from 13 cycles after the entry into
+acquisition. Stage 0 passes its third window, because the first holds the slew and the second a
+sign sum above 6, and stages 1 and 2 each pass their first window, so the gear changes 81 cycles
+after the entry. The gear change applies fine 132 with 0 units, which is centre 1 of a window
+mean between 132.0 and 132.25 less one unit for a late decision. At its centre the bank would
+apply 132.13 fine steps against the 131.97 that the loop needs. The tracking gear, whose unit
+moves the edge by 0.03 ps a cycle, works this off with one run of 17 late decisions and then
+settles to runs of 4 to 6, with fine 131 or 132 and the bank between 0 and 8 units. The ss_hot
+run changes gear after the same windows, at fine 131 with 6 units. At ff_cold the start error is
+0.5 ps closer to zero, the first window of stage 2 fails on its sign sum, and the gear changes
+one window later. The runs are noiseless, so their edge error says nothing about jitter.
 
-The tt run takes 7.8 s of CPU time (user and system from ``/usr/bin/time`` around
+Each run takes 7.9 to 8.5 s of CPU time (user and system from ``/usr/bin/time`` around
 ``python3 benches/spice.py benches/loop_behav_tb.sp --corner tt``, including the corner header,
 the Icarus compile and the co-simulation).
 
