@@ -16,51 +16,81 @@ The parent ``dco`` is supplied from ``{vdd}`` and enabled. Each tank node carrie
 1.7 µm cap_mim_m3_1 to vss (about 6 fF), the input capacitance of ``div_buf`` and ``clk_buf`` at
 their bias point. The cells themselves are left out, because their rail-to-rail edges at a fixed
 step and the tight tolerances below stopped a run at ss_hot with a time step too small. Each of
-the 22 code lines is driven from a bench source at ``{vdd}`` or 0 through a kit res_high_po of
-about 3 kΩ, close to the output resistance of a kit buffer. The source values are parameters,
-and ``alterparam`` with ``reset`` moves from one code to the next inside one ngspice process, so
-the models are loaded once a pass.
+the 22 code lines is driven through a kit res_high_po of about 3 kΩ, close to the output
+resistance of a kit buffer, from a PWL source with 50 ps edges.
 
-Every code is a separate transient from an operating point with preset tank voltages (``.ic``).
-The preset difference is 40 mV a side. The operating point carries it as a current in the coil,
-which starts the tank at about its final swing. The common mode of the preset is the mean tank
-voltage of the previous run, because a preset at vdd/2 leaves the AC-coupled bias nodes of the
-banks to settle over more than 50 ns. The first code of a pass is run twice, the first time for
-30 ns, so that the chain starts settled.
+Runs
+----
 
-The frequency is the number of cycles over the span between the first rising zero crossing of
-``v(outp) - v(outn)`` after the settling time and the crossing that number of cycles later. The
-transient uses trap at a fixed step of 6.25 ps (50 steps a cycle at 3.2 GHz), reltol 1e-5 and a
-large trtol, so the step never shrinks. A fixed step warps the frequency of a sine by
-about (2πfh)²/12, 1.6e-3 at 3.2 GHz. The bench removes it with f = tan(πf'h)/(πh), where f' is the
-measured frequency and h the step. The span is measured directly, rather than as two crossing
-times, because a measure keeps seven digits. Every measure is cleared before each run and
-checked afterwards, and a run with no span or a differential swing under 0.2 V stops the bench
-with a non-zero exit.
+Every coarse band is a transient of its own, started from an operating point. Inside it the fine
+and proportional codes follow each other on the PWL sources, so the bias of the fine bank is
+carried from code to code. A band is never changed inside a transient, because a coarse switch
+that turns on waits until its nodes discharge through 9 to 37 kΩ, and the tank then takes over
+100 ns to settle. One ngspice process runs all transients of a pass, and ``alterparam`` with
+``reset`` sets the code levels and change times of the next one.
 
-The integral varactors sit behind a series MIM, so the bits do not add: a bit weighed alone is
-heavier than the same bit added on top of the lower bits (see
-``doc/failures/dco_bench_bit_weights.md``). Every carry is therefore measured as a direct pair of
-codes. A step at code n toggles bit 0 and every bit of the carry, and a step of one carry length
-changes smoothly along the code, so each carry length j is taken at its lowest code 2^j - 1 and
-its highest code 255 - 2^j. That is 15 pairs in each of bands 63, 32 and 0.
+The operating point is preset (``.ic``) with the tank's common mode, the voltage of the tail node
+``xdco.xcore.tail`` and a small differential voltage, which the operating point holds as a
+current in the coil and which starts the tank near its swing. Each transient hands these values
+to the next. The common mode and the tail are its averages over the last 2 ns, and the
+differential preset is scaled by the ratio of the final swing to the swing of the first cycle.
+A later pass starts a code from the values that the same band and fine code left in an earlier
+pass. The first transient of a pass without such values runs 60 ns before its window.
 
-.. list-table:: Runs at one corner
+.. list-table:: Settling and windows
    :header-rows: 1
 
    * - Pass
      - Codes
+     - After the operating point
+     - After a change of code
      - Window
-   * - bands
-     - every coarse band at fine code 0 and 255, four proportional units on
-     - 3 ns settling, 6 cycles
-   * - carries
-     - the 15 carry pairs in bands 63, 32 and 0; every bit at 0; every bit at 1; band 32 with no
-       and with every proportional unit
-     - 12 ns settling, 16 cycles
+   * - ``bands_low``, ``bands_high``
+     - every band at fine code 0, then every band at fine code 255, four proportional units on
+     - 16 ns
+     - none
+     - 3 ns
+   * - ``bands_shifted``
+     - the overlap pairs near the time grid, at 6.1881 ps
+     - 16 ns
+     - none
+     - 3 ns
+   * - ``carries_63``, ``carries_32``, ``carries_0``
+     - the 15 carry pairs of the band, its range end, and in band 32 no and every proportional
+       unit
+     - 40 ns
+     - 8 ns + 6 ns · ln(1 + jump)
+     - 8 ns
 
-The short window of the bands pass leaves each frequency several MHz low, but nearly the same
-offset applies to every run of the pass, and the overlap is a difference of close frequencies.
+The jump is the change of fine code plus the change of proportional units. Each band end starts
+from the presets of its neighbouring band at the same fine code, so the remains of the start are
+alike in every band and largely cancel in an overlap. The carry pairs run upwards from code 0 in
+bands 32 and 0 and downwards from code 255 in band 63, each pair one code after the other.
+
+Frequency
+---------
+
+The transient uses trap at a fixed step of 6.25 ps (50 steps a cycle at 3.2 GHz), reltol 1e-5
+and a large trtol, so the step never shrinks except near a change of code. Each transient writes
+``v(outp)`` and ``v(outn)`` with ``wrdata``, and ``benches/dco.py`` takes every zero crossing of
+their difference in the window from the cubic through the two samples on each side. A
+least-squares line through the crossings, half a period apart, gives the period, with a term of
+opposite sign on rising and falling crossings for a differential offset. The tank's own
+frequency is f = tan(πf'h)/(πh), where f' is the fitted frequency and h the step.
+
+A reading fails, and the bench exits non-zero, if the record is missing, garbled or ends before
+the window, if any step in the window differs from h, if the differential swing is under 0.2 V,
+if two crossings in a row have the same direction or a gap is off the median by over 30 % (a
+missed or doubled cycle), or if the window holds fewer than 8 cycles.
+
+With trap at a fixed step the simulated tank is pulled onto a whole number of steps a cycle
+(``doc/failures/dco_bench_grid_lock.md``). Every reading therefore gives its steps a cycle. An
+overlap pair with a band end within 0.05 steps of a whole number is run again, both codes, at
+6.1881 ps (50.5 steps a cycle at 3.2 GHz), or a quarter step further if that leaves a code near
+the grid. A carries pass runs at 6.25 ps if its band clears the grid by 0.1 steps, and
+otherwise at the step nearest 6.25 ps that puts the middle of the band at half a step. The two
+codes of a step or of an overlap always share one step, because the warping correction leaves an
+offset of about 19 kHz for a change of step of 0.9 %.
 
 Figures
 -------
@@ -95,26 +125,32 @@ Figures
    * - ``prop_unit_khz``
      - band 32, fine code 0, (f with no unit - f with 8 units) / 8
      - none
+   * - ``window_agreement_khz``
+     - largest difference between the two halves of a carries window
+     - none
 
-Lines starting with ``#`` give the step of every pair in each band and the CPU time of each pass.
-``--plot`` also writes ``doc/img/dco_tuning.png`` with the 64 band lines between fine codes 0
-and 255 and the measured carry codes of bands 63, 32 and 0. The sign-off run does not pass it.
+Lines starting with ``#`` give the steps used, the step of every pair in each band, any carries
+window whose halves differ by over 5 kHz, and the CPU time of each pass. ``--plot`` also writes
+``doc/img/dco_tuning.png`` with the 64 band lines between fine codes 0 and 255 and the measured
+carry codes of bands 63, 32 and 0. The sign-off run does not pass it.
 
 Precision
 ---------
 
-The first version of the bench (per-bit weights, 1.0 nH DCO, 20 fF loads) was repeated at half
-the step (3.125 ps, ``--step-ps 3.125``, 709 s of CPU) at tt. After the warping correction a
-direct step between adjacent codes was reproduced within about 1 kHz (3e-7 of the frequency)
-and within 3 kHz at worst, an absolute frequency within 1e-5, and the band overlap within
-0.01 %. The absolute frequencies of the bands pass read 4.8 to 9.4 MHz low because of its short
-window. The precision run has not been repeated on the present DCO.
+The carry steps of band 0 at ff_cold were run again with twice the settling (20 ns plus 10 ns
+per ln of the jump) and 16 ns windows. Every step agreed with the bench within 1.6 kHz. Bands 24
+to 39 were run as a pass of their own with 16 ns and with 50 ns after the operating point, at
+ss_hot and at ff_cold. The overlaps agreed within 0.2 % of the fine range, except the first pair
+of the ff_cold pass (0.55 %), whose presets had not yet been handed on from a neighbour. The
+smallest overlap at ff_cold, bands 31 and 32, read 26.45 % and 26.49 %. Band 0 carries at
+reltol 1e-6 in place of 1e-5 agreed within 0.4 kHz, and at 1e-4 moved by up to 10 kHz. The run
+at half the step has not been repeated on the present bench.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/pll.toml dco`` at each corner on the schematic
-of the 1.5 nH DCO.
+The figures below come from ``signoff sim signoff/pll.toml dco --corner CORNER`` on the
+schematic, with the proportional divider of ``dco_fine_bank`` at 2 µm series and 3.8 µm shunt MIM.
 
 .. list-table:: dco bench, schematic
    :header-rows: 1
@@ -124,44 +160,56 @@ of the 1.5 nH DCO.
      - ss_hot
      - ff_cold
    * - ``fmin_ghz``
-     - 2.8858
-     - 2.8213
+     - 2.8875
+     - 2.8248
      - 2.9184
    * - ``fmax_ghz``
-     - 3.5222
-     - 3.5075
-     - 3.4898
+     - 3.5246
+     - 3.5144
+     - 3.4893
    * - ``band_overlap_pct``
-     - 38.5
-     - 35.6
-     - 24.5
+     - 39.78
+     - 35.96
+     - 26.45
    * - ``fine_step_khz``
-     - 124.1
-     - 124.6
-     - 221.8
+     - 127.1
+     - 128.9
+     - 117.0
    * - ``fine_min_step_khz``
-     - 15.5
-     - -147.4
+     - 37.5
+     - 39.3
      - 34.1
    * - ``band_step_mhz``
-     - 9.77
-     - 10.49
-     - 8.84
+     - 9.83
+     - 10.65
+     - 8.81
    * - ``fine_lsb_khz``
-     - 64.3
-     - 66.3
+     - 64.7
+     - 67.3
      - 58.5
    * - ``prop_unit_khz``
-     - 17.9
-     - 16.1
-     - 18.1
+     - 8.22
+     - 7.50
+     - 8.34
+   * - ``window_agreement_khz``
+     - 1.7
+     - 1.7
+     - 2.6
+   * - band ends run again at 6.1881 ps
+     - 24
+     - 20
+     - 28
+   * - step of the carries of bands 63, 32, 0 (ps)
+     - 6.25, 6.2839, 6.25
+     - 6.25, 6.25, 6.2856
+     - 6.25, 6.25, 6.1908
    * - ngspice CPU (s)
-     - 794
-     - 770
-     - 822
+     - 739
+     - 618
+     - 713
 
-At tt every row is met. The ss_hot minimum is the pair 254 to 255 of band 0, the first pair
-after a band change, and a direct check with 60 ns of settling read +80.9 kHz there. At ff_cold
-the steps of band 0 are not settled: the same check read -188, +257 and -17 kHz for the pairs
-62, 63 and 64, so 221.8 kHz and 24.5 % are no verdict on the circuit yet
-(``doc/failures/dco_bench_settling_ff_cold.md``). These three rows stand in ``signoff/pending``.
+Every row is met at every corner. The largest step is the carry from 15 to 16 in band 0 at each
+corner, and the smallest is among the pairs from 251 to 255 of band 63. The smallest overlap is
+between bands 31 and 32 at tt and ff_cold and between bands 60 and 61 at ss_hot. Each corner
+takes 10 to 12.5 minutes of CPU, of which the two passes of band ends are about half.
+``doc/img/dco_tuning.png`` was drawn by the bench's plot code from the records of the tt run.
