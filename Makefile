@@ -18,13 +18,13 @@ signoff:
 bench:
 	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
-# the closed transistor loop, about 90 minutes of CPU a corner
+# the whole transistor loop from the divider's release, over an hour of CPU a corner
 loop-tt:
-	signoff sim benches/loop.toml loop --corner tt --out build/signoff/loop_tt
+	signoff sim benches/loop.toml loop_full --corner tt --out build/signoff/loop_tt
 
 loop-corners:
 	for corner in ss_hot ff_cold; do \
-	    signoff sim benches/loop.toml loop --corner $$corner --out build/signoff/loop_$$corner & \
+	    signoff sim benches/loop.toml loop_full --corner $$corner --out build/signoff/loop_$$corner & \
 	done; wait
 
 dco-tt:

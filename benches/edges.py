@@ -92,3 +92,72 @@ def settling_time(times, errors, band):
     if outside[-1] == times.size - 1:
         return None
     return float(times[outside[-1] + 1])
+
+
+def release_edge(reference_edges, releases, window=2e-9):
+    """Index of the reference edge that released a line rising at the first of releases,
+    which must follow that edge within window."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    releases = np.asarray(releases, dtype=float)
+    if releases.size == 0:
+        raise MeasurementError("the line was never released")
+    before = np.nonzero(reference_edges < releases[0])[0]
+    if before.size == 0 or releases[0] - reference_edges[before[-1]] > window:
+        raise MeasurementError(f"release at {releases[0]:.4e} s follows no reference edge "
+                               f"within {window:.1e} s")
+    return int(before[-1])
+
+
+def fitted_period(edge_times):
+    """Period as the least-squares slope of edge time against edge number."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.ndim != 1 or edge_times.size < 3 or not np.all(np.isfinite(edge_times)):
+        raise MeasurementError("a fitted period needs three or more finite edge times")
+    if np.any(np.diff(edge_times) <= 0):
+        raise MeasurementError("edge times must rise")
+    number = np.arange(edge_times.size, dtype=float)
+    return float(np.polyfit(number, edge_times, 1)[0])
+
+
+def nearest(reference_edges, divided_edges, period=None):
+    """Index of the divided edge nearest each reference edge, none further than half a period
+    (the median spacing of the reference edges unless given)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    if reference_edges.size < (1 if period else 2) or divided_edges.size < 1:
+        raise MeasurementError("too few edges to pair")
+    if period is None:
+        period = np.median(np.diff(reference_edges))
+    index = np.searchsorted(divided_edges, reference_edges)
+    below = np.clip(index - 1, 0, divided_edges.size - 1)
+    above = np.clip(index, 0, divided_edges.size - 1)
+    pick = np.where(np.abs(divided_edges[below] - reference_edges)
+                    <= np.abs(divided_edges[above] - reference_edges), below, above)
+    far = np.abs(divided_edges[pick] - reference_edges) > period / 2
+    if np.any(far):
+        raise MeasurementError(f"no divided edge within half a period of reference edge "
+                               f"{int(np.argmax(far))}")
+    return pick
+
+
+def cycle_counts(divided_edges, oscillator_edges):
+    """Oscillator edges inside each divided period [d_k, d_k+1)."""
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    oscillator_edges = np.asarray(oscillator_edges, dtype=float)
+    if divided_edges.size < 2:
+        raise MeasurementError("a count needs two or more divided edges")
+    if oscillator_edges.size == 0 or oscillator_edges[0] > divided_edges[0] \
+            or oscillator_edges[-1] < divided_edges[-1]:
+        raise MeasurementError("the oscillator record does not span the divided edges")
+    position = np.searchsorted(oscillator_edges, divided_edges)
+    return np.diff(position)
+
+
+def levels(time, value, instants, threshold):
+    """Logic level of value at each instant, 1 above threshold."""
+    time = np.asarray(time, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError("an instant lies outside the record")
+    return (np.interp(instants, time, value) > threshold).astype(int)
+

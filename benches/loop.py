@@ -1,66 +1,455 @@
 import argparse
 import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
 
 import dco  # noqa: E402
 import duty  # noqa: E402
 import edges  # noqa: E402
+import raw  # noqa: E402
 import spice  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 
 REFERENCE = 10e-9
+DIVIDE = 32
 TARGET_HZ = 3.2e9
-STEP = 6.25e-12
-PHASE_ERROR = 100e-12
-ACQUISITION_EDGE = 8
-TRACKING_CYCLES = 64
-LOCK_WINDOW = 5
+# A step of exactly 6.25 ps, a 50th of the 3.2 GHz period, pulls the simulated tank toward the
+# time grid by tens of kHz, more than a proportional unit, so the loop decks keep off it.
+STEP = 6.195e-12
+FIRST_EDGE = 2e-9
 SUPPLIES = ("dco", "div", "clk", "ref", "reg")
-GEARS = {"alpha_acq": 2, "beta_acq": 16, "alpha_trk": 5, "beta_trk": 4,
-         "window": LOCK_WINDOW, "threshold": 8}
-PRE_RUNS = 3
+CODE_LINES = [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(8)] + [f"p{k}" for k in range(8)]
+DATA_PORTS = " ".join(f"{line[0]}d{line[1:]}" for line in CODE_LINES)
+
+# The register master of benches/loop_ctrl.sv writes CTRL on reference edge 8 after a reset
+# released between edges 1 and 2, so the bank register releases the divider on edge 9 and the
+# decision of edge 8 + hold is the first that the filter acts on.
+RESET_RELEASE = 1.5
+CTRL_EDGE = 8
+RELEASE_EDGE = CTRL_EDGE + 1
+
+GEARS = {"alpha_acq": 1, "beta_acq": 16, "alpha_trk": 5, "beta_trk": 1, "window": 4,
+         "threshold": 6}
+START_UNITS = 1
+TANK_PRESET = 0.04
+HOLD = 5
+UNITS_SPAN = 45e-9
+CHECK_CYCLES = 10
+CHECK_OFFSET = 3e-12
+CHECK_TOLERANCE = 0.2
+SETTLE_BAND = 10e-12
+TRACKING_CYCLES = 64
+SETTLING_CYCLES = 450
+POLL_SECONDS = 20
+
 PLOT = HERE.parent / "doc" / "img" / "lock_transient.png"
 
-DECK = """pll closed loop on transistors, warm start with a phase error
+
+class Fit(NamedTuple):
+    coarse: int
+    fine: int
+    frequency: float
+    fine_step: float
+    unit_step: float
+
+
+class Held(NamedTuple):
+    frequency: float
+    unit_step: float
+    drift: float
+    first_edge: float
+    first_error: float
+    decision_error: float
+    out_delay: float
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def reference_edges(count, shift=0.0, shift_from=None):
+    """Rising reference edges, moved by shift from edge shift_from on."""
+    times = FIRST_EDGE + REFERENCE * np.arange(count)
+    if shift_from is not None:
+        times[shift_from:] += shift
+    return times
+
+
+def reference_pwl(rising, edge=100e-12):
+    """PWL of a 50 % clock with linear edges on the given rising edges."""
+    points = ["0 0"]
+    for time in rising:
+        fall = time + REFERENCE / 2
+        points.append(f"{time - edge / 2:.6e} 0 {time + edge / 2:.6e} {{vdd}}")
+        points.append(f"{fall - edge / 2:.6e} {{vdd}} {fall + edge / 2:.6e} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def plusargs(start, gears, hold):
+    values = {"coarse": start[0], "fine": start[1], **gears, "hold": hold}
+    return " ".join(f'"+{key}={value}"' for key, value in values.items())
+
+
+def compile_logic(folder):
+    """The logic and its register master, compiled where d_cosim looks for them."""
+    try:
+        subprocess.run(["iverilog", "-g2012", "-o", "loop_ctrl", "benches/loop_ctrl.sv",
+                        "rtl/pll_ctrl.sv"], cwd=folder, check=True, capture_output=True,
+                       text=True, timeout=300)
+    except (OSError, subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+        raise spice.SimulationError(f"the logic did not compile: {error}") from None
+
+
+FULL_DECK = """{title}
 .include header.spice
 .include cells.spice
 .include cells/dco.spice
 .include cells/div32.spice
+{register}
 .include cells/pll_analog.spice
-.include benches/ctrl_bridge.spice
 
-.param tref={tref} trelease={trelease}
-* xtrtol keeps the truncation tolerance that the d_cosim devices would otherwise cut to 1
-.options method=trap klu xtrtol=7 bypass=1
+* xtrtol keeps the truncation tolerance that d_cosim would otherwise cut to 1
+.options method=trap klu xtrtol=7
 
 * supplies, one ammeter a domain
 vsupply vsupply 0 {{vdd}}
 {ammeters}
 
-* 100 MHz reference through 50 ohm, 100 ps edges
-vref ref_source 0 pulse(0 {{vdd}} {{tref}} 100p 100p 4.9n 10n)
+* reference through 50 ohm with 100 ps edges, enable and reset
+{reference}
 rref ref_source ref_in 50
 ven en_source 0 {{vdd}}
 ren en_source en 1k
-vreset reset_source 0 pwl(0 0 {{trelease}} 0 {{trelease+100p}} {{vdd}})
+vreset reset_source 0 pwl(0 0 {reset:.6e} 0 {reset_end:.6e} {{vdd}})
 rreset reset_source rst_n 1k
 
-xpll ref_in clk_out early d8 div_out ref_clk {code_ports} en rst_n
+xpll ref_in clk_out early d8 div_out ref_clk {ports} rd en rst_n
 + vdd_dco vdd_div vdd_clk vdd_ref vdd_reg 0 pll_analog
 
 * adc sampling-switch load
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+{control}
+
+* the divider's reset is held through the operating point, which it would otherwise stall
+.ic v(xpll.outp)={{vdd/2+{preset}}} v(xpll.outn)={{vdd/2-{preset}}} v(xpll.div_rst_n)=0
+{analysis}
+.end
+"""
+
+LOGIC = """* logic and its warm-start register master
+.include benches/ctrl_bridge.spice
+.model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p
++ sim_args=["loop_ctrl" {plusargs}]
+xcontrol ref_clk rst_n early d8 div_out {ports} rd locked cal_fail state0 state1 state2
++ ctrl_bridge rline=1k
+cw_locked locked 0 2f
+cw_cal_fail cal_fail 0 2f
+cw_state0 state0 0 2f
+cw_state1 state1 0 2f
+cw_state2 state2 0 2f"""
+
+# The tank run holds the codes, so the 22 code flops give way to their line drivers alone, which
+# makes the deck several times cheaper. The divider's release keeps its kit flop.
+TANK_REGISTER = """.subckt code_reg clk {ports} rd {lines} div_rst_n vdd vss
+xreg_rd clk rd vss vss vdd vdd q_rd sky130_fd_sc_hd__dfxtp_1
+xdrv_rd q_rd vss vss vdd vdd div_rst_n sky130_fd_sc_hd__buf_2
+{drivers}
+.ends code_reg"""
+
+FULL_SAVES = (["v(ref_clk)", "v(div_out)", "v(xpll.bb_q)", "v(early)", "v(locked)", "v(clk_out)",
+               "v(state0)", "v(state1)", "v(state2)", "v(xpll.outp)", "v(xpll.outn)",
+               "v(xpll.div_rst_n)"]
+              + [f"v(xpll.{line})" for line in CODE_LINES[6:]]
+              + [f"i(vi_{name})" for name in SUPPLIES])
+TANK_SAVES = ["v(ref_clk)", "v(div_out)", "v(xpll.div_rst_n)", "v(xpll.outp)", "v(xpll.outn)",
+              "v(xpll.xdiv.q5)"]
+
+
+def full_deck(start, gears, hold, reference, stop):
+    """The whole transistor loop with the logic in d_cosim."""
+    control = LOGIC.format(plusargs=plusargs(start, gears, hold), ports=DATA_PORTS)
+    return _deck("pll closed loop on transistors", ".include cells/code_reg.spice", control,
+                 reference_line(reference), transient(stop, FULL_SAVES))
+
+
+def tank_deck(start, reference, stop, units_from=None):
+    """The same deck at fixed codes with the divider released on edge RELEASE_EDGE, and no logic.
+    From units_from on, every proportional unit is on."""
+    codes = {f"c{k}": (start[0] >> k) & 1 for k in range(6)}
+    codes.update({f"f{k}": (start[1] >> k) & 1 for k in range(8)})
+    codes.update({f"p{k}": int(k < START_UNITS) for k in range(8)})
+    drivers = "\n".join(f"xdrv_{line} {line[0]}d{line[1:]} vss vss vdd vdd {line} "
+                        "sky130_fd_sc_hd__buf_2" for line in CODE_LINES)
+    register = TANK_REGISTER.format(ports=DATA_PORTS, lines=" ".join(CODE_LINES), drivers=drivers)
+    release = reference[RELEASE_EDGE] - REFERENCE / 2
+    control = "* fixed codes, and the divider's release data half a cycle before its edge\n"
+    sources = []
+    for line, value in codes.items():
+        level = f"{{vdd*{value}}}"
+        if units_from is not None and line.startswith("p") and not value:
+            level = f"pwl(0 0 {units_from:.6e} 0 {units_from + 100e-12:.6e} {{vdd}})"
+        sources.append(f"vdata_{line} {line[0]}d{line[1:]} 0 {level}")
+    control += "\n".join(sources)
+    control += (f"\nvrelease rd_source 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"
+                "\nrrelease rd_source rd 1k\nrearly early 0 100k")
+    return _deck("pll held at fixed codes on transistors", register, control,
+                 reference_line(reference), transient(stop, TANK_SAVES))
+
+
+CHECK_REFERENCE = """* The reference's phase moves by v(shift), which the control block sets during the hold, so
+* the divided edge meets the first acting reference edge where the check wants it.
+vshift shift 0 0
+bref ref_source 0 v={{vdd}}*min(1, max(0, min({phase}/{edge:.6e},
++ ({half:.6e} + {edge:.6e} - {phase})/{edge:.6e})))"""
+
+CHECK_CONTROL = """.control
+save {saves}
+stop when time > {pause:.6e}
+tran {step:.6g} {stop:.6e} 0 {step:.6g}
+write check_held.raw {saves}
+meas tran held_first when v(div_out)={threshold} rise=1 td={first:.6e}
+meas tran held_second when v(div_out)={threshold} rise=1 td={second:.6e}
+meas tran held_reference when v(ref_clk)={threshold} rise=1 td={reference:.6e}
+let held_period = held_second - held_first
+let shift = held_second + 2*held_period - (held_reference + 2*{period:.6e}) - {target:.6e}
+echo "check_shift = $&shift"
+alter vshift dc = $&shift
+delete all
+resume
+write check.raw {saves}
+quit
+.endc"""
+
+
+def check_deck(fit, gears, target, supply, edge=100e-12):
+    """The full deck held at its start codes. Two cycles before the filter is released the
+    control block measures the held divided edges, predicts the divided edge of the first
+    acting reference edge and moves the reference so that the edge error there is target, then
+    the run goes on for CHECK_CYCLES cycles of the acquisition gear."""
+    first = CTRL_EDGE + HOLD
+    source = reference_edges(first + CHECK_CYCLES + 3)
+    offset = FIRST_EDGE - edge / 2
+    wrapped = (f"((time - v(shift) - {offset:.6e}) - {REFERENCE:.6e}*floor((time - v(shift) - "
+               f"{offset:.6e})/{REFERENCE:.6e}))")
+    reference = CHECK_REFERENCE.format(phase=wrapped, edge=edge, half=REFERENCE / 2)
+    control = LOGIC.format(plusargs=plusargs((fit.coarse, fit.fine), gears, HOLD),
+                           ports=DATA_PORTS)
+    analysis = CHECK_CONTROL.format(
+        saves=" ".join(FULL_SAVES), pause=source[first - 2] + 2.5e-9, step=STEP,
+        stop=source[first + CHECK_CYCLES + 1] + 1e-9, threshold=f"{supply / 2:.4g}",
+        first=source[first - 3] - 3e-9, second=source[first - 2] - 3e-9,
+        reference=source[first - 2] - 1e-9, period=REFERENCE, target=target)
+    return _deck("pll check run on transistors", ".include cells/code_reg.spice", control,
+                 reference, analysis)
+
+
+def reference_line(reference):
+    return f"vref ref_source 0 {reference_pwl(reference)}"
+
+
+def transient(stop, saves):
+    return f".save {' '.join(saves)}\n.tran {STEP:.6g} {stop:.6e} 0 {STEP:.6g}"
+
+
+def _deck(title, register, control, reference, analysis):
+    ammeters = "\n".join(f"vi_{name} vsupply vdd_{name} 0" for name in SUPPLIES)
+    return FULL_DECK.format(title=title, register=register, control=control,
+                            ammeters=ammeters, reference=reference,
+                            reset=FIRST_EDGE + RESET_RELEASE * REFERENCE,
+                            reset_end=FIRST_EDGE + RESET_RELEASE * REFERENCE + 100e-12,
+                            ports=DATA_PORTS, preset=TANK_PRESET, analysis=analysis)
+
+
+def run_streamed(folder, name, text, enough=None, names=None):
+    """Run a deck that writes its raw file as it goes, so a stopped run can still be read.
+
+    With enough, the record is read every few seconds while the run goes on, and the run is
+    ended as soon as enough(waves) holds, which stops a closed loop once it has shown lock."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    raw_path = folder / f"{name}.raw"
+    stopped = False
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "-r", raw_path.name, f"{name}.sp"],
+                                   cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            try:
+                process.wait(timeout=POLL_SECONDS)
+            except subprocess.TimeoutExpired:
+                pass
+            if enough is None or process.poll() is not None or not raw_path.exists():
+                continue
+            try:
+                waves = raw.read(raw_path, names)
+            except raw.RawError:
+                continue
+            if enough(waves):
+                process.terminate()
+                process.wait()
+                stopped = True
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in text.splitlines() if spice.ERROR.search(line)]
+    if bad or (process.returncode != 0 and not stopped):
+        raise spice.SimulationError(f"{name} failed (exit {process.returncode}): "
+                                    + "; ".join(bad[:5]) + f"; see {log}")
+    return raw_path
+
+
+def releases(time, line, supply):
+    """Rising edges of the divider's reset line after the logic leaves reset; a start from zero
+    volts can pulse the line at the very start of a run."""
+    rising = edges.crossings(time, line, supply / 2)
+    return rising[rising > FIRST_EDGE + RESET_RELEASE * REFERENCE]
+
+
+def dco_edges(waves):
+    """Rising zero crossings of the differential tank voltage."""
+    return edges.crossings(waves["time"], waves["v(xpll.outp)"] - waves["v(xpll.outn)"], 0.0)
+
+
+def tank_frequency(oscillator_edges, start, stop):
+    """Frequency fitted to the tank's zero crossings between start and stop, and the
+    difference between the second and the first half of that span."""
+    inside = oscillator_edges[(oscillator_edges >= start) & (oscillator_edges <= stop)]
+    middle = inside.size // 2
+    if middle < 10:
+        raise edges.MeasurementError("too few tank cycles to fit a frequency")
+    whole, early, late = (1 / edges.fitted_period(part)
+                          for part in (inside, inside[:middle], inside[middle:]))
+    return whole, late - early
+
+
+def held_run(folder, name, start, units=True):
+    """The deck at fixed codes until the filter's first decision in the check run: the tank's
+    frequency after it has settled, the edge errors of the first divided edge and of the
+    reference edge whose decision the filter takes first, and then, with every proportional
+    unit switched on, the unit measured on transistors."""
+    # The reference runs on to the end: the time steps that its edges force move the simulated
+    # tank by about 20 kHz, more than two units, so the step pattern must not change inside it.
+    first = CTRL_EDGE + HOLD
+    switch = reference_edges(first + 2)[first + 1] + 1e-9
+    stop = switch + UNITS_SPAN if units else switch
+    reference = reference_edges(int(stop / REFERENCE) + 2)
+    path = run_streamed(folder, name, tank_deck(start, reference, stop,
+                                                units_from=switch if units else None))
+    waves = read_waves(path, TANK_SAVES)
+    supply = vdd()
+    measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
+    divided = edges.crossings(waves["time"], waves["v(div_out)"], supply / 2)
+    release = edges.release_edge(measured, releases(waves["time"], waves["v(xpll.div_rst_n)"],
+                                                    supply))
+    if release != RELEASE_EDGE:
+        raise edges.MeasurementError(f"{name}: the divider was released on reference edge "
+                                     f"{release}, expected {RELEASE_EDGE}")
+    if measured.size < first + 1:
+        raise edges.MeasurementError(f"{name}: {measured.size} reference edges")
+    divided = divided[divided > measured[release]]
+    pairs = edges.nearest(measured[release + 1:first + 1], divided)
+    last_stage = edges.crossings(waves["time"], waves["v(xpll.xdiv.q5)"], supply / 2)
+    out_delay = divided - last_stage[np.searchsorted(last_stage, divided) - 1]
+    # the divider's own load moves the tank by a few kHz, so both readings are taken with it running
+    oscillator = dco_edges(waves)
+    frequency, drift = tank_frequency(oscillator, measured[release + 1], measured[first])
+    unit_step = None
+    if units:
+        every_unit, _ = tank_frequency(oscillator, switch + UNITS_SPAN / 3, switch + UNITS_SPAN)
+        unit_step = (frequency - every_unit) / (8 - START_UNITS)
+    return Held(frequency, unit_step, drift, divided[pairs[0]],
+                divided[pairs[0]] - measured[release + 1],
+                divided[pairs[-1]] - measured[first], float(np.median(out_delay)))
+
+
+SETTLING_DECK = """pll settling run, dco and divider as one behavioural phase accumulator
+.include header.spice
+.include cells.spice
+.include cells/code_reg.spice
+.include benches/ctrl_bridge.spice
+
+.param fstart={f_start:.9e} fine_step={fine_step:.6e} unit_step={unit_step:.6e}
+.param fine_start={fine_start} units_start={units_start} first={first}
+
+* The step opens up to 200 ps between edges, so a tight reltol is what keeps the divided edge
+* at its place: with the default it moved by up to 10 ps with the step's phase, at 3e-5 by 0.4.
+.options method=trap klu xtrtol=7 reltol=3e-5
+
+* supplies
+vsupply vsupply 0 {{vdd}}
+vi_ref vsupply vdd_ref 0
+vi_reg vsupply vdd_reg 0
+vi_div vsupply vdd_div 0
+
+* reference through 50 ohm with 100 ps edges, enable and reset
+vref ref_source 0 {reference}
+rref ref_source ref_in 50
+vreset reset_source 0 pwl(0 0 {reset:.6e} 0 {reset_end:.6e} {{vdd}})
+rreset reset_source rst_n 1k
+
+* reference, detector, capture flop and code register on transistors
+xref ref_in ref_clk vdd_ref 0 ref_buf
+xpd ref_clk div_out div_outb bb_q bb_qb vdd_ref 0 bbpd_saff
+xcap ref_clk bb_q rst_n 0 0 vdd_ref vdd_ref early sky130_fd_sc_hd__dfrtn_1
+xreg ref_clk {ports} rd
++ {lines} div_rst_n vdd_reg 0 code_reg
+
+* bank lines loaded by the banks' own line inverters, tank nodes held at their mean
+vtank tank 0 {{vdd*0.62}}
+xbank tank tank f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vdd_reg 0 dco_fine_bank
+xcoarse0 c0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcoarse1 c1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcoarse2 c2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcoarse3 c3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcoarse4 c4 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcoarse5 c5 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xreset_load div_rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+* wire estimates as in pll_analog
+cw_ref ref_clk 0 60f
+cw_divout div_out 0 8f
+cw_divoutb div_outb 0 8f
+cw_early early 0 5f
+cw_div_rst div_rst_n 0 10f
+{wires}
+
+* tank frequency from the bank lines, fitted at this corner
+bcode code 0 v=(v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4) + 32*v(f5) + 64*v(f6)
++ + 128*v(f7))/{{vdd}}
+bunits units 0 v=(v(p0) + v(p1) + v(p2) + v(p3) + v(p4) + v(p5) + v(p6) + v(p7))/{{vdd}}
+bfrequency tank_hz 0 v={{fstart}} - {{fine_step}}*(v(code) - {{fine_start}})
++ - {{unit_step}}*(v(units) - {{units_start}})
+
+* Advance of the divided edge in ps, the integral of the relative frequency error. It stays
+* small, so the phase keeps its precision over the whole run. Until the code register has
+* taken the start codes on the first reference edge the tank runs at its start frequency.
+badvance 0 advance i=time > {valid:.6e} ? 1e12*(v(tank_hz)/{target:.6e} - 1) : {start_rate:.9e}
+cadvance advance 0 1
+radvance advance 0 1e15
+bphase phase 0 v=(time + 1e-12*v(advance))*{rate:.6e}
+
+* Last divider stage: high in reset, then high until half a period before the first edge,
+* then a square wave that rises at each whole cycle of the phase.
+bsquare square 0 v=0.5*(1 + tanh(60*sin(6.283185307179586*v(phase))))
+bwait wait 0 v=0.5*(1 - tanh(60*(v(phase) - {{first}} + 0.5)))
+bdivided q5 0 v={{vdd}}*(1 - 0.5*(1 + tanh((v(div_rst_n) - {{vdd/2}})/0.05))
++ *(1 - max(v(square), v(wait))))
+rq5 q5 q5_out 1.5k
+xout q5_out div_out div_outb vdd_div 0 div_out
+rd8 d8 0 1k
+
 * logic and its warm-start register master
 .model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p
 + sim_args=["loop_ctrl" {plusargs}]
-xcontrol ref_clk rst_n early d8 div_out {code_ports} locked cal_fail state0 state1 state2
+xcontrol ref_clk rst_n early d8 div_out {ports} rd locked cal_fail state0 state1 state2
 + ctrl_bridge rline=1k
 cw_locked locked 0 2f
 cw_cal_fail cal_fail 0 2f
@@ -68,292 +457,418 @@ cw_state0 state0 0 2f
 cw_state1 state1 0 2f
 cw_state2 state2 0 2f
 
-.ic v(xpll.outp)={{vdd/2+0.04}} v(xpll.outn)={{vdd/2-0.04}}
-
-.control
-shell iverilog -g2012 -o loop_ctrl benches/loop_ctrl.sv rtl/pll_ctrl.sv
-save v(ref_clk) v(div_out) v(xpll.bb_q) v(early) v(locked) v(clk_out) v(state0) v(state1) v(state2) {saves}
-{run}
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(ref_clk) v(div_out) v(xpll.bb_q) v(early) v(locked) v(clk_out) v(state0) v(state1) v(state2) {currents} {props}
-.endc
+* The logic's bridges keep the operating point from converging, so the run starts with every
+* node at zero but the advance.
+.ic v(advance)={advance_start:.9e}
+.save {saves}
+.tran 50p {stop:.6e} 0 200p uic
 .end
 """
 
-
-def code_ports():
-    return " ".join([f"cd{k}" for k in range(6)] + [f"fd{k}" for k in range(8)]
-                    + [f"pd{k}" for k in range(8)])
-
-
-# Runs until tracking_cycles after the lock detector changes gear, or to stop without a lock.
-RUN_TO_TRACKING = """stop when v(locked) > {half}
-tran {step} {stop} 0 {step}
-let tlock = time[length(time)-1]
-if tlock < {stop_before}
-  delete all
-  let tend = tlock + {tracking}
-  stop when time > $&tend
-  resume
-end"""
+SETTLING_SAVES = (["v(ref_clk)", "v(div_out)", "v(bb_q)", "v(early)", "v(locked)", "v(state0)",
+                   "v(state1)", "v(state2)", "v(div_rst_n)", "v(advance)", "v(phase)",
+                   "v(tank_hz)", "v(code)", "v(units)"])
 
 
-def deck(start, tref, stop, step=STEP, tracking_cycles=None):
-    ammeters = "\n".join(f"vi_{name} vsupply vdd_{name} 0" for name in SUPPLIES)
-    plusargs = " ".join(f'"+{key}={value}"' for key, value in
-                        {"coarse": start[0], "fine": start[1], **GEARS}.items())
-    currents = " ".join(f"i(vi_{name})" for name in SUPPLIES)
-    props = " ".join(f"v(xpll.p{k})" for k in range(8))
-    run = f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
-    if tracking_cycles:
-        # the control language takes no parameter expressions, so the threshold is a number
-        run = RUN_TO_TRACKING.format(half=f"{vdd() / 2:.4g}", step=f"{step:.6g}", stop=f"{stop:.6g}",
-                                     stop_before=f"{stop - REFERENCE:.6g}",
-                                     tracking=f"{(tracking_cycles + 0.6) * REFERENCE:.6g}")
-    return DECK.format(tref=f"{tref:.6g}", trelease=f"{tref + 1.5 * REFERENCE:.6g}",
-                       ammeters=ammeters, code_ports=code_ports(), plusargs=plusargs,
-                       saves=currents + " " + props, currents=currents, props=props,
-                       run=run)
+def settling_deck(fit, held, gears, cycles):
+    """The settling run at this corner: the tank's frequency in the full deck at the start
+    codes, the measured steps, and the first divided edge where the full deck put it, less the
+    delay of div_out, which stays on transistors."""
+    reference = reference_edges(cycles + 2)
+    first_edge = held.first_edge - held.out_delay
+    first = int(round(first_edge / REFERENCE))
+    drift = held.frequency / TARGET_HZ - 1
+    advance_start = ((first * REFERENCE - first_edge) - drift * first_edge) * 1e12
+    wires = "\n".join(f"cw_{line} {line} 0 6f" for line in CODE_LINES)
+    return SETTLING_DECK.format(
+        f_start=held.frequency, fine_step=fit.fine_step, unit_step=fit.unit_step,
+        fine_start=fit.fine, units_start=START_UNITS, first=first,
+        reference=reference_pwl(reference), reset=FIRST_EDGE + RESET_RELEASE * REFERENCE,
+        reset_end=FIRST_EDGE + RESET_RELEASE * REFERENCE + 100e-12, ports=DATA_PORTS,
+        lines=" ".join(CODE_LINES), wires=wires, target=TARGET_HZ, rate=1 / REFERENCE,
+        plusargs=plusargs((fit.coarse, fit.fine), gears, 0), advance_start=advance_start,
+        valid=FIRST_EDGE + 1e-9, start_rate=drift * 1e12,
+        saves=" ".join(SETTLING_SAVES), stop=reference[cycles] + 1e-9)
 
 
-def read_run(folder):
-    columns = 9 + len(SUPPLIES) + 8
-    path = Path(folder) / "loop.txt"
+def check_run(folder, fit, target, supply):
+    """Run the check deck, and return its record and the reference shift it chose."""
+    path = Path(folder) / "check.sp"
+    path.write_text(check_deck(fit, GEARS, target, supply))
+    log = spice.run(path, folder)
+    shift = spice.measures(log).get("check_shift")
+    if shift is None or not abs(shift) < 2.4e-9:
+        raise edges.MeasurementError(f"the check run moved its reference by {shift}, outside the "
+                                     "flat part of the reference's high phase")
+    return read_waves(Path(folder) / "check.raw", FULL_SAVES), shift
+
+
+def line_codes(waves, instants, supply):
+    """Fine code and proportional units at the bank lines at each instant."""
+    fine = sum(edges.levels(waves["time"], waves[f"v(xpll.f{bit})"], instants, supply / 2) << bit
+               for bit in range(8))
+    units = sum(edges.levels(waves["time"], waves[f"v(xpll.p{unit})"], instants, supply / 2)
+                for unit in range(8))
+    return fine, units
+
+
+def check_analysis(waves, fit, supply):
+    """Count, sign and size of each correction of the check run against the fitted steps.
+
+    The tank's frequency in each released cycle is fitted to its zero crossings from 1 ns after
+    the reference edge, when the bank lines have switched, to the next reference edge, and it
+    is compared with the frequency that the fitted steps give for the codes on the lines."""
+    time = waves["time"]
+    reference = edges.crossings(time, waves["v(ref_clk)"], supply / 2)
+    divided = edges.crossings(time, waves["v(div_out)"], supply / 2)
+    release = edges.release_edge(reference, releases(time, waves["v(xpll.div_rst_n)"], supply))
+    if release != RELEASE_EDGE:
+        raise edges.MeasurementError(f"the divider was released on reference edge {release}, "
+                                     f"expected {RELEASE_EDGE}")
+    first = CTRL_EDGE + HOLD
+    if reference.size < first + CHECK_CYCLES + 2:
+        raise edges.MeasurementError(f"the check run holds {reference.size} reference edges")
+    divided = divided[divided > reference[release]]
+    oscillator = dco_edges(waves)
+    counts = edges.cycle_counts(divided, oscillator)
+    start_error = (divided[edges.nearest(reference[first:first + 1], divided, REFERENCE)[0]]
+                   - reference[first])
+
+    held_frequency, _ = tank_frequency(oscillator, reference[release + 1], reference[first])
+    held_fine, held_units = line_codes(waves, [reference[first] - 1e-9], supply)
+    decisions = edges.levels(time, waves["v(xpll.bb_q)"],
+                             reference[first:first + CHECK_CYCLES] + 3e-9, supply / 2)
+    rows = []
+    for offset, early in enumerate(decisions):
+        edge = first + offset
+        fine, units = line_codes(waves, [reference[edge + 1] + 2e-9], supply)
+        measured, _ = tank_frequency(oscillator, reference[edge + 1] + 1e-9, reference[edge + 2])
+        fitted = fit.fine_step * (fine[0] - held_fine[0]) + fit.unit_step * (units[0] - held_units[0])
+        rows.append({"edge": edge, "early": int(early), "fine": int(fine[0]),
+                     "units": int(units[0]),
+                     "measured_ps": REFERENCE * (held_frequency - measured) / held_frequency * 1e12,
+                     "predicted_ps": REFERENCE * fitted / held_frequency * 1e12})
+    return {"counts": counts, "held_frequency": held_frequency, "rows": rows,
+            "start_error": start_error, "reference": reference, "divided": divided}
+
+
+def check_verdict(check, tolerance=None):
+    """Every period 32 oscillator cycles, both decisions present, and each correction of the
+    decided sign within tolerance of the fitted size."""
+    tolerance = CHECK_TOLERANCE if tolerance is None else tolerance
+    count_errors = int(np.sum(check["counts"] != DIVIDE))
+    sign_errors, ratios = 0, []
+    for row in check["rows"]:
+        sign = 1 if row["early"] else -1
+        if np.sign(row["measured_ps"]) != sign or np.sign(row["predicted_ps"]) != sign:
+            sign_errors += 1
+        ratios.append(row["measured_ps"] / row["predicted_ps"])
+    ratios = np.array(ratios)
+    early = sum(row["early"] for row in check["rows"])
+    late = len(check["rows"]) - early
+    size_errors = int(np.sum(np.abs(ratios - 1) > tolerance))
+    passed = (count_errors == 0 and sign_errors == 0 and size_errors == 0 and early > 0
+              and late > 0)
+    return {"passed": int(passed), "count_errors": count_errors, "sign_errors": sign_errors,
+            "size_errors": size_errors, "ratio_min": float(ratios.min()),
+            "ratio_max": float(ratios.max()), "early": early, "late": late}
+
+
+SETTLING_NAMES = {"bb_q": "v(bb_q)", "div_rst_n": "v(div_rst_n)"}
+FULL_NAMES = {"bb_q": "v(xpll.bb_q)", "div_rst_n": "v(xpll.div_rst_n)"}
+
+
+def settling_analysis(waves, supply, names=SETTLING_NAMES):
+    """Edge errors, decisions and the lock verdict of a closed-loop run from the divider's
+    release, and for the settling run the accumulator's edges against the divided clock."""
+    time = waves["time"]
+    reference = edges.crossings(time, waves["v(ref_clk)"], supply / 2)
+    divided = edges.crossings(time, waves["v(div_out)"], supply / 2)
+    released = releases(time, waves[names["div_rst_n"]], supply)
+    release = edges.release_edge(reference, released)
+    if release != RELEASE_EDGE:
+        raise edges.MeasurementError(f"the divider was released on reference edge {release}, "
+                                     f"expected {RELEASE_EDGE}")
+    # the last reference edge may have its divided edge beyond the record
+    judged = reference[release + 1:]
+    judged = judged[judged < time[-1] - REFERENCE / 2]
+    divided = divided[divided > reference[release]]
+    errors = divided[edges.nearest(judged, divided)] - judged
+    decisions = edges.levels(time, waves[names["bb_q"]], judged + 3e-9, supply / 2)
+
+    locked_at = edges.crossings(time, waves["v(locked)"], supply / 2)
+    result = {"reference": judged, "errors": errors, "decisions": decisions,
+              "divided": divided, "start_error": float(errors[0]), "tracking_cycles": 0,
+              "locked": 0, "update_delay": float(released[0] - reference[release])}
+    if "v(phase)" in waves:
+        phase = waves["v(phase)"]
+        whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+        instants = np.interp(whole, phase, time)
+        instants = instants[(instants > divided[0] - 1e-9) & (instants < divided[-1] - 1e-9)]
+        result["accumulator_delay"] = divided[edges.nearest(instants, divided, REFERENCE)] - instants
+    verdict = edges.lock_verdict(decisions, errors)
+    balance = float(np.mean(errors[-32:]))
+    settled = edges.settling_time(judged, errors - balance, SETTLE_BAND)
+    result.update(verdict=verdict, balance=balance,
+                  settle=None if settled is None else settled - judged[0])
+    if locked_at.size:
+        result["lock_time"] = float(locked_at[0] - judged[0])
+        result["tracking_cycles"] = int(np.sum(judged > locked_at[0]))
+        result["locked"] = int(verdict["locked"] and result["tracking_cycles"] >= TRACKING_CYCLES)
+    return result
+
+
+def model_settle(fit, held, settling, gears):
+    """Cycles from the first divided edge until the model's edge error stays within the band,
+    for the settling run's start: its steps, balance point, start error and code update delay."""
+    values = loop_model.parameters(
+        fine_step=fit.fine_step, unit_step=fit.unit_step, balance=settling["balance"], sigma=0.0,
+        start_error=settling["start_error"] - settling["balance"],
+        start_frequency_error=held.frequency - TARGET_HZ, update_delay=settling["update_delay"],
+        manual_fine=fit.fine, manual_coarse=fit.coarse, cycles=settling["errors"].size,
+        settle_band=SETTLE_BAND, **gears)
+    summary = loop_model.summarize(loop_model.simulate(values))
+    return None if summary.settle_cycle is None else summary.settle_cycle - 1
+
+
+def shown_lock(waves, supply, names=SETTLING_NAMES):
+    """True once a closed-loop record holds TRACKING_CYCLES + 2 tracking cycles and its last
+    32 cycles pass the lock verdict, so the run can end there."""
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise edges.MeasurementError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != columns + 1 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise edges.MeasurementError(f"{path}: expected {columns + 1} finite columns, "
-                                     f"found {data.shape}")
-    time = data[:, 0]
-    names = ["ref", "div", "bb_q", "early", "locked", "clk_out", "state0", "state1", "state2"]
-    names += [f"i_{name}" for name in SUPPLIES] + [f"p{k}" for k in range(8)]
-    return time, dict(zip(names, data[:, 1:].T))
+        result = settling_analysis(waves, supply, names)
+    except edges.MeasurementError:
+        return False
+    return result["locked"] == 1 and result["tracking_cycles"] >= TRACKING_CYCLES + 2
 
 
-FINE_POINTS = (0, 128, 255)
+def band_table(folder):
+    """Frequency of the bands around the target at fine code 128, from the dco bench's deck."""
+    scan = [dco.Code(band, 128, START_UNITS) for band in range(0, 64, 8)]
+    found = dco.frequencies(folder, "fit_scan", scan, dco.QUICK, STEP)
+    guess = nearest_band({code.coarse: value for code, value in found.items()}, TARGET_HZ)
+    near = [dco.Code(band, 128, START_UNITS)
+            for band in range(max(guess - 3, 0), min(guess + 4, 64))]
+    found = dco.frequencies(folder, "fit_bands", near, dco.PRECISE, STEP)
+    return {code.coarse: value for code, value in found.items()}
 
 
-def tuning_search(folder):
-    """Frequencies of the bands around 3.2 GHz at fine codes 0, 128 and 255, from the dco
-    bench's deck.
-
-    The full deck takes many steps shorter than 6.25 ps at the digital edges, so it warps the
-    tank less than the fixed-step search, and the tank's own frequency is the nearer estimate."""
-    scan = [dco.Code(band, 128) for band in range(0, 64, 8)]
-    found = dco.frequencies(folder, "search_scan", scan, dco.QUICK)
-    bands = np.array([code.coarse for code in scan])
-    values = np.array([found[code] for code in scan])
-    guess = int(np.clip(np.round(np.interp(TARGET_HZ, values[::-1], bands[::-1])), 0, 63))
-
-    near = [dco.Code(band, fine) for band in range(max(guess - 3, 0), min(guess + 4, 64))
-            for fine in FINE_POINTS]
-    found = dco.frequencies(folder, "search_near", near, dco.PRECISE)
-    return {band: tuple(found[dco.Code(band, fine)] for fine in FINE_POINTS)
-            for band in sorted({code.coarse for code in near})}
+def steps_at(folder, name, band, fine):
+    """Fine step around a code and the proportional unit there, from the dco bench's deck."""
+    codes = [dco.Code(band, fine - 16, START_UNITS), dco.Code(band, fine + 16, START_UNITS),
+             dco.Code(band, fine, 0), dco.Code(band, fine, 8)]
+    found = dco.frequencies(folder, name, codes, dco.PRECISE, STEP)
+    return ((found[codes[0]] - found[codes[1]]) / 32, (found[codes[2]] - found[codes[3]]) / 8)
 
 
-def fine_for(points, target):
-    """Fine code at which a band reaches target, linear between its measured points, or None."""
-    codes = np.array(FINE_POINTS, dtype=float)
-    values = np.asarray(points, dtype=float)
-    if not values[-1] <= target <= values[0]:
-        return None
-    return float(np.interp(target, values[::-1], codes[::-1]))
+def choose_code(table, fine_step, target):
+    """Band whose code 128 lies nearest the target, and the fine code for the target there."""
+    band = nearest_band(table, target)
+    return band, start_fine(table[band], fine_step, 128, target)
 
 
-def frequency_at(points, fine):
-    return float(np.interp(fine, FINE_POINTS, points))
+def nearest_band(frequencies, target):
+    """Band whose frequency lies nearest the target."""
+    if not frequencies:
+        raise spice.SimulationError("no band was measured")
+    return min(frequencies, key=lambda band: (abs(frequencies[band] - target), band))
 
 
-def choose(curves, target):
-    """Band that reaches target nearest its mid fine code, and the fine code there."""
-    best = None
-    for band, points in curves.items():
-        fine = fine_for(points, target)
-        if fine is not None and (best is None or abs(fine - 128) < abs(best[1] - 128)):
-            best = (band, fine)
-    if best is None:
-        raise spice.SimulationError(f"no band reaches {target / 1e9:.4f} GHz within the fine range")
-    return best[0], int(np.clip(np.round(best[1]), 16, 239))
+def start_fine(frequency, fine_step, fine, target, margin=24):
+    """Fine code that moves a band from frequency at code fine to the target."""
+    if not fine_step > 0:
+        raise edges.MeasurementError(f"the fine step is {fine_step} Hz, not a positive step")
+    code = int(round(fine + (frequency - target) / fine_step))
+    if not margin <= code <= 255 - margin:
+        raise edges.MeasurementError(f"the target needs fine code {code}, outside "
+                                     f"{margin} to {255 - margin}")
+    return code
 
 
-def acquisition_edge(time, waves, reference):
-    """Reference edge at which the logic enters the acquisition gear (state 3)."""
-    half = vdd() / 2
-    state = ((waves["state0"] > half).astype(int) + 2 * (waves["state1"] > half)
-             + 4 * (waves["state2"] > half))
-    entered = np.nonzero(state == 3)[0]
-    if entered.size == 0:
-        raise edges.MeasurementError("the logic never entered the acquisition gear")
-    before = reference[reference < time[entered[0]]]
-    if before.size == 0:
-        raise edges.MeasurementError("no reference edge before the acquisition gear")
-    return int(np.argmin(np.abs(reference - before[-1])))
+def read_waves(path, names):
+    try:
+        return raw.read(path, names)
+    except raw.RawError as error:
+        raise edges.MeasurementError(str(error)) from None
 
 
-def start_phase(folder, start):
-    """Reference delay that puts the divided edge PHASE_ERROR after the reference edge at which
-    acquisition starts, and the open-loop divided period.
-
-    Every event of the logic follows the reference, while the DCO and divider run on their own
-    at the start codes until acquisition, so a short run with the reference at zero delay gives
-    the divided edges for any delay."""
-    path = Path(folder) / "phase.sp"
-    path.write_text(deck(start, 0.0, (ACQUISITION_EDGE + 2.5) * REFERENCE))
-    spice.run(path, folder, timeout=3600)
-    time, waves = read_run(folder)
-    reference = edges.crossings(time, waves["ref"], vdd() / 2)
-    acquisition = reference[acquisition_edge(time, waves, reference)]
-    rising = edges.crossings(time, waves["div"], vdd() / 2)
-    rising = rising[(rising > 2 * REFERENCE) & (rising < acquisition + REFERENCE / 2)]
-    if rising.size < 2:
-        raise edges.MeasurementError("the divider gave fewer than two edges before acquisition")
-    period = float(np.mean(np.diff(rising)))
-    count = np.round((acquisition - rising[-1]) / period)
-    divided = rising[-1] + count * period
-    return float(np.mod(divided - PHASE_ERROR - acquisition, REFERENCE)), period
-
-
-def vdd():
-    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
-
-
-def analyse(time, waves):
-    supply = vdd()
-    reference = edges.crossings(time, waves["ref"], supply / 2)
-    divided = edges.crossings(time, waves["div"], supply / 2)
-    # the last edge may have its divided edge beyond the record
-    reference = reference[(reference > 2 * REFERENCE) & (reference < time[-1] - REFERENCE / 2)]
-    errors = edges.phase_errors(reference, divided)
-
-    # detector decision of each reference edge, read 3 ns later through the capture path
-    sample = np.interp(reference + 3e-9, time, waves["bb_q"]) > supply / 2
-    locked_at = edges.crossings(time, waves["locked"], supply / 2)
-    if locked_at.size == 0:
-        return {"locked": 0, "tracking_cycles": 0, "errors": errors, "reference": reference}
-    tracking = int(np.sum(reference > locked_at[0]))
-    verdict = edges.lock_verdict(sample.astype(int), errors)
-    start = acquisition_edge(time, waves, reference)
-    settle = edges.settling_time(reference[start:], errors[start:], 10e-12)
-
-    # bank code one and two cycles after each decision in the tracking gear
-    units = np.stack([np.interp(reference + 5e-9, time, waves[f"p{k}"]) > supply / 2
-                      for k in range(8)]).sum(axis=0)
-    chosen = reference > locked_at[0] + 2 * REFERENCE
-    index = np.nonzero(chosen)[0]
-    index = index[index + 2 < reference.size]
-    match = {lag: float(np.mean((units[index + lag] > 4) == sample[index]))
-             for lag in (0, 1, 2)}
-
-    # clk_buf's duty loop settles in about 100 ns, so the last 100 ns are read
-    window = time > time[-1] - 100e-9
-    share, _ = duty.duty_cycle(time[window], waves["clk_out"][window], supply / 2)
-
-    # time steps are uneven, so the mean current is an integral over the tracking gear
-    tracked = time > locked_at[0]
-    span = time[tracked][-1] - time[tracked][0]
-    power = {name: float(np.trapezoid(waves[f"i_{name}"][tracked], time[tracked])) / span
-             * supply * 1e3 for name in SUPPLIES}
-    return {"locked": int(verdict["locked"] and tracking >= TRACKING_CYCLES),
-            "lock_verdict": verdict["locked"], "early_count": verdict["early_count"],
-            "late_count": verdict["late_count"], "error_pkpk_ps": verdict["error_pkpk_ps"],
-            "tracking_cycles": tracking, "lock_us": float(locked_at[0]) * 1e6,
-            "settle_ns": None if settle is None else (settle - reference[start]) * 1e9,
-            "start_error_ps": float(errors[start]) * 1e12,
-            "match": match, "duty_pct": 100 * share, "power": power,
-            "errors": errors, "reference": reference}
-
-
-def plot(result, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axis = plt.subplots(figsize=(6, 3), dpi=110)
-    axis.plot(result["reference"] * 1e6, result["errors"] * 1e12, ".-", markersize=3)
-    if "lock_us" in result:
-        axis.axvline(result["lock_us"], color="gray", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("divided edge - reference edge (ps)")
-    axis.set_title(f"closed transistor loop, {os.environ.get('SIGNOFF_CORNER', 'tt')}, "
-                   "schematic, warm start")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", action="store_true")
-    parser.add_argument("--cycles", type=int, default=160, help="reference cycles at most")
-    parser.add_argument("--from", dest="source", help="analyse and plot a finished run folder")
+    parser.add_argument("--plot", action="store_true", help=f"write {PLOT.name}")
+    parser.add_argument("--settling-cycles", type=int, default=SETTLING_CYCLES)
+    parser.add_argument("--full", type=int, metavar="CYCLES",
+                        help="run the whole transistor loop from the divider reset instead")
     args = parser.parse_args()
-
-    if args.source:
-        time, waves = read_run(args.source)
-        result = analyse(time, waves)
-        report(result)
-        plot(result, PLOT)
-        return
-
+    supply = vdd()
     folder = spice.run_folder(os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
                               netlist=os.environ["SIGNOFF_NETLIST"])
-    curves = tuning_search(folder)
-    band, fine = choose(curves, TARGET_HZ)
-    print(f"search_coarse = {band}")
-    print(f"search_fine = {fine}")
+    compile_logic(folder)
+    cpu = {}
 
-    # The full deck runs the tank some MHz off the search. The offset is taken as the same for
-    # nearby codes, and band and fine code are chosen again until the tank is within two steps.
-    for attempt in range(PRE_RUNS):
-        tref, period = start_phase(folder, (band, fine))
-        shift = 32 / period - frequency_at(curves[band], fine)
-        lsb = (curves[band][0] - curves[band][-1]) / 255
-        print(f"deck_offset_mhz_{attempt} = {shift / 1e6:.3f}")
-        if abs(32 / period - TARGET_HZ) <= 2 * lsb or attempt == PRE_RUNS - 1:
-            break
-        band, fine = choose(curves, TARGET_HZ - shift)
-    print(f"start_coarse = {band}")
-    print(f"start_fine = {fine}")
-    print(f"open_loop_offset_khz = {(32 / period - TARGET_HZ) / 1e3:.1f}")
+    # Start codes. The full deck runs the tank some MHz off the dco bench's deck, so a held
+    # run of the full deck measures that offset, and the codes are chosen again from it.
+    table = band_table(folder)
+    band = nearest_band(table, TARGET_HZ)
+    fine_step, unit_step = steps_at(folder, "fit_steps", band, 128)
+    band, fine = choose_code(table, fine_step, TARGET_HZ)
+    first = held_run(folder, "held", (band, fine), units=False)
+    offset = first.frequency - (table[band] - fine_step * (fine - 128))
+    print(f"deck_offset_mhz = {offset / 1e6:.3f}")
+    moved = choose_code(table, fine_step, TARGET_HZ - offset)
+    fine_step, unit_step = steps_at(folder, "fit_start", *moved)
+    fit = Fit(moved[0], moved[1], table[moved[0]], fine_step, unit_step)
+    held = held_run(folder, "held_start", moved)
+    if moved != (band, fine):
+        if moved[0] == band and abs(moved[1] - fine) >= 4:
+            slope = (first.frequency - held.frequency) / (moved[1] - fine)
+            print(f"open_loop_step_khz = {slope / 1e3:.3f}")
+            print(f"open_loop_step_ratio = {slope / fine_step:.3f}")
+    print(f"start_coarse = {fit.coarse}")
+    print(f"start_fine = {fit.fine}")
+    print(f"fine_step_khz = {fit.fine_step / 1e3:.3f}")
+    print(f"unit_step_khz = {fit.unit_step / 1e3:.3f}")
+    unit_ratio = held.unit_step / fit.unit_step
+    print(f"transistor_unit_step_khz = {held.unit_step / 1e3:.3f}")
+    print(f"unit_step_ratio = {unit_ratio:.3f}")
+    print(f"start_offset_khz = {(held.frequency - TARGET_HZ) / 1e3:.1f}")
+    print(f"held_drift_khz = {held.drift / 1e3:.1f}")
+    print(f"divider_first_error_ps = {held.first_error * 1e12:.1f}")
+    print(f"div_out_delay_ps = {held.out_delay * 1e12:.1f}")
+    cpu["start"] = child_cpu()
 
-    stop = args.cycles * REFERENCE
-    path = Path(folder) / "loop.sp"
-    path.write_text(deck((band, fine), tref, stop, tracking_cycles=TRACKING_CYCLES + 2))
-    spice.run(path, folder, timeout=3 * 3600, allow=("simulation interrupted",))
-    time, waves = read_run(folder)
-    result = analyse(time, waves)
+    if args.full:
+        full_run(folder, fit, args.full, supply, cpu, args.plot)
+        return
 
-    report(result)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    # settling run
+    path = run_streamed(folder, "settling", settling_deck(fit, held, GEARS, args.settling_cycles),
+                        enough=lambda waves: shown_lock(waves, supply), names=SETTLING_SAVES)
+    settling = settling_analysis(read_waves(path, SETTLING_SAVES), supply)
+    cpu["settling"] = child_cpu() - sum(cpu.values())
+    report_settling(settling)
+    modelled = model_settle(fit, held, settling, GEARS)
+    if modelled is not None and settling["settle"] is not None:
+        measured = settling["settle"] / REFERENCE
+        print(f"model_settle_cycles = {modelled}")
+        print(f"settling_settle_cycles = {measured:.0f}")
+        print(f"settle_error_pct = {100 * abs(modelled - measured) / measured:.2f}")
+
+    # check run on transistors
+    waves, shift = check_run(folder, fit, settling["balance"] + CHECK_OFFSET, supply)
+    check = check_analysis(waves, fit, supply)
+    verdict = check_verdict(check)
+    cpu["check"] = child_cpu() - sum(cpu.values())
+    print(f"check_shift_ps = {shift * 1e12:.1f}")
+    report_check(check, verdict, settling["balance"])
+    report_output(waves, supply, check["reference"][CTRL_EDGE + HOLD])
+
+    unit_passed = abs(unit_ratio - 1) <= CHECK_TOLERANCE
+    print(f"locked = {int(settling['locked'] and verdict['passed'] and unit_passed)}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
     if args.plot:
-        plot(result, PLOT)
+        plot(settling, check, PLOT)
 
 
-def report(result):
-    if result.get("tracking_cycles", 0) == 0 and result["locked"] == 0:
-        print("locked = 0")
-        print("tracking_cycles = 0")
-    else:
-        for key in ("locked", "lock_verdict", "early_count", "late_count", "error_pkpk_ps",
-                    "tracking_cycles", "lock_us", "start_error_ps", "duty_pct"):
-            print(f"{key} = {result[key]:.4g}")
-        if result["settle_ns"] is not None:
-            print(f"settle_ns = {result['settle_ns']:.4g}")
-        for lag, share in result["match"].items():
-            print(f"bank_follows_decision_lag{lag}_pct = {100 * share:.1f}")
-        for name, value in result["power"].items():
-            print(f"power_{name}_mw = {value:.3f}")
-        print(f"power_analog_mw = {sum(result['power'].values()):.3f}")
+def full_run(folder, fit, cycles, supply, cpu, plot_it):
+    """The whole transistor loop from the divider's release through the gear change."""
+    reference = reference_edges(cycles + 2)
+    path = run_streamed(folder, "full", full_deck((fit.coarse, fit.fine), GEARS, 0, reference,
+                                                  reference[cycles] + 1e-9),
+                        enough=lambda waves: shown_lock(waves, supply, FULL_NAMES),
+                        names=FULL_SAVES)
+    waves = read_waves(path, FULL_SAVES)
+    result = settling_analysis(waves, supply, FULL_NAMES)
+    counts = edges.cycle_counts(result["divided"], dco_edges(waves))
+    cpu["full"] = child_cpu() - sum(cpu.values())
+    report_settling(result, "full")
+    print(f"full_count_errors = {int(np.sum(counts != DIVIDE))}")
+    print(f"locked = {int(result['locked'] and np.all(counts == DIVIDE))}")
+    locked_at = result["reference"][0] + result.get("lock_time", np.inf)
+    report_output(waves, supply, locked_at)
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    if plot_it:
+        plot(result, None, PLOT, "whole transistor loop")
+
+
+def report_settling(settling, run="settling"):
+    verdict = settling["verdict"]
+    print(f"{run}_locked = {settling['locked']}")
+    print(f"{run}_start_error_ps = {settling['start_error'] * 1e12:.1f}")
+    print(f"{run}_balance_ps = {settling['balance'] * 1e12:.2f}")
+    print(f"{run}_tracking_cycles = {settling['tracking_cycles']}")
+    if "lock_time" in settling:
+        print(f"{run}_lock_us = {settling['lock_time'] * 1e6:.4g}")
+    if settling["settle"] is not None:
+        print(f"{run}_settle_ns = {settling['settle'] * 1e9:.4g}")
+    print(f"{run}_early_count = {verdict['early_count']}")
+    print(f"{run}_late_count = {verdict['late_count']}")
+    print(f"{run}_error_pkpk_ps = {verdict['error_pkpk_ps']:.2f}")
+    if "accumulator_delay" in settling:
+        print(f"{run}_accumulator_spread_fs = "
+              f"{np.ptp(settling['accumulator_delay']) * 1e15:.1f}")
+
+
+def report_check(check, verdict, balance):
+    print(f"check_passed = {verdict['passed']}")
+    print(f"check_start_error_ps = {(check['start_error'] - balance) * 1e12:.2f}")
+    print(f"check_offset_khz = {(check['held_frequency'] - TARGET_HZ) / 1e3:.1f}")
+    for key in ("count_errors", "sign_errors", "size_errors", "early", "late"):
+        print(f"check_{key} = {verdict[key]}")
+    print(f"check_ratio_min = {verdict['ratio_min']:.3f}")
+    print(f"check_ratio_max = {verdict['ratio_max']:.3f}")
+    for row in check["rows"]:
+        print(f"# check edge {row['edge']}: {'early' if row['early'] else 'late'}, fine "
+              f"{row['fine']} units {row['units']}, period {row['measured_ps']:+.3f} ps against "
+              f"{row['predicted_ps']:+.3f} ps fitted")
+
+
+def report_output(waves, supply, start):
+    """Duty cycle at the 200 fF load over the last 100 ns, and the analog power from start on."""
+    time = waves["time"]
+    window = time > time[-1] - 100e-9
+    share, _ = duty.duty_cycle(time[window], waves["v(clk_out)"][window], supply / 2)
+    print(f"duty_pct = {100 * share:.3f}")
+    released = time > start
+    span = time[released][-1] - time[released][0]
+    total = 0.0
+    for name in SUPPLIES:
+        power = np.trapezoid(waves[f"i(vi_{name})"][released], time[released]) / span * supply
+        total += power
+        print(f"power_{name}_mw = {power * 1e3:.3f}")
+    print(f"power_analog_mw = {total * 1e3:.3f}")
+
+
+def plot(settling, check, path, run="settling run, fitted accumulator"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=110)
+    axis.plot(settling["reference"] * 1e6, settling["errors"] * 1e12, ".-", markersize=2,
+              linewidth=0.6)
+    if "lock_time" in settling:
+        axis.axvline((settling["reference"][0] + settling["lock_time"]) * 1e6, color="gray",
+                     linestyle="--", linewidth=0.8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("divided - reference edge (ps)")
+    axis.set_title(f"{run}, {corner}, schematic")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, edges.MeasurementError, duty.DutyError) as error:
+    except (spice.SimulationError, edges.MeasurementError, dco.MeasurementError,
+            duty.DutyError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -102,3 +102,120 @@ The plan was reviewed against the specification before design work began, by rea
      - serious
      - State the range of reference noise that is accepted, and report the worst tracking bandwidth with a noiseless and with the noisiest accepted reference at every corner.
      - Not built yet (model, ``tracking_bw`` row).
+
+The first closed transistor loop at tt was then read as a review: its waveforms were rerun with the fine lines, the bank's gate nodes and the logic's state saved, beside small decks of the same ``pll_analog`` at fixed codes. Its findings are L1 to L9. A second reading of the plan changes that followed added C1 to C5, and a reading of the changes made in answer to them added S1 to S7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With ``bypass=1`` and a 6.25 ps step the tank locked to the time grid: 3.200000 GHz for every fine code from 170 to 185, and the loop sat on that plateau for 75 cycles.
+     - serious
+     - No ``bypass`` in any oscillator deck. A step of exactly a fiftieth of the 3.2 GHz period still pulls the tank by tens of kHz, so the loop decks run at 6.195 ps and the ``dco`` bench keeps its steps off the grid's whole numbers.
+     - The ``loop`` bench's open-loop step between two fixed codes of the whole deck and the check run's correction sizes (both printed at every corner).
+   * - L2
+     - The tracking gear could not reach a frequency high in a fine LSB: its bank was centred on the truncated integral, and the tank ran 10 kHz slow with every decision late.
+     - serious
+     - The bank's centre follows the integral's top fraction bits (1 + 2q units), the integral takes the window mean at the gear change, and the unit is an eighth of an LSB (8.4 to 8.6 kHz).
+     - The filter test's quarter cases, the loop model, and the settling run's lock verdict at every corner.
+   * - L3
+     - The start codes were 12 to 14 LSB off, because the pre-run read the period while the tank still settled from its preset.
+     - minor
+     - The codes are chosen again from a run of the deck itself at fixed codes, read from 60 ns on.
+     - ``start_offset_khz`` of the ``loop`` bench.
+   * - L4
+     - The start error was -193 to -196 ps in every run, not the intended +100 ps.
+     - serious
+     - ``div32`` has a reset that the logic releases on the reference edge at which acquisition starts, preset so that the first divided edge comes 28 input cycles later.
+     - ``div_reset_tb`` at three corners, and the start error printed by every closed-loop run.
+   * - L5
+     - The detector balances about +42 ps from the edges at its inputs, which no bench stated.
+     - minor
+     - The settling run measures the balance at its corner, the model and the check run take it from there, and start errors are stated against it.
+     - ``settling_balance_ps`` of the ``loop`` bench.
+   * - L6
+     - Acquisition had no budget: from -196 ps the loop changed gear at cycle 169.
+     - serious
+     - The acquisition gear is stepped (S2 and C1) and its settings come from the loop model over each corner's start range.
+     - The model sweep recorded in ``doc/blocks/loop.rst`` and the settling run at every corner.
+   * - L7
+     - The ``dco`` bench's open rows at ss_hot and ff_cold came from its period measurement and the time grid, not the circuit.
+     - serious
+     - The period is fitted to every crossing, the codes of a band are stepped inside one transient, and steps are kept off the grid.
+     - The ``dco`` bench's window agreement figure and its tests on a synthetic distorted sine.
+   * - L8
+     - The whole transistor loop takes over 30 minutes a corner.
+     - serious
+     - CI runs the specification's two runs, and the whole loop is ``make loop-tt`` with its record kept.
+     - The CPU time of each run printed by the ``loop`` bench.
+   * - L9
+     - A run with a ``.control`` block wrote nothing until it ended, so a stopped run left no record.
+     - minor
+     - Long runs have no control block and stream their raw file. The check run writes its held part before it moves the reference.
+     - ``benches/raw.py`` reads a file that is still being written (tested).
+   * - C1
+     - Centring alone leaves the integral up to 4 LSB from the needed code when the lock window passes.
+     - serious
+     - Window mean at the gear change, raised by half a quarter LSB, and the stepped acquisition gear of S2.
+     - The filter test's gear-change and stage cases, and the settling run.
+   * - C2
+     - A quarter-LSB unit gives a tracking bandwidth near 18 MHz with 0.1 ps of detector noise.
+     - serious
+     - Unit of an eighth of an LSB. Linearised, it gives 3.2 to 10 MHz for 6 to 12 kHz at σ = 0.1 ps.
+     - The ``tracking_bw`` row (not built yet, in ``signoff/pending``).
+   * - C3
+     - A check run that starts before the preset tank settles sees its period change by more than the corrections.
+     - serious
+     - The check run holds the filter for 13 reference cycles (over 120 ns) and moves its reference during the hold so that the first acting edge lies 3 ps from the balance point.
+     - ``check_start_error_ps`` of the ``loop`` bench.
+   * - C4
+     - The two runs take the DCO gain from the same data, so a gain read at half its value passes both.
+     - serious
+     - The check run compares each correction with the fitted steps within 20 %, and a run at fixed codes of the whole deck measures the proportional unit on transistors against the fitted one within 20 %.
+     - ``check_ratio_min``, ``check_ratio_max`` and ``unit_step_ratio``, and the unit test in which a fine step read at half its value fails the check.
+   * - C5
+     - A behavioural tank that still runs at 3.2 GHz keeps the settling run over 30 minutes.
+     - serious
+     - The DCO and dividers are one phase accumulator that drives ``div_out`` only.
+     - ``cpu_settling_s`` of the ``loop`` bench.
+   * - S1
+     - At ss_hot the first divided edge lands 0.5 to 0.9 ns late, and a settling run of fixed length ends before 64 tracking cycles in most of the model's cases.
+     - serious
+     - The settling run ends once it holds 66 tracking cycles and passes the lock verdict, with a cap of 450 cycles from the model's worst case.
+     - ``settling_tracking_cycles`` and ``cpu_settling_s`` at ss_hot.
+   * - S2
+     - With the window-mean handover alone, the model needed a 512-cycle window and beta 5 to keep the handover within the tracking reach, and over 2,000 cycles to lock.
+     - serious
+     - The acquisition gear steps beta down by four and alpha up by two at each passed window before the gear change.
+     - The filter test's stage cases and the settling run.
+   * - S3
+     - The last stage's 16-cycle window can still hand over up to 0.8 LSB off (model, tt start range), and the tracking gear then decides one way for up to 32 cycles.
+     - serious
+     - Proposed: a window four times longer in the last stage. Not built yet, because it is tied to the loss-of-lock test (S4).
+     - Not built yet (``loss_of_lock`` in ``signoff/pending``).
+   * - S4
+     - A loss-of-lock test with the acquisition window's sign-sum threshold and a run limit of 16 fires hundreds of times a millisecond in steady tracking at σ = 0.1 ps (model).
+     - serious
+     - Proposed: a tracking test of its own (a count over at least 256 cycles, a sign-sum threshold of at least 32, a run limit of at least 48), and a return to the last acquisition stage.
+     - Not built yet (``loss_of_lock``).
+   * - S5
+     - A lost input edge at the divider's release was seen in a 0.02 ps window at tt. The cause does not depend on the corner, and at ss_hot it would put the first edge near +1.2 ns.
+     - minor
+     - None yet. The acquisition budget is stated for the wider spread.
+     - Not built yet (a release-phase halving scan at ss_hot and ff_cold).
+   * - S6
+     - The divider is released only in acquisition and tracking, so a band search that counts d8 would see no edges.
+     - minor
+     - The band search must keep the divider released and reset it for a cycle when acquisition starts.
+     - Not built yet (``band_search``).
+   * - S7
+     - The loop model's defaults and its gear search still described the earlier gear.
+     - minor
+     - The defaults equal the logic's reset values.
+     - A test that compares them.

@@ -43,10 +43,10 @@ class Parameters:
     start_frequency_error: float = 0.0
     update_delay: float = 0.4e-9
     alpha_acq: int = 2
-    beta_acq: int = 5
+    beta_acq: int = 16
     alpha_trk: int = 5
-    beta_trk: int = 1
-    window: int = 9
+    beta_trk: int = 4
+    window: int = 5
     threshold: int = 8
     manual_coarse: int = 32
     manual_fine: int = 128

@@ -89,3 +89,58 @@ def test_read_columns_refuses_missing_and_garbled_files(tmp_path):
     good = CASES / "edges_two_vectors.txt"
     time, (first, second) = edges.read_columns(good, 2)
     assert time.size == 4 and first[2] == pytest.approx(0.9) and second[3] == pytest.approx(0.0)
+
+
+def test_release_edge_is_the_edge_before_the_line_rises():
+    reference = 2e-9 + 10e-9 * np.arange(12)
+    assert edges.release_edge(reference, [reference[9] + 0.35e-9]) == 9
+    assert edges.release_edge(reference, [reference[3] + 0.1e-9, reference[8]]) == 3
+
+
+def test_release_edge_refuses_a_late_or_missing_release():
+    reference = 2e-9 + 10e-9 * np.arange(12)
+    with pytest.raises(edges.MeasurementError):
+        edges.release_edge(reference, [reference[4] + 3e-9])
+    with pytest.raises(edges.MeasurementError):
+        edges.release_edge(reference, [])
+    with pytest.raises(edges.MeasurementError):
+        edges.release_edge(reference, [1e-9])
+
+
+def test_fitted_period_of_known_edges():
+    rng = np.random.default_rng(3)
+    times = 5e-9 + 312.5e-12 * np.arange(400) + rng.normal(0, 0.2e-12, 400)
+    assert edges.fitted_period(times) == pytest.approx(312.5e-12, rel=1e-5)
+    assert edges.fitted_period(times[::2]) == pytest.approx(625e-12, rel=1e-5)
+
+
+def test_fitted_period_refuses_short_or_garbled_input():
+    for bad in ([1e-9, 2e-9], [1e-9, np.nan, 3e-9], [3e-9, 2e-9, 1e-9]):
+        with pytest.raises(edges.MeasurementError):
+            edges.fitted_period(bad)
+
+
+def test_nearest_pairs_each_reference_edge_with_its_divided_edge():
+    reference = 10e-9 * np.arange(6)
+    divided = reference[1:] + np.array([40e-12, -30e-12, 3e-9, -4e-9, 0.0])
+    assert list(edges.nearest(reference[1:], divided)) == [0, 1, 2, 3, 4]
+    with pytest.raises(edges.MeasurementError):
+        edges.nearest(reference, divided[1:])
+
+
+def test_cycle_counts_find_a_missing_oscillator_edge():
+    oscillator = 312.5e-12 * np.arange(32 * 6 + 2)
+    divided = oscillator[::32][:6] + 10e-12
+    assert list(edges.cycle_counts(divided, oscillator)) == [32] * 5
+    short = np.delete(oscillator, 70)
+    assert list(edges.cycle_counts(divided, short)) == [32, 32, 31, 32, 32]
+    with pytest.raises(edges.MeasurementError):
+        edges.cycle_counts(divided, oscillator[:100])
+
+
+def test_levels_read_a_known_wave_and_refuse_outside_instants():
+    time, value = square(10e-9, 2e-9, duty=0.3)
+    assert list(edges.levels(time, value, [3e-9, 6e-9, 13e-9], 0.9)) == [1, 0, 1]
+    with pytest.raises(edges.MeasurementError):
+        edges.levels(time, value, [time[-1] + 1e-9], 0.9)
+

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import loop
-from model.filter import ACQUIRE, TRACK
+from model.filter import ACQUIRE, TRACK, LoopFilter
 from model.loop import (DIVIDE, REFERENCE, TARGET, Outcome, Summary, bandwidth, divided_edge,
                         first_inside, linear_dco, parameters, simulate, summarize,
                         tracking_gain, worst)
@@ -270,3 +270,11 @@ def test_command_reads_parameter_file(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["locked"] == "1"
     assert printed["lock_flag_cycle"] != "none"
+
+
+def test_model_defaults_are_the_logic_reset_values():
+    reset = LoopFilter()
+    defaults = loop.Parameters(fine_step=1.0, unit_step=1.0, balance=0.0, sigma=0.0,
+                               start_error=0.0)
+    for name in ("alpha_acq", "beta_acq", "alpha_trk", "beta_trk", "window", "threshold"):
+        assert getattr(defaults, name) == getattr(reset, name), name

@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+import edges
+import loop
+
+SUPPLY = 1.8
+STEP = 2e-12
+HELD_FINE = 180
+FINE_STEP = 60e3
+UNIT_STEP = 8e3
+HELD_HZ = 3.2e9 + 12e3
+SWITCH = 0.4e-9
+DECISIONS = [0, 0, 1, 1, 0, 1, 0, 0, 1, 1]
+FIT = loop.Fit(27, HELD_FINE, 3.2e9, FINE_STEP, UNIT_STEP)
+
+
+def ramp(time, instants, levels, initial, rise=20e-12):
+    """Levels that change at each instant with a linear edge."""
+    value = np.full(time.size, float(initial))
+    previous = float(initial)
+    for instant, level in zip(instants, levels):
+        weight = np.clip((time - instant) / rise, 0.0, 1.0)
+        value = np.where(time >= instant, previous + (level - previous) * weight, value)
+        previous = float(level)
+    return value
+
+
+def clock(time, rising, high=5e-9, rise=20e-12):
+    corners = np.stack([rising, rising + rise, rising + high, rising + high + rise], axis=1)
+    return SUPPLY * np.interp(time, corners.ravel(), np.tile([0, 1, 1, 0], rising.size),
+                              left=0.0, right=0.0)
+
+
+def record(decisions=DECISIONS, early_level=1):
+    """A check run of an ideal loop: the acquisition gear moves the fine code by 8 either way
+    from the held code, one cycle after each decision, and the tank follows the fitted steps."""
+    first = loop.CTRL_EDGE + loop.HOLD
+    reference = loop.FIRST_EDGE + loop.REFERENCE * np.arange(first + loop.CHECK_CYCLES + 3)
+    time = np.arange(0, reference[-1] + 1e-9, STEP)
+
+    fine = [HELD_FINE + (8 if early else -8) for early in decisions]
+    switches = reference[first + 1:first + 1 + len(decisions)] + SWITCH
+    frequency = HELD_HZ - FINE_STEP * (ramp(time, switches, fine, HELD_FINE, rise=1e-15)
+                                       - HELD_FINE)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * STEP)])
+    waves = {"time": time, "v(xpll.outp)": 0.9 + 0.3 * np.sin(2 * np.pi * phase),
+             "v(xpll.outn)": 0.9 - 0.3 * np.sin(2 * np.pi * phase)}
+
+    release = reference[loop.RELEASE_EDGE] + 0.35e-9
+    oscillator = edges.crossings(time, waves["v(xpll.outp)"] - waves["v(xpll.outn)"], 0.0)
+    counted = oscillator[oscillator > release]
+    divided = counted[31::32] + 1.1e-9
+    waves["v(ref_clk)"] = clock(time, reference)
+    waves["v(div_out)"] = clock(time, divided)
+    waves["v(xpll.div_rst_n)"] = ramp(time, [release], [SUPPLY], 0.0)
+    levels = [early_level if early else 1 - early_level for early in decisions]
+    waves["v(xpll.bb_q)"] = SUPPLY * ramp(time, reference[first:first + len(decisions)] + 0.3e-9,
+                                          levels, 0)
+    for bit in range(8):
+        waves[f"v(xpll.f{bit})"] = SUPPLY * ramp(time, switches,
+                                                 [(code >> bit) & 1 for code in fine],
+                                                 (HELD_FINE >> bit) & 1)
+    for unit in range(8):
+        waves[f"v(xpll.p{unit})"] = np.full(time.size, SUPPLY * (unit < 1))
+    return waves
+
+
+@pytest.fixture(scope="module")
+def ideal():
+    return record()
+
+
+def test_ideal_check_run_passes_with_corrections_of_the_fitted_size(ideal):
+    check = loop.check_analysis(ideal, FIT, SUPPLY)
+    verdict = loop.check_verdict(check)
+    assert verdict["passed"] == 1
+    assert (verdict["early"], verdict["late"]) == (5, 5)
+    assert verdict["ratio_min"] > 0.97 and verdict["ratio_max"] < 1.03
+    assert check["held_frequency"] == pytest.approx(HELD_HZ, abs=2e3)
+    shift = loop.REFERENCE * 8 * FINE_STEP / HELD_HZ * 1e12
+    for row, early in zip(check["rows"], DECISIONS):
+        assert row["predicted_ps"] == pytest.approx(shift if early else -shift, rel=1e-3)
+        assert row["fine"] == HELD_FINE + (8 if early else -8)
+
+
+def test_a_gain_read_at_half_its_value_fails_the_size(ideal):
+    verdict = loop.check_verdict(loop.check_analysis(ideal, FIT._replace(fine_step=FINE_STEP / 2),
+                                                     SUPPLY))
+    assert verdict["passed"] == 0
+    assert verdict["size_errors"] == loop.CHECK_CYCLES
+    assert verdict["ratio_min"] == pytest.approx(2.0, rel=0.03)
+
+
+def test_a_swapped_decision_fails_the_sign():
+    verdict = loop.check_verdict(loop.check_analysis(record(early_level=0), FIT, SUPPLY))
+    assert verdict["passed"] == 0
+    assert verdict["sign_errors"] == loop.CHECK_CYCLES
+
+
+def test_one_sided_decisions_fail():
+    verdict = loop.check_verdict(loop.check_analysis(record([1] * 10), FIT, SUPPLY))
+    assert verdict["sign_errors"] == 0
+    assert verdict["passed"] == 0
+
+
+def test_a_divided_period_of_31_cycles_fails_the_count(ideal):
+    check = loop.check_analysis(ideal, FIT, SUPPLY)
+    check["counts"] = check["counts"].copy()
+    check["counts"][3] = 31
+    assert loop.check_verdict(check)["count_errors"] == 1
+    assert loop.check_verdict(check)["passed"] == 0
+
+
+def test_a_record_cut_short_fails(ideal):
+    short = {name: value[:value.size // 2] for name, value in ideal.items()}
+    with pytest.raises(edges.MeasurementError):
+        loop.check_analysis(short, FIT, SUPPLY)
+
+
+def test_tank_frequency_of_known_crossings():
+    crossings = 1e-9 + np.arange(3000) / 3.2e9
+    frequency, drift = loop.tank_frequency(crossings, 0, 1)
+    assert frequency == pytest.approx(3.2e9, rel=1e-9)
+    assert abs(drift) < 1.0
+    faster = np.concatenate([crossings[:1500], crossings[1499] + np.arange(1, 1501) / 3.2001e9])
+    assert loop.tank_frequency(faster, 0, 1)[1] == pytest.approx(100e3, rel=0.01)
+    with pytest.raises(edges.MeasurementError):
+        loop.tank_frequency(crossings[:19], 0, 1)
+
+
+def test_start_code_against_hand_values():
+    assert loop.start_fine(3.203e9, 60e3, 128, 3.2e9) == 178
+    assert loop.start_fine(3.203e9, 120e3, 128, 3.2e9) == 153
+    assert loop.start_fine(3.197e9, 60e3, 128, 3.2e9) == 78
+    with pytest.raises(edges.MeasurementError):
+        loop.start_fine(3.21e9, 60e3, 128, 3.2e9)
+    with pytest.raises(edges.MeasurementError):
+        loop.start_fine(3.203e9, -60e3, 128, 3.2e9)
+
+
+def test_nearest_band_in_either_order():
+    table = {26: 3.212e9, 27: 3.203e9, 28: 3.194e9}
+    assert loop.nearest_band(table, 3.2e9) == 27
+    assert loop.nearest_band(dict(reversed(list(table.items()))), 3.2e9) == 27
+    assert loop.choose_code(table, 60e3, 3.2e9) == (27, 178)
+
+
+def settling_record(cycles=200, locked_edge=90, one_sided=False):
+    """A settling run of an ideal loop: the edge error falls from 400 ps to a 4 ps limit cycle
+    about a 40 ps balance point, with the lock flag raised at locked_edge."""
+    reference = loop.FIRST_EDGE + loop.REFERENCE * np.arange(cycles)
+    time = np.arange(0, reference[-1] + 2e-9, 5e-12)
+    number = np.arange(cycles) - (loop.RELEASE_EDGE + 1)
+    error = np.where(number < 60, 400e-12 * (1 - number / 60), 0.0) + 40e-12
+    wobble = np.where(np.arange(cycles) % 2, 2e-12, -2e-12)
+    error = np.where(number >= 60, error + wobble, error)
+    divided = (reference + error)[number >= 0]
+    early = (error < 40e-12).astype(int)
+    if one_sided:
+        early[:] = 0
+    waves = {"time": time, "v(ref_clk)": clock(time, reference),
+             "v(div_out)": clock(time, divided),
+             "v(div_rst_n)": ramp(time, [reference[loop.RELEASE_EDGE] + 0.35e-9], [SUPPLY], 0.0),
+             "v(bb_q)": SUPPLY * ramp(time, reference + 0.3e-9, early, 0),
+             "v(locked)": ramp(time, [reference[locked_edge] + 0.4e-9], [SUPPLY], 0.0)}
+    # the accumulator's whole cycles fall 80 ps ahead of the divided edges' crossings
+    instants = np.concatenate([[divided[0] - loop.REFERENCE], divided]) - 70e-12
+    whole = np.arange(instants.size, dtype=float)
+    waves["v(phase)"] = np.interp(time, instants, whole, left=0.0, right=whole[-1])
+    return waves, reference
+
+
+def test_settling_run_of_an_ideal_loop():
+    waves, reference = settling_record()
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert result["locked"] == 1
+    assert result["balance"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert result["start_error"] == pytest.approx(440e-12, abs=1e-12)
+    judged = reference[loop.RELEASE_EDGE + 1:-1]
+    assert result["tracking_cycles"] == int(np.sum(judged > reference[90] + 0.4e-9))
+    # 400 ps (1 - n/60) is first within 10 ps at n = 59
+    assert result["settle"] == pytest.approx(59 * loop.REFERENCE, abs=1e-12)
+    assert np.ptp(result["accumulator_delay"]) < 0.05e-12
+    assert np.mean(result["accumulator_delay"]) == pytest.approx(80e-12, abs=0.1e-12)
+
+
+def test_settling_run_with_one_sided_decisions_or_too_few_tracking_cycles_is_not_locked():
+    waves, _ = settling_record(one_sided=True)
+    assert loop.settling_analysis(waves, SUPPLY)["locked"] == 0
+    waves, _ = settling_record(locked_edge=150)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert result["tracking_cycles"] < loop.TRACKING_CYCLES
+    assert result["locked"] == 0
+
+
+def test_a_settling_run_may_stop_once_it_has_shown_lock():
+    waves, _ = settling_record()
+    assert loop.shown_lock(waves, SUPPLY)
+    waves, _ = settling_record(locked_edge=150)
+    assert not loop.shown_lock(waves, SUPPLY)
+    waves, _ = settling_record(one_sided=True)
+    assert not loop.shown_lock(waves, SUPPLY)
+    early = {name: value[:200] for name, value in waves.items()}
+    assert not loop.shown_lock(early, SUPPLY)
