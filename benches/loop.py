@@ -43,6 +43,7 @@ START_UNITS = 1
 TANK_PRESET = 0.04
 HOLD = 5
 UNITS_SPAN = 45e-9
+UNITS_WAIT = 50e-9
 CHECK_CYCLES = 10
 CHECK_OFFSET = 3e-12
 CHECK_TOLERANCE = 0.2
@@ -182,9 +183,9 @@ def full_deck(start, gears, hold, reference, stop):
                  reference_line(reference), transient(stop, FULL_SAVES))
 
 
-def tank_deck(start, reference, stop, units_from=None):
+def tank_deck(start, reference, stop, units_on=None):
     """The same deck at fixed codes with the divider released on edge RELEASE_EDGE, and no logic.
-    From units_from on, every proportional unit is on."""
+    Every proportional unit is on between the two times of units_on."""
     codes = {f"c{k}": (start[0] >> k) & 1 for k in range(6)}
     codes.update({f"f{k}": (start[1] >> k) & 1 for k in range(8)})
     codes.update({f"p{k}": int(k < START_UNITS) for k in range(8)})
@@ -196,8 +197,10 @@ def tank_deck(start, reference, stop, units_from=None):
     sources = []
     for line, value in codes.items():
         level = f"{{vdd*{value}}}"
-        if units_from is not None and line.startswith("p") and not value:
-            level = f"pwl(0 0 {units_from:.6e} 0 {units_from + 100e-12:.6e} {{vdd}})"
+        if units_on is not None and line.startswith("p") and not value:
+            on, off = units_on
+            level = (f"pwl(0 0 {on:.6e} 0 {on + 100e-12:.6e} {{vdd}} {off:.6e} {{vdd}} "
+                     f"{off + 100e-12:.6e} 0)")
         sources.append(f"vdata_{line} {line[0]}d{line[1:]} 0 {level}")
     control += "\n".join(sources)
     control += (f"\nvrelease rd_source 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"
@@ -227,7 +230,6 @@ alter vshift dc = $&shift
 delete all
 resume
 write check.raw {saves}
-quit
 .endc"""
 
 
@@ -338,11 +340,12 @@ def held_run(folder, name, start, units=True):
     # The reference runs on to the end: the time steps that its edges force move the simulated
     # tank by about 20 kHz, more than two units, so the step pattern must not change inside it.
     first = CTRL_EDGE + HOLD
-    switch = reference_edges(first + 2)[first + 1] + 1e-9
-    stop = switch + UNITS_SPAN if units else switch
+    switch = reference_edges(first + 2)[first + 1] + UNITS_WAIT
+    off = switch + UNITS_SPAN
+    stop = off + UNITS_SPAN if units else reference_edges(first + 2)[first + 1] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
     path = run_streamed(folder, name, tank_deck(start, reference, stop,
-                                                units_from=switch if units else None))
+                                                units_on=(switch, off) if units else None))
     waves = read_waves(path, TANK_SAVES)
     supply = vdd()
     measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
@@ -358,13 +361,18 @@ def held_run(folder, name, start, units=True):
     pairs = edges.nearest(measured[release + 1:first + 1], divided)
     last_stage = edges.crossings(waves["time"], waves["v(xpll.xdiv.q5)"], supply / 2)
     out_delay = divided - last_stage[np.searchsorted(last_stage, divided) - 1]
-    # the divider's own load moves the tank by a few kHz, so both readings are taken with it running
+
+    # the divider's own load moves the tank by a few kHz, so every reading has it running
     oscillator = dco_edges(waves)
     frequency, drift = tank_frequency(oscillator, measured[release + 1], measured[first])
+
+    # One unit on before and after, every unit on between: the mean of the outer readings
+    # removes a linear drift of the tank, which still settles by some kHz at ss_hot.
     unit_step = None
     if units:
-        every_unit, _ = tank_frequency(oscillator, switch + UNITS_SPAN / 3, switch + UNITS_SPAN)
-        unit_step = (frequency - every_unit) / (8 - START_UNITS)
+        readings = [tank_frequency(oscillator, begin + UNITS_SPAN / 3, begin + UNITS_SPAN)[0]
+                    for begin in (switch - UNITS_SPAN, switch, off)]
+        unit_step = ((readings[0] + readings[2]) / 2 - readings[1]) / (8 - START_UNITS)
     return Held(frequency, unit_step, drift, divided[pairs[0]],
                 divided[pairs[0]] - measured[release + 1],
                 divided[pairs[-1]] - measured[first], float(np.median(out_delay)))
@@ -374,7 +382,6 @@ SETTLING_DECK = """pll settling run, dco and divider as one behavioural phase ac
 .include header.spice
 .include cells.spice
 .include cells/code_reg.spice
-.include benches/ctrl_bridge.spice
 
 .param fstart={f_start:.9e} fine_step={fine_step:.6e} unit_step={unit_step:.6e}
 .param fine_start={fine_start} units_start={units_start} first={first}
@@ -446,16 +453,7 @@ rq5 q5 q5_out 1.5k
 xout q5_out div_out div_outb vdd_div 0 div_out
 rd8 d8 0 1k
 
-* logic and its warm-start register master
-.model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p
-+ sim_args=["loop_ctrl" {plusargs}]
-xcontrol ref_clk rst_n early d8 div_out {ports} rd locked cal_fail state0 state1 state2
-+ ctrl_bridge rline=1k
-cw_locked locked 0 2f
-cw_cal_fail cal_fail 0 2f
-cw_state0 state0 0 2f
-cw_state1 state1 0 2f
-cw_state2 state2 0 2f
+{control}
 
 * The logic's bridges keep the operating point from converging, so the run starts with every
 * node at zero but the advance.
@@ -486,7 +484,9 @@ def settling_deck(fit, held, gears, cycles):
         reference=reference_pwl(reference), reset=FIRST_EDGE + RESET_RELEASE * REFERENCE,
         reset_end=FIRST_EDGE + RESET_RELEASE * REFERENCE + 100e-12, ports=DATA_PORTS,
         lines=" ".join(CODE_LINES), wires=wires, target=TARGET_HZ, rate=1 / REFERENCE,
-        plusargs=plusargs((fit.coarse, fit.fine), gears, 0), advance_start=advance_start,
+        control=LOGIC.format(plusargs=plusargs((fit.coarse, fit.fine), gears, 0),
+                             ports=DATA_PORTS),
+        advance_start=advance_start,
         valid=FIRST_EDGE + 1e-9, start_rate=drift * 1e12,
         saves=" ".join(SETTLING_SAVES), stop=reference[cycles] + 1e-9)
 
@@ -495,12 +495,25 @@ def check_run(folder, fit, target, supply):
     """Run the check deck, and return its record and the reference shift it chose."""
     path = Path(folder) / "check.sp"
     path.write_text(check_deck(fit, GEARS, target, supply))
-    log = spice.run(path, folder)
+    # The pause prints a convergence message and an interruption, so those two are let through
+    # once, and the record must then reach the deck's own stop time.
+    log = spice.run(path, folder, timeout=6 * 3600,
+                    allow=("simulation interrupted", "Too many iterations"))
+    pauses = sum(line.strip() == "tran simulation interrupted" for line in log.splitlines())
+    if pauses != 1:
+        raise spice.SimulationError(f"the check run was interrupted {pauses} times, expected "
+                                    "once at its pause")
     shift = spice.measures(log).get("check_shift")
     if shift is None or not abs(shift) < 2.4e-9:
         raise edges.MeasurementError(f"the check run moved its reference by {shift}, outside the "
                                      "flat part of the reference's high phase")
-    return read_waves(Path(folder) / "check.raw", FULL_SAVES), shift
+    waves = read_waves(Path(folder) / "check.raw", FULL_SAVES)
+    first = CTRL_EDGE + HOLD
+    stop = reference_edges(first + CHECK_CYCLES + 3)[first + CHECK_CYCLES + 1] + 1e-9
+    if waves["time"][-1] < stop - 2 * STEP:
+        raise spice.SimulationError(f"the check run's record ends at {waves['time'][-1]:.4e} s, "
+                                    f"before its stop at {stop:.4e} s")
+    return waves, shift
 
 
 def line_codes(waves, instants, supply):

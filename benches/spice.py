@@ -82,7 +82,7 @@ def run_folder(folder, header=None, corner="tt", netlist=None):
 
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\w*\s*=)|\berror\b.*:|simulation interrupted|timestep too small|"
                    r"could not find a valid modelname|singular matrix|no such vector|"
-                   r"unknown subckt|cannot open", re.IGNORECASE | re.MULTILINE)
+                   r"unknown subckt|cannot open|too many iterations", re.IGNORECASE | re.MULTILINE)
 
 
 def run(deck, folder, timeout=3600, allow=()):

@@ -1,65 +1,138 @@
-Closed transistor loop
-======================
+Closed loop
+===========
 
-The ``loop`` bench closes the whole PLL on transistors: ``pll_analog`` holds ``ref_buf``, ``bbpd_saff``, the kit capture flip-flop (``sky130_fd_sc_hd__dfrtn_1``), the code register of 22 kit flip-flops (``sky130_fd_sc_hd__dfxtp_1``) with a kit ``buf_2`` on each line, the ``dco`` parent with its coil, ``div_buf``, ``div32`` and ``clk_buf`` into a 200 fF MIM that stands for the ADC's sampling switch. ``pll_ctrl`` runs in Icarus through ``d_cosim`` inside the bench wrapper ``benches/loop_ctrl.sv``, which writes the registers for a warm start through the register port. It is a command bench (``benches/loop.py``) of the sign-off, and it simulates ``$SIGNOFF_NETLIST``, so the leaf cells are the schematic now and the extracted cells later.
+The closed loop is judged on transistors in two ways. The whole loop, every analog block on
+transistors with ``pll_ctrl`` in ``d_cosim``, runs from the divider's release through the
+acquisition stages and the gear change into tracking in ``make loop-tt`` (bench ``loop_full`` of
+``benches/loop.toml``). It takes over an hour of CPU a corner, so the sign-off runs the
+specification's two shorter runs in its place at every corner (bench ``loop`` of
+``signoff/pll.toml``): a settling run with the DCO and dividers as one behavioural phase
+accumulator, and a check run of the whole transistor deck. Both are ``benches/loop.py``, which
+simulates ``$SIGNOFF_NETLIST``, so the leaf cells are the schematic now and their extraction
+later.
 
-Bench
+Decks
 -----
 
-The 100 MHz reference enters ``ref_in`` through 50 Ω with 100 ps edges. Each supply domain (``vdd_dco``, ``vdd_div``, ``vdd_clk``, ``vdd_ref``, ``vdd_reg``) has its own ammeter. The logic's outputs leave ``d_cosim`` through 20 ps bridges and 1 kΩ into the D pins of the code register, and its inputs (reference, ``early``, ``d8``, ``div_out``) enter through bridges with a single threshold at vdd/2, because an unknown band makes Icarus see two rising clock edges.
+``pll_analog`` holds ``ref_buf``, ``bbpd_saff``, the kit capture flip-flop
+(``sky130_fd_sc_hd__dfrtn_1``) on the falling reference edge, ``code_reg`` (23 kit
+``dfxtp_1`` flip-flops with a kit ``buf_2`` on each line, for the 22 bank lines and the divider
+reset), the ``dco`` parent with its coil, ``div_buf``, ``div32`` and ``clk_buf``. Every deck
+drives it as follows.
 
-A run has four steps:
+* The 100 MHz reference enters ``ref_in`` through 50 Ω with 100 ps edges. Each supply domain
+  (``vdd_dco``, ``vdd_div``, ``vdd_clk``, ``vdd_ref``, ``vdd_reg``) has its own ammeter.
+* ``clk_out`` drives a 10 µm × 10 µm MIM of about 200 fF, the ADC's sampling switch.
+* The logic's outputs leave ``d_cosim`` through 20 ps bridges and 1 kΩ into the code register's
+  D pins. The wrapper ``benches/loop_ctrl.sv`` writes MANUAL, GEAR_ACQ, GEAR_TRK, LOCK_CFG and
+  then CTRL (enable, automatic, warm start) one register an edge after the reset, so the warm
+  start comes on reference edge 8 and the register releases the divider on edge 9.
+* The tank is preset at ±40 mV about vdd/2 and the divider's reset line is held low through the
+  operating point, which ``div32`` would otherwise stall.
+* trap, KLU and a maximum step of 6.195 ps. ``bypass`` is left out. A step of exactly 6.25 ps, a
+  fiftieth of the 3.2 GHz period, pulls the simulated tank toward the time grid by tens of kHz,
+  which is more than a proportional unit (``doc/failures/loop_bypass_plateau.md``).
 
-1. Tuning search. The ``dco`` bench's deck finds the band that reaches 3.2 GHz nearest its mid fine code and the fine code for 3.2 GHz, keeping the frequency as trap gives it at the loop's 6.25 ps step.
-2. Phase pre-run. The full deck runs with the reference at zero delay until just after the logic enters the acquisition gear (``state`` = 3). Until then the codes are the start codes and every event of the logic follows the reference, so the divided edges of this run give the reference delay that puts the divided edge 100 ps after the reference edge at which acquisition starts. The full deck runs the tank some MHz off the search, mostly because it takes shorter steps at the digital edges and so warps the tank less. If the divided period shows the tank more than two fine steps off 3.2 GHz, that offset is taken as the same for nearby codes, band and fine code are chosen again from the search, and the pre-run is repeated, three times at most.
-3. Closed loop. The full deck runs with that delay. It stops 66 reference cycles after ``locked`` rises, or after 160 reference cycles if it never does.
-4. Analysis (``benches/edges.py``). Reference and divided edges are taken at vdd/2 at the detector's inputs. The edge error of each reference cycle is the divided edge less the reference edge. The detector's decision of each cycle is its latch output 3 ns after the edge.
+The bench sets the gears for its runs: GEAR_ACQ alpha 1, beta 16 (stages of 16, 4 and 1 LSB),
+LOCK_CFG a 16-cycle window with a sign-sum threshold of 6, and GEAR_TRK alpha 5, beta 1. The
+model sweep in ``doc/blocks/loop_model.rst`` chose them for the shortest run that passes every
+start error that the divider reset gives at the three corners.
 
-The gears are acquisition α 2, β 16 fine steps (the logic's reset values) and tracking α 5, β 4 proportional units, with a lock window of 32 cycles and a sign-sum threshold of 8. With these gears the behavioural loop (`benches/loop_behav_tb.sp`, tt) settled a 100 ps step to ±10 ps in 258 ns and locked 640 ns after entering acquisition.
+Start codes
+-----------
 
-Figures
--------
+The ``dco`` bench's deck (DCO alone with the next stages' input capacitance, at the loop's
+6.195 ps step) scans the bands at fine code 128 and measures the fine step and the proportional
+unit there. The band nearest 3.2 GHz and a fine code are chosen from it. A tank run, the whole
+deck at those fixed codes with the 22 code flip-flops replaced by their line drivers on fixed
+data, measures the tank's frequency after the divider's release. The difference to the dco deck
+(0.65 MHz at tt) comes from the next stages' real loads and the step pattern, so the codes are
+chosen again with it. A second tank run at the new codes gives the frequency, the first divided
+edge after the release, the delay of ``div_out``, and, after every proportional unit is switched
+on, the unit on transistors. Its reference runs on to the end of the run, because stopping it
+changes the time steps and moves the simulated tank by about 20 kHz.
 
-.. list-table::
+Settling run
+------------
+
+``ref_buf``, ``bbpd_saff``, the capture flop, ``code_reg`` and ``div_out`` are transistors, and
+the bank lines are loaded by a ``dco_fine_bank`` whose tank nodes are held at their mean, which
+gives them the banks' own line inverters. The DCO and the dividers are a phase accumulator: a
+B-source sums the bank lines into the fine code and the units, the tank frequency is the second
+tank run's frequency at the start codes plus the fitted fine step and unit times the code's
+change, and the advance of the divided edge in ps is the integral of the relative frequency error
+on a 1 F capacitor. The last divider stage is a B-source that is high while the reset line is
+low, stays high until half a period before the first edge, and then rises at every whole cycle
+of the phase, into ``div_out`` through 1.5 kΩ. The first edge is placed where the tank run put
+it, less the delay of ``div_out``. Nothing runs at 3.2 GHz, so the step opens to 200 ps between
+edges, and reltol is 3e-5 so that the divided edge keeps its place to 0.4 ps whatever the step's
+phase.
+
+The run streams its raw file, and the bench reads it every 20 s of wall time and stops the run
+once it holds 66 tracking cycles and its last 32 cycles pass the lock verdict. The deck's own
+stop, 450 cycles, is the model's worst case with margin.
+
+Check run
+---------
+
+The whole transistor deck starts with the filter held (CTRL.hold), so the codes stay at the
+start codes through the warm start and the divider's release. On the way, two cycles before the
+filter is released on reference edge 13, the control block reads the last two divided edges,
+predicts the divided edge of edge 13 from them, and moves the phase of the reference (a B-source
+whose phase is a DC source that the block alters) so that edge 13's divided edge lies 3 ps late
+of the settling run's balance point. The run then goes on through ten cycles of the first
+acquisition stage. Its held part is written before the reference moves, so a stopped run still
+leaves its start.
+
+Each released cycle's frequency is fitted to the tank's zero crossings from 1 ns after the
+reference edge, when the bank lines have switched, to the next reference edge, and compared with
+the frequency that the fitted fine step and unit give for the codes on the lines. The check
+passes when every divided period holds exactly 32 tank cycles, both decisions occur among the
+ten, every early decision lowers the frequency (a longer divided period) and every late one
+raises it, and every change lies within 20 % of the fitted one. The duty cycle at the 200 fF load
+(last 100 ns) and the analog power (from the first acting edge on) come from this run.
+
+Verdicts
+--------
+
+``locked`` is 1 when the settling run is locked, the check run passes, and the unit measured on
+transistors lies within 20 % of the fitted unit. The settling run is locked when the lock
+detector has changed gear, at least 64 tracking cycles have run, and over the last 32 cycles the
+captured decision was early at least 8 times and late at least 8 times and the edge error at the
+detector's inputs has a peak-to-peak below 40 ps. ``make loop-tt`` gives the same verdict on the
+whole transistor loop, with the count of 32 tank cycles in every divided period.
+
+.. list-table:: Figures of the ``loop`` bench
    :header-rows: 1
+   :widths: 32 68
 
    * - Figure
      - Definition
    * - ``locked``
-     - 1 when the lock detector has changed gear, at least 64 tracking cycles have run, and over the last 32 cycles the captured decision was early at least 8 times and late at least 8 times and the edge error has a peak-to-peak below 40 ps
-   * - ``early_count``, ``late_count``, ``error_pkpk_ps``
-     - the three terms of that test over the last 32 cycles
-   * - ``start_error_ps``
-     - edge error at the reference edge where acquisition starts
-   * - ``settle_ns``
-     - time from that edge until the edge error stays within ±10 ps
-   * - ``lock_us``
-     - time at which ``locked`` rises
-   * - ``bank_follows_decision_lagN_pct``
-     - share of tracking cycles in which the proportional units at the bank, N cycles after a decision, are above 4 exactly when that decision was early. Lag 1 near 100 % and lag 2 near 50 % show a latency of exactly one cycle.
-   * - ``duty_pct``
-     - duty cycle of ``clk_out`` at vdd/2 at the 200 fF load over the last 100 ns
-   * - ``power_NAME_mw``, ``power_analog_mw``
-     - mean supply power of each domain and their sum over the tracking gear
+     - the verdict above, the figure of the ``lock_tt`` and ``lock`` rows
+   * - ``fine_step_khz``, ``unit_step_khz``
+     - fitted at the start code from the dco deck
+   * - ``transistor_unit_step_khz``, ``unit_step_ratio``
+     - the unit from the second tank run, and its ratio to the fitted unit
+   * - ``open_loop_step_khz``, ``open_loop_step_ratio``
+     - the frequency step per fine code between the two tank runs, when their codes differ by
+       four or more, and its ratio to the fitted step
+   * - ``start_offset_khz``, ``divider_first_error_ps``, ``div_out_delay_ps``
+     - from the second tank run
+   * - ``settling_*``
+     - start error, balance point, lock time, settling time within ±10 ps of the balance point,
+       tracking cycles, decisions and peak-to-peak of the settling run
+   * - ``settle_error_pct``
+     - the model (``model/loop.py``) run on the settling run's start with the same steps,
+       balance point, start error and update delay, against the settling run: the difference of
+       the settling times as a share of the settling run's (row ``model_agreement``)
+   * - ``check_*``
+     - the check run's start error against the balance point, its counts, and the smallest and
+       largest ratio of a measured to a fitted correction
+   * - ``duty_pct``, ``power_*_mw``
+     - from the check run
+   * - ``cpu_*_s``
+     - ngspice CPU time of each part
 
-The ``power`` row of the specification adds the logic's power from OpenSTA, which is not computed yet, so the bench prints the analog part under its own name and the row stays open.
-
-Cost
-----
-
-At tt on the present cells the tuning search took about 5 minutes and each pre-run (105 ns of the full deck) about 6 minutes of wall time with seven other ngspice runs on the machine. The start codes were within 76 kHz of 3.2 GHz after two pre-runs at tt, 55 kHz after two at ff_cold and 99 kHz after three at ss_hot, where the full deck ran 8 to 9.5 MHz above the search.
-
-The kit cells of the code register are most of the deck: 44 kit cells add 3,400 of the 5,078 circuit equations and cost about six times the rest of the PLL a time step. A 4 ns trial at tt took 4.4 s of CPU without them and 26.6 s with them. KLU, ``xtrtol=7`` (``d_cosim`` would otherwise cut trtol to 1) and ``bypass=1`` are set.
-
-Runs
-----
-
-The first full run at tt used the earlier 1.0 nH DCO, gears of α 3, β 12 and a single fine-code correction. Its tuning search and two pre-runs took about 18 minutes, and its closed run had not finished when the bench's limit of 100 minutes stopped it, so it gave no figure. ngspice writes the waveform file only when a run ends, so nothing of that run could be read. Runs at tt, ss_hot and ff_cold with the present cells were started afterwards, still with that breakpoint, so each runs its full 160 cycles (about 90 minutes), close to the bench's limit of 110 minutes.
-
-A copy of the tt deck with the breakpoint written as a number was run by hand to see the gear change early. The logic had not changed gear by 1.18 µs, where the behavioural loop with the same gears changes gear at about 0.73 µs, and it did not change gear within its 160 cycles either.
-
-The full 160-cycle run at tt (schematic, start codes 27/192, open-loop offset -75.6 kHz) was read with ``benches/loop.py --from``. It is not locked: the logic stayed in the acquisition gear (``state`` 3) for the whole run. The edge error started at -193 ps instead of the intended +100 ps, so the start-phase step has a sign or edge error. It then crossed zero and stayed near +63 ps for about 70 cycles before drifting to +42 ps, with 6 early decisions out of the last 32 and a peak-to-peak of 18 ps. A phase held at one value for many cycles points to the integral at its clamp or to an offset between the measured edges and the detector's balance point. Neither has been checked yet. ``doc/img/lock_transient.png`` shows this run's edge error.
-
-Until a run has shown lock, the bench stays in ``benches/loop.toml`` and out of ``signoff/pll.toml``, and the rows that it serves (``lock_tt``, ``lock``, ``duty_cycle``, ``power``, ``model_agreement``) stand in ``signoff/pending``.
-
-The closed-loop runs have not been swapped in one block at a time from the behavioural loop. The behavioural loop (``benches/loop_behav_tb.sp``) was followed directly by the whole transistor deck, because a partly behavioural deck costs almost as much as the whole one while the kit register is in it.
+The ``power`` row adds the logic's power from OpenSTA, which waits for the flow, so the bench
+prints the analog part under its own name and the row stays open.

@@ -89,15 +89,15 @@ width.
      - code update after the rising edge, 0 to T/2
    * - ``alpha_acq``, ``beta_acq``
      -
-     - 2, 5
+     - 2, 16
      - GEAR_ACQ
    * - ``alpha_trk``, ``beta_trk``
      -
-     - 5, 1
+     - 5, 4 (the datapath saturates it at 1)
      - GEAR_TRK
    * - ``window``, ``threshold``
      -
-     - 9, 8
+     - 5, 8
      - LOCK_CFG (a window of 2\ :sup:`window` cycles)
    * - ``manual_coarse``, ``manual_fine``
      -
@@ -192,113 +192,79 @@ candidate passes every run inside half the reach.
 Acquisition gear and lock window
 --------------------------------
 
-The figures in this section are model figures (σ = 0.1 ps, b = 42 ps, t\ :sub:`u` = 0.4 ns,
-GEAR_TRK alpha 5 beta 1, start codes 32/128). The corners are fine and unit steps of 55/6,
-55/12, 74/8.5 and 125/12 kHz, the start errors −300 ps to +1.2 ns in 50 ps steps, and the start
-frequency errors −100, −50, 0, +50 and +100 kHz, 620 runs a candidate, each stopped 600 cycles
-after its gear change.
+The acquisition gear is stepped (``doc/blocks/pll_ctrl.rst``): each lock window that passes
+quarters beta and raises alpha by two, until the last stage hands over to tracking with the
+window mean. With the mean handover alone, and no stages, the only settings that kept the
+handover within half the tracking reach over the corners needed a 512-cycle window and beta 5,
+and locked at cycle 2069 at worst (``doc/failures/rtl_gear_change_window_length.md``).
 
-.. list-table:: Chosen setting
+The sweep below is the model with the stepped gear (``build/run`` script over ``simulate`` and
+``summarize``, not the ``choose`` command, whose grid does not yet hold the stages). Each corner
+takes its own fine step and unit and the start range of the divider reset at that corner
+(``doc/blocks/divider.rst``): tt 67.9/8.6 kHz from +0.01 to +0.32 ns, ss_hot 73.0/8.4 kHz from
++0.52 to +0.83 ns, ff_cold 60.7/8.6 kHz from −0.33 to −0.02 ns against the balance point, in
+10 ps steps, b = 42 ps, t\ :sub:`u` = 0.4 ns, no start frequency error. A run passes when the
+lock verdict holds 66 cycles after the gear change. The closed-loop benches write the bench
+setting, and the reset values are what the logic starts with.
+
+.. list-table:: Stepped acquisition gear (model)
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 28 10 12 12 14 12 12
 
-   * - Field
-     - Value
-     - Register word
-   * - GEAR_ACQ alpha, beta
-     - 2, 5
-     - 0x0052
-   * - LOCK_CFG window, threshold
-     - 9 (512 cycles), 8
-     - 0x0089
-   * - GEAR_TRK alpha, beta
-     - 5, 1
-     - 0x0015
+   * - Setting (GEAR_ACQ alpha/beta, LOCK_CFG window/threshold)
+     - σ
+     - Corner
+     - Failed runs
+     - Gear change, worst (median)
+     - Handover error, worst
+     - Runs
+   * - bench: 1/16, 16 cycles/6
+     - 0
+     - tt
+     - 0
+     - 193 (129)
+     - 0.51 LSB
+     - 32
+   * - bench
+     - 0
+     - ss_hot
+     - 0
+     - 337 (257)
+     - 0.54 LSB
+     - 32
+   * - bench
+     - 0
+     - ff_cold
+     - 0
+     - 193 (145)
+     - 0.72 LSB
+     - 32
+   * - bench
+     - 0.1 ps
+     - tt, ss_hot, ff_cold
+     - 0
+     - 193, 337, 193
+     - 0.51, 0.46, 0.43 LSB
+     - 64 each
+   * - reset: 2/16, 32 cycles/8
+     - 0
+     - tt, ss_hot, ff_cold
+     - 0
+     - 289, 417, 289
+     - 0.25, 0.31, 0.28 LSB
+     - 32 each
+   * - reset
+     - 0.1 ps
+     - tt, ss_hot, ff_cold
+     - 0
+     - 353, 449, 321
+     - 0.25, 0.31, 0.43 LSB
+     - 64 each
 
-.. list-table:: Budget in reference cycles, worst over the 620 runs
-   :header-rows: 1
-   :widths: 30 12 18 40
-
-   * - Part
-     - Cycles
-     - Start error
-     - Corner, start frequency error
-   * - acquisition, up to the start of the window that passes
-     - 1537
-     - +850 ps
-     - 55/6 kHz, −100 kHz
-   * - lock window
-     - 512
-     - every
-     -
-   * - tracking settling, gear change to lock figure
-     - 24
-     - +1200 ps
-     - 125/12 kHz, −50 kHz
-   * - lock figure (total)
-     - 2069
-     - +850 ps
-     - 55/12 kHz, −50 kHz
-
-Every run passed and changed gear with an error within half the reach. The gear-change error
-has a mean of −0.083 LSB and a worst of −0.255 LSB (start error −300 ps). The mean lock cycle is
-1298 (13.0 µs), and the worst, 2069 cycles, is 20.7 µs. Because the gear changes only at the end
-of a window, the gear changes fall on cycles 1 + k·512, and the spread between start errors is
-the number of windows that fail.
-
-.. list-table:: Worst cycles by start error (all corners and start frequency errors)
-   :header-rows: 1
-   :widths: 20 26 26 28
-
-   * - Start error
-     - Settling (±10 ps)
-     - Gear change
-     - Lock figure
-   * - −300 ps
-     - 354
-     - 1025
-     - 1025
-   * - −100 ps
-     - 117
-     - 1025
-     - 1025
-   * - 0
-     - 1
-     - 513
-     - 513
-   * - +100 ps
-     - 118
-     - 1025
-     - 1025
-   * - +300 ps
-     - 356
-     - 1025
-     - 1025
-   * - +600 ps
-     - 746
-     - 1537
-     - 1537
-   * - +900 ps
-     - 1125
-     - 2049
-     - 2049
-   * - +1200 ps
-     - 1479
-     - 2049
-     - 2049
-
-The window must be long and beta small because a window that passes with part of the
-acquisition slew inside it sets the integral off by up to (16·beta + 136·2\ :sup:`−alpha`) /
-window LSB (``doc/failures/loop_model_window_during_slew.md``). A search of 988 candidates
-(alpha 1 to 4, beta 2 to 20, windows 5 to 9, thresholds 2 to 16) over the same runs found 21
-that pass every run inside half the reach, all with a window of 512 cycles. The chosen one is the
-fastest. The fastest candidates outside that condition (beta 9 or 10, a window of 32 cycles)
-reach the lock figure by cycle 897 at worst, but change gear up to 1.4 LSB off and need up to
-400 tracking cycles to settle. Threshold 4, 8 and 16 give the same worst case, and 8 gives the
-lower mean, because the sign sum of a window is 2\ :sup:`alpha` times the change of the
-integral, and at threshold 4 a window fails while the integral still moves by more than one LSB.
-The same setting with σ of 0.05 ps, with b of 28 ps or 45 ps, passes every run with the same
-worst lock cycle. With σ of 0.2 ps every run passes, but 6 of 620 change gear up to 0.38 LSB off.
+The handover still lands up to 0.7 LSB from the needed code with the 16-cycle window, more than
+the tracking gear's one unit, and the tracking gear then removes the rest with its integral. A
+last stage with a longer window would close that gap; it is tied to the loss-of-lock test, which
+is not built yet.
 
 The tracking gear stays at alpha 5, beta 1. The linearised gain g = beta·Δt·√(2/π)/σ, with Δt
 the edge shift of one unit held for a cycle, and the 3 dB frequency of
@@ -332,9 +298,9 @@ Limits of the tracking gear
   (``doc/failures/loop_model_small_unit.md``). No acquisition gear passed every run with 6 kHz.
   With 10 kHz, 31 of the 155 runs change gear just outside half the reach (up to 0.32 LSB). That corner of the 55 to 125 kHz and 6 to 12 kHz
   spread is therefore left out of the choice.
-* The gear change sets the integral about one unit (−0.12 to −0.135 LSB) below the mean code
-  that acquisition applied, because the window sum leaves out half a quarter of the centre
-  (``doc/failures/loop_model_window_mean_offset.md``). At 55/12 kHz the mean is +0.047 LSB.
+* The gear change used to set the integral about one unit (−0.12 to −0.135 LSB) below the mean
+  code that acquisition applied, because the window sum left out half a quarter of the centre
+  (``doc/failures/loop_model_window_mean_offset.md``). The logic now adds it.
 * From the gear change on, the longest runs of equal decisions are 39 to 49 at the four
   corners, while the edge peak-to-peak over the last 32 cycles stays within 0.6 to 1.2 ps. A
   loss-of-lock test with the run limit of 16 would trip in tracking at these settings.
@@ -387,7 +353,8 @@ Not modelled or not run
 -----------------------
 
 The model has no DCO phase noise, no per-bit weights, no code-update kicks and no phase grid for
-the reference spur. It has not been compared with the behavioural or the transistor loop. The
+the reference spur. The ``loop`` bench runs it on the settling run's start at each corner and
+prints the settling-time difference (``doc/blocks/loop.rst``). The
 band search, cold start and loss of lock are not in the logic and not in the model. Detector
 noise, balance offset and steps are assumed values until the benches measure them at each
 corner.

@@ -11,3 +11,5 @@ When `rst_n` rises just before a rising clk edge, x2 in stage 1 is only partly p
 ## Fix
 
 The count now starts at the second toggle of q1 and is compared with the same span one period later, and the lateness of the first toggle is printed separately. All 22 phases at each corner now count exactly 32 input cycles in the first and second periods. The latest first toggle was 254 ps at tt, 240 ps at ss_hot and 207 ps at ff_cold, all within one input cycle of 312.5 ps.
+
+That count of 32 cycles in both periods at every phase was later found to be no check of the first period, because the bench took the first period as 64 less the second (`div_reset_count.md`). The bench now traces each edge back stage by stage.

@@ -10,4 +10,4 @@ The sum register of `rtl/pll_ctrl.sv` adds 4 · fine + integral[11:10] each coun
 
 ## Fix
 
-Not applied, because the logic is outside this change. Adding the half quarter to the sum (8 · fine + 2 · integral[11:10] + 1 in eighths of an LSB, or one unit added to the mean before the clamp) would centre the error. The acquisition gear was chosen with the offset in place, and the model's gear-change error includes it.
+The logic now adds half a quarter LSB (512 in the integral's 12 fraction bits) to the window mean before the clamp, in `rtl/pll_ctrl.sv` and `model/filter.py` alike, and the filter test's gear-change cases were worked again with it.
