@@ -94,6 +94,34 @@ def settling_time(times, errors, band):
     return float(times[outside[-1] + 1])
 
 
+def balance_crossing(times, errors):
+    """Time at which the error, measured from its balance point, first reaches zero from the
+    side it started on, interpolated linearly between the two cycles around the sign change;
+    None if it never does.
+
+    A bang-bang loop slews a phase step off at a nearly constant rate until the detector's
+    sign flips, so this instant is the step's settling time. The cycle's phase at the flip,
+    and with it the overshoot that follows, moves with fractions of a picosecond."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.size < 2:
+        raise MeasurementError("times and errors must be equal arrays of two or more values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("times and errors must be finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("times must rise")
+    if errors[0] == 0:
+        raise MeasurementError("the error starts at the balance point, so there is no step")
+    side = np.sign(errors[0])
+    reached = np.flatnonzero(side * errors <= 0)
+    if reached.size == 0:
+        return None
+    index = int(reached[0])
+    before, after = errors[index - 1], errors[index]
+    fraction = before / (before - after)
+    return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
+
+
 def release_edge(reference_edges, releases, window=2e-9):
     """Index of the reference edge that released a line rising at the first of releases,
     which must follow that edge within window."""

@@ -622,8 +622,10 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
     verdict = edges.lock_verdict(decisions, errors)
     balance = float(np.mean(errors[-32:]))
     settled = edges.settling_time(judged, errors - balance, SETTLE_BAND)
+    crossed = edges.balance_crossing(judged, errors - balance)
     result.update(verdict=verdict, balance=balance,
-                  settle=None if settled is None else settled - judged[0])
+                  settle=None if settled is None else settled - judged[0],
+                  crossing=None if crossed is None else crossed - judged[0])
     if locked_at.size:
         result["lock_time"] = float(locked_at[0] - judged[0])
         result["tracking_cycles"] = int(np.sum(judged > locked_at[0]))
@@ -632,16 +634,23 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
 
 
 def model_settle(fit, held, settling, gears):
-    """Cycles from the first divided edge until the model's edge error stays within the band,
-    for the settling run's start: its steps, balance point, start error and code update delay."""
+    """The model run on the settling run's start (its steps, balance point, start error and
+    code update delay): cycles from the first divided edge to the balance crossing, and to
+    the last entry into the settling band, each None where the run has none."""
     values = loop_model.parameters(
         fine_step=fit.fine_step, unit_step=fit.unit_step, balance=settling["balance"], sigma=0.0,
         start_error=settling["start_error"] - settling["balance"],
         start_frequency_error=held.frequency - TARGET_HZ, update_delay=settling["update_delay"],
         manual_fine=fit.fine, manual_coarse=fit.coarse, cycles=settling["errors"].size,
         settle_band=SETTLE_BAND, **gears)
-    summary = loop_model.summarize(loop_model.simulate(values))
-    return None if summary.settle_cycle is None else summary.settle_cycle - 1
+    run = loop_model.simulate(values)
+    summary = loop_model.summarize(run)
+    # the model's first divided edge is its index 1
+    phase = run.phase_error[1:]
+    measured = np.isfinite(phase)
+    crossing = edges.balance_crossing(np.arange(phase.size)[measured], phase[measured])
+    band = None if summary.settle_cycle is None else summary.settle_cycle - 1
+    return crossing, band
 
 
 def shown_lock(waves, supply, names=SETTLING_NAMES):
@@ -695,6 +704,22 @@ def start_fine(frequency, fine_step, fine, target, margin=24):
         raise edges.MeasurementError(f"the target needs fine code {code}, outside "
                                      f"{margin} to {255 - margin}")
     return code
+
+
+def report_agreement(settling, crossing, band):
+    """Settling time of the phase step, model against the settling run: the balance crossing
+    sets the figure, and the last entry into the settling band is printed beside it."""
+    if band is not None and settling["settle"] is not None:
+        print(f"model_band_settle_cycles = {band}")
+        print(f"settling_band_settle_cycles = {settling['settle'] / REFERENCE:.0f}")
+    if crossing is None or settling["crossing"] is None:
+        print("# settle_error_pct not printed: the model or the settling run never reached "
+              "the balance point")
+        return
+    measured = settling["crossing"] / REFERENCE
+    print(f"model_settle_cycles = {crossing:.2f}")
+    print(f"settling_settle_cycles = {measured:.2f}")
+    print(f"settle_error_pct = {100 * abs(crossing - measured) / measured:.2f}")
 
 
 def read_waves(path, names):
@@ -763,12 +788,7 @@ def main():
     settling = settling_analysis(read_waves(path, SETTLING_SAVES), supply)
     cpu["settling"] = child_cpu() - sum(cpu.values())
     report_settling(settling)
-    modelled = model_settle(fit, held, settling, GEARS)
-    if modelled is not None and settling["settle"] is not None:
-        measured = settling["settle"] / REFERENCE
-        print(f"model_settle_cycles = {modelled}")
-        print(f"settling_settle_cycles = {measured:.0f}")
-        print(f"settle_error_pct = {100 * abs(modelled - measured) / measured:.2f}")
+    report_agreement(settling, *model_settle(fit, held, settling, GEARS))
 
     # check run on transistors
     waves, shift = check_run(folder, fit, settling["balance"] + CHECK_OFFSET, supply)
@@ -819,6 +839,8 @@ def report_settling(settling, run="settling"):
         print(f"{run}_lock_us = {settling['lock_time'] * 1e6:.4g}")
     if settling["settle"] is not None:
         print(f"{run}_settle_ns = {settling['settle'] * 1e9:.4g}")
+    if settling["crossing"] is not None:
+        print(f"{run}_crossing_cycles = {settling['crossing'] / REFERENCE:.2f}")
     print(f"{run}_early_count = {verdict['early_count']}")
     print(f"{run}_late_count = {verdict['late_count']}")
     print(f"{run}_error_pkpk_ps = {verdict['error_pkpk_ps']:.2f}")

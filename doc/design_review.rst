@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The logic sampled the detector on the rising edge where the detector decides again, so the latency was random and the integral could tear near code 128.
      - serious
      - A kit falling-edge flip-flop captures the decision and the logic reads it on the next rising edge. The flow constrains that port as a half-cycle path.
-     - The detector bench's clock-to-output at each corner (built) and the transistor loop with the capture flop on transistors (built, not yet run to lock). The ``flow_setup`` and ``flow_hold`` rows are not built yet.
+     - The detector bench's clock-to-output at each corner (built) and the closed loop with the capture flop on transistors (``lock_tt`` and ``lock`` rows, met at every corner). The ``flow_setup`` and ``flow_hold`` rows are not built yet.
    * - 3
      - The fine-step row read the mean step, so a 3 LSB step at the 127 to 128 carry passed.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed against the specification before design work began, by rea
      - From reset the filter acts only after 32.7 µs of start and search, 3 to 5 hours a corner on transistors, and a change from manual to automatic codes jumped.
      - serious
      - Warm start (CTRL.warm): coarse code and integral from MANUAL, no search, straight into acquisition.
-     - The warm-start case of the filter test (built). The ``lock_tt`` and ``lock`` rows wait for the ``loop`` bench to show lock, and ``model_agreement`` is not built yet.
+     - The warm-start case of the filter test, and the ``lock_tt``, ``lock`` and ``model_agreement`` rows of the ``loop`` bench, which warm-starts at every corner (built and met).
    * - 6
      - With β_acq 16 and a target at fine code 4 the proportional term clipped at the rail and acquisition never ended.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before design work began, by rea
      - Skew between the fine lines at a binary carry passes the code through a far value and reverses the proportional step.
      - serious
      - Codes retimed in a kit register beside the banks on one clock branch, with drivers sized so the fine lines switch within 50 ps of each other.
-     - The register is in ``pll_analog`` and the transistor loop (not yet run to lock). The DCO bench of the 127 to 128, 63 to 64 and 191 to 192 transitions with the real drivers is not built yet.
+     - The register is in ``pll_analog`` and in both closed-loop runs, which lock. The DCO bench of the 127 to 128, 63 to 64 and 191 to 192 transitions with the real drivers is not built yet.
    * - 9
      - One count of div_out over 512 cycles is 6.25 MHz, so the band search could land outside the fine reach.
      - serious
@@ -103,7 +103,7 @@ The plan was reviewed against the specification before design work began, by rea
      - State the range of reference noise that is accepted, and report the worst tracking bandwidth with a noiseless and with the noisiest accepted reference at every corner.
      - Not built yet (model, ``tracking_bw`` row).
 
-The first closed transistor loop at tt was then read as a review: its waveforms were rerun with the fine lines, the bank's gate nodes and the logic's state saved, beside small decks of the same ``pll_analog`` at fixed codes. Its findings are L1 to L9. A second reading of the plan changes that followed added C1 to C5, and a reading of the changes made in answer to them added S1 to S7.
+The first closed transistor loop at tt was then read as a review: its waveforms were rerun with the fine lines, the bank's gate nodes and the logic's state saved, beside small decks of the same ``pll_analog`` at fixed codes. Its findings are L1 to L9. A second reading of the plan changes that followed added C1 to C5, and a reading of the changes made in answer to them added S1 to S7. S8 came from the first clean-clone CI run of the closed loop.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +219,8 @@ The first closed transistor loop at tt was then read as a review: its waveforms 
      - minor
      - The defaults equal the logic's reset values.
      - A test that compares them.
+   * - S8
+     - The model's settling time was compared on the last entry into ±10 ps, which at tt lies inside the bang-bang overshoot of 6 to 13 ps: 32 cycles (model) against 47 (settling run), 31.9 %, with the trajectories within 1.8 ps.
+     - serious
+     - The settling time of the step is the interpolated balance crossing, where the slew ends; the band counts are printed beside it.
+     - ``settle_error_pct`` of the ``loop`` bench (row ``model_agreement``) and the tests of ``edges.balance_crossing``.

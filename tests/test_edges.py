@@ -80,6 +80,31 @@ def test_settling_time_both_orders():
     assert edges.settling_time(times, -errors, 10) == 3.0
 
 
+def test_balance_crossing_of_a_known_slew():
+    # 150 ps slewed off at 5 ps a cycle reaches the balance at cycle 30, then overshoots
+    times = np.arange(40.0)
+    errors = 150.0 - 5.0 * times
+    errors[31:] = -12.0
+    assert edges.balance_crossing(times, errors) == pytest.approx(30.0)
+    # from the other side, and at half the rate, it takes twice as long
+    slower = -(150.0 - 2.5 * np.arange(80.0))
+    assert edges.balance_crossing(np.arange(80.0), slower) == pytest.approx(60.0)
+    # a crossing between cycles is interpolated, not rounded to either
+    assert edges.balance_crossing(np.arange(4.0), [9.0, 6.0, 3.0, -3.0]) == pytest.approx(2.5)
+
+
+def test_balance_crossing_that_never_comes_and_garbled_input():
+    assert edges.balance_crossing(np.arange(5.0), [50, 40, 30, 20, 10]) is None
+    with pytest.raises(edges.MeasurementError):
+        edges.balance_crossing(np.arange(5.0), [50, 40, np.nan, 20, 10])
+    with pytest.raises(edges.MeasurementError):
+        edges.balance_crossing(np.arange(4.0), [50, 40, 30])
+    with pytest.raises(edges.MeasurementError):
+        edges.balance_crossing(np.arange(3.0), [0.0, -1.0, -2.0])
+    with pytest.raises(edges.MeasurementError):
+        edges.balance_crossing([0.0, 2.0, 1.0], [3.0, 2.0, -1.0])
+
+
 def test_read_columns_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(edges.MeasurementError):
         edges.read_columns(tmp_path / "absent.txt", 1)

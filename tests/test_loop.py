@@ -181,6 +181,9 @@ def test_settling_run_of_an_ideal_loop():
     assert result["tracking_cycles"] == int(np.sum(judged > reference[90] + 0.4e-9))
     # 400 ps (1 - n/60) is first within 10 ps at n = 59
     assert result["settle"] == pytest.approx(59 * loop.REFERENCE, abs=1e-12)
+    # and it reaches the balance point between n = 59 (+6.67 ps) and n = 60 (-2 ps of wobble)
+    assert result["crossing"] == pytest.approx((59 + 6.6667 / 8.6667) * loop.REFERENCE,
+                                               abs=0.01 * loop.REFERENCE)
     assert np.ptp(result["accumulator_delay"]) < 0.05e-12
     assert np.mean(result["accumulator_delay"]) == pytest.approx(80e-12, abs=0.1e-12)
 

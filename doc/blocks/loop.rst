@@ -125,7 +125,17 @@ whole transistor loop, with the count of 32 tank cycles in every divided period.
    * - ``settle_error_pct``
      - the model (``model/loop.py``) run on the settling run's start with the same steps,
        balance point, start error and update delay, against the settling run: the difference of
-       the settling times as a share of the settling run's (row ``model_agreement``)
+       the settling times of the phase step as a share of the settling run's (row
+       ``model_agreement``). The settling time is the instant, interpolated between cycles, at
+       which the edge error first reaches the balance point (``model_settle_cycles``,
+       ``settling_settle_cycles``). A bang-bang loop slews the step off at a nearly constant
+       rate until the detector's sign flips there; what follows is the overshoot and the limit
+       cycle, which the lock verdict judges
+   * - ``model_band_settle_cycles``, ``settling_band_settle_cycles``
+     - the last entry into ±10 ps of the balance point, model and settling run, printed beside
+       the figure and not judged: the overshoot after the flip is one or two cycles of slew,
+       6 to 13 ps at tt, so this count jumps by some 15 cycles with a fraction of a
+       picosecond of the crossing's phase (``doc/failures/loop_model_settle_band.md``)
    * - ``check_*``
      - the check run's start error against the balance point, its counts, and the smallest and
        largest ratio of a measured to a fitted correction
@@ -136,3 +146,121 @@ whole transistor loop, with the count of 32 tank cycles in every divided period.
 
 The ``power`` row adds the logic's power from OpenSTA, which waits for the flow, so the bench
 prints the analog part under its own name and the row stays open.
+
+From behavioural blocks to transistors
+--------------------------------------
+
+The loop was first closed on ideal blocks (``benches/loop_behav_tb.sp``, described in
+``doc/blocks/pll_ctrl.rst``), where it locked at all three corners. The next step put every
+block on transistors at once rather than one block at a time, and that first whole-loop run at
+tt (2218 s of CPU for 160 reference cycles) stayed in the acquisition gear. Its review
+(``doc/design_review.rst``, rows L1 to L9) traced this to the transistor blocks rather than the
+logic. The start codes were read while the preset tank still settled. The detector balances
+about +42 ps from the edges at its inputs. The proportional unit is an eighth of a fine step,
+not a quarter. The divider's first edge after its reset spreads over 0.7 ns. The logic and the
+loop decks were changed for each of these, and the blocks then returned to the loop in this order:
+
+1. the settling run: ``ref_buf``, ``bbpd_saff``, the capture flop, ``code_reg`` and ``div_out``
+   on transistors around a phase accumulator fitted to the DCO and dividers. It exposed the
+   accumulator's edge placement (``doc/failures/loop_accumulator_edge.md``);
+2. the tank runs and the check run: the DCO, ``div_buf`` and ``div32`` on transistors as well,
+   at fixed codes and then for ten released cycles. They exposed the effect of a stopped
+   reference on the measured unit (``doc/failures/loop_reference_steps.md``), the preset tank's
+   settling (review finding C3), the prediction of the start error
+   (``doc/failures/loop_check_start_prediction.md``) and the pause
+   (``doc/failures/loop_check_pause.md``);
+3. the whole transistor loop in ``make loop-tt``, which locked.
+
+Results
+-------
+
+Sign-off at every corner (schematic, no layout extracted), from the clean-clone CI run of
+``signoff run signoff/pll.toml`` at commit 13bbdc3. The agreement figures were read again from
+that run's settling records with the balance crossing (``doc/failures/loop_model_settle_band.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start band / fine code
+     - 27 / 191
+     - 24 / 102
+     - 27 / 228
+   * - fitted fine step / unit (kHz)
+     - 58.79 / 8.52
+     - 76.43 / 8.51
+     - 48.33 / 8.62
+   * - unit on transistors (kHz), ratio
+     - 8.55, 1.004
+     - 8.53, 1.002
+     - 9.05, 1.050
+   * - tank at the start codes against 3.2 GHz (kHz)
+     - +68.3
+     - −11.6
+     - +294.8
+   * - settling run: start error / balance point (ps)
+     - 193.5 / 44.87
+     - 561.5 / 69.56
+     - −92.6 / 29.60
+   * - settling run: lock flag (µs), tracking cycles
+     - 1.12, 71
+     - 2.24, 68
+     - 1.28, 71
+   * - settling run: early / late, peak-to-peak (ps)
+     - 13 / 19, 1.11
+     - 16 / 16, 0.70
+     - 16 / 16, 0.36
+   * - balance crossing, model / settling run (cycles)
+     - 32.91 / 33.09
+     - 65.11 / 65.26
+     - 45.51 / 44.80
+   * - ``settle_error_pct``
+     - 0.55
+     - 0.22
+     - 1.58
+   * - check run: start error (ps), early / late
+     - 3.70, 4 / 6
+     - 4.75, 4 / 6
+     - 4.45, 6 / 4
+   * - check run: count, sign and size errors
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - check run: correction against fitted, smallest / largest
+     - 0.925 / 1.020
+     - 0.879 / 1.043
+     - 0.920 / 1.059
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ``duty_pct`` at 200 fF
+     - 51.40
+     - 50.14
+     - 51.79
+   * - analog power (mW): total; DCO, dividers, clk_buf, ref_buf, register
+     - 14.68; 8.91, 1.22, 4.36, 0.11, 0.07
+     - 11.63; 6.76, 1.07, 3.64, 0.10, 0.06
+     - 18.01; 11.78, 1.36, 4.68, 0.12, 0.08
+   * - ngspice CPU (s): tank runs, settling, check
+     - 439, 539, 635
+     - 418, 998, 415
+     - 441, 579, 571
+
+The whole transistor loop at tt, ``make loop-tt`` (schematic, record in
+``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``): ``locked = 1``, start
+error 177.8 ps against a balance point of 44.0 ps, lock flag at 1.12 µs, 66 tracking cycles, 18
+early and 14 late decisions and a peak-to-peak of 0.52 ps over the last 32 cycles, every divided
+period 32 tank periods, a duty cycle of 51.39 % and 14.64 mW of analog power. It took 392 s
+of CPU for the tank runs and 3109 s for the loop, 58 min 46 s of wall time. Its edge error
+reaches the balance point at 30.28 cycles, and the model run on its start reaches it at 30.43
+(0.52 %). Both figures were read from the run's ``full.raw`` with ``settling_analysis`` and
+``model_settle`` of ``benches/loop.py``, because the record predates the crossing line. The
+runs are noiseless, so their peak-to-peak says nothing about jitter.
+
+Not run: ``make loop-corners`` (the whole loop at ss_hot and ff_cold), and any run with device
+noise or mismatch.

@@ -11,30 +11,35 @@ This IP makes the sampling clock of the ADC on a mixed-signal die. A 100 MHz ref
                                                                           dco_bias        └─ p[7:0]      ► dco_fine_bank
 ```
 
-The oscillator is a complementary cross-coupled pair on a pi-model coil, with a 6-bit binary coarse bank of MIM plates and nfet switches, an 8-bit binary fine bank of inversion-mode varactors and eight proportional units of about a quarter fine step. Its pair is sized by the gm/ID method (`model/gmid.py`): `.dc` sweeps of single kit devices give tables of ID/W, gm/ID, gds/ID and capacitance per width, and the oscillation-condition, amplitude and phase-noise equations turn them into maps of current and 1 MHz phase noise against coil value and gm/ID, from which the design is picked.
+The oscillator is a complementary cross-coupled pair on a pi-model coil, with a 6-bit binary coarse bank of MIM plates and nfet switches, an 8-bit binary fine bank of inversion-mode varactors and eight proportional units of an eighth of a fine step (8.4 to 8.6 kHz). Its pair is sized by the gm/ID method (`model/gmid.py`): `.dc` sweeps of single kit devices give tables of ID/W, gm/ID, gds/ID and capacitance per width, and the oscillation-condition, amplitude and phase-noise equations turn them into maps of current and 1 MHz phase noise against coil value and gm/ID, from which the design is picked.
 
-The detector is a StrongARM sense amplifier with an SR latch, read by a kit falling-edge flip-flop, so the logic sees each decision exactly one reference cycle before the code register beside the banks takes the new codes. The logic holds a proportional-integral filter with an acquisition gear on the fine bank and a tracking gear on the proportional bank, a warm start from the MANUAL register, a first lock detector and the register block.
+The detector is a StrongARM sense amplifier with an SR latch, read by a kit falling-edge flip-flop, so the logic sees each decision exactly one reference cycle before the code register beside the banks takes the new codes. The divider by 32 has a reset that the logic releases on the reference edge at which acquisition starts, which sets the loop's start error. The logic holds a proportional-integral filter with a stepped acquisition gear on the fine bank (beta quartered and alpha raised by two at each passed lock window) and a tracking gear on the proportional bank centred on the integral's fraction, a warm start from the MANUAL register, a first lock detector and the register block. The start-up sequencer, the band search and loss of lock are not built yet.
 
 ## Results
 
-The figures below are schematic simulations. The `dco` rows come from the sign-off's `dco` bench, and the block figures from each block's own testbench (`doc/blocks/`). The closed transistor loop (`make loop-tt`) has not locked yet: its full 160-cycle run at tt stayed in the acquisition gear (`doc/blocks/loop.rst`, `doc/img/lock_transient.png`), so no loop figure is given.
+Every figure below is a schematic simulation (no layout is extracted yet), from the clean-clone CI run of `signoff run signoff/pll.toml` at commit 13bbdc3 unless the row names another run. The `dco` rows come from the `dco` bench. The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The block figures come from each block's own testbench (`doc/blocks/`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| `range_low`, lowest frequency | at most 3.12 GHz | 2.886 | 2.821 | 2.918 | `dco` bench, schematic |
-| `range_high`, highest frequency | at least 3.28 GHz | 3.522 | 3.508 | 3.490 | `dco` bench, schematic |
-| `band_overlap` | at least 25 % | 38.5 | 35.6 | 24.5 (open) | `dco` bench, schematic |
-| `fine_step`, largest step | at most 150 kHz | 124.1 | 124.6 | 221.8 (open) | `dco` bench, schematic |
-| `fine_monotonic`, smallest step | at least 0 kHz | 15.5 | -147.4 (open) | 34.1 | `dco` bench, schematic |
-| DCO supply current | | 4.92 to 4.97 mA | 3.91 to 3.95 mA | 6.21 to 6.25 mA | `dco_start_tb`, schematic |
+| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.887 | 2.825 | 2.918 | `dco` bench |
+| `range_high`, highest frequency (GHz) | at least 3.28 | 3.525 | 3.514 | 3.489 | `dco` bench |
+| `band_overlap` (%) | at least 25 | 39.78 | 35.96 | 26.45 | `dco` bench |
+| `fine_step`, largest step (kHz) | at most 150 | 127.1 | 128.9 | 117.0 | `dco` bench |
+| `fine_monotonic`, smallest step (kHz) | at least 0 | 37.5 | 39.3 | 34.1 | `dco` bench |
+| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `loop` bench, settling and check runs |
+| lock flag after the divider's release (µs) | | 1.12 | 2.24 | 1.28 | `loop` bench, settling run |
+| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 1.11 | 0.70 | 0.36 | `loop` bench, settling run |
+| `model_agreement`, settling time of the step (%) | at most 20 | 0.55 | 0.22 | 1.58 | `loop` bench, model against settling run, read again from the CI records with the balance crossing (`doc/failures/loop_model_settle_band.md`) |
+| `duty_cycle` at 200 fF (%) | 47 to 53 | 51.40 | 50.14 | 51.79 | `loop` bench, check run |
+| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.68 | 11.63 | 18.01 | `loop` bench, check run; the logic's share waits for the flow, so `power` is open |
+| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` (`doc/records/loop_full_tt.txt`) |
 | DCO current, gm/ID map against simulation | | 4.57 mA against 4.92 to 4.97 mA | | | `model/gmid.py` (model), `dco_start_tb` (schematic) |
-| `clk_buf` duty at 200 fF, 3.2 GHz sine input | 47 to 53 % | 51.2 | 50.4 | 51.5 | `clk_buf_tb`, schematic |
-| divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 or more | 4.75 | 6.0 or more | `div_toggle_tb`, schematic |
-| detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb`, schematic |
+| divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
+| detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
 
-The readings marked open are the `dco` bench's own settling, not yet the circuit's: a direct check with 60 ns of settling gave +80.9 kHz for the ss_hot pair, and at ff_cold the bench has not converged (`doc/failures/dco_bench_settling_ff_cold.md`). Every row that is not met or not built stands in `signoff/pending` with its reason.
+The runs are noiseless: their peak-to-peak says nothing about jitter, and random jitter and phase noise are not reported yet, because no noise estimate has been run. Every row that is not met or not built stands in `signoff/pending` with its reason.
 
-Random jitter and phase noise are not reported yet, because no noise estimate has been run.
+![Lock transient of the whole transistor loop at tt](doc/img/lock_transient.png)
 
 ## Use
 
@@ -43,12 +48,12 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | Command | What it does |
 |---|---|
 | `make test` | unit tests (pytest), then `signoff run` on every configuration in `signoff/` |
-| `make loop-tt` | the closed transistor loop at the typical corner (about 90 minutes of CPU); `make loop-corners` runs ss_hot and ff_cold |
+| `make loop-tt` | the whole closed transistor loop at the typical corner (about 58 minutes of CPU); `make loop-corners` runs ss_hot and ff_cold |
 | `make bench BENCH=dco CORNER=ss_hot` | one sign-off bench at one corner |
 | `python3 benches/spice.py benches/div_tb.sp --corner tt` | one plain block testbench at one corner |
 | `python3 -m model.gmid --plot` | gm/ID sweeps, maps and the pick |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time (about 13 minutes on 8 cores, most of it the `dco` bench at three corners in parallel). ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image.
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time (31 minutes on 8 cores on a clean clone, most of it the `loop` bench at three corners in parallel). ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image.
 
 ## Layout of the tree
 
