@@ -15,6 +15,9 @@ from scipy.optimize import brentq
 
 from model.filter import (ACQUIRE, CTRL, FRACTION_BITS, GEAR_ACQ, GEAR_TRK, LOCK_CFG,
                           MANUAL_CODES, RUN_LIMIT, TRACK, LoopFilter, centre)
+from model.noise import FrequencyNoise, frequency_noise_record
+from model.spectrum import three_db
+from model.tuning import FINE_BITS, fine_curve
 
 REFERENCE = 10e-9
 DIVIDE = 32
@@ -58,8 +61,16 @@ class Parameters:
     settle_band: float = 10e-12
     lock_phase_band: float = 5e-12
     lock_frequency_band: float = 1.0
+    dco_white: float = 0.0
+    dco_flicker: float = 0.0
+    path_sigma: float = 0.0
+    reference_sigma: float = 0.0
+    reference_amplitude: float = 0.0
+    reference_frequency: float = 0.0
 
 
+NOISE_NAMES = ("dco_white", "dco_flicker", "path_sigma", "reference_sigma",
+               "reference_amplitude", "reference_frequency")
 NAMES = tuple(item.name for item in fields(Parameters))
 INTEGERS = REGISTER_FIELDS + ("cycles", "tracking_cycles", "seed", "held_decision")
 FLAGS = ("swap_detector",)
@@ -98,7 +109,8 @@ def parameters(**values):
     for name in ("fine_step", "unit_step"):
         if getattr(result, name) <= 0:
             raise ValueError(f"{name} must be positive, got {getattr(result, name)}")
-    for name in ("sigma", "settle_band", "lock_phase_band", "lock_frequency_band"):
+    for name in ("sigma", "settle_band", "lock_phase_band", "lock_frequency_band",
+                 *NOISE_NAMES):
         if getattr(result, name) < 0:
             raise ValueError(f"{name} must not be negative, got {getattr(result, name)}")
     if not 0 <= result.update_delay < REFERENCE / 2:
@@ -109,6 +121,9 @@ def parameters(**values):
     if abs(result.balance + result.start_error) >= REFERENCE / 2:
         raise ValueError("the first divided edge must lie within half a period of its "
                          f"reference edge, got {result.balance + result.start_error} s")
+    if result.reference_frequency >= 0.5 / REFERENCE:
+        raise ValueError("reference_frequency must lie below half the reference, got "
+                         f"{result.reference_frequency}")
     if result.cycles < 2 or result.tracking_cycles < 0:
         raise ValueError("cycles must be at least 2 and tracking_cycles not negative")
     if result.held_decision not in (0, 1):
@@ -128,6 +143,115 @@ def linear_dco(parameters):
         return start - fine_step * (fine - fine_start) - unit_step * (units - 1)
 
     return frequency
+
+
+def weights_dco(fine_zero, weights, unit_step, units_zero=4):
+    """Tank frequency from the per-bit weights of a band, fine_zero taken at units_zero units."""
+    curve = fine_curve(fine_zero, weights)
+    if not unit_step > 0:
+        raise ValueError(f"unit_step must be positive, got {unit_step}")
+
+    def frequency(fine, units):
+        return float(curve[fine]) - unit_step * (units - units_zero)
+
+    return frequency
+
+
+@dataclass(frozen=True)
+class Kicks:
+    """Code-update kicks as excess edge time (positive late) after the update instant.
+
+    unit is the waveform of one proportional unit set, on the lags in time, with the static
+    frequency step already taken out, and fine the settled step of each fine bit set. A bit
+    cleared gives the opposite kick.
+    """
+    time: np.ndarray
+    unit: np.ndarray
+    fine: np.ndarray
+
+    @property
+    def span(self):
+        return float(self.time[-1])
+
+    def unit_shift(self, lag):
+        return np.interp(lag, self.time, self.unit, left=0.0, right=self.unit[-1])
+
+    def toggles(self, previous, present):
+        """Units set and the summed fine-bit step between two (fine, units) code pairs."""
+        flipped = previous[0] ^ present[0]
+        fine = 0.0
+        for bit in range(FINE_BITS):
+            if flipped >> bit & 1:
+                fine += self.fine[bit] if present[0] >> bit & 1 else -self.fine[bit]
+        return present[1] - previous[1], fine
+
+
+def measured_kicks(time, phase, fine, unit_step, frequency):
+    """Kicks from a bench record of one unit toggle, whose static ramp unit_step / f * t is
+    removed here. The record must end on that ramp, which catches a record that was already
+    taken without it or with the other sign."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    if time.ndim != 1 or time.size < 4 or phase.shape != time.shape:
+        raise ValueError("the kick record needs at least 4 times and a phase at each")
+    if fine.shape != (FINE_BITS,):
+        raise ValueError(f"the fine kicks need {FINE_BITS} values, got {fine.size}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase))
+            and np.all(np.isfinite(fine))):
+        raise ValueError("the kick record holds a value that is not finite")
+    if time[0] < 0 or np.any(np.diff(time) <= 0):
+        raise ValueError("kick times must rise strictly from 0 or later")
+
+    ramp = unit_step / frequency
+    tail = time >= time[0] + 2 * (time[-1] - time[0]) / 3
+    slope = np.polyfit(time[tail], phase[tail], 1)[0] if np.sum(tail) >= 2 else math.nan
+    if not abs(slope - ramp) <= 0.5 * ramp:
+        raise ValueError(f"the kick record ends on a slope of {slope:.4g}, not on the unit's "
+                         f"static ramp of {ramp:.4g} (s/s)")
+    return Kicks(time, phase - ramp * time, fine)
+
+
+def kick_shift(kicks, events, start, end):
+    """Change of the summed kicks between instants start and end, from (instant, units,
+    fine step) events in time order."""
+    shift = 0.0
+    for instant, units, fine in reversed(events):
+        if instant <= start - kicks.span:
+            break
+        if units:
+            shift += units * (kicks.unit_shift(end - instant) - kicks.unit_shift(start - instant))
+        if start < instant <= end:
+            shift += fine
+    return shift
+
+
+def reference_record(parameters, size):
+    """Reference edge n at n T + r_n: the modulation tone plus the seeded white edge noise."""
+    p = parameters
+    cycles = np.arange(size)
+    phase = p.reference_amplitude * np.sin(2 * math.pi * p.reference_frequency * REFERENCE
+                                           * cycles)
+    if p.reference_sigma > 0:
+        phase = phase + np.random.default_rng([p.seed, 3]).normal(0.0, p.reference_sigma, size)
+    return phase
+
+
+def dco_drift_record(parameters, size):
+    """Excess edge time that the tank's own frequency noise adds over each period."""
+    p = parameters
+    noise = FrequencyNoise(p.dco_white, p.dco_flicker)
+    if noise.white == 0 and noise.flicker == 0:
+        return np.zeros(size)
+    deviation = frequency_noise_record(noise, size, REFERENCE, np.random.default_rng([p.seed, 1]))
+    return -deviation * REFERENCE / TARGET
+
+
+def path_record(parameters, size):
+    p = parameters
+    if p.path_sigma == 0:
+        return np.zeros(size)
+    return np.random.default_rng([p.seed, 2]).normal(0.0, p.path_sigma, size)
 
 
 def divided_edge(start, frequency, changes):
@@ -162,6 +286,7 @@ class Run:
     frequency_error: np.ndarray
     integral_error: np.ndarray
     slip_cycle: Optional[int] = None
+    reference: Optional[np.ndarray] = None
 
     @property
     def cycles(self):
@@ -181,7 +306,7 @@ def warm_start_writes(parameters):
             (CTRL, WARM_START)]
 
 
-def simulate(parameters, dco=None):
+def simulate(parameters, dco=None, kicks=None):
     """Loop from the warm start, index 0 being the edge at which acquisition starts."""
     p = parameters
     dco = dco or linear_dco(p)
@@ -197,6 +322,11 @@ def simulate(parameters, dco=None):
     frequency_error = np.zeros(size)
     integral_error = np.zeros(size)
 
+    # noise records, each on its own seeded stream
+    reference = reference_record(p, size)
+    drift = dco_drift_record(p, size)
+    path = path_record(p, size)
+
     # register writes with the divider held
     loop_filter = LoopFilter()
     for address, data in warm_start_writes(p):
@@ -205,6 +335,8 @@ def simulate(parameters, dco=None):
 
     change_times = [-math.inf]
     change_frequencies = [dco(p.manual_fine, 1)]
+    applied_codes = (p.manual_fine, 1)
+    events = []
     edge = None
     early = p.held_decision
     last = size
@@ -217,8 +349,12 @@ def simulate(parameters, dco=None):
         if codes.coarse != p.manual_coarse:
             raise RuntimeError(f"coarse code moved to {codes.coarse} at cycle {n}")
         applied = dco(codes.fine, codes.prop_units)
-        change_times.append(n * REFERENCE + p.update_delay)
+        update = n * REFERENCE + p.update_delay + reference[n]
+        change_times.append(update)
         change_frequencies.append(applied)
+        if kicks is not None:
+            events.append((update, *kicks.toggles(applied_codes, (codes.fine, codes.prop_units))))
+        applied_codes = (codes.fine, codes.prop_units)
 
         fine[n], units[n], state[n], locked[n] = (codes.fine, codes.prop_units, codes.state,
                                                   codes.locked)
@@ -235,19 +371,24 @@ def simulate(parameters, dco=None):
             edge = REFERENCE + p.balance + p.start_error
         else:
             index = bisect.bisect_right(change_times, edge) - 1
-            edge = divided_edge(edge, change_frequencies[index],
-                                zip(change_times[index + 1:], change_frequencies[index + 1:]))
+            following = divided_edge(edge, change_frequencies[index],
+                                     zip(change_times[index + 1:],
+                                         change_frequencies[index + 1:]))
+            if kicks is not None:
+                following += kick_shift(kicks, events, edge, following)
+            edge = following + drift[n]
         edge_error[n] = edge - n * REFERENCE
+        error = edge_error[n] - reference[n]
 
         # A phase beyond half a period would be read against the neighbouring reference edge,
         # which this model does not carry, so the run stops there.
-        if abs(edge_error[n] - p.balance) >= REFERENCE / 2:
+        if abs(error - p.balance) >= REFERENCE / 2:
             slip_cycle, last = n, n + 1
             break
 
         # detector
         noise = generator.normal(0.0, p.sigma) if p.sigma > 0 else 0.0
-        early = int(edge_error[n] < p.balance + noise)
+        early = int(error + path[n] < p.balance + noise)
         if p.swap_detector:
             early = 1 - early
         decision[n] = early
@@ -257,7 +398,78 @@ def simulate(parameters, dco=None):
             break
 
     return Run(p, edge_error[:last], decision[:last], fine[:last], units[:last], state[:last],
-               locked[:last], frequency_error[:last], integral_error[:last], slip_cycle)
+               locked[:last], frequency_error[:last], integral_error[:last], slip_cycle,
+               reference[:last])
+
+
+def phase_grid(run, first, last, dco_kicks=None, points=64):
+    """Excess edge time x(t) on points instants a reference cycle, cycles first to last - 1.
+
+    Between divided edges the tank runs on the applied codes, with the kicks on top, so
+    x(t) = e_m - (1/f0) * integral of (f - f0) from d_m to t + K(t) - K(d_m), d_m being the last
+    divided edge at or before t. The tank noise enters the record at the divided edges only.
+    """
+    p = run.parameters
+    if not (2 <= first < last < run.cycles) or points < 2:
+        raise ValueError(f"cycles {first} to {last} do not lie inside the run's 2 to "
+                         f"{run.cycles - 1}")
+    if not np.all(np.isfinite(run.edge_error[first - 1:last + 1])):
+        raise ValueError("the run has no divided edge in part of the range")
+    reference = run.reference if run.reference is not None else np.zeros(run.cycles)
+
+    cycles = np.arange(first - 2, last + 1)
+    updates = cycles * REFERENCE + p.update_delay + reference[cycles]
+    slopes = -run.frequency_error[cycles] / TARGET
+    drift_at_updates = np.concatenate(([0.0], np.cumsum(slopes[:-1] * np.diff(updates))))
+
+    def drift(times):
+        index = np.searchsorted(updates, times, side="right") - 1
+        if np.any(index < 0):
+            raise ValueError("an instant lies before the first code update of the range")
+        return drift_at_updates[index] + slopes[index] * (times - updates[index])
+
+    # kick events of the range and of the cycles before it that have not settled
+    if dco_kicks is not None:
+        back = int(math.ceil(dco_kicks.span / REFERENCE)) + 1
+        start = max(first - 2 - back, 0)
+        previous = [(p.manual_fine, 1)] + list(zip(run.fine[:-1].tolist(),
+                                                   run.units[:-1].tolist()))
+        kick_updates = (np.arange(start, last + 1) * REFERENCE + p.update_delay
+                        + reference[start:last + 1])
+        toggles = [dco_kicks.toggles(previous[n], (int(run.fine[n]), int(run.units[n])))
+                   for n in range(start, last + 1)]
+        unit_changes = np.array([units for units, _ in toggles], dtype=float)
+        fine_steps = np.array([step for _, step in toggles])
+
+        unit_settled = np.concatenate(([0.0], np.cumsum(unit_changes)))
+        fine_settled = np.concatenate(([0.0], np.cumsum(fine_steps)))
+
+        # kicks older than back cycles have settled on their last value
+        def kick(times):
+            latest = np.searchsorted(kick_updates, times, side="right") - 1
+            oldest = np.maximum(latest - back, 0)
+            total = (dco_kicks.unit[-1] * unit_settled[oldest] + fine_settled[latest + 1])
+            for lag in range(back + 1):
+                index = latest - lag
+                active = index >= oldest
+                index = np.where(active, index, 0)
+                total += np.where(active, unit_changes[index]
+                                  * dco_kicks.unit_shift(times - kick_updates[index]), 0.0)
+            return total
+    else:
+        def kick(times):
+            return np.zeros_like(times)
+
+    times = (np.arange(first, last)[:, None] * REFERENCE
+             + np.arange(points)[None, :] * REFERENCE / points).ravel()
+    edges = np.arange(first - 1, last + 1) * REFERENCE + run.edge_error[first - 1:last + 1]
+    owner = np.searchsorted(edges, times, side="right") - 1
+    if np.any(owner < 0):
+        raise ValueError("a grid instant lies before the range's first divided edge")
+    anchors = edges[owner]
+    values = (run.edge_error[first - 1 + owner] + drift(times) - drift(anchors) + kick(times)
+              - kick(anchors))
+    return times, values
 
 
 def first_inside(inside):
@@ -359,6 +571,82 @@ def bandwidth(gain):
     if below.size == 0 or below[0] == 0:
         raise ValueError(f"no 3 dB point for gain {gain}")
     return brentq(excess, grid[below[0] - 1], grid[below[0]], xtol=1.0)
+
+
+@dataclass(frozen=True)
+class LinearLoop:
+    """Tracking gear linearised around lock, one sample a reference cycle.
+
+    The decision s = +1 (early) is replaced by -K v + q, with v the edge error against the
+    reference, the path noise and the detector noise, K = sqrt(2/pi)/sigma_v for a Gaussian v and
+    q white of variance 1 - 2/pi. A decision read on edge n + 1 lowers the tank by
+    F = unit s + fine 2^-alpha sum(s), applied from the update instant, so
+    (z^2 - z) X = (T/f0) (rho z^-1 + 1 - rho) F with rho = (update delay - balance)/T, and
+    G = X/S. With L = K G the output is
+    X = (L (R - P + W) + G Q + N)/(1 + L), N being the tank's own edge-time noise.
+    """
+    unit_step: float
+    fine_step: float
+    alpha: int
+    rho: float
+    sigma: float
+    path_sigma: float = 0.0
+    reference_sigma: float = 0.0
+    noise: FrequencyNoise = FrequencyNoise(0.0, 0.0)
+
+    def plant(self, frequency):
+        z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * REFERENCE)
+        lowering = self.unit_step + self.fine_step * 2.0 ** -self.alpha / (1 - 1 / z)
+        return REFERENCE / TARGET * (self.rho / z + 1 - self.rho) * lowering / (z * z - z)
+
+    def densities(self, frequency):
+        """One-sided densities of the white edge noise (s^2/Hz), q (1/Hz) and the tank's
+        free-running edge time (s^2/Hz)."""
+        frequency = np.asarray(frequency, dtype=float)
+        white = 2 * REFERENCE * (self.sigma ** 2 + self.path_sigma ** 2
+                                 + self.reference_sigma ** 2)
+        quantization = 2 * REFERENCE * (1 - 2 / math.pi)
+        z = np.exp(2j * np.pi * frequency * REFERENCE)
+        tank = (REFERENCE / TARGET) ** 2 * self.noise.density(frequency) / np.abs(1 - 1 / z) ** 2
+        return white, quantization, tank
+
+    def gain(self, iterations=200):
+        """Detector gain K, with sigma_v solved together with the loop's own error."""
+        frequency = np.geomspace(1.0, 0.5 / REFERENCE, 20001)
+        white, quantization, tank = self.densities(frequency)
+        plant = self.plant(frequency)
+        sigma_v = math.sqrt(self.sigma ** 2 + self.path_sigma ** 2 + self.reference_sigma ** 2)
+        if not sigma_v > 0:
+            raise ValueError("the linearised loop needs noise at the detector")
+        for _ in range(iterations):
+            gain = math.sqrt(2 / math.pi) / sigma_v
+            error = (white + np.abs(plant) ** 2 * quantization + tank) / np.abs(1 + gain * plant) ** 2
+            updated = math.sqrt(np.trapezoid(error, frequency))
+            if abs(updated - sigma_v) <= 1e-6 * sigma_v:
+                return math.sqrt(2 / math.pi) / updated
+            sigma_v = 0.5 * (sigma_v + updated)
+        raise ValueError("the detector gain of the linearised loop did not converge")
+
+    def transfer(self, frequency, gain=None):
+        gain = self.gain() if gain is None else gain
+        open_loop = gain * self.plant(frequency)
+        return open_loop / (1 + open_loop)
+
+    def output_density(self, frequency, gain=None):
+        gain = self.gain() if gain is None else gain
+        plant = self.plant(frequency)
+        white, quantization, tank = self.densities(frequency)
+        closed = 1 / (1 + gain * plant)
+        return (np.abs(gain * plant * closed) ** 2 * white
+                + np.abs(plant * closed) ** 2 * quantization + np.abs(closed) ** 2 * tank)
+
+    def jitter(self, low, high, points=20001):
+        frequency = np.geomspace(low, high, points)
+        return math.sqrt(np.trapezoid(self.output_density(frequency), frequency))
+
+    def bandwidth(self, points=4001):
+        frequency = np.geomspace(1e4, 0.5 / REFERENCE, points)
+        return three_db(frequency, np.abs(self.transfer(frequency)))
 
 
 def tracking_reach(fine_step, unit_step, alpha_trk=5, beta_trk=1):

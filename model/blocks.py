@@ -1,0 +1,325 @@
+"""Jitter, reference spur and tracking bandwidth of one corner, from the blocks bench."""
+
+import argparse
+import json
+import math
+import resource
+import sys
+from dataclasses import dataclass
+from typing import NamedTuple
+
+import numpy as np
+
+from model.loop import (REFERENCE, TARGET, LinearLoop, measured_kicks, parameters,
+                        phase_grid, simulate, weights_dco)
+from model.noise import FrequencyNoise, dco_phase_noise, reference_sigma
+from model.spectrum import integrated_jitter, spur_dbc, three_db, transfer
+from model.tuning import FINE_BITS, fine_curve
+
+BANDS = 64
+
+# the loop bench's gears, with the tracking gear that the logic sets
+GEARS = {"alpha_acq": 1, "beta_acq": 16, "alpha_trk": 5, "beta_trk": 1, "window": 4,
+         "threshold": 6}
+START_ERROR = 20e-12
+
+JITTER_BAND = (10e3, 50e6)
+JITTER_CYCLES = 1 << 17
+SETTLE_CYCLES = 1024
+SPUR_CYCLES = 1 << 13
+GRID_POINTS = 64
+
+JTF_FREQUENCIES = np.array([0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20]) * 1e6
+JTF_CYCLES = 1 << 14
+JTF_SEEDS = 4
+JTF_SHARE = 0.5
+
+# the specification's tracking bandwidth, which picks the worse reference
+TRACKING_WINDOW = (2e6, 8e6)
+
+# noisiest reference accepted, a flat phase-noise floor, which is also the crystal quoted
+REFERENCE_FLOOR_DBC = -150.0
+
+PHASE_NOISE_OFFSET = 1e6
+
+SCALARS = ("fine_zero_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
+           "dco_frequency_hz", "q_max_c", "update_delay_s")
+POSITIVE = ("fine_zero_hz", "unit_step_hz", "dco_frequency_hz", "q_max_c")
+NOT_NEGATIVE = ("sigma_s", "path_sigma_s", "update_delay_s")
+PHASE_ARRAYS = ("isf_phase_rad", "isf", "noise_white_a2_hz", "noise_flicker_a2")
+KICK_ARRAYS = ("kick_time_s", "kick_phase_s")
+FIXED_ARRAYS = {"band_frequency_hz": BANDS, "fine_weights_hz": FINE_BITS,
+                "kick_fine_s": FINE_BITS}
+TEXTS = ("corner", "source")
+
+
+@dataclass(frozen=True)
+class BlockParameters:
+    corner: str
+    source: str
+    band: int
+    band_frequency_hz: np.ndarray
+    fine_zero_hz: float
+    fine_weights_hz: np.ndarray
+    unit_step_hz: float
+    balance_s: float
+    sigma_s: float
+    path_sigma_s: float
+    dco_frequency_hz: float
+    isf_phase_rad: np.ndarray
+    isf: np.ndarray
+    q_max_c: float
+    noise_white_a2_hz: np.ndarray
+    noise_flicker_a2: np.ndarray
+    update_delay_s: float
+    kick_time_s: np.ndarray
+    kick_phase_s: np.ndarray
+    kick_fine_s: np.ndarray
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    return float(value)
+
+
+def _array(name, value, length=None):
+    if not isinstance(value, list):
+        raise ValueError(f"{name} must be a list of numbers, got {type(value).__name__}")
+    array = np.array([_number(f"{name}[{k}]", item) for k, item in enumerate(value)])
+    if length is not None and array.size != length:
+        raise ValueError(f"{name} needs {length} values, got {array.size}")
+    return array
+
+
+def read_parameters(path):
+    """Checked parameters of the blocks bench's JSON file. Keys it does not name are ignored."""
+    try:
+        with open(path) as handle:
+            values = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from None
+    if not isinstance(values, dict):
+        raise ValueError(f"{path}: expected an object of parameter names")
+    names = (TEXTS + ("band",) + SCALARS + PHASE_ARRAYS + KICK_ARRAYS + tuple(FIXED_ARRAYS))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+
+    try:
+        checked = {}
+        for name in TEXTS:
+            if not isinstance(values[name], str) or not values[name]:
+                raise ValueError(f"{name} must be a non-empty string, got {values[name]!r}")
+            checked[name] = values[name]
+        band = values["band"]
+        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+            raise ValueError(f"band must be an integer from 0 to {BANDS - 1}, got {band!r}")
+        checked["band"] = band
+        for name in SCALARS:
+            checked[name] = _number(name, values[name])
+        for name, length in FIXED_ARRAYS.items():
+            checked[name] = _array(name, values[name], length)
+        phases = len(values["isf_phase_rad"]) if isinstance(values["isf_phase_rad"], list) else 0
+        for name in PHASE_ARRAYS:
+            checked[name] = _array(name, values[name], phases)
+        kicks = len(values["kick_time_s"]) if isinstance(values["kick_time_s"], list) else 0
+        for name in KICK_ARRAYS:
+            checked[name] = _array(name, values[name], kicks)
+
+        # ranges
+        for name in POSITIVE:
+            if not checked[name] > 0:
+                raise ValueError(f"{name} must be positive, got {checked[name]}")
+        for name in NOT_NEGATIVE:
+            if checked[name] < 0:
+                raise ValueError(f"{name} must not be negative, got {checked[name]}")
+        if np.any(checked["band_frequency_hz"] <= 0):
+            raise ValueError("band_frequency_hz holds a frequency that is not positive")
+        for name in ("noise_white_a2_hz", "noise_flicker_a2"):
+            if np.any(checked[name] < 0):
+                raise ValueError(f"{name} holds a negative density")
+        fine_curve(checked["fine_zero_hz"], checked["fine_weights_hz"])
+        result = BlockParameters(**checked)
+        phase_noise(result)
+        kicks_of(result)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return result
+
+
+def phase_noise(block):
+    return dco_phase_noise(block.isf_phase_rad, block.isf, block.q_max_c,
+                           block.noise_white_a2_hz, block.noise_flicker_a2)
+
+
+def kicks_of(block):
+    return measured_kicks(block.kick_time_s, block.kick_phase_s, block.kick_fine_s,
+                          block.unit_step_hz, block.dco_frequency_hz)
+
+
+def start_code(curve, clamp):
+    """Fine code nearest the target, which must lie inside the integral's clamp."""
+    code = int(np.argmin(np.abs(curve - TARGET)))
+    if not (clamp <= code <= 255 - clamp and curve[-1] <= TARGET <= curve[0]):
+        raise ValueError(f"the band reaches 3.2 GHz only at fine code {code}, outside "
+                         f"{clamp} to {255 - clamp}")
+    return code
+
+
+class Model(NamedTuple):
+    values: dict
+    dco: object
+    kicks: object
+    noise: FrequencyNoise
+    mean_step: float
+
+
+def model_of(block, seed):
+    noise = phase_noise(block).frequency_noise
+    dco = weights_dco(block.fine_zero_hz, block.fine_weights_hz, block.unit_step_hz)
+    curve = np.array([dco(code, 4) for code in range(256)])
+    mean_step = float(np.sum(block.fine_weights_hz) / 255)
+    values = dict(fine_step=mean_step, unit_step=block.unit_step_hz, balance=block.balance_s,
+                  sigma=block.sigma_s, start_error=START_ERROR,
+                  update_delay=block.update_delay_s, manual_fine=start_code(curve,
+                                                                            GEARS["beta_acq"]),
+                  dco_white=noise.white, dco_flicker=noise.flicker,
+                  path_sigma=block.path_sigma_s, seed=seed, **GEARS)
+    return Model(values, dco, kicks_of(block), noise, mean_step)
+
+
+def tracking_run(model, cycles, **changes):
+    """A run that tracks for SETTLE_CYCLES and then cycles more, with the tracking stretch."""
+    values = {**model.values, **changes, "tracking_cycles": SETTLE_CYCLES + cycles,
+              "cycles": 20000 + SETTLE_CYCLES + cycles}
+    run = simulate(parameters(**values), model.dco, model.kicks)
+    gear = np.flatnonzero(run.locked)
+    if run.slip_cycle is not None or gear.size == 0:
+        raise ValueError(f"the model run with seed {values['seed']} did not reach tracking")
+    first = int(gear[0]) + SETTLE_CYCLES + 1
+    if run.cycles < first + cycles:
+        raise ValueError(f"the model run with seed {values['seed']} tracked for "
+                         f"{run.cycles - first} cycles, not {cycles}")
+    return run, first
+
+
+def jitter(model, reference=0.0):
+    """Integrated jitter of the output over the jitter band from one tracking record."""
+    run, first = tracking_run(model, JITTER_CYCLES, reference_sigma=reference)
+    record = run.edge_error[first:first + JITTER_CYCLES]
+    return integrated_jitter(record, REFERENCE, *JITTER_BAND), run, first
+
+
+def reference_spur(model, run, first):
+    times, values = phase_grid(run, first, first + SPUR_CYCLES, model.kicks, GRID_POINTS)
+    return spur_dbc(times, values, 1 / REFERENCE, TARGET)
+
+
+def jitter_transfer(model, reference, seeds):
+    """|H| at JTF_FREQUENCIES, each the mean over seeds of the complex ratio."""
+    detector = math.sqrt(model.values["sigma"] ** 2 + model.values["path_sigma"] ** 2
+                         + reference ** 2)
+    amplitude = JTF_SHARE * detector
+    magnitudes = []
+    for frequency in JTF_FREQUENCIES:
+        ratios = []
+        for seed in seeds:
+            run, first = tracking_run(model, JTF_CYCLES, seed=seed, reference_sigma=reference,
+                                      reference_amplitude=amplitude,
+                                      reference_frequency=float(frequency))
+            stretch = slice(first, first + JTF_CYCLES)
+            stimulus = amplitude * np.sin(2 * math.pi * frequency * REFERENCE
+                                          * np.arange(run.cycles))
+            ratios.append(transfer(run.edge_error[stretch], stimulus[stretch], frequency,
+                                   REFERENCE))
+        magnitudes.append(abs(np.mean(ratios)))
+    return np.array(magnitudes), amplitude
+
+
+def worse_bandwidth(first, second, window=TRACKING_WINDOW):
+    """The bandwidth with the smaller margin inside window on a log scale, the first of a tie."""
+    def margin(value):
+        return min(math.log(value / window[0]), math.log(window[1] / value))
+    return second if margin(second) < margin(first) else first
+
+
+class Figures(NamedTuple):
+    jitter_ps: float
+    jitter_linear_ps: float
+    jitter_crystal_ps: float
+    crystal_added_ps: float
+    ref_spur_dbc: float
+    jtf_bw_mhz: float
+    jtf_bw_clean_mhz: float
+    jtf_bw_reference_mhz: float
+    jtf_bw_linear_mhz: float
+    jtf_amplitude_clean_ps: float
+    jtf_amplitude_reference_ps: float
+    phase_noise_1mhz_dbc: float
+    flicker_corner_khz: float
+    reference_floor_dbc: float
+
+
+def figures(block, seed=1):
+    model = model_of(block, seed)
+    seeds = [seed + k for k in range(JTF_SEEDS)]
+
+    # jitter with a noiseless reference and with the crystal
+    jitter_clean, run, first = jitter(model)
+    accepted = reference_sigma(REFERENCE_FLOOR_DBC, 1 / REFERENCE)
+    jitter_crystal, _, _ = jitter(model, accepted)
+    added = math.sqrt(max(jitter_crystal ** 2 - jitter_clean ** 2, 0.0))
+
+    # linearised cross-check
+    linear = LinearLoop(block.unit_step_hz, model.mean_step, GEARS["alpha_trk"],
+                        (block.update_delay_s - block.balance_s) / REFERENCE, block.sigma_s,
+                        block.path_sigma_s, 0.0, model.noise)
+
+    # jitter transfer with both references
+    clean, clean_amplitude = jitter_transfer(model, 0.0, seeds)
+    noisy, noisy_amplitude = jitter_transfer(model, accepted, seeds)
+    clean_bw = three_db(JTF_FREQUENCIES, clean)
+    noisy_bw = three_db(JTF_FREQUENCIES, noisy)
+
+    return Figures(
+        jitter_ps=jitter_clean * 1e12,
+        jitter_linear_ps=linear.jitter(*JITTER_BAND) * 1e12,
+        jitter_crystal_ps=jitter_crystal * 1e12,
+        crystal_added_ps=added * 1e12,
+        ref_spur_dbc=reference_spur(model, run, first),
+        jtf_bw_mhz=worse_bandwidth(clean_bw, noisy_bw) / 1e6,
+        jtf_bw_clean_mhz=clean_bw / 1e6,
+        jtf_bw_reference_mhz=noisy_bw / 1e6,
+        jtf_bw_linear_mhz=linear.bandwidth() / 1e6,
+        jtf_amplitude_clean_ps=clean_amplitude * 1e12,
+        jtf_amplitude_reference_ps=noisy_amplitude * 1e12,
+        phase_noise_1mhz_dbc=float(model.noise.phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        flicker_corner_khz=model.noise.corner / 1e3,
+        reference_floor_dbc=REFERENCE_FLOOR_DBC)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.blocks",
+                                     description="jitter, spur and tracking bandwidth (model)")
+    parser.add_argument("parameters", help="parameters.json of the blocks bench")
+    parser.add_argument("--seed", type=int, default=1)
+    arguments = parser.parse_args(argv)
+    try:
+        block = read_parameters(arguments.parameters)
+        result = figures(block, arguments.seed)
+    except (ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"# corner {block.corner}, parameters from {block.source}; jitter and phase noise are "
+          "estimates (model)")
+    for name, value in result._asdict().items():
+        print(f"{name} = {value:.4g}")
+    print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

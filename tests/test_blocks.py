@@ -1,0 +1,124 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.blocks import read_parameters, start_code, worse_bandwidth
+
+CASES = Path(__file__).parent / "cases"
+SYNTHETIC = CASES / "blocks_synthetic_tt.json"
+
+
+def values():
+    return json.loads(SYNTHETIC.read_text())
+
+
+def written(tmp_path, content):
+    path = tmp_path / "parameters.json"
+    path.write_text(content if isinstance(content, str) else json.dumps(content))
+    return path
+
+
+def test_reads_the_synthetic_file():
+    block = read_parameters(SYNTHETIC)
+    assert block.source == "synthetic"
+    assert block.band == 27
+    assert block.fine_weights_hz.shape == (8,)
+    assert block.isf.shape == block.isf_phase_rad.shape == (64,)
+    assert block.unit_step_hz == 8.5e3
+
+
+@pytest.mark.parametrize("name", ["blocks_truncated.json", "blocks_garbled.json",
+                                  "blocks_missing.json"])
+def test_truncated_or_garbled_file_fails(name):
+    with pytest.raises((ValueError, OSError)):
+        read_parameters(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["sigma_s", "isf", "kick_fine_s", "band", "corner"])
+def test_missing_key_fails(tmp_path, name):
+    content = values()
+    del content[name]
+    with pytest.raises(ValueError, match=name):
+        read_parameters(written(tmp_path, content))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("unit_step_hz", "8.5e3"), ("unit_step_hz", True), ("band", 27.0), ("band", 64),
+    ("corner", 3), ("sigma_s", -1e-13), ("q_max_c", 0.0), ("fine_weights_hz", [7e4] * 7),
+    ("isf", [0.1] * 63), ("kick_time_s", 0.0), ("noise_white_a2_hz", [-1e-22] * 64),
+    ("band_frequency_hz", [3.2e9] * 63), ("update_delay_s", None)])
+def test_wrong_type_or_range_fails(tmp_path, name, value):
+    content = values()
+    content[name] = value
+    with pytest.raises(ValueError, match=name):
+        read_parameters(written(tmp_path, content))
+
+
+@pytest.mark.parametrize("name", ["balance_s", "isf", "kick_phase_s"])
+def test_non_finite_value_fails(tmp_path, name):
+    text = json.dumps(values())
+    content = json.loads(text)
+    if isinstance(content[name], list):
+        content[name][3] = math.nan
+    else:
+        content[name] = math.inf
+    with pytest.raises(ValueError, match="finite"):
+        read_parameters(written(tmp_path, json.dumps(content)))
+
+
+def test_kick_record_without_its_ramp_fails(tmp_path):
+    content = values()
+    time = np.array(content["kick_time_s"])
+    content["kick_phase_s"] = (np.array(content["kick_phase_s"])
+                               - content["unit_step_hz"] / content["dco_frequency_hz"]
+                               * time).tolist()
+    with pytest.raises(ValueError, match="ramp"):
+        read_parameters(written(tmp_path, content))
+
+
+def test_start_code_lies_inside_the_clamp():
+    curve = 3.21e9 - 70e3 * np.arange(256)
+    assert start_code(curve, 16) == 143
+    with pytest.raises(ValueError):
+        start_code(3.3e9 - 70e3 * np.arange(256), 16)
+    with pytest.raises(ValueError):
+        start_code(3.2007e9 - 70e3 * np.arange(256), 16)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worse_bandwidth_in_both_orders(order):
+    def pick(first, second):
+        pair = (first, second)[::order]
+        return worse_bandwidth(*pair)
+    assert pick(6.3e6, 2.4e6) == 2.4e6
+    assert pick(7.5e6, 3.0e6) == 7.5e6
+    assert pick(4.0e6, 2.2e6) == 2.2e6
+    assert pick(9.0e6, 3.0e6) == 9.0e6
+    assert pick(5.0e6, 1.5e6) == 1.5e6
+
+
+def test_figures_on_short_records(monkeypatch):
+    monkeypatch.setattr(blocks, "JITTER_CYCLES", 1 << 15)
+    monkeypatch.setattr(blocks, "SPUR_CYCLES", 1 << 10)
+    monkeypatch.setattr(blocks, "JTF_CYCLES", 1 << 12)
+    monkeypatch.setattr(blocks, "JTF_SEEDS", 1)
+    monkeypatch.setattr(blocks, "JTF_FREQUENCIES", np.array([1e6, 3e6, 6e6, 12e6, 24e6]))
+    result = blocks.figures(read_parameters(SYNTHETIC), seed=2)
+
+    assert result.jitter_ps == pytest.approx(result.jitter_linear_ps, rel=0.25)
+    assert result.jitter_crystal_ps > result.jitter_ps
+    assert result.crystal_added_ps == pytest.approx(
+        math.sqrt(result.jitter_crystal_ps ** 2 - result.jitter_ps ** 2))
+    assert result.ref_spur_dbc < -60
+    assert result.jtf_bw_reference_mhz < result.jtf_bw_clean_mhz
+    assert result.jtf_bw_mhz in (result.jtf_bw_clean_mhz, result.jtf_bw_reference_mhz)
+    assert result.phase_noise_1mhz_dbc == pytest.approx(-121.9, abs=0.1)
+
+
+def test_command_fails_on_a_garbled_file(capsys):
+    assert blocks.main([str(CASES / "blocks_garbled.json")]) == 1
+    assert "error" in capsys.readouterr().err
