@@ -5,7 +5,7 @@ import json
 import math
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import NamedTuple
 
 import numpy as np
@@ -14,7 +14,7 @@ from model.loop import (REFERENCE, TARGET, LinearLoop, measured_kicks, parameter
                         phase_grid, simulate, weights_dco)
 from model.noise import FrequencyNoise, dco_phase_noise, reference_sigma
 from model.spectrum import integrated_jitter, spur_dbc, three_db, transfer
-from model.tuning import FINE_BITS, fine_curve
+from model.tuning import FINE_BITS, fine_curve, steps
 
 BANDS = 64
 
@@ -191,6 +191,14 @@ def model_of(block, seed):
     return Model(values, dco, kicks_of(block), noise, mean_step)
 
 
+def carry_case(block):
+    """The same block with the target moved to the middle of the band's largest fine step."""
+    curve = fine_curve(block.fine_zero_hz, block.fine_weights_hz)
+    largest = steps(curve).largest_code
+    middle = (curve[largest] + curve[largest + 1]) / 2
+    return replace(block, fine_zero_hz=block.fine_zero_hz + TARGET - middle), largest
+
+
 def tracking_run(model, cycles, **changes):
     """A run that tracks for SETTLE_CYCLES and then cycles more, with the tracking stretch."""
     values = {**model.values, **changes, "tracking_cycles": SETTLE_CYCLES + cycles,
@@ -251,6 +259,8 @@ class Figures(NamedTuple):
     jitter_linear_ps: float
     jitter_crystal_ps: float
     crystal_added_ps: float
+    jitter_carry_ps: float
+    carry_code: int
     ref_spur_dbc: float
     jtf_bw_mhz: float
     jtf_bw_clean_mhz: float
@@ -273,10 +283,12 @@ def figures(block, seed=1):
     jitter_crystal, _, _ = jitter(model, accepted)
     added = math.sqrt(max(jitter_crystal ** 2 - jitter_clean ** 2, 0.0))
 
+    # jitter with the target inside the band's largest step
+    carry_block, carry_code = carry_case(block)
+    jitter_carry, _, _ = jitter(model_of(carry_block, seed))
+
     # linearised cross-check
-    linear = LinearLoop(block.unit_step_hz, model.mean_step, GEARS["alpha_trk"],
-                        (block.update_delay_s - block.balance_s) / REFERENCE, block.sigma_s,
-                        block.path_sigma_s, 0.0, model.noise)
+    linear = linear_loop(block, model)
 
     # jitter transfer with both references
     clean, clean_amplitude = jitter_transfer(model, 0.0, seeds)
@@ -289,6 +301,8 @@ def figures(block, seed=1):
         jitter_linear_ps=linear.jitter(*JITTER_BAND) * 1e12,
         jitter_crystal_ps=jitter_crystal * 1e12,
         crystal_added_ps=added * 1e12,
+        jitter_carry_ps=jitter_carry * 1e12,
+        carry_code=carry_code,
         ref_spur_dbc=reference_spur(model, run, first),
         jtf_bw_mhz=worse_bandwidth(clean_bw, noisy_bw) / 1e6,
         jtf_bw_clean_mhz=clean_bw / 1e6,
@@ -301,15 +315,68 @@ def figures(block, seed=1):
         reference_floor_dbc=REFERENCE_FLOOR_DBC)
 
 
+def linear_loop(block, model, reference=0.0):
+    return LinearLoop(block.unit_step_hz, model.mean_step, GEARS["alpha_trk"],
+                      (block.update_delay_s - block.balance_s) / REFERENCE, block.sigma_s,
+                      block.path_sigma_s, reference, model.noise)
+
+
+def plot_noise(block, path, seed=1):
+    """Output phase noise by source, linearised, with the model's own record beside it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from scipy.signal import welch
+
+    model = model_of(block, seed)
+    frequency = np.geomspace(*JITTER_BAND, 400)
+    to_dbc = (2 * math.pi * TARGET) ** 2 / 2
+
+    def dbc(density):
+        return 10 * np.log10(np.maximum(density * to_dbc, 1e-30))
+
+    clean = linear_loop(block, model).contributions(frequency)
+    crystal = linear_loop(block, model, reference_sigma(REFERENCE_FLOOR_DBC, 1 / REFERENCE))
+    crystal_parts = crystal.contributions(frequency)
+    _, record, first = jitter(model)
+    measured_frequency, measured = welch(record.edge_error[first:first + JITTER_CYCLES],
+                                         fs=1 / REFERENCE, nperseg=1 << 13)
+    shown = (measured_frequency >= JITTER_BAND[0]) & (measured_frequency <= JITTER_BAND[1])
+
+    figure, axes = plt.subplots(figsize=(8.0, 4.0), dpi=90)
+    axes.semilogx(frequency, model.noise.phase_noise_dbc(frequency), "k:", label="DCO, open loop")
+    axes.semilogx(frequency, dbc(clean["tank"]), label="DCO in the loop")
+    axes.semilogx(frequency, dbc(clean["white"]), label="detector and paths")
+    axes.semilogx(frequency, dbc(clean["quantization"]), label="bang-bang decisions")
+    axes.semilogx(frequency, dbc(crystal_parts["white"]), "--",
+                  label=f"detector, paths and a {REFERENCE_FLOOR_DBC:.0f} dBc/Hz reference")
+    axes.semilogx(frequency, dbc(sum(clean.values())), "k", label="total, linearised")
+    axes.semilogx(measured_frequency[shown], dbc(measured[shown]), color="0.6", lw=0.6,
+                  label="model record, noiseless reference")
+    axes.set_xlabel("offset from 3.2 GHz (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_ylim(-170, -70)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    axes.set_title(f"Phase noise by source, {block.corner}, {block.source} parameters "
+                   "(model, estimate)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.blocks",
                                      description="jitter, spur and tracking bandwidth (model)")
     parser.add_argument("parameters", help="parameters.json of the blocks bench")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--plot", help="PNG of the output phase noise by source")
     arguments = parser.parse_args(argv)
     try:
         block = read_parameters(arguments.parameters)
         result = figures(block, arguments.seed)
+        if arguments.plot:
+            plot_noise(block, arguments.plot, arguments.seed)
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

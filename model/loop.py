@@ -632,13 +632,18 @@ class LinearLoop:
         open_loop = gain * self.plant(frequency)
         return open_loop / (1 + open_loop)
 
-    def output_density(self, frequency, gain=None):
+    def contributions(self, frequency, gain=None):
+        """Output edge-time density (s^2/Hz) of the white edge noise, q and the tank."""
         gain = self.gain() if gain is None else gain
         plant = self.plant(frequency)
         white, quantization, tank = self.densities(frequency)
         closed = 1 / (1 + gain * plant)
-        return (np.abs(gain * plant * closed) ** 2 * white
-                + np.abs(plant * closed) ** 2 * quantization + np.abs(closed) ** 2 * tank)
+        return {"white": np.abs(gain * plant * closed) ** 2 * white,
+                "quantization": np.abs(plant * closed) ** 2 * quantization,
+                "tank": np.abs(closed) ** 2 * tank}
+
+    def output_density(self, frequency, gain=None):
+        return sum(self.contributions(frequency, gain).values())
 
     def jitter(self, low, high, points=20001):
         frequency = np.geomspace(low, high, points)
