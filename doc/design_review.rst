@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began, by rea
      - One fine LSB held for a cycle moves the divided edge by 0.19 to 0.31 ps, above the detector's random jitter of about 0.1 ps, so a whole-LSB proportional step keeps the loop in its limit cycle with a bandwidth over 10 MHz for every β.
      - serious
      - Proportional bank of about a quarter LSB in ``dco_fine_bank`` for the tracking gear, 12 fractional bits in the integral, β_trk set from the model at the quietest corner.
-     - ``dco_fine_bank`` and its bench (built). The ``tracking_bw`` row and the model test with a known linear loop are not built yet.
+     - ``dco_fine_bank`` and its bench (built). The model's jitter-transfer bandwidth and its tests against the closed-form linear loop are built (``doc/blocks/loop_model.rst``). The ``tracking_bw`` row waits for the ``blocks`` bench.
    * - 2
      - The logic sampled the detector on the rising edge where the detector decides again, so the latency was random and the integral could tear near code 128.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed against the specification before design work began, by rea
      - A model sampled once a reference cycle folds the 100 MHz spur onto 0 Hz and passes on nothing.
      - serious
      - The model carries the phase on 64 points a cycle with the measured kick waveform.
-     - Not built yet (``ref_spur`` row, periodic-kick test, spectrum of ``clk_out`` in the typical loop).
+     - The 64-point phase grid and the periodic-kick test are built in the model. The ``ref_spur`` row waits for the ``blocks`` bench, and the spectrum of ``clk_out`` in the typical loop is not built yet.
    * - 5
      - From reset the filter acts only after 32.7 µs of start and search, 3 to 5 hours a corner on transistors, and a change from manual to automatic codes jumped.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before design work began, by rea
      - Skew between the fine lines at a binary carry passes the code through a far value and reverses the proportional step.
      - serious
      - Codes retimed in a kit register beside the banks on one clock branch, with drivers sized so the fine lines switch within 50 ps of each other.
-     - The register is in ``pll_analog`` and in both closed-loop runs, which lock. The DCO bench of the 127 to 128, 63 to 64 and 191 to 192 transitions with the real drivers is not built yet.
+     - The register is in ``pll_analog`` and in both closed-loop runs, which lock. The model takes a kick for each toggled bit (built). The DCO bench of the 127 to 128, 63 to 64 and 191 to 192 transitions with the real drivers is not built yet.
    * - 9
      - One count of div_out over 512 cycles is 6.25 MHz, so the band search could land outside the fine reach.
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed against the specification before design work began, by rea
      - β_trk is set with a noiseless reference, while a -150 dBc/Hz crystal adds 0.5 ps rms and can pull the tracking bandwidth under 2 MHz.
      - serious
      - State the range of reference noise that is accepted, and report the worst tracking bandwidth with a noiseless and with the noisiest accepted reference at every corner.
-     - Not built yet (model, ``tracking_bw`` row).
+     - The model accepts a flat floor of -150 dBc/Hz and reports the worse bandwidth of the two references (2.43 MHz with synthetic tt parameters, ``doc/blocks/loop_model.rst``). The ``tracking_bw`` row waits for the ``blocks`` bench.
 
 The first closed transistor loop at tt was then read as a review: its waveforms were rerun with the fine lines, the bank's gate nodes and the logic's state saved, beside small decks of the same ``pll_analog`` at fixed codes. Its findings are L1 to L9. A second reading of the plan changes that followed added C1 to C5, and a reading of the changes made in answer to them added S1 to S7. S8 came from the first clean-clone CI run of the closed loop.
 
@@ -168,7 +168,7 @@ The first closed transistor loop at tt was then read as a review: its waveforms 
      - A quarter-LSB unit gives a tracking bandwidth near 18 MHz with 0.1 ps of detector noise.
      - serious
      - Unit of an eighth of an LSB. Linearised, it gives 3.2 to 10 MHz for 6 to 12 kHz at σ = 0.1 ps.
-     - The ``tracking_bw`` row (not built yet, in ``signoff/pending``).
+     - The model's jitter-transfer bandwidth, on synthetic parameters for now. The ``tracking_bw`` row waits for the ``blocks`` bench (``signoff/pending``).
    * - C3
      - A check run that starts before the preset tank settles sees its period change by more than the corrections.
      - serious

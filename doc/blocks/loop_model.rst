@@ -8,11 +8,15 @@ the model carries the detector's sign decision with its balance offset and Gauss
 one-cycle latency, the code update a short delay after the rising edge, and a DCO and divider
 that count 32 tank cycles exactly across a code change.
 
-The DCO is a straight line in the fine code and the proportional units (``linear_dco``). Any
-function of (fine, units) that returns a frequency in Hz can be passed to ``simulate`` in its
-place, for example one built from the per-bit weights of the ``dco`` bench. The DCO phase noise,
-the per-bit weights, the code-update kicks and the phase grid inside the cycle for the reference
-spur are not in the model yet, so it does not yet serve the ``blocks`` bench.
+The DCO is a straight line in the fine code and the proportional units (``linear_dco``), or
+any function of (fine, units) that returns a frequency in Hz, such as ``weights_dco`` built from
+the per-bit weights of a band. On top of this the model can carry the tank's white and flicker
+frequency noise, the path noise of every edge, a noisy or modulated reference and the
+code-update kick of every toggled bit. Each of these is off by default, and a run with all of
+them off is the same, bit for bit, as the run without them, so the ``loop`` bench's
+``model_agreement`` figure does not move. ``model/blocks.py`` takes the ``blocks`` bench's
+parameters at one corner and gives the jitter, reference spur and tracking bandwidth from these
+terms.
 
 Equations
 ---------
@@ -30,6 +34,32 @@ error is e\ :sub:`n` − b, where b is the detector's balance offset.
 * Divider: d\ :sub:`n+1` is the instant at which the integral of f from d\ :sub:`n` reaches 32
   cycles, taken piece by piece across every code update inside the period
   (``divided_edge``).
+
+The terms below are added only when they are switched on.
+
+* Reference: edge n lies at n·T + r\ :sub:`n`, with r\ :sub:`n` = A·sin(2π·f\ :sub:`m`·n·T)
+  plus white noise of rms σ\ :sub:`ref`. The detector compares e\ :sub:`n` − r\ :sub:`n` with
+  b, and the code update follows the reference at n·T + r\ :sub:`n` + t\ :sub:`u`.
+  e\ :sub:`n` stays the output's own edge error against n·T.
+* Path noise: p\ :sub:`n`, white of rms σ\ :sub:`path`, is added to the edge that the detector
+  sees, so early\ :sub:`n` = 1 when e\ :sub:`n` − r\ :sub:`n` + p\ :sub:`n` < b + w\ :sub:`n`.
+  It does not move the output.
+* Tank noise: the one-sided frequency noise S\ :sub:`f`\ (f) = S\ :sub:`w` + S\ :sub:`fl`/f
+  (Hz²/Hz) moves every divided edge by −δf\ :sub:`n`·T/f\ :sub:`0`. The white part is drawn as
+  δf\ :sub:`n` of variance S\ :sub:`w`/(2T). The flicker part is the sum of first-order
+  sections with poles evenly spaced on a log scale, two a decade from 1 kHz to 30 MHz. A section
+  of spectrum A\ :sub:`k`/(1 + (f/f\ :sub:`k`)²) with A\ :sub:`k` = c/f\ :sub:`k` sums over k to
+  c·π/(2·f·ln r), r being the pole ratio, so c = 2·S\ :sub:`fl`·ln r/π. Each section is an AR(1)
+  recursion at T with a = exp(−2π·f\ :sub:`k`·T), started from its own stationary spread.
+  Below 1 kHz the flicker flattens, which the loop suppresses far below the jitter band.
+* Kicks: every code update at τ\ :sub:`n` adds Δu\ :sub:`n`·k\ :sub:`u`\ (t − τ\ :sub:`n`)
+  + Σ ±k\ :sub:`j` to the excess edge time, where Δu\ :sub:`n` is the change in proportional
+  units, k\ :sub:`u` the measured waveform of one unit set with its static frequency step taken
+  out, and k\ :sub:`j` the settled step of fine bit j, positive when the bit is set and negative
+  when it is cleared. The divided edge moves by the change of this sum between the two edges.
+
+Each noise has its own seeded stream (``numpy`` generator seeded with (seed, k)), so switching
+one on changes no other draw.
 
 The start follows ``benches/loop_ctrl.sv``. The model writes MANUAL, GEAR_ACQ, GEAR_TRK,
 LOCK_CFG and CTRL = 0x0007 through ``LoopFilter.write``, one register an edge, and the next edge
@@ -131,6 +161,71 @@ width.
      - LSB
      - 1
      - frequency band of the lock figure, in fine steps
+   * - ``dco_white``, ``dco_flicker``
+     - Hz²/Hz, Hz²
+     - 0, 0
+     - tank frequency noise S\ :sub:`w` and S\ :sub:`fl`
+   * - ``path_sigma``
+     - s
+     - 0
+     - rms path noise at every edge the detector sees
+   * - ``reference_sigma``
+     - s
+     - 0
+     - rms white noise of the reference edge
+   * - ``reference_amplitude``, ``reference_frequency``
+     - s, Hz
+     - 0, 0
+     - modulation of the reference edge, below half the reference frequency
+
+Phase grid
+----------
+
+A record of one divided edge a cycle folds the 100 MHz spur onto 0 Hz, so ``phase_grid``
+rebuilds the excess edge time x(t) on 64 points inside every reference cycle. Between divided
+edges the tank runs on the applied codes from each update instant, and the kicks add on top:
+x(t) = e\ :sub:`m` − (1/f\ :sub:`0`)·∫(f − f\ :sub:`0`)dt from d\ :sub:`m` to t + K(t) − K(d\ :sub:`m`),
+d\ :sub:`m` being the last divided edge at or before t and K the summed kicks. The tank noise
+enters at the divided edges only. The spur is the sideband of the phase 2π·f\ :sub:`0`·x(t) at
+the reference frequency, taken as the magnitude of its complex Fourier coefficient over a whole
+number of cycles (``model/spectrum.py``), which for narrow-band FM of index β is β/2.
+
+Linearised loop
+---------------
+
+``LinearLoop`` is the tracking gear around lock. The decision s = ±1 (early = +1) is replaced by
+s = −K·v + q, where v = e − r + p − w is the input of the sign, K = √(2/π)/σ\ :sub:`v` and q is
+white of variance 1 − 2/π. A decision read on edge n + 1 lowers the tank by
+F = Δf\ :sub:`unit`·s + Δf\ :sub:`fine`·2\ :sup:`−alpha`·Σs from the update instant, so
+
+   (z² − z)·X = (T/f\ :sub:`0`)·(ρ·z\ :sup:`−1` + 1 − ρ)·F,   ρ = (t\ :sub:`u` − b)/T,
+
+and G = X/S. With L = K·G the output is X = (L·(R − P + W) + G·Q + N)/(1 + L), where N is the
+tank's free-running edge time, of density (T/f\ :sub:`0`)²·S\ :sub:`f`/\|1 − z\ :sup:`−1`\|².
+σ\ :sub:`v` counts the loop's own error, V = (−R + P − W + G·Q + N)/(1 + L), and is solved
+together with K. With ρ = 0 and no integral, H = L/(1 + L) is g·z\ :sup:`−2`/(1 − z\ :sup:`−1` +
+g·z\ :sup:`−2`) of the tracking-gear section below. The linearised jitter and bandwidth check
+the time-domain figures.
+
+DCO phase noise
+---------------
+
+``model/noise.py`` gives the tank's phase noise from its impulse sensitivity function Γ(x), the
+maximum charge swing q\ :sub:`max` at the node where the kicks were injected, and the one-sided
+current noise at that node at the same phases, white S\ :sub:`i`\ (x) in A²/Hz and flicker
+K\ :sub:`i`\ (x) with S(f) = K\ :sub:`i`/f. It follows "A General Theory of Phase Noise in
+Electrical Oscillators", Section III for the 1/f² and 1/f³ regions, and Section IV
+(Cyclostationary Noise Sources) for a density that changes across the cycle. The source is taken
+as one noise process whose modulating function is the square root of its density, so the
+effective ISF is Γ(x)·√S(x), and
+
+* L(Δf) = ⟨Γ²·S\ :sub:`i`⟩ / (2·q\ :sub:`max`\ ²·(2π·Δf)²) from the white part,
+* L(Δf) = ⟨Γ·√K\ :sub:`i`⟩² / (2·q\ :sub:`max`\ ²·(2π·Δf)²·Δf) from the flicker part,
+
+where ⟨ ⟩ is the mean over one cycle of the samples joined by straight lines. With
+L = a/Δf² + c/Δf³, the time-domain model takes S\ :sub:`w` = 2a and S\ :sub:`fl` = 2c. Several
+uncorrelated sources with different modulating functions add exactly in the white part, but not
+in the flicker part, where this form holds for one dominant source.
 
 Figures
 -------
@@ -188,6 +283,208 @@ unit/fine (0.6 to 0.72 LSB at the corners below). Candidates are ranked by faile
 errors outside half the reach, then the worst lock cycle, the worst gear-change error and the
 mean lock cycle. The command prints the best candidate with its budget, and exits with 1 when no
 candidate passes every run inside half the reach.
+
+Jitter, spur and tracking bandwidth
+-----------------------------------
+
+``python3 -m model.blocks PARAMETERS.json [--plot PNG]`` reads the ``blocks`` bench's parameter
+file of one corner (``read_parameters``), runs ``figures`` and prints them as
+``name = value``. It exits with 1 and a message when the file is missing, garbled or truncated,
+lacks a key, holds a wrong type or a value that is not finite or out of range. Keys it does not
+name are ignored. The model runs the loop bench's gears (GEAR_ACQ alpha 1, beta 16, LOCK_CFG
+window 16 cycles, threshold 6) and the tracking gear that the logic sets (GEAR_TRK alpha 5, beta
+saturated at 1), from a warm start at the fine code nearest 3.2 GHz with a start error of 20 ps.
+Every run drops its first 1024 tracking cycles.
+
+.. list-table:: Parameter file of the ``blocks`` bench (SI units)
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Key
+     - Size
+     - Meaning
+   * - ``corner``, ``source``
+     - text
+     - corner name, and where the values come from
+   * - ``band``, ``band_frequency_hz``
+     - 1, 64
+     - band that holds 3.2 GHz, and the frequency of every band
+   * - ``fine_zero_hz``, ``fine_weights_hz``
+     - 1, 8
+     - frequency at fine code 0 with four proportional units on, and the drop of each bit set
+       alone from code 0 (bit 0 first)
+   * - ``unit_step_hz``
+     - 1
+     - frequency drop of one proportional unit
+   * - ``balance_s``, ``sigma_s``, ``path_sigma_s``
+     - 1 each
+     - detector balance offset, rms detector noise, rms path noise (reference buffer and
+       divider) at the detector
+   * - ``dco_frequency_hz``
+     - 1
+     - tank frequency at which the ISF and the kicks were taken
+   * - ``isf_phase_rad``, ``isf``, ``noise_white_a2_hz``, ``noise_flicker_a2``
+     - N each
+     - ISF at rising phases in [0, 2π), and the one-sided white density and flicker K of the
+       current noise at the same node and phases
+   * - ``q_max_c``
+     - 1
+     - maximum charge swing at that node
+   * - ``update_delay_s``
+     - 1
+     - code update after the rising reference edge
+   * - ``kick_time_s``, ``kick_phase_s``
+     - M each
+     - excess edge time after one proportional unit is set at time 0, the static ramp
+       Δf\ :sub:`unit`·t/f included. The model takes the ramp out and fails when the last third
+       of the record does not follow it within half its slope
+   * - ``kick_fine_s``
+     - 8
+     - settled excess edge time after each fine bit is set alone
+
+.. list-table:: Figures of ``model.blocks``
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Definition
+   * - ``jitter_ps``
+     - rms of e\ :sub:`n` from 10 kHz to 50 MHz, Welch density (Hann, 2\ :sup:`15`-cycle
+       segments, half overlap) of one tracking record of 2\ :sup:`17` cycles with a noiseless
+       reference. An estimate, because the noise comes from simulated sensitivities and device
+       noise and the record is sampled once a reference cycle
+   * - ``jitter_linear_ps``
+     - the same band through ``LinearLoop``, the analytic cross-check
+   * - ``jitter_crystal_ps``, ``crystal_added_ps``
+     - jitter with the reference at the accepted floor (−150 dBc/Hz), and its root-sum-square
+       difference from ``jitter_ps``
+   * - ``jitter_carry_ps``, ``carry_code``
+     - jitter with the target moved to the middle of the band's largest fine step, and the
+       first code of that step
+   * - ``ref_spur_dbc``
+     - sideband at 100 MHz of the 64-point phase grid over 8192 tracking cycles of the jitter run
+   * - ``jtf_bw_clean_mhz``, ``jtf_bw_reference_mhz``
+     - 3 dB point of \|H\| = \|X/R\| with a noiseless reference and with the accepted floor. The
+       reference is modulated at 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16 and 20 MHz with an
+       amplitude of half the rms white noise at the detector (√(σ² + σ\ :sub:`path`\ ² +
+       σ\ :sub:`ref`\ ²)/2, below the loop's own jitter there), each over 16384 tracking cycles
+       and four seeds. H is the ratio of the Hann-windowed Fourier terms at the modulation
+       frequency, averaged as a complex number over the seeds, and the 3 dB point is the first
+       crossing of −3 dB, interpolated in dB on a log frequency scale
+   * - ``jtf_bw_mhz``
+     - the worse of the two, the one with the smaller margin inside the specification's
+       tracking window on a log scale
+   * - ``jtf_bw_linear_mhz``
+     - 3 dB point of the linearised loop with a noiseless reference
+   * - ``phase_noise_1mhz_dbc``, ``flicker_corner_khz``
+     - open-loop tank phase noise at 1 MHz from the ISF (estimate), and the offset where its
+       1/f³ and 1/f² parts are equal
+
+The datasheet accepts a reference with a flat phase-noise floor of −150 dBc/Hz or lower, which
+is also the crystal that it quotes. A floor of L over 0 to 50 MHz is a white reference edge of
+rms √(2·10\ :sup:`L/10`·50 MHz)/(2π·100 MHz), 0.50 ps at −150 dBc/Hz. Reference noise adds to
+the detector noise, lowers the detector gain and so the bandwidth, which is why the noisiest
+accepted reference sets the lower end of the tracking bandwidth.
+
+.. list-table:: Figures on the synthetic parameters (model, run ``noise/figures_synthetic_tt``)
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - Value
+     - Note
+   * - jitter, noiseless reference (estimate)
+     - 0.125 ps
+     - linearised 0.115 ps
+   * - jitter with a −150 dBc/Hz reference (estimate)
+     - 0.337 ps
+     - adds 0.31 ps
+   * - jitter with the target in the largest step (code 31 to 32, 1.9 LSB) (estimate)
+     - 0.70 ps
+     - see ``doc/failures/loop_model_carry_step.md``
+   * - reference spur
+     - −126 dBc
+     - noise in the bin, no line (see below)
+   * - tracking bandwidth, noiseless reference
+     - 6.33 MHz
+     - linearised 6.21 MHz
+   * - tracking bandwidth, −150 dBc/Hz reference
+     - 2.43 MHz
+     - \|H\| 2.54 at 1.5 MHz
+   * - ``jtf_bw_mhz``
+     - 2.43 MHz
+     - the reference case
+   * - tank phase noise at 1 MHz (estimate)
+     - −121.9 dBc/Hz
+     - flicker corner 25 kHz
+
+The parameters are ``tests/cases/blocks_synthetic_tt.json``, written by
+``tests/cases/blocks_synthetic.py``. They are synthetic values in the range of the typical
+corner (fine weights summing to two band steps of 9 MHz, unit 8.5 kHz, σ 0.1 ps, path noise
+0.05 ps, balance 42 ps) and come from no simulation, so the table shows what the model does and
+says nothing yet about the design. ``doc/img/phase_noise_synthetic_tt.png`` shows the output
+phase noise by source from the linearised loop, with the density of the model's own record
+beside it.
+
+.. figure:: ../img/phase_noise_synthetic_tt.png
+
+   Output phase noise by source, synthetic tt parameters (model, estimate).
+
+With a noiseless reference the bandwidth varied with the floor as below (run
+``noise/floors_synthetic_tt``, four seeds). The model and the linearised loop agree within 5 %
+on the bandwidth and within 8 % on the jitter at every floor.
+
+.. list-table:: Reference floor, synthetic tt (model)
+   :header-rows: 1
+   :widths: 20 16 20 22 22
+
+   * - Floor (dBc/Hz)
+     - σ\ :sub:`ref`
+     - Bandwidth
+     - Linearised bandwidth
+     - Jitter (estimate)
+   * - −170
+     - 0.05 ps
+     - 5.95 MHz
+     - 5.86 MHz
+     - 0.130 ps
+   * - −165
+     - 0.09 ps
+     - 5.31 MHz
+     - 5.32 MHz
+     - 0.142 ps
+   * - −160
+     - 0.16 ps
+     - 4.28 MHz
+     - 4.40 MHz
+     - 0.169 ps
+   * - −155
+     - 0.28 ps
+     - 3.27 MHz
+     - 3.38 MHz
+     - 0.226 ps
+   * - −150
+     - 0.50 ps
+     - 2.43 MHz
+     - 2.51 MHz
+     - 0.337 ps
+
+At the accepted floor the synthetic corner keeps 0.43 MHz above the specification's minimum. If
+a measured corner falls below it, the accepted floor must come down (−155 dBc/Hz gives 3.3 MHz
+here), because the tracking gear cannot be made faster without raising the noiseless figure.
+
+The tracking gear's integral is strong against its proportional step. With GEAR_TRK alpha 5 the
+linearised \|H\| peaks at 8.0 dB with a noiseless reference and 12.2 dB at the accepted floor.
+Alpha 6 lowers the peaks to 4.3 and 7.9 dB but brings the linearised bandwidth at the accepted
+floor to 1.92 MHz, below the specification's minimum, so alpha 5 stays (run
+``noise/alpha_synthetic_tt``). The specification sets no limit on the peaking.
+
+The code-update kicks are odd, a bit cleared giving the opposite kick of the bit set, so in
+steady tracking their mean over the cycles is zero and they put their power at half the
+reference and in the noise, not at 100 MHz. The model then shows no reference line, only the
+noise in the bin. A disturbance that repeats on every reference edge whatever the codes do (the
+code register's clock, the detector's kickback) and any difference between setting and clearing
+a bit are not in the parameter file, so the spur figure does not yet cover them.
 
 Acquisition gear and lock window
 --------------------------------
@@ -341,8 +638,61 @@ Tests
        required value, register fields out of range, garbled, unknown and incomplete JSON files
        and garbled options all fail
 
+``tests/test_noise.py``, ``tests/test_spectrum.py``, ``tests/test_loop_noise.py`` and
+``tests/test_blocks.py`` cover the noise, the phase grid and the figures, in about 6 s together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Test
+     - Known answer
+   * - phase noise
+     - Γ = sin x with a white source: Γ\ :sub:`rms`\ ² = 1/2 and L = S/(4·q²·(2πΔf)²), 20 dB a
+       decade. Γ = sin x + 0.25 with flicker: only Γ\ :sub:`dc` = 0.25 counts, 30 dB a decade.
+       Cyclostationary, Γ = cos x with a modulating function 1 + cos x: ⟨Γ\ :sub:`eff`\ ²⟩ = 7/8
+       and ⟨Γ\ :sub:`eff`⟩ = 1/2, and 1/8 with the noise at sin x instead
+   * - noise records
+     - white frequency noise of variance S\ :sub:`w`/(2T), flicker within 25 % of
+       S\ :sub:`fl`/f from 30 kHz to 3 MHz, the sections' sum within 5 % of 1/f, −150 dBc/Hz as
+       0.50 ps
+   * - terms off
+     - every new term at zero, and zero kicks, give exactly the same run as before
+   * - per-bit DCO and limit cycle
+     - the noiseless acquisition limit cycle on ``weights_dco``: six-cycle period, peak-to-peak
+       (3 − 2ρ)·δ, integrated jitter equal to the rms of the six-point pattern, and on the phase
+       grid the square-wave FM sideband 2·Δf/(π·f\ :sub:`m`) at a sixth of the reference within
+       2 % with no line at 100 MHz
+   * - periodic kick
+     - a kick that is one cycle of sinusoidal FM of peak Δf, set on every cycle, gives the
+       narrow-band FM sideband β/2 = Δf·T/2 within 0.05 dB for either sign. Set and cleared in
+       turn it gives no line at 100 MHz and one at 50 MHz
+   * - kicks
+     - toggled bits and units with their signs, the kick's share before and after the next edge,
+       the static ramp taken out, and a record without the ramp or with it reversed fails
+   * - linearised loop
+     - with ρ = 0 and no integral, \|H\| equals g/(z² − z + g) and the 3 dB points at g of 0.10,
+       0.18 and 0.26 are 1.90, 4.18 and 7.87 MHz. The time-domain jitter transfer at 1 and
+       15 MHz with σ = 0.3 ps follows the linearised \|H\| within 20 %
+   * - spectrum
+     - a tone in and out of the jitter band, white noise taking its share of the band, the
+       narrow-band FM sideband, a known gain and delay, the 3 dB point of a first-order low-pass
+       and of a peaked response
+   * - figures
+     - short records of the synthetic file: jitter within 25 % of the linearised one, the crystal
+       adding to it, the reference lowering the bandwidth, and the worse bandwidth picked in both
+       orders
+   * - bad parameter file
+     - the truncated and garbled files in ``tests/cases/``, a missing file, each of five missing
+       keys, wrong types, lengths and ranges, NaN and infinity, and a kick record without its
+       ramp all fail
+
 Cost
 ----
+
+``python3 -m model.blocks`` on the synthetic file took 38 s of CPU (one process), within the
+five minutes a corner that the ``blocks`` bench allows, with the plot. Runs of the tracking gear
+take about 8 µs a cycle with the noise and kicks on.
 
 The ``choose`` command with its default grid (72 candidates, 44,640 runs) took 499 s of user CPU
 on four workers (2 min 23 s of wall time). One run of 3000 cycles takes about 0.1 s. The wider
@@ -352,9 +702,13 @@ four workers.
 Not modelled or not run
 -----------------------
 
-The model has no DCO phase noise, no per-bit weights, no code-update kicks and no phase grid for
-the reference spur. The ``loop`` bench runs it on the settling run's start at each corner and
-prints the settling-time difference (``doc/blocks/loop.rst``). The
-band search, cold start and loss of lock are not in the logic and not in the model. Detector
-noise, balance offset and steps are assumed values until the benches measure them at each
-corner.
+The model carries no disturbance that repeats on every reference edge regardless of the codes,
+and takes a bit cleared as the opposite of the bit set, so its reference spur holds the noise in
+the bin and no line. Fine-bit kicks are settled steps at the update instant, without their own
+waveform or the skew between lines. Jitter is sampled once a reference cycle, so tank noise
+above 50 MHz folds into the band. The ``loop`` bench runs the model on the settling run's start
+at each corner with every new term off and prints the settling-time difference
+(``doc/blocks/loop.rst``). The band search, cold start and loss of lock are not in the logic and
+not in the model. No parameter file from the ``blocks`` bench was run: every figure above comes
+from the synthetic file, and the detector noise, path noise, ISF, device noise and kicks are
+assumed until the benches measure them at each corner.
