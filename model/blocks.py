@@ -22,6 +22,7 @@ BANDS = 64
 GEARS = {"alpha_acq": 1, "beta_acq": 16, "alpha_trk": 5, "beta_trk": 1, "window": 4,
          "threshold": 6}
 START_ERROR = 20e-12
+ACQUISITION_CYCLES = 20000
 
 JITTER_BAND = (10e3, 50e6)
 JITTER_CYCLES = 1 << 17
@@ -202,7 +203,7 @@ def carry_case(block):
 def tracking_run(model, cycles, **changes):
     """A run that tracks for SETTLE_CYCLES and then cycles more, with the tracking stretch."""
     values = {**model.values, **changes, "tracking_cycles": SETTLE_CYCLES + cycles,
-              "cycles": 20000 + SETTLE_CYCLES + cycles}
+              "cycles": ACQUISITION_CYCLES + SETTLE_CYCLES + cycles}
     run = simulate(parameters(**values), model.dco, model.kicks)
     gear = np.flatnonzero(run.locked)
     if run.slip_cycle is not None or gear.size == 0:

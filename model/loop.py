@@ -620,7 +620,8 @@ class LinearLoop:
             raise ValueError("the linearised loop needs noise at the detector")
         for _ in range(iterations):
             gain = math.sqrt(2 / math.pi) / sigma_v
-            error = (white + np.abs(plant) ** 2 * quantization + tank) / np.abs(1 + gain * plant) ** 2
+            error = ((white + np.abs(plant) ** 2 * quantization + tank)
+                     / np.abs(1 + gain * plant) ** 2)
             updated = math.sqrt(np.trapezoid(error, frequency))
             if abs(updated - sigma_v) <= 1e-6 * sigma_v:
                 return math.sqrt(2 / math.pi) / updated

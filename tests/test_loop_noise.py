@@ -135,7 +135,7 @@ def test_kick_moves_the_next_edge():
         -3e-15)
 
 
-def synthetic_run(units, bump):
+def synthetic_run(units):
     """Codes that set or clear one unit every cycle, at the target frequency throughout."""
     size = len(units)
     p = parameters(**BASE, manual_fine=128)
@@ -154,14 +154,14 @@ def test_spur_of_a_periodic_kick(deviation):
     bump = deviation / TARGET * (1 - np.cos(2 * math.pi * lag / REFERENCE)) / (2 * math.pi
                                                                                  / REFERENCE)
     kicks = Kicks(lag, bump, np.zeros(8))
-    rising = synthetic_run(np.arange(1, 65), bump)
+    rising = synthetic_run(np.arange(1, 65))
     times, values = phase_grid(rising, 4, 60, kicks)
     beta = abs(deviation) * REFERENCE
     assert spur_dbc(times, values, 1 / REFERENCE, TARGET) == pytest.approx(
         20 * math.log10(beta / 2), abs=0.05)
 
     # set and cleared in turn, the kicks leave no line at the reference
-    alternating = synthetic_run(np.tile([1, 2], 32), bump)
+    alternating = synthetic_run(np.tile([1, 2], 32))
     times, values = phase_grid(alternating, 4, 60, kicks)
     assert spur_dbc(times, values, 1 / REFERENCE, TARGET) < 20 * math.log10(beta / 2) - 60
     assert spur_dbc(times, values, 0.5 / REFERENCE, TARGET) > 20 * math.log10(beta / 2) - 6
