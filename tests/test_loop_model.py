@@ -29,7 +29,7 @@ def test_limit_cycle_of_fixed_proportional_step():
     # so the cycle does not drift.
     start = (TARGET + math.sqrt(TARGET ** 2 + 4 * swing ** 2)) / 2
     delta = DIVIDE / (start - swing) - REFERENCE
-    assert REFERENCE - DIVIDE / (start + swing) == pytest.approx(delta, rel=1e-9)
+    assert REFERENCE - DIVIDE / (start + swing) == pytest.approx(delta, rel=1e-9, abs=0)
 
     # alpha 15 makes the integral step 4096 >> 15 = 0, and a window of 32768 cycles never ends
     result = run(alpha_acq=15, beta_acq=beta, window=15, threshold=0, cycles=400,
@@ -45,7 +45,7 @@ def test_limit_cycle_of_fixed_proportional_step():
     assert np.max(np.abs(tail[6:] - tail[:-6])) < 0.01 * delta
     for shift in range(1, 6):
         assert np.max(np.abs(tail[shift:] - tail[:-shift])) > 0.8 * delta
-    assert np.ptp(tail[-6:]) == pytest.approx((3 - 2 * rho) * delta, rel=2e-3)
+    assert np.ptp(tail[-6:]) == pytest.approx((3 - 2 * rho) * delta, rel=2e-3, abs=0)
     assert np.sum(result.decision[200:260] == 1) == 30
 
 
@@ -77,8 +77,8 @@ def test_swapped_detector_runs_away():
 
 def test_divided_period_at_fixed_code():
     assert divided_edge(3e-6, 3.2e9, []) == pytest.approx(3e-6 + 10e-9, abs=1e-21)
-    assert divided_edge(0.0, 3.21e9, []) == pytest.approx(32 / 3.21e9, rel=1e-15)
-    assert divided_edge(0.0, 3.2e9, [(11e-9, 1e9)]) == pytest.approx(10e-9, rel=1e-15)
+    assert divided_edge(0.0, 3.21e9, []) == pytest.approx(32 / 3.21e9, rel=1e-15, abs=0)
+    assert divided_edge(0.0, 3.2e9, [(11e-9, 1e9)]) == pytest.approx(10e-9, rel=1e-15, abs=0)
 
 
 def test_divided_period_across_code_change():
@@ -157,7 +157,7 @@ def test_lock_verdict(early, pkpk, verdict):
     errors[5] += pkpk
     summary = summarize(synthetic([-1] * 10 + decisions, [np.nan] + [42e-12] * 9 + list(errors)))
     assert summary.early_count == early
-    assert summary.pkpk == pytest.approx(pkpk)
+    assert summary.pkpk == pytest.approx(pkpk, rel=1e-9, abs=0)
     assert summary.verdict is verdict
 
 

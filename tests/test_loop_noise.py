@@ -46,7 +46,7 @@ def test_noise_streams_are_seeded_and_separate():
 
     drift = loop.dco_drift_record(parameters(**BASE, dco_white=2.0), 1 << 16)
     assert np.std(drift) == pytest.approx(math.sqrt(2.0 / (2 * REFERENCE)) * REFERENCE / TARGET,
-                                          rel=0.02)
+                                          rel=0.02, abs=0)
 
 
 # DCO from per-bit weights
@@ -82,12 +82,12 @@ def test_limit_cycle_on_weights_dco():
     for shift in range(1, 6):
         assert np.max(np.abs(tail[shift:] - tail[:-shift])) > 0.8 * delta
     pattern = delta * np.array([0, 1 - 2 * rho, 2 - 2 * rho, 3 - 2 * rho, 2, 1])
-    assert np.ptp(tail[-6:]) == pytest.approx(np.ptp(pattern), rel=2e-3)
+    assert np.ptp(tail[-6:]) == pytest.approx(np.ptp(pattern), rel=2e-3, abs=0)
 
     # the whole of a limit cycle's power lies inside the jitter band
     record = np.tile(tail[-6:], (1 << 15) // 6 + 1)[:1 << 15]
     assert integrated_jitter(record, REFERENCE, 10e3, 50e6) == pytest.approx(np.std(pattern),
-                                                                            rel=0.01)
+                                                                            rel=0.01, abs=0)
 
     # square-wave FM at a sixth of the reference: each first sideband is 2 dF / (pi fm)
     times, values = phase_grid(result, 300, 1200)
@@ -101,8 +101,8 @@ def test_limit_cycle_on_weights_dco():
 
 def test_kick_toggles():
     kicks = flat_kicks(fine=1e-15 * 2.0 ** np.arange(8))
-    assert kicks.toggles((127, 3), (128, 5)) == (2, pytest.approx((128 - 127) * 1e-15))
-    assert kicks.toggles((128, 5), (127, 3)) == (-2, pytest.approx(-1e-15))
+    assert kicks.toggles((127, 3), (128, 5)) == (2, pytest.approx(1e-15, rel=1e-9, abs=0))
+    assert kicks.toggles((128, 5), (127, 3)) == (-2, pytest.approx(-1e-15, rel=1e-9, abs=0))
     assert kicks.toggles((6, 4), (6, 4)) == (0, 0.0)
 
 
@@ -112,7 +112,7 @@ def test_measured_kicks_take_out_the_static_ramp():
     kicks = measured_kicks(time, 8.5e3 / 3.2e9 * time + residual, np.zeros(8), 8.5e3, 3.2e9)
     assert np.allclose(kicks.unit, residual, atol=1e-21)
     assert kicks.unit_shift(-1e-12) == 0.0
-    assert kicks.unit_shift(5e-9) == pytest.approx(residual[-1])
+    assert kicks.unit_shift(5e-9) == pytest.approx(residual[-1], rel=1e-9, abs=0)
 
     # a record without its ramp, or with the other sign, fails
     for phase in (residual, -8.5e3 / 3.2e9 * time + residual):
@@ -127,12 +127,16 @@ def test_measured_kicks_take_out_the_static_ramp():
 def test_kick_moves_the_next_edge():
     kicks = Kicks(np.array([0.0, 0.2e-9, 1e-9]), np.array([0.0, 3e-15, 2e-15]), np.zeros(8))
     events = [(0.4e-9, 2, 0.0)]
-    assert kick_shift(kicks, events, 0.042e-9, 10.042e-9) == pytest.approx(4e-15)
-    assert kick_shift(kicks, events, 0.042e-9, 0.5e-9) == pytest.approx(2 * 1.5e-15)
+    assert kick_shift(kicks, events, 0.042e-9, 10.042e-9) == pytest.approx(4e-15, rel=1e-9, abs=0)
+    assert kick_shift(kicks, events, 0.042e-9, 0.5e-9) == pytest.approx(2 * 1.5e-15, rel=1e-9,
+                                                                         abs=0)
     assert kick_shift(kicks, events, 10.042e-9, 20.042e-9) == 0.0
+    # an edge inside the kick keeps the part it has seen
+    assert kick_shift(kicks, events, 0.5e-9, 10.5e-9) == pytest.approx(2 * 0.5e-15, rel=1e-9,
+                                                                       abs=0)
     stepped = Kicks(kicks.time, kicks.unit, np.full(8, 1e-15))
     assert kick_shift(stepped, [(0.4e-9, 0, -3e-15)], 0.042e-9, 10.042e-9) == pytest.approx(
-        -3e-15)
+        -3e-15, rel=1e-9, abs=0)
 
 
 def synthetic_run(units):
@@ -214,3 +218,5 @@ def test_jitter_transfer_of_the_bang_bang_loop_follows_the_linear_loop():
             ratios.append(transfer(result.edge_error[stretch], result.reference[stretch],
                                    frequency, REFERENCE))
         assert abs(np.mean(ratios)) == pytest.approx(abs(linear.transfer(frequency)), rel=0.2)
+        if frequency < 2e6:
+            assert np.mean(ratios).real > 0.8

@@ -126,7 +126,7 @@ def test_flicker_sections_sum_to_one_over_f():
 def test_reference_floor():
     # -150 dBc/Hz over 0 to 50 MHz: sqrt(2e-15 * 5e7) rad at 100 MHz
     assert reference_sigma(-150, 1e8) == pytest.approx(math.sqrt(1e-7) / (2 * math.pi * 1e8),
-                                                       rel=1e-9)
+                                                       rel=1e-9, abs=0)
     assert reference_sigma(-160, 1e8) == pytest.approx(reference_sigma(-150, 1e8)
-                                                       / math.sqrt(10), rel=1e-9)
+                                                       / math.sqrt(10), rel=1e-9, abs=0)
     assert reference_sigma(-math.inf, 1e8) == 0.0

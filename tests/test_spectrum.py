@@ -12,16 +12,16 @@ CYCLES = np.arange(1 << 17)
 def test_jitter_of_a_tone_inside_and_outside_the_band():
     inside = 0.3e-12 * np.sin(2 * math.pi * 5.01e6 * PERIOD * CYCLES)
     assert integrated_jitter(inside, PERIOD, 10e3, 50e6) == pytest.approx(0.3e-12 / math.sqrt(2),
-                                                                          rel=0.01)
+                                                                          rel=0.01, abs=0)
     outside = 0.3e-12 * np.sin(2 * math.pi * 2e3 * PERIOD * CYCLES)
     assert integrated_jitter(outside, PERIOD, 10e3, 50e6) < 0.01e-12
 
 
 def test_jitter_of_white_noise_takes_its_share_of_the_band():
     noise = np.random.default_rng(2).normal(0.0, 1e-12, CYCLES.size)
-    assert integrated_jitter(noise, PERIOD, 10e3, 50e6) == pytest.approx(1e-12, rel=0.01)
+    assert integrated_jitter(noise, PERIOD, 10e3, 50e6) == pytest.approx(1e-12, rel=0.01, abs=0)
     assert integrated_jitter(noise, PERIOD, 10e3, 25e6) == pytest.approx(math.sqrt(0.5) * 1e-12,
-                                                                         rel=0.01)
+                                                                         rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("record, low, high", [
