@@ -37,6 +37,10 @@ error is e\ :sub:`n` − b, where b is the detector's balance offset.
 
 The terms below are added only when they are switched on.
 
+* Per-bit DCO (``weights_dco``): f = f\ :sub:`0` − Σ bit\ :sub:`j`·w\ :sub:`j` −
+  Δf\ :sub:`unit`·(units − 4), where f\ :sub:`0` is the band's frequency at fine code 0 with four
+  units on and w\ :sub:`j` the drop of bit j set alone (``model.tuning.fine_curve``).
+
 * Reference: edge n lies at n·T + r\ :sub:`n`, with r\ :sub:`n` = A·sin(2π·f\ :sub:`m`·n·T)
   plus white noise of rms σ\ :sub:`ref`. The detector compares e\ :sub:`n` − r\ :sub:`n` with
   b, and the code update follows the reference at n·T + r\ :sub:`n` + t\ :sub:`u`.
@@ -51,7 +55,8 @@ The terms below are added only when they are switched on.
   of spectrum A\ :sub:`k`/(1 + (f/f\ :sub:`k`)²) with A\ :sub:`k` = c/f\ :sub:`k` sums over k to
   c·π/(2·f·ln r), r being the pole ratio, so c = 2·S\ :sub:`fl`·ln r/π. Each section is an AR(1)
   recursion at T with a = exp(−2π·f\ :sub:`k`·T), started from its own stationary spread.
-  Below 1 kHz the flicker flattens, which the loop suppresses far below the jitter band.
+  Below 1 kHz the flicker part flattens, an error that the loop's high-pass on the tank noise
+  keeps out of the jitter band.
 * Kicks: every code update at τ\ :sub:`n` adds Δu\ :sub:`n`·k\ :sub:`u`\ (t − τ\ :sub:`n`)
   + Σ ±k\ :sub:`j` to the excess edge time, where Δu\ :sub:`n` is the change in proportional
   units, k\ :sub:`u` the measured waveform of one unit set with its static frequency step taken
@@ -430,7 +435,7 @@ beside it.
 
    Output phase noise by source, synthetic tt parameters (model, estimate).
 
-With a noiseless reference the bandwidth varied with the floor as below (run
+The bandwidth and the jitter varied with the reference floor as below (run
 ``noise/floors_synthetic_tt``, four seeds). The model and the linearised loop agree within 5 %
 on the bandwidth and within 8 % on the jitter at every floor.
 
@@ -472,6 +477,32 @@ on the bandwidth and within 8 % on the jitter at every floor.
 At the accepted floor the synthetic corner keeps 0.43 MHz above the specification's minimum. If
 a measured corner falls below it, the accepted floor must come down (−155 dBc/Hz gives 3.3 MHz
 here), because the tracking gear cannot be made faster without raising the noiseless figure.
+
+At the accepted floor the reference noise outweighs the detector's, so the bandwidth hardly
+depends on σ. The linearised loop with the synthetic tank and path noise gives the spread below
+(run ``noise/sigma_synthetic_tt``). Only a 10 kHz unit with σ of 0.06 ps exceeds the
+specification's 8 MHz maximum with a noiseless reference.
+
+.. list-table:: Linearised tracking bandwidth, noiseless and at −150 dBc/Hz (model)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - σ
+     - unit 7 kHz
+     - unit 8.5 kHz
+     - unit 10 kHz
+   * - 0.06 ps
+     - 6.69 / 2.42 MHz
+     - 7.76 / 2.53 MHz
+     - 8.88 / 2.62 MHz
+   * - 0.10 ps
+     - 5.53 / 2.41 MHz
+     - 6.21 / 2.51 MHz
+     - 6.92 / 2.60 MHz
+   * - 0.15 ps
+     - 4.57 / 2.38 MHz
+     - 5.00 / 2.48 MHz
+     - 5.43 / 2.57 MHz
 
 The tracking gear's integral is strong against its proportional step. With GEAR_TRK alpha 5 the
 linearised \|H\| peaks at 8.0 dB with a noiseless reference and 12.2 dB at the accepted floor.
