@@ -721,8 +721,8 @@ Tests
 Cost
 ----
 
-``python3 -m model.blocks`` on the synthetic file took 38 s of CPU (one process), within the
-five minutes a corner that the ``blocks`` bench allows, with the plot. Runs of the tracking gear
+``python3 -m model.blocks`` on the synthetic file took 38.5 s of CPU (one process), within the
+five minutes a corner that the ``blocks`` bench allows. Runs of the tracking gear
 take about 8 µs a cycle with the noise and kicks on.
 
 The ``choose`` command with its default grid (72 candidates, 44,640 runs) took 499 s of user CPU
