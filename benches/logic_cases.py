@@ -1,0 +1,354 @@
+"""Cases of the logic bench: pll_ctrl in Icarus, cycle by cycle against model/plant.py."""
+
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+
+from model.filter import CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES
+from model.loop import (REFERENCE, RUN_LIMIT, TARGET, VERDICT_CYCLES, VERDICT_DECISIONS,
+                        VERDICT_PKPK, longest_run, tracking_reach)
+from model.plant import BANDS, Codes, Plant, load
+
+STATUS, CODES, COUNT = 5, 6, 7
+OFF, MANUAL, START, ACQUIRE, TRACK, SEARCH, FAIL = range(7)
+
+ENABLE, AUTO, WARM = 1, 2, 4
+COLD_START = ENABLE | AUTO
+WARM_START = ENABLE | AUTO | WARM
+
+CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parent.parent
+                            / "tests" / "cases"))
+
+PERIOD_PS = 10_000
+SAMPLE_PS = 1_000
+FALLING_PS = PERIOD_PS // 2
+UPDATE_DELAY = 0.4e-9
+
+LOCK_TIME_LIMIT = 8000
+START_CYCLES = 200
+FALSE_LOCK_ERROR = 1e6
+COUNT_NOMINAL = 2048
+COUNT_SLACK = 8
+
+
+class CaseFailure(AssertionError):
+    pass
+
+
+@dataclass
+class Record:
+    cycle: list = field(default_factory=list)
+    band: list = field(default_factory=list)
+    fine: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+    state: list = field(default_factory=list)
+    locked: list = field(default_factory=list)
+    lol: list = field(default_factory=list)
+    cal_fail: list = field(default_factory=list)
+    bias_en: list = field(default_factory=list)
+    dco_en: list = field(default_factory=list)
+    divider_run: list = field(default_factory=list)
+    decision: list = field(default_factory=list)
+    edge_error: list = field(default_factory=list)
+    frequency_error: list = field(default_factory=list)
+
+
+def units_of(prop):
+    """Number of proportional units on in a thermometer word, or None for a broken word."""
+    units = bin(prop).count("1")
+    return units if prop == (1 << units) - 1 else None
+
+
+def value_of(signal, name):
+    value = signal.value
+    if not value.is_resolvable:
+        raise CaseFailure(f"{name} is unknown ({value})")
+    return int(value)
+
+
+class Loop:
+    """pll_ctrl with the code register, the capture flop and the plant around it.
+
+    The bench owns time. Each cycle it reads the logic's outputs 1 ns before rising edge n,
+    which the code register takes on that edge, hands them to the plant 0.4 ns after the edge,
+    drives d8 and div_out at the plant's edge times, and puts the detector's decision of edge
+    n on early at the falling edge that follows, for the logic to read on edge n + 1.
+    """
+
+    def __init__(self, dut, parameters, **plant_options):
+        self.dut = dut
+        self.dco = load(CASES / parameters) if isinstance(parameters, str) else parameters
+        self.plant = Plant(self.dco, **plant_options)
+        self.cycle = 0
+        self.now_ps = 0
+        self.base_ps = 0
+        self.decision = 1
+        self.record = Record()
+        self.failures = []
+        self.sequencer = hasattr(dut, "dco_en") and hasattr(dut, "bias_en")
+        self.has_lol = hasattr(dut, "lol")
+        self.last_locked = 0
+
+    def fail(self, text):
+        self.failures.append(f"cycle {self.cycle}: {text}")
+
+    async def reset(self, cycles=4):
+        dut = self.dut
+        dut.clk.value = 0
+        dut.rst_n.value = 0
+        dut.early.value = 1
+        dut.d8.value = 0
+        dut.div_out.value = 1
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+
+        # cases follow each other in one simulation, so each counts its own cycles
+        now = round(get_sim_time(unit="ps"))
+        self.base_ps = now + PERIOD_PS - SAMPLE_PS
+        await Timer(PERIOD_PS - SAMPLE_PS, unit="ps")
+        self.now_ps = 0
+        for _ in range(cycles):
+            await self.step()
+        dut.rst_n.value = 1
+        for _ in range(3):
+            await self.step()
+
+    def outputs(self):
+        dut = self.dut
+        prop = value_of(dut.prop, "prop")
+        units = units_of(prop)
+        if units is None:
+            raise CaseFailure(f"prop {prop:08b} is not a thermometer word")
+        if self.sequencer:
+            bias_en, dco_en = value_of(dut.bias_en, "bias_en"), value_of(dut.dco_en, "dco_en")
+        else:
+            # without the sequencer outputs the bias and DCO are held on
+            bias_en = dco_en = 1
+        return Codes(value_of(dut.coarse, "coarse"), value_of(dut.fine, "fine"), units,
+                     bool(value_of(dut.div_rst_n, "div_rst_n")), bool(bias_en), bool(dco_en))
+
+    async def step(self, write=None, read=None):
+        """One reference cycle from 1 ns before edge n to 1 ns before edge n + 1."""
+        dut = self.dut
+        n = self.cycle
+        edge = n * REFERENCE
+        if self.now_ps != n * PERIOD_PS or round(get_sim_time(unit="ps")) != self.base_ps + self.now_ps:
+            raise RuntimeError("the bench lost its cycle")
+        if read is not None:
+            dut.reg_addr.value = read
+            await Timer(1, unit="ps")
+            self.now_ps += 1
+
+        # codes taken by the register beside the banks on edge n
+        data = value_of(dut.reg_rdata, "reg_rdata") if read is not None else None
+        locked = value_of(dut.locked, "locked")
+        state = value_of(dut.state, "state")
+        lol = value_of(dut.lol, "lol") if self.has_lol else 0
+        cal_fail = value_of(dut.cal_fail, "cal_fail")
+        codes = self.outputs() if dut.rst_n.value else Codes(32, 128, 1, False, False, False)
+        self.plant.apply(edge + UPDATE_DELAY, codes)
+        edges = self.plant.edges(edge + REFERENCE - SAMPLE_PS * 1e-12)
+        decision = self.plant.decide(edge)
+        frequency_error = self.plant.frequency_error(edge + UPDATE_DELAY)
+
+        record = self.record
+        record.cycle.append(n)
+        record.band.append(codes.band)
+        record.fine.append(codes.fine)
+        record.units.append(codes.units)
+        record.state.append(state)
+        record.locked.append(locked)
+        record.lol.append(lol)
+        record.cal_fail.append(cal_fail)
+        record.bias_en.append(int(codes.bias_en))
+        record.dco_en.append(int(codes.dco_en))
+        record.divider_run.append(int(codes.divider_run))
+        record.decision.append(decision)
+        record.edge_error.append(self.plant.edge_error(edge))
+        record.frequency_error.append(frequency_error)
+
+        # locked rising only with the DCO within 1 MHz
+        if locked and not self.last_locked:
+            if not abs(frequency_error) <= FALSE_LOCK_ERROR:
+                self.fail(f"locked rose {frequency_error / 1e6:.2f} MHz off")
+        self.last_locked = locked
+
+        # inputs of the cycle in time order
+        # inputs of the cycle in time order, in ps after the sample before edge 0
+        rising = n * PERIOD_PS + SAMPLE_PS
+        falling = rising + FALLING_PS
+        events = [(round(item.time * 1e12) + SAMPLE_PS, "d8", item.d8) for item in edges]
+        events += [(round(item.time * 1e12) + SAMPLE_PS, "div_out", item.div_out)
+                   for item in edges if item.div_out is not None]
+        events += [(rising, "clk", 1), (falling, "clk", 0), (falling, "early", decision),
+                   (falling, "reg_we", int(write is not None))]
+        if write is not None:
+            events += [(falling, "reg_addr", write[0]), (falling, "reg_wdata", write[1])]
+        events.sort(key=lambda item: item[0])
+        for time_ps, name, value in events:
+            if time_ps > self.now_ps:
+                await Timer(time_ps - self.now_ps, unit="ps")
+                self.now_ps = time_ps
+            getattr(dut, name).value = value
+        end = (n + 1) * PERIOD_PS
+        if end > self.now_ps:
+            await Timer(end - self.now_ps, unit="ps")
+        self.now_ps = end
+        self.cycle += 1
+        return data
+
+    async def write(self, address, data):
+        await self.step(write=(address, data))
+
+    async def read(self, address):
+        return await self.step(read=address)
+
+    async def run(self, cycles, until=None):
+        """Runs up to cycles, or until until(self) holds; returns the cycle it held, or None."""
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return self.cycle - 1
+        return None
+
+    def verdict(self, last=None):
+        """Lock verdict of model.loop over the last 32 cycles: both decisions 8 times, and a
+        peak-to-peak of the edge error below 40 ps."""
+        end = len(self.record.cycle) if last is None else last + 1
+        decisions = np.array(self.record.decision[end - VERDICT_CYCLES:end])
+        errors = np.array(self.record.edge_error[end - VERDICT_CYCLES:end])
+        if errors.size < VERDICT_CYCLES or not np.all(np.isfinite(errors)):
+            return False
+        return (np.sum(decisions == 1) >= VERDICT_DECISIONS
+                and np.sum(decisions == 0) >= VERDICT_DECISIONS
+                and np.ptp(errors) < VERDICT_PKPK)
+
+    def conclude(self, name, figures):
+        text = " ".join(f"{key}={value}" for key, value in figures.items())
+        self.dut._log.info(f"case {name}: {text}")
+        if self.failures:
+            raise CaseFailure("; ".join(self.failures[:5]))
+
+
+def needs_sequencer(loop):
+    if not loop.sequencer or not loop.has_lol:
+        raise CaseFailure("the logic has no bias_en, dco_en or lol output")
+
+
+def rises(values):
+    values = np.asarray(values)
+    return np.flatnonzero((values[1:] != 0) & (values[:-1] == 0)) + 1
+
+
+def first_high(values, start=0):
+    found = np.flatnonzero(np.asarray(values[start:]) != 0)
+    return int(found[0]) + start if found.size else None
+
+
+def locked_now(loop):
+    return loop.record.locked[-1] == 1
+
+
+def fine_code_for(dco, band, frequency):
+    """Fine code and units nearest a frequency in a band, by the plant's own tuning law."""
+    best = min(((fine, units) for fine in range(256) for units in (1, 3, 5, 7)),
+               key=lambda item: abs(dco.frequency(band, *item) - frequency))
+    return best
+
+
+async def warm_start(loop, band, fine, gears=None):
+    for address, data in (gears or {}).items():
+        await loop.write(address, data)
+    await loop.write(MANUAL_CODES, band | fine << 6)
+    await loop.write(CTRL, WARM_START)
+
+    # CTRL is taken on the next edge, and the register beside the banks takes the warm-start
+    # codes on the edge after it
+    await loop.run(2)
+    return loop.cycle - 1
+
+
+# cold start to lock at each corner
+
+async def cold_start(dut, corner):
+    loop = Loop(dut, f"logic_plant_{corner}.json", seed=11, start_error=0.3e-9)
+    await loop.reset()
+    needs_sequencer(loop)
+    await loop.write(CTRL, COLD_START)
+    start = loop.cycle - 1
+    lock = await loop.run(LOCK_TIME_LIMIT, until=locked_now)
+    if lock is None:
+        loop.fail(f"no lock within {LOCK_TIME_LIMIT} cycles of the enable")
+    else:
+        await loop.run(256)
+        if not loop.verdict():
+            loop.fail("the lock verdict fails 256 cycles after lock")
+    count = await loop.read(COUNT)
+    record = loop.record
+
+    # sequencer: bias, then the DCO 2 us later, then the divider and the search
+    bias, dco, divider = (first_high(values, start) for values in
+                          (record.bias_en, record.dco_en, record.divider_run))
+    if None in (bias, dco, divider) or not bias < dco <= divider:
+        loop.fail(f"sequence bias_en {bias}, dco_en {dco}, div_rst_n {divider}")
+    elif divider - start < START_CYCLES:
+        loop.fail(f"the divider runs {divider - start} cycles after the enable, "
+                  f"before the {START_CYCLES}-cycle start")
+    if SEARCH not in record.state[start:]:
+        loop.fail("no band search")
+    if loop.plant.sequence_errors:
+        loop.fail("dco_en rose before bias_en")
+    if not abs(count - COUNT_NOMINAL) <= COUNT_SLACK:
+        loop.fail(f"COUNT reads {count}, expected {COUNT_NOMINAL} +- {COUNT_SLACK}")
+    figures = {"lock_cycles": "none" if lock is None else lock - start,
+               "band": record.band[-1], "count": count,
+               "frequency_error_khz": f"{np.nanmean(record.frequency_error[-64:]) / 1e3:.1f}"}
+    loop.conclude(f"cold_start_{corner}", figures)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def cold_start_tt(dut):
+    await cold_start(dut, "tt")
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def cold_start_ss_hot(dut):
+    await cold_start(dut, "ss_hot")
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def cold_start_ff_cold(dut):
+    await cold_start(dut, "ff_cold")
+
+
+# warm start
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def warm_start_tt(dut):
+    loop = Loop(dut, "logic_plant_tt.json", seed=12, start_error=0.1e-9)
+    await loop.reset()
+    band = loop.dco.band
+    fine, _ = fine_code_for(loop.dco, band, TARGET + 300e3)
+    start = await warm_start(loop, band, fine)
+    record = loop.record
+    first = (record.band[start], record.fine[start], record.units[start])
+    if first != (band, fine, 1):
+        loop.fail(f"the warm-start edge applies {first}, not MANUAL {band}/{fine} with 1 unit")
+    lock = await loop.run(3000, until=locked_now)
+    if lock is None:
+        loop.fail("no lock within 3000 cycles of the warm start")
+    else:
+        await loop.run(256)
+        if not loop.verdict():
+            loop.fail("the lock verdict fails 256 cycles after lock")
+    if SEARCH in record.state[start:]:
+        loop.fail("the warm start ran a band search")
+    loop.conclude("warm_start_tt", {"lock_cycles": "none" if lock is None else lock - start,
+                                    "start_codes": f"{first[0]}/{first[1]}/{first[2]}"})
