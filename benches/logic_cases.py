@@ -84,6 +84,10 @@ class Loop:
     def __init__(self, dut, parameters, **plant_options):
         self.dut = dut
         self.dco = load(CASES / parameters) if isinstance(parameters, str) else parameters
+        self.sequencer = hasattr(dut, "dco_en") and hasattr(dut, "bias_en")
+        if not self.sequencer:
+            # without the sequencer outputs the bias and DCO are on from the first cycle
+            plant_options.update(bias_settle=0.0, dco_start=0.0)
         self.plant = Plant(self.dco, **plant_options)
         self.cycle = 0
         self.now_ps = 0
@@ -91,7 +95,6 @@ class Loop:
         self.decision = 1
         self.record = Record()
         self.failures = []
-        self.sequencer = hasattr(dut, "dco_en") and hasattr(dut, "bias_en")
         self.has_lol = hasattr(dut, "lol")
         self.last_locked = 0
 
@@ -129,7 +132,6 @@ class Loop:
         if self.sequencer:
             bias_en, dco_en = value_of(dut.bias_en, "bias_en"), value_of(dut.dco_en, "dco_en")
         else:
-            # without the sequencer outputs the bias and DCO are held on
             bias_en = dco_en = 1
         return Codes(value_of(dut.coarse, "coarse"), value_of(dut.fine, "fine"), units,
                      bool(value_of(dut.div_rst_n, "div_rst_n")), bool(bias_en), bool(dco_en))
@@ -205,7 +207,9 @@ class Loop:
         return data
 
     async def write(self, address, data):
+        """Register write, taken on the edge at the end of the second cycle."""
         await self.step(write=(address, data))
+        await self.step()
 
     async def read(self, address):
         return await self.step(read=address)
@@ -269,9 +273,8 @@ async def warm_start(loop, band, fine, gears=None):
     await loop.write(MANUAL_CODES, band | fine << 6)
     await loop.write(CTRL, WARM_START)
 
-    # CTRL is taken on the next edge, and the register beside the banks takes the warm-start
-    # codes on the edge after it
-    await loop.run(2)
+    # the register beside the banks takes the warm-start codes on the edge after CTRL
+    await loop.step()
     return loop.cycle - 1
 
 
@@ -352,3 +355,288 @@ async def warm_start_tt(dut):
         loop.fail("the warm start ran a band search")
     loop.conclude("warm_start_tt", {"lock_cycles": "none" if lock is None else lock - start,
                                     "start_codes": f"{first[0]}/{first[1]}/{first[2]}"})
+
+
+# a target that no band reaches
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def calibration_failure(dut):
+    loop = Loop(dut, "logic_plant_high.json", seed=13)
+    await loop.reset()
+    needs_sequencer(loop)
+    await loop.write(CTRL, COLD_START)
+    start = loop.cycle - 1
+    fail = await loop.run(LOCK_TIME_LIMIT, until=lambda loop: loop.record.cal_fail[-1] == 1)
+    await loop.run(64)
+    status = await loop.read(STATUS)
+    record = loop.record
+    if fail is None:
+        loop.fail(f"no cal_fail within {LOCK_TIME_LIMIT} cycles")
+    if any(record.locked[start:]):
+        loop.fail("locked rose")
+    if record.state[-1] != FAIL or not status >> 2 & 1:
+        loop.fail(f"state {record.state[-1]}, STATUS {status:#06x} after cal_fail")
+    if (record.band[-1], record.fine[-1]) != (BANDS - 1, 128):
+        loop.fail(f"codes {record.band[-1]}/{record.fine[-1]}, not band 63 at fine 128")
+    loop.conclude("calibration_failure", {
+        "cal_fail_cycles": "none" if fail is None else fail - start,
+        "codes": f"{record.band[-1]}/{record.fine[-1]}", "status": f"{status:#06x}"})
+
+
+# slow drift through band moves
+
+DRIFT = 1e11
+DRIFT_MOVES = 4
+DRIFT_LIMIT = 60000
+
+
+async def drift(dut, direction):
+    loop = Loop(dut, "logic_plant_tt.json", seed=14 + direction, drift=direction * DRIFT)
+    await loop.reset()
+    band = loop.dco.band
+    fine, _ = fine_code_for(loop.dco, band, TARGET)
+    start = await warm_start(loop, band, fine)
+    moves = []
+
+    def done(loop):
+        record = loop.record
+        if record.band[-1] != record.band[-2]:
+            moves.append(len(record.band) - 1)
+        return len(moves) > DRIFT_MOVES or record.cal_fail[-1]
+
+    end = await loop.run(DRIFT_LIMIT, until=done)
+    if end is not None and not loop.record.cal_fail[-1]:
+        await loop.run(LOCK_TIME_LIMIT, until=locked_now)
+    record = loop.record
+
+    # every move one band the way the drift needs, and lock again before the next
+    steps = [record.band[cycle] - record.band[cycle - 1] for cycle in moves]
+    if any(step != direction for step in steps):
+        loop.fail(f"band moves {steps} against a drift of sign {direction}")
+    relocks = sum(any(record.locked[cycle:following])
+                  for cycle, following in zip(moves, moves[1:] + [len(record.locked)]))
+    if len(moves) <= DRIFT_MOVES - 1 or relocks < len(moves):
+        loop.fail(f"{len(moves)} band moves with {relocks} relocks in "
+                  f"{len(record.band) - start} cycles")
+    if any(record.cal_fail[start:]):
+        loop.fail("cal_fail rose")
+    loop.conclude(f"drift_{'up' if direction > 0 else 'down'}", {
+        "moves": len(moves), "relocks": relocks, "bands": f"{band}..{record.band[-1]}",
+        "cycles": len(record.band) - start})
+
+
+@cocotb.test(timeout_time=1000, timeout_unit="us")
+async def drift_up(dut):
+    await drift(dut, 1)
+
+
+@cocotb.test(timeout_time=1000, timeout_unit="us")
+async def drift_down(dut):
+    await drift(dut, -1)
+
+
+# loss of lock
+
+PHASE_STEP = 2e-9
+RELOCK_LIMIT = 6000
+
+
+async def locked_loop(dut, seed):
+    loop = Loop(dut, "logic_plant_tt.json", seed=seed, start_error=0.2e-9)
+    await loop.reset()
+    needs_sequencer(loop)
+    band = loop.dco.band
+    fine, _ = fine_code_for(loop.dco, band, TARGET - 200e3)
+    start = await warm_start(loop, band, fine)
+    if await loop.run(3000, until=locked_now) is None:
+        raise CaseFailure("no lock within 3000 cycles of the warm start")
+    await loop.run(256)
+    return loop, start
+
+
+async def step_and_relock(loop, step):
+    """Moves the reference, and returns the cycles to lol and to the relock."""
+    loop.plant.shift_reference(step)
+    moved = loop.cycle
+    lost = await loop.run(RELOCK_LIMIT, until=lambda loop: loop.record.lol[-1] == 1)
+    if lost is None:
+        raise CaseFailure(f"no lol within {RELOCK_LIMIT} cycles of a {step * 1e9:+.1f} ns step")
+    relock = await loop.run(RELOCK_LIMIT + LOCK_TIME_LIMIT, until=locked_now)
+    if relock is None:
+        raise CaseFailure("no relock after lol")
+    await loop.run(256)
+    if not loop.verdict():
+        loop.fail("the lock verdict fails 256 cycles after the relock")
+    return lost - moved, relock - moved
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def phase_step_relock(dut):
+    loop, start = await locked_loop(dut, 16)
+    moved = loop.cycle
+    lost, relock = await step_and_relock(loop, PHASE_STEP)
+    status = loop.record.lol[moved:].count(1)
+    if SEARCH in loop.record.state[moved:]:
+        loop.fail("a first loss of lock ran a band search")
+    if not loop.record.state[moved + lost + 1] == ACQUIRE:
+        loop.fail(f"state {loop.record.state[moved + lost + 1]} after lol, not acquisition")
+    loop.conclude("phase_step_relock", {"lol_cycles": lost, "relock_cycles": relock,
+                                        "lol_high_cycles": status})
+
+
+@cocotb.test(timeout_time=800, timeout_unit="us")
+async def second_loss_search(dut):
+    loop, start = await locked_loop(dut, 17)
+    first_lost, first_relock = await step_and_relock(loop, PHASE_STEP)
+    moved = loop.cycle
+    lost, relock = await step_and_relock(loop, -PHASE_STEP)
+    if SEARCH not in loop.record.state[moved:]:
+        loop.fail(f"a second loss {lost + first_relock} cycles after the first ran no search")
+    loop.conclude("second_loss_search", {"first_relock_cycles": first_relock,
+                                         "lol_cycles": lost, "relock_cycles": relock})
+
+
+# gear change with the residual error at each quarter of an LSB
+
+TRACK_HOLD = 1024
+
+
+async def gear_change(dut, quarter):
+    dco = load(CASES / "logic_plant_tt.json")
+    band = dco.band
+
+    # move every band so that the needed integral is 128 + quarter/4 + 1/8 in this band
+    offset = TARGET - dco.frequency(band, 128, 1 + 2 * quarter)
+    dco = dco.__class__(**{**dco.__dict__, "band_frequency": dco.band_frequency + offset,
+                           "fine_zero": dco.fine_zero + offset})
+    loop = Loop(dut, dco, seed=20 + quarter, start_error=0.1e-9)
+    await loop.reset()
+    start = await warm_start(loop, band, 124)
+    gear = await loop.run(3000, until=locked_now)
+    if gear is None:
+        raise CaseFailure("no gear change within 3000 cycles")
+
+    # the integral at the gear change, from the codes and the decision the logic read
+    record = loop.record
+    early = record.decision[gear - 1]
+    centre = record.units[gear] - (1 if early else -1)
+    error = dco.frequency(band, record.fine[gear], centre) - TARGET
+    reach = tracking_reach(dco.fine_step(band), dco.unit_step) * dco.fine_step(band)
+    if not abs(error) <= reach / 2:
+        loop.fail(f"gear change {error / 1e3:+.1f} kHz off, beyond half the reach "
+                  f"{reach / 2e3:.1f} kHz")
+
+    await loop.run(TRACK_HOLD)
+    held = record.locked[gear:]
+    if not all(held) or any(record.lol[gear:]):
+        loop.fail(f"lock held {held.index(0) if 0 in held else len(held)} of {TRACK_HOLD} "
+                  "tracking cycles")
+    if not loop.verdict():
+        loop.fail(f"the lock verdict fails {TRACK_HOLD} cycles after the gear change")
+    loop.conclude(f"gear_change_quarter{quarter}", {
+        "gear_cycles": gear - start, "gear_error_khz": f"{error / 1e3:+.2f}",
+        "half_reach_khz": f"{reach / 2e3:.2f}",
+        "longest_run": longest_run(record.decision[gear:])})
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def gear_change_quarter0(dut):
+    await gear_change(dut, 0)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def gear_change_quarter1(dut):
+    await gear_change(dut, 1)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def gear_change_quarter2(dut):
+    await gear_change(dut, 2)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def gear_change_quarter3(dut):
+    await gear_change(dut, 3)
+
+
+# no lock flag with the DCO far off
+
+FAR_LIMIT = 6000
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def no_lock_far_off(dut):
+    loop = Loop(dut, "logic_plant_tt.json", seed=30, start_error=0.5e-9)
+    await loop.reset()
+    band = loop.dco.band + 1
+    start = await warm_start(loop, band, 239)
+    lock = await loop.run(FAR_LIMIT, until=locked_now)
+    record = loop.record
+    far = [cycle for cycle in range(start, len(record.locked))
+           if abs(record.frequency_error[cycle]) > FALSE_LOCK_ERROR]
+    if lock is None:
+        loop.fail(f"no lock within {FAR_LIMIT} cycles")
+    loop.conclude("no_lock_far_off", {
+        "start_error_mhz": f"{record.frequency_error[start] / 1e6:.2f}",
+        "cycles_beyond_1_mhz": len(far), "lock_cycles": "none" if lock is None else lock - start})
+
+
+# registers
+
+RESET_VALUES = {CTRL: 0x0000, GEAR_ACQ: 0x0102, GEAR_TRK: 0x0045, LOCK_CFG: 0x0085,
+                MANUAL_CODES: 0x2020, STATUS: 0x0000, CODES: 0x2020, COUNT: 0x0000}
+WRITABLE = {CTRL: 0x000F, GEAR_ACQ: 0x01FF, GEAR_TRK: 0x007F, LOCK_CFG: 0x03FF,
+            MANUAL_CODES: 0x3FFF}
+PATTERNS = (0xA5A5, 0x5A5A, 0xFFFF)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def registers(dut):
+    loop = Loop(dut, "logic_plant_tt.json", seed=31)
+    await loop.reset()
+    misses = []
+
+    async def expect(address, value, when):
+        read = await loop.read(address)
+        if read != value:
+            misses.append(f"{when}: register {address} reads {read:#06x}, not {value:#06x}")
+
+    for address, value in RESET_VALUES.items():
+        await expect(address, value, "reset")
+
+    # read-only registers ignore writes, writable ones keep their own bits
+    for address in (STATUS, CODES, COUNT):
+        await loop.write(address, 0xFFFF)
+        await expect(address, RESET_VALUES[address], "after a write")
+    for address, mask in WRITABLE.items():
+        if address == CTRL:
+            continue
+        for pattern in PATTERNS:
+            await loop.write(address, pattern)
+            await expect(address, pattern & mask, f"pattern {pattern:#06x}")
+        await loop.write(address, RESET_VALUES[address])
+    await loop.write(CTRL, ENABLE)
+    await expect(CTRL, ENABLE, "manual")
+
+    # STATUS and CODES against the outputs, locked
+    band = loop.dco.band
+    fine, _ = fine_code_for(loop.dco, band, TARGET)
+    await loop.write(CTRL, 0)
+    start = await warm_start(loop, band, fine)
+    if await loop.run(3000, until=locked_now) is None:
+        misses.append("no lock within 3000 cycles of the warm start")
+    await loop.run(64)
+    await expect(CTRL, WARM_START, "warm start")
+    status = await loop.read(STATUS)
+    record = loop.record
+    expected = record.locked[-1] | record.lol[-1] << 1 | record.cal_fail[-1] << 2 \
+        | record.state[-1] << 3
+    if status != expected:
+        misses.append(f"STATUS reads {status:#06x} with the outputs at {expected:#06x}")
+    codes = await loop.read(CODES)
+    expected = record.band[-1] | record.fine[-1] << 6
+    if codes != expected:
+        misses.append(f"CODES reads {codes:#06x} with the bank at {expected:#06x}")
+    loop.failures += misses
+    loop.conclude("registers", {"reads": 8 + 3 + 3 * len(PATTERNS) * 4 + 4,
+                                "misses": len(misses)})
