@@ -2,9 +2,9 @@
 
 from typing import NamedTuple
 
-OFF, MANUAL, START, ACQUIRE, TRACK = range(5)
+OFF, MANUAL, START, ACQUIRE, TRACK, SEARCH, FAIL = range(7)
 
-CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES = range(5)
+CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES, STATUS, CODES, COUNT = range(8)
 
 FRACTION_BITS = 12
 ONE = 1 << FRACTION_BITS
@@ -12,6 +12,31 @@ HALF_QUARTER = ONE >> 3
 RUN_LIMIT = 16
 SUM_BITS = 25
 WINDOW_COUNT_BITS = 16
+DIV_COUNT_BITS = 16
+D8_COUNT_BITS = 13
+
+# tracking-gear lock test, and the wait after every gear change
+TRACK_WINDOW = 256
+TRACK_THRESHOLD = 48
+TRACK_RUN_LIMIT = 64
+GEAR_WAIT = 64
+
+# sequencer, in reference cycles
+BIAS_CYCLES = 100
+START_CYCLES = 200
+SEARCH_SETTLE = 16
+SEARCH_WINDOW = 512
+SEARCH_DRAIN = 4
+SEARCH_READ = SEARCH_SETTLE + SEARCH_WINDOW + SEARCH_DRAIN - 1
+SEARCH_TARGET = 2048
+HANDOVER = 7
+
+# band move, calibration failure and relock
+MOVE_WINDOW = 64
+MOVE_OCCUPANCY = 48
+MOVE_LIMIT = 2
+ACQUIRE_LIMIT = 2000
+RELOCK_CYCLES = 100_000
 
 FIELDS = {"alpha_acq": 4, "beta_acq": 5, "alpha_trk": 4, "beta_trk": 3, "window": 4,
           "threshold": 6, "manual_coarse": 6, "manual_fine": 8}
@@ -24,6 +49,10 @@ class Codes(NamedTuple):
     state: int
     locked: bool
     div_rst_n: bool
+    lol: bool = False
+    cal_fail: bool = False
+    bias_en: bool = False
+    dco_en: bool = False
 
 
 def centre(integral):
@@ -37,11 +66,13 @@ def thermometer(units):
 
 
 class LoopFilter:
-    """Registers, filter, acquisition stages, gear change and lock detector of pll_ctrl.
+    """Registers, sequencer, band search, filter, lock detector and band moves of pll_ctrl.
 
-    step() takes the decision that the logic reads on one rising edge and returns what leaves
-    the logic for that edge: the codes and div_rst_n that the bank register takes, and the
-    state and locked flag that the logic's own registers take.
+    step() takes what the logic reads on one rising edge and returns what leaves the logic for
+    that edge: the codes and div_rst_n that the bank register takes, and the state, flags and
+    enables that the logic's own registers take. d8_edges and div_edges are the rising edges of
+    d8 and div_out since the previous edge, none of them within a synchroniser's aperture of a
+    reference edge.
     """
 
     def __init__(self, alpha_acq=2, beta_acq=16, alpha_trk=5, beta_trk=4, window=5,
@@ -63,6 +94,7 @@ class LoopFilter:
         self.state = OFF
         self.stage = 0
         self.locked = False
+        self.lol = False
         self.entry = False
         self.integral = 128 * ONE
         self.coarse = 32
@@ -75,6 +107,32 @@ class LoopFilter:
         self.run_too_long = False
         self.last_early = False
         self.code_sum = 0
+        self.div_window = 0
+        self.first_window = False
+        self.gear_wait = 0
+
+        # sequencer at reset
+        self.timer = 0
+        self.search_step = 0
+        self.search_code = 32
+        self.search_band = 32
+        self.search_first = 0
+        self.count = 0
+        self.gate = False
+        self.moves = 0
+        self.move_window = 0
+        self.clamp_low = 0
+        self.clamp_high = 0
+        self.loss_timer = 0
+        self.bias_en = False
+        self.dco_en = False
+
+        # d8 counter and the synchronised div_out count
+        self.d8_count = 0
+        self.div_count = 0
+        self.div_sync_first = 0
+        self.div_sync = 0
+        self.div_last = 0
 
     def write(self, address, data):
         """Register port write, taken on the same edge as a step() called just before it."""
@@ -90,15 +148,37 @@ class LoopFilter:
         elif address == MANUAL_CODES:
             self.manual_coarse, self.manual_fine = data & 63, data >> 6 & 255
 
-    def step(self, early):
+    def read(self, address):
+        """Register port read between edges."""
+        words = {CTRL: self.enable | self.auto << 1 | self.warm << 2 | self.hold << 3,
+                 GEAR_ACQ: self.alpha_acq | self.beta_acq << 4,
+                 GEAR_TRK: self.alpha_trk | self.beta_trk << 4,
+                 LOCK_CFG: self.window | self.threshold << 4,
+                 MANUAL_CODES: self.manual_coarse | self.manual_fine << 6,
+                 STATUS: (self.locked | self.lol << 1 | (self.state == FAIL) << 2
+                          | self.state << 3),
+                 CODES: self.coarse | self.fine << 6,
+                 COUNT: self.count}
+        return words[address]
+
+    def step(self, early, d8_edges=0, div_edges=1):
         if early not in (0, 1):
             raise ValueError(f"a decision is 0 or 1, got {early!r}")
+        for name, value in (("d8_edges", d8_edges), ("div_edges", div_edges)):
+            if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+                raise ValueError(f"{name} must be a whole number of edges, got {value!r}")
         early = bool(early)
 
+        # counters in the d8 and div_out domains, up to this edge
+        if self.gate:
+            self.d8_count = (self.d8_count + d8_edges) & (1 << D8_COUNT_BITS) - 1
+        self.div_count = (self.div_count + div_edges) & (1 << DIV_COUNT_BITS) - 1
+
         # filter arithmetic
+        tracking = self.state == TRACK
         stage_beta = self.beta_acq >> 2 * self.stage
         following_beta = self.beta_acq >> 2 * (self.stage + 1)
-        if self.state == TRACK:
+        if tracking:
             alpha = self.alpha_trk
         elif self.alpha_acq > FRACTION_BITS:
             alpha = self.alpha_acq
@@ -119,92 +199,238 @@ class LoopFilter:
         mean = min(max(mean, low), high)
 
         # lock detector arithmetic
-        window_last = (1 << self.window) - 1
+        window_last = TRACK_WINDOW - 1 if tracking else (1 << self.window) - 1
+        run_limit = TRACK_RUN_LIMIT if tracking else RUN_LIMIT
+        sign_limit = TRACK_THRESHOLD if tracking else self.threshold
         if self.run_length and early == self.last_early:
-            run_next = self.run_length if self.run_length > RUN_LIMIT else self.run_length + 1
+            run_next = self.run_length if self.run_length > run_limit else self.run_length + 1
         else:
             run_next = 1
-        run_too_long_next = self.run_too_long or run_next > RUN_LIMIT
+        run_too_long_next = self.run_too_long or run_next > run_limit
         sign_sum_next = self.sign_sum + 1 if early else self.sign_sum - 1
         window_done = self.window_count == window_last
-        window_passed = abs(sign_sum_next) <= self.threshold and not run_too_long_next
+        mask = (1 << DIV_COUNT_BITS) - 1
+        div_total = (self.div_window + self.div_sync - self.div_last) & mask
+        div_expected = window_last + (0 if self.first_window else 1)
+        count_passed = (div_total - div_expected) & mask in (0, 1, mask)
+        window_passed = (abs(sign_sum_next) <= sign_limit and not run_too_long_next
+                         and count_passed)
+
+        # band search arithmetic
+        search_bit = 32 >> self.search_step
+        fast = self.d8_count > SEARCH_TARGET
+        kept = self.search_code if fast else self.search_code & ~search_bit
+        if not fast:
+            other = self.search_code - 1
+        else:
+            other = 62 if self.search_code == 63 else self.search_code + 1
+        nearer = (self.search_code if abs(self.d8_count - SEARCH_TARGET)
+                  < abs(self.search_first - SEARCH_TARGET) else self.search_band)
+
+        # band move arithmetic
+        clamp_low_next = self.clamp_low + (filtered == low)
+        clamp_high_next = self.clamp_high + (filtered == high)
+        move_done = self.move_window == MOVE_WINDOW - 1
+        move_low = move_done and clamp_low_next >= MOVE_OCCUPANCY
+        move_high = move_done and clamp_high_next >= MOVE_OCCUPANCY
+        move_failed = (self.moves == MOVE_LIMIT or (move_high and self.coarse == 63)
+                       or (move_low and self.coarse == 0))
+        if move_high and self.coarse != 63:
+            move_band = self.coarse + 1
+        elif move_low and self.coarse != 0:
+            move_band = self.coarse - 1
+        else:
+            move_band = self.coarse
 
         # next state and codes
         state_next = self.state
         stage_next = 0
-        locked_next = self.locked
+        locked_next, lol_next = self.locked, self.lol
         integral_next = self.integral
         coarse_next = self.manual_coarse
         fine_next = self.manual_fine
         units = 1
-        detector_clear = detector_count = False
+        handover = detector_clear = detector_count = window_fresh = False
+        gear_wait_next = self.gear_wait
+        timer_next = self.timer
+        search_step_next, search_code_next = self.search_step, self.search_code
+        search_band_next, search_first_next = self.search_band, self.search_first
+        count_next = self.count
+        moves_next = self.moves
+        move_window_next = self.move_window
+        clamp_low_kept, clamp_high_kept = self.clamp_low, self.clamp_high
+        loss_timer_next = 0
+
+        def enter_acquisition():
+            nonlocal detector_clear, window_fresh, gear_wait_next, timer_next, moves_next
+            nonlocal move_window_next, clamp_low_kept, clamp_high_kept
+            detector_clear = window_fresh = True
+            gear_wait_next = timer_next = moves_next = move_window_next = 0
+            clamp_low_kept = clamp_high_kept = 0
 
         if not self.enable:
-            state_next, locked_next = OFF, False
+            state_next, locked_next, lol_next = OFF, False, False
         elif not self.auto:
-            state_next, locked_next = MANUAL, False
+            state_next, locked_next, lol_next = MANUAL, False, False
         elif self.state in (OFF, MANUAL):
             if self.warm:
                 state_next = ACQUIRE
                 integral_next = self.manual_fine * ONE
-                detector_clear = True
+                enter_acquisition()
             else:
-                state_next = START
+                state_next, timer_next = START, 0
+        elif self.state == START:
+            if self.timer == START_CYCLES - 1:
+                state_next, timer_next = SEARCH, 0
+                search_step_next, search_code_next = 0, 32
+                coarse_next, fine_next = 32, 128
+            else:
+                timer_next = self.timer + 1
+        elif self.state == SEARCH:
+            coarse_next, fine_next = self.search_code, 128
+            timer_next = self.timer + 1
+            if self.search_step == HANDOVER:
+                state_next = ACQUIRE
+                integral_next = 128 * ONE
+                enter_acquisition()
+            elif self.timer == SEARCH_READ:
+                timer_next = 0
+                search_step_next = self.search_step + 1
+                count_next = self.d8_count
+                if self.search_step < 5:
+                    search_code_next = kept | search_bit >> 1
+                elif self.search_step == 5:
+                    search_band_next, search_first_next = self.search_code, self.d8_count
+                    search_code_next = other
+                else:
+                    search_code_next, handover = nearer, True
+                coarse_next = search_code_next
         elif self.state in (ACQUIRE, TRACK):
             coarse_next = self.coarse
             stage_next = self.stage
+            if self.loss_timer and self.loss_timer != RELOCK_CYCLES:
+                loss_timer_next = self.loss_timer + 1
             if self.hold or self.entry:
                 fine_next = self.integral >> FRACTION_BITS
                 units = centre(self.integral)
-            elif self.state == TRACK:
+            elif tracking:
                 integral_next = filtered
                 fine_next = integer_part
                 units = centre(filtered) + (track_beta if early else -track_beta)
-            elif window_done and window_passed and following_beta:
-                stage_next = self.stage + 1
-                integral_next = mean
-                fine_next = (mean >> FRACTION_BITS) + (following_beta if early
-                                                       else -following_beta)
-                units = centre(mean)
-                detector_count = True
-            elif window_done and window_passed:
-                state_next, stage_next, locked_next = TRACK, 0, True
-                integral_next = mean
-                fine_next = mean >> FRACTION_BITS
-                units = centre(mean) + (track_beta if early else -track_beta)
-                detector_count = True
+                if self.gear_wait:
+                    gear_wait_next = self.gear_wait - 1
+                else:
+                    detector_count = True
+                    if window_done and not window_passed:
+                        locked_next, lol_next, detector_clear = False, True, True
+                        if self.loss_timer:
+                            state_next, timer_next = SEARCH, 0
+                            search_step_next, search_code_next = 0, 32
+                            coarse_next, fine_next, units = 32, 128, 1
+                            loss_timer_next = 0
+                        else:
+                            state_next, stage_next = ACQUIRE, 0
+                            fine_next = (integer_part + self.beta_acq if early
+                                         else integer_part - self.beta_acq) & 255
+                            units = centre(filtered)
+                            gear_wait_next = GEAR_WAIT
+                            timer_next = move_window_next = 0
+                            clamp_low_kept = clamp_high_kept = 0
+                            loss_timer_next = 1
             else:
-                integral_next = filtered
-                fine_next = (integer_part + stage_beta if early
-                             else integer_part - stage_beta) & 255
-                units = centre(filtered)
-                detector_count = True
+                timer_next = self.timer + 1
+                move_window_next = (self.move_window + 1) % MOVE_WINDOW
+                clamp_low_kept = 0 if move_done else clamp_low_next
+                clamp_high_kept = 0 if move_done else clamp_high_next
+                if self.gear_wait:
+                    gear_wait_next = self.gear_wait - 1
+                else:
+                    detector_count = True
+                passed = detector_count and window_done and window_passed
+                timed_out = self.timer == ACQUIRE_LIMIT - 1
 
-        div_rst_n = state_next in (ACQUIRE, TRACK)
+                if passed and following_beta:
+                    stage_next = self.stage + 1
+                    integral_next = mean
+                    fine_next = (mean >> FRACTION_BITS) + (following_beta if early
+                                                           else -following_beta)
+                    units = centre(mean)
+                elif passed:
+                    state_next, stage_next, locked_next, lol_next = TRACK, 0, True, False
+                    integral_next = mean
+                    fine_next = mean >> FRACTION_BITS
+                    units = centre(mean) + (track_beta if early else -track_beta)
+                    detector_clear = True
+                    gear_wait_next = GEAR_WAIT
+                    moves_next = timer_next = 0
+                elif timed_out or ((move_low or move_high) and move_failed):
+                    state_next, stage_next = FAIL, 0
+                    coarse_next = self.coarse if timed_out else move_band
+                    fine_next = 128
+                elif move_low or move_high:
+                    coarse_next = move_band
+                    integral_next = 128 * ONE
+                    fine_next = 128
+                    detector_clear = True
+                    gear_wait_next = 0
+                    moves_next = self.moves + 1
+                else:
+                    integral_next = filtered
+                    fine_next = (integer_part + stage_beta if early
+                                 else integer_part - stage_beta) & 255
+                    units = centre(filtered)
+        elif self.state == FAIL:
+            coarse_next, fine_next = self.coarse, 128
+
+        div_rst_n = state_next in (SEARCH, ACQUIRE, TRACK) and not handover
 
         # lock detector
         if detector_clear:
             self.window_count = self.sign_sum = self.run_length = self.code_sum = 0
+            self.div_window = 0
             self.run_too_long = False
+            self.first_window = window_fresh
         elif detector_count:
             self.last_early = early
             self.run_length = run_next
             if window_done:
-                self.window_count = self.sign_sum = self.code_sum = 0
-                self.run_too_long = False
+                self.window_count = self.sign_sum = self.code_sum = self.div_window = 0
+                self.run_too_long = self.first_window = False
             else:
                 self.window_count = (self.window_count + 1) & (1 << WINDOW_COUNT_BITS) - 1
                 self.sign_sum = sign_sum_next
                 self.run_too_long = run_too_long_next
                 self.code_sum = code_sum_next
+                self.div_window = div_total
+        self.div_last = self.div_sync
+        self.div_sync, self.div_sync_first = self.div_sync_first, self.div_count
+
+        # sequencer registers
+        gate_next = (state_next == SEARCH
+                     and SEARCH_SETTLE <= timer_next < SEARCH_SETTLE + SEARCH_WINDOW)
+        if gate_next and not self.gate:
+            self.d8_count = 0
+        self.gate = gate_next
+        self.timer = timer_next
+        self.search_step, self.search_code = search_step_next, search_code_next
+        self.search_band, self.search_first = search_band_next, search_first_next
+        self.count = count_next
+        self.moves = moves_next
+        self.move_window = move_window_next
+        self.clamp_low, self.clamp_high = clamp_low_kept, clamp_high_kept
+        self.loss_timer = loss_timer_next
+        self.gear_wait = gear_wait_next
+        self.bias_en = state_next != OFF
+        self.dco_en = state_next != OFF and (state_next != START or timer_next >= BIAS_CYCLES)
 
         # state registers
-        self.entry = state_next == ACQUIRE and self.state != ACQUIRE
+        self.entry = state_next == ACQUIRE and window_fresh
         self.state = state_next
         self.stage = stage_next
-        self.locked = locked_next
+        self.locked, self.lol = locked_next, lol_next
         self.integral = integral_next
         self.coarse = coarse_next
         self.fine = fine_next
 
-        return Codes(coarse_next, fine_next, units, state_next, locked_next, div_rst_n)
+        return Codes(coarse_next, fine_next, units, state_next, locked_next, div_rst_n,
+                     lol_next, state_next == FAIL, self.bias_en, self.dco_en)

@@ -16,7 +16,10 @@ module pll_ctrl (
     output logic        div_rst_n,
     output logic        locked,
     output logic        cal_fail,
-    output logic [2:0]  state
+    output logic [2:0]  state,
+    output logic        lol,
+    output logic        bias_en,
+    output logic        dco_en
 );
 
   localparam logic [2:0] STATE_OFF     = 3'd0;
@@ -24,6 +27,8 @@ module pll_ctrl (
   localparam logic [2:0] STATE_START   = 3'd2;
   localparam logic [2:0] STATE_ACQUIRE = 3'd3;
   localparam logic [2:0] STATE_TRACK   = 3'd4;
+  localparam logic [2:0] STATE_SEARCH  = 3'd5;
+  localparam logic [2:0] STATE_FAIL    = 3'd6;
 
   localparam logic [2:0] ADDR_CTRL     = 3'd0;
   localparam logic [2:0] ADDR_GEAR_ACQ = 3'd1;
@@ -35,6 +40,27 @@ module pll_ctrl (
   localparam logic [2:0] ADDR_COUNT    = 3'd7;
 
   localparam int RUN_LIMIT = 16;
+
+  // tracking-gear lock test, and the wait after every gear change
+  localparam int TRACK_WINDOW    = 256;
+  localparam int TRACK_THRESHOLD = 48;
+  localparam int TRACK_RUN_LIMIT = 64;
+  localparam int GEAR_WAIT       = 64;
+
+  // sequencer, in reference cycles
+  localparam int BIAS_CYCLES   = 100;
+  localparam int START_CYCLES  = 200;
+  localparam int SEARCH_SETTLE = 16;
+  localparam int SEARCH_WINDOW = 512;
+  localparam int SEARCH_DRAIN  = 4;
+  localparam int SEARCH_READ   = SEARCH_SETTLE + SEARCH_WINDOW + SEARCH_DRAIN - 1;
+  localparam int SEARCH_TARGET = 2048;
+
+  // band move, calibration failure and relock
+  localparam int MOVE_OCCUPANCY = 48;
+  localparam int MOVE_LIMIT     = 2;
+  localparam int ACQUIRE_LIMIT  = 2000;
+  localparam int RELOCK_CYCLES  = 100000;
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -83,16 +109,81 @@ module pll_ctrl (
   logic [2:0]         state_q;
   logic [1:0]         stage;
   logic               locked_q;
+  logic               lol_q;
   logic               entry_q;
   logic [19:0]        integral;
   logic [5:0]         coarse_q;
   logic [7:0]         fine_q;
   logic [15:0]        window_count;
   logic signed [16:0] sign_sum;
-  logic [4:0]         run_length;
+  logic [6:0]         run_length;
   logic               run_too_long;
   logic               last_early;
   logic [24:0]        code_sum;
+  logic               first_window;
+  logic [6:0]         gear_wait;
+
+  // sequencer state
+  logic [10:0]        timer;
+  logic [2:0]         search_step;
+  logic [5:0]         search_code;
+  logic [5:0]         search_band;
+  logic [12:0]        search_first;
+  logic [12:0]        count_q;
+  logic               gate_q;
+  logic [1:0]         moves;
+  logic [5:0]         move_window;
+  logic [6:0]         clamp_low, clamp_high;
+  logic [16:0]        loss_timer;
+  logic               bias_en_q, dco_en_q;
+
+  // d8 counter, in its own domain
+  logic [1:0]         gate_sync;
+  logic               gate_last;
+  logic [12:0]        d8_count;
+
+  always_ff @(posedge d8 or negedge reset_n)
+    if (!reset_n) begin
+      gate_sync <= 2'b00;
+      gate_last <= 1'b0;
+      d8_count  <= 13'd0;
+    end else begin
+      gate_sync <= {gate_sync[0], gate_q};
+      gate_last <= gate_sync[1];
+      if (gate_sync[1]) d8_count <= (gate_last ? d8_count : 13'd0) + 13'd1;
+    end
+
+  // div_out count, Gray coded in its own domain
+  logic [15:0] div_binary, div_gray;
+
+  always_ff @(posedge div_out or negedge reset_n)
+    if (!reset_n) begin
+      div_binary <= 16'd0;
+      div_gray   <= 16'd0;
+    end else begin
+      div_binary <= div_binary + 16'd1;
+      div_gray   <= (div_binary + 16'd1) ^ ((div_binary + 16'd1) >> 1);
+    end
+
+  // The Gray count changes one bit an edge, so a sample taken during a change reads the old or
+  // the new count and the two-flop synchroniser is safe for the whole word.
+  logic [15:0] div_sync_first, div_sync, div_seen, div_last, div_window;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      div_sync_first <= 16'd0;
+      div_sync       <= 16'd0;
+    end else begin
+      div_sync_first <= div_gray;
+      div_sync       <= div_sync_first;
+    end
+
+  function automatic logic [15:0] gray_binary(input logic [15:0] gray);
+    for (int i = 14; i >= 0; i--) gray[i] = gray[i] ^ gray[i + 1];
+    return gray;
+  endfunction
+
+  assign div_seen = gray_binary(div_sync);
 
   // filter arithmetic
   logic [4:0]         stage_beta, following_beta;
@@ -162,51 +253,121 @@ module pll_ctrl (
   assign centre_mean     = {1'b0, integral_mean[11:10], 1'b1};
 
   // lock detector arithmetic
-  logic [15:0]        window_last;
-  logic [4:0]         run_next;
+  logic               tracking;
+  logic [15:0]        window_last, div_expected, div_total, div_error;
+  logic [6:0]         run_limit, run_next;
   logic               run_too_long_next;
   logic signed [16:0] sign_sum_next;
-  logic [16:0]        sign_sum_size;
-  logic               window_done, window_passed;
+  logic [16:0]        sign_sum_size, sign_limit;
+  logic               count_passed, window_done, window_passed;
 
-  assign window_last       = (16'd1 << lock_window) - 16'd1;
-  assign run_next          = (run_length != 5'd0 && early == last_early)
-                             ? ((run_length > 5'(RUN_LIMIT)) ? run_length : run_length + 5'd1)
-                             : 5'd1;
-  assign run_too_long_next = run_too_long || run_next > 5'(RUN_LIMIT);
+  assign tracking          = state_q == STATE_TRACK;
+  assign window_last       = tracking ? 16'(TRACK_WINDOW - 1) : (16'd1 << lock_window) - 16'd1;
+  assign run_limit         = tracking ? 7'(TRACK_RUN_LIMIT) : 7'(RUN_LIMIT);
+  assign sign_limit        = tracking ? 17'(TRACK_THRESHOLD) : {11'd0, lock_threshold};
+  assign run_next          = (run_length != 7'd0 && early == last_early)
+                             ? ((run_length > run_limit) ? run_length : run_length + 7'd1)
+                             : 7'd1;
+  assign run_too_long_next = run_too_long || run_next > run_limit;
   assign sign_sum_next     = early ? sign_sum + 17'sd1 : sign_sum - 17'sd1;
   assign sign_sum_size     = sign_sum_next[16] ? 17'(-sign_sum_next) : 17'(sign_sum_next);
   assign window_done       = window_count == window_last;
-  assign window_passed     = sign_sum_size <= {11'd0, lock_threshold} && !run_too_long_next;
+
+  // The synchroniser delays the count by two cycles, so the first window after the divider's
+  // release spans one cycle of reset and expects one edge less.
+  assign div_total     = div_window + div_seen - div_last;
+  assign div_expected  = window_last + {15'd0, !first_window};
+  assign div_error     = div_total - div_expected;
+  assign count_passed  = div_error == 16'd0 || div_error == 16'd1 || div_error == 16'hffff;
+  assign window_passed = sign_sum_size <= sign_limit && !run_too_long_next && count_passed;
+
+  // band search arithmetic
+  logic [5:0]  search_bit, search_kept, search_other, search_nearer;
+  logic [12:0] search_error, first_error;
+  logic        search_fast;
+
+  assign search_bit    = 6'd32 >> search_step;
+  assign search_fast   = d8_count > 13'(SEARCH_TARGET);
+  assign search_kept   = search_fast ? search_code : search_code & ~search_bit;
+  assign search_other  = !search_fast ? search_code - 6'd1
+                       : (search_code == 6'd63) ? 6'd62 : search_code + 6'd1;
+  assign search_error  = search_fast ? d8_count - 13'(SEARCH_TARGET)
+                                     : 13'(SEARCH_TARGET) - d8_count;
+  assign first_error   = (search_first > 13'(SEARCH_TARGET)) ? search_first - 13'(SEARCH_TARGET)
+                                                             : 13'(SEARCH_TARGET) - search_first;
+  assign search_nearer = search_error < first_error ? search_code : search_band;
+
+  // band move arithmetic
+  logic       at_low, at_high, move_done, move_low, move_high, move_failed;
+  logic [6:0] clamp_low_next, clamp_high_next;
+  logic [5:0] move_band;
+
+  assign at_low          = integral_filtered == integral_low;
+  assign at_high         = integral_filtered == integral_high;
+  assign clamp_low_next  = clamp_low + {6'd0, at_low};
+  assign clamp_high_next = clamp_high + {6'd0, at_high};
+  assign move_done       = move_window == 6'd63;
+  assign move_low        = move_done && clamp_low_next >= 7'(MOVE_OCCUPANCY);
+  assign move_high       = move_done && clamp_high_next >= 7'(MOVE_OCCUPANCY);
+  assign move_failed     = moves == 2'(MOVE_LIMIT) || (move_high && coarse_q == 6'd63)
+                           || (move_low && coarse_q == 6'd0);
+  assign move_band       = (move_high && coarse_q != 6'd63) ? coarse_q + 6'd1
+                         : (move_low && coarse_q != 6'd0)   ? coarse_q - 6'd1 : coarse_q;
 
   // next state and codes
   logic [2:0]  state_next;
   logic [1:0]  stage_next;
-  logic        locked_next;
+  logic        locked_next, lol_next;
   logic [19:0] integral_next;
   logic [5:0]  coarse_next;
   logic [7:0]  fine_next;
   logic [3:0]  prop_units;
-  logic        divider_run;
-  logic        detector_clear, detector_count;
+  logic        divider_run, handover;
+  logic        detector_clear, detector_count, window_fresh;
+  logic [6:0]  gear_wait_next;
+  logic [10:0] timer_next;
+  logic [2:0]  search_step_next;
+  logic [5:0]  search_code_next, search_band_next;
+  logic [12:0] search_first_next, count_next;
+  logic [1:0]  moves_next;
+  logic [5:0]  move_window_next;
+  logic [6:0]  clamp_low_kept, clamp_high_kept;
+  logic [16:0] loss_timer_next;
 
   always_comb begin
-    state_next     = state_q;
-    stage_next     = 2'd0;
-    locked_next    = locked_q;
-    integral_next  = integral;
-    coarse_next    = manual_coarse;
-    fine_next      = manual_fine;
-    prop_units     = 4'd1;
-    detector_clear = 1'b0;
-    detector_count = 1'b0;
+    state_next        = state_q;
+    stage_next        = 2'd0;
+    locked_next       = locked_q;
+    lol_next          = lol_q;
+    integral_next     = integral;
+    coarse_next       = manual_coarse;
+    fine_next         = manual_fine;
+    prop_units        = 4'd1;
+    handover          = 1'b0;
+    detector_clear    = 1'b0;
+    detector_count    = 1'b0;
+    window_fresh      = 1'b0;
+    gear_wait_next    = gear_wait;
+    timer_next        = timer;
+    search_step_next  = search_step;
+    search_code_next  = search_code;
+    search_band_next  = search_band;
+    search_first_next = search_first;
+    count_next        = count_q;
+    moves_next        = moves;
+    move_window_next  = move_window;
+    clamp_low_kept    = clamp_low;
+    clamp_high_kept   = clamp_high;
+    loss_timer_next   = 17'd0;
 
     if (!ctrl_en) begin
       state_next  = STATE_OFF;
       locked_next = 1'b0;
+      lol_next    = 1'b0;
     end else if (!ctrl_auto) begin
       state_next  = STATE_MANUAL;
       locked_next = 1'b0;
+      lol_next    = 1'b0;
     end else begin
       case (state_q)
         STATE_OFF, STATE_MANUAL:
@@ -214,13 +375,70 @@ module pll_ctrl (
             state_next     = STATE_ACQUIRE;
             integral_next  = {manual_fine, 12'd0};
             detector_clear = 1'b1;
+            window_fresh   = 1'b1;
+            gear_wait_next = 7'd0;
+            timer_next     = 11'd0;
+            moves_next     = 2'd0;
+            move_window_next = 6'd0;
+            clamp_low_kept   = 7'd0;
+            clamp_high_kept  = 7'd0;
           end else begin
             state_next = STATE_START;
+            timer_next = 11'd0;
           end
+
+        STATE_START:
+          if (timer == 11'(START_CYCLES - 1)) begin
+            state_next       = STATE_SEARCH;
+            timer_next       = 11'd0;
+            search_step_next = 3'd0;
+            search_code_next = 6'd32;
+            coarse_next      = 6'd32;
+            fine_next        = 8'd128;
+          end else begin
+            timer_next = timer + 11'd1;
+          end
+
+        STATE_SEARCH: begin
+          coarse_next = search_code;
+          fine_next   = 8'd128;
+          timer_next  = timer + 11'd1;
+          if (search_step == 3'd7) begin
+            state_next       = STATE_ACQUIRE;
+            integral_next    = {8'd128, 12'd0};
+            detector_clear   = 1'b1;
+            window_fresh     = 1'b1;
+            gear_wait_next   = 7'd0;
+            timer_next       = 11'd0;
+            moves_next       = 2'd0;
+            move_window_next = 6'd0;
+            clamp_low_kept   = 7'd0;
+            clamp_high_kept  = 7'd0;
+          end else if (timer == 11'(SEARCH_READ)) begin
+            timer_next       = 11'd0;
+            search_step_next = search_step + 3'd1;
+            count_next       = d8_count;
+            if (search_step < 3'd5) begin
+              search_code_next = search_kept | (search_bit >> 1);
+            end else if (search_step == 3'd5) begin
+              search_band_next  = search_code;
+              search_first_next = d8_count;
+              search_code_next  = search_other;
+            end else begin
+              // the divider is reset for this one cycle and released on entry
+              search_code_next = search_nearer;
+              handover         = 1'b1;
+            end
+            coarse_next = search_code_next;
+          end
+        end
 
         STATE_ACQUIRE, STATE_TRACK: begin
           coarse_next = coarse_q;
           stage_next  = stage;
+          if (loss_timer != 17'd0 && loss_timer != 17'(RELOCK_CYCLES))
+            loss_timer_next = loss_timer + 17'd1;
+
           // The first decision after entry was taken while the divider was still in reset,
           // so that cycle is held like CTRL.hold.
           if (ctrl_hold || entry_q) begin
@@ -230,28 +448,90 @@ module pll_ctrl (
             integral_next = integral_filtered;
             fine_next     = integer_part;
             prop_units    = early ? centre_filtered + track_beta : centre_filtered - track_beta;
-          end else if (window_done && window_passed && following_beta != 5'd0) begin
-            stage_next     = stage + 2'd1;
-            integral_next  = integral_mean;
-            fine_next      = early ? integer_mean + {3'd0, following_beta}
-                                   : integer_mean - {3'd0, following_beta};
-            prop_units     = centre_mean;
-            detector_count = 1'b1;
-          end else if (window_done && window_passed) begin
-            state_next     = STATE_TRACK;
-            stage_next     = 2'd0;
-            locked_next    = 1'b1;
-            integral_next  = integral_mean;
-            fine_next      = integer_mean;
-            prop_units     = early ? centre_mean + track_beta : centre_mean - track_beta;
-            detector_count = 1'b1;
+            if (gear_wait != 7'd0) begin
+              gear_wait_next = gear_wait - 7'd1;
+            end else begin
+              detector_count = 1'b1;
+              if (window_done && !window_passed) begin
+                locked_next    = 1'b0;
+                lol_next       = 1'b1;
+                detector_clear = 1'b1;
+                if (loss_timer != 17'd0) begin
+                  state_next       = STATE_SEARCH;
+                  timer_next       = 11'd0;
+                  search_step_next = 3'd0;
+                  search_code_next = 6'd32;
+                  coarse_next      = 6'd32;
+                  fine_next        = 8'd128;
+                  prop_units       = 4'd1;
+                  loss_timer_next  = 17'd0;
+                end else begin
+                  state_next       = STATE_ACQUIRE;
+                  stage_next       = 2'd0;
+                  fine_next        = early ? integer_part + {3'd0, acq_beta}
+                                           : integer_part - {3'd0, acq_beta};
+                  prop_units       = centre_filtered;
+                  gear_wait_next   = 7'(GEAR_WAIT);
+                  timer_next       = 11'd0;
+                  move_window_next = 6'd0;
+                  clamp_low_kept   = 7'd0;
+                  clamp_high_kept  = 7'd0;
+                  loss_timer_next  = 17'd1;
+                end
+              end
+            end
           end else begin
-            integral_next  = integral_filtered;
-            fine_next      = early ? integer_part + {3'd0, stage_beta}
-                                   : integer_part - {3'd0, stage_beta};
-            prop_units     = centre_filtered;
-            detector_count = 1'b1;
+            timer_next       = timer + 11'd1;
+            move_window_next = move_window + 6'd1;
+            clamp_low_kept   = move_done ? 7'd0 : clamp_low_next;
+            clamp_high_kept  = move_done ? 7'd0 : clamp_high_next;
+            if (gear_wait != 7'd0) gear_wait_next = gear_wait - 7'd1;
+            else detector_count = 1'b1;
+
+            if (detector_count && window_done && window_passed && following_beta != 5'd0) begin
+              stage_next     = stage + 2'd1;
+              integral_next  = integral_mean;
+              fine_next      = early ? integer_mean + {3'd0, following_beta}
+                                     : integer_mean - {3'd0, following_beta};
+              prop_units     = centre_mean;
+            end else if (detector_count && window_done && window_passed) begin
+              state_next       = STATE_TRACK;
+              stage_next       = 2'd0;
+              locked_next      = 1'b1;
+              lol_next         = 1'b0;
+              integral_next    = integral_mean;
+              fine_next        = integer_mean;
+              prop_units       = early ? centre_mean + track_beta : centre_mean - track_beta;
+              detector_clear   = 1'b1;
+              gear_wait_next   = 7'(GEAR_WAIT);
+              moves_next       = 2'd0;
+              timer_next       = 11'd0;
+            end else if (timer == 11'(ACQUIRE_LIMIT - 1) || ((move_low || move_high) && move_failed))
+            begin
+              state_next  = STATE_FAIL;
+              stage_next  = 2'd0;
+              coarse_next = (timer == 11'(ACQUIRE_LIMIT - 1)) ? coarse_q : move_band;
+              fine_next   = 8'd128;
+            end else if (move_low || move_high) begin
+              stage_next     = 2'd0;
+              coarse_next    = move_band;
+              integral_next  = {8'd128, 12'd0};
+              fine_next      = 8'd128;
+              detector_clear = 1'b1;
+              gear_wait_next = 7'd0;
+              moves_next     = moves + 2'd1;
+            end else begin
+              integral_next  = integral_filtered;
+              fine_next      = early ? integer_part + {3'd0, stage_beta}
+                                     : integer_part - {3'd0, stage_beta};
+              prop_units     = centre_filtered;
+            end
           end
+        end
+
+        STATE_FAIL: begin
+          coarse_next = coarse_q;
+          fine_next   = 8'd128;
         end
 
         default: ;
@@ -259,11 +539,11 @@ module pll_ctrl (
     end
   end
 
-  // divider released in the filter states
+  // divider released while the search counts and in the filter states
   always_comb
     case (state_next)
-      STATE_ACQUIRE, STATE_TRACK: divider_run = 1'b1;
-      default:                    divider_run = 1'b0;
+      STATE_SEARCH, STATE_ACQUIRE, STATE_TRACK: divider_run = !handover;
+      default:                                  divider_run = 1'b0;
     endcase
 
   // The codes and the divider reset leave as the next state, so the register beside the banks
@@ -280,6 +560,7 @@ module pll_ctrl (
       state_q  <= STATE_OFF;
       stage    <= 2'd0;
       locked_q <= 1'b0;
+      lol_q    <= 1'b0;
       entry_q  <= 1'b0;
       integral <= {8'd128, 12'd0};
       coarse_q <= 6'd32;
@@ -288,10 +569,49 @@ module pll_ctrl (
       state_q  <= state_next;
       stage    <= stage_next;
       locked_q <= locked_next;
-      entry_q  <= state_next == STATE_ACQUIRE && state_q != STATE_ACQUIRE;
+      lol_q    <= lol_next;
+      entry_q  <= state_next == STATE_ACQUIRE && window_fresh;
       integral <= integral_next;
       coarse_q <= coarse_next;
       fine_q   <= fine_next;
+    end
+
+  // sequencer registers
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      timer        <= 11'd0;
+      search_step  <= 3'd0;
+      search_code  <= 6'd32;
+      search_band  <= 6'd32;
+      search_first <= 13'd0;
+      count_q      <= 13'd0;
+      gate_q       <= 1'b0;
+      moves        <= 2'd0;
+      move_window  <= 6'd0;
+      clamp_low    <= 7'd0;
+      clamp_high   <= 7'd0;
+      loss_timer   <= 17'd0;
+      gear_wait    <= 7'd0;
+      bias_en_q    <= 1'b0;
+      dco_en_q     <= 1'b0;
+    end else begin
+      timer        <= timer_next;
+      search_step  <= search_step_next;
+      search_code  <= search_code_next;
+      search_band  <= search_band_next;
+      search_first <= search_first_next;
+      count_q      <= count_next;
+      gate_q       <= state_next == STATE_SEARCH && timer_next >= 11'(SEARCH_SETTLE)
+                      && timer_next < 11'(SEARCH_SETTLE + SEARCH_WINDOW);
+      moves        <= moves_next;
+      move_window  <= move_window_next;
+      clamp_low    <= clamp_low_kept;
+      clamp_high   <= clamp_high_kept;
+      loss_timer   <= loss_timer_next;
+      gear_wait    <= gear_wait_next;
+      bias_en_q    <= state_next != STATE_OFF;
+      dco_en_q     <= state_next != STATE_OFF
+                      && (state_next != STATE_START || timer_next >= 11'(BIAS_CYCLES));
     end
 
   // lock detector
@@ -299,16 +619,20 @@ module pll_ctrl (
     if (!reset_n) begin
       window_count <= 16'd0;
       sign_sum     <= 17'sd0;
-      run_length   <= 5'd0;
+      run_length   <= 7'd0;
       run_too_long <= 1'b0;
       last_early   <= 1'b0;
       code_sum     <= 25'd0;
+      div_window   <= 16'd0;
+      first_window <= 1'b0;
     end else if (detector_clear) begin
       window_count <= 16'd0;
       sign_sum     <= 17'sd0;
-      run_length   <= 5'd0;
+      run_length   <= 7'd0;
       run_too_long <= 1'b0;
       code_sum     <= 25'd0;
+      div_window   <= 16'd0;
+      first_window <= window_fresh;
     end else if (detector_count) begin
       last_early <= early;
       run_length <= run_next;
@@ -317,17 +641,27 @@ module pll_ctrl (
         sign_sum     <= 17'sd0;
         run_too_long <= 1'b0;
         code_sum     <= 25'd0;
+        div_window   <= 16'd0;
+        first_window <= 1'b0;
       end else begin
         window_count <= window_count + 16'd1;
         sign_sum     <= sign_sum_next;
         run_too_long <= run_too_long_next;
         code_sum     <= code_sum_next;
+        div_window   <= div_total;
       end
     end
 
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) div_last <= 16'd0;
+    else div_last <= div_seen;
+
   assign locked   = locked_q;
-  assign cal_fail = 1'b0;
+  assign lol      = lol_q;
+  assign cal_fail = state_q == STATE_FAIL;
   assign state    = state_q;
+  assign bias_en  = bias_en_q;
+  assign dco_en   = dco_en_q;
 
   // register read
   always_comb
@@ -337,9 +671,9 @@ module pll_ctrl (
       ADDR_GEAR_TRK: reg_rdata = {9'd0, trk_beta, trk_alpha};
       ADDR_LOCK_CFG: reg_rdata = {6'd0, lock_threshold, lock_window};
       ADDR_MANUAL:   reg_rdata = {2'd0, manual_fine, manual_coarse};
-      ADDR_STATUS:   reg_rdata = {10'd0, state_q, cal_fail, 1'b0, locked_q};
+      ADDR_STATUS:   reg_rdata = {10'd0, state_q, cal_fail, lol_q, locked_q};
       ADDR_CODES:    reg_rdata = {2'd0, fine_q, coarse_q};
-      ADDR_COUNT:    reg_rdata = 16'd0;
+      ADDR_COUNT:    reg_rdata = {3'd0, count_q};
       default:       reg_rdata = 16'd0;
     endcase
 

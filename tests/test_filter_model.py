@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model.filter import (ACQUIRE, CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES, ONE, TRACK,
+from model.filter import (ACQUIRE, COUNT, CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES, ONE, TRACK,
                           LoopFilter, thermometer)
 from test_filter import FILES, expected_rows, normalise
 
@@ -16,7 +16,9 @@ SOURCE = Path(os.environ.get("PLL_CTRL_SOURCE", ROOT / "rtl" / "pll_ctrl.sv"))
 
 SEED = 5
 CYCLES = 10_000
-ROW_WORDS = 7
+ROW_WORDS = 12
+NAMES = ("cycle", "coarse", "fine", "prop", "div_rst_n", "state", "locked", "lol", "cal_fail",
+         "bias_en", "dco_en", "count")
 
 # register writes by cycle: address, data
 WRITES = {
@@ -37,7 +39,7 @@ WRITES = {
     4062: (0, 0x000f),  # hold in stage 1
     4070: (0, 0x0007),
     5000: (0, 0x0000),
-    5002: (3, 0x028b),  # window 2048 threshold 40
+    5002: (3, 0x0288),  # window 256 threshold 40
     5003: (1, 0x0093),  # alpha 3 beta 9, stages 9 and 2
     5004: (2, 0x0016),  # alpha 6 beta 1
     5005: (4, 148 << 6 | 12),
@@ -68,8 +70,9 @@ def stimulus():
     for cycle in range(CYCLES):
         target = TARGETS.get(cycle, target)
         write = WRITES.get(cycle)
-        lines.append((detector, write))
-        codes = model.step(detector)
+        divided = int(applied is not None and applied.div_rst_n)
+        lines.append((detector, write, 0, divided))
+        codes = model.step(detector, 0, divided)
         if write:
             model.write(*write)
 
@@ -85,9 +88,10 @@ def stimulus():
 
 def write_stimulus(path, lines):
     text = []
-    for early, write in lines:
+    for early, write, d8_edges, div_edges in lines:
         address, data = write if write else (0, 0)
-        text.append(f"{early} {int(write is not None)} {address} {data:04x}")
+        text.append(f"{early} {int(write is not None)} {address} {data:04x} {d8_edges} "
+                    f"{div_edges}")
     path.write_text("\n".join(text) + "\n")
 
 
@@ -114,22 +118,24 @@ def parse(text):
         if words[:1] == ["row"]:
             if len(words) != ROW_WORDS + 1:
                 raise ValueError(f"unparsed row: {line!r}")
-            cycle, coarse, fine, prop, div_rst_n, state, locked = words[1:]
-            rows.append((int(cycle), int(coarse), int(fine), int(prop, 16), int(div_rst_n),
-                         int(state), int(locked)))
+            values = [int(word, 16) if name == "prop" else int(word)
+                      for name, word in zip(NAMES, words[1:])]
+            rows.append(tuple(values))
     return rows
 
 
 def model_rows(lines):
     model = LoopFilter()
     rows, stages = [], []
-    for cycle, (early, write) in enumerate(lines):
-        codes = model.step(early)
+    for cycle, (early, write, d8_edges, div_edges) in enumerate(lines):
+        codes = model.step(early, d8_edges, div_edges)
         stages.append(model.stage)
         if write:
             model.write(*write)
         rows.append((cycle, codes.coarse, codes.fine, thermometer(codes.prop_units),
-                     int(codes.div_rst_n), codes.state, int(codes.locked)))
+                     int(codes.div_rst_n), codes.state, int(codes.locked), int(codes.lol),
+                     int(codes.cal_fail), int(codes.bias_en), int(codes.dco_en),
+                     model.read(COUNT)))
     return rows, stages
 
 
@@ -147,10 +153,9 @@ def runs(tmp_path_factory):
 def test_logic_matches_model_every_cycle(runs):
     _, logic, model, _ = runs
     assert len(logic) == CYCLES, f"{len(logic)} rows from the logic, {CYCLES} expected"
-    names = ("cycle", "coarse", "fine", "prop", "div_rst_n", "state", "locked")
     for got, want in zip(logic, model):
         if got != want:
-            differences = {name: (a, b) for name, a, b in zip(names, got, want) if a != b}
+            differences = {name: (a, b) for name, a, b in zip(NAMES, got, want) if a != b}
             pytest.fail(f"cycle {want[0]}: logic against model {differences}")
 
 
@@ -159,9 +164,15 @@ def test_sequence_covers_stages_gears_hold_and_signs(runs):
     states = [row[5] for row in model]
     changes = [cycle for cycle in range(1, CYCLES)
                if states[cycle - 1] == ACQUIRE and states[cycle] == TRACK]
-    assert len(changes) == 3, changes
-    assert 104 < changes[0] < 3000 and 4070 < changes[1] < 5000, changes
-    assert 8100 < changes[2] < 9500, changes
+    assert len(changes) == 5, changes
+    assert 104 < changes[0] < 3000 and 3150 < changes[1] < 4000, changes
+    assert 4070 < changes[2] < 5000 and 5060 < changes[3] < 8000, changes
+    assert 8100 < changes[4] < 9500, changes
+
+    # the phase wanders while a hold freezes the codes, and tracking loses lock after it
+    losses = [cycle for cycle in range(1, CYCLES) if model[cycle][7] and not model[cycle - 1][7]]
+    assert len(losses) == 2 and 3150 < losses[0] < changes[1] and 8100 < losses[1] < changes[4]
+    assert all(states[cycle] == ACQUIRE for cycle in losses), losses
 
     steps = [(cycle, stages[cycle]) for cycle in range(1, CYCLES)
              if states[cycle] == ACQUIRE and stages[cycle] == stages[cycle - 1] + 1]
@@ -175,7 +186,7 @@ def test_sequence_covers_stages_gears_hold_and_signs(runs):
             if lines[cycle][1] is None and any(start < cycle <= stop for start, stop in HOLDS)}
     assert held == {(ACQUIRE, 0), (ACQUIRE, 1), (TRACK, 0)}, held
 
-    decisions = [early for early, _ in lines]
+    decisions = [line[0] for line in lines]
     tracking = [lines[cycle][0] for cycle in range(CYCLES) if states[cycle - 1] == TRACK]
     assert 0.3 < sum(decisions) / CYCLES < 0.7
     assert 0.3 < sum(tracking) / len(tracking) < 0.7
@@ -251,14 +262,14 @@ def test_missing_stimulus_fails(tmp_path):
 
 def test_garbled_stimulus_fails(tmp_path):
     path = tmp_path / "stimulus.txt"
-    path.write_text("0 0 0 0000\n1 0 x 0000\n")
+    path.write_text("0 0 0 0000 0 0\n1 0 x 0000 0 0\n")
     result = simulate(tmp_path, path)
     assert result.returncode != 0
 
 
 def test_short_stimulus_line_fails(tmp_path):
     path = tmp_path / "stimulus.txt"
-    path.write_text("0 0 0 0000\n1 0\n")
+    path.write_text("0 0 0 0000 0 0\n1 0 0 0000 4\n")
     result = simulate(tmp_path, path)
     assert result.returncode != 0
 

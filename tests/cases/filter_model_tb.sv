@@ -5,6 +5,8 @@ module filter_model_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        early = 1'b0;
+  logic        d8 = 1'b0;
+  logic        div_out = 1'b0;
   logic [2:0]  reg_addr = 3'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
@@ -16,16 +18,17 @@ module filter_model_tb;
   wire         locked;
   wire         cal_fail;
   wire  [2:0]  state;
+  wire         lol, bias_en, dco_en;
 
   pll_ctrl dut (
-      .clk(clk), .rst_n(rst_n), .early(early), .d8(1'b0), .div_out(1'b0),
+      .clk(clk), .rst_n(rst_n), .early(early), .d8(d8), .div_out(div_out),
       .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
       .coarse(coarse), .fine(fine), .prop(prop), .div_rst_n(div_rst_n), .locked(locked),
-      .cal_fail(cal_fail), .state(state));
+      .cal_fail(cal_fail), .state(state), .lol(lol), .bias_en(bias_en), .dco_en(dco_en));
 
   always #5 clk = ~clk;
 
-  integer      stimulus, scanned, cycle, sign, write, address;
+  integer      stimulus, scanned, cycle, sign, write, address, d8_edges, div_edges;
   logic [15:0] data;
   string       path;
   logic [5:0]  coarse_next;
@@ -45,28 +48,52 @@ module filter_model_tb;
     rst_n = 1'b1;
     repeat (3) @(posedge clk);
 
-    // one line a cycle: decision, write enable, address, data
+    // One line a cycle: decision, write enable, address, data, then the d8 and div_out edges
+    // that come before the edge reading the line. The edges are placed in the half cycle
+    // before that edge, clear of both clock edges, so the synchronisers read them exactly.
     cycle = 0;
     while (!$feof(stimulus)) begin
-      scanned = $fscanf(stimulus, " %d %d %d %h", sign, write, address, data);
-      if (scanned == 4) begin
+      scanned = $fscanf(stimulus, " %d %d %d %h %d %d", sign, write, address, data, d8_edges,
+                        div_edges);
+      if (scanned == 6) begin
         if ($isunknown({sign, write, address, data}) || sign < 0 || sign > 1 || write < 0
             || write > 1 || address < 0 || address > 7)
           $fatal(1, "bad stimulus line %0d", cycle);
+        if ($isunknown({d8_edges, div_edges}) || d8_edges < 0 || d8_edges > 8 || div_edges < 0
+            || div_edges > 1)
+          $fatal(1, "bad edge counts on stimulus line %0d", cycle);
         @(negedge clk);
         early     = sign[0];
         reg_we    = write[0];
         reg_addr  = address[2:0];
         reg_wdata = data;
-        #4;
+        #0.2;
+        if (div_edges == 1) begin
+          div_out = 1'b1;
+          #0.2;
+          div_out = 1'b0;
+        end else begin
+          #0.2;
+        end
+        for (int i = 0; i < 8; i++)
+          if (i < d8_edges) begin
+            #0.2 d8 = 1'b1;
+            #0.2 d8 = 1'b0;
+          end else begin
+            #0.4;
+          end
+        #0.4;
         coarse_next    = coarse;
         fine_next      = fine;
         prop_next      = prop;
         div_rst_n_next = div_rst_n;
         @(posedge clk);
         #1;
-        $display("row %0d %0d %0d %h %b %0d %b", cycle, coarse_next, fine_next, prop_next,
-                 div_rst_n_next, state, locked);
+        reg_addr = 3'd7;
+        #0.1;
+        $display("row %0d %0d %0d %h %b %0d %b %b %b %b %b %0d", cycle, coarse_next, fine_next,
+                 prop_next, div_rst_n_next, state, locked, lol, cal_fail, bias_en, dco_en,
+                 reg_rdata[12:0]);
         cycle++;
       end else if (scanned > 0 || !$feof(stimulus)) begin
         $fatal(1, "unreadable stimulus after line %0d", cycle);

@@ -5,6 +5,7 @@ module filter_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        early = 1'b0;
+  logic        div_out = 1'b0;
   logic [2:0]  reg_addr = 3'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
@@ -16,12 +17,13 @@ module filter_tb;
   wire         locked;
   wire         cal_fail;
   wire  [2:0]  state;
+  wire         lol, bias_en, dco_en;
 
   pll_ctrl dut (
-      .clk(clk), .rst_n(rst_n), .early(early), .d8(1'b0), .div_out(1'b0),
+      .clk(clk), .rst_n(rst_n), .early(early), .d8(1'b0), .div_out(div_out),
       .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
       .coarse(coarse), .fine(fine), .prop(prop), .div_rst_n(div_rst_n), .locked(locked),
-      .cal_fail(cal_fail), .state(state));
+      .cal_fail(cal_fail), .state(state), .lol(lol), .bias_en(bias_en), .dco_en(dco_en));
 
   always #5 clk = ~clk;
 
@@ -37,6 +39,13 @@ module filter_tb;
     bank_prop      <= prop;
     bank_div_rst_n <= div_rst_n;
   end
+
+  // divided clock, one edge a cycle in the middle of it while the divider runs
+  always @(negedge clk)
+    if (bank_div_rst_n) begin
+      #1 div_out = 1'b1;
+      #1 div_out = 1'b0;
+    end
 
   integer failures = 0;
   integer unknown_bits = 0;
