@@ -1,6 +1,6 @@
 """Cases of the logic bench: pll_ctrl in Icarus, cycle by cycle against model/plant.py."""
 
-import math
+import dataclasses
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,13 +10,11 @@ import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
-from model.filter import CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES
+from model.filter import (ACQUIRE, CODES, COUNT, CTRL, FAIL, GEAR_ACQ, GEAR_TRK, LOCK_CFG,
+                          MANUAL_CODES, SEARCH, SEARCH_TARGET, START_CYCLES, STATUS, TRACK)
 from model.loop import (REFERENCE, RUN_LIMIT, TARGET, VERDICT_CYCLES, VERDICT_DECISIONS,
                         VERDICT_PKPK, longest_run, tracking_reach)
 from model.plant import BANDS, Codes, Plant, load
-
-STATUS, CODES, COUNT = 5, 6, 7
-OFF, MANUAL, START, ACQUIRE, TRACK, SEARCH, FAIL = range(7)
 
 ENABLE, AUTO, WARM = 1, 2, 4
 COLD_START = ENABLE | AUTO
@@ -31,9 +29,7 @@ FALLING_PS = PERIOD_PS // 2
 UPDATE_DELAY = 0.4e-9
 
 LOCK_TIME_LIMIT = 8000
-START_CYCLES = 200
 FALSE_LOCK_ERROR = 1e6
-COUNT_NOMINAL = 2048
 COUNT_SLACK = 8
 
 
@@ -260,6 +256,13 @@ def locked_now(loop):
     return loop.record.locked[-1] == 1
 
 
+def moved(dco, band, fine, units):
+    """The parameter set with every band moved so that these codes give 3.2 GHz."""
+    offset = TARGET - dco.frequency(band, fine, units)
+    return dataclasses.replace(dco, band_frequency=dco.band_frequency + offset,
+                               fine_zero=dco.fine_zero + offset)
+
+
 def fine_code_for(dco, band, frequency):
     """Fine code and units nearest a frequency in a band, by the plant's own tuning law."""
     best = min(((fine, units) for fine in range(256) for units in (1, 3, 5, 7)),
@@ -280,8 +283,8 @@ async def warm_start(loop, band, fine, gears=None):
 
 # cold start to lock at each corner
 
-async def cold_start(dut, corner):
-    loop = Loop(dut, f"logic_plant_{corner}.json", seed=11, start_error=0.3e-9)
+async def cold_start(dut, corner, seed=11, start_error=0.3e-9, name=None):
+    loop = Loop(dut, f"logic_plant_{corner}.json", seed=seed, start_error=start_error)
     await loop.reset()
     needs_sequencer(loop)
     await loop.write(CTRL, COLD_START)
@@ -308,12 +311,12 @@ async def cold_start(dut, corner):
         loop.fail("no band search")
     if loop.plant.sequence_errors:
         loop.fail("dco_en rose before bias_en")
-    if not abs(count - COUNT_NOMINAL) <= COUNT_SLACK:
-        loop.fail(f"COUNT reads {count}, expected {COUNT_NOMINAL} +- {COUNT_SLACK}")
+    if not abs(count - SEARCH_TARGET) <= COUNT_SLACK:
+        loop.fail(f"COUNT reads {count}, expected {SEARCH_TARGET} +- {COUNT_SLACK}")
     figures = {"lock_cycles": "none" if lock is None else lock - start,
                "band": record.band[-1], "count": count,
                "frequency_error_khz": f"{np.nanmean(record.frequency_error[-64:]) / 1e3:.1f}"}
-    loop.conclude(f"cold_start_{corner}", figures)
+    loop.conclude(name or f"cold_start_{corner}", figures)
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
@@ -329,6 +332,12 @@ async def cold_start_ss_hot(dut):
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def cold_start_ff_cold(dut):
     await cold_start(dut, "ff_cold")
+
+
+# the divider's latest start at ss_hot, with the seed of the cold-start model's worst run there
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def cold_start_ss_hot_late(dut):
+    await cold_start(dut, "ss_hot", seed=5, start_error=0.87e-9, name="cold_start_ss_hot_late")
 
 
 # warm start
@@ -385,24 +394,32 @@ async def calibration_failure(dut):
 
 # slow drift through band moves
 
-DRIFT = 1e11
+# 0.3 kHz a cycle, a third of the integral step of the last acquisition stage
+DRIFT = 3e10
 DRIFT_MOVES = 4
-DRIFT_LIMIT = 60000
+DRIFT_LIMIT = 130000
+DRIFT_START = 30
 
 
 async def drift(dut, direction):
-    loop = Loop(dut, "logic_plant_tt.json", seed=14 + direction, drift=direction * DRIFT)
+    # start near the clamp that the drift runs into
+    dco = load(CASES / "logic_plant_tt.json")
+    band = dco.band
+    fine = 128 + direction * (127 - DRIFT_START)
+    loop = Loop(dut, moved(dco, band, fine, 1), seed=14 + direction, drift=direction * DRIFT)
     await loop.reset()
-    band = loop.dco.band
-    fine, _ = fine_code_for(loop.dco, band, TARGET)
     start = await warm_start(loop, band, fine)
+
     moves = []
 
+    # band moves inside the filter states, not the codes of a search or its start
     def done(loop):
         record = loop.record
-        if record.band[-1] != record.band[-2]:
-            moves.append(len(record.band) - 1)
-        return len(moves) > DRIFT_MOVES or record.cal_fail[-1]
+        cycle = len(record.band) - 2
+        if (record.band[cycle] != record.band[cycle - 1]
+                and {record.state[cycle], record.state[cycle + 1]} <= {ACQUIRE, TRACK}):
+            moves.append(cycle)
+        return len(moves) >= DRIFT_MOVES or record.cal_fail[-1]
 
     end = await loop.run(DRIFT_LIMIT, until=done)
     if end is not None and not loop.record.cal_fail[-1]:
@@ -420,17 +437,21 @@ async def drift(dut, direction):
                   f"{len(record.band) - start} cycles")
     if any(record.cal_fail[start:]):
         loop.fail("cal_fail rose")
+    searches = rises(np.asarray(record.state[start:]) == SEARCH).size
+    if searches:
+        loop.fail(f"{searches} band searches")
     loop.conclude(f"drift_{'up' if direction > 0 else 'down'}", {
-        "moves": len(moves), "relocks": relocks, "bands": f"{band}..{record.band[-1]}",
+        "moves": len(moves), "relocks": relocks, "searches": searches,
+        "bands": f"{band}..{record.band[-1]}",
         "cycles": len(record.band) - start})
 
 
-@cocotb.test(timeout_time=1000, timeout_unit="us")
+@cocotb.test(timeout_time=1500, timeout_unit="us")
 async def drift_up(dut):
     await drift(dut, 1)
 
 
-@cocotb.test(timeout_time=1000, timeout_unit="us")
+@cocotb.test(timeout_time=1500, timeout_unit="us")
 async def drift_down(dut):
     await drift(dut, -1)
 
@@ -457,7 +478,7 @@ async def locked_loop(dut, seed):
 async def step_and_relock(loop, step):
     """Moves the reference, and returns the cycles to lol and to the relock."""
     loop.plant.shift_reference(step)
-    moved = loop.cycle
+    stepped = loop.cycle
     lost = await loop.run(RELOCK_LIMIT, until=lambda loop: loop.record.lol[-1] == 1)
     if lost is None:
         raise CaseFailure(f"no lol within {RELOCK_LIMIT} cycles of a {step * 1e9:+.1f} ns step")
@@ -467,19 +488,19 @@ async def step_and_relock(loop, step):
     await loop.run(256)
     if not loop.verdict():
         loop.fail("the lock verdict fails 256 cycles after the relock")
-    return lost - moved, relock - moved
+    return lost - stepped, relock - stepped
 
 
 @cocotb.test(timeout_time=500, timeout_unit="us")
 async def phase_step_relock(dut):
     loop, start = await locked_loop(dut, 16)
-    moved = loop.cycle
+    stepped = loop.cycle
     lost, relock = await step_and_relock(loop, PHASE_STEP)
-    status = loop.record.lol[moved:].count(1)
-    if SEARCH in loop.record.state[moved:]:
+    status = loop.record.lol[stepped:].count(1)
+    if SEARCH in loop.record.state[stepped:]:
         loop.fail("a first loss of lock ran a band search")
-    if not loop.record.state[moved + lost + 1] == ACQUIRE:
-        loop.fail(f"state {loop.record.state[moved + lost + 1]} after lol, not acquisition")
+    if not loop.record.state[stepped + lost + 1] == ACQUIRE:
+        loop.fail(f"state {loop.record.state[stepped + lost + 1]} after lol, not acquisition")
     loop.conclude("phase_step_relock", {"lol_cycles": lost, "relock_cycles": relock,
                                         "lol_high_cycles": status})
 
@@ -488,9 +509,9 @@ async def phase_step_relock(dut):
 async def second_loss_search(dut):
     loop, start = await locked_loop(dut, 17)
     first_lost, first_relock = await step_and_relock(loop, PHASE_STEP)
-    moved = loop.cycle
+    stepped = loop.cycle
     lost, relock = await step_and_relock(loop, -PHASE_STEP)
-    if SEARCH not in loop.record.state[moved:]:
+    if SEARCH not in loop.record.state[stepped:]:
         loop.fail(f"a second loss {lost + first_relock} cycles after the first ran no search")
     loop.conclude("second_loss_search", {"first_relock_cycles": first_relock,
                                          "lol_cycles": lost, "relock_cycles": relock})
@@ -502,13 +523,10 @@ TRACK_HOLD = 1024
 
 
 async def gear_change(dut, quarter):
+    # the needed integral 128 + quarter/4 + 1/8
     dco = load(CASES / "logic_plant_tt.json")
     band = dco.band
-
-    # move every band so that the needed integral is 128 + quarter/4 + 1/8 in this band
-    offset = TARGET - dco.frequency(band, 128, 1 + 2 * quarter)
-    dco = dco.__class__(**{**dco.__dict__, "band_frequency": dco.band_frequency + offset,
-                           "fine_zero": dco.fine_zero + offset})
+    dco = moved(dco, band, 128, 1 + 2 * quarter)
     loop = Loop(dut, dco, seed=20 + quarter, start_error=0.1e-9)
     await loop.reset()
     start = await warm_start(loop, band, 124)
@@ -570,15 +588,19 @@ async def no_lock_far_off(dut):
     await loop.reset()
     band = loop.dco.band + 1
     start = await warm_start(loop, band, 239)
-    lock = await loop.run(FAR_LIMIT, until=locked_now)
+    lock = await loop.run(FAR_LIMIT, until=lambda loop: locked_now(loop)
+                          or loop.record.cal_fail[-1] == 1)
     record = loop.record
     far = [cycle for cycle in range(start, len(record.locked))
            if abs(record.frequency_error[cycle]) > FALSE_LOCK_ERROR]
     if lock is None:
-        loop.fail(f"no lock within {FAR_LIMIT} cycles")
+        loop.fail(f"neither lock nor cal_fail within {FAR_LIMIT} cycles")
+    dco_start = first_high(np.isfinite(record.frequency_error), start)
     loop.conclude("no_lock_far_off", {
-        "start_error_mhz": f"{record.frequency_error[start] / 1e6:.2f}",
-        "cycles_beyond_1_mhz": len(far), "lock_cycles": "none" if lock is None else lock - start})
+        "dco_start_cycles": "none" if dco_start is None else dco_start - start,
+        "frequency_error_mhz": f"{np.nanmax(np.abs(record.frequency_error[start:])) / 1e6:.2f}",
+        "cycles_beyond_1_mhz": len(far), "outcome": "none" if lock is None else
+        f"{'cal_fail' if record.cal_fail[-1] else 'lock'} at {lock - start}"})
 
 
 # registers

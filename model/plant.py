@@ -277,8 +277,8 @@ class Plant:
             self.toggle_time, self.toggle_cycles = time, D8_HALF
             self.d8 = int(self.toggle % 2 == 0)
             level = None
-            if self.toggle % 4 == 0:
-                level = int(self.toggle % 8 == 0)
+            if self.toggle % 4 == 0 and int(self.toggle % 8 == 0) != self.div_out:
+                level = 1 - self.div_out
                 self.set_div_out(time, level)
             found.append(Edge(time, self.d8, level))
             self.toggle += 1
