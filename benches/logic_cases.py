@@ -10,9 +10,10 @@ import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
+from model.coldstart import cold_start as cold_start_model
 from model.filter import (ACQUIRE, CODES, COUNT, CTRL, FAIL, GEAR_ACQ, GEAR_TRK, LOCK_CFG,
                           MANUAL_CODES, SEARCH, SEARCH_TARGET, START_CYCLES, STATUS, TRACK)
-from model.loop import (REFERENCE, RUN_LIMIT, TARGET, VERDICT_CYCLES, VERDICT_DECISIONS,
+from model.loop import (REFERENCE, TARGET, VERDICT_CYCLES, VERDICT_DECISIONS,
                         VERDICT_PKPK, longest_run, tracking_reach)
 from model.plant import BANDS, Codes, Plant, load
 
@@ -29,6 +30,11 @@ FALLING_PS = PERIOD_PS // 2
 UPDATE_DELAY = 0.4e-9
 
 LOCK_TIME_LIMIT = 8000
+
+# the model's release edge is two edges after the CTRL write that the cases count from, and
+# its flag is the register after an edge where the bench reads it before the next one
+FLAG_OFFSET = 2
+MODEL_SLACK = 32
 FALSE_LOCK_ERROR = 1e6
 COUNT_SLACK = 8
 
@@ -80,18 +86,12 @@ class Loop:
     def __init__(self, dut, parameters, **plant_options):
         self.dut = dut
         self.dco = load(CASES / parameters) if isinstance(parameters, str) else parameters
-        self.sequencer = hasattr(dut, "dco_en") and hasattr(dut, "bias_en")
-        if not self.sequencer:
-            # without the sequencer outputs the bias and DCO are on from the first cycle
-            plant_options.update(bias_settle=0.0, dco_start=0.0)
         self.plant = Plant(self.dco, **plant_options)
         self.cycle = 0
         self.now_ps = 0
         self.base_ps = 0
-        self.decision = 1
         self.record = Record()
         self.failures = []
-        self.has_lol = hasattr(dut, "lol")
         self.last_locked = 0
 
     def fail(self, text):
@@ -125,19 +125,17 @@ class Loop:
         units = units_of(prop)
         if units is None:
             raise CaseFailure(f"prop {prop:08b} is not a thermometer word")
-        if self.sequencer:
-            bias_en, dco_en = value_of(dut.bias_en, "bias_en"), value_of(dut.dco_en, "dco_en")
-        else:
-            bias_en = dco_en = 1
         return Codes(value_of(dut.coarse, "coarse"), value_of(dut.fine, "fine"), units,
-                     bool(value_of(dut.div_rst_n, "div_rst_n")), bool(bias_en), bool(dco_en))
+                     bool(value_of(dut.div_rst_n, "div_rst_n")),
+                     bool(value_of(dut.bias_en, "bias_en")), bool(value_of(dut.dco_en, "dco_en")))
 
     async def step(self, write=None, read=None):
         """One reference cycle from 1 ns before edge n to 1 ns before edge n + 1."""
         dut = self.dut
         n = self.cycle
         edge = n * REFERENCE
-        if self.now_ps != n * PERIOD_PS or round(get_sim_time(unit="ps")) != self.base_ps + self.now_ps:
+        now = round(get_sim_time(unit="ps"))
+        if self.now_ps != n * PERIOD_PS or now != self.base_ps + self.now_ps:
             raise RuntimeError("the bench lost its cycle")
         if read is not None:
             dut.reg_addr.value = read
@@ -148,7 +146,7 @@ class Loop:
         data = value_of(dut.reg_rdata, "reg_rdata") if read is not None else None
         locked = value_of(dut.locked, "locked")
         state = value_of(dut.state, "state")
-        lol = value_of(dut.lol, "lol") if self.has_lol else 0
+        lol = value_of(dut.lol, "lol")
         cal_fail = value_of(dut.cal_fail, "cal_fail")
         codes = self.outputs() if dut.rst_n.value else Codes(32, 128, 1, False, False, False)
         self.plant.apply(edge + UPDATE_DELAY, codes)
@@ -178,7 +176,6 @@ class Loop:
                 self.fail(f"locked rose {frequency_error / 1e6:.2f} MHz off")
         self.last_locked = locked
 
-        # inputs of the cycle in time order
         # inputs of the cycle in time order, in ps after the sample before edge 0
         rising = n * PERIOD_PS + SAMPLE_PS
         falling = rising + FALLING_PS
@@ -237,11 +234,6 @@ class Loop:
             raise CaseFailure("; ".join(self.failures[:5]))
 
 
-def needs_sequencer(loop):
-    if not loop.sequencer or not loop.has_lol:
-        raise CaseFailure("the logic has no bias_en, dco_en or lol output")
-
-
 def rises(values):
     values = np.asarray(values)
     return np.flatnonzero((values[1:] != 0) & (values[:-1] == 0)) + 1
@@ -286,7 +278,6 @@ async def warm_start(loop, band, fine, gears=None):
 async def cold_start(dut, corner, seed=11, start_error=0.3e-9, name=None):
     loop = Loop(dut, f"logic_plant_{corner}.json", seed=seed, start_error=start_error)
     await loop.reset()
-    needs_sequencer(loop)
     await loop.write(CTRL, COLD_START)
     start = loop.cycle - 1
     lock = await loop.run(LOCK_TIME_LIMIT, until=locked_now)
@@ -313,7 +304,19 @@ async def cold_start(dut, corner, seed=11, start_error=0.3e-9, name=None):
         loop.fail("dco_en rose before bias_en")
     if not abs(count - SEARCH_TARGET) <= COUNT_SLACK:
         loop.fail(f"COUNT reads {count}, expected {SEARCH_TARGET} +- {COUNT_SLACK}")
+
+    # The cold-start model runs the bit-true mirror on the same plant and seed. Its lock flag
+    # may differ by one lock window, where a divided edge falls in a synchroniser's aperture.
+    model = cold_start_model(loop.dco, start_error, seed)
+    flags = np.flatnonzero(model.locked)
+    model_lock = int(flags[0]) - model.release + FLAG_OFFSET if flags.size else None
+    if (model_lock is None) != (lock is None) or (
+            lock is not None and abs(model_lock - (lock - start)) > MODEL_SLACK):
+        loop.fail(f"the cold-start model locks at {model_lock}, the logic at "
+                  f"{None if lock is None else lock - start}")
+
     figures = {"lock_cycles": "none" if lock is None else lock - start,
+               "model_lock_cycles": "none" if model_lock is None else model_lock,
                "band": record.band[-1], "count": count,
                "frequency_error_khz": f"{np.nanmean(record.frequency_error[-64:]) / 1e3:.1f}"}
     loop.conclude(name or f"cold_start_{corner}", figures)
@@ -372,7 +375,6 @@ async def warm_start_tt(dut):
 async def calibration_failure(dut):
     loop = Loop(dut, "logic_plant_high.json", seed=13)
     await loop.reset()
-    needs_sequencer(loop)
     await loop.write(CTRL, COLD_START)
     start = loop.cycle - 1
     fail = await loop.run(LOCK_TIME_LIMIT, until=lambda loop: loop.record.cal_fail[-1] == 1)
@@ -419,10 +421,11 @@ async def drift(dut, direction):
         if (record.band[cycle] != record.band[cycle - 1]
                 and {record.state[cycle], record.state[cycle + 1]} <= {ACQUIRE, TRACK}):
             moves.append(cycle)
-        return len(moves) >= DRIFT_MOVES or record.cal_fail[-1]
+        return len(moves) >= DRIFT_MOVES or record.cal_fail[-1] or record.state[-1] == SEARCH
 
+    # a search fails the case, so the run stops there
     end = await loop.run(DRIFT_LIMIT, until=done)
-    if end is not None and not loop.record.cal_fail[-1]:
+    if end is not None and len(moves) >= DRIFT_MOVES:
         await loop.run(LOCK_TIME_LIMIT, until=locked_now)
     record = loop.record
 
@@ -465,7 +468,6 @@ RELOCK_LIMIT = 6000
 async def locked_loop(dut, seed):
     loop = Loop(dut, "logic_plant_tt.json", seed=seed, start_error=0.2e-9)
     await loop.reset()
-    needs_sequencer(loop)
     band = loop.dco.band
     fine, _ = fine_code_for(loop.dco, band, TARGET - 200e3)
     start = await warm_start(loop, band, fine)
