@@ -262,10 +262,11 @@ def fine_code_for(dco, band, frequency):
     return best
 
 
-async def warm_start(loop, band, fine, gears=None):
-    for address, data in (gears or {}).items():
-        await loop.write(address, data)
+async def warm_start(loop, band, fine):
+    """Manual codes with the DCO started, then the change to automatic codes."""
     await loop.write(MANUAL_CODES, band | fine << 6)
+    await loop.write(CTRL, ENABLE)
+    await loop.run(START_CYCLES)
     await loop.write(CTRL, WARM_START)
 
     # the register beside the banks takes the warm-start codes on the edge after CTRL

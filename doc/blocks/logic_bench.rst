@@ -1,0 +1,249 @@
+Logic bench
+===========
+
+The ``logic`` bench of ``signoff/pll.toml`` runs ``rtl/pll_ctrl.sv`` in Icarus Verilog 13 under
+cocotb and closes its loops around a continuous-time model of the DCO, the divider and the
+detector (``model/plant.py``). Every case checks itself against a stated rule. The bench also
+runs an Icarus reset test, and ``model/coldstart.py`` gives the lock time of a cold start from
+the same plant with the bit-true Python mirror of the logic (``model/filter.py``). Everything
+here is a model. No transistor, schematic or layout is simulated.
+
+Plant
+-----
+
+The DCO frequency is taken from a parameter set with the keys that the ``blocks`` bench writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Key
+     - Meaning
+   * - ``band_frequency_hz``
+     - the 64 band frequencies at fine code 128 with no proportional unit on, falling from
+       band 0 to band 63
+   * - ``band``
+     - the band in which the fine weights and the unit were measured
+   * - ``fine_zero_hz``
+     - frequency at fine code 0 in that band
+   * - ``fine_weights_hz``
+     - the frequency drop of each of the 8 fine bits set alone from code 0
+   * - ``unit_step_hz``
+     - frequency drop of one proportional unit
+   * - ``balance_s``, ``sigma_s``
+     - the detector's balance point and its rms noise
+
+In band b the frequency is f_b + s_b·(c(fine) − c(128) − units·unit_step), where c is the fine
+curve built from the weights (``model.tuning.fine_curve``) and s_b = (f_b / f_band)³, because a
+fixed capacitance step moves the frequency in proportion to f³. The fine curve at code 128 must
+agree with ``band_frequency_hz`` within half a band step, and a set that is incomplete, not
+finite, out of order or inconsistent is refused.
+
+The DCO runs only with ``bias_en`` and ``dco_en`` high. It starts 0.5 µs after ``dco_en`` rises,
+and not before ``bias_en`` has been high for 1 µs. A ``dco_en`` rise before ``bias_en`` is
+counted as a sequence error. The codes reach the tank 0.4 ns after the reference edge at which
+the code register takes them, and the phase is accumulated across every update with
+``model.loop.divided_edge``. The divider is held with ``div_out`` high and ``d8`` low while
+``div_rst_n`` is low. Released, it counts DCO cycles so that its first ``div_out`` rise lands
+``start_error`` past the balance point of the next reference edge at 3.2 GHz, and ``d8`` toggles
+every 4 DCO cycles in step with it. The detector samples ``div_out`` at the reference edge plus
+the balance point plus seeded Gaussian noise, so it reads 1 (early) when the divided edge came
+first. A reference phase step shifts that instant, and a drift adds a frequency proportional to
+time.
+
+The parameter sets of the cases are in ``tests/cases/logic_plant_*.json``. They are typed-in
+figures in the range of the ``dco`` bench's schematic figures at tt, ss_hot and ff_cold
+(``tests/cases/logic_plant.md``), and ``logic_plant_high.json`` has every band above 3.2 GHz.
+
+Testbench
+---------
+
+Each cycle the testbench reads the logic's outputs 1 ns before rising edge n, which is what the
+code register beside the banks takes on that edge, and applies them to the plant at edge n plus
+0.4 ns. It drives ``d8`` and ``div_out`` as clocks at the plant's edge times (rounded to 1 ps)
+and puts the detector's decision of edge n on ``early`` at the falling edge that follows, as the
+kit capture flop does, so the logic reads it on edge n + 1. Register writes are driven at a
+falling edge and taken on the next rising edge. Each case resets the logic and counts its own
+cycles, and every limit is a number of reference cycles. A cocotb time-out in simulated time
+stands behind each case.
+
+Every case checks, on every cycle, that ``locked`` never rises while the DCO is more than 1 MHz
+from 3.2 GHz. The lock verdict used below is that of ``model/loop.py``: over the last 32 cycles
+both decisions at least 8 times each and the divided edge error within 40 ps peak to peak.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Pass rule
+   * - ``cold_start_tt``, ``cold_start_ss_hot``, ``cold_start_ff_cold``
+     - enable and automatic codes from reset, start error 0.3 ns. ``bias_en`` rises before
+       ``dco_en``, the divider runs from at least 200 cycles after the enable, a band search
+       runs, ``locked`` rises within 8000 cycles (80 µs) of the enable, the lock verdict holds
+       256 cycles later, COUNT reads 2048 ± 8, and the lock flag of the cold-start model on the
+       same plant and seed comes within 32 cycles (one lock window) of the logic's
+   * - ``cold_start_ss_hot_late``
+     - as above at ss_hot with the latest start error of the divider reset (0.87 ns), with the
+       seed of the cold-start model's worst run there
+   * - ``warm_start_tt``
+     - MANUAL set 0.3 MHz from the target, manual codes for 200 cycles, then automatic codes
+       with ``warm``. The warm-start edge applies the MANUAL codes with one unit, lock within
+       3000 cycles, the verdict 256 cycles later, and no search
+   * - ``calibration_failure``
+     - no band reaches 3.2 GHz. ``cal_fail`` rises within 8000 cycles, ``locked`` never rises,
+       the state is fail with STATUS bit 2 set, and the codes are band 63 at fine 128
+   * - ``drift_up``, ``drift_down``
+     - warm start 30 LSB from the clamp that a drift of ±30 MHz/ms runs into, within 130,000
+       cycles. At least 4 band moves in the filter states, each by one band the way the drift
+       needs, ``locked`` rising again after each, no ``cal_fail`` and no band search
+   * - ``phase_step_relock``
+     - locked, then a 2 ns step of the reference phase. ``lol`` rises within 6000 cycles, the
+       next state is acquisition, no search, lock again and the verdict 256 cycles later
+   * - ``second_loss_search``
+     - as above, then a −2 ns step after the relock, well within 1 ms. A band search runs and
+       the loop locks again with the verdict
+   * - ``gear_change_quarter0`` to ``3``
+     - the plant moved so that the needed integral is 128 + q/4 + 1/8 LSB, warm start at 124.
+       At the gear change the integral's frequency lies within half the tracking reach of
+       3.2 GHz (``model.loop.tracking_reach``), and ``locked`` holds, without ``lol``, for 1024
+       tracking cycles, with the verdict at the end
+   * - ``no_lock_far_off``
+     - warm start 14 MHz below 3.2 GHz, beyond the fine reach of the band. Lock or ``cal_fail``
+       within 6000 cycles (the per-cycle check covers the 1 MHz rule)
+   * - ``registers``
+     - reset values of all 8 registers, writes to STATUS, CODES and COUNT ignored, three
+       patterns read back through the field masks of the writable registers, CTRL in manual
+       mode, and STATUS and CODES equal to the outputs and bank codes once locked
+
+Reset test
+----------
+
+``benches/logic_reset_tb.sv`` holds every input at a driven level, with ``d8`` and ``div_out``
+running as 400 and 100 MHz clocks, asserts ``rst_n`` between reference edges and releases it on
+a falling edge. It samples all 31 output bits and the read data of all 8 addresses (159 bits)
+once in reset and on 16 cycles after the release, and counts every bit that was X or Z in any
+sample as ``reset_unknown_bits``.
+
+Bench output
+------------
+
+``benches/logic.py`` runs the reset test and the cases in ``$SIGNOFF_DIR`` and prints
+``failures``, ``cases`` and ``reset_unknown_bits``, with one comment line of figures and one of
+outcome for each case. A reset bench that does not compile or prints no count, a missing tool or
+cocotb, a results file that is missing or garbled, and a case that crashes, times out or is
+absent from the results each count as a failure. ``cases`` is the number of cases in the results
+file.
+
+Results
+-------
+
+Run ``signoff sim signoff/pll.toml logic --corner tt`` on the logic merged at commit 3bfff8d,
+56 s of CPU. All figures are of the model and the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Case
+     - Outcome
+     - Figures
+   * - ``cold_start_tt``
+     - pass
+     - lock 4632 cycles after the CTRL write (model 4632), band 27, COUNT 2044
+   * - ``cold_start_ss_hot``
+     - pass
+     - lock 4792 (model 4792), band 24, COUNT 2045
+   * - ``cold_start_ff_cold``
+     - pass
+     - lock 4440 (model 4472), band 28, COUNT 2046
+   * - ``cold_start_ss_hot_late``
+     - miss
+     - no lock, the model agrees, ends in the fail state in band 23
+       (``doc/failures/logic_cold_start_acquisition_ring.md``)
+   * - ``warm_start_tt``
+     - pass
+     - lock 226 cycles after the warm start, start codes 27/185/1
+   * - ``calibration_failure``
+     - miss
+     - ``locked`` rose with the DCO 114.7 MHz off, no ``cal_fail`` within 8000 cycles
+       (``doc/failures/logic_false_lock_short_window.md``)
+   * - ``drift_up``, ``drift_down``
+     - miss
+     - one band move each, then a band search after 35,875 and 36,739 cycles
+       (``doc/failures/logic_drift_search.md``)
+   * - ``phase_step_relock``
+     - pass
+     - ``lol`` 63 cycles after the step, relock after 735
+   * - ``second_loss_search``
+     - pass
+     - second ``lol`` after 63 cycles, relock through the search after 4525
+   * - ``gear_change_quarter0`` to ``3``
+     - pass
+     - gear change after 194, 162, 226 and 226 cycles, errors −4.32, 0, 0 and 0 kHz against
+       20.2 kHz, longest runs 13, 12, 13 and 13
+   * - ``no_lock_far_off``
+     - pass
+     - ``cal_fail`` at the 20 µs acquisition limit, cycle 2002, no lock flag
+   * - ``registers``
+     - pass
+     - 51 reads, none wrong
+
+``failures`` = 4, ``cases`` = 16, ``reset_unknown_bits`` = 0 (of 159). The one case whose lock
+flag differs from the model's, ``cold_start_ff_cold``, differs by one 32-cycle lock window. The
+Python mirror counts every divided edge up to a reference edge, while the RTL's synchronisers
+decide for an edge inside their aperture.
+
+Cold-start model
+----------------
+
+``model.coldstart.lock_time_us(parameters)`` takes a parameter set (or its JSON object), writes
+enable and automatic codes to the mirror of the logic, and steps the mirror and the plant one
+reference cycle at a time. Lock is the first cycle from which the divided edge stays within
+5 ps of the balance point and the integral's frequency within one fine step of 3.2 GHz to the
+end of the run, which stops 512 cycles after ``locked`` has risen and held. It is taken from
+these errors, not from the flag. The lock time counts from the edge at which the sequencer leaves
+the off state, and the figure is the worst over divider start errors of −0.29, 0, 0.3, 0.6 and
+0.87 ns, each with its own noise seed. A start that never locks gives an infinite lock time.
+``python3 -m model.coldstart PARAMETERS.json`` prints ``lock_time_us`` and exits with 1 above
+the specification's 80 µs.
+
+.. list-table:: Cold-start model on the bench's parameter sets
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Set
+     - ``lock_time_us``
+     - Worst start error
+     - Search path
+   * - tt
+     - 47.58
+     - 0.87 ns
+     - 32 16 24 28 26 27 28, keeps 27
+   * - ss_hot
+     - none (cal_fail)
+     - 0.87 ns
+     - 32 16 24 20 22 23 24, keeps 24
+   * - ff_cold
+     - 45.66
+     - 0.87 ns
+     - 32 16 24 28 26 27 28, keeps 28
+
+Each set took 3.6 to 5.1 s of CPU. The sets are typed-in figures, so these are not the
+specification's ``lock_time`` row, which the ``blocks`` bench is to compute from its measured
+parameters.
+
+Tests
+-----
+
+``tests/test_plant.py``, ``tests/test_coldstart.py`` and ``tests/test_logic_bench.py`` check the
+tuning law in the weighted band and at the f³ scaling of bands 0 and 63, the divided edges at
+exactly 3.2 GHz, a code update inside a period against ``divided_edge``, the detector's sign for
+a fast and a slow DCO, the seeded noise, the bias and start, the drift, a search path worked by
+hand on bands 10 MHz apart with its time base (200 cycles of start and seven counts of 532
+cycles), the worst start picked in both orders, the reset test's count on a stand-in with three
+unknown bits, and the parsing of a results file with a failure. Garbled and missing parameter
+sets and results files, a reset bench that does not compile, and an absent case all fail.
