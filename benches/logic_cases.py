@@ -248,9 +248,10 @@ def locked_now(loop):
     return loop.record.locked[-1] == 1
 
 
-def moved(dco, band, fine, units):
-    """The parameter set with every band moved so that these codes give 3.2 GHz."""
-    offset = TARGET - dco.frequency(band, fine, units)
+def moved(dco, frequency):
+    """The parameter set with every band moved by the same step, so that frequency lands on
+    3.2 GHz."""
+    offset = TARGET - frequency
     return dataclasses.replace(dco, band_frequency=dco.band_frequency + offset,
                                fine_zero=dco.fine_zero + offset)
 
@@ -276,8 +277,8 @@ async def warm_start(loop, band, fine):
 
 # cold start to lock at each corner
 
-async def cold_start(dut, corner, seed=11, start_error=0.3e-9, name=None):
-    loop = Loop(dut, f"logic_plant_{corner}.json", seed=seed, start_error=start_error)
+async def cold_start(dut, parameters, name, seed=11, start_error=0.3e-9):
+    loop = Loop(dut, parameters, seed=seed, start_error=start_error)
     await loop.reset()
     await loop.write(CTRL, COLD_START)
     start = loop.cycle - 1
@@ -320,28 +321,45 @@ async def cold_start(dut, corner, seed=11, start_error=0.3e-9, name=None):
                "model_lock_cycles": "none" if model_lock is None else model_lock,
                "band": record.band[-1], "count": count,
                "frequency_error_khz": f"{np.nanmean(record.frequency_error[-64:]) / 1e3:.1f}"}
-    loop.conclude(name or f"cold_start_{corner}", figures)
+    loop.conclude(name, figures)
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def cold_start_tt(dut):
-    await cold_start(dut, "tt")
+    await cold_start(dut, "logic_plant_tt.json", "cold_start_tt")
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def cold_start_ss_hot(dut):
-    await cold_start(dut, "ss_hot")
+    await cold_start(dut, "logic_plant_ss_hot.json", "cold_start_ss_hot")
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def cold_start_ff_cold(dut):
-    await cold_start(dut, "ff_cold")
+    await cold_start(dut, "logic_plant_ff_cold.json", "cold_start_ff_cold")
 
 
 # the divider's latest start at ss_hot, with the seed of the cold-start model's worst run there
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def cold_start_ss_hot_late(dut):
-    await cold_start(dut, "ss_hot", seed=5, start_error=0.87e-9, name="cold_start_ss_hot_late")
+    await cold_start(dut, "logic_plant_ss_hot.json", "cold_start_ss_hot_late", seed=5,
+                     start_error=0.87e-9)
+
+
+# 3.2 GHz half way between the fine-128 frequencies of two bands, where the seventh count
+# decides, and at the top of a band's fine range
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def cold_start_between_bands(dut):
+    dco = load(CASES / "logic_plant_tt.json")
+    band = dco.band
+    middle = (dco.band_frequency[band] + dco.band_frequency[band + 1]) / 2
+    await cold_start(dut, moved(dco, middle), "cold_start_between_bands")
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def cold_start_band_edge(dut):
+    dco = load(CASES / "logic_plant_tt.json")
+    await cold_start(dut, moved(dco, dco.frequency(dco.band, 0, 0)), "cold_start_band_edge")
 
 
 # warm start
@@ -409,7 +427,8 @@ async def drift(dut, direction):
     dco = load(CASES / "logic_plant_tt.json")
     band = dco.band
     fine = 128 + direction * (127 - DRIFT_START)
-    loop = Loop(dut, moved(dco, band, fine, 1), seed=14 + direction, drift=direction * DRIFT)
+    loop = Loop(dut, moved(dco, dco.frequency(band, fine, 1)), seed=14 + direction,
+                drift=direction * DRIFT)
     await loop.reset()
     start = await warm_start(loop, band, fine)
 
@@ -529,7 +548,7 @@ async def gear_change(dut, quarter):
     # the needed integral 128 + quarter/4 + 1/8
     dco = load(CASES / "logic_plant_tt.json")
     band = dco.band
-    dco = moved(dco, band, 128, 1 + 2 * quarter)
+    dco = moved(dco, dco.frequency(band, 128, 1 + 2 * quarter))
     loop = Loop(dut, dco, seed=20 + quarter, start_error=0.1e-9)
     await loop.reset()
     start = await warm_start(loop, band, 124)
@@ -578,6 +597,52 @@ async def gear_change_quarter2(dut):
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def gear_change_quarter3(dut):
     await gear_change(dut, 3)
+
+
+# targets beyond the integral's clamp [beta, 255 - beta]
+
+async def clamp_target(dut, fine):
+    dco = load(CASES / "logic_plant_tt.json")
+    band = dco.band
+    loop = Loop(dut, moved(dco, dco.frequency(band, fine, 1)), seed=40 + fine, start_error=0.1e-9)
+    await loop.reset()
+    start = await warm_start(loop, band, 128)
+    lock = await loop.run(LOCK_TIME_LIMIT, until=locked_now)
+    record = loop.record
+
+    # the move that reaches codes 1 and beta/2 - 1 is to a faster band, that is a lower one
+    direction = -1 if fine < 128 else 1
+    bands = [record.band[start]] + [record.band[cycle] for cycle in range(start + 1, len(record.band))
+                                    if record.band[cycle] != record.band[cycle - 1]]
+    steps = list(np.diff(bands))
+    if lock is None:
+        loop.fail(f"no lock within {LOCK_TIME_LIMIT} cycles of the warm start")
+    else:
+        await loop.run(256)
+        if not loop.verdict():
+            loop.fail("the lock verdict fails 256 cycles after lock")
+    if not steps or any(step != direction for step in steps):
+        loop.fail(f"band moves {steps}, expected moves of {direction}")
+    if any(record.cal_fail[start:]):
+        loop.fail("cal_fail rose")
+    loop.conclude(f"clamp_target_{fine}", {
+        "lock_cycles": "none" if lock is None else lock - start,
+        "bands": " ".join(str(band) for band in bands)})
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def clamp_target_1(dut):
+    await clamp_target(dut, 1)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def clamp_target_7(dut):
+    await clamp_target(dut, 7)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def clamp_target_254(dut):
+    await clamp_target(dut, 254)
 
 
 # no lock flag with the DCO far off

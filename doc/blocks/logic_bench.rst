@@ -89,6 +89,11 @@ Cases
    * - ``cold_start_ss_hot_late``
      - as above at ss_hot with the latest start error of the divider reset (0.87 ns), with the
        seed of the cold-start model's worst run there
+   * - ``cold_start_between_bands``
+     - as above on the tt set moved so that 3.2 GHz lies half way between the fine-128
+       frequencies of bands 27 and 28, where the seventh count decides
+   * - ``cold_start_band_edge``
+     - as above on the tt set moved so that 3.2 GHz is the top of band 27's fine range
    * - ``warm_start_tt``
      - MANUAL set 0.3 MHz from the target, manual codes for 200 cycles, then automatic codes
        with ``warm``. The warm-start edge applies the MANUAL codes with one unit, lock within
@@ -111,6 +116,11 @@ Cases
        At the gear change the integral's frequency lies within half the tracking reach of
        3.2 GHz (``model.loop.tracking_reach``), and ``locked`` holds, without ``lol``, for 1024
        tracking cycles, with the verdict at the end
+   * - ``clamp_target_1``, ``clamp_target_7``, ``clamp_target_254``
+     - the tt set moved so that 3.2 GHz needs fine code 1, 7 (beta/2 − 1) or 254 in band 27,
+       outside the integral's clamp, warm start at 128. Every band move is by one towards the
+       target (down for 1 and 7, up for 254), at least one move, lock within 8000 cycles with
+       the verdict 256 cycles later, and no ``cal_fail``
    * - ``no_lock_far_off``
      - warm start 14 MHz below 3.2 GHz, beyond the fine reach of the band. Lock or ``cal_fail``
        within 6000 cycles (the per-cycle check covers the 1 MHz rule)
@@ -142,7 +152,7 @@ Results
 -------
 
 Run ``signoff sim signoff/pll.toml logic --corner tt`` on the logic merged at commit 3bfff8d,
-56 s of CPU. All figures are of the model and the RTL.
+68 s of CPU. All figures are of the model and the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +174,13 @@ Run ``signoff sim signoff/pll.toml logic --corner tt`` on the logic merged at co
      - miss
      - no lock, the model agrees, ends in the fail state in band 23
        (``doc/failures/logic_cold_start_acquisition_ring.md``)
+   * - ``cold_start_between_bands``
+     - miss
+     - no lock, the model agrees, 5.0 MHz off in band 27 after 8000 cycles
+       (``doc/failures/logic_cold_start_acquisition_ring.md``)
+   * - ``cold_start_band_edge``
+     - pass
+     - lock 4280 (model 4280), band 26, COUNT 2050
    * - ``warm_start_tt``
      - pass
      - lock 226 cycles after the warm start, start codes 27/185/1
@@ -185,6 +202,16 @@ Run ``signoff sim signoff/pll.toml logic --corner tt`` on the logic merged at co
      - pass
      - gear change after 194, 162, 226 and 226 cycles, errors −4.32, 0, 0 and 0 kHz against
        20.2 kHz, longest runs 13, 12, 13 and 13
+   * - ``clamp_target_1``, ``clamp_target_7``, ``clamp_target_254``
+     - the tt set moved so that 3.2 GHz needs fine code 1, 7 (beta/2 − 1) or 254 in band 27,
+       outside the integral's clamp, warm start at 128. Every band move is by one towards the
+       target (down for 1 and 7, up for 254), at least one move, lock within 8000 cycles with
+       the verdict 256 cycles later, and no ``cal_fail``
+   * - ``clamp_target_1``, ``7``, ``254``
+     - miss
+     - one move each the right way (27 to 26, 26, 28), then ``cal_fail`` at the 20 µs
+       acquisition limit, which counts from the warm start through the move
+       (``doc/failures/logic_cold_start_acquisition_ring.md``)
    * - ``no_lock_far_off``
      - pass
      - ``cal_fail`` at the 20 µs acquisition limit, cycle 2002, no lock flag
@@ -192,7 +219,8 @@ Run ``signoff sim signoff/pll.toml logic --corner tt`` on the logic merged at co
      - pass
      - 51 reads, none wrong
 
-``failures`` = 4, ``cases`` = 16, ``reset_unknown_bits`` = 0 (of 159). The one case whose lock
+``failures`` = 8, ``cases`` = 21, ``reset_unknown_bits`` = 0 (of 159). The eight misses stay
+in the bench. The one case whose lock
 flag differs from the model's, ``cold_start_ff_cold``, differs by one 32-cycle lock window. The
 Python mirror counts every divided edge up to a reference edge, while the RTL's synchronisers
 decide for an edge inside their aperture.
