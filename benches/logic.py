@@ -95,7 +95,7 @@ def parse_reset(text, returncode=0):
 
 
 def cocotb_cases(folder):
-    """Builds pll_ctrl for cocotb in Icarus, runs every case and returns the results file."""
+    """Builds pll_ctrl for cocotb in Icarus and runs every case into folder/results.xml."""
     tool("iverilog")
     tool("vvp")
     try:
@@ -117,7 +117,6 @@ def cocotb_cases(folder):
     runner.test(test_module=CASE_MODULE, hdl_toplevel="pll_ctrl", build_dir=folder,
                 test_dir=folder, results_xml=str(results), seed=SEED,
                 log_file=folder / "cases.log")
-    return results
 
 
 def case_figures(log):
@@ -129,7 +128,7 @@ def case_figures(log):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
-    failures, cases, unknown = 0, 0, None
+    failures, cases, unknown, ran = 0, 0, None, True
 
     try:
         unknown = reset_test(folder / "reset")
@@ -138,18 +137,23 @@ def main():
     except (BenchError, OSError) as error:
         print(f"# reset test: {error}")
         failures += 1
+        ran = False
 
+    # A simulator that stops early can still leave the results of the cases before it.
     expected = case_names()
+    results = folder / "cases" / "results.xml"
     try:
-        outcomes = read_results(cocotb_cases(folder / "cases"))
-    except Exception as error:
-        print(f"# cases: {type(error).__name__}: {error}")
-        outcomes = {}
+        cocotb_cases(folder / "cases")
+    except (Exception, SystemExit) as error:
+        print(f"# cases: the simulation stopped ({type(error).__name__}: {error})")
+        failures += 1
+        ran = False
     try:
+        outcomes = read_results(results)
         failed, cases = tally(outcomes, expected)
     except BenchError as error:
         print(f"# cases: {error}")
-        failed = len(expected)
+        outcomes, failed, ran = {}, len(expected), False
     failures += failed
 
     for name, text in case_figures(folder / "cases" / "cases.log"):
@@ -161,7 +165,7 @@ def main():
     print(f"cases = {cases}")
     if unknown is not None:
         print(f"reset_unknown_bits = {unknown}")
-    return 0 if unknown is not None and outcomes else 1
+    return 0 if ran else 1
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass
 from typing import Optional
@@ -106,19 +107,28 @@ def cold_start(dco, start_error=0.0, seed=1, cycles=CYCLES, tracking_cycles=TRAC
                    locked[:end], lock_cycle)
 
 
-def lock_time_us(parameters, start_errors=START_ERRORS, seed=1):
-    """Worst lock time in µs over the start errors, and the run that gave it.
+def worst_cold_start(parameters, start_errors=START_ERRORS, seed=1):
+    """The cold start with the longest lock time over the start errors, each with its own seed.
 
-    parameters is a parameter set as the blocks bench writes it (or a checked Dco). A start
-    that never locks gives an infinite lock time.
+    parameters is a parameter set as the blocks bench writes it, as a path, a JSON object or a
+    checked Dco.
     """
-    dco = parameters if isinstance(parameters, Dco) else dco_parameters(parameters)
+    if isinstance(parameters, Dco):
+        dco = parameters
+    elif isinstance(parameters, (str, os.PathLike)):
+        dco = load(parameters)
+    else:
+        dco = dco_parameters(parameters)
     if not start_errors:
         raise ValueError("no start error to run")
     runs = [cold_start(dco, start_error, seed + index)
             for index, start_error in enumerate(start_errors)]
-    slowest = worst(runs, lambda run: run.lock_time_us)
-    return slowest.lock_time_us, slowest
+    return worst(runs, lambda run: run.lock_time_us)
+
+
+def lock_time_us(parameters, start_errors=START_ERRORS, seed=1):
+    """Worst lock time in µs over the start errors, infinite where a start never locks."""
+    return worst_cold_start(parameters, start_errors, seed).lock_time_us
 
 
 def main(argv=None):
@@ -127,10 +137,11 @@ def main(argv=None):
     parser.add_argument("parameters", help="parameter set (JSON) as the blocks bench writes it")
     arguments = parser.parse_args(argv)
     try:
-        time, run = lock_time_us(load(arguments.parameters))
+        run = worst_cold_start(arguments.parameters)
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    time = run.lock_time_us
     print(f"lock_time_us = {time:.2f}")
     print(f"lock_time_start_error_ps = {run.start_error * 1e12:.0f}")
     print(f"search_bands = {' '.join(str(band) for band in run.bands)}")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import coldstart
-from model.coldstart import ColdRun, cold_start, lock_time_us
+from model.coldstart import ColdRun, cold_start, lock_time_us, worst_cold_start
 from model.filter import ACQUIRE, SEARCH, SEARCH_READ, START, START_CYCLES, TRACK
 from model.plant import load
 
@@ -36,14 +36,14 @@ def test_search_path_and_time_base():
 
 
 def test_lock_time_of_the_linear_set():
-    time, run = lock_time_us(json.loads(LINEAR.read_text()), start_errors=(0.0, 0.6e-9))
+    time = lock_time_us(json.loads(LINEAR.read_text()), start_errors=(0.0, 0.6e-9))
     assert 39.2 < time < coldstart.LIMIT_US
-    assert run.start_error in (0.0, 0.6e-9)
+    assert lock_time_us(str(LINEAR), start_errors=(0.0, 0.6e-9)) == time
 
 
 def test_no_band_reaches_the_target():
-    time, run = lock_time_us(load(CASES / "logic_plant_high.json"), start_errors=(0.0,))
-    assert time == math.inf
+    run = worst_cold_start(load(CASES / "logic_plant_high.json"), start_errors=(0.0,))
+    assert run.lock_time_us == math.inf
     assert run.bands[:6] == [32, 48, 56, 60, 62, 63]
 
 
@@ -61,9 +61,9 @@ def stand_in(lock_cycles):
                                                    ((4501, 4001, 4100), 0.0)])
 def test_worst_start_in_both_orders(monkeypatch, cycles, worst_error):
     monkeypatch.setattr(coldstart, "cold_start", stand_in(cycles))
-    time, run = lock_time_us(load(LINEAR), start_errors=(0.0, 1e-10, 3e-10))
+    run = worst_cold_start(load(LINEAR), start_errors=(0.0, 1e-10, 3e-10))
     expected = math.inf if None in cycles else 45.0
-    assert time == pytest.approx(expected)
+    assert run.lock_time_us == pytest.approx(expected)
     assert run.start_error == worst_error
 
 

@@ -70,3 +70,32 @@ def test_reset_bench_fails_on_a_missing_port(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "SOURCE", source)
     with pytest.raises(logic.BenchError):
         logic.reset_test(tmp_path / "run")
+
+
+def test_stopped_simulation_counts_with_the_cases_it_left(tmp_path, monkeypatch, capsys):
+    def stopped(folder):
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "logic_results_failure.xml", folder / "results.xml")
+        raise SystemExit(3)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "reset_test", lambda folder: 0)
+    monkeypatch.setattr(logic, "cocotb_cases", stopped)
+    monkeypatch.setattr(logic, "case_names", lambda: ["warm_start_tt", "registers",
+                                                      "no_lock_far_off", "drift_up"])
+    assert logic.main() == 1
+    lines = capsys.readouterr().out.splitlines()
+
+    # the stop, the failed case and the absent one
+    assert "failures = 3" in lines and "cases = 3" in lines
+    assert "reset_unknown_bits = 0" in lines
+
+
+def test_missing_results_fail_every_case(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "reset_test", lambda folder: 0)
+    monkeypatch.setattr(logic, "cocotb_cases", lambda folder: None)
+    monkeypatch.setattr(logic, "case_names", lambda: ["registers", "drift_up"])
+    assert logic.main() == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "failures = 2" in lines and "cases = 0" in lines
