@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from model.filter import (ACQUIRE, COUNT, CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES, ONE, TRACK,
-                          LoopFilter, thermometer)
+from model.filter import (ACQUIRE, ACQUIRE_LIMIT, BIAS_CYCLES, COUNT, CTRL, FAIL, GEAR_ACQ,
+                          GEAR_TRK, LOCK_CFG, MANUAL, MANUAL_CODES, OFF, ONE, SEARCH,
+                          SEARCH_READ, START, START_CYCLES, TRACK, LoopFilter, thermometer)
 from test_filter import FILES, expected_rows, normalise
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,6 +84,91 @@ def stimulus():
             phase += target - (applied.fine + applied.prop_units / 8) + generator.gauss(0, NOISE)
             decision = int(phase > 0)
         applied, detector = codes, decision
+    return lines
+
+
+# cold start: a DCO of linear bands, the divider and the detector around the model
+COLD_CYCLES = 19_000
+COLD_SEED = 7
+REFERENCE = 10e-9
+TOP = 3.41e9
+BAND = 10e6
+FINE_STEP = 75e3
+UNIT_STEP = 9e3
+TARGET = 3.2e9
+JITTER = 1e-5         # detector noise in divided periods, 0.1 ps
+RELEASE_PHASE = -0.98  # first divided edge 0.2 ns after the next reference edge
+
+COLD_WRITES = {
+    2: (1, 0x0102),
+    3: (2, 0x0015),     # GEAR_TRK alpha 5 beta 1
+    4: (3, 0x0085),
+    5: (4, 100 << 6 | 40),
+    6: (0, 0x0003),     # cold start
+    11_500: (0, 0x0001),
+    11_502: (0, 0x0007),  # warm start one band too fast: one band move
+    13_000: (0, 0x0001),
+    13_002: (0, 0x0007),  # oscillator stopped, divider held high: a third move fails
+    15_000: (0, 0x0001),
+    15_002: (0, 0x0007),  # four bands too fast: the acquisition times out
+    17_200: (0, 0x0001),
+    17_202: (0, 0x0007),  # band 0 too slow: a move below band 0 fails
+    18_700: (0, 0x0000),
+}
+# MANUAL written two cycles before a warm start, as an offset from the band last tracked
+COLD_BANDS = {11_498: -1, 12_998: -1, 14_998: -4, 17_198: None}
+# DCO frequency offsets from each cycle on, and the cycles where it has stopped
+COLD_OFFSETS = {0: 0.3e6, 5_000: 4e6, 6_500: 8e6, 15_000: 8e6, 17_200: -210.4e6}
+STOPPED = (13_000, 15_000)
+
+
+def cold_stimulus():
+    """Decisions, writes and edge counts of a cold start, two losses of lock and the failures.
+
+    The d8 and divided phases advance by the frequency of the codes that the bank register
+    holds, the divider's phase restarts at its release, and the detector reads the divided
+    clock's level at the reference edge with noise.
+    """
+    generator = random.Random(COLD_SEED)
+    model = LoopFilter()
+    lines, offset, applied = [], 0.0, None
+    d8_phase, divided_phase, reference, found = 0.0, 0.0, 0, 32
+    d8_edges = div_edges = 0
+    early = 1
+    for cycle in range(COLD_CYCLES):
+        offset = COLD_OFFSETS.get(cycle, offset)
+        write = COLD_WRITES.get(cycle)
+        if cycle in COLD_BANDS:
+            band = 0 if COLD_BANDS[cycle] is None else found + COLD_BANDS[cycle]
+            write = (MANUAL_CODES, 128 << 6 | band)
+        lines.append((early, write, d8_edges, div_edges))
+        codes = model.step(early, d8_edges, div_edges)
+        if write:
+            model.write(*write)
+        if codes.state == TRACK:
+            found = codes.coarse
+
+        # edges of the cycle after this edge, at the codes just taken
+        frequency = TOP + offset - codes.coarse * BAND - codes.fine * FINE_STEP
+        frequency -= codes.prop_units * UNIT_STEP
+        running = applied is not None and applied.dco_en
+        stopped = STOPPED[0] <= cycle < STOPPED[1]
+        d8_edges = div_edges = 0
+        if running and not stopped:
+            start = d8_phase
+            d8_phase += frequency * REFERENCE / 8
+            d8_edges = int(d8_phase // 1 - start // 1)
+        if not codes.div_rst_n or stopped:
+            divided_phase, reference = RELEASE_PHASE, 0
+            early = 1
+        else:
+            start = divided_phase
+            if running:
+                divided_phase += frequency * REFERENCE / 32
+            reference += 1
+            div_edges = int(divided_phase // 1 - start // 1)
+            early = int((divided_phase + generator.gauss(0, JITTER)) % 1 < 0.5)
+        applied = codes
     return lines
 
 
@@ -190,6 +276,66 @@ def test_sequence_covers_stages_gears_hold_and_signs(runs):
     tracking = [lines[cycle][0] for cycle in range(CYCLES) if states[cycle - 1] == TRACK]
     assert 0.3 < sum(decisions) / CYCLES < 0.7
     assert 0.3 < sum(tracking) / len(tracking) < 0.7
+
+
+@pytest.fixture(scope="module")
+def cold_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("filter_model_cold")
+    lines = cold_stimulus()
+    path = folder / "stimulus.txt"
+    write_stimulus(path, lines)
+    result = simulate(folder, path)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    return (lines, parse(result.stdout), *model_rows(lines))
+
+
+def test_logic_matches_model_from_cold_start(cold_runs):
+    _, logic, model, _ = cold_runs
+    assert len(logic) == COLD_CYCLES, f"{len(logic)} rows from the logic, {COLD_CYCLES} expected"
+    for got, want in zip(logic, model):
+        if got != want:
+            differences = {name: (a, b) for name, a, b in zip(NAMES, got, want) if a != b}
+            pytest.fail(f"cycle {want[0]}: logic against model {differences}")
+
+
+def changes_of(rows, column):
+    return [(row[0], row[column]) for before, row in zip(rows, rows[1:])
+            if row[column] != before[column]]
+
+
+def test_cold_sequence_covers_search_losses_moves_and_failures(cold_runs):
+    lines, _, model, _ = cold_runs
+    states = changes_of(model, 5)
+    names = [state for _, state in states]
+    assert names == [START, SEARCH, ACQUIRE, TRACK, ACQUIRE, TRACK, SEARCH, ACQUIRE, TRACK,
+                     MANUAL, ACQUIRE, MANUAL, ACQUIRE, FAIL, MANUAL, ACQUIRE, FAIL, MANUAL,
+                     ACQUIRE, FAIL, OFF], states
+
+    # bias first, then the oscillator, then the search 2 us after the start
+    start = states[0][0]
+    assert changes_of(model, 9)[0] == (start, 1)
+    assert changes_of(model, 10)[0] == (start + BIAS_CYCLES, 1)
+    assert states[1][0] == start + START_CYCLES
+
+    # seven counts a search, the divider reset for one cycle before acquisition
+    for search, entry in ((states[1][0], states[2][0]), (states[6][0], states[7][0])):
+        counts = [cycle for cycle, _ in changes_of(model[search:entry], 1)]
+        assert entry - search == 7 * (SEARCH_READ + 1) + 1, (search, entry)
+        assert [row[4] for row in model[entry - 2:entry + 1]] == [1, 0, 1]
+        assert len(counts) >= 5, counts
+
+    # two losses, the second inside 1 ms, which starts the search again
+    losses = [cycle for cycle, value in changes_of(model, 7) if value]
+    assert losses == [states[4][0], states[6][0]], losses
+
+    # one move, then two moves and a third that fails, a time-out, a move below band 0
+    moves = [(cycle, band) for cycle, band in changes_of(model, 1)
+             if model[cycle - 1][5] == ACQUIRE and model[cycle][5] in (ACQUIRE, FAIL)]
+    assert [band - model[cycle - 1][1] for cycle, band in moves] == [1, 1, 1, 1], moves
+    assert states[13][0] == moves[-1][0] and model[states[13][0]][1] == moves[-1][1]
+    assert states[16][0] - states[15][0] == ACQUIRE_LIMIT + 1
+    assert model[states[19][0]][1] == 0 and states[19][0] - states[18][0] < ACQUIRE_LIMIT
+    assert {row[8] for row in model if row[5] == FAIL} == {1}
 
 
 def test_prop_units_span_the_bank(runs):

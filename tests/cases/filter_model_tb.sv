@@ -60,29 +60,28 @@ module filter_model_tb;
             || write > 1 || address < 0 || address > 7)
           $fatal(1, "bad stimulus line %0d", cycle);
         if ($isunknown({d8_edges, div_edges}) || d8_edges < 0 || d8_edges > 8 || div_edges < 0
-            || div_edges > 1)
+            || div_edges > 2)
           $fatal(1, "bad edge counts on stimulus line %0d", cycle);
         @(negedge clk);
         early     = sign[0];
         reg_we    = write[0];
         reg_addr  = address[2:0];
         reg_wdata = data;
-        #0.2;
-        if (div_edges == 1) begin
-          div_out = 1'b1;
-          #0.2;
-          div_out = 1'b0;
-        end else begin
-          #0.2;
-        end
+        for (int i = 0; i < 2; i++)
+          if (i < div_edges) begin
+            #0.15 div_out = 1'b1;
+            #0.15 div_out = 1'b0;
+          end else begin
+            #0.3;
+          end
         for (int i = 0; i < 8; i++)
           if (i < d8_edges) begin
-            #0.2 d8 = 1'b1;
-            #0.2 d8 = 1'b0;
+            #0.15 d8 = 1'b1;
+            #0.15 d8 = 1'b0;
           end else begin
-            #0.4;
+            #0.3;
           end
-        #0.4;
+        #0.5;
         coarse_next    = coarse;
         fine_next      = fine;
         prop_next      = prop;
