@@ -183,3 +183,124 @@ def test_trailing_control_write_fails(tmp_path):
 def test_garbled_row_is_not_parsed():
     with pytest.raises(ValueError):
         parse("row 3 1 21 9 0f 3 0\n")
+
+
+# sequencer cases: a cold start, the band search, band moves, the failures and loss of lock
+
+SEQUENCES = ("sequence_cold", "sequence_search", "sequence_timeout", "sequence_bottom",
+             "sequence_occupancy", "sequence_track")
+EVENT_WORDS = 10
+
+# swapped signs and windows one cycle off, each applied to a copy of the logic
+MUTATIONS = {
+    "search_sign": ("search_fast   = d8_count > 13'", "search_fast   = d8_count < 13'"),
+    "search_window_long": ("SEARCH_WINDOW = 512;", "SEARCH_WINDOW = 513;"),
+    "search_window_short": ("SEARCH_WINDOW = 512;", "SEARCH_WINDOW = 511;"),
+    "search_drain_short": ("SEARCH_DRAIN  = 4;", "SEARCH_DRAIN  = 3;"),
+    "nearer_sign": ("search_error < first_error", "search_error > first_error"),
+    "seventh_sign": ("!search_fast ? search_code - 6'd1", "!search_fast ? search_code + 6'd1"),
+    "handover_kept": ("divider_run = !handover;", "divider_run = 1'b1;"),
+    "start_long": ("START_CYCLES  = 200;", "START_CYCLES  = 201;"),
+    "bias_short": ("BIAS_CYCLES   = 100;", "BIAS_CYCLES   = 99;"),
+    "move_sign": ("coarse_q != 6'd63) ? coarse_q + 6'd1", "coarse_q != 6'd63) ? coarse_q - 6'd1"),
+    "move_window_short": ("move_done       = move_window == 6'd63", "move_done       = move_window == 6'd62"),
+    "move_limit": ("MOVE_LIMIT     = 2;", "MOVE_LIMIT     = 3;"),
+    "occupancy_low": ("MOVE_OCCUPANCY = 48;", "MOVE_OCCUPANCY = 47;"),
+    "occupancy_high": ("MOVE_OCCUPANCY = 48;", "MOVE_OCCUPANCY = 49;"),
+    "acquire_limit_long": ("ACQUIRE_LIMIT  = 2000;", "ACQUIRE_LIMIT  = 2001;"),
+    "track_window_long": ("TRACK_WINDOW    = 256;", "TRACK_WINDOW    = 257;"),
+    "gear_wait_short": ("GEAR_WAIT       = 64;", "GEAR_WAIT       = 63;"),
+    "track_threshold_low": ("TRACK_THRESHOLD = 48;", "TRACK_THRESHOLD = 47;"),
+    "track_run_short": ("TRACK_RUN_LIMIT = 64;", "TRACK_RUN_LIMIT = 63;"),
+    "track_run_long": ("TRACK_RUN_LIMIT = 64;", "TRACK_RUN_LIMIT = 65;"),
+    "loss_sign": ("if (window_done && !window_passed) begin", "if (window_done && window_passed) begin"),
+    "relock_search_lost": ("if (loss_timer != 17'd0) begin", "if (1'b0) begin"),
+    "count_ignored": ("!run_too_long_next && count_passed", "!run_too_long_next"),
+    "first_window_full": ("window_last + {15'd0, !first_window}", "window_last + 16'd1"),
+    "count_one_sided": ("div_error == 16'hffff", "div_error == 16'h0002"),
+}
+
+
+def compile_sequence(folder, source=SOURCE):
+    binary = folder / "sequence_tb.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), str(source),
+                    str(CASES / "sequence_tb.sv")], check=True, capture_output=True, text=True,
+                   timeout=120)
+    return binary
+
+
+def simulate_sequence(folder, case, binary=None):
+    binary = binary or compile_sequence(folder)
+    return subprocess.run([tool("vvp"), "-n", str(binary), f"+case={case}"],
+                          capture_output=True, text=True, timeout=300)
+
+
+def parse_events(text):
+    events = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["event"]:
+            if len(words) != EVENT_WORDS + 1:
+                raise ValueError(f"unparsed event: {line!r}")
+            events.append([int(word) for word in words[1:]])
+    return events
+
+
+def expected_events(name):
+    events = []
+    for line in (CASES / f"{name}_events.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            words = line.split()
+            assert len(words) == EVENT_WORDS, f"bad line in {name}: {line!r}"
+            events.append([int(word) for word in words])
+    return events
+
+
+def sequence_events(folder, name, binary=None):
+    result = simulate_sequence(folder, CASES / f"{name}.txt", binary)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    return parse_events(result.stdout)
+
+
+@pytest.mark.parametrize("name", SEQUENCES)
+def test_sequence_follows_hand_worked_events(name, tmp_path):
+    assert sequence_events(tmp_path, name) == expected_events(name)
+
+
+@pytest.mark.parametrize("mutation", sorted(MUTATIONS))
+def test_sequence_cases_catch_mutation(mutation, tmp_path):
+    old, new = MUTATIONS[mutation]
+    text = SOURCE.read_text()
+    assert text.count(old) == 1, f"{mutation}: {old!r} is not found once"
+    source = tmp_path / "pll_ctrl.sv"
+    source.write_text(text.replace(old, new))
+    binary = compile_sequence(tmp_path, source)
+    assert any(sequence_events(tmp_path, name, binary) != expected_events(name)
+               for name in SEQUENCES), f"{mutation} passes every sequence case"
+
+
+def test_sequence_missing_case_fails(tmp_path):
+    result = simulate_sequence(tmp_path, tmp_path / "absent.txt")
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("dco 2048 0\nrun 10\n", "no setup line"),
+    ("setup 0102 0015 0085 2014 0007\nrun 10\n", "no dco line"),
+    ("setup 0102 0015 0085 2014 0007\ndco 2048 0\n", "no run line"),
+    ("setup 0102 0015 0085 2014 0007\ndco 2048 0\nrun 10\nat 3 early maybe\n",
+     "unreadable event"),
+    ("setup 0102 0015 0085 2o14 0007\ndco 2048 0\nrun 10\n", "bad hex word"),
+    ("setup 0102 0015 0085 2014 0007\ndco 2048 0\nrun 1x\n", "bad number"),
+])
+def test_sequence_garbled_case_fails(tmp_path, text, message):
+    case = tmp_path / "case.txt"
+    case.write_text(text)
+    result = simulate_sequence(tmp_path, case)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+def test_garbled_event_is_not_parsed():
+    with pytest.raises(ValueError):
+        parse_events("event 3 1 21 0 0 0 0 1 1\n")

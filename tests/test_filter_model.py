@@ -9,7 +9,7 @@ import pytest
 from model.filter import (ACQUIRE, ACQUIRE_LIMIT, BIAS_CYCLES, COUNT, CTRL, FAIL, GEAR_ACQ,
                           GEAR_TRK, LOCK_CFG, MANUAL, MANUAL_CODES, OFF, ONE, SEARCH,
                           SEARCH_READ, START, START_CYCLES, TRACK, LoopFilter, thermometer)
-from test_filter import FILES, expected_rows, normalise
+from test_filter import FILES, SEQUENCES, expected_events, expected_rows, normalise
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -430,3 +430,74 @@ def test_model_rejects_a_field_that_does_not_fit():
         LoopFilter(beta_trk=8)
     with pytest.raises(ValueError):
         LoopFilter().step(2)
+
+
+# hand-worked sequence cases of test_filter.py, with the d8 and div_out edges of sequence_tb.sv
+
+def sequence_inputs(name):
+    words = []
+    for line in (CASES / f"{name}.txt").read_text().splitlines():
+        if not line.startswith("#"):
+            words += line.split("#")[0].split()
+    setup, law, cycles, events = None, None, None, {}
+    index = 0
+    while index < len(words):
+        word = words[index]
+        if word == "setup":
+            setup, index = [int(value, 16) for value in words[index + 1:index + 6]], index + 6
+        elif word == "dco":
+            law, index = (int(words[index + 1]), int(words[index + 2])), index + 3
+        elif word == "run":
+            cycles, index = int(words[index + 1]), index + 2
+        elif word == "at":
+            events.setdefault(int(words[index + 1]), []).append(tuple(words[index + 2:index + 4]))
+            index += 4
+        else:
+            raise ValueError(f"unreadable word {word!r} in {name}")
+    return setup, law, cycles, events
+
+
+def sequence_model_events(name):
+    setup, (top, fall), cycles, events = sequence_inputs(name)
+    model = LoopFilter()
+    for address, data in zip((GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES), setup):
+        model.step(0, 0, 0)
+        model.write(address, data)
+
+    def line(codes):
+        return [codes.state, codes.coarse, int(codes.div_rst_n), int(codes.locked),
+                int(codes.lol), int(codes.cal_fail), int(codes.bias_en), int(codes.dco_en),
+                model.read(COUNT)]
+
+    codes = model.step(0, 0, 0)
+    found, last = [[-1] + line(codes)], line(codes)
+    mode, divider_runs, late, released = "0", True, False, False
+    for n in range(cycles + 1):
+        writes = [] if n else [setup[4]]
+        for kind, value in events.get(n, []):
+            if kind == "early":
+                mode = value
+            elif kind == "div":
+                divider_runs = value == "1"
+            elif kind == "late":
+                late = value == "1"
+            else:
+                writes.append(int(value, 16))
+        early = n & 1 if mode == "alternate" else int(mode)
+        div_edges = int(codes.div_rst_n and divider_runs and not (late and not released))
+        released = codes.div_rst_n
+        count = top - fall * codes.coarse
+        rest = count % 512
+        d8_edges = count // 512 + (n + 1) * rest // 512 - n * rest // 512 if codes.dco_en else 0
+        codes = model.step(early, d8_edges, div_edges)
+        for data in writes:
+            model.write(CTRL, data)
+        if line(codes) != last:
+            found.append([n] + line(codes))
+        last = line(codes)
+    return found
+
+
+@pytest.mark.parametrize("name", SEQUENCES)
+def test_model_follows_hand_worked_sequence(name):
+    assert sequence_model_events(name) == expected_events(name)

@@ -56,9 +56,10 @@ module filter_tb;
   logic        control_pending;
 
   task automatic count_unknown();
-    logic [37:0] outputs;
-    outputs = {coarse, fine, prop, div_rst_n, locked, cal_fail, state, reg_rdata[10:0]};
-    for (int i = 0; i < 38; i++)
+    logic [40:0] outputs;
+    outputs = {coarse, fine, prop, div_rst_n, locked, cal_fail, state, lol, bias_en, dco_en,
+               reg_rdata[10:0]};
+    for (int i = 0; i < 41; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
     for (int i = 11; i < 16; i++)
       if (reg_rdata[i] !== 1'b0 && reg_rdata[i] !== 1'b1) unknown_bits++;
