@@ -2,15 +2,16 @@ Loop logic (pll_ctrl)
 =====================
 
 ``rtl/pll_ctrl.sv`` is the synthesisable logic of the loop. It runs on the 100 MHz reference,
-holds the register block, the proportional-integral filter with a staged acquisition gear and
-a tracking gear, the warm start and a first lock detector, and drives the coarse, fine and
-proportional codes of the DCO and the reset of the divider through the code register beside the
-banks. The start-up sequencer, the band search, loss of lock and the ``fail`` state are not
-built yet (see `Not built yet`_). ``model/filter.py`` is a Python model of the same logic,
-bit-true cycle by cycle (see `Python model`_).
+holds the register block, the start-up sequencer, the coarse-band search, the
+proportional-integral filter with a staged acquisition gear and a tracking gear, the band moves
+and the calibration failure, the lock and loss-of-lock detectors and the warm start, and drives
+the coarse, fine and proportional codes of the DCO and the reset of the divider through the code
+register beside the banks. Two small counters run in the clock domains of ``d8`` and
+``div_out``. ``model/filter.py`` is a Python model of the same logic, bit-true cycle by cycle
+(see `Python model`_).
 
 The source compiles in Icarus Verilog 13 with ``-g2012`` and in Yosys through ``read_slang``
-(0 errors, 0 warnings). A generic ``synth`` gives 152 flip-flops and 1671 cells in all. The
+(0 errors, 0 warnings). A generic ``synth`` gives 368 flip-flops and 3359 cells in all. The
 flow on sky130hd has not been run.
 
 Ports
@@ -33,9 +34,12 @@ Ports
      - in
      - detector decision from the kit falling-edge capture flop. 1 means the divided edge came
        first, so the DCO is fast and the code must go up
-   * - ``d8``, ``div_out``
+   * - ``d8``
      - in
-     - divided clocks for the band-search counter and the lock count (not used yet)
+     - divide-by-8 tap of ``div32`` (400 MHz at lock), clocks the band-search counter
+   * - ``div_out``
+     - in
+     - divided clock (100 MHz at lock), clocks the lock detector's edge counter
    * - ``reg_addr[2:0]``, ``reg_wdata[15:0]``, ``reg_we``
      - in
      - register port, written on the rising edge of ``clk``
@@ -59,10 +63,21 @@ Ports
      - lock flag, registered
    * - ``cal_fail``
      - out
-     - calibration failure, tied to 0 until the band search exists
+     - calibration failure, high exactly in the fail state
    * - ``state[2:0]``
      - out
      - loop state, registered (see `States`_)
+   * - ``lol``
+     - out
+     - loss of lock, registered. Set when the tracking gear loses lock, cleared when lock is
+       declared again or when ``en`` or ``auto`` falls
+   * - ``bias_en``
+     - out
+     - DCO bias enable, registered, high in every state but off
+   * - ``dco_en``
+     - out
+     - DCO core enable, registered, high in every state but off and the first 100 cycles of
+       start
 
 Timing and latency
 ------------------
@@ -77,8 +92,37 @@ flip-flop for ``div_rst_n`` beside the 22 of the codes, so the divider is releas
 reference edge at which the state enters acquisition.
 
 The path from the capture flop through the filter to the code register is a half-cycle path
-(5 ns at 100 MHz) and must be constrained as such in the flow. The register port and every
-other input are full-cycle paths.
+(5 ns at 100 MHz) and must be constrained as such in the flow. The register port is a
+full-cycle path.
+
+Three clocks enter the logic. ``d8`` and ``div_out`` come from ``div32`` and have no fixed phase
+to ``clk``, so every path between their domains and the reference domain crosses as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Crossing
+     - Design
+   * - gate to the d8 counter
+     - the reference domain opens and closes a gate register, which two flip-flops clocked by
+       ``d8`` synchronise. The counter clears and counts on the first gated ``d8`` edge and
+       stops two ``d8`` edges after the gate closes
+   * - d8 counter to the reference domain
+     - read 4 reference cycles after the gate closes. Two ``d8`` periods fit in that time
+       above 50 MHz, so the counter has stopped before the read. The 13 bits are taken without
+       a synchroniser and are a false path in the flow
+   * - div_out count to the reference domain
+     - a 16-bit Gray counter clocked by ``div_out``, read through two flip-flops clocked by
+       ``clk``. One bit changes at each edge, so a sample taken during a change reads the old
+       or the new count, and a window's count is off by at most one from sampling
+
+The Gray counter was chosen over sampling ``div_out`` itself, because at lock the divided edges
+sit on the reference edges, where a sample of the clock's level is the detector's own coin toss
+and says nothing about the number of edges. The two stages delay the count by two cycles, which
+cancels in a difference of two counts except at the divider's release (see `Lock detector`_).
+All three domains are reset by the synchronised reset. ``bias_en`` and ``dco_en`` are registered
+in the logic and take the next state on the same edge as the code register.
 
 Registers
 ---------
@@ -125,7 +169,7 @@ Every register is a 16-bit word. Writes take effect on the rising edge of ``clk`
      - locked[0], lol[1], cal_fail[2], state[5:3]. The state reads 3 (acquisition) in every
        acquisition stage, because the stage is not a register field
      - RO
-     - 0x0000 (lol and cal_fail read 0)
+     - 0x0000
    * - 6
      - CODES
      - coarse[5:0], fine[13:6]
@@ -133,9 +177,9 @@ Every register is a 16-bit word. Writes take effect on the rising edge of ``clk`
      - 0x2020, the codes last applied
    * - 7
      - COUNT
-     - count[12:0]
+     - count[12:0], the last band-search count of ``d8`` edges
      - RO
-     - 0x0000, reads 0 until the band search exists
+     - 0x0000
 
 GEAR_TRK.beta reads back as written, but the datapath uses min(beta, 1), because one unit is the
 most that the 8-unit bank holds on both sides of every centre (see `Filter`_). The tracking
@@ -153,14 +197,14 @@ States
      - Condition and codes
    * - 0
      - off
-     - ``en`` low. Codes from MANUAL, 1 proportional unit, divider in reset
+     - ``en`` low. Codes from MANUAL, 1 proportional unit, divider in reset, bias and DCO off
    * - 1
      - manual
-     - ``en`` high, ``auto`` low. As off
+     - ``en`` high, ``auto`` low. As off, with bias and DCO on
    * - 2
      - start
-     - ``en`` and ``auto`` high, ``warm`` low. The cold start belongs here and is not built, so
-       the state holds the codes and the divider reset of off until ``en`` or ``auto`` falls
+     - cold start, 200 cycles. Codes from MANUAL, divider in reset, bias on, DCO on for the
+       last 100 cycles
    * - 3
      - acquisition
      - filter in the acquisition gear, in one of its stages, divider running
@@ -168,24 +212,130 @@ States
      - tracking
      - filter in the tracking gear, divider running, ``locked`` high
    * - 5
+     - search
+     - band search, fine 128, 1 unit, divider running except in its last cycle
+   * - 6
      - fail
-     - not entered yet
+     - calibration failure. The nearest band, fine 128, 1 unit, divider in reset, ``cal_fail``
+       high, until ``en`` or ``auto`` falls
 
 Automatic operation begins when ``en`` and ``auto`` are both set while the state is off or
-manual. With ``warm`` set, the coarse code is loaded from MANUAL.coarse and the integral from
+manual. Clearing ``en`` or ``auto`` in any state returns to off or manual, clears ``locked``,
+``lol`` and the failure, and puts the divider back into reset, so a new enable is the only way
+out of the fail state.
+
+.. list-table:: Transitions of automatic operation
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - From
+     - To
+     - Condition
+   * - off, manual
+     - acquisition
+     - ``warm`` set (warm start)
+   * - off, manual
+     - start
+     - ``warm`` clear (cold start)
+   * - start
+     - search
+     - 200 cycles after the entry
+   * - search
+     - acquisition
+     - the cycle after the seventh count
+   * - acquisition
+     - tracking
+     - a lock window passes in the last stage
+   * - acquisition
+     - acquisition
+     - a band move (the coarse code changes by one and the integral re-centres)
+   * - acquisition
+     - fail
+     - a move beyond band 0 or 63, a third move, or 2000 filter cycles of acquisition
+   * - tracking
+     - acquisition
+     - loss of lock
+   * - tracking
+     - search
+     - a second loss of lock within 100,000 cycles (1 ms) of the first
+
+With ``warm`` set, the coarse code is loaded from MANUAL.coarse and the integral from
 MANUAL.fine with a zero fraction, the band search is skipped and the state goes straight to
 acquisition. The codes presented in that cycle are the MANUAL codes with 1 proportional unit,
 which is the centre of an integral with a zero fraction, so a change from manual to automatic
 codes does not jump. MANUAL.fine must lie inside the integral's clamp, otherwise the first
-filter step moves it onto the clamp. Clearing ``en`` or ``auto`` returns to off or manual,
-clears ``locked`` and puts the divider back into reset.
+filter step moves it onto the clamp.
 
-``div_rst_n`` is high exactly in acquisition and tracking. The divider is released on the edge
-that enters acquisition, and the detector's decision on that edge was taken while the divider
-was still in reset. That decision is read on the next edge and discarded: the integral and the
-lock detector do not move, and the codes stay at the entry codes. Acquisition is entered only
-from off and manual for now. The band search will keep the divider running while it counts,
-which adds its state to the states that release the divider.
+The divider is released on the edge that enters acquisition, and the detector's decision on
+that edge was taken while the divider was still in reset. That decision is read on the next
+edge and discarded: the integral and the lock detector do not move, and the codes stay at the
+entry codes. The entry from the search works in the same way, except that the divider has run
+through the search and is reset for exactly one cycle before it is released again, so that its
+first divided edge has the position that the warm start gives it.
+
+Sequencer
+---------
+
+A cold start enters start, where ``bias_en`` rises on the first edge and ``dco_en`` 100 cycles
+(1 µs) later, so the bias settles before the core starts. Another 100 cycles later, 2 µs in all,
+the band search begins. The coarse code of start is MANUAL.coarse.
+
+Band search
+-----------
+
+The search runs seven steps on coarse[5:0] with the fine code at 128 and 1 proportional unit.
+Each step takes 532 cycles: 16 cycles for the DCO to settle in its new band, a window of exactly
+512 cycles (5.12 µs) in which ``d8`` is counted, and 4 cycles for the counter to stop, on whose
+last edge the count is read into COUNT and the next band goes out. At 3.2 GHz the window holds
+2048 edges of ``d8``, 1.56 MHz a count. A higher coarse code adds capacitance and lowers the
+frequency, so a count above 2048 means that the band is fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Step
+     - Band counted
+     - Decision on its count
+   * - 0 to 5
+     - the bits decided so far, bit 5 - k set
+     - keep bit 5 - k if the count is above 2048, then set bit 4 - k
+   * - 5
+     - odd band T
+     - the other band of the last pair is T + 1 if T is fast (T - 1 when T is 63), else T - 1
+   * - 6
+     - the other band
+     - keep it if its distance to 2048 is strictly below that of T, else T
+
+The search ends on the edge after the seventh count, which enters acquisition in the band
+kept with the integral at 128.0. The search and the seventh count take 7 × 532 + 1 = 3725
+cycles, 37.25 µs. The count is exact when ``d8`` runs through the whole window, the edges of
+``d8`` that fall in a synchroniser's aperture aside. Because the nearer of the last two bands
+is kept, the loop starts within about half a band step and one count of its target, inside the
+fine reach.
+
+Band moves and calibration failure
+----------------------------------
+
+In acquisition a 64-cycle window runs on every filter cycle from the entry, across stage steps,
+and counts the cycles on which the new integral sits on its low clamp and on its high clamp.
+When the window ends with 48 or more cycles on one clamp, the band moves by one towards that
+side (up from the high clamp, where the DCO is fast even with the largest fine code), the
+integral and the fine code go to 128, the stage to 0, and the lock window restarts. The divider
+is not reset. Held cycles are not counted.
+
+The fail state is entered, with fine 128 and the nearest band, when
+
+* a move would leave band 0 or 63 (the band stays),
+* a third move is due (the band takes that move),
+* 2000 filter cycles (20 µs) pass in acquisition (the band stays).
+
+The move count and the acquisition timer are cleared whenever lock is declared and whenever
+acquisition is entered from off, manual or the search. Loss of lock restarts the timer. A lock
+window that passes in the cycle where a move or the time-out falls wins. The time-out counts only
+filter cycles, so a hold does not run it down. Every stage needs a window that passes, so with
+the reset gear (three windows) a lock window of 1024 cycles or more can never lock before the
+time-out (``doc/failures/rtl_window_beyond_time_out.md``).
 
 Filter
 ------
@@ -263,6 +413,12 @@ Codes
    * - hold, or first cycle after entry
      - integer part of the integral
      - c of the integral
+   * - loss of lock
+     - integer part of the new integral + s · beta_0
+     - c of the new integral
+   * - band move, search, fail, entry from the search
+     - 128
+     - 1
    * - off, manual, start, warm-start edge
      - MANUAL.fine
      - 1
@@ -297,28 +453,62 @@ first cycle after the entry into acquisition is treated in the same way.
 Lock detector
 -------------
 
-In acquisition the decisions are counted over consecutive windows of 2^window counted cycles,
-starting with the first decision after the discarded one. Held cycles are not counted. A window
-passes when the sum of its signs lies within ±threshold and no run of equal decisions longer than
-16 has ended or continued inside it. A window that passes in the last stage sets ``locked`` and
-moves the loop to the tracking gear, and one that passes in an earlier stage steps the stage.
-The same threshold applies in every stage. The run counter is not cleared at a window boundary or
-a stage step, so a run that straddles two windows is counted whole. A warm start clears the
-window, the sign sum, the run counter, the code sum and the stage. Lock is checked only in
-acquisition.
+The decisions are counted over consecutive windows of counted cycles, starting with the first
+decision after the discarded one. Held cycles are not counted. A window passes when all three
+tests hold:
 
-Not built yet
--------------
+* the sum of its signs lies within ±threshold,
+* no run of equal decisions longer than the run limit has ended or continued inside it,
+* the number of ``div_out`` edges counted over it is its length ±1.
 
-The following parts of the plan are left to the next step and are not in the RTL:
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
 
-* the start-up sequencer and cold start (state 2 holds the MANUAL codes),
-* the coarse-band binary search with its d8 counter and COUNT register,
-* the band move on clamp occupancy, ``cal_fail`` and the ``fail`` state,
-* the div_out count test of the lock detector,
-* loss of lock (``lol`` reads 0), the return to acquisition and the relock search.
+   * - Gear
+     - Window
+     - Sign-sum threshold
+     - Run limit
+   * - acquisition
+     - 2^LOCK_CFG.window
+     - LOCK_CFG.threshold
+     - 16
+   * - tracking
+     - 256
+     - 48
+     - 64
 
-``d8`` and ``div_out`` are not used yet.
+In acquisition a window that passes in the last stage sets ``locked`` and moves the loop to the
+tracking gear, and one that passes in an earlier stage steps the stage. The same threshold
+applies in every stage. The run counter is not cleared at a window boundary or a stage step, so
+a run that straddles two windows is counted whole. Entry into acquisition clears the window, the
+sign sum, the run counter, the code sum, the edge count and the stage.
+
+In tracking a window that fails is a loss of lock: ``locked`` falls, ``lol`` rises, the stage
+goes to 0 and the loop returns to the acquisition gear with the integral it has. A second loss
+while the timer started by the first is below 100,000 cycles (1 ms) starts the band search
+again instead. After each gear change, to tracking or back, the detector is cleared and waits
+64 filter cycles before a fresh window starts, so that no window holds the transient of the
+change.
+
+The edge count of a window is the sum, over its counted cycles, of the change that each cycle
+sees in the synchronised Gray count, so held cycles add nothing. Because of the two-stage
+synchroniser, the count of a window covers the cycles two edges before its own. In the first
+window after the divider's release one of those cycles lies before the release, and that window
+expects one edge fewer than its length. A divider whose first edge comes a cycle late then still
+passes (``doc/failures/rtl_first_window_count.md``).
+
+The tracking values come from the loop model (``model/loop.py``, ``simulate`` with the
+parameters of ``tests/cases/loop_model_tt.json``, GEAR_TRK beta 1, 104,000 cycles, seeds 1 to 3
+and start frequency errors of -50, 0 and +50 kHz, run here). Over the tracking part of the nine
+runs, 103,700 cycles each, the longest run of equal decisions was 16 to 18 and the largest sign
+sum over a 256-cycle window 8 to 12 at a σ of 0.1 ps at the detector. At 1 ps the longest run
+was 38 and the largest sum 24. The acquisition values are exceeded in the same runs, with sums
+of 10 to 12 over 32 cycles and runs of 17 and 18. A threshold of 48 is four times the largest
+sum seen at 0.1 ps and 3 σ of a sum of 256 random signs, and a run limit of 64 is 3.5 times the
+longest run. The count over 256 cycles fails for a frequency error above about 1 %, and the run
+limit catches the smaller errors whose beat outlasts 64 cycles
+(``doc/failures/rtl_count_test_short_window.md``).
 
 Filter test
 -----------
@@ -554,40 +744,142 @@ of them, missing those marked with an asterisk.
    * - ``div_rst_n`` inverted
      - all
 
-The Python test takes about 0.9 s.
+Sequence cases
+~~~~~~~~~~~~~~
+
+``tests/cases/sequence_tb.sv`` runs the cold start, the search, the moves, the failures and
+loss of lock. A case file gives the setup words as above, a ``dco`` line with the count of
+``d8`` edges over 512 cycles at band 0 and its fall a band, the number of cycles to run and
+events at given cycles: ``early 0``, ``early 1`` or ``early alternate`` (the cycle number's
+lowest bit), a CTRL write, ``div 0`` or ``div 1`` (a stopped or running divider) and ``late 1``
+(no divided edge in the first cycle after a release). The bench drives ``d8`` with the count of
+the band in the code register, spread so that any 512 consecutive cycles hold exactly that
+count, and ``div_out`` with one edge a cycle while the code register releases the divider. Both
+are placed in the half cycle before the edge that ends the cycle. The bench prints a line for
+every edge on which the state, the banked coarse code or ``div_rst_n``, ``locked``, ``lol``,
+``cal_fail``, ``bias_en``, ``dco_en`` or COUNT changes, and the expected lines, each a cycle
+number followed by those values, were derived by hand. Cycle 0 is the edge that writes CTRL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Case
+     - What it holds
+   * - cold
+     - cold start with counts of 2300 - 9 · band: bias at 1, DCO at 101, search at 201, bands
+       32, 16, 24, 28, 26, 27 and the seventh count at 28 (2048 against 2057), acquisition at
+       3926 and lock at 4023. Early decisions from 4100 lose lock at the end of the first
+       tracking window (4343), alternating ones relock at 4503, and early ones from 4600 lose it
+       again at 4823, which starts a new search. With the decisions still early after it, the
+       integral reaches its clamp and the band moves at 9061 and 9573, and the third move fails
+       at 10085 in band 31
+   * - search
+     - counts of 2304 - 9 · band, so the bit-0 trial (band 29) is slow and the seventh count
+       looks at band 28, which is nearer (2052 against 2043)
+   * - timeout
+     - warm start with no divided clock. Every window fails its count and the acquisition
+       times out 2000 filter cycles after entry. A warm start with a divider whose first edge
+       comes a cycle late locks, its first window holding 30 edges against the 31 expected
+   * - bottom
+     - warm start in band 0 with late decisions: the move below band 0 fails
+   * - occupancy
+     - a window with exactly 48 cycles at the high clamp moves the band, a later one with 47
+       does not, the low clamp then moves the band down, and the time-out follows
+   * - track
+     - two tracking windows with a sign sum of 48 each, the first with a run of 64 early
+       decisions (lock kept) and the second with a run of 65 (lock lost)
+
+Each mutation below is applied to a copy of the RTL in a temporary folder by
+``test_sequence_cases_catch_mutation``, which fails if every sequence case still matches. All
+25 are caught: the search comparison and the choice of the seventh band and of the other band
+with their signs swapped, search windows of 511 and 513 cycles, a drain of 3, the divider kept
+running at the hand-over, a start of 201 cycles, a bias-only phase of 99, the move direction
+swapped, a move window of 63 cycles, a move limit of 3, occupancies of 47 and 49, a time-out of
+2001, a tracking window of 257, a gear wait of 63, a tracking threshold of 47, tracking run
+limits of 63 and 65, loss of lock on a passing window, no search on a second loss, the count
+test removed, the first window expecting its full length, and a count tolerance of -0 and +2.
+Not caught are mutations of the relock time (1 ms, beyond the cases' length) and a tracking
+threshold of 49, which a sum of 256 signs, always even, cannot tell from 48.
+
+The hand-worked codes take about 0.9 s and the sequence cases with their mutations about 30 s.
 
 Python model
 ------------
 
-``model/filter.py`` holds ``LoopFilter``, the registers, filter, acquisition stages, gear
-change, centre, hold, first-decision discard, lock detector and divider reset of ``pll_ctrl``
-in the same arithmetic. It is built with the register fields (``alpha_acq``, ``beta_acq``,
-``alpha_trk``, ``beta_trk``, ``window``, ``threshold``, ``manual_coarse``, ``manual_fine``) and
-the CTRL bits (``enable``, ``auto``, ``warm``, ``hold``), which default to the reset values, and
-starts in the state that reset leaves. The acquisition stage is the attribute ``stage``.
-``step(early)`` takes the decision that the logic reads on one edge and returns the coarse and
-fine codes, the proportional units, the state, ``locked`` and ``div_rst_n`` that leave the logic
-for that edge. ``write(address, data)`` is a register-port write taken on the same edge as the
-``step`` before it. A field that does not fit its width and a decision other than 0 or 1 raise
+``model/filter.py`` holds ``LoopFilter``, every register and counter of ``pll_ctrl`` in the
+same arithmetic: the sequencer, the band search with the ``d8`` counter, the filter with its
+stages, gear change, centre, hold and first-decision discard, the band moves and the failures,
+the lock and loss-of-lock tests with the synchronised ``div_out`` count, and the divider reset.
+It is built with the register fields (``alpha_acq``, ``beta_acq``, ``alpha_trk``, ``beta_trk``,
+``window``, ``threshold``, ``manual_coarse``, ``manual_fine``) and the CTRL bits (``enable``,
+``auto``, ``warm``, ``hold``), which default to the reset values, and starts in the state that
+reset leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Call
+     - Function
+   * - ``step(early, d8_edges=0, div_edges=1)``
+     - one rising reference edge. ``early`` is the decision that the logic reads on it,
+       ``d8_edges`` and ``div_edges`` the rising edges of ``d8`` and ``div_out`` since the
+       previous edge. Returns ``Codes``
+   * - ``write(address, data)``
+     - register-port write, taken on the same edge as the ``step`` before it
+   * - ``read(address)``
+     - register-port read between edges (CTRL to COUNT)
+
+``Codes`` holds, for that edge, what the code register and the logic's own registers take:
+``coarse``, ``fine``, ``prop_units`` (the ``prop`` word is ``thermometer(prop_units)``),
+``state``, ``locked``, ``div_rst_n``, ``lol``, ``cal_fail``, ``bias_en`` and ``dco_en``. The
+edges given to a step fall in the cycle during which the codes of the previous step were applied,
+so a sampled loop takes the ``d8`` and divided phases that those codes produce. An edge within a
+synchroniser's aperture of a reference edge is counted in one of the two cycles in silicon, and
+the model takes it where it is given. With the defaults, a ``step(early)`` sees a divider that
+gives one edge a cycle and no ``d8``, which suits the warm start and tracking of
+``model/loop.py``. A cold start needs ``d8_edges`` from the DCO frequency of the search bands
+(about 4 a cycle), and ``div_edges`` of 0 while ``div_rst_n`` was low. The constants of the
+sequence (``START_CYCLES``, ``SEARCH_READ``, ``ACQUIRE_LIMIT``, ``RELOCK_CYCLES`` and the
+others) and the states ``SEARCH`` and ``FAIL`` are module names. The attributes ``stage``,
+``integral``, ``count`` and ``moves`` can be read between steps. A field that does not fit its
+width, a decision other than 0 or 1 and a negative or non-integer edge count raise
 ``ValueError``.
 
 ``tests/test_filter_model.py`` runs the RTL in Icarus (``tests/cases/filter_model_tb.sv``) and
-the model on the same 10,000 cycles and compares every output on every cycle. The decisions
-come from a sampled loop around the model with white phase noise (Python ``random``, seed 5),
-and the register writes follow a fixed schedule. The first configuration (the reset gears,
-window 32) is warm-started from manual, returns to manual from stage 2 and starts again, holds
-in tracking, returns to manual from tracking and from the middle of a window, and holds inside
-stage 1. A second configuration (alpha 3 beta 9, window 2048, so the mean is a right shift) is
-entered through start and manual with a warm start under hold, and holds in stage 1 and in
-tracking. The test checks that the sequence changes gear three times, steps to stages 1 and 2
-in the first configuration and to stage 1 in the second, resets the stage on the return to
-manual, holds in stage 0, stage 1 and tracking, has both signs in tracking and uses every
-proportional setting from 0 to 8 units. A mismatch, a missing ``iverilog`` or ``vvp``, an
-unparsed row and a missing, garbled or short stimulus line all fail.
+the model on the same stimulus and compares every output on every cycle: the codes,
+``div_rst_n``, state, ``locked``, ``lol``, ``cal_fail``, ``bias_en``, ``dco_en`` and COUNT. A
+stimulus line holds the decision, a register write and the numbers of ``d8`` and ``div_out``
+edges, which the testbench drives as pulses in the half cycle before the edge.
 
-The same file runs the model through every hand-worked case of the filter test and compares its
-rows, and checks the integral step of the model in each stage, including the saturation at one
-fraction bit and the zero step of an alpha above 12. The file takes about 1 s.
+The warm sequence has 10,000 cycles. Its decisions come from a sampled loop around the model
+with white phase noise (Python ``random``, seed 5), and the register writes follow a fixed
+schedule. The first configuration (the reset gears, window 32) is warm-started from manual,
+returns to manual from stage 2 and starts again, holds in tracking, returns to manual from
+tracking and from the middle of a window, and holds inside stage 1. A second configuration
+(alpha 3 beta 9, window 256) is entered through start and manual with a warm start under hold,
+and holds in stage 1 and in tracking. The phase wanders while a hold freezes the codes, and
+tracking loses lock twice after a hold and relocks. The test checks five gear changes, the two
+losses, the stage steps, the holds, both signs in tracking and every proportional setting from 0
+to 8 units.
+
+The cold sequence has 19,000 cycles around a DCO of linear bands (3.41 GHz less 10 MHz a band,
+75 kHz a fine step and 9 kHz a unit), with d8 and divided phases advanced by the codes, the
+divider's phase restarted at its release and a detector noise of 0.1 ps (seed 7). It starts
+cold, searches, locks, loses lock on a 4 MHz step and relocks, loses it again on a second step
+and searches again, then runs four warm starts: one band too fast (one move), with the
+oscillator stopped and the detector reading early (two moves and a failing third), four bands
+too fast (the time-out) and band 0 too slow (a failing move below band 0). The test checks that
+sequence of states, the 200 start cycles with the DCO enabled 100 cycles after the bias, the
+length of both searches with the one-cycle divider reset, the two losses, the four moves and
+the three failures.
+
+A mismatch, a missing ``iverilog`` or ``vvp``, an unparsed row and a missing, garbled or short
+stimulus line all fail. The same file runs the model through every hand-worked case of the
+filter test and every sequence case and compares its rows and events, and checks the integral
+step of the model in each stage, including the saturation at one fraction bit and the zero step
+of an alpha above 12. The file takes about 3 s.
 
 Closed loop in d_cosim
 ----------------------
@@ -633,7 +925,9 @@ register holds the preset codes through reset instead of the reset value of MANU
 were checked with an Icarus bench around the wrapper (``+hold=6``) in the run folder, which is
 not part of the tests.
 
-The wrapper's ports are the ``d_cosim`` vectors. Icarus sends the inputs of the top module and
+The wrapper leaves ``lol``, ``bias_en`` and ``dco_en`` of ``pll_ctrl`` unconnected, because
+the decks enable the DCO themselves and judge lock from the loop. Its ports are the ``d_cosim``
+vectors. Icarus sends the inputs of the top module and
 then its outputs, each in declaration order and each vector with its most significant bit
 first:
 
@@ -708,7 +1002,7 @@ stepping stone towards the transistor loop and contains no kit device.
   onto the reference period, is the edge error of the divided clock against the reference
   (positive when early).
 * ``div_out`` and ``d8`` are square waves built from the divided phase and drive the logic's
-  ports, which do not use them yet.
+  ports. The results below predate the lock detector's edge count, which uses ``div_out``.
 * The detector is an XSPICE flip-flop on the rising reference edge and the capture flop an
   XSPICE flip-flop on its inverted clock. The detector samples the level that the divided
   clock has at the ideal reference edge, which is low until the first divided edge is due and
@@ -826,6 +1120,9 @@ the Icarus compile and the co-simulation).
 Not run
 -------
 
-The Yosys run above is a generic synthesis only. The kit's OpenROAD flow, its timing with
-the half-cycle path and the logic's cocotb bench around the loop model have not been run. No
-transistor loop has been run with the present ``ctrl_bridge`` and its ``div_rst_n`` port.
+The Yosys run above is a generic synthesis only. The kit's OpenROAD flow, its timing with the
+half-cycle path and the false path from the ``d8`` counter, and the logic's cocotb bench around
+the loop model have not been run. The behavioural loop bench has not been run with the present
+logic. The acquisition's last stage keeps the window of LOCK_CFG, which the loop model finds can
+hand over up to 0.7 LSB off with 16 cycles; a longer last-stage window is not built. The relock
+timer is not run to its end at 1 ms by any test.
