@@ -41,12 +41,12 @@ The plan was reviewed against the specification before design work began, by rea
      - With β_acq 16 and a target at fine code 4 the proportional term clipped at the rail and acquisition never ended.
      - serious
      - Integral clamped to [β_acq, 255 - β_acq]. Band move on clamp occupancy and ``cal_fail`` on a third move or 20 µs of acquisition.
-     - The clamp is in the RTL and its filter test. Band moves, ``cal_fail`` and the logic-bench cases at codes 1, β/2 - 1 and 254 are not built yet.
+     - The clamp, the band moves and ``cal_fail`` are in the RTL, with hand-worked sequence cases and the bit-true comparison with the model (``doc/blocks/pll_ctrl.rst``). The logic-bench cases at codes 1, β/2 - 1 and 254 are not built yet.
    * - 7
      - A sign-balance lock detector cannot see a 12.5 MHz frequency error and declares lock while cycles slip.
      - serious
      - Lock also needs no run of equal decisions over 16 and a div_out count within ±1. Lock time is taken from the model's own error.
-     - The run-length rule is in the RTL. The count rule, loss of lock and the logic-bench check are not built yet.
+     - The run-length rule, the div_out count and loss of lock are in the RTL with sequence cases. A 32-cycle acquisition window can still pass an error of 3 to 6 %, which the tracking test loses within its first window (``doc/failures/rtl_count_test_short_window.md``). The logic-bench check is not built yet.
    * - 8
      - Skew between the fine lines at a binary carry passes the code through a far value and reverses the proportional step.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed against the specification before design work began, by rea
      - One count of div_out over 512 cycles is 6.25 MHz, so the band search could land outside the fine reach.
      - serious
      - Count d8, keep the nearer of the last two bands with a seventh count.
-     - Not built yet (band search, ``lock_time`` row).
+     - The search with its seventh count and the COUNT register are in the RTL with hand-worked cases. The ``lock_time`` row is not built yet.
    * - 10
      - The coarse range left no margin for the MIM corners, and at ff_cold the lowest frequency missed 3.12 GHz.
      - serious
@@ -76,12 +76,12 @@ The plan was reviewed against the specification before design work began, by rea
      - A free-running divider can start acquisition 5 ns from alignment. The integral then reaches its clamp and the band-move rule leaves a correct band.
      - serious
      - div32 gets a reset released on a reference edge when acquisition starts, and lock time is the worst over the remaining starting phases.
-     - Not built yet (divider reset, band-move rule, ``lock_time`` row).
+     - The divider reset and the band-move rule are built. The ``lock_time`` row is not built yet.
    * - R2
      - After the gear change the residual acquisition error takes 19 to 58 equal tracking decisions to remove, so the run-length rule declares loss of lock and the loop can cycle between gears.
      - serious
      - After each gear change the run-length and sign-sum tests wait for the phase to settle at the slowest tracking step, then a fresh window starts. The wait is part of the lock budget.
-     - Not built yet (loss of lock and its logic-bench case).
+     - The tracking test waits 64 filter cycles after each gear change (sequence case track). The logic-bench case is not built yet.
    * - R3
      - The extracted-DCO rows can be met by the schematic, and 50 fF of unexpected wiring moves the top of the range below 3.28 GHz.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The band-move count is never cleared, so temperature cycles add moves until a third one sets ``cal_fail``.
      - serious
      - The band-move count and the acquisition timer are cleared whenever lock is declared.
-     - Not built yet (band moves, and a logic case with slow drift in both directions).
+     - Built in the RTL and its model. No case yet checks the clearing at lock, and the logic case with slow drift in both directions is not built.
    * - R5
      - A registered logic output ahead of the bank register adds a cycle, and 1 - z⁻¹ + g z⁻³ misses the 8 MHz bandwidth limit.
      - serious
@@ -198,12 +198,12 @@ The first closed transistor loop at tt was then read as a review: its waveforms 
      - The last stage's 16-cycle window can still hand over up to 0.8 LSB off (model, tt start range), and the tracking gear then decides one way for up to 32 cycles.
      - serious
      - Proposed: a window four times longer in the last stage. Not built yet, because it is tied to the loss-of-lock test (S4).
-     - Not built yet (``loss_of_lock`` in ``signoff/pending``).
+     - Not built yet.
    * - S4
      - A loss-of-lock test with the acquisition window's sign-sum threshold and a run limit of 16 fires hundreds of times a millisecond in steady tracking at σ = 0.1 ps (model).
      - serious
      - Proposed: a tracking test of its own (a count over at least 256 cycles, a sign-sum threshold of at least 32, a run limit of at least 48), and a return to the last acquisition stage.
-     - Not built yet (``loss_of_lock``).
+     - Built with a window of 256, a threshold of 48 and a run limit of 64 (sequence case track). A loss returns to stage 0 rather than the last stage, because the last stage's integral step of 1/64 LSB takes over 3000 cycles to follow a 4 MHz step and would reach the time-out.
    * - S5
      - A lost input edge at the divider's release was seen in a 0.02 ps window at tt. The cause does not depend on the corner, and at ss_hot it would put the first edge near +1.2 ns.
      - minor
@@ -213,7 +213,7 @@ The first closed transistor loop at tt was then read as a review: its waveforms 
      - The divider is released only in acquisition and tracking, so a band search that counts d8 would see no edges.
      - minor
      - The band search must keep the divider released and reset it for a cycle when acquisition starts.
-     - Not built yet (``band_search``).
+     - Built: the divider runs through the search and is reset for one cycle before acquisition (sequence case cold).
    * - S7
      - The loop model's defaults and its gear search still described the earlier gear.
      - minor
