@@ -228,10 +228,9 @@ decide for an edge inside their aperture.
 Cold-start model
 ----------------
 
-``model.coldstart.lock_time_us(parameters)`` takes a parameter set (a path, its JSON object or a checked
-``Dco``), writes
-enable and automatic codes to the mirror of the logic, and steps the mirror and the plant one
-reference cycle at a time. Lock is the first cycle from which the divided edge stays within
+``model.coldstart.lock_time_us(parameters)`` takes a parameter set (a path, its JSON object or a
+checked ``Dco``), writes enable and automatic codes to the mirror of the logic, and steps the
+mirror and the plant one reference cycle at a time. Lock is the first cycle from which the divided edge stays within
 5 ps of the balance point and the integral's frequency within one fine step of 3.2 GHz to the
 end of the run, which stops 512 cycles after ``locked`` has risen and held. It is taken from
 these errors, not from the flag. The lock time counts from the edge at which the sequencer leaves

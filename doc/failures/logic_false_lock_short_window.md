@@ -10,4 +10,4 @@ In acquisition the lock window is LOCK_CFG.window (32 cycles at reset). A DCO 3.
 
 ## Fix
 
-Not made here, because the logic is another branch's. A count test that resolves 1 MHz needs about 3200 reference cycles of div_out or 800 of d8 (four d8 edges a divided period). One way is a last acquisition window of 1024 cycles whose d8 count must equal 4096 ±1 (±0.8 MHz), taken with the d8 counter that the search already has.
+`doc/failures/rtl_count_test_short_window.md` describes the same false lock and leaves the acquisition test as it is, because the search lands within half a band step and the tracking test loses a false lock within its first window. When no band reaches 3.2 GHz the search ends far off, and the false lock then keeps the integral from its clamp: the loop cycles through lock, loss and a new search, and `cal_fail` never rises. The `locked` flag also rises while the DCO is far more than 1 MHz off, which the bench checks on every cycle. The fix is not made here, because the logic is another branch's. A count test that resolves 1 MHz needs about 3200 reference cycles of div_out or 800 of d8 (four d8 edges a divided period). One way is a last acquisition window of 1024 cycles whose d8 count must equal 4096 ±1 (±0.8 MHz), taken with the d8 counter that the search already has.
