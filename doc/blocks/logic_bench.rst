@@ -151,8 +151,8 @@ file.
 Results
 -------
 
-Run ``signoff sim signoff/pll.toml logic --corner tt`` on the logic merged at commit 3bfff8d,
-68 s of CPU. All figures are of the model and the RTL.
+Run ``signoff sim signoff/pll.toml logic --corner tt`` on the logic of commit 2752404 (its RTL
+is that of 3bfff8d), 81 s of CPU. All figures are of the model and the RTL.
 
 .. list-table::
    :header-rows: 1
