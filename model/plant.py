@@ -183,6 +183,7 @@ class Plant:
         # divider, with every div_out level from its time on
         self.toggle = None
         self.toggle_time = None
+        self.toggle_cycles = None
         self.horizon = -math.inf
         self.d8 = 0
         self.div_out = 1
@@ -204,7 +205,8 @@ class Plant:
     def apply(self, time, codes):
         """Codes and enables that the register beside the banks puts out from time on."""
         if time < self.horizon:
-            raise RuntimeError(f"codes at {time} s come after edges up to {self.horizon} s")
+            raise RuntimeError(f"codes at {time} s would change edges already generated up to "
+                               f"{self.horizon} s")
         previous = self.codes
         self.codes = codes
 
@@ -255,7 +257,7 @@ class Plant:
         self.div_out = level
 
     def release(self, time):
-        # toggle k of the divider falls first_cycles + 4 k DCO cycles after the release
+        # toggle k of the divider comes first_cycles + 4 k DCO cycles after the release
         self.toggle = -int(self.first_cycles // D8_HALF)
         if self.first_cycles + D8_HALF * self.toggle <= 0:
             self.toggle += 1
