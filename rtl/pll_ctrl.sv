@@ -417,6 +417,8 @@ module pll_ctrl (
           end else if (timer == 11'(SEARCH_READ)) begin
             timer_next       = 11'd0;
             search_step_next = search_step + 3'd1;
+            // d8_count stopped at least two d8 edges ago, so its bits are taken without a
+            // synchroniser and the path is false in the flow.
             count_next       = d8_count;
             if (search_step < 3'd5) begin
               search_code_next = search_kept | (search_bit >> 1);
