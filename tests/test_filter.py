@@ -188,7 +188,7 @@ def test_garbled_row_is_not_parsed():
 # sequencer cases: a cold start, the band search, band moves, the failures and loss of lock
 
 SEQUENCES = ("sequence_cold", "sequence_search", "sequence_timeout", "sequence_bottom",
-             "sequence_occupancy", "sequence_track")
+             "sequence_occupancy", "sequence_track", "sequence_relock")
 EVENT_WORDS = 10
 
 # swapped signs and windows one cycle off, each applied to a copy of the logic
@@ -215,6 +215,8 @@ MUTATIONS = {
     "track_run_long": ("TRACK_RUN_LIMIT = 64;", "TRACK_RUN_LIMIT = 65;"),
     "loss_sign": ("if (window_done && !window_passed) begin", "if (window_done && window_passed) begin"),
     "relock_search_lost": ("if (loss_timer != 17'd0) begin", "if (1'b0) begin"),
+    "relock_long": ("RELOCK_CYCLES  = 100000;", "RELOCK_CYCLES  = 100001;"),
+    "relock_endless": ("loss_timer != 17'(RELOCK_CYCLES))", "1'b1)"),
     "count_ignored": ("!run_too_long_next && count_passed", "!run_too_long_next"),
     "first_window_full": ("window_last + {15'd0, !first_window}", "window_last + 16'd1"),
     "count_one_sided": ("div_error == 16'hffff", "div_error == 16'h0002"),

@@ -789,20 +789,25 @@ number followed by those values, were derived by hand. Cycle 0 is the edge that 
    * - track
      - two tracking windows with a sign sum of 48 each, the first with a run of 64 early
        decisions (lock kept) and the second with a run of 65 (lock lost)
+   * - relock
+     - a loss at 418, a relock at 771 set by six failing windows and one held cycle, and a
+       second loss at 100,419, one edge after the 1 ms timer has run out, which returns to
+       acquisition instead of searching
 
 Each mutation below is applied to a copy of the RTL in a temporary folder by
 ``test_sequence_cases_catch_mutation``, which fails if every sequence case still matches. All
-25 are caught: the search comparison and the choice of the seventh band and of the other band
+27 are caught: the search comparison and the choice of the seventh band and of the other band
 with their signs swapped, search windows of 511 and 513 cycles, a drain of 3, the divider kept
 running at the hand-over, a start of 201 cycles, a bias-only phase of 99, the move direction
 swapped, a move window of 63 cycles, a move limit of 3, occupancies of 47 and 49, a time-out of
 2001, a tracking window of 257, a gear wait of 63, a tracking threshold of 47, tracking run
 limits of 63 and 65, loss of lock on a passing window, no search on a second loss, the count
-test removed, the first window expecting its full length, and a count tolerance of -0 and +2.
-Not caught are mutations of the relock time (1 ms, beyond the cases' length) and a tracking
-threshold of 49, which a sum of 256 signs, always even, cannot tell from 48.
+test removed, the first window expecting its full length, a count tolerance of -0 and +2, a
+relock timer of 100,001 cycles and one that never runs out. Not caught are a relock timer of
+99,999 cycles and a tracking threshold of 49, which a sum of 256 signs, always even, cannot tell
+from 48.
 
-The hand-worked codes take about 0.9 s and the sequence cases with their mutations about 30 s.
+The hand-worked codes take about 0.9 s and the sequence cases with their mutations about 60 s.
 
 Python model
 ------------
@@ -879,7 +884,7 @@ A mismatch, a missing ``iverilog`` or ``vvp``, an unparsed row and a missing, ga
 stimulus line all fail. The same file runs the model through every hand-worked case of the
 filter test and every sequence case and compares its rows and events, and checks the integral
 step of the model in each stage, including the saturation at one fraction bit and the zero step
-of an alpha above 12. The file takes about 3 s.
+of an alpha above 12. The file takes about 6 s.
 
 Closed loop in d_cosim
 ----------------------
@@ -1132,5 +1137,5 @@ The Yosys run above is a generic synthesis only. The kit's OpenROAD flow, its ti
 half-cycle path and the false path from the ``d8`` counter, and the logic's cocotb bench around
 the loop model have not been run. The behavioural loop bench has not been run with the present
 logic. The acquisition's last stage keeps the window of LOCK_CFG, which the loop model finds can
-hand over up to 0.7 LSB off with 16 cycles; a longer last-stage window is not built. The relock
-timer is not run to its end at 1 ms by any test.
+hand over up to 0.7 LSB off with 16 cycles, and a longer last-stage window is not built. The relock
+timer's end is checked on one side only (sequence case relock).
