@@ -91,7 +91,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The band-move count is never cleared, so temperature cycles add moves until a third one sets ``cal_fail``.
      - serious
      - The band-move count and the acquisition timer are cleared whenever lock is declared.
-     - Built in the RTL and its model. No case yet checks the clearing at lock, and the logic case with slow drift in both directions is not built.
+     - Built in the RTL and its model, and the sequence case clear checks the move count's clearing at lock. The logic case with slow drift in both directions is not built yet.
    * - R5
      - A registered logic output ahead of the bank register adds a cycle, and 1 - z⁻¹ + g z⁻³ misses the 8 MHz bandwidth limit.
      - serious

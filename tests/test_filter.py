@@ -188,7 +188,7 @@ def test_garbled_row_is_not_parsed():
 # sequencer cases: a cold start, the band search, band moves, the failures and loss of lock
 
 SEQUENCES = ("sequence_cold", "sequence_search", "sequence_timeout", "sequence_bottom",
-             "sequence_occupancy", "sequence_track", "sequence_relock")
+             "sequence_occupancy", "sequence_track", "sequence_clear", "sequence_relock")
 EVENT_WORDS = 10
 
 # swapped signs and windows one cycle off, each applied to a copy of the logic
@@ -205,6 +205,7 @@ MUTATIONS = {
     "move_sign": ("coarse_q != 6'd63) ? coarse_q + 6'd1", "coarse_q != 6'd63) ? coarse_q - 6'd1"),
     "move_window_short": ("move_done       = move_window == 6'd63", "move_done       = move_window == 6'd62"),
     "move_limit": ("MOVE_LIMIT     = 2;", "MOVE_LIMIT     = 3;"),
+    "moves_kept_at_lock": ("              moves_next       = 2'd0;", ""),
     "occupancy_low": ("MOVE_OCCUPANCY = 48;", "MOVE_OCCUPANCY = 47;"),
     "occupancy_high": ("MOVE_OCCUPANCY = 48;", "MOVE_OCCUPANCY = 49;"),
     "acquire_limit_long": ("ACQUIRE_LIMIT  = 2000;", "ACQUIRE_LIMIT  = 2001;"),

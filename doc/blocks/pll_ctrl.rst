@@ -789,6 +789,9 @@ number followed by those values, were derived by hand. Cycle 0 is the edge that 
    * - track
      - two tracking windows with a sign sum of 48 each, the first with a run of 64 early
        decisions (lock kept) and the second with a run of 65 (lock lost)
+   * - clear
+     - two moves from band 10, lock, a loss, and two more moves before the next third move
+       fails in band 15, so lock has cleared the move count
    * - relock
      - a loss at 418, a relock at 771 set by six failing windows and one held cycle, and a
        second loss at 100,419, one edge after the 1 ms timer has run out, which returns to
@@ -796,10 +799,11 @@ number followed by those values, were derived by hand. Cycle 0 is the edge that 
 
 Each mutation below is applied to a copy of the RTL in a temporary folder by
 ``test_sequence_cases_catch_mutation``, which fails if every sequence case still matches. All
-27 are caught: the search comparison and the choice of the seventh band and of the other band
+28 are caught: the search comparison and the choice of the seventh band and of the other band
 with their signs swapped, search windows of 511 and 513 cycles, a drain of 3, the divider kept
 running at the hand-over, a start of 201 cycles, a bias-only phase of 99, the move direction
-swapped, a move window of 63 cycles, a move limit of 3, occupancies of 47 and 49, a time-out of
+swapped, a move window of 63 cycles, a move limit of 3, the move count kept at lock,
+occupancies of 47 and 49, a time-out of
 2001, a tracking window of 257, a gear wait of 63, a tracking threshold of 47, tracking run
 limits of 63 and 65, loss of lock on a passing window, no search on a second loss, the count
 test removed, the first window expecting its full length, a count tolerance of -0 and +2, a
