@@ -515,8 +515,9 @@ Filter test
 
 ``tests/test_filter.py`` compiles ``rtl/pll_ctrl.sv`` with ``tests/cases/filter_tb.sv`` in
 Icarus, runs it with ``vvp`` once a case and compares its output with code sequences worked by
-hand. A missing ``iverilog`` or ``vvp`` fails the test. The bench models the code register with
-a flip-flop on the rising edge, and each row it prints holds the codes and ``div_rst_n`` that
+hand. A missing ``iverilog`` or ``vvp`` fails the test. The bench drives ``div_out`` with one
+edge in the middle of every cycle in which the code register releases the divider, as a divider
+would, and models the code register with a flip-flop on the rising edge, and each row it prints holds the codes and ``div_rst_n`` that
 this register holds after an edge, with the state and ``locked``. A case is a signs file and a
 file of expected rows in ``tests/cases/``. The signs file begins with a ``setup`` line (GEAR_ACQ,
 GEAR_TRK, LOCK_CFG, MANUAL and the CTRL word of the warm start, in hex), followed by one decision
@@ -797,19 +798,18 @@ number followed by those values, were derived by hand. Cycle 0 is the edge that 
        second loss at 100,419, one edge after the 1 ms timer has run out, which returns to
        acquisition instead of searching
 
-Each mutation below is applied to a copy of the RTL in a temporary folder by
-``test_sequence_cases_catch_mutation``, which fails if every sequence case still matches. All
-28 are caught: the search comparison and the choice of the seventh band and of the other band
-with their signs swapped, search windows of 511 and 513 cycles, a drain of 3, the divider kept
-running at the hand-over, a start of 201 cycles, a bias-only phase of 99, the move direction
-swapped, a move window of 63 cycles, a move limit of 3, the move count kept at lock,
-occupancies of 47 and 49, a time-out of
+``test_sequence_cases_catch_mutation`` applies each of 28 mutations to a copy of the RTL in a
+temporary folder and fails if every sequence case still matches. All 28 are caught: the search
+comparison and the choice of the seventh band and of the other band with their signs swapped,
+search windows of 511 and 513 cycles, a drain of 3, the divider kept running at the hand-over, a
+start of 201 cycles, a bias-only phase of 99, the move direction swapped, a move window of 63
+cycles, a move limit of 3, the move count kept at lock, occupancies of 47 and 49, a time-out of
 2001, a tracking window of 257, a gear wait of 63, a tracking threshold of 47, tracking run
 limits of 63 and 65, loss of lock on a passing window, no search on a second loss, the count
-test removed, the first window expecting its full length, a count tolerance of -0 and +2, a
-relock timer of 100,001 cycles and one that never runs out. Not caught are a relock timer of
-99,999 cycles and a tracking threshold of 49, which a sum of 256 signs, always even, cannot tell
-from 48.
+test removed, the first window expecting its full length, a count tolerance of 0 to +2 edges
+instead of -1 to +1, a relock timer of 100,001 cycles and one that never runs out. Not caught
+are a relock timer of 99,999 cycles and a tracking threshold of 49, which a sum of 256 signs,
+always even, cannot tell from 48.
 
 The hand-worked codes take about 0.9 s and the sequence cases with their mutations about 60 s.
 
