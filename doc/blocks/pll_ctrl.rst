@@ -515,8 +515,9 @@ Filter test
 
 ``tests/test_filter.py`` compiles ``rtl/pll_ctrl.sv`` with ``tests/cases/filter_tb.sv`` in
 Icarus, runs it with ``vvp`` once a case and compares its output with code sequences worked by
-hand. A missing ``iverilog`` or ``vvp`` fails the test. The bench models the code register with
-a flip-flop on the rising edge, and each row it prints holds the codes and ``div_rst_n`` that
+hand. A missing ``iverilog`` or ``vvp`` fails the test. The bench drives ``div_out`` with one
+edge in the middle of every cycle in which the code register releases the divider, as a divider
+would, and models the code register with a flip-flop on the rising edge, and each row it prints holds the codes and ``div_rst_n`` that
 this register holds after an edge, with the state and ``locked``. A case is a signs file and a
 file of expected rows in ``tests/cases/``. The signs file begins with a ``setup`` line (GEAR_ACQ,
 GEAR_TRK, LOCK_CFG, MANUAL and the CTRL word of the warm start, in hex), followed by one decision
@@ -789,20 +790,28 @@ number followed by those values, were derived by hand. Cycle 0 is the edge that 
    * - track
      - two tracking windows with a sign sum of 48 each, the first with a run of 64 early
        decisions (lock kept) and the second with a run of 65 (lock lost)
+   * - clear
+     - two moves from band 10, lock, a loss, and two more moves before the next third move
+       fails in band 15, so lock has cleared the move count
+   * - relock
+     - a loss at 418, a relock at 771 set by six failing windows and one held cycle, and a
+       second loss at 100,419, one edge after the 1 ms timer has run out, which returns to
+       acquisition instead of searching
 
-Each mutation below is applied to a copy of the RTL in a temporary folder by
-``test_sequence_cases_catch_mutation``, which fails if every sequence case still matches. All
-25 are caught: the search comparison and the choice of the seventh band and of the other band
-with their signs swapped, search windows of 511 and 513 cycles, a drain of 3, the divider kept
-running at the hand-over, a start of 201 cycles, a bias-only phase of 99, the move direction
-swapped, a move window of 63 cycles, a move limit of 3, occupancies of 47 and 49, a time-out of
+``test_sequence_cases_catch_mutation`` applies each of 28 mutations to a copy of the RTL in a
+temporary folder and fails if every sequence case still matches. All 28 are caught: the search
+comparison and the choice of the seventh band and of the other band with their signs swapped,
+search windows of 511 and 513 cycles, a drain of 3, the divider kept running at the hand-over, a
+start of 201 cycles, a bias-only phase of 99, the move direction swapped, a move window of 63
+cycles, a move limit of 3, the move count kept at lock, occupancies of 47 and 49, a time-out of
 2001, a tracking window of 257, a gear wait of 63, a tracking threshold of 47, tracking run
 limits of 63 and 65, loss of lock on a passing window, no search on a second loss, the count
-test removed, the first window expecting its full length, and a count tolerance of -0 and +2.
-Not caught are mutations of the relock time (1 ms, beyond the cases' length) and a tracking
-threshold of 49, which a sum of 256 signs, always even, cannot tell from 48.
+test removed, the first window expecting its full length, a count tolerance of 0 to +2 edges
+instead of -1 to +1, a relock timer of 100,001 cycles and one that never runs out. Not caught
+are a relock timer of 99,999 cycles and a tracking threshold of 49, which a sum of 256 signs,
+always even, cannot tell from 48.
 
-The hand-worked codes take about 0.9 s and the sequence cases with their mutations about 30 s.
+The hand-worked codes take about 0.9 s and the sequence cases with their mutations about 60 s.
 
 Python model
 ------------
@@ -879,7 +888,7 @@ A mismatch, a missing ``iverilog`` or ``vvp``, an unparsed row and a missing, ga
 stimulus line all fail. The same file runs the model through every hand-worked case of the
 filter test and every sequence case and compares its rows and events, and checks the integral
 step of the model in each stage, including the saturation at one fraction bit and the zero step
-of an alpha above 12. The file takes about 3 s.
+of an alpha above 12. The file takes about 6 s.
 
 Closed loop in d_cosim
 ----------------------
@@ -926,7 +935,15 @@ were checked with an Icarus bench around the wrapper (``+hold=6``) in the run fo
 not part of the tests.
 
 The wrapper leaves ``lol``, ``bias_en`` and ``dco_en`` of ``pll_ctrl`` unconnected, because
-the decks enable the DCO themselves and judge lock from the loop. Its ports are the ``d_cosim``
+the decks enable the DCO themselves and judge lock from the loop. With the present logic
+(sequencer, search, moves and the lock detector's edge count in place), the ``loop`` bench at tt
+(``signoff sim signoff/pll.toml loop --corner tt``, schematic, run at commit 1c3acea) printed
+``locked = 1``: the settling run locked 1.12 µs after the divider's release with an edge error of
+1.01 ps peak-to-peak over its last 32 cycles, the check run passed (``check_passed = 1``), the
+settling time agreed with the model to 0.55 %, the duty cycle was 51.40 % and the analog power
+14.68 mW. The run took 1350 s of CPU (368 s preparation, 518 s settling run, 457 s check run). The
+lock time and the model agreement equal those of the CI run at commit 13bbdc3, before these
+parts existed. Its ports are the ``d_cosim``
 vectors. Icarus sends the inputs of the top module and
 then its outputs, each in declaration order and each vector with its most significant bit
 first:
@@ -1124,5 +1141,5 @@ The Yosys run above is a generic synthesis only. The kit's OpenROAD flow, its ti
 half-cycle path and the false path from the ``d8`` counter, and the logic's cocotb bench around
 the loop model have not been run. The behavioural loop bench has not been run with the present
 logic. The acquisition's last stage keeps the window of LOCK_CFG, which the loop model finds can
-hand over up to 0.7 LSB off with 16 cycles; a longer last-stage window is not built. The relock
-timer is not run to its end at 1 ms by any test.
+hand over up to 0.7 LSB off with 16 cycles, and a longer last-stage window is not built. The relock
+timer's end is checked on one side only (sequence case relock).
