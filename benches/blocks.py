@@ -1,0 +1,692 @@
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+
+import dco  # noqa: E402
+import edges  # noqa: E402
+import loop  # noqa: E402
+import raw  # noqa: E402
+import spice  # noqa: E402
+from model.tuning import FINE_BITS, fine_curve, steps  # noqa: E402
+
+BANDS = dco.BANDS
+COARSE_BITS = dco.COARSE_BITS
+FINE_MID = 128
+PROP_MID = dco.PROP_MID
+PROP_UNITS = dco.PROP_UNITS
+TARGET_HZ = loop.TARGET_HZ
+STEP = loop.STEP
+
+# expected fine reach on either side of code 128, for the choice of time step
+FINE_REACH_HZ = 10e6
+
+KEYS = ("corner", "source", "band", "band_frequency_hz", "fine_zero_hz", "fine_weights_hz",
+        "carry_check_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
+        "dco_frequency_hz", "isf_phase_rad", "isf", "q_max_c", "noise_white_a2_hz",
+        "noise_flicker_a2", "update_delay_s", "kick_time_s", "kick_phase_s", "kick_fine_s")
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def band_list(frequencies):
+    """The 64 band frequencies in band order from {band: Hz}, every band present."""
+    missing = [band for band in range(BANDS) if band not in frequencies]
+    if missing:
+        raise MeasurementError(f"bands {missing} were not measured")
+    table = np.array([frequencies[band] for band in range(BANDS)], dtype=float)
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasurementError("a band frequency is not a positive number")
+    return table
+
+
+def nearest_band(table, target=TARGET_HZ):
+    return loop.nearest_band(dict(enumerate(table)), target)
+
+
+# fine bits
+
+def fine_weights(frequencies):
+    """Drop of each fine bit set alone from code 0, from {fine code: Hz}."""
+    codes = [0] + [1 << bit for bit in range(FINE_BITS)]
+    missing = [code for code in codes if code not in frequencies]
+    if missing:
+        raise MeasurementError(f"fine codes {missing} were not measured")
+    zero = frequencies[0]
+    return np.array([zero - frequencies[1 << bit] for bit in range(FINE_BITS)])
+
+
+def worst_carry(zero, weights):
+    """First code of the largest step between adjacent codes that the weights give, and that step."""
+    found = steps(fine_curve(zero, weights))
+    return found.largest_code, found.largest
+
+
+def weight_codes(band):
+    codes = [dco.Code(band, 0)] + [dco.Code(band, 1 << bit) for bit in range(FINE_BITS)]
+    return codes + [dco.Code(band, FINE_MID, 0), dco.Code(band, FINE_MID, PROP_UNITS)]
+
+
+def checked_frequencies(folder, name, codes, window, step, guard):
+    """dco.frequencies, then again at a step half a step a cycle away for every code that
+    ran within guard steps of the time grid."""
+    found = dco.frequencies(folder, name, codes, window, step)
+    near = [code for code in codes if dco.grid_distance(found[code], step) < guard]
+    if near:
+        other = dco.shifted_step([found[code] for code in near], step, guard)
+        found.update(dco.frequencies(folder, f"{name}_shifted", near, window, other))
+        print(f"# {name}: {len(near)} codes near the time grid at {step * 1e12:.4g} ps, run again "
+              f"at {other * 1e12:.4f} ps")
+    return found
+
+
+def measure_tuning(folder, _):
+    values = {}
+    bands = [dco.Code(band, FINE_MID) for band in range(BANDS)]
+    found = checked_frequencies(folder, "bands", bands, dco.QUICK, STEP, dco.ENDS_GUARD)
+    table = band_list({code.coarse: value for code, value in found.items()})
+    band = nearest_band(table)
+
+    # fine weights and the proportional unit in that band, at a step that keeps its reach off
+    # the time grid
+    step = dco.band_step(table[band] + FINE_REACH_HZ, table[band] - FINE_REACH_HZ, STEP)
+    found = dco.frequencies(folder, "weights", weight_codes(band), dco.PRECISE, step)
+    close = [code for code, value in found.items() if dco.grid_distance(value, step) < dco.GRID_GUARD]
+    if close:
+        raise MeasurementError(f"band {band}: {close} ran within {dco.GRID_GUARD} steps of the "
+                               f"time grid at {step * 1e12:.4f} ps")
+    curve = {code.fine: value for code, value in found.items() if code.prop == PROP_MID}
+    weights = fine_weights(curve)
+    carry, predicted = worst_carry(curve[0], weights)
+    pair = [dco.Code(band, carry), dco.Code(band, carry + 1)]
+    direct = dco.frequencies(folder, "carry", pair, dco.PRECISE, step)
+    unit = (found[dco.Code(band, FINE_MID, 0)] - found[dco.Code(band, FINE_MID, PROP_UNITS)]) / PROP_UNITS
+
+    table[band] = curve[FINE_MID]
+    values.update(band=int(band), band_frequency_hz=[float(value) for value in table],
+                  fine_zero_hz=float(curve[0]), fine_weights_hz=[float(w) for w in weights],
+                  carry_check_hz=float(direct[pair[0]] - direct[pair[1]]),
+                  unit_step_hz=float(unit))
+    print(f"# band {band}, time step {step * 1e12:.4f} ps; worst carry {carry} to {carry + 1}, "
+          f"{predicted / 1e3:.2f} kHz from the weights")
+    return values
+
+
+# detector and path noise
+
+# the reference net as pll_analog loads it: detector, capture flop, code register, wire
+REFERENCE_NET = """xref ref_in ref_clk vdd 0 ref_buf
+xcap ref_clk {detector_q} vdd 0 0 vdd vdd early sky130_fd_sc_hd__dfrtn_1
+xreg ref_clk {data} 0 {lines} div_rst_n vdd 0 code_reg
+xwire_ref ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5"""
+
+# last divider stage as a source behind the output resistance of a TSPC stage, into div_out
+# and its wires
+DIVIDED_NET = """xrq5 q5_source q5 0 sky130_fd_pr__res_high_po w=1.41 l=1.0
+xout q5 div_out div_outb vdd 0 div_out
+xwire_p div_out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwire_n div_outb 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"""
+
+BALANCE_DECK = """bbpd_saff balance point through ref_buf and div_out
+.include header.spice
+.include cells.spice
+.include cells/code_reg.spice
+
+.param skew=0 pre=0
+.options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+vdd vdd 0 {{vdd}}
+
+* reference through 50 ohm with 100 ps edges
+vref ref_source 0 {reference}
+rref ref_source ref_in 50
+{reference_net}
+
+xpd ref_clk div_out div_outb bb_q bb_qb vdd 0 bbpd_saff
+
+* The divided edge at the first reference edge stores the decision pre, and the one at the
+* test edge comes skew ps after it.
+vq5 q5_source 0 pwl(0 {{pre*vdd}} {clear} {{pre*vdd}} {clear_end} 0 {{{test}+skew*1e-12-20e-12}} 0
++ {{{test}+skew*1e-12+20e-12}} {{vdd}})
+{divided_net}
+
+.control
+setplot const
+foreach start 0 1
+  let low = {low}
+  let high = {high}
+  let count = 0
+  alterparam pre = $start
+  while count lt {steps}
+    let middle = (low + high)/2
+    alterparam skew = $&middle
+    reset
+    tran 10p {stop}
+    let half = v(vdd)[0]/2
+    let vd = v(div_out) - v(div_outb)
+    let level_low = 0.2*half
+    let level_high = 1.8*half
+    let input_low = -1.6*half
+    let input_high = 1.6*half
+    meas tran t_ref when v(ref_clk)=$&half rise=2
+    meas tran t_div when v(div_out)=$&half rise=1 td={after}
+    meas tran t_cross when vd=0 rise=1 td={after}
+    meas tran v_cross find v(div_out) at=$&t_cross
+    meas tran q_end find v(bb_q) at={read}
+    meas tran clock_rise trig v(ref_clk) val=$&level_low rise=2 targ v(ref_clk) val=$&level_high rise=2
+    meas tran input_rise trig vd val=$&input_low rise=1 td={after} targ vd val=$&input_high rise=1 td={after}
+    meas tran reference_stage trig v(xref.n1) val=$&level_high fall=2 targ v(xref.n1) val=$&level_low fall=2
+    meas tran divided_stage trig v(xout.mid) val=$&level_high fall=1 td={after} targ v(xout.mid) val=$&level_low fall=1 td={after}
+    let skew_s = t_div - t_ref
+    let early = q_end gt half
+    echo "bisect $start $&middle $&skew_s $&early"
+    echo "edges $&clock_rise $&input_rise $&reference_stage $&divided_stage $&v_cross"
+    set early = "$&early"
+    destroy $curplot
+    setplot const
+    if $early
+      let low = middle
+    else
+      let high = middle
+    end
+    let count = count + 1
+  end
+end
+.endc
+.end
+"""
+
+NOISE_DECK = """detector, ref_buf and div_out noise at their switching points
+.include header.spice
+.include cells.spice
+.include cells/code_reg.spice
+
+vdd vdd 0 {{vdd}}
+
+* ref_buf into the reference net
+vin_ref ref_source 0 dc 0 ac 1
+rref ref_source ref_in 50
+{reference_net}
+xpd_ref ref_clk vss_pd vss_pd ref_q ref_qb vdd 0 bbpd_saff
+vss_pd vss_pd 0 0
+
+* div_out into a detector that is precharging
+vq5 q5_source 0 dc 0 ac 1
+{divided_net}
+xpd_div 0 div_out div_outb div_q div_qb vdd 0 bbpd_saff
+
+* detector deciding, both inputs at the crossing level behind the divider's source resistance
+vclock clock_source 0 {{vdd}}
+rclock clock_source clock 50
+vinp inp_source 0 dc {crossing} ac 1
+vinn inn_source 0 dc {crossing}
+xrinp inp_source inp 0 sky130_fd_pr__res_high_po w=1.41 l=1.0
+xrinn inn_source inn 0 sky130_fd_pr__res_high_po w=1.41 l=1.0
+xpd clock inp inn pd_q pd_qb vdd 0 bbpd_saff
+cload_q pd_q 0 2f
+
+.control
+let half = {half}
+dc vin_ref 0 {supply} 10m
+meas dc reference_trip when v(xref.n1)=$&half cross=1
+set reference_trip = "$&reference_trip"
+dc vq5 0 {supply} 10m
+meas dc divided_trip when v(xout.mid)=$&half cross=1
+set divided_trip = "$&divided_trip"
+alter vin_ref dc = $reference_trip
+alter vq5 dc = $divided_trip
+noise v(xref.n1) vin_ref dec 20 {low} {high}
+echo "noise reference $&onoise_total"
+noise v(xout.mid) vq5 dec 20 {low} {high}
+echo "noise divided $&onoise_total"
+noise v(xpd.dp, xpd.dn) vinp dec 20 {low} {detector_band}
+echo "noise detector $&inoise_total"
+.endc
+.end
+"""
+
+BALANCE_RANGE = (60e-12, 240e-12)
+BALANCE_STEPS = 12
+# two reference cycles of 4 ns, the first to store a decision and the second to test it
+FIRST_EDGE = 1e-9
+TEST_EDGE = 5e-9
+NOISE_LOW_HZ = 10e3
+NOISE_HIGH_HZ = 100e9
+
+
+def bisection_rows(log):
+    """(stored decision, skew parameter, skew at the inputs, decision) of every bisection run."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != "bisect":
+            continue
+        if len(words) != 5:
+            raise MeasurementError(f"unparsed bisection line {line!r}")
+        try:
+            start, _, skew, early = (float(word) for word in words[1:])
+        except ValueError:
+            raise MeasurementError(f"unparsed bisection line {line!r}") from None
+        if start not in (0, 1) or early not in (0, 1) or not np.isfinite(skew):
+            raise MeasurementError(f"bisection line out of range {line!r}")
+        rows.append((int(start), skew, int(early)))
+    return rows
+
+
+def balance_point(rows, steps=BALANCE_STEPS):
+    """Skew at the detector's inputs where its decision turns from early to late, from each stored
+    decision, and their mean and difference (hysteresis, from stored high less stored low).
+
+    Each side is the middle of the latest early and the earliest late skew, which must not
+    overlap."""
+    found = {}
+    for start in (0, 1):
+        side = [(skew, early) for stored, skew, early in rows if stored == start]
+        if len(side) != steps:
+            raise MeasurementError(f"{len(side)} bisection runs from stored {start}, "
+                                   f"expected {steps}")
+        early = [skew for skew, decision in side if decision]
+        late = [skew for skew, decision in side if not decision]
+        if not early or not late:
+            raise MeasurementError(f"the bisection from stored {start} never changed decision")
+        if max(early) >= min(late):
+            raise MeasurementError(f"from stored {start} an early decision came at a later skew "
+                                   "than a late one")
+        found[start] = (max(early) + min(late)) / 2
+    return (found[0] + found[1]) / 2, found[1] - found[0]
+
+
+def edge_figures(log):
+    """Clock rise at the detector, differential input rise, and the falls of the first stages of
+    ref_buf and div_out (10 to 90 %), and the crossing level of the detector's inputs, from the
+    last bisection run."""
+    lines = [line.split() for line in log.splitlines() if line.startswith("edges ")]
+    if not lines:
+        raise MeasurementError("no edge figures in the balance log")
+    try:
+        values = [float(word) for word in lines[-1][1:]]
+    except ValueError:
+        raise MeasurementError(f"unparsed edge line {' '.join(lines[-1])!r}") from None
+    if len(values) != 5 or not all(np.isfinite(values)) or min(values[:4]) <= 0:
+        raise MeasurementError(f"edge line out of range {' '.join(lines[-1])!r}")
+    return dict(zip(("clock_rise", "input_rise", "reference_stage", "divided_stage", "crossing"),
+                    values))
+
+
+def noise_totals(log):
+    """Input-referred rms noise (V) of each part named in the noise log."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 1 and words[0] == "noise":
+            if len(words) != 3:
+                raise MeasurementError(f"unparsed noise line {line!r}")
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise MeasurementError(f"unparsed noise line {line!r}") from None
+            if not np.isfinite(value) or value <= 0:
+                raise MeasurementError(f"noise line out of range {line!r}")
+            found[words[1]] = value
+    for part in ("reference", "divided", "detector"):
+        if part not in found:
+            raise MeasurementError(f"no {part} noise in the noise log")
+    return found
+
+
+def edge_sigma(noise, swing, rise):
+    """rms edge time of an rms noise voltage on an edge that moves 80 % of swing in rise."""
+    if not (noise > 0 and swing > 0 and rise > 0):
+        raise MeasurementError("noise, swing and rise must be positive")
+    return noise / (0.8 * swing / rise)
+
+
+def noise_band(rise):
+    """Noise bandwidth of a decision taken over an edge of the given 10 to 90 % rise."""
+    return 1.0 / (2.0 * rise)
+
+
+def clock_pwl(rising, high, edge=100e-12):
+    """PWL of a clock with linear edges, high for high after each rising edge."""
+    points = ["0 0"]
+    for time in rising:
+        fall = time + high
+        points.append(f"{time - edge / 2:.6e} 0 {time + edge / 2:.6e} {{vdd}}")
+        points.append(f"{fall - edge / 2:.6e} {{vdd}} {fall + edge / 2:.6e} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def reference_net():
+    return REFERENCE_NET.format(detector_q="bb_q", data=" ".join(["0"] * 22),
+                                lines=" ".join(loop.CODE_LINES))
+
+
+def measure_detector(folder, _):
+    supply = loop.vdd()
+    text = BALANCE_DECK.format(
+        reference=clock_pwl([FIRST_EDGE, TEST_EDGE], 2e-9), reference_net=reference_net(),
+        divided_net=DIVIDED_NET, test=f"{TEST_EDGE:.6e}", clear=f"{FIRST_EDGE + 1.5e-9:.6e}",
+        clear_end=f"{FIRST_EDGE + 1.54e-9:.6e}", low=BALANCE_RANGE[0] * 1e12,
+        high=BALANCE_RANGE[1] * 1e12, steps=BALANCE_STEPS, stop=f"{TEST_EDGE + 2e-9:.6e}",
+        after=f"{TEST_EDGE - 1e-9:.6e}", read=f"{TEST_EDGE + 1.8e-9:.6e}")
+    path = Path(folder) / "balance.sp"
+    path.write_text(text)
+    log = spice.run(path, folder, timeout=3600)
+    balance, hysteresis = balance_point(bisection_rows(log))
+    found = edge_figures(log)
+
+    bands = {"reference": NOISE_HIGH_HZ, "divided": NOISE_HIGH_HZ,
+             "detector": noise_band(found["clock_rise"])}
+    text = NOISE_DECK.format(reference_net=reference_net().replace("bb_q", "0"),
+                             divided_net=DIVIDED_NET, crossing=f"{found['crossing']:.6g}",
+                             half=f"{supply / 2:.6g}", supply=f"{supply:.6g}", low=NOISE_LOW_HZ,
+                             high=f"{NOISE_HIGH_HZ:.6g}", detector_band=f"{bands['detector']:.6g}")
+    path = Path(folder) / "noise.sp"
+    path.write_text(text)
+    totals = noise_totals(spice.run(path, folder, timeout=3600))
+
+    sigma = edge_sigma(totals["detector"], 2 * supply, found["input_rise"])
+    reference = edge_sigma(totals["reference"], supply, found["reference_stage"])
+    divided = edge_sigma(totals["divided"], supply, found["divided_stage"])
+    for part in ("reference", "divided", "detector"):
+        print(f"# {part} noise {totals[part] * 1e6:.2f} uV rms, {NOISE_LOW_HZ / 1e3:g} kHz to "
+              f"{bands[part] / 1e9:.2f} GHz")
+    print(f"hysteresis_s = {hysteresis:.6g}")
+    print(f"clock_rise_s = {found['clock_rise']:.6g}")
+    print(f"input_rise_s = {found['input_rise']:.6g}")
+    print(f"ref_buf_sigma_s = {reference:.6g}")
+    print(f"div_out_sigma_s = {divided:.6g}")
+    return {"balance_s": float(balance), "sigma_s": float(sigma),
+            "path_sigma_s": float(np.hypot(reference, divided))}
+
+
+# code update and kicks
+
+KICK_DECK = """dco kicks of code updates through the code register
+.include header.spice
+.include cells.spice
+.include cells/dco.spice
+.include cells/code_reg.spice
+
+.param toggle=1
+* tight newton tolerance against step noise, large trtol to keep the step fixed
+.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13 trtol=1e4 itl4=50 noinit
+
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* reference through 50 ohm with 100 ps edges into the reference net
+vref ref_source 0 {reference}
+rref ref_source ref_in 50
+{reference_net}
+xpd_load ref_clk 0 0 pd_q pd_qb vdd 0 bbpd_saff
+
+* Code data through about 3 kohm of kit poly, changed half a cycle before the register takes it.
+* With toggle=0 every line keeps its first level, and the run is the still reference.
+{data}
+vrd rd_source 0 0
+xrrd rd_source rd 0 sky130_fd_pr__res_high_po w=0.35 l=1
+
+xdco outp outn {lines} en vdd 0 dco
+
+* line wires
+{wires}
+
+* inputs of div_buf and clk_buf, as in the dco bench
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+
+.ic v(outp)={{{common}*vdd+{preset}}} v(outn)={{{common}*vdd-{preset}}} v({tail_node})={tail}
+
+.control
+save {saves}
+tran {step} {stop} 0 {step}
+write kick_toggle.raw {saves}
+alterparam toggle = 0
+reset
+tran {step} {stop} 0 {step}
+write kick_still.raw {saves}
+.endc
+.end
+"""
+
+KICK_WARM_UP = 4
+KICK_CYCLES = 4
+KICK_SETTLE = 20e-9
+KICK_BASELINE = 20e-9
+KICK_SPAN = 30e-9
+
+
+def kick_sequence(band):
+    """Start code and the line toggled at each update: one proportional unit, then each fine
+    bit set in turn from code 0."""
+    start = dco.Code(band, 0, PROP_MID)
+    return start, [f"p{PROP_MID}"] + [f"f{bit}" for bit in range(FINE_BITS)]
+
+
+def kick_deck(start, toggled, step):
+    levels = start.bits()
+    edges_at = loop.reference_edges(KICK_WARM_UP + KICK_CYCLES * len(toggled) + 1)
+    updates = {line: edges_at[KICK_WARM_UP + KICK_CYCLES * index]
+               for index, line in enumerate(toggled)}
+    data = []
+    for line in loop.CODE_LINES:
+        level = levels[line]
+        port = f"{line[0]}d{line[1:]}"
+        if line in updates:
+            change = updates[line] - loop.REFERENCE / 2
+            source = (f"pwl(0 {{vdd*{level}}} {change:.6e} {{vdd*{level}}} {change + 100e-12:.6e} "
+                      f"{{vdd*({level}+toggle*{1 - 2 * level})}})")
+        else:
+            source = f"{{vdd*{level}}}"
+        data.append(f"v{port} {port}_source 0 {source}\n"
+                    f"xr{port} {port}_source {port} 0 sky130_fd_pr__res_high_po w=0.35 l=1")
+    wires = "\n".join(f"xwire_{line} {line} 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6"
+                      for line in loop.CODE_LINES)
+    saves = " ".join(["v(outp)", "v(outn)", "v(ref_clk)"] + [f"v({line})" for line in toggled])
+    net = REFERENCE_NET.format(detector_q="0", data=loop.DATA_PORTS,
+                               lines=" ".join(loop.CODE_LINES))
+    stop = edges_at[-1]
+    text = KICK_DECK.format(reference=loop.reference_pwl(edges_at), reference_net=net,
+                            data="\n".join(data), lines=" ".join(loop.CODE_LINES), wires=wires,
+                            common=dco.FIRST_COMMON, preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL,
+                            tail_node="xdco.xcore.tail", saves=saves, step=f"{step:.6g}",
+                            stop=f"{stop:.6e}")
+    return text, saves.split()
+
+
+def rising_crossings(waves):
+    crossings, direction = dco.zero_crossings(waves["time"], waves["v(outp)"] - waves["v(outn)"])
+    return crossings[direction > 0]
+
+
+def edge_shift(toggled, still):
+    """Edge time of the toggled run less the still run's, at the still run's edges. The two runs
+    hold the same edges until the first update, so edges are paired in order."""
+    toggled = np.asarray(toggled, dtype=float)
+    still = np.asarray(still, dtype=float)
+    count = min(toggled.size, still.size)
+    if count < 16:
+        raise MeasurementError(f"{count} tank edges to compare, too few")
+    period = float(np.median(np.diff(still)))
+    shift = toggled[:count] - still[:count]
+    if np.any(np.abs(shift) > period / 4):
+        raise MeasurementError("the toggled run slipped against the still run by over a "
+                               "quarter period")
+    return still[:count], shift
+
+
+def fit_line(times, values, begin, end, origin):
+    """Least-squares value at origin and slope of values between begin and end."""
+    inside = (times >= begin) & (times < end)
+    if np.sum(inside) < 8:
+        raise MeasurementError(f"{int(np.sum(inside))} edges between {begin:.4e} and {end:.4e} s")
+    slope, value = np.polyfit(times[inside] - origin, values[inside], 1)
+    return float(value), float(slope)
+
+
+def kicks(times, shift, updates, settle=KICK_SETTLE, baseline=KICK_BASELINE):
+    """Excess edge shift of each update beyond its ideal frequency step, positive when the edges
+    come later.
+
+    Each update's own shift is a line fitted from settle after it to the next update, less the
+    line of the updates before it. Returns for every update the settled excess (the jump of the
+    line at the update), the slope (relative frequency drop) and the excess at each edge up to
+    the next update."""
+    updates = np.asarray(updates, dtype=float)
+    if updates.size == 0 or np.any(np.diff(updates) <= settle):
+        raise MeasurementError("updates must rise and lie further apart than the settling time")
+    ends = np.append(updates[1:], times[-1] + 1e-15)
+    level, slope = fit_line(times, shift, updates[0] - baseline, updates[0], updates[0])
+    previous = (updates[0], level, slope)
+    found = []
+    for update, end in zip(updates, ends):
+        if end - update <= settle:
+            raise MeasurementError("the record ends before the last update has settled")
+        before = previous[1] + previous[2] * (update - previous[0])
+        level, slope = fit_line(times, shift, update + settle, end, update)
+        inside = (times >= update) & (times < end)
+        elapsed = times[inside] - update
+        excess = shift[inside] - before - previous[2] * elapsed - (slope - previous[2]) * elapsed
+        found.append({"kick": level - before, "slope": slope - previous[2],
+                      "time": elapsed, "excess": excess})
+        previous = (update, level, slope)
+    return found
+
+
+def update_instants(waves, toggled, supply):
+    """Instant each toggled line crosses vdd/2 and the rising reference edge before it."""
+    reference = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
+    found = []
+    for line in toggled:
+        value = waves[f"v({line})"]
+        moves = np.concatenate([edges.crossings(waves["time"], value, supply / 2, rising)
+                                for rising in (True, False)])
+        if moves.size != 1:
+            raise MeasurementError(f"line {line} switched {moves.size} times, expected once")
+        before = reference[reference < moves[0]]
+        if before.size == 0 or moves[0] - before[-1] > loop.REFERENCE / 2:
+            raise MeasurementError(f"line {line} switched at {moves[0]:.4e} s, after no reference edge")
+        found.append((float(moves[0]), float(moves[0] - before[-1])))
+    return found
+
+
+def measure_kicks(folder, values):
+    supply = loop.vdd()
+    start, toggled = kick_sequence(values["band"])
+    step = dco.band_step(values["fine_zero_hz"] + 1e6,
+                         values["fine_zero_hz"] - sum(values["fine_weights_hz"]) - 1e6, STEP)
+    text, saves = kick_deck(start, toggled, step)
+    path = Path(folder) / "kicks.sp"
+    path.write_text(text)
+    spice.run(path, folder, timeout=7200)
+    names = [name for name in saves]
+    try:
+        toggle = raw.read(Path(folder) / "kick_toggle.raw", names)
+        still = raw.read(Path(folder) / "kick_still.raw", names)
+    except raw.RawError as error:
+        raise MeasurementError(str(error)) from None
+    for waves in (toggle, still):
+        if np.any(np.abs(np.diff(waves["time"])[10:-10] - step) > 1e-3 * step):
+            print(f"# kicks: the time step left {step * 1e12:.4g} ps somewhere")
+            break
+    instants = update_instants(toggle, toggled, supply)
+    times, shift = edge_shift(rising_crossings(toggle), rising_crossings(still))
+    found = kicks(times, shift, [instant for instant, _ in instants])
+
+    frequency = values["fine_zero_hz"]
+    expected = [values["unit_step_hz"]] + list(values["fine_weights_hz"])
+    for line, (instant, delay), result, drop in zip(toggled, instants, found, expected):
+        print(f"# {line}: line {delay * 1e12:.1f} ps after the reference edge, kick "
+              f"{result['kick'] * 1e15:+.2f} fs, step {result['slope'] * frequency / 1e3:.3f} kHz "
+              f"against {drop / 1e3:.3f} kHz")
+    delays = [delay for _, delay in instants]
+    print(f"line_delay_spread_s = {max(delays) - min(delays):.6g}")
+    unit = found[0]
+    inside = unit["time"] <= KICK_SPAN
+    print(f"kick_unit_ratio = {unit['slope'] * frequency / values['unit_step_hz']:.4f}")
+    return {"update_delay_s": delays[0],
+            "kick_time_s": [float(value) for value in unit["time"][inside]],
+            "kick_phase_s": [float(value) for value in unit["excess"][inside]],
+            "kick_fine_s": [float(result["kick"]) for result in found[1:]]}
+
+
+# output
+
+def print_figures(values):
+    for key, value in values.items():
+        if isinstance(value, str):
+            continue
+        if isinstance(value, list):
+            for index, item in enumerate(value):
+                print(f"{key}_{index} = {item:.9g}")
+        else:
+            print(f"{key} = {value:.9g}")
+
+
+def missing_keys(values):
+    return [key for key in KEYS if key not in values]
+
+
+STAGES = (measure_tuning, measure_detector, measure_kicks)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block measurements for the loop model")
+    parser.add_argument("--stage", action="append", choices=[stage.__name__ for stage in STAGES],
+                        help="run only this stage (repeatable); the bench then fails on the rest")
+    args = parser.parse_args()
+    chosen = [stage for stage in STAGES if not args.stage or stage.__name__ in args.stage]
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"{missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    spice.run_folder(folder, header=header, netlist=netlist)
+
+    values = {"corner": corner, "source": "schematic"}
+    failed = None
+    for stage in chosen:
+        start = child_cpu()
+        try:
+            values.update(stage(folder, values))
+        except (spice.SimulationError, MeasurementError, dco.MeasurementError,
+                edges.MeasurementError, ValueError) as error:
+            failed = f"{stage.__name__}: {error}"
+            break
+        print(f"# {stage.__name__}: ngspice cpu {child_cpu() - start:.0f} s")
+
+    print_figures(values)
+    print(f"cpu_s = {child_cpu():.0f}")
+    with open(Path(folder) / "parameters.json", "w") as handle:
+        json.dump(values, handle, indent=1)
+    if failed:
+        print(f"blocks bench failed: {failed}", file=sys.stderr)
+        return 1
+    absent = missing_keys(values)
+    if absent:
+        print(f"blocks bench failed: not measured: {', '.join(absent)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

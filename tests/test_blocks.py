@@ -1,0 +1,187 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import blocks
+from model.tuning import fine_curve
+
+CASES = Path(__file__).resolve().parent / "cases"
+WEIGHTS = 64e3 * 2.0 ** np.arange(8) * np.array([1.0, 1.0, 1.02, 0.98, 1.05, 1.0, 0.97, 1.01])
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# bands and fine bits
+
+def test_band_list_keeps_band_order():
+    table = blocks.band_list({band: 3.5e9 - 1e7 * band for band in reversed(range(64))})
+    assert table[0] == 3.5e9 and table[63] == pytest.approx(3.5e9 - 63e7)
+
+
+@pytest.mark.parametrize("frequencies", [{band: 3e9 for band in range(63)},
+                                         {**{band: 3e9 for band in range(63)}, 63: -1.0},
+                                         {**{band: 3e9 for band in range(63)}, 63: float("nan")}])
+def test_band_list_refuses_a_missing_or_bad_band(frequencies):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.band_list(frequencies)
+
+
+def test_nearest_band_picks_the_closest_either_side():
+    table = 3.5e9 - 1e7 * np.arange(64)
+    assert blocks.nearest_band(table, 3.2e9 + 4e6) == 30
+    assert blocks.nearest_band(table, 3.2e9 - 4e6) == 30
+    assert blocks.nearest_band(table, 3.2e9 - 6e6) == 31
+
+
+def test_fine_weights_are_drops_from_code_zero():
+    curve = fine_curve(3.21e9, WEIGHTS)
+    found = blocks.fine_weights({code: curve[code] for code in range(256)})
+    assert found == pytest.approx(WEIGHTS, rel=1e-9)
+    assert np.all(found > 0)
+
+
+def test_fine_weights_refuse_a_missing_code():
+    curve = fine_curve(3.21e9, WEIGHTS)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.fine_weights({code: curve[code] for code in range(128)})
+
+
+@pytest.mark.parametrize("heavy, carry", [(4, 15), (7, 127)])
+def test_worst_carry_follows_the_heavier_bit(heavy, carry):
+    weights = 64e3 * 2.0 ** np.arange(8)
+    weights[heavy] *= 1.2
+    code, step = blocks.worst_carry(3.2e9, weights)
+    assert code == carry
+    assert step == pytest.approx(weights[heavy] - weights[:heavy].sum())
+
+
+# detector and path noise
+
+def test_balance_point_from_both_stored_decisions():
+    balance, hysteresis = blocks.balance_point(blocks.bisection_rows(read("blocks_balance.log")))
+    assert balance == pytest.approx(42.2e-12, abs=0.05e-12)
+    assert hysteresis == pytest.approx(0.4e-12, abs=0.09e-12)
+
+
+def test_balance_hysteresis_keeps_its_sign():
+    balance, hysteresis = blocks.balance_point(
+        blocks.bisection_rows(read("blocks_balance_swapped.log")))
+    assert balance == pytest.approx(42.2e-12, abs=0.05e-12)
+    assert hysteresis == pytest.approx(-0.4e-12, abs=0.09e-12)
+
+
+def test_balance_point_refuses_a_truncated_log():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.balance_point(blocks.bisection_rows(read("blocks_balance_truncated.log")))
+
+
+def test_balance_point_refuses_a_garbled_line():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.bisection_rows(read("blocks_balance_garbled.log"))
+
+
+def test_balance_point_refuses_decisions_that_overlap():
+    rows = [(start, skew, early) for start in (0, 1) for skew, early in
+            [(40e-12, 1), (45e-12, 0), (50e-12, 1)]]
+    with pytest.raises(blocks.MeasurementError):
+        blocks.balance_point(rows, steps=3)
+
+
+def test_edge_figures_of_the_last_run():
+    found = blocks.edge_figures(read("blocks_balance.log"))
+    assert found["clock_rise"] == 4.2e-11 and found["crossing"] == 0.72
+
+
+def test_edge_figures_refuse_a_log_without_them():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.edge_figures(read("blocks_noise.log"))
+
+
+def test_noise_totals_by_part():
+    found = blocks.noise_totals(read("blocks_noise.log"))
+    assert found == {"reference": 2.0e-3, "divided": 1.0e-3, "detector": 4.0e-4}
+
+
+@pytest.mark.parametrize("name", ["blocks_noise_missing.log", "blocks_noise_garbled.log"])
+def test_noise_totals_refuse_a_missing_or_garbled_part(name):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.noise_totals(read(name))
+
+
+def test_edge_sigma_is_noise_over_slew():
+    # 1 mV on an edge of 0.8 * 1.8 V in 50 ps
+    assert blocks.edge_sigma(1e-3, 1.8, 50e-12) == pytest.approx(1e-3 * 50e-12 / 1.44)
+    assert blocks.edge_sigma(1e-3, 3.6, 50e-12) == pytest.approx(0.5e-3 * 50e-12 / 1.44)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.edge_sigma(0.0, 1.8, 50e-12)
+
+
+# kicks
+
+PERIOD = 1 / 3.2e9
+
+
+def tank_edges(updates, kicks, drops, stop=200e-9, tau=3e-9):
+    """Rising edges of a tank whose edges move by each kick, settling with tau, and run late by
+    each relative frequency drop from its update on."""
+    still = 1e-9 + PERIOD * np.arange(int((stop - 1e-9) / PERIOD))
+    shift = np.zeros_like(still)
+    for update, kick, drop in zip(updates, kicks, drops):
+        after = np.clip(still - update, 0, None)
+        shift += kick * (1 - np.exp(-after / tau)) + drop * after
+    return still + shift, still
+
+
+@pytest.mark.parametrize("kicks", [(30e-15, -12e-15), (-12e-15, 30e-15)])
+def test_kicks_separate_each_update_from_its_frequency_step(kicks):
+    updates = [60e-9, 120e-9]
+    drops = [2.7e-6, 20e-6]
+    toggled, still = tank_edges(updates, kicks, drops)
+    times, shift = blocks.edge_shift(toggled, still)
+    found = blocks.kicks(times, shift, updates)
+    assert [result["kick"] for result in found] == pytest.approx(list(kicks), abs=0.5e-15)
+    assert [result["slope"] for result in found] == pytest.approx(drops, rel=1e-3)
+    first = found[0]
+    late = first["time"] > 30e-9
+    assert first["excess"][late] == pytest.approx(kicks[0], abs=0.5e-15)
+    assert abs(first["excess"][0]) < abs(kicks[0]) * 0.2
+
+
+def test_kick_sign_is_late_positive():
+    toggled, still = tank_edges([60e-9], [40e-15], [0.0], stop=120e-9)
+    found = blocks.kicks(*blocks.edge_shift(toggled, still), [60e-9])
+    assert found[0]["kick"] == pytest.approx(40e-15, abs=0.5e-15)
+
+
+def test_kicks_refuse_a_record_that_ends_before_settling():
+    toggled, still = tank_edges([60e-9], [40e-15], [1e-6], stop=75e-9)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.kicks(*blocks.edge_shift(toggled, still), [60e-9])
+
+
+def test_edge_shift_refuses_a_slipped_edge():
+    toggled, still = tank_edges([60e-9], [0.0], [0.0], stop=120e-9)
+    toggled = np.delete(toggled, 50)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.edge_shift(toggled, still)
+
+
+def test_update_instants_from_the_line_and_the_reference_edge_before_it():
+    time = np.arange(0, 40e-9, 2e-12)
+    reference = 1.8 * (((time - 2e-9) % 10e-9) < 5e-9) * (time > 2e-9)
+    line = 1.8 * np.clip((time - 12.35e-9) / 40e-12, 0, 1)
+    found = blocks.update_instants({"time": time, "v(ref_clk)": reference, "v(p4)": line},
+                                   ["p4"], 1.8)
+    assert found[0][1] == pytest.approx(0.37e-9, abs=3e-12)
+
+
+def test_update_instants_refuse_a_line_that_switches_twice():
+    time = np.arange(0, 40e-9, 2e-12)
+    reference = 1.8 * (((time - 2e-9) % 10e-9) < 5e-9) * (time > 2e-9)
+    line = 1.8 * (((time > 12.4e-9) & (time < 22.4e-9)))
+    with pytest.raises(blocks.MeasurementError):
+        blocks.update_instants({"time": time, "v(ref_clk)": reference, "v(f0)": line},
+                               ["f0"], 1.8)
