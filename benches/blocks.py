@@ -417,11 +417,10 @@ def measure_detector(folder, _):
 
 # code update and kicks
 
-KICK_DECK = """dco kicks of code updates through the code register
+KICK_DECK = """dco kicks of code updates through the bank line drivers
 .include header.spice
 .include cells.spice
 .include cells/dco.spice
-.include cells/code_reg.spice
 
 .param toggle=1
 * tight newton tolerance against step noise, large trtol to keep the step fixed
@@ -430,17 +429,9 @@ KICK_DECK = """dco kicks of code updates through the code register
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 
-* reference through 50 ohm with 100 ps edges into the reference net
-vref ref_source 0 {reference}
-rref ref_source ref_in 50
-{reference_net}
-xpd_load ref_clk 0 0 pd_q pd_qb vdd 0 bbpd_saff
-
-* Code data through about 3 kohm of kit poly, changed half a cycle before the register takes it.
-* With toggle=0 every line keeps its first level, and the run is the still reference.
+* Register outputs through about 3 kohm of kit poly into the kit line drivers. With toggle=0
+* every line keeps its first level and the run is the still reference, with the same breakpoints.
 {data}
-vrd rd_source 0 0
-xrrd rd_source rd 0 sky130_fd_pr__res_high_po w=0.35 l=1
 
 xdco outp outn {lines} en vdd 0 dco
 
@@ -465,11 +456,43 @@ write kick_still.raw {saves}
 .end
 """
 
-KICK_WARM_UP = 4
-KICK_CYCLES = 4
+UPDATE_DECK = """code update through the code register and line drivers
+.include header.spice
+.include cells.spice
+.include cells/code_reg.spice
+
+vdd vdd 0 {{vdd}}
+
+* reference through 50 ohm with 100 ps edges into the reference net
+vref ref_source 0 {reference}
+rref ref_source ref_in 50
+{reference_net}
+xpd_load ref_clk 0 0 pd_q pd_qb vdd 0 bbpd_saff
+
+* code data through about 3 kohm of kit poly, changed half a cycle before the register takes it
+{data}
+
+* bank lines loaded by the banks' own line inverters, tank nodes held at their mean
+vtank tank 0 {{vdd*0.62}}
+xbank tank tank f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco_fine_bank
+{coarse}
+{wires}
+
+.control
+tran 10p {stop}
+let half = v(vdd)[0]/2
+meas tran t_reference when v(ref_clk)=$&half rise=2
+{measures}
+.endc
+.end
+"""
+
+KICK_START = 40e-9
+KICK_SPACING = 40e-9
 KICK_SETTLE = 20e-9
 KICK_BASELINE = 20e-9
 KICK_SPAN = 30e-9
+DATA_EDGE = 100e-12
 
 
 def kick_sequence(band):
@@ -479,35 +502,76 @@ def kick_sequence(band):
     return start, [f"p{PROP_MID}"] + [f"f{bit}" for bit in range(FINE_BITS)]
 
 
-def kick_deck(start, toggled, step):
-    levels = start.bits()
-    edges_at = loop.reference_edges(KICK_WARM_UP + KICK_CYCLES * len(toggled) + 1)
-    updates = {line: edges_at[KICK_WARM_UP + KICK_CYCLES * index]
-               for index, line in enumerate(toggled)}
-    data = []
+def data_sources(levels, changes):
+    """Source of every code line's data through kit poly: constant, or a PWL that toggles at its
+    change time when the parameter toggle is 1."""
+    lines = []
     for line in loop.CODE_LINES:
         level = levels[line]
         port = f"{line[0]}d{line[1:]}"
-        if line in updates:
-            change = updates[line] - loop.REFERENCE / 2
-            source = (f"pwl(0 {{vdd*{level}}} {change:.6e} {{vdd*{level}}} {change + 100e-12:.6e} "
-                      f"{{vdd*({level}+toggle*{1 - 2 * level})}})")
+        if line in changes:
+            change = changes[line]
+            source = (f"pwl(0 {{vdd*{level}}} {change:.6e} {{vdd*{level}}} "
+                      f"{change + DATA_EDGE:.6e} {{vdd*({level}+toggle*{1 - 2 * level})}})")
         else:
             source = f"{{vdd*{level}}}"
-        data.append(f"v{port} {port}_source 0 {source}\n"
-                    f"xr{port} {port}_source {port} 0 sky130_fd_pr__res_high_po w=0.35 l=1")
-    wires = "\n".join(f"xwire_{line} {line} 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6"
-                      for line in loop.CODE_LINES)
-    saves = " ".join(["v(outp)", "v(outn)", "v(ref_clk)"] + [f"v({line})" for line in toggled])
-    net = REFERENCE_NET.format(detector_q="0", data=loop.DATA_PORTS,
-                               lines=" ".join(loop.CODE_LINES))
-    stop = edges_at[-1]
-    text = KICK_DECK.format(reference=loop.reference_pwl(edges_at), reference_net=net,
-                            data="\n".join(data), lines=" ".join(loop.CODE_LINES), wires=wires,
-                            common=dco.FIRST_COMMON, preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL,
-                            tail_node="xdco.xcore.tail", saves=saves, step=f"{step:.6g}",
+        lines.append(f"v{port} {port}_source 0 {source}\n"
+                     f"xr{port} {port}_source {port} 0 sky130_fd_pr__res_high_po w=0.35 l=1")
+    return "\n".join(lines)
+
+
+def line_wires():
+    return "\n".join(f"xwire_{line} {line} 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6"
+                     for line in loop.CODE_LINES)
+
+
+def kick_deck(start, toggled, step):
+    changes = {line: KICK_START + KICK_SPACING * index for index, line in enumerate(toggled)}
+    drivers = "\n".join(f"xdrv_{line} {line[0]}d{line[1:]} 0 0 vdd vdd {line} "
+                        "sky130_fd_sc_hd__buf_2" for line in loop.CODE_LINES)
+    saves = " ".join(["v(outp)", "v(outn)"] + [f"v({line})" for line in toggled])
+    stop = KICK_START + KICK_SPACING * len(toggled)
+    text = KICK_DECK.format(data=data_sources(start.bits(), changes) + "\n" + drivers,
+                            lines=" ".join(loop.CODE_LINES), wires=line_wires(), common=dco.FIRST_COMMON, preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL,
+                            tail_node=dco.TAIL_NODE, saves=saves, step=f"{step:.6g}",
                             stop=f"{stop:.6e}")
     return text, saves.split()
+
+
+def update_deck(start, toggled):
+    """Every toggled line changes at once on the second reference edge."""
+    reference = loop.reference_edges(2)
+    change = reference[1] - loop.REFERENCE / 2
+    net = REFERENCE_NET.format(detector_q="0", data=loop.DATA_PORTS,
+                               lines=" ".join(loop.CODE_LINES))
+    coarse = "\n".join(f"xcoarse{bit} c{bit} 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1"
+                       for bit in range(COARSE_BITS))
+    measures = "\n".join(f"meas tran t_{line} when v({line})=$&half cross=1 td={change:.6e}\n"
+                         f"let delay = t_{line} - t_reference\n"
+                         f"echo \"update {line} $&delay\"" for line in toggled)
+    data = ".param toggle=1\n" + data_sources(start.bits(), {line: change for line in toggled})
+    return UPDATE_DECK.format(reference=loop.reference_pwl(reference), reference_net=net,
+                              data=data, coarse=coarse, wires=line_wires(), measures=measures,
+                              stop=f"{reference[1] + 2e-9:.6e}")
+
+
+def update_delays(log, toggled):
+    """Delay from the reference edge to each toggled line's crossing, from the update log."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == "update":
+            try:
+                name, value = words[1], float(words[2])
+            except (IndexError, ValueError):
+                raise MeasurementError(f"unparsed update line {line!r}") from None
+            if not 0 < value < loop.REFERENCE / 2:
+                raise MeasurementError(f"update line out of range {line!r}")
+            found[name] = value
+    missing = [line for line in toggled if line not in found]
+    if missing:
+        raise MeasurementError(f"no update delay for lines {missing}")
+    return found
 
 
 def rising_crossings(waves):
@@ -517,7 +581,8 @@ def rising_crossings(waves):
 
 def edge_shift(toggled, still):
     """Edge time of the toggled run less the still run's, at the still run's edges. The two runs
-    hold the same edges until the first update, so edges are paired in order."""
+    hold the same edges until the first update, so edges are paired in order, and a shift that
+    starts off zero or jumps by over a quarter period from edge to edge is a slipped edge."""
     toggled = np.asarray(toggled, dtype=float)
     still = np.asarray(still, dtype=float)
     count = min(toggled.size, still.size)
@@ -525,9 +590,8 @@ def edge_shift(toggled, still):
         raise MeasurementError(f"{count} tank edges to compare, too few")
     period = float(np.median(np.diff(still)))
     shift = toggled[:count] - still[:count]
-    if np.any(np.abs(shift) > period / 4):
-        raise MeasurementError("the toggled run slipped against the still run by over a "
-                               "quarter period")
+    if abs(shift[0]) > period / 4 or np.any(np.abs(np.diff(shift)) > period / 4):
+        raise MeasurementError("the toggled run slipped an edge against the still run")
     return still[:count], shift
 
 
@@ -570,8 +634,7 @@ def kicks(times, shift, updates, settle=KICK_SETTLE, baseline=KICK_BASELINE):
 
 
 def update_instants(waves, toggled, supply):
-    """Instant each toggled line crosses vdd/2 and the rising reference edge before it."""
-    reference = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
+    """Instant at which each toggled line crosses vdd/2, which it must do once."""
     found = []
     for line in toggled:
         value = waves[f"v({line})"]
@@ -579,51 +642,290 @@ def update_instants(waves, toggled, supply):
                                 for rising in (True, False)])
         if moves.size != 1:
             raise MeasurementError(f"line {line} switched {moves.size} times, expected once")
-        before = reference[reference < moves[0]]
-        if before.size == 0 or moves[0] - before[-1] > loop.REFERENCE / 2:
-            raise MeasurementError(f"line {line} switched at {moves[0]:.4e} s, after no reference edge")
-        found.append((float(moves[0]), float(moves[0] - before[-1])))
+        found.append(float(moves[0]))
     return found
 
 
 def measure_kicks(folder, values):
     supply = loop.vdd()
     start, toggled = kick_sequence(values["band"])
+
+    path = Path(folder) / "update.sp"
+    path.write_text(update_deck(start, toggled))
+    delays = update_delays(spice.run(path, folder, timeout=3600), toggled)
+
     step = dco.band_step(values["fine_zero_hz"] + 1e6,
                          values["fine_zero_hz"] - sum(values["fine_weights_hz"]) - 1e6, STEP)
     text, saves = kick_deck(start, toggled, step)
     path = Path(folder) / "kicks.sp"
     path.write_text(text)
     spice.run(path, folder, timeout=7200)
-    names = [name for name in saves]
     try:
-        toggle = raw.read(Path(folder) / "kick_toggle.raw", names)
-        still = raw.read(Path(folder) / "kick_still.raw", names)
+        toggle = raw.read(Path(folder) / "kick_toggle.raw", saves)
+        still = raw.read(Path(folder) / "kick_still.raw", saves)
     except raw.RawError as error:
         raise MeasurementError(str(error)) from None
-    for waves in (toggle, still):
-        if np.any(np.abs(np.diff(waves["time"])[10:-10] - step) > 1e-3 * step):
-            print(f"# kicks: the time step left {step * 1e12:.4g} ps somewhere")
-            break
     instants = update_instants(toggle, toggled, supply)
     times, shift = edge_shift(rising_crossings(toggle), rising_crossings(still))
-    found = kicks(times, shift, [instant for instant, _ in instants])
+    found = kicks(times, shift, instants)
 
     frequency = values["fine_zero_hz"]
     expected = [values["unit_step_hz"]] + list(values["fine_weights_hz"])
-    for line, (instant, delay), result, drop in zip(toggled, instants, found, expected):
-        print(f"# {line}: line {delay * 1e12:.1f} ps after the reference edge, kick "
+    for line, result, drop in zip(toggled, found, expected):
+        print(f"# {line}: line {delays[line] * 1e12:.1f} ps after the reference edge, kick "
               f"{result['kick'] * 1e15:+.2f} fs, step {result['slope'] * frequency / 1e3:.3f} kHz "
               f"against {drop / 1e3:.3f} kHz")
-    delays = [delay for _, delay in instants]
-    print(f"line_delay_spread_s = {max(delays) - min(delays):.6g}")
+    fine = [delays[f"f{bit}"] for bit in range(FINE_BITS)]
+    print(f"fine_line_skew_s = {max(fine) - min(fine):.6g}")
     unit = found[0]
-    inside = unit["time"] <= KICK_SPAN
     print(f"kick_unit_ratio = {unit['slope'] * frequency / values['unit_step_hz']:.4f}")
-    return {"update_delay_s": delays[0],
+    inside = unit["time"] <= KICK_SPAN
+    return {"update_delay_s": delays[toggled[0]],
             "kick_time_s": [float(value) for value in unit["time"][inside]],
             "kick_phase_s": [float(value) for value in unit["excess"][inside]],
             "kick_fine_s": [float(result["kick"]) for result in found[1:]]}
+
+
+# impulse sensitivity and tank noise
+
+ISF_DECK = """dco impulse sensitivity from charge kicks across the tank
+.include header.spice
+.include cells.spice
+.include cells/dco.spice
+
+.param kick=1
+* tight newton tolerance against step noise, large trtol to keep the step fixed
+.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13 trtol=1e4 itl4=50 noinit
+
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* code lines through kit poly at fixed levels
+{data}
+
+xdco outp outn {lines} en vdd 0 dco
+
+* inputs of div_buf and clk_buf, as in the dco bench
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+
+* Charge kicks from outn into outp. With kick=0 the run is the still reference, with the same
+* breakpoints.
+ikick outn outp {kicks}
+
+.ic v(outp)={{{common}*vdd+{preset}}} v(outn)={{{common}*vdd-{preset}}} v({tail_node})={tail}
+
+.control
+save v(outp) v(outn)
+tran {step} {stop} 0 {step}
+write isf_kicked.raw v(outp) v(outn)
+alterparam kick = 0
+reset
+tran {step} {stop} 0 {step}
+write isf_still.raw v(outp) v(outn)
+.endc
+.end
+"""
+
+TANK_NOISE_DECK = """dco tank noise at bias points across the cycle
+.include header.spice
+.include cells.spice
+
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* code lines through kit poly at fixed levels
+{data}
+
+* the dco without its coil
+xcore outp outn c0 c1 c2 c3 c4 c5 nbias en vdd 0 dco_core
+xfine outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco_fine_bank
+xbias nbias en vdd 0 dco_bias
+
+* Tank nodes held at their voltages at each phase through noiseless sense resistors, whose
+* voltage is the short-circuit noise current of the tank.
+vp held_p 0 dc 0 ac 1
+vn held_n 0 dc 0
+rsp held_p outp {sense} noisy=0
+rsn held_n outn {sense} noisy=0
+
+.control
+{points}
+.endc
+.end
+"""
+
+TANK_NOISE_POINT = """alter vp dc = {positive:.6f}
+alter vn dc = {negative:.6f}
+noise v(outp, outn) vp dec 10 {low:.6g} {high:.6g}
+setplot previous
+wrdata tank_noise_{index}.txt onoise_spectrum
+"""
+
+ISF_KICKS = 24
+ISF_START = 60e-9
+ISF_GAP = 5e-9
+ISF_WIDTH = 25e-12
+ISF_CHARGE_SHARE = 0.01
+ISF_GUARD = 3e-9
+SENSE_OHM = 0.1
+TANK_NOISE_RANGE = (10e3, 10e9)
+
+
+def coil_inductance(path=HERE.parent / "cells" / "dco.spice"):
+    """Inductance of the coil of the dco parent."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == "lcoil":
+            value = words[3].lower().rstrip("h")
+            scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}.get(value[-1], 1.0)
+            return float(value.rstrip("npu")) * scale
+    raise MeasurementError(f"no lcoil in {path}")
+
+
+def fixed_lines(code):
+    return "\n".join(f"v{line} {line}_drive 0 {{vdd*{level}}}\n"
+                     f"xr{line} {line}_drive {line} 0 sky130_fd_pr__res_high_po w=0.69 l=1"
+                     for line, level in code.bits().items())
+
+
+def kick_times(period, count=ISF_KICKS):
+    """Kick instants that walk across the cycle by 1/count of a period from kick to kick."""
+    return ISF_START + np.arange(count) * (ISF_GAP + period / count)
+
+
+def isf_deck(code, times, charge, step):
+    peak = 2 * charge / ISF_WIDTH
+    points = ["0 0"]
+    for time in times:
+        points.append(f"{time - ISF_WIDTH / 2:.6e} 0 {time:.6e} {{kick*{peak:.6e}}} "
+                      f"{time + ISF_WIDTH / 2:.6e} 0")
+    return ISF_DECK.format(data=fixed_lines(code), lines=" ".join(dco.BIT_NAMES),
+                           kicks="pwl(" + " ".join(points) + ")", common=dco.FIRST_COMMON,
+                           preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL, tail_node=dco.TAIL_NODE,
+                           step=f"{step:.6g}", stop=f"{times[-1] + ISF_GAP:.6e}")
+
+
+def kick_phases(still_edges, instants):
+    """Phase of each instant in the cycle, in rad from the rising zero crossing before it."""
+    still_edges = np.asarray(still_edges, dtype=float)
+    period = float(np.median(np.diff(still_edges)))
+    phases = []
+    for index, instant in enumerate(instants):
+        previous = still_edges[still_edges <= instant]
+        if previous.size == 0:
+            raise MeasurementError(f"kick {index} comes before the first edge")
+        phases.append(2 * np.pi * ((instant - previous[-1]) / period % 1.0))
+    return np.array(phases)
+
+
+def impulse_sensitivity(times, shift, period, instants, charge, maximum):
+    """Impulse sensitivity at each kick: the phase step, positive for an advance, scaled by
+    maximum over charge. Each step is the edge shift after the kick less the shift before it,
+    each the mean over the edges from ISF_GUARD after one kick to the next."""
+    instants = np.asarray(instants, dtype=float)
+    if not (charge > 0 and maximum > 0 and period > 0):
+        raise MeasurementError("the kick charge, q_max and the period must be positive")
+    bounds = np.append(instants, times[-1] + 1e-15)
+    found = []
+    for index, instant in enumerate(instants):
+        lower = instants[index - 1] + ISF_GUARD if index else instant - ISF_GAP + ISF_GUARD
+        before = (times >= lower) & (times < instant - ISF_WIDTH)
+        after = (times >= instant + ISF_GUARD) & (times < bounds[index + 1] - ISF_WIDTH)
+        if np.sum(before) < 4 or np.sum(after) < 4:
+            raise MeasurementError(f"too few edges around kick {index} at {instant:.4e} s")
+        step = float(np.mean(shift[after]) - np.mean(shift[before]))
+        found.append(-2 * np.pi * step / period * maximum / charge)
+    return np.array(found)
+
+
+def white_and_flicker(frequency, density):
+    """White level W and flicker coefficient K of a power density S(f) = W + K/f, fitted by least
+    squares on the relative error."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 4:
+        raise MeasurementError("the noise spectrum needs four or more points")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(frequency > 0)):
+        raise MeasurementError("the noise spectrum holds a value that is not positive")
+    design = np.column_stack([np.ones_like(frequency), 1 / frequency]) / density[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(density), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise MeasurementError(f"the spectrum fits no white and flicker noise (W {white:.3e}, "
+                               f"K {flicker:.3e})")
+    return float(white), float(flicker)
+
+
+def read_spectrum(path):
+    """Frequency and onoise density (V/rtHz) of a wrdata file of one noise spectrum."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 or data.shape[0] < 4:
+        raise MeasurementError(f"{path}: expected two columns and several rows, found {data.shape}")
+    return data[:, 0], data[:, 1]
+
+
+def measure_isf(folder, values):
+    supply = loop.vdd()
+    band = values["band"]
+    code = dco.Code(band, FINE_MID, PROP_MID)
+    frequency = values["band_frequency_hz"][band]
+    inductance = coil_inductance()
+    capacitance = 1 / ((2 * np.pi * frequency) ** 2 * inductance)
+    step = dco.band_step(frequency + 1e6, frequency - 1e6, STEP)
+
+    # q_max from the amplitude of a run at this code is not known before the run, so the kick
+    # is sized from the supply and scaled afterwards with the measured amplitude
+    charge = ISF_CHARGE_SHARE * capacitance * supply
+    instants = kick_times(1 / frequency)
+    path = Path(folder) / "isf.sp"
+    path.write_text(isf_deck(code, instants, charge, step))
+    spice.run(path, folder, timeout=7200)
+    try:
+        kicked = raw.read(Path(folder) / "isf_kicked.raw", ["v(outp)", "v(outn)"])
+        still = raw.read(Path(folder) / "isf_still.raw", ["v(outp)", "v(outn)"])
+    except raw.RawError as error:
+        raise MeasurementError(str(error)) from None
+    still_edges = rising_crossings(still)
+    times, shift = edge_shift(rising_crossings(kicked), still_edges)
+    window = (still["time"] > ISF_START - ISF_GAP) & (still["time"] < ISF_START)
+    difference = still["v(outp)"][window] - still["v(outn)"][window]
+    peak = float(np.ptp(difference) / 2)
+    maximum = capacitance * peak
+    settled = still_edges[still_edges > ISF_START - ISF_GAP]
+    simulated = 1 / float(np.median(np.diff(settled)))
+    phases = kick_phases(settled, instants)
+    isf = impulse_sensitivity(times, shift, 1 / simulated, instants, charge, maximum)
+    order = np.argsort(phases)
+    phases, isf = phases[order], isf[order]
+
+    # bias points at the kick phases, from the still run
+    held = [(float(np.interp(instants[index], still["time"], still["v(outp)"])),
+             float(np.interp(instants[index], still["time"], still["v(outn)"])))
+            for index in order]
+    points = "".join(TANK_NOISE_POINT.format(positive=positive, negative=negative,
+                                             low=TANK_NOISE_RANGE[0], high=TANK_NOISE_RANGE[1],
+                                             index=index)
+                     for index, (positive, negative) in enumerate(held))
+    path = Path(folder) / "tank_noise.sp"
+    path.write_text(TANK_NOISE_DECK.format(data=fixed_lines(code), sense=SENSE_OHM,
+                                           points=points))
+    spice.run(path, folder, timeout=3600)
+    white, flicker = [], []
+    for index in range(len(held)):
+        spectrum_frequency, density = read_spectrum(Path(folder) / f"tank_noise_{index}.txt")
+        current = density ** 2 / (4 * SENSE_OHM ** 2)
+        level, coefficient = white_and_flicker(spectrum_frequency, current)
+        white.append(level)
+        flicker.append(coefficient)
+
+    print(f"isf_rms = {float(np.sqrt(np.mean(isf ** 2))):.4g}")
+    print(f"tank_peak_v = {peak:.4g}")
+    return {"dco_frequency_hz": simulated, "isf_phase_rad": [float(value) for value in phases],
+            "isf": [float(value) for value in isf], "q_max_c": maximum,
+            "noise_white_a2_hz": white, "noise_flicker_a2": flicker}
 
 
 # output
@@ -643,7 +945,7 @@ def missing_keys(values):
     return [key for key in KEYS if key not in values]
 
 
-STAGES = (measure_tuning, measure_detector, measure_kicks)
+STAGES = (measure_tuning, measure_detector, measure_kicks, measure_isf)
 
 
 def main():

@@ -169,19 +169,85 @@ def test_edge_shift_refuses_a_slipped_edge():
         blocks.edge_shift(toggled, still)
 
 
-def test_update_instants_from_the_line_and_the_reference_edge_before_it():
+def test_update_instants_at_the_line_crossing():
     time = np.arange(0, 40e-9, 2e-12)
-    reference = 1.8 * (((time - 2e-9) % 10e-9) < 5e-9) * (time > 2e-9)
-    line = 1.8 * np.clip((time - 12.35e-9) / 40e-12, 0, 1)
-    found = blocks.update_instants({"time": time, "v(ref_clk)": reference, "v(p4)": line},
-                                   ["p4"], 1.8)
-    assert found[0][1] == pytest.approx(0.37e-9, abs=3e-12)
+    rising = 1.8 * np.clip((time - 12.35e-9) / 40e-12, 0, 1)
+    falling = 1.8 - 1.8 * np.clip((time - 20.1e-9) / 40e-12, 0, 1)
+    found = blocks.update_instants({"time": time, "v(p4)": rising, "v(f0)": falling},
+                                   ["p4", "f0"], 1.8)
+    assert found == pytest.approx([12.37e-9, 20.12e-9], abs=1e-12)
 
 
 def test_update_instants_refuse_a_line_that_switches_twice():
     time = np.arange(0, 40e-9, 2e-12)
-    reference = 1.8 * (((time - 2e-9) % 10e-9) < 5e-9) * (time > 2e-9)
     line = 1.8 * (((time > 12.4e-9) & (time < 22.4e-9)))
     with pytest.raises(blocks.MeasurementError):
-        blocks.update_instants({"time": time, "v(ref_clk)": reference, "v(f0)": line},
-                               ["f0"], 1.8)
+        blocks.update_instants({"time": time, "v(f0)": line}, ["f0"], 1.8)
+
+
+def test_update_delays_by_line():
+    log = "update p4 3.5e-10\nupdate f0 3.6e-10\n"
+    assert blocks.update_delays(log, ["p4", "f0"]) == {"p4": 3.5e-10, "f0": 3.6e-10}
+
+
+@pytest.mark.parametrize("log", ["update p4 3.5e-10\n", "update p4 3.5e-10\nupdate f0 x\n",
+                                 "update p4 3.5e-10\nupdate f0 -1e-10\n"])
+def test_update_delays_refuse_a_missing_or_garbled_line(log):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.update_delays(log, ["p4", "f0"])
+
+
+# impulse sensitivity and tank noise
+
+def test_kick_phases_from_the_rising_edge_before():
+    still = 1e-9 + PERIOD * np.arange(100)
+    found = blocks.kick_phases(still, [1e-9 + 5.25 * PERIOD, 1e-9 + 7.75 * PERIOD])
+    assert found == pytest.approx([np.pi / 2, 3 * np.pi / 2], abs=1e-6)
+
+
+def test_kick_phases_refuse_a_kick_before_the_first_edge():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.kick_phases(1e-9 + PERIOD * np.arange(100), [0.5e-9])
+
+
+@pytest.mark.parametrize("steps", [(0.2e-12, -0.1e-12), (-0.1e-12, 0.2e-12)])
+def test_impulse_sensitivity_scales_the_phase_step(steps):
+    instants = np.array([60e-9, 65e-9])
+    times = 50e-9 + PERIOD * np.arange(int(25e-9 / PERIOD))
+    shift = sum(step * (times > instant) for step, instant in zip(steps, instants))
+    found = blocks.impulse_sensitivity(times, shift, PERIOD, instants, 1e-14, 1e-12)
+    expected = [-2 * np.pi * step / PERIOD * 100 for step in steps]
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_impulse_sensitivity_refuses_kicks_without_edges_after():
+    times = 50e-9 + PERIOD * np.arange(int(11e-9 / PERIOD))
+    with pytest.raises(blocks.MeasurementError):
+        blocks.impulse_sensitivity(times, np.zeros_like(times), PERIOD, [60e-9], 1e-14, 1e-12)
+
+
+def test_white_and_flicker_of_a_known_spectrum():
+    frequency = np.logspace(4, 10, 61)
+    white, flicker = blocks.white_and_flicker(frequency, 3e-22 + 2e-15 / frequency)
+    assert white == pytest.approx(3e-22, rel=1e-6)
+    assert flicker == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_white_and_flicker_refuse_a_bad_spectrum():
+    frequency = np.logspace(4, 10, 61)
+    density = 3e-22 + 2e-15 / frequency
+    density[10] = -1.0
+    with pytest.raises(blocks.MeasurementError):
+        blocks.white_and_flicker(frequency, density)
+
+
+def test_read_spectrum_refuses_a_garbled_file():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.read_spectrum(CASES / "blocks_spectrum_garbled.txt")
+
+
+def test_coil_inductance_from_the_parent(tmp_path):
+    assert blocks.coil_inductance() == pytest.approx(1.5e-9)
+    (tmp_path / "dco.spice").write_text("* no coil\n")
+    with pytest.raises(blocks.MeasurementError):
+        blocks.coil_inductance(tmp_path / "dco.spice")
