@@ -78,8 +78,11 @@ def worst_carry(zero, weights):
 
 
 def weight_codes(band):
+    """Code 0, each bit alone, the proportional bank empty and full at code 128, and the two
+    codes below the top carry and at the top, which check the weights' sum."""
     codes = [dco.Code(band, 0)] + [dco.Code(band, 1 << bit) for bit in range(FINE_BITS)]
-    return codes + [dco.Code(band, FINE_MID, 0), dco.Code(band, FINE_MID, PROP_UNITS)]
+    codes += [dco.Code(band, FINE_MID, 0), dco.Code(band, FINE_MID, PROP_UNITS)]
+    return codes + [dco.Code(band, FINE_MID - 1), dco.Code(band, 2 * FINE_MID - 1)]
 
 
 def checked_frequencies(folder, name, codes, window, step, guard):
@@ -117,7 +120,12 @@ def measure_tuning(folder, _):
     direct = dco.frequencies(folder, "carry", pair, dco.PRECISE, step)
     unit = (found[dco.Code(band, FINE_MID, 0)] - found[dco.Code(band, FINE_MID, PROP_UNITS)]) / PROP_UNITS
 
+    quick = table[band]
     table[band] = curve[FINE_MID]
+    for code in (FINE_MID - 1, 2 * FINE_MID - 1):
+        error = curve[code] - fine_curve(curve[0], weights)[code]
+        print(f"fine_{code}_error_hz = {error:.6g}")
+    print(f"band_quick_error_hz = {quick - table[band]:.6g}")
     values.update(band=int(band), band_frequency_hz=[float(value) for value in table],
                   fine_zero_hz=float(curve[0]), fine_weights_hz=[float(w) for w in weights],
                   carry_check_hz=float(direct[pair[0]] - direct[pair[1]]),
