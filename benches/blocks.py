@@ -77,10 +77,17 @@ def worst_carry(zero, weights):
     return found.largest_code, found.largest
 
 
+def lead_in(band):
+    """A code whose band and fine code the bands run has preset, read first and left unused, so
+    the codes that count follow a settled tank rather than the start of the run."""
+    return dco.Code(band, FINE_MID, PROP_MID + 1)
+
+
 def weight_codes(band):
     """Code 0, each bit alone, the proportional bank empty and full at code 128, and the two
     codes below the top carry and at the top, which check the weights' sum."""
-    codes = [dco.Code(band, 0)] + [dco.Code(band, 1 << bit) for bit in range(FINE_BITS)]
+    codes = [lead_in(band), dco.Code(band, 0)] + [dco.Code(band, 1 << bit)
+                                                   for bit in range(FINE_BITS)]
     codes += [dco.Code(band, FINE_MID, 0), dco.Code(band, FINE_MID, PROP_UNITS)]
     return codes + [dco.Code(band, FINE_MID - 1), dco.Code(band, 2 * FINE_MID - 1)]
 
@@ -117,7 +124,7 @@ def measure_tuning(folder, _):
     weights = fine_weights(curve)
     carry, predicted = worst_carry(curve[0], weights)
     pair = [dco.Code(band, carry), dco.Code(band, carry + 1)]
-    direct = dco.frequencies(folder, "carry", pair, dco.PRECISE, step)
+    direct = dco.frequencies(folder, "carry", [lead_in(band)] + pair, dco.PRECISE, step)
     unit = (found[dco.Code(band, FINE_MID, 0)] - found[dco.Code(band, FINE_MID, PROP_UNITS)]) / PROP_UNITS
 
     quick = table[band]
@@ -219,7 +226,7 @@ end
 .end
 """
 
-NOISE_DECK = """detector, ref_buf and div_out noise at their switching points
+NOISE_DECK = """ref_buf and div_out noise at their switching points
 .include header.spice
 .include cells.spice
 .include cells/code_reg.spice
@@ -238,16 +245,6 @@ vq5 q5_source 0 dc 0 ac 1
 {divided_net}
 xpd_div 0 div_out div_outb div_q div_qb vdd 0 bbpd_saff
 
-* detector deciding, both inputs at the crossing level behind the divider's source resistance
-vclock clock_source 0 {{vdd}}
-rclock clock_source clock 50
-vinp inp_source 0 dc {crossing} ac 1
-vinn inn_source 0 dc {crossing}
-xrinp inp_source inp 0 sky130_fd_pr__res_high_po w=1.41 l=1.0
-xrinn inn_source inn 0 sky130_fd_pr__res_high_po w=1.41 l=1.0
-xpd clock inp inn pd_q pd_qb vdd 0 bbpd_saff
-cload_q pd_q 0 2f
-
 .control
 let half = {half}
 dc vin_ref 0 {supply} 10m
@@ -262,8 +259,6 @@ noise v(xref.n1) vin_ref dec 20 {low} {high}
 echo "noise reference $&onoise_total"
 noise v(xout.mid) vq5 dec 20 {low} {high}
 echo "noise divided $&onoise_total"
-noise v(xpd.dp, xpd.dn) vinp dec 20 {low} {detector_band}
-echo "noise detector $&inoise_total"
 .endc
 .end
 """
@@ -337,7 +332,7 @@ def edge_figures(log):
 
 
 def noise_totals(log):
-    """Input-referred rms noise (V) of each part named in the noise log."""
+    """rms noise (V) of each part named in the noise log."""
     found = {}
     for line in log.splitlines():
         words = line.split()
@@ -351,7 +346,7 @@ def noise_totals(log):
             if not np.isfinite(value) or value <= 0:
                 raise MeasurementError(f"noise line out of range {line!r}")
             found[words[1]] = value
-    for part in ("reference", "divided", "detector"):
+    for part in ("reference", "divided"):
         if part not in found:
             raise MeasurementError(f"no {part} noise in the noise log")
     return found
@@ -362,11 +357,6 @@ def edge_sigma(noise, swing, rise):
     if not (noise > 0 and swing > 0 and rise > 0):
         raise MeasurementError("noise, swing and rise must be positive")
     return noise / (0.8 * swing / rise)
-
-
-def noise_band(rise):
-    """Noise bandwidth of a decision taken over an edge of the given 10 to 90 % rise."""
-    return 1.0 / (2.0 * rise)
 
 
 def clock_pwl(rising, high, edge=100e-12):
@@ -398,29 +388,25 @@ def measure_detector(folder, _):
     balance, hysteresis = balance_point(bisection_rows(log))
     found = edge_figures(log)
 
-    bands = {"reference": NOISE_HIGH_HZ, "divided": NOISE_HIGH_HZ,
-             "detector": noise_band(found["clock_rise"])}
     text = NOISE_DECK.format(reference_net=reference_net().replace("bb_q", "0"),
-                             divided_net=DIVIDED_NET, crossing=f"{found['crossing']:.6g}",
-                             half=f"{supply / 2:.6g}", supply=f"{supply:.6g}", low=NOISE_LOW_HZ,
-                             high=f"{NOISE_HIGH_HZ:.6g}", detector_band=f"{bands['detector']:.6g}")
+                             divided_net=DIVIDED_NET, half=f"{supply / 2:.6g}",
+                             supply=f"{supply:.6g}", low=NOISE_LOW_HZ, high=f"{NOISE_HIGH_HZ:.6g}")
     path = Path(folder) / "noise.sp"
     path.write_text(text)
     totals = noise_totals(spice.run(path, folder, timeout=3600))
 
-    sigma = edge_sigma(totals["detector"], 2 * supply, found["input_rise"])
     reference = edge_sigma(totals["reference"], supply, found["reference_stage"])
     divided = edge_sigma(totals["divided"], supply, found["divided_stage"])
-    for part in ("reference", "divided", "detector"):
+    for part in ("reference", "divided"):
         print(f"# {part} noise {totals[part] * 1e6:.2f} uV rms, {NOISE_LOW_HZ / 1e3:g} kHz to "
-              f"{bands[part] / 1e9:.2f} GHz")
+              f"{NOISE_HIGH_HZ / 1e9:.0f} GHz")
     print(f"hysteresis_s = {hysteresis:.6g}")
     print(f"clock_rise_s = {found['clock_rise']:.6g}")
     print(f"input_rise_s = {found['input_rise']:.6g}")
+    print(f"input_crossing_v = {found['crossing']:.6g}")
     print(f"ref_buf_sigma_s = {reference:.6g}")
     print(f"div_out_sigma_s = {divided:.6g}")
-    return {"balance_s": float(balance), "sigma_s": float(sigma),
-            "path_sigma_s": float(np.hypot(reference, divided))}
+    return {"balance_s": float(balance), "path_sigma_s": float(np.hypot(reference, divided))}
 
 
 # code update and kicks
