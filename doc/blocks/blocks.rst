@@ -1,0 +1,306 @@
+Block measurements for the loop model
+=====================================
+
+The ``blocks`` bench (``benches/blocks.py``, bench ``blocks`` of ``signoff/pll.toml``)
+measures at one corner every block figure that the sampled loop model takes, and writes them to
+``parameters.json`` in ``$SIGNOFF_DIR``. Every deck includes ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, so the leaf cells are the schematic now and their extraction later. The
+bench shares no results with the other benches and writes no cache. It prints every figure as
+``name = number`` (a list as ``name_0``, ``name_1``, ...), and it exits non-zero when a
+simulation or a measurement fails or a key is left unmeasured. ``--stage`` runs a part alone
+while working, and the bench then fails on the keys it left out. The model rows of the
+specification (lock time, jitter, spur, tracking bandwidth) are not printed yet, because the
+model that turns these parameters into them is built separately.
+
+Every oscillator deck runs trap at a fixed step near 6.195 ps (50.4 steps a cycle at
+3.2 GHz), chosen with the ``dco`` bench's rules to keep the tank off the time grid, without
+``bypass``, with the tank preset and the next stages' inputs as MIM loads, as in
+``doc/blocks/dco_bench.rst``.
+
+Parameters
+----------
+
+.. list-table:: Keys of ``parameters.json`` (SI units)
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Key
+     - Meaning and measurement
+   * - ``corner``, ``source``
+     - corner name, and ``schematic``
+   * - ``band``
+     - coarse band whose frequency at fine code 128 lies nearest 3.2 GHz
+   * - ``band_frequency_hz``
+     - 64 values, every band at fine code 128 with four proportional units on, each measured
+       (a 3 ns window 12 ns after the band's operating point); ``band`` itself from an 8 ns
+       window of the weights run
+   * - ``fine_zero_hz``
+     - frequency at fine code 0 in ``band``
+   * - ``fine_weights_hz``
+     - 8 values, bit 0 to 7: drop of each bit set alone from code 0 in ``band``
+   * - ``carry_check_hz``
+     - step between the two codes of the largest step that the weights predict, measured as a
+       direct pair
+   * - ``unit_step_hz``
+     - drop of one proportional unit, all eight units against none at code 128 in ``band``
+   * - ``balance_s``
+     - divided edge less reference edge, at vdd/2 on ``div_out`` and ``ref_clk``, at which the
+       detector's decision turns from early to late (mean from both stored decisions)
+   * - ``sigma_s``
+     - not measured (see Noise)
+   * - ``path_sigma_s``
+     - root sum of squares of the ``ref_buf`` and ``div_out`` edge noise (estimate, see Noise)
+   * - ``dco_frequency_hz``
+     - tank frequency of the impulse-sensitivity run (``band``, fine 128, four units)
+   * - ``isf_phase_rad``, ``isf``
+     - 24 kick phases from the rising zero crossing of ``outp - outn``, and the impulse
+       sensitivity there, positive for a phase advance
+   * - ``q_max_c``
+     - tank capacitance across the coil, 1/((2π f)² L), times the peak of ``outp - outn``
+   * - ``noise_white_a2_hz``, ``noise_flicker_a2``
+     - at the same 24 phases: white level W and flicker coefficient K of the tank's
+       differential short-circuit noise current, S(f) = W + K/f
+   * - ``update_delay_s``
+     - rising ``ref_clk`` at vdd/2 to the proportional line at vdd/2, through the kit code
+       register and its line driver
+   * - ``kick_time_s``, ``kick_phase_s``
+     - edge shift of the tank beyond the ideal frequency step after one proportional unit
+       switches on, against time after the line's crossing, for 30 ns, positive when the
+       edges come later
+   * - ``kick_fine_s``
+     - 8 values: the settled edge shift of each fine bit's toggle beyond its frequency step
+
+Decks
+-----
+
+Tuning
+~~~~~~
+
+The ``dco`` bench's own deck and schedule (``dco.frequencies``) measure every band at fine code
+128 with four units on, each band its own transient from a preset operating point. A band whose
+period falls within 0.05 steps of a whole number of steps is run again at a step half a step a
+cycle away. In the band nearest 3.2 GHz one transient steps through a lead-in code (fine 128
+with five units, whose operating point the band run has preset, read and not used), code 0,
+each bit alone, code 128 with no unit and with eight, and codes 127 and 255, each read over 8 ns
+after it has settled. A last transient measures, after the same lead-in, the pair of codes at
+the largest step that the weights give. Without the lead-in, code 0 was read 60 ns after a
+cold start, and at ss_hot bit 0 then weighed 109 kHz against a step of 91 kHz in the kick run.
+
+Detector balance point
+~~~~~~~~~~~~~~~~~~~~~~
+
+``ref_in`` is driven through 50 Ω with 100 ps edges into ``ref_buf``, whose output carries the
+loads of ``pll_analog``: the detector's clock pin, the kit capture flop, ``code_reg`` (23 kit
+flops and their line drivers) and 60 fF of MIM for the wire. The last divider stage is a 40 ps
+edge behind a 1.41 µm by 1 µm ``res_high_po`` (the output resistance of a TSPC stage) into
+``div_out``, whose outputs carry about 8 fF of MIM each and the detector's inputs. The first
+reference edge stores the opposite decision, and the second, 4 ns later, is the test edge. The
+skew of the divided edge is bisected in 12 runs over 180 ps from each stored decision inside
+one ngspice process, and the balance point is the mean of the two midpoints between the latest
+early and the earliest late skew, measured at the detector's inputs. The last run also gives
+the clock's rise at the detector, the rise of the differential input, the falls of the first
+stages of ``ref_buf`` and ``div_out`` and the level at which ``div_out`` and ``div_outb``
+cross.
+
+Noise
+~~~~~
+
+One ``.noise`` deck holds two parts at their switching points, each found by a ``.dc``
+sweep.
+
+* ``ref_buf`` with its input at the level that puts its first stage's output at vdd/2, loaded as
+  above. The output noise of the first stage, 10 kHz to 100 GHz, over that output's slew (80 %
+  of vdd in its 10 to 90 % fall) is the buffer's edge noise.
+* ``div_out`` likewise, with its output loaded by a detector in precharge.
+
+These are estimates. A stage held at its switching point integrates its own noise for longer
+than during an edge, and the first stage of each buffer stands for the whole chain. At tt, 3.5
+of the 4.6 mV of ``ref_buf`` and 0.85 of the 2.3 mV of ``div_out`` lie below 50 MHz (flicker).
+
+The detector's noise (``sigma_s``) is not measured, and the bench fails on that key. Held at
+DC with its clock high and its inputs at their crossing level, the sense amplifier has
+discharged its internal nodes and its input pair sits in triode, so ``.noise`` there does not
+describe a decision (``doc/failures/blocks_detector_noise_bias.md``).
+
+Code update and kicks
+~~~~~~~~~~~~~~~~~~~~~
+
+The update deck drives ``ref_buf`` as above into ``code_reg``, whose data comes through about
+3 kΩ of kit poly and changes half a cycle before the second reference edge, and whose lines are
+loaded by a ``dco_fine_bank`` with its tank nodes held at their mean, MIM stand-ins for the
+coarse switch inverters and 5 fF of MIM a line. It measures the delay of the proportional line
+and of each fine line.
+
+The kick deck is the ``dco`` with the kit ``buf_2`` line drivers of ``code_reg``, their inputs
+driven through kit poly, and it runs twice in one process: once with the lines toggling
+(proportional unit 5, then fine bits 0 to 7 set in turn from code 0, one every 40 ns from
+40 ns), and once with the same sources held, which keeps the same breakpoints and the same
+steps. The flops are left out because they set only the instant of the change, which the
+update deck measures, and they made the deck five times slower. The tank's rising zero
+crossings of the two runs are paired in order, and the edge shift is their difference, which is
+zero to 10⁻²⁰ s before the first update. After each update a line is fitted to the shift from
+20 ns on, and the update's kick is that line at the update less the line of the updates before.
+Its slope is the frequency step, and ``kick_unit_ratio`` compares the unit's step with
+``unit_step_hz``. Read afterwards from the records of the first version of the bench (same kick
+deck), the fitted lines left residuals of 0.1 fs rms for the unit and 1.5 to 6 fs for the fine
+bits at tt, and 0.6 fs and 6 to 14 fs at ff_cold, where the tank's steps beat with the time
+grid, so fine kicks below about 10 fs are not resolved there.
+
+Impulse sensitivity and tank noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``dco`` at ``band``, fine 128 and four units runs twice in one process: once with 24
+triangular current pulses of 25 ps from ``outn`` into ``outp`` (1 % of the tank capacitance
+times vdd each, 1.2 to 1.5 % of q_max), one every 5 ns plus 1/24 of a period from 60 ns on, and
+once with the pulses at zero. The phase step of each kick is the mean edge shift from 3 ns after
+it to the next kick less the same before it. At 3 ns the shift still drifts by a few fs a
+ns after a step of some 650 fs, as the amplitude disturbance decays through the varactor banks,
+so each figure may be off by about a percent.
+
+For the noise the ``dco`` is taken apart into ``dco_core``, ``dco_fine_bank`` and
+``dco_bias`` without the coil, and ``outp`` and ``outn`` are held at the still run's voltages at
+each kick phase through 0.1 Ω noiseless resistors. The tank's differential noise current is
+the noise across the two resistors divided by twice their value, from 10 kHz to 10 GHz, and W
+and K are fitted to it on the relative error. The bias nodes sit at their DC values, not at
+their values in the cycle.
+
+Results
+-------
+
+All figures are schematic simulations from ``signoff sim signoff/pll.toml blocks --corner
+CORNER`` with the bench at commit 8fc696d (runs ``run2_tt``, ``run2_ss_hot`` and
+``run2_ff_cold``). The three corners ran at the same time, one ngspice process each. Every run
+exited with 1 because ``sigma_s`` is not measured, and wrote every other key. The wall time was
+11.5 minutes at tt and ss_hot and 16.8 minutes at ff_cold, where the detector's runs took
+three times as long.
+
+.. list-table:: ``blocks`` bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band (coarse code)
+     - 27
+     - 24
+     - 28
+   * - band frequency at fine 128 (GHz)
+     - 3.20353
+     - 3.19861
+     - 3.19573
+   * - bands 0 and 63 at fine 128 (GHz)
+     - 3.5116, 2.8930
+     - 3.5006, 2.8305
+     - 3.4776, 2.9235
+   * - quick window less the 8 ns reading, band above (kHz)
+     - +35.3
+     - -54.8
+     - +43.5
+   * - fine code 0 (GHz)
+     - 3.21336
+     - 3.20907
+     - 3.20462
+   * - fine weights, bits 0 to 7 (kHz)
+     - 86.5, 173.6, 348.0, 695.4, 1386.3, 2722.3, 5258.6, 9839.5
+     - 89.5, 182.0, 364.1, 727.8, 1453.7, 2863.7, 5552.9, 10460.3
+     - 80.5, 161.0, 319.9, 637.9, 1272.1, 2487.0, 4788.0, 8897.4
+   * - codes 127 and 255 less the weights (MHz)
+     - +0.916, +3.195
+     - +0.862, +3.070
+     - +0.919, +3.149
+   * - carry check (kHz)
+     - 87.04
+     - 89.94
+     - 80.53
+   * - proportional unit (kHz)
+     - 8.600
+     - 8.415
+     - 8.580
+   * - balance point (ps)
+     - 48.00
+     - 72.32
+     - 32.36
+   * - hysteresis (ps)
+     - 0.001
+     - -0.044
+     - 0.000
+   * - ref_buf, div_out edge noise (ps, estimate)
+     - 0.280, 0.114
+     - 0.500, 0.052
+     - 0.183, 0.020
+   * - path noise (ps, estimate)
+     - 0.302
+     - 0.503
+     - 0.184
+   * - update delay (ps)
+     - 272.8
+     - 390.1
+     - 198.9
+   * - fine line skew (ps)
+     - 49.2
+     - 57.1
+     - 47.1
+   * - unit kick, settled (fs)
+     - -1.58
+     - -1.01
+     - -0.66
+   * - unit step in the kick run against unit_step_hz
+     - 0.9997
+     - 1.0008
+     - 0.9964
+   * - fine kicks, bits 0 to 7 (fs)
+     - -5, -7, -25, -34, -96, -76, -100, -32
+     - -4, -14, -29, -65, -151, -170, -257, -196
+     - +1, -8, +9, +8, -9, -48, -13, +15
+   * - ISF run frequency (GHz)
+     - 3.19939
+     - 3.19450
+     - 3.19163
+   * - q_max (pC), tank peak (V)
+     - 2.359, 1.434
+     - 1.932, 1.171
+     - 2.797, 1.691
+   * - ISF rms, largest magnitude
+     - 1.173, 1.803
+     - 0.883, 1.442
+     - 0.632, 0.748
+   * - white noise, mean over phases (A²/Hz)
+     - 7.86e-22
+     - 8.35e-22
+     - 9.27e-22
+   * - flicker K, mean over phases (A²)
+     - 6.43e-14
+     - 3.59e-14
+     - 1.18e-13
+   * - ngspice CPU (s): tuning, detector, kicks, ISF
+     - 226, 156, 255, 48
+     - 221, 169, 245, 44
+     - 254, 446, 260, 48
+   * - ngspice CPU (s), total
+     - 685
+     - 679
+     - 1007
+
+The ISF and noise lists hold 24 values each, and the kick waveform 96 points. The ISF's rms
+exceeds the 0.71 of a lossless tank with a sine at tt and ss_hot, and its largest magnitude
+reaches 1.8 at tt. The part of the phase step that the banks convert from the amplitude
+disturbance is in these figures (see Impulse sensitivity), and no second method has checked
+them yet. The unit's step in the kick run agrees with ``unit_step_hz`` within 0.4 % at every
+corner, which checks the DCO gain that the model takes. The fine lines switch within 47 to
+57 ps of each other, bit 7 last, with the kit ``buf_2`` on every line.
+
+Limits of these figures
+-----------------------
+
+* The weights hold near code 0 only: the fine bank compresses as bits are added, so code 255
+  lies 3.1 to 3.2 MHz above the code-0 frequency less the sum of the weights (``doc/failures/blocks_fine_weights_compress.md``).
+  The kick run sees the same in the steps of bits 5 to 7.
+* The noise figures are estimates with the method above, ``sigma_s`` is missing, and no run had
+  device noise in a transient.
+* The balance point (48.0 ps at tt) comes from a 40 ps source edge into ``div_out``. In the
+  ``loop`` bench at tt the mean edge error over the last 32 locked cycles was 44.87 ps in the
+  settling run, where a behavioural stage drives ``div_out`` through 1.5 kΩ, and 44.0 ps in the
+  whole transistor loop (``doc/blocks/loop.rst``), so the edge that reaches ``div_out`` moves the
+  point by some picoseconds.
+* No mismatch and no extracted layout were run.
