@@ -226,7 +226,7 @@ end
 .end
 """
 
-NOISE_DECK = """ref_buf and div_out noise at their switching points
+NOISE_DECK = """detector, ref_buf and div_out noise at their switching points
 .include header.spice
 .include cells.spice
 .include cells/code_reg.spice
@@ -245,6 +245,22 @@ vq5 q5_source 0 dc 0 ac 1
 {divided_net}
 xpd_div 0 div_out div_outb div_q div_qb vdd 0 bbpd_saff
 
+* Detector in its integration phase: clock high, both inputs at their crossing level behind the
+* divider's source resistance, and the sense amplifier's outputs held at their precharged level
+* through noiseless sense resistors, because at DC they would otherwise regenerate and leave the
+* input pair in triode.
+vclock clock_source 0 {{vdd}}
+rclock clock_source clock 50
+vinp inp_source 0 dc {crossing} ac 1
+vinn inn_source 0 dc {crossing}
+xrinp inp_source inp 0 sky130_fd_pr__res_high_po w=1.41 l=1.0
+xrinn inn_source inn 0 sky130_fd_pr__res_high_po w=1.41 l=1.0
+xpd clock inp inn pd_q pd_qb vdd 0 bbpd_saff
+vheld_p held_p 0 {{vdd}}
+vheld_n held_n 0 {{vdd}}
+rheld_p held_p xpd.op 0.1 noisy=0
+rheld_n held_n xpd.on 0.1 noisy=0
+
 .control
 let half = {half}
 dc vin_ref 0 {supply} 10m
@@ -259,6 +275,8 @@ noise v(xref.n1) vin_ref dec 20 {low} {high}
 echo "noise reference $&onoise_total"
 noise v(xout.mid) vq5 dec 20 {low} {high}
 echo "noise divided $&onoise_total"
+noise v(xpd.op, xpd.on) vinp dec 20 {low} {detector_band}
+echo "noise detector $&inoise_total"
 .endc
 .end
 """
@@ -332,7 +350,7 @@ def edge_figures(log):
 
 
 def noise_totals(log):
-    """rms noise (V) of each part named in the noise log."""
+    """rms noise (V) of each part named in the noise log, the detector's referred to its input."""
     found = {}
     for line in log.splitlines():
         words = line.split()
@@ -346,7 +364,7 @@ def noise_totals(log):
             if not np.isfinite(value) or value <= 0:
                 raise MeasurementError(f"noise line out of range {line!r}")
             found[words[1]] = value
-    for part in ("reference", "divided"):
+    for part in ("reference", "divided", "detector"):
         if part not in found:
             raise MeasurementError(f"no {part} noise in the noise log")
     return found
@@ -357,6 +375,11 @@ def edge_sigma(noise, swing, rise):
     if not (noise > 0 and swing > 0 and rise > 0):
         raise MeasurementError("noise, swing and rise must be positive")
     return noise / (0.8 * swing / rise)
+
+
+def noise_band(rise):
+    """Noise bandwidth of a decision taken over a clock edge of the given 10 to 90 % rise."""
+    return 1.0 / (2.0 * rise)
 
 
 def clock_pwl(rising, high, edge=100e-12):
@@ -388,25 +411,32 @@ def measure_detector(folder, _):
     balance, hysteresis = balance_point(bisection_rows(log))
     found = edge_figures(log)
 
+    band = noise_band(found["clock_rise"])
     text = NOISE_DECK.format(reference_net=reference_net().replace("bb_q", "0"),
                              divided_net=DIVIDED_NET, half=f"{supply / 2:.6g}",
-                             supply=f"{supply:.6g}", low=NOISE_LOW_HZ, high=f"{NOISE_HIGH_HZ:.6g}")
+                             supply=f"{supply:.6g}", low=NOISE_LOW_HZ, high=f"{NOISE_HIGH_HZ:.6g}",
+                             crossing=f"{found['crossing']:.6g}", detector_band=f"{band:.6g}")
     path = Path(folder) / "noise.sp"
     path.write_text(text)
     totals = noise_totals(spice.run(path, folder, timeout=3600))
 
     reference = edge_sigma(totals["reference"], supply, found["reference_stage"])
     divided = edge_sigma(totals["divided"], supply, found["divided_stage"])
+    sigma = edge_sigma(totals["detector"], 2 * supply, found["input_rise"])
     for part in ("reference", "divided"):
         print(f"# {part} noise {totals[part] * 1e6:.2f} uV rms, {NOISE_LOW_HZ / 1e3:g} kHz to "
               f"{NOISE_HIGH_HZ / 1e9:.0f} GHz")
+    print(f"# detector noise {totals['detector'] * 1e6:.2f} uV rms at its input, "
+          f"{NOISE_LOW_HZ / 1e3:g} kHz to {band / 1e9:.2f} GHz")
+    print(f"detector_band_hz = {band:.6g}")
     print(f"hysteresis_s = {hysteresis:.6g}")
     print(f"clock_rise_s = {found['clock_rise']:.6g}")
     print(f"input_rise_s = {found['input_rise']:.6g}")
     print(f"input_crossing_v = {found['crossing']:.6g}")
     print(f"ref_buf_sigma_s = {reference:.6g}")
     print(f"div_out_sigma_s = {divided:.6g}")
-    return {"balance_s": float(balance), "path_sigma_s": float(np.hypot(reference, divided))}
+    return {"balance_s": float(balance), "sigma_s": float(sigma),
+            "path_sigma_s": float(np.hypot(reference, divided))}
 
 
 # code update and kicks

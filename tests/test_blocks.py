@@ -111,6 +111,10 @@ def test_noise_totals_refuse_a_missing_or_garbled_part(name):
         blocks.noise_totals(read(name))
 
 
+def test_noise_band_of_a_clock_rise():
+    assert blocks.noise_band(40e-12) == pytest.approx(12.5e9)
+
+
 def test_edge_sigma_is_noise_over_slew():
     # 1 mV on an edge of 0.8 * 1.8 V in 50 ps
     assert blocks.edge_sigma(1e-3, 1.8, 50e-12) == pytest.approx(1e-3 * 50e-12 / 1.44)
