@@ -47,7 +47,7 @@ Parameters
      - divided edge less reference edge, at vdd/2 on ``div_out`` and ``ref_clk``, at which the
        detector's decision turns from early to late (mean from both stored decisions)
    * - ``sigma_s``
-     - not measured (see Noise)
+     - detector input-referred rms noise as edge time (estimate, see Noise)
    * - ``path_sigma_s``
      - root sum of squares of the ``ref_buf`` and ``div_out`` edge noise (estimate, see Noise)
    * - ``dco_frequency_hz``
@@ -105,22 +105,28 @@ cross.
 Noise
 ~~~~~
 
-One ``.noise`` deck holds two parts at their switching points, each found by a ``.dc``
-sweep.
+One ``.noise`` deck holds three parts at their switching points.
 
-* ``ref_buf`` with its input at the level that puts its first stage's output at vdd/2, loaded as
-  above. The output noise of the first stage, 10 kHz to 100 GHz, over that output's slew (80 %
+* ``ref_buf`` with its input at the level, found by a ``.dc`` sweep, that puts its first
+  stage's output at vdd/2, loaded as above. The output noise of the first stage, 10 kHz to 100 GHz, over that output's slew (80 %
   of vdd in its 10 to 90 % fall) is the buffer's edge noise.
 * ``div_out`` likewise, with its output loaded by a detector in precharge.
+* The detector in its integration phase: clock high, both inputs at the level where
+  ``div_out`` and ``div_outb`` cross in the balance runs (0.72 V at tt), behind the divider's
+  source resistance, and both outputs of the sense amplifier held at vdd through 0.1 Ω
+  noiseless resistors. The noise across those resistors referred to ``inp``, from 10 kHz to
+  1/(2 t_r) with t_r the clock's 10 to 90 % rise at the detector (11.9 GHz at tt), over the
+  slew of the differential input (80 % of 2 vdd in its 10 to 90 % rise) is ``sigma_s``.
 
 These are estimates. A stage held at its switching point integrates its own noise for longer
 than during an edge, and the first stage of each buffer stands for the whole chain. At tt, 3.5
 of the 4.6 mV of ``ref_buf`` and 0.85 of the 2.3 mV of ``div_out`` lie below 50 MHz (flicker).
 
-The detector's noise (``sigma_s``) is not measured, and the bench fails on that key. Held at
-DC with its clock high and its inputs at their crossing level, the sense amplifier has
-discharged its internal nodes and its input pair sits in triode, so ``.noise`` there does not
-describe a decision (``doc/failures/blocks_detector_noise_bias.md``).
+The detector's outputs are held because, left free at DC, the sense amplifier regenerates, its
+internal nodes discharge and its input pair sits in triode, which does not describe a decision
+(``doc/failures/blocks_detector_noise_bias.md``). Held, it stands for the start of the
+integration phase and leaves out the noise of the regeneration that follows. At the crossing
+level the input pair carries about 9 µA a side at tt.
 
 Code update and kicks
 ~~~~~~~~~~~~~~~~~~~~~
@@ -168,11 +174,10 @@ Results
 -------
 
 All figures are schematic simulations from ``signoff sim signoff/pll.toml blocks --corner
-CORNER`` with the bench at commit 8fc696d (runs ``run2_tt``, ``run2_ss_hot`` and
-``run2_ff_cold``). The three corners ran at the same time, one ngspice process each. Every run
-exited with 1 because ``sigma_s`` is not measured, and wrote every other key. The wall time was
-11.5 minutes at tt and ss_hot and 16.8 minutes at ff_cold, where the detector's runs took
-three times as long.
+CORNER`` with the bench at commit bb08d62 (runs ``run3_tt``, ``run3_ss_hot`` and
+``run3_ff_cold``). The three corners ran at the same time, one ngspice process each, and every
+run measured every key and exited with 0. The wall time was 10.6 minutes at tt, 10.5 at
+ss_hot and 15.1 at ff_cold, where the balance runs took over twice as long.
 
 .. list-table:: ``blocks`` bench, schematic
    :header-rows: 1
@@ -225,6 +230,10 @@ three times as long.
      - 0.001
      - -0.044
      - 0.000
+   * - detector noise (ps, estimate)
+     - 0.055
+     - 0.127
+     - 0.022
    * - ref_buf, div_out edge noise (ps, estimate)
      - 0.280, 0.114
      - 0.500, 0.052
@@ -274,13 +283,13 @@ three times as long.
      - 3.59e-14
      - 1.18e-13
    * - ngspice CPU (s): tuning, detector, kicks, ISF
-     - 226, 156, 255, 48
-     - 221, 169, 245, 44
-     - 254, 446, 260, 48
+     - 211, 143, 235, 44
+     - 207, 151, 228, 41
+     - 226, 388, 246, 44
    * - ngspice CPU (s), total
-     - 685
-     - 679
-     - 1007
+     - 633
+     - 626
+     - 903
 
 The ISF and noise lists hold 24 values each, and the kick waveform 96 points. The ISF's rms
 exceeds the 0.71 of a lossless tank with a sine at tt and ss_hot, and its largest magnitude
@@ -296,8 +305,8 @@ Limits of these figures
 * The weights hold near code 0 only: the fine bank compresses as bits are added, so code 255
   lies 3.1 to 3.2 MHz above the code-0 frequency less the sum of the weights (``doc/failures/blocks_fine_weights_compress.md``).
   The kick run sees the same in the steps of bits 5 to 7.
-* The noise figures are estimates with the method above, ``sigma_s`` is missing, and no run had
-  device noise in a transient.
+* The noise figures are estimates with the method above, and no run had device noise in a
+  transient.
 * The balance point (48.0 ps at tt) comes from a 40 ps source edge into ``div_out``. In the
   ``loop`` bench at tt the mean edge error over the last 32 locked cycles was 44.87 ps in the
   settling run, where a behavioural stage drives ``div_out`` through 1.5 kΩ, and 44.0 ps in the
