@@ -30,7 +30,7 @@ STEP = loop.STEP
 FINE_REACH_HZ = 10e6
 
 KEYS = ("corner", "source", "band", "band_frequency_hz", "fine_zero_hz", "fine_weights_hz",
-        "carry_check_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
+        "units_measured", "fine_middle_hz", "fine_top_hz", "carry_check_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
         "dco_frequency_hz", "isf_phase_rad", "isf", "q_max_c", "noise_white_a2_hz",
         "noise_flicker_a2", "update_delay_s", "kick_time_s", "kick_phase_s", "kick_fine_s")
 
@@ -135,6 +135,8 @@ def measure_tuning(folder, _):
     print(f"band_quick_error_hz = {quick - table[band]:.6g}")
     values.update(band=int(band), band_frequency_hz=[float(value) for value in table],
                   fine_zero_hz=float(curve[0]), fine_weights_hz=[float(w) for w in weights],
+                  units_measured=PROP_MID, fine_middle_hz=float(curve[FINE_MID - 1]),
+                  fine_top_hz=float(curve[2 * FINE_MID - 1]),
                   carry_check_hz=float(direct[pair[0]] - direct[pair[1]]),
                   unit_step_hz=float(unit))
     print(f"# band {band}, time step {step * 1e12:.4f} ps; worst carry {carry} to {carry + 1}, "

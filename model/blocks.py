@@ -14,7 +14,7 @@ from model.loop import (REFERENCE, TARGET, LinearLoop, measured_kicks, parameter
                         phase_grid, simulate, weights_dco)
 from model.noise import FrequencyNoise, dco_phase_noise, reference_sigma
 from model.spectrum import integrated_jitter, spur_dbc, three_db, transfer
-from model.tuning import FINE_BITS, fine_curve, steps
+from model.tuning import FINE_BITS, compressed_curve, steps
 
 BANDS = 64
 
@@ -43,9 +43,9 @@ REFERENCE_FLOOR_DBC = -150.0
 
 PHASE_NOISE_OFFSET = 1e6
 
-SCALARS = ("fine_zero_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
+SCALARS = ("fine_zero_hz", "fine_middle_hz", "fine_top_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
            "dco_frequency_hz", "q_max_c", "update_delay_s")
-POSITIVE = ("fine_zero_hz", "unit_step_hz", "dco_frequency_hz", "q_max_c")
+POSITIVE = ("fine_zero_hz", "fine_middle_hz", "fine_top_hz", "unit_step_hz", "dco_frequency_hz", "q_max_c")
 NOT_NEGATIVE = ("sigma_s", "path_sigma_s", "update_delay_s")
 PHASE_ARRAYS = ("isf_phase_rad", "isf", "noise_white_a2_hz", "noise_flicker_a2")
 KICK_ARRAYS = ("kick_time_s", "kick_phase_s")
@@ -60,7 +60,10 @@ class BlockParameters:
     source: str
     band: int
     band_frequency_hz: np.ndarray
+    units_measured: int
     fine_zero_hz: float
+    fine_middle_hz: float
+    fine_top_hz: float
     fine_weights_hz: np.ndarray
     unit_step_hz: float
     balance_s: float
@@ -104,7 +107,7 @@ def read_parameters(path):
         raise ValueError(f"{path}: not JSON ({error})") from None
     if not isinstance(values, dict):
         raise ValueError(f"{path}: expected an object of parameter names")
-    names = (TEXTS + ("band",) + SCALARS + PHASE_ARRAYS + KICK_ARRAYS + tuple(FIXED_ARRAYS))
+    names = (TEXTS + ("band", "units_measured") + SCALARS + PHASE_ARRAYS + KICK_ARRAYS + tuple(FIXED_ARRAYS))
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
@@ -119,6 +122,10 @@ def read_parameters(path):
         if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
             raise ValueError(f"band must be an integer from 0 to {BANDS - 1}, got {band!r}")
         checked["band"] = band
+        units = values["units_measured"]
+        if isinstance(units, bool) or not isinstance(units, int) or not 0 <= units <= 8:
+            raise ValueError(f"units_measured must be an integer from 0 to 8, got {units!r}")
+        checked["units_measured"] = units
         for name in SCALARS:
             checked[name] = _number(name, values[name])
         for name, length in FIXED_ARRAYS.items():
@@ -142,13 +149,24 @@ def read_parameters(path):
         for name in ("noise_white_a2_hz", "noise_flicker_a2"):
             if np.any(checked[name] < 0):
                 raise ValueError(f"{name} holds a negative density")
-        fine_curve(checked["fine_zero_hz"], checked["fine_weights_hz"])
+        curve_of(checked)
         result = BlockParameters(**checked)
         phase_noise(result)
         kicks_of(result)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
     return result
+
+
+def curve_of(values):
+    """Fine curve of the measured band, its compression fitted to the code-255 reading."""
+    get = values.get if isinstance(values, dict) else lambda name: getattr(values, name)
+    return compressed_curve(get("fine_zero_hz"), get("fine_weights_hz"), get("fine_top_hz"))
+
+
+def middle_error(block):
+    """Code 127 of the fitted curve less its reading, which checks the compression fit."""
+    return float(curve_of(block)[127] - block.fine_middle_hz)
 
 
 def phase_noise(block):
@@ -180,9 +198,10 @@ class Model(NamedTuple):
 
 def model_of(block, seed):
     noise = phase_noise(block).frequency_noise
-    dco = weights_dco(block.fine_zero_hz, block.fine_weights_hz, block.unit_step_hz)
-    curve = np.array([dco(code, 4) for code in range(256)])
-    mean_step = float(np.sum(block.fine_weights_hz) / 255)
+    dco = weights_dco(block.fine_zero_hz, block.fine_weights_hz, block.unit_step_hz,
+                      block.units_measured, block.fine_top_hz)
+    curve = np.array([dco(code, block.units_measured) for code in range(256)])
+    mean_step = float((curve[0] - curve[-1]) / 255)
     values = dict(fine_step=mean_step, unit_step=block.unit_step_hz, balance=block.balance_s,
                   sigma=block.sigma_s, start_error=START_ERROR,
                   update_delay=block.update_delay_s, manual_fine=start_code(curve,
@@ -193,11 +212,15 @@ def model_of(block, seed):
 
 
 def carry_case(block):
-    """The same block with the target moved to the middle of the band's largest fine step."""
-    curve = fine_curve(block.fine_zero_hz, block.fine_weights_hz)
-    largest = steps(curve).largest_code
-    middle = (curve[largest] + curve[largest + 1]) / 2
-    return replace(block, fine_zero_hz=block.fine_zero_hz + TARGET - middle), largest
+    """The same block with the target moved to the middle of the band's largest fine step
+    inside the integral's clamp."""
+    curve = curve_of(block)
+    clamp = GEARS["beta_acq"]
+    largest = clamp + steps(curve[clamp:256 - clamp]).largest_code
+    shift = TARGET - (curve[largest] + curve[largest + 1]) / 2
+    return replace(block, fine_zero_hz=block.fine_zero_hz + shift,
+                   fine_middle_hz=block.fine_middle_hz + shift,
+                   fine_top_hz=block.fine_top_hz + shift), largest
 
 
 def tracking_run(model, cycles, **changes):
@@ -272,6 +295,7 @@ class Figures(NamedTuple):
     phase_noise_1mhz_dbc: float
     flicker_corner_khz: float
     reference_floor_dbc: float
+    fine_middle_error_khz: float
 
 
 def figures(block, seed=1):
@@ -313,7 +337,8 @@ def figures(block, seed=1):
         jtf_amplitude_reference_ps=noisy_amplitude * 1e12,
         phase_noise_1mhz_dbc=float(model.noise.phase_noise_dbc(PHASE_NOISE_OFFSET)),
         flicker_corner_khz=model.noise.corner / 1e3,
-        reference_floor_dbc=REFERENCE_FLOOR_DBC)
+        reference_floor_dbc=REFERENCE_FLOOR_DBC,
+        fine_middle_error_khz=middle_error(block) / 1e3)
 
 
 def linear_loop(block, model, reference=0.0):

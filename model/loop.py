@@ -17,7 +17,7 @@ from model.filter import (ACQUIRE, CTRL, FRACTION_BITS, GEAR_ACQ, GEAR_TRK, LOCK
                           MANUAL_CODES, RUN_LIMIT, TRACK, LoopFilter, centre)
 from model.noise import FrequencyNoise, frequency_noise_record
 from model.spectrum import three_db
-from model.tuning import FINE_BITS, fine_curve
+from model.tuning import FINE_BITS, compressed_curve, fine_curve
 
 REFERENCE = 10e-9
 DIVIDE = 32
@@ -145,9 +145,15 @@ def linear_dco(parameters):
     return frequency
 
 
-def weights_dco(fine_zero, weights, unit_step, units_zero=4):
-    """Tank frequency from the per-bit weights of a band, fine_zero taken at units_zero units."""
-    curve = fine_curve(fine_zero, weights)
+def weights_dco(fine_zero, weights, unit_step, units_zero=4, fine_top=None):
+    """Tank frequency from the per-bit weights of a band, fine_zero taken at units_zero units.
+
+    With fine_top, the code-255 frequency, the bank's compression is fitted to it.
+    """
+    if fine_top is None:
+        curve = fine_curve(fine_zero, weights)
+    else:
+        curve = compressed_curve(fine_zero, weights, fine_top)
     if not unit_step > 0:
         raise ValueError(f"unit_step must be positive, got {unit_step}")
 
@@ -187,9 +193,9 @@ class Kicks:
 
 
 def measured_kicks(time, phase, fine, unit_step, frequency):
-    """Kicks from a bench record of one unit toggle, whose static ramp unit_step / f * t is
-    removed here. The record must end on that ramp, which catches a record that was already
-    taken without it or with the other sign."""
+    """Kicks from a bench record of one unit toggle, taken beyond the static ramp
+    unit_step / f * t of the unit's frequency step. The record must end flat, which catches a
+    record that still holds the ramp, of either sign."""
     time = np.asarray(time, dtype=float)
     phase = np.asarray(phase, dtype=float)
     fine = np.asarray(fine, dtype=float)
@@ -206,10 +212,10 @@ def measured_kicks(time, phase, fine, unit_step, frequency):
     ramp = unit_step / frequency
     tail = time >= time[0] + 2 * (time[-1] - time[0]) / 3
     slope = np.polyfit(time[tail], phase[tail], 1)[0] if np.sum(tail) >= 2 else math.nan
-    if not abs(slope - ramp) <= 0.5 * ramp:
-        raise ValueError(f"the kick record ends on a slope of {slope:.4g}, not on the unit's "
-                         f"static ramp of {ramp:.4g} (s/s)")
-    return Kicks(time, phase - ramp * time, fine)
+    if not abs(slope) <= 0.25 * ramp:
+        raise ValueError(f"the kick record ends on a slope of {slope:.4g}, not flat against the "
+                         f"unit's static ramp of {ramp:.4g} (s/s)")
+    return Kicks(time, phase, fine)
 
 
 def kick_shift(kicks, events, start, end):

@@ -9,7 +9,7 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 from model.loop import DIVIDE, REFERENCE, TARGET, divided_edge
-from model.tuning import FINE_BITS, FINE_CODES, fine_curve
+from model.tuning import FINE_BITS, FINE_CODES, compressed_curve, fine_curve
 
 BANDS = 64
 MIDDLE_FINE = FINE_CODES // 2
@@ -36,24 +36,30 @@ class Dco:
     unit_step: float
     balance: float
     sigma: float
+    fine_top: Optional[float] = None
+    units_measured: int = 0
 
     def frequency(self, band, fine, units):
         """Tank frequency at a coarse band, fine code and number of proportional units on.
 
-        band_frequency holds each band at fine 128 with no unit on. The fine curve and the unit
-        are measured in the band of the parameter set and scale with (f_band / f_that_band)^3
-        in the others.
+        band_frequency holds each band at fine 128 with units_measured units on. The fine curve
+        and the unit are measured in the band of the parameter set and scale with
+        (f_band / f_that_band)^3 in the others.
         """
         if not 0 <= band < BANDS or not 0 <= fine < FINE_CODES or not 0 <= units <= 8:
             raise ValueError(f"codes out of range: band {band}, fine {fine}, units {units}")
         curve = self.curve
         scale = (self.band_frequency[band] / self.band_frequency[self.band]) ** STEP_EXPONENT
         return float(self.band_frequency[band]
-                     + scale * (curve[fine] - curve[MIDDLE_FINE] - self.unit_step * units))
+                     + scale * (curve[fine] - curve[MIDDLE_FINE]
+                                - self.unit_step * (units - self.units_measured)))
 
     @property
     def curve(self):
-        return fine_curve(self.fine_zero, self.fine_weights)
+        """Fine curve of the measured band, compressed to the code-255 reading where one is given."""
+        if self.fine_top is None:
+            return fine_curve(self.fine_zero, self.fine_weights)
+        return compressed_curve(self.fine_zero, self.fine_weights, self.fine_top)
 
     def fine_step(self, band):
         """Mean fine step of a band."""
@@ -91,9 +97,13 @@ def dco_parameters(values):
     band = values["band"]
     if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
         raise ValueError(f"band must be an integer from 0 to {BANDS - 1}, got {band!r}")
+    units = values.get("units_measured", 0)
+    if isinstance(units, bool) or not isinstance(units, int) or not 0 <= units <= 8:
+        raise ValueError(f"units_measured must be an integer from 0 to 8, got {units!r}")
+    top = _number(values, "fine_top_hz") if "fine_top_hz" in values else None
     dco = Dco(bands, band, _number(values, "fine_zero_hz"), weights,
               _number(values, "unit_step_hz"), _number(values, "balance_s"),
-              _number(values, "sigma_s"))
+              _number(values, "sigma_s"), top, units)
 
     # physical checks
     if np.any(bands <= 0) or np.any(np.diff(bands) >= 0):

@@ -1,6 +1,7 @@
 from typing import NamedTuple
 
 import numpy as np
+from scipy.optimize import brentq
 
 FINE_BITS = 8
 FINE_CODES = 1 << FINE_BITS
@@ -41,6 +42,45 @@ def fine_curve(f_zero, weights):
     codes = np.arange(FINE_CODES)
     bits = (codes[:, None] >> np.arange(FINE_BITS)) & 1
     return f_zero - bits @ weights
+
+
+def compression(weights, top_drop):
+    """Compression k of a bank whose drop is F(x) = x / (1 + k x) of its summed linear weights x.
+
+    A varactor bank behind a series capacitor compresses this way: each bit measured alone
+    from code 0 gives F(x_bit), and the drop of the full code fixes k.
+    """
+    weights = _vector(weights, "weights", length=FINE_BITS)
+    if np.any(weights <= 0):
+        raise ValueError("every weight must be a positive drop")
+    top_drop = float(top_drop)
+    if not np.isfinite(top_drop) or top_drop <= 0:
+        raise ValueError(f"the full code's drop must be positive, got {top_drop}")
+
+    def excess(k):
+        linear = weights / (1 - k * weights)
+        total = linear.sum()
+        return total / (1 + k * total) - top_drop
+
+    low, high = -0.5 / weights.sum(), 0.999 / weights.max()
+    if excess(low) * excess(high) > 0:
+        raise ValueError(f"a full-code drop of {top_drop:.6g} Hz cannot come from weights that "
+                         f"sum to {weights.sum():.6g} Hz")
+    return brentq(excess, low, high, xtol=1e-30, rtol=1e-14)
+
+
+def compressed_curve(f_zero, weights, f_top):
+    """fine_curve of a compressing bank, its compression fitted to the full code's frequency."""
+    f_zero = float(f_zero)
+    if not np.isfinite(f_zero) or f_zero <= 0:
+        raise ValueError(f"f_zero must be a positive frequency, got {f_zero}")
+    weights = _vector(weights, "weights", length=FINE_BITS)
+    k = compression(weights, f_zero - float(f_top))
+    linear = weights / (1 - k * weights)
+    codes = np.arange(FINE_CODES)
+    bits = (codes[:, None] >> np.arange(FINE_BITS)) & 1
+    summed = bits @ linear
+    return f_zero - summed / (1 + k * summed)
 
 
 def steps(curve):

@@ -106,18 +106,19 @@ def test_kick_toggles():
     assert kicks.toggles((6, 4), (6, 4)) == (0, 0.0)
 
 
-def test_measured_kicks_take_out_the_static_ramp():
+def test_measured_kicks_are_taken_beyond_the_static_ramp():
     time = np.arange(41) * 50e-12
     residual = 1e-15 * (1 - np.exp(-time / 100e-12))
-    kicks = measured_kicks(time, 8.5e3 / 3.2e9 * time + residual, np.zeros(8), 8.5e3, 3.2e9)
+    kicks = measured_kicks(time, residual, np.zeros(8), 8.5e3, 3.2e9)
     assert np.allclose(kicks.unit, residual, atol=1e-21)
     assert kicks.unit_shift(-1e-12) == 0.0
     assert kicks.unit_shift(5e-9) == pytest.approx(residual[-1], rel=1e-9, abs=0)
 
-    # a record without its ramp, or with the other sign, fails
-    for phase in (residual, -8.5e3 / 3.2e9 * time + residual):
+    # a record that still holds the ramp, of either sign, fails
+    for sign in (1, -1):
         with pytest.raises(ValueError):
-            measured_kicks(time, phase, np.zeros(8), 8.5e3, 3.2e9)
+            measured_kicks(time, sign * 8.5e3 / 3.2e9 * time + residual, np.zeros(8), 8.5e3,
+                           3.2e9)
     with pytest.raises(ValueError):
         measured_kicks(time[::-1], residual, np.zeros(8), 8.5e3, 3.2e9)
     with pytest.raises(ValueError):

@@ -148,3 +148,42 @@ def test_pair_steps_refuse_missing_or_garbled_pairs():
         tuning.pair_steps({3: 3.2e9, 7: 3.1e9})
     with pytest.raises(ValueError):
         tuning.pair_steps({3: 3.2e9, 4: float("nan")})
+
+
+# compressing bank
+
+def series_bank(k):
+    linear = 80e3 * 2.0 ** np.arange(8) * np.array([1.0, 1.02, 0.99, 1.0, 1.01, 0.98, 1.0, 1.03])
+    codes = np.arange(256)
+    summed = ((codes[:, None] >> np.arange(8)) & 1) @ linear
+    return 3.21e9 - summed / (1 + k * summed)
+
+
+def test_compressed_curve_follows_a_series_bank():
+    k = 1 / 60e6
+    exact = series_bank(k)
+    weights = exact[0] - exact[1 << np.arange(8)]
+    curve = tuning.compressed_curve(exact[0], weights, exact[255])
+    assert np.max(np.abs(curve - exact)) < 1e-3
+    assert tuning.compression(weights, exact[0] - exact[255]) == pytest.approx(k, rel=1e-6)
+
+    # the additive curve misses code 127 by far more than the fit does
+    additive = tuning.fine_curve(exact[0], weights)
+    assert abs(additive[127] - exact[127]) > 100e3
+    assert abs(curve[127] - exact[127]) < 1e-3
+
+
+def test_compressed_curve_without_compression_is_additive():
+    weights = 80e3 * 2.0 ** np.arange(8)
+    additive = tuning.fine_curve(3.21e9, weights)
+    curve = tuning.compressed_curve(3.21e9, weights, additive[255])
+    assert np.max(np.abs(curve - additive)) < 1e-3
+
+
+def test_compressed_curve_rejects_an_impossible_top():
+    weights = 80e3 * 2.0 ** np.arange(8)
+    for top in (3.22e9, 3.21e9, 3.21e9 - 3 * weights.sum(), np.nan):
+        with pytest.raises(ValueError):
+            tuning.compressed_curve(3.21e9, weights, top)
+    with pytest.raises(ValueError):
+        tuning.compressed_curve(3.21e9, -weights, 3.2e9)

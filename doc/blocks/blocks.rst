@@ -38,6 +38,9 @@ Parameters
      - frequency at fine code 0 in ``band``
    * - ``fine_weights_hz``
      - 8 values, bit 0 to 7: drop of each bit set alone from code 0 in ``band``
+   * - ``fine_middle_hz``, ``fine_top_hz``
+     - frequencies at fine codes 127 and 255 in ``band``. The model fits the bank's compression
+       to the code-255 reading and prints how far its code 127 lies from ``fine_middle_hz``
    * - ``carry_check_hz``
      - step between the two codes of the largest step that the weights predict, measured as a
        direct pair

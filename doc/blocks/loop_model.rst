@@ -340,9 +340,9 @@ Every run drops its first 1024 tracking cycles.
      - code update after the rising reference edge
    * - ``kick_time_s``, ``kick_phase_s``
      - M each
-     - excess edge time after one proportional unit is set at time 0, the static ramp
-       Δf\ :sub:`unit`·t/f included. The model takes the ramp out and fails when the last third
-       of the record does not follow it within half its slope
+     - excess edge time after one proportional unit is set at time 0, beyond the static ramp
+       Δf\ :sub:`unit`·t/f of its frequency step. The model fails when the last third of the
+       record is not flat within a quarter of that ramp's slope
    * - ``kick_fine_s``
      - 8
      - settled excess edge time after each fine bit is set alone
@@ -700,7 +700,7 @@ Tests
        turn it gives no line at 100 MHz and one at 50 MHz
    * - kicks
      - toggled bits and units with their signs, the kick's share before and after the next edge,
-       the static ramp taken out, and a record without the ramp or with it reversed fails
+       and a record that still holds the static ramp, of either sign, fails
    * - linearised loop
      - with ρ = 0 and no integral, \|H\| equals g/(z² − z + g) and the 3 dB points at g of 0.10,
        0.18 and 0.26 are 1.90, 4.18 and 7.87 MHz. The time-domain jitter transfer at 1 and
@@ -715,8 +715,8 @@ Tests
        orders
    * - bad parameter file
      - the truncated and garbled files in ``tests/cases/``, a missing file, each of five missing
-       keys, wrong types, lengths and ranges, NaN and infinity, and a kick record without its
-       ramp all fail
+       keys, wrong types, lengths and ranges, NaN and infinity, and a kick record that still
+       holds its ramp all fail
 
 Cost
 ----

@@ -30,18 +30,20 @@ def synthetic():
     white = 1e-22 + 6e-22 * np.cos(phase) ** 2
     flicker = 4e-16 * np.cos(phase) ** 2
 
-    # unit toggle: its static ramp and a small settling kick of 1 fs
+    # unit toggle beyond its static ramp: a small settling kick of 1 fs
     unit_step = 8.5e3
     time = np.arange(41) * 50e-12
     settling = 1e-15 * (1 - np.exp(-time / 100e-12)) + 2e-15 * (time / 80e-12) * np.exp(
         1 - time / 80e-12)
-    kick_phase = unit_step / TARGET * time + settling
+    kick_phase = settling
     kick_fine = 7e-15 * 2.0 ** np.arange(8)
 
     return {
         "corner": "tt", "source": "synthetic", "band": 27,
         "band_frequency_hz": bands.tolist(),
-        "fine_zero_hz": fine_zero, "fine_weights_hz": weights.tolist(),
+        "units_measured": 4, "fine_zero_hz": fine_zero,
+        "fine_middle_hz": fine_zero - float(np.sum(weights[:7])),
+        "fine_top_hz": fine_zero - float(np.sum(weights)), "fine_weights_hz": weights.tolist(),
         "unit_step_hz": unit_step, "balance_s": 42e-12, "sigma_s": 0.1e-12,
         "path_sigma_s": 0.05e-12, "dco_frequency_hz": TARGET,
         "isf_phase_rad": phase.tolist(), "isf": isf.tolist(), "q_max_c": 1.15e-12,
