@@ -16,6 +16,8 @@ import edges  # noqa: E402
 import loop  # noqa: E402
 import raw  # noqa: E402
 import spice  # noqa: E402
+from model import blocks as loop_figures  # noqa: E402
+from model import coldstart  # noqa: E402
 from model.tuning import FINE_BITS, fine_curve, steps  # noqa: E402
 
 BANDS = dco.BANDS
@@ -25,6 +27,8 @@ PROP_MID = dco.PROP_MID
 PROP_UNITS = dco.PROP_UNITS
 TARGET_HZ = loop.TARGET_HZ
 STEP = loop.STEP
+
+MODEL_SEED = 1
 
 # expected fine reach on either side of code 128, for the choice of time step
 FINE_REACH_HZ = 10e6
@@ -1013,7 +1017,30 @@ def main():
     if absent:
         print(f"blocks bench failed: not measured: {', '.join(absent)}", file=sys.stderr)
         return 1
-    return 0
+    return model_rows(Path(folder) / "parameters.json")
+
+
+def model_rows(path, seed=MODEL_SEED):
+    """The loop model's rows from the parameters just measured: the cold start's lock time,
+    then jitter, reference spur and tracking bandwidth (model; jitter is an estimate)."""
+    status = 0
+    start = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    try:
+        cold = coldstart.worst_cold_start(str(path), seed=seed)
+        print(f"lock_time_us = {cold.lock_time_us:.6g}")
+        print(f"lock_time_start_error_ps = {cold.start_error * 1e12:.0f}")
+    except (ValueError, OSError) as error:
+        print(f"blocks bench failed: cold-start model: {error}", file=sys.stderr)
+        status = 1
+    try:
+        found = loop_figures.figures(loop_figures.read_parameters(path), seed)
+        for name, value in found._asdict().items():
+            print(f"{name} = {value:.6g}")
+    except (ValueError, OSError) as error:
+        print(f"blocks bench failed: loop model: {error}", file=sys.stderr)
+        status = 1
+    print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime - start:.0f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -227,7 +227,11 @@ def tracking_run(model, cycles, **changes):
     """A run that tracks for SETTLE_CYCLES and then cycles more, with the tracking stretch."""
     values = {**model.values, **changes, "tracking_cycles": SETTLE_CYCLES + cycles,
               "cycles": ACQUISITION_CYCLES + SETTLE_CYCLES + cycles}
-    run = simulate(parameters(**values), model.dco, model.kicks)
+    try:
+        run = simulate(parameters(**values), model.dco, model.kicks)
+    except RuntimeError as error:
+        raise ValueError(f"the model run with seed {values['seed']} lost its band: {error}") \
+            from None
     gear = np.flatnonzero(run.locked)
     if run.slip_cycle is not None or gear.size == 0:
         raise ValueError(f"the model run with seed {values['seed']} did not reach tracking")

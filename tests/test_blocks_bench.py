@@ -255,3 +255,13 @@ def test_coil_inductance_from_the_parent(tmp_path):
     (tmp_path / "dco.spice").write_text("* no coil\n")
     with pytest.raises(blocks.MeasurementError):
         blocks.coil_inductance(tmp_path / "dco.spice")
+
+
+# model rows
+
+def test_model_rows_fail_on_a_broken_parameter_file(capsys):
+    for name in ("blocks_garbled.json", "blocks_truncated.json", "no_such_file.json"):
+        assert blocks.model_rows(Path(__file__).parent / "cases" / name) == 1
+        captured = capsys.readouterr()
+        assert "blocks bench failed" in captured.err
+        assert "jitter_ps" not in captured.out

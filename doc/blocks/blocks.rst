@@ -8,9 +8,13 @@ measures at one corner every block figure that the sampled loop model takes, and
 bench shares no results with the other benches and writes no cache. It prints every figure as
 ``name = number`` (a list as ``name_0``, ``name_1``, ...), and it exits non-zero when a
 simulation or a measurement fails or a key is left unmeasured. ``--stage`` runs a part alone
-while working, and the bench then fails on the keys it left out. The model rows of the
-specification (lock time, jitter, spur, tracking bandwidth) are not printed yet, because the
-model that turns these parameters into them is built separately.
+while working, and the bench then fails on the keys it left out. With every key measured, the
+bench runs the loop model on ``parameters.json`` and prints its rows: ``lock_time_us`` from the
+cold-start model (``model/coldstart.py``, worst over the divider's start errors) and
+``jitter_ps``, ``ref_spur_dbc`` and ``jtf_bw_mhz`` with their parts from ``model/blocks.py``
+(``doc/blocks/loop_model.rst``). A model run that fails (a loop that loses its band, for
+example) prints no figure for its rows and makes the bench exit non-zero. The model takes
+about 70 s of CPU a corner.
 
 Every oscillator deck runs trap at a fixed step near 6.195 ps (50.4 steps a cycle at
 3.2 GHz), chosen with the ``dco`` bench's rules to keep the tank off the time grid, without
