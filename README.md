@@ -13,7 +13,7 @@ This IP makes the sampling clock of the ADC on a mixed-signal die. A 100 MHz ref
 
 The oscillator is a complementary cross-coupled pair on a pi-model coil, with a 6-bit binary coarse bank of MIM plates and nfet switches, an 8-bit binary fine bank of inversion-mode varactors and eight proportional units of an eighth of a fine step (8.4 to 8.6 kHz). Its pair is sized by the gm/ID method (`model/gmid.py`): `.dc` sweeps of single kit devices give tables of ID/W, gm/ID, gds/ID and capacitance per width, and the oscillation-condition, amplitude and phase-noise equations turn them into maps of current and 1 MHz phase noise against coil value and gm/ID, from which the design is picked.
 
-The detector is a StrongARM sense amplifier with an SR latch, read by a kit falling-edge flip-flop, so the logic sees each decision exactly one reference cycle before the code register beside the banks takes the new codes. The divider by 32 has a reset that the logic releases on the reference edge at which acquisition starts, which sets the loop's start error. The logic holds a proportional-integral filter with a stepped acquisition gear on the fine bank (beta quartered and alpha raised by two at each passed lock window) and a tracking gear on the proportional bank centred on the integral's fraction, a warm start from the MANUAL register, a first lock detector and the register block. The start-up sequencer, the band search and loss of lock are not built yet.
+The detector is a StrongARM sense amplifier with an SR latch, read by a kit falling-edge flip-flop, so the logic sees each decision exactly one reference cycle before the code register beside the banks takes the new codes. The divider by 32 has a reset that the logic releases on the reference edge at which acquisition starts, which sets the loop's start error. The logic holds the start-up sequencer (bias, then DCO, 2 µs), the coarse-band search (six binary steps counting the divide-by-8 tap over 5.12 µs windows in its own clock domain, and a seventh count that keeps the nearer band), a proportional-integral filter with a stepped acquisition gear on the fine bank (beta quartered and alpha raised by two at each passed lock window) and a tracking gear on the proportional bank centred on the integral's fraction, band moves on the integral's clamp with calibration failure, lock detection with a divided-clock count, a tracking-gear loss-of-lock test with relock and a new search on a second loss within 1 ms, a warm start from the MANUAL register and the register block. A sampled loop model (`model/`) carries the bit-true logic, the plant, the DCO phase noise from the impulse sensitivity function, the detector and path noise, the code-update kicks and a 64-point phase grid inside each reference cycle, and takes its parameters from the `blocks` bench at the same corner.
 
 ## Results
 
@@ -52,6 +52,8 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `make bench BENCH=dco CORNER=ss_hot` | one sign-off bench at one corner |
 | `python3 benches/spice.py benches/div_tb.sp --corner tt` | one plain block testbench at one corner |
 | `python3 -m model.gmid --plot` | gm/ID sweeps, maps and the pick |
+| `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
+| `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
 `.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time (31 minutes on 8 cores on a clean clone, most of it the `loop` bench at three corners in parallel). ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image.
 
@@ -60,9 +62,9 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: leaf cells and the parents `dco`, `div32`, `pll_analog` |
-| `rtl/` | `pll_ctrl.sv` |
-| `benches/` | plain block testbenches (`*_tb.sp`), the sign-off command benches `dco.py` and `loop.py`, and their measurement code |
-| `model/` | gm/ID sizing and tuning arithmetic |
+| `rtl/` | `pll_ctrl.sv`, the loop logic |
+| `benches/` | plain block testbenches (`*_tb.sp`), the sign-off command benches `dco.py`, `blocks.py`, `loop.py` and `logic.py` (cocotb cases in `logic_cases.py`, Icarus reset test in `logic_reset_tb.sv`), and their measurement code |
+| `model/` | gm/ID sizing, tuning arithmetic, the bit-true logic (`filter.py`), the sampled loop model (`loop.py`, `noise.py`, `spectrum.py`, `blocks.py`), the plant and cold start (`plant.py`, `coldstart.py`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list; `benches/loop.toml` holds the closed-loop bench until it joins them |
 | `doc/` | block notes, design failures, the review table and plots |
 | `tests/` | pytest tests, with the inputs they read in `tests/cases/` |
