@@ -50,7 +50,9 @@ module loop_ctrl (
     if (!rst_n) sequence_step <= 16'd0;
     else if (sequence_step != 16'hffff) sequence_step <= sequence_step + 16'd1;
 
-  // the first write waits two cycles for the reset synchroniser inside pll_ctrl
+  // The first write waits two cycles for the reset synchroniser inside pll_ctrl. MANUAL mode
+  // comes before the warm start, which would otherwise pass through the 2 us oscillator start,
+  // and GEAR_TRK is needed only once the loop tracks.
   always_comb begin
     reg_we    = 1'b1;
     reg_addr  = 3'd0;
@@ -62,8 +64,7 @@ module loop_ctrl (
       reg_addr  = 3'd1;
       reg_wdata = 16'((beta_acq & 31) << 4 | (alpha_acq & 15));
     end else if (sequence_step == 16'd4) begin
-      reg_addr  = 3'd2;
-      reg_wdata = 16'((beta_trk & 7) << 4 | (alpha_trk & 15));
+      reg_wdata = 16'h0001;
     end else if (sequence_step == 16'd5) begin
       reg_addr  = 3'd3;
       reg_wdata = 16'((threshold & 63) << 4 | (window & 15));
@@ -71,6 +72,9 @@ module loop_ctrl (
       reg_wdata = hold_cycles > 0 ? 16'h000f : 16'h0007;
     end else if (hold_cycles > 0 && sequence_step == 16'(6 + hold_cycles)) begin
       reg_wdata = 16'h0007;
+    end else if (sequence_step == 16'(7 + hold_cycles)) begin
+      reg_addr  = 3'd2;
+      reg_wdata = 16'((beta_trk & 7) << 4 | (alpha_trk & 15));
     end else begin
       reg_we = 1'b0;
     end

@@ -17,7 +17,7 @@ D8_COUNT_BITS = 13
 
 # tracking-gear lock test, and the wait after every gear change
 TRACK_WINDOW = 256
-TRACK_THRESHOLD = 48
+TRACK_THRESHOLD = 96
 TRACK_RUN_LIMIT = 64
 GEAR_WAIT = 64
 
@@ -31,9 +31,16 @@ SEARCH_READ = SEARCH_SETTLE + SEARCH_WINDOW + SEARCH_DRAIN - 1
 SEARCH_TARGET = 2048
 HANDOVER = 7
 
+# fine codes a count of the search, taken the same at every corner
+COUNT_SLOPE = 24
+
+# counts from the target beyond which the fine range cannot reach
+REACH_COUNTS = 8
+
 # band move, calibration failure and relock
 MOVE_WINDOW = 64
 MOVE_OCCUPANCY = 48
+TRACK_OCCUPANCY = 16
 MOVE_LIMIT = 2
 ACQUIRE_LIMIT = 2000
 RELOCK_CYCLES = 100_000
@@ -110,6 +117,7 @@ class LoopFilter:
         self.div_window = 0
         self.first_window = False
         self.gear_wait = 0
+        self.counting = False
 
         # sequencer at reset
         self.timer = 0
@@ -129,6 +137,7 @@ class LoopFilter:
 
         # d8 counter and the synchronised div_out count
         self.d8_count = 0
+        self.d8_fresh = False
         self.div_count = 0
         self.div_sync_first = 0
         self.div_sync = 0
@@ -170,8 +179,12 @@ class LoopFilter:
         early = bool(early)
 
         # counters in the d8 and div_out domains, up to this edge
-        if self.gate:
-            self.d8_count = (self.d8_count + d8_edges) & (1 << D8_COUNT_BITS) - 1
+        # The counter clears on the first d8 edge of a gate, so it keeps its last count while
+        # no edge comes.
+        if self.gate and d8_edges:
+            start = 0 if self.d8_fresh else self.d8_count
+            self.d8_count = (start + d8_edges) & (1 << D8_COUNT_BITS) - 1
+            self.d8_fresh = False
         self.div_count = (self.div_count + div_edges) & (1 << DIV_COUNT_BITS) - 1
 
         # filter arithmetic
@@ -231,8 +244,9 @@ class LoopFilter:
         clamp_low_next = self.clamp_low + (filtered == low)
         clamp_high_next = self.clamp_high + (filtered == high)
         move_done = self.move_window == MOVE_WINDOW - 1
-        move_low = move_done and clamp_low_next >= MOVE_OCCUPANCY
-        move_high = move_done and clamp_high_next >= MOVE_OCCUPANCY
+        occupancy = TRACK_OCCUPANCY if tracking else MOVE_OCCUPANCY
+        move_low = move_done and clamp_low_next >= occupancy
+        move_high = move_done and clamp_high_next >= occupancy
         move_failed = (self.moves == MOVE_LIMIT or (move_high and self.coarse == 63)
                        or (move_low and self.coarse == 0))
         if move_high and self.coarse != 63:
@@ -241,6 +255,21 @@ class LoopFilter:
             move_band = self.coarse - 1
         else:
             move_band = self.coarse
+
+        # integral at acquisition entry, from the count of the band kept or moved to
+        if self.counting or self.search_code != self.search_band:
+            kept_count = self.count
+        else:
+            kept_count = self.search_first
+        preset = min(max(128 + COUNT_SLOPE * (kept_count - SEARCH_TARGET), self.beta_acq),
+                     255 - self.beta_acq) * ONE
+        reach_fast = kept_count > SEARCH_TARGET + REACH_COUNTS
+        reach_slow = kept_count < SEARCH_TARGET - REACH_COUNTS
+        end_band = (reach_fast and self.coarse == 63) or (reach_slow and self.coarse == 0)
+        if reach_fast:
+            reach_band = min(self.coarse + 1, 63)
+        else:
+            reach_band = max(self.coarse - 1, 0)
 
         # next state and codes
         state_next = self.state
@@ -252,6 +281,7 @@ class LoopFilter:
         units = 1
         handover = detector_clear = detector_count = window_fresh = False
         gear_wait_next = self.gear_wait
+        counting_next = False
         timer_next = self.timer
         search_step_next, search_code_next = self.search_step, self.search_code
         search_band_next, search_first_next = self.search_band, self.search_first
@@ -261,26 +291,46 @@ class LoopFilter:
         clamp_low_kept, clamp_high_kept = self.clamp_low, self.clamp_high
         loss_timer_next = 0
 
-        def enter_acquisition():
+        def enter_acquisition(moves=0):
             nonlocal detector_clear, window_fresh, gear_wait_next, timer_next, moves_next
             nonlocal move_window_next, clamp_low_kept, clamp_high_kept
             detector_clear = window_fresh = True
-            gear_wait_next = timer_next = moves_next = move_window_next = 0
+            gear_wait_next = timer_next = move_window_next = 0
             clamp_low_kept = clamp_high_kept = 0
+            moves_next = moves
+
+        def count_band(band, moves):
+            nonlocal state_next, stage_next, locked_next, coarse_next, fine_next, units
+            nonlocal integral_next, counting_next, detector_clear, timer_next, moves_next
+            state_next, stage_next, locked_next = ACQUIRE, 0, False
+            coarse_next, fine_next, units = band, 128, 1
+            integral_next = 128 * ONE
+            counting_next = detector_clear = True
+            timer_next = 0
+            moves_next = moves + 1
+
+        def fail(band):
+            nonlocal state_next, stage_next, locked_next, coarse_next, fine_next, units
+            state_next, stage_next, locked_next = FAIL, 0, False
+            coarse_next, fine_next, units = band, 128, 1
 
         if not self.enable:
             state_next, locked_next, lol_next = OFF, False, False
         elif not self.auto:
             state_next, locked_next, lol_next = MANUAL, False, False
         elif self.state in (OFF, MANUAL):
-            if self.warm:
+            if self.warm and self.state == MANUAL:
                 state_next = ACQUIRE
                 integral_next = self.manual_fine * ONE
                 enter_acquisition()
             else:
                 state_next, timer_next = START, 0
         elif self.state == START:
-            if self.timer == START_CYCLES - 1:
+            if self.timer == START_CYCLES - 1 and self.warm:
+                state_next = ACQUIRE
+                integral_next = self.manual_fine * ONE
+                enter_acquisition()
+            elif self.timer == START_CYCLES - 1:
                 state_next, timer_next = SEARCH, 0
                 search_step_next, search_code_next = 0, 32
                 coarse_next, fine_next = 32, 128
@@ -289,9 +339,13 @@ class LoopFilter:
         elif self.state == SEARCH:
             coarse_next, fine_next = self.search_code, 128
             timer_next = self.timer + 1
-            if self.search_step == HANDOVER:
+            if self.search_step == HANDOVER and end_band:
+                fail(reach_band)
+            elif self.search_step == HANDOVER and (reach_fast or reach_slow):
+                count_band(reach_band, 0)
+            elif self.search_step == HANDOVER:
                 state_next = ACQUIRE
-                integral_next = 128 * ONE
+                integral_next = preset
                 enter_acquisition()
             elif self.timer == SEARCH_READ:
                 timer_next = 0
@@ -310,33 +364,55 @@ class LoopFilter:
             stage_next = self.stage
             if self.loss_timer and self.loss_timer != RELOCK_CYCLES:
                 loss_timer_next = self.loss_timer + 1
-            if self.hold or self.entry:
+            if self.counting:
+                fine_next = 128
+                timer_next = self.timer + 1
+                if self.timer == SEARCH_READ:
+                    count_next, handover, counting_next = self.d8_count, True, True
+                elif self.timer == SEARCH_READ + 1 and (end_band or (
+                        (reach_fast or reach_slow) and self.moves == MOVE_LIMIT)):
+                    fail(reach_band)
+                elif self.timer == SEARCH_READ + 1 and (reach_fast or reach_slow):
+                    count_band(reach_band, self.moves)
+                elif self.timer == SEARCH_READ + 1:
+                    integral_next = preset
+                    enter_acquisition(self.moves)
+                else:
+                    counting_next = True
+            elif self.hold or self.entry:
                 fine_next = self.integral >> FRACTION_BITS
                 units = centre(self.integral)
             elif tracking:
                 integral_next = filtered
                 fine_next = integer_part
                 units = centre(filtered) + (track_beta if early else -track_beta)
+                move_window_next = (self.move_window + 1) % MOVE_WINDOW
+                clamp_low_kept = 0 if move_done else clamp_low_next
+                clamp_high_kept = 0 if move_done else clamp_high_next
                 if self.gear_wait:
                     gear_wait_next = self.gear_wait - 1
                 else:
                     detector_count = True
-                    if window_done and not window_passed:
-                        locked_next, lol_next, detector_clear = False, True, True
-                        if self.loss_timer:
-                            state_next, timer_next = SEARCH, 0
-                            search_step_next, search_code_next = 0, 32
-                            coarse_next, fine_next, units = 32, 128, 1
-                            loss_timer_next = 0
-                        else:
-                            state_next, stage_next = ACQUIRE, 0
-                            fine_next = (integer_part + self.beta_acq if early
-                                         else integer_part - self.beta_acq) & 255
-                            units = centre(filtered)
-                            gear_wait_next = GEAR_WAIT
-                            timer_next = move_window_next = 0
-                            clamp_low_kept = clamp_high_kept = 0
-                            loss_timer_next = 1
+                if (move_low or move_high) and move_failed:
+                    fail(move_band)
+                elif move_low or move_high:
+                    count_band(move_band, self.moves)
+                elif detector_count and window_done and not window_passed:
+                    locked_next, lol_next, detector_clear = False, True, True
+                    if self.loss_timer:
+                        state_next, timer_next = SEARCH, 0
+                        search_step_next, search_code_next = 0, 32
+                        coarse_next, fine_next, units = 32, 128, 1
+                        loss_timer_next = 0
+                    else:
+                        state_next, stage_next = ACQUIRE, 0
+                        fine_next = (integer_part + self.beta_acq if early
+                                     else integer_part - self.beta_acq) & 255
+                        units = centre(filtered)
+                        gear_wait_next = GEAR_WAIT
+                        timer_next = move_window_next = 0
+                        clamp_low_kept = clamp_high_kept = 0
+                        loss_timer_next = 1
             else:
                 timer_next = self.timer + 1
                 move_window_next = (self.move_window + 1) % MOVE_WINDOW
@@ -362,18 +438,14 @@ class LoopFilter:
                     units = centre(mean) + (track_beta if early else -track_beta)
                     detector_clear = True
                     gear_wait_next = GEAR_WAIT
-                    moves_next = timer_next = 0
+                    moves_next = timer_next = move_window_next = 0
+                    clamp_low_kept = clamp_high_kept = 0
                 elif timed_out or ((move_low or move_high) and move_failed):
                     state_next, stage_next = FAIL, 0
                     coarse_next = self.coarse if timed_out else move_band
                     fine_next = 128
                 elif move_low or move_high:
-                    coarse_next = move_band
-                    integral_next = 128 * ONE
-                    fine_next = 128
-                    detector_clear = True
-                    gear_wait_next = 0
-                    moves_next = self.moves + 1
+                    count_band(move_band, self.moves)
                 else:
                     integral_next = filtered
                     fine_next = (integer_part + stage_beta if early
@@ -406,10 +478,10 @@ class LoopFilter:
         self.div_sync, self.div_sync_first = self.div_sync_first, self.div_count
 
         # sequencer registers
-        gate_next = (state_next == SEARCH
+        gate_next = ((state_next == SEARCH or counting_next)
                      and SEARCH_SETTLE <= timer_next < SEARCH_SETTLE + SEARCH_WINDOW)
         if gate_next and not self.gate:
-            self.d8_count = 0
+            self.d8_fresh = True
         self.gate = gate_next
         self.timer = timer_next
         self.search_step, self.search_code = search_step_next, search_code_next
@@ -420,6 +492,7 @@ class LoopFilter:
         self.clamp_low, self.clamp_high = clamp_low_kept, clamp_high_kept
         self.loss_timer = loss_timer_next
         self.gear_wait = gear_wait_next
+        self.counting = counting_next
         self.bias_en = state_next != OFF
         self.dco_en = state_next != OFF and (state_next != START or timer_next >= BIAS_CYCLES)
 

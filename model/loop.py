@@ -31,6 +31,7 @@ VERDICT_DECISIONS = 8
 VERDICT_PKPK = 40e-12
 
 WARM_START = 0b0111
+MANUAL_MODE = 0b0001
 REGISTER_FIELDS = ("alpha_acq", "beta_acq", "alpha_trk", "beta_trk", "window", "threshold",
                    "manual_coarse", "manual_fine")
 REQUIRED = ("fine_step", "unit_step", "balance", "sigma", "start_error")
@@ -303,6 +304,7 @@ def warm_start_writes(parameters):
             (GEAR_ACQ, p.alpha_acq | p.beta_acq << 4),
             (GEAR_TRK, p.alpha_trk | p.beta_trk << 4),
             (LOCK_CFG, p.window | p.threshold << 4),
+            (CTRL, MANUAL_MODE),
             (CTRL, WARM_START)]
 
 

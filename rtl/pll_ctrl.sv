@@ -43,7 +43,7 @@ module pll_ctrl (
 
   // tracking-gear lock test, and the wait after every gear change
   localparam int TRACK_WINDOW    = 256;
-  localparam int TRACK_THRESHOLD = 48;
+  localparam int TRACK_THRESHOLD = 96;
   localparam int TRACK_RUN_LIMIT = 64;
   localparam int GEAR_WAIT       = 64;
 
@@ -56,8 +56,15 @@ module pll_ctrl (
   localparam int SEARCH_READ   = SEARCH_SETTLE + SEARCH_WINDOW + SEARCH_DRAIN - 1;
   localparam int SEARCH_TARGET = 2048;
 
+  // fine codes a count of the search, taken the same at every corner
+  localparam int COUNT_SLOPE = 24;
+
+  // counts from the target beyond which the fine range cannot reach
+  localparam int REACH_COUNTS = 8;
+
   // band move, calibration failure and relock
   localparam int MOVE_OCCUPANCY = 48;
+  localparam int TRACK_OCCUPANCY = 16;
   localparam int MOVE_LIMIT     = 2;
   localparam int ACQUIRE_LIMIT  = 2000;
   localparam int RELOCK_CYCLES  = 100000;
@@ -122,6 +129,7 @@ module pll_ctrl (
   logic [24:0]        code_sum;
   logic               first_window;
   logic [6:0]         gear_wait;
+  logic               counting;
 
   // sequencer state
   logic [10:0]        timer;
@@ -299,7 +307,7 @@ module pll_ctrl (
 
   // band move arithmetic
   logic       at_low, at_high, move_done, move_low, move_high, move_failed;
-  logic [6:0] clamp_low_next, clamp_high_next;
+  logic [6:0] clamp_low_next, clamp_high_next, occupancy;
   logic [5:0] move_band;
 
   assign at_low          = integral_filtered == integral_low;
@@ -307,12 +315,39 @@ module pll_ctrl (
   assign clamp_low_next  = clamp_low + {6'd0, at_low};
   assign clamp_high_next = clamp_high + {6'd0, at_high};
   assign move_done       = move_window == 6'd63;
-  assign move_low        = move_done && clamp_low_next >= 7'(MOVE_OCCUPANCY);
-  assign move_high       = move_done && clamp_high_next >= 7'(MOVE_OCCUPANCY);
+  assign occupancy       = tracking ? 7'(TRACK_OCCUPANCY) : 7'(MOVE_OCCUPANCY);
+  assign move_low        = move_done && clamp_low_next >= occupancy;
+  assign move_high       = move_done && clamp_high_next >= occupancy;
   assign move_failed     = moves == 2'(MOVE_LIMIT) || (move_high && coarse_q == 6'd63)
                            || (move_low && coarse_q == 6'd0);
   assign move_band       = (move_high && coarse_q != 6'd63) ? coarse_q + 6'd1
                          : (move_low && coarse_q != 6'd0)   ? coarse_q - 6'd1 : coarse_q;
+
+  // integral at acquisition entry, from the count of the band kept or moved to
+  logic [12:0]        kept_count;
+  logic signed [19:0] preset_code;
+  logic [7:0]         preset_integer;
+  logic [19:0]        preset;
+
+  assign kept_count  = (counting || search_code != search_band) ? count_q : search_first;
+  assign preset_code = 20'sd128 + 20'(COUNT_SLOPE)
+                       * ($signed({7'd0, kept_count}) - 20'(SEARCH_TARGET));
+  assign preset_integer = (preset_code < $signed({15'd0, acq_beta})) ? {3'd0, acq_beta}
+                        : (preset_code > $signed(20'd255 - {15'd0, acq_beta}))
+                          ? 8'd255 - {3'd0, acq_beta} : preset_code[7:0];
+  assign preset         = {preset_integer, 12'd0};
+
+  // a band that the fine range cannot bring to the target is left before acquisition
+  logic       reach_fast, reach_slow, reach_out, end_band;
+  logic [5:0] reach_band;
+
+  assign reach_fast = kept_count > 13'(SEARCH_TARGET + REACH_COUNTS);
+  assign reach_slow = kept_count < 13'(SEARCH_TARGET - REACH_COUNTS);
+  assign reach_out  = reach_fast || reach_slow;
+  assign end_band   = (reach_fast && coarse_q == 6'd63) || (reach_slow && coarse_q == 6'd0);
+  assign reach_band = reach_fast ? ((coarse_q == 6'd63) ? 6'd63 : coarse_q + 6'd1)
+                                 : ((coarse_q == 6'd0) ? 6'd0 : coarse_q - 6'd1);
+
 
   // next state and codes
   logic [2:0]  state_next;
@@ -325,6 +360,7 @@ module pll_ctrl (
   logic        divider_run, handover;
   logic        detector_clear, detector_count, window_fresh;
   logic [6:0]  gear_wait_next;
+  logic        counting_next;
   logic [10:0] timer_next;
   logic [2:0]  search_step_next;
   logic [5:0]  search_code_next, search_band_next;
@@ -348,6 +384,7 @@ module pll_ctrl (
     detector_count    = 1'b0;
     window_fresh      = 1'b0;
     gear_wait_next    = gear_wait;
+    counting_next     = 1'b0;
     timer_next        = timer;
     search_step_next  = search_step;
     search_code_next  = search_code;
@@ -370,8 +407,9 @@ module pll_ctrl (
       lol_next    = 1'b0;
     end else begin
       case (state_q)
+        // A warm start from OFF passes through the bias and DCO start first.
         STATE_OFF, STATE_MANUAL:
-          if (ctrl_warm) begin
+          if (ctrl_warm && state_q == STATE_MANUAL) begin
             state_next     = STATE_ACQUIRE;
             integral_next  = {manual_fine, 12'd0};
             detector_clear = 1'b1;
@@ -388,7 +426,18 @@ module pll_ctrl (
           end
 
         STATE_START:
-          if (timer == 11'(START_CYCLES - 1)) begin
+          if (timer == 11'(START_CYCLES - 1) && ctrl_warm) begin
+            state_next       = STATE_ACQUIRE;
+            integral_next    = {manual_fine, 12'd0};
+            detector_clear   = 1'b1;
+            window_fresh     = 1'b1;
+            gear_wait_next   = 7'd0;
+            timer_next       = 11'd0;
+            moves_next       = 2'd0;
+            move_window_next = 6'd0;
+            clamp_low_kept   = 7'd0;
+            clamp_high_kept  = 7'd0;
+          end else if (timer == 11'(START_CYCLES - 1)) begin
             state_next       = STATE_SEARCH;
             timer_next       = 11'd0;
             search_step_next = 3'd0;
@@ -403,9 +452,22 @@ module pll_ctrl (
           coarse_next = search_code;
           fine_next   = 8'd128;
           timer_next  = timer + 11'd1;
-          if (search_step == 3'd7) begin
+          if (search_step == 3'd7 && end_band) begin
+            state_next  = STATE_FAIL;
+            coarse_next = reach_band;
+            fine_next   = 8'd128;
+          end else if (search_step == 3'd7 && reach_out) begin
+            state_next     = STATE_ACQUIRE;
+            coarse_next    = reach_band;
+            integral_next  = {8'd128, 12'd0};
+            fine_next      = 8'd128;
+            counting_next  = 1'b1;
+            detector_clear = 1'b1;
+            timer_next     = 11'd0;
+            moves_next     = 2'd1;
+          end else if (search_step == 3'd7) begin
             state_next       = STATE_ACQUIRE;
-            integral_next    = {8'd128, 12'd0};
+            integral_next    = preset;
             detector_clear   = 1'b1;
             window_fresh     = 1'b1;
             gear_wait_next   = 7'd0;
@@ -441,45 +503,98 @@ module pll_ctrl (
           if (loss_timer != 17'd0 && loss_timer != 17'(RELOCK_CYCLES))
             loss_timer_next = loss_timer + 17'd1;
 
+          // After a band move the new band is counted as in the search, and acquisition starts
+          // again from the count with the divider reset for one cycle.
+          if (counting) begin
+            fine_next  = 8'd128;
+            timer_next = timer + 11'd1;
+            if (timer == 11'(SEARCH_READ)) begin
+              count_next    = d8_count;
+              handover      = 1'b1;
+              counting_next = 1'b1;
+            end else if (timer == 11'(SEARCH_READ + 1)
+                         && (end_band || (reach_out && moves == 2'(MOVE_LIMIT)))) begin
+              state_next  = STATE_FAIL;
+              coarse_next = reach_band;
+            end else if (timer == 11'(SEARCH_READ + 1) && reach_out) begin
+              coarse_next    = reach_band;
+              integral_next  = {8'd128, 12'd0};
+              counting_next  = 1'b1;
+              detector_clear = 1'b1;
+              timer_next     = 11'd0;
+              moves_next     = moves + 2'd1;
+            end else if (timer == 11'(SEARCH_READ + 1)) begin
+              integral_next    = preset;
+              detector_clear   = 1'b1;
+              window_fresh     = 1'b1;
+              gear_wait_next   = 7'd0;
+              timer_next       = 11'd0;
+              move_window_next = 6'd0;
+              clamp_low_kept   = 7'd0;
+              clamp_high_kept  = 7'd0;
+            end else begin
+              counting_next = 1'b1;
+            end
+
           // The first decision after entry was taken while the divider was still in reset,
           // so that cycle is held like CTRL.hold.
-          if (ctrl_hold || entry_q) begin
+          end else if (ctrl_hold || entry_q) begin
             fine_next  = integer_held;
             prop_units = centre_held;
           end else if (state_q == STATE_TRACK) begin
-            integral_next = integral_filtered;
-            fine_next     = integer_part;
-            prop_units    = early ? centre_filtered + track_beta : centre_filtered - track_beta;
-            if (gear_wait != 7'd0) begin
-              gear_wait_next = gear_wait - 7'd1;
-            end else begin
-              detector_count = 1'b1;
-              if (window_done && !window_passed) begin
-                locked_next    = 1'b0;
-                lol_next       = 1'b1;
-                detector_clear = 1'b1;
-                if (loss_timer != 17'd0) begin
-                  state_next       = STATE_SEARCH;
-                  timer_next       = 11'd0;
-                  search_step_next = 3'd0;
-                  search_code_next = 6'd32;
-                  coarse_next      = 6'd32;
-                  fine_next        = 8'd128;
-                  prop_units       = 4'd1;
-                  loss_timer_next  = 17'd0;
-                end else begin
-                  state_next       = STATE_ACQUIRE;
-                  stage_next       = 2'd0;
-                  fine_next        = early ? integer_part + {3'd0, acq_beta}
-                                           : integer_part - {3'd0, acq_beta};
-                  prop_units       = centre_filtered;
-                  gear_wait_next   = 7'(GEAR_WAIT);
-                  timer_next       = 11'd0;
-                  move_window_next = 6'd0;
-                  clamp_low_kept   = 7'd0;
-                  clamp_high_kept  = 7'd0;
-                  loss_timer_next  = 17'd1;
-                end
+            integral_next    = integral_filtered;
+            fine_next        = integer_part;
+            prop_units       = early ? centre_filtered + track_beta : centre_filtered - track_beta;
+            move_window_next = move_window + 6'd1;
+            clamp_low_kept   = move_done ? 7'd0 : clamp_low_next;
+            clamp_high_kept  = move_done ? 7'd0 : clamp_high_next;
+            if (gear_wait != 7'd0) gear_wait_next = gear_wait - 7'd1;
+            else detector_count = 1'b1;
+
+            // A move is taken ahead of a loss of lock in the same cycle, because the clamp is
+            // what lost it.
+            if ((move_low || move_high) && move_failed) begin
+              state_next  = STATE_FAIL;
+              locked_next = 1'b0;
+              coarse_next = move_band;
+              fine_next   = 8'd128;
+              prop_units  = 4'd1;
+            end else if (move_low || move_high) begin
+              state_next     = STATE_ACQUIRE;
+              locked_next    = 1'b0;
+              coarse_next    = move_band;
+              integral_next  = {8'd128, 12'd0};
+              fine_next      = 8'd128;
+              prop_units     = 4'd1;
+              counting_next  = 1'b1;
+              detector_clear = 1'b1;
+              timer_next     = 11'd0;
+              moves_next     = moves + 2'd1;
+            end else if (detector_count && window_done && !window_passed) begin
+              locked_next    = 1'b0;
+              lol_next       = 1'b1;
+              detector_clear = 1'b1;
+              if (loss_timer != 17'd0) begin
+                state_next       = STATE_SEARCH;
+                timer_next       = 11'd0;
+                search_step_next = 3'd0;
+                search_code_next = 6'd32;
+                coarse_next      = 6'd32;
+                fine_next        = 8'd128;
+                prop_units       = 4'd1;
+                loss_timer_next  = 17'd0;
+              end else begin
+                state_next       = STATE_ACQUIRE;
+                stage_next       = 2'd0;
+                fine_next        = early ? integer_part + {3'd0, acq_beta}
+                                         : integer_part - {3'd0, acq_beta};
+                prop_units       = centre_filtered;
+                gear_wait_next   = 7'(GEAR_WAIT);
+                timer_next       = 11'd0;
+                move_window_next = 6'd0;
+                clamp_low_kept   = 7'd0;
+                clamp_high_kept  = 7'd0;
+                loss_timer_next  = 17'd1;
               end
             end
           end else begin
@@ -508,6 +623,9 @@ module pll_ctrl (
               gear_wait_next   = 7'(GEAR_WAIT);
               moves_next       = 2'd0;
               timer_next       = 11'd0;
+              move_window_next = 6'd0;
+              clamp_low_kept   = 7'd0;
+              clamp_high_kept  = 7'd0;
             end else if (timer == 11'(ACQUIRE_LIMIT - 1) || ((move_low || move_high) && move_failed))
             begin
               state_next  = STATE_FAIL;
@@ -519,8 +637,9 @@ module pll_ctrl (
               coarse_next    = move_band;
               integral_next  = {8'd128, 12'd0};
               fine_next      = 8'd128;
+              counting_next  = 1'b1;
               detector_clear = 1'b1;
-              gear_wait_next = 7'd0;
+              timer_next     = 11'd0;
               moves_next     = moves + 2'd1;
             end else begin
               integral_next  = integral_filtered;
@@ -594,6 +713,7 @@ module pll_ctrl (
       clamp_high   <= 7'd0;
       loss_timer   <= 17'd0;
       gear_wait    <= 7'd0;
+      counting     <= 1'b0;
       bias_en_q    <= 1'b0;
       dco_en_q     <= 1'b0;
     end else begin
@@ -603,7 +723,8 @@ module pll_ctrl (
       search_band  <= search_band_next;
       search_first <= search_first_next;
       count_q      <= count_next;
-      gate_q       <= state_next == STATE_SEARCH && timer_next >= 11'(SEARCH_SETTLE)
+      gate_q       <= (state_next == STATE_SEARCH || counting_next)
+                      && timer_next >= 11'(SEARCH_SETTLE)
                       && timer_next < 11'(SEARCH_SETTLE + SEARCH_WINDOW);
       moves        <= moves_next;
       move_window  <= move_window_next;
@@ -611,6 +732,7 @@ module pll_ctrl (
       clamp_high   <= clamp_high_kept;
       loss_timer   <= loss_timer_next;
       gear_wait    <= gear_wait_next;
+      counting     <= counting_next;
       bias_en_q    <= state_next != STATE_OFF;
       dco_en_q     <= state_next != STATE_OFF
                       && (state_next != STATE_START || timer_next >= 11'(BIAS_CYCLES));

@@ -109,7 +109,7 @@ def test_no_unknown_output_after_reset(case):
 def test_divider_released_on_warm_start_edge(case):
     _, rows, _, _ = case
     before, entry = normalise(rows[0]), normalise(rows[1])
-    assert (before[5], before[7]) == (0, 0), rows[0]
+    assert (before[5], before[7]) == (1, 0), rows[0]
     assert (entry[5], entry[7]) == (3, 1), rows[1]
     assert all(normalise(row)[7] == int(normalise(row)[5] in (3, 4)) for row in rows)
 
@@ -140,7 +140,7 @@ def test_warm_start_begins_at_manual_codes(case):
     name, rows, _, _ = case
     manual = manual_codes(FILES[name][0])
     before, first = normalise(rows[0]), normalise(rows[1])
-    assert before[2:5] == manual and before[5] == 0
+    assert before[2:5] == manual and before[5] == 1
     assert first[2:5] == manual and first[5] == 3
 
 
@@ -188,7 +188,8 @@ def test_garbled_row_is_not_parsed():
 # sequencer cases: a cold start, the band search, band moves, the failures and loss of lock
 
 SEQUENCES = ("sequence_cold", "sequence_search", "sequence_timeout", "sequence_bottom",
-             "sequence_occupancy", "sequence_track", "sequence_clear", "sequence_relock")
+             "sequence_occupancy", "sequence_track", "sequence_clear", "sequence_relock",
+             "sequence_warm_off", "sequence_track_move")
 EVENT_WORDS = 10
 
 # swapped signs and windows one cycle off, each applied to a copy of the logic
@@ -211,16 +212,29 @@ MUTATIONS = {
     "acquire_limit_long": ("ACQUIRE_LIMIT  = 2000;", "ACQUIRE_LIMIT  = 2001;"),
     "track_window_long": ("TRACK_WINDOW    = 256;", "TRACK_WINDOW    = 257;"),
     "gear_wait_short": ("GEAR_WAIT       = 64;", "GEAR_WAIT       = 63;"),
-    "track_threshold_low": ("TRACK_THRESHOLD = 48;", "TRACK_THRESHOLD = 47;"),
+    "track_threshold_low": ("TRACK_THRESHOLD = 96;", "TRACK_THRESHOLD = 95;"),
     "track_run_short": ("TRACK_RUN_LIMIT = 64;", "TRACK_RUN_LIMIT = 63;"),
     "track_run_long": ("TRACK_RUN_LIMIT = 64;", "TRACK_RUN_LIMIT = 65;"),
-    "loss_sign": ("if (window_done && !window_passed) begin", "if (window_done && window_passed) begin"),
+    "loss_sign": ("if (detector_count && window_done && !window_passed) begin",
+                  "if (detector_count && window_done && window_passed) begin"),
     "relock_search_lost": ("if (loss_timer != 17'd0) begin", "if (1'b0) begin"),
     "relock_long": ("RELOCK_CYCLES  = 100000;", "RELOCK_CYCLES  = 100001;"),
     "relock_endless": ("loss_timer != 17'(RELOCK_CYCLES))", "1'b1)"),
     "count_ignored": ("!run_too_long_next && count_passed", "!run_too_long_next"),
     "first_window_full": ("window_last + {15'd0, !first_window}", "window_last + 16'd1"),
     "count_one_sided": ("div_error == 16'hffff", "div_error == 16'h0002"),
+    "reach_wide": ("REACH_COUNTS = 8;", "REACH_COUNTS = 9;"),
+    "reach_sign": ("reach_band = reach_fast ? ((coarse_q == 6'd63)",
+                   "reach_band = !reach_fast ? ((coarse_q == 6'd63)"),
+    "move_count_short": ("timer == 11'(SEARCH_READ)) begin\n              count_next    = d8_count;",
+                         "timer == 11'(SEARCH_READ - 1)) begin\n              count_next    = d8_count;"),
+    "warm_from_off": ("if (ctrl_warm && state_q == STATE_MANUAL) begin", "if (ctrl_warm) begin"),
+    "warm_start_skipped": ("if (timer == 11'(START_CYCLES - 1) && ctrl_warm) begin", "if (1'b0) begin"),
+    "track_occupancy": ("TRACK_OCCUPANCY = 16;", "TRACK_OCCUPANCY = 48;"),
+    "track_no_move": ("assign occupancy       = tracking ? 7'(TRACK_OCCUPANCY)",
+                      "assign occupancy       = tracking ? 7'd127"),
+    "track_loss_first": ("end else if (detector_count && window_done && !window_passed) begin",
+                         "end else if (1'b0) begin"),
 }
 
 

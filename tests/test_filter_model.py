@@ -16,6 +16,8 @@ CASES = ROOT / "tests" / "cases"
 SOURCE = Path(os.environ.get("PLL_CTRL_SOURCE", ROOT / "rtl" / "pll_ctrl.sv"))
 
 SEED = 5
+MANUAL_MODE = 0x0001
+WARM = 0x0004
 CYCLES = 10_000
 ROW_WORDS = 12
 NAMES = ("cycle", "coarse", "fine", "prop", "div_rst_n", "state", "locked", "lol", "cal_fail",
@@ -88,7 +90,7 @@ def stimulus():
 
 
 # cold start: a DCO of linear bands, the divider and the detector around the model
-COLD_CYCLES = 19_000
+COLD_CYCLES = 20_000
 COLD_SEED = 7
 REFERENCE = 10e-9
 TOP = 3.41e9
@@ -109,17 +111,17 @@ COLD_WRITES = {
     11_502: (0, 0x0007),  # warm start one band too fast: one band move
     13_000: (0, 0x0001),
     13_002: (0, 0x0007),  # oscillator stopped, divider held high: a third move fails
-    15_000: (0, 0x0001),
-    15_002: (0, 0x0007),  # four bands too fast: the acquisition times out
-    17_200: (0, 0x0001),
-    17_202: (0, 0x0007),  # band 0 too slow: a move below band 0 fails
-    18_700: (0, 0x0000),
+    16_000: (0, 0x0001),
+    16_002: (0, 0x0007),  # four bands too fast: the acquisition times out
+    18_200: (0, 0x0001),
+    18_202: (0, 0x0007),  # band 0 too slow: a move below band 0 fails
+    19_700: (0, 0x0000),
 }
 # MANUAL written two cycles before a warm start, as an offset from the band last tracked
-COLD_BANDS = {11_498: -1, 12_998: -1, 14_998: -4, 17_198: None}
+COLD_BANDS = {11_498: -1, 12_998: -1, 15_998: -4, 18_198: None}
 # DCO frequency offsets from each cycle on, and the cycles where it has stopped
-COLD_OFFSETS = {0: 0.3e6, 5_000: 4e6, 6_500: 8e6, 15_000: 8e6, 17_200: -210.4e6}
-STOPPED = (13_000, 15_000)
+COLD_OFFSETS = {0: 0.3e6, 5_000: 4e6, 6_500: 8e6, 16_000: 8e6, 18_200: -210.4e6}
+STOPPED = (13_000, 16_000)
 
 
 def cold_stimulus():
@@ -188,9 +190,9 @@ def tool(name):
     return path
 
 
-def simulate(folder, stimulus_path):
+def simulate(folder, stimulus_path, source=SOURCE):
     binary = folder / "filter_model_tb.vvp"
-    subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), str(SOURCE),
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), str(source),
                     str(CASES / "filter_model_tb.sv")], check=True, capture_output=True,
                    text=True, timeout=120)
     return subprocess.run([tool("vvp"), "-n", str(binary), f"+stimulus={stimulus_path}"],
@@ -308,7 +310,7 @@ def test_cold_sequence_covers_search_losses_moves_and_failures(cold_runs):
     states = changes_of(model, 5)
     names = [state for _, state in states]
     assert names == [START, SEARCH, ACQUIRE, TRACK, ACQUIRE, TRACK, SEARCH, ACQUIRE, TRACK,
-                     MANUAL, ACQUIRE, MANUAL, ACQUIRE, FAIL, MANUAL, ACQUIRE, FAIL, MANUAL,
+                     MANUAL, ACQUIRE, TRACK, MANUAL, ACQUIRE, FAIL, MANUAL, ACQUIRE, FAIL, MANUAL,
                      ACQUIRE, FAIL, OFF], states
 
     # bias first, then the oscillator, then the search 2 us after the start
@@ -328,14 +330,48 @@ def test_cold_sequence_covers_search_losses_moves_and_failures(cold_runs):
     losses = [cycle for cycle, value in changes_of(model, 7) if value]
     assert losses == [states[4][0], states[6][0]], losses
 
-    # one move, then two moves and a third that fails, a time-out, a move below band 0
+    # one move and lock, then two moves and a third that fails, a time-out, a move below band 0
     moves = [(cycle, band) for cycle, band in changes_of(model, 1)
              if model[cycle - 1][5] == ACQUIRE and model[cycle][5] in (ACQUIRE, FAIL)]
     assert [band - model[cycle - 1][1] for cycle, band in moves] == [1, 1, 1, 1], moves
-    assert states[13][0] == moves[-1][0] and model[states[13][0]][1] == moves[-1][1]
-    assert states[16][0] - states[15][0] == ACQUIRE_LIMIT + 1
-    assert model[states[19][0]][1] == 0 and states[19][0] - states[18][0] < ACQUIRE_LIMIT
+    assert states[10][0] < moves[0][0] < states[11][0], moves
+    assert states[14][0] == moves[-1][0] and model[states[14][0]][1] == moves[-1][1]
+    assert states[17][0] - states[16][0] == ACQUIRE_LIMIT + 1
+    assert model[states[20][0]][1] == 0 and states[20][0] - states[19][0] < ACQUIRE_LIMIT
+
+    # each move counts the new band before acquisition starts again
+    for cycle, _ in moves[:-1]:
+        assert [row[4] for row in model[cycle + SEARCH_READ:cycle + SEARCH_READ + 3]] == [1, 0, 1]
     assert {row[8] for row in model if row[5] == FAIL} == {1}
+
+
+# changes to the count preset and the count after a move, each applied to a copy of the logic,
+# that the model comparison must see because the sequence cases see no fine code
+MUTATIONS = {
+    "preset_sign": ("20'sd128 + 20'(COUNT_SLOPE)", "20'sd128 - 20'(COUNT_SLOPE)"),
+    "preset_slope": ("COUNT_SLOPE = 24;", "COUNT_SLOPE = 25;"),
+    "preset_kept_band": ("(counting || search_code != search_band) ? count_q : search_first",
+                         "(counting || search_code == search_band) ? count_q : search_first"),
+    "count_skipped": ("fine_next      = 8'd128;\n              counting_next  = 1'b1;",
+                      "fine_next      = 8'd128;"),
+    "count_ungated": ("(state_next == STATE_SEARCH || counting_next)", "state_next == STATE_SEARCH"),
+}
+
+
+@pytest.mark.parametrize("mutation", sorted(MUTATIONS))
+def test_model_comparison_catches_mutation(mutation, tmp_path):
+    old, new = MUTATIONS[mutation]
+    text = SOURCE.read_text()
+    assert text.count(old) == 1, f"{mutation}: {old!r} is not found once"
+    source = tmp_path / "pll_ctrl.sv"
+    source.write_text(text.replace(old, new))
+    found = []
+    for lines in (stimulus(), cold_stimulus()):
+        path = tmp_path / "stimulus.txt"
+        write_stimulus(path, lines)
+        result = simulate(tmp_path, path, source)
+        found.append(result.returncode != 0 or parse(result.stdout) != model_rows(lines)[0])
+    assert any(found), f"{mutation} matches the model on both stimuli"
 
 
 def test_prop_units_span_the_bank(runs):
@@ -354,7 +390,8 @@ def case_rows(signs):
              if not line.startswith("#") for word in line.split()]
     setup = [int(word, 16) for word in words[1:6]]
     model = LoopFilter()
-    for address, data in zip((GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES), setup):
+    for address, data in zip((CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES),
+                             (MANUAL_MODE, *setup)):
         model.step(0)
         model.write(address, data)
 
@@ -460,7 +497,10 @@ def sequence_inputs(name):
 def sequence_model_events(name):
     setup, (top, fall), cycles, events = sequence_inputs(name)
     model = LoopFilter()
-    for address, data in zip((GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES), setup):
+    writes = list(zip((GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES), setup))
+    if setup[4] & WARM:
+        writes.append((CTRL, MANUAL_MODE))
+    for address, data in writes:
         model.step(0, 0, 0)
         model.write(address, data)
 

@@ -178,6 +178,7 @@ module filter_tb;
       setup[i] = hex_word(token);
     end
     if ((setup[4] & 16'h0007) != 16'h0007) $fatal(1, "setup CTRL %h is no warm start", setup[4]);
+    write_register(3'd0, 16'h0001);
     write_register(3'd1, setup[0]);
     write_register(3'd2, setup[1]);
     write_register(3'd3, setup[2]);

@@ -163,6 +163,9 @@ module sequence_tb;
     write_register(3'd2, setup[1]);
     write_register(3'd3, setup[2]);
     write_register(3'd4, setup[3]);
+
+    // a warm start is taken from manual codes
+    if (setup[4][2]) write_register(3'd0, 16'h0001);
     @(posedge clk);
     #1;
     print_event(-1);
