@@ -35,18 +35,18 @@ The plan was reviewed against the specification before design work began, by rea
    * - 5
      - From reset the filter acts only after 32.7 µs of start and search, 3 to 5 hours a corner on transistors, and a change from manual to automatic codes jumped.
      - serious
-     - Warm start (CTRL.warm): coarse code and integral from MANUAL, no search, straight into acquisition.
-     - The warm-start case of the filter test, and the ``lock_tt``, ``lock`` and ``model_agreement`` rows of the ``loop`` bench, which warm-starts at every corner (built and met).
+     - Warm start (CTRL.warm): coarse code and integral from MANUAL, no search, straight into acquisition from manual. From off the warm start first passes through the 2 µs of bias and DCO start.
+     - The warm-start case of the filter test, the sequence case warm_off, and the ``lock_tt``, ``lock`` and ``model_agreement`` rows of the ``loop`` bench, which warm-starts from manual at every corner (built and met).
    * - 6
      - With β_acq 16 and a target at fine code 4 the proportional term clipped at the rail and acquisition never ended.
      - serious
-     - Integral clamped to [β_acq, 255 - β_acq]. Band move on clamp occupancy and ``cal_fail`` on a third move or 20 µs of acquisition.
-     - The clamp, the band moves and ``cal_fail`` are in the RTL, with hand-worked sequence cases and the bit-true comparison with the model (``doc/blocks/pll_ctrl.rst``). The logic-bench cases at codes 1, β/2 - 1 and 254 are not built yet.
+     - Integral clamped to [β_acq, 255 - β_acq]. Band move on clamp occupancy, in acquisition and in tracking, then a count of the new band and acquisition from an integral preset by that count. ``cal_fail`` on a third move or 20 µs of acquisition.
+     - The clamp, the band moves and ``cal_fail`` are in the RTL, with hand-worked sequence cases and the bit-true comparison with the model (``doc/blocks/pll_ctrl.rst``). The logic bench's cases at codes 1, β/2 - 1 and 254 and its two drift cases pass (model plant, ``doc/blocks/logic_bench.rst``).
    * - 7
      - A sign-balance lock detector cannot see a 12.5 MHz frequency error and declares lock while cycles slip.
      - serious
      - Lock also needs no run of equal decisions over 16 and a div_out count within ±1. Lock time is taken from the model's own error.
-     - The run-length rule, the div_out count and loss of lock are in the RTL with sequence cases. A 32-cycle acquisition window can still pass an error of 3 to 6 %, which the tracking test loses within its first window (``doc/failures/rtl_count_test_short_window.md``). The logic-bench check is not built yet.
+     - The run-length rule, the div_out count and loss of lock are in the RTL with sequence cases. A 32-cycle acquisition window can still pass an error of 3 to 6 %. A band counted more than 8 counts (12.5 MHz) off by the search or after a move never enters acquisition, which keeps the logic bench's ``calibration_failure`` case (115 MHz off) from locking (``doc/failures/logic_false_lock_short_window.md``). A warm start from MANUAL codes that far off is not caught.
    * - 8
      - Skew between the fine lines at a binary carry passes the code through a far value and reverses the proportional step.
      - serious
@@ -55,8 +55,8 @@ The plan was reviewed against the specification before design work began, by rea
    * - 9
      - One count of div_out over 512 cycles is 6.25 MHz, so the band search could land outside the fine reach.
      - serious
-     - Count d8, keep the nearer of the last two bands with a seventh count.
-     - The search with its seventh count and the COUNT register are in the RTL with hand-worked cases. The ``lock_time`` row is not built yet.
+     - Count d8, keep the nearer of the last two bands with a seventh count, and preset the integral from the kept band's count (24 fine codes a count).
+     - The search with its seventh count, the preset and the COUNT register are in the RTL with hand-worked cases and the model comparison. The cold-start model locks within 42.97 µs at tt, ss_hot and ff_cold (``doc/blocks/logic_bench.rst``). The ``lock_time`` row is not built yet.
    * - 10
      - The coarse range left no margin for the MIM corners, and at ff_cold the lowest frequency missed 3.12 GHz.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The band-move count is never cleared, so temperature cycles add moves until a third one sets ``cal_fail``.
      - serious
      - The band-move count and the acquisition timer are cleared whenever lock is declared.
-     - Built in the RTL and its model, and the sequence case clear checks the move count's clearing at lock. The logic case with slow drift in both directions is not built yet.
+     - Built in the RTL and its model, and the sequence case clear checks the move count's clearing at lock. The logic bench's drift cases make 4 moves each way without ``cal_fail`` or a search (model plant).
    * - R5
      - A registered logic output ahead of the bank register adds a cycle, and 1 - z⁻¹ + g z⁻³ misses the 8 MHz bandwidth limit.
      - serious
@@ -203,7 +203,7 @@ The first closed transistor loop at tt was then read as a review: its waveforms 
      - A loss-of-lock test with the acquisition window's sign-sum threshold and a run limit of 16 fires hundreds of times a millisecond in steady tracking at σ = 0.1 ps (model).
      - serious
      - Proposed: a tracking test of its own (a count over at least 256 cycles, a sign-sum threshold of at least 32, a run limit of at least 48), and a return to the last acquisition stage.
-     - Built with a window of 256, a threshold of 48 and a run limit of 64 (sequence case track). A loss returns to stage 0 rather than the last stage, because the last stage's integral step of 1/64 LSB takes over 3000 cycles to follow a 4 MHz step and would reach the time-out.
+     - Built with a window of 256, a threshold of 96 and a run limit of 64 (sequence case track). The threshold was 48 until a drift of 30 MHz/ms, which biases the sum by about 38, lost lock in mid-band (``doc/failures/logic_drift_search.md``). A loss returns to stage 0 rather than the last stage, because the last stage's integral step of 1/64 LSB takes over 3000 cycles to follow a 4 MHz step and would reach the time-out.
    * - S5
      - A lost input edge at the divider's release was seen in a 0.02 ps window at tt. The cause does not depend on the corner, and at ss_hot it would put the first edge near +1.2 ns.
      - minor

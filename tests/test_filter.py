@@ -284,13 +284,19 @@ def test_sequence_follows_hand_worked_events(name, tmp_path):
     assert sequence_events(tmp_path, name) == expected_events(name)
 
 
+def mutated_source(folder, mutations, name):
+    """A copy of the logic with one mutation applied, in folder."""
+    old, new = mutations[name]
+    text = SOURCE.read_text()
+    assert text.count(old) == 1, f"{name}: {old!r} is not found once"
+    source = folder / "pll_ctrl.sv"
+    source.write_text(text.replace(old, new))
+    return source
+
+
 @pytest.mark.parametrize("mutation", sorted(MUTATIONS))
 def test_sequence_cases_catch_mutation(mutation, tmp_path):
-    old, new = MUTATIONS[mutation]
-    text = SOURCE.read_text()
-    assert text.count(old) == 1, f"{mutation}: {old!r} is not found once"
-    source = tmp_path / "pll_ctrl.sv"
-    source.write_text(text.replace(old, new))
+    source = mutated_source(tmp_path, MUTATIONS, mutation)
     binary = compile_sequence(tmp_path, source)
     assert any(sequence_events(tmp_path, name, binary) != expected_events(name)
                for name in SEQUENCES), f"{mutation} passes every sequence case"

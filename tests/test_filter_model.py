@@ -7,9 +7,10 @@ from pathlib import Path
 import pytest
 
 from model.filter import (ACQUIRE, ACQUIRE_LIMIT, BIAS_CYCLES, COUNT, CTRL, FAIL, GEAR_ACQ,
-                          GEAR_TRK, LOCK_CFG, MANUAL, MANUAL_CODES, OFF, ONE, SEARCH,
+                          GEAR_TRK, HANDOVER, LOCK_CFG, MANUAL, MANUAL_CODES, OFF, ONE, SEARCH,
                           SEARCH_READ, START, START_CYCLES, TRACK, LoopFilter, thermometer)
-from test_filter import FILES, SEQUENCES, expected_events, expected_rows, normalise
+from test_filter import (FILES, SEQUENCES, expected_events, expected_rows, mutated_source,
+                         normalise)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -360,11 +361,7 @@ MUTATIONS = {
 
 @pytest.mark.parametrize("mutation", sorted(MUTATIONS))
 def test_model_comparison_catches_mutation(mutation, tmp_path):
-    old, new = MUTATIONS[mutation]
-    text = SOURCE.read_text()
-    assert text.count(old) == 1, f"{mutation}: {old!r} is not found once"
-    source = tmp_path / "pll_ctrl.sv"
-    source.write_text(text.replace(old, new))
+    source = mutated_source(tmp_path, MUTATIONS, mutation)
     found = []
     for lines in (stimulus(), cold_stimulus()):
         path = tmp_path / "stimulus.txt"
@@ -422,6 +419,31 @@ def test_model_follows_hand_worked_case(name):
     signs, codes = FILES[name]
     expected = [normalise(row) for row in expected_rows(codes)]
     assert case_rows(signs) == expected
+
+
+# the search's hand-over with the other band of the last pair kept and counted
+@pytest.mark.parametrize("count, state, coarse, integer", [
+    (2048, ACQUIRE, 27, 128), (2051, ACQUIRE, 27, 200), (2045, ACQUIRE, 27, 56),
+    (2055, ACQUIRE, 27, 239), (2056, ACQUIRE, 27, 239), (2040, ACQUIRE, 27, 16),
+    (2057, ACQUIRE, 28, 128), (2039, ACQUIRE, 26, 128)])
+def test_model_preset_from_count(count, state, coarse, integer):
+    model = LoopFilter(enable=True, auto=True)
+    model.state, model.search_step = SEARCH, HANDOVER
+    model.search_code, model.search_band, model.coarse = 27, 28, 27
+    model.search_first, model.count = 2200, count
+    codes = model.step(1, 4, 0)
+    assert (codes.state, codes.coarse, model.integral) == (state, coarse, integer * ONE)
+    assert model.counting == (coarse != 27)
+
+
+@pytest.mark.parametrize("coarse, count", [(63, 2057), (0, 2039)])
+def test_model_fails_out_of_reach_at_the_end_band(coarse, count):
+    model = LoopFilter(enable=True, auto=True)
+    model.state, model.search_step = SEARCH, HANDOVER
+    model.search_code, model.search_band, model.coarse = coarse, coarse ^ 1, coarse
+    model.count = count
+    codes = model.step(1, 4, 0)
+    assert (codes.state, codes.coarse, codes.cal_fail) == (FAIL, coarse, True)
 
 
 @pytest.mark.parametrize("alpha, stage, step", [

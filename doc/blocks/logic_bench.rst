@@ -151,8 +151,9 @@ file.
 Results
 -------
 
-Run ``signoff sim signoff/pll.toml logic --corner tt`` on the logic of commit 2752404 (its RTL
-is that of 3bfff8d), 81 s of CPU. All figures are of the model and the RTL.
+Run ``signoff sim signoff/pll.toml logic --corner tt`` on the RTL of commit c511d25, 121 s of
+CPU (73 to 81 s for the earlier runs of the day, the extra time being the drift cases, which now
+run to their fourth move). All figures are of the model and the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -163,55 +164,47 @@ is that of 3bfff8d), 81 s of CPU. All figures are of the model and the RTL.
      - Figures
    * - ``cold_start_tt``
      - pass
-     - lock 4632 cycles after the CTRL write (model 4632), band 27, COUNT 2044
+     - lock 4184 cycles after the CTRL write (model 4184), band 27, COUNT 2044
    * - ``cold_start_ss_hot``
      - pass
-     - lock 4792 (model 4792), band 24, COUNT 2045
+     - lock 4184 (model 4184), band 24, COUNT 2045
    * - ``cold_start_ff_cold``
      - pass
-     - lock 4440 (model 4472), band 28, COUNT 2046
+     - lock 4184 (model 4184), band 28, COUNT 2046
    * - ``cold_start_ss_hot_late``
-     - miss
-     - no lock, the model agrees, ends in the fail state in band 23
-       (``doc/failures/logic_cold_start_acquisition_ring.md``)
+     - pass
+     - lock 4408 (model 4376), band 24, COUNT 2045
    * - ``cold_start_between_bands``
-     - miss
-     - no lock, the model agrees, 5.0 MHz off in band 27 after 8000 cycles
-       (``doc/failures/logic_cold_start_acquisition_ring.md``)
+     - pass
+     - lock 4184 (model 4216), band 27, COUNT 2045
    * - ``cold_start_band_edge``
      - pass
-     - lock 4280 (model 4280), band 26, COUNT 2050
+     - lock 4216 (model 4216), band 26, COUNT 2050
    * - ``warm_start_tt``
      - pass
      - lock 226 cycles after the warm start, start codes 27/185/1
    * - ``calibration_failure``
-     - miss
-     - ``locked`` rose with the DCO 114.7 MHz off, no ``cal_fail`` within 8000 cycles
-       (``doc/failures/logic_false_lock_short_window.md``)
+     - pass
+     - ``cal_fail`` 3927 cycles after the enable, band 63 at fine 128, STATUS 0x0034, no lock
+       flag
    * - ``drift_up``, ``drift_down``
-     - miss
-     - one band move each, then a band search after 35,875 and 36,739 cycles
-       (``doc/failures/logic_drift_search.md``)
+     - pass
+     - 4 moves each (bands 27 to 31 and 27 to 23), a relock after each, no search, 101,595 and
+       105,979 cycles
    * - ``phase_step_relock``
      - pass
-     - ``lol`` 63 cycles after the step, relock after 735
+     - ``lol`` 319 cycles after the step, relock after 959
    * - ``second_loss_search``
      - pass
-     - second ``lol`` after 63 cycles, relock through the search after 4525
+     - second ``lol`` after 319 cycles, relock through the search after 4237
    * - ``gear_change_quarter0`` to ``3``
      - pass
      - gear change after 194, 162, 226 and 226 cycles, errors −4.32, 0, 0 and 0 kHz against
        20.2 kHz, longest runs 13, 12, 13 and 13
-   * - ``clamp_target_1``, ``clamp_target_7``, ``clamp_target_254``
-     - the tt set moved so that 3.2 GHz needs fine code 1, 7 (beta/2 − 1) or 254 in band 27,
-       outside the integral's clamp, warm start at 128. Every band move is by one towards the
-       target (down for 1 and 7, up for 254), at least one move, lock within 8000 cycles with
-       the verdict 256 cycles later, and no ``cal_fail``
    * - ``clamp_target_1``, ``7``, ``254``
-     - miss
-     - one move each the right way (27 to 26, 26, 28), then ``cal_fail`` at the 20 µs
-       acquisition limit, which counts from the warm start through the move
-       (``doc/failures/logic_cold_start_acquisition_ring.md``)
+     - pass
+     - one move each the right way (27 to 26, 26, 28), lock 1784, 1240 and 1208 cycles after
+       the warm start
    * - ``no_lock_far_off``
      - pass
      - ``cal_fail`` at the 20 µs acquisition limit, cycle 2002, no lock flag
@@ -219,11 +212,19 @@ is that of 3bfff8d), 81 s of CPU. All figures are of the model and the RTL.
      - pass
      - 51 reads, none wrong
 
-``failures`` = 8, ``cases`` = 21, ``reset_unknown_bits`` = 0 (of 159). The eight misses stay
-in the bench. The one case whose lock
-flag differs from the model's, ``cold_start_ff_cold``, differs by one 32-cycle lock window. The
-Python mirror counts every divided edge up to a reference edge, while the RTL's synchronisers
-decide for an edge inside their aperture.
+``failures`` = 0, ``cases`` = 21, ``reset_unknown_bits`` = 0 (of 159). Three cases have a lock
+flag that differs from the model's, by one 32-cycle lock window each. The Python mirror counts
+every divided edge up to a reference edge, while the RTL's synchronisers decide for an edge
+inside their aperture.
+
+The eight misses of the run on the logic of commit 2752404 and their causes are in
+``doc/failures/logic_cold_start_acquisition_ring.md`` (``cold_start_ss_hot_late``,
+``cold_start_between_bands`` and the three ``clamp_target`` cases),
+``doc/failures/logic_false_lock_short_window.md`` (``calibration_failure``) and
+``doc/failures/logic_drift_search.md`` (``drift_up``, ``drift_down``). The lock of a cold start
+now comes 448 to 608 cycles sooner, because acquisition starts from the preset integral. The loss of
+lock after a 2 ns phase step comes 256 cycles later, on the run length of the second tracking
+window instead of the sign sum of the first, because the tracking threshold is now 96.
 
 Cold-start model
 ----------------
@@ -248,19 +249,27 @@ the specification's 80 µs.
      - Worst start error
      - Search path
    * - tt
-     - 47.58
+     - 42.78
      - 0.87 ns
      - 32 16 24 28 26 27 28, keeps 27
    * - ss_hot
-     - none (cal_fail)
+     - 42.48
      - 0.87 ns
      - 32 16 24 20 22 23 24, keeps 24
    * - ff_cold
-     - 45.66
+     - 42.97
      - 0.87 ns
      - 32 16 24 28 26 27 28, keeps 28
+   * - high
+     - none (cal_fail)
+     - −0.29 ns
+     - 32 48 56 60 62 63 62, keeps 63
 
-Each set took 3.6 to 5.1 s of CPU. The sets are typed-in figures, so these are not the
+Run on the model of commit c511d25. Each set took 4.6 to 7.2 s of CPU. Of the worst figure,
+2 µs is the start and 37.25 µs the search, so acquisition from the preset integral takes 3.2
+to 3.7 µs at the latest start error. A band move adds 5.33 µs for the count of the new band
+and an acquisition like the one after the search, so even two moves after the search stay
+within the specification's 80 µs. The sets are typed-in figures, so these are not the
 specification's ``lock_time`` row, which the ``blocks`` bench is to compute from its measured
 parameters.
 

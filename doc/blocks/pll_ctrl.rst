@@ -11,7 +11,7 @@ register beside the banks. Two small counters run in the clock domains of ``d8``
 (see `Python model`_).
 
 The source compiles in Icarus Verilog 13 with ``-g2012`` and in Yosys through ``read_slang``
-(0 errors, 0 warnings). A generic ``synth`` gives 368 flip-flops and 3359 cells in all. The
+(0 errors, 0 warnings). A generic ``synth`` gives 369 flip-flops and 3875 cells in all. The
 flow on sky130hd has not been run.
 
 Ports
@@ -231,40 +231,55 @@ out of the fail state.
    * - From
      - To
      - Condition
-   * - off, manual
+   * - manual
      - acquisition
      - ``warm`` set (warm start)
-   * - off, manual
+   * - off
+     - start
+     - ``warm`` set or clear
+   * - manual
      - start
      - ``warm`` clear (cold start)
    * - start
+     - acquisition
+     - 200 cycles after the entry, with ``warm`` set
+   * - start
      - search
-     - 200 cycles after the entry
+     - 200 cycles after the entry, with ``warm`` clear
    * - search
      - acquisition
-     - the cycle after the seventh count
+     - the cycle after the seventh count, in the band kept or, when it is out of reach, in the
+       next band, which is counted first
+   * - search
+     - fail
+     - the band kept is out of reach and is band 0 or 63
    * - acquisition
      - tracking
      - a lock window passes in the last stage
    * - acquisition
      - acquisition
-     - a band move (the coarse code changes by one and the integral re-centres)
+     - a band move (the coarse code changes by one, the new band is counted and acquisition
+       starts again)
    * - acquisition
      - fail
      - a move beyond band 0 or 63, a third move, or 2000 filter cycles of acquisition
    * - tracking
      - acquisition
-     - loss of lock
+     - loss of lock, or a band move
    * - tracking
      - search
      - a second loss of lock within 100,000 cycles (1 ms) of the first
+   * - tracking
+     - fail
+     - a band move beyond band 0 or 63
 
 With ``warm`` set, the coarse code is loaded from MANUAL.coarse and the integral from
-MANUAL.fine with a zero fraction, the band search is skipped and the state goes straight to
-acquisition. The codes presented in that cycle are the MANUAL codes with 1 proportional unit,
-which is the centre of an integral with a zero fraction, so a change from manual to automatic
-codes does not jump. MANUAL.fine must lie inside the integral's clamp, otherwise the first
-filter step moves it onto the clamp.
+MANUAL.fine with a zero fraction, and the band search is skipped. From manual the state goes
+straight to acquisition. From off it passes through start first, so the bias and the DCO are
+enabled and the DCO has run for 1 µs before the divider is released. The codes presented in that
+cycle are the MANUAL codes with 1 proportional unit, which is the centre of an integral with a
+zero fraction, so a change from manual to automatic codes does not jump. MANUAL.fine must lie
+inside the integral's clamp, otherwise the first filter step moves it onto the clamp.
 
 The divider is released on the edge that enters acquisition, and the detector's decision on
 that edge was taken while the divider was still in reset. That decision is read on the next
@@ -276,9 +291,10 @@ first divided edge has the position that the warm start gives it.
 Sequencer
 ---------
 
-A cold start enters start, where ``bias_en`` rises on the first edge and ``dco_en`` 100 cycles
-(1 µs) later, so the bias settles before the core starts. Another 100 cycles later, 2 µs in all,
-the band search begins. The coarse code of start is MANUAL.coarse.
+A cold start, and a warm start from off, enter start, where ``bias_en`` rises on the first edge
+and ``dco_en`` 100 cycles (1 µs) later, so the bias settles before the core starts. Another 100
+cycles later, 2 µs in all, the band search begins, or acquisition at the MANUAL codes for a warm
+start. The codes of start are the MANUAL codes.
 
 Band search
 -----------
@@ -308,31 +324,64 @@ frequency, so a count above 2048 means that the band is fast.
      - keep it if its distance to 2048 is strictly below that of T, else T
 
 The search ends on the edge after the seventh count, which enters acquisition in the band
-kept with the integral at 128.0. The search and the seventh count take 7 × 532 + 1 = 3725
-cycles, 37.25 µs. The count is exact when ``d8`` runs through the whole window, the edges of
-``d8`` that fall in a synchroniser's aperture aside. Because the nearer of the last two bands
-is kept, the loop starts within about half a band step and one count of its target, inside the
-fine reach.
+kept. The search and the seventh count take 7 × 532 + 1 = 3725 cycles, 37.25 µs. The count is
+exact when ``d8`` runs through the whole window, the edges of ``d8`` that fall in a
+synchroniser's aperture aside. Because the nearer of the last two bands is kept, the band lies
+within about half a band step of its target (4 to 5.5 MHz at the corners), which is more than
+the 1 MHz of the first stage's proportional term.
+
+The integral is therefore preset from the count N of the band kept, to
+128 + 24 · (N − 2048) whole LSB, clamped like the integral. A count is 1.5625 MHz and the fine
+step of the parameter sets lies between 58.5 and 67.3 kHz (ff_cold and ss_hot), which is 23.2
+to 26.7 codes a count, and 24 is used at every corner. With the count's own error of up to one
+count, the preset lies within about 1.6 MHz of the target, and in the cold-start model within
+15 LSB (0.9 MHz). A measured slope would need a second count at another fine code, 5.3 µs
+more, and would gain less than the count's own error at these 3 to 4 counts.
+
+A count more than 8 from 2048 (12.5 MHz, beyond the fine range of every parameter set with
+2.5 counts to spare) means that no fine code brings the band to 3.2 GHz. The search then does
+not enter acquisition in that band. At band 63 (too fast) or 0 (too slow) it goes to the fail
+state, otherwise the band moves by one towards the target and is counted as after a band move.
+Without this, a band that no fine code reaches would slip cycles 3.6 % off, which the 32-cycle
+lock window can pass (``doc/failures/logic_false_lock_short_window.md``).
 
 Band moves and calibration failure
 ----------------------------------
 
-In acquisition a 64-cycle window runs on every filter cycle from the entry, across stage steps,
+In acquisition and in tracking a 64-cycle window runs on every filter cycle, across stage steps,
 and counts the cycles on which the new integral sits on its low clamp and on its high clamp.
-When the window ends with 48 or more cycles on one clamp, the band moves by one towards that
-side (up from the high clamp, where the DCO is fast even with the largest fine code), the
-integral and the fine code go to 128, the stage to 0, and the lock window restarts. The divider
-is not reset. Held cycles are not counted.
+In acquisition a window that ends with 48 or more cycles on one clamp moves the band, and in
+tracking one with 16 or more. The band moves by one towards that side (up from the high clamp,
+where the DCO is fast even with the largest fine code). Held cycles are not counted. The window
+restarts at every entry into acquisition, at lock and at loss of lock.
+
+A tracking loop whose integral has reached a clamp still holds the phase with its proportional
+unit for a few tens of cycles, and its integral then sits on the clamp on about half of the
+cycles, so 48 would not be reached before the tracking test declares loss of lock. Under a slow
+drift the loss would come first at every band, and a second loss within 1 ms would start a band
+search (``doc/failures/logic_drift_search.md``). A move in tracking is taken ahead of a loss of
+lock that falls in the same cycle, because the clamp caused it. It clears ``locked`` but does
+not set ``lol`` or start the relock timer.
+
+After a move the new band is counted as in the search, with fine 128 and 1 unit: 16 cycles to
+settle, 512 cycles of ``d8`` count and 4 to drain, with the divider running. On the last of
+these edges the count goes to COUNT and the divider is reset for one cycle, and on the next the
+state enters acquisition as from the search, with the integral preset from the count, the stage
+at 0 and the first decision discarded. A count out of reach moves the band once more. A move
+thus costs 533 cycles before acquisition, and the acquisition timer restarts with it. Without
+the count, a move re-centred the integral at 128 with the phase error of the old band, and the
+loop rang on to the time-out (``doc/failures/logic_cold_start_acquisition_ring.md``).
 
 The fail state is entered, with fine 128 and the nearest band, when
 
 * a move would leave band 0 or 63 (the band stays),
-* a third move is due (the band takes that move),
-* 2000 filter cycles (20 µs) pass in acquisition (the band stays).
+* a third move is due, by the clamp or by a count out of reach (the band takes that move),
+* 2000 filter cycles (20 µs) pass in acquisition since its entry or the last move (the band
+  stays).
 
-The move count and the acquisition timer are cleared whenever lock is declared and whenever
-acquisition is entered from off, manual or the search. Loss of lock restarts the timer. A lock
-window that passes in the cycle where a move or the time-out falls wins. The time-out counts only
+The move count is cleared whenever lock is declared and whenever acquisition is entered from
+off, manual or the search. Loss of lock restarts the timer. A lock window that passes in the
+cycle where a move or the time-out falls wins. The time-out counts only
 filter cycles, so a hold does not run it down. Every stage needs a window that passes, so with
 the reset gear (three windows) a lock window of 1024 cycles or more can never lock before the
 time-out (``doc/failures/rtl_window_beyond_time_out.md``).
@@ -416,8 +465,11 @@ Codes
    * - loss of lock
      - integer part of the new integral + s · beta_0
      - c of the new integral
-   * - band move, search, fail, entry from the search
+   * - band move and its count, search, fail
      - 128
+     - 1
+   * - entry from the search or a count
+     - integer part of the preset
      - 1
    * - off, manual, start, warm-start edge
      - MANUAL.fine
@@ -475,7 +527,7 @@ tests hold:
      - 16
    * - tracking
      - 256
-     - 48
+     - 96
      - 64
 
 In acquisition a window that passes in the last stage sets ``locked`` and moves the loop to the
@@ -506,7 +558,14 @@ sum over a 256-cycle window 8 to 12 at a σ of 0.1 ps at the detector. At 1 ps t
 was 38 and the largest sum 24. The acquisition values are exceeded in the same runs, with sums
 of 10 to 12 over 32 cycles and runs of 17 and 18. A threshold of 48 is four times the largest
 sum seen at 0.1 ps and 3 σ of a sum of 256 random signs, and a run limit of 64 is 3.5 times the
-longest run. The count over 256 cycles fails for a frequency error above about 1 %, and the run
+longest run. A drift of the DCO adds a bias to the sum, because the integral must follow it
+with more decisions of one sign. At 30 MHz/ms and GEAR_TRK.alpha 5 (1/32 LSB a step, 64.5 kHz
+a fine LSB) the bias is 38 over 256 cycles. With 48, the plant of the logic bench's drift cases
+lost lock in mid-band on sums of 53 to 61 (model, seeds 14 and 15), and two such losses within
+1 ms started a band search. The threshold is 96, the bias of that drift plus 3 σ of random signs
+with margin. A lost loop still fails on its run length or its edge count, which after a 2 ns
+phase step took 319 cycles instead of 63 (logic bench, ``phase_step_relock``). The count over
+256 cycles fails for a frequency error above about 1 %, and the run
 limit catches the smaller errors whose beat outlasts 64 cycles
 (``doc/failures/rtl_count_test_short_window.md``).
 
@@ -522,8 +581,10 @@ this register holds after an edge, with the state and ``locked``. A case is a si
 file of expected rows in ``tests/cases/``. The signs file begins with a ``setup`` line (GEAR_ACQ,
 GEAR_TRK, LOCK_CFG, MANUAL and the CTRL word of the warm start, in hex), followed by one decision
 (0 or 1) a cycle. A ``hold``, ``free``, ``manual`` or ``auto`` line sets or clears that CTRL bit
-on the edge that reads the next decision. Row -1 is the edge that writes CTRL and row 0 the
-warm-start edge. The expected rows were derived cycle by cycle from the rules above and were not
+on the edge that reads the next decision. The bench writes CTRL = 0x0001 (manual) before the
+other registers, so that the warm start is taken from manual. Row -1 is the edge that writes
+the warm start's CTRL and row 0 the warm-start edge. The expected rows were derived cycle by
+cycle from the rules above and were not
 generated with the RTL or the model. ``tests/test_filter_model.py`` checks that the Python model
 gives the same rows.
 
@@ -760,6 +821,8 @@ are placed in the half cycle before the edge that ends the cycle. The bench prin
 every edge on which the state, the banked coarse code or ``div_rst_n``, ``locked``, ``lol``,
 ``cal_fail``, ``bias_en``, ``dco_en`` or COUNT changes, and the expected lines, each a cycle
 number followed by those values, were derived by hand. Cycle 0 is the edge that writes CTRL.
+When the setup's CTRL word holds ``warm``, the bench writes CTRL = 0x0001 (manual) before
+cycle -1.
 
 .. list-table::
    :header-rows: 1
@@ -773,8 +836,9 @@ number followed by those values, were derived by hand. Cycle 0 is the edge that 
        3926 and lock at 4023. Early decisions from 4100 lose lock at the end of the first
        tracking window (4343), alternating ones relock at 4503, and early ones from 4600 lose it
        again at 4823, which starts a new search. With the decisions still early after it, the
-       integral reaches its clamp and the band moves at 9061 and 9573, and the third move fails
-       at 10085 in band 31
+       integral reaches its clamp and the band moves at 9061. Band 29 counts 2039, more than 8
+       below 2048, so the band moves back to 28 at 9594, whose count of 2048 starts acquisition
+       at 10127, and the third move fails at 10640 in band 29
    * - search
      - counts of 2304 - 9 · band, so the bit-0 trial (band 29) is slow and the seventh count
        looks at band 28, which is nearer (2052 against 2043)
@@ -785,31 +849,44 @@ number followed by those values, were derived by hand. Cycle 0 is the edge that 
    * - bottom
      - warm start in band 0 with late decisions: the move below band 0 fails
    * - occupancy
-     - a window with exactly 48 cycles at the high clamp moves the band, a later one with 47
-       does not, the low clamp then moves the band down, and the time-out follows
+     - a window with exactly 48 cycles at the high clamp moves the band, the count of the new
+       band and the divider reset 532 cycles later, a window with 47 that does not move it,
+       and the low clamp that then moves the band down
    * - track
-     - two tracking windows with a sign sum of 48 each, the first with a run of 64 early
+     - two tracking windows with a sign sum of 96 each, the first with a run of 64 early
        decisions (lock kept) and the second with a run of 65 (lock lost)
    * - clear
-     - two moves from band 10, lock, a loss, and two more moves before the next third move
-       fails in band 15, so lock has cleared the move count
+     - two moves from band 10, each with its count, lock, a loss, and two more moves before a
+       third fails in band 15, so lock has cleared the move count
+   * - warm_off
+     - a warm start written straight from off: bias at 4, DCO at 104, acquisition at the
+       MANUAL codes with the divider released at 204, and lock at 301
+   * - track_move
+     - warm start at fine 236 and lock at 98, then 60 and 40 early decisions in tracking,
+       which hold the integral on its clamp 239 for 45 cycles of the move window that ends at
+       482: the band moves from tracking without loss of lock, is counted, and locks again at
+       1112
    * - relock
      - a loss at 418, a relock at 771 set by six failing windows and one held cycle, and a
        second loss at 100,419, one edge after the 1 ms timer has run out, which returns to
        acquisition instead of searching
 
-``test_sequence_cases_catch_mutation`` applies each of 28 mutations to a copy of the RTL in a
-temporary folder and fails if every sequence case still matches. All 28 are caught: the search
+``test_sequence_cases_catch_mutation`` applies each of 36 mutations to a copy of the RTL in a
+temporary folder and fails if every sequence case still matches. All 36 are caught: the search
 comparison and the choice of the seventh band and of the other band with their signs swapped,
 search windows of 511 and 513 cycles, a drain of 3, the divider kept running at the hand-over, a
 start of 201 cycles, a bias-only phase of 99, the move direction swapped, a move window of 63
 cycles, a move limit of 3, the move count kept at lock, occupancies of 47 and 49, a time-out of
-2001, a tracking window of 257, a gear wait of 63, a tracking threshold of 47, tracking run
+2001, a tracking window of 257, a gear wait of 63, a tracking threshold of 95, tracking run
 limits of 63 and 65, loss of lock on a passing window, no search on a second loss, the count
 test removed, the first window expecting its full length, a count tolerance of 0 to +2 edges
-instead of -1 to +1, a relock timer of 100,001 cycles and one that never runs out. Not caught
-are a relock timer of 99,999 cycles and a tracking threshold of 49, which a sum of 256 signs,
-always even, cannot tell from 48.
+instead of -1 to +1, a relock timer of 100,001 cycles and one that never runs out, a reach of
+9 counts, the move after a count out of reach swapped, the count after a move read a cycle
+early, a warm start from off taken at once, the warm start at the end of start skipped (a
+search instead), a tracking occupancy of 48, no move in tracking, and a loss of lock taken
+ahead of a move. Not caught are a relock timer of 99,999 cycles and a tracking threshold of 97,
+which a sum of 256 signs, always even, cannot tell from 96. The integral preset shows in no
+sequence event, so its mutations are left to the model comparison (see `Python model`_).
 
 The hand-worked codes take about 0.9 s and the sequence cases with their mutations about 60 s.
 
@@ -851,7 +928,8 @@ gives one edge a cycle and no ``d8``, which suits the warm start and tracking of
 ``model/loop.py``. A cold start needs ``d8_edges`` from the DCO frequency of the search bands
 (about 4 a cycle), and ``div_edges`` of 0 while ``div_rst_n`` was low. The constants of the
 sequence (``START_CYCLES``, ``SEARCH_READ``, ``ACQUIRE_LIMIT``, ``RELOCK_CYCLES`` and the
-others) and the states ``SEARCH`` and ``FAIL`` are module names. The attributes ``stage``,
+others, with ``COUNT_SLOPE``, ``REACH_COUNTS`` and ``TRACK_OCCUPANCY``) and the states
+``SEARCH`` and ``FAIL`` are module names. The attributes ``stage``,
 ``integral``, ``count`` and ``moves`` can be read between steps. A field that does not fit its
 width, a decision other than 0 or 1 and a negative or non-integer edge count raise
 ``ValueError``.
@@ -873,16 +951,24 @@ tracking loses lock twice after a hold and relocks. The test checks five gear ch
 losses, the stage steps, the holds, both signs in tracking and every proportional setting from 0
 to 8 units.
 
-The cold sequence has 19,000 cycles around a DCO of linear bands (3.41 GHz less 10 MHz a band,
+The cold sequence has 20,000 cycles around a DCO of linear bands (3.41 GHz less 10 MHz a band,
 75 kHz a fine step and 9 kHz a unit), with d8 and divided phases advanced by the codes, the
 divider's phase restarted at its release and a detector noise of 0.1 ps (seed 7). It starts
 cold, searches, locks, loses lock on a 4 MHz step and relocks, loses it again on a second step
-and searches again, then runs four warm starts: one band too fast (one move), with the
-oscillator stopped and the detector reading early (two moves and a failing third), four bands
-too fast (the time-out) and band 0 too slow (a failing move below band 0). The test checks that
-sequence of states, the 200 start cycles with the DCO enabled 100 cycles after the bias, the
-length of both searches with the one-cycle divider reset, the two losses, the four moves and
-the three failures.
+and searches again, then runs four warm starts: one band too fast (one move, then lock), with
+the oscillator stopped and the detector reading early (two moves and a failing third), four
+bands too fast (the time-out) and band 0 too slow (a failing move below band 0). The test checks
+that sequence of states, the 200 start cycles with the DCO enabled 100 cycles after the bias,
+the length of both searches with the one-cycle divider reset, the two losses, the four moves
+with the divider reset 532 cycles after each of the first three, and the three failures. While
+the oscillator is stopped no ``d8`` edge comes, and the ``d8`` counter, which clears on the
+first edge of its gate, keeps its last count. The model does the same.
+
+``test_model_comparison_catches_mutation`` applies five mutations of the integral preset and
+the count after a move to a copy of the RTL and fails unless it differs from the model on the
+warm or the cold sequence: the preset's sign swapped, a slope of 25 codes a count, the count of
+the wrong band of the last pair, no count after a move in acquisition, and a ``d8`` gate that
+stays shut during that count. All five are caught.
 
 A mismatch, a missing ``iverilog`` or ``vvp``, an unparsed row and a missing, garbled or short
 stimulus line all fail. The same file runs the model through every hand-worked case of the
@@ -912,8 +998,8 @@ writes go out one per cycle, counted in rising edges after the release of ``rst_
      - GEAR_ACQ
      - ``+alpha_acq``, ``+beta_acq``
    * - 5
-     - GEAR_TRK
-     - ``+alpha_trk``, ``+beta_trk``
+     - CTRL
+     - 0x0001 (en, manual codes)
    * - 6
      - LOCK_CFG
      - ``+window``, ``+threshold``
@@ -923,6 +1009,12 @@ writes go out one per cycle, counted in rising edges after the release of ``rst_
    * - 7 + ``+hold``
      - CTRL
      - 0x0007, only when ``+hold`` is above 0
+   * - 8 + ``+hold``
+     - GEAR_TRK
+     - ``+alpha_trk``, ``+beta_trk``
+
+Manual mode comes before the warm start, because a warm start from off passes through the 2 µs
+of start. GEAR_TRK is used only once the loop tracks, so it is written after the warm start.
 
 The warm start is taken on edge 8, where the state reads acquisition and the divider is
 released. The decision read on edge 9 is discarded, so the filter first moves on edge 10, or
@@ -1137,9 +1229,14 @@ the Icarus compile and the co-simulation).
 Not run
 -------
 
-The Yosys run above is a generic synthesis only. The kit's OpenROAD flow, its timing with the
-half-cycle path and the false path from the ``d8`` counter, and the logic's cocotb bench around
-the loop model have not been run. The behavioural loop bench has not been run with the present
+The Yosys run above is a generic synthesis only.
+The kit's OpenROAD flow and its timing with the half-cycle path and the false path from the
+``d8`` counter have not been run. The logic bench (``doc/blocks/logic_bench.rst``) runs the RTL
+around a model of the plant. The behavioural loop bench has not been run with the present
 logic. The acquisition's last stage keeps the window of LOCK_CFG, which the loop model finds can
-hand over up to 0.7 LSB off with 16 cycles, and a longer last-stage window is not built. The relock
+hand over up to 0.7 LSB off with 16 cycles, and a longer last-stage window is not built. The
+lock decision counts ``div_out`` over the lock window only. A warm start whose MANUAL codes lie
+more than about 100 MHz from 3.2 GHz, where a slipping loop can pass a 32-cycle window, is not
+caught by it, while a band that the search or a move counts that far off never enters
+acquisition. The relock
 timer's end is checked on one side only (sequence case relock).

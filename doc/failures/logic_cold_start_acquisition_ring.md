@@ -10,4 +10,6 @@ The search leaves the DCO up to half a band step from 3.2 GHz, 4 to 5.3 MHz at t
 
 ## Fix
 
-Not made here, because the logic is another branch's. The seventh count has already measured the kept band's frequency error to within one count (1.56 MHz). Setting the integral at entry from that count, 128 minus the count error times 1.5625 MHz over the fine step, would start acquisition within about 1.6 MHz. A larger GEAR_ACQ.beta for the first stage is the other way.
+The integral is now preset at the entry into acquisition from the count of the band kept, 128 + 24 · (N − 2048), 24 codes a count being the middle of the 23.2 to 26.7 of the parameter sets. In the cold-start model the preset lies within 15 LSB (0.9 MHz) of the needed code at tt and within 1.5 LSB at ss_hot and ff_cold, and every corner and start error locks, the worst at 42.78 µs (tt), 42.48 µs (ss_hot) and 42.97 µs (ff_cold) from the release, all at the latest start error of 0.87 ns.
+
+A band move re-centred the integral at 128 with the phase error that the old band had built up, and in the `clamp_target` cases the loop rang on in the new band until the time-out. After a move the new band is now counted in the same way before acquisition starts again with the divider reset for one cycle and the integral preset from that count, and the time-out restarts with the move. The move costs 533 cycles. In the logic bench `clamp_target_1`, `_7` and `_254` lock 1784, 1240 and 1208 cycles after the warm start, and the ring of the warm start itself, 8 MHz off, ends at the move.

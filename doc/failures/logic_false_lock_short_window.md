@@ -10,4 +10,4 @@ In acquisition the lock window is LOCK_CFG.window (32 cycles at reset). A DCO 3.
 
 ## Fix
 
-`doc/failures/rtl_count_test_short_window.md` describes the same false lock and leaves the acquisition test as it is, because the search lands within half a band step and the tracking test loses a false lock within its first window. When no band reaches 3.2 GHz the search ends far off, and the false lock then keeps the integral from its clamp: the loop cycles through lock, loss and a new search, and `cal_fail` never rises. The `locked` flag also rises while the DCO is far more than 1 MHz off, which the bench checks on every cycle. The fix is not made here, because the logic is another branch's. A count test that resolves 1 MHz needs about 3200 reference cycles of div_out or 800 of d8 (four d8 edges a divided period). One way is a last acquisition window of 1024 cycles whose d8 count must equal 4096 ±1 (±0.8 MHz), taken with the d8 counter that the search already has.
+The count of the band that the search keeps is now read at the entry into acquisition. A count more than 8 from 2048 (12.5 MHz) lies beyond the fine range of every parameter set, so the band does not enter acquisition: at band 0 or 63 the state goes to fail, otherwise the band moves by one and is counted again, which counts as a move. In `calibration_failure` the search ends in band 63 with the DCO about 115 MHz fast, and `cal_fail` rises 3927 cycles after the enable, on the edge after the seventh count, with `locked` never high. The 32-cycle window itself is unchanged. Below about 100 MHz a slipping loop gives runs longer than 16 and fails the window, and a warm start whose MANUAL codes lie further off than that is still not caught, which `doc/blocks/pll_ctrl.rst` states. A count of `div_out` over 256 cycles before lock would catch it too, but it would delay every lock by at least 256 cycles, including the transistor loop's settling run, whose length is capped at 450 cycles.

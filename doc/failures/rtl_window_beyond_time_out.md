@@ -10,4 +10,4 @@ Every acquisition stage ends on a lock window that passes, so lock takes at leas
 
 ## Fix
 
-The comparison now uses a window of 256 cycles in that configuration. The register still accepts the longer windows, and `doc/blocks/pll_ctrl.rst` states the bound. The time-out itself follows the specification's 20 µs of acquisition.
+The comparison now uses a window of 256 cycles in that configuration. The register still accepts the longer windows, and `doc/blocks/pll_ctrl.rst` states the bound. The time-out itself follows the specification's 20 µs of acquisition. The time-out restarts at every band move, whose count of the new band takes 533 cycles.
