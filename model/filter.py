@@ -115,6 +115,7 @@ class LoopFilter:
         self.last_early = False
         self.code_sum = 0
         self.div_window = 0
+        self.count_error = 0
         self.first_window = False
         self.gear_wait = 0
         self.counting = False
@@ -225,9 +226,17 @@ class LoopFilter:
         mask = (1 << DIV_COUNT_BITS) - 1
         div_total = (self.div_window + self.div_sync - self.div_last) & mask
         div_expected = window_last + (0 if self.first_window else 1)
-        count_passed = (div_total - div_expected) & mask in (0, 1, mask)
+        div_error = (div_total - div_expected) & mask
+        count_passed = div_error in (0, 1, mask)
+
+        # In acquisition the edge count must also hold within one edge summed over every window
+        # since the entry, so that a loop slipping a cycle every window or two cannot lock.
+        if div_error >> DIV_COUNT_BITS - 1:
+            div_error -= 1 << DIV_COUNT_BITS
+        count_error_next = self.count_error + div_error
+        count_held = abs(count_error_next) <= 1
         window_passed = (abs(sign_sum_next) <= sign_limit and not run_too_long_next
-                         and count_passed)
+                         and count_passed and (tracking or count_held))
 
         # band search arithmetic
         search_bit = 32 >> self.search_step
@@ -451,6 +460,8 @@ class LoopFilter:
                     fine_next = (integer_part + stage_beta if early
                                  else integer_part - stage_beta) & 255
                     units = centre(filtered)
+                    if detector_count and window_done and not count_held:
+                        stage_next = 0
         elif self.state == FAIL:
             coarse_next, fine_next = self.coarse, 128
 
@@ -459,7 +470,7 @@ class LoopFilter:
         # lock detector
         if detector_clear:
             self.window_count = self.sign_sum = self.run_length = self.code_sum = 0
-            self.div_window = 0
+            self.div_window = self.count_error = 0
             self.run_too_long = False
             self.first_window = window_fresh
         elif detector_count:
@@ -468,6 +479,7 @@ class LoopFilter:
             if window_done:
                 self.window_count = self.sign_sum = self.code_sum = self.div_window = 0
                 self.run_too_long = self.first_window = False
+                self.count_error = count_error_next if count_held and not tracking else 0
             else:
                 self.window_count = (self.window_count + 1) & (1 << WINDOW_COUNT_BITS) - 1
                 self.sign_sum = sign_sum_next

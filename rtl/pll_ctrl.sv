@@ -130,6 +130,7 @@ module pll_ctrl (
   logic               first_window;
   logic [6:0]         gear_wait;
   logic               counting;
+  logic signed [1:0]  count_error;
 
   // sequencer state
   logic [10:0]        timer;
@@ -287,7 +288,17 @@ module pll_ctrl (
   assign div_expected  = window_last + {15'd0, !first_window};
   assign div_error     = div_total - div_expected;
   assign count_passed  = div_error == 16'd0 || div_error == 16'd1 || div_error == 16'hffff;
-  assign window_passed = sign_sum_size <= sign_limit && !run_too_long_next && count_passed;
+
+  // In acquisition the edge count must also hold within one edge summed over every window
+  // since the entry, so that a loop slipping a cycle every window or two cannot lock.
+  logic signed [16:0] count_error_next;
+  logic               count_held;
+
+  assign count_error_next = $signed({{15{count_error[1]}}, count_error})
+                            + $signed({div_error[15], div_error});
+  assign count_held       = count_error_next >= -17'sd1 && count_error_next <= 17'sd1;
+  assign window_passed    = sign_sum_size <= sign_limit && !run_too_long_next && count_passed
+                            && (tracking || count_held);
 
   // band search arithmetic
   logic [5:0]  search_bit, search_kept, search_other, search_nearer;
@@ -646,6 +657,7 @@ module pll_ctrl (
               fine_next      = early ? integer_part + {3'd0, stage_beta}
                                      : integer_part - {3'd0, stage_beta};
               prop_units     = centre_filtered;
+              if (detector_count && window_done && !count_held) stage_next = 2'd0;
             end
           end
         end
@@ -749,6 +761,7 @@ module pll_ctrl (
       code_sum     <= 25'd0;
       div_window   <= 16'd0;
       first_window <= 1'b0;
+      count_error  <= 2'sd0;
     end else if (detector_clear) begin
       window_count <= 16'd0;
       sign_sum     <= 17'sd0;
@@ -757,6 +770,7 @@ module pll_ctrl (
       code_sum     <= 25'd0;
       div_window   <= 16'd0;
       first_window <= window_fresh;
+      count_error  <= 2'sd0;
     end else if (detector_count) begin
       last_early <= early;
       run_length <= run_next;
@@ -767,6 +781,7 @@ module pll_ctrl (
         code_sum     <= 25'd0;
         div_window   <= 16'd0;
         first_window <= 1'b0;
+        count_error  <= (count_held && !tracking) ? count_error_next[1:0] : 2'sd0;
       end else begin
         window_count <= window_count + 16'd1;
         sign_sum     <= sign_sum_next;

@@ -189,7 +189,7 @@ def test_garbled_row_is_not_parsed():
 
 SEQUENCES = ("sequence_cold", "sequence_search", "sequence_timeout", "sequence_bottom",
              "sequence_occupancy", "sequence_track", "sequence_clear", "sequence_relock",
-             "sequence_warm_off", "sequence_track_move")
+             "sequence_warm_off", "sequence_track_move", "sequence_slip")
 EVENT_WORDS = 10
 
 # swapped signs and windows one cycle off, each applied to a copy of the logic
@@ -233,6 +233,8 @@ MUTATIONS = {
     "track_occupancy": ("TRACK_OCCUPANCY = 16;", "TRACK_OCCUPANCY = 48;"),
     "track_no_move": ("assign occupancy       = tracking ? 7'(TRACK_OCCUPANCY)",
                       "assign occupancy       = tracking ? 7'd127"),
+    "count_sum_ignored": ("&& (tracking || count_held);", ";"),
+    "slip_stage_kept": ("if (detector_count && window_done && !count_held) stage_next = 2'd0;", ""),
     "track_loss_first": ("end else if (detector_count && window_done && !window_passed) begin",
                          "end else if (1'b0) begin"),
 }
