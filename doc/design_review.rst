@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work began, by rea
      - A sign-balance lock detector cannot see a 12.5 MHz frequency error and declares lock while cycles slip.
      - serious
      - Lock also needs no run of equal decisions over 16 and a div_out count within ±1. Lock time is taken from the model's own error.
-     - The run-length rule, the div_out count and loss of lock are in the RTL with sequence cases. A 32-cycle acquisition window can still pass an error of 3 to 6 %. A band counted more than 8 counts (12.5 MHz) off by the search or after a move never enters acquisition, which keeps the logic bench's ``calibration_failure`` case (115 MHz off) from locking (``doc/failures/logic_false_lock_short_window.md``). A warm start from MANUAL codes that far off is not caught.
+     - The run-length rule, the div_out count and loss of lock are in the RTL with sequence cases. A 32-cycle acquisition window can still pass an error of 3 to 6 %. A band counted more than 8 counts (12.5 MHz) off by the search or after a move never enters acquisition, which keeps the logic bench's ``calibration_failure`` case (115 MHz off) from locking, and the edge errors summed since the entry must stay within one edge, which kept warm starts 15 to 300 MHz off from locking in the model (``doc/failures/logic_false_lock_short_window.md``).
    * - 8
      - Skew between the fine lines at a binary carry passes the code through a far value and reverses the proportional step.
      - serious

@@ -151,9 +151,9 @@ file.
 Results
 -------
 
-Run ``signoff sim signoff/pll.toml logic --corner tt`` on the RTL of commit c511d25, 121 s of
-CPU (73 to 81 s for the earlier runs of the day, the extra time being the drift cases, which now
-run to their fourth move). All figures are of the model and the RTL.
+Run ``signoff sim signoff/pll.toml logic --corner tt`` on the RTL of commit 50e9993, 109 s of
+CPU (73 to 81 s for the runs before, the extra time being the drift cases, which now run to
+their fourth move). All figures are of the model and the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ the specification's 80 µs.
      - −0.29 ns
      - 32 48 56 60 62 63 62, keeps 63
 
-Run on the model of commit c511d25. Each set took 4.6 to 7.2 s of CPU. Of the worst figure,
+Run on the model of commit 50e9993. Each set took 3.9 to 5.3 s of CPU. Of the worst figure,
 2 µs is the start and 37.25 µs the search, so acquisition from the preset integral takes 3.2
 to 3.7 µs at the latest start error. A band move adds 5.33 µs for the count of the new band
 and an acquisition like the one after the search, so even two moves after the search stay

@@ -511,7 +511,8 @@ tests hold:
 
 * the sum of its signs lies within ±threshold,
 * no run of equal decisions longer than the run limit has ended or continued inside it,
-* the number of ``div_out`` edges counted over it is its length ±1.
+* the number of ``div_out`` edges counted over it is its length ±1,
+* in acquisition, the edge errors of every window since the entry add up to -1, 0 or +1.
 
 .. list-table::
    :header-rows: 1
@@ -534,7 +535,19 @@ In acquisition a window that passes in the last stage sets ``locked`` and moves 
 tracking gear, and one that passes in an earlier stage steps the stage. The same threshold
 applies in every stage. The run counter is not cleared at a window boundary or a stage step, so
 a run that straddles two windows is counted whole. Entry into acquisition clears the window, the
-sign sum, the run counter, the code sum, the edge count and the stage.
+sign sum, the run counter, the code sum, the edge count, the summed edge error and the stage.
+
+A loop that slips a divided cycle every 32 to 64 reference cycles, about 50 to 100 MHz off,
+gives each 32-cycle window an edge error of 0 or ±1, and its runs of about 16 to 32 decisions
+can stay within the run limit, so three windows in a row could pass and declare lock 3 % off
+(``doc/failures/logic_false_lock_short_window.md``). The summed error grows by one edge every
+window or two, and a window that takes it beyond ±1 fails, sets the sum to 0 and returns the
+loop to stage 0, where the next three windows must pass again. A locked loop keeps the sum
+within ±1, because the synchronised count differs from the true one by at most one edge at
+either end. Below about 50 MHz the runs of a slipping loop exceed 16. With the logic bench's
+tt plant the model was warm-started at MANUAL codes 15 to 300 MHz from 3.2 GHz in steps of
+15 MHz, both signs (40 runs of 3000 cycles), and ``locked`` never rose. Before the summed
+error was added, it rose at 100 and 120 MHz.
 
 In tracking a window that fails is a loss of lock: ``locked`` falls, ``lol`` rises, the stage
 goes to 0 and the loop returns to the acquisition gear with the integral it has. A second loss
@@ -866,13 +879,18 @@ cycle -1.
        which hold the integral on its clamp 239 for 45 cycles of the move window that ends at
        482: the band moves from tracking without loss of lock, is counted, and locks again at
        1112
+   * - slip
+     - warm start with a divider that drops one edge every 32 cycles from 20 to 916: each window
+       passes its own count, the summed error returns the loop to stage 0 on every other window,
+       and lock comes at 994, two windows after the last drop. Two edges dropped in the first
+       tracking window lose lock at 1314 on that window's count
    * - relock
      - a loss at 418, a relock at 771 set by six failing windows and one held cycle, and a
        second loss at 100,419, one edge after the 1 ms timer has run out, which returns to
        acquisition instead of searching
 
-``test_sequence_cases_catch_mutation`` applies each of 36 mutations to a copy of the RTL in a
-temporary folder and fails if every sequence case still matches. All 36 are caught: the search
+``test_sequence_cases_catch_mutation`` applies each of 38 mutations to a copy of the RTL in a
+temporary folder and fails if every sequence case still matches. All 38 are caught: the search
 comparison and the choice of the seventh band and of the other band with their signs swapped,
 search windows of 511 and 513 cycles, a drain of 3, the divider kept running at the hand-over, a
 start of 201 cycles, a bias-only phase of 99, the move direction swapped, a move window of 63
@@ -883,8 +901,8 @@ test removed, the first window expecting its full length, a count tolerance of 0
 instead of -1 to +1, a relock timer of 100,001 cycles and one that never runs out, a reach of
 9 counts, the move after a count out of reach swapped, the count after a move read a cycle
 early, a warm start from off taken at once, the warm start at the end of start skipped (a
-search instead), a tracking occupancy of 48, no move in tracking, and a loss of lock taken
-ahead of a move. Not caught are a relock timer of 99,999 cycles and a tracking threshold of 97,
+search instead), a tracking occupancy of 48, no move in tracking, a loss of lock taken ahead of
+a move, the summed edge error ignored, and the stage kept when it fails. Not caught are a relock timer of 99,999 cycles and a tracking threshold of 97,
 which a sum of 256 signs, always even, cannot tell from 96. The integral preset shows in no
 sequence event, so its mutations are left to the model comparison (see `Python model`_).
 
@@ -1234,9 +1252,10 @@ The kit's OpenROAD flow and its timing with the half-cycle path and the false pa
 ``d8`` counter have not been run. The logic bench (``doc/blocks/logic_bench.rst``) runs the RTL
 around a model of the plant. The behavioural loop bench has not been run with the present
 logic. The acquisition's last stage keeps the window of LOCK_CFG, which the loop model finds can
-hand over up to 0.7 LSB off with 16 cycles, and a longer last-stage window is not built. The
-lock decision counts ``div_out`` over the lock window only. A warm start whose MANUAL codes lie
-more than about 100 MHz from 3.2 GHz, where a slipping loop can pass a 32-cycle window, is not
-caught by it, while a band that the search or a move counts that far off never enters
-acquisition. The relock
+hand over up to 0.7 LSB off with 16 cycles, and a longer last-stage window is not built. In
+the model, warm starts 3 to 7 MHz fast of the logic bench's tt plant locked at 3, 4, 6 and
+7 MHz (at 6 and 7 after a band move), but at 5 MHz the loop rang without holding a clamp long
+enough to move and reached the 20 µs time-out. The warm start has no count, and acquisition from
+it rings like a cold start did before the preset once the error exceeds the first stage's
+proportional term of about 1 MHz. The relock
 timer's end is checked on one side only (sequence case relock).

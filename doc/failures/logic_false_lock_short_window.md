@@ -10,4 +10,6 @@ In acquisition the lock window is LOCK_CFG.window (32 cycles at reset). A DCO 3.
 
 ## Fix
 
-The count of the band that the search keeps is now read at the entry into acquisition. A count more than 8 from 2048 (12.5 MHz) lies beyond the fine range of every parameter set, so the band does not enter acquisition: at band 0 or 63 the state goes to fail, otherwise the band moves by one and is counted again, which counts as a move. In `calibration_failure` the search ends in band 63 with the DCO about 115 MHz fast, and `cal_fail` rises 3927 cycles after the enable, on the edge after the seventh count, with `locked` never high. The 32-cycle window itself is unchanged. Below about 100 MHz a slipping loop gives runs longer than 16 and fails the window, and a warm start whose MANUAL codes lie further off than that is still not caught, which `doc/blocks/pll_ctrl.rst` states. A count of `div_out` over 256 cycles before lock would catch it too, but it would delay every lock by at least 256 cycles, including the transistor loop's settling run, whose length is capped at 450 cycles.
+The count of the band that the search keeps is now read at the entry into acquisition. A count more than 8 from 2048 (12.5 MHz) lies beyond the fine range of every parameter set, so the band does not enter acquisition: at band 0 or 63 the state goes to fail, otherwise the band moves by one and is counted again, which counts as a move. In `calibration_failure` the search ends in band 63 with the DCO about 115 MHz fast, and `cal_fail` rises 3927 cycles after the enable, on the edge after the seventh count, with `locked` never high.
+
+A warm start from MANUAL codes that far off has no count, and in the model it still declared lock at 100 and 120 MHz. In acquisition the edge errors of the windows since the entry must now also add up to -1, 0 or +1, and a window that takes the sum beyond that fails and returns the loop to stage 0. A slipping loop reaches the limit every window or two and never passes three windows in a row, while a locked loop stays within one edge. Warm starts 15 to 300 MHz off in steps of 15 MHz, both signs, never raised `locked` in the model. A count of `div_out` over 256 cycles before lock would also have caught it, but it would delay every lock by at least 256 cycles, including the transistor loop's settling run, whose length is capped at 450 cycles.

@@ -12,4 +12,4 @@ At 3 % the divided clock slips one cycle about every 32 reference cycles. The de
 
 None in the acquisition test, which keeps the window of LOCK_CFG. The band search lands within about half a band step (0.2 %), so such an error needs a failed search or a stopped divider. The tracking test counts over 256 cycles, which sees errors above about 1 %, and its run limit of 64 catches the smaller errors whose beat outlasts it. A false lock is therefore lost within the first tracking window after the 64-cycle wait, and a second loss within 1 ms starts the search again.
 
-A band that no fine code brings to 3.2 GHz is now kept from acquisition by its own count, which is read at the entry from the search and after every band move (`doc/failures/logic_false_lock_short_window.md`).
+A band that no fine code brings to 3.2 GHz is now kept from acquisition by its own count, which is read at the entry from the search and after every band move, and in acquisition the edge errors of all windows since the entry must add up to within one edge (`doc/failures/logic_false_lock_short_window.md`).
