@@ -898,13 +898,14 @@ cycles, a move limit of 3, the move count kept at lock, occupancies of 47 and 49
 2001, a tracking window of 257, a gear wait of 63, a tracking threshold of 95, tracking run
 limits of 63 and 65, loss of lock on a passing window, no search on a second loss, the count
 test removed, the first window expecting its full length, a count tolerance of 0 to +2 edges
-instead of -1 to +1, a relock timer of 100,001 cycles and one that never runs out, a reach of
-9 counts, the move after a count out of reach swapped, the count after a move read a cycle
-early, a warm start from off taken at once, the warm start at the end of start skipped (a
-search instead), a tracking occupancy of 48, no move in tracking, a loss of lock taken ahead of
-a move, the summed edge error ignored, and the stage kept when it fails. Not caught are a relock timer of 99,999 cycles and a tracking threshold of 97,
-which a sum of 256 signs, always even, cannot tell from 96. The integral preset shows in no
-sequence event, so its mutations are left to the model comparison (see `Python model`_).
+instead of -1 to +1, a relock timer of 100,001 cycles and one that never runs out, a reach of 9
+counts, the move after a count out of reach swapped, the count after a move read a cycle early,
+a warm start from off taken at once, the warm start at the end of start skipped (a search
+instead), a tracking occupancy of 48, no move in tracking, a loss of lock taken ahead of a move,
+the summed edge error ignored, and the stage kept when it fails. Not caught are a relock timer
+of 99,999 cycles and a tracking threshold of 97, which a sum of 256 signs, always even, cannot
+tell from 96. The integral preset shows in no sequence event, so its mutations are left to the
+model comparison (see `Python model`_).
 
 The hand-worked codes take about 0.9 s and the sequence cases with their mutations about 60 s.
 
@@ -1044,19 +1045,21 @@ register holds the preset codes through reset instead of the reset value of MANU
 were checked with an Icarus bench around the wrapper (``+hold=6``) in the run folder, which is
 not part of the tests.
 
-The wrapper leaves ``lol``, ``bias_en`` and ``dco_en`` of ``pll_ctrl`` unconnected, because
-the decks enable the DCO themselves and judge lock from the loop. With the present logic
-(sequencer, search, moves and the lock detector's edge count in place), the ``loop`` bench at tt
-(``signoff sim signoff/pll.toml loop --corner tt``, schematic, run at commit 1c3acea) printed
-``locked = 1``: the settling run locked 1.12 µs after the divider's release with an edge error of
-1.01 ps peak-to-peak over its last 32 cycles, the check run passed (``check_passed = 1``), the
-settling time agreed with the model to 0.55 %, the duty cycle was 51.40 % and the analog power
-14.68 mW. The run took 1350 s of CPU (368 s preparation, 518 s settling run, 457 s check run). The
-lock time and the model agreement equal those of the CI run at commit 13bbdc3, before these
-parts existed. Its ports are the ``d_cosim``
-vectors. Icarus sends the inputs of the top module and
-then its outputs, each in declaration order and each vector with its most significant bit
-first:
+The wrapper leaves ``lol``, ``bias_en`` and ``dco_en`` of ``pll_ctrl`` unconnected, because the
+decks enable the DCO themselves and judge lock from the loop. With the present logic (count
+preset, count after a move, tracking moves, the summed edge error and the manual write before
+the warm start), the ``loop`` bench at tt (``signoff sim signoff/pll.toml loop --corner tt``,
+schematic, run at commit 50e9993) printed ``locked = 1``: the settling run locked 1.28 µs after
+the divider's release with 68 tracking cycles and an edge error of 0.90 ps peak-to-peak over its
+last 32 cycles, the check run passed (``check_passed = 1``), the settling time agreed with the
+model to 0.57 %, the duty cycle was 51.40 % and the analog power 14.68 mW. The run took 1179 s
+of CPU (355 s preparation, 458 s settling run, 366 s check run). At commit 1c3acea, before these
+changes, the settling run locked 1.12 µs after the release. The extra 16 cycles, one lock
+window, have not been traced. A first window one edge short, which a late first divided edge
+gives, followed by a window one edge short at a boundary where the count is read a cycle late,
+would sum to two and return stage 0 once. Its ports are the ``d_cosim`` vectors. Icarus sends
+the inputs of the top module and then its outputs, each in declaration order and each vector
+with its most significant bit first:
 
 .. list-table::
    :header-rows: 1
