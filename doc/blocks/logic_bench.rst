@@ -151,9 +151,9 @@ file.
 Results
 -------
 
-Run ``signoff sim signoff/pll.toml logic --corner tt`` on the RTL of commit 50e9993, 109 s of
-CPU (73 to 81 s for the runs before, the extra time being the drift cases, which now run to
-their fourth move). All figures are of the model and the RTL.
+Run ``signoff sim signoff/pll.toml logic --corner tt`` at commit c4bab15 (RTL of 50e9993),
+120 s of CPU (73 to 81 s for the runs before, the extra time being the drift cases, which now
+run to their fourth move). All figures are of the model and the RTL.
 
 .. list-table::
    :header-rows: 1
