@@ -207,8 +207,8 @@ The first closed transistor loop at tt was then read as a review: its waveforms 
    * - S5
      - A lost input edge at the divider's release was seen in a 0.02 ps window at tt. The cause does not depend on the corner, and at ss_hot it would put the first edge near +1.2 ns.
      - minor
-     - None yet. The acquisition budget is stated for the wider spread.
-     - Not built yet (a release-phase halving scan at ss_hot and ff_cold).
+     - None in the divider. The cold-start model takes its worst lock time over start errors up to 1.2 ns, the first edge one input cycle late.
+     - ``lock_time_us`` of the ``blocks`` bench (``model/coldstart.py``). A release-phase halving scan at ss_hot and ff_cold has not been run.
    * - S6
      - The divider is released only in acquisition and tracking, so a band search that counts d8 would see no edges.
      - minor

@@ -17,7 +17,7 @@ COLD_START = 0b0011
 LIMIT_US = 80.0
 
 # the divider reset's spread of start errors against the balance point
-START_ERRORS = (-0.29e-9, 0.0, 0.3e-9, 0.6e-9, 0.87e-9)
+START_ERRORS = (-0.29e-9, 0.0, 0.3e-9, 0.6e-9, 0.87e-9, 1.2e-9)
 
 CYCLES = 12000
 TRACKING_CYCLES = 512

@@ -235,8 +235,9 @@ mirror and the plant one reference cycle at a time. Lock is the first cycle from
 5 ps of the balance point and the integral's frequency within one fine step of 3.2 GHz to the
 end of the run, which stops 512 cycles after ``locked`` has risen and held. It is taken from
 these errors, not from the flag. The lock time counts from the edge at which the sequencer leaves
-the off state, and the figure is the worst over divider start errors of −0.29, 0, 0.3, 0.6 and
-0.87 ns, each with its own noise seed. A start that never locks gives an infinite lock time.
+the off state, and the figure is the worst over divider start errors of −0.29, 0, 0.3, 0.6,
+0.87 and 1.2 ns, each with its own noise seed. The last is the first edge one input cycle late,
+which a release inside the divider's lost-edge window gives (``doc/failures/div_reset_lost_edge.md``). A start that never locks gives an infinite lock time.
 ``python3 -m model.coldstart PARAMETERS.json`` prints ``lock_time_us`` and exits with 1 above
 the specification's 80 µs.
 
@@ -249,28 +250,28 @@ the specification's 80 µs.
      - Worst start error
      - Search path
    * - tt
-     - 42.78
-     - 0.87 ns
+     - 43.74
+     - 1.2 ns
      - 32 16 24 28 26 27 28, keeps 27
    * - ss_hot
-     - 42.48
-     - 0.87 ns
+     - 43.74
+     - 1.2 ns
      - 32 16 24 20 22 23 24, keeps 24
    * - ff_cold
-     - 42.97
-     - 0.87 ns
+     - 44.38
+     - 1.2 ns
      - 32 16 24 28 26 27 28, keeps 28
    * - high
      - none (cal_fail)
      - −0.29 ns
      - 32 48 56 60 62 63 62, keeps 63
 
-Run on the model of commit 50e9993. Each set took 3.9 to 5.3 s of CPU. Of the worst figure,
-2 µs is the start and 37.25 µs the search, so acquisition from the preset integral takes 3.2
-to 3.7 µs at the latest start error. A band move adds 5.33 µs for the count of the new band
+Run on the model of the merge of the mended logic, with the 1.2 ns start error added. Each set
+took 4 to 6 s of CPU. Of the worst figure, 2 µs is the start and 37.25 µs the search, so
+acquisition from the preset integral takes 4.5 to 5.1 µs at the latest start error. A band move adds 5.33 µs for the count of the new band
 and an acquisition like the one after the search, so even two moves after the search stay
 within the specification's 80 µs. The sets are typed-in figures, so these are not the
-specification's ``lock_time`` row, which the ``blocks`` bench is to compute from its measured
+specification's ``lock_time`` row, which the ``blocks`` bench computes from its measured
 parameters.
 
 Tests
