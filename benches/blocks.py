@@ -735,22 +735,21 @@ xdco outp outn {lines} en vdd 0 dco
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
-* Charge kicks from outn into outp. With kick=0 the run is the still reference, with the same
-* breakpoints.
+* charge kicks from outn into outp, scaled by kick
 ikick outn outp {kicks}
 
 .ic v(outp)={{{common}*vdd+{preset}}} v(outn)={{{common}*vdd-{preset}}} v({tail_node})={tail}
 
 .control
 save v(outp) v(outn)
-tran {step} {stop} 0 {step}
-write isf_kicked.raw v(outp) v(outn)
-alterparam kick = 0
+{runs}.endc
+.end
+"""
+
+ISF_RUN = """alterparam kick = {sign}
 reset
 tran {step} {stop} 0 {step}
-write isf_still.raw v(outp) v(outn)
-.endc
-.end
+write isf_{name}.raw v(outp) v(outn)
 """
 
 TANK_NOISE_DECK = """dco tank noise at bias points across the cycle
@@ -790,10 +789,11 @@ wrdata tank_noise_{index}.txt onoise_spectrum
 
 ISF_KICKS = 24
 ISF_START = 60e-9
-ISF_GAP = 5e-9
+ISF_GAP = 6e-9
 ISF_WIDTH = 25e-12
 ISF_CHARGE_SHARE = 0.01
-ISF_GUARD = 3e-9
+ISF_GUARD = 2e-9
+ISF_RUNS = {"still": 0, "plus": 1, "minus": -1}
 SENSE_OHM = 0.1
 TANK_NOISE_RANGE = (10e3, 10e9)
 
@@ -815,21 +815,37 @@ def fixed_lines(code):
                      for line, level in code.bits().items())
 
 
-def kick_times(period, count=ISF_KICKS):
-    """Kick instants that walk across the cycle by 1/count of a period from kick to kick."""
-    return ISF_START + np.arange(count) * (ISF_GAP + period / count)
+def kick_times(still_edges, count=ISF_KICKS):
+    """Kick instants from the still run's rising edges. Kick i lies i/count of the local period
+    after the first edge from ISF_START + i * ISF_GAP on, so the kicks step evenly across the
+    cycle at whatever frequency the tank runs."""
+    still_edges = np.asarray(still_edges, dtype=float)
+    found = []
+    for index in range(count):
+        later = np.nonzero(still_edges >= ISF_START + index * ISF_GAP)[0]
+        if later.size == 0 or later[0] + 1 >= still_edges.size:
+            raise MeasurementError(f"the still run ends before kick {index}")
+        edge = later[0]
+        period = still_edges[edge + 1] - still_edges[edge]
+        found.append(still_edges[edge] + index / count * period)
+    return np.array(found)
 
 
-def isf_deck(code, times, charge, step):
-    peak = 2 * charge / ISF_WIDTH
-    points = ["0 0"]
-    for time in times:
-        points.append(f"{time - ISF_WIDTH / 2:.6e} 0 {time:.6e} {{kick*{peak:.6e}}} "
-                      f"{time + ISF_WIDTH / 2:.6e} 0")
-    return ISF_DECK.format(data=fixed_lines(code), lines=" ".join(dco.BIT_NAMES),
-                           kicks="pwl(" + " ".join(points) + ")", common=dco.FIRST_COMMON,
-                           preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL, tail_node=dco.TAIL_NODE,
-                           step=f"{step:.6g}", stop=f"{times[-1] + ISF_GAP:.6e}")
+def isf_deck(code, times, charge, step, stop, runs):
+    if times.size:
+        peak = 2 * charge / ISF_WIDTH
+        points = ["0 0"]
+        for time in times:
+            points.append(f"{time - ISF_WIDTH / 2:.6e} 0 {time:.6e} {{kick*{peak:.6e}}} "
+                          f"{time + ISF_WIDTH / 2:.6e} 0")
+        kicks = "pwl(" + " ".join(points) + ")"
+    else:
+        kicks = "dc 0"
+    sequence = "".join(ISF_RUN.format(sign=ISF_RUNS[name], name=name, step=f"{step:.6g}",
+                                      stop=f"{stop:.6e}") for name in runs)
+    return ISF_DECK.format(data=fixed_lines(code), lines=" ".join(dco.BIT_NAMES), kicks=kicks,
+                           common=dco.FIRST_COMMON, preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL,
+                           tail_node=dco.TAIL_NODE, runs=sequence)
 
 
 def kick_phases(still_edges, instants):
@@ -845,23 +861,40 @@ def kick_phases(still_edges, instants):
     return np.array(phases)
 
 
-def impulse_sensitivity(times, shift, period, instants, charge, maximum):
+def odd_shift(plus, minus):
+    """Half the edge shift of the run with positive kicks against the run with negative ones, at
+    the negative run's edges. A drift common to both runs and every even-order term cancel."""
+    times, shift = edge_shift(plus, minus)
+    return times, shift / 2
+
+
+def impulse_sensitivity(times, shift, period, instants, charge, maximum, guard=ISF_GUARD):
     """Impulse sensitivity at each kick: the phase step, positive for an advance, scaled by
-    maximum over charge. Each step is the edge shift after the kick less the shift before it,
-    each the mean over the edges from ISF_GUARD after one kick to the next."""
+    maximum over charge.
+
+    A line is fitted to the shift in each interval from guard after a kick to the next kick, and
+    the step is the jump between that line and the line of the interval before, both taken at
+    the kick. A frequency change that a kick leaves behind, or a drift, bends the lines and does
+    not enter the steps."""
+    times = np.asarray(times, dtype=float)
+    shift = np.asarray(shift, dtype=float)
     instants = np.asarray(instants, dtype=float)
     if not (charge > 0 and maximum > 0 and period > 0):
         raise MeasurementError("the kick charge, q_max and the period must be positive")
-    bounds = np.append(instants, times[-1] + 1e-15)
+    if times.shape != shift.shape or not np.all(np.isfinite(shift)):
+        raise MeasurementError("the edge shift record is garbled")
+    if instants.size == 0 or np.any(np.diff(instants) <= guard):
+        raise MeasurementError("kicks must rise and lie further apart than the guard time")
+    first = instants[0]
+    previous = (first,) + fit_line(times, shift, first - ISF_GAP + guard, first - ISF_WIDTH,
+                                   first)
+    ends = np.append(instants[1:], times[-1] + 1e-15)
     found = []
-    for index, instant in enumerate(instants):
-        lower = instants[index - 1] + ISF_GUARD if index else instant - ISF_GAP + ISF_GUARD
-        before = (times >= lower) & (times < instant - ISF_WIDTH)
-        after = (times >= instant + ISF_GUARD) & (times < bounds[index + 1] - ISF_WIDTH)
-        if np.sum(before) < 4 or np.sum(after) < 4:
-            raise MeasurementError(f"too few edges around kick {index} at {instant:.4e} s")
-        step = float(np.mean(shift[after]) - np.mean(shift[before]))
-        found.append(-2 * np.pi * step / period * maximum / charge)
+    for instant, end in zip(instants, ends):
+        before = previous[1] + previous[2] * (instant - previous[0])
+        level, slope = fit_line(times, shift, instant + guard, end - ISF_WIDTH, instant)
+        found.append(-2 * np.pi * (level - before) / period * maximum / charge)
+        previous = (instant, level, slope)
     return np.array(found)
 
 
@@ -898,30 +931,38 @@ def measure_isf(folder, values):
     band = values["band"]
     code = dco.Code(band, FINE_MID, PROP_MID)
     frequency = values["band_frequency_hz"][band]
-    inductance = coil_inductance()
-    capacitance = 1 / ((2 * np.pi * frequency) ** 2 * inductance)
     step = dco.band_step(frequency + 1e6, frequency - 1e6, STEP)
+    stop = ISF_START + ISF_KICKS * (ISF_GAP + 2 / frequency) + ISF_GAP
 
-    # q_max from the amplitude of a run at this code is not known before the run, so the kick
-    # is sized from the supply and scaled afterwards with the measured amplitude
-    charge = ISF_CHARGE_SHARE * capacitance * supply
-    instants = kick_times(1 / frequency)
-    path = Path(folder) / "isf.sp"
-    path.write_text(isf_deck(code, instants, charge, step))
-    spice.run(path, folder, timeout=7200)
+    # still run first, for the kick instants and q_max
+    path = Path(folder) / "isf_still.sp"
+    path.write_text(isf_deck(code, np.empty(0), 0.0, step, stop, ["still"]))
+    spice.run(path, folder, timeout=3600)
     try:
-        kicked = raw.read(Path(folder) / "isf_kicked.raw", ["v(outp)", "v(outn)"])
         still = raw.read(Path(folder) / "isf_still.raw", ["v(outp)", "v(outn)"])
     except raw.RawError as error:
         raise MeasurementError(str(error)) from None
     still_edges = rising_crossings(still)
-    times, shift = edge_shift(rising_crossings(kicked), still_edges)
-    window = (still["time"] > ISF_START - ISF_GAP) & (still["time"] < ISF_START)
-    difference = still["v(outp)"][window] - still["v(outn)"][window]
-    peak = float(np.ptp(difference) / 2)
-    maximum = capacitance * peak
+    instants = kick_times(still_edges)
     settled = still_edges[still_edges > ISF_START - ISF_GAP]
     simulated = 1 / float(np.median(np.diff(settled)))
+    capacitance = 1 / ((2 * np.pi * simulated) ** 2 * coil_inductance())
+    window = (still["time"] > ISF_START - ISF_GAP) & (still["time"] < ISF_START)
+    peak = float(np.ptp(still["v(outp)"][window] - still["v(outn)"][window]) / 2)
+    maximum = capacitance * peak
+    charge = ISF_CHARGE_SHARE * maximum
+
+    # kicks of both signs at the same instants
+    path = Path(folder) / "isf.sp"
+    path.write_text(isf_deck(code, instants, charge, step, instants[-1] + ISF_GAP,
+                             ["plus", "minus"]))
+    spice.run(path, folder, timeout=7200)
+    try:
+        plus = raw.read(Path(folder) / "isf_plus.raw", ["v(outp)", "v(outn)"])
+        minus = raw.read(Path(folder) / "isf_minus.raw", ["v(outp)", "v(outn)"])
+    except raw.RawError as error:
+        raise MeasurementError(str(error)) from None
+    times, shift = odd_shift(rising_crossings(plus), rising_crossings(minus))
     phases = kick_phases(settled, instants)
     isf = impulse_sensitivity(times, shift, 1 / simulated, instants, charge, maximum)
     order = np.argsort(phases)
@@ -947,6 +988,7 @@ def measure_isf(folder, values):
         white.append(level)
         flicker.append(coefficient)
 
+    print(f"isf_mean = {float(np.mean(isf)):.4g}")
     print(f"isf_rms = {float(np.sqrt(np.mean(isf ** 2))):.4g}")
     print(f"tank_peak_v = {peak:.4g}")
     return {"dco_frequency_hz": simulated, "isf_phase_rad": [float(value) for value in phases],

@@ -214,20 +214,86 @@ def test_kick_phases_refuse_a_kick_before_the_first_edge():
         blocks.kick_phases(1e-9 + PERIOD * np.arange(100), [0.5e-9])
 
 
-@pytest.mark.parametrize("steps", [(0.2e-12, -0.1e-12), (-0.1e-12, 0.2e-12)])
-def test_impulse_sensitivity_scales_the_phase_step(steps):
-    instants = np.array([60e-9, 65e-9])
-    times = 50e-9 + PERIOD * np.arange(int(25e-9 / PERIOD))
-    shift = sum(step * (times > instant) for step, instant in zip(steps, instants))
-    found = blocks.impulse_sensitivity(times, shift, PERIOD, instants, 1e-14, 1e-12)
-    expected = [-2 * np.pi * step / PERIOD * 100 for step in steps]
-    assert found == pytest.approx(expected, rel=1e-9)
+@pytest.mark.parametrize("frequency", [3.2e9, 3.19163e9, 3.1e9])
+def test_kick_times_step_evenly_across_the_cycle(frequency):
+    still = 1e-9 + np.arange(int(250e-9 * frequency)) / frequency
+    phases = blocks.kick_phases(still, blocks.kick_times(still))
+    expected = 2 * np.pi * np.arange(blocks.ISF_KICKS) / blocks.ISF_KICKS
+    assert phases == pytest.approx(expected, abs=1e-6)
+
+
+def test_kick_times_refuse_a_short_still_run():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.kick_times(1e-9 + PERIOD * np.arange(int(100e-9 / PERIOD)))
+
+
+CHARGE = 1e-14
+MAXIMUM = 1e-12
+
+
+def kicked_record(gamma, drift):
+    """Edge times and odd shift of a tank with the given impulse sensitivity at 24 kicks, a fast
+    settling after each kick, a frequency change that each kick leaves, and a common drift."""
+    still = 1e-9 + PERIOD * np.arange(int(250e-9 / PERIOD))
+    instants = blocks.kick_times(still)
+    phases = blocks.kick_phases(still, instants)
+    unit = CHARGE / MAXIMUM * PERIOD / (2 * np.pi)
+    steps = -gamma(phases) * unit
+    shift = drift * (still - 50e-9) ** 2
+    for instant, step, phase in zip(instants, steps, phases):
+        after = np.clip(still - instant, 0, None)
+        shift += step * (still > instant) * (1 - 0.5 * np.exp(-after / 0.3e-9))
+        shift += 0.015 * unit / 1e-9 * np.sin(phase + 1) * after * np.exp(-after / 40e-9)
+    return still, shift, instants, phases
+
+
+@pytest.mark.parametrize("gamma", [np.cos, lambda phase: 0.8 * np.cos(phase) - 0.5 * np.sin(phase)])
+def test_impulse_sensitivity_of_a_known_tank_through_a_drift(gamma):
+    times, shift, instants, phases = kicked_record(gamma, drift=2e-4 * 1e-15 / 1e-9 ** 2)
+    found = blocks.impulse_sensitivity(times, shift, PERIOD, instants, CHARGE, MAXIMUM)
+    assert found == pytest.approx(gamma(phases), abs=0.04)
+
+    # the mean shift after each kick less the mean before it errs by far more
+    bounds = np.append(instants, times[-1])
+    means = [np.mean(shift[(times >= low + 2e-9) & (times < high)])
+             for low, high in zip(bounds[:-1], bounds[1:])]
+    old = -2 * np.pi * np.diff(np.append(0.0, means)) / PERIOD * MAXIMUM / CHARGE
+    assert np.max(np.abs(old - gamma(phases))) > 0.2
+
+
+def test_impulse_sensitivity_sign_of_a_delay():
+    times, shift, instants, phases = kicked_record(np.cos, drift=0.0)
+    found = blocks.impulse_sensitivity(times, shift, PERIOD, instants, CHARGE, MAXIMUM)
+    assert found[0] == pytest.approx(1.0, abs=0.02)
+    swapped = blocks.impulse_sensitivity(times, -shift, PERIOD, instants, CHARGE, MAXIMUM)
+    assert swapped == pytest.approx(-found, abs=1e-9)
+
+
+def test_odd_shift_cancels_the_even_part():
+    still = 1e-9 + PERIOD * np.arange(400)
+    odd = 1e-13 * np.sin(still / 7e-9)
+    even = 3e-13 * (still / 1e-7) ** 2
+    times, shift = blocks.odd_shift(still + even + odd, still + even - odd)
+    assert shift == pytest.approx(odd, abs=1e-20)
+
+
+def test_odd_shift_refuses_a_slipped_edge():
+    still = 1e-9 + PERIOD * np.arange(400)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.odd_shift(still, np.delete(still, 200))
 
 
 def test_impulse_sensitivity_refuses_kicks_without_edges_after():
     times = 50e-9 + PERIOD * np.arange(int(11e-9 / PERIOD))
     with pytest.raises(blocks.MeasurementError):
         blocks.impulse_sensitivity(times, np.zeros_like(times), PERIOD, [60e-9], 1e-14, 1e-12)
+
+
+def test_impulse_sensitivity_refuses_a_garbled_record():
+    times, shift, instants, _ = kicked_record(np.cos, drift=0.0)
+    shift[300] = np.nan
+    with pytest.raises(blocks.MeasurementError):
+        blocks.impulse_sensitivity(times, shift, PERIOD, instants, CHARGE, MAXIMUM)
 
 
 def test_white_and_flicker_of_a_known_spectrum():
