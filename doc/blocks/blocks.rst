@@ -54,12 +54,13 @@ Parameters
    * - ``path_sigma_s``
      - root sum of squares of the ``ref_buf`` and ``div_out`` edge noise (estimate, see Noise)
    * - ``dco_frequency_hz``
-     - tank frequency of the impulse-sensitivity run (``band``, fine 128, four units)
+     - tank frequency of the still impulse-sensitivity run (``band``, fine 128, four units)
    * - ``isf_phase_rad``, ``isf``
-     - 24 kick phases from the rising zero crossing of ``outp - outn``, and the impulse
-       sensitivity there, positive for a phase advance
+     - 24 kick phases, i × 15° from the rising zero crossing of ``outp - outn``, and the
+       impulse sensitivity there, positive for a phase advance
    * - ``q_max_c``
-     - tank capacitance across the coil, 1/((2π f)² L), times the peak of ``outp - outn``
+     - tank capacitance across the coil, 1/((2π f)² L) at ``dco_frequency_hz``, times the
+       peak of ``outp - outn`` in the still run
    * - ``noise_white_a2_hz``, ``noise_flicker_a2``
      - at the same 24 phases: white level W and flicker coefficient K of the tank's
        differential short-circuit noise current, S(f) = W + K/f
@@ -158,17 +159,24 @@ grid, so fine kicks below about 10 fs are not resolved there.
 Impulse sensitivity and tank noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``dco`` at ``band``, fine 128 and four units runs twice in one process: once with 24
-triangular current pulses of 25 ps from ``outn`` into ``outp`` (1 % of the tank capacitance
-times vdd each, 1.2 to 1.5 % of q_max), one every 5 ns plus 1/24 of a period from 60 ns on, and
-once with the pulses at zero. The phase step of each kick is the mean edge shift from 3 ns after
-it to the next kick less the same before it. At 3 ns the shift still drifts by a few fs a
-ns after a step of some 650 fs, as the amplitude disturbance decays through the varactor banks,
-so each figure may be off by about a percent.
+The ``dco`` at ``band``, fine 128 and four units first runs alone for 60 ns plus 24 intervals
+of 6 ns. Its rising zero crossings of ``outp - outn`` place the kicks and its window from 54 to
+60 ns gives the peak and ``q_max_c``. Kick i lies i/24 of the local period after the first
+rising crossing from 60 ns + i × 6 ns on, so the 24 kicks fall at exactly i × 15° of the cycle
+at whatever frequency the tank runs. Each kick is a triangular current pulse of 25 ps from
+``outn`` into ``outp`` that carries 1 % of ``q_max_c``.
+
+A second process runs the ``dco`` twice with the same pulses, once positive and once negative.
+The odd part of the edge shift, half the positive run's edge times less the negative run's,
+holds the linear response. A drift common to both runs and every even-order term cancel in it.
+A line is fitted to the odd shift in each interval from 2 ns after a kick to the next kick, and
+the kick's phase step is the jump at the kick between that line and the line of the interval
+before. A kick also leaves a frequency change that decays over tens of nanoseconds, which the
+lines take as slope, so it does not enter the steps.
 
 For the noise the ``dco`` is taken apart into ``dco_core``, ``dco_fine_bank`` and
 ``dco_bias`` without the coil, and ``outp`` and ``outn`` are held at the still run's voltages at
-each kick phase through 0.1 Ω noiseless resistors. The tank's differential noise current is
+each kick instant through 0.1 Ω noiseless resistors. The tank's differential noise current is
 the noise across the two resistors divided by twice their value, from 10 kHz to 10 GHz, and W
 and K are fitted to it on the relative error. The bias nodes sit at their DC values, not at
 their values in the cycle.
@@ -177,10 +185,12 @@ Results
 -------
 
 All figures are schematic simulations from ``signoff sim signoff/pll.toml blocks --corner
-CORNER`` with the bench at commit bb08d62 (runs ``run3_tt``, ``run3_ss_hot`` and
-``run3_ff_cold``). The three corners ran at the same time, one ngspice process each, and every
-run measured every key and exited with 0. The wall time was 10.6 minutes at tt, 10.5 at
-ss_hot and 15.1 at ff_cold, where the balance runs took over twice as long.
+CORNER`` with the bench at commit 9de5051 (runs ``/work/runs/isf/run1_tt``, ``run1_ss_hot`` and
+``run1_ff_cold``). The three corners ran at the same time, one ngspice process each, and every
+run measured every key and exited with 0. The wall time was 11.8 minutes at tt, 11.5 at
+ss_hot and 16.1 at ff_cold, where the balance runs took over twice as long. The tuning, detector
+and kick stages gave the same figures as the bench at commit bb08d62, and the tank noise moved
+with the new kick phases.
 
 .. list-table:: ``blocks`` bench, schematic
    :header-rows: 1
@@ -266,41 +276,60 @@ ss_hot and 15.1 at ff_cold, where the balance runs took over twice as long.
      - -4, -14, -29, -65, -151, -170, -257, -196
      - +1, -8, +9, +8, -9, -48, -13, +15
    * - ISF run frequency (GHz)
-     - 3.19939
-     - 3.19450
-     - 3.19163
+     - 3.19938
+     - 3.19449
+     - 3.19162
    * - q_max (pC), tank peak (V)
-     - 2.359, 1.434
-     - 1.932, 1.171
-     - 2.797, 1.691
-   * - ISF rms, largest magnitude
-     - 1.173, 1.803
-     - 0.883, 1.442
-     - 0.632, 0.748
+     - 2.365, 1.434
+     - 1.937, 1.171
+     - 2.804, 1.691
+   * - ISF mean, rms, largest magnitude
+     - +0.0008, 1.052, 1.593
+     - +0.0017, 0.976, 1.458
+     - +0.0001, 1.084, 1.643
+   * - ISF cos and sin parts of the first harmonic
+     - +0.908, -1.167
+     - +0.937, -1.007
+     - +0.885, -1.233
    * - white noise, mean over phases (A²/Hz)
-     - 7.86e-22
-     - 8.35e-22
-     - 9.27e-22
+     - 7.83e-22
+     - 7.69e-22
+     - 8.54e-22
    * - flicker K, mean over phases (A²)
-     - 6.43e-14
-     - 3.59e-14
-     - 1.18e-13
+     - 6.38e-14
+     - 3.32e-14
+     - 1.11e-13
    * - ngspice CPU (s): tuning, detector, kicks, ISF
-     - 211, 143, 235, 44
-     - 207, 151, 228, 41
-     - 226, 388, 246, 44
+     - 229, 162, 236, 79
+     - 208, 168, 234, 77
+     - 230, 388, 263, 84
    * - ngspice CPU (s), total
-     - 633
-     - 626
-     - 903
+     - 705
+     - 688
+     - 965
 
-The ISF and noise lists hold 24 values each, and the kick waveform 96 points. The ISF's rms
-exceeds the 0.71 of a lossless tank with a sine at tt and ss_hot, and its largest magnitude
-reaches 1.8 at tt. The part of the phase step that the banks convert from the amplitude
-disturbance is in these figures (see Impulse sensitivity), and no second method has checked
-them yet. The unit's step in the kick run agrees with ``unit_step_hz`` within 0.4 % at every
-corner, which checks the DCO gain that the model takes. The fine lines switch within 47 to
-57 ps of each other, bit 7 last, with the kit ``buf_2`` on every line.
+The ISF and noise lists hold 24 values each, and the kick waveform 96 points. The ISF's mean
+over the cycle is below 0.002 at every corner. Its first harmonic holds a part in cos φ of 0.89
+to 0.94, near the 1 of a lossless tank, and a part in -sin φ of 1.01 to 1.23. The second is
+the amplitude disturbance of a kick turned into phase by the tank's voltage-dependent
+capacitance: a kick at the peak of the swing raises the amplitude and delays the edges. It
+settles within 1 ns, because steps fitted from 1, 1.5, 2 and 3 ns after each kick moved it by
+less than 0.08 at tt. The rms is therefore 0.98 to 1.08 and not the 0.71 of a sinusoidal
+swing.
+
+At tt the ISF stage was also run alone with kicks of 0.5 % and 2 % of q_max (runs
+``/work/runs/isf/dev_tt_q05`` and ``dev_tt_q2``). Against the 1 % run every value moved by less
+than 0.04 and 0.075 (rms of the difference 0.012 and 0.031), and the rms was 1.054 and 1.042,
+so the kicks are small enough to be linear.
+
+The frequency changes that the kicks leave summed in the odd shift to at most 68 kHz at tt,
+36 kHz at ss_hot and 101 kHz at ff_cold. The even part of the shift, the mean of the two kicked
+runs less the still run, came to -368, -500 and -324 fs after the 24 kicks, some -15 to -21 fs a
+kick, which a kick of one sign would have added to every step.
+
+The unit's step in the kick run agrees with ``unit_step_hz`` within 0.4 % at every corner,
+which checks the DCO gain that the model takes. The fine lines switch within 47 to 57 ps of each
+other, bit 7 last, with the kit ``buf_2`` on every line.
 
 Limits of these figures
 -----------------------
@@ -310,6 +339,11 @@ Limits of these figures
   The kick run sees the same in the steps of bits 5 to 7.
 * The noise figures are estimates with the method above, and no run had device noise in a
   transient.
+* The ISF leaves out the frequency change that a kick leaves behind for tens of nanoseconds,
+  which carries low-frequency noise into phase through the bias nodes behind the banks. No run
+  has sized that path against the ISF.
+* The ISF of the bench at commit bb08d62 sampled only part of the cycle at ss_hot and ff_cold
+  (``doc/failures/blocks_isf_kick_phases.md``).
 * The balance point (48.0 ps at tt) comes from a 40 ps source edge into ``div_out``. In the
   ``loop`` bench at tt the mean edge error over the last 32 locked cycles was 44.87 ps in the
   settling run, where a behavioural stage drives ``div_out`` through 1.5 kΩ, and 44.0 ps in the
