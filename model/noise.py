@@ -55,6 +55,13 @@ def _periodic_samples(phase, values, name):
         raise ValueError(f"{name} holds a value that is not finite")
     if np.any(np.diff(phase) <= 0) or phase[0] < 0 or phase[-1] >= TWO_PI:
         raise ValueError(f"{name}: phase points must rise strictly inside [0, 2 pi)")
+
+    # Points bunched in part of the cycle leave the rest to a straight line, which can stand
+    # for no ISF, so no gap may exceed three mean spacings.
+    gaps = np.diff(np.append(phase, phase[0] + TWO_PI))
+    if gaps.max() > 3 * TWO_PI / phase.size:
+        raise ValueError(f"{name}: a gap of {gaps.max():.3f} rad between phase points, more than "
+                         f"three times the mean spacing of {TWO_PI / phase.size:.3f} rad")
     return phase, values
 
 

@@ -22,8 +22,19 @@ def scale():
 def test_cycle_mean_of_known_functions():
     assert cycle_mean(PHASE, np.sin(PHASE) ** 2) == pytest.approx(0.5, rel=1e-4)
     assert cycle_mean(PHASE, 0.3 + np.cos(PHASE)) == pytest.approx(0.3, rel=1e-9)
-    uneven = np.sort(np.random.default_rng(4).uniform(0, 2 * math.pi, 400))
+    spacing = 2 * math.pi / 400
+    uneven = spacing * (np.arange(400) + np.random.default_rng(4).uniform(0.05, 0.95, 400))
     assert cycle_mean(uneven, np.full(400, 2.5)) == pytest.approx(2.5, rel=1e-12)
+
+
+def test_cycle_mean_refuses_bunched_phases():
+    # 24 kicks that all fell near 0.85 rad: their local value is no cycle mean
+    bunched = 0.85 + 0.0005 * np.arange(24)
+    with pytest.raises(ValueError, match="gap"):
+        cycle_mean(bunched, np.sin(bunched))
+    half = np.pi * np.arange(24) / 24
+    with pytest.raises(ValueError, match="gap"):
+        cycle_mean(half, np.sin(half))
 
 
 def test_stationary_white_source():
