@@ -175,8 +175,10 @@ Results
 -------
 
 Sign-off at every corner (schematic, no layout extracted), from the clean-clone CI run of
-``signoff run signoff/pll.toml`` at commit 13bbdc3. The agreement figures were read again from
-that run's settling records with the balance crossing (``doc/failures/loop_model_settle_band.md``).
+``signoff run signoff/pll.toml`` at commit 28db786, with the logic's band search, band moves and
+loss-of-lock test in place. The warm start passes through MANUAL first, and the acquisition's
+lock test also counts the divided edges, so lock comes one 16-cycle window later than in the run
+of 13bbdc3 at tt and one window earlier at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -203,37 +205,37 @@ that run's settling records with the balance crossing (``doc/failures/loop_model
      - −11.6
      - +294.8
    * - settling run: start error / balance point (ps)
-     - 193.5 / 44.87
-     - 561.5 / 69.56
-     - −92.6 / 29.60
+     - 193.5 / 44.83
+     - 561.6 / 69.56
+     - −92.6 / 29.61
    * - settling run: lock flag (µs), tracking cycles
-     - 1.12, 71
-     - 2.24, 68
      - 1.28, 71
+     - 2.08, 66
+     - 1.28, 68
    * - settling run: early / late, peak-to-peak (ps)
-     - 13 / 19, 1.11
-     - 16 / 16, 0.70
-     - 16 / 16, 0.36
+     - 15 / 17, 0.84
+     - 16 / 16, 1.05
+     - 17 / 15, 0.76
    * - balance crossing, model / settling run (cycles)
-     - 32.91 / 33.09
-     - 65.11 / 65.26
-     - 45.51 / 44.80
+     - 32.92 / 33.11
+     - 65.13 / 65.26
+     - 45.47 / 44.87
    * - ``settle_error_pct``
-     - 0.55
-     - 0.22
-     - 1.58
+     - 0.57
+     - 0.20
+     - 1.34
    * - check run: start error (ps), early / late
-     - 3.70, 4 / 6
-     - 4.75, 4 / 6
-     - 4.45, 6 / 4
+     - 3.99, 4 / 6
+     - 4.48, 4 / 6
+     - 5.03, 6 / 4
    * - check run: count, sign and size errors
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
    * - check run: correction against fitted, smallest / largest
-     - 0.925 / 1.020
-     - 0.879 / 1.043
-     - 0.920 / 1.059
+     - 0.926 / 1.019
+     - 0.881 / 1.040
+     - 0.920 / 1.053
    * - ``locked``
      - 1
      - 1
@@ -247,9 +249,9 @@ that run's settling records with the balance crossing (``doc/failures/loop_model
      - 11.63; 6.76, 1.07, 3.64, 0.10, 0.06
      - 18.01; 11.78, 1.36, 4.68, 0.12, 0.08
    * - ngspice CPU (s): tank runs, settling, check
-     - 439, 539, 635
-     - 418, 998, 415
-     - 441, 579, 571
+     - 337, 399, 480
+     - 329, 599, 387
+     - 403, 439, 440
 
 The whole transistor loop at tt, ``make loop-tt`` (schematic, record in
 ``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``): ``locked = 1``, start
@@ -260,7 +262,9 @@ of CPU for the tank runs and 3109 s for the loop, 58 min 46 s of wall time. Its 
 reaches the balance point at 30.28 cycles, and the model run on its start reaches it at 30.43
 (0.52 %). Both figures were read from the run's ``full.raw`` with ``settling_analysis`` and
 ``model_settle`` of ``benches/loop.py``, because the record predates the crossing line. The
-runs are noiseless, so their peak-to-peak says nothing about jitter.
+runs are noiseless, so their peak-to-peak says nothing about jitter. That record was taken on the
+logic of commit 8a56371, before the band search, the band moves and the loss-of-lock test were
+added and before the warm start passed through MANUAL.
 
 Not run: ``make loop-corners`` (the whole loop at ss_hot and ff_cold), and any run with device
 noise or mismatch.

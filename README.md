@@ -17,7 +17,7 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-Every figure below is a schematic simulation (no layout is extracted yet), from the clean-clone CI run of `signoff run signoff/pll.toml` at commit 13bbdc3 unless the row names another run. The `dco` rows come from the `dco` bench. The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The block figures come from each block's own testbench (`doc/blocks/`).
+Every figure below is a schematic simulation (no layout is extracted yet) or the loop model run on parameters that a schematic bench measured at the same corner, from the clean-clone CI run of `signoff run signoff/pll.toml` at commit 28db786 unless the row names another run. The `dco` rows come from the `dco` bench. The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The model rows come from the `blocks` bench, which measures the blocks at its corner and runs the loop model on them (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`). The logic rows come from the `logic` bench, the RTL in Icarus against the plant model (`doc/blocks/logic_bench.rst`). The block figures come from each block's own testbench (`doc/blocks/`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -26,18 +26,27 @@ Every figure below is a schematic simulation (no layout is extracted yet), from 
 | `band_overlap` (%) | at least 25 | 39.78 | 35.96 | 26.45 | `dco` bench |
 | `fine_step`, largest step (kHz) | at most 150 | 127.1 | 128.9 | 117.0 | `dco` bench |
 | `fine_monotonic`, smallest step (kHz) | at least 0 | 37.5 | 39.3 | 34.1 | `dco` bench |
+| `lock_time`, cold start with band search (µs) | at most 80 | 44.06 | 43.29 | 44.70 | `blocks` bench, cold-start model, worst over divider start errors of -0.29 to +1.2 ns |
+| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.281 | 0.472 | 0.201 | `blocks` bench, model with the ISF, `.noise` and detector and path noise of the schematic |
+| jitter with a -150 dBc/Hz reference (ps rms, estimate) | | 0.429 | 0.589 | 0.378 | `blocks` bench, model |
+| jitter with 3.2 GHz in the band's largest fine step (ps rms, estimate) | | 0.322 | 0.624 | 0.265 | `blocks` bench, model |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -117.0 | -116.1 | -117.8 | `blocks` bench, ISF and `.noise` |
+| `ref_spur` (dBc) | at most -40 at tt | -117.6 | -116.9 | -118.4 | `blocks` bench, model on a 64-point phase grid with the measured code-update kicks |
+| `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.23 | 2.08 | 2.35 | `blocks` bench, model; noiseless reference alone 3.08, 2.45 and 4.10 MHz |
 | `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `loop` bench, settling and check runs |
-| lock flag after the divider's release (µs) | | 1.12 | 2.24 | 1.28 | `loop` bench, settling run |
-| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 1.11 | 0.70 | 0.36 | `loop` bench, settling run |
-| `model_agreement`, settling time of the step (%) | at most 20 | 0.55 | 0.22 | 1.58 | `loop` bench, model against settling run, read again from the CI records with the balance crossing (`doc/failures/loop_model_settle_band.md`) |
+| lock flag after the divider's release (µs) | | 1.28 | 2.08 | 1.28 | `loop` bench, settling run |
+| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.84 | 1.05 | 0.76 | `loop` bench, settling run |
+| `model_agreement`, settling time of the step (%) | at most 20 | 0.57 | 0.20 | 1.34 | `loop` bench, model against settling run |
 | `duty_cycle` at 200 fF (%) | 47 to 53 | 51.40 | 50.14 | 51.79 | `loop` bench, check run |
 | analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.68 | 11.63 | 18.01 | `loop` bench, check run; the logic's share waits for the flow, so `power` is open |
-| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` (`doc/records/loop_full_tt.txt`) |
+| `logic_bench` failures, `logic_cases`, `logic_reset` unknown bits | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench |
+| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` (`doc/records/loop_full_tt.txt`, run on the logic before the band search was added) |
 | DCO current, gm/ID map against simulation | | 4.57 mA against 4.92 to 4.97 mA | | | `model/gmid.py` (model), `dco_start_tb` (schematic) |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
+| detector balance point, input-referred noise (ps, noise an estimate) | | 48.0, 0.055 | 72.3, 0.127 | 32.4, 0.022 | `blocks` bench |
 
-The runs are noiseless: their peak-to-peak says nothing about jitter, and random jitter and phase noise are not reported yet, because no noise estimate has been run. Every row that is not met or not built stands in `signoff/pending` with its reason.
+The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the schematic, and are estimates. The tracking bandwidth at ss_hot with the noisiest accepted reference lies 4 % above the specification's 2 MHz. Every row that is not met or not built stands in `signoff/pending` with its reason.
 
 ![Lock transient of the whole transistor loop at tt](doc/img/lock_transient.png)
 
@@ -55,7 +64,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time (31 minutes on 8 cores on a clean clone, most of it the `loop` bench at three corners in parallel). ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image.
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time (35 minutes on 8 cores on a clean clone at commit 28db786, most of it the `loop` bench at three corners in parallel). ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image.
 
 ## Layout of the tree
 
