@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began, by rea
      - One fine LSB held for a cycle moves the divided edge by 0.19 to 0.31 ps, above the detector's random jitter of about 0.1 ps, so a whole-LSB proportional step keeps the loop in its limit cycle with a bandwidth over 10 MHz for every β.
      - serious
      - Proportional bank of about a quarter LSB in ``dco_fine_bank`` for the tracking gear, 12 fractional bits in the integral, β_trk set from the model at the quietest corner.
-     - ``dco_fine_bank`` and its bench (built). The model's jitter-transfer bandwidth and its tests against the closed-form linear loop are built (``doc/blocks/loop_model.rst``). The ``tracking_bw`` row waits for the ``blocks`` bench.
+     - ``dco_fine_bank`` and its bench (built). The model's jitter-transfer bandwidth and its tests against the closed-form linear loop are built (``doc/blocks/loop_model.rst``). The ``tracking_bw`` row is met at every corner on the ``blocks`` bench (2.23, 2.08 and 2.35 MHz at tt, ss_hot and ff_cold, CI run of 28db786, model).
    * - 2
      - The logic sampled the detector on the rising edge where the detector decides again, so the latency was random and the integral could tear near code 128.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed against the specification before design work began, by rea
      - A model sampled once a reference cycle folds the 100 MHz spur onto 0 Hz and passes on nothing.
      - serious
      - The model carries the phase on 64 points a cycle with the measured kick waveform.
-     - The 64-point phase grid and the periodic-kick test are built in the model. The ``ref_spur`` row waits for the ``blocks`` bench, and the spectrum of ``clk_out`` in the typical loop is not built yet.
+     - The 64-point phase grid and the periodic-kick test are built in the model. The ``ref_spur`` row is met on the ``blocks`` bench with the measured kicks (-117.6 dBc at tt, model). The spectrum of ``clk_out`` in the typical loop has not been computed.
    * - 5
      - From reset the filter acts only after 32.7 µs of start and search, 3 to 5 hours a corner on transistors, and a change from manual to automatic codes jumped.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed against the specification before design work began, by rea
      - Skew between the fine lines at a binary carry passes the code through a far value and reverses the proportional step.
      - serious
      - Codes retimed in a kit register beside the banks on one clock branch, with drivers sized so the fine lines switch within 50 ps of each other.
-     - The register is in ``pll_analog`` and in both closed-loop runs, which lock. The model takes a kick for each toggled bit (built). The DCO bench of the 127 to 128, 63 to 64 and 191 to 192 transitions with the real drivers is not built yet.
+     - The register is in ``pll_analog`` and in both closed-loop runs, which lock. The model takes the kick of each toggled bit measured by the ``blocks`` bench, whose update deck puts the fine lines within 49.2, 57.1 and 47.1 ps of each other at tt, ss_hot and ff_cold, so ss_hot misses the 50 ps aim. The DCO bench of the 127 to 128, 63 to 64 and 191 to 192 transitions with the real drivers is not built yet.
    * - 9
      - One count of div_out over 512 cycles is 6.25 MHz, so the band search could land outside the fine reach.
      - serious
      - Count d8, keep the nearer of the last two bands with a seventh count, and preset the integral from the kept band's count (24 fine codes a count).
-     - The search with its seventh count, the preset and the COUNT register are in the RTL with hand-worked cases and the model comparison. The cold-start model locks within 42.97 µs at tt, ss_hot and ff_cold (``doc/blocks/logic_bench.rst``). The ``lock_time`` row is not built yet.
+     - The search with its seventh count, the preset and the COUNT register are in the RTL with hand-worked cases and the model comparison. The ``lock_time`` row is met on the ``blocks`` bench at every corner (44.06, 43.29 and 44.70 µs at tt, ss_hot and ff_cold, CI run of 28db786, model).
    * - 10
      - The coarse range left no margin for the MIM corners, and at ff_cold the lowest frequency missed 3.12 GHz.
      - serious
@@ -71,17 +71,17 @@ The plan was reviewed against the specification before design work began, by rea
      - The jitter budget gave the DCO 0.5 ps where -110 dBc/Hz at 1 MHz leaves about 0.15 ps outside a 4 MHz loop.
      - minor
      - Budget table corrected.
-     - Not built yet (``jitter`` row).
+     - The ``jitter`` row on the ``blocks`` bench (0.28, 0.47 and 0.20 ps at tt, ss_hot and ff_cold, an estimate from the model, CI run of 28db786).
    * - R1
      - A free-running divider can start acquisition 5 ns from alignment. The integral then reaches its clamp and the band-move rule leaves a correct band.
      - serious
      - div32 gets a reset released on a reference edge when acquisition starts, and lock time is the worst over the remaining starting phases.
-     - The divider reset and the band-move rule are built. The ``lock_time`` row is not built yet.
+     - The divider reset and the band-move rule are built, and the ``lock_time`` row takes the worst over start errors of -0.29 to +1.2 ns (met at every corner).
    * - R2
      - After the gear change the residual acquisition error takes 19 to 58 equal tracking decisions to remove, so the run-length rule declares loss of lock and the loop can cycle between gears.
      - serious
      - After each gear change the run-length and sign-sum tests wait for the phase to settle at the slowest tracking step, then a fresh window starts. The wait is part of the lock budget.
-     - The tracking test waits 64 filter cycles after each gear change (sequence case track). The logic-bench case is not built yet.
+     - The tracking test waits 64 filter cycles after each gear change (sequence case track), and the logic bench's gear-change cases at each quarter of an LSB pass (model plant).
    * - R3
      - The extracted-DCO rows can be met by the schematic, and 50 fF of unexpected wiring moves the top of the range below 3.28 GHz.
      - serious
@@ -96,12 +96,12 @@ The plan was reviewed against the specification before design work began, by rea
      - A registered logic output ahead of the bank register adds a cycle, and 1 - z⁻¹ + g z⁻³ misses the 8 MHz bandwidth limit.
      - serious
      - The bank register is the only code output register. The logic's code outputs are its next-state values, timed across the boundary as a half-cycle path from the capture flop.
-     - The RTL and its filter test, which an extra cycle of latency fails (built). The decision-to-bank delay printed by the ``loop`` bench waits for a run to lock.
+     - The RTL and its filter test, which an extra cycle of latency fails (built). The update delay from the reference edge to the bank lines is measured by the ``blocks`` bench (273, 390 and 199 ps at tt, ss_hot and ff_cold) and carried by the model.
    * - R6
      - β_trk is set with a noiseless reference, while a -150 dBc/Hz crystal adds 0.5 ps rms and can pull the tracking bandwidth under 2 MHz.
      - serious
      - State the range of reference noise that is accepted, and report the worst tracking bandwidth with a noiseless and with the noisiest accepted reference at every corner.
-     - The model accepts a flat floor of -150 dBc/Hz and reports the worse bandwidth of the two references (2.43 MHz with synthetic tt parameters, ``doc/blocks/loop_model.rst``). The ``tracking_bw`` row waits for the ``blocks`` bench.
+     - The model accepts a flat floor of -150 dBc/Hz and reports the worse bandwidth of the two references (``doc/blocks/loop_model.rst``). The ``tracking_bw`` row is met at every corner with the worse of the two (2.23, 2.08 and 2.35 MHz, CI run of 28db786); at ss_hot it lies 4 % above the limit.
 
 The first closed transistor loop at tt was then read as a review: its waveforms were rerun with the fine lines, the bank's gate nodes and the logic's state saved, beside small decks of the same ``pll_analog`` at fixed codes. Its findings are L1 to L9. A second reading of the plan changes that followed added C1 to C5, and a reading of the changes made in answer to them added S1 to S7. S8 came from the first clean-clone CI run of the closed loop.
 
