@@ -427,13 +427,17 @@ The parameters are ``tests/cases/blocks_synthetic_tt.json``, written by
 ``tests/cases/blocks_synthetic.py``. They are synthetic values in the range of the typical
 corner (fine weights summing to two band steps of 9 MHz, unit 8.5 kHz, σ 0.1 ps, path noise
 0.05 ps, balance 42 ps) and come from no simulation, so the table shows what the model does and
-says nothing yet about the design. ``doc/img/phase_noise_synthetic_tt.png`` shows the output
-phase noise by source from the linearised loop, with the density of the model's own record
-beside it.
+says nothing about the design. The figures of the design come from the ``blocks`` bench at each
+corner (``doc/blocks/blocks.rst`` and the README's results).
 
-.. figure:: ../img/phase_noise_synthetic_tt.png
+``doc/img/phase_noise_tt.png`` shows the output phase noise by source from the linearised loop,
+with the density of the model's own record beside it, on the parameters that the ``blocks``
+bench measured at tt in the CI run of 28db786 (schematic). It was written by
+``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``.
 
-   Output phase noise by source, synthetic tt parameters (model, estimate).
+.. figure:: ../img/phase_noise_tt.png
+
+   Output phase noise by source, tt, parameters of the schematic (model, estimate).
 
 The bandwidth and the jitter varied with the reference floor as below (run
 ``noise/floors_synthetic_tt``, four seeds). The model and the linearised loop agree within 5 %
