@@ -50,6 +50,8 @@ The closed-loop runs are noiseless, so their peak-to-peak says nothing about jit
 
 ![Lock transient of the whole transistor loop at tt](doc/img/lock_transient.png)
 
+![Output phase noise by source at tt, on the parameters measured by the blocks bench (model, estimate)](doc/img/phase_noise_tt.png)
+
 ## Use
 
 The sign-off command `signoff` must be installed on the machine; the project uses it as it is and does not ship it. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
