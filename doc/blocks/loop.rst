@@ -254,17 +254,13 @@ of 13bbdc3 at tt and one window earlier at ss_hot.
      - 403, 439, 440
 
 The whole transistor loop at tt, ``make loop-tt`` (schematic, record in
-``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``): ``locked = 1``, start
-error 177.8 ps against a balance point of 44.0 ps, lock flag at 1.12 µs, 66 tracking cycles, 18
-early and 14 late decisions and a peak-to-peak of 0.52 ps over the last 32 cycles, every divided
-period 32 tank periods, a duty cycle of 51.39 % and 14.64 mW of analog power. It took 392 s
-of CPU for the tank runs and 3109 s for the loop, 58 min 46 s of wall time. Its edge error
-reaches the balance point at 30.28 cycles, and the model run on its start reaches it at 30.43
-(0.52 %). Both figures were read from the run's ``full.raw`` with ``settling_analysis`` and
-``model_settle`` of ``benches/loop.py``, because the record predates the crossing line. The
-runs are noiseless, so their peak-to-peak says nothing about jitter. That record was taken on the
-logic of commit 8a56371, before the band search, the band moves and the loss-of-lock test were
-added and before the warm start passed through MANUAL.
+``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``), run on the code of
+commit 28db786 with the present logic: ``locked = 1``, start error 177.8 ps against a balance
+point of 44.0 ps, lock flag at 1.12 µs, 67 tracking cycles, 17 early and 15 late decisions and
+a peak-to-peak of 0.52 ps over the last 32 cycles, every divided period 32 tank periods, a duty
+cycle of 51.39 % and 14.65 mW of analog power. It took 336 s of CPU for the tank runs and
+2848 s for the loop, 53 min 16 s of wall time. Its edge error reaches the balance point at
+30.27 cycles. The runs are noiseless, so their peak-to-peak says nothing about jitter.
 
 Not run: ``make loop-corners`` (the whole loop at ss_hot and ff_cold), and any run with device
 noise or mismatch.

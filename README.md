@@ -40,7 +40,7 @@ Every figure below is a schematic simulation (no layout is extracted yet) or the
 | `duty_cycle` at 200 fF (%) | 47 to 53 | 51.40 | 50.14 | 51.79 | `loop` bench, check run |
 | analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.68 | 11.63 | 18.01 | `loop` bench, check run; the logic's share waits for the flow, so `power` is open |
 | `logic_bench` failures, `logic_cases`, `logic_reset` unknown bits | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench |
-| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` (`doc/records/loop_full_tt.txt`, run on the logic before the band search was added) |
+| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the code of 28db786 (`doc/records/loop_full_tt.txt`) |
 | DCO current, gm/ID map against simulation | | 4.57 mA against 4.92 to 4.97 mA | | | `model/gmid.py` (model), `dco_start_tb` (schematic) |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
@@ -59,7 +59,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | Command | What it does |
 |---|---|
 | `make test` | unit tests (pytest), then `signoff run` on every configuration in `signoff/` |
-| `make loop-tt` | the whole closed transistor loop at the typical corner (about 58 minutes of CPU); `make loop-corners` runs ss_hot and ff_cold |
+| `make loop-tt` | the whole closed transistor loop at the typical corner (about 53 minutes of CPU); `make loop-corners` runs ss_hot and ff_cold |
 | `make bench BENCH=dco CORNER=ss_hot` | one sign-off bench at one corner |
 | `python3 benches/spice.py benches/div_tb.sp --corner tt` | one plain block testbench at one corner |
 | `python3 -m model.gmid --plot` | gm/ID sweeps, maps and the pick |
