@@ -2,16 +2,20 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff loop-tt loop-corners dco-tt bench clean
+.PHONY: test pytest layout signoff loop-tt loop-corners dco-tt bench clean
 
-# the project's test command: unit tests, then the sign-off of every configuration
-test: pytest signoff
+# the project's test command: unit tests, the drawn layout, then the sign-off of every configuration
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn DCO core, from its klayout.db script (the GDS stays in build/, never committed)
+layout:
+	$(PYTHON) layout/dco_core.py build/layout/dco_core.gds
+
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (all failures pending) exits 0
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # one bench at one corner while designing, e.g. make bench BENCH=dco CORNER=ss_hot

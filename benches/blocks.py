@@ -28,6 +28,9 @@ PROP_UNITS = dco.PROP_UNITS
 TARGET_HZ = loop.TARGET_HZ
 STEP = loop.STEP
 
+# the gm/ID maps' 1 MHz phase noise of the picked design (model/gmid.py at 1.5 nH, tt;
+# doc/blocks/dco.rst), an estimate like the one it is compared with
+MAP_PHASE_NOISE_DBC = -117.3
 MODEL_SEED = 1
 
 # expected fine reach on either side of code 128, for the choice of time step
@@ -1034,9 +1037,15 @@ def main():
         print(f"{missing.args[0]} is not set", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    # the drawn core is simulated from its extraction, never from its schematic (review R3)
+    try:
+        spice.require_extracted(Path(netlist).read_text(), "dco_core")
+    except spice.SimulationError as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        return 1
     spice.run_folder(folder, header=header, netlist=netlist)
 
-    values = {"corner": corner, "source": "schematic"}
+    values = {"corner": corner, "source": "schematic, dco_core extracted"}
     failed = None
     for stage in chosen:
         start = child_cpu()
@@ -1078,6 +1087,9 @@ def model_rows(path, seed=MODEL_SEED):
         found = loop_figures.figures(loop_figures.read_parameters(path), seed)
         for name, value in found._asdict().items():
             print(f"{name} = {value:.6g}")
+        # the gm/ID maps' 1 MHz phase noise against this estimate on the extracted core
+        print(f"map_phase_noise_1mhz_dbc = {MAP_PHASE_NOISE_DBC:.4g}")
+        print(f"map_phase_noise_error_db = {found.phase_noise_1mhz_dbc - MAP_PHASE_NOISE_DBC:.3g}")
     except (ValueError, OSError) as error:
         print(f"blocks bench failed: loop model: {error}", file=sys.stderr)
         status = 1

@@ -611,8 +611,10 @@ def main():
         print(f"{missing.args[0]} is not set", file=sys.stderr)
         return 2
 
-    spice.run_folder(folder, header=header, netlist=netlist)
     try:
+        # the drawn core is simulated from its extraction, never from its schematic (review R3)
+        spice.require_extracted(Path(netlist).read_text(), "dco_core")
+        spice.run_folder(folder, header=header, netlist=netlist)
         bands, direct, step_notes = measure(folder, args.step_ps * 1e-12)
         values, notes, curves = figures(bands, direct)
         values["window_agreement_khz"] = agreement(readings_of("carries")) / 1e3

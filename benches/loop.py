@@ -742,6 +742,12 @@ def main():
                         help="run the whole transistor loop from the divider reset instead")
     args = parser.parse_args()
     supply = vdd()
+    # the drawn core is simulated from its extraction, never from its schematic (review R3)
+    try:
+        spice.require_extracted(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "dco_core")
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
     folder = spice.run_folder(os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
                               netlist=os.environ["SIGNOFF_NETLIST"])
     compile_logic(folder)

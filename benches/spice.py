@@ -140,3 +140,41 @@ if __name__ == "__main__":
     except SimulationError as error:
         print(error, file=sys.stderr)
         sys.exit(1)
+
+
+def subcircuit(text, name):
+    """Lines of one .subckt block of a netlist, without its .subckt and .ends lines."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if inside or lines:
+                raise SimulationError(f"the netlist defines {name} twice")
+            inside = True
+            continue
+        if inside and key == ".ends":
+            inside = False
+            if not lines:
+                raise SimulationError(f"the netlist's {name} is empty")
+            continue
+        if inside:
+            lines.append(line)
+    if inside:
+        raise SimulationError(f"the netlist's {name} has no .ends")
+    if not lines:
+        raise SimulationError(f"the netlist has no subcircuit {name}")
+    return lines
+
+
+def require_extracted(text, name):
+    """Fail unless the netlist's subcircuit `name` is an extraction: its wiring capacitance is
+    there as plain capacitors, which the hand-written schematics never hold (they carry their
+    wire estimates in the parent). Returns the number of such capacitors."""
+    count = sum(1 for line in subcircuit(text, name) if line[:1] in "cC")
+    if count == 0:
+        raise SimulationError(f"{name} is simulated from its schematic: the extraction of its "
+                              "layout is missing")
+    return count

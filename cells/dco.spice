@@ -12,9 +12,11 @@ rsubp subp vss 287
 coxn outn subn 150f
 rsubn subn vss 287
 
-* wire estimates, not extracted
-cw_outp outp vss 20f
-cw_outn outn vss 20f
+* wire estimates outside the drawn core, whose own wiring comes with its extraction: the tank
+* lines to the coil, the fine bank's plates and the buffers, about 60 um of met4 a side and the
+* fine bank's inner wiring (still a schematic); the code and bias lines from their drivers
+cw_outp outp vss 15f
+cw_outn outn vss 15f
 cw_nbias nbias vss 5f
 cw_en en vss 5f
 cw_c0 c0 vss 10f

@@ -1,6 +1,6 @@
 .subckt dco_core outp outn c0 c1 c2 c3 c4 c5 nbias en vdd vss
 * pair, tail and fixed plate sizes
-.param wn=272 wp=545 wtail=726 wfix=7.6
+.param wn=272 wp=545 wtail=726 wfix=5.5
 
 * cross-coupled pair
 xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ map point 1.5 nH, gm/id 15.25 n / 10.9 p, tt

@@ -36,3 +36,50 @@ def test_corner_header_follows_the_limits_file():
 def test_unknown_corner_fails():
     with pytest.raises(spice.SimulationError):
         spice.corner_header("nokit")
+
+
+# the drawn core's extraction check (review R3)
+
+SCHEMATIC_CORE = """* cells
+.subckt dco_fine_bank outp outn vdd vss
+cx outp vss 1f
+.ends dco_fine_bank
+.subckt dco_core outp outn vdd vss
+xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8 w=272 l=0.15
+xcfixa outp outn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+.ends dco_core
+"""
+
+EXTRACTED_CORE = """* dco_core, extracted by Magic
+.subckt dco_core outp outn vdd vss
+X0 outp outn tail vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15
+Cw0 outp vss 1.2e-15
+Cw1 outp outn 3e-16
+.ends
+"""
+
+
+def test_extraction_counts_the_wiring_capacitors():
+    assert spice.require_extracted(EXTRACTED_CORE, "dco_core") == 2
+
+
+def test_schematic_core_fails_even_beside_a_cell_with_capacitors():
+    with pytest.raises(spice.SimulationError, match="extraction of its layout is missing"):
+        spice.require_extracted(SCHEMATIC_CORE, "dco_core")
+
+
+def test_subcircuit_is_found_by_name_not_by_position():
+    lines = spice.subcircuit(SCHEMATIC_CORE, "dco_core")
+    assert lines[0].startswith("xmn1") and len(lines) == 2
+    assert spice.subcircuit(SCHEMATIC_CORE, "dco_fine_bank") == ["cx outp vss 1f"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no subcircuit dco_core"),
+    (".subckt dco_core a b\nx1 a b r\n", "has no .ends"),
+    (".subckt dco_core a b\n.ends\n", "is empty"),
+    (EXTRACTED_CORE + EXTRACTED_CORE, "twice"),
+])
+def test_missing_or_garbled_netlist_fails(text, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.require_extracted(text, "dco_core")

@@ -1,0 +1,711 @@
+"""Layout of dco_core: the cross-coupled pair, the tail and enable devices, the fixed MIM and the
+6-bit coarse bank with its switches, bias resistors and inverters, drawn with klayout.db.
+
+    python3 layout/dco_core.py build/layout/dco_core.gds [--png doc/img/dco_core_layout.png]
+
+Every device is drawn here from the kit's layers (SKY130 GDS numbers); the schematic is
+cells/dco_core.spice and the sizes follow it. The cell's vertical axis is x = 0: outp lives on the
+left half and outn on the right, and each drawn piece of the tank has its mirror image, with the
+two tank nets exchanged, across that axis.
+
+Floor plan, top to bottom:
+  PMOS pair       4 rows of 64 fingers (4.26 um), in the n-well under the n-tap strip
+  NMOS pair       2 rows of 64 fingers (4.25 um)
+  tail            2 rows of 43 fingers (8.44 um, l = 0.5), the enable devices at the right end
+  coarse bank     one band a bit, 5 at the top: the switch row on the band's floor, the two
+                  bias resistors beside it, the inverter above it, and the two plates above all,
+                  their bottom plates dropping onto the switch's straps
+  fixed MIM       the two cross-connected plates
+met4 is two sheets, outp on the left half and outn on the right: every top plate is a piece of its
+sheet, and the pair's drains and gates climb to them at the ends of the rows. met3 holds the
+bottom plates, the supply rails at both edges and the pair's source lines.
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# SKY130 GDS layers (layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+POLYRES = (66, 13)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+RPM = (86, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+GRID = 0.005
+
+# device rules used below (um)
+SD_IN = 0.33     # inner source/drain between gates: contact 0.17 and 0.08 to each gate
+SD_END = 0.31    # outer source/drain: 0.08 to the gate, contact 0.17, 0.06 of diffusion beyond
+ENDCAP = 0.13    # poly past the diffusion
+BAR_GAP = 0.35   # diffusion to a gate bar: an end cap and the 0.21 poly spacing
+BAR_H = 0.33     # gate bar: contact 0.17 with 0.08 of poly above and below
+STRAP_H = 0.32   # met2 strap: via 0.15 with 0.085 of met2 each side
+M1_COL = 0.26    # met1 over a source/drain column: via 0.15 with 0.055 each side
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.layers = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def box(self, spec, x0, y0, x1, y1):
+        xa, xb = sorted((snap(x0), snap(x1)))
+        ya, yb = sorted((snap(y0), snap(y1)))
+        if xb - xa < GRID or yb - ya < GRID:
+            raise ValueError(f"empty box on {spec}: {x0} {y0} {x1} {y1}")
+        self.cell.shapes(self.layer(spec)).insert(
+            db.Box(round(xa * 1000), round(ya * 1000), round(xb * 1000), round(yb * 1000)))
+
+    def label(self, metal, text, x, y):
+        self.box(PIN[metal], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.cell.shapes(self.layer(LABEL[metal])).insert(
+            db.Text(text, db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))))
+
+    # --- cuts -----------------------------------------------------------------------------
+    def cuts(self, spec, size, space, x0, y0, x1, y1):
+        """An array of square cuts centred in the box, as many as fit."""
+        nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-6) + 1)
+        sx = (x1 - x0 - (nx - 1) * (size + space) - size) / 2
+        sy = (y1 - y0 - (ny - 1) * (size + space) - size) / 2
+        if sx < -1e-9 or sy < -1e-9:
+            raise ValueError(f"no room for a cut of {spec} in {x0} {y0} {x1} {y1}")
+        for i in range(nx):
+            for j in range(ny):
+                cx = snap(x0 + sx + i * (size + space))
+                cy = snap(y0 + sy + j * (size + space))
+                self.box(spec, cx, cy, cx + size, cy + size)
+
+    def via1(self, x, y, nx=1, ny=1):
+        """via1 cuts centred at x, y with met1 and met2 around them."""
+        w = 0.15 * nx + 0.17 * (nx - 1)
+        h = 0.15 * ny + 0.17 * (ny - 1)
+        self.box(MET1, x - w / 2 - 0.055, y - h / 2 - 0.085, x + w / 2 + 0.055, y + h / 2 + 0.085)
+        self.box(MET2, x - w / 2 - 0.085, y - h / 2 - 0.055, x + w / 2 + 0.085, y + h / 2 + 0.055)
+        self.cuts(VIA1, 0.15, 0.17, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def via2(self, x, y, nx=1, ny=1):
+        w = 0.2 * nx + 0.2 * (nx - 1)
+        h = 0.2 * ny + 0.2 * (ny - 1)
+        self.box(MET2, x - w / 2 - 0.085, y - h / 2 - 0.085, x + w / 2 + 0.085, y + h / 2 + 0.085)
+        self.box(MET3, x - w / 2 - 0.15, y - h / 2 - 0.15, x + w / 2 + 0.15, y + h / 2 + 0.15)
+        self.cuts(VIA2, 0.2, 0.2, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def via3(self, x, y, nx=1, ny=1):
+        w = 0.2 * nx + 0.2 * (nx - 1)
+        h = 0.2 * ny + 0.2 * (ny - 1)
+        self.box(MET3, x - w / 2 - 0.15, y - h / 2 - 0.15, x + w / 2 + 0.15, y + h / 2 + 0.15)
+        self.box(MET4, x - w / 2 - 0.065, y - h / 2 - 0.065, x + w / 2 + 0.065, y + h / 2 + 0.065)
+        self.cuts(VIA3, 0.2, 0.2, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def mcon_li(self, x0, y0, x1, y1):
+        """li and met1 over a box with mcon cuts, for a strip of li that already exists."""
+        self.cuts(MCON, 0.17, 0.19, x0, y0, x1, y1)
+
+    # --- devices --------------------------------------------------------------------------
+    def row(self, cx, yb, nf, wf, l, cols, sides, straps, implant, bar_ext=(0.0, 0.0)):
+        """A row of nf vertical gates of width wf and length l on one diffusion, centred at cx.
+
+        cols: the net of each of the nf + 1 source/drain columns, left to right.
+        sides: for each gate, 't', 'b' or 'tb': the gate bar(s) that it reaches.
+        straps: [(net, y offset from the diffusion's bottom)], a met2 strap each, joined by via1
+        to every column of that net. Returns the geometry that the caller wires to.
+        """
+        width = 2 * SD_END + nf * l + (nf - 1) * SD_IN
+        x0 = snap(cx - width / 2)
+        x1 = snap(x0 + width)
+        self.box(DIFF, x0, yb, x1, yb + wf)
+        grow = 0.125
+        self.box(implant, x0 - grow, yb - grow, x1 + grow, yb + wf + grow)
+        gates = [snap(x0 + SD_END + i * (l + SD_IN)) for i in range(nf)]
+        centres = [snap(x0 + 0.145)] + [snap(g + l + SD_IN / 2) for g in gates[:-1]] + [snap(x1 - 0.145)]
+        assert len(cols) == nf + 1 and len(sides) == nf
+        # source and drain columns: licon, li, mcon, met1
+        n_licon = int((wf - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+        span = (n_licon - 1) * 0.34 + 0.17
+        ly0 = snap(yb + (wf - span) / 2)
+        for xc in centres:
+            for k in range(n_licon):
+                self.box(LICON, xc - 0.085, ly0 + k * 0.34, xc + 0.085, ly0 + k * 0.34 + 0.17)
+            li0, li1 = ly0 - 0.08, ly0 + span + 0.08
+            self.box(LI, xc - 0.085, li0, xc + 0.085, li1)
+            n_m = int((li1 - li0 - 0.17) / 0.36 + 1e-6) + 1
+            mspan = (n_m - 1) * 0.36 + 0.17
+            my0 = snap((li0 + li1 - mspan) / 2)
+            for k in range(n_m):
+                self.box(MCON, xc - 0.085, my0 + k * 0.36, xc + 0.085, my0 + k * 0.36 + 0.17)
+            self.box(MET1, xc - M1_COL / 2, my0 - 0.06, xc + M1_COL / 2, my0 + mspan + 0.06)
+        col_m1 = (my0 - 0.06, my0 + mspan + 0.06)
+        # gates and bars
+        top = yb + wf + BAR_GAP
+        bot = yb - BAR_GAP
+        for g, side in zip(gates, sides):
+            ya = bot - BAR_H if "b" in side else yb - ENDCAP
+            yt = top + BAR_H if "t" in side else yb + wf + ENDCAP
+            self.box(POLY, g, ya, g + l, yt)
+        bars = {}
+        for side, y0 in (("t", top), ("b", bot - BAR_H)):
+            on = [g for g, s in zip(gates, sides) if side in s]
+            if not on:
+                continue
+            bx0 = min(on) - bar_ext[0]
+            bx1 = max(on) + l + bar_ext[1]
+            self.gate_bar(bx0, bx1, y0)
+            bars[side] = (bx0, bx1, y0)
+        out = {"x0": x0, "x1": x1, "yb": yb, "yt": yb + wf, "cols": centres, "bars": bars, "straps": {}}
+        for net, dy in straps:
+            yc = snap(yb + dy)
+            assert col_m1[0] + 0.16 <= yc <= col_m1[1] - 0.16, (net, dy, col_m1)
+            xs = [xc for xc, c in zip(centres, cols) if c == net]
+            for xc in xs:
+                self.via1(xc, yc)
+            self.box(MET2, min(xs) - 0.16, yc - STRAP_H / 2, max(xs) + 0.16, yc + STRAP_H / 2)
+            out["straps"][net] = (min(xs) - 0.16, max(xs) + 0.16, yc)
+        return out
+
+    def gate_bar(self, x0, x1, y0):
+        """Poly bar 0.33 high from x0 to x1 with contacts, li and met1 along it."""
+        self.box(POLY, x0, y0, x1, y0 + BAR_H)
+        n = int((x1 - x0 - 0.1 - 0.17) / 0.34 + 1e-6) + 1
+        span = (n - 1) * 0.34 + 0.17
+        c0 = snap((x0 + x1 - span) / 2)
+        cy = snap(y0 + 0.08)
+        for k in range(n):
+            self.box(LICON, c0 + k * 0.34, cy, c0 + k * 0.34 + 0.17, cy + 0.17)
+        self.box(NPC, c0 - 0.1, cy - 0.1, c0 + span + 0.1, cy + 0.27)
+        self.box(LI, c0 - 0.08, cy, c0 + span + 0.08, cy + 0.17)
+        nm = int((span + 0.16 - 0.17) / 0.36 + 1e-6) + 1
+        mspan = (nm - 1) * 0.36 + 0.17
+        m0 = snap((x0 + x1 - mspan) / 2)
+        for k in range(nm):
+            self.box(MCON, m0 + k * 0.36, cy, m0 + k * 0.36 + 0.17, cy + 0.17)
+        self.box(MET1, m0 - 0.06, y0, m0 + mspan + 0.06, y0 + BAR_H)
+
+    def tap(self, x0, x1, y0, kind):
+        """A tap strip 0.17 high with contacts, li and met1 (0.33 high), kind 'p' or 'n'."""
+        self.box(TAP, x0, y0, x1, y0 + 0.41)
+        grow = 0.125
+        self.box(PSDM if kind == "p" else NSDM, x0 - grow, y0 - grow, x1 + grow, y0 + 0.41 + grow)
+        cy = y0 + 0.12
+        n = int((x1 - x0 - 0.24 - 0.17) / 0.34 + 1e-6) + 1
+        span = (n - 1) * 0.34 + 0.17
+        c0 = snap((x0 + x1 - span) / 2)
+        for k in range(n):
+            self.box(LICON, c0 + k * 0.34, cy, c0 + k * 0.34 + 0.17, cy + 0.17)
+        self.box(LI, c0 - 0.08, cy, c0 + span + 0.08, cy + 0.17)
+        nm = int((span + 0.16 - 0.17) / 0.36 + 1e-6) + 1
+        mspan = (nm - 1) * 0.36 + 0.17
+        m0 = snap((x0 + x1 - mspan) / 2)
+        for k in range(nm):
+            self.box(MCON, m0 + k * 0.36, cy, m0 + k * 0.36 + 0.17, cy + 0.17)
+        self.box(MET1, x0, cy - 0.08, x1, cy + 0.25)
+        return (x0, x1, cy + 0.085)
+
+    def resistor(self, a0, b0, length, n_seg, vertical, sign=1, start_far=False):
+        """A res_high_po of width 0.35 as n_seg segments of length `length` side by side at a
+        pitch of 0.83, joined end to end in li. The segments run along b from b0 (y when
+        vertical, x when not) and step by sign * 0.83 across from a0. The chain starts at the
+        near end (b0) of the first segment, or at its far end with start_far. Returns the chain's
+        two end points (x, y) and the length of a segment with its heads."""
+        head = 2.08   # poly beyond the body: the 2.0 contact slot and 0.08
+
+        def put(spec, a_lo, b_lo, a_hi, b_hi):
+            if vertical:
+                self.box(spec, a_lo, b_lo, a_hi, b_hi)
+            else:
+                self.box(spec, b_lo, a_lo, b_hi, a_hi)
+
+        total = length + 2 * head
+        centres = [a0 + sign * 0.83 * k for k in range(n_seg)]
+        for a in centres:
+            put(POLY, a - 0.175, b0, a + 0.175, b0 + total)
+            put(POLYRES, a - 0.175, b0 + head, a + 0.175, b0 + head + length)
+            put(NPC, a - 0.27, b0 - 0.095, a + 0.27, b0 + total + 0.095)
+            put(LICON, a - 0.095, b0 + 0.08, a + 0.095, b0 + 2.08)
+            put(LICON, a - 0.095, b0 + head + length, a + 0.095, b0 + total - 0.08)
+            put(LI, a - 0.175, b0, a + 0.175, b0 + 2.16)
+            put(LI, a - 0.175, b0 + total - 2.16, a + 0.175, b0 + total)
+        lo, hi = min(centres), max(centres)
+        put(PSDM, lo - 0.285, b0 - 0.11, hi + 0.285, b0 + total + 0.11)
+        put(RPM, lo - 0.635, b0 - 0.2, hi + 0.635, b0 + total + 0.2)
+        near, far = b0 + 1.08, b0 + total - 1.08
+        at = far if start_far else near
+        first = (centres[0], at)
+        for k in range(n_seg - 1):
+            # leave segment k at its other end and cross to segment k + 1 there
+            at = near if at == far else far
+            a, b = centres[k], centres[k + 1]
+            put(LI, min(a, b) - 0.175, at - 1.08, max(a, b) + 0.175, at + 1.08)
+        at = near if at == far else far
+        last = (centres[-1], at)
+        if not vertical:
+            first, last = (first[1], first[0]), (last[1], last[0])
+        return first, last, total
+
+    def mim(self, x0, y0, s):
+        """cap_mim_m3_1 of s x s: capm with met3 0.14 around it, via3 cuts 0.2 inside it and met4."""
+        self.box(CAPM, x0, y0, x0 + s, y0 + s)
+        self.box(MET3, x0 - 0.14, y0 - 0.14, x0 + s + 0.14, y0 + s + 0.14)
+        self.cuts(VIA3, 0.2, 0.2, x0 + 0.2, y0 + 0.2, x0 + s - 0.2, y0 + s - 0.2)
+        self.box(MET4, x0, y0, x0 + s, y0 + s)
+
+
+# --- the cell -------------------------------------------------------------------------------
+
+HALF = 24.0            # half the cell's width
+VSS_RAIL = 22.6        # met3 rails at both edges, 1.34 clear of every plate
+VDD_RAIL = 23.6
+RAIL_W = 0.6
+PLATE_X = 0.9          # plates start this far from the axis: 1.34 of met3 clearance across it
+PLATE_GAP = 1.34       # capm to unrelated met3 (capm.11)
+BUS_OUT = 3.2          # the tank's met4 buses span 0.9 to 3.2 um from the axis, over the plates'
+BUS_MID = 2.05         # inner edges and the fixed plates' cross vias
+
+PAIR_UNITS = 16        # A A B B finger groups in a pair row: 64 fingers
+PMOS_ROWS = 4          # 4 x 64 fingers of 4.26 um: 545.3 um for each side of the pair
+PMOS_WF = 4.26
+NMOS_ROWS = 2          # 2 x 64 fingers of 4.25 um: 272 um for each side
+NMOS_WF = 4.25
+TAIL_NF = 43           # 2 x 43 fingers of 8.44 um, l = 0.5: 725.8 um
+TAIL_WF = 8.44
+
+# coarse bits: plate side (um), switch fingers (odd, so that sa and sb swap under the mirror) and
+# finger width, bias resistor as segments of a length, and the stack's direction
+COARSE = [
+    # plate, nf, wf, resistor segments, segment length, vertical
+    (3.41, 3, 1.765, 5, 8.0, False),    # 1x:  5.3 um switch, 40 um resistor
+    (4.89, 5, 2.12, 5, 8.0, False),     # 2x: 10.6 um
+    (6.98, 9, 2.355, 5, 8.0, False),    # 4x: 21.2 um
+    (9.93, 17, 2.495, 5, 8.0, False),   # 8x: 42.4 um
+    (14.11, 33, 2.57, 3, 6.665, True),  # 16x: 84.8 um switch, 20 um resistor
+    (20.01, 65, 2.61, 1, 10.0, True),   # 32x: 169.6 um switch, 10 um resistor
+]
+FIXED = 5.5
+
+
+def rails(d, y0, y1):
+    for s in (-1, 1):
+        d.box(MET3, s * VSS_RAIL - RAIL_W / 2, y0, s * VSS_RAIL + RAIL_W / 2, y1)
+        d.box(MET3, s * VDD_RAIL - RAIL_W / 2, y0, s * VDD_RAIL + RAIL_W / 2, y1)
+
+
+def to_rail(d, x_from, y, rail_x, layer_from=MET1):
+    """A met1 (or met2) line at y from x_from to a rail, climbing by via1 and via2 there."""
+    if layer_from == MET1:
+        d.box(MET1, x_from, y - 0.165, rail_x, y + 0.165)
+        d.via1(rail_x, y)
+    else:
+        d.box(MET2, x_from, y - 0.16, rail_x, y + 0.16)
+    d.via2(rail_x, y)
+
+
+def floor_tap(d, y):
+    """p tap across the cell at y, on vss at both rails."""
+    x = VSS_RAIL - 0.6
+    m = d.tap(-x, x, y, "p")
+    yc = m[2]
+    for s in (-1, 1):
+        d.box(MET1, s * x, yc - 0.165, s * VSS_RAIL, yc + 0.165)
+        d.via1(s * VSS_RAIL, yc)
+        d.via2(s * VSS_RAIL, yc)
+    return y + 0.41
+
+
+def fixed_band(d, y0):
+    """The two fixed plates, cross-connected: cfixa (top outp, bottom outn) on the left and
+    cfixb (top outn, bottom outp) on the right, each the other turned by 180 degrees."""
+    yf = y0 + 2.0
+    s = FIXED
+    for sign in (-1, 1):
+        # capm of cfixa at the left (sign -1), of cfixb at the right
+        xa = -PLATE_X - s if sign < 0 else PLATE_X
+        d.mim(xa, yf, s)
+    # cfixa's bottom plate: a tongue under cfixb, 1.4 clear of its capm, to a via3 into outn
+    ty = yf - 1.4 - 0.6
+    d.box(MET3, -PLATE_X - s - 0.14, ty, 3.6, ty + 0.6)
+    d.box(MET3, -PLATE_X - s - 0.14, ty, -2.2, yf)
+    d.via3(2.6, ty + 0.3, nx=3)
+    # cfixb's bottom plate: the same tongue turned, over cfixa, to a via3 into outp
+    ty2 = yf + s + 1.4
+    d.box(MET3, -3.6, ty2, PLATE_X + s + 0.14, ty2 + 0.6)
+    d.box(MET3, 2.2, yf + s, PLATE_X + s + 0.14, ty2 + 0.6)
+    d.via3(-2.6, ty2 + 0.3, nx=3)
+    return ty2 + 0.6, yf + s     # top of its met3, top of its capm
+
+
+def coarse_band(d, bit, y0, last_capm_top):
+    """One coarse bit: floor tap, switch row, bias resistors, inverter, plates.
+
+    Returns the top of the band's devices and the top of its capm."""
+    s, nf, wf, nseg, seg, vertical = COARSE[bit]
+    # the band's floor: the p tap, then the switch row 1.25 above it, unless the plates below
+    # need the row higher (the rims of this band stay 1.34 clear of the capm below)
+    yb = y0 + 1.25
+    yb = max(yb, last_capm_top + PLATE_GAP + 0.465 - wf / 2 + 0.02)
+    yb = snap(yb)
+    floor_tap(d, yb - 1.25)
+    cols = ["sa" if i % 2 == 0 else "sb" for i in range(nf + 1)]
+    y_sa = snap(wf / 2 + 0.3)
+    y_sb = snap(wf / 2 - 0.3)
+    r = d.row(0.0, yb, nf, wf, 0.15, cols, ["tb"] * nf, [("sb", y_sb), ("sa", y_sa)], NSDM)
+    ysa, ysb = yb + y_sa, yb + y_sb
+    # c_k: the bottom bar's met1 runs to the left edge, where the port is
+    bx0, bx1, by0 = r["bars"]["b"]
+    d.box(MET1, -HALF + 0.2, by0, bx0 + 0.6, by0 + BAR_H)
+    d.label(MET1, f"c{bit}", -HALF + 0.5, by0 + BAR_H / 2)
+
+    # bias resistors, sa side on the left and sb side on the right, mirror images
+    ends = {}
+    total = seg + 2 * 2.08
+    for sign in (-1, 1):
+        edge = r["x0"] if sign < 0 else r["x1"]
+        if vertical:
+            x_first = edge + sign * 1.0
+            first, last, _ = d.resistor(x_first, yb - 0.2, seg, nseg, True, sign=sign)
+        else:
+            yr = yb + 0.2
+            inner = edge + sign * 0.6
+            b0 = inner - total if sign < 0 else inner
+            first, last, _ = d.resistor(yr, b0, seg, nseg, False, start_far=(sign < 0))
+        ends[sign] = (first, last)
+    # the switch end of each resistor joins its strap
+    y_cb = None
+    for sign, net_y in ((-1, ysa), (1, ysb)):
+        (fx, fy), (lx, ly) = ends[sign]
+        d.box(MCON, fx - 0.085, fy - 0.085, fx + 0.085, fy + 0.085)
+        d.via1(fx, fy)
+        d.box(MET2, fx - 0.16, min(fy, net_y) - 0.16, fx + 0.16, max(fy, net_y) + 0.16)
+        strap_end = r["straps"]["sa" if sign < 0 else "sb"]
+        if sign < 0:
+            d.box(MET2, fx - 0.16, net_y - STRAP_H / 2, strap_end[0] + 0.2, net_y + STRAP_H / 2)
+        else:
+            d.box(MET2, strap_end[1] - 0.2, net_y - STRAP_H / 2, fx + 0.16, net_y + STRAP_H / 2)
+        # the far end climbs to the cb line
+        d.box(MCON, lx - 0.085, ly - 0.085, lx + 0.085, ly + 0.085)
+        d.via1(lx, ly)
+    top_r = max(ends[-1][1][1], ends[1][1][1])
+    if vertical:
+        y_cb = snap(top_r + 0.6)
+        res_top = yb - 0.2 + total + 0.2
+    else:
+        y_cb = snap(top_r + 0.6)
+        res_top = y_cb
+    for sign in (-1, 1):
+        lx, ly = ends[sign][1]
+        d.box(MET2, lx - 0.16, ly, lx + 0.16, y_cb + 0.16)
+    lxl, lxr = ends[-1][1][0], ends[1][1][0]
+    d.box(MET2, lxl - 0.16, y_cb - 0.16, lxr + 0.16, y_cb + 0.16)
+
+    # the inverter above the switch: its gate is the switch's top bar carried up in poly
+    tx0, tx1, ty0 = r["bars"]["t"]
+    gx = snap(-0.075 - 0.24) if nf > 1 else snap(tx0)   # one of the bar's gates near the axis
+    gx = snap(r["cols"][nf // 2] - 0.165 - 0.15) if nf > 1 else gx
+    yn = snap(max(ty0 + BAR_H + 0.2, (res_top if not vertical else y_cb - 0.6) + 0.5))
+    if not vertical:
+        yn = snap(max(yn, y_cb + 0.5))
+    inv = inverter(d, gx, ty0 + BAR_H, yn)
+    # output to the cb line
+    d.box(MET2, inv["out_x"] - 0.16, min(inv["out_y0"], y_cb) - 0.16, inv["out_x"] + 0.16,
+          max(inv["out_y1"], y_cb) + 0.16)
+    # supplies: vss to the left rail, vdd to the right rail
+    to_rail(d, inv["vss"][0], inv["vss"][1], VSS_RAIL)
+    to_rail(d, inv["vdd"][0], inv["vdd"][1], VDD_RAIL)
+
+    # plates: capm above the strap's via2, the met3 reaching down over both straps
+    cy0 = snap(ysa + 0.1 + 0.15)
+    rim0 = snap(ysb - 0.1 - 0.065)
+    for sign, net_y, strap in ((-1, ysa, "sa"), (1, ysb, "sb")):
+        xa = -PLATE_X - s if sign < 0 else PLATE_X
+        d.mim(xa, cy0, s)
+        mx0, mx1 = xa - 0.14, xa + s + 0.14
+        d.box(MET3, mx0, rim0, mx1, cy0)
+        # via2 where the rim lies over this side's strap or its run to the resistor
+        st = r["straps"][strap]
+        fx = ends[sign][0][0]
+        lo = min(st[0], fx) + 0.2
+        hi = max(st[1], fx) - 0.2
+        lo, hi = max(lo, mx0 + 0.2), min(hi, mx1 - 0.2)
+        if hi - lo < 0.2:
+            raise ValueError(f"bit {bit}: no room for the bottom plate's via2")
+        n = int((hi - lo - 0.2) / 0.4 + 1e-6) + 1
+        for k in range(n):
+            xc = lo + 0.1 + k * 0.4
+            d.box(VIA2, xc - 0.1, net_y - 0.1, xc + 0.1, net_y + 0.1)
+        d.box(MET2, lo - 0.085, net_y - STRAP_H / 2, hi + 0.085, net_y + STRAP_H / 2)
+    top = max(inv["top"], res_top)
+    return top, cy0 + s
+
+
+def inverter(d, gx, y_bar_top, yn):
+    """Minimum inverter (n 0.42, p 0.84) on a vertical gate at gx that rises from a gate bar.
+
+    Sources and the n-tap lie on the right, the output column on the left. Returns the points
+    to wire: the output column, the supplies and the inverter's top."""
+    l = 0.15
+    yp = yn + 0.42 + 0.94
+    d.box(POLY, gx, y_bar_top - 0.05, gx + l, yp + 0.84 + ENDCAP)
+    x0, x1 = gx - SD_END, gx + l + SD_END
+    d.box(DIFF, x0, yn, x1, yn + 0.42)
+    d.box(NSDM, x0 - 0.125, yn - 0.125, x1 + 0.125, yn + 0.42 + 0.125)
+    d.box(DIFF, x0, yp, x1, yp + 0.84)
+    d.box(PSDM, x0 - 0.125, yp - 0.125, x1 + 0.125, yp + 0.84 + 0.125)
+    # n tap to the right of the p device, in the same well
+    tx0 = x1 + 0.4
+    d.box(TAP, tx0, yp, tx0 + 0.75, yp + 0.84)
+    d.box(NSDM, tx0 - 0.125, yp - 0.125, tx0 + 0.75 + 0.125, yp + 0.84 + 0.125)
+    d.box(NWELL, x0 - 0.18, yp - 0.18, tx0 + 0.75 + 0.18, yp + 0.84 + 0.18)
+    for (y0, h) in ((yn, 0.42), (yp, 0.84)):
+        for xc in (x0 + 0.145, x1 - 0.145):
+            cy = y0 + h / 2
+            d.box(LICON, xc - 0.085, cy - 0.085, xc + 0.085, cy + 0.085)
+            d.box(LI, xc - 0.085, cy - 0.165, xc + 0.085, cy + 0.165)
+            d.box(MCON, xc - 0.085, cy - 0.085, xc + 0.085, cy + 0.085)
+            d.box(MET1, xc - 0.13, cy - 0.145, xc + 0.13, cy + 0.145)
+    tcx, tcy = tx0 + 0.375, yp + 0.42
+    d.box(LICON, tcx - 0.085, tcy - 0.085, tcx + 0.085, tcy + 0.085)
+    d.box(LI, tcx - 0.085, tcy - 0.165, tcx + 0.085, tcy + 0.165)
+    d.box(MCON, tcx - 0.085, tcy - 0.085, tcx + 0.085, tcy + 0.085)
+    # p source to the tap
+    d.box(MET1, x1 - 0.145 - 0.13, tcy - 0.145, tcx + 0.13, tcy + 0.145)
+    xo = x0 + 0.145
+    d.via1(xo, yn + 0.21)
+    d.via1(xo, tcy)
+    return {"out_x": xo, "out_y0": yn + 0.21, "out_y1": tcy,
+            "vss": (x1 - 0.145, yn + 0.21), "vdd": (tcx, tcy), "top": yp + 0.84 + 0.18}
+
+
+def pair_rows(d, y0, n_rows, wf, implant, source):
+    """Rows of the cross-coupled pair. In each row the fingers run S gA DA gA S gB DB gB ...:
+    A is the side whose drain is outp and gate outn, B the other. Mirrored across the axis, A
+    and B trade places, so each row is its own mirror image with the tank nets exchanged. Rows
+    alternate in flip so that neighbours share a gate bar.
+
+    Returns the bottom of the first row's lower bar and the top of the last row's upper bar."""
+    cols = []
+    for _ in range(PAIR_UNITS):
+        cols += [source, "outp", source, "outn"]
+    cols.append(source)
+    nf = 4 * PAIR_UNITS
+    line = {"outp": -(ROW_HALF + 1.5), "outn": ROW_HALF + 1.5}
+    bars_y = []
+    for r in range(n_rows):
+        flip = r % 2 == 1
+        yb = snap(y0 + r * (wf + 2 * BAR_GAP + BAR_H))
+        a_side, b_side = ("b", "t") if flip else ("t", "b")
+        sides = [a_side if i % 4 < 2 else b_side for i in range(nf)]
+        low, high = ("outn", "outp") if flip else ("outp", "outn")
+        straps = [(low, snap(0.2 * wf)), (source, snap(0.5 * wf)), (high, snap(0.8 * wf))]
+        row = d.row(0.0, yb, nf, wf, 0.15, cols, sides, straps, implant)
+        for net in ("outp", "outn"):
+            x0, x1, yc = row["straps"][net]
+            x = line[net]
+            d.box(MET2, min(x0, x) - 0.16, yc - STRAP_H / 2, max(x1, x) + 0.16, yc + STRAP_H / 2)
+        x0, x1, yc = row["straps"][source]
+        d.box(MET2, -ROW_HALF - 0.5 - 0.185, yc - STRAP_H / 2, ROW_HALF + 0.5 + 0.185, yc + STRAP_H / 2)
+        for s in (-1, 1):
+            d.via2(s * (ROW_HALF + 0.5), yc)
+        # gate bars: A gates are outn, B gates outp; each bar's met1 runs to its net's line
+        for side, (bx0, bx1, by) in row["bars"].items():
+            net = "outn" if side == a_side else "outp"
+            x = line[net]
+            d.box(MET1, min(bx0, x - 0.2), by, max(bx1, x + 0.2), by + BAR_H)
+            d.via1(x, by + BAR_H / 2)
+            bars_y.append(by)
+        # the straps climb to the met4 buses over the axis
+        for net, sx in (("outp", -1), ("outn", 1)):
+            yc = row["straps"][net][2]
+            d.via2(sx * BUS_MID, yc, nx=2)
+            d.via3(sx * BUS_MID, yc, nx=2)
+    lo, hi = min(bars_y), max(bars_y) + BAR_H
+    for net in ("outp", "outn"):
+        x = line[net]
+        d.box(MET2, x - 0.16, lo, x + 0.16, hi)
+    for s in (-1, 1):
+        d.box(MET3, s * (ROW_HALF + 0.5) - 0.2, lo, s * (ROW_HALF + 0.5) + 0.2, hi)
+    return lo, hi
+
+
+ROW_HALF = (2 * SD_END + 64 * 0.15 + 63 * SD_IN) / 2      # 15.505
+
+
+def tail_rows(d, y0):
+    """The tail, two rows of 43 fingers sharing the gate bar between them, a p tap under and
+    over them. Sources (vss) join vertical met2 lines at both ends that drop onto the taps; the
+    drains (tail) climb to met3 lines at both ends. Returns the top and the bar's geometry."""
+    nf, wf, l = TAIL_NF, TAIL_WF, 0.5
+    half = (2 * SD_END + nf * l + (nf - 1) * SD_IN) / 2
+    x_tail = half + 0.6
+    x_vss = half + 1.25
+    cols = ["vss" if i % 2 == 0 else "tail" for i in range(nf + 1)]
+    ytap0 = y0
+    d.tap(-x_vss, x_vss, ytap0, "p")
+    yb0 = snap(ytap0 + 0.41 + 0.4)
+    offsets = [0.15, 0.38, 0.62, 0.85]
+    nets = ["vss", "tail", "vss", "tail"]
+    rows = []
+    for r in range(2):
+        flip = r == 1
+        yb = snap(yb0 + r * (wf + 2 * BAR_GAP + BAR_H))
+        straps = [(n, snap(o * wf)) for n, o in zip(nets, offsets)]
+        row = d.row(0.0, yb, nf, wf, l, cols, ["b" if flip else "t"] * nf, straps, NSDM)
+        for n, o in zip(nets, offsets):
+            yc = snap(yb + o * wf)
+            x = x_tail if n == "tail" else x_vss
+            d.box(MET2, -x - 0.16, yc - STRAP_H / 2, x + 0.16, yc + STRAP_H / 2)
+            if n == "tail":
+                for s in (-1, 1):
+                    d.via2(s * x, yc)
+        rows.append(row)
+    ytap1 = snap(rows[1]["yt"] + 0.4)
+    d.tap(-x_vss, x_vss, ytap1, "p")
+    for s in (-1, 1):
+        d.box(MET2, s * x_vss - 0.16, ytap0 + 0.04, s * x_vss + 0.16, ytap1 + 0.37)
+        for yt in (ytap0, ytap1):
+            d.via1(s * x_vss, yt + 0.205)
+        d.box(MET3, s * x_tail - 0.2, rows[0]["yb"], s * x_tail + 0.2, ytap1 + 1.41)
+    # the taps reach the left vss rail
+    for yt in (ytap0, ytap1):
+        d.box(MET1, -VSS_RAIL, yt + 0.04, -x_vss, yt + 0.37)
+        d.via1(-VSS_RAIL, yt + 0.205)
+        d.via2(-VSS_RAIL, yt + 0.205)
+    bar = rows[0]["bars"]["t"]
+    return ytap1 + 0.41, bar, x_tail, x_vss
+
+
+def enable(d, bar, x_vss):
+    """Pass and clamp of the tail's gate and the inverter of en, right of the tail rows."""
+    bx0, bx1, by = bar
+    xc1, xc2 = 20.1, 21.35
+    yc = snap(by + BAR_H + 1.2)
+    clamp = d.row(xc1, yc, 1, 1.0, 0.15, ["tailg", "vss"], ["t"], [], NSDM, bar_ext=(0.3, 0.3))
+    yp = snap(clamp["bars"]["t"][2] + BAR_H + BAR_GAP)
+    pas = d.row(xc1, yp, 1, 2.0, 0.15, ["tailg", "nbias"], ["t"], [], NSDM, bar_ext=(0.3, 0.3))
+    ebx0, ebx1, eby = pas["bars"]["t"]
+    # the inverter of en rises from its own bar at the same height, right of the pass device
+    gx2 = snap(xc2 - 0.075)
+    d.gate_bar(gx2 - 0.3, gx2 + 0.45, eby)
+    d.box(MET1, ebx0, eby, gx2 + 0.45, eby + BAR_H)
+    inv = inverter(d, gx2, eby + BAR_H, snap(eby + BAR_H + 0.25))
+    # tailg: the left columns of clamp and pass, and the tail's bar
+    xt = clamp["cols"][0]
+    for row in (clamp, pas):
+        d.via1(xt, row["yb"] + (row["yt"] - row["yb"]) / 2)
+    d.box(MET2, xt - 0.16, by + BAR_H / 2 - 0.2, xt + 0.16, pas["yb"] + 1.0 + 0.2)
+    d.box(MET1, bx1 - 0.6, by, xt + 0.2, by + BAR_H)
+    d.via1(xt, by + BAR_H / 2)
+    # enb: the inverter's output down to the clamp's bar
+    cbx0, cbx1, cby = clamp["bars"]["t"]
+    xo = inv["out_x"]
+    d.box(MET1, cbx0, cby, xo + 0.2, cby + BAR_H)
+    d.via1(xo, cby + BAR_H / 2)
+    d.box(MET2, xo - 0.16, cby + BAR_H / 2 - 0.2, xo + 0.16, inv["out_y1"] + 0.16)
+    # vss of the clamp and the inverter, vdd of the inverter
+    to_rail(d, clamp["cols"][1], yc + 0.5, VSS_RAIL)
+    to_rail(d, inv["vss"][0], inv["vss"][1], VSS_RAIL)
+    to_rail(d, inv["vdd"][0], inv["vdd"][1], VDD_RAIL)
+    # nbias and en leave at the right edge
+    yn = yp + 1.0
+    d.box(MET1, pas["cols"][1] - 0.13, yn - 0.165, HALF - 0.1, yn + 0.165)
+    d.label(MET1, "nbias", HALF - 0.4, yn)
+    d.box(MET1, gx2 + 0.45, eby, HALF - 0.1, eby + BAR_H)
+    d.label(MET1, "en", HALF - 0.4, eby + BAR_H / 2)
+    return inv["top"]
+
+
+def draw():
+    d = Drawing("dco_core")
+    y = 0.3
+    fixed_top, capm_top = fixed_band(d, y)
+    band_floor = fixed_top + 0.5
+    for bit in range(6):
+        top, capm_top = coarse_band(d, bit, band_floor, capm_top)
+        band_floor = snap(top + 0.6)
+    # tail region: its met3 stays 1.34 clear of the last plate
+    y_t = snap(max(band_floor, capm_top + PLATE_GAP + 0.2))
+    tail_top, bar, x_tail, x_vss = tail_rows(d, y_t)
+    enable(d, bar, x_vss)
+    # NMOS pair: sources are the tail; the tail lines jog in met3 to the pair's source lines
+    yn0 = snap(tail_top + 0.6 + BAR_GAP + BAR_H)
+    lo, hi = pair_rows(d, yn0, NMOS_ROWS, NMOS_WF, NSDM, "tail")
+    for s in (-1, 1):
+        d.box(MET3, s * x_tail + 0.2 * s, tail_top + 0.4, s * (ROW_HALF + 0.5) - 0.2 * s, tail_top + 1.0)
+        d.box(MET3, s * (ROW_HALF + 0.5) - 0.2, tail_top + 0.4, s * (ROW_HALF + 0.5) + 0.2, lo + 0.4)
+    # p tap between the NMOS pair and the n-well
+    ytap = snap(hi + 0.4)
+    floor_tap(d, ytap)
+    # PMOS pair in the n-well, the n tap over it
+    yp0 = snap(ytap + 0.41 + 0.6 + 0.41 + 0.4 + BAR_GAP + BAR_H)
+    plo, phi = pair_rows(d, yp0, PMOS_ROWS, PMOS_WF, PSDM, "vdd")
+    # n taps under and over the rows, every p diffusion within 15 um of one (LU.3)
+    ytb = snap(plo - 0.4 - 0.41)
+    mb = d.tap(-ROW_HALF, ROW_HALF, ytb, "n")
+    yt = snap(phi + 0.4)
+    m = d.tap(-ROW_HALF, ROW_HALF, yt, "n")
+    d.box(NWELL, -ROW_HALF - 0.5, ytb - 0.4, ROW_HALF + 0.5, yt + 0.41 + 0.4)
+    for s in (-1, 1):
+        d.via1(s * (ROW_HALF + 0.5), mb[2])
+        d.via2(s * (ROW_HALF + 0.5), mb[2])
+        d.box(MET1, s * ROW_HALF, mb[2] - 0.165, s * (ROW_HALF + 0.7), mb[2] + 0.165)
+        d.box(MET1, s * ROW_HALF, m[2] - 0.165, s * VDD_RAIL, m[2] + 0.165)
+        d.via1(s * (ROW_HALF + 0.5), m[2])
+        d.via2(s * (ROW_HALF + 0.5), m[2])
+        d.box(MET3, s * (ROW_HALF + 0.5) - 0.2, mb[2] - 0.25, s * (ROW_HALF + 0.5) + 0.2, m[2] + 0.25)
+        d.via1(s * VDD_RAIL, m[2])
+        d.via2(s * VDD_RAIL, m[2])
+    top = yt + 0.41 + 0.6
+    rails(d, 0.0, top)
+    # the met4 buses of the tank: outp left of the axis, outn right, over the plates' inner edges
+    d.box(MET4, -BUS_OUT, 0.0, -PLATE_X, top)
+    d.box(MET4, PLATE_X, 0.0, BUS_OUT, top)
+    d.label(MET4, "outp", -BUS_MID, top - 0.5)
+    d.label(MET4, "outn", BUS_MID, top - 0.5)
+    d.label(MET3, "vss", -VSS_RAIL, 1.0)
+    d.label(MET3, "vdd", -VDD_RAIL, 1.0)
+    return d
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds")
+    ap.add_argument("--png")
+    args = ap.parse_args()
+    d = draw()
+    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+    d.layout.write(args.gds)
+    box = d.cell.bbox()
+    print(f"dco_core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
