@@ -344,8 +344,11 @@ def floor_tap(d, y):
 
 def fixed_band(d, y0):
     """The two fixed plates, cross-connected: cfixa (top outp, bottom outn) on the left and
-    cfixb (top outn, bottom outp) on the right, each the other turned by 180 degrees."""
-    yf = y0 + 2.0
+    cfixb (top outn, bottom outp) on the right, each the other turned by 180 degrees. A p tap
+    lies under cfixa's tongue as coarse bit 0's floor tap lies over cfixb's, so the two tongues
+    see alike neighbours."""
+    floor_tap(d, y0)
+    yf = y0 + 0.41 + 0.5 + 2.0
     s = FIXED
     for sign in (-1, 1):
         # capm of cfixa at the left (sign -1), of cfixb at the right
@@ -505,11 +508,13 @@ def inverter(d, gx, y_bar_top, yn):
             "vss": (x1 - 0.145, yn + 0.21), "vdd": (tcx, tcy), "top": yp + 0.84 + 0.18}
 
 
-def pair_rows(d, y0, n_rows, wf, implant, source):
+def pair_rows(d, y0, n_rows, wf, implant, source, first_flip=False):
     """Rows of the cross-coupled pair. In each row the fingers run S gA DA gA S gB DB gB ...:
     A is the side whose drain is outp and gate outn, B the other. Mirrored across the axis, A
     and B trade places, so each row is its own mirror image with the tank nets exchanged. Rows
-    alternate in flip so that neighbours share a gate bar.
+    alternate in flip so that neighbours share a gate bar. An even number of rows leaves one net
+    with both outer bars, next to the taps: the PMOS rows give them to outp (beside vdd) and the
+    NMOS rows, which start flipped, to outn (beside vss), so each tank net gets one such pair.
 
     Returns the bottom of the first row's lower bar and the top of the last row's upper bar."""
     cols = []
@@ -520,7 +525,7 @@ def pair_rows(d, y0, n_rows, wf, implant, source):
     line = {"outp": -(ROW_HALF + 1.5), "outn": ROW_HALF + 1.5}
     bars_y = []
     for r in range(n_rows):
-        flip = r % 2 == 1
+        flip = (r % 2 == 1) != first_flip
         yb = snap(y0 + r * (wf + 2 * BAR_GAP + BAR_H))
         a_side, b_side = ("b", "t") if flip else ("t", "b")
         sides = [a_side if i % 4 < 2 else b_side for i in range(nf)]
@@ -657,7 +662,7 @@ def draw():
     enable(d, bar, x_vss)
     # NMOS pair: sources are the tail; the tail lines jog in met3 to the pair's source lines
     yn0 = snap(tail_top + 0.6 + BAR_GAP + BAR_H)
-    lo, hi = pair_rows(d, yn0, NMOS_ROWS, NMOS_WF, NSDM, "tail")
+    lo, hi = pair_rows(d, yn0, NMOS_ROWS, NMOS_WF, NSDM, "tail", first_flip=True)
     for s in (-1, 1):
         d.box(MET3, s * x_tail + 0.2 * s, tail_top + 0.4, s * (ROW_HALF + 0.5) - 0.2 * s, tail_top + 1.0)
         d.box(MET3, s * (ROW_HALF + 0.5) - 0.2, tail_top + 0.4, s * (ROW_HALF + 0.5) + 0.2, lo + 0.4)
