@@ -5,8 +5,10 @@
 
 Every device is drawn here from the kit's layers (SKY130 GDS numbers); the schematic is
 cells/dco_core.spice and the sizes follow it. The cell's vertical axis is x = 0: outp lives on the
-left half and outn on the right, and each drawn piece of the tank has its mirror image, with the
-two tank nets exchanged, across that axis.
+left half and outn on the right. The pair rows, the plates, the switches and the bias resistors
+are each their own mirror image across that axis with the two tank nets exchanged; the fixed
+plates are each other's image turned by 180 degrees. The inverters, the enable devices and the
+supply lines are not mirrored, as they carry no tank signal.
 
 Floor plan, top to bottom:
   PMOS pair       4 rows of 64 fingers (4.26 um), in the n-well under the n-tap strip
@@ -16,13 +18,17 @@ Floor plan, top to bottom:
                   bias resistors beside it, the inverter above it, and the two plates above all,
                   their bottom plates dropping onto the switch's straps
   fixed MIM       the two cross-connected plates
-met4 is two sheets, outp on the left half and outn on the right: every top plate is a piece of its
-sheet, and the pair's drains and gates climb to them at the ends of the rows. met3 holds the
-bottom plates, the supply rails at both edges and the pair's source lines.
+The tank nets run on two met4 buses beside the axis, outp at -3.2 to -0.9 um and outn mirrored:
+every top plate touches its bus with its inner edge, and the pair rows' drain straps climb to the
+buses by via2 and via3 under them. met3 holds the bottom plates, the supply rails at both edges
+and the pair's source lines; met2 the rows' straps; met1 and li the contacts and gate bars. The
+bus is kept narrow because the tank's wiring capacitance sets the top of the range.
+
+Run by `make layout`; the GDS stays in build/. The PNG in doc/img is written by this script with
+--png.
 """
 import argparse
-import math
-import sys
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -129,10 +135,6 @@ class Drawing:
         self.box(MET4, x - w / 2 - 0.065, y - h / 2 - 0.065, x + w / 2 + 0.065, y + h / 2 + 0.065)
         self.cuts(VIA3, 0.2, 0.2, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
-    def mcon_li(self, x0, y0, x1, y1):
-        """li and met1 over a box with mcon cuts, for a strip of li that already exists."""
-        self.cuts(MCON, 0.17, 0.19, x0, y0, x1, y1)
-
     # --- devices --------------------------------------------------------------------------
     def row(self, cx, yb, nf, wf, l, cols, sides, straps, implant, bar_ext=(0.0, 0.0)):
         """A row of nf vertical gates of width wf and length l on one diffusion, centred at cx.
@@ -183,7 +185,8 @@ class Drawing:
             bx1 = max(on) + l + bar_ext[1]
             self.gate_bar(bx0, bx1, y0)
             bars[side] = (bx0, bx1, y0)
-        out = {"x0": x0, "x1": x1, "yb": yb, "yt": yb + wf, "cols": centres, "bars": bars, "straps": {}}
+        out = {"x0": x0, "x1": x1, "yb": yb, "yt": yb + wf, "cols": centres, "gates": gates,
+               "bars": bars, "straps": {}}
         for net, dy in straps:
             yc = snap(yb + dy)
             assert col_m1[0] + 0.16 <= yc <= col_m1[1] - 0.16, (net, dy, col_m1)
@@ -403,7 +406,6 @@ def coarse_band(d, bit, y0, last_capm_top):
             first, last, _ = d.resistor(yr, b0, seg, nseg, False, start_far=(sign < 0))
         ends[sign] = (first, last)
     # the switch end of each resistor joins its strap
-    y_cb = None
     for sign, net_y in ((-1, ysa), (1, ysb)):
         (fx, fy), (lx, ly) = ends[sign]
         d.box(MCON, fx - 0.085, fy - 0.085, fx + 0.085, fy + 0.085)
@@ -417,31 +419,25 @@ def coarse_band(d, bit, y0, last_capm_top):
         # the far end climbs to the cb line
         d.box(MCON, lx - 0.085, ly - 0.085, lx + 0.085, ly + 0.085)
         d.via1(lx, ly)
-    top_r = max(ends[-1][1][1], ends[1][1][1])
-    if vertical:
-        y_cb = snap(top_r + 0.6)
-        res_top = yb - 0.2 + total + 0.2
-    else:
-        y_cb = snap(top_r + 0.6)
-        res_top = y_cb
+    # the cb line runs over the far ends
+    y_cb = snap(max(ends[-1][1][1], ends[1][1][1]) + 0.6)
+    res_top = yb - 0.2 + total + 0.2 if vertical else y_cb
     for sign in (-1, 1):
         lx, ly = ends[sign][1]
         d.box(MET2, lx - 0.16, ly, lx + 0.16, y_cb + 0.16)
     lxl, lxr = ends[-1][1][0], ends[1][1][0]
     d.box(MET2, lxl - 0.16, y_cb - 0.16, lxr + 0.16, y_cb + 0.16)
 
-    # the inverter above the switch: its gate is the switch's top bar carried up in poly
-    tx0, tx1, ty0 = r["bars"]["t"]
-    gx = snap(-0.075 - 0.24) if nf > 1 else snap(tx0)   # one of the bar's gates near the axis
-    gx = snap(r["cols"][nf // 2] - 0.165 - 0.15) if nf > 1 else gx
-    yn = snap(max(ty0 + BAR_H + 0.2, (res_top if not vertical else y_cb - 0.6) + 0.5))
-    if not vertical:
-        yn = snap(max(yn, y_cb + 0.5))
+    # the inverter on the axis, over the cb line beside flat resistors or level with the far
+    # ends of upright ones; its gate is the switch's top bar carried up in poly
+    ty0 = r["bars"]["t"][2]
+    gx = r["gates"][nf // 2]
+    yn = snap(max(ty0 + BAR_H + 0.2, y_cb - 0.1 if vertical else y_cb + 0.5))
     inv = inverter(d, gx, ty0 + BAR_H, yn)
     # output to the cb line
     d.box(MET2, inv["out_x"] - 0.16, min(inv["out_y0"], y_cb) - 0.16, inv["out_x"] + 0.16,
           max(inv["out_y1"], y_cb) + 0.16)
-    # supplies: vss to the left rail, vdd to the right rail
+    # supplies: both to the right-hand rails
     to_rail(d, inv["vss"][0], inv["vss"][1], VSS_RAIL)
     to_rail(d, inv["vdd"][0], inv["vdd"][1], VDD_RAIL)
 
@@ -710,6 +706,16 @@ def main():
     d.layout.write(args.gds)
     box = d.cell.bbox()
     print(f"dco_core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    if args.png:
+        # the committed picture of the cell, in the kit's own layer colours
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.load_layout(args.gds, True)
+        props = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+        view.load_layer_props(str(props))
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(args.png, 330, 1000)
 
 
 if __name__ == "__main__":
