@@ -10,9 +10,12 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn DCO core, from its klayout.db script (the GDS stays in build/, never committed)
+# the drawn DCO core from its klayout.db script, Magic's extraction of it, and that netlist with
+# its parallel fingers merged, which the benches simulate (all in build/, never committed)
 layout:
 	$(PYTHON) layout/dco_core.py build/layout/dco_core.gds
+	signoff extract layout/magic_extract.toml dco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/dco_core.spice build/layout/dco_core.merged.spice
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (all failures pending) exits 0
 signoff: layout

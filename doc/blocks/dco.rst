@@ -10,8 +10,11 @@ with the 8-bit integral bank and the 8-unit proportional bank, and ``dco_bias``.
 1 adds capacitance and lowers the frequency. Every code input drives only CMOS gates inside the
 cells.
 
-Every figure on this page comes from schematic simulations in ngspice with the kit's models,
-except the rows marked as model figures.
+The figures on this page come from schematic simulations in ngspice with the kit's models,
+except the rows marked as model figures, and they were made before the core was drawn, with
+7.6 µm fixed plates. Since then ``dco_core`` is drawn (``layout/dco_core.py``,
+``doc/blocks/dco_core_layout.rst``), and the ``dco``, ``blocks`` and ``loop`` benches simulate
+its extraction. The figures of the drawn core are in that note and in the README.
 
 Ports
 -----
@@ -49,7 +52,9 @@ The coarse bank has one pair of sky130_fd_pr__cap_mim_m3_1 plates per bit, scale
 nfet switch joins the two plates of a bit. Its drain and source are biased through res_high_po
 resistors from a local inverter of the bit, so an off switch sits with both nodes at vdd and its
 gate at ground (junctions reverse-biased) and an on switch with both nodes at ground. Two
-anti-parallel 7.6 µm plates across the tank (240 fF differential) set the top band.
+anti-parallel 5.5 µm plates across the tank (about 125 fF differential) set the top band. They
+were 7.6 µm (240 fF) until the core was drawn, and the extraction's own wiring took the
+difference (``doc/failures/dco_core_extracted_range.md``).
 
 Each integral bit is one inversion-mode nfet_01v8 varactor per side, 0.42 µm wide times 2^k, with
 its gate on a common node behind a 10.2 µm series MIM (214 fF). The gate node is biased to vdd
@@ -67,8 +72,9 @@ the step falls by about 10 % from the first unit to the eighth.
 The coil is a pi model: 1.13 Ω, 1.5 nH and 1.13 Ω in series between the tank nodes, and at each
 end 150 fF to a 287 Ω substrate resistor. Its differential Q is 9.7 at 2.89 GHz, 10.0 at
 3.2 GHz and 10.2 at 3.5 GHz. Plain R, L and C appear only in the coil model and in the wire
-estimates (``cw_*``: 20 fF on each tank node, 10 fF on each coarse line, 5 fF on each fine and
-proportional line and on en and nbias).
+estimates (``cw_*``: 15 fF on each tank node for the wiring outside the drawn core, 10 fF on
+each coarse line, 5 fF on each fine and proportional line and on en and nbias; the tank estimate
+was 20 fF while the core was a schematic).
 
 Devices
 -------
@@ -92,8 +98,8 @@ Devices
      - W 32, L 0.5; res_high_po 1.41 x 18
      - 0.2 mA at tt
    * - fixed MIM (xcfixa, xcfixb)
-     - 7.6 x 7.6, across the tank (``wfix``)
-     - places code 0 at 3.50 GHz
+     - 5.5 x 5.5, across the tank (``wfix``)
+     - keeps code 0 above 3.28 GHz with the extracted wiring (7.6 x 7.6 on the schematic alone)
    * - coarse plates, bit 0 to 5
      - 3.41, 4.89, 6.98, 9.93, 14.11, 20.01 square
      - binary area, ±14 % of the tank capacitance

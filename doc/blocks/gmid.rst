@@ -256,7 +256,9 @@ out of the fixed MIM that places code 0 at 3.50 GHz. The schematic DCO at the pi
 240 fF of fixed MIM (two 7.6 µm plates) where the map left 307 fF, so 67 fF went to
 capacitance that the map does not count. At the least-current point that excess is larger than
 the whole room, and the top band could not reach 3.50 GHz at tt. The middle of the window
-keeps the same 1 MHz phase noise and swing for 2.3 % more tail current (0.10 mA).
+keeps the same 1 MHz phase noise and swing for 2.3 % more tail current (0.10 mA). The drawn
+core's own wiring then took about 110 fF more of that room, and the fixed MIM became two 5.5 µm
+plates (``doc/failures/dco_core_extracted_range.md``).
 
 With the picked widths and tail current, k_osc is 5.10 at ss_hot and 4.89 at ff_cold, and the
 tail headroom is 0.22 V and 0.28 V. The start-up floor of 2.5 was therefore never raised. At
