@@ -303,16 +303,17 @@ NMOS_WF = 4.25
 TAIL_NF = 43           # 2 x 43 fingers of 8.44 um, l = 0.5: 725.8 um
 TAIL_WF = 8.44
 
-# coarse bits: plate side (um), switch fingers (odd, so that sa and sb swap under the mirror) and
-# finger width, bias resistor as segments of a length, and the stack's direction
+# coarse bits: plate side (um, as in the schematic: bits 1 to 5 are trimmed below binary area so
+# that the drawn bank's weights are binary), switch fingers (odd, so that sa and sb swap under the
+# mirror) and finger width, bias resistor as segments of a length, and the stack's direction
 COARSE = [
     # plate, nf, wf, resistor segments, segment length, vertical
     (3.41, 3, 1.765, 5, 8.0, False),    # 1x:  5.3 um switch, 40 um resistor
-    (4.89, 5, 2.12, 5, 8.0, False),     # 2x: 10.6 um
-    (6.98, 9, 2.355, 5, 8.0, False),    # 4x: 21.2 um
-    (9.93, 17, 2.495, 5, 8.0, False),   # 8x: 42.4 um
-    (14.11, 33, 2.57, 3, 6.665, True),  # 16x: 84.8 um switch, 20 um resistor
-    (20.01, 65, 2.61, 1, 10.0, True),   # 32x: 169.6 um switch, 10 um resistor
+    (4.85, 5, 2.12, 5, 8.0, False),     # 2x: 10.6 um
+    (6.91, 9, 2.355, 5, 8.0, False),    # 4x: 21.2 um
+    (9.77, 17, 2.495, 5, 8.0, False),   # 8x: 42.4 um
+    (13.76, 33, 2.57, 3, 6.665, True),  # 16x: 84.8 um switch, 20 um resistor
+    (19.42, 65, 2.61, 1, 10.0, True),   # 32x: 169.6 um switch, 10 um resistor
 ]
 FIXED = 5.5
 

@@ -48,7 +48,10 @@ unchanged from the 1.0 nH design (0.2 mA at tt), and the tail current is set by 
 ratio alone.
 
 The coarse bank has one pair of sky130_fd_pr__cap_mim_m3_1 plates per bit, scaled by area so that
-(side + 0.15 µm)² doubles from bit to bit, which is exactly binary at the nominal edge term. An
+(side + 0.15 µm)² doubles from bit to bit, which is exactly binary at the nominal edge term.
+Since the core is drawn, bits 1 to 5 are 1.5 to 6.2 % smaller than that, because the drawn
+bank's own wiring makes the large bits heavier than binary
+(``doc/failures/dco_core_band_overlap.md``). An
 nfet switch joins the two plates of a bit. Its drain and source are biased through res_high_po
 resistors from a local inverter of the bit, so an off switch sits with both nodes at vdd and its
 gate at ground (junctions reverse-biased) and an on switch with both nodes at ground. Two
@@ -101,7 +104,8 @@ Devices
      - 5.5 x 5.5, across the tank (``wfix``)
      - keeps code 0 above 3.28 GHz with the extracted wiring (7.6 x 7.6 on the schematic alone)
    * - coarse plates, bit 0 to 5
-     - 3.41, 4.89, 6.98, 9.93, 14.11, 20.01 square
+     - 3.41, 4.85, 6.91, 9.77, 13.76, 19.42 square (3.41, 4.89, 6.98, 9.93, 14.11, 20.01 on the
+       schematic alone)
      - binary area, ±14 % of the tank capacitance
    * - coarse switches, bit 0 to 5
      - W 5.3 times 2^k, L 0.15

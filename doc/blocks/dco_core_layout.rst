@@ -42,7 +42,7 @@ From the top:
      - one band each, 5 at the top. The switch row lies on the band's floor, with its two bias
        resistors beside it and the bit's inverter on the axis above it. The two plates lie
        above, and their bottom plates drop by via2 onto the switch's straps.
-     - switch W 5.3 x 2^k; plates 3.41 to 20.01 µm
+     - switch W 5.3 x 2^k; plates 3.41 to 19.42 µm
    * - fixed MIM
      - two 5.5 µm plates, cross-connected, at the bottom
      - ``wfix`` 5.5
