@@ -4,8 +4,9 @@ fine bank and the bias as schematic, every coarse, fine and proportional bit at 
 A command bench of signoff/dco_core.toml; it prints core.fmax_ghz at the corner that the
 sign-off command sets. The frequency comes from the dco bench's own reading (a least-squares
 period through every zero crossing of a settled window, trap's warping undone), so the two benches
-read the same code in the same way. The run fails when the netlist it is given holds the
-schematic of dco_core instead of its extraction.
+read the same code in the same way. A second run reads the supply current in oscillation at
+coarse code 32 and prints it beside the gm/ID maps' prediction and their difference. The bench
+fails when the netlist it is given holds the schematic of dco_core instead of its extraction.
 """
 import os
 import sys
@@ -25,8 +26,7 @@ MAP_CURRENT_MA = 4.57
 
 # supply current in oscillation at coarse code 32, fine at mid and four proportional units on, as
 # the maps' comparison on the schematic read it (dco_start_tb.sp): 45 to 60 ns after a start
-# from a 10 mV imbalance, enable and code lines through
-# about half a kilohm of kit poly
+# from a 10 mV imbalance, the enable and code lines through about half a kilohm of kit poly
 CURRENT_DECK = """dco supply current in oscillation, drawn core
 .include header.spice
 .include cells.spice

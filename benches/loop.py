@@ -541,8 +541,10 @@ def check_analysis(waves, fit, supply):
     first = CTRL_EDGE + HOLD
     if reference.size < first + CHECK_CYCLES + 2:
         raise edges.MeasurementError(f"the check run holds {reference.size} reference edges")
-    divided = divided[divided > reference[release]]
     oscillator = dco_edges(waves)
+    # a divided edge in the record's last tank cycle has no tank crossing after it; the count of
+    # the period that it closes is complete, so only such an edge is left out
+    divided = divided[(divided > reference[release]) & (divided < oscillator[-1])]
     counts = edges.cycle_counts(divided, oscillator)
     start_error = (divided[edges.nearest(reference[first:first + 1], divided, REFERENCE)[0]]
                    - reference[first])

@@ -118,6 +118,20 @@ def test_a_record_cut_short_fails(ideal):
         loop.check_analysis(short, FIT, SUPPLY)
 
 
+def test_a_record_ending_in_the_tank_cycle_after_a_divided_edge_passes(ideal):
+    # seen in the ss_hot check run: the record stopped 3.8 ps after the last tank crossing and
+    # 0.1 ps after the last divided edge
+    time = ideal["time"]
+    divided = edges.crossings(time, ideal["v(div_out)"], SUPPLY / 2)
+    oscillator = loop.dco_edges(ideal)
+    stop = oscillator[oscillator > divided[-1]][0] - 20e-12
+    cut = {name: value[time < stop] for name, value in ideal.items()}
+    assert loop.dco_edges(cut)[-1] < divided[-1] < cut["time"][-1]
+    check = loop.check_analysis(cut, FIT, SUPPLY)
+    assert loop.check_verdict(check)["passed"] == 1
+    assert list(check["counts"]) == list(loop.check_analysis(ideal, FIT, SUPPLY)["counts"])[:len(check["counts"])]
+
+
 def test_tank_frequency_of_known_crossings():
     crossings = 1e-9 + np.arange(3000) / 3.2e9
     frequency, drift = loop.tank_frequency(crossings, 0, 1)
