@@ -1030,11 +1030,9 @@ def main():
     args = parser.parse_args()
     chosen = [stage for stage in STAGES if not args.stage or stage.__name__ in args.stage]
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"{missing.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = spice.signoff_paths()
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "")
     # the drawn core is simulated from its extraction, never from its schematic (review R3)

@@ -604,11 +604,9 @@ def main():
     args = parser.parse_args()
 
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"{missing.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = spice.signoff_paths()
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
         return 2
 
     try:

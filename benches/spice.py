@@ -57,6 +57,16 @@ def corner_header(name):
     return "\n".join(lines) + "\n"
 
 
+def signoff_paths():
+    """The model header, the netlist and the run folder that the sign-off command hands a
+    command bench, from SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run the bench through signoff")
+    return tuple(os.environ[name] for name in names)
+
+
 def run_folder(folder, header=None, corner="tt", netlist=None):
     """Lay out a run folder: header.spice, cells.spice, links to cells/ and benches/, .spiceinit.
 

@@ -113,27 +113,26 @@ class Drawing:
                 cy = snap(y0 + sy + j * (size + space))
                 self.box(spec, cx, cy, cx + size, cy + size)
 
+    def via(self, cut, size, space, lower, lower_enc, upper, upper_enc, x, y, nx, ny):
+        """nx by ny cuts centred at x, y, with the metal below and above enclosing them by
+        (across x, across y) each."""
+        w = size * nx + space * (nx - 1)
+        h = size * ny + space * (ny - 1)
+        for metal, (ex, ey) in ((lower, lower_enc), (upper, upper_enc)):
+            self.box(metal, x - w / 2 - ex, y - h / 2 - ey, x + w / 2 + ex, y + h / 2 + ey)
+        self.cuts(cut, size, space, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
     def via1(self, x, y, nx=1, ny=1):
-        """via1 cuts centred at x, y with met1 and met2 around them."""
-        w = 0.15 * nx + 0.17 * (nx - 1)
-        h = 0.15 * ny + 0.17 * (ny - 1)
-        self.box(MET1, x - w / 2 - 0.055, y - h / 2 - 0.085, x + w / 2 + 0.055, y + h / 2 + 0.085)
-        self.box(MET2, x - w / 2 - 0.085, y - h / 2 - 0.055, x + w / 2 + 0.085, y + h / 2 + 0.055)
-        self.cuts(VIA1, 0.15, 0.17, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        """via1 (0.15, 0.17 apart); met1 0.055 / 0.085 round it, met2 0.085 / 0.055."""
+        self.via(VIA1, 0.15, 0.17, MET1, (0.055, 0.085), MET2, (0.085, 0.055), x, y, nx, ny)
 
     def via2(self, x, y, nx=1, ny=1):
-        w = 0.2 * nx + 0.2 * (nx - 1)
-        h = 0.2 * ny + 0.2 * (ny - 1)
-        self.box(MET2, x - w / 2 - 0.085, y - h / 2 - 0.085, x + w / 2 + 0.085, y + h / 2 + 0.085)
-        self.box(MET3, x - w / 2 - 0.15, y - h / 2 - 0.15, x + w / 2 + 0.15, y + h / 2 + 0.15)
-        self.cuts(VIA2, 0.2, 0.2, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        """via2 (0.2, 0.2 apart); met2 0.085 round it, met3 0.15 for the 0.24 um2 of met3.6."""
+        self.via(VIA2, 0.2, 0.2, MET2, (0.085, 0.085), MET3, (0.15, 0.15), x, y, nx, ny)
 
     def via3(self, x, y, nx=1, ny=1):
-        w = 0.2 * nx + 0.2 * (nx - 1)
-        h = 0.2 * ny + 0.2 * (ny - 1)
-        self.box(MET3, x - w / 2 - 0.15, y - h / 2 - 0.15, x + w / 2 + 0.15, y + h / 2 + 0.15)
-        self.box(MET4, x - w / 2 - 0.065, y - h / 2 - 0.065, x + w / 2 + 0.065, y + h / 2 + 0.065)
-        self.cuts(VIA3, 0.2, 0.2, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        """via3 (0.2, 0.2 apart); met3 0.15 round it, met4 0.065."""
+        self.via(VIA3, 0.2, 0.2, MET3, (0.15, 0.15), MET4, (0.065, 0.065), x, y, nx, ny)
 
     # --- devices --------------------------------------------------------------------------
     def row(self, cx, yb, nf, wf, l, cols, sides, straps, implant, bar_ext=(0.0, 0.0)):
@@ -197,41 +196,39 @@ class Drawing:
             out["straps"][net] = (min(xs) - 0.16, max(xs) + 0.16, yc)
         return out
 
-    def gate_bar(self, x0, x1, y0):
-        """Poly bar 0.33 high from x0 to x1 with contacts, li and met1 along it."""
-        self.box(POLY, x0, y0, x1, y0 + BAR_H)
-        n = int((x1 - x0 - 0.1 - 0.17) / 0.34 + 1e-6) + 1
+    def contact_row(self, x0, x1, cy, margin):
+        """licon cuts (0.17, 0.17 apart) along cy from x0 + margin to x1 - margin, centred, the li
+        over them with 0.08 beyond the end cuts, and mcon cuts (0.17, 0.19 apart) on that li.
+        Returns the span of the licon cuts and of the mcon cuts as (start, length)."""
+        n = int((x1 - x0 - 2 * margin - 0.17) / 0.34 + 1e-6) + 1
         span = (n - 1) * 0.34 + 0.17
         c0 = snap((x0 + x1 - span) / 2)
-        cy = snap(y0 + 0.08)
         for k in range(n):
             self.box(LICON, c0 + k * 0.34, cy, c0 + k * 0.34 + 0.17, cy + 0.17)
-        self.box(NPC, c0 - 0.1, cy - 0.1, c0 + span + 0.1, cy + 0.27)
         self.box(LI, c0 - 0.08, cy, c0 + span + 0.08, cy + 0.17)
         nm = int((span + 0.16 - 0.17) / 0.36 + 1e-6) + 1
         mspan = (nm - 1) * 0.36 + 0.17
         m0 = snap((x0 + x1 - mspan) / 2)
         for k in range(nm):
             self.box(MCON, m0 + k * 0.36, cy, m0 + k * 0.36 + 0.17, cy + 0.17)
+        return (c0, span), (m0, mspan)
+
+    def gate_bar(self, x0, x1, y0):
+        """Poly bar 0.33 high from x0 to x1 with contacts, li and met1 along it."""
+        self.box(POLY, x0, y0, x1, y0 + BAR_H)
+        cy = snap(y0 + 0.08)
+        (c0, span), (m0, mspan) = self.contact_row(x0, x1, cy, 0.05)
+        self.box(NPC, c0 - 0.1, cy - 0.1, c0 + span + 0.1, cy + 0.27)
         self.box(MET1, m0 - 0.06, y0, m0 + mspan + 0.06, y0 + BAR_H)
 
     def tap(self, x0, x1, y0, kind):
-        """A tap strip 0.17 high with contacts, li and met1 (0.33 high), kind 'p' or 'n'."""
+        """A tap strip 0.41 high with contacts, li and met1, kind 'p' or 'n'. Returns the met1's
+        x span and its middle height."""
         self.box(TAP, x0, y0, x1, y0 + 0.41)
         grow = 0.125
         self.box(PSDM if kind == "p" else NSDM, x0 - grow, y0 - grow, x1 + grow, y0 + 0.41 + grow)
         cy = y0 + 0.12
-        n = int((x1 - x0 - 0.24 - 0.17) / 0.34 + 1e-6) + 1
-        span = (n - 1) * 0.34 + 0.17
-        c0 = snap((x0 + x1 - span) / 2)
-        for k in range(n):
-            self.box(LICON, c0 + k * 0.34, cy, c0 + k * 0.34 + 0.17, cy + 0.17)
-        self.box(LI, c0 - 0.08, cy, c0 + span + 0.08, cy + 0.17)
-        nm = int((span + 0.16 - 0.17) / 0.36 + 1e-6) + 1
-        mspan = (nm - 1) * 0.36 + 0.17
-        m0 = snap((x0 + x1 - mspan) / 2)
-        for k in range(nm):
-            self.box(MCON, m0 + k * 0.36, cy, m0 + k * 0.36 + 0.17, cy + 0.17)
+        self.contact_row(x0, x1, cy, 0.12)
         self.box(MET1, x0, cy - 0.08, x1, cy + 0.25)
         return (x0, x1, cy + 0.085)
 

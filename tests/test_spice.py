@@ -83,3 +83,18 @@ def test_subcircuit_is_found_by_name_not_by_position():
 def test_missing_or_garbled_netlist_fails(text, message):
     with pytest.raises(spice.SimulationError, match=message):
         spice.require_extracted(text, "dco_core")
+
+
+def test_signoff_paths_come_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "run")
+    assert spice.signoff_paths() == ("h.spice", "n.spice", "run")
+
+
+def test_a_missing_or_empty_signoff_path_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_NETLIST, SIGNOFF_DIR not set"):
+        spice.signoff_paths()
