@@ -42,7 +42,8 @@ GEARS = {"alpha_acq": 1, "beta_acq": 16, "alpha_trk": 5, "beta_trk": 1, "window"
 START_UNITS = 1
 TANK_PRESET = 0.04
 HOLD = 5
-UNITS_SPAN = 45e-9
+UNITS_SPAN = 60e-9
+UNITS_TIMES = 4
 UNITS_WAIT = 50e-9
 CHECK_CYCLES = 10
 CHECK_OFFSET = 3e-12
@@ -185,7 +186,7 @@ def full_deck(start, gears, hold, reference, stop):
 
 def tank_deck(start, reference, stop, units_on=None):
     """The same deck at fixed codes with the divider released on edge RELEASE_EDGE, and no logic.
-    Every proportional unit is on between the two times of units_on."""
+    Every proportional unit is on inside each (on, off) interval of units_on."""
     codes = {f"c{k}": (start[0] >> k) & 1 for k in range(6)}
     codes.update({f"f{k}": (start[1] >> k) & 1 for k in range(8)})
     codes.update({f"p{k}": int(k < START_UNITS) for k in range(8)})
@@ -198,9 +199,11 @@ def tank_deck(start, reference, stop, units_on=None):
     for line, value in codes.items():
         level = f"{{vdd*{value}}}"
         if units_on is not None and line.startswith("p") and not value:
-            on, off = units_on
-            level = (f"pwl(0 0 {on:.6e} 0 {on + 100e-12:.6e} {{vdd}} {off:.6e} {{vdd}} "
-                     f"{off + 100e-12:.6e} 0)")
+            corners = ["0 0"]
+            for on, off in units_on:
+                corners.append(f"{on:.6e} 0 {on + 100e-12:.6e} {{vdd}} {off:.6e} {{vdd}} "
+                               f"{off + 100e-12:.6e} 0")
+            level = "pwl(" + " ".join(corners) + ")"
         sources.append(f"vdata_{line} {line[0]}d{line[1:]} 0 {level}")
     control += "\n".join(sources)
     control += (f"\nvrelease rd_source 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"
@@ -332,6 +335,17 @@ def tank_frequency(oscillator_edges, start, stop):
     return whole, late - early
 
 
+def unit_step_of(readings):
+    """One proportional unit (Hz) from tank frequencies read in spans that alternate one unit on
+    and every unit on, starting and ending with one unit on."""
+    readings = np.asarray(readings, dtype=float)
+    if readings.ndim != 1 or readings.size < 3 or readings.size % 2 == 0:
+        raise edges.MeasurementError(f"{readings.size} unit readings: an odd number from 3 is needed")
+    if not np.all(np.isfinite(readings)):
+        raise edges.MeasurementError("a unit reading is not a number")
+    return (readings[0::2].mean() - readings[1::2].mean()) / (8 - START_UNITS)
+
+
 def held_run(folder, name, start, units=True):
     """The deck at fixed codes until the filter's first decision in the check run: the tank's
     frequency after it has settled, the edge errors of the first divided edge and of the
@@ -341,11 +355,13 @@ def held_run(folder, name, start, units=True):
     # tank by about 20 kHz, more than two units, so the step pattern must not change inside it.
     first = CTRL_EDGE + HOLD
     switch = reference_edges(first + 2)[first + 1] + UNITS_WAIT
-    off = switch + UNITS_SPAN
-    stop = off + UNITS_SPAN if units else reference_edges(first + 2)[first + 1] + 1e-9
+    # spans from one before the switch: off, on, off, ... off, UNITS_TIMES times on
+    begins = switch + UNITS_SPAN * np.arange(-1, 2 * UNITS_TIMES + 1)
+    stop = begins[-1] + UNITS_SPAN if units else reference_edges(first + 2)[first + 1] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
+    intervals = [(begin, begin + UNITS_SPAN) for begin in begins[1::2]]
     path = run_streamed(folder, name, tank_deck(start, reference, stop,
-                                                units_on=(switch, off) if units else None))
+                                                units_on=intervals if units else None))
     waves = read_waves(path, TANK_SAVES)
     supply = vdd()
     measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
@@ -366,13 +382,14 @@ def held_run(folder, name, start, units=True):
     oscillator = dco_edges(waves)
     frequency, drift = tank_frequency(oscillator, measured[release + 1], measured[first])
 
-    # One unit on before and after, every unit on between: the mean of the outer readings
-    # removes a linear drift of the tank, which still settles by some kHz at ss_hot.
+    # One unit on and every unit on by turns, the first and last span with one: the off and on
+    # spans share their mean time, which removes a linear drift of the tank (it still settles by
+    # some kHz at ss_hot), and the several spans average the tank's wander under the forced time
+    # steps (about 11 kHz rms over 30 ns on the drawn core at ff_cold).
     unit_step = None
     if units:
-        readings = [tank_frequency(oscillator, begin + UNITS_SPAN / 3, begin + UNITS_SPAN)[0]
-                    for begin in (switch - UNITS_SPAN, switch, off)]
-        unit_step = ((readings[0] + readings[2]) / 2 - readings[1]) / (8 - START_UNITS)
+        unit_step = unit_step_of([tank_frequency(oscillator, begin + UNITS_SPAN / 3,
+                                                 begin + UNITS_SPAN)[0] for begin in begins])
     return Held(frequency, unit_step, drift, divided[pairs[0]],
                 divided[pairs[0]] - measured[release + 1],
                 divided[pairs[-1]] - measured[first], float(np.median(out_delay)))

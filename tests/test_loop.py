@@ -220,3 +220,18 @@ def test_a_settling_run_may_stop_once_it_has_shown_lock():
     assert not loop.shown_lock(waves, SUPPLY)
     early = {name: value[:200] for name, value in waves.items()}
     assert not loop.shown_lock(early, SUPPLY)
+
+
+def test_unit_step_of_alternating_spans_cancels_a_linear_drift():
+    unit, drift = 8.4e3, 2.0e3
+    levels = [0, 7, 0, 7, 0, 7, 0, 7, 0]
+    readings = [3.2e9 - unit * level + drift * index for index, level in enumerate(levels)]
+    assert loop.unit_step_of(readings) == pytest.approx(unit, rel=1e-9)
+    # every unit on in the outer spans instead gives the sign the other way round
+    assert loop.unit_step_of([3.2e9 - unit * (7 - level) for level in levels]) == pytest.approx(-unit)
+
+
+@pytest.mark.parametrize("readings", [[3.2e9, 3.19e9], [3.2e9] * 4, [3.2e9, float("nan"), 3.2e9]])
+def test_unit_step_of_needs_an_odd_count_of_numbers(readings):
+    with pytest.raises(edges.MeasurementError):
+        loop.unit_step_of(readings)

@@ -18,7 +18,7 @@ locked ``signoff/dco_core.limits.toml`` and holds the ``core`` bench and the lay
 Floor plan
 ----------
 
-The cell is 47.8 x 147.7 µm, or 7,061 µm² by the LVS figure ``dco_core.area_um2``. That misses
+The cell is 47.8 x 146.6 µm, or 7,006 µm² by the LVS figure ``dco_core.area_um2``. That misses
 the 4,000 µm² stretch row ``core_area``, which gates nothing, and stands in ``signoff/pending``.
 From the top:
 
@@ -79,8 +79,8 @@ The vertical axis of the cell is the tank's axis: outp is on the left half and o
 - **Not mirrored.** The inverters, the enable devices and the supply lines carry no tank
   signal and are not mirrored.
 
-In the extraction (``signoff extract signoff/dco_core.toml dco_core`` on the committed script),
-the two tank nets carry equal wiring capacitance:
+In Magic's extraction of the drawing at commit 4172361 (``signoff extract layout/magic_extract.toml
+dco_core``), the two tank nets carry equal wiring capacitance:
 
 .. list-table:: Wiring capacitance on the tank nets, extracted (fF)
    :header-rows: 1
@@ -89,23 +89,23 @@ the two tank nets carry equal wiring capacitance:
      - outp
      - outn
    * - vdd
-     - 138.3
-     - 127.3
+     - 138.2
+     - 127.2
    * - vss
-     - 16.5
-     - 26.4
+     - 16.4
+     - 26.3
    * - tail
      - 55.1
      - 55.6
    * - the other tank net
-     - 65.6
-     - 65.6
+     - 65.5
+     - 65.5
    * - own bottom plates (sa, sb), beyond the MIM devices
-     - 73.1
-     - 73.1
+     - 69.8
+     - 69.8
    * - total
-     - 350.9
-     - 350.1
+     - 347.5
+     - 346.7
 
 Most of this capacitance lies in the pair rows. Each gate finger couples to the contacts of its
 neighbouring source and drain columns. It is a real load that the schematic's 20 fF estimate
@@ -152,6 +152,80 @@ Every bench that holds the core (``dco``, ``blocks``, ``loop`` in ``signoff/pll.
 ``loop_full`` in ``benches/loop.toml``) gets this netlist through the cell's ``layout`` and
 ``extracted`` keys. It checks with ``spice.require_extracted`` that the core's subcircuit
 carries the extraction's wiring capacitors, and fails otherwise (review R3).
+
+Results on the extraction
+-------------------------
+
+From the clean-clone CI run of commit 4172361 (``signoff run signoff/dco_core.toml`` and
+``signoff/pll.toml``). Every figure is a simulation of the extracted core in the ``dco`` parent,
+with the fine bank and the bias as schematics. The phase noise is an estimate from the impulse
+sensitivity function and ``.noise``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - ``core_range_high`` (GHz, at least 3.28)
+     - 3.400
+     - 3.428
+     - 3.338
+     - ``core``
+   * - lowest frequency (GHz, at most 3.12)
+     - 2.876
+     - 2.840
+     - 2.883
+     - ``dco``
+   * - band overlap (%, at least 25)
+     - 45.40
+     - 41.27
+     - 47.60
+     - ``dco``
+   * - largest fine step (kHz, at most 150)
+     - 113.6
+     - 115.5
+     - 104.5
+     - ``dco``
+   * - ``core`` bench CPU (s)
+     - 24 s on the merged netlist; the ``dco`` bench takes 790 to 860 s
+     -
+     -
+     -
+
+Maps against the drawn core
+---------------------------
+
+The gm/ID maps (``model/gmid.py``) picked the pair at tt, and their predictions are set against
+the extracted core at every corner. Only tt compares like with like.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Maps (model, tt)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - supply current in oscillation, code 32 (mA)
+     - 4.57
+     - 4.85 (+6.1 %)
+     - 3.86 (-15.5 %)
+     - 6.11 (+33.7 %)
+     - ``core``
+   * - 1 MHz phase noise (dBc/Hz, estimate)
+     - -117.3
+     - -116.9 (+0.4 dB)
+     - -116.0 (+1.3 dB)
+     - -118.4 (-1.1 dB)
+     - ``blocks``
+
+At tt the drawn core draws 6.1 % more than the maps at code 32. The schematic drew 7.6 to 8.7 %
+more over codes 0, 32 and 63 (``doc/blocks/dco.rst``). Its 1 MHz phase noise lies 0.4 dB above
+the maps' estimate.
 
 The layout fault
 ----------------

@@ -1,6 +1,6 @@
 # 3.2 GHz bang-bang digital PLL for the ADC sampling clock
 
-This IP makes the sampling clock of the ADC on a mixed-signal die. A 100 MHz reference is multiplied by 32 to 3.2 GHz by an integer-N bang-bang digital PLL with an LC digitally controlled oscillator, on SKY130 at 1.8 V ±5 % over -40 to 125 °C. Every analog block is a hand-written ngspice subcircuit on the PDK's devices, the logic is synthesisable SystemVerilog, and the sizing and measurement scripts are Python.
+This IP makes the sampling clock of the ADC on a mixed-signal die. A 100 MHz reference is multiplied by 32 to 3.2 GHz by an integer-N bang-bang digital PLL with an LC digitally controlled oscillator, on SKY130 at 1.8 V ±5 % over -40 to 125 °C. Every analog block is a hand-written ngspice subcircuit on the PDK's devices, the DCO's core and coarse bank are also drawn (`layout/dco_core.py`) and simulated from their extraction, the logic is synthesisable SystemVerilog, and the sizing and measurement scripts are Python.
 
 ```
  ref_in ──► ref_buf ──┬───────────────────────────────► clk (pll_ctrl)
@@ -17,40 +17,45 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-Every figure below is a schematic simulation (no layout is extracted yet) or the loop model run on parameters that a schematic bench measured at the same corner, from the clean-clone CI run of `signoff run signoff/pll.toml` at commit 28db786 unless the row names another run. The `dco` rows come from the `dco` bench. The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The model rows come from the `blocks` bench, which measures the blocks at its corner and runs the loop model on them (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`). The logic rows come from the `logic` bench, the RTL in Icarus against the plant model (`doc/blocks/logic_bench.rst`). The block figures come from each block's own testbench (`doc/blocks/`).
+The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each other figure below is one of three things: a simulation of those netlists, the loop model run on parameters that such a bench measured at the same corner, or the logic in Icarus. All come from the clean-clone CI run of `signoff run` on each configuration at commit 4172361, unless the row names another run. The `dco` rows come from the `dco` bench. The `core_*` rows come from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`). The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The model rows come from the `blocks` bench, which measures the blocks at its corner and runs the loop model on them (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`). The logic rows come from the `logic` bench, the RTL in Icarus against the plant model (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.887 | 2.825 | 2.918 | `dco` bench |
-| `range_high`, highest frequency (GHz) | at least 3.28 | 3.525 | 3.514 | 3.489 | `dco` bench |
-| `band_overlap` (%) | at least 25 | 39.78 | 35.96 | 26.45 | `dco` bench |
-| `fine_step`, largest step (kHz) | at most 150 | 127.1 | 128.9 | 117.0 | `dco` bench |
-| `fine_monotonic`, smallest step (kHz) | at least 0 | 37.5 | 39.3 | 34.1 | `dco` bench |
-| `lock_time`, cold start with band search (µs) | at most 80 | 44.06 | 43.29 | 44.70 | `blocks` bench, cold-start model, worst over divider start errors of -0.29 to +1.2 ns |
-| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.281 | 0.472 | 0.201 | `blocks` bench, model with the ISF, `.noise` and detector and path noise of the schematic |
-| jitter with a -150 dBc/Hz reference (ps rms, estimate) | | 0.429 | 0.589 | 0.378 | `blocks` bench, model |
-| jitter with 3.2 GHz in the band's largest fine step (ps rms, estimate) | | 0.322 | 0.624 | 0.265 | `blocks` bench, model |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -117.0 | -116.1 | -117.8 | `blocks` bench, ISF and `.noise` |
-| `ref_spur` (dBc) | at most -40 at tt | -117.6 | -116.9 | -118.4 | `blocks` bench, model on a 64-point phase grid with the measured code-update kicks |
-| `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.23 | 2.08 | 2.35 | `blocks` bench, model; noiseless reference alone 3.08, 2.45 and 4.10 MHz |
-| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `loop` bench, settling and check runs |
-| lock flag after the divider's release (µs) | | 1.28 | 2.08 | 1.28 | `loop` bench, settling run |
-| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.84 | 1.05 | 0.76 | `loop` bench, settling run |
-| `model_agreement`, settling time of the step (%) | at most 20 | 0.57 | 0.20 | 1.34 | `loop` bench, model against settling run |
-| `duty_cycle` at 200 fF (%) | 47 to 53 | 51.40 | 50.14 | 51.79 | `loop` bench, check run |
-| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.68 | 11.63 | 18.01 | `loop` bench, check run; the logic's share waits for the flow, so `power` is open |
+| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.876 | 2.840 | 2.883 | `dco` bench, core extracted |
+| `range_high`, highest frequency (GHz) | at least 3.28 | 3.400 | 3.428 | 3.338 | `dco` bench, core extracted |
+| `band_overlap` (%) | at least 25 | 45.40 | 41.27 | 47.60 | `dco` bench, core extracted |
+| `fine_step`, largest step (kHz) | at most 150 | 113.6 | 115.5 | 104.5 | `dco` bench, core extracted |
+| `fine_monotonic`, smallest step (kHz) | at least 0 | 36.0 | 39.6 | 31.8 | `dco` bench, core extracted |
+| `core_range_high`, top of the range, every bit at 0 (GHz) | at least 3.28 | 3.400 | 3.428 | 3.338 | `core` bench of `signoff/dco_core.toml`, core extracted |
+| `core_area`, drawn core and coarse bank (µm²) | stretch: at most 4,000 | 7,006 (47.8 x 146.6 µm), missed | | | LVS figure of `signoff/dco_core.toml` |
+| `lock_time`, cold start with band search (µs) | at most 80 | 43.74 | 42.78 | 44.42 | `blocks` bench, cold-start model, worst over divider start errors of -0.29 to +1.2 ns |
+| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.261 | 0.581 | 0.168 | `blocks` bench, model with the ISF, `.noise` and detector and path noise, core extracted |
+| jitter with a -150 dBc/Hz reference (ps rms, estimate) | | 0.382 | 0.715 | 0.333 | `blocks` bench, model |
+| jitter with 3.2 GHz in the band's largest fine step (ps rms, estimate) | | 0.346 | 0.473 | 0.344 | `blocks` bench, model |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -116.9 | -116.0 | -118.4 | `blocks` bench, ISF and `.noise`, core extracted |
+| gm/ID maps' 1 MHz phase noise, -117.3 dBc/Hz at tt (estimate), against the line above | | +0.4 dB | +1.3 dB | -1.1 dB | `blocks` bench (`map_phase_noise_error_db`) |
+| `ref_spur` (dBc) | at most -40 at tt | -117.3 | -116.1 | -124.5 | `blocks` bench, model on a 64-point phase grid with the measured code-update kicks |
+| `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.04 | 2.25 | 2.09 | `blocks` bench, model; noiseless reference alone 2.95, 2.59 and 3.78 MHz |
+| `lock_tt`, `lock` | 1 | 1 | 1 | TBDFF_LOCK | `loop` bench, settling and check runs, core extracted |
+| lock flag after the divider's release (µs) | | 1.28 | 2.24 | TBDFF_FLAG | `loop` bench, settling run |
+| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.93 | 0.89 | TBDFF_PKPK | `loop` bench, settling run |
+| `model_agreement`, settling time of the step (%) | at most 20 | 0.20 | 0.19 | TBDFF_AGREE | `loop` bench, model against settling run |
+| `duty_cycle` at 200 fF (%) | 47 to 53 | 51.49 | 50.30 | TBDFF_DUTY | `loop` bench, check run |
+| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.51 | 11.56 | TBDFF_POWER | `loop` bench, check run; the logic's share waits for the flow, so `power` is open |
 | `logic_bench` failures, `logic_cases`, `logic_reset` unknown bits | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench |
-| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the code of 28db786 (`doc/records/loop_full_tt.txt`) |
-| DCO current, gm/ID map against simulation | | 4.57 mA against 4.92 to 4.97 mA | | | `model/gmid.py` (model), `dco_start_tb` (schematic) |
+| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core |
+| DCO supply current in oscillation, code 32 (mA) | gm/ID maps: 4.57 at tt | 4.85 (+6.1 %) | 3.86 (-15.5 %) | 6.11 (+33.7 %) | `core` bench, core extracted; the maps' point is a tt design, so only tt compares like with like |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
 | detector balance point, input-referred noise (ps, noise an estimate) | | 48.0, 0.055 | 72.3, 0.127 | 32.4, 0.022 | `blocks` bench |
 
-The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the schematic, and are estimates. The tracking bandwidth at ss_hot with the noisiest accepted reference lies 4 % above the specification's 2 MHz. Every row that is not met or not built stands in `signoff/pending` with its reason.
+The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The tracking bandwidth with the noisiest accepted reference lies only 2 % above the specification's 2 MHz at tt (2.04 MHz); it was 2.23 MHz before the core was drawn, and the drawn core's lighter tank moved it. Drawing the core moved three things, each with a note in `doc/failures/`: the top of the range (the fixed MIM went from 7.6 to 5.5 µm plates), the coarse weights (plates of bits 1 to 5 trimmed 1.5 to 6.2 %), and the simulation time (the extraction's parallel fingers are merged for the benches). The plots of the lock transient and the phase noise were made before the core was drawn, on the schematic core. Every row that is not met or not built stands in `signoff/pending` with its reason.
 
-![Lock transient of the whole transistor loop at tt](doc/img/lock_transient.png)
+![The drawn core and coarse bank, 47.8 x 146.6 µm, as layout/dco_core.py draws it](doc/img/dco_core_layout.png)
 
-![Output phase noise by source at tt, on the parameters measured by the blocks bench (model, estimate)](doc/img/phase_noise_tt.png)
+![Lock transient of the whole transistor loop at tt, schematic core, commit 28db786](doc/img/lock_transient.png)
+
+![Output phase noise by source at tt, on the parameters measured by the blocks bench on the schematic core (model, estimate)](doc/img/phase_noise_tt.png)
 
 ## Use
 
@@ -58,7 +63,9 @@ The sign-off command `signoff` must be installed on the machine; the project use
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make test` | unit tests (pytest), the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws `dco_core` (`layout/dco_core.py`), has `signoff extract` write Magic's netlist of it and merges its parallel fingers for the benches (`layout/merge_fingers.py`), all into `build/` |
+| `signoff run signoff/dco_core.toml` | DRC, LVS and extraction of the drawn core, its `core` bench at every corner and its layout fault |
 | `make loop-tt` | the whole closed transistor loop at the typical corner (about 53 minutes of CPU); `make loop-corners` runs ss_hot and ff_cold |
 | `make bench BENCH=dco CORNER=ss_hot` | one sign-off bench at one corner |
 | `python3 benches/spice.py benches/div_tb.sp --corner tt` | one plain block testbench at one corner |
@@ -73,9 +80,10 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: leaf cells and the parents `dco`, `div32`, `pll_analog` |
+| `layout/` | `dco_core.py`, the klayout.db script of the drawn core and coarse bank; `merge_fingers.py`; `magic_extract.toml`, the configuration through which `signoff extract` writes Magic's netlist |
 | `rtl/` | `pll_ctrl.sv`, the loop logic |
 | `benches/` | plain block testbenches (`*_tb.sp`), the sign-off command benches `dco.py`, `blocks.py`, `loop.py` and `logic.py` (cocotb cases in `logic_cases.py`, Icarus reset test in `logic_reset_tb.sv`), and their measurement code |
 | `model/` | gm/ID sizing, tuning arithmetic, the bit-true logic (`filter.py`), the sampled loop model (`loop.py`, `noise.py`, `spectrum.py`, `blocks.py`), the plant and cold start (`plant.py`, `coldstart.py`) |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list; `benches/loop.toml` holds the closed-loop bench until it joins them |
+| `signoff/` | the sign-off configurations (`pll.toml` and the drawn core's `dco_core.toml`), their locked limits and the pending list; `benches/loop.toml` holds the closed-loop bench until it joins them |
 | `doc/` | block notes, design failures, the review table and plots |
 | `tests/` | pytest tests, with the inputs they read in `tests/cases/` |

@@ -6,7 +6,7 @@ The first drawing of `dco_core` (`layout/dco_core.py`) passed DRC and LVS. In th
 
 ## Cause
 
-The extraction adds the core's own wiring to the tank: about 350 fF on each tank net. Of that, about 65 fF lies directly between outp and outn, and the rest goes to the supplies, the tail and the bottom plates. Most of it sits in the pair rows. Each gate finger couples to the contacts of its neighbouring source and drain columns. In 384 fingers of 4.25 um, this gives 127 to 138 fF to vdd and 55 fF to the tail on each net. The rows' met2 straps add a little more.
+The extraction adds the core's own wiring to the tank: about 350 fF on each tank net (347 fF in the final drawing). Of that, about 65 fF lies directly between outp and outn, and the rest goes to the supplies, the tail and the bottom plates. Most of it sits in the pair rows. Each gate finger couples to the contacts of its neighbouring source and drain columns. In 384 fingers of 4.25 um, this gives 127 to 138 fF to vdd and 55 fF to the tail on each net. The rows' met2 straps add a little more.
 
 The first drawing also covered each half of the cell with a met4 sheet of the tank net, which added about 40 fF more. The parent `dco` held only a 20 fF estimate a side for all tank wiring. The differential tank capacitance therefore rose by about 215 fF. That lowered every band by about 7 %, and at ff_cold the loss is larger than at tt.
 
