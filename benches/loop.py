@@ -335,6 +335,13 @@ def tank_frequency(oscillator_edges, start, stop):
     return whole, late - early
 
 
+def unit_spans(switch):
+    """Starts of the unit spans, from one span before the switch: one unit on, every unit on, and
+    so on, UNITS_TIMES times every unit, ending with one unit; and the intervals with every unit."""
+    begins = switch + UNITS_SPAN * np.arange(-1, 2 * UNITS_TIMES)
+    return begins, [(begin, begin + UNITS_SPAN) for begin in begins[1::2]]
+
+
 def unit_step_of(readings):
     """One proportional unit (Hz) from tank frequencies read in spans that alternate one unit on
     and every unit on, starting and ending with one unit on."""
@@ -355,11 +362,9 @@ def held_run(folder, name, start, units=True):
     # tank by about 20 kHz, more than two units, so the step pattern must not change inside it.
     first = CTRL_EDGE + HOLD
     switch = reference_edges(first + 2)[first + 1] + UNITS_WAIT
-    # spans from one before the switch: off, on, off, ... off, UNITS_TIMES times on
-    begins = switch + UNITS_SPAN * np.arange(-1, 2 * UNITS_TIMES + 1)
+    begins, intervals = unit_spans(switch)
     stop = begins[-1] + UNITS_SPAN if units else reference_edges(first + 2)[first + 1] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
-    intervals = [(begin, begin + UNITS_SPAN) for begin in begins[1::2]]
     path = run_streamed(folder, name, tank_deck(start, reference, stop,
                                                 units_on=intervals if units else None))
     waves = read_waves(path, TANK_SAVES)

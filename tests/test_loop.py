@@ -235,3 +235,14 @@ def test_unit_step_of_alternating_spans_cancels_a_linear_drift():
 def test_unit_step_of_needs_an_odd_count_of_numbers(readings):
     with pytest.raises(edges.MeasurementError):
         loop.unit_step_of(readings)
+
+
+def test_unit_spans_alternate_from_one_span_before_the_switch():
+    begins, intervals = loop.unit_spans(1e-6)
+    assert len(begins) == 2 * loop.UNITS_TIMES + 1
+    assert begins[0] == pytest.approx(1e-6 - loop.UNITS_SPAN) and begins[1] == pytest.approx(1e-6)
+    assert [on for on, _ in intervals] == pytest.approx(list(begins[1::2]))
+    assert all(off - on == pytest.approx(loop.UNITS_SPAN) for on, off in intervals)
+    assert intervals[-1][1] == pytest.approx(begins[-1])
+    levels = [7 if any(on <= b < off for on, off in intervals) else 0 for b in begins]
+    assert loop.unit_step_of([3.2e9 - 8e3 * level for level in levels]) == pytest.approx(8e3)

@@ -48,9 +48,15 @@ deck at those fixed codes with the 22 code flip-flops replaced by their line dri
 data, measures the tank's frequency after the divider's release. The difference to the dco deck
 (0.65 MHz at tt) comes from the next stages' real loads and the step pattern, so the codes are
 chosen again with it. A second tank run at the new codes gives the frequency, the first divided
-edge after the release, the delay of ``div_out``, and, after every proportional unit is switched
-on, the unit on transistors. Its reference runs on to the end of the run, because stopping it
-changes the time steps and moves the simulated tank by about 20 kHz.
+edge after the release, the delay of ``div_out``, and the unit on transistors. For the unit,
+every proportional unit is switched on and off four times, in spans of 60 ns that start and end
+with one unit on. The mean of the one-unit spans less the mean of the eight-unit spans, over
+seven, is the unit; the two sets of spans share their mean time, so a linear drift cancels. Its
+reference runs on to the end of the run, because stopping it changes the time steps and moves
+the simulated tank by about 20 kHz. On the drawn core at ff_cold, the tank wanders by about
+11 kHz rms between 30 ns readings. A single 45 ns span on each side then read the unit at
+12.2 kHz against a fitted 8.4 kHz (CI run of 4172361), so the spans were made longer and more
+numerous.
 
 Settling run
 ------------

@@ -37,11 +37,11 @@ The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that hold
 | `ref_spur` (dBc) | at most -40 at tt | -117.3 | -116.1 | -124.5 | `blocks` bench, model on a 64-point phase grid with the measured code-update kicks |
 | `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.04 | 2.25 | 2.09 | `blocks` bench, model; noiseless reference alone 2.95, 2.59 and 3.78 MHz |
 | `lock_tt`, `lock` | 1 | 1 | 1 | TBDFF_LOCK | `loop` bench, settling and check runs, core extracted |
-| lock flag after the divider's release (µs) | | 1.28 | 2.24 | TBDFF_FLAG | `loop` bench, settling run |
-| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.93 | 0.89 | TBDFF_PKPK | `loop` bench, settling run |
-| `model_agreement`, settling time of the step (%) | at most 20 | 0.20 | 0.19 | TBDFF_AGREE | `loop` bench, model against settling run |
-| `duty_cycle` at 200 fF (%) | 47 to 53 | 51.49 | 50.30 | TBDFF_DUTY | `loop` bench, check run |
-| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.51 | 11.56 | TBDFF_POWER | `loop` bench, check run; the logic's share waits for the flow, so `power` is open |
+| lock flag after the divider's release (µs) | | 1.28 | 2.24 | 0.96 | `loop` bench, settling run |
+| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.93 | 0.89 | 0.56 | `loop` bench, settling run |
+| `model_agreement`, settling time of the step (%) | at most 20 | 0.20 | 0.19 | 1.18 | `loop` bench, model against settling run |
+| `duty_cycle` at 200 fF (%) | 47 to 53 | 51.49 | 50.30 | 51.85 | `loop` bench, check run |
+| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.51 | 11.56 | 17.82 | `loop` bench, check run; the logic's share waits for the flow, so `power` is open |
 | `logic_bench` failures, `logic_cases`, `logic_reset` unknown bits | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench |
 | whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core |
 | DCO supply current in oscillation, code 32 (mA) | gm/ID maps: 4.57 at tt | 4.85 (+6.1 %) | 3.86 (-15.5 %) | 6.11 (+33.7 %) | `core` bench, core extracted; the maps' point is a tt design, so only tt compares like with like |
