@@ -244,5 +244,6 @@ def test_unit_spans_alternate_from_one_span_before_the_switch():
     assert [on for on, _ in intervals] == pytest.approx(list(begins[1::2]))
     assert all(off - on == pytest.approx(loop.UNITS_SPAN) for on, off in intervals)
     assert intervals[-1][1] == pytest.approx(begins[-1])
-    levels = [7 if any(on <= b < off for on, off in intervals) else 0 for b in begins]
+    levels = [7 if any(on < b + loop.UNITS_SPAN / 2 < off for on, off in intervals) else 0
+              for b in begins]
     assert loop.unit_step_of([3.2e9 - 8e3 * level for level in levels]) == pytest.approx(8e3)
