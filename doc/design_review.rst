@@ -86,7 +86,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The extracted-DCO rows can be met by the schematic, and 50 fF of unexpected wiring moves the top of the range below 3.28 GHz.
      - serious
      - The drawn core and coarse bank are extracted in the CI build and their netlist is what the ``dco``, ``blocks`` and ``loop`` benches simulate.
-     - Built. ``layout/dco_core.py`` draws the core and coarse bank; ``signoff/dco_core.toml`` passes DRC and LVS, and its ``core`` bench reads the top of the range on the extraction: 3.400, 3.428 and 3.338 GHz at tt, ss_hot and ff_cold (CI run of 0488d6a). The ``dco``, ``blocks`` and ``loop`` benches simulate the extraction, with its parallel fingers merged, and fail when the core is its schematic (``spice.require_extracted``, ``tests/test_spice.py``). The first drawing added about 350 fF of wiring to each tank net and read 3.276 GHz at tt, so the fixed MIM was cut from 7.6 to 5.5 µm plates (``doc/failures/dco_core_extracted_range.md``). ff_cold keeps 1.8 % of margin, about 55 fF a side.
+     - Built. ``layout/dco_core.py`` draws the core and coarse bank; ``signoff/dco_core.toml`` passes DRC and LVS, and its ``core`` bench reads the top of the range on the extraction: 3.400, 3.428 and 3.338 GHz at tt, ss_hot and ff_cold (CI run of 4172361). The ``dco``, ``blocks`` and ``loop`` benches simulate the extraction, with its parallel fingers merged, and fail when the core is its schematic (``spice.require_extracted``, ``tests/test_spice.py``). The first drawing added about 350 fF of wiring to each tank net and read 3.276 GHz at tt, so the fixed MIM was cut from 7.6 to 5.5 µm plates (``doc/failures/dco_core_extracted_range.md``). ff_cold keeps 1.8 % of margin, about 55 fF a side.
    * - R4
      - The band-move count is never cleared, so temperature cycles add moves until a third one sets ``cal_fail``.
      - serious

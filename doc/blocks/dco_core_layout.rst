@@ -79,7 +79,7 @@ The vertical axis of the cell is the tank's axis: outp is on the left half and o
 - **Not mirrored.** The inverters, the enable devices and the supply lines carry no tank
   signal and are not mirrored.
 
-In Magic's extraction of the drawing at commit 0488d6a (``signoff extract layout/magic_extract.toml
+In Magic's extraction of the drawing at commit 4172361 (``signoff extract layout/magic_extract.toml
 dco_core``), the two tank nets carry equal wiring capacitance:
 
 .. list-table:: Wiring capacitance on the tank nets, extracted (fF)
@@ -156,7 +156,7 @@ carries the extraction's wiring capacitors, and fails otherwise (review R3).
 Results on the extraction
 -------------------------
 
-From the clean-clone CI run of commit 0488d6a (``signoff run signoff/dco_core.toml`` and
+From the clean-clone CI run of commit 4172361 (``signoff run signoff/dco_core.toml`` and
 ``signoff/pll.toml``). Every figure is a simulation of the extracted core in the ``dco`` parent,
 with the fine bank and the bias as schematics. The phase noise is an estimate from the impulse
 sensitivity function and ``.noise``.

@@ -17,7 +17,7 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each other figure below is one of three things: a simulation of those netlists, the loop model run on parameters that such a bench measured at the same corner, or the logic in Icarus. All come from the clean-clone CI run of `signoff run` on each configuration at commit 0488d6a, unless the row names another run. The `dco` rows come from the `dco` bench. The `core_*` rows come from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`). The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The model rows come from the `blocks` bench, which measures the blocks at its corner and runs the loop model on them (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`). The logic rows come from the `logic` bench, the RTL in Icarus against the plant model (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
+The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each other figure below is one of three things: a simulation of those netlists, the loop model run on parameters that such a bench measured at the same corner, or the logic in Icarus. All come from the clean-clone CI run of `signoff run` on each configuration at commit 4172361, unless the row names another run. The `dco` rows come from the `dco` bench. The `core_*` rows come from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`). The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The model rows come from the `blocks` bench, which measures the blocks at its corner and runs the loop model on them (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`). The logic rows come from the `logic` bench, the RTL in Icarus against the plant model (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that hold
 | gm/ID maps' 1 MHz phase noise, -117.3 dBc/Hz at tt (estimate), against the line above | | +0.4 dB | +1.3 dB | -1.1 dB | `blocks` bench (`map_phase_noise_error_db`) |
 | `ref_spur` (dBc) | at most -40 at tt | -117.3 | -116.1 | -124.5 | `blocks` bench, model on a 64-point phase grid with the measured code-update kicks |
 | `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.04 | 2.25 | 2.09 | `blocks` bench, model; noiseless reference alone 2.95, 2.59 and 3.78 MHz |
-| `lock_tt`, `lock` | 1 | 1 | 1 | TBDFF_LOCK | `loop` bench, settling and check runs, core extracted |
+| `lock_tt`, `lock` | 1 | 1 | 1 | 0 in this run, from the unit cross-check alone; see the note below the table | `loop` bench, settling and check runs, core extracted |
 | lock flag after the divider's release (µs) | | 1.28 | 2.24 | 0.96 | `loop` bench, settling run |
 | edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.93 | 0.89 | 0.56 | `loop` bench, settling run |
 | `model_agreement`, settling time of the step (%) | at most 20 | 0.20 | 0.19 | 1.18 | `loop` bench, model against settling run |
@@ -49,7 +49,7 @@ The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that hold
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
 | detector balance point, input-referred noise (ps, noise an estimate) | | 48.0, 0.055 | 72.3, 0.127 | 32.4, 0.022 | `blocks` bench |
 
-The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The tracking bandwidth with the noisiest accepted reference lies only 2 % above the specification's 2 MHz at tt (2.04 MHz); it was 2.23 MHz before the core was drawn, and the drawn core's lighter tank moved it. Drawing the core moved three things, each with a note in `doc/failures/`: the top of the range (the fixed MIM went from 7.6 to 5.5 µm plates), the coarse weights (plates of bits 1 to 5 trimmed 1.5 to 6.2 %), and the simulation time (the extraction's parallel fingers are merged for the benches). The plots of the lock transient and the phase noise were made before the core was drawn, on the schematic core. Every row that is not met or not built stands in `signoff/pending` with its reason.
+The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The tracking bandwidth with the noisiest accepted reference lies only 2 % above the specification's 2 MHz at tt (2.04 MHz); it was 2.23 MHz before the core was drawn, and the drawn core's lighter tank moved it. Drawing the core moved three things, each with a note in `doc/failures/`: the top of the range (the fixed MIM went from 7.6 to 5.5 µm plates), the coarse weights (plates of bits 1 to 5 trimmed 1.5 to 6.2 %), and the simulation time (the extraction's parallel fingers are merged for the benches). The plots of the lock transient and the phase noise were made before the core was drawn, on the schematic core. In this run the `loop` bench at ff_cold printed `locked = 0`. Its settling run locked and its check run passed, but its cross-check of the proportional unit read 12.2 kHz against 8.4 kHz, and the cause was the tank's wander under the forced time steps (`doc/failures/loop_unit_wander_ff_cold.md`). In an earlier run at ss_hot, a divided edge in the record's last tank cycle had stopped the check run's analysis; that mend is in 4172361. The unit's mend came after this run, and the ff_cold verdict with it is in the CI run of commit 50928ca. Every row that is not met or not built stands in `signoff/pending` with its reason.
 
 ![The drawn core and coarse bank, 47.8 x 146.6 µm, as layout/dco_core.py draws it](doc/img/dco_core_layout.png)
 
@@ -73,7 +73,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time (35 minutes on 8 cores on a clean clone at commit 28db786, most of it the `loop` bench at three corners in parallel). ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image.
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time (40 minutes on 8 cores on a clean clone at commit 4172361, most of it the `loop` bench at three corners in parallel; the longer unit reading since adds about 400 ns to each corner's tank run). ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image.
 
 ## Layout of the tree
 
