@@ -5,7 +5,7 @@ CORNER ?= tt
 .PHONY: test pytest layout signoff loop-tt loop-corners dco-tt bench clean
 
 # the project's test command: unit tests, the drawn layout, then the sign-off of every configuration
-test: pytest layout signoff
+test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -768,12 +768,12 @@ def main():
     supply = vdd()
     # the drawn core is simulated from its extraction, never from its schematic (review R3)
     try:
-        spice.require_extracted(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "dco_core")
+        header, netlist, folder = spice.signoff_paths()
+        spice.require_extracted(Path(netlist).read_text(), "dco_core")
     except spice.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
-    folder = spice.run_folder(os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
-                              netlist=os.environ["SIGNOFF_NETLIST"])
+    folder = spice.run_folder(folder, header=header, netlist=netlist)
     compile_logic(folder)
     cpu = {}
 

@@ -134,24 +134,6 @@ def measures(text):
     return found
 
 
-if __name__ == "__main__":
-    import argparse
-    import sys
-
-    parser = argparse.ArgumentParser(description="run a plain deck at one corner")
-    parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir")
-    args = parser.parse_args()
-    folder = Path(args.dir or ROOT / "build" / "run" / f"{Path(args.deck).stem}_{args.corner}")
-    run_folder(folder, corner=args.corner)
-    try:
-        print(run(ROOT / args.deck, folder))
-    except SimulationError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
-
-
 def subcircuit(text, name):
     """Lines of one .subckt block of a netlist, without its .subckt and .ends lines."""
     lines, inside = [], False
@@ -188,3 +170,22 @@ def require_extracted(text, name):
         raise SimulationError(f"{name} is simulated from its schematic: the extraction of its "
                               "layout is missing")
     return count
+
+
+if __name__ == "__main__":
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="run a plain deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    args = parser.parse_args()
+    folder = Path(args.dir or ROOT / "build" / "run" / f"{Path(args.deck).stem}_{args.corner}")
+    run_folder(folder, corner=args.corner)
+    try:
+        print(run(ROOT / args.deck, folder))
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
+

@@ -15,7 +15,6 @@ matches it against the schematic.
 """
 import argparse
 import sys
-from collections import OrderedDict
 from pathlib import Path
 
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
@@ -41,7 +40,7 @@ def parse_parameters(words):
 
 def merge(text):
     """Return the netlist text with parallel MOS fingers merged, and the counts before and after."""
-    out, groups, order = [], OrderedDict(), []
+    out, groups = [], {}
     seen_subckt = seen_ends = False
     before = 0
     for line in text.splitlines():
@@ -74,7 +73,6 @@ def merge(text):
             group = (model, gate, bulk, ends, params["w"], params["l"])
             if group not in groups:
                 groups[group] = {"count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-                order.append(group)
             total = groups[group]
             total["count"] += 1
             straight = drain == ends[0]
@@ -89,7 +87,7 @@ def merge(text):
     if not groups:
         raise NetlistError("no transistors found")
     merged = []
-    for index, group in enumerate(order):
+    for index, group in enumerate(groups):
         model, gate, bulk, (first, second), width, length = group
         total = groups[group]
         n = total["count"]
