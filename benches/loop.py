@@ -932,7 +932,7 @@ def plot(settling, check, path, run="settling run, fitted accumulator"):
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, edges.MeasurementError, dco.MeasurementError,
             duty.DutyError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
