@@ -505,9 +505,9 @@ xpd_load ref_clk 0 0 pd_q pd_qb vdd 0 bbpd_saff
 * code data through about 3 kohm of kit poly, changed half a cycle before the register takes it
 {data}
 
-* bank lines loaded by the banks' own line inverters, tank nodes held at their mean
+* bank lines loaded by the banks' own line inverters, tank nodes and vcm held at the tank's mean
 vtank tank 0 {{vdd*0.62}}
-xbank tank tank f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco_fine_bank
+xbank tank tank f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 tank vdd 0 dco_fine_bank
 {coarse}
 {wires}
 
@@ -770,9 +770,9 @@ ven en 0 {{vdd}}
 {data}
 
 * the dco without its coil
-xcore outp outn c0 c1 c2 c3 c4 c5 nbias en vdd 0 dco_core
-xfine outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco_fine_bank
-xbias nbias en vdd 0 dco_bias
+xcore outp outn c0 c1 c2 c3 c4 c5 nbias vcm en vdd 0 dco_core
+xfine outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vcm vdd 0 dco_fine_bank
+xbias nbias vcm en vdd 0 dco_bias
 
 * Tank nodes held at their voltages at each phase through noiseless sense resistors, whose
 * voltage is the short-circuit noise current of the tank.

@@ -9,7 +9,7 @@ vgnd vss 0 0
 vinp inp 0 dc {vdd/2} ac 1
 vinn inn 0 dc {vdd/2} ac 0
 
-xdut inp inn out vdd vss clk_buf
+xdut inp inn vdd out vdd vss clk_buf
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 .control

@@ -13,43 +13,43 @@ vsrcn srcn 0 sin({vdd/2} 0.65 3.2e9 0 0 180)
 * ten instances in one deck, because each instance draws its own mismatch under the header's fixed seed
 rsrcp1 srcp inp1 200
 rsrcn1 srcn inn1 200
-xdut1 inp1 inn1 out1 vdd vss clk_buf
+xdut1 inp1 inn1 vdd out1 vdd vss clk_buf
 xload1 out1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp2 srcp inp2 200
 rsrcn2 srcn inn2 200
-xdut2 inp2 inn2 out2 vdd vss clk_buf
+xdut2 inp2 inn2 vdd out2 vdd vss clk_buf
 xload2 out2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp3 srcp inp3 200
 rsrcn3 srcn inn3 200
-xdut3 inp3 inn3 out3 vdd vss clk_buf
+xdut3 inp3 inn3 vdd out3 vdd vss clk_buf
 xload3 out3 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp4 srcp inp4 200
 rsrcn4 srcn inn4 200
-xdut4 inp4 inn4 out4 vdd vss clk_buf
+xdut4 inp4 inn4 vdd out4 vdd vss clk_buf
 xload4 out4 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp5 srcp inp5 200
 rsrcn5 srcn inn5 200
-xdut5 inp5 inn5 out5 vdd vss clk_buf
+xdut5 inp5 inn5 vdd out5 vdd vss clk_buf
 xload5 out5 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp6 srcp inp6 200
 rsrcn6 srcn inn6 200
-xdut6 inp6 inn6 out6 vdd vss clk_buf
+xdut6 inp6 inn6 vdd out6 vdd vss clk_buf
 xload6 out6 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp7 srcp inp7 200
 rsrcn7 srcn inn7 200
-xdut7 inp7 inn7 out7 vdd vss clk_buf
+xdut7 inp7 inn7 vdd out7 vdd vss clk_buf
 xload7 out7 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp8 srcp inp8 200
 rsrcn8 srcn inn8 200
-xdut8 inp8 inn8 out8 vdd vss clk_buf
+xdut8 inp8 inn8 vdd out8 vdd vss clk_buf
 xload8 out8 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp9 srcp inp9 200
 rsrcn9 srcn inn9 200
-xdut9 inp9 inn9 out9 vdd vss clk_buf
+xdut9 inp9 inn9 vdd out9 vdd vss clk_buf
 xload9 out9 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rsrcp10 srcp inp10 200
 rsrcn10 srcn inn10 200
-xdut10 inp10 inn10 out10 vdd vss clk_buf
+xdut10 inp10 inn10 vdd out10 vdd vss clk_buf
 xload10 out10 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 .options method=trap

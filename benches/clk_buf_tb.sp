@@ -14,7 +14,7 @@ vsrcn srcn 0 sin({vdd/2} {amp} {freq} 0 0 180)
 rsrcp srcp inp 200
 rsrcn srcn inn 200
 
-xdut inp inn out vdd vss clk_buf
+xdut inp inn vdd out vdd vss clk_buf
 
 * sampling-switch load
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -431,9 +431,9 @@ xcap ref_clk bb_q rst_n 0 0 vdd_ref vdd_ref early sky130_fd_sc_hd__dfrtn_1
 xreg ref_clk {ports} rd
 + {lines} div_rst_n vdd_reg 0 code_reg
 
-* bank lines loaded by the banks' own line inverters, tank nodes held at their mean
+* bank lines loaded by the banks' own line inverters, tank nodes and vcm held at the tank's mean
 vtank tank 0 {{vdd*0.62}}
-xbank tank tank f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vdd_reg 0 dco_fine_bank
+xbank tank tank f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 tank vdd_reg 0 dco_fine_bank
 xcoarse0 c0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcoarse1 c1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcoarse2 c2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1

@@ -1,4 +1,4 @@
-.subckt clk_buf inp inn out vdd vss
+.subckt clk_buf inp inn en out vdd vss
 
 * ac coupling
 xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; 21 fF, about 4 times the gate load

@@ -1,7 +1,7 @@
 .subckt dco outp outn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 en vdd vss
-xcore outp outn c0 c1 c2 c3 c4 c5 nbias en vdd vss dco_core
-xfine outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss dco_fine_bank
-xbias nbias en vdd vss dco_bias
+xcore outp outn c0 c1 c2 c3 c4 c5 nbias vcm en vdd vss dco_core
+xfine outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vcm vdd vss dco_fine_bank
+xbias nbias vcm en vdd vss dco_bias
 
 * coil pi model
 rcoilp outp coila 1.13
@@ -18,6 +18,7 @@ rsubn subn vss 287
 cw_outp outp vss 15f
 cw_outn outn vss 15f
 cw_nbias nbias vss 5f
+cw_vcm vcm vss 5f
 cw_en en vss 5f
 cw_c0 c0 vss 10f
 cw_c1 c1 vss 10f

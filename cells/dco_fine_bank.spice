@@ -1,10 +1,10 @@
-.subckt dco_fine_bank outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
+.subckt dco_fine_bank outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vcm vdd vss
 
 * integral bank coupling
 xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ scales the raw step to one lsb
 xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ scales the raw step to one lsb
-xrga ga vdd vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
-xrgb gb vdd vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
+xrga ga vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
+xrgb gb vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 
 * integral varactors
 xmva0 sd0 ga sd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1x minimum varactor
@@ -52,8 +52,8 @@ xcpa outp pa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ eighth-lsb divider
 xcpb outn pb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ eighth-lsb divider
 xcqa pa vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ eighth-lsb divider
 xcqb pb vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ eighth-lsb divider
-xrpa pa vdd vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
-xrpb pb vdd vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
+xrpa pa vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
+xrpb pb vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 
 * proportional units
 xmpa0 sp0 pa sp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum varactor

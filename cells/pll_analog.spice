@@ -18,7 +18,7 @@ xdbuf outp outn div_clk vdd_div vss div_buf
 xdiv div_clk div_rst_n d8 div_out div_outb vdd_div vss div32
 
 * output clock into the adc sampling switch
-xobuf outp outn clk_out vdd_clk vss clk_buf
+xobuf outp outn en clk_out vdd_clk vss clk_buf
 
 * wire estimates
 cw_ref ref_clk vss 60f
