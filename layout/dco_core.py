@@ -7,13 +7,14 @@ Every device is drawn here from the kit's layers (SKY130 GDS numbers); the schem
 cells/dco_core.spice and the sizes follow it. The cell's vertical axis is x = 0: outp lives on the
 left half and outn on the right. The pair rows, the plates, the switches and the bias resistors
 are each their own mirror image across that axis with the two tank nets exchanged; the fixed
-plates are each other's image turned by 180 degrees. The inverters, the enable devices and the
-supply lines are not mirrored, as they carry no tank signal.
+plates are each other's image turned by 180 degrees. The inverters, the clamp and en devices,
+the supply lines and the vcm line are not mirrored, as they carry no tank signal.
 
 Floor plan, top to bottom:
   PMOS pair       4 rows of 64 fingers (4.26 um), in the n-well under the n-tap strip
   NMOS pair       2 rows of 64 fingers (4.25 um)
-  tail            2 rows of 43 fingers (8.44 um, l = 0.5), the enable devices at the right end
+  tail            2 rows of 43 fingers (8.44 um, l = 0.5); the gate bar is nbias, and the
+                  clamp and the en inverter sit at its right end
   coarse bank     one band a bit, 5 at the top: the switch row on the band's floor, the two
                   bias resistors beside it, the inverter above it, and the two plates above all,
                   their bottom plates dropping onto the switch's straps
@@ -21,8 +22,10 @@ Floor plan, top to bottom:
 The tank nets run on two met4 buses beside the axis, outp at -3.2 to -0.9 um and outn mirrored:
 every top plate touches its bus with its inner edge, and the pair rows' drain straps climb to the
 buses by via2 and via3 under them. met3 holds the bottom plates, the supply rails at both edges
-and the pair's source lines; met2 the rows' straps; met1 and li the contacts and gate bars. The
-bus is kept narrow because the tank's wiring capacitance sets the top of the range.
+and the pair's source lines; met2 the rows' straps and the vcm line, which runs up the right
+side to every coarse inverter's p source (the n-tap beside it stays on vdd); met1 and li the
+contacts and gate bars. The bus is kept narrow because the tank's wiring capacitance sets the
+top of the range.
 
 Run by `make layout`; the GDS stays in build/. The PNG in doc/img is written by this script with
 --png.
@@ -287,6 +290,7 @@ HALF = 24.0            # half the cell's width
 VSS_RAIL = 22.6        # met3 rails at both edges, 1.34 clear of every plate
 VDD_RAIL = 23.6
 RAIL_W = 0.6
+VCM_LINE = 21.2        # met2, between the bit 5 plate's clearance and the vss rail's vias
 PLATE_X = 0.9          # plates start this far from the axis: 1.34 of met3 clearance across it
 PLATE_GAP = 1.34       # capm to unrelated met3 (capm.11)
 BUS_OUT = 3.2          # the tank's met4 buses span 0.9 to 3.2 um from the axis, over the plates'
@@ -371,7 +375,7 @@ def fixed_band(d, y0):
 def coarse_band(d, bit, y0, last_capm_top):
     """One coarse bit: floor tap, switch row, bias resistors, inverter, plates.
 
-    Returns the top of the band's devices and the top of its capm."""
+    Returns the top of the band's devices, the top of its capm and the inverter's points."""
     s, nf, wf, nseg, seg, vertical = COARSE[bit]
     # the band's floor: the p tap, then the switch row 1.25 above it, unless the plates below
     # need the row higher (the rims of this band stay 1.34 clear of the capm below)
@@ -431,13 +435,15 @@ def coarse_band(d, bit, y0, last_capm_top):
     ty0 = r["bars"]["t"][2]
     gx = r["gates"][nf // 2]
     yn = snap(max(ty0 + BAR_H + 0.2, y_cb - 0.1 if vertical else y_cb + 0.5))
-    inv = inverter(d, gx, ty0 + BAR_H, yn)
+    inv = inverter(d, gx, ty0 + BAR_H, yn, source_on_tap=False)
     # output to the cb line
     d.box(MET2, inv["out_x"] - 0.16, min(inv["out_y0"], y_cb) - 0.16, inv["out_x"] + 0.16,
           max(inv["out_y1"], y_cb) + 0.16)
-    # supplies: both to the right-hand rails
+    # supplies to the right-hand rails, the p source to the vcm line
     to_rail(d, inv["vss"][0], inv["vss"][1], VSS_RAIL)
     to_rail(d, inv["vdd"][0], inv["vdd"][1], VDD_RAIL)
+    xs, ys = inv["source"]
+    d.box(MET2, xs - 0.16, ys - 0.16, VCM_LINE + 0.16, ys + 0.16)
 
     # plates: capm above the strap's via2, the met3 reaching down over both straps
     cy0 = snap(ysa + 0.1 + 0.15)
@@ -461,14 +467,15 @@ def coarse_band(d, bit, y0, last_capm_top):
             d.box(VIA2, xc - 0.1, net_y - 0.1, xc + 0.1, net_y + 0.1)
         d.box(MET2, lo - 0.085, net_y - STRAP_H / 2, hi + 0.085, net_y + STRAP_H / 2)
     top = max(inv["top"], res_top)
-    return top, cy0 + s
+    return top, cy0 + s, inv
 
 
-def inverter(d, gx, y_bar_top, yn):
+def inverter(d, gx, y_bar_top, yn, source_on_tap=True):
     """Minimum inverter (n 0.42, p 0.84) on a vertical gate at gx that rises from a gate bar.
 
-    Sources and the n-tap lie on the right, the output column on the left. Returns the points
-    to wire: the output column, the supplies and the inverter's top."""
+    Sources and the n-tap lie on the right, the output column on the left. Without
+    source_on_tap the p source gets a via1 of its own instead of the met1 to the tap. Returns
+    the points to wire: the output column, the supplies, the p source and the inverter's top."""
     l = 0.15
     yp = yn + 0.42 + 0.94
     d.box(POLY, gx, y_bar_top - 0.05, gx + l, yp + 0.84 + ENDCAP)
@@ -493,13 +500,18 @@ def inverter(d, gx, y_bar_top, yn):
     d.box(LICON, tcx - 0.085, tcy - 0.085, tcx + 0.085, tcy + 0.085)
     d.box(LI, tcx - 0.085, tcy - 0.165, tcx + 0.085, tcy + 0.165)
     d.box(MCON, tcx - 0.085, tcy - 0.085, tcx + 0.085, tcy + 0.085)
-    # p source to the tap
-    d.box(MET1, x1 - 0.145 - 0.13, tcy - 0.145, tcx + 0.13, tcy + 0.145)
+    xs = x1 - 0.145
+    if source_on_tap:
+        d.box(MET1, xs - 0.13, tcy - 0.145, tcx + 0.13, tcy + 0.145)
+    else:
+        d.box(MET1, tcx - 0.13, tcy - 0.145, tcx + 0.13, tcy + 0.145)
+        d.via1(xs, tcy)
     xo = x0 + 0.145
     d.via1(xo, yn + 0.21)
     d.via1(xo, tcy)
     return {"out_x": xo, "out_y0": yn + 0.21, "out_y1": tcy,
-            "vss": (x1 - 0.145, yn + 0.21), "vdd": (tcx, tcy), "top": yp + 0.84 + 0.18}
+            "vss": (x1 - 0.145, yn + 0.21), "vdd": (tcx, tcy), "source": (xs, tcy),
+            "yn": yn, "top": yp + 0.84 + 0.18}
 
 
 def pair_rows(d, y0, n_rows, wf, implant, source, first_flip=False):
@@ -599,45 +611,44 @@ def tail_rows(d, y0):
         d.via1(-VSS_RAIL, yt + 0.205)
         d.via2(-VSS_RAIL, yt + 0.205)
     bar = rows[0]["bars"]["t"]
-    return ytap1 + 0.41, bar, x_tail, x_vss
+    return ytap1 + 0.41, bar, x_tail
 
 
-def enable(d, bar, x_vss):
-    """Pass and clamp of the tail's gate and the inverter of en, right of the tail rows."""
+def enable(d, bar):
+    """The clamp of the tail's gate (nbias) and the inverter of en, right of the tail rows."""
     bx0, bx1, by = bar
     xc1, xc2 = 20.1, 21.35
     yc = snap(by + BAR_H + 1.2)
-    clamp = d.row(xc1, yc, 1, 1.0, 0.15, ["tailg", "vss"], ["t"], [], NSDM, bar_ext=(0.3, 0.3))
-    yp = snap(clamp["bars"]["t"][2] + BAR_H + BAR_GAP)
-    pas = d.row(xc1, yp, 1, 2.0, 0.15, ["tailg", "nbias"], ["t"], [], NSDM, bar_ext=(0.3, 0.3))
-    ebx0, ebx1, eby = pas["bars"]["t"]
-    # the inverter of en rises from its own bar at the same height, right of the pass device
-    gx2 = snap(xc2 - 0.075)
-    d.gate_bar(gx2 - 0.3, gx2 + 0.45, eby)
-    d.box(MET1, ebx0, eby, gx2 + 0.45, eby + BAR_H)
-    inv = inverter(d, gx2, eby + BAR_H, snap(eby + BAR_H + 0.25))
-    # tailg: the left columns of clamp and pass, and the tail's bar
-    xt = clamp["cols"][0]
-    for row in (clamp, pas):
-        d.via1(xt, row["yb"] + (row["yt"] - row["yb"]) / 2)
-    d.box(MET2, xt - 0.16, by + BAR_H / 2 - 0.2, xt + 0.16, pas["yb"] + 1.0 + 0.2)
-    d.box(MET1, bx1 - 0.6, by, xt + 0.2, by + BAR_H)
-    d.via1(xt, by + BAR_H / 2)
-    # enb: the inverter's output down to the clamp's bar
+    clamp = d.row(xc1, yc, 1, 1.0, 0.15, ["nbias", "vss"], ["t"], [], NSDM, bar_ext=(0.3, 0.3))
     cbx0, cbx1, cby = clamp["bars"]["t"]
+
+    # the inverter of en rises from its own bar, right of and above the clamp's
+    gx2 = snap(xc2 - 0.075)
+    eby = snap(cby + BAR_H + 0.4)
+    d.gate_bar(gx2 - 0.3, gx2 + 0.45, eby)
+    inv = inverter(d, gx2, eby + BAR_H, snap(eby + BAR_H + 0.25))
+
+    # nbias: the tail's bar and the clamp's drain, out at the right edge
+    xt = clamp["cols"][0]
+    d.via1(xt, yc + 0.5)
+    d.box(MET2, xt - 0.16, by + BAR_H / 2 - 0.2, xt + 0.16, yc + 0.5 + 0.2)
+    d.box(MET1, bx1 - 0.6, by, HALF - 0.1, by + BAR_H)
+    d.via1(xt, by + BAR_H / 2)
+    d.label(MET1, "nbias", HALF - 0.4, by + BAR_H / 2)
+
+    # enb: the inverter's output down to the clamp's bar
     xo = inv["out_x"]
     d.box(MET1, cbx0, cby, xo + 0.2, cby + BAR_H)
     d.via1(xo, cby + BAR_H / 2)
     d.box(MET2, xo - 0.16, cby + BAR_H / 2 - 0.2, xo + 0.16, inv["out_y1"] + 0.16)
+
     # vss of the clamp and the inverter, vdd of the inverter
     to_rail(d, clamp["cols"][1], yc + 0.5, VSS_RAIL)
     to_rail(d, inv["vss"][0], inv["vss"][1], VSS_RAIL)
     to_rail(d, inv["vdd"][0], inv["vdd"][1], VDD_RAIL)
-    # nbias and en leave at the right edge
-    yn = yp + 1.0
-    d.box(MET1, pas["cols"][1] - 0.13, yn - 0.165, HALF - 0.1, yn + 0.165)
-    d.label(MET1, "nbias", HALF - 0.4, yn)
-    d.box(MET1, gx2 + 0.45, eby, HALF - 0.1, eby + BAR_H)
+
+    # en leaves at the right edge
+    d.box(MET1, gx2 - 0.3, eby, HALF - 0.1, eby + BAR_H)
     d.label(MET1, "en", HALF - 0.4, eby + BAR_H / 2)
     return inv["top"]
 
@@ -647,13 +658,24 @@ def draw():
     y = 0.3
     fixed_top, capm_top = fixed_band(d, y)
     band_floor = fixed_top + 0.5
+    sources = []
     for bit in range(6):
-        top, capm_top = coarse_band(d, bit, band_floor, capm_top)
+        top, capm_top, inv = coarse_band(d, bit, band_floor, capm_top)
+        sources.append(inv)
         band_floor = snap(top + 0.6)
+
+    # vcm: one met2 line past every coarse inverter's p source, out at the right edge between
+    # bit 0's supply lines
+    y_port = snap(sources[0]["yn"] + 1.0)
+    d.box(MET2, VCM_LINE - 0.16, y_port - 0.16, VCM_LINE + 0.16, sources[-1]["source"][1] + 0.16)
+    d.via1(VCM_LINE, y_port)
+    d.box(MET1, VCM_LINE, y_port - 0.165, HALF - 0.1, y_port + 0.165)
+    d.label(MET1, "vcm", HALF - 0.4, y_port)
+
     # tail region: its met3 stays 1.34 clear of the last plate
     y_t = snap(max(band_floor, capm_top + PLATE_GAP + 0.2))
-    tail_top, bar, x_tail, x_vss = tail_rows(d, y_t)
-    enable(d, bar, x_vss)
+    tail_top, bar, x_tail = tail_rows(d, y_t)
+    enable(d, bar)
     # NMOS pair: sources are the tail; the tail lines jog in met3 to the pair's source lines
     yn0 = snap(tail_top + 0.6 + BAR_GAP + BAR_H)
     lo, hi = pair_rows(d, yn0, NMOS_ROWS, NMOS_WF, NSDM, "tail", first_flip=True)
