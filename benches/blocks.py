@@ -39,7 +39,9 @@ FINE_REACH_HZ = 10e6
 KEYS = ("corner", "source", "band", "band_frequency_hz", "fine_zero_hz", "fine_weights_hz",
         "units_measured", "fine_middle_hz", "fine_top_hz", "carry_check_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
         "dco_frequency_hz", "isf_phase_rad", "isf", "q_max_c", "noise_white_a2_hz",
-        "noise_flicker_a2", "update_delay_s", "kick_time_s", "kick_phase_s", "kick_fine_s")
+        "noise_flicker_a2", "update_delay_s", "kick_time_s", "kick_phase_s", "kick_fine_s",
+        "tail_sensitivity_hz_a", "tail_noise_white_a2_hz", "tail_noise_flicker_a2",
+        "vcm_sensitivity_hz_v", "vcm_noise_white_v2_hz", "vcm_noise_flicker_v2", "pushing_hz_v")
 
 
 class MeasurementError(ValueError):
@@ -726,11 +728,12 @@ ISF_DECK = """dco impulse sensitivity from charge kicks across the tank
 .include cells.spice
 .include cells/dco.spice
 
-.param kick=1
+.param kick=1 tail_dc=0 tail_fm=0 vcm_dc=0 push=0
 * tight newton tolerance against step noise, large trtol to keep the step fixed
 .options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13 trtol=1e4 itl4=50 noinit
 
-vdd vdd 0 {{vdd}}
+* push moves vdd_dco alone, the code lines keep their levels
+vdd vdd 0 {{vdd+push}}
 ven en 0 {{vdd}}
 
 * code lines through kit poly at fixed levels
@@ -745,10 +748,15 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 * charge kicks from outn into outp, scaled by kick
 ikick outn outp {kicks}
 
+* Pulling sources, zero in the kick runs. A positive tail_dc draws current out of the tail node,
+* so the pair carries that much more, as a noise current of the tail transistor would.
+iinj {tail_node} 0 sin({{tail_dc}} {{tail_fm}} {fm_frequency} {fm_start})
+ivcm {vcm_node} 0 dc {{vcm_dc}}
+
 .ic v(outp)={{{common}*vdd+{preset}}} v(outn)={{{common}*vdd-{preset}}} v({tail_node})={tail}
 
 .control
-save v(outp) v(outn)
+save {saves}
 {runs}.endc
 .end
 """
@@ -756,7 +764,7 @@ save v(outp) v(outn)
 ISF_RUN = """alterparam kick = {sign}
 reset
 tran {step} {stop} 0 {step}
-write isf_{name}.raw v(outp) v(outn)
+write isf_{name}.raw {saves}
 """
 
 TANK_NOISE_DECK = """dco tank noise at bias points across the cycle
@@ -781,10 +789,29 @@ vn held_n 0 dc 0
 rsp held_p outp {sense} noisy=0
 rsn held_n outn {sense} noisy=0
 
+* Tail drain held at its mean of the still run through a noiseless sense resistor, whose
+* voltage is the tail's short-circuit noise current. It stays open for the tank points.
+vt held_t 0 dc 0 ac 1
+rst held_t {tail_node} 1e12 noisy=0
+
 .control
-{points}
+{points}{pulling}
 .endc
 .end
+"""
+
+# Tank nodes at the tail voltage turn the nfet pair off, so the sense resistor carries the tail
+# transistor's current alone.
+PULL_NOISE = """alter vp dc = {tail:.6f}
+alter vn dc = {tail:.6f}
+alter vt dc = {tail:.6f}
+alter rst = {sense}
+noise v(held_t, {tail_node}) vt dec 10 {low:.6g} {high:.6g}
+setplot previous
+wrdata tail_noise.txt onoise_spectrum
+noise v(vcm) vt dec 10 {low:.6g} {high:.6g}
+setplot previous
+wrdata vcm_noise.txt onoise_spectrum
 """
 
 TANK_NOISE_POINT = """alter vp dc = {positive:.6f}
@@ -838,7 +865,7 @@ def kick_times(still_edges, count=ISF_KICKS):
     return np.array(found)
 
 
-def isf_deck(code, times, charge, step, stop, runs):
+def isf_deck(code, times, charge, step, stop, runs, extra=""):
     if times.size:
         peak = 2 * charge / ISF_WIDTH
         points = ["0 0"]
@@ -849,10 +876,13 @@ def isf_deck(code, times, charge, step, stop, runs):
     else:
         kicks = "dc 0"
     sequence = "".join(ISF_RUN.format(sign=ISF_RUNS[name], name=name, step=f"{step:.6g}",
-                                      stop=f"{stop:.6e}") for name in runs)
+                                      stop=f"{stop:.6e}", saves=" ".join(PULL_SAVES))
+                       for name in runs)
     return ISF_DECK.format(data=fixed_lines(code), lines=" ".join(dco.BIT_NAMES), kicks=kicks,
                            common=dco.FIRST_COMMON, preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL,
-                           tail_node=dco.TAIL_NODE, runs=sequence)
+                           tail_node=dco.TAIL_NODE, vcm_node=VCM_NODE, saves=" ".join(PULL_SAVES),
+                           fm_frequency=f"{FM_FREQUENCY:.6g}", fm_start=f"{FM_START:.6e}",
+                           runs=sequence + extra)
 
 
 def kick_phases(still_edges, instants):
@@ -933,6 +963,209 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
+# pulling of the tank by the tail, vcm and the supply
+
+VCM_NODE = "xdco.vcm"
+PULL_SAVES = ("v(outp)", "v(outn)", f"v({dco.TAIL_NODE})", f"v({VCM_NODE})", "i(vdd)")
+
+# static steps: tail current drawn through the pair, vcm shift, vdd_dco either side
+TAIL_STEP_A = 10e-6
+VCM_STEP_V = 10e-3
+VCM_PROBE_A = 10e-9
+PUSH_STEP_V = 10e-3
+PULL_STOP = 160e-9
+PULL_WINDOW = (80e-9, 155e-9)
+
+# FM check of the tail sensitivity: a tone into the tail, one whole period read
+FM_FREQUENCY = 1e6
+FM_AMPLITUDE_A = 4e-6
+FM_START = 100e-9
+FM_PERIODS = 1
+FM_LIMIT_DB = 2.0
+
+# jitter band edge of the supply budget and the jitter it allows
+SUPPLY_JITTER_S = 0.1e-12
+
+# .noise of the tail current and of vcm over the jitter band and a decade either side
+PULL_NOISE_RANGE = (1e3, 500e6)
+PULL_FIT_RANGE = (10e3, 50e6)
+
+VCM_SIZING = """alterparam vcm_dc = 0
+reset
+op
+let vcm_open = v({vcm_node})
+set vcm_open = "$&vcm_open"
+alterparam vcm_dc = {probe:.6g}
+reset
+op
+let vcm_probe = v({vcm_node})
+let vcm_step = {target:.6g} * {probe:.6g} / ($vcm_open - vcm_probe)
+set vcm_step = "$&vcm_step"
+echo "vcm_sizing $vcm_open $&vcm_probe $vcm_step"
+"""
+
+PULL_RUN = """alterparam kick = 0
+alterparam tail_dc = {tail_dc}
+alterparam tail_fm = {tail_fm}
+alterparam vcm_dc = {vcm_dc}
+alterparam push = {push}
+reset
+tran {step} {stop} 0 {step}
+write pull_{name}.raw {saves}
+"""
+
+PULL_RUNS = {"tail": dict(tail_dc=TAIL_STEP_A, tail_fm=0, vcm_dc=0, push=0),
+             "vcm": dict(tail_dc=0, tail_fm=0, vcm_dc="$vcm_step", push=0),
+             "vdd_high": dict(tail_dc=0, tail_fm=0, vcm_dc=0, push=PUSH_STEP_V),
+             "vdd_low": dict(tail_dc=0, tail_fm=0, vcm_dc=0, push=-PUSH_STEP_V),
+             "fm": dict(tail_dc=0, tail_fm=FM_AMPLITUDE_A, vcm_dc=0, push=0)}
+
+
+def pull_stop(name):
+    return FM_START + FM_PERIODS / FM_FREQUENCY + 5e-9 if name == "fm" else PULL_STOP
+
+
+def pull_runs(step):
+    """Control lines of the pulling runs, which follow the still run in its own process."""
+    text = VCM_SIZING.format(vcm_node=VCM_NODE, probe=VCM_PROBE_A, target=VCM_STEP_V)
+    for name, levels in PULL_RUNS.items():
+        text += PULL_RUN.format(name=name, step=f"{step:.6g}", stop=f"{pull_stop(name):.6e}",
+                                saves=" ".join(PULL_SAVES),
+                                **{key: value if isinstance(value, str) else f"{value:.6g}"
+                                   for key, value in levels.items()})
+    return text
+
+
+def run_means(waves, step, window=PULL_WINDOW):
+    """Tank frequency, tail voltage, vcm and supply current (drawn, positive) over the window."""
+    time = waves["time"]
+    reading = dco.window_reading(time, waves["v(outp)"] - waves["v(outn)"], *window, step)
+    inside = (time >= window[0]) & (time <= window[1])
+    return {"frequency": reading.frequency,
+            "tail": float(np.mean(waves[f"v({dco.TAIL_NODE})"][inside])),
+            "vcm": float(np.mean(waves[f"v({VCM_NODE})"][inside])),
+            "supply": float(-np.mean(waves["i(vdd)"][inside]))}
+
+
+def sensitivity(base, moved, step, name):
+    """Frequency change over a step of the named source, which must have moved the tank."""
+    if not (np.isfinite(step) and step != 0):
+        raise MeasurementError(f"{name}: the step did not move its source ({step:.3g})")
+    return (moved["frequency"] - base["frequency"]) / step
+
+
+def instantaneous_frequency(edges, step):
+    """Frequency of each cycle between rising edges, undone from trap's warping, at its middle."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 16 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{edges.size} rising edges that do not rise, or too few")
+    periods = np.diff(edges)
+    typical = np.median(periods)
+    if np.any(np.abs(periods - typical) > 0.3 * typical):
+        raise MeasurementError("a cycle is missing or doubled in the FM record")
+    return (edges[1:] + edges[:-1]) / 2, dco.unwarp(1 / periods, step)
+
+
+def fm_deviation(times, frequency, tone, start):
+    """In-phase and quadrature deviation (Hz) of the frequency at the tone, from a least-squares
+    line plus sine and cosine, with the tone's phase zero at start."""
+    times = np.asarray(times, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if times.shape != frequency.shape or not np.all(np.isfinite(frequency)):
+        raise MeasurementError("the instantaneous frequency record is garbled")
+    if times.size < 16 or times[-1] - times[0] < 0.9 / tone:
+        raise MeasurementError("the FM record holds less than a period of the tone")
+    angle = 2 * np.pi * tone * (times - start)
+    centre = times - times.mean()
+    design = np.column_stack([np.ones_like(times), centre, np.sin(angle), np.cos(angle)])
+    solution, *_ = np.linalg.lstsq(design, frequency, rcond=None)
+    return float(solution[2]), float(solution[3])
+
+
+def sideband_dbc(deviation, tone):
+    """Level of each first sideband of a narrow-band FM of the given peak deviation."""
+    if not (deviation != 0 and np.isfinite(deviation) and tone > 0):
+        raise MeasurementError(f"no deviation to turn into a sideband ({deviation:.3g} Hz)")
+    return float(20 * np.log10(abs(deviation) / (2 * tone)))
+
+
+def fm_check(measured, quadrature, predicted, tone, limit=FM_LIMIT_DB):
+    """Sidebands of the measured and predicted deviation and their difference (dB). A deviation
+    of the other sign from the prediction, or a phase far from it, fails whatever the level."""
+    if predicted == 0 or not np.isfinite(predicted):
+        raise MeasurementError("the static sensitivity predicts no deviation")
+    if measured * predicted <= 0:
+        raise MeasurementError(f"the tone moved the frequency by {measured:.4g} Hz against "
+                               f"{predicted:.4g} Hz predicted: the sign is swapped")
+    if abs(quadrature) > abs(measured):
+        raise MeasurementError(f"the tone's FM lags by more than 45 degrees ({quadrature:.4g} Hz "
+                               f"in quadrature against {measured:.4g} Hz in phase)")
+    found = sideband_dbc(np.hypot(measured, quadrature), tone)
+    expected = sideband_dbc(predicted, tone)
+    return found, expected, found - expected, abs(found - expected) <= limit
+
+
+def measure_pulling(folder, still, step):
+    """Tail, vcm and supply sensitivities and the FM check, from the pulling runs of the still
+    run's process."""
+    try:
+        runs = {name: raw.read(Path(folder) / f"pull_{name}.raw", PULL_SAVES)
+                for name in PULL_RUNS}
+    except raw.RawError as error:
+        raise MeasurementError(str(error)) from None
+    base = run_means(still, step)
+    means = {name: run_means(runs[name], step) for name in PULL_RUNS if name != "fm"}
+
+    tail = sensitivity(base, means["tail"], TAIL_STEP_A, "tail")
+    vcm = sensitivity(base, means["vcm"], means["vcm"]["vcm"] - base["vcm"], "vcm")
+    pushing = sensitivity(means["vdd_low"], means["vdd_high"], 2 * PUSH_STEP_V, "vdd")
+
+    edges = rising_crossings(runs["fm"])
+    edges = edges[(edges >= FM_START) & (edges <= FM_START + FM_PERIODS / FM_FREQUENCY)]
+    times, frequency = instantaneous_frequency(edges, step)
+    measured, quadrature = fm_deviation(times, frequency, FM_FREQUENCY, FM_START)
+    found, expected, difference, agrees = fm_check(measured, quadrature, tail * FM_AMPLITUDE_A,
+                                                   FM_FREQUENCY)
+
+    print(f"dco_supply_current_a = {base['supply']:.6g}")
+    print(f"tail_voltage_v = {base['tail']:.6g}")
+    print(f"vcm_v = {base['vcm']:.6g}")
+    print(f"tail_step_supply_a = {means['tail']['supply'] - base['supply']:.6g}")
+    print(f"tail_sensitivity_hz_per_ua = {tail * 1e-6:.6g}")
+    print(f"vcm_step_v = {means['vcm']['vcm'] - base['vcm']:.6g}")
+    print(f"vcm_sensitivity_hz_per_mv = {vcm * 1e-3:.6g}")
+    print(f"pushing_hz_per_v = {pushing:.6g}")
+    print(f"fm_deviation_hz = {measured:.6g}")
+    print(f"fm_quadrature_hz = {quadrature:.6g}")
+    print(f"fm_predicted_hz = {tail * FM_AMPLITUDE_A:.6g}")
+    print(f"fm_sideband_dbc = {found:.4f}")
+    print(f"fm_predicted_sideband_dbc = {expected:.4f}")
+    print(f"fm_difference_db = {difference:.4f}")
+    if not agrees:
+        raise MeasurementError(f"the FM check's sidebands differ from K_tail times the tone by "
+                               f"{difference:.2f} dB, more than {FM_LIMIT_DB} dB")
+    return {"tail_sensitivity_hz_a": tail, "vcm_sensitivity_hz_v": vcm,
+            "pushing_hz_v": pushing}, base
+
+
+def fitted_density(frequency, density, band=PULL_FIT_RANGE):
+    """White and flicker of a one-sided power density inside band, raised until the fit lies on
+    or above the density everywhere there, with the rise and the largest excess left (dB).
+
+    A source that is neither white nor flicker (a filtered bias, an RC pole on vcm) is then
+    overestimated somewhere in the band, never underestimated."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if frequency.size == 0 or frequency.min() > band[0] or frequency.max() < band[1]:
+        raise MeasurementError("the noise spectrum does not cover the jitter band")
+    white, flicker = white_and_flicker(frequency[inside], density[inside])
+    fitted = white + flicker / frequency[inside]
+    rise = max(float(np.max(density[inside] / fitted)), 1.0)
+    excess = 10 * np.log10(np.max(rise * fitted / density[inside]))
+    return rise * white, rise * flicker, 10 * np.log10(rise), float(excess)
+
+
 def measure_isf(folder, values):
     supply = loop.vdd()
     band = values["band"]
@@ -941,14 +1174,17 @@ def measure_isf(folder, values):
     step = dco.band_step(frequency + 1e6, frequency - 1e6, STEP)
     stop = ISF_START + ISF_KICKS * (ISF_GAP + 2 / frequency) + ISF_GAP
 
-    # still run first, for the kick instants and q_max
+    # still run first, for the kick instants and q_max, with the pulling runs behind it
     path = Path(folder) / "isf_still.sp"
-    path.write_text(isf_deck(code, np.empty(0), 0.0, step, stop, ["still"]))
+    path.write_text(isf_deck(code, np.empty(0), 0.0, step, stop, ["still"], pull_runs(step)))
+    start = child_cpu()
     spice.run(path, folder, timeout=3600)
+    print(f"# still and pulling runs: ngspice cpu {child_cpu() - start:.0f} s")
     try:
-        still = raw.read(Path(folder) / "isf_still.raw", ["v(outp)", "v(outn)"])
+        still = raw.read(Path(folder) / "isf_still.raw", PULL_SAVES)
     except raw.RawError as error:
         raise MeasurementError(str(error)) from None
+    pulling, base = measure_pulling(folder, still, step)
     still_edges = rising_crossings(still)
     instants = kick_times(still_edges)
     settled = still_edges[still_edges > ISF_START - ISF_GAP]
@@ -983,9 +1219,13 @@ def measure_isf(folder, values):
                                              low=TANK_NOISE_RANGE[0], high=TANK_NOISE_RANGE[1],
                                              index=index)
                      for index, (positive, negative) in enumerate(held))
+    core_tail = dco.TAIL_NODE.split(".", 1)[1]
+    tail_points = PULL_NOISE.format(tail=base["tail"], sense=SENSE_OHM, tail_node=core_tail,
+                                    low=PULL_NOISE_RANGE[0], high=PULL_NOISE_RANGE[1])
     path = Path(folder) / "tank_noise.sp"
     path.write_text(TANK_NOISE_DECK.format(data=fixed_lines(code), sense=SENSE_OHM,
-                                           points=points))
+                                           points=points, pulling=tail_points,
+                                           tail_node=core_tail))
     spice.run(path, folder, timeout=3600)
     white, flicker = [], []
     for index in range(len(held)):
@@ -995,12 +1235,33 @@ def measure_isf(folder, values):
         white.append(level)
         flicker.append(coefficient)
 
+    pulling.update(pull_noise(folder))
+
     print(f"isf_mean = {float(np.mean(isf)):.4g}")
     print(f"isf_rms = {float(np.sqrt(np.mean(isf ** 2))):.4g}")
     print(f"tank_peak_v = {peak:.4g}")
     return {"dco_frequency_hz": simulated, "isf_phase_rad": [float(value) for value in phases],
             "isf": [float(value) for value in isf], "q_max_c": maximum,
-            "noise_white_a2_hz": white, "noise_flicker_a2": flicker}
+            "noise_white_a2_hz": white, "noise_flicker_a2": flicker, **pulling}
+
+
+def pull_noise(folder):
+    """White and flicker of the tail's drain current noise and of vcm's noise voltage."""
+    frequency, density = read_spectrum(Path(folder) / "tail_noise.txt")
+    current = (density / SENSE_OHM) ** 2
+    tail_white, tail_flicker, tail_rise, tail_excess = fitted_density(frequency, current)
+    frequency_vcm, density_vcm = read_spectrum(Path(folder) / "vcm_noise.txt")
+    vcm_white, vcm_flicker, vcm_rise, vcm_excess = fitted_density(frequency_vcm, density_vcm ** 2)
+    tail_1mhz = float(np.interp(6, np.log10(frequency), np.sqrt(current)))
+    vcm_1mhz = float(np.interp(6, np.log10(frequency_vcm), density_vcm))
+    print(f"tail_noise_1mhz_a_rthz = {tail_1mhz:.4g}")
+    print(f"tail_noise_fit_rise_db = {tail_rise:.3g}")
+    print(f"tail_noise_fit_excess_db = {tail_excess:.3g}")
+    print(f"vcm_noise_1mhz_v_rthz = {vcm_1mhz:.4g}")
+    print(f"vcm_noise_fit_rise_db = {vcm_rise:.3g}")
+    print(f"vcm_noise_fit_excess_db = {vcm_excess:.3g}")
+    return {"tail_noise_white_a2_hz": tail_white, "tail_noise_flicker_a2": tail_flicker,
+            "vcm_noise_white_v2_hz": vcm_white, "vcm_noise_flicker_v2": vcm_flicker}
 
 
 # output
@@ -1085,9 +1346,10 @@ def model_rows(path, seed=MODEL_SEED):
         found = loop_figures.figures(loop_figures.read_parameters(path), seed)
         for name, value in found._asdict().items():
             print(f"{name} = {value:.6g}")
-        # the gm/ID maps' 1 MHz phase noise against this estimate on the extracted core
+        # The maps hold the tank's own noise alone, so they are compared with the tank term.
         print(f"map_phase_noise_1mhz_dbc = {MAP_PHASE_NOISE_DBC:.4g}")
-        print(f"map_phase_noise_error_db = {found.phase_noise_1mhz_dbc - MAP_PHASE_NOISE_DBC:.3g}")
+        print(f"map_phase_noise_error_db = "
+              f"{found.phase_noise_tank_1mhz_dbc - MAP_PHASE_NOISE_DBC:.3g}")
     except (ValueError, OSError) as error:
         print(f"blocks bench failed: loop model: {error}", file=sys.stderr)
         status = 1

@@ -12,7 +12,8 @@ import numpy as np
 
 from model.loop import (REFERENCE, TARGET, LinearLoop, measured_kicks, parameters,
                         phase_grid, simulate, weights_dco)
-from model.noise import FrequencyNoise, dco_phase_noise, reference_sigma
+from model.noise import (FrequencyNoise, combined, dco_phase_noise, pulled_noise,
+                         reference_sigma)
 from model.spectrum import integrated_jitter, spur_dbc, three_db, transfer
 from model.tuning import FINE_BITS, compressed_curve, steps
 
@@ -43,10 +44,16 @@ REFERENCE_FLOOR_DBC = -150.0
 
 PHASE_NOISE_OFFSET = 1e6
 
+# jitter that the datasheet's supply noise density may add through the pushing
+SUPPLY_JITTER = 0.1e-12
+
+PULLING = ("tail_sensitivity_hz_a", "tail_noise_white_a2_hz", "tail_noise_flicker_a2",
+           "vcm_sensitivity_hz_v", "vcm_noise_white_v2_hz", "vcm_noise_flicker_v2", "pushing_hz_v")
 SCALARS = ("fine_zero_hz", "fine_middle_hz", "fine_top_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
-           "dco_frequency_hz", "q_max_c", "update_delay_s")
+           "dco_frequency_hz", "q_max_c", "update_delay_s") + PULLING
 POSITIVE = ("fine_zero_hz", "fine_middle_hz", "fine_top_hz", "unit_step_hz", "dco_frequency_hz", "q_max_c")
-NOT_NEGATIVE = ("sigma_s", "path_sigma_s", "update_delay_s")
+NOT_NEGATIVE = ("sigma_s", "path_sigma_s", "update_delay_s", "tail_noise_white_a2_hz",
+                "tail_noise_flicker_a2", "vcm_noise_white_v2_hz", "vcm_noise_flicker_v2")
 PHASE_ARRAYS = ("isf_phase_rad", "isf", "noise_white_a2_hz", "noise_flicker_a2")
 KICK_ARRAYS = ("kick_time_s", "kick_phase_s")
 FIXED_ARRAYS = {"band_frequency_hz": BANDS, "fine_weights_hz": FINE_BITS,
@@ -79,6 +86,13 @@ class BlockParameters:
     kick_time_s: np.ndarray
     kick_phase_s: np.ndarray
     kick_fine_s: np.ndarray
+    tail_sensitivity_hz_a: float
+    tail_noise_white_a2_hz: float
+    tail_noise_flicker_a2: float
+    vcm_sensitivity_hz_v: float
+    vcm_noise_white_v2_hz: float
+    vcm_noise_flicker_v2: float
+    pushing_hz_v: float
 
 
 def _number(name, value):
@@ -174,6 +188,17 @@ def phase_noise(block):
                            block.noise_white_a2_hz, block.noise_flicker_a2)
 
 
+def dco_sources(block):
+    """Frequency noise of the DCO by source: the tank's differential noise through the ISF, and
+    the tail current and vcm, which the differential ISF cannot see, through their measured
+    pulling."""
+    return {"tank": phase_noise(block).frequency_noise,
+            "tail": pulled_noise(block.tail_sensitivity_hz_a, block.tail_noise_white_a2_hz,
+                                 block.tail_noise_flicker_a2),
+            "vcm": pulled_noise(block.vcm_sensitivity_hz_v, block.vcm_noise_white_v2_hz,
+                                block.vcm_noise_flicker_v2)}
+
+
 def kicks_of(block):
     return measured_kicks(block.kick_time_s, block.kick_phase_s, block.kick_fine_s,
                           block.unit_step_hz, block.dco_frequency_hz)
@@ -197,7 +222,7 @@ class Model(NamedTuple):
 
 
 def model_of(block, seed):
-    noise = phase_noise(block).frequency_noise
+    noise = combined(*dco_sources(block).values())
     dco = weights_dco(block.fine_zero_hz, block.fine_weights_hz, block.unit_step_hz,
                       block.units_measured, block.fine_top_hz)
     curve = np.array([dco(code, block.units_measured) for code in range(256)])
@@ -297,6 +322,13 @@ class Figures(NamedTuple):
     jtf_amplitude_clean_ps: float
     jtf_amplitude_reference_ps: float
     phase_noise_1mhz_dbc: float
+    phase_noise_tank_1mhz_dbc: float
+    phase_noise_tail_1mhz_dbc: float
+    phase_noise_vcm_1mhz_dbc: float
+    output_dco_1mhz_dbc: float
+    output_detector_1mhz_dbc: float
+    output_reference_1mhz_dbc: float
+    supply_noise_for_0p1ps_v_rthz: float
     flicker_corner_khz: float
     reference_floor_dbc: float
     fine_middle_error_khz: float
@@ -316,8 +348,10 @@ def figures(block, seed=1):
     carry_block, carry_code = carry_case(block)
     jitter_carry, _, _ = jitter(model_of(carry_block, seed))
 
-    # linearised cross-check
+    # linearised cross-check, and the output phase noise by source at 1 MHz
     linear = linear_loop(block, model)
+    sources = dco_sources(block)
+    output = output_by_source(block, model, PHASE_NOISE_OFFSET)
 
     # jitter transfer with both references
     clean, clean_amplitude = jitter_transfer(model, 0.0, seeds)
@@ -340,6 +374,13 @@ def figures(block, seed=1):
         jtf_amplitude_clean_ps=clean_amplitude * 1e12,
         jtf_amplitude_reference_ps=noisy_amplitude * 1e12,
         phase_noise_1mhz_dbc=float(model.noise.phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        phase_noise_tank_1mhz_dbc=float(sources["tank"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        phase_noise_tail_1mhz_dbc=float(sources["tail"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        phase_noise_vcm_1mhz_dbc=float(sources["vcm"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        output_dco_1mhz_dbc=output["dco"],
+        output_detector_1mhz_dbc=output["detector"],
+        output_reference_1mhz_dbc=output["reference"],
+        supply_noise_for_0p1ps_v_rthz=supply_budget(block, model),
         flicker_corner_khz=model.noise.corner / 1e3,
         reference_floor_dbc=REFERENCE_FLOOR_DBC,
         fine_middle_error_khz=middle_error(block) / 1e3)
@@ -351,6 +392,37 @@ def linear_loop(block, model, reference=0.0):
                       block.path_sigma_s, reference, model.noise)
 
 
+def to_dbc(density):
+    """Output edge-time density (s^2/Hz) as single-sideband phase noise (dBc/Hz) at 3.2 GHz."""
+    value = np.asarray(density, dtype=float) * (2 * math.pi * TARGET) ** 2 / 2
+    return 10 * np.log10(np.maximum(value, 1e-30))
+
+
+def output_by_source(block, model, offset):
+    """Output phase noise (dBc/Hz) at offset of the DCO, the detector and paths, and the
+    accepted reference alone, all through the linearised loop at the noiseless reference's gain."""
+    clean = linear_loop(block, model)
+    gain = clean.gain()
+    parts = clean.contributions(np.array([offset]), gain)
+    crystal = replace(clean, reference_sigma=reference_sigma(REFERENCE_FLOOR_DBC, 1 / REFERENCE))
+    noisy = crystal.contributions(np.array([offset]), gain)
+    return {"dco": float(to_dbc(parts["tank"])[0]), "detector": float(to_dbc(parts["white"])[0]),
+            "reference": float(to_dbc(noisy["white"] - parts["white"])[0])}
+
+
+def supply_budget(block, model, jitter=SUPPLY_JITTER):
+    """White vdd_dco noise density (V/rtHz) that adds the given jitter over the jitter band
+    through the pushing and the linearised loop."""
+    clean = linear_loop(block, model)
+    gain = clean.gain()
+    unit = replace(clean, noise=FrequencyNoise(block.pushing_hz_v ** 2, 0.0))
+    frequency = np.geomspace(*JITTER_BAND, 20001)
+    variance = np.trapezoid(unit.contributions(frequency, gain)["tank"], frequency)
+    if not variance > 0:
+        raise ValueError("no pushing to budget the supply noise against")
+    return float(jitter / math.sqrt(variance))
+
+
 def plot_noise(block, path, seed=1):
     """Output phase noise by source, linearised, with the model's own record beside it."""
     import matplotlib
@@ -359,11 +431,9 @@ def plot_noise(block, path, seed=1):
     from scipy.signal import welch
 
     model = model_of(block, seed)
+    sources = dco_sources(block)
     frequency = np.geomspace(*JITTER_BAND, 400)
-    to_dbc = (2 * math.pi * TARGET) ** 2 / 2
-
-    def dbc(density):
-        return 10 * np.log10(np.maximum(density * to_dbc, 1e-30))
+    dbc = to_dbc
 
     clean = linear_loop(block, model).contributions(frequency)
     crystal = linear_loop(block, model, reference_sigma(REFERENCE_FLOOR_DBC, 1 / REFERENCE))
@@ -375,6 +445,9 @@ def plot_noise(block, path, seed=1):
 
     figure, axes = plt.subplots(figsize=(8.0, 4.0), dpi=90)
     axes.semilogx(frequency, model.noise.phase_noise_dbc(frequency), "k:", label="DCO, open loop")
+    for name, style in (("tank", "-."), ("tail", "-."), ("vcm", "-.")):
+        axes.semilogx(frequency, sources[name].phase_noise_dbc(frequency), style, lw=0.8,
+                      label=f"DCO {name}, open loop")
     axes.semilogx(frequency, dbc(clean["tank"]), label="DCO in the loop")
     axes.semilogx(frequency, dbc(clean["white"]), label="detector and paths")
     axes.semilogx(frequency, dbc(clean["quantization"]), label="bang-bang decisions")

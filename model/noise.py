@@ -36,6 +36,25 @@ class FrequencyNoise(NamedTuple):
         return self.flicker / self.white if self.white > 0 else math.inf
 
 
+def pulled_noise(sensitivity, white, flicker):
+    """Frequency noise of a slow source that pulls the tank: S_f = K^2 (white + flicker / f).
+
+    sensitivity K is in Hz/A or Hz/V, and the source's one-sided density white + flicker / f in
+    A^2/Hz or V^2/Hz. The pull is quasi-static, which holds far below the tank's f0 / 2Q.
+    """
+    for name, value in (("sensitivity", sensitivity), ("white", white), ("flicker", flicker)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, got {value}")
+    if white < 0 or flicker < 0:
+        raise ValueError("a source density is negative")
+    return FrequencyNoise(sensitivity ** 2 * white, sensitivity ** 2 * flicker)
+
+
+def combined(*parts):
+    """Sum of uncorrelated frequency noises."""
+    return FrequencyNoise(sum(part.white for part in parts), sum(part.flicker for part in parts))
+
+
 class PhaseNoise(NamedTuple):
     gamma_rms: float
     gamma_dc: float

@@ -38,7 +38,9 @@ def test_truncated_or_garbled_file_fails(name):
         read_parameters(CASES / name)
 
 
-@pytest.mark.parametrize("name", ["sigma_s", "isf", "kick_fine_s", "band", "corner"])
+@pytest.mark.parametrize("name", ["sigma_s", "isf", "kick_fine_s", "band", "corner",
+                                  "tail_sensitivity_hz_a", "tail_noise_white_a2_hz",
+                                  "vcm_noise_flicker_v2", "pushing_hz_v"])
 def test_missing_key_fails(tmp_path, name):
     content = values()
     del content[name]
@@ -50,7 +52,9 @@ def test_missing_key_fails(tmp_path, name):
     ("unit_step_hz", "8.5e3"), ("unit_step_hz", True), ("band", 27.0), ("band", 64),
     ("corner", 3), ("sigma_s", -1e-13), ("q_max_c", 0.0), ("fine_weights_hz", [7e4] * 7),
     ("isf", [0.1] * 63), ("kick_time_s", 0.0), ("noise_white_a2_hz", [-1e-22] * 64),
-    ("band_frequency_hz", [3.2e9] * 63), ("update_delay_s", None)])
+    ("band_frequency_hz", [3.2e9] * 63), ("update_delay_s", None),
+    ("tail_noise_white_a2_hz", -1e-21), ("vcm_noise_flicker_v2", -1e-12),
+    ("tail_sensitivity_hz_a", "-72 kHz/uA")])
 def test_wrong_type_or_range_fails(tmp_path, name, value):
     content = values()
     content[name] = value
@@ -116,7 +120,40 @@ def test_figures_on_short_records(monkeypatch):
     assert result.ref_spur_dbc < -60
     assert result.jtf_bw_reference_mhz < result.jtf_bw_clean_mhz
     assert result.jtf_bw_mhz in (result.jtf_bw_clean_mhz, result.jtf_bw_reference_mhz)
-    assert result.phase_noise_1mhz_dbc == pytest.approx(-121.9, abs=0.1)
+    assert result.phase_noise_tank_1mhz_dbc == pytest.approx(-121.9, abs=0.1)
+    # 20 GHz/A with 50 pA/rtHz and a 100 kHz corner, 2 MHz/V with 50 nV/rtHz and a 10 kHz corner
+    assert result.phase_noise_tail_1mhz_dbc == pytest.approx(
+        10 * math.log10(1.1 / 2e12), abs=0.01)
+    assert result.phase_noise_vcm_1mhz_dbc == pytest.approx(
+        10 * math.log10(0.01 * 1.01 / 2e12), abs=0.01)
+    total = 10 * math.log10(sum(10 ** (value / 10) for value in (
+        result.phase_noise_tank_1mhz_dbc, result.phase_noise_tail_1mhz_dbc,
+        result.phase_noise_vcm_1mhz_dbc)))
+    assert result.phase_noise_1mhz_dbc == pytest.approx(total, abs=0.01)
+    # inside the loop band the reference's floor comes out 32 times larger in phase
+    assert result.output_reference_1mhz_dbc == pytest.approx(-150 + 20 * math.log10(32), abs=3)
+    assert result.supply_noise_for_0p1ps_v_rthz > 0
+
+
+def test_tail_term_enters_the_jitter():
+    block = read_parameters(SYNTHETIC)
+    quiet = blocks.replace(block, tail_noise_white_a2_hz=0.0, tail_noise_flicker_a2=0.0)
+    loud = blocks.replace(block, tail_noise_white_a2_hz=4 * block.tail_noise_white_a2_hz)
+    jitter = [blocks.linear_loop(case, blocks.model_of(case, 1)).jitter(*blocks.JITTER_BAND)
+              for case in (quiet, block, loud)]
+    assert jitter[0] < jitter[1] < jitter[2]
+    assert blocks.model_of(loud, 1).noise.white == pytest.approx(
+        blocks.model_of(quiet, 1).noise.white + 4 * 2.5e-21 * 20e9 ** 2, rel=1e-9)
+
+
+def test_supply_budget_scales_with_the_pushing():
+    block = read_parameters(SYNTHETIC)
+    model = blocks.model_of(block, 1)
+    budget = blocks.supply_budget(block, model)
+    doubled = blocks.replace(block, pushing_hz_v=2 * block.pushing_hz_v)
+    assert blocks.supply_budget(doubled, model) == pytest.approx(budget / 2, rel=1e-6)
+    with pytest.raises(ValueError):
+        blocks.supply_budget(blocks.replace(block, pushing_hz_v=0.0), model)
 
 
 def test_command_fails_on_a_garbled_file(capsys):

@@ -331,3 +331,117 @@ def test_model_rows_fail_on_a_broken_parameter_file(capsys):
         captured = capsys.readouterr()
         assert "blocks bench failed" in captured.err
         assert "jitter_ps" not in captured.out
+
+
+# tail, vcm and supply pulling
+
+FM_START = 100e-9
+
+
+def modulated_edges(deviation, tone=1e6, frequency=3.2e9, stop=1.2e-6):
+    """Rising edges of a tank whose frequency is frequency + deviation sin(2 pi tone (t - start))
+    from FM_START on."""
+    time = np.arange(0.0, stop, 1e-12)
+    late = np.clip(time - FM_START, 0.0, None)
+    phase = frequency * time + deviation / (2 * np.pi * tone) * (1 - np.cos(2 * np.pi * tone * late))
+    cycles = np.arange(np.ceil(phase[0]), np.floor(phase[-1]))
+    return np.interp(cycles, phase, time)
+
+
+def fm_of(edges, tone=1e6):
+    edges = edges[(edges >= FM_START) & (edges <= FM_START + 1 / tone)]
+    times, frequency = blocks.instantaneous_frequency(edges, 1e-15)
+    return blocks.fm_deviation(times, frequency, tone, FM_START)
+
+
+@pytest.mark.parametrize("deviation", [143e3, -60e3])
+def test_fm_deviation_of_a_known_tone(deviation):
+    measured, quadrature = fm_of(modulated_edges(deviation))
+    assert measured == pytest.approx(deviation, rel=0.01)
+    assert abs(quadrature) < 0.01 * abs(deviation)
+
+
+def test_fm_check_against_the_static_sensitivity():
+    measured, quadrature = fm_of(modulated_edges(-143e3))
+    found, expected, difference, agrees = blocks.fm_check(measured, quadrature, -143e3, 1e6)
+    # 143 kHz at 1 MHz: beta 0.143, sidebands at 20 log(beta / 2)
+    assert expected == pytest.approx(20 * np.log10(0.0715), abs=1e-6)
+    assert abs(difference) < 0.1 and agrees
+    # a prediction twice the measured deviation is 6 dB away and fails
+    _, _, difference, agrees = blocks.fm_check(measured, quadrature, -286e3, 1e6)
+    assert difference == pytest.approx(-6.02, abs=0.1) and not agrees
+
+
+def test_fm_check_catches_a_swapped_sign():
+    measured, quadrature = fm_of(modulated_edges(-143e3))
+    with pytest.raises(blocks.MeasurementError, match="sign"):
+        blocks.fm_check(measured, quadrature, 143e3, 1e6)
+
+
+def test_fm_check_refuses_a_lagging_tone():
+    with pytest.raises(blocks.MeasurementError, match="lags"):
+        blocks.fm_check(50e3, 120e3, 130e3, 1e6)
+
+
+def test_fm_record_shorter_than_a_period_fails():
+    edges = modulated_edges(143e3)
+    edges = edges[(edges >= FM_START) & (edges <= FM_START + 0.5e-6)]
+    times, frequency = blocks.instantaneous_frequency(edges, 1e-15)
+    with pytest.raises(blocks.MeasurementError, match="period"):
+        blocks.fm_deviation(times, frequency, 1e6, FM_START)
+
+
+def test_fm_record_with_a_missing_cycle_fails():
+    edges = modulated_edges(143e3)
+    with pytest.raises(blocks.MeasurementError, match="missing"):
+        blocks.instantaneous_frequency(np.delete(edges, 500), 1e-15)
+
+
+def test_sensitivity_is_the_frequency_change_over_the_step():
+    base, moved = {"frequency": 3.2e9}, {"frequency": 3.2e9 - 720e3}
+    assert blocks.sensitivity(base, moved, 10e-6, "tail") == pytest.approx(-72e9)
+    assert blocks.sensitivity(moved, base, 10e-6, "tail") == pytest.approx(72e9)
+    with pytest.raises(blocks.MeasurementError, match="vcm"):
+        blocks.sensitivity(base, moved, 0.0, "vcm")
+
+
+def test_pull_noise_reads_white_and_flicker(tmp_path):
+    for name in ("tail", "vcm"):
+        (tmp_path / f"{name}_noise.txt").write_text(read(f"blocks_{name}_noise.txt"))
+    found = blocks.pull_noise(tmp_path)
+    assert found["tail_noise_white_a2_hz"] == pytest.approx(1.6e-21, rel=1e-3)
+    assert found["tail_noise_flicker_a2"] == pytest.approx(1.6e-21 * 2e5, rel=1e-3)
+    assert found["vcm_noise_white_v2_hz"] == pytest.approx(4e-15, rel=1e-3)
+    assert found["vcm_noise_flicker_v2"] == pytest.approx(4e-15 * 3e4, rel=1e-3)
+
+
+@pytest.mark.parametrize("tail, vcm", [(None, "blocks_vcm_noise.txt"),
+                                       ("blocks_tail_noise.txt", None),
+                                       ("blocks_spectrum_garbled.txt", "blocks_vcm_noise.txt"),
+                                       ("blocks_tail_noise_truncated.txt", "blocks_vcm_noise.txt")])
+def test_pull_noise_fails_on_a_missing_or_garbled_spectrum(tmp_path, tail, vcm):
+    for name, case in (("tail", tail), ("vcm", vcm)):
+        if case:
+            (tmp_path / f"{name}_noise.txt").write_text(read(case))
+    with pytest.raises(blocks.MeasurementError):
+        blocks.pull_noise(tmp_path)
+
+
+def test_fitted_density_needs_the_jitter_band():
+    frequency = np.logspace(7, 9, 20)
+    with pytest.raises(blocks.MeasurementError, match="jitter band"):
+        blocks.fitted_density(frequency, np.full(20, 1e-20))
+
+
+def test_fitted_density_is_raised_over_a_pole():
+    # a white source behind a 1 MHz pole fits neither white nor flicker: the fit covers it
+    frequency = np.logspace(3, 9, 61)
+    density = 1e-15 / (1 + (frequency / 1e6) ** 2) + 1e-17
+    white, flicker, rise, excess = blocks.fitted_density(frequency, density)
+    inside = (frequency >= 1e4) & (frequency <= 50e6)
+    assert np.all(white + flicker / frequency[inside] >= density[inside] * (1 - 1e-9))
+    assert rise > 0 and excess > 0
+    # a white and flicker source is fitted as it is
+    white, flicker, rise, excess = blocks.fitted_density(frequency, 3e-21 + 3e-16 / frequency)
+    assert white == pytest.approx(3e-21, rel=1e-6) and flicker == pytest.approx(3e-16, rel=1e-6)
+    assert rise == pytest.approx(0, abs=1e-6) and excess == pytest.approx(0, abs=1e-6)

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy.signal import welch
 
-from model.noise import (FrequencyNoise, cycle_mean, dco_phase_noise, flicker_sections,
-                         frequency_noise_record, reference_sigma)
+from model.noise import (FrequencyNoise, combined, cycle_mean, dco_phase_noise,
+                         flicker_sections, frequency_noise_record, pulled_noise, reference_sigma)
 
 PHASE = 2 * math.pi * np.arange(256) / 256
 Q_MAX = 1e-12
@@ -141,3 +141,45 @@ def test_reference_floor():
     assert reference_sigma(-160, 1e8) == pytest.approx(reference_sigma(-150, 1e8)
                                                        / math.sqrt(10), rel=1e-9, abs=0)
     assert reference_sigma(-math.inf, 1e8) == 0.0
+
+
+# tail and vcm pulling
+
+def test_pulled_white_noise_of_a_tail_current():
+    # -72 kHz/uA and 0.68 nA/rtHz of the unfiltered mirror give about -89 dBc/Hz at 1 MHz
+    sensitivity, current = -72e9, 0.68e-9
+    noise = pulled_noise(sensitivity, current ** 2, 0.0)
+    for offset in (1e5, 1e6, 1e7):
+        expected = 10 * math.log10((sensitivity * current) ** 2 / (2 * offset ** 2))
+        assert noise.phase_noise_dbc(offset) == pytest.approx(expected, abs=0.05)
+    assert noise.phase_noise_dbc(1e6) == pytest.approx(-89.2, abs=0.1)
+    # a doubled current or sensitivity is 6 dB
+    assert (pulled_noise(2 * sensitivity, current ** 2, 0.0).phase_noise_dbc(1e6)
+            - noise.phase_noise_dbc(1e6)) == pytest.approx(6.02, abs=0.05)
+
+
+def test_pulled_flicker_noise_falls_30_db_a_decade():
+    noise = pulled_noise(3e6, 0.0, 1e-10)
+    assert noise.phase_noise_dbc(1e4) - noise.phase_noise_dbc(1e5) == pytest.approx(30, abs=0.01)
+    expected = 10 * math.log10(3e6 ** 2 * 1e-10 / 1e5 / (2 * 1e5 ** 2))
+    assert noise.phase_noise_dbc(1e5) == pytest.approx(expected, abs=0.01)
+
+
+def test_pulled_noise_sign_of_the_sensitivity_does_not_matter():
+    assert pulled_noise(-5e9, 1e-20, 1e-15) == pulled_noise(5e9, 1e-20, 1e-15)
+
+
+@pytest.mark.parametrize("arguments", [(1e9, -1e-20, 0.0), (1e9, 1e-20, -1e-15),
+                                       (math.nan, 1e-20, 0.0), (1e9, math.inf, 0.0)])
+def test_pulled_noise_refuses_a_bad_source(arguments):
+    with pytest.raises(ValueError):
+        pulled_noise(*arguments)
+
+
+def test_sources_add_as_powers():
+    tank = FrequencyNoise(2.0, 1e5)
+    tail = FrequencyNoise(2.0, 0.0)
+    total = combined(tank, tail)
+    assert total == FrequencyNoise(4.0, 1e5)
+    assert (total.phase_noise_dbc(1e9) - tank.phase_noise_dbc(1e9)) == pytest.approx(3.01,
+                                                                                      abs=0.01)

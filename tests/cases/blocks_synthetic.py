@@ -50,6 +50,11 @@ def synthetic():
         "noise_white_a2_hz": white.tolist(), "noise_flicker_a2": flicker.tolist(),
         "update_delay_s": 0.4e-9, "kick_time_s": time.tolist(),
         "kick_phase_s": kick_phase.tolist(), "kick_fine_s": kick_fine.tolist(),
+        # a filtered tail near -123 dBc/Hz at 1 MHz, vcm near -143, and a repaired bias's pushing
+        "tail_sensitivity_hz_a": -20e9, "tail_noise_white_a2_hz": 2.5e-21,
+        "tail_noise_flicker_a2": 2.5e-16, "vcm_sensitivity_hz_v": 2e6,
+        "vcm_noise_white_v2_hz": 2.5e-15, "vcm_noise_flicker_v2": 2.5e-11,
+        "pushing_hz_v": -5e6,
     }
 
 
