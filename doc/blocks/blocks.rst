@@ -77,6 +77,18 @@ Parameters
        edges come later
    * - ``kick_fine_s``
      - 8 values: the settled edge shift of each fine bit's toggle beyond its frequency step
+   * - ``tail_sensitivity_hz_a``
+     - frequency change per ampere drawn out of the tail node (through the pair), from the
+       still run and a run with 10 µA drawn
+   * - ``tail_noise_white_a2_hz``, ``tail_noise_flicker_a2``
+     - white level and flicker coefficient of the tail transistor's drain current noise, bias
+       chain and filter included, fitted over 10 kHz to 50 MHz (see Pulling)
+   * - ``vcm_sensitivity_hz_v``
+     - frequency change per volt of vcm, from the still run and a run with vcm about 10 mV lower
+   * - ``vcm_noise_white_v2_hz``, ``vcm_noise_flicker_v2``
+     - white level and flicker coefficient of vcm's noise voltage, fitted likewise
+   * - ``pushing_hz_v``
+     - frequency change per volt of vdd_dco, from runs at vdd ± 10 mV
 
 Decks
 -----
@@ -184,6 +196,57 @@ each kick instant through 0.1 Ω noiseless resistors. The tank's differential no
 the noise across the two resistors divided by twice their value, from 10 kHz to 10 GHz, and W
 and K are fitted to it on the relative error. The bias nodes sit at their DC values, not at
 their values in the cycle.
+
+Pulling by the tail, vcm and the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail current's noise is common-mode and vcm's reaches the tank through the bank's gate
+resistors and coarse switches, so the differential ISF sees neither. Both are measured as a
+static sensitivity of the tank's frequency times the source's ``.noise`` density. The runs
+follow the still run inside its ngspice process with the same deck, step and presets, each a
+transient of 160 ns read from 80 to 155 ns with the ``dco`` bench's crossing fit. Bench
+current sources sit on the core's tail node (``xdco.xcore.tail``) and on ``xdco.vcm``, and
+``vdd`` alone is moved for the pushing, the code lines keeping their levels.
+
+.. list-table:: Pulling runs
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Change from the still run
+   * - ``tail``
+     - 10 µA drawn out of the tail node to ground, so the pair carries 10 µA more
+   * - ``vcm``
+     - a current drawn out of vcm that lowers it by about 10 mV, sized from two ``op`` runs
+       before the transients
+   * - ``vdd_high``, ``vdd_low``
+     - vdd_dco at vdd + 10 mV and vdd − 10 mV
+   * - ``fm``
+     - 4 µA at 1 MHz drawn out of the tail node from 100 ns on, one period read
+
+A noise current of the tail transistor flows into the same node as the bench source, so the
+frequency change per drawn ampere is the sensitivity that multiplies it. The supply current
+(``dco_supply_current_a``) and the tail voltage are read in both runs, and
+``tail_step_supply_a`` shows how much of the drawn current the tail transistor gives back
+through its output conductance.
+
+The FM run checks the quasi-static product. The frequency of each cycle between rising zero
+crossings, undone from trap's warping, is fitted over the tone's period to a line plus the
+tone's sine and cosine. The in-phase part gives the sidebands, 20·log\ :sub:`10`\ (Δf/(2f\ :sub:`m`)),
+against those of ``tail_sensitivity_hz_a`` times 4 µA. The bench fails when they differ by more
+than 2 dB, when the deviation has the other sign, or when the quadrature part exceeds the
+in-phase part.
+
+The noise points run in the tank-noise process. ``outp`` and ``outn`` are held at the tail's
+mean voltage in the still run, which turns the nfet pair off, and the tail node is held at the
+same voltage through a 0.1 Ω noiseless sense resistor, so the resistor carries the tail
+transistor's drain current alone, with the bias chain and the gate filter behind it. The sense
+resistor stays at 1 TΩ for the tank points. ``.noise`` gives the current from 1 kHz to 500 MHz
+and vcm's open noise voltage in the same state, with the default sparse solver (KLU breaks
+``.noise``). White and flicker are fitted on the relative error from 10 kHz to 50 MHz and then
+raised until the fit lies on or above the spectrum everywhere in that band, because a filtered
+bias or an RC pole on vcm is neither white nor flicker. The bench prints the rise and the
+largest excess left (``*_fit_rise_db``, ``*_fit_excess_db``), and the densities at 1 MHz.
 
 Results
 -------

@@ -48,8 +48,9 @@ The terms below are added only when they are switched on.
 * Path noise: p\ :sub:`n`, white of rms σ\ :sub:`path`, is added to the edge that the detector
   sees, so early\ :sub:`n` = 1 when e\ :sub:`n` − r\ :sub:`n` + p\ :sub:`n` < b + w\ :sub:`n`.
   It does not move the output.
-* Tank noise: the one-sided frequency noise S\ :sub:`f`\ (f) = S\ :sub:`w` + S\ :sub:`fl`/f
-  (Hz²/Hz) moves every divided edge by −δf\ :sub:`n`·T/f\ :sub:`0`. The white part is drawn as
+* DCO noise: the one-sided frequency noise S\ :sub:`f`\ (f) = S\ :sub:`w` + S\ :sub:`fl`/f
+  (Hz²/Hz), the sum of the tank, tail and vcm terms below, moves every divided edge by
+  −δf\ :sub:`n`·T/f\ :sub:`0`. The white part is drawn as
   δf\ :sub:`n` of variance S\ :sub:`w`/(2T). The flicker part is the sum of first-order
   sections with poles evenly spaced on a log scale, two a decade from 1 kHz to 30 MHz. A section
   of spectrum A\ :sub:`k`/(1 + (f/f\ :sub:`k`)²) with A\ :sub:`k` = c/f\ :sub:`k` sums over k to
@@ -232,6 +233,22 @@ L = a/Δf² + c/Δf³, the time-domain model takes S\ :sub:`w` = 2a and S\ :sub:
 uncorrelated sources with different modulating functions add exactly in the white part, but not
 in the flicker part, where this form holds for one dominant source.
 
+The tail current's noise is common-mode, so the differential ISF cannot see it, but it moves the
+frequency through the pair's amplitude-dependent capacitance. The same holds for vcm, which
+biases the fine bank's varactor gates and the coarse switches. Both enter as frequency noise
+through a sensitivity K measured on the tank (``pulled_noise``):
+S\ :sub:`f`\ (f) = K²·(S\ :sub:`w,x` + S\ :sub:`fl,x`/f), with K in Hz/A for the tail and
+Hz/V for vcm and the source's one-sided density in A²/Hz or V²/Hz. For a white current noise
+i (A/√Hz) this is L(f) = 10·log\ :sub:`10`\ ((K·i)²/(2f²)). The product is quasi-static and
+holds far below the tank's half-bandwidth f\ :sub:`0`/2Q (about 160 MHz). The three terms are
+uncorrelated and their white and flicker parts add.
+
+The supply enters through the pushing K\ :sub:`vdd` (Hz/V). The specification gives no supply
+noise, so the model states the white vdd_dco density that would add 0.1 ps rms over the jitter
+band through the linearised loop, 0.1 ps/√(∫\|N\|² df) with N the loop's output density for a
+unit frequency noise of K\ :sub:`vdd`\ ²·1 V²/Hz, taken at the noiseless reference's detector
+gain.
+
 Figures
 -------
 
@@ -346,6 +363,16 @@ Every run drops its first 1024 tracking cycles.
    * - ``kick_fine_s``
      - 8
      - settled excess edge time after each fine bit is set alone
+   * - ``tail_sensitivity_hz_a``, ``tail_noise_white_a2_hz``, ``tail_noise_flicker_a2``
+     - 1 each
+     - frequency change per ampere drawn through the pair at the tail node, and the one-sided
+       white density and flicker K of the tail transistor's drain current noise
+   * - ``vcm_sensitivity_hz_v``, ``vcm_noise_white_v2_hz``, ``vcm_noise_flicker_v2``
+     - 1 each
+     - frequency change per volt of vcm, and the white density and flicker K of vcm's noise
+   * - ``pushing_hz_v``
+     - 1
+     - frequency change per volt of vdd_dco
 
 .. list-table:: Figures of ``model.blocks``
    :header-rows: 1
@@ -382,8 +409,15 @@ Every run drops its first 1024 tracking cycles.
    * - ``jtf_bw_linear_mhz``
      - 3 dB point of the linearised loop with a noiseless reference
    * - ``phase_noise_1mhz_dbc``, ``flicker_corner_khz``
-     - open-loop tank phase noise at 1 MHz from the ISF (estimate), and the offset where its
-       1/f³ and 1/f² parts are equal
+     - open-loop DCO phase noise at 1 MHz, tank, tail and vcm together (estimate), and the
+       offset where its 1/f³ and 1/f² parts are equal
+   * - ``phase_noise_tank_1mhz_dbc``, ``phase_noise_tail_1mhz_dbc``, ``phase_noise_vcm_1mhz_dbc``
+     - the open-loop DCO phase noise at 1 MHz by source (estimates)
+   * - ``output_dco_1mhz_dbc``, ``output_detector_1mhz_dbc``, ``output_reference_1mhz_dbc``
+     - output phase noise at 1 MHz through the linearised loop of the DCO, of the detector and
+       paths, and of a reference at the accepted floor alone (estimates)
+   * - ``supply_noise_for_0p1ps_v_rthz``
+     - white vdd_dco noise density that would add 0.1 ps rms over the jitter band (estimate)
 
 The datasheet accepts a reference with a flat phase-noise floor of −150 dBc/Hz or lower, which
 is also the crystal that it quotes. A floor of L over 0 to 50 MHz is a white reference edge of
@@ -391,7 +425,7 @@ rms √(2·10\ :sup:`L/10`·50 MHz)/(2π·100 MHz), 0.50 ps at −150 dBc/Hz. Re
 the detector noise, lowers the detector gain and so the bandwidth, which is why the noisiest
 accepted reference sets the lower end of the tracking bandwidth.
 
-.. list-table:: Figures on the synthetic parameters (model, run ``noise/figures_synthetic_tt``)
+.. list-table:: Figures on the synthetic parameters (model, run ``work_noise/figures_synthetic_tt`` at commit 82ccfd8)
    :header-rows: 1
    :widths: 46 18 36
 
@@ -399,34 +433,43 @@ accepted reference sets the lower end of the tracking bandwidth.
      - Value
      - Note
    * - jitter, noiseless reference (estimate)
-     - 0.125 ps
-     - linearised 0.115 ps
+     - 0.140 ps
+     - linearised 0.132 ps
    * - jitter with a −150 dBc/Hz reference (estimate)
-     - 0.337 ps
-     - adds 0.31 ps
+     - 0.350 ps
+     - adds 0.32 ps
    * - jitter with the target in the largest step (code 31 to 32, 1.9 LSB) (estimate)
-     - 0.70 ps
+     - 0.72 ps
      - see ``doc/failures/loop_model_carry_step.md``
    * - reference spur
-     - −126 dBc
+     - −116 dBc
      - noise in the bin, no line (see below)
    * - tracking bandwidth, noiseless reference
-     - 6.33 MHz
-     - linearised 6.21 MHz
+     - 5.77 MHz
+     - linearised 5.84 MHz
    * - tracking bandwidth, −150 dBc/Hz reference
-     - 2.43 MHz
-     - \|H\| 2.54 at 1.5 MHz
+     - 2.40 MHz
+     -
    * - ``jtf_bw_mhz``
-     - 2.43 MHz
+     - 2.40 MHz
      - the reference case
-   * - tank phase noise at 1 MHz (estimate)
-     - −121.9 dBc/Hz
-     - flicker corner 25 kHz
+   * - DCO phase noise at 1 MHz (estimate)
+     - −119.2 dBc/Hz
+     - flicker corner 58 kHz
+   * - tank, tail and vcm at 1 MHz (estimates)
+     - −121.9, −122.6, −143.0 dBc/Hz
+     - open loop
+   * - output at 1 MHz: DCO, detector and paths, reference (estimates)
+     - −136.6, −131.9, −118.8 dBc/Hz
+     - linearised loop
+   * - white vdd_dco noise for 0.1 ps (estimate)
+     - 340 nV/√Hz
+     - pushing −5 MHz/V
 
 The parameters are ``tests/cases/blocks_synthetic_tt.json``, written by
 ``tests/cases/blocks_synthetic.py``. They are synthetic values in the range of the typical
 corner (fine weights summing to two band steps of 9 MHz, unit 8.5 kHz, σ 0.1 ps, path noise
-0.05 ps, balance 42 ps) and come from no simulation, so the table shows what the model does and
+0.05 ps, balance 42 ps, a filtered tail of −20 kHz/µA with 50 pA/√Hz) and come from no simulation, so the table shows what the model does and
 says nothing about the design. The figures of the design come from the ``blocks`` bench at each
 corner (``doc/blocks/blocks.rst`` and the README's results).
 
@@ -682,6 +725,13 @@ Tests
 
    * - Test
      - Known answer
+   * - tail and vcm terms
+     - −72 kHz/µA with 0.68 nA/√Hz white gives 10·log((K·i)²/(2f²)), −89.2 dBc/Hz at 1 MHz,
+       and twice K gives 6 dB more. A flicker source falls 30 dB a decade. Terms add as powers,
+       a negative density or a non-finite value fails. In the figures the synthetic tail and
+       vcm terms come out at their closed forms, the DCO's total is their power sum with the
+       tank, a louder tail raises the jitter, and the supply budget halves with twice the
+       pushing
    * - phase noise
      - Γ = sin x with a white source: Γ\ :sub:`rms`\ ² = 1/2 and L = S/(4·q²·(2πΔf)²), 20 dB a
        decade. Γ = sin x + 0.25 with flicker: only Γ\ :sub:`dc` = 0.25 counts, 30 dB a decade.
@@ -725,7 +775,7 @@ Tests
 Cost
 ----
 
-``python3 -m model.blocks`` on the synthetic file took 38.5 s of CPU (one process), within the
+``python3 -m model.blocks`` on the synthetic file took 62 s of CPU (one process), within the
 five minutes a corner that the ``blocks`` bench allows. Runs of the tracking gear
 take about 8 µs a cycle with the noise and kicks on.
 
