@@ -66,6 +66,28 @@ def duty_cycle(time, voltage, threshold, settle=0.0, min_cycles=4):
     return float(high.sum() / period.sum()), float(period.mean())
 
 
+def activity(time, voltage, low, high, start, stop):
+    """Toggles and level of a signal between start and stop.
+
+    A toggle is a move from below low to above high or back, so ripple that stays between the
+    two levels does not count. Returns the toggle count and the mean, lowest and highest value.
+    """
+    if not low < high:
+        raise DutyError(f"low level {low:g} V is not below high level {high:g} V")
+    if not start < stop:
+        raise DutyError(f"window start {start:g} s is not before its stop {stop:g} s")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2 or time[0] > start or time[-1] < stop:
+        raise DutyError(f"the waveform does not cover {start:g} to {stop:g} s")
+    values = voltage[window]
+    levels = np.where(values > high, 1, np.where(values < low, -1, 0))
+    settled = levels[levels != 0]
+    count = int(np.count_nonzero(np.diff(settled))) if settled.size else 0
+    steps = np.diff(time[window])
+    mean = float(np.sum(0.5 * (values[1:] + values[:-1]) * steps) / np.sum(steps))
+    return count, mean, float(values.min()), float(values.max())
+
+
 def measure(path, vdd=1.8, threshold=None, settle=0.0, min_cycles=4):
     time, voltage = load(path)
     if threshold is None:
@@ -81,8 +103,24 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=0.0, help="seconds")
     parser.add_argument("--min-cycles", type=int, default=4)
     parser.add_argument("--name", default="", help="suffix of the printed figure names")
+    parser.add_argument("--activity", type=float, nargs=2, metavar=("START", "STOP"),
+                        help="print toggles and level between START and STOP seconds instead")
     args = parser.parse_args(argv)
     suffix = f"_{args.name}" if args.name else ""
+
+    if args.activity:
+        try:
+            time, voltage = load(args.file)
+            count, mean, lowest, highest = activity(time, voltage, 0.2 * args.vdd, 0.8 * args.vdd,
+                                                    *args.activity)
+        except DutyError as error:
+            print(f"error: activity{suffix}: {error}", file=sys.stderr)
+            return 1
+        print(f"toggles{suffix} = {count}")
+        print(f"out_mean{suffix} = {mean:.4f}")
+        print(f"out_min{suffix} = {lowest:.4f}")
+        print(f"out_max{suffix} = {highest:.4f}")
+        return 0
 
     # the error line starts with "error" so that the ngspice runner fails the deck
     try:

@@ -57,3 +57,46 @@ def test_command_line_fails_loudly(capsys):
     assert capsys.readouterr().err.startswith("error")
     assert duty.main([str(CASES / "duty_trapezoid_60.txt"), "--settle", "2e-9", "--name", "x"]) == 0
     assert "duty_x = 60.0" in capsys.readouterr().out
+
+
+def test_activity_counts_toggles():
+    time, voltage = duty.load(CASES / "duty_trapezoid_40.txt")
+    count, mean, lowest, highest = duty.activity(time, voltage, 0.36, 1.44, 2e-9, 5e-9)
+    assert count == 6
+    assert mean == pytest.approx(0.72, abs=0.01)
+    assert (lowest, highest) == pytest.approx((0.0, 1.8), abs=1e-6)
+    assert duty.activity(time, voltage, 0.36, 1.44, 2e-9, 4e-9)[0] == 4
+
+
+def test_activity_still_and_ripple():
+    time = np.linspace(0, 20e-9, 40001)
+    still = np.zeros_like(time)
+    assert duty.activity(time, still, 0.36, 1.44, 5e-9, 20e-9) == (0, 0.0, 0.0, 0.0)
+    ripple = 0.9 + 0.4 * np.sin(2 * np.pi * 1e9 * time)
+    assert duty.activity(time, ripple, 0.36, 1.44, 5e-9, 20e-9)[0] == 0
+    swing = 0.9 + 0.8 * np.sin(2 * np.pi * 1e9 * time)
+    # fifteen periods from a zero crossing: fifteen highs and fifteen lows
+    assert duty.activity(time, swing, 0.36, 1.44, 5e-9, 20e-9)[0] == 29
+    count, mean, _, _ = duty.activity(time, 1.8 - still, 0.36, 1.44, 5e-9, 20e-9)
+    assert (count, mean) == (0, pytest.approx(1.8))
+
+
+@pytest.mark.parametrize("low, high, start, stop", [(1.44, 0.36, 2e-9, 5e-9),
+                                                    (0.36, 1.44, 5e-9, 2e-9),
+                                                    (0.36, 1.44, 2e-9, 50e-9)])
+def test_activity_bad_window_raises(low, high, start, stop):
+    time, voltage = duty.load(CASES / "duty_trapezoid_40.txt")
+    with pytest.raises(duty.DutyError):
+        duty.activity(time, voltage, low, high, start, stop)
+
+
+def test_activity_command_line(capsys):
+    assert duty.main([str(CASES / "duty_missing.txt"), "--activity", "0", "1e-9"]) == 1
+    assert capsys.readouterr().err.startswith("error")
+    assert duty.main([str(CASES / "duty_garbled.txt"), "--activity", "0", "1e-9"]) == 1
+    assert capsys.readouterr().err.startswith("error")
+    assert duty.main([str(CASES / "duty_trapezoid_40.txt"), "--activity", "2e-9", "5e-9",
+                      "--name", "x"]) == 0
+    printed = capsys.readouterr().out
+    assert "toggles_x = 6" in printed
+    assert "duty_x" not in printed
