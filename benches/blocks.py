@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import nnls
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -986,9 +987,11 @@ FM_LIMIT_DB = 2.0
 # jitter band edge of the supply budget and the jitter it allows
 SUPPLY_JITTER_S = 0.1e-12
 
-# .noise of the tail current and of vcm over the jitter band and a decade either side
+# .noise of the tail current and of vcm over the jitter band and a decade either side. The fit
+# starts at 100 kHz, below which the loop holds the DCO's noise some 30 dB under its open-loop
+# level, because the gate filter's 1/f^2 region there would otherwise set the whole fit.
 PULL_NOISE_RANGE = (1e3, 500e6)
-PULL_FIT_RANGE = (10e3, 50e6)
+PULL_FIT_RANGE = (100e3, 50e6)
 
 VCM_SIZING = """alterparam vcm_dc = 0
 reset
@@ -1159,11 +1162,23 @@ def fitted_density(frequency, density, band=PULL_FIT_RANGE):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if frequency.size == 0 or frequency.min() > band[0] or frequency.max() < band[1]:
         raise MeasurementError("the noise spectrum does not cover the jitter band")
-    white, flicker = white_and_flicker(frequency[inside], density[inside])
+    part, level = frequency[inside], density[inside]
+    if not (np.all(np.isfinite(level)) and np.all(level > 0)):
+        raise MeasurementError("the noise spectrum holds a value that is not positive")
+    design = np.column_stack([np.ones_like(part), 1 / part]) / level[:, None]
+    (white, flicker), _ = nnls(design, np.ones_like(level))
+    if white == 0 and flicker == 0:
+        raise MeasurementError("the noise spectrum fits no white and flicker noise")
     fitted = white + flicker / frequency[inside]
     rise = max(float(np.max(density[inside] / fitted)), 1.0)
     excess = 10 * np.log10(np.max(rise * fitted / density[inside]))
-    return rise * white, rise * flicker, 10 * np.log10(rise), float(excess)
+    return float(rise * white), float(rise * flicker), float(10 * np.log10(rise)), float(excess)
+
+
+def fit_error_db(frequency, density, white, flicker, offset):
+    """Fit less density (dB) at offset, read on a log frequency scale."""
+    measured = float(np.interp(np.log10(offset), np.log10(frequency), np.log10(density)))
+    return float(10 * np.log10(white + flicker / offset) - 10 * measured)
 
 
 def measure_isf(folder, values):
@@ -1257,9 +1272,13 @@ def pull_noise(folder):
     print(f"tail_noise_1mhz_a_rthz = {tail_1mhz:.4g}")
     print(f"tail_noise_fit_rise_db = {tail_rise:.3g}")
     print(f"tail_noise_fit_excess_db = {tail_excess:.3g}")
+    print(f"tail_noise_fit_error_10khz_db = "
+          f"{fit_error_db(frequency, current, tail_white, tail_flicker, 10e3):.3g}")
     print(f"vcm_noise_1mhz_v_rthz = {vcm_1mhz:.4g}")
     print(f"vcm_noise_fit_rise_db = {vcm_rise:.3g}")
     print(f"vcm_noise_fit_excess_db = {vcm_excess:.3g}")
+    print(f"vcm_noise_fit_error_10khz_db = "
+          f"{fit_error_db(frequency_vcm, density_vcm ** 2, vcm_white, vcm_flicker, 10e3):.3g}")
     return {"tail_noise_white_a2_hz": tail_white, "tail_noise_flicker_a2": tail_flicker,
             "vcm_noise_white_v2_hz": vcm_white, "vcm_noise_flicker_v2": vcm_flicker}
 
@@ -1343,13 +1362,19 @@ def model_rows(path, seed=MODEL_SEED):
         print(f"blocks bench failed: cold-start model: {error}", file=sys.stderr)
         status = 1
     try:
-        found = loop_figures.figures(loop_figures.read_parameters(path), seed)
-        for name, value in found._asdict().items():
+        block = loop_figures.read_parameters(path)
+        noise = loop_figures.noise_figures(block, seed)
+        print("# phase noise by source at 1 MHz, DCO open loop and output through the linearised "
+              "loop (model, estimates)")
+        for name, value in noise._asdict().items():
             print(f"{name} = {value:.6g}")
         # The maps hold the tank's own noise alone, so they are compared with the tank term.
         print(f"map_phase_noise_1mhz_dbc = {MAP_PHASE_NOISE_DBC:.4g}")
         print(f"map_phase_noise_error_db = "
-              f"{found.phase_noise_tank_1mhz_dbc - MAP_PHASE_NOISE_DBC:.3g}")
+              f"{noise.phase_noise_tank_1mhz_dbc - MAP_PHASE_NOISE_DBC:.3g}")
+        found = loop_figures.figures(block, seed)
+        for name, value in found._asdict().items():
+            print(f"{name} = {value:.6g}")
     except (ValueError, OSError) as error:
         print(f"blocks bench failed: loop model: {error}", file=sys.stderr)
         status = 1

@@ -321,17 +321,39 @@ class Figures(NamedTuple):
     jtf_bw_linear_mhz: float
     jtf_amplitude_clean_ps: float
     jtf_amplitude_reference_ps: float
+    reference_floor_dbc: float
+    fine_middle_error_khz: float
+
+
+class NoiseFigures(NamedTuple):
     phase_noise_1mhz_dbc: float
     phase_noise_tank_1mhz_dbc: float
     phase_noise_tail_1mhz_dbc: float
     phase_noise_vcm_1mhz_dbc: float
+    flicker_corner_khz: float
     output_dco_1mhz_dbc: float
     output_detector_1mhz_dbc: float
     output_reference_1mhz_dbc: float
     supply_noise_for_0p1ps_v_rthz: float
-    flicker_corner_khz: float
-    reference_floor_dbc: float
-    fine_middle_error_khz: float
+
+
+def noise_figures(block, seed=1):
+    """DCO phase noise at 1 MHz by source, open loop, the output's by source through the
+    linearised loop, and the supply budget. They need no tracking run, so they are printed even
+    where the loop model loses lock (estimates)."""
+    model = model_of(block, seed)
+    sources = dco_sources(block)
+    output = output_by_source(block, model, PHASE_NOISE_OFFSET)
+    return NoiseFigures(
+        phase_noise_1mhz_dbc=float(model.noise.phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        phase_noise_tank_1mhz_dbc=float(sources["tank"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        phase_noise_tail_1mhz_dbc=float(sources["tail"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        phase_noise_vcm_1mhz_dbc=float(sources["vcm"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
+        flicker_corner_khz=model.noise.corner / 1e3,
+        output_dco_1mhz_dbc=output["dco"],
+        output_detector_1mhz_dbc=output["detector"],
+        output_reference_1mhz_dbc=output["reference"],
+        supply_noise_for_0p1ps_v_rthz=supply_budget(block, model))
 
 
 def figures(block, seed=1):
@@ -348,10 +370,8 @@ def figures(block, seed=1):
     carry_block, carry_code = carry_case(block)
     jitter_carry, _, _ = jitter(model_of(carry_block, seed))
 
-    # linearised cross-check, and the output phase noise by source at 1 MHz
+    # linearised cross-check
     linear = linear_loop(block, model)
-    sources = dco_sources(block)
-    output = output_by_source(block, model, PHASE_NOISE_OFFSET)
 
     # jitter transfer with both references
     clean, clean_amplitude = jitter_transfer(model, 0.0, seeds)
@@ -373,15 +393,6 @@ def figures(block, seed=1):
         jtf_bw_linear_mhz=linear.bandwidth() / 1e6,
         jtf_amplitude_clean_ps=clean_amplitude * 1e12,
         jtf_amplitude_reference_ps=noisy_amplitude * 1e12,
-        phase_noise_1mhz_dbc=float(model.noise.phase_noise_dbc(PHASE_NOISE_OFFSET)),
-        phase_noise_tank_1mhz_dbc=float(sources["tank"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
-        phase_noise_tail_1mhz_dbc=float(sources["tail"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
-        phase_noise_vcm_1mhz_dbc=float(sources["vcm"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
-        output_dco_1mhz_dbc=output["dco"],
-        output_detector_1mhz_dbc=output["detector"],
-        output_reference_1mhz_dbc=output["reference"],
-        supply_noise_for_0p1ps_v_rthz=supply_budget(block, model),
-        flicker_corner_khz=model.noise.corner / 1e3,
         reference_floor_dbc=REFERENCE_FLOOR_DBC,
         fine_middle_error_khz=middle_error(block) / 1e3)
 
@@ -438,10 +449,15 @@ def plot_noise(block, path, seed=1):
     clean = linear_loop(block, model).contributions(frequency)
     crystal = linear_loop(block, model, reference_sigma(REFERENCE_FLOOR_DBC, 1 / REFERENCE))
     crystal_parts = crystal.contributions(frequency)
-    _, record, first = jitter(model)
-    measured_frequency, measured = welch(record.edge_error[first:first + JITTER_CYCLES],
-                                         fs=1 / REFERENCE, nperseg=1 << 13)
-    shown = (measured_frequency >= JITTER_BAND[0]) & (measured_frequency <= JITTER_BAND[1])
+    # The model's own record is drawn only where its loop reaches tracking.
+    try:
+        _, record, first = jitter(model)
+    except ValueError as error:
+        record, reason = None, str(error)
+    if record is not None:
+        measured_frequency, measured = welch(record.edge_error[first:first + JITTER_CYCLES],
+                                             fs=1 / REFERENCE, nperseg=1 << 13)
+        shown = (measured_frequency >= JITTER_BAND[0]) & (measured_frequency <= JITTER_BAND[1])
 
     figure, axes = plt.subplots(figsize=(8.0, 4.0), dpi=90)
     axes.semilogx(frequency, model.noise.phase_noise_dbc(frequency), "k:", label="DCO, open loop")
@@ -454,11 +470,16 @@ def plot_noise(block, path, seed=1):
     axes.semilogx(frequency, dbc(crystal_parts["white"]), "--",
                   label=f"detector, paths and a {REFERENCE_FLOOR_DBC:.0f} dBc/Hz reference")
     axes.semilogx(frequency, dbc(sum(clean.values())), "k", label="total, linearised")
-    axes.semilogx(measured_frequency[shown], dbc(measured[shown]), color="0.6", lw=0.6,
-                  label="model record, noiseless reference")
+    if record is not None:
+        axes.semilogx(measured_frequency[shown], dbc(measured[shown]), color="0.6", lw=0.6,
+                      label="model record, noiseless reference")
+    else:
+        print(f"# no model record in the plot: {reason}")
     axes.set_xlabel("offset from 3.2 GHz (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_ylim(-170, -70)
+    # room for a DCO far above the usual -70 dBc/Hz at 10 kHz
+    top = max(-70.0, 10 * math.ceil(float(np.max(model.noise.phase_noise_dbc(frequency))) / 10) + 5)
+    axes.set_ylim(top - 100, top)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
     axes.set_title(f"Phase noise by source, {block.corner}, {block.source} parameters "
@@ -477,14 +498,20 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         block = read_parameters(arguments.parameters)
-        result = figures(block, arguments.seed)
-        if arguments.plot:
-            plot_noise(block, arguments.plot, arguments.seed)
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"# corner {block.corner}, parameters from {block.source}; jitter and phase noise are "
           "estimates (model)")
+    try:
+        for name, value in noise_figures(block, arguments.seed)._asdict().items():
+            print(f"{name} = {value:.4g}")
+        if arguments.plot:
+            plot_noise(block, arguments.plot, arguments.seed)
+        result = figures(block, arguments.seed)
+    except (ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     for name, value in result._asdict().items():
         print(f"{name} = {value:.4g}")
     print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")

@@ -120,19 +120,21 @@ def test_figures_on_short_records(monkeypatch):
     assert result.ref_spur_dbc < -60
     assert result.jtf_bw_reference_mhz < result.jtf_bw_clean_mhz
     assert result.jtf_bw_mhz in (result.jtf_bw_clean_mhz, result.jtf_bw_reference_mhz)
-    assert result.phase_noise_tank_1mhz_dbc == pytest.approx(-121.9, abs=0.1)
+
+    noise = blocks.noise_figures(read_parameters(SYNTHETIC))
+    assert noise.phase_noise_tank_1mhz_dbc == pytest.approx(-121.9, abs=0.1)
     # 20 GHz/A with 50 pA/rtHz and a 100 kHz corner, 2 MHz/V with 50 nV/rtHz and a 10 kHz corner
-    assert result.phase_noise_tail_1mhz_dbc == pytest.approx(
+    assert noise.phase_noise_tail_1mhz_dbc == pytest.approx(
         10 * math.log10(1.1 / 2e12), abs=0.01)
-    assert result.phase_noise_vcm_1mhz_dbc == pytest.approx(
+    assert noise.phase_noise_vcm_1mhz_dbc == pytest.approx(
         10 * math.log10(0.01 * 1.01 / 2e12), abs=0.01)
     total = 10 * math.log10(sum(10 ** (value / 10) for value in (
-        result.phase_noise_tank_1mhz_dbc, result.phase_noise_tail_1mhz_dbc,
-        result.phase_noise_vcm_1mhz_dbc)))
-    assert result.phase_noise_1mhz_dbc == pytest.approx(total, abs=0.01)
+        noise.phase_noise_tank_1mhz_dbc, noise.phase_noise_tail_1mhz_dbc,
+        noise.phase_noise_vcm_1mhz_dbc)))
+    assert noise.phase_noise_1mhz_dbc == pytest.approx(total, abs=0.01)
     # inside the loop band the reference's floor comes out 32 times larger in phase
-    assert result.output_reference_1mhz_dbc == pytest.approx(-150 + 20 * math.log10(32), abs=3)
-    assert result.supply_noise_for_0p1ps_v_rthz > 0
+    assert noise.output_reference_1mhz_dbc == pytest.approx(-150 + 20 * math.log10(32), abs=3)
+    assert noise.supply_noise_for_0p1ps_v_rthz > 0
 
 
 def test_tail_term_enters_the_jitter():

@@ -438,10 +438,29 @@ def test_fitted_density_is_raised_over_a_pole():
     frequency = np.logspace(3, 9, 61)
     density = 1e-15 / (1 + (frequency / 1e6) ** 2) + 1e-17
     white, flicker, rise, excess = blocks.fitted_density(frequency, density)
-    inside = (frequency >= 1e4) & (frequency <= 50e6)
+    inside = (frequency >= blocks.PULL_FIT_RANGE[0]) & (frequency <= blocks.PULL_FIT_RANGE[1])
     assert np.all(white + flicker / frequency[inside] >= density[inside] * (1 - 1e-9))
     assert rise > 0 and excess > 0
     # a white and flicker source is fitted as it is
     white, flicker, rise, excess = blocks.fitted_density(frequency, 3e-21 + 3e-16 / frequency)
     assert white == pytest.approx(3e-21, rel=1e-6) and flicker == pytest.approx(3e-16, rel=1e-6)
     assert rise == pytest.approx(0, abs=1e-6) and excess == pytest.approx(0, abs=1e-6)
+
+
+def test_fit_error_below_the_fit_band():
+    frequency = np.logspace(3, 9, 61)
+    density = 4e-21 + 4e-16 / frequency
+    assert blocks.fit_error_db(frequency, density, 4e-21, 4e-16, 1e4) == pytest.approx(0, abs=1e-6)
+    # a fit that leaves out the flicker sits 10.4 dB low at 10 kHz
+    assert blocks.fit_error_db(frequency, density, 4e-21, 0.0, 1e4) == pytest.approx(
+        -10 * np.log10(11), abs=1e-3)
+
+
+def test_fitted_density_of_a_source_falling_faster_than_flicker():
+    # beyond an RC pole a least-squares white level would turn negative: it is held at zero
+    frequency = np.logspace(3, 9, 61)
+    density = 1e-14 / (1 + (frequency / 2e5) ** 2)
+    white, flicker, rise, excess = blocks.fitted_density(frequency, density)
+    assert white == 0.0 and flicker > 0
+    inside = (frequency >= blocks.PULL_FIT_RANGE[0]) & (frequency <= blocks.PULL_FIT_RANGE[1])
+    assert np.all(flicker / frequency[inside] >= density[inside] * (1 - 1e-9))
