@@ -243,10 +243,13 @@ same voltage through a 0.1 Ω noiseless sense resistor, so the resistor carries 
 transistor's drain current alone, with the bias chain and the gate filter behind it. The sense
 resistor stays at 1 TΩ for the tank points. ``.noise`` gives the current from 1 kHz to 500 MHz
 and vcm's open noise voltage in the same state, with the default sparse solver (KLU breaks
-``.noise``). White and flicker are fitted on the relative error from 10 kHz to 50 MHz and then
-raised until the fit lies on or above the spectrum everywhere in that band, because a filtered
-bias or an RC pole on vcm is neither white nor flicker. The bench prints the rise and the
-largest excess left (``*_fit_rise_db``, ``*_fit_excess_db``), and the densities at 1 MHz.
+``.noise``). White and flicker, both held non-negative, are fitted on the relative error from
+100 kHz to 50 MHz and then raised until the fit lies on or above the spectrum everywhere in that
+band, because a filtered bias or an RC pole on vcm is neither white nor flicker. The fit starts
+at 100 kHz because below it the gate filter's steeper region would set the whole fit, while the
+loop holds the DCO's noise there some 30 dB under its open-loop level. The bench prints the
+densities at 1 MHz, the rise and the largest excess left (``*_fit_rise_db``,
+``*_fit_excess_db``) and the fit's error at 10 kHz (``*_fit_error_10khz_db``).
 
 Results
 -------
