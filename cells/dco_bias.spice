@@ -1,10 +1,57 @@
 .subckt dco_bias nbias vcm en vdd vss
+* enable
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-xmsupply rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drop under 10 mV
-xrref rtop nbias vss sky130_fd_pr__res_high_po w=1.41 l=18 $ sets 0.2 mA
-xmdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror reference, l as the tail
-xmclamp nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds nbias low when disabled
-xrvcmt vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=100 $ placeholder vcm divider
-xrvcmb vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ placeholder vcm divider
+
+* reference loop
+xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=92 $ sets 12 uA
+xmref sense ref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ near its zero-tc density
+xmpref ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short l for headroom at 1.71 V
+xmpsense sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmpref
+xmgain pgate sense gsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop gain
+xrgain gsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=36 $ limits the loop current to 3x
+xmpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmpref
+xcmiller sense ref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole, the loop oscillates without it
+
+* start-up
+xmstpu start enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
+xmstsense start ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds start low once ref rises
+xmstart pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick, a few uA
+
+* tail reference
+xmpout diode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 12x xmpref
+xmdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ l as the tail, tail 36.3x
+
+* tail filter and its fast-charge switch
+xrfilt diode nbias vss sky130_fd_pr__res_high_po w=0.35 l=2306 $ 2.3 Mohm, high_po because the xhigh_po model has no noise
+xcfilta nbias vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ mim, an nfet gate leaks 0.12 nA at 125 c
+xcfiltb nbias vss sky130_fd_pr__cap_mim_m3_2 w=56 l=56 $ stacked on xcfilta
+xmfast diode fast nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 us at ss_hot, injects 0.05 mV
+
+* one-shot for the switch
+xrdelay en delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=340 $ 2.5 Mohm
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ mim, an nfet gate below threshold cut the pulse to 30 ns
+xmdelayrst delay enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rearms at once
+xmdinvp delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l against crowbar current
+xmdinvn delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l against crowbar current
+xmnandpa fastb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnandpb fastb delayb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnandna fastb en nandmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnandnb nandmid delayb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfinvp fast fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfinvn fast fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vcm
+xmpvcm vcm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2x xmpref
+xrvcm vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=41 $ sets 0.95 V
+xcvcma vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=0 as=0 pd=0 ps=0 $ gate cap in inversion
+xcvcmb vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=0 as=0 pd=0 ps=0 $ gate cap in inversion
+
+* disable
+xmoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffref ref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffsense sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffstart start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffdiode diode enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends dco_bias

@@ -1,0 +1,114 @@
+dco bias: tail current over temperature and supply, noise, settling from en
+.include header.spice
+.include cells/dco_fine_bank.spice
+.include cells/dco_bias.spice
+
+vsupply vdd1 0 dc {vdd} ac 1
+vpush vdd vdd1 0
+vbiasmeter vdd vddbias 0
+xbias nbias vcm en vddbias 0 dco_bias
+
+* enable through a source impedance, dc value for the operating points
+ven enx 0 dc {vdd} pwl(0 0 2u 0 2.03u {vdd})
+ren enx en 50
+
+* the core's load on nbias: tail with its drain at its mean voltage in oscillation, clamp, enable
+vtail tail 0 0.44
+xmtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
+xmclamp nbias enbcore 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeninvp enbcore en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmeninvn enbcore en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* the fine bank on vcm with the tank nodes at their common mode, mid code
+vtankp outp 0 1.1
+vtankn outn 0 1.1
+xfine outp outn 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 0 0 0 vcm vdd 0 dco_fine_bank
+
+* second bias started by its supply ramp with en tied high, and its own tail
+vramp vddramp 0 dc {vdd} pwl(0 0 20u {vdd})
+xbiasramp nbiasramp vcmramp vddramp vddramp 0 dco_bias
+vtailramp tailramp 0 0.44
+xmtailramp tailramp nbiasramp 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
+
+* wire estimates as in the dco parent
+cw_nbias nbias 0 5f
+cw_vcm vcm 0 5f
+cw_en en 0 5f
+
+* tail current as a voltage for .noise
+htail tailnoise 0 vtail -1
+
+.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13
+
+.control
+set wr_singlescale
+
+* the corner's operating point
+op
+let itail = -i(vtail)
+let isupply = i(vbiasmeter)
+let nbias = v(nbias)
+let vcm = v(vcm)
+let vref = v(xbias.ref)
+let vcm_inversion = v(vcm) - @m.xbias.xcvcma.msky130_fd_pr__nfet_01v8[vth]
+let tail_gm = @m.xmtail.msky130_fd_pr__nfet_01v8[gm]
+print itail isupply nbias vcm vref vcm_inversion tail_gm
+set nbiasfinal = "$&nbias"
+set itail0 = "$&itail"
+set nbias0 = "$&nbias"
+set vcm0 = "$&vcm"
+
+* noise of the tail current and of vcm
+noise v(tailnoise) vsupply lin 1 1meg 1meg 1
+let itail_noise_1meg = onoise_spectrum
+let tail_own_noise_1meg = {onoise.m.xmtail.msky130_fd_pr__nfet_01v8}
+let filter_noise_1meg = {onoise_r.xbias.xrfilt.rbody}
+let bias_noise_1meg = sqrt(itail_noise_1meg^2 - tail_own_noise_1meg^2)
+print itail_noise_1meg tail_own_noise_1meg bias_noise_1meg filter_noise_1meg
+noise v(tailnoise) vsupply lin 1 100k 100k 1
+let itail_noise_100k = onoise_spectrum
+let tail_own_noise_100k = {onoise.m.xmtail.msky130_fd_pr__nfet_01v8}
+let bias_noise_100k = sqrt(itail_noise_100k^2 - tail_own_noise_100k^2)
+print itail_noise_100k tail_own_noise_100k bias_noise_100k
+noise v(vcm) vsupply lin 1 1meg 1meg 1
+let vcm_noise_1meg = onoise_spectrum
+print vcm_noise_1meg
+
+* supply pushing, 10 mV
+alter vpush dc = 0.01
+op
+let itail_push = -i(vtail) - $itail0
+let nbias_push = v(nbias) - $nbias0
+let vcm_push = v(vcm) - $vcm0
+print itail_push nbias_push vcm_push
+alter vpush dc = 0
+
+* start from en and settling of nbias
+tran 20n 150u 0 20n
+let err = abs(v(nbias) - $nbiasfinal)
+meas tran fast_width trig v(xbias.fast) val=0.9 rise=1 targ v(xbias.fast) val=0.9 fall=1
+meas tran settle_abs when err=0.2m cross=last
+let settle = settle_abs - 2u
+meas tran nbias_4us find v(nbias) at=6u
+meas tran nbias_50us find v(nbias) at=52u
+let err_4us = nbias_4us - $nbiasfinal
+let err_50us = nbias_50us - $nbiasfinal
+meas tran vcm_4us find v(vcm) at=6u
+meas tran ramp_ref find v(xbiasramp.ref) at=150u
+meas tran main_ref find v(xbias.ref) at=150u
+let ramp_ref_error = ramp_ref - main_ref
+print settle err_4us err_50us vcm_4us ramp_ref_error
+wrdata dco_bias_start.txt v(en) v(nbias) v(xbias.diode) v(vcm) v(xbias.fast) i(vtail)
+
+* tail current over temperature
+foreach t -40 27 125
+  option temp=$t
+  op
+  let itail_t = -i(vtail)
+  let nbias_t = v(nbias)
+  let vcm_t = v(vcm)
+  echo temp = $t
+  print itail_t nbias_t vcm_t
+end
+.endc
+.end
