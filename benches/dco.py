@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -287,7 +288,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 .options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13 trtol=1e4 itl4=50 noinit
 
 .control
-save v(outp) v(outn) v({tail_node})
+save {saves}
 set wr_singlescale
 set wr_vecnames
 set numdgt = 15
@@ -297,8 +298,11 @@ set preset = {preset}
 .end
 """
 
-# the next preset scales the coil current by the ratio of the settled swing to the first cycle's
+# A reset drops the save list, after which every node and no device current would be kept, so
+# each run names its vectors again. The next preset scales the coil current by the ratio of the
+# settled swing to the first cycle's
 RUN = """{alter}reset
+save {saves}
 tran {step} {stop} 0 {step}
 let vd = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
@@ -386,7 +390,24 @@ def read_presets(log, runs):
             PRESETS[runs[index][-1].code] = (common, tail, preset * min(max(last / first, 0.5), 2.0))
 
 
-def deck(name, runs, step=STEP):
+def alterations(runs, slots):
+    """alterparam lines that take each run from the codes of the run before to its own, with the
+    presets known for its first code."""
+    previous = run_parameters(runs[0], slots)
+    found = []
+    for index, run in enumerate(runs):
+        values = run_parameters(run, slots)
+        alter = "".join(f"alterparam {key}={value:.9g}\n" for key, value in values.items()
+                        if index and value != previous[key])
+        previous = values
+        presets = known_presets(run[0].code)
+        if presets:
+            alter += preset_lines(presets)
+        found.append(alter)
+    return found
+
+
+def frame(runs, bodies, saves):
     slots = max(len(run) for run in runs)
     first = run_parameters(runs[0], slots)
     lines = {}
@@ -397,23 +418,20 @@ def deck(name, runs, step=STEP):
         f"v{line} {line}_drive 0 {pwl(line, runs[0], slots)}\n"
         f"xr{line} {line}_drive {line} vss sky130_fd_pr__res_high_po w=0.69 l=1"
         for line in BIT_NAMES)
-    text = []
-    previous = first
-    for index, run in enumerate(runs):
-        values = run_parameters(run, slots)
-        alter = "".join(f"alterparam {key}={value:.9g}\n" for key, value in values.items()
-                        if index and value != previous[key])
-        previous = values
-        stop = run[-1].end + GAP
-        presets = known_presets(run[0].code)
-        if presets:
-            alter += preset_lines(presets)
-        text.append(RUN.format(alter=alter, index=index, step=f"{step:.6g}", stop=f"{stop:.9g}",
-                               late=f"{stop - 2e-9:.9g}", cycle="0.4n", tail_node=TAIL_NODE,
-                               swing=MIN_SWING, file=f"{name}_{index}.txt"))
     return DECK.format(params=params, common=FIRST_COMMON, tail=FIRST_TAIL, preset=FIRST_PRESET,
                        tail_node=TAIL_NODE, drivers=drivers, ports=" ".join(BIT_NAMES),
-                       runs="".join(text))
+                       saves=saves, runs="".join(bodies))
+
+
+def deck(name, runs, step=STEP):
+    saves = f"v(outp) v(outn) v({TAIL_NODE})"
+    bodies = []
+    for index, (run, alter) in enumerate(zip(runs, alterations(runs, max(map(len, runs))))):
+        stop = run[-1].end + GAP
+        bodies.append(RUN.format(alter=alter, index=index, step=f"{step:.6g}", stop=f"{stop:.9g}",
+                                 late=f"{stop - 2e-9:.9g}", cycle="0.4n", tail_node=TAIL_NODE,
+                                 swing=MIN_SWING, file=f"{name}_{index}.txt", saves=saves))
+    return frame(runs, bodies, saves)
 
 
 def frequencies(folder, name, codes, window, step=STEP, settle_bands=False):
@@ -572,6 +590,361 @@ def figures(bands, direct):
     return values, notes, curves
 
 
+# device voltage and drift
+
+PARENT = HERE.parent / "cells" / "dco.spice"
+INSTANCE = "xdco"
+RATED = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", re.IGNORECASE)
+TERMINALS = "dgsb"
+PAIRS = ("gs", "gd", "ds", "gb", "db", "sb")
+GROUND = ("0", "gnd")
+
+# every corner of the code space that moves the swing or the bias behind the plates
+STRESS_CODES = tuple(Code(band, fine, prop) for band in (0, BANDS - 1)
+                     for fine in (0, FINE_CODES - 1) for prop in (0, PROP_UNITS))
+
+# the switch nodes and the varactor gates settle through resistors with time constants of up to
+# 12 ns, so the record starts three of them after the operating point and holds three cycles
+STRESS_SETTLE = 40e-9
+STRESS_WINDOW = 1e-9
+
+DRIFT_CODE = Code(BANDS // 2, FINE_CODES // 2)
+TEMPERATURES = (-40, 27, 125)
+DRIFT = Window(0.0, 8e-9, WARM_UP)
+
+
+class Device(NamedTuple):
+    name: str
+    model: str
+    nodes: tuple
+
+
+class Stress(NamedTuple):
+    volts: float
+    device: str
+    pair: str
+
+
+def netlist_lines(text):
+    """Statements of a netlist with continuation lines joined and comments left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Ports and element statements (lower-case words) of every subcircuit in a netlist."""
+    found, current = {}, None
+    for line in netlist_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise MeasurementError(f"subcircuit {current} has no .ends")
+            if len(words) < 2:
+                raise MeasurementError("a .subckt line without a name")
+            current = words[1]
+            if current in found:
+                raise MeasurementError(f"the netlist defines {current} twice")
+            found[current] = ([word for word in words[2:] if "=" not in word and word != "params:"], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasurementError(".ends without a .subckt")
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            found[current][1].append(words)
+    if current is not None:
+        raise MeasurementError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def element(words):
+    """Name, nodes and model (or subcircuit) of an instance statement."""
+    head = []
+    for word in words:
+        if "=" in word:
+            break
+        head.append(word)
+    if len(head) < 3:
+        raise MeasurementError(f"cannot read the instance {' '.join(words)}")
+    return head[0], head[1:-1], head[-1]
+
+
+def rated_devices(netlist, parent, top=INSTANCE, cell="dco"):
+    """Every 1.8 V transistor below the parent cell, with the vector of each of its terminals
+    (drain, gate, source, bulk) in a deck that instantiates the parent as top on nets named as
+    its ports."""
+    cells = subcircuits(netlist)
+    outer = subcircuits(parent)
+    if cell not in outer:
+        raise MeasurementError(f"the parent netlist has no subcircuit {cell}")
+    ports, elements = outer[cell]
+    found = []
+
+    def walk(path, elements, node_of, top_level=False):
+        for words in elements:
+            if words[0][0] not in "xm":
+                continue
+            name, nodes, model = element(words)
+            if top_level and model not in cells:
+                raise MeasurementError(f"{path}.{name}: the netlist has no subcircuit {model}")
+            if model in cells:
+                inner_ports, inner_elements = cells[model]
+                if len(inner_ports) != len(nodes):
+                    raise MeasurementError(f"{path}.{name} has {len(nodes)} nodes, {model} has "
+                                           f"{len(inner_ports)} ports")
+                mapping = dict(zip(inner_ports, (node_of(node) for node in nodes)))
+                walk(f"{path}.{name}", inner_elements,
+                     lambda node, mapping=mapping, here=f"{path}.{name}":
+                     "0" if node in GROUND else mapping.get(node, f"{here}.{node}"))
+            elif RATED.fullmatch(model):
+                if len(nodes) != 4:
+                    raise MeasurementError(f"{path}.{name}: a transistor with {len(nodes)} nodes")
+                found.append(Device(f"{path}.{name}", model, tuple(node_of(node) for node in nodes)))
+            elif name[0] == "x" and "fet" in model:
+                raise MeasurementError(f"{path}.{name}: unknown transistor model {model}")
+
+    walk(top, elements, lambda node: "0" if node in GROUND else (node if node in ports else f"{top}.{node}"),
+         top_level=True)
+    if not found:
+        raise MeasurementError("no 1.8 V transistor found below the DCO")
+    return found
+
+
+def read_table(path):
+    """Columns of a wrdata file written with one scale and the vector names, keyed by node."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no data")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise MeasurementError(f"{path}: a value that is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or names[0] != "time":
+        raise MeasurementError(f"{path}: {len(names)} names over rows of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or infinite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not rise")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def terminal_waves(table, device):
+    waves = {}
+    for terminal, node in zip(TERMINALS, device.nodes):
+        if node == "0":
+            waves[terminal] = np.zeros_like(table["time"])
+        elif node in table:
+            waves[terminal] = table[node]
+        else:
+            raise MeasurementError(f"{device.name}: its {terminal} node {node} is not in the record")
+    return waves
+
+
+def device_stress(table, devices):
+    """Largest voltage across any two terminals of any device, with the device and the pair."""
+    worst = None
+    for device in devices:
+        waves = terminal_waves(table, device)
+        for pair in PAIRS:
+            volts = float(np.max(np.abs(waves[pair[0]] - waves[pair[1]])))
+            if worst is None or volts > worst.volts:
+                worst = Stress(volts, device.name, pair)
+    if worst is None:
+        raise MeasurementError("no devices to check")
+    return worst
+
+
+def junction_bias(table, devices):
+    """Largest forward voltage of a drain or source junction to the bulk (negative when every
+    junction stays reverse-biased)."""
+    worst = None
+    for device in devices:
+        waves = terminal_waves(table, device)
+        sign = 1.0 if "pfet" in device.model else -1.0
+        for terminal in "ds":
+            volts = float(np.max(sign * (waves[terminal] - waves["b"])))
+            if worst is None or volts > worst.volts:
+                worst = Stress(volts, device.name, terminal + "b")
+    if worst is None:
+        raise MeasurementError("no devices to check")
+    return worst
+
+
+def tail_devices(netlist, cell="dco_core", node="tail"):
+    """Transistors of the core between the tail node and vss, named as ngspice flattens them."""
+    ports, elements = subcircuits(netlist).get(cell, (None, None))
+    if elements is None:
+        raise MeasurementError(f"the netlist has no subcircuit {cell}")
+    found = []
+    for words in elements:
+        if words[0][0] not in "xm":
+            continue
+        name, nodes, model = element(words)
+        if RATED.fullmatch(model) and len(nodes) == 4 and sorted((nodes[0], nodes[2])) == sorted((node, "vss")):
+            inner = f".m{model}" if name[0] == "x" else ""
+            found.append(f"@m.{INSTANCE}.xcore.{name}{inner}[id]")
+    if not found:
+        raise MeasurementError(f"no transistor of {cell} joins {node} to vss")
+    return found
+
+
+STRESS_RUN = """{alter}reset
+save {saves}
+tran {step} {stop} {start} {step}
+wrdata {file} {vectors}
+destroy all
+"""
+
+DRIFT_RUN = """{alter}reset
+option temp={temp}
+save {saves}
+tran {step} {stop} {start} {step}
+let tailsum = {current}
+let tailcur = 0
+let supply = 0
+meas tran tailcur avg tailsum from={begin} to={stop}
+meas tran supply avg i(vdd) from={begin} to={stop}
+echo "drift {index} $&tailcur $&supply"
+wrdata {file} v(outp) v(outn)
+destroy all
+"""
+
+
+def extremes_deck(name, devices, tail, step=STEP):
+    """Runs of the stress codes that record every terminal of every device, then the drift code
+    at each temperature."""
+    nodes = sorted({node for device in devices for node in device.nodes if node != "0"} | {"outp", "outn"})
+    vectors = " ".join(f"v({node})" for node in nodes)
+    current = " + ".join(tail)
+    saves = f"{vectors} {' '.join(tail)} i(vdd)"
+    runs, bodies = [], []
+    for code in STRESS_CODES:
+        settle = STRESS_SETTLE if known_presets(code) else WARM_UP
+        runs.append([Slot(code, 0.0, settle, settle + STRESS_WINDOW)])
+    for _ in TEMPERATURES:
+        runs.append([Slot(DRIFT_CODE, 0.0, DRIFT.start, DRIFT.start + DRIFT.length)])
+    alter = alterations(runs, 1)
+    for index, run in enumerate(runs):
+        slot = run[0]
+        stop = slot.end + GAP
+        if index < len(STRESS_CODES):
+            bodies.append(STRESS_RUN.format(alter=alter[index], step=f"{step:.6g}", stop=f"{stop:.9g}",
+                                            start=f"{slot.begin:.9g}", file=f"{name}_{index}.txt",
+                                            vectors=vectors, saves=saves))
+        else:
+            temp = TEMPERATURES[index - len(STRESS_CODES)]
+            bodies.append(DRIFT_RUN.format(alter=alter[index], temp=temp, step=f"{step:.6g}",
+                                           stop=f"{stop:.9g}", start=f"{slot.begin - 1e-9:.9g}",
+                                           begin=f"{slot.begin:.9g}", current=current, index=index,
+                                           file=f"{name}_{index}.txt", saves=saves))
+    bodies.append(f"option temp={os.environ.get('SIGNOFF_TEMP', 27)}\n")
+    return frame(runs, bodies, saves), runs
+
+
+def read_drift(log, first, count):
+    """Tail current of each drift run, which must lie between zero and the DCO's supply current
+    (a measure that fails keeps the zero it was given)."""
+    currents = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["drift"]:
+            try:
+                index, tail, supply = int(words[1]), float(words[2]), -float(words[3])
+            except (ValueError, IndexError):
+                raise MeasurementError(f"unreadable drift line: {line}") from None
+            if not 0 < tail < supply:
+                raise MeasurementError(f"drift run {index}: tail {tail * 1e3:.4g} mA against a supply "
+                                       f"of {supply * 1e3:.4g} mA")
+            currents[index] = tail
+    missing = [index for index in range(first, first + count) if index not in currents]
+    if missing:
+        raise MeasurementError(f"no tail current printed for runs {missing}")
+    return [currents[index] for index in range(first, first + count)]
+
+
+def extremes(folder, netlist, step=STEP, name="extremes"):
+    """Worst device voltage and forward junction bias over the stress codes, and the tail current
+    and frequency of the drift code at each temperature."""
+    devices = rated_devices(netlist, PARENT.read_text())
+    tail = tail_devices(netlist)
+    text, runs = extremes_deck(name, devices, tail, step)
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    start = child_cpu()
+    log = spice.run(path, folder, timeout=7200)
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + child_cpu() - start
+
+    stresses, junctions, by_cell = [], [], {}
+    for index, code in enumerate(STRESS_CODES):
+        table = read_table(folder / f"{name}_{index}.txt")
+        inside = table["time"] >= runs[index][0].begin - 0.5 * step
+        if table["time"][-1] < runs[index][0].end - step or np.count_nonzero(inside) < 16:
+            raise MeasurementError(f"{name}_{index}.txt does not hold its window")
+        window = {node: wave[inside] for node, wave in table.items()}
+        swing = np.ptp(window["outp"] - window["outn"])
+        if swing < MIN_SWING:
+            raise MeasurementError(f"{code}: differential swing {swing:.3f} V, the tank is not running")
+        label = f"{code.coarse}/{code.fine}/{code.prop}"
+        stresses.append((device_stress(window, devices), label))
+        junctions.append((junction_bias(window, devices), label))
+        for cell, group in cells_of(devices).items():
+            found = device_stress(window, group)
+            if cell not in by_cell or found.volts > by_cell[cell][0].volts:
+                by_cell[cell] = (found, label)
+
+    drift = {}
+    first = len(STRESS_CODES)
+    currents = read_drift(log, first, len(TEMPERATURES))
+    for offset, (temp, current) in enumerate(zip(TEMPERATURES, currents)):
+        slot = runs[first + offset][0]
+        time, value = read_wave(folder / f"{name}_{first + offset}.txt")
+        reading = window_reading(time, value, slot.begin, slot.end, step)
+        drift[temp] = (current, reading.frequency)
+    return devices, stresses, junctions, drift, by_cell
+
+
+def cells_of(devices):
+    """Devices grouped by the instance of the parent that holds them."""
+    groups = {}
+    for device in devices:
+        groups.setdefault(device.name.split(".")[1], []).append(device)
+    return groups
+
+
+def extremes_figures(devices, stresses, junctions, drift, by_cell=None):
+    worst, label = max(stresses, key=lambda item: item[0].volts)
+    forward, where = max(junctions, key=lambda item: item[0].volts)
+    values = {"max_device_v": worst.volts}
+    for temp, (current, frequency) in drift.items():
+        tag = f"m{-temp}" if temp < 0 else f"{temp}"
+        values[f"tail_ma_{tag}"] = current * 1e3
+        values[f"f_ghz_{tag}"] = frequency / 1e9
+    notes = [f"largest device voltage {worst.volts:.3f} V across {worst.pair} of {worst.device} "
+             f"at code {label} (coarse/fine/units), over {len(devices)} devices",
+             f"largest forward junction bias {forward.volts:+.3f} V at {forward.pair} of "
+             f"{forward.device}, code {where}"]
+    notes += [f"code {label}: {stress.volts:.3f} V across {stress.pair} of {stress.device}"
+              for stress, label in stresses]
+    notes += [f"worst in {cell}: {stress.volts:.3f} V across {stress.pair} of {stress.device} at code {label}"
+              for cell, (stress, label) in sorted((by_cell or {}).items())]
+    notes.append(f"drift at band {DRIFT_CODE.coarse}, fine {DRIFT_CODE.fine}, {DRIFT_CODE.prop} units")
+    return values, notes
+
+
 def plot(bands, curves, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -601,7 +974,10 @@ def main():
     parser = argparse.ArgumentParser(description="DCO tuning figures at one corner")
     parser.add_argument("--plot", action="store_true", help=f"also write {PLOT.relative_to(HERE.parent)}")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
+    parser.add_argument("--only", choices=("tuning", "extremes"),
+                        help="run one part alone while designing (the sign-off run takes both)")
     args = parser.parse_args()
+    step = args.step_ps * 1e-12
 
     try:
         header, netlist, folder = spice.signoff_paths()
@@ -609,13 +985,19 @@ def main():
         print(error, file=sys.stderr)
         return 2
 
+    values, notes, step_notes = {}, [], []
     try:
         # the drawn core is simulated from its extraction, never from its schematic (review R3)
         spice.require_extracted(Path(netlist).read_text(), "dco_core")
         spice.run_folder(folder, header=header, netlist=netlist)
-        bands, direct, step_notes = measure(folder, args.step_ps * 1e-12)
-        values, notes, curves = figures(bands, direct)
-        values["window_agreement_khz"] = agreement(readings_of("carries")) / 1e3
+        if args.only != "extremes":
+            bands, direct, step_notes = measure(folder, step)
+            values, notes, curves = figures(bands, direct)
+            values["window_agreement_khz"] = agreement(readings_of("carries")) / 1e3
+        if args.only != "tuning":
+            extra, extra_notes = extremes_figures(*extremes(folder, Path(netlist).read_text(), step))
+            values.update(extra)
+            notes += extra_notes
     except (spice.SimulationError, MeasurementError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -633,7 +1015,7 @@ def main():
     passes = ", ".join(f"{name} {seconds:.0f} s" for name, seconds in CPU_SECONDS.items())
     print(f"# ngspice cpu {child_cpu():.0f} s ({passes})")
 
-    if args.plot:
+    if args.plot and args.only is None:
         plot(bands, curves, PLOT)
     return 0
 

@@ -1,59 +1,63 @@
 .subckt dco_fine_bank outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vcm vdd vss
 
 * integral bank coupling
-xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ scales the raw step to one lsb
-xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ scales the raw step to one lsb
+xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4 $ gates at vcm, range of the vdd bias kept
+xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4 $ gates at vcm, range of the vdd bias kept
 xrga ga vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 xrgb gb vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
+cw_ga ga vss 10f $ gate line along 255 units, about 100 um of met1
+cw_gb gb vss 10f $ gate line along 255 units, about 100 um of met1
 
 * integral varactors
-xmva0 sd0 ga sd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1x minimum varactor
-xmvb0 sd0 gb sd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1x minimum varactor
+xmva0 sd0 ga sd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ unit varactor
+xmvb0 sd0 gb sd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ unit varactor
 xminvp0 sd0 f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sd line driver
 xminvn0 sd0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sd line driver
 
-xmva1 sd1 ga sd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum varactor
-xmvb1 sd1 gb sd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum varactor
+xmva1 sd1 ga sd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units, one width bin keeps the weights binary
+xmvb1 sd1 gb sd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 2 units, one width bin keeps the weights binary
 xminvp1 sd1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sd line driver
 xminvn1 sd1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sd line driver
 
-xmva2 sd2 ga sd2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x minimum varactor
-xmvb2 sd2 gb sd2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x minimum varactor
+xmva2 sd2 ga sd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units, one width bin keeps the weights binary
+xmvb2 sd2 gb sd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 4 units, one width bin keeps the weights binary
 xminvp2 sd2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sd line driver
 xminvn2 sd2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sd line driver
 
-xmva3 sd3 ga sd3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8x minimum varactor
-xmvb3 sd3 gb sd3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8x minimum varactor
+xmva3 sd3 ga sd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units, one width bin keeps the weights binary
+xmvb3 sd3 gb sd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 8 units, one width bin keeps the weights binary
 xminvp3 sd3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sd line driver
 xminvn3 sd3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sd line driver
 
-xmva4 sd4 ga sd4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 16x minimum varactor
-xmvb4 sd4 gb sd4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 16x minimum varactor
+xmva4 sd4 ga sd4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16 $ 16 units, one width bin keeps the weights binary
+xmvb4 sd4 gb sd4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16 $ 16 units, one width bin keeps the weights binary
 xminvp4 sd4 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sd line driver
 xminvn4 sd4 f4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sd line driver
 
-xmva5 sd5 ga sd5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 $ 32x minimum varactor
-xmvb5 sd5 gb sd5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 $ 32x minimum varactor
+xmva5 sd5 ga sd5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 $ 32 units, one width bin keeps the weights binary
+xmvb5 sd5 gb sd5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 $ 32 units, one width bin keeps the weights binary
 xminvp5 sd5 f5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sd line driver
 xminvn5 sd5 f5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sd line driver
 
-xmva6 sd6 ga sd6 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34 $ 64x minimum varactor
-xmvb6 sd6 gb sd6 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34 $ 64x minimum varactor
+xmva6 sd6 ga sd6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64 $ 64 units, one width bin keeps the weights binary
+xmvb6 sd6 gb sd6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64 $ 64 units, one width bin keeps the weights binary
 xminvp6 sd6 f6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sd line driver
 xminvn6 sd6 f6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sd line driver
 
-xmva7 sd7 ga sd7 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 ad=15.5904 as=15.5904 pd=108.1 ps=108.1 $ 128x minimum varactor
-xmvb7 sd7 gb sd7 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 ad=15.5904 as=15.5904 pd=108.1 ps=108.1 $ 128x minimum varactor
+xmva7 sd7 ga sd7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=128 m=128 $ 128 units, one width bin keeps the weights binary
+xmvb7 sd7 gb sd7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=128 m=128 $ 128 units, one width bin keeps the weights binary
 xminvp7 sd7 f7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sd line driver
 xminvn7 sd7 f7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sd line driver
 
 * proportional bank divider
 xcpa outp pa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ eighth-lsb divider
 xcpb outn pb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ eighth-lsb divider
-xcqa pa vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ eighth-lsb divider
-xcqb pb vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ eighth-lsb divider
+xcqa pa vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ eighth-lsb divider with the gates at vcm
+xcqb pb vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ eighth-lsb divider with the gates at vcm
 xrpa pa vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 xrpb pb vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
+cw_pa pa vss 3f $ gate line along 8 units
+cw_pb pb vss 3f $ gate line along 8 units
 
 * proportional units
 xmpa0 sp0 pa sp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum varactor

@@ -29,23 +29,25 @@ Ports
      - outp outn c0..c5 f0..f7 p0..p7 en vdd vss
      - parent with the coil and the wire estimates
    * - ``dco_core``
-     - outp outn c0 c1 c2 c3 c4 c5 nbias en vdd vss
+     - outp outn c0 c1 c2 c3 c4 c5 nbias vcm en vdd vss
      - pair, tail, enable, coarse bank, fixed tank capacitance
    * - ``dco_fine_bank``
-     - outp outn f0..f7 p0..p7 vdd vss
+     - outp outn f0..f7 p0..p7 vcm vdd vss
      - integral varactors (binary) and proportional units (thermometer)
    * - ``dco_bias``
-     - nbias en vdd vss
-     - resistor-referenced tail bias, 0.2 mA, off when en is low
+     - nbias vcm en vdd vss
+     - tail bias and the bias of the nodes behind the tank's plates, off when en is low
 
 Circuit
 -------
 
 The nfet and pfet pairs share the tank nodes, and an nfet tail mirrors ``nbias`` at 22.7 times
-the bias diode. The tail gate reaches ``nbias`` through an nfet pass gate, and a clamp holds it at
-ground when en is low. The bias cell then also turns off its reference branch. ``dco_bias`` is
-unchanged from the 1.0 nH design (0.2 mA at tt), and the tail current is set by the mirror
-ratio alone.
+the bias diode. The tail gate is driven by ``nbias`` directly, and a small clamp in the core pulls
+it to ground when en is low. ``dco_bias`` also drives ``vcm``, about 0.95 V near the tank's common
+mode, which biases every node behind a tank plate: the coarse switch nodes and the fine bank's
+gate nodes. The kit documents its 1.8 V transistors to 1.95 V across any two terminals, and with
+those nodes at vdd the tank's swing on top of the bias took them past 2.4 V
+(``doc/failures/dco_device_voltage.md``).
 
 The coarse bank has one pair of sky130_fd_pr__cap_mim_m3_1 plates per bit, scaled by area so that
 (side + 0.15 µm)² doubles from bit to bit, which is exactly binary at the nominal edge term.
@@ -53,20 +55,28 @@ Since the core is drawn, bits 1 to 5 are 1.5 to 6.2 % smaller than that, because
 bank's own wiring makes the large bits heavier than binary
 (``doc/failures/dco_core_band_overlap.md``). An
 nfet switch joins the two plates of a bit. Its drain and source are biased through res_high_po
-resistors from a local inverter of the bit, so an off switch sits with both nodes at vdd and its
-gate at ground (junctions reverse-biased) and an on switch with both nodes at ground. Two
+resistors from a local inverter of the bit whose pfet source is on ``vcm`` (its n-well on vdd), so
+an off switch sits with both nodes at vcm and its gate at ground (junctions reverse-biased) and
+an on switch with both nodes at ground. Two
 anti-parallel 5.5 µm plates across the tank (about 125 fF differential) set the top band. They
 were 7.6 µm (240 fF) until the core was drawn, and the extraction's own wiring took the
 difference (``doc/failures/dco_core_extracted_range.md``).
 
-Each integral bit is one inversion-mode nfet_01v8 varactor per side, 0.42 µm wide times 2^k, with
-its gate on a common node behind a 10.2 µm series MIM (214 fF). The gate node is biased to vdd
-through a resistor, and a local inverter drives the source and drain of both sides' varactors.
-A bit at 1 pulls source and drain low, the channel inverts and the capacitance rises.
+Each integral bit is 2^k inversion-mode nfet_01v8 varactors per side, each 0.42 µm by 0.15 µm
+(one instance with ``m`` and the kit's ``mult`` at 2^k), with their gates on a common node behind
+a 14.8 µm series MIM (about 447 fF). The gate node is biased to ``vcm`` through a resistor, and a
+local inverter drives the source and drain of both sides' varactors. A bit at 1 pulls source and
+drain low, the gate sits about vcm above the channel and the channel inverts. A bit at 0 holds
+them at vdd, about vcm - vdd below the gate, and the channel is depleted.
+
+With the gate at vcm in place of vdd, the gate swings through the threshold for part of each
+cycle, and the kit's width bins then matter. With each bit a single varactor 0.42 µm times 2^k
+wide, the step from fine code 127 to 128 was 1.96 mean LSB, against 1.44 with the gate at vdd
+(band 27, tt, ``dco_fine_tb.sp``, schematic), so every bit is now built from the same unit. The smaller step of a varactor at vcm was made up by the larger series MIM.
 
 Each proportional unit is one minimum varactor per side on a second gate node (pa, pb), driven
-like an integral bit. The node sits between a 2 µm series MIM (9.2 fF) and a 3.8 µm shunt MIM
-(31 fF) to vss and is biased to vdd through the same resistor as the integral node (about
+like an integral bit. The node sits between a 2 µm series MIM (9.2 fF) and a 3.55 µm shunt MIM
+(27 fF) to vss and is biased to ``vcm`` through the same resistor as the integral node (about
 11 kΩ, a time constant near 0.5 ns). The divider passes about a fifth of the varactor's swing
 to the tank, so one unit moves the tank by about an eighth of a fine LSB near 3.2 GHz. Every
 unit that is on adds capacitance to the node, so the next one moves the tank slightly less, and
@@ -114,17 +124,17 @@ Devices
      - res_high_po 0.35 x 40 (bits 4 and 5: x 20 and x 10)
      - bias time constant at most 12 ns
    * - integral varactors, bit k
-     - W 0.42 times 2^k, L 0.15
-     - binary by width
+     - 2^k units of W 0.42, L 0.15 (``m`` = 2^k)
+     - binary by count, every bit in one width bin
    * - integral series MIM
-     - 10.2 x 10.2
-     - LSB of 60 to 95 kHz near 3.2 GHz
+     - 14.8 x 14.8
+     - fine range of the gate at vdd kept with the gate at vcm (LSB of 60 to 95 kHz near 3.2 GHz)
    * - proportional varactors
      - W 0.42, L 0.15, one a side per unit
      - smallest varactor of the kit
    * - proportional series and shunt MIM
-     - 2 x 2 and 3.8 x 3.8
-     - unit of 7 to 10 kHz, about an eighth of an LSB
+     - 2 x 2 and 3.55 x 3.55
+     - unit of about an eighth of an LSB with the gate at vcm
    * - varactor gate resistors
      - res_high_po 0.35 x 10
      - gate bias settles in about 6 ns (integral) and 0.5 ns (proportional)

@@ -2,7 +2,9 @@ DCO tuning bench
 ================
 
 The ``dco`` bench measures the tuning of the oscillator: the ends of the range, the overlap of
-adjacent coarse bands, and the largest and smallest step between adjacent fine codes. It is a
+adjacent coarse bands, and the largest and smallest step between adjacent fine codes. It also
+reads the largest voltage across any two terminals of the DCO's 1.8 V transistors at the extreme
+codes, and the tail current and frequency of one code at three temperatures. It is a
 command bench (``benches/dco.py``) run once a corner by the sign-off command. It includes
 ``$SIGNOFF_NETLIST`` for ``dco_core``, ``dco_fine_bank`` and ``dco_bias`` and the parent
 ``cells/dco.spice`` from the project, so the same script serves the schematic now and the
@@ -92,6 +94,52 @@ otherwise at the step nearest 6.25 ps that puts the middle of the band at half a
 codes of a step or of an overlap always share one step, because the warping correction leaves an
 offset of about 19 kHz for a change of step of 0.9 %.
 
+Device voltage
+--------------
+
+The kit documents its 1.8 V transistors (nfet_01v8, pfet_01v8 and their lvt and hvt variants) up
+to 1.95 V across any two terminals. The bench lists every such transistor below ``dco`` from the
+netlist it is given (``$SIGNOFF_NETLIST``, so the extraction of the core with Magic's device and
+net names) and from ``cells/dco.spice``. Each terminal is mapped to its net in the deck, for
+example ``xdco.xcore.sa5`` inside a cell or ``outp`` at a port. A transistor with other than
+four nodes, a cell that the netlist lacks or a transistor model that the bench does not know
+stops the bench.
+
+The ``extremes`` pass runs each of the eight codes below as its own transient from an operating
+point, with the presets that the band passes left for the same band and fine code. The record
+holds every terminal net and starts 40 ns after the operating point, three time constants of the
+slowest bias behind a plate (the switch nodes of bits 0 to 3), and lasts 1 ns, about three
+cycles.
+
+.. list-table:: Codes of the device voltage
+   :header-rows: 1
+
+   * - Coarse
+     - Fine
+     - Proportional units
+   * - 0 and 63
+     - 0 and 255
+     - 0 and 8
+
+For every transistor and every pair of terminals (gate to source, gate to drain, drain to
+source, gate to bulk, drain to bulk, source to bulk) the bench takes the largest absolute
+difference over the record. ``max_device_v`` is the largest of these over all codes. A net that
+is missing from the record stops the bench, so no transistor is left out. Comment lines give the
+worst device and pair of every code, and the largest forward bias of a drain or source junction
+(positive when a junction conducts, negative when every junction stays reverse-biased).
+
+Temperature drift
+-----------------
+
+The same ngspice process then runs band 32, fine code 128 and four units at -40, 27 and 125 °C,
+at the corner's process and supply, each from an operating point with 60 ns of warm-up and an
+8 ns window. ``option temp`` is set after each ``reset``, because a reset restores the header's
+``.temp``. The tail current is the mean drain current of the core's transistors that join
+``tail`` to vss over the window (``@m...[id]``, which includes the merged fingers' ``m``), and
+it must lie between zero and the DCO's supply current, so a failed measure stops the bench. The
+frequency is read from the window as in the band passes. These figures are printed beside the
+rows and gate nothing.
+
 Figures
 -------
 
@@ -127,6 +175,15 @@ Figures
      - none
    * - ``window_agreement_khz``
      - largest difference between the two halves of a carries window
+     - none
+   * - ``max_device_v``
+     - largest voltage across two terminals of a 1.8 V transistor, eight codes
+     - at most 1.95 (``device_voltage``)
+   * - ``tail_ma_m40``, ``tail_ma_27``, ``tail_ma_125``
+     - tail current of band 32, fine 128, four units at -40, 27 and 125 °C (mA)
+     - none
+   * - ``f_ghz_m40``, ``f_ghz_27``, ``f_ghz_125``
+     - frequency of the same code at the same temperatures
      - none
 
 Lines starting with ``#`` give the steps used, the step of every pair in each band, any carries
