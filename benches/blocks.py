@@ -1175,6 +1175,12 @@ def fitted_density(frequency, density, band=PULL_FIT_RANGE):
     return float(rise * white), float(rise * flicker), float(10 * np.log10(rise)), float(excess)
 
 
+def direct_phase_noise(sensitivity, frequency, density, offset):
+    """L (dBc/Hz) at offset of a pulled source read straight from its spectrum, without the fit."""
+    level = 10 ** float(np.interp(np.log10(offset), np.log10(frequency), np.log10(density)))
+    return float(10 * np.log10(sensitivity ** 2 * level / (2 * offset ** 2)))
+
+
 def fit_error_db(frequency, density, white, flicker, offset):
     """Fit less density (dB) at offset, read on a log frequency scale."""
     measured = float(np.interp(np.log10(offset), np.log10(frequency), np.log10(density)))
@@ -1251,6 +1257,11 @@ def measure_isf(folder, values):
         flicker.append(coefficient)
 
     pulling.update(pull_noise(folder))
+    for name, unit, scale in (("tail", "a", SENSE_OHM), ("vcm", "v", 1.0)):
+        spectrum_frequency, spectrum = read_spectrum(Path(folder) / f"{name}_noise.txt")
+        direct = direct_phase_noise(pulling[f"{name}_sensitivity_hz_{unit}"], spectrum_frequency,
+                                    (spectrum / scale) ** 2, 1e6)
+        print(f"{name}_spectrum_phase_noise_1mhz_dbc = {direct:.4g}")
 
     print(f"isf_mean = {float(np.mean(isf)):.4g}")
     print(f"isf_rms = {float(np.sqrt(np.mean(isf ** 2))):.4g}")

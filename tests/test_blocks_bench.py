@@ -464,3 +464,10 @@ def test_fitted_density_of_a_source_falling_faster_than_flicker():
     assert white == 0.0 and flicker > 0
     inside = (frequency >= blocks.PULL_FIT_RANGE[0]) & (frequency <= blocks.PULL_FIT_RANGE[1])
     assert np.all(flicker / frequency[inside] >= density[inside] * (1 - 1e-9))
+
+
+def test_direct_phase_noise_of_a_white_tail():
+    frequency = np.logspace(3, 9, 61)
+    density = np.full(61, 0.68e-9 ** 2)
+    assert blocks.direct_phase_noise(-72e9, frequency, density, 1e6) == pytest.approx(-89.2,
+                                                                                      abs=0.1)
