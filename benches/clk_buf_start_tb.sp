@@ -88,12 +88,12 @@ foreach name still_off still_on still_tank still_enable growing enable_running n
     end
   end
 
-  * the last edge after the tank stops
+  * the last output edge after the tank stops
   if h < 1
     let half = supply / 2
     meas tran last_edge when v(out)=$&half fall=last
-    let squelch_ns_{$name} = 1e9 * (last_edge - h)
-    print squelch_ns_{$name}
+    let last_edge_ns_{$name} = 1e9 * (last_edge - h)
+    print last_edge_ns_{$name}
   end
 
   * the first rising edge of a growing tank and the amplitude a side at that time
