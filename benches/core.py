@@ -26,7 +26,9 @@ MAP_CURRENT_MA = 4.57
 
 # supply current in oscillation at coarse code 32, fine at mid and four proportional units on, as
 # the maps' comparison on the schematic read it (dco_start_tb.sp): 45 to 60 ns after a start
-# from a 10 mV imbalance, the enable and code lines through about half a kilohm of kit poly
+# from a 10 mV imbalance, the enable and code lines through about half a kilohm of kit poly.
+# The enable is high from the operating point, because the bias's filtered tail gate takes about
+# half a microsecond to charge from en (benches/dco_bias_tb.sp shows that start).
 CURRENT_DECK = """dco supply current in oscillation, drawn core
 .include header.spice
 .include cells.spice
@@ -38,7 +40,7 @@ vhigh hi 0 {vdd}
 xrc5 hi c5 vss sky130_fd_pr__res_high_po w=0.69 l=1
 xrlo lo c0 vss sky130_fd_pr__res_high_po w=0.69 l=1
 xdco outp outn c0 c0 c0 c0 c0 c5 c0 c0 c0 c0 c0 c0 c0 hi hi hi hi hi c0 c0 c0 c0 en vdd vss dco
-ven enx 0 pwl(0 0 0.2n 0 0.23n {vdd})
+ven enx 0 {vdd}
 xren enx en vss sky130_fd_pr__res_high_po w=0.69 l=1
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
