@@ -68,8 +68,8 @@ xpd3 dl3 dl2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 xne1 idle a3n ds vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges idle within one pulse
 xne2 dsr ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges idle within one pulse
 xne3 ds dl3 dsr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges idle within one pulse
-xpu idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 1.2 uA, squelch 18 ns after the last edge at tt
-xcidle idle vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; with the pull-up, 11 to 28 ns over the corners
+xpu idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 1.2 uA at tt, far below one discharge pulse
+xcidle idle vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; sets how long idle takes to rise after the last edge
 xni run idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 xpi run idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum, static
 xnr2 runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
@@ -78,7 +78,7 @@ xpr2 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 * ready after the enable
 * the squelch is kept for a delay after en rises, because the trim preset needs the replicas on
 * and a tank that already runs would otherwise release it at once
-xrrd en rdc vss sky130_fd_pr__res_high_po w=0.35 l=200 ; first edge 56 ns after en at tt
+xrrd en rdc vss sky130_fd_pr__res_high_po w=0.35 l=200 ; first edge 60 ns after en at tt
 xcrd rdc vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; with the resistor above
 xnrd rdb rdc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 xprd rdb rdc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum, static

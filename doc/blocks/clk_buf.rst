@@ -5,21 +5,49 @@ Circuit
 -------
 
 ``clk_buf`` turns the DCO tank voltages into the CMOS sampling clock of the ADC.
-Each tank node (``inp``, ``inn``) is AC-coupled through a 21 fF MIM capacitor into an inverter
-that is self-biased at its own trip point by a 50 kohm ``res_high_po`` feedback resistor.
-A weak cross-coupled inverter pair between the two first-stage outputs (``a1p``, ``a1n``) holds
-them complementary, so both tank nodes set each crossing.
-Both sides drive a second inverter. The p side continues through a third inverter and the output
-driver into the 200 fF load at ``out``, and the n side ends in a dummy third inverter that loads
-``a2n`` like ``a2p``.
+Each tank node (``inp``, ``inn``) is AC-coupled through a 21 fF MIM capacitor into an inverter.
+Each gate is biased through a 50 kohm ``res_high_po`` resistor from a replica of the input
+inverter, a diode-connected inverter with the same n to p ratio, so it rests at the inverter's
+trip point without a resistor around the inverter itself.
+The p side slices ``inp`` and drives a second inverter, a third inverter and the output driver into
+the 200 fF load at ``out``. The n side slices ``inn`` through the same first stage and a second and
+third inverter, and its output ``a3n`` drives only the activity detector. The two tank nodes see
+the same load, and only ``inp`` sets the edges at ``out``.
 
-A slow duty loop trims the p-side bias. ``out`` is low-pass filtered (25 kohm, 100 fF) and
-compared with a ``res_high_po`` divider at vdd/2 by a five-transistor amplifier. The amplifier
-charges a 1 pF integrator through a 10 kohm zero resistor, and its output (``ctl``) pulls ``gp``
-through a third 50 kohm resistor, against the self-bias. The self-biased stage divides the
-correction by about 10, so the self-bias keeps the operating point and ``ctl`` only trims it.
-The loop holds the average of ``out`` at vdd/2. The crossing duty cycle differs from the average
-by the asymmetry of the output edges, about +1 % at tt (see Results).
+A slow duty loop trims the p-side replica. ``out`` is low-pass filtered (25 kohm, 100 fF) and
+compared with a ``res_high_po`` divider near vdd/2 by a five-transistor amplifier. The amplifier
+charges a 1 pF integrator through a 10 kohm zero resistor, and its output (``ctl``) drives an nfet
+beside the p-side replica's nfet. A higher ``ctl`` lowers the p-side gate bias (``tripp``) and with
+it the duty cycle. The n-side replica carries the same nfet with its gate on its own output
+(``tripn``), so the two replicas match when ``ctl`` equals ``tripn``. The loop holds the average of
+``out`` at the divider's level (0.896 V at tt). The crossing duty cycle differs from the average by
+the asymmetry of the output edges, about +0.8 % at tt (see Results).
+
+The activity detector turns each rising edge of ``a3n`` into a pulse of three inverter delays,
+which discharges the node ``idle`` against a 1.2 uA long-channel pfet. While the tank drives the
+n side, ``idle`` stays low. When the edges stop, ``idle`` rises and the squelch acts:
+
+* the p-side gate bias is switched from ``tripp`` to ``vss``, and a pfet holds ``a1p`` high, so
+  ``out`` is held low,
+* the amplifier's bias and the reference divider are switched off,
+* the integrator is preset to ``tripn``, so that the loop starts near its balance when the edges
+  return.
+
+The n side is not squelched, so the detector keeps watching the tank. Its second-stage nfet is
+narrower than the p side's, so ``a2n`` rests high with a still tank and the larger n-side
+stages draw no crowbar current.
+
+``en`` low switches off both replicas, opens the n-side gate bias and pulls ``gn`` to ``vdd``. With
+no edges on ``a3n``, the squelch then holds ``out`` low, and no device carries a DC current. ``en``
+also reaches the detector's discharge path through an RC delay (about 180 kohm and a 14 by 14 um
+MIM capacitor). The squelch therefore stays on for 40 to 90 ns after ``en`` rises, which the
+preset needs because the replicas have just been switched on. Without the delay a tank that
+already runs would release the squelch at once, and the loop would start from the preset's
+floating level.
+
+The previous cell self-biased each input inverter from its own output and joined the two first
+stages with a cross-coupled pair. With a still tank it free-ran near 630 MHz, and the reasons for
+each part of the present cell are in ``doc/failures/clk_buf_free_running.md``.
 
 Every device is a kit device. The sizes and their reasons are in ``cells/clk_buf.spice``.
 
@@ -31,7 +59,10 @@ Every device is a kit device. The sizes and their reasons are in ``cells/clk_buf
      - Description
    * - ``inp``, ``inn``
      - input
-     - DCO tank nodes, common mode near vdd/2, 0.5 to 0.8 V peak a side
+     - DCO tank nodes, 0.5 to 0.8 V peak a side at any common mode
+   * - ``en``
+     - input
+     - enable from the sequencer's DCO enable, active high
    * - ``out``
      - output
      - sampling clock into the ADC's 200 fF sampling-switch load
@@ -39,58 +70,203 @@ Every device is a kit device. The sizes and their reasons are in ``cells/clk_buf
      - supply
      - 1.8 V supply and ground
 
+.. list-table:: Operating states
+   :header-rows: 1
+
+   * - ``en``
+     - Tank
+     - ``out``
+     - Supply current (tt)
+   * - low
+     - any
+     - low
+     - 7 nA with a still tank
+   * - high
+     - still, or too small to drive the n side
+     - low
+     - 64 uA
+   * - high
+     - running
+     - clock, from 60 ns after ``en`` rises at tt
+     - 2.30 mA at 3.2 GHz
+
 Testbenches
 -----------
 
 ``benches/clk_buf_tb.sp`` drives each input from a sine at vdd/2 common mode through 200 ohm, the
-two sides in antiphase, and loads ``out`` with a 200 fF MIM capacitor to ``vss``. It runs five
-cases (3.2 GHz at 0.65 V peak, 2.9 and 3.5 GHz at 0.65 V, 3.2 GHz at 0.5 and 0.8 V). Each case is
-a 136 ns transient with trap and 5 ps steps. The duty loop settles within about 100 ns, so the
-first 120 ns are discarded and the remaining 16 ns (46 to 56 cycles) are measured.
-``benches/duty.py`` takes the duty cycle at vdd/2 from the ``wrdata`` file over every full cycle.
-Rise and fall are 20 to 80 % of vdd at the load, and the current is the mean supply current over
-the measured window.
+two sides in antiphase, and loads ``out`` with a 200 fF MIM capacitor to ``vss``. ``en`` is tied to
+``vdd``. It runs five cases (3.2 GHz at 0.65 V peak, 2.9 and 3.5 GHz at 0.65 V, 3.2 GHz at 0.5 and
+0.8 V). Each case is a 136 ns transient with trap and 5 ps steps. The first 120 ns are discarded
+and the remaining 16 ns (46 to 56 cycles) are measured. ``benches/duty.py`` takes the duty cycle at
+vdd/2 from the ``wrdata`` file over every full cycle. Rise and fall are 20 to 80 % of vdd at the
+load, and the current is the mean supply current over the measured window.
 
-``benches/clk_buf_mc_tb.sp`` places ten instances, each with its own source resistors and load, in
-one deck at tt with ``MC_MM_SWITCH=1``. Each instance draws its own device mismatch under the
-header's fixed seed (1). A loop of ``setseed`` and ``mc_source`` was tried first and gave ten
-identical samples, because the header's ``.option seed=1`` is read again on every reload.
+``benches/clk_buf_start_tb.sp`` drives each input through a source resistance from a stand-in of
+the tank, a 3.2 GHz sine whose amplitude is constant, grows by e every 10 ns from 3 mV to 0.65 V,
+or falls to zero at 150 ns. ``en`` comes through 1 kohm with a 100 ps edge, and the load is the
+200 fF MIM capacitor. Each case prints the toggles of ``out`` in a window (moves from below 20 %
+to above 80 % of vdd or back, ``duty.py --activity``), the mean, lowest and highest level of
+``out`` there, the duty cycle at vdd/2 when the tank runs and the mean supply current. The still
+cases run at a 20 ps step, the others at 5 ps.
+
+.. list-table:: Cases of ``clk_buf_start_tb``
+   :header-rows: 1
+
+   * - Case
+     - Tank
+     - ``en``
+     - Window (ns)
+   * - ``still_off``
+     - still at vdd/2, 200 ohm
+     - low
+     - 50 to 400
+   * - ``still_on``
+     - still at vdd/2, 200 ohm
+     - high
+     - 50 to 400
+   * - ``still_tank``
+     - still at 1.1 V, 300 ohm
+     - high
+     - 50 to 400
+   * - ``still_enable``
+     - still at vdd/2, 200 ohm
+     - rises at 100 ns
+     - 150 to 400, and 10 to 90 before the rise
+   * - ``growing``
+     - grows from 3 mV, full from 54 ns
+     - high
+     - 200 to 250
+   * - ``enable_running``
+     - 0.65 V from the start
+     - rises at 100 ns
+     - 300 to 350, and 10 to 90 before the rise
+   * - ``nominal``
+     - 0.65 V
+     - high
+     - 150 to 200
+   * - ``tank_stop``
+     - 0.65 V, still from 150 ns
+     - high
+     - 200 to 300
+   * - ``swing_0p5``, ``swing_0p4``, ``swing_0p3``
+     - 0.5, 0.4 and 0.3 V
+     - high
+     - 150 to 200
+
+``growing`` also prints the first rising edge of ``out`` and the tank amplitude at that time,
+``enable_running`` the delay from ``en`` to the first rising edge, and ``tank_stop`` the last
+falling edge after the tank stops. A case whose duty cycle cannot be measured stops the deck with
+an error, so the swing cases run last.
+
+``benches/clk_buf_mc_tb.sp`` places ten instances, each with its own source resistors and load and
+``en`` tied to ``vdd``, in one deck at tt with ``MC_MM_SWITCH=1``. Each instance draws its own
+device mismatch under the header's fixed seed (1). A loop of ``setseed`` and ``mc_source`` was
+tried first and gave ten identical samples, because the header's ``.option seed=1`` is read again
+on every reload.
 
 ``benches/clk_buf_cin_tb.sp`` is an AC analysis at the bias point with ``inp`` driven and ``inn``
-held at vdd/2. The input capacitance is the imaginary part of the input admittance over 2πf.
+held at vdd/2. With DC inputs the cell is squelched, so the figure is the input of the squelched
+p side. The input capacitance is the imaginary part of the input admittance over 2πf.
 
 Results
 -------
 
-All figures are schematic simulations.
+All figures are schematic simulations at commit 240fcfd, run with
+``python3 benches/spice.py DECK --corner CORNER``.
 
-.. list-table:: Duty cycle at the 200 fF load, ``clk_buf_tb`` (%)
+.. list-table:: Still tank and enable, ``clk_buf_start_tb``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - toggles of ``out`` in every still case, before ``en`` rises and after the tank stops
+     - 0
+     - 0
+     - 0
+   * - level of ``out`` in those windows (V)
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - supply current, ``still_off`` (uA)
+     - 0.007
+     - 0.12
+     - 0.002
+   * - supply current, ``still_on`` and ``still_tank`` (uA)
+     - 64
+     - 73
+     - 93
+   * - first edge after ``en`` rises, ``enable_running`` (ns)
+     - 60.2
+     - 90.9
+     - 41.8
+   * - last edge after the tank stops, ``tank_stop`` (ns)
+     - 0.06
+     - 28.6
+     - 0.01
+   * - first edge of ``growing`` (ns), and the amplitude then (mV a side)
+     - 50.3, 457
+     - 52.8, 588
+     - 47.4, 344
+
+The amplitude at the first edge of ``growing`` is an upper bound, because the squelch waits for
+several edges of the n side, and the tank grows by a third in 3 ns. The swing cases give the
+threshold more closely.
+
+.. list-table:: Duty cycle at the 200 fF load (%)
    :header-rows: 1
 
    * - Case
      - tt
      - ss_hot
      - ff_cold
-   * - 3.2 GHz, 0.65 V
-     - 51.20
-     - 50.39
-     - 51.52
-   * - 2.9 GHz, 0.65 V
-     - 51.32
+   * - ``clk_buf_tb``, 3.2 GHz, 0.65 V
+     - 50.86
+     - 51.06
+     - 50.71
+   * - ``clk_buf_tb``, 2.9 GHz, 0.65 V
+     - 50.78
+     - 51.37
+     - 50.63
+   * - ``clk_buf_tb``, 3.5 GHz, 0.65 V
+     - 50.96
+     - 50.86
+     - 50.79
+   * - ``clk_buf_tb``, 3.2 GHz, 0.5 V
+     - 50.81
      - 50.83
-     - 51.46
-   * - 3.5 GHz, 0.65 V
-     - 51.02
-     - 49.98
-     - 51.54
-   * - 3.2 GHz, 0.5 V
-     - 50.74
-     - 49.87
-     - 51.38
-   * - 3.2 GHz, 0.8 V
-     - 51.39
-     - 50.97
-     - 51.55
+     - 50.69
+   * - ``clk_buf_tb``, 3.2 GHz, 0.8 V
+     - 50.95
+     - 51.51
+     - 50.73
+   * - ``clk_buf_start_tb``, ``nominal``
+     - 50.82
+     - 50.86
+     - 50.69
+   * - ``clk_buf_start_tb``, ``growing``
+     - 50.82
+     - 50.85
+     - 50.69
+   * - ``clk_buf_start_tb``, ``enable_running``
+     - 50.82
+     - 50.93
+     - 50.69
+   * - ``clk_buf_start_tb``, ``swing_0p5``
+     - 50.81
+     - 50.78
+     - 50.68
+   * - ``clk_buf_start_tb``, ``swing_0p4``
+     - 50.79
+     - 43.77, missed (122 toggles in 50 ns)
+     - 50.68
+   * - ``clk_buf_start_tb``, ``swing_0p3``
+     - 47.70, missed (189 toggles in 50 ns)
+     - missed, no edges
+     - 50.66
+
+A clean 3.2 GHz clock gives 320 toggles in 50 ns, and every case not marked missed gave 319 or 320.
 
 .. list-table:: Edges and current at 3.2 GHz, 0.65 V, ``clk_buf_tb``
    :header-rows: 1
@@ -100,54 +276,59 @@ All figures are schematic simulations.
      - ss_hot
      - ff_cold
    * - rise, 20 to 80 % (ps)
-     - 49.9
-     - 67.5
+     - 49.8
+     - 65.9
      - 37.5
    * - fall, 80 to 20 % (ps)
      - 48.8
-     - 71.7
-     - 33.0
+     - 70.0
+     - 33.1
    * - supply current (mA)
-     - 2.29
-     - 2.09
+     - 2.30
+     - 2.14
      - 2.32
    * - supply current, 3.5 GHz (mA)
-     - 2.44
-     - 2.09
+     - 2.46
+     - 2.19
      - 2.52
 
-Under mismatch (``clk_buf_mc_tb``, tt, ten samples) the duty cycle spans 50.80 to 51.60 %, and the
-worst sample is 51.60 %.
+Under mismatch (``clk_buf_mc_tb``, tt, ten samples) the duty cycle spans 50.13 to 51.25 %.
 
-The small-signal input capacitance at 3.2 GHz (``clk_buf_cin_tb``) is 3.82 fF at tt, 4.26 fF at
-ss_hot and 3.26 fF at ff_cold on each side. The tank sees it in parallel with about 54 kohm.
+The small-signal input capacitance of the squelched p side at 3.2 GHz (``clk_buf_cin_tb``) is
+3.95 fF at tt, 4.16 fF at ss_hot and 3.74 fF at ff_cold, in parallel with 72, 80 and 66 kohm.
 
 .. list-table:: CPU time
    :header-rows: 1
 
    * - Bench
      - Corner
-     - Time
+     - Time (``/usr/bin/time``, user)
+   * - ``clk_buf_start_tb``, eleven cases
+     - tt, ss_hot, ff_cold
+     - 214 s, 209 s, 257 s
    * - ``clk_buf_tb``, five cases
-     - tt
-     - 39.5 s user (``/usr/bin/time``), 42.8 s elapsed in ngspice
-   * - ``clk_buf_tb``, five cases
-     - ss_hot, ff_cold
-     - 47.6 s and 50.7 s elapsed in ngspice
+     - tt, ss_hot, ff_cold
+     - 86 s, 77 s, 92 s
    * - ``clk_buf_mc_tb``, ten instances
      - tt
-     - 137.8 s user
+     - 238 s
    * - ``clk_buf_cin_tb``
      - each corner
-     - 0.9 s elapsed
+     - 0.5 to 0.6 s
 
 Limitations
 -----------
 
-The duty cycle sits 0.9 to 1.5 % above 50 % at tt and ff_cold, because the loop regulates the
-average of ``out`` and the rising edge has a slower tail than the falling edge.
-The input capacitance is the small-signal value at the bias point. The large-signal value over a
-cycle was not measured.
-Mismatch was run at tt only. The transient was not run with the real DCO, ``div_buf`` or the
-ADC's sampling switch, and the duty loop's settling from power-up was checked only over the
-first 120 ns of each case.
+The cell does not give a clean clock at 0.4 V a side at ss_hot, nor at 0.3 V a side at tt and
+ss_hot. The DCO's schematic bench gives at least 0.53 V a side at ss_hot, and 0.5 V is met at every
+corner, so the margin at ss_hot is small. At those amplitudes the squelch may release while the
+p side still drops edges, so ``out`` can carry a broken clock while a tank grows through them.
+
+The duty cycle sits 0.7 to 1.5 % above 50 %, because the loop regulates the average of ``out``
+and the rising edge has a slower tail than the falling edge.
+The ``loop`` bench's duty cycle was measured with the previous cell and has not been rerun with
+this one.
+The input capacitance is the small-signal value of the squelched cell. The large-signal value over
+a cycle of the running cell was not measured.
+Mismatch was run at tt only, with a running tank. The still cases were not run under mismatch or
+with device noise, so the detector's margin against noise with a still tank is not known.
