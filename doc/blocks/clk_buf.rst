@@ -12,7 +12,20 @@ trip point without a resistor around the inverter itself.
 The p side slices ``inp`` and drives a second inverter, a third inverter and the output driver into
 the 200 fF load at ``out``. The n side slices ``inn`` through the same first stage and a second and
 third inverter, and its output ``a3n`` drives only the activity detector. The two tank nodes see
-the same load, and only ``inp`` sets the edges at ``out``.
+nearly the same load, and only ``inp`` sets the edges at ``out``.
+
+.. code-block:: text
+
+   inp ─┤21 fF├─ gp ─[1/2.2]─ a1p ─[1.5/3.3]─ a2p ─[5/11.5]─ a3p ─[13/38]─ out ── 200 fF load
+                 │              └ pfet to vdd while squelched
+                 └ 50 k ─ bp ─┬ switch ─ tripp  (replica, its nfet trim on ctl)
+                              └ nfet to vss while squelched
+   inn ─┤21 fF├─ gn ─[1/2.2]─ a1n ─[1.0/3.3]─ a2n ─[5/11.5]─ a3n ─► edge pulses ─► idle ─► run
+                 └ 50 k ─ bn ── switch ─ tripn  (replica)                 ready ◄─ RC ◄─ en
+   out ─ 25 k, 100 fF ─ lpf ─► amplifier ◄─ ref
+                                  └─► ctl ─ 10 k ─ 1 pF, preset to tripn while squelched
+
+Inverter widths are nfet/pfet in um, at the minimum length.
 
 A slow duty loop trims the p-side replica. ``out`` is low-pass filtered (25 kohm, 100 fF) and
 compared with a ``res_high_po`` divider near vdd/2 by a five-transistor amplifier. The amplifier
