@@ -101,14 +101,20 @@ print settle err_4us err_50us vcm_4us ramp_ref_error
 wrdata dco_bias_start.txt v(en) v(nbias) v(xbias.diode) v(vcm) v(xbias.fast) i(vtail)
 
 * tail current over temperature
-foreach t -40 27 125
-  option temp=$t
-  op
-  let itail_t = -i(vtail)
-  let nbias_t = v(nbias)
-  let vcm_t = v(vcm)
-  echo temp = $t
-  print itail_t nbias_t vcm_t
-end
+option temp=-40
+op
+let itail_m40c = -i(vtail)
+let vcm_m40c = v(vcm)
+print itail_m40c vcm_m40c
+option temp=27
+op
+let itail_27c = -i(vtail)
+let vcm_27c = v(vcm)
+print itail_27c vcm_27c
+option temp=125
+op
+let itail_125c = -i(vtail)
+let vcm_125c = v(vcm)
+print itail_125c vcm_125c
 .endc
 .end

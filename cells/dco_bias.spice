@@ -4,8 +4,8 @@ xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * reference loop
-xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=92 $ sets 12 uA
-xmref sense ref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ near its zero-tc density
+xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=92 $ 92.7 kohm, sets 11.4 uA
+xmref sense ref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 28 uA/sq, tail within 1.6 % from -40 to 125 c at tt
 xmpref ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short l for headroom at 1.71 V
 xmpsense sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmpref
 xmgain pgate sense gsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop gain
@@ -14,9 +14,9 @@ xmpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd
 xcmiller sense ref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole, the loop oscillates without it
 
 * start-up
-xmstpu start enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
+xmstpu start enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.4 uA
 xmstsense start ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds start low once ref rises
-xmstart pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick, a few uA
+xmstart pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick
 
 * tail reference
 xmpout diode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 12x xmpref
@@ -26,7 +26,7 @@ xmdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=
 xrfilt diode nbias vss sky130_fd_pr__res_high_po w=0.35 l=2306 $ 2.3 Mohm, high_po because the xhigh_po model has no noise
 xcfilta nbias vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ mim, an nfet gate leaks 0.12 nA at 125 c
 xcfiltb nbias vss sky130_fd_pr__cap_mim_m3_2 w=56 l=56 $ stacked on xcfilta
-xmfast diode fast nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 us at ss_hot, injects 0.05 mV
+xmfast diode fast nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.42 um left nbias 0.44 mV short at ss_hot
 
 * one-shot for the switch
 xrdelay en delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=340 $ 2.5 Mohm
@@ -44,8 +44,8 @@ xmfinvn fast fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * vcm
 xmpvcm vcm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2x xmpref
 xrvcm vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=41 $ sets 0.95 V
-xcvcma vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=0 as=0 pd=0 ps=0 $ gate cap in inversion
-xcvcmb vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=0 as=0 pd=0 ps=0 $ gate cap in inversion
+xcvcma vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gate cap in inversion
+xcvcmb vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gate cap in inversion
 
 * disable
 xmoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

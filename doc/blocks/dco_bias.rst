@@ -1,0 +1,379 @@
+DCO bias
+========
+
+``dco_bias`` (``cells/dco_bias.spice``) sets the DCO's tail current and the vcm level behind the
+tank's plates. A threshold-referenced loop makes a current of about 11.4 µA that follows neither
+vdd nor temperature to first order. A pfet copy of it feeds the tail's mirror diode, whose gate
+voltage reaches the tail gate (nbias) through an RC filter. A one-shot started by en shorts the
+filter resistor for the first 1.6 to 3.0 µs, so nbias is charged in under a microsecond. A second
+copy of the reference current into a res_high_po resistor makes vcm. With en low the loop, the
+diode and the one-shot are held off and the core's clamp pulls nbias to ground. vcm then falls
+to ground through its resistor.
+
+Every figure on this page comes from schematic simulations in ngspice with the kit's models.
+``benches/dco_bias_tb.sp`` loads the bias with the core's side of nbias (the tail, 726 µm by
+0.5 µm with its drain held at 0.44 V, its mean in oscillation, the core's clamp and enable
+inverter) and with the real ``dco_fine_bank`` on vcm, its tank nodes held at 1.1 V.
+``benches/dco_bias_start_tb.sp`` starts the whole ``dco`` parent with the schematic core from en.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - nbias
+     - out
+     - tail gate of ``dco_core``, filtered, low while en is low
+   * - vcm
+     - out
+     - bias of the coarse switch nodes and the fine bank's gates, about 0.95 V, no DC load
+   * - en
+     - in
+     - enable, active high, from the sequencer's DCO enable
+   * - vdd, vss
+     - supply
+     - 1.8 V ±5 %
+
+Circuit
+-------
+
+::
+
+   vdd ─┬───────────┬───────────┬────────────┬──────────────┐
+        │           │           │            │              │
+     xmpdiode    xmpref      xmpsense      xmpout         xmpvcm        pfet gates on pgate
+        │           │           │            │              │
+   pgate┤       ref ┼──┐   sense┼───┐   diode┼──xrfilt──┬── nbias  vcm ┼──xrvcm──vss
+        │           │  │        │   │        │          │              │
+     xmgain      xrref └─xmref──┘   │     xmdiode    xcfilta/b        xcvcma/b
+     (gate sense)   │   (gate ref)  │        │          │              │
+     xrgain         │               │        │  xmfast across xrfilt   │
+        │           │  xcmiller between sense and ref                   │
+   vss ─┴───────────┴───────────────┴────────┴──────────┴──────────────┘
+
+Reference loop. xmpref drives its current into xrref, so ref is I·R. xmref (gate on ref) must
+sink the same current from xmpsense. If it sinks less, sense rises, xmgain pulls pgate down and
+the current grows, so the loop settles where the resistor's current equals xmref's drain
+current at a gate voltage of I·R. Because xmpref and xmpsense have their drains near 1 V, their
+channel-length modulation cancels and the current does not follow vdd. xrgain limits the loop's
+current to about three times its value, because it drops 0.43 V in operation. Without it the
+loop latched at 15 to 35 mA of tail
+current in ``.op`` at some corners, with xmpref in triode near vdd. xcmiller (0.5 pF between
+sense and ref) is the loop's dominant pole. Without it the loop oscillated.
+
+Temperature. xrref is res_high_po, whose body the kit gives a tc1 of 0.514e-3 /K. xmref runs at
+about 28 µA per square, above its zero-tc density, where its gate voltage rises at about the
+resistor's rate, so the current is nearly flat from -40 to 125 °C.
+
+Start-up. xmstpu (a 0.42 µm by 8 µm pfet, 1.4 µA) pulls start high while ref is low, and
+xmstart (0.42 µm by 8 µm) then pulls pgate down, which starts the loop from its zero-current
+state. Once
+ref reaches about a threshold, xmstsense holds start near ground (2 to 5 mV in operation).
+
+Tail reference and filter. xmpout (12 times xmpref) feeds xmdiode, which has the tail's length
+and 1/36.3 of its width. xrfilt (2.3 MΩ) and about 15 pF (xcfilta and xcfiltb, 12.6 pF of MIM
+plates of 56 µm on m3 and m4 stacked, and the tail's own gate) filter the diode's voltage onto
+nbias with a time constant of about 35 µs. The capacitance is the one that the filter
+resistor's noise in ``.noise`` implies, and R·C² is then 5.2e-16 Ω·F² at 27 °C and 5.5e-16 at
+125 °C.
+
+Fast charge. The one-shot compares en with a copy delayed by xrdelay (res_xhigh_po, 2.5 MΩ) and
+xcdelay (1.8 pF MIM), and xmfast shorts xrfilt while en is high and the delayed copy is still low.
+xmdelayrst empties xcdelay while en is low, so the one-shot rearms at once. A start with en tied
+to a rising supply gives no pulse. The bias still starts, but nbias then charges through xrfilt
+with its 35 µs time constant.
+
+vcm. xmpvcm (2 times xmpref) feeds xrvcm (res_high_po, about 41 kΩ), and two nfet gates of 50 µm
+by 10 µm (about 8 pF) decouple it to vss. vcm is 2·I·R of two res_high_po resistors, so it is a
+fixed multiple of xmref's gate voltage and does not follow vdd.
+
+Device sizes
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - xrref
+     - res_high_po 0.35 µm by 92 µm
+     - 92.7 kΩ, sets 11.4 µA at 1.058 V (tt)
+   * - xmref
+     - nfet 1.6 µm by 4 µm
+     - near-zero temperature slope of the tail current (4.67, 4.75, 4.69 mA at tt)
+   * - xmpref, xmpsense, xmpdiode
+     - pfet 20 µm by 0.5 µm
+     - short length for headroom at 1.71 V, where a long pfet needs 1.1 to 1.3 V of Vsg
+   * - xmgain, xrgain
+     - nfet 10 µm by 1 µm, res_high_po 0.35 µm by 36 µm
+     - loop gain, and the loop current limited to about 3 times
+   * - xcmiller
+     - MIM 16 µm by 16 µm
+     - dominant pole of the loop
+   * - xmpout, xmdiode
+     - pfet 240 µm by 0.5 µm, nfet 20 µm by 0.5 µm
+     - 137 µA into the diode, tail 36.3 times the diode
+   * - xrfilt
+     - res_high_po 0.35 µm by 2306 µm
+     - 2.3 MΩ of a resistor whose noise the simulator models
+   * - xcfilta, xcfiltb
+     - MIM m3 and m4, 56 µm by 56 µm, stacked
+     - 12.6 pF without leakage, tail current noise from the bias 49 pA/√Hz at 1 MHz (tt)
+   * - xmfast
+     - nfet 2 µm by 0.15 µm
+     - nbias within 0.2 mV 0.82 µs after en at ss_hot, where 0.42 µm left it 0.44 mV short
+   * - xrdelay, xcdelay
+     - res_xhigh_po 0.35 µm by 340 µm, MIM 30 µm by 30 µm
+     - pulse of 1.6 µs (ff_cold) to 3.0 µs (ss_hot)
+   * - xmpvcm, xrvcm
+     - pfet 40 µm by 0.5 µm, res_high_po 0.35 µm by 41 µm
+     - vcm 0.948 V at tt
+   * - xcvcma, xcvcmb
+     - nfet 50 µm by 10 µm each
+     - vcm decoupling, gates at least 0.34 V above threshold
+
+Resistors of the kit
+--------------------
+
+The coefficients below are those of the kit's model files
+(``$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice`` and the
+``parameters_res_*.spice`` files). The last column is what ngspice applies, measured on a single
+resistor at -40, 27 and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Sheet, nominal / high / low (Ω/sq)
+     - Body tc1, tc2, tnom
+     - In ngspice
+   * - res_high_po
+     - 325 / 370 / 277, heads 345.8 Ω·µm without tc
+     - 0.514e-3 /K, 1.22e-6 /K², 30 °C
+     - applied: 13.00, 13.37, 14.18 kΩ (1 µm by 40 µm), thermal noise modelled
+   * - res_xhigh_po
+     - 2000 / 2300 / 1700
+     - -1.47e-3 - 5e-7·Rsheet (-2.47e-3 at 2 kΩ/sq) /K, 2.7e-6 /K², 25 °C, heads -4.3e-4 /K
+     - body tc not applied: 42.39, 42.40, 42.37 kΩ (1 µm by 20 µm), body without noise
+   * - res_generic_po
+     - 48.2
+     - 0.892e-3 /K, 0.84e-6 /K²
+     - not used
+
+The body of res_xhigh_po is an expression of its own voltages, and ngspice neither applies the
+model's temperature coefficient to it nor gives it thermal noise. It is therefore used only in
+the one-shot's delay, where neither matters. In silicon its negative coefficient would shorten
+the pulse at 125 °C by about a fifth.
+
+Results
+-------
+
+``benches/dco_bias_tb.sp`` at commit COMMIT, schematic, about 5 s of CPU a corner. The tail
+drain is held at 0.44 V. The temperature rows keep the corner's process, supply and resistor
+corner. The first bias (cells of commit 2490716) was measured on the same fixture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - tail current (mA)
+     - 4.747
+     - 4.274
+     - 5.279
+   * - tail current at -40 / 27 / 125 °C (mA)
+     - 4.673 / 4.747 / 4.694
+     - 4.302 / 4.351 / 4.274
+     - 5.279 / 5.401 / 5.396
+   * - first bias at -40 / 27 / 125 °C (mA)
+     - 4.688 / 4.700 / 4.603
+     - 3.778 / 3.810 / 3.756
+     - 5.906 / 5.889 / 5.731
+   * - tail current change per +10 mV of vdd (µA)
+     - -0.30
+     - -0.55
+     - -0.17
+   * - nbias (V), change per +10 mV (µV)
+     - 0.7700, -6.0
+     - 0.7479, -13.5
+     - 0.7870, -2.6
+   * - vcm (V), change per +10 mV (µV)
+     - 0.948, +14.7
+     - 0.980, -1.4
+     - 0.921, +17.3
+   * - vcm at -40 / 27 / 125 °C (V)
+     - 0.918 / 0.948 / 0.984
+     - 0.924 / 0.950 / 0.980
+     - 0.921 / 0.957 / 1.004
+   * - supply current of the bias (µA)
+     - 195
+     - 173
+     - 220
+   * - tail gm (mS)
+     - 54.2
+     - 42.3
+     - 68.3
+   * - tail current noise at 1 MHz, all (pA/√Hz)
+     - 146
+     - 119
+     - 178
+   * - of which the bias, and the filter resistor alone (pA/√Hz)
+     - 49, 49
+     - 37, 37
+     - 65, 64
+   * - of which the tail transistor itself (pA/√Hz)
+     - 138
+     - 113
+     - 166
+   * - tail current noise at 100 kHz, all and the bias (pA/√Hz)
+     - 610, 502
+     - 469, 379
+     - 790, 666
+   * - vcm noise at 1 MHz (nV/√Hz)
+     - 207
+     - 257
+     - 179
+   * - fast-charge pulse (µs)
+     - 2.23
+     - 3.03
+     - 1.61
+   * - en to nbias within 0.2 mV of its final value (µs)
+     - 0.42
+     - 0.82
+     - 0.30
+   * - nbias 4 µs after en, from its final value (µV)
+     - -76
+     - +41
+     - -92
+
+The bias part of the noise is the total less the tail transistor's own contribution in the same
+``.noise`` run. With the -71 kHz/µA that the ``blocks`` bench measured at tt on the placeholder
+bias (``doc/failures/blocks_tail_noise_missing.md``), 49 pA/√Hz is about
+-112 dBc/Hz at 1 MHz, and the tail transistor's own 138 pA/√Hz about -103 dBc/Hz (estimates).
+The tail's own noise is mostly flicker and belongs to the core.
+
+Against the first bias the tail current is -0.3 to +2.0 % at tt, +13.8 to +14.2 % on the ss
+models at 1.71 V and -10.6 to -5.8 % on the ff models at 1.89 V. The first bias followed vdd,
+which lowered its current at ss_hot and raised it at ff_cold, so the new current spreads less
+over the corners. At ss_hot the extra 0.52 mA lies inside the 2 mA that the top of the range
+allows there. At ff_cold the current is 0.63 mA below the first bias, which raises the top of
+the range rather than lowering it.
+
+Start with the DCO
+------------------
+
+``benches/dco_bias_start_tb.sp`` starts the ``dco`` parent with the schematic core at coarse code 0
+(every switch off, so the nodes behind the plates swing the most) and mid fine code, with en
+rising at 20 ns through 50 Ω. The run is 4 µs at a 5 ps step with ngspice's default tolerances
+and took 855 s (ss_hot) and 907 s (ff_cold) of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - nbias within 1 % of its value at 2 µs, after en (ns)
+     - 404
+     - 178
+   * - differential tank voltage first at 0.5 V, after en (ns)
+     - 261
+     - 140
+   * - DCO supply current at 2 µs (mA)
+     - 4.41
+     - 5.53
+   * - bit 5 switch node, highest voltage and swing at 2 µs (V)
+     - 1.557, ±0.586
+     - 1.558, ±0.727
+   * - varactor gate, highest voltage and swing at 2 µs (V)
+     - 1.508, ±0.538
+     - 1.533, ±0.637
+
+.. list-table:: 20 ns windows from the given time (en at 20 ns)
+   :header-rows: 1
+
+   * - Window (µs)
+     - ss_hot nbias (V)
+     - ss_hot vcm (V)
+     - ss_hot frequency (GHz)
+     - ff_cold nbias (V)
+     - ff_cold vcm (V)
+     - ff_cold frequency (GHz)
+   * - 0.5
+     - 0.74474
+     - 0.7649
+     - 3.58192
+     - 0.78699
+     - 0.8835
+     - 3.61409
+   * - 1.0
+     - 0.74813
+     - 0.8674
+     - 3.58273
+     - 0.78699
+     - 0.8978
+     - 3.61707
+   * - 1.5
+     - 0.74818
+     - 0.9581
+     - 3.58487
+     - 0.78700
+     - 0.9064
+     - 3.61882
+   * - 2.0
+     - 0.74818
+     - 0.9765
+     - 3.58530
+     - 0.78726
+     - 0.9121
+     - 3.61773
+   * - 2.5
+     - 0.74817
+     - 0.9794
+     - 3.58530
+     - 0.78778
+     - 0.9166
+     - 3.61489
+   * - 3.0
+     - 0.74817
+     - 0.9798
+     - 3.58509
+     - 0.78833
+     - 0.9193
+     - 3.61141
+   * - 3.5
+     - 0.74893
+     - 0.9793
+     - 3.58230
+     - 0.78894
+     - 0.9201
+     - 3.60750
+   * - 4.0
+     - 0.74986
+     - 0.9792
+     - 3.57889
+     - 0.78963
+     - 0.9202
+     - 3.60317
+
+vcm charges the coarse bank's and the fine bank's bias nodes as well as its own decoupling, so
+it settles more slowly in the DCO than on the testbench, in about 2 µs at ss_hot and 3 µs at
+ff_cold. While it rises the frequency follows it by about 16 MHz/V at code 0 (ss_hot record).
+Its remaining error at 2 µs (8 mV at ff_cold, about 0.13 MHz) is far below a coarse band, and it
+has settled before the first band-search window ends.
+
+Once the fast-charge switch opens (3.05 µs at ss_hot, 1.63 µs at ff_cold), nbias creeps up by
+about 1.2 to 1.8 mV/µs in this run and the frequency falls with it. The creep is numerical. On a
+tail alone, with its drain driven at 6.4 GHz with ±0.3 V and its gate behind the same filter, the
+gate drifted by 20 mV/µs at ngspice's default relative tolerance (1e-3) and by 1.8 mV/µs at 1e-4.
+Gear integration gave the same drift and a 2 ps step did not reduce it. The tail's gate-drain charge then
+carries a small DC error into a node whose only DC path is the 2.3 MΩ filter resistor. Transient
+benches that run past the fast-charge pulse with this bias must tighten the relative tolerance,
+or they will see a frequency drift that the circuit does not have.
