@@ -241,7 +241,9 @@ def carry_case(block):
     inside the integral's clamp."""
     curve = curve_of(block)
     clamp = GEARS["beta_acq"]
-    largest = clamp + steps(curve[clamp:256 - clamp]).largest_code
+    # One code of margin on each side, because the loop's own curve carries the proportional
+    # centre and can put the nearest code one step outside a step at the clamp.
+    largest = clamp + 1 + steps(curve[clamp + 1:255 - clamp]).largest_code
     shift = TARGET - (curve[largest] + curve[largest + 1]) / 2
     return replace(block, fine_zero_hz=block.fine_zero_hz + shift,
                    fine_middle_hz=block.fine_middle_hz + shift,
@@ -309,7 +311,6 @@ def worse_bandwidth(first, second, window=TRACKING_WINDOW):
 
 class Figures(NamedTuple):
     jitter_ps: float
-    jitter_linear_ps: float
     jitter_crystal_ps: float
     crystal_added_ps: float
     jitter_carry_ps: float
@@ -326,6 +327,7 @@ class Figures(NamedTuple):
 
 
 class NoiseFigures(NamedTuple):
+    jitter_linear_ps: float
     phase_noise_1mhz_dbc: float
     phase_noise_tank_1mhz_dbc: float
     phase_noise_tail_1mhz_dbc: float
@@ -345,6 +347,7 @@ def noise_figures(block, seed=1):
     sources = dco_sources(block)
     output = output_by_source(block, model, PHASE_NOISE_OFFSET)
     return NoiseFigures(
+        jitter_linear_ps=linear_loop(block, model).jitter(*JITTER_BAND) * 1e12,
         phase_noise_1mhz_dbc=float(model.noise.phase_noise_dbc(PHASE_NOISE_OFFSET)),
         phase_noise_tank_1mhz_dbc=float(sources["tank"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
         phase_noise_tail_1mhz_dbc=float(sources["tail"].phase_noise_dbc(PHASE_NOISE_OFFSET)),
@@ -381,7 +384,6 @@ def figures(block, seed=1):
 
     return Figures(
         jitter_ps=jitter_clean * 1e12,
-        jitter_linear_ps=linear.jitter(*JITTER_BAND) * 1e12,
         jitter_crystal_ps=jitter_crystal * 1e12,
         crystal_added_ps=added * 1e12,
         jitter_carry_ps=jitter_carry * 1e12,
