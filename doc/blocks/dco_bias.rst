@@ -43,17 +43,21 @@ Circuit
 
 ::
 
-   vdd ─┬───────────┬───────────┬────────────┬──────────────┐
-        │           │           │            │              │
-     xmpdiode    xmpref      xmpsense      xmpout         xmpvcm        pfet gates on pgate
-        │           │           │            │              │
-   pgate┤       ref ┼──┐   sense┼───┐   diode┼──xrfilt──┬── nbias  vcm ┼──xrvcm──vss
-        │           │  │        │   │        │          │              │
-     xmgain      xrref └─xmref──┘   │     xmdiode    xcfilta/b        xcvcma/b
-     (gate sense)   │   (gate ref)  │        │          │              │
-     xrgain         │               │        │  xmfast across xrfilt   │
-        │           │  xcmiller between sense and ref                   │
-   vss ─┴───────────┴───────────────┴────────┴──────────┴──────────────┘
+                                        vdd
+        ┌───────────┬───────────┬─────────┴──┬────────────┐
+     xmpdiode     xmpref     xmpsense      xmpout       xmpvcm       pfets, gates on pgate
+        │           │           │            │            │
+      pgate        ref        sense        diode         vcm
+        │           │           │            │            │
+     xmgain       xrref       xmref       xmdiode      xrvcm, xcvcma, xcvcmb to vss
+   (gate sense)  (to vss)   (gate ref)   (gate diode)
+        │
+     xrgain (to vss)
+
+   xcmiller            sense to ref
+   diode to nbias      xrfilt, with xmfast across it (gate fast, from the one-shot)
+   nbias to vss        xcfilta, xcfiltb and the tail's gate in the core
+   start-up            xmstpu and xmstsense (gate ref) make start, xmstart (gate start) pulls pgate down
 
 Reference loop. xmpref drives its current into xrref, so ref is I·R. xmref (gate on ref) must
 sink the same current from xmpsense. If it sinks less, sense rises, xmgain pulls pgate down and
@@ -61,9 +65,9 @@ the current grows, so the loop settles where the resistor's current equals xmref
 current at a gate voltage of I·R. Because xmpref and xmpsense have their drains near 1 V, their
 channel-length modulation cancels and the current does not follow vdd. xrgain limits the loop's
 current to about three times its value, because it drops 0.43 V in operation. Without it the
-loop latched at 15 to 35 mA of tail
-current in ``.op`` at some corners, with xmpref in triode near vdd. xcmiller (0.5 pF between
-sense and ref) is the loop's dominant pole. Without it the loop oscillated.
+loop latched at 15 to 35 mA of tail current in ``.op`` at some corners, with xmpref in triode
+near vdd. xcmiller (0.5 pF between sense and ref) is the loop's dominant pole. Without it the
+loop oscillated.
 
 Temperature. xrref is res_high_po, whose body the kit gives a tc1 of 0.514e-3 /K. xmref runs at
 about 28 µA per square, above its zero-tc density, where its gate voltage rises at about the
@@ -71,8 +75,8 @@ resistor's rate, so the current is nearly flat from -40 to 125 °C.
 
 Start-up. xmstpu (a 0.42 µm by 8 µm pfet, 1.4 µA) pulls start high while ref is low, and
 xmstart (0.42 µm by 8 µm) then pulls pgate down, which starts the loop from its zero-current
-state. Once
-ref reaches about a threshold, xmstsense holds start near ground (2 to 5 mV in operation).
+state. Once ref reaches about a threshold, xmstsense holds start near ground (2 to 5 mV in
+operation).
 
 Tail reference and filter. xmpout (12 times xmpref) feeds xmdiode, which has the tail's length
 and 1/36.3 of its width. xrfilt (2.3 MΩ) and about 15 pF (xcfilta and xcfiltb, 12.6 pF of MIM
@@ -87,7 +91,7 @@ xmdelayrst empties xcdelay while en is low, so the one-shot rearms at once. A st
 to a rising supply gives no pulse. The bias still starts, but nbias then charges through xrfilt
 with its 35 µs time constant.
 
-vcm. xmpvcm (2 times xmpref) feeds xrvcm (res_high_po, about 41 kΩ), and two nfet gates of 50 µm
+vcm. xmpvcm (2 times xmpref) feeds xrvcm (res_high_po, about 42 kΩ), and two nfet gates of 50 µm
 by 10 µm (about 8 pF) decouple it to vss. vcm is 2·I·R of two res_high_po resistors, so it is a
 fixed multiple of xmref's gate voltage and does not follow vdd.
 
@@ -173,7 +177,7 @@ the pulse at 125 °C by about a fifth.
 Results
 -------
 
-``benches/dco_bias_tb.sp`` at commit COMMIT, schematic, about 5 s of CPU a corner. The tail
+``benches/dco_bias_tb.sp`` at commit 13800ce, schematic, about 5 s of CPU a corner. The tail
 drain is held at 0.44 V. The temperature rows keep the corner's process, supply and resistor
 corner. The first bias (cells of commit 2490716) was measured on the same fixture.
 
@@ -200,6 +204,10 @@ corner. The first bias (cells of commit 2490716) was measured on the same fixtur
      - -0.30
      - -0.55
      - -0.17
+   * - first bias, tail current change per +10 mV of vdd (µA)
+     - +43.6
+     - +36.3
+     - +52.0
    * - nbias (V), change per +10 mV (µV)
      - 0.7700, -6.0
      - 0.7479, -13.5
@@ -272,7 +280,9 @@ Start with the DCO
 ``benches/dco_bias_start_tb.sp`` starts the ``dco`` parent with the schematic core at coarse code 0
 (every switch off, so the nodes behind the plates swing the most) and mid fine code, with en
 rising at 20 ns through 50 Ω. The run is 4 µs at a 5 ps step with ngspice's default tolerances
-and took 855 s (ss_hot) and 907 s (ff_cold) of CPU.
+and took 855 s (ss_hot) and 907 s (ff_cold) of CPU. The figures are from the deck of commit
+13800ce on the cell of commit ba0e7cb, which differs only in the junction areas of xcvcma and
+xcvcmb.
 
 .. list-table::
    :header-rows: 1

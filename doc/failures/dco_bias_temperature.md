@@ -10,4 +10,4 @@ A supply-independent current needs a voltage reference and a resistor, and its t
 
 ## Fix
 
-The reference resistor is res_high_po (body tc1 0.514e-3, tc2 1.22e-6, tnom 30 °C, which ngspice applies), and the reference device xmref (1.6 µm by 4 µm at 12 µA) is biased just above its zero-tc density (about 14 µA per square at L 1 µm), where its gate voltage rises with temperature at about the resistor's rate. On `benches/dco_bias_tb.sp` (commit ba0e7cb, tail drain at 0.44 V) the tail current is 4.67, 4.75 and 4.69 mA at -40, 27 and 125 °C at tt, 4.30, 4.35 and 4.27 mA on the ss models at 1.71 V, and 5.28, 5.40 and 5.40 mA on the ff models at 1.89 V. Against the first bias this is -0.3 to +2.0 % at tt, +13.8 to +14.2 % on ss and -10.6 to -5.8 % on ff. The old current fell with vdd at ss_hot and rose with it at ff_cold, which the new one does not, so the corners spread less. The ss_hot surplus (0.52 mA) lies within the 2 mA that the top of the range allows there, and at ff_cold the current is lower than before, so the top of the range rises there rather than falls.
+The reference resistor is res_high_po (body tc1 0.514e-3, tc2 1.22e-6, tnom 30 °C, which ngspice applies), and the reference device xmref (1.6 µm by 4 µm at 11.4 µA, about 28 µA per square) is biased above its zero-tc density (about 14 µA per square, measured at L 1 µm), where its gate voltage rises with temperature at about the resistor's rate. On `benches/dco_bias_tb.sp` (commit 13800ce, tail drain at 0.44 V) the tail current is 4.67, 4.75 and 4.69 mA at -40, 27 and 125 °C at tt, 4.30, 4.35 and 4.27 mA on the ss models at 1.71 V, and 5.28, 5.40 and 5.40 mA on the ff models at 1.89 V. Against the first bias this is -0.3 to +2.0 % at tt, +13.8 to +14.2 % on ss and -10.6 to -5.8 % on ff. The old current fell with vdd at ss_hot and rose with it at ff_cold, which the new one does not, so the corners spread less. The ss_hot surplus (0.52 mA) lies within the 2 mA that the top of the range allows there, and at ff_cold the current is lower than before, so the top of the range rises there rather than falls.
