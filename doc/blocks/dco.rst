@@ -64,7 +64,7 @@ difference (``doc/failures/dco_core_extracted_range.md``).
 
 Each integral bit is 2^k inversion-mode nfet_01v8 varactors per side, each 0.42 µm by 0.15 µm
 (one instance with ``m`` and the kit's ``mult`` at 2^k), with their gates on a common node behind
-a 14.8 µm series MIM (about 447 fF). The gate node is biased to ``vcm`` through a resistor, and a
+a 14.4 µm series MIM (about 420 fF). The gate node is biased to ``vcm`` through a resistor, and a
 local inverter drives the source and drain of both sides' varactors. A bit at 1 pulls source and
 drain low, the gate sits about vcm above the channel and the channel inverts. A bit at 0 holds
 them at vdd, about vcm - vdd below the gate, and the channel is depleted.
@@ -75,8 +75,8 @@ wide, the step from fine code 127 to 128 was 1.96 mean LSB, against 1.44 with th
 (band 27, tt, ``dco_fine_tb.sp``, schematic), so every bit is now built from the same unit. The smaller step of a varactor at vcm was made up by the larger series MIM.
 
 Each proportional unit is one minimum varactor per side on a second gate node (pa, pb), driven
-like an integral bit. The node sits between a 2 µm series MIM (9.2 fF) and a 3.55 µm shunt MIM
-(27 fF) to vss and is biased to ``vcm`` through the same resistor as the integral node (about
+like an integral bit. The node sits between a 2 µm series MIM (9.2 fF) and a 3.25 µm shunt MIM
+(23 fF) to vss and is biased to ``vcm`` through the same resistor as the integral node (about
 11 kΩ, a time constant near 0.5 ns). The divider passes about a fifth of the varactor's swing
 to the tank, so one unit moves the tank by about an eighth of a fine LSB near 3.2 GHz. Every
 unit that is on adds capacitance to the node, so the next one moves the tank slightly less, and
@@ -127,14 +127,14 @@ Devices
      - 2^k units of W 0.42, L 0.15 (``m`` = 2^k)
      - binary by count, every bit in one width bin
    * - integral series MIM
-     - 14.8 x 14.8
+     - 14.4 x 14.4
      - fine range of the gate at vdd kept with the gate at vcm (LSB of 60 to 95 kHz near 3.2 GHz)
    * - proportional varactors
      - W 0.42, L 0.15, one a side per unit
      - smallest varactor of the kit
    * - proportional series and shunt MIM
-     - 2 x 2 and 3.55 x 3.55
-     - unit of about an eighth of an LSB with the gate at vcm
+     - 2 x 2 and 3.25 x 3.25
+     - unit at 0.10 of the LSB in a sweep of the bank alone, as with the gates at vdd
    * - varactor gate resistors
      - res_high_po 0.35 x 10
      - gate bias settles in about 6 ns (integral) and 0.5 ns (proportional)
@@ -254,7 +254,43 @@ divider).
 Results
 -------
 
-Schematic simulations, fine code 128 and four proportional units on unless stated.
+Schematic simulations, fine code 128 and four proportional units on unless stated. The tables
+below this first one were made with the fine bank's gates biased at vdd, the varactors of each bit
+drawn as one wide device, a 10.2 µm series MIM and a 3.8 µm shunt MIM, and they have not been
+rerun since.
+
+.. list-table:: Fine bank with its gates at vcm (``dco_fine_tb.sp``, schematic core, the fine bank of commit ebce271 with the other cells of commit 1c975bd and its placeholder vcm divider)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - band 27: fine range (0 to 255)
+     - 18.77 MHz
+     - 17.41 MHz
+   * - band 27: mean LSB
+     - 73.6 kHz
+     - 68.3 kHz
+   * - band 27: step 127 to 128
+     - 69.7 kHz
+     - 69.1 kHz
+   * - band 0: fine range
+     - 24.55 MHz
+     - 22.37 MHz
+   * - band 0: mean LSB
+     - 96.3 kHz
+     - 87.7 kHz
+   * - band 0: step 127 to 128
+     - 92.8 kHz
+     - 98.7 kHz
+
+The same deck gave a fine range of 19.55 MHz in band 27 and 26.14 MHz in band 0 at tt with the
+bank biased at vdd on the same core, so the range is 4 to 6 % smaller than before. The fixed MIM
+of the core was 5.5 µm in these runs, so band 0 runs near 3.6 GHz on the schematic. Each
+frequency comes from two zero crossings 30 cycles apart, which on a fixed step can put a single
+step off by tens of kHz, so the carry steps here are rough. The ``dco`` bench gives the steps and
+overlaps on the extracted core (``doc/blocks/dco_bench.rst``).
+
 
 .. list-table:: Band edges, swing and current (``dco_start_tb.sp``)
    :header-rows: 1
@@ -512,6 +548,12 @@ shared the machine.
 Not run and open
 ----------------
 
+* The fine steps need a vcm that holds still. A change of fine code draws charge from vcm
+  through the gate resistors, and the bias of commit ba0e7cb lets vcm recover over hundreds of
+  nanoseconds, during which the tank follows it. In band 0 at ff_cold the carries 127, 191 and
+  223 read 152 to 194 kHz in the ``dco`` bench's windows, and 83 kHz each with vcm held at
+  0.93 V (``doc/blocks/dco_bench.rst``). A stiffer vcm from ``dco_bias``, or charge-balanced
+  code lines in the fine bank, is open.
 * The supply current in oscillation is 4.92 to 4.97 mA at tt, against 4.7 mA (4.5 mA tail and
   0.2 mA bias) in the power budget. The swing at ss_hot (0.53 V a side in the bottom band) is
   above the 0.45 V that the divider and output buffer need, so a smaller tail could close the

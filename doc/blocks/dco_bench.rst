@@ -109,7 +109,8 @@ The ``extremes`` pass runs each of the eight codes below as its own transient fr
 point, with the presets that the band passes left for the same band and fine code. The record
 holds every terminal net and starts 40 ns after the operating point, three time constants of the
 slowest bias behind a plate (the switch nodes of bits 0 to 3), and lasts 1 ns, about three
-cycles.
+cycles. Without those presets, as under ``--only extremes``, which runs this pass alone while
+designing, each run warms up for 60 ns instead.
 
 .. list-table:: Codes of the device voltage
    :header-rows: 1
@@ -206,8 +207,114 @@ at half the step has not been repeated on the present bench.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/pll.toml dco --corner CORNER`` on the
-schematic, with the proportional divider of ``dco_fine_bank`` at 2 µm series and 3.8 µm shunt MIM.
+The figures below come from ``signoff sim signoff/pll.toml dco --corner CORNER`` at commit
+ebce271, with ``dco_core`` extracted from its drawing (``make layout`` at that commit), the fine
+bank's gates on vcm and the threshold-referenced ``dco_bias``. The two corners ran in parallel
+on a shared machine.
+
+.. list-table:: dco bench, core extracted, commit ebce271
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - ``fmin_ghz``
+     - 2.8647
+     - 2.9009
+   * - ``fmax_ghz``
+     - 3.3738
+     - 3.3545
+   * - ``band_overlap_pct``
+     - 30.47
+     - 45.20
+   * - ``fine_step_khz``
+     - 131.3 (band 0, 191 to 192)
+     - 175.2 (band 0, 191 to 192), missed
+   * - ``fine_min_step_khz``
+     - 36.76
+     - 30.85
+   * - ``band_step_mhz``
+     - 7.881
+     - 7.001
+   * - ``fine_lsb_khz``
+     - 61.04
+     - 54.92
+   * - ``prop_unit_khz``
+     - 10.01
+     - 10.17
+   * - ``window_agreement_khz``
+     - 18.5
+     - 27.1
+   * - ``max_device_v``
+     - 1.864 (gate to bulk of a pair nfet, coarse 0)
+     - 1.965 (gate to bulk of a pair nfet, coarse 0), missed
+   * - worst in ``dco_fine_bank``
+     - 1.814 (drain to bulk of a bit-4 varactor, sd line at vdd)
+     - 1.912 (the same)
+   * - largest forward junction bias
+     - +0.064 (drain of a pair pfet above vdd)
+     - +0.075 (the same)
+   * - ``tail_ma_m40``, ``tail_ma_27``, ``tail_ma_125``
+     - 4.459, 4.647, 4.753
+     - 5.224, 5.451, 5.618
+   * - ``f_ghz_m40``, ``f_ghz_27``, ``f_ghz_125``
+     - 3.1255, 3.0900, 3.0527
+     - 3.1022, 3.0657, 3.0312
+   * - ngspice CPU (s)
+     - 1310
+     - 1296
+
+The largest voltage sits on the cross-coupled pair, whose tank node peaks about 65 to 75 mV
+above vdd where the pfet's drain junction catches it, so a pair nfet sees that peak from gate to
+bulk. At ff_cold (vdd 1.89 V) it is 1.965 V. The fine bank's own worst is an sd line held at vdd
+over the bulk. Its gate nodes swing 0.29 to 1.60 V at tt and 0.21 to 1.61 V at ff_cold, the
+proportional gate nodes 0.71 to 1.15 V, and the varactors' junctions stay reverse-biased (the
+largest forward bias in the cell is a line driver's pfet drain 22 mV above vdd at ff_cold).
+
+The fine steps of this run are not settled. Windows after the large jumps to the carries 127,
+191 and 223 differ by 10 to 27 kHz between their halves, always in the direction of a step that
+is still growing, and those carries give the largest steps. Band 0 at ff_cold was run again
+through ``dco.frequencies`` with the same windows and the same step (codes 0, 1, 127, 128, 191,
+192, 223, 224), once as in the bench and once with vcm held by a 0.93 V source inside a copy of
+``dco_bias``:
+
+.. list-table:: Band 0 steps at ff_cold, bench windows (kHz)
+   :header-rows: 1
+
+   * - Step
+     - vcm from ``dco_bias``
+     - vcm held at 0.93 V
+   * - 0 to 1
+     - 68.4
+     - 71.8
+   * - 127 to 128
+     - 193.6
+     - 83.2
+   * - 191 to 192
+     - 187.6
+     - 83.3
+   * - 223 to 224
+     - 151.7
+     - 82.5
+   * - largest difference of the halves
+     - 34.8
+     - 4.3
+
+With vcm held, every carry step is close to the first one and the windows agree, so the large
+steps come from vcm, which moves when the fine code changes and recovers slowly. A 2 pF MIM from vcm to vss in the fine bank cut the carry
+steps to 148 to 160 kHz and the halves to 22 kHz at most, and gate resistors of 3 µm in place of
+10 µm changed nothing. The bench's waits follow the gate nodes' time constant and are not
+meant to cover a bias that recovers over hundreds of nanoseconds. The same slow vcm also puts
+``fine_lsb_khz`` and ``prop_unit_khz`` in doubt, since both are read across jumps of 255 codes
+and 8 units.
+
+Each corner took about 22 minutes of ngspice CPU, of which the ``extremes`` pass took 118 s at
+tt and 100 s at ff_cold. A ``reset`` drops the save list, so every run names the vectors it keeps
+again. This is needed for the tail current, and it did not change the CPU time of the band
+passes (``bands_low`` of the tt run, 284 s with the list and 288 s without).
+
+The figures of the schematic below were made before the core was drawn, with the proportional
+divider of ``dco_fine_bank`` at 2 µm series and 3.8 µm shunt MIM and the fine bank's gates at vdd.
 
 .. list-table:: dco bench, schematic
    :header-rows: 1
