@@ -50,8 +50,8 @@ The n side is not squelched, so the detector keeps watching the tank. Its second
 narrower than the p side's, so ``a2n`` rests high with a still tank and the larger n-side
 stages draw no crowbar current.
 
-``en`` low switches off both replicas, opens the n-side gate bias and pulls ``gn`` to ``vdd``. With
-no edges on ``a3n``, the squelch then holds ``out`` low, and no device carries a DC current. ``en``
+``en`` low switches off both replicas, opens the n-side gate bias, pulls ``gn`` to ``vdd`` and
+forces ``idle`` high, so the squelch holds ``out`` low at once and no device carries a DC current. ``en``
 also reaches the detector's discharge path through an RC delay (about 180 kohm and a 14 by 14 um
 MIM capacitor). The squelch therefore stays on for 40 to 90 ns after ``en`` rises, which the
 preset needs because the replicas have just been switched on. Without the delay a tank that
@@ -161,14 +161,18 @@ cases run at a 20 ps step, the others at 5 ps.
      - 0.65 V, still from 150 ns
      - high
      - 200 to 300
+   * - ``enable_falling``
+     - 0.65 V
+     - falls at 150 ns
+     - 160 to 300
    * - ``swing_0p5``, ``swing_0p4``, ``swing_0p3``
      - 0.5, 0.4 and 0.3 V
      - high
      - 150 to 200
 
 ``growing`` also prints the first rising edge of ``out`` and the tank amplitude at that time,
-``enable_running`` the delay from ``en`` to the first rising edge, and ``tank_stop`` the last
-falling edge after the tank stops. A case whose duty cycle cannot be measured stops the deck with
+``enable_running`` the delay from ``en`` to the first rising edge, and ``tank_stop`` and
+``enable_falling`` the last falling edge after the tank stops or ``en`` falls. A case whose duty cycle cannot be measured stops the deck with
 an error, so the swing cases run last.
 
 ``benches/clk_buf_mc_tb.sp`` places ten instances, each with its own source resistors and load and
@@ -184,7 +188,7 @@ p side. The input capacitance is the imaginary part of the input admittance over
 Results
 -------
 
-All figures are schematic simulations at commit 240fcfd, run with
+All figures are schematic simulations at commit 576ae73, run with
 ``python3 benches/spice.py DECK --corner CORNER``.
 
 .. list-table:: Still tank and enable, ``clk_buf_start_tb``
@@ -194,7 +198,8 @@ All figures are schematic simulations at commit 240fcfd, run with
      - tt
      - ss_hot
      - ff_cold
-   * - toggles of ``out`` in every still case, before ``en`` rises and after the tank stops
+   * - toggles of ``out`` in every still case, while ``en`` is low, after the tank stops and after
+       ``en`` falls
      - 0
      - 0
      - 0
@@ -216,8 +221,12 @@ All figures are schematic simulations at commit 240fcfd, run with
      - 41.8
    * - last edge after the tank stops, ``tank_stop`` (ns)
      - 0.06
-     - 28.6
+     - 28.8
      - 0.01
+   * - last edge after ``en`` falls, ``enable_falling`` (ns)
+     - 0.95
+     - 1.03
+     - 0.62
    * - first edge of ``growing`` (ns), and the amplitude then (mV a side)
      - 50.3, 457
      - 52.8, 588
@@ -272,10 +281,10 @@ threshold more closely.
      - 50.68
    * - ``clk_buf_start_tb``, ``swing_0p4``
      - 50.79
-     - 43.77, missed (122 toggles in 50 ns)
+     - 43.76, missed (124 toggles in 50 ns)
      - 50.68
    * - ``clk_buf_start_tb``, ``swing_0p3``
-     - 47.70, missed (189 toggles in 50 ns)
+     - 47.68, missed (191 toggles in 50 ns)
      - missed, no edges
      - 50.66
 
@@ -305,7 +314,7 @@ A clean 3.2 GHz clock gives 320 toggles in 50 ns, and every case not marked miss
      - 2.19
      - 2.52
 
-Under mismatch (``clk_buf_mc_tb``, tt, ten samples) the duty cycle spans 50.13 to 51.25 %.
+Under mismatch (``clk_buf_mc_tb``, tt, ten samples) the duty cycle spans 50.68 to 51.33 %.
 
 The small-signal input capacitance of the squelched p side at 3.2 GHz (``clk_buf_cin_tb``) is
 3.95 fF at tt, 4.16 fF at ss_hot and 3.74 fF at ff_cold, in parallel with 72, 80 and 66 kohm.
@@ -316,18 +325,18 @@ The small-signal input capacitance of the squelched p side at 3.2 GHz (``clk_buf
    * - Bench
      - Corner
      - Time (``/usr/bin/time``, user)
-   * - ``clk_buf_start_tb``, eleven cases
+   * - ``clk_buf_start_tb``, twelve cases
      - tt, ss_hot, ff_cold
-     - 214 s, 209 s, 257 s
+     - 199 s, 204 s, 243 s
    * - ``clk_buf_tb``, five cases
      - tt, ss_hot, ff_cold
-     - 86 s, 77 s, 92 s
+     - 76 s, 67 s, 70 s
    * - ``clk_buf_mc_tb``, ten instances
      - tt
-     - 238 s
+     - 288 s
    * - ``clk_buf_cin_tb``
      - each corner
-     - 0.5 to 0.6 s
+     - 0.4 to 0.6 s
 
 Limitations
 -----------

@@ -23,4 +23,4 @@ Several intermediate versions failed in development decks on the way, and each o
 
 ## After
 
-`benches/clk_buf_start_tb.sp` at commit 240fcfd (schematic) gave no toggles and a low `out` at tt, ss_hot and ff_cold with the tank still and `en` low or high, with a still tank at a 1.1 V common mode through 300 Ω, while `en` rises on a still tank and after the tank stops. The supply current with a still tank is 0.007 to 0.12 µA with `en` low and 64 to 93 µA with `en` high. The duty cycle at 3.2 GHz and 0.65 V a side is 50.82, 50.86 and 50.69 %, and the first edge after `en` rises on a running tank comes 60, 91 and 42 ns later. The case of 0.4 V a side at ss_hot and 0.3 V at tt and ss_hot do not give a clean clock (`doc/blocks/clk_buf.rst`).
+`benches/clk_buf_start_tb.sp` at commit 576ae73 (schematic) gave no toggles and a low `out` at tt, ss_hot and ff_cold with the tank still and `en` low or high, with a still tank at a 1.1 V common mode through 300 Ω, while `en` rises on a still tank, after the tank stops and after `en` falls on a running tank. The supply current with a still tank is 0.007 to 0.12 µA with `en` low and 64 to 93 µA with `en` high. The duty cycle at 3.2 GHz and 0.65 V a side is 50.82, 50.86 and 50.69 %, and the first edge after `en` rises on a running tank comes 60, 91 and 42 ns later. The case of 0.4 V a side at ss_hot and 0.3 V at tt and ss_hot do not give a clean clock (`doc/blocks/clk_buf.rst`).
