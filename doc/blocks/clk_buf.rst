@@ -51,9 +51,9 @@ narrower than the p side's, so ``a2n`` rests high with a still tank and the larg
 stages draw no crowbar current.
 
 ``en`` low switches off both replicas, opens the n-side gate bias, pulls ``gn`` to ``vdd`` and
-forces ``idle`` high, so the squelch holds ``out`` low at once and no device carries a DC current. ``en``
-also reaches the detector's discharge path through an RC delay (about 180 kohm and a 14 by 14 um
-MIM capacitor). The squelch therefore stays on for 40 to 90 ns after ``en`` rises, which the
+forces ``idle`` high, so the squelch holds ``out`` low at once and no device carries a DC
+current. ``en`` also reaches the detector's discharge path through an RC delay (about 180 kohm
+and a 14 by 14 um MIM capacitor). The squelch therefore stays on for 40 to 90 ns after ``en`` rises, which the
 preset needs because the replicas have just been switched on. Without the delay a tank that
 already runs would release the squelch at once, and the loop would start from the preset's
 floating level.
