@@ -380,10 +380,29 @@ Its remaining error at 2 µs (8 mV at ff_cold, about 0.13 MHz) is far below a co
 has settled before the first band-search window ends.
 
 Once the fast-charge switch opens (3.05 µs at ss_hot, 1.63 µs at ff_cold), nbias creeps up by
-about 1.2 to 1.8 mV/µs in this run and the frequency falls with it. The creep is numerical. On a
-tail alone, with its drain driven at 6.4 GHz with ±0.3 V and its gate behind the same filter, the
-gate drifted by 20 mV/µs at ngspice's default relative tolerance (1e-3) and by 1.8 mV/µs at 1e-4.
-Gear integration gave the same drift and a 2 ps step did not reduce it. The tail's gate-drain charge then
-carries a small DC error into a node whose only DC path is the 2.3 MΩ filter resistor. Transient
-benches that run past the fast-charge pulse with this bias must tighten the relative tolerance,
-or they will see a frequency drift that the circuit does not have.
+about 1.2 to 1.8 mV/µs in this run and the frequency falls with it. The same ff_cold run with a
+relative tolerance of 1e-4 (1336 s of CPU) crept by 0.5 mV/µs. The creep is numerical. A node
+held only by capacitors and a resistor carries no DC current from a periodic drain swing, and
+on a tail alone, with its drain driven at 6.4 GHz with ±0.3 V and its gate behind the same
+filter, the gate drifted as the table below shows. Gear integration gave the same drift as
+trap, and a 2 ps step did not reduce it. The error in the tail's gate-drain charge is a small DC
+current into a node whose only DC path is the 2.3 MΩ filter resistor. Transient benches that run
+past the fast-charge pulse with this bias must tighten the tolerances and check nbias for
+drift, or they will see a frequency drift that the circuit does not have. At tt about
+1 mV on nbias is 54 µA of tail current, or -3.9 MHz at -71 kHz/µA.
+
+.. list-table:: Drift of the tail gate behind the filter, drain at 0.45 V ±0.3 V and 6.4 GHz, ss_hot, 5 ps step
+   :header-rows: 1
+
+   * - Tolerances
+     - Drift (mV/µs)
+   * - default (reltol 1e-3)
+     - 20
+   * - reltol 1e-4
+     - 1.8
+   * - reltol 1e-5
+     - 0.24
+   * - reltol 1e-5, abstol 1e-15
+     - 0.11
+   * - reltol 1e-6
+     - 0.045
