@@ -348,8 +348,8 @@ p side still drops edges, so ``out`` can carry a broken clock while a tank grows
 
 The duty cycle sits 0.7 to 1.5 % above 50 %, because the loop regulates the average of ``out``
 and the rising edge has a slower tail than the falling edge.
-The ``loop`` bench's duty cycle was measured with the previous cell and has not been rerun with
-this one.
+The ``loop`` bench's duty cycle in the README was measured with the previous cell and has not
+been rerun at a commit with this one.
 The input capacitance is the small-signal value of the squelched cell. The large-signal value over
 a cycle of the running cell was not measured.
 Mismatch was run at tt only, with a running tank. The still cases were not run under mismatch or
