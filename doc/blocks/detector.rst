@@ -5,7 +5,7 @@ Circuit
 -------
 
 ``ref_buf`` takes the 100 MHz CMOS reference and drives the reference clock net. It is a chain of
-four inverters that taper by about three per stage, so the output is in phase with the input and
+four inverters that taper by 4.7, 3.4 and 3.2 from stage to stage, so the output is in phase with the input and
 the rising reference edge is also the rising edge at ``out``. The first inverter is small to keep
 the load on the pad low. The output driver (19 µm nfet, 54 µm pfet) is sized for a rise under
 50 ps at tt into the whole net, which is the ``bbpd_saff`` clock pin, the clock of the falling-edge
