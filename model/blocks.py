@@ -481,7 +481,7 @@ def plot_noise(block, path, seed=1):
     axes.set_ylabel("L (dBc/Hz)")
     # room for a DCO far above the usual -70 dBc/Hz at 10 kHz
     top = max(-70.0, 10 * math.ceil(float(np.max(model.noise.phase_noise_dbc(frequency))) / 10) + 5)
-    axes.set_ylim(top - 100, top)
+    axes.set_ylim(top - 110, top)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
     axes.set_title(f"Phase noise by source, {block.corner}, {block.source} parameters "

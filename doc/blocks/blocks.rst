@@ -401,6 +401,95 @@ The unit's step in the kick run agrees with ``unit_step_hz`` within 0.4 % at eve
 which checks the DCO gain that the model takes. The fine lines switch within 47 to 57 ps of each
 other, bit 7 last, with the kit ``buf_2`` on every line.
 
+Pulling and phase noise by source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff sim signoff/pll.toml blocks --corner CORNER`` on a clean
+export of commit a5a6fb1 (runs ``/tmp/work_noise/blocks_tt_a5a6fb1`` and
+``blocks_ss_hot_a5a6fb1``, run side by side), with ``dco_core`` extracted from its drawing
+(``make layout``) and the other cells as schematics. They hold the threshold-referenced
+``dco_bias`` with its filtered tail gate and the fine bank on vcm. Phase noise and jitter are
+estimates from the model.
+
+.. list-table:: ``blocks`` bench, core extracted, commit a5a6fb1
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - tail sensitivity (kHz/µA)
+     - −69.07
+     - −67.42
+   * - supply current drawn by the 10 µA step (µA)
+     - 8.61
+     - 10.36
+   * - FM check: sidebands measured, predicted (dBc), difference (dB)
+     - −17.23, −17.19, −0.03
+     - −17.27, −17.40, +0.13
+   * - tail current noise at 1 MHz (pA/√Hz)
+     - 143.6
+     - 116.9
+   * - tail fit: rise, excess left, error at 10 kHz (dB)
+     - 2.26, 2.75, −8.85
+     - 2.01, 2.47, −8.75
+   * - vcm sensitivity (kHz/mV), vcm noise at 1 MHz (nV/√Hz)
+     - −0.067, 148
+     - +2.30, 163
+   * - vcm fit: rise, excess left (dB)
+     - 12.2, 14.5
+     - 15.2, 17.6
+   * - pushing (MHz/V)
+     - −70.8
+     - −32.7
+   * - DCO at 1 MHz, open loop: tank, tail, vcm (dBc/Hz, estimates)
+     - −115.8, −100.3, −152.9
+     - −115.2, −102.6, −119.0
+   * - tail and vcm at 1 MHz read from the spectra without the fit (dBc/Hz)
+     - −103.1, −163.0
+     - −105.1, −131.5
+   * - DCO at 1 MHz, total, and its flicker corner
+     - −100.2 dBc/Hz, 8.1 MHz
+     - −102.3 dBc/Hz, 4.6 MHz
+   * - output at 1 MHz, linearised loop: DCO, detector and paths, −150 dBc/Hz reference
+       (dBc/Hz)
+     - −96.3, −128.6, −124.3
+     - −92.8, −113.1, −113.4
+   * - jitter, linearised loop (ps, estimate)
+     - 3.64
+     - 2.09
+   * - white vdd_dco noise for 0.1 ps (nV/√Hz, estimate)
+     - 6.8
+     - 17.9
+   * - ``lock_time_us`` (cold-start model)
+     - 44.82
+     - 43.43
+   * - ngspice CPU (s): tuning, detector, kicks, ISF with pulling
+     - 391, 173, 332, 508
+     - 351, 193, 348, 498
+   * - still and pulling runs alone (ngspice CPU, s)
+     - 408
+     - 401
+
+The whole bench took 23.7 minutes of wall time and 1413 s of user CPU at tt (1404 s of it
+ngspice). The still and pulling runs took 408 s, and the FM run holds 1.1 µs of the 1.97 µs
+that they simulate.
+
+The tail term is 15 dB above the tank's own noise at tt, and the DCO's total misses the budget's
+−110 dBc/Hz at 1 MHz. Most of the tail current's noise at 1 MHz is the tail transistor's own
+flicker, which ``doc/failures/dco_tail_noise_unfiltered.md`` puts at 138 pA/√Hz against 49 pA/√Hz
+from the bias and its filter at tt. The loop model did not reach its tracking gear at
+either corner: the tracking gear lost lock, and the second loss started a new band search
+(coarse code 16 at cycle 2181 at tt and 2997 at ss_hot), which the model stops on. So the
+bench printed no ``jitter_ps``, ``ref_spur_dbc`` or ``jtf_bw_mhz`` and exited with 1. The
+linearised loop ignores loss of lock and puts the jitter at 3.6 ps at tt. vcm's noise peaks near
+8 MHz, so its raised fit lies 10 to 13 dB over the spectrum at 1 MHz. The vcm term stays at
+least 16 dB below the tail term all the same.
+
+``doc/img/phase_noise_tt.png`` is drawn from the tt run's ``parameters.json`` by
+``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``. It shows the
+linearised loop alone, because the model's own record needs a tracking run.
+
 Limits of these figures
 -----------------------
 
@@ -409,6 +498,9 @@ Limits of these figures
   The kick run sees the same in the steps of bits 5 to 7.
 * The noise figures are estimates with the method above, and no run had device noise in a
   transient.
+* The tail and vcm terms are quasi-static. They take the tail's drain at its mean voltage and
+  the bias at DC, not at their values across the cycle, and vcm's noise at its node, not at each
+  varactor gate behind its resistor.
 * The ISF leaves out the frequency change that a kick leaves behind for tens of nanoseconds,
   which carries low-frequency noise into phase through the bias nodes behind the banks. No run
   has sized that path against the ISF.

@@ -473,14 +473,18 @@ corner (fine weights summing to two band steps of 9 MHz, unit 8.5 kHz, σ 0.1 ps
 says nothing about the design. The figures of the design come from the ``blocks`` bench at each
 corner (``doc/blocks/blocks.rst`` and the README's results).
 
-``doc/img/phase_noise_tt.png`` shows the output phase noise by source from the linearised loop,
-with the density of the model's own record beside it, on the parameters that the ``blocks``
-bench measured at tt in the CI run of 28db786 (schematic). It was written by
-``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``.
+``doc/img/phase_noise_tt.png`` shows the DCO's open-loop phase noise by source (tank, tail and
+vcm) and the output phase noise by source from the linearised loop, on the parameters that the
+``blocks`` bench measured at tt at commit a5a6fb1 with the core extracted (run
+``/tmp/work_noise/blocks_tt_a5a6fb1``, ``doc/blocks/blocks.rst``). It was written by
+``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``. The density of
+the model's own record is drawn beside them only where the model reaches its tracking gear,
+which it did not on those parameters.
 
 .. figure:: ../img/phase_noise_tt.png
 
-   Output phase noise by source, tt, parameters of the schematic (model, estimate).
+   Phase noise by source, tt, parameters of the blocks bench at commit a5a6fb1, core extracted
+   (model, estimate).
 
 The bandwidth and the jitter varied with the reference floor as below (run
 ``noise/floors_synthetic_tt``, four seeds). The model and the linearised loop agree within 5 %
@@ -796,4 +800,5 @@ at each corner with every new term off and prints the settling-time difference
 (``doc/blocks/loop.rst``). The band search, cold start and loss of lock are not in the logic and
 not in the model. No parameter file from the ``blocks`` bench was run: every figure above comes
 from the synthetic file, and the detector noise, path noise, ISF, device noise and kicks are
-assumed until the benches measure them at each corner.
+assumed until the benches measure them at each corner. The tail and vcm terms are quasi-static, K·i(f)
+with white and flicker fitted to the bench's ``.noise``, and hold only far below f\ :sub:`0`/2Q.
