@@ -1,8 +1,8 @@
 .subckt dco_fine_bank outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vcm vdd vss
 
 * integral bank coupling
-xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm, lsb 60.0 khz at 14.4 um (tt, band 32, vcm held)
-xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm, lsb 60.0 khz at 14.4 um (tt, band 32, vcm held)
+xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm, lsb 61.7 khz (tt, band 32, vcm held)
+xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm, lsb 61.7 khz (tt, band 32, vcm held)
 xrga ga vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 xrgb gb vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 cw_ga ga vss 10f $ gate line along 255 units, about 100 um of met1

@@ -64,7 +64,7 @@ difference (``doc/failures/dco_core_extracted_range.md``).
 
 Each integral bit is 2^k inversion-mode nfet_01v8 varactors per side, each 0.42 µm by 0.15 µm
 (one instance with ``m`` and the kit's ``mult`` at 2^k), with their gates on a common node behind
-a 14.4 µm series MIM (about 420 fF). The gate node is biased to ``vcm`` through a resistor, and a
+a 15 µm series MIM (about 460 fF). The gate node is biased to ``vcm`` through a resistor, and a
 local inverter drives the source and drain of both sides' varactors. A bit at 1 pulls source and
 drain low, the gate sits about vcm above the channel and the channel inverts. A bit at 0 holds
 them at vdd, about vcm - vdd below the gate, and the channel is depleted.
@@ -127,14 +127,15 @@ Devices
      - 2^k units of W 0.42, L 0.15 (``m`` = 2^k)
      - binary by count, every bit in one width bin
    * - integral series MIM
-     - 14.4 x 14.4
-     - fine range of the gate at vdd kept with the gate at vcm (LSB of 60 to 95 kHz near 3.2 GHz)
+     - 15 x 15
+     - LSB of 61.7 kHz in band 32 at tt with vcm held at 0.93 V (60.0 kHz at 14.4 µm)
    * - proportional varactors
      - W 0.42, L 0.15, one a side per unit
      - smallest varactor of the kit
    * - proportional series and shunt MIM
      - 2 x 2 and 3.25 x 3.25
-     - unit at 0.10 of the LSB in a sweep of the bank alone, as with the gates at vdd
+     - unit at 0.10 of the LSB in a sweep of the bank alone, as with the gates at vdd; 8.51 kHz in
+       band 32 at tt with vcm held
    * - varactor gate resistors
      - res_high_po 0.35 x 10
      - gate bias settles in about 6 ns (integral) and 0.5 ns (proportional)
@@ -259,7 +260,7 @@ below this first one were made with the fine bank's gates biased at vdd, the var
 drawn as one wide device, a 10.2 µm series MIM and a 3.8 µm shunt MIM, and they have not been
 rerun since.
 
-.. list-table:: Fine bank with its gates at vcm (``dco_fine_tb.sp``, schematic core, the fine bank of commit ebce271 with the other cells of commit 1c975bd and its placeholder vcm divider)
+.. list-table:: Fine bank with its gates at vcm (``dco_fine_tb.sp``, schematic core, the fine bank of commit ebce271 with its 14.4 µm series MIM, the other cells of commit 1c975bd with its placeholder vcm divider)
    :header-rows: 1
 
    * - Figure
@@ -552,7 +553,8 @@ Not run and open
   through the gate resistors, and the bias of commit ba0e7cb lets vcm recover over hundreds of
   nanoseconds, during which the tank follows it. In band 0 at ff_cold the carries 127, 191 and
   223 read 152 to 194 kHz in the ``dco`` bench's windows, and 83 kHz each with vcm held at
-  0.93 V (``doc/blocks/dco_bench.rst``). A stiffer vcm from ``dco_bias``, or charge-balanced
+  0.93 V (cells of commit ebce271, ``doc/blocks/dco_bench.rst``), and the bench at commit
+  1ddc6ac misses ``fine_step`` at ff_cold with 183.8 kHz. A stiffer vcm from ``dco_bias``, or charge-balanced
   code lines in the fine bank, is open.
 * The supply current in oscillation is 4.92 to 4.97 mA at tt, against 4.7 mA (4.5 mA tail and
   0.2 mA bias) in the power budget. The swing at ss_hot (0.53 V a side in the bottom band) is

@@ -208,74 +208,78 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/pll.toml dco --corner CORNER`` at commit
-ebce271, with ``dco_core`` extracted from its drawing (``make layout`` at that commit), the fine
+1ddc6ac, with ``dco_core`` extracted from its drawing (``make layout`` at that commit), the fine
 bank's gates on vcm and the threshold-referenced ``dco_bias``. The two corners ran in parallel
 on a shared machine.
 
-.. list-table:: dco bench, core extracted, commit ebce271
+.. list-table:: dco bench, core extracted, commit 1ddc6ac
    :header-rows: 1
 
    * - Figure
      - tt
      - ff_cold
    * - ``fmin_ghz``
-     - 2.8647
-     - 2.9009
+     - 2.8640
+     - 2.9002
    * - ``fmax_ghz``
-     - 3.3738
-     - 3.3545
+     - 3.3734
+     - 3.3541
    * - ``band_overlap_pct``
-     - 30.47
-     - 45.20
+     - 32.68
+     - 47.26
    * - ``fine_step_khz``
-     - 131.3 (band 0, 191 to 192)
-     - 175.2 (band 0, 191 to 192), missed
+     - 136.8 (band 0, 191 to 192)
+     - 183.8 (band 0, 191 to 192), missed
    * - ``fine_min_step_khz``
-     - 36.76
-     - 30.85
+     - 38.01
+     - 31.30
    * - ``band_step_mhz``
-     - 7.881
-     - 7.001
+     - 7.876
+     - 6.996
    * - ``fine_lsb_khz``
-     - 61.04
-     - 54.92
+     - 62.80
+     - 56.66
    * - ``prop_unit_khz``
-     - 10.01
-     - 10.17
+     - 10.02
+     - 10.19
    * - ``window_agreement_khz``
-     - 18.5
-     - 27.1
+     - 21.1
+     - 32.9
    * - ``max_device_v``
-     - 1.864 (gate to bulk of a pair nfet, coarse 0)
+     - 1.865 (gate to bulk of a pair nfet, coarse 0)
      - 1.965 (gate to bulk of a pair nfet, coarse 0), missed
    * - worst in ``dco_fine_bank``
-     - 1.814 (drain to bulk of a bit-4 varactor, sd line at vdd)
-     - 1.912 (the same)
+     - 1.814 (bit-4 sd line 14 mV beyond a rail)
+     - 1.912 (bit-4 sd line 22 mV above vdd, drain to bulk of its varactors)
    * - largest forward junction bias
-     - +0.064 (drain of a pair pfet above vdd)
+     - +0.065 (drain of a pair pfet above vdd)
      - +0.075 (the same)
    * - ``tail_ma_m40``, ``tail_ma_27``, ``tail_ma_125``
      - 4.459, 4.647, 4.753
-     - 5.224, 5.451, 5.618
+     - 5.223, 5.450, 5.618
    * - ``f_ghz_m40``, ``f_ghz_27``, ``f_ghz_125``
-     - 3.1255, 3.0900, 3.0527
-     - 3.1022, 3.0657, 3.0312
+     - 3.1249, 3.0894, 3.0520
+     - 3.1016, 3.0651, 3.0306
    * - ngspice CPU (s)
-     - 1310
-     - 1296
+     - 1214
+     - 1239
 
-The largest voltage sits on the cross-coupled pair, whose tank node peaks about 65 to 75 mV
-above vdd where the pfet's drain junction catches it, so a pair nfet sees that peak from gate to
-bulk. At ff_cold (vdd 1.89 V) it is 1.965 V. The fine bank's own worst is an sd line held at vdd
-over the bulk. Its gate nodes swing 0.29 to 1.60 V at tt and 0.21 to 1.61 V at ff_cold, the
-proportional gate nodes 0.71 to 1.15 V, and the varactors' junctions stay reverse-biased (the
-largest forward bias in the cell is a line driver's pfet drain 22 mV above vdd at ff_cold).
+The largest voltage sits on the cross-coupled pair, whose tank node peaks 65 to 75 mV above vdd
+where the pfet's drain junction catches it, so a pair nfet sees that peak from gate to bulk. At
+ff_cold (vdd 1.89 V) it is 1.965 V. The fine bank's own worst is the sd line of bit 4, whose
+minimum driver lets its 16 varactors pull it 14 to 22 mV past the rail. The integral gate nodes
+swing 0.28 to 1.61 V at tt and 0.20 to 1.62 V at ff_cold, the proportional gate nodes 0.72 to
+1.15 V, and the bit-5 coarse switch node at coarse 0 swings 0.29 to 1.60 V and 0.20 to 1.62 V.
+The varactors' junctions stay reverse-biased. The largest forward bias in the fine bank is that
+bit-4 line 22 mV above vdd at the drain of its driver's pfet, and in the core an on switch's
+nodes dip 37 to 43 mV below ground at coarse 63.
 
-The fine steps of this run are not settled. Windows after the large jumps to the carries 127,
-191 and 223 differ by 10 to 27 kHz between their halves, always in the direction of a step that
-is still growing, and those carries give the largest steps. Band 0 at ff_cold was run again
-through ``dco.frequencies`` with the same windows and the same step (codes 0, 1, 127, 128, 191,
-192, 223, 224), once as in the bench and once with vcm held by a 0.93 V source inside a copy of
+The fine steps of these runs are not settled. Windows after the large jumps to the carries 127,
+191 and 223 differ by 10 to 33 kHz between their halves, always in the direction of a step that
+is still growing, and those carries give the largest steps. Band 0 at ff_cold was run again on
+the cells of commit ebce271 (series MIM 14.4 µm, ``dco_bias`` of commit ba0e7cb) through
+``dco.frequencies`` with the bench's windows and step (codes 0, 1, 127, 128, 191, 192, 223,
+224), once as in the bench and once with vcm held by a 0.93 V source inside a copy of
 ``dco_bias``:
 
 .. list-table:: Band 0 steps at ff_cold, bench windows (kHz)
@@ -308,10 +312,13 @@ meant to cover a bias that recovers over hundreds of nanoseconds. The same slow 
 ``fine_lsb_khz`` and ``prop_unit_khz`` in doubt, since both are read across jumps of 255 codes
 and 8 units.
 
-Each corner took about 22 minutes of ngspice CPU, of which the ``extremes`` pass took 118 s at
-tt and 100 s at ff_cold. A ``reset`` drops the save list, so every run names the vectors it keeps
-again. This is needed for the tail current, and it did not change the CPU time of the band
-passes (``bands_low`` of the tt run, 284 s with the list and 288 s without).
+In band 32 at tt with vcm held the same way, ``dco.frequencies`` read an LSB of 61.74 kHz and a
+unit of 8.51 kHz (halves within 3.2 kHz), against 62.80 and 10.02 kHz in the bench.
+
+Each corner took about 20 minutes of ngspice CPU, of which the ``extremes`` pass took 113 s. A
+``reset`` drops the save list, so every run names the vectors it keeps again. This is needed for
+the tail current, and it did not change the CPU time of the band passes (``bands_low`` of the
+ebce271 run at tt, 284 s with the list and 288 s without).
 
 The figures of the schematic below were made before the core was drawn, with the proportional
 divider of ``dco_fine_bank`` at 2 µm series and 3.8 µm shunt MIM and the fine bank's gates at vdd.
