@@ -13,8 +13,9 @@ coxn outn subn 150f
 rsubn subn vss 287
 
 * wire estimates outside the drawn core, whose own wiring comes with its extraction: the tank
-* lines to the coil, the fine bank's plates and the buffers, about 60 um of met4 a side and the
-* fine bank's inner wiring (still a schematic); the code and bias lines from their drivers
+* lines to the coil, the fine bank's series plates and the buffers, about 60 um of met4 a side;
+* the code and bias lines from their drivers. The fine bank's lines behind its series plates are
+* inner nodes of that cell and carry their estimate there.
 cw_outp outp vss 15f
 cw_outn outn vss 15f
 cw_nbias nbias vss 5f
