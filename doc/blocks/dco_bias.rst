@@ -406,3 +406,49 @@ drift, or they will see a frequency drift that the circuit does not have. At tt 
      - 0.11
    * - reltol 1e-6
      - 0.045
+
+With the DCO bench
+------------------
+
+``signoff sim signoff/pll.toml dco`` ran once a corner with this bias (cell of commit 13800ce), the
+core extracted from the layout of commit 6ad6c3c and the fine bank as a schematic. This is not a
+sign-off. The bench prints the tail current in oscillation and the frequency at band 32 over
+temperature. The runs took 1198 s (tt) of ngspice CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lowest and highest frequency (GHz)
+     - 2.865, 3.374
+     - 2.811, 3.365
+     - 2.900, 3.354
+   * - band overlap (%)
+     - 30.6
+     - 42.4
+     - 47.3
+   * - largest fine step (kHz)
+     - 131.6
+     - 118.1
+     - 183.8, above 150
+   * - largest device voltage (V)
+     - 1.865
+     - 1.763
+     - 1.965, above 1.95 (gate to bulk of the pair's xm2)
+   * - tail current in oscillation at -40 / 27 / 125 °C (mA)
+     - 4.459 / 4.647 / 4.753
+     - 3.927 / 4.091 / 4.169
+     - 5.223 / 5.450 / 5.618
+   * - frequency at band 32 at -40 / 27 / 125 °C (GHz)
+     - 3.1254 / 3.0899 / 3.0526
+     - 3.1212 / 3.0906 / 3.0567
+     - 3.1016 / 3.0651 / 3.0306
+
+In oscillation the tail current rises by 6 to 8 % from -40 to 125 °C, although it is flat on the
+testbench with the drain held at 0.44 V, because the tail's mean drain voltage changes with
+temperature. The two ff_cold misses are rows of the core and the fine bank. The largest voltage
+is the tank's own swing on the pair's gate, and the largest fine step comes from the varactors'
+operating point at vcm 0.92 V.
