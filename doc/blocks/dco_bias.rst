@@ -447,8 +447,8 @@ temperature. The runs took 1198 s (tt) of ngspice CPU.
      - 3.1212 / 3.0906 / 3.0567
      - 3.1016 / 3.0651 / 3.0306
 
-In oscillation the tail current rises by 6 to 8 % from -40 to 125 °C, although it is flat on the
-testbench with the drain held at 0.44 V, because the tail's mean drain voltage changes with
-temperature. The two ff_cold misses are rows of the core and the fine bank. The largest voltage
-is the tank's own swing on the pair's gate, and the largest fine step comes from the varactors'
-operating point at vcm 0.92 V.
+In oscillation the tail current rises by 6 to 8 % from -40 to 125 °C. On the testbench, where
+the drain is held at 0.44 V, it stays within 1.6 % at tt, so the difference comes from the tail's
+drain in oscillation and not from nbias. The two ff_cold misses are rows of the core and the fine
+bank. The largest voltage is the tank's own swing on the pair's gate, and the fine step depends
+on the varactors' operating point, which vcm sets (0.92 V at ff_cold).
