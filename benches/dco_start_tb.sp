@@ -1,4 +1,4 @@
-dco start-up, band edges, amplitude and supply current
+dco band edges, amplitude and supply current
 .include header.spice
 .include cells/dco_core.spice
 .include cells/dco_fine_bank.spice
@@ -24,8 +24,9 @@ vc5 c5 0 {c5*vdd}
 vhigh hi 0 {vdd}
 xdco outp outn c0 c1 c2 c3 c4 c5 vss vss vss vss vss vss vss hi hi hi hi hi vss vss vss vss en vdd vss dco
 
-* enable through a source impedance
-ven enx 0 pwl(0 0 0.2n 0 0.23n {vdd})
+* enable through a source impedance, high from the operating point, because the filtered tail
+* gate takes 0.3 to 0.8 us to charge from en (dco_bias_start_tb.sp runs that start)
+ven enx 0 {vdd}
 ren enx en 50
 
 * divider and output buffer inputs
@@ -53,11 +54,9 @@ foreach code 0 32 63
   let freq = 40 / (tlast - tfirst)
   let ampp = (ptop - pbot) / 2
   let ampn = (ntop - nbot) / 2
-  let settled = 0.9 * (ampp + ampn)
-  meas tran tstartup when vdiff=settled cross=1
   let current = -isupply
   echo coarse = $code
-  print freq ampp ampn current tstartup
+  print freq ampp ampn current
 end
 .endc
 .end
