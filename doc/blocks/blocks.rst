@@ -486,6 +486,12 @@ linearised loop ignores loss of lock and puts the jitter at 3.6 ps at tt. vcm's 
 8 MHz, so its raised fit lies 10 to 13 dB over the spectrum at 1 MHz. The vcm term stays at
 least 16 dB below the tail term all the same.
 
+The bench was run again at tt on a clean export of commit 3cfea16, whose fine bank has 15 µm
+series plates (run ``/tmp/work_noise/blocks_tt_3cfea16``, core extracted). It read −69.00 kHz/µA,
+an FM difference of −0.004 dB, −70.7 MHz/V, a DCO at 1 MHz of −115.8 (tank), −100.3 (tail) and
+−141.4 dBc/Hz (vcm), 3.49 ps from the linearised loop and 7.0 nV/√Hz for 0.1 ps, with 1546 s of
+ngspice CPU. Its loop model lost its band at cycle 2229 as before.
+
 ``doc/img/phase_noise_tt.png`` is drawn from the tt run's ``parameters.json`` by
 ``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``. It shows the
 linearised loop alone, because the model's own record needs a tracking run.
