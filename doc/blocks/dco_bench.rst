@@ -209,59 +209,76 @@ Results
 
 The figures below come from ``signoff sim signoff/pll.toml dco --corner CORNER`` at commit
 1ddc6ac, with ``dco_core`` extracted from its drawing (``make layout`` at that commit), the fine
-bank's gates on vcm and the threshold-referenced ``dco_bias``. The two corners ran in parallel
-on a shared machine.
+bank's gates on vcm and the threshold-referenced ``dco_bias``. The ss_hot column comes from
+commit dd95da3, whose netlists differ from 1ddc6ac only in a comment. The runs shared the
+machine with other work.
 
-.. list-table:: dco bench, core extracted, commit 1ddc6ac
+.. list-table:: dco bench, core extracted, commits 1ddc6ac and dd95da3
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
    * - ``fmin_ghz``
      - 2.8640
+     - 2.8112
      - 2.9002
    * - ``fmax_ghz``
      - 3.3734
+     - 3.3649
      - 3.3541
    * - ``band_overlap_pct``
      - 32.68
+     - 42.41
      - 47.26
    * - ``fine_step_khz``
      - 136.8 (band 0, 191 to 192)
+     - 118.1 (band 0, 191 to 192)
      - 183.8 (band 0, 191 to 192), missed
    * - ``fine_min_step_khz``
      - 38.01
+     - 44.26
      - 31.30
    * - ``band_step_mhz``
      - 7.876
+     - 8.534
      - 6.996
    * - ``fine_lsb_khz``
      - 62.80
+     - 66.66
      - 56.66
    * - ``prop_unit_khz``
      - 10.02
+     - 9.384
      - 10.19
    * - ``window_agreement_khz``
      - 21.1
+     - 13.1
      - 32.9
    * - ``max_device_v``
      - 1.865 (gate to bulk of a pair nfet, coarse 0)
+     - 1.763 (gate to bulk of a pair nfet, coarse 0)
      - 1.965 (gate to bulk of a pair nfet, coarse 0), missed
    * - worst in ``dco_fine_bank``
      - 1.814 (bit-4 sd line 14 mV beyond a rail)
+     - 1.722 (bit-6 sd line 12 mV past a rail)
      - 1.912 (bit-4 sd line 22 mV above vdd, drain to bulk of its varactors)
    * - largest forward junction bias
      - +0.065 (drain of a pair pfet above vdd)
+     - +0.053 (drain of a pair pfet above vdd)
      - +0.075 (the same)
    * - ``tail_ma_m40``, ``tail_ma_27``, ``tail_ma_125``
      - 4.459, 4.647, 4.753
+     - 3.927, 4.091, 4.169
      - 5.223, 5.450, 5.618
    * - ``f_ghz_m40``, ``f_ghz_27``, ``f_ghz_125``
      - 3.1249, 3.0894, 3.0520
+     - 3.1212, 3.0906, 3.0567
      - 3.1016, 3.0651, 3.0306
    * - ngspice CPU (s)
      - 1214
+     - 1390
      - 1239
 
 The largest voltage sits on the cross-coupled pair, whose tank node peaks 65 to 75 mV above vdd
@@ -312,10 +329,12 @@ meant to cover a bias that recovers over hundreds of nanoseconds. The same slow 
 ``fine_lsb_khz`` and ``prop_unit_khz`` in doubt, since both are read across jumps of 255 codes
 and 8 units.
 
-In band 32 at tt with vcm held the same way, ``dco.frequencies`` read an LSB of 61.74 kHz and a
-unit of 8.51 kHz (halves within 3.2 kHz), against 62.80 and 10.02 kHz in the bench.
+On the cells of commit 1ddc6ac (series MIM 15 µm) with vcm held the same way, the same band 0
+codes at ff_cold gave 73.0, 85.5, 86.2 and 85.8 kHz with halves within 4.0 kHz, and band 32 at
+tt gave an LSB of 61.74 kHz and a unit of 8.51 kHz (halves within 3.2 kHz), against 62.80 and
+10.02 kHz in the bench.
 
-Each corner took about 20 minutes of ngspice CPU, of which the ``extremes`` pass took 113 s. A
+Each corner took 20 to 23 minutes of ngspice CPU, of which the ``extremes`` pass took 113 to 116 s. A
 ``reset`` drops the save list, so every run names the vectors it keeps again. This is needed for
 the tail current, and it did not change the CPU time of the band passes (``bands_low`` of the
 ebce271 run at tt, 284 s with the list and 288 s without).
