@@ -30,6 +30,21 @@ xbiasramp nbiasramp vcmramp vddramp vddramp 0 dco_bias
 vtailramp tailramp 0 0.44
 xmtailramp tailramp nbiasramp 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
 
+* third bias with en high from the operating point and its own fine bank, whose code step
+* kicks vcm at 20 ns; the tank is held until 50 ns, then swings ±0.6 V at 3.2 GHz
+xbiaskick nbiaskick vcmkick vdd vdd 0 dco_bias
+vtailkick tailkick 0 0.44
+xmtailkick tailkick nbiaskick 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
+vcodex codex 0 pwl(0 0 20n 0 20.03n {vdd})
+rcode codex code 50
+vkickp kickp 0 dc 1.1 sin(1.1 0.6 3.2g 50n)
+vkickn kickn 0 dc 1.1 sin(1.1 -0.6 3.2g 50n)
+xfinekick kickp kickn 0 0 0 0 0 0 code vdd vdd vdd vdd vdd 0 0 0 0 vcmkick vdd 0 dco_fine_bank
+cw_vcmkick vcmkick 0 5f
+
+* test current into vcm for its output impedance
+izvcm 0 vcm dc 0 ac 0
+
 * wire estimates as in the dco parent
 cw_nbias nbias 0 5f
 cw_vcm vcm 0 5f
@@ -74,6 +89,18 @@ noise v(vcm) vsupply lin 1 1meg 1meg 1
 let vcm_noise_1meg = onoise_spectrum
 print vcm_noise_1meg
 
+* vcm output impedance, the supply's ac source off
+alter @vsupply[acmag] = 0
+alter @izvcm[acmag] = 1
+ac lin 1 1meg 1meg
+let vcm_z_1meg = mag(v(vcm))
+print vcm_z_1meg
+ac lin 1 6.4g 6.4g
+let vcm_z_6g4 = mag(v(vcm))
+print vcm_z_6g4
+alter @izvcm[acmag] = 0
+alter @vsupply[acmag] = 1
+
 * supply pushing, 10 mV
 alter vpush dc = 0.01
 op
@@ -83,7 +110,9 @@ let vcm_push = v(vcm) - $vcm0
 print itail_push nbias_push vcm_push
 alter vpush dc = 0
 
-* start from en and settling of nbias
+* start from en and settling of nbias, the swinging tank held still
+alter @vkickp[sin] = [ 1.1 0 3.2g 50n ]
+alter @vkickn[sin] = [ 1.1 0 3.2g 50n ]
 tran 20n 150u 0 20n
 let err = abs(v(nbias) - $nbiasfinal)
 meas tran fast_width trig v(xbias.fast) val=0.9 rise=1 targ v(xbias.fast) val=0.9 fall=1
@@ -99,6 +128,27 @@ meas tran main_ref find v(xbias.ref) at=150u
 let ramp_ref_error = ramp_ref - main_ref
 print settle err_4us err_50us vcm_4us ramp_ref_error
 wrdata dco_bias_start.txt v(en) v(nbias) v(xbias.diode) v(vcm) v(xbias.fast) i(vtail)
+
+* vcm after a fine code step and under a swinging tank
+alter @vkickp[sin] = [ 1.1 0.6 3.2g 50n ]
+alter @vkickn[sin] = [ 1.1 -0.6 3.2g 50n ]
+tran 5p 70n 0 5p
+meas tran vcm_before avg v(vcmkick) from=15n to=20n
+meas tran vcm_after avg v(vcmkick) from=45n to=50n
+meas tran vcm_kick_max max v(vcmkick) from=20n to=45n
+meas tran vcm_kick_min min v(vcmkick) from=20n to=45n
+let vcm_kick = vcm_kick_max - vcm_before
+let vcm_kick_low = vcm_kick_min - vcm_before
+let kickerr = abs(v(vcmkick) - vcm_after)
+meas tran vcm_settle_abs when kickerr=1m cross=last from=20n to=50n
+let vcm_settle = vcm_settle_abs - 20n
+meas tran vcm_ripple_max max v(vcmkick) from=60n to=70n
+meas tran vcm_ripple_min min v(vcmkick) from=60n to=70n
+meas tran vcm_swinging avg v(vcmkick) from=60n to=70n
+let vcm_ripple = vcm_ripple_max - vcm_ripple_min
+let vcm_shift = vcm_swinging - vcm_after
+print vcm_kick vcm_kick_low vcm_settle vcm_ripple vcm_shift
+wrdata dco_bias_kick.txt v(vcmkick) v(code)
 
 * tail current over temperature
 option temp=-40

@@ -41,11 +41,22 @@ xmnandnb nandmid delayb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmfinvp fast fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmfinvn fast fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vcm
-xmpvcm vcm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2x xmpref
-xrvcm vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=41 $ sets 0.95 V
+* vcm follower and its replica
+* the two lvt devices sit in a p-well of their own in deep n-well with the bulk on the source,
+* because with the bulk on vss the body effect put vcmgate at 1.54 V and left xmpvcmset no headroom at 1.71 V
+xmpvcmset vcmgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmpref, 11.4 uA
+xmvcmset vcmgate vcmgate vcmset vcmset sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt in weak inversion, 0.45 V at ss_hot
+xrvcm vcmset vss vss sky130_fd_pr__res_high_po w=0.35 l=87 $ vcm 0.955 V at tt
+xcvcmgatea vcmgate vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ vcm noise 69 nV/rtHz at 1 MHz, tt
+xcvcmgateb vcmgate vss sky130_fd_pr__cap_mim_m3_2 w=40 l=40 $ stacked on xcvcmgatea
+xmvcm vdd vcmgate vcm vcm sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ 12x xmvcmset, 357 ohm at 1 MHz, tt
+xmvcmsink vcm nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmdiode, 137 uA
+
+* vcm decoupling
 xcvcma vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gate cap in inversion
 xcvcmb vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gate cap in inversion
+xcvcmc vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.4 ohm at 6.4 GHz, tt
+xcvcmd vcm vss sky130_fd_pr__cap_mim_m3_2 w=40 l=40 $ stacked on xcvcmc
 
 * disable
 xmoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -53,5 +64,6 @@ xmoffref ref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmoffsense sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffstart start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffdiode diode enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffvcm vcm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends dco_bias
