@@ -1,4 +1,4 @@
-dco bias: tail current over temperature and supply, noise, settling from en
+dco bias: tail current over temperature and supply, noise, settling from en, vcm impedance, kick and ripple
 .include header.spice
 .include cells/dco_fine_bank.spice
 .include cells/dco_bias.spice
@@ -30,8 +30,8 @@ xbiasramp nbiasramp vcmramp vddramp vddramp 0 dco_bias
 vtailramp tailramp 0 0.44
 xmtailramp tailramp nbiasramp 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
 
-* third bias with en high from the operating point and its own fine bank, whose code step
-* kicks vcm at 20 ns; the tank is held until 50 ns, then swings ±0.6 V at 3.2 GHz
+* third bias, en high from the operating point, with its own fine bank
+* fine bit 6 rises at 20 ns, and the tank swings ±0.6 V at 3.2 GHz from 50 ns
 xbiaskick nbiaskick vcmkick vdd vdd 0 dco_bias
 vtailkick tailkick 0 0.44
 xmtailkick tailkick nbiaskick 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}

@@ -43,7 +43,7 @@ xmfinvn fast fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * vcm follower and its replica
 * the two lvt devices sit in a p-well of their own in deep n-well with the bulk on the source,
-* because with the bulk on vss the body effect put vcmgate at 1.54 V and left xmpvcmset no headroom at 1.71 V
+* because with the bulk on vss the diode sat 0.69 V above vcmset at ss_hot and left xmpvcmset no headroom
 xmpvcmset vcmgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmpref, 11.4 uA
 xmvcmset vcmgate vcmgate vcmset vcmset sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt in weak inversion, 0.45 V at ss_hot
 xrvcm vcmset vss vss sky130_fd_pr__res_high_po w=0.35 l=87 $ vcm 0.955 V at tt
