@@ -6,9 +6,10 @@ tank's plates. A threshold-referenced loop makes a current of about 11.4 µA tha
 vdd nor temperature to first order. A pfet copy of it feeds the tail's mirror diode, whose gate
 voltage reaches the tail gate (nbias) through an RC filter. A one-shot started by en shorts the
 filter resistor for the first 1.6 to 3.0 µs, so nbias is charged in under a microsecond. A second
-copy of the reference current into a res_high_po resistor makes vcm. With en low the loop, the
-diode and the one-shot are held off and the core's clamp pulls nbias to ground. vcm then falls
-to ground through its resistor.
+copy of the reference current through an lvt diode into a res_high_po resistor sets the vcm
+level, and an lvt source follower drives vcm at that level with a few hundred ohms. With en low
+the loop, the diode and the one-shot are held off and the core's clamp pulls nbias to ground.
+xmoffvcm then pulls vcm to ground.
 
 Every figure on this page comes from schematic simulations in ngspice with the kit's models.
 ``benches/dco_bias_tb.sp`` loads the bias with the core's side of nbias (the tail, 726 µm by
@@ -45,19 +46,22 @@ Circuit
 
                                         vdd
         ┌───────────┬───────────┬─────────┴──┬────────────┐
-     xmpdiode     xmpref     xmpsense      xmpout       xmpvcm       pfets, gates on pgate
+     xmpdiode     xmpref     xmpsense      xmpout      xmpvcmset     pfets, gates on pgate
         │           │           │            │            │
-      pgate        ref        sense        diode         vcm
+      pgate        ref        sense        diode       vcmgate
         │           │           │            │            │
-     xmgain       xrref       xmref       xmdiode      xrvcm, xcvcma, xcvcmb to vss
-   (gate sense)  (to vss)   (gate ref)   (gate diode)
-        │
-     xrgain (to vss)
+     xmgain       xrref       xmref       xmdiode      xmvcmset     lvt diode, bulk on vcmset
+   (gate sense)  (to vss)   (gate ref)   (gate diode)     │
+        │                                              vcmset
+     xrgain (to vss)                                      │
+                                                        xrvcm (to vss)
 
    xcmiller            sense to ref
    diode to nbias      xrfilt, with xmfast across it (gate fast, from the one-shot)
    nbias to vss        xcfilta, xcfiltb and the tail's gate in the core
    start-up            xmstpu and xmstsense (gate ref) make start, xmstart (gate start) pulls pgate down
+   vcm follower        xmvcm (lvt, drain vdd, gate vcmgate, bulk vcm), xmvcmsink (gate nbias) to vss
+   decoupling          xcvcmgatea and xcvcmgateb on vcmgate, xcvcma to xcvcmd on vcm
 
 Reference loop. xmpref drives its current into xrref, so ref is I·R. xmref (gate on ref) must
 sink the same current from xmpsense. If it sinks less, sense rises, xmgain pulls pgate down and
@@ -91,9 +95,25 @@ xmdelayrst empties xcdelay while en is low, so the one-shot rearms at once. A st
 to a rising supply gives no pulse. The bias still starts, but nbias then charges through xrfilt
 with its 35 µs time constant.
 
-vcm. xmpvcm (2 times xmpref) feeds xrvcm (res_high_po, about 42 kΩ), and two nfet gates of 50 µm
-by 10 µm (about 8 pF) decouple it to vss. vcm is 2·I·R of two res_high_po resistors, so it is a
-fixed multiple of xmref's gate voltage and does not follow vdd.
+vcm. xmpvcmset (a copy of xmpref) drives 11.4 µA through the lvt diode xmvcmset into xrvcm
+(res_high_po, about 85 kΩ), so vcmset is a fixed multiple of xmref's gate voltage. The follower
+xmvcm has 12 times the diode's width and carries 12 times its current, which xmvcmsink (a copy
+of the tail diode, gate on nbias) sinks, so vcm equals vcmset to within 5 mV. Both lvt devices
+have their bulk on their source, in a p-well of their own inside deep n-well. With the bulk on
+vss the diode sat 0.69 V above vcmset at ss_hot, which left xmpvcmset no headroom at 1.71 V. In
+weak inversion at 32 µm the diode needs 0.45 V at ss_hot, and xmpvcmset keeps 0.29 V.
+
+The follower only sources current. A kick that pulls vcm up is taken out by the 137 µA of
+xmvcmsink, and with en low the sink turns off with nbias. Stacked MIM of 40 µm on vcmgate
+(xcvcmgatea, xcvcmgateb) filters the noise of xrvcm and of xmpvcmset. vcm itself carries the two
+nfet gates of the first design (about 8 pF) and 40 µm of stacked MIM (xcvcmc, xcvcmd), which set
+its impedance at 2f0.
+
+Because vcmgate sits about 0.45 V above vcm, xmpvcmset runs with 0.29 to 0.47 V across it, and
+the loop no longer cancels its output conductance as it does for xmpref. vcm therefore moves by
+0.5 to 0.9 mV per 10 mV of vdd. With the 16 MHz/V by which the frequency followed vcm at code 0
+(start record below, ss_hot), that is about 15 kHz per 10 mV at worst (estimate), against about
+39 kHz per 10 mV from the tail current's own pushing at ss_hot (0.55 µA at -71 kHz/µA).
 
 Device sizes
 ------------
@@ -134,12 +154,24 @@ Device sizes
    * - xrdelay, xcdelay
      - res_xhigh_po 0.35 µm by 340 µm, MIM 30 µm by 30 µm
      - pulse of 1.6 µs (ff_cold) to 3.0 µs (ss_hot)
-   * - xmpvcm, xrvcm
-     - pfet 40 µm by 0.5 µm, res_high_po 0.35 µm by 41 µm
-     - vcm 0.948 V at tt
+   * - xmpvcmset, xrvcm
+     - pfet 20 µm by 0.5 µm, res_high_po 0.35 µm by 87 µm
+     - vcm 0.955 V at tt
+   * - xmvcmset
+     - nfet_01v8_lvt 32 µm by 0.5 µm, bulk on source
+     - weak inversion, 0.45 V at ss_hot, so xmpvcmset keeps 0.29 V at 1.71 V
+   * - xmvcm, xmvcmsink
+     - nfet_01v8_lvt 384 µm by 0.5 µm, bulk on source, nfet 20 µm by 0.5 µm
+     - 12 times the replica at 137 µA, 357 Ω at 1 MHz (tt)
+   * - xcvcmgatea, xcvcmgateb
+     - MIM m3 and m4, 40 µm by 40 µm, stacked
+     - vcm noise 69 nV/√Hz at 1 MHz (tt)
+   * - xcvcmc, xcvcmd
+     - MIM m3 and m4, 40 µm by 40 µm, stacked
+     - 3.4 Ω at 6.4 GHz (tt)
    * - xcvcma, xcvcmb
      - nfet 50 µm by 10 µm each
-     - vcm decoupling, gates at least 0.34 V above threshold
+     - low-frequency decoupling, gates at least 0.34 V above threshold
 
 Resistors of the kit
 --------------------
@@ -177,8 +209,9 @@ the pulse at 125 °C by about a fifth.
 Results
 -------
 
-``benches/dco_bias_tb.sp`` at commit 13800ce, schematic, about 5 s of CPU a corner. The tail
-drain is held at 0.44 V. The temperature rows keep the corner's process, supply and resistor
+``benches/dco_bias_tb.sp`` at commit 1688015, schematic, about 35 s of CPU a corner. The tail
+drain is held at 0.44 V. The tail rows are those of commit 13800ce, which the vcm follower left
+unchanged to the last digit shown. The temperature rows keep the corner's process, supply and resistor
 corner. The first bias (cells of commit 2490716) was measured on the same fixture.
 
 .. list-table::
@@ -213,17 +246,29 @@ corner. The first bias (cells of commit 2490716) was measured on the same fixtur
      - 0.7479, -13.5
      - 0.7870, -2.6
    * - vcm (V), change per +10 mV (µV)
-     - 0.948, +14.7
-     - 0.980, -1.4
-     - 0.921, +17.3
+     - 0.955, +649
+     - 0.985, +929
+     - 0.928, +517
    * - vcm at -40 / 27 / 125 °C (V)
-     - 0.918 / 0.948 / 0.984
-     - 0.924 / 0.950 / 0.980
-     - 0.921 / 0.957 / 1.004
+     - 0.919 / 0.955 / 0.998
+     - 0.914 / 0.947 / 0.985
+     - 0.928 / 0.971 / 1.025
+   * - vcm output impedance at 1 MHz and 6.4 GHz (Ω)
+     - 357, 3.4
+     - 488, 3.1
+     - 279, 3.8
+   * - vcm kick from fine bit 6 rising (mV), time to within 1 mV (ns)
+     - -1.70, 9.6
+     - -1.62, 11.0
+     - -1.85, 8.1
+   * - vcm ripple peak to peak, tank ±0.6 V at 3.2 GHz (mV)
+     - 0.07
+     - 0.10
+     - 0.05
    * - supply current of the bias (µA)
-     - 195
-     - 173
-     - 220
+     - 322
+     - 287
+     - 363
    * - tail gm (mS)
      - 54.2
      - 42.3
@@ -241,25 +286,31 @@ corner. The first bias (cells of commit 2490716) was measured on the same fixtur
      - 113
      - 166
    * - tail current noise at 100 kHz, all and the bias (pA/√Hz)
-     - 610, 502
-     - 469, 379
-     - 790, 666
+     - 609, 500
+     - 468, 378
+     - 787, 663
    * - vcm noise at 1 MHz (nV/√Hz)
-     - 207
-     - 257
-     - 179
+     - 69
+     - 67
+     - 75
    * - fast-charge pulse (µs)
      - 2.23
      - 3.03
      - 1.61
    * - en to nbias within 0.2 mV of its final value (µs)
-     - 0.42
-     - 0.82
-     - 0.30
+     - 0.41
+     - 0.94
+     - 0.24
    * - nbias 4 µs after en, from its final value (µV)
-     - -76
-     - +41
-     - -92
+     - -66
+     - +48
+     - -80
+
+The kick and ripple rows come from a third bias with en high from the operating point and its
+own ``dco_fine_bank``, whose bit 6 rises at 20 ns (code 128 to 192) while its tank nodes are
+held at 1.1 V. From 50 ns the tank nodes swing ±0.6 V at 3.2 GHz in antiphase. The
+resistor-loaded vcm of commit 13800ce, on this deck at ff_cold, fell by 41.5 mV at the same step, was still
+24.6 mV low 25 to 30 ns later, and carried 4.7 mV peak to peak under the swinging tank.
 
 The bias part of the noise is the total less the tail transistor's own contribution in the same
 ``.noise`` run. With the -71 kHz/µA that the ``blocks`` bench measured at tt on the placeholder
@@ -282,7 +333,8 @@ Start with the DCO
 rising at 20 ns through 50 Ω. The run is 4 µs at a 5 ps step with ngspice's default tolerances
 and took 855 s (ss_hot) and 907 s (ff_cold) of CPU. The figures are from the deck of commit
 13800ce on the cell of commit ba0e7cb, which differs only in the junction areas of xcvcma and
-xcvcmb.
+xcvcmb. That cell drove vcm from a resistor, and these runs have not been
+repeated with the follower.
 
 .. list-table::
    :header-rows: 1
@@ -452,3 +504,38 @@ the drain is held at 0.44 V, it stays within 1.6 % at tt, so the difference come
 drain in oscillation and not from nbias. The two ff_cold misses are rows of the core and the fine
 bank. The largest voltage is the tank's own swing on the pair's gate, and the fine step depends
 on the varactors' operating point, which vcm sets (0.92 V at ff_cold).
+
+With the vcm follower (commit 6314e45, core extracted from the layout of commit 6ad6c3c) the same
+bench gave the figures below. The runs took 1227 s (tt) and 1243 s (ff_cold) of ngspice CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - lowest and highest frequency (GHz)
+     - 2.864, 3.373
+     - 2.900, 3.354
+   * - band overlap (%)
+     - 33.9
+     - 48.2
+   * - largest fine step (kHz)
+     - 99.9
+     - 103.7
+   * - largest difference of a window's halves (kHz)
+     - 4.9
+     - 6.0
+   * - fine LSB and proportional unit (kHz)
+     - 63.5, 8.81
+     - 57.3, 9.31
+   * - largest device voltage (V)
+     - 1.865
+     - 1.965, above 1.95 (gate to bulk of the pair's xm2)
+   * - tail current in oscillation at -40 / 27 / 125 °C (mA)
+     - 4.459 / 4.648 / 4.753
+     - 5.223 / 5.450 / 5.617
+
+The fine step at ff_cold fell from 183.8 to 103.7 kHz and now meets its limit. The largest device
+voltage is unchanged, because it is the tank's own swing on the pair
+(``doc/failures/dco_pair_voltage_ff_cold.md``). ss_hot has not been run with the follower.
