@@ -224,3 +224,40 @@ The first closed transistor loop at tt was then read as a review: its waveforms 
      - serious
      - The settling time of the step is the interpolated balance crossing, where the slew ends; the band counts are printed beside it.
      - ``settle_error_pct`` of the ``loop`` bench (row ``model_agreement``) and the tests of ``edges.balance_crossing``.
+
+The landed design was then read netlist by netlist, with small decks of the DCO and ``clk_buf`` at fixed conditions, the model's functions on known answers and the logic in Icarus. Its findings are D1 to D13, and a reading of the plan's changes for them added E1 to E3. The rows below are those of the oscillator, its bias and the output buffer. D5 to D13, E1 and E2 (the tracking unit, the loop bench's verdicts, the spur and the logic's depth) are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff_cold, coarse code 0, an off coarse switch's node swung 1.10 to 2.66 V against its gate at 0 V, and a fine varactor's gate reached 2.41 V, because the nodes behind the tank's plates were biased at vdd. The kit documents its 1.8 V devices to 1.95 V.
+     - serious
+     - Every node behind a plate is biased at ``vcm`` (about 0.95 V) from ``dco_bias``: the coarse inverters' pfet sources and the fine bank's gate resistors. The fine bank was resized for the new gate bias, each bit from unit varactors.
+     - Row ``device_voltage`` of the ``dco`` bench at every corner (``doc/failures/dco_device_voltage.md``). Every node behind a plate is inside the rating. At ff_cold the pair's own gate reached 1.965 V at commit 1ddc6ac, because the tank peaks 75 mV above vdd, so the row stays in ``signoff/pending`` until the swing at the fast corner comes down (``doc/failures/dco_pair_voltage_ff_cold.md``).
+   * - D2
+     - +4 µA into nbias moved the tail by 81 µA and the frequency by -5.8 MHz at tt, and the unfiltered mirror's 0.68 nA/√Hz at 1 MHz gave about -89 dBc/Hz, outside the estimate, which held only the tank's differential noise.
+     - serious
+     - RC filter on the tail gate (2.3 MΩ res_high_po, 12.6 pF of stacked MIM and the tail's gate, R·C² 5.5e-16 Ω·F² at 125 °C) with a self-timed fast-charge switch. The ``blocks`` bench measures the tail and vcm sensitivities from tank runs and their noise from ``.noise``, checks the product with a 1 MHz tone on transistors, and the model adds both terms.
+     - The ``blocks`` bench's phase noise by source and the tone check (within 0.13 dB at tt and ss_hot, commit a5a6fb1). The tail transistor's own flicker now gives -100.3 dBc/Hz at 1 MHz at tt, the linearised loop 3.6 ps, and the model loses its tracking gear, so ``jitter``, ``tracking_bw``, ``ref_spur`` and ``lock_time`` stand in ``signoff/pending`` (``doc/failures/dco_tail_flicker.md``).
+   * - D3
+     - vdd_dco moved the DCO by -3.4 MHz per 10 mV, nearly all through the resistor-referenced bias current.
+     - serious
+     - A threshold-referenced bias whose current does not follow vdd: -0.30 µA of tail current per +10 mV at tt against +43.6 µA before (``benches/dco_bias_tb.sp``, commit 13800ce).
+     - ``pushing_hz_per_v`` and the supply noise for 0.1 ps on the ``blocks`` bench at every corner (-70.8 MHz/V at tt and -32.7 at ss_hot, commit a5a6fb1), and the datasheet's supply budget (not written yet).
+   * - D4
+     - With a still tank ``clk_buf`` free-ran rail to rail at about 630 MHz into 200 fF (624 MHz in the rerun of the old cell).
+     - serious
+     - Gate bias from replicas instead of self-bias, no cross-coupled pair, an activity squelch that holds ``out`` low, and ``en`` from the sequencer's DCO enable.
+     - ``benches/clk_buf_start_tb.sp`` at three corners: still tank with ``en`` low and high, growing tank, ``en`` rising and falling on a running tank (``doc/failures/clk_buf_free_running.md``). The cases of 0.4 V a side at ss_hot and 0.3 V at tt and ss_hot give no clean clock and stay listed misses. The ``duty_cycle`` row of the ``loop`` bench.
+   * - E3
+     - A constant-gm current would grow about 1.5 times from 27 to 125 °C and, at -72 kHz/µA, take about 170 MHz off the top band at ss_hot.
+     - serious
+     - The reference is a threshold voltage across a res_high_po resistor, whose slopes cancel to within 2.3 % from -40 to 125 °C at each corner on the bias fixture (commit 13800ce). In oscillation the tail rises 6 to 8 % from -40 to 125 °C (``dco`` bench, commit 1ddc6ac).
+     - The ``dco`` bench's tail current and frequency at -40, 27 and 125 °C beside the range rows (``doc/failures/dco_bias_temperature.md``), and ``range_low``, ``range_high`` and ``band_overlap`` at every corner.
