@@ -405,8 +405,7 @@ Pulling and phase noise by source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures come from ``signoff sim signoff/pll.toml blocks --corner CORNER`` on a clean
-export of commit a5a6fb1 (runs ``/tmp/work_noise/blocks_tt_a5a6fb1`` and
-``blocks_ss_hot_a5a6fb1``, run side by side), with ``dco_core`` extracted from its drawing
+export of commit a5a6fb1 (tt and ss_hot, run side by side), with ``dco_core`` extracted from its drawing
 (``make layout``) and the other cells as schematics. They hold the threshold-referenced
 ``dco_bias`` with its filtered tail gate and the fine bank on vcm. Phase noise and jitter are
 estimates from the model.
@@ -487,7 +486,7 @@ linearised loop ignores loss of lock and puts the jitter at 3.6 ps at tt. vcm's 
 least 16 dB below the tail term all the same.
 
 The bench was run again at tt on a clean export of commit 3cfea16, whose fine bank has 15 µm
-series plates (run ``/tmp/work_noise/blocks_tt_3cfea16``, core extracted). It read −69.00 kHz/µA,
+series plates (core extracted). It read −69.00 kHz/µA,
 an FM difference of −0.004 dB, −70.7 MHz/V, a DCO at 1 MHz of −115.8 (tank), −100.3 (tail) and
 −141.4 dBc/Hz (vcm), 3.49 ps from the linearised loop and 7.0 nV/√Hz for 0.1 ps, with 1546 s of
 ngspice CPU. Its loop model lost its band at cycle 2229 as before.

@@ -475,8 +475,8 @@ corner (``doc/blocks/blocks.rst`` and the README's results).
 
 ``doc/img/phase_noise_tt.png`` shows the DCO's open-loop phase noise by source (tank, tail and
 vcm) and the output phase noise by source from the linearised loop, on the parameters that the
-``blocks`` bench measured at tt at commit a5a6fb1 with the core extracted (run
-``/tmp/work_noise/blocks_tt_a5a6fb1``, ``doc/blocks/blocks.rst``). It was written by
+``blocks`` bench measured at tt at commit a5a6fb1 with the core extracted
+(``doc/blocks/blocks.rst``). It was written by
 ``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``. The density of
 the model's own record is drawn beside them only where the model reaches its tracking gear,
 which it did not on those parameters.
