@@ -9,7 +9,7 @@ xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp
 xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ map point 1.5 nH, gm/id 15.25 n / 10.9 p, tt
 
 * tail and enable
-xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.5 ad={wtail*0.29} as={wtail*0.29} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)} $ map point 4.37 mA, 22.7x the bias diode
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.5 ad={wtail*0.29} as={wtail*0.29} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)} $ map point 4.37 mA, 36.3x the bias diode
 xmclamp nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

@@ -41,8 +41,8 @@ Ports
 Circuit
 -------
 
-The nfet and pfet pairs share the tank nodes, and an nfet tail mirrors ``nbias`` at 22.7 times
-the bias diode. The tail gate is driven by ``nbias`` directly, and a small clamp in the core pulls
+The nfet and pfet pairs share the tank nodes, and an nfet tail mirrors ``nbias`` at 36.3 times
+the bias diode (nfet 20/0.5 µm in ``dco_bias``). The tail gate is driven by ``nbias`` directly, and a small clamp in the core pulls
 it to ground when en is low. ``dco_bias`` also drives ``vcm``, about 0.95 V near the tank's common
 mode, which biases every node behind a tank plate: the coarse switch nodes and the fine bank's
 gate nodes. The kit documents its 1.8 V transistors to 1.95 V across any two terminals, and with
@@ -106,10 +106,10 @@ Devices
      - map point 1.5 nH, pfet gm/ID 10.91 S/A, tt
    * - tail (xmtail)
      - W 726, L 0.5 (``wtail``)
-     - 4.37 mA, 22.7 times the bias diode
-   * - bias diode, resistor
-     - W 32, L 0.5; res_high_po 1.41 x 18
-     - 0.2 mA at tt
+     - 4.37 mA at the map point, 36.3 times the bias diode; 4.65 mA in oscillation at tt (``dco`` bench, commit 6314e45)
+   * - bias diode
+     - W 20, L 0.5, in ``dco_bias``
+     - fed by a 12x copy of the reference current (``doc/blocks/dco_bias.rst``)
    * - fixed MIM (xcfixa, xcfixb)
      - 5.5 x 5.5, across the tank (``wfix``)
      - keeps code 0 above 3.28 GHz with the extracted wiring (7.6 x 7.6 on the schematic alone)
