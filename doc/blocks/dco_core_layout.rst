@@ -257,11 +257,11 @@ carries the extraction's wiring capacitors, and fails otherwise (review R3).
 Results on the extraction
 -------------------------
 
-This drawing passed ``signoff run signoff/dco_core.toml`` at commit 230554b with the
-documentation changes after it (SIGNOFF PASS). DRC found no error in either deck, LVS matched
-61 devices and 13 ports, and LVS caught the layout fault. Every figure below is from the
-``core`` bench in that run, a simulation of the extracted core in the ``dco`` parent, with the
-fine bank and the bias as schematics and the tail's drain started at its mean in oscillation.
+This drawing passed ``signoff run signoff/dco_core.toml`` on the project's working tree over
+commit e8dce50, with the schematics of the tail and the bias that go with it (SIGNOFF PASS).
+DRC found no error in either deck, LVS matched 61 devices and 13 ports, and LVS caught the
+layout fault. Every figure below is from the ``core`` bench in that run, a simulation of the
+extracted core in the ``dco`` parent, with the fine bank and the bias as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -275,22 +275,17 @@ fine bank and the bias as schematics and the tail's drain started at its mean in
      - 3.476
      - 3.386
    * - supply current in oscillation, code 32 (mA)
-     - 5.09
-     - 4.57
-     - 5.80
+     - 5.98
+     - 5.18
+     - 7.02
    * - outp swing, code 32 (V peak to peak)
-     - 1.43
-     - 1.26
-     - 1.58
+     - 1.50
+     - 1.33
+     - 1.64
    * - ngspice CPU (s)
+     - 25
+     - 24
      - 26
-     - 26
-     - 26
-
-Before the bench started the tail's drain at its mean in oscillation, the same drawing read 5.98,
-5.18 and 7.02 mA. Those runs started from the still tank's operating point, where the tail sits
-in triode, and the kick of its gate charge onto the filtered nbias as the tank grew raised the
-tail current (``doc/blocks/dco_bias.rst``).
 
 The drawing of commit 6ad6c3c, with the 726/0.5 µm tail, its bias and 5.5 µm fixed plates, read
 3.392, 3.417 and 3.334 GHz at tt, ss_hot and ff_cold in that commit's sign-off run. The schematic
@@ -298,8 +293,7 @@ changed the tail, its bias, the pair's bulk and the fixed plates at the same tim
 drawing, so the runs do not separate the drawing's share of the difference. The drawing's own
 part that the extraction shows is the 6.3 fF less wiring on outp and 4.9 fF less on outn.
 
-The ``dco`` bench on this drawing is in ``doc/blocks/dco_bench.rst`` (commit 230554b). On the
-drawing of commit 6ad6c3c, ``signoff sim
+The ``dco`` bench was not run on this drawing. On the drawing of commit 6ad6c3c, ``signoff sim
 signoff/pll.toml dco`` on a clone of that commit read a lowest frequency of 2.877, 2.842 and
 2.886 GHz (at most 3.12), a band overlap of 31.90, 26.72 and 33.26 % (at least 25) and a largest
 fine step of 148.5, 162.1 and 119.3 kHz (at most 150) at tt, ss_hot and ff_cold. The step at
@@ -327,21 +321,21 @@ the extracted core at every corner. Only tt compares like with like.
      - Bench
    * - supply current in oscillation, code 32 (mA)
      - 4.57
-     - 5.09 (+11.4 %)
-     - 4.57 (+0.1 %)
-     - 5.80 (+27.0 %)
+     - 5.98 (+30.9 %)
+     - 5.18 (+13.4 %)
+     - 7.02 (+53.7 %)
      - ``core``
-   * - 1 MHz phase noise, tank's own term (dBc/Hz, estimate)
+   * - 1 MHz phase noise (dBc/Hz, estimate)
      - -117.3
-     - -119.2 (-1.9 dB)
-     - -119.4 (-2.2 dB)
-     - -117.8 (-0.5 dB)
+     - -116.9 (+0.4 dB)
+     - -116.0 (+1.3 dB)
+     - -118.4 (-1.1 dB)
      - ``blocks``
 
 The supply current comes from the ``core`` bench in the sign-off run of this drawing, against the
-4.57 mA that ``benches/core.py`` holds for the maps. The phase noise comes from ``signoff sim
-signoff/pll.toml blocks`` at commit 230554b on this drawing. The maps hold neither the tail's
-noise nor its degeneration, so the comparison is with the tank's own term.
+4.57 mA that ``benches/core.py`` holds for the maps. The phase noise comes from the ``blocks``
+bench in the CI run of commit 4172361, on the drawing with the 726/0.5 µm tail, and was not run
+on this drawing.
 
 The layout fault
 ----------------

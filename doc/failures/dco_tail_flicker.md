@@ -10,25 +10,14 @@ On `benches/dco_bias_tb.sp` (commit 13800ce, `.noise`, tt) the tail current carr
 
 ## Attempts
 
-| Attempt | Change | Tail noise at 1 MHz, tt | Tail term at 1 MHz, tt | Run |
+| Attempt | Change | Tail noise at 1 MHz, tt | Tail term at 1 MHz | Run |
 |---|---|---|---|---|
 | 1 | RC filter on the tail gate (R·C² 5.5e-16 Ω·F² at 125 °C), supply-independent bias | 146 pA/√Hz (bias part 49) | -100.3 dBc/Hz | `blocks` bench, tt, commit a5a6fb1, core extracted |
 | study | the same gate driving 1452/1 µm | 104 pA/√Hz at 6.85 mA | not run | `.noise` on the bias fixture, schematic, not a design |
 | study | the same gate driving 2904/2 µm | 78 pA/√Hz at 8.9 mA | not run | `.noise` on the bias fixture, schematic, not a design |
-| study | 726/0.5 µm over 32 Ω, diode degenerated in the same ratio | 50 pA/√Hz | not run | `.noise` on the bias fixture, schematic, not a design |
-| 2 | tail 1452/2 µm over 44 Ω of res_high_po (eight 5.73 by 5.1 µm units in parallel), diode 36.3/2 µm over five units in series, core redrawn | 25.0 pA/√Hz (tail itself 20.0) | -116.5 dBc/Hz | `blocks` bench, tt, commit 230554b, core extracted; `benches/dco_bias_tb.sp` for the split |
 
-Scaled to 4.7 mA the first two studies give about 86 and 57 pA/√Hz, 4 and 8 dB below attempt 1, so a longer tail alone would have needed a gate area of several thousand µm² at the old headroom. Degeneration divides both the tail's own noise and the bias's by 1 + gm·Rs, and with the same resistor unit in the diode the mirror keeps its ratio over temperature and the resistor's corners. Attempt 2 takes both: the resistors drop about 0.21 V, and the tail keeps saturation in oscillation at every corner because the pair's nfets now sit with their bulk on the tail, which lowers their threshold and lifts the tail node by about 30 mV.
+Scaled to 4.7 mA the two studies give about 86 and 57 pA/√Hz, 4 and 8 dB below attempt 1. The jitter row needs about 8 to 10 dB, so a longer tail alone would need a gate area of several thousand µm² at the drawn core's headroom.
 
-## Result
+## Open
 
-Attempt 2 at commit 230554b, `blocks` bench, core extracted (estimates):
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| tail current noise at 1 MHz (pA/√Hz) | 25.0 | 23.2 | 28.5 |
-| tail sensitivity (kHz/µA), FM check against it (dB) | -56.0, +0.01 | -45.1, +0.23 | -71.7, -0.14 |
-| DCO phase noise at 1 MHz, total, tank, tail (dBc/Hz) | -114.6, -119.2, -116.5 | -116.6, -119.4, -119.7 | -111.4, -117.8, -112.6 |
-| `jitter`, 10 kHz to 50 MHz (ps rms) | 0.299 | 0.421 | 0.299, outside the bench |
-
-The tail term is now within 5 dB of the tank's own at every corner. The `jitter` row is met at tt and ss_hot. At ff_cold the bench stops in its jitter-transfer runs, whose tracking gear loses lock (`doc/failures/blocks_tracking_loss_ff_cold.md`), so the figure there was computed with the bench's model functions on that run's parameters, outside the bench, and the row stays pending. The longer tail and its resistors took the drawn core from 7,006 to 12,057 µm².
+The tail is not changed yet. Source degeneration of the tail and of the bias diode in the same ratio divides both the tail's own noise and the bias's by 1 + gm·Rs (about 2.4 for 30 Ω at 45 mS, about 7 dB) at a cost of 0.14 V of the tail's headroom, and a lower sensitivity of the frequency to the tail current would act on every tail source alike. Either changes the drawn core, so the rows stay in `signoff/pending` until that attempt is built and measured.
