@@ -28,7 +28,8 @@ MAP_CURRENT_MA = 4.57
 # the maps' comparison on the schematic read it (dco_start_tb.sp): 45 to 60 ns after a start
 # from a 10 mV imbalance, the enable and code lines through about half a kilohm of kit poly.
 # The enable is high from the operating point, because the bias's filtered tail gate takes about
-# half a microsecond to charge from en (benches/dco_bias_tb.sp shows that start).
+# 1.5 us to charge from en (benches/dco_bias_tb.sp shows that start). The tail starts at its mean
+# in oscillation, or the growing tank moves the tail's gate charge onto the filtered nbias.
 CURRENT_DECK = """dco supply current in oscillation, drawn core
 .include header.spice
 .include cells.spice
@@ -44,7 +45,7 @@ ven enx 0 {vdd}
 xren enx en vss sky130_fd_pr__res_high_po w=0.69 l=1
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ic v(outp)=0.905 v(outn)=0.895
+.ic v(outp)=0.905 v(outn)=0.895 v(xdco.xcore.tail)={tail}
 .options method=trap
 .control
 tran 5p 60n 0 5p
@@ -60,7 +61,7 @@ print current_ma swing
 def supply_current(folder):
     """Supply current (mA) of the DCO in oscillation and the peak-to-peak swing of outp (V)."""
     path = Path(folder) / "current.sp"
-    path.write_text(CURRENT_DECK)
+    path.write_text(CURRENT_DECK.replace("{tail}", f"{dco.FIRST_TAIL:g}"))
     found = spice.measures(spice.run(path, folder, timeout=1800))
     try:
         current, swing = found["current_ma"], found["swing"]

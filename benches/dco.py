@@ -783,8 +783,9 @@ def junction_bias(table, devices):
     return worst
 
 
-def tail_devices(netlist, cell="dco_core", node="tail"):
-    """Transistors of the core between the tail node and vss, named as ngspice flattens them."""
+def tail_devices(netlist, cell="dco_core", node="tail", gate="nbias"):
+    """Transistors of the core whose gate is nbias and whose channel ends on the tail node, named as
+    ngspice flattens them. Their drain currents sum to the tail current, degenerated or not."""
     ports, elements = subcircuits(netlist).get(cell, (None, None))
     if elements is None:
         raise MeasurementError(f"the netlist has no subcircuit {cell}")
@@ -793,11 +794,11 @@ def tail_devices(netlist, cell="dco_core", node="tail"):
         if words[0][0] not in "xm":
             continue
         name, nodes, model = element(words)
-        if RATED.fullmatch(model) and len(nodes) == 4 and sorted((nodes[0], nodes[2])) == sorted((node, "vss")):
+        if RATED.fullmatch(model) and len(nodes) == 4 and nodes[1] == gate and node in (nodes[0], nodes[2]):
             inner = f".m{model}" if name[0] == "x" else ""
             found.append(f"@m.{INSTANCE}.xcore.{name}{inner}[id]")
     if not found:
-        raise MeasurementError(f"no transistor of {cell} joins {node} to vss")
+        raise MeasurementError(f"no transistor of {cell} with its gate on {gate} ends on {node}")
     return found
 
 

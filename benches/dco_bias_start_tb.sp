@@ -30,7 +30,9 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * 10 mV imbalance as the start-up kick
 .ic v(outp)=0.905 v(outn)=0.895
-.options method=trap
+* reltol 1e-4, because at the default nbias crept up by about 25 mV/us once the filter resistor
+* alone held it, an error of the Newton tolerance on the tail gate's displacement current
+.options method=trap reltol=1e-4
 
 .control
 save v(outp) v(outn) v(en) v(xdco.nbias) v(xdco.vcm) v(xdco.xcore.sa5) v(xdco.xcore.sb5) v(xdco.xfine.ga) v(xdco.xfine.gb) i(vsupply)

@@ -3,6 +3,20 @@ dco bias: tail current over temperature and supply, noise, settling from en, vcm
 .include cells/dco_fine_bank.spice
 .include cells/dco_bias.spice
 
+* the core's tail, as drawn in dco_core
+.subckt core_tail drain gate vss
+xmtaila drain gate source vss sky130_fd_pr__nfet_01v8 w=726 l=2 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
+xmtailb drain gate source vss sky130_fd_pr__nfet_01v8 w=726 l=2 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
+xrdeg0 source vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1
+xrdeg1 source vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1
+xrdeg2 source vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1
+xrdeg3 source vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1
+xrdeg4 source vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1
+xrdeg5 source vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1
+xrdeg6 source vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1
+xrdeg7 source vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1
+.ends core_tail
+
 vsupply vdd1 0 dc {vdd} ac 1
 vpush vdd vdd1 0
 vbiasmeter vdd vddbias 0
@@ -14,7 +28,7 @@ ren enx en 50
 
 * the core's load on nbias: tail with its drain at its mean voltage in oscillation, clamp, enable
 vtail tail 0 0.44
-xmtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
+xtail tail nbias 0 core_tail
 xmclamp nbias enbcore 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmeninvp enbcore en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmeninvn enbcore en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,13 +42,13 @@ xfine outp outn 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 0 0 0 vcm vdd 0 dco_fine_ban
 vramp vddramp 0 dc {vdd} pwl(0 0 20u {vdd})
 xbiasramp nbiasramp vcmramp vddramp vddramp 0 dco_bias
 vtailramp tailramp 0 0.44
-xmtailramp tailramp nbiasramp 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
+xtailramp tailramp nbiasramp 0 core_tail
 
 * third bias, en high from the operating point, with its own fine bank
 * fine bit 6 rises at 20 ns, and the tank swings ±0.6 V at 3.2 GHz from 50 ns
 xbiaskick nbiaskick vcmkick vdd vdd 0 dco_bias
 vtailkick tailkick 0 0.44
-xmtailkick tailkick nbiaskick 0 0 sky130_fd_pr__nfet_01v8 w=726 l=0.5 ad={726*0.29} as={726*0.29} pd={2*(726+0.29)} ps={2*(726+0.29)}
+xtailkick tailkick nbiaskick 0 core_tail
 vcodex codex 0 pwl(0 0 20n 0 20.03n {vdd})
 rcode codex code 50
 vkickp kickp 0 dc 1.1 sin(1.1 0.6 3.2g 50n)
@@ -66,7 +80,7 @@ let nbias = v(nbias)
 let vcm = v(vcm)
 let vref = v(xbias.ref)
 let vcm_inversion = v(vcm) - @m.xbias.xcvcma.msky130_fd_pr__nfet_01v8[vth]
-let tail_gm = @m.xmtail.msky130_fd_pr__nfet_01v8[gm]
+let tail_gm = 2 * @m.xtail.xmtaila.msky130_fd_pr__nfet_01v8[gm]
 print itail isupply nbias vcm vref vcm_inversion tail_gm
 set nbiasfinal = "$&nbias"
 set itail0 = "$&itail"
@@ -76,13 +90,13 @@ set vcm0 = "$&vcm"
 * noise of the tail current and of vcm
 noise v(tailnoise) vsupply lin 1 1meg 1meg 1
 let itail_noise_1meg = onoise_spectrum
-let tail_own_noise_1meg = {onoise.m.xmtail.msky130_fd_pr__nfet_01v8}
+let tail_own_noise_1meg = sqrt(2) * {onoise.m.xtail.xmtaila.msky130_fd_pr__nfet_01v8}
 let filter_noise_1meg = {onoise_r.xbias.xrfilt.rbody}
 let bias_noise_1meg = sqrt(itail_noise_1meg^2 - tail_own_noise_1meg^2)
 print itail_noise_1meg tail_own_noise_1meg bias_noise_1meg filter_noise_1meg
 noise v(tailnoise) vsupply lin 1 100k 100k 1
 let itail_noise_100k = onoise_spectrum
-let tail_own_noise_100k = {onoise.m.xmtail.msky130_fd_pr__nfet_01v8}
+let tail_own_noise_100k = sqrt(2) * {onoise.m.xtail.xmtaila.msky130_fd_pr__nfet_01v8}
 let bias_noise_100k = sqrt(itail_noise_100k^2 - tail_own_noise_100k^2)
 print itail_noise_100k tail_own_noise_100k bias_noise_100k
 noise v(vcm) vsupply lin 1 1meg 1meg 1

@@ -119,8 +119,10 @@ FULL_DECK = """{title}
 {register}
 .include cells/pll_analog.spice
 
-* xtrtol keeps the truncation tolerance that d_cosim would otherwise cut to 1
-.options method=trap klu xtrtol=7
+* xtrtol keeps the truncation tolerance that d_cosim would otherwise cut to 1. The tight reltol
+* keeps the filtered tail gate from creeping: the Newton tolerance on its large displacement
+* current is a DC error into a node whose only DC path is 2.3 Mohm (doc/blocks/dco_bias.rst)
+.options method=trap klu xtrtol=7 reltol=1e-5
 
 * supplies, one ammeter a domain
 vsupply vsupply 0 {{vdd}}
@@ -142,8 +144,11 @@ xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 {control}
 
-* the divider's reset is held through the operating point, which it would otherwise stall
-.ic v(xpll.outp)={{vdd/2+{preset}}} v(xpll.outn)={{vdd/2-{preset}}} v(xpll.div_rst_n)=0
+* the divider's reset is held through the operating point, which it would otherwise stall. The tail
+* starts at its mean in oscillation, because from the triode point of a still tank its gate charge
+* kicks the filtered nbias up by about 90 mV as the tank grows, which the bias's fast-charge pulse
+* absorbs only in a start from en.
+.ic v(xpll.outp)={{vdd/2+{preset}}} v(xpll.outn)={{vdd/2-{preset}}} v(xpll.div_rst_n)=0 v(xpll.xdco.xcore.tail)={tail}
 {analysis}
 .end
 """
@@ -272,7 +277,7 @@ def _deck(title, register, control, reference, analysis):
                             ammeters=ammeters, reference=reference,
                             reset=FIRST_EDGE + RESET_RELEASE * REFERENCE,
                             reset_end=FIRST_EDGE + RESET_RELEASE * REFERENCE + 100e-12,
-                            ports=DATA_PORTS, preset=TANK_PRESET, analysis=analysis)
+                            ports=DATA_PORTS, preset=TANK_PRESET, tail=dco.FIRST_TAIL, analysis=analysis)
 
 
 def run_streamed(folder, name, text, enough=None, names=None):

@@ -19,14 +19,20 @@ xmstsense start ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xmstart pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick
 
 * tail reference
-xmpout diode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 12x xmpref
-xmdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ l as the tail, tail 36.3x
+xmpout diode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 11x xmpref
+xmdiode diode diode dsa vss sky130_fd_pr__nfet_01v8 w=36.3 l=2 ad=10.53 as=10.53 pd=73.18 ps=73.18 $ l as the tail, tail 40x
+xrdd0 dsa dsb vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ the tail's unit, 5 in series: 40x its 8 in parallel
+xrdd1 dsb dsc vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
+xrdd2 dsc dsd vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
+xrdd3 dsd dse vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
+xrdd4 dse vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
 
 * tail filter and its fast-charge switch
 xrfilt diode nbias vss sky130_fd_pr__res_high_po w=0.35 l=2306 $ 2.3 Mohm, high_po because the xhigh_po model has no noise
 xcfilta nbias vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ mim, an nfet gate leaks 0.12 nA at 125 c
 xcfiltb nbias vss sky130_fd_pr__cap_mim_m3_2 w=56 l=56 $ stacked on xcfilta
-xmfast diode fast nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.42 um left nbias 0.44 mV short at ss_hot
+xmfast diode fast nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the low end
+xmfastp diode fastb nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nbias sits near 1.05 V, where the nfet alone left it 17 mV short at tt
 
 * one-shot for the switch
 xrdelay en delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=340 $ 2.5 Mohm
@@ -50,7 +56,12 @@ xrvcm vcmset vss vss sky130_fd_pr__res_high_po w=0.35 l=87 $ vcm 0.955 V at tt
 xcvcmgatea vcmgate vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ vcm noise 69 nV/rtHz at 1 MHz, tt
 xcvcmgateb vcmgate vss sky130_fd_pr__cap_mim_m3_2 w=40 l=40 $ stacked on xcvcmgatea
 xmvcm vdd vcmgate vcm vcm sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ 12x xmvcmset, 357 ohm at 1 MHz, tt
-xmvcmsink vcm nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmdiode, 137 uA
+xmvcmsink vcm nbias vsa vss sky130_fd_pr__nfet_01v8 w=36.3 l=2 ad=10.53 as=10.53 pd=73.18 ps=73.18 $ as xmdiode, 125 uA
+xrvd0 vsa vsb vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
+xrvd1 vsb vsc vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
+xrvd2 vsc vsd vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
+xrvd3 vsd vse vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
+xrvd4 vse vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
 
 * vcm decoupling
 xcvcma vcm vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gate cap in inversion

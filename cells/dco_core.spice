@@ -1,15 +1,26 @@
 .subckt dco_core outp outn c0 c1 c2 c3 c4 c5 nbias vcm en vdd vss
 * pair, tail and fixed plate sizes
-.param wn=272 wp=545 wtail=726 wfix=5.5
+.param wn=272 wp=545 wtail=726 ltail=2 wfix=3.0
 
 * cross-coupled pair
-xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ map point 1.5 nH, gm/id 15.25 n / 10.9 p, tt
-xmn2 outn outp tail vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ map point 1.5 nH, gm/id 15.25 n / 10.9 p, tt
+* the nfets sit in a p-well of their own in deep n-well with the bulk on the tail, because with
+* the bulk on vss the gate to bulk reached 1.965 V at ff_cold
+xmn1 outp outn tail tail sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ map point 1.5 nH, gm/id 15.25 n / 10.9 p, tt
+xmn2 outn outp tail tail sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ map point 1.5 nH, gm/id 15.25 n / 10.9 p, tt
 xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ map point 1.5 nH, gm/id 15.25 n / 10.9 p, tt
 xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ map point 1.5 nH, gm/id 15.25 n / 10.9 p, tt
 
 * tail and enable
-xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.5 ad={wtail*0.29} as={wtail*0.29} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)} $ map point 4.37 mA, 36.3x the bias diode
+xmtaila tail nbias tsrc vss sky130_fd_pr__nfet_01v8 w={wtail} l={ltail} ad={wtail*0.29} as={wtail*0.29} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)} $ half of 1452/2, 40x the bias diode, long for its flicker
+xmtailb tail nbias tsrc vss sky130_fd_pr__nfet_01v8 w={wtail} l={ltail} ad={wtail*0.29} as={wtail*0.29} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)} $ other half
+xrdeg0 tsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ 8 in parallel, 44 ohm, divides the tail's noise by 1 + gm rs
+xrdeg1 tsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdeg0
+xrdeg2 tsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdeg0
+xrdeg3 tsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdeg0
+xrdeg4 tsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdeg0
+xrdeg5 tsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdeg0
+xrdeg6 tsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdeg0
+xrdeg7 tsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdeg0
 xmclamp nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

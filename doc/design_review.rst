@@ -240,17 +240,17 @@ The landed design was then read netlist by netlist, with small decks of the DCO 
      - At ff_cold, coarse code 0, an off coarse switch's node swung 1.10 to 2.66 V against its gate at 0 V, and a fine varactor's gate reached 2.41 V, because the nodes behind the tank's plates were biased at vdd. The kit documents its 1.8 V devices to 1.95 V.
      - serious
      - Every node behind a plate is biased at ``vcm`` (about 0.95 V) from ``dco_bias``: the coarse inverters' pfet sources and the fine bank's gate resistors. The fine bank was resized for the new gate bias, each bit from unit varactors.
-     - Row ``device_voltage`` of the ``dco`` bench at every corner (``doc/failures/dco_device_voltage.md``). Every node behind a plate is inside the rating. At ff_cold the pair's own gate reached 1.965 V at commit 1ddc6ac, because the tank peaks 75 mV above vdd, so the row stays in ``signoff/pending`` until the swing at the fast corner comes down (``doc/failures/dco_pair_voltage_ff_cold.md``).
+     - Row ``device_voltage`` of the ``dco`` bench at every corner (``doc/failures/dco_device_voltage.md``). At ff_cold the pair's own gate to bulk reached 1.965 V at commit 1ddc6ac, because the tank peaks 75 mV above vdd. The pair's nfets now sit in an isolated p-well on the tail, and the row reads 1.841, 1.752 and 1.929 V at tt, ss_hot and ff_cold (commit 230554b, core extracted; ``doc/failures/dco_pair_voltage_ff_cold.md``).
    * - D2
      - +4 µA into nbias moved the tail by 81 µA and the frequency by -5.8 MHz at tt, and the unfiltered mirror's 0.68 nA/√Hz at 1 MHz gave about -89 dBc/Hz, outside the estimate, which held only the tank's differential noise.
      - serious
-     - RC filter on the tail gate (2.3 MΩ res_high_po, 12.6 pF of stacked MIM and the tail's gate, R·C² 5.5e-16 Ω·F² at 125 °C) with a self-timed fast-charge switch. The ``blocks`` bench measures the tail and vcm sensitivities from tank runs and their noise from ``.noise``, checks the product with a 1 MHz tone on transistors, and the model adds both terms.
-     - The ``blocks`` bench's phase noise by source and the tone check (within 0.13 dB at tt and ss_hot, commit a5a6fb1). The tail transistor's own flicker now gives -100.3 dBc/Hz at 1 MHz at tt, the linearised loop 3.6 ps, and the model loses its tracking gear, so ``jitter``, ``tracking_bw``, ``ref_spur`` and ``lock_time`` stand in ``signoff/pending`` (``doc/failures/dco_tail_flicker.md``).
+     - RC filter on the tail gate (2.3 MΩ res_high_po, 12.6 pF of stacked MIM and the tail's gate) with a self-timed fast-charge switch of an nfet and a pfet. The filtered tail's own flicker then set the phase noise, so the tail became 1452/2 µm over 44 Ω of res_high_po, with the bias diode degenerated in the same ratio. The ``blocks`` bench measures the tail and vcm sensitivities from tank runs and their noise from ``.noise``, checks the product with a 1 MHz tone on transistors, and the model adds both terms.
+     - The ``blocks`` bench's phase noise by source and the tone check (within 0.23 dB at every corner, commit 230554b). The tail term at 1 MHz is -116.5, -119.7 and -112.6 dBc/Hz at tt, ss_hot and ff_cold against -100.3 at tt before the degeneration, and ``jitter`` reads 0.299 and 0.421 ps at tt and ss_hot (estimates; ``doc/failures/dco_tail_flicker.md``). At ff_cold the bench stops in its jitter-transfer runs, whose tracking gear loses lock on its run limit, so ``jitter``, ``tracking_bw`` and ``lock_time`` stay in ``signoff/pending`` there (``doc/failures/blocks_tracking_loss_ff_cold.md``).
    * - D3
      - vdd_dco moved the DCO by -3.4 MHz per 10 mV, nearly all through the resistor-referenced bias current.
      - serious
      - A threshold-referenced bias whose current does not follow vdd: -0.30 µA of tail current per +10 mV at tt against +43.6 µA before (``benches/dco_bias_tb.sp``, commit 13800ce).
-     - ``pushing_hz_per_v`` and the supply noise for 0.1 ps on the ``blocks`` bench at every corner (-70.8 MHz/V at tt and -32.7 at ss_hot, commit a5a6fb1), and the datasheet's supply budget (not written yet).
+     - ``pushing_hz_per_v`` and the supply noise for 0.1 ps on the ``blocks`` bench at every corner (-203.7, -174.1 and -180.9 MHz/V, 6.2, 5.7 and 8.9 nV/√Hz at tt, ss_hot and ff_cold, commit 230554b), and the datasheet's supply budget (not written yet). The pushing is now two to three times that of the undegenerated tail (-70.8 MHz/V at tt, commit a5a6fb1).
    * - D4
      - With a still tank ``clk_buf`` free-ran rail to rail at about 630 MHz into 200 fF (624 MHz in the rerun of the old cell).
      - serious
@@ -259,5 +259,5 @@ The landed design was then read netlist by netlist, with small decks of the DCO 
    * - E3
      - A constant-gm current would grow about 1.5 times from 27 to 125 °C and, at -72 kHz/µA, take about 170 MHz off the top band at ss_hot.
      - serious
-     - The reference is a threshold voltage across a res_high_po resistor, whose slopes cancel to within 2.3 % from -40 to 125 °C at each corner on the bias fixture (commit 13800ce). In oscillation the tail rises 6 to 8 % from -40 to 125 °C (``dco`` bench, commit 1ddc6ac).
+     - The reference is a threshold voltage across a res_high_po resistor, whose slopes cancel to within 3.7 % from -40 to 125 °C at each corner on the bias fixture (commit 230554b). In oscillation the tail rises 5 to 6 % from -40 to 125 °C (``dco`` bench, commit 230554b).
      - The ``dco`` bench's tail current and frequency at -40, 27 and 125 °C beside the range rows (``doc/failures/dco_bias_temperature.md``), and ``range_low``, ``range_high`` and ``band_overlap`` at every corner.

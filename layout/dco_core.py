@@ -1,5 +1,6 @@
-"""Layout of dco_core: the cross-coupled pair, the tail and enable devices, the fixed MIM and the
-6-bit coarse bank with its switches, bias resistors and inverters, drawn with klayout.db.
+"""Layout of dco_core: the cross-coupled pair, the tail with its degeneration and the enable
+devices, the fixed MIM and the 6-bit coarse bank with its switches, bias resistors and inverters,
+drawn with klayout.db.
 
     python3 layout/dco_core.py build/layout/dco_core.gds [--png doc/img/dco_core_layout.png]
 
@@ -7,25 +8,33 @@ Every device is drawn here from the kit's layers (SKY130 GDS numbers); the schem
 cells/dco_core.spice and the sizes follow it. The cell's vertical axis is x = 0: outp lives on the
 left half and outn on the right. The pair rows, the plates, the switches and the bias resistors
 are each their own mirror image across that axis with the two tank nets exchanged; the fixed
-plates are each other's image turned by 180 degrees. The inverters, the clamp and en devices,
-the supply lines and the vcm line are not mirrored, as they carry no tank signal.
+plates are each other's image turned by 180 degrees. The tail, its resistors, the inverters, the
+clamp and en devices, the supply lines and the vcm line are not mirrored, as they carry no tank
+signal.
 
 Floor plan, top to bottom:
-  PMOS pair       4 rows of 64 fingers (4.26 um), in the n-well under the n-tap strip
-  NMOS pair       2 rows of 64 fingers (4.25 um)
-  tail            2 rows of 43 fingers (8.44 um, l = 0.5); the gate bar is nbias, and the
-                  clamp and the en inverter sit at its right end
+  clamp, en       the clamp of nbias and the en inverter at the right, over a p tap of their own
+  resistors       the eight degeneration resistors (5.73 x 5.1) as two rows of four, under a
+                  met3 vss bar that joins both vss rails
+  tail            6 rows of 16 fingers (15.125 um, l = 2), each with its own gate bar and a p tap
+                  under and over it; the bars meet the nbias line at the right
+  NMOS pair       2 rows of 64 fingers (4.25 um) in an isolated p-well on the tail: deep n-well
+                  under the p-well, p taps under and over the rows, and an n-well ring on vdd
+                  that merges with the PMOS n-well below
+  PMOS pair       4 rows of 64 fingers (4.26 um), in the n-well between two n-tap strips
   coarse bank     one band a bit, 5 at the top: the switch row on the band's floor, the two
                   bias resistors beside it, the inverter above it, and the two plates above all,
                   their bottom plates dropping onto the switch's straps
   fixed MIM       the two cross-connected plates
-The tank nets run on two met4 buses beside the axis, outp at -3.2 to -0.9 um and outn mirrored:
-every top plate touches its bus with its inner edge, and the pair rows' drain straps climb to the
-buses by via2 and via3 under them. met3 holds the bottom plates, the supply rails at both edges
-and the pair's source lines; met2 the rows' straps and the vcm line, which runs up the right
-side to every coarse inverter's p source (the n-tap beside it stays on vdd); met1 and li the
-contacts and gate bars. The bus is kept narrow because the tank's wiring capacitance sets the
-top of the range.
+The tank nets run on two met4 buses beside the axis, outp at -3.2 to -0.9 um and outn mirrored,
+from the fixed plates to the top of the NMOS rows: every top plate touches its bus with its inner
+edge, and the pair rows' drain straps climb to the buses by via2 and via3 under them. The tail
+and its resistors lie above the buses' end, so the buses do not cross them. met3 holds the
+bottom plates, the supply rails at both edges, the pair's source lines, the tail and tsrc lines
+and the resistors' wiring; met2 the rows' straps, the vcm line, which runs up the right side to
+every coarse inverter's p source (the n-tap beside it stays on vdd), and the nbias line; met1
+and li the contacts and gate bars. The bus is kept narrow and short because the tank's wiring
+capacitance sets the top of the range.
 
 Run by `make layout`; the GDS stays in build/. The PNG in doc/img is written by this script with
 --png.
@@ -38,6 +47,7 @@ import klayout.db as db
 
 # SKY130 GDS layers (layer, datatype)
 NWELL = (64, 20)
+DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -276,6 +286,24 @@ class Drawing:
             first, last = (first[1], first[0]), (last[1], last[0])
         return first, last, total
 
+    def wide_resistor(self, x0, y0, length, width):
+        """A res_high_po of the given width lying along x from x0, its body `length` long, with a
+        column of 0.19 x 2.0 contact slots in each head and li over each head. The implants are
+        the caller's, drawn once round a group. Returns the x spans of the two heads."""
+        head = 2.08
+        total = length + 2 * head
+        self.box(POLY, x0, y0, x0 + total, y0 + width)
+        self.box(POLYRES, x0 + head, y0, x0 + head + length, y0 + width)
+        n = int((width - 0.16 - 0.19) / 0.54 + 1e-6) + 1
+        span = (n - 1) * 0.54 + 0.19
+        s0 = snap(y0 + (width - span) / 2)
+        for hx in (x0 + 0.08, x0 + total - 2.08):
+            for k in range(n):
+                self.box(LICON, hx, s0 + k * 0.54, hx + 2.0, s0 + k * 0.54 + 0.19)
+        self.box(LI, x0, y0, x0 + 2.16, y0 + width)
+        self.box(LI, x0 + total - 2.16, y0, x0 + total, y0 + width)
+        return (x0, x0 + head), (x0 + total - head, x0 + total)
+
     def mim(self, x0, y0, s):
         """cap_mim_m3_1 of s x s: capm with met3 0.14 around it, via3 cuts 0.2 inside it and met4."""
         self.box(CAPM, x0, y0, x0 + s, y0 + s)
@@ -301,8 +329,24 @@ PMOS_ROWS = 4          # 4 x 64 fingers of 4.26 um: 545.3 um for each side of th
 PMOS_WF = 4.26
 NMOS_ROWS = 2          # 2 x 64 fingers of 4.25 um: 272 um for each side
 NMOS_WF = 4.25
-TAIL_NF = 43           # 2 x 43 fingers of 8.44 um, l = 0.5: 725.8 um
-TAIL_WF = 8.44
+
+# isolated p-well of the NMOS pair
+HOLE_HALF = 16.2       # the p-well's half width, 0.7 beyond the rows' diffusion
+DNW_IN = 1.2           # deep n-well beyond the p-well (nwell.6 asks 1.03)
+RING_OUT = 0.4         # n-well beyond the deep n-well (nwell.5a)
+
+TAIL_NF = 16           # 6 x 16 fingers of 15.125 um, l = 2: 1452 um
+TAIL_ROWS = 6
+TAIL_WF = 15.125
+TAIL_L = 2.0
+TAIL_HALF = (2 * SD_END + TAIL_NF * TAIL_L + (TAIL_NF - 1) * SD_IN) / 2     # 18.785
+TAIL_LINE = TAIL_HALF + 0.75       # met3 lines 0.8 wide: tail down to the pair, tsrc up to the
+TSRC_LINE = TAIL_HALF + 1.95       # resistors
+NBIAS_LINE = 21.75     # met2, the tail's gate bars up to the clamp
+
+DEGEN_W = 5.73         # degeneration resistors, 8 in parallel
+DEGEN_L = 5.1
+DEGEN_GAP = 0.5        # poly between neighbouring heads
 
 # coarse bits: plate side (um, as in the schematic: bits 1 to 5 are trimmed below binary area so
 # that the drawn bank's weights are binary), switch fingers (odd, so that sa and sb swap under the
@@ -316,7 +360,7 @@ COARSE = [
     (13.76, 33, 2.57, 3, 6.665, True),  # 16x: 84.8 um switch, 20 um resistor
     (19.42, 65, 2.61, 1, 10.0, True),   # 32x: 169.6 um switch, 10 um resistor
 ]
-FIXED = 5.5
+FIXED = 3.0
 
 
 def rails(d, y0, y1):
@@ -570,55 +614,169 @@ def pair_rows(d, y0, n_rows, wf, implant, source, first_flip=False):
 ROW_HALF = (2 * SD_END + 64 * 0.15 + 63 * SD_IN) / 2      # 15.505
 
 
-def tail_rows(d, y0):
-    """The tail, two rows of 43 fingers sharing the gate bar between them, a p tap under and
-    over them. Sources (vss) join vertical met2 lines at both ends that drop onto the taps; the
-    drains (tail) climb to met3 lines at both ends. Returns the top and the bar's geometry."""
-    nf, wf, l = TAIL_NF, TAIL_WF, 0.5
-    half = (2 * SD_END + nf * l + (nf - 1) * SD_IN) / 2
-    x_tail = half + 0.6
-    x_vss = half + 1.25
-    cols = ["vss" if i % 2 == 0 else "tail" for i in range(nf + 1)]
-    ytap0 = y0
-    d.tap(-x_vss, x_vss, ytap0, "p")
-    yb0 = snap(ytap0 + 0.41 + 0.4)
-    offsets = [0.15, 0.38, 0.62, 0.85]
-    nets = ["vss", "tail", "vss", "tail"]
-    rows = []
-    for r in range(2):
-        flip = r == 1
-        yb = snap(yb0 + r * (wf + 2 * BAR_GAP + BAR_H))
-        straps = [(n, snap(o * wf)) for n, o in zip(nets, offsets)]
-        row = d.row(0.0, yb, nf, wf, l, cols, ["b" if flip else "t"] * nf, straps, NSDM)
-        for n, o in zip(nets, offsets):
-            yc = snap(yb + o * wf)
-            x = x_tail if n == "tail" else x_vss
-            d.box(MET2, -x - 0.16, yc - STRAP_H / 2, x + 0.16, yc + STRAP_H / 2)
-            if n == "tail":
-                for s in (-1, 1):
-                    d.via2(s * x, yc)
-        rows.append(row)
-    ytap1 = snap(rows[1]["yt"] + 0.4)
-    d.tap(-x_vss, x_vss, ytap1, "p")
+def pmos_pair(d, ytb):
+    """The PMOS pair with an n-tap strip under (at ytb) and over the rows, both on vdd. Its
+    n-well is drawn by nmos_pair, as the lower side of the ring. Returns the top strip's
+    bottom."""
+    yp0 = snap(ytb + 0.41 + 0.4 + BAR_GAP + BAR_H)
+    phi = pair_rows(d, yp0, PMOS_ROWS, PMOS_WF, PSDM, "vdd")[1]
+    # n taps under and over the rows, every p diffusion within 15 um of one (LU.3)
+    mb = d.tap(-ROW_HALF, ROW_HALF, ytb, "n")
+    yt = snap(phi + 0.4)
+    m = d.tap(-ROW_HALF, ROW_HALF, yt, "n")
     for s in (-1, 1):
-        d.box(MET2, s * x_vss - 0.16, ytap0 + 0.04, s * x_vss + 0.16, ytap1 + 0.37)
-        for yt in (ytap0, ytap1):
-            d.via1(s * x_vss, yt + 0.205)
-        d.box(MET3, s * x_tail - 0.2, rows[0]["yb"], s * x_tail + 0.2, ytap1 + 1.41)
-    # the taps reach the left vss rail
-    for yt in (ytap0, ytap1):
-        d.box(MET1, -VSS_RAIL, yt + 0.04, -x_vss, yt + 0.37)
-        d.via1(-VSS_RAIL, yt + 0.205)
-        d.via2(-VSS_RAIL, yt + 0.205)
-    bar = rows[0]["bars"]["t"]
-    return ytap1 + 0.41, bar, x_tail
+        d.via1(s * (ROW_HALF + 0.5), mb[2])
+        d.via2(s * (ROW_HALF + 0.5), mb[2])
+        d.box(MET1, s * ROW_HALF, mb[2] - 0.165, s * (ROW_HALF + 0.7), mb[2] + 0.165)
+        d.box(MET1, s * ROW_HALF, m[2] - 0.165, s * VDD_RAIL, m[2] + 0.165)
+        d.via1(s * (ROW_HALF + 0.5), m[2])
+        d.via2(s * (ROW_HALF + 0.5), m[2])
+        d.box(MET3, s * (ROW_HALF + 0.5) - 0.2, mb[2] - 0.25, s * (ROW_HALF + 0.5) + 0.2, m[2] + 0.25)
+        d.via1(s * VDD_RAIL, m[2])
+        d.via2(s * VDD_RAIL, m[2])
+    return yt
 
 
-def enable(d, bar):
-    """The clamp of the tail's gate (nbias) and the inverter of en, right of the tail rows."""
-    bx0, bx1, by = bar
-    xc1, xc2 = 20.1, 21.35
-    yc = snap(by + BAR_H + 1.2)
+def nmos_pair(d, ytb, yt):
+    """The NMOS pair in its isolated p-well over the PMOS pair, whose top n-tap strip is at yt.
+
+    The p-well is the hole of an n-well ring over deep n-well; the ring's lower side is the PMOS
+    n-well itself, which starts at ytb - 0.4. p taps under and over the rows tie the p-well to the
+    pair's source lines (tail), and an n-tap strip in the ring's upper side ties it to vdd.
+    Returns the top of the rows' upper bar and the top of the ring."""
+    hole0 = snap(yt + 0.41 + 1.4)
+    ytap0 = snap(hole0 + 0.4)
+    yn0 = snap(ytap0 + 0.41 + 0.3 + BAR_H + BAR_GAP)
+    hi = pair_rows(d, yn0, NMOS_ROWS, NMOS_WF, NSDM, "tail", first_flip=True)[1]
+    ytap1 = snap(hi + 0.3)
+    hole1 = snap(ytap1 + 0.41 + 0.4)
+    for y in (ytap0, ytap1):
+        m = d.tap(-ROW_HALF, ROW_HALF, y, "p")
+        for s in (-1, 1):
+            d.box(MET1, s * ROW_HALF, m[2] - 0.165, s * (ROW_HALF + 0.7), m[2] + 0.165)
+            d.via1(s * (ROW_HALF + 0.5), m[2])
+            d.via2(s * (ROW_HALF + 0.5), m[2])
+    # wells
+    ring = HOLE_HALF + DNW_IN + RING_OUT
+    d.box(DNWELL, -HOLE_HALF - DNW_IN, hole0 - DNW_IN, HOLE_HALF + DNW_IN, hole1 + DNW_IN)
+    top = snap(hole1 + DNW_IN + RING_OUT)
+    d.box(NWELL, -ring, ytb - 0.4, ring, hole0)
+    d.box(NWELL, -ring, hole1, ring, top)
+    for s in (-1, 1):
+        d.box(NWELL, s * HOLE_HALF, hole0, s * ring, hole1)
+    # ring tap on vdd
+    ynt = snap(hole1 + 0.5)
+    m = d.tap(-ring + 0.3, ring - 0.3, ynt, "n")
+    d.box(MET1, -VDD_RAIL, m[2] - 0.165, VDD_RAIL, m[2] + 0.165)
+    for s in (-1, 1):
+        d.via1(s * VDD_RAIL, m[2])
+        d.via2(s * VDD_RAIL, m[2])
+    # the source lines run from the lower p tap up to the tail
+    for s in (-1, 1):
+        d.box(MET3, s * (ROW_HALF + 0.5) - 0.2, ytap0 - 0.045, s * (ROW_HALF + 0.5) + 0.2, top)
+    return hi, top
+
+
+def tail_rows(d, y0):
+    """The tail: rows of TAIL_NF fingers, each with its gate bar (nbias) on top and a p tap on vss
+    under the row and over the bar, the first tap at y0. Columns alternate tsrc and tail, each
+    net joined by four met2 straps a row to met3 lines at both ends: tail lines that come up from
+    the pair's source lines, and tsrc lines that go on up to the resistors. A met3 trunk on the
+    axis takes tsrc up the middle too. Returns the top tap's top, the gate bars and the lowest
+    tsrc strap."""
+    nf, wf, l = TAIL_NF, TAIL_WF, TAIL_L
+    cols = ["tsrc" if i % 2 == 0 else "tail" for i in range(nf + 1)]
+    nets = ["tsrc", "tail"] * 4
+    offsets = [snap(wf / 2 + (k - 3.5) * 1.9) for k in range(8)]
+    # two rows sharing a bar would leave the diffusion by the bar 15.5 um from a tap (LU.2)
+    taps, bars, straps = [y0], [], {"tsrc": [], "tail": []}
+    for _ in range(TAIL_ROWS):
+        yb = snap(taps[-1] + 0.41 + 0.4)
+        row = d.row(0.0, yb, nf, wf, l, cols, ["t"] * nf, list(zip(nets, offsets)), NSDM)
+        for net, dy in zip(nets, offsets):
+            yc = snap(yb + dy)
+            x = TAIL_LINE if net == "tail" else TSRC_LINE
+            d.box(MET2, -x - 0.185, yc - STRAP_H / 2, x + 0.185, yc + STRAP_H / 2)
+            for s in (-1, 1):
+                d.via2(s * x, yc)
+            if net == "tsrc":
+                d.via2(0.0, yc, nx=2)
+            straps[net].append(yc)
+        bars.append(row["bars"]["t"])
+        taps.append(snap(row["bars"]["t"][2] + BAR_H + 0.3))
+    for y in taps:
+        d.tap(-TAIL_HALF, TAIL_HALF, y, "p")
+        d.box(MET1, -VSS_RAIL, y + 0.04, VSS_RAIL, y + 0.37)
+        for s in (-1, 1):
+            d.via1(s * VSS_RAIL, y + 0.205)
+            d.via2(s * VSS_RAIL, y + 0.205)
+    # tail lines from the pair's source lines, which turn out to them at the first tap
+    for s in (-1, 1):
+        d.box(MET3, s * (ROW_HALF + 0.3), y0, s * (TAIL_LINE + 0.4), y0 + 0.6)
+        d.box(MET3, s * (ROW_HALF + 0.3), y0 - 0.6, s * (ROW_HALF + 0.7), y0 + 0.6)
+        d.box(MET3, s * (TAIL_LINE - 0.4), y0, s * (TAIL_LINE + 0.4), max(straps["tail"]) + 0.25)
+    # gate bars to the nbias line
+    for _, bx1, by in bars:
+        d.box(MET1, bx1 - 0.6, by, NBIAS_LINE + 0.2, by + BAR_H)
+        d.via1(NBIAS_LINE, by + BAR_H / 2)
+    return taps[-1] + 0.41, bars, min(straps["tsrc"])
+
+
+def degeneration(d, y0, y_tsrc):
+    """The eight degeneration resistors as two rows of four, lying along x. The heads face each
+    other in pairs of one net across the rows: tsrc at both ends and on the axis, vss between.
+    Each column of heads is one stack of li, met1, met2 and met3 with cuts over every head; the
+    tsrc columns join the tsrc lines and the trunk, which start at y_tsrc, and the vss columns
+    rise into a met3 bar across the cell that meets both vss rails. Returns the bar's top."""
+    total = DEGEN_L + 2 * 2.08
+    xs = [-2 * total - 1.5 * DEGEN_GAP, -total - 0.5 * DEGEN_GAP, 0.5 * DEGEN_GAP,
+          total + 1.5 * DEGEN_GAP]
+    ys = [y0, snap(y0 + DEGEN_W + 0.6)]
+    heads = []
+    for y in ys:
+        for x in xs:
+            heads.append((d.wide_resistor(x, y, DEGEN_L, DEGEN_W), y))
+    x0, x1 = xs[0], xs[-1] + total
+    y1 = ys[-1] + DEGEN_W
+    d.box(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    d.box(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    d.box(RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+    # columns of heads, left to right: tsrc, vss, tsrc, vss, tsrc
+    edges = [x0, x0 + 2.08]
+    for k in range(3):
+        edges += [xs[k] + total - 2.08, xs[k + 1] + 2.08]
+    edges += [x1 - 2.08, x1]
+    columns = [(edges[2 * k], edges[2 * k + 1], "tsrc" if k % 2 == 0 else "vss") for k in range(5)]
+    bar0 = snap(y1 + 0.8)
+    for cx0, cx1, net in columns:
+        top = bar0 + 1.0 if net == "vss" else y1
+        d.box(MET1, cx0, y0, cx1, y1)
+        d.box(MET2, cx0, y0, cx1, y1)
+        d.box(MET3, cx0, y0, cx1, top)
+    for ((ha, hb), y) in heads:
+        for hx0, hx1 in (ha, hb):
+            d.cuts(MCON, 0.17, 0.19, hx0 + 0.1, y + 0.1, hx1 - 0.1, y + DEGEN_W - 0.1)
+            d.cuts(VIA1, 0.15, 0.17, hx0 + 0.1, y + 0.1, hx1 - 0.1, y + DEGEN_W - 0.1)
+            d.cuts(VIA2, 0.2, 0.2, hx0 + 0.15, y + 0.15, hx1 - 0.15, y + DEGEN_W - 0.15)
+    # tsrc: the outer columns reach the tsrc lines, the middle one the trunk
+    for s in (-1, 1):
+        d.box(MET3, s * (x1 - 2.08), y0, s * (TSRC_LINE + 0.4), y1)
+        d.box(MET3, s * (TSRC_LINE - 0.4), y_tsrc - 0.25, s * (TSRC_LINE + 0.4), y1)
+    d.box(MET3, -0.5, y_tsrc - 0.25, 0.5, y0)
+    # vss bar
+    d.box(MET3, -VSS_RAIL - RAIL_W / 2, bar0, VSS_RAIL + RAIL_W / 2, bar0 + 2.0)
+    return bar0 + 2.0
+
+
+def enable(d, y0):
+    """The clamp of the tail's gate (nbias) and the inverter of en at the right, over a p tap at
+    y0, where the nbias line from the tail's bars ends. Returns the inverter's top."""
+    xc1, xc2 = 19.6, 20.85
+    yc = snap(y0 + 0.8)
+    # the tail's taps lie over 15 um away (LU.2)
+    m = d.tap(17.0, 21.2, y0, "p")
+    to_rail(d, 21.2, m[2], VSS_RAIL)
     clamp = d.row(xc1, yc, 1, 1.0, 0.15, ["nbias", "vss"], ["t"], [], NSDM, bar_ext=(0.3, 0.3))
     cbx0, cbx1, cby = clamp["bars"]["t"]
 
@@ -628,13 +786,11 @@ def enable(d, bar):
     d.gate_bar(gx2 - 0.3, gx2 + 0.45, eby)
     inv = inverter(d, gx2, eby + BAR_H, snap(eby + BAR_H + 0.25))
 
-    # nbias: the tail's bar and the clamp's drain, out at the right edge
+    # nbias: the line turns in under the clamp to its drain
     xt = clamp["cols"][0]
     d.via1(xt, yc + 0.5)
-    d.box(MET2, xt - 0.16, by + BAR_H / 2 - 0.2, xt + 0.16, yc + 0.5 + 0.2)
-    d.box(MET1, bx1 - 0.6, by, HALF - 0.1, by + BAR_H)
-    d.via1(xt, by + BAR_H / 2)
-    d.label(MET1, "nbias", HALF - 0.4, by + BAR_H / 2)
+    d.box(MET2, xt - 0.16, y0 - 0.16, xt + 0.16, yc + 0.5 + 0.2)
+    d.box(MET2, xt - 0.16, y0 - 0.16, NBIAS_LINE + 0.16, y0 + 0.16)
 
     # enb: the inverter's output down to the clamp's bar
     xo = inv["out_x"]
@@ -672,45 +828,29 @@ def draw():
     d.box(MET1, VCM_LINE, y_port - 0.165, HALF - 0.1, y_port + 0.165)
     d.label(MET1, "vcm", HALF - 0.4, y_port)
 
-    # tail region: its met3 stays 1.34 clear of the last plate
-    y_t = snap(max(band_floor, capm_top + PLATE_GAP + 0.2))
-    tail_top, bar, x_tail = tail_rows(d, y_t)
-    enable(d, bar)
-    # NMOS pair: sources are the tail; the tail lines jog in met3 to the pair's source lines
-    yn0 = snap(tail_top + 0.6 + BAR_GAP + BAR_H)
-    lo, hi = pair_rows(d, yn0, NMOS_ROWS, NMOS_WF, NSDM, "tail", first_flip=True)
-    for s in (-1, 1):
-        d.box(MET3, s * x_tail + 0.2 * s, tail_top + 0.4, s * (ROW_HALF + 0.5) - 0.2 * s, tail_top + 1.0)
-        d.box(MET3, s * (ROW_HALF + 0.5) - 0.2, tail_top + 0.4, s * (ROW_HALF + 0.5) + 0.2, lo + 0.4)
-    # p tap between the NMOS pair and the n-well
-    ytap = snap(hi + 0.4)
-    floor_tap(d, ytap)
-    # PMOS pair in the n-well, the n tap over it
-    yp0 = snap(ytap + 0.41 + 0.6 + 0.41 + 0.4 + BAR_GAP + BAR_H)
-    plo, phi = pair_rows(d, yp0, PMOS_ROWS, PMOS_WF, PSDM, "vdd")
-    # n taps under and over the rows, every p diffusion within 15 um of one (LU.3)
-    ytb = snap(plo - 0.4 - 0.41)
-    mb = d.tap(-ROW_HALF, ROW_HALF, ytb, "n")
-    yt = snap(phi + 0.4)
-    m = d.tap(-ROW_HALF, ROW_HALF, yt, "n")
-    d.box(NWELL, -ROW_HALF - 0.5, ytb - 0.4, ROW_HALF + 0.5, yt + 0.41 + 0.4)
-    for s in (-1, 1):
-        d.via1(s * (ROW_HALF + 0.5), mb[2])
-        d.via2(s * (ROW_HALF + 0.5), mb[2])
-        d.box(MET1, s * ROW_HALF, mb[2] - 0.165, s * (ROW_HALF + 0.7), mb[2] + 0.165)
-        d.box(MET1, s * ROW_HALF, m[2] - 0.165, s * VDD_RAIL, m[2] + 0.165)
-        d.via1(s * (ROW_HALF + 0.5), m[2])
-        d.via2(s * (ROW_HALF + 0.5), m[2])
-        d.box(MET3, s * (ROW_HALF + 0.5) - 0.2, mb[2] - 0.25, s * (ROW_HALF + 0.5) + 0.2, m[2] + 0.25)
-        d.via1(s * VDD_RAIL, m[2])
-        d.via2(s * VDD_RAIL, m[2])
-    top = yt + 0.41 + 0.6
+    # the pair: its met3 stays 1.34 clear of the last plate, its n-well 1.27 clear of the last
+    # inverter's
+    ytb = snap(max(band_floor + 1.1, capm_top + PLATE_GAP + 0.1))
+    yt = pmos_pair(d, ytb)
+    bus_top, ring_top = nmos_pair(d, ytb, yt)
+
+    # tail, its resistors, the clamp and the en inverter; nbias is labelled on the top bar
+    y_tail = snap(ring_top + 0.5)
+    tail_top, bars, y_tsrc = tail_rows(d, y_tail)
+    vss_bar = degeneration(d, snap(tail_top + 1.0), y_tsrc)
+    by = bars[-1][2]
+    d.box(MET1, NBIAS_LINE, by, HALF - 0.1, by + BAR_H)
+    d.label(MET1, "nbias", HALF - 0.4, by + BAR_H / 2)
+    y_clamp = snap(vss_bar + 0.5)
+    d.box(MET2, NBIAS_LINE - 0.16, bars[0][2], NBIAS_LINE + 0.16, y_clamp + 0.16)
+    top = snap(enable(d, y_clamp) + 0.6)
+
     rails(d, 0.0, top)
     # the met4 buses of the tank: outp left of the axis, outn right, over the plates' inner edges
-    d.box(MET4, -BUS_OUT, 0.0, -PLATE_X, top)
-    d.box(MET4, PLATE_X, 0.0, BUS_OUT, top)
-    d.label(MET4, "outp", -BUS_MID, top - 0.5)
-    d.label(MET4, "outn", BUS_MID, top - 0.5)
+    d.box(MET4, -BUS_OUT, 0.0, -PLATE_X, bus_top)
+    d.box(MET4, PLATE_X, 0.0, BUS_OUT, bus_top)
+    d.label(MET4, "outp", -BUS_MID, bus_top - 0.5)
+    d.label(MET4, "outn", BUS_MID, bus_top - 0.5)
     d.label(MET3, "vss", -VSS_RAIL, 1.0)
     d.label(MET3, "vdd", -VDD_RAIL, 1.0)
     return d

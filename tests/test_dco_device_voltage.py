@@ -52,8 +52,17 @@ def test_an_unknown_transistor_model_fails():
 
 def test_the_tail_is_found_either_way_round():
     assert dco.tail_devices(CELLS) == ["@m.xdco.xcore.xm1.msky130_fd_pr__nfet_01v8[id]"]
+    turned = CELLS.replace("XM1 vss nbias tail vss", "XM1 tail nbias vss vss")
+    assert dco.tail_devices(turned) == ["@m.xdco.xcore.xm1.msky130_fd_pr__nfet_01v8[id]"]
     with pytest.raises(MeasurementError):
         dco.tail_devices(CELLS.replace(" tail ", " tailx "))
+
+
+def test_a_degenerated_tail_is_found_and_its_neighbours_are_not():
+    degenerated = CELLS.replace("XM1 vss nbias tail vss", "XM1 a_7_9# nbias tail vss")
+    assert dco.tail_devices(degenerated) == ["@m.xdco.xcore.xm1.msky130_fd_pr__nfet_01v8[id]"]
+    with pytest.raises(MeasurementError):
+        dco.tail_devices(CELLS.replace("XM1 vss nbias tail vss", "XM1 vss enb tail vss"))
 
 
 # record

@@ -404,11 +404,103 @@ other, bit 7 last, with the kit ``buf_2`` on every line.
 Pulling and phase noise by source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from ``signoff sim signoff/pll.toml blocks --corner CORNER`` on a clean
-export of commit a5a6fb1 (tt and ss_hot, run side by side), with ``dco_core`` extracted from its drawing
-(``make layout``) and the other cells as schematics. They hold the threshold-referenced
-``dco_bias`` with its filtered tail gate and the fine bank on vcm. Phase noise and jitter are
-estimates from the model.
+These figures come from ``signoff sim signoff/pll.toml blocks --corner CORNER`` at commit
+230554b, three corners run side by side, with ``dco_core`` extracted from its drawing (``make
+layout``) and the other cells as schematics. They hold the degenerated 1452/2 µm tail, the
+threshold-referenced ``dco_bias`` with its filtered tail gate and the fine bank on vcm. Phase
+noise and jitter are estimates from the model. At ff_cold the bench stopped in its
+jitter-transfer runs (``doc/failures/blocks_tracking_loss_ff_cold.md``), after these figures
+were printed.
+
+.. list-table:: ``blocks`` bench, core extracted, commit 230554b
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - tail sensitivity (kHz/µA)
+     - −56.00
+     - −45.08
+     - −71.73
+   * - supply current drawn by the 10 µA step (µA)
+     - 7.44
+     - 7.67
+     - 3.15
+   * - FM check: sidebands measured, predicted (dBc), difference (dB)
+     - −19.01, −19.02, +0.01
+     - −20.67, −20.90, +0.23
+     - −17.00, −16.87, −0.14
+   * - tail current noise at 1 MHz (pA/√Hz)
+     - 25.0
+     - 23.2
+     - 28.5
+   * - tail fit: rise, excess left, error at 10 kHz (dB)
+     - 2.96, 3.66, −12.7
+     - 2.39, 3.03, −12.4
+     - 3.49, 4.22, −13.0
+   * - vcm sensitivity (kHz/mV), vcm noise at 1 MHz (nV/√Hz)
+     - −1.64, 68.5
+     - +0.56, 66.7
+     - −1.86, 74.9
+   * - vcm fit: rise, excess left (dB)
+     - 13.8, 15.6
+     - 15.1, 16.5
+     - 13.6, 16.1
+   * - pushing (MHz/V)
+     - −203.7
+     - −174.1
+     - −180.9
+   * - DCO at 1 MHz, open loop: tank, tail, vcm (dBc/Hz, estimates)
+     - −119.2, −116.5, −138.4
+     - −119.4, −119.7, −146.1
+     - −117.8, −112.6, −137.5
+   * - tail and vcm at 1 MHz read from the spectra without the fit (dBc/Hz)
+     - −120.1, −142.0
+     - −122.6, −151.6
+     - −116.8, −140.1
+   * - DCO at 1 MHz, total, and its flicker corner
+     - −114.6 dBc/Hz, 0.57 MHz
+     - −116.6 dBc/Hz, 0.25 MHz
+     - −111.4 dBc/Hz, 1.09 MHz
+   * - output at 1 MHz, linearised loop: DCO, detector and paths, −150 dBc/Hz reference
+       (dBc/Hz)
+     - −123.4, −121.5, −117.3
+     - −120.3, −115.4, −115.6
+     - −123.0, −126.6, −117.9
+   * - jitter, linearised loop (ps, estimate)
+     - 0.276
+     - 0.395
+     - 0.235
+   * - jitter, sampled model (ps, estimate)
+     - 0.299
+     - 0.421
+     - not printed
+   * - white vdd_dco noise for 0.1 ps (nV/√Hz, estimate)
+     - 6.2
+     - 5.7
+     - 8.9
+   * - ``lock_time_us`` (cold-start model)
+     - 43.74
+     - 43.13
+     - 43.74
+   * - ngspice CPU (s) and model CPU (s)
+     - 1181, 81
+     - 1189, 83
+     - 1434, 52
+
+The tail term's fit to white and flicker bounds the spectrum from above over the band, so at
+1 MHz it reads 3.7 to 4.4 dB above the spectrum itself. The fit's flicker coefficient is set
+near 100 kHz, where the filter resistor's noise, falling as 1/f² above the filter's corner, is
+larger than the tail's own. The pushing is two to three times that of the undegenerated tail
+(−70.8 MHz/V at tt at commit a5a6fb1), and its cause in the new core was not isolated. The
+supply noise for 0.1 ps moved less, from 6.8 to 6.2 nV/√Hz at tt, and why it moved so little
+against the pushing was not checked.
+
+The first filtered bias, with the 726/0.5 µm tail and no degeneration, gave the figures below
+(commit a5a6fb1, tt and ss_hot). Its tail term was 16 dB above the tank's own at tt
+(``doc/failures/dco_tail_flicker.md``).
 
 .. list-table:: ``blocks`` bench, core extracted, commit a5a6fb1
    :header-rows: 1

@@ -41,9 +41,14 @@ Ports
 Circuit
 -------
 
-The nfet and pfet pairs share the tank nodes, and an nfet tail mirrors ``nbias`` at 36.3 times
-the bias diode (nfet 20/0.5 µm in ``dco_bias``). The tail gate is driven by ``nbias`` directly, and a small clamp in the core pulls
-it to ground when en is low. ``dco_bias`` also drives ``vcm``, about 0.95 V near the tank's common
+The nfet and pfet pairs share the tank nodes, and an nfet tail mirrors ``nbias`` at 40 times the
+bias diode (nfet 36.3/2 µm in ``dco_bias``). The tail is 1452 µm by 2 µm over 44 Ω of
+res_high_po, and the diode is degenerated in the same ratio, because the tail's own flicker set
+the DCO's phase noise (``doc/failures/dco_tail_flicker.md``). The pair's nfets sit in a p-well
+of their own in deep n-well with the bulk on the tail, which keeps their gate to bulk under
+1.95 V where the tank peaks above vdd (``doc/failures/dco_pair_voltage_ff_cold.md``). The tail
+gate is driven by ``nbias`` directly, and a small clamp in the core pulls it to ground when en is
+low. ``dco_bias`` also drives ``vcm``, about 0.95 V near the tank's common
 mode, which biases every node behind a tank plate: the coarse switch nodes and the fine bank's
 gate nodes. The kit documents its 1.8 V transistors to 1.95 V across any two terminals, and with
 those nodes at vdd the tank's swing on top of the bias took them past 2.4 V
@@ -58,9 +63,11 @@ nfet switch joins the two plates of a bit. Its drain and source are biased throu
 resistors from a local inverter of the bit whose pfet source is on ``vcm`` (its n-well on vdd), so
 an off switch sits with both nodes at vcm and its gate at ground (junctions reverse-biased) and
 an on switch with both nodes at ground. Two
-anti-parallel 5.5 µm plates across the tank (about 125 fF differential) set the top band. They
-were 7.6 µm (240 fF) until the core was drawn, and the extraction's own wiring took the
-difference (``doc/failures/dco_core_extracted_range.md``).
+anti-parallel 3.0 µm plates across the tank set the top band. They were 7.6 µm (240 fF) until the
+core was drawn, and the extraction's own wiring took part of the difference
+(``doc/failures/dco_core_extracted_range.md``). They went from 5.5 µm to 3.0 µm with the longer,
+degenerated tail, whose larger current in oscillation and drain capacitance took 35 to 120 MHz
+off the top band on the schematic.
 
 Each integral bit is 2^k inversion-mode nfet_01v8 varactors per side, each 0.42 µm by 0.15 µm
 (one instance with ``m`` and the kit's ``mult`` at 2^k), with their gates on a common node behind
@@ -104,15 +111,18 @@ Devices
    * - pair pfet (xmp1, xmp2)
      - W 545, L 0.15 (``wp``)
      - map point 1.5 nH, pfet gm/ID 10.91 S/A, tt
-   * - tail (xmtail)
-     - W 726, L 0.5 (``wtail``)
-     - 4.37 mA at the map point, 36.3 times the bias diode; 4.65 mA in oscillation at tt (``dco`` bench, commit 6314e45)
+   * - tail (xmtaila, xmtailb)
+     - W 726 each, L 2 (``wtail``, ``ltail``)
+     - 40 times the bias diode, long for its flicker; 4.74 mA at tt with the drain at 0.44 V (``benches/dco_bias_tb.sp``)
+   * - tail degeneration (xrdeg0 to xrdeg7)
+     - res_high_po 5.73 x 5.1, eight in parallel, 44 Ω
+     - 1 + gm·Rs divides the tail's own noise, 0.2 V of headroom
    * - bias diode
-     - W 20, L 0.5, in ``dco_bias``
-     - fed by a 12x copy of the reference current (``doc/blocks/dco_bias.rst``)
+     - W 36.3, L 2, over five of the same resistor units in series, in ``dco_bias``
+     - fed by an 11x copy of the reference current (``doc/blocks/dco_bias.rst``)
    * - fixed MIM (xcfixa, xcfixb)
-     - 5.5 x 5.5, across the tank (``wfix``)
-     - keeps code 0 above 3.28 GHz with the extracted wiring (7.6 x 7.6 on the schematic alone)
+     - 3.0 x 3.0, across the tank (``wfix``)
+     - keeps code 0 above 3.28 GHz with the extracted wiring and the degenerated tail
    * - coarse plates, bit 0 to 5
      - 3.41, 4.85, 6.91, 9.77, 13.76, 19.42 square (3.41, 4.89, 6.98, 9.93, 14.11, 20.01 on the
        schematic alone)

@@ -208,10 +208,82 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/pll.toml dco --corner CORNER`` at commit
-1ddc6ac, with ``dco_core`` extracted from its drawing (``make layout`` at that commit), the fine
-bank's gates on vcm and the threshold-referenced ``dco_bias``. The ss_hot column comes from
-commit dd95da3, whose netlists differ from 1ddc6ac only in a comment. The runs shared the
-machine with other work.
+230554b, three corners run side by side, with ``dco_core`` extracted from its drawing (the
+degenerated 1452/2 µm tail, the pair's nfets on the tail in an isolated p-well, fixed plates of
+3 µm), the fine bank's gates on vcm and the threshold-referenced ``dco_bias``.
+
+.. list-table:: dco bench, core extracted, commit 230554b
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``fmin_ghz``
+     - 2.8962
+     - 2.8496
+     - 2.9149
+   * - ``fmax_ghz``
+     - 3.4567
+     - 3.4759
+     - 3.3868
+   * - ``band_overlap_pct``
+     - 46.55
+     - 47.22
+     - 54.02
+   * - ``fine_step_khz``
+     - 109.0 (band 0, at code 2)
+     - 114.3
+     - 106.0
+   * - ``fine_min_step_khz``
+     - 42.76
+     - 50.55
+     - 36.25
+   * - ``band_step_mhz``
+     - 8.618
+     - 9.626
+     - 7.219
+   * - ``fine_lsb_khz``
+     - 70.82
+     - 74.49
+     - 63.51
+   * - ``prop_unit_khz``
+     - 9.417
+     - 8.633
+     - 10.17
+   * - ``window_agreement_khz``
+     - 3.78
+     - 6.35
+     - 8.40
+   * - ``max_device_v``
+     - 1.841 (gate to source of bit 0's switch, coarse 63)
+     - 1.751 (the same)
+     - 1.929 (gate to bulk of bit 5's switch, coarse 63)
+   * - worst in ``dco_fine_bank``, in ``dco_bias``
+     - 1.823, 1.800
+     - 1.724, 1.710
+     - 1.915, 1.890
+   * - largest forward junction bias (V)
+     - +0.065 (drain of a pair pfet above vdd)
+     - +0.049 (the same)
+     - +0.080 (the same)
+   * - ``tail_ma_m40``, ``tail_ma_27``, ``tail_ma_125``
+     - 4.565, 4.713, 4.803
+     - 3.955, 4.104, 4.195
+     - 5.301, 5.483, 5.628
+   * - ``f_ghz_m40``, ``f_ghz_27``, ``f_ghz_125``
+     - 3.1705, 3.1397, 3.1026
+     - 3.1842, 3.1560, 3.1196
+     - 3.1232, 3.1001, 3.0726
+   * - ngspice CPU (s)
+     - 1132
+     - 1074
+     - 1085
+
+With the pair's nfets on the tail, the largest voltage in the core is a coarse switch's gate on
+its code line at vdd, with a few tens of mV of the tank's swing coupled onto the line. The
+figures of the earlier core (commit 1ddc6ac, ss_hot from dd95da3, whose netlists differ only in
+a comment, with the undegenerated tail and the pair's bulk on vss) follow.
 
 .. list-table:: dco bench, core extracted, commits 1ddc6ac and dd95da3
    :header-rows: 1
