@@ -11,11 +11,13 @@ This IP makes the sampling clock of the ADC on a mixed-signal die. A 100 MHz ref
                                                                           dco_bias        └─ p[7:0]      ► dco_fine_bank
 ```
 
-The oscillator is a complementary cross-coupled pair on a pi-model coil, with a 6-bit binary coarse bank of MIM plates and nfet switches, an 8-bit binary fine bank of inversion-mode varactors built from unit devices and eight proportional units of about an eighth of a fine step. Every node behind a tank plate (an off coarse switch's nodes, the varactor gates) is biased at `vcm`, about 0.95 V near the tank's common mode, so that no 1.8 V device sees more than the kit's 1.95 V. `dco_bias` holds a threshold voltage across a kit resistor, so the tail current follows neither the supply nor, to within a few percent, the temperature, and it drives the tail gate through an RC filter with a self-timed fast-charge switch and `vcm` from a source follower. `clk_buf` slices the tank into the ADC's 200 fF with a duty-correction loop, and holds its output low while `en` is low or the tank is still. Its pair is sized by the gm/ID method (`model/gmid.py`): `.dc` sweeps of single kit devices give tables of ID/W, gm/ID, gds/ID and capacitance per width, and the oscillation-condition, amplitude and phase-noise equations turn them into maps of current and 1 MHz phase noise against coil value and gm/ID, from which the design is picked.
+The oscillator is a complementary cross-coupled pair on a pi-model coil, with a 6-bit binary coarse bank of MIM plates and nfet switches, an 8-bit binary fine bank of inversion-mode varactors built from unit devices and eight proportional units of about an eighth of a fine step. Every node behind a tank plate (an off coarse switch's nodes, the varactor gates) is biased at `vcm`, about 0.95 V near the tank's common mode, so that no 1.8 V device sees more than the kit's 1.95 V, and the pair's nfets sit in an isolated p-well with their bulk on the tail for the same reason. The tail is 1452 µm by 2 µm over 44 Ω of degeneration, because its own flicker otherwise set the phase noise. `dco_bias` holds a threshold voltage across a kit resistor, so the tail current follows neither the supply nor, to within a few percent, the temperature, and it drives the tail gate from a diode degenerated in the tail's ratio through an RC filter with a self-timed fast-charge switch and `vcm` from a source follower. `clk_buf` slices the tank into the ADC's 200 fF with a duty-correction loop, and holds its output low while `en` is low or the tank is still. Its pair is sized by the gm/ID method (`model/gmid.py`): `.dc` sweeps of single kit devices give tables of ID/W, gm/ID, gds/ID and capacitance per width, and the oscillation-condition, amplitude and phase-noise equations turn them into maps of current and 1 MHz phase noise against coil value and gm/ID, from which the design is picked.
 
 The detector is a StrongARM sense amplifier with an SR latch, read by a kit falling-edge flip-flop, so the logic sees each decision exactly one reference cycle before the code register beside the banks takes the new codes. The divider by 32 has a reset that the logic releases on the reference edge at which acquisition starts, which sets the loop's start error. The logic holds the start-up sequencer (bias, then DCO, 2 µs), the coarse-band search (six binary steps counting the divide-by-8 tap over 5.12 µs windows in its own clock domain, and a seventh count that keeps the nearer band), a proportional-integral filter with a stepped acquisition gear on the fine bank (beta quartered and alpha raised by two at each passed lock window) and a tracking gear on the proportional bank centred on the integral's fraction, band moves on the integral's clamp with calibration failure, lock detection with a divided-clock count, a tracking-gear loss-of-lock test with relock and a new search on a second loss within 1 ms, a warm start from the MANUAL register and the register block. A sampled loop model (`model/`) carries the bit-true logic, the plant, the DCO phase noise from the impulse sensitivity function, the detector and path noise, the code-update kicks and a 64-point phase grid inside each reference cycle, and takes its parameters from the `blocks` bench at the same corner.
 
 ## Results
+
+The table below is from the design before the tail was degenerated and the core redrawn. The figures of the present design (commit 230554b, `signoff sim` at every corner, core extracted) are in `doc/blocks/dco_bench.rst`, `doc/blocks/blocks.rst`, `doc/blocks/dco_core_layout.rst` and `doc/failures/dco_tail_flicker.md`: every `dco` row met with `device_voltage` at 1.841, 1.752 and 1.929 V, `jitter` 0.299 and 0.421 ps at tt and ss_hot (estimates), the `blocks` bench stopped at ff_cold by the tracking gear, and the `loop` bench locked at tt only, so `lock` is missed at ss_hot and ff_cold.
 
 The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each other figure below is one of three things: a simulation of those netlists, the loop model run on parameters that such a bench measured at the same corner, or the logic in Icarus. All come from the clean-clone CI run of `signoff run` on each configuration at commit 4172361, unless the row names another run. The `dco` rows come from the `dco` bench. The `core_*` rows come from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`). The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The model rows come from the `blocks` bench, which measures the blocks at its corner and runs the loop model on them (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`). The logic rows come from the `logic` bench, the RTL in Icarus against the plant model (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
@@ -51,7 +53,7 @@ The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that hold
 
 The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The tracking bandwidth with the noisiest accepted reference lies only 2 % above the specification's 2 MHz at tt (2.04 MHz); it was 2.23 MHz before the core was drawn, and the drawn core's lighter tank moved it. Drawing the core moved three things, each with a note in `doc/failures/`: the top of the range (the fixed MIM went from 7.6 to 5.5 µm plates), the coarse weights (plates of bits 1 to 5 trimmed 1.5 to 6.2 %), and the simulation time (the extraction's parallel fingers are merged for the benches). The plots of the lock transient and the phase noise were made before the core was drawn, on the schematic core. In this run the `loop` bench at ff_cold printed `locked = 0`. Its settling run locked and its check run passed, but its cross-check of the proportional unit read 12.2 kHz against 8.4 kHz, and the cause was the tank's wander under the forced time steps (`doc/failures/loop_unit_wander_ff_cold.md`). In an earlier run at ss_hot, a divided edge in the record's last tank cycle had stopped the check run's analysis; that mend is in 4172361. The unit's mend came after this run, and the ff_cold verdict with it is in the CI run of commit 50928ca. Every row that is not met or not built stands in `signoff/pending` with its reason.
 
-![The drawn core and coarse bank, 47.8 x 146.6 µm, as layout/dco_core.py draws it](doc/img/dco_core_layout.png)
+![The drawn core and coarse bank, 47.8 x 252.2 µm, as layout/dco_core.py draws it](doc/img/dco_core_layout.png)
 
 ![Lock transient of the whole transistor loop at tt, schematic core, commit 28db786](doc/img/lock_transient.png)
 
