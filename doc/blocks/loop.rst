@@ -259,6 +259,16 @@ of 13bbdc3 at tt and one window earlier at ss_hot.
      - 329, 599, 387
      - 403, 439, 440
 
+With the degenerated tail and the transistor decks at reltol 1e-5 (``signoff sim signoff/pll.toml
+loop`` on commit 230554b with the deck change of 0121ef6, core extracted), the bench locked at tt
+(``settle_error_pct`` 1.27, ``check_offset_khz`` -73.5, 0 size errors) and missed ``lock`` at
+ss_hot (3 count errors in the check run) and at ff_cold (start codes 2.5 MHz off, settling run
+not locked). It took 2211, 259 and 1275 s of CPU at tt for the tank runs, settling and check,
+1791, 498 and 997 s at ss_hot, and 2734, 955 and 1497 s at ff_cold, against the 100 minutes the
+bench is allowed. The tail gate's start kick and numerical creep behind its filter are the
+cause (``doc/failures/dco_tail_flicker.md``). At the default tolerance the same decks missed at
+every corner.
+
 The whole transistor loop at tt, ``make loop-tt`` (schematic, record in
 ``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``), run on the code of
 commit 28db786 with the present logic: ``locked = 1``, start error 177.8 ps against a balance

@@ -17,7 +17,7 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-The table below is from the design before the tail was degenerated and the core redrawn. The figures of the present design (commit 230554b, `signoff sim` at every corner, core extracted) are in `doc/blocks/dco_bench.rst`, `doc/blocks/blocks.rst`, `doc/blocks/dco_core_layout.rst` and `doc/failures/dco_tail_flicker.md`: every `dco` row met with `device_voltage` at 1.841, 1.752 and 1.929 V, `jitter` 0.299 and 0.421 ps at tt and ss_hot (estimates), the `blocks` bench stopped at ff_cold by the tracking gear, and the `loop` bench locked at tt only, so `lock` is missed at ss_hot and ff_cold.
+The table below is from the design before the tail was degenerated and the core redrawn. The figures of the present design (commit 230554b, `signoff sim` at every corner, core extracted) are in `doc/blocks/dco_bench.rst`, `doc/blocks/blocks.rst`, `doc/blocks/dco_core_layout.rst` and `doc/failures/dco_tail_flicker.md`: every `dco` row met with `device_voltage` at 1.841, 1.752 and 1.929 V, `jitter` 0.299 and 0.421 ps at tt and ss_hot (estimates), the `blocks` bench stopped at ff_cold by the tracking gear, and the `loop` bench (its transistor decks at reltol 1e-5, commit 0121ef6's deck) locked at tt only, so `lock` is missed at ss_hot and ff_cold. No `.ci/run` has passed on this design; the last clean-clone CI run (217956f, the earlier tail) also read `locked = 0` at ss_hot.
 
 The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each other figure below is one of three things: a simulation of those netlists, the loop model run on parameters that such a bench measured at the same corner, or the logic in Icarus. All come from the clean-clone CI run of `signoff run` on each configuration at commit 4172361, unless the row names another run. The `dco` rows come from the `dco` bench. The `core_*` rows come from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`). The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The model rows come from the `blocks` bench, which measures the blocks at its corner and runs the loop model on them (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`). The logic rows come from the `logic` bench, the RTL in Icarus against the plant model (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
