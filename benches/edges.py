@@ -169,15 +169,31 @@ def nearest(reference_edges, divided_edges, period=None):
 
 
 def cycle_counts(divided_edges, oscillator_edges):
-    """Oscillator edges inside each divided period [d_k, d_k+1)."""
+    """Oscillator edges inside each divided period.
+
+    The divider's delay puts each divided edge at a fixed lag after an oscillator edge, and a lag
+    near zero or near a whole period would make a count of [d_k, d_k+1) turn on a picosecond: at
+    ss_hot the loop deck's divided edges fell within 0.3 ps of a tank edge and one period read 33
+    (commit 0121ef6's deck). So each period is counted between boundaries half an oscillator
+    period from the divided edges' mean lag, where no edge lies. A divider that drops or adds a
+    cycle still moves its edge by a whole period and shows as 31 or 33."""
     divided_edges = np.asarray(divided_edges, dtype=float)
     oscillator_edges = np.asarray(oscillator_edges, dtype=float)
     if divided_edges.size < 2:
         raise MeasurementError("a count needs two or more divided edges")
-    if oscillator_edges.size == 0 or oscillator_edges[0] > divided_edges[0] \
+    if oscillator_edges.size < 2 or oscillator_edges[0] > divided_edges[0] \
             or oscillator_edges[-1] < divided_edges[-1]:
         raise MeasurementError("the oscillator record does not span the divided edges")
-    position = np.searchsorted(oscillator_edges, divided_edges)
+    period = float(np.median(np.diff(oscillator_edges)))
+    before = oscillator_edges[np.maximum(np.searchsorted(oscillator_edges, divided_edges) - 1, 0)]
+    angle = 2 * np.pi * (divided_edges - before) / period
+    lag = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * period / (2 * np.pi)
+    boundaries = divided_edges - lag + period / 2
+    # the mean lag may sit on the other side of an edge from a single divided edge; the
+    # boundary moves by less than a period either way
+    if oscillator_edges[-1] < boundaries[-1] - period:
+        raise MeasurementError("the oscillator record does not span the divided edges")
+    position = np.searchsorted(oscillator_edges, boundaries)
     return np.diff(position)
 
 

@@ -43,7 +43,13 @@ START_UNITS = 1
 TANK_PRESET = 0.04
 HOLD = 5
 UNITS_SPAN = 60e-9
-UNITS_TIMES = 4
+UNITS_TIMES = 2
+# The first acquisition stage swings the fine code by about 17 codes either way of its start. At
+# ff_cold a swing from 191 to 224 across bit 6's carry kicked vcm, and the tank took about 10 ns to
+# follow: that cycle's correction read 0.66 of its fitted size (doc/failures/loop_fine_carry_kick.md).
+CARRY_SWING = 18
+RELTOL = 1e-4
+UNIT_RELTOL = 3e-5
 UNITS_WAIT = 50e-9
 CHECK_CYCLES = 10
 CHECK_OFFSET = 3e-12
@@ -119,10 +125,13 @@ FULL_DECK = """{title}
 {register}
 .include cells/pll_analog.spice
 
-* xtrtol keeps the truncation tolerance that d_cosim would otherwise cut to 1. The tight reltol
-* keeps the filtered tail gate from creeping: the Newton tolerance on its large displacement
-* current is a DC error into a node whose only DC path is 2.3 Mohm (doc/blocks/dco_bias.rst)
-.options method=trap klu xtrtol=7 reltol=1e-5
+* xtrtol keeps the truncation tolerance that d_cosim would otherwise cut to 1. The tight vntol
+* keeps the filtered tail gate from creeping, a Newton error into a node whose only DC path is
+* 2.3 Mohm: on the DCO alone at ff_cold it crept 27 mV/us at reltol 1e-4, 1.6 at 1e-5 and 0.5 at
+* 1e-4 with vntol 1e-11, the last in a quarter of 1e-5's CPU (doc/blocks/dco_bias.rst). The unit's
+* tank run takes reltol 3e-5, because at 1e-4 the tank's frequency read over 10 ns wandered by
+* 44 kHz rms at ff_cold and the unit read 23 % high; at 3e-5 it follows a smooth settling.
+.options method=trap klu xtrtol=7 reltol={reltol:g} vntol=1e-11
 
 * supplies, one ammeter a domain
 vsupply vsupply 0 {{vdd}}
@@ -144,11 +153,12 @@ xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 {control}
 
-* the divider's reset is held through the operating point, which it would otherwise stall. The tail
-* starts at its mean in oscillation, because from the triode point of a still tank its gate charge
-* kicks the filtered nbias up by about 90 mV as the tank grows, which the bias's fast-charge pulse
-* absorbs only in a start from en.
-.ic v(xpll.outp)={{vdd/2+{preset}}} v(xpll.outn)={{vdd/2-{preset}}} v(xpll.div_rst_n)=0 v(xpll.xdco.xcore.tail)={tail}
+* the divider's reset is held through the operating point, which it would otherwise stall. The
+* tank's common mode and the tail start at their means in oscillation at these codes, as the dco
+* deck read them, because the tail's gate charge moves with them onto the filtered nbias, which the
+* bias's fast-charge pulse absorbs only in a start from en: from vdd/2 and 0.45 V the tank at
+* ss_hot fell 2 MHz over 150 ns and nbias kept 8 mV, from its means it settled within 10 ns with 2 mV.
+.ic v(xpll.outp)={common_plus:.6g} v(xpll.outn)={common_minus:.6g} v(xpll.div_rst_n)=0 v(xpll.xdco.xcore.tail)={tail:.6g}
 {analysis}
 .end
 """
@@ -186,10 +196,10 @@ def full_deck(start, gears, hold, reference, stop):
     """The whole transistor loop with the logic in d_cosim."""
     control = LOGIC.format(plusargs=plusargs(start, gears, hold), ports=DATA_PORTS)
     return _deck("pll closed loop on transistors", ".include cells/code_reg.spice", control,
-                 reference_line(reference), transient(stop, FULL_SAVES))
+                 reference_line(reference), transient(stop, FULL_SAVES), start)
 
 
-def tank_deck(start, reference, stop, units_on=None):
+def tank_deck(start, reference, stop, units_on=None, reltol=RELTOL):
     """The same deck at fixed codes with the divider released on edge RELEASE_EDGE, and no logic.
     Every proportional unit is on inside each (on, off) interval of units_on."""
     codes = {f"c{k}": (start[0] >> k) & 1 for k in range(6)}
@@ -214,7 +224,7 @@ def tank_deck(start, reference, stop, units_on=None):
     control += (f"\nvrelease rd_source 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"
                 "\nrrelease rd_source rd 1k\nrearly early 0 100k")
     return _deck("pll held at fixed codes on transistors", register, control,
-                 reference_line(reference), transient(stop, TANK_SAVES))
+                 reference_line(reference), transient(stop, TANK_SAVES), start, reltol)
 
 
 CHECK_REFERENCE = """* The reference's phase moves by v(shift), which the control block sets during the hold, so
@@ -260,7 +270,7 @@ def check_deck(fit, gears, target, supply, edge=100e-12):
         first=source[first - 3] - 3e-9, second=source[first - 2] - 3e-9,
         reference=source[first - 2] - 1e-9, period=REFERENCE, target=target)
     return _deck("pll check run on transistors", ".include cells/code_reg.spice", control,
-                 reference, analysis)
+                 reference, analysis, (fit.coarse, fit.fine))
 
 
 def reference_line(reference):
@@ -271,13 +281,28 @@ def transient(stop, saves):
     return f".save {' '.join(saves)}\n.tran {STEP:.6g} {stop:.6e} 0 {STEP:.6g}"
 
 
-def _deck(title, register, control, reference, analysis):
+def tank_presets(code):
+    """Tank common mode and tail in oscillation that the dco deck left at the band of code,
+    from its run nearest in fine code."""
+    band, fine = code
+    found = [(abs(other.fine - fine), other.fine, values) for other, values in dco.PRESETS.items()
+             if other.coarse == band]
+    if not found:
+        raise edges.MeasurementError(f"the dco deck left no common mode or tail for band {band}")
+    common, tail, _ = min(found, key=lambda item: item[:2])[2]
+    return common, tail
+
+
+def _deck(title, register, control, reference, analysis, start, reltol=RELTOL):
+    common, tail = tank_presets(start)
     ammeters = "\n".join(f"vi_{name} vsupply vdd_{name} 0" for name in SUPPLIES)
     return FULL_DECK.format(title=title, register=register, control=control,
                             ammeters=ammeters, reference=reference,
                             reset=FIRST_EDGE + RESET_RELEASE * REFERENCE,
                             reset_end=FIRST_EDGE + RESET_RELEASE * REFERENCE + 100e-12,
-                            ports=DATA_PORTS, preset=TANK_PRESET, tail=dco.FIRST_TAIL, analysis=analysis)
+                            ports=DATA_PORTS, common_plus=common + TANK_PRESET,
+                            common_minus=common - TANK_PRESET, tail=tail, analysis=analysis,
+                            reltol=reltol)
 
 
 def run_streamed(folder, name, text, enough=None, names=None):
@@ -371,7 +396,8 @@ def held_run(folder, name, start, units=True):
     stop = begins[-1] + UNITS_SPAN if units else reference_edges(first + 2)[first + 1] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
     path = run_streamed(folder, name, tank_deck(start, reference, stop,
-                                                units_on=intervals if units else None))
+                                                units_on=intervals if units else None,
+                                                reltol=UNIT_RELTOL if units else RELTOL))
     waves = read_waves(path, TANK_SAVES)
     supply = vdd()
     measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
@@ -717,6 +743,37 @@ def choose_code(table, fine_step, target):
     return band, start_fine(table[band], fine_step, 128, target)
 
 
+def next_code(table, fine_step, code, frequency, offset, target):
+    """Codes for the target after a held run at code read frequency: the fine code in the same
+    band where it reaches the target, since the held run measured that band on the whole deck;
+    else the band table moved by the deck's offset. The first band of a table's pass starts
+    without a neighbour's presets and read 2.2 MHz low at ff_cold, so an offset measured on one
+    band and applied to its neighbour put the start 2.47 MHz off (commit 0121ef6's deck)."""
+    try:
+        return code[0], start_fine(frequency, fine_step, code[1], target)
+    except edges.MeasurementError:
+        return choose_code(table, fine_step, target - offset)
+
+
+def clear_of_carries(fine, swing=CARRY_SWING):
+    """Whether the first acquisition stage's swing about fine stays inside one block of 64 codes,
+    away from the carries of bits 6 and 7."""
+    return swing <= fine % 64 <= 64 - swing
+
+
+def clear_band_code(table, fine_step, code, offset, target, margin=24):
+    """A neighbouring band whose fine code for the target, from the band table moved by the
+    deck's offset, is clear of the carries of bits 6 and 7, or None."""
+    band = code[0]
+    for other in sorted(table, key=lambda neighbour: (abs(neighbour - band), neighbour)):
+        if other == band or abs(other - band) > 1:
+            continue
+        fine = int(round(128 + (table[other] - (target - offset)) / fine_step))
+        if margin <= fine <= 255 - margin and clear_of_carries(fine):
+            return other, fine
+    return None
+
+
 def nearest_band(frequencies, target):
     """Band whose frequency lies nearest the target."""
     if not frequencies:
@@ -791,7 +848,19 @@ def main():
     first = held_run(folder, "held", (band, fine), units=False)
     offset = first.frequency - (table[band] - fine_step * (fine - 128))
     print(f"deck_offset_mhz = {offset / 1e6:.3f}")
-    moved = choose_code(table, fine_step, TARGET_HZ - offset)
+    moved = next_code(table, fine_step, (band, fine), first.frequency, offset, TARGET_HZ)
+    other = None if clear_of_carries(moved[1]) else clear_band_code(table, fine_step, moved, offset,
+                                                                     TARGET_HZ)
+    print(f"start_band_moved_for_carry = {int(other is not None)}")
+    if other is not None:
+        # the band table is known to err by some MHz at the first band of its pass, so the other
+        # band is measured on the whole deck too and its fine code set from that run
+        other_step, _ = steps_at(folder, "fit_other", *other)
+        there = held_run(folder, "held_other", other, units=False)
+        moved = next_code(table, other_step, other, there.frequency, offset, TARGET_HZ)
+        if not clear_of_carries(moved[1]):
+            print(f"# start fine code {moved[1]} in band {moved[0]} lies within {CARRY_SWING} codes "
+                  "of a carry of bit 6 or 7")
     fine_step, unit_step = steps_at(folder, "fit_start", *moved)
     fit = Fit(moved[0], moved[1], table[moved[0]], fine_step, unit_step)
     held = held_run(folder, "held_start", moved)

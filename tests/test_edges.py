@@ -163,6 +163,25 @@ def test_cycle_counts_find_a_missing_oscillator_edge():
         edges.cycle_counts(divided, oscillator[:100])
 
 
+def test_cycle_counts_hold_with_divided_edges_on_the_oscillator_edges():
+    # divided edges 0.3 ps before and after an oscillator edge by turns: [d_k, d_k+1) would read
+    # 31 and 33 by turns, and every period holds 32
+    oscillator = 312.5e-12 * np.arange(32 * 7 + 2) + 1e-9
+    divided = oscillator[::32][:7] + np.array([0.3, -0.3, 0.3, -0.3, 0.3, -0.3, 0.3]) * 1e-12
+    assert list(edges.cycle_counts(divided, oscillator)) == [32] * 6
+    for lag in (1e-12, 156e-12, 311e-12):
+        assert list(edges.cycle_counts(oscillator[::32][:7] + lag, oscillator)) == [32] * 6
+
+
+def test_cycle_counts_find_a_divider_that_adds_or_drops_a_cycle():
+    oscillator = 312.5e-12 * np.arange(32 * 7 + 2) + 1e-9
+    picks = np.array([1, 33, 66, 98, 130, 161, 193])
+    assert list(edges.cycle_counts(oscillator[picks] + 0.2e-12, oscillator)) == [32, 33, 32, 32,
+                                                                                31, 32]
+    assert list(edges.cycle_counts(oscillator[picks] - 0.2e-12, oscillator)) == [32, 33, 32, 32,
+                                                                                31, 32]
+
+
 def test_levels_read_a_known_wave_and_refuse_outside_instants():
     time, value = square(10e-9, 2e-9, duty=0.3)
     assert list(edges.levels(time, value, [3e-9, 6e-9, 13e-9], 0.9)) == [1, 0, 1]

@@ -247,3 +247,54 @@ def test_unit_spans_alternate_from_one_span_before_the_switch():
     levels = [7 if any(on < b + loop.UNITS_SPAN / 2 < off for on, off in intervals) else 0
               for b in begins]
     assert loop.unit_step_of([3.2e9 - 8e3 * level for level in levels]) == pytest.approx(8e3)
+
+
+def test_next_code_stays_in_the_measured_band():
+    table = {26: 3.209e9, 27: 3.2015e9, 28: 3.194e9}
+    # the held run read band 27 at fine 100 3 MHz high: 50 codes of 60 kHz up, in band 27
+    assert loop.next_code(table, 60e3, (27, 100), 3.203e9, 3.2e6, 3.2e9) == (27, 150)
+    # 3 MHz low: 50 codes down
+    assert loop.next_code(table, 60e3, (27, 100), 3.197e9, -3.2e6, 3.2e9) == (27, 50)
+
+
+def test_next_code_moves_band_when_the_fine_reach_ends():
+    table = {26: 3.209e9, 27: 3.2015e9, 28: 3.194e9}
+    # 6 MHz high at fine 200 needs code 300 in band 27: the table moved by the offset decides
+    assert loop.next_code(table, 60e3, (27, 200), 3.206e9, 0.0, 3.2e9) == loop.choose_code(
+        table, 60e3, 3.2e9)
+    with pytest.raises(edges.MeasurementError):
+        loop.next_code(table, -60e3, (27, 100), 3.203e9, 0.0, 3.2e9)
+
+
+def test_tank_presets_take_the_nearest_fine_code_of_the_band(monkeypatch):
+    presets = {loop.dco.Code(24, 112, 1): (1.05, 0.47, 0.05),
+               loop.dco.Code(24, 160, 8): (1.07, 0.49, 0.05),
+               loop.dco.Code(25, 120, 1): (1.20, 0.60, 0.05)}
+    monkeypatch.setattr(loop.dco, "PRESETS", presets)
+    assert loop.tank_presets((24, 120)) == (1.05, 0.47)
+    assert loop.tank_presets((24, 150)) == (1.07, 0.49)
+    monkeypatch.setattr(loop.dco, "PRESETS", dict(reversed(list(presets.items()))))
+    assert loop.tank_presets((24, 120)) == (1.05, 0.47)
+    with pytest.raises(edges.MeasurementError):
+        loop.tank_presets((30, 128))
+
+
+def test_clear_of_carries_on_both_sides_of_a_block():
+    assert loop.clear_of_carries(96)
+    assert loop.clear_of_carries(64 + loop.CARRY_SWING)
+    assert loop.clear_of_carries(128 - loop.CARRY_SWING)
+    assert not loop.clear_of_carries(64 + loop.CARRY_SWING - 1)
+    assert not loop.clear_of_carries(128 - loop.CARRY_SWING + 1)
+    assert not loop.clear_of_carries(209)
+
+
+def test_clear_band_code_picks_a_neighbour_clear_of_carries():
+    # band step 7.3 MHz, fine step 65 kHz: 112 codes a band
+    table = {20: 3.2073e9, 21: 3.2000e9, 22: 3.1927e9, 24: 3.1781e9}
+    # band 21 needs code 209 for a target 5.265 MHz above its code 128 (after the offset)
+    code = loop.clear_band_code(table, 65e3, (21, 209), 0.0, 3.2e9 - 5.265e6)
+    assert code == (22, 97)
+    # a band two away is never taken, and none clear gives None
+    assert loop.clear_band_code({21: 3.2e9, 23: 3.1854e9}, 65e3, (21, 209), 0.0, 3.2e9 - 5.265e6) is None
+    # the offset moves the table the same way as the target
+    assert loop.clear_band_code(table, 65e3, (21, 209), 1e6, 3.2e9 - 4.265e6) == (22, 97)

@@ -27,9 +27,13 @@ drives it as follows.
   D pins. The wrapper ``benches/loop_ctrl.sv`` writes MANUAL, GEAR_ACQ, GEAR_TRK, LOCK_CFG and
   then CTRL (enable, automatic, warm start) one register an edge after the reset, so the warm
   start comes on reference edge 8 and the register releases the divider on edge 9.
-* The tank is preset at ±40 mV about vdd/2 and the divider's reset line is held low through the
-  operating point, which ``div32`` would otherwise stall.
-* trap, KLU and a maximum step of 6.195 ps. ``bypass`` is left out. A step of exactly 6.25 ps, a
+* The tank is preset at ±40 mV about its common mode in oscillation, with the tail at its mean,
+  both as the dco deck read them at the same band and the nearest fine code, and the divider's
+  reset line is held low through the operating point, which ``div32`` would otherwise stall.
+  From vdd/2 the tank fell 2 MHz over its first 150 ns at ss_hot
+  (``doc/failures/loop_start_common_mode.md``).
+* trap, KLU, reltol 1e-4 with vntol 1e-11, which keeps the filtered tail gate from creeping
+  (``doc/blocks/dco_bias.rst``), and a maximum step of 6.195 ps. ``bypass`` is left out. A step of exactly 6.25 ps, a
   fiftieth of the 3.2 GHz period, pulls the simulated tank toward the time grid by tens of kHz,
   which is more than a proportional unit (``doc/failures/loop_bypass_plateau.md``).
 
@@ -46,8 +50,10 @@ The ``dco`` bench's deck (DCO alone with the next stages' input capacitance, at 
 unit there. The band nearest 3.2 GHz and a fine code are chosen from it. A tank run, the whole
 deck at those fixed codes with the 22 code flip-flops replaced by their line drivers on fixed
 data, measures the tank's frequency after the divider's release. The difference to the dco deck
-(0.65 MHz at tt) comes from the next stages' real loads and the step pattern, so the codes are
-chosen again with it. A second tank run at the new codes gives the frequency, the first divided
+comes from the next stages' real loads and the step pattern, so the codes are chosen again: in the
+same band, by the measured frequency and the fitted fine step, unless the target lies beyond that
+band's fine reach, when the band table moved by the difference decides
+(``doc/failures/loop_start_band_offset_ff_cold.md``). A second tank run at the new codes gives the frequency, the first divided
 edge after the release, the delay of ``div_out``, and the unit on transistors. For the unit,
 every proportional unit is switched on and off four times, in spans of 60 ns that start and end
 with one unit on. The mean of the one-unit spans less the mean of the eight-unit spans, over
