@@ -42,15 +42,20 @@ GEARS = {"alpha_acq": 1, "beta_acq": 16, "alpha_trk": 5, "beta_trk": 1, "window"
 START_UNITS = 1
 TANK_PRESET = 0.04
 HOLD = 5
-UNITS_SPAN = 60e-9
-UNITS_TIMES = 2
+# The unit is read from two tank runs at fixed codes, one with one unit on and one with all eight,
+# over the same span from UNIT_FROM to the end, UNIT_CYCLES reference cycles past the filter's
+# first decision. Switching the units inside one run read 0.80 to 1.23 of the fitted unit over the
+# corners (doc/failures/loop_unit_reading.md).
+UNIT_FROM = 30e-9
+UNIT_CYCLES = 10
+RELTOL = 1e-4
 # The first acquisition stage swings the fine code by about 17 codes either way of its start. At
 # ff_cold a swing from 191 to 224 across bit 6's carry kicked vcm, and the tank took about 10 ns to
 # follow: that cycle's correction read 0.66 of its fitted size (doc/failures/loop_fine_carry_kick.md).
-CARRY_SWING = 18
-RELTOL = 1e-4
-UNIT_RELTOL = 3e-5
-UNITS_WAIT = 50e-9
+CARRY_SWING = 20
+# A start within NUDGE codes of the target's code may take the nearest code clear of those carries:
+# six codes are about 0.4 MHz, inside the offsets that the settling runs have locked from.
+NUDGE = 6
 CHECK_CYCLES = 10
 CHECK_OFFSET = 3e-12
 CHECK_TOLERANCE = 0.2
@@ -128,9 +133,7 @@ FULL_DECK = """{title}
 * xtrtol keeps the truncation tolerance that d_cosim would otherwise cut to 1. The tight vntol
 * keeps the filtered tail gate from creeping, a Newton error into a node whose only DC path is
 * 2.3 Mohm: on the DCO alone at ff_cold it crept 27 mV/us at reltol 1e-4, 1.6 at 1e-5 and 0.5 at
-* 1e-4 with vntol 1e-11, the last in a quarter of 1e-5's CPU (doc/blocks/dco_bias.rst). The unit's
-* tank run takes reltol 3e-5, because at 1e-4 the tank's frequency read over 10 ns wandered by
-* 44 kHz rms at ff_cold and the unit read 23 % high; at 3e-5 it follows a smooth settling.
+* 1e-4 with vntol 1e-11, the last in a quarter of 1e-5's CPU (doc/blocks/dco_bias.rst)
 .options method=trap klu xtrtol=7 reltol={reltol:g} vntol=1e-11
 
 * supplies, one ammeter a domain
@@ -199,12 +202,12 @@ def full_deck(start, gears, hold, reference, stop):
                  reference_line(reference), transient(stop, FULL_SAVES), start)
 
 
-def tank_deck(start, reference, stop, units_on=None, reltol=RELTOL):
+def tank_deck(start, reference, stop, units_on=None, reltol=RELTOL, units=START_UNITS):
     """The same deck at fixed codes with the divider released on edge RELEASE_EDGE, and no logic.
     Every proportional unit is on inside each (on, off) interval of units_on."""
     codes = {f"c{k}": (start[0] >> k) & 1 for k in range(6)}
     codes.update({f"f{k}": (start[1] >> k) & 1 for k in range(8)})
-    codes.update({f"p{k}": int(k < START_UNITS) for k in range(8)})
+    codes.update({f"p{k}": int(k < units) for k in range(8)})
     drivers = "\n".join(f"xdrv_{line} {line[0]}d{line[1:]} vss vss vdd vdd {line} "
                         "sky130_fd_sc_hd__buf_2" for line in CODE_LINES)
     register = TANK_REGISTER.format(ports=DATA_PORTS, lines=" ".join(CODE_LINES), drivers=drivers)
@@ -365,39 +368,24 @@ def tank_frequency(oscillator_edges, start, stop):
     return whole, late - early
 
 
-def unit_spans(switch):
-    """Starts of the unit spans, from one span before the switch: one unit on, every unit on, and
-    so on, UNITS_TIMES times every unit, ending with one unit; and the intervals with every unit."""
-    begins = switch + UNITS_SPAN * np.arange(-1, 2 * UNITS_TIMES)
-    return begins, [(begin, begin + UNITS_SPAN) for begin in begins[1::2]]
-
-
-def unit_step_of(readings):
-    """One proportional unit (Hz) from tank frequencies read in spans that alternate one unit on
-    and every unit on, starting and ending with one unit on."""
-    readings = np.asarray(readings, dtype=float)
-    if readings.ndim != 1 or readings.size < 3 or readings.size % 2 == 0:
-        raise edges.MeasurementError(f"{readings.size} unit readings: an odd number from 3 is needed")
-    if not np.all(np.isfinite(readings)):
+def unit_step_of(one, every):
+    """One proportional unit (Hz) from the tank frequency with one unit on and with every unit on."""
+    if not (np.isfinite(one) and np.isfinite(every)):
         raise edges.MeasurementError("a unit reading is not a number")
-    return (readings[0::2].mean() - readings[1::2].mean()) / (8 - START_UNITS)
+    return (one - every) / (8 - START_UNITS)
 
 
 def held_run(folder, name, start, units=True):
-    """The deck at fixed codes until the filter's first decision in the check run: the tank's
+    """The deck at fixed codes past the filter's first decision in the check run: the tank's
     frequency after it has settled, the edge errors of the first divided edge and of the
-    reference edge whose decision the filter takes first, and then, with every proportional
-    unit switched on, the unit measured on transistors."""
+    reference edge whose decision the filter takes first, and with units, the unit measured on
+    transistors from a second run with every proportional unit on."""
     # The reference runs on to the end: the time steps that its edges force move the simulated
-    # tank by about 20 kHz, more than two units, so the step pattern must not change inside it.
+    # tank by about 20 kHz, more than two units, so both runs keep the same reference and stop.
     first = CTRL_EDGE + HOLD
-    switch = reference_edges(first + 2)[first + 1] + UNITS_WAIT
-    begins, intervals = unit_spans(switch)
-    stop = begins[-1] + UNITS_SPAN if units else reference_edges(first + 2)[first + 1] + 1e-9
+    stop = reference_edges(first + UNIT_CYCLES + 2)[first + (UNIT_CYCLES if units else 1)] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
-    path = run_streamed(folder, name, tank_deck(start, reference, stop,
-                                                units_on=intervals if units else None,
-                                                reltol=UNIT_RELTOL if units else RELTOL))
+    path = run_streamed(folder, name, tank_deck(start, reference, stop))
     waves = read_waves(path, TANK_SAVES)
     supply = vdd()
     measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
@@ -418,14 +406,17 @@ def held_run(folder, name, start, units=True):
     oscillator = dco_edges(waves)
     frequency, drift = tank_frequency(oscillator, measured[release + 1], measured[first])
 
-    # One unit on and every unit on by turns, the first and last span with one: the off and on
-    # spans share their mean time, which removes a linear drift of the tank (it still settles by
-    # some kHz at ss_hot), and the several spans average the tank's wander under the forced time
-    # steps (about 11 kHz rms over 30 ns on the drawn core at ff_cold).
+    # The unit from two static runs that share their codes but the units, their reference and
+    # their time steps' forcing, read over the same span: a run that switched the units inside it
+    # carried the kick of each switch and the tank's wander at the relative tolerance into the
+    # readings.
     unit_step = None
     if units:
-        unit_step = unit_step_of([tank_frequency(oscillator, begin + UNITS_SPAN / 3,
-                                                 begin + UNITS_SPAN)[0] for begin in begins])
+        every = run_streamed(folder, name + "_units", tank_deck(start, reference, stop, units=8))
+        every_oscillator = dco_edges(read_waves(every, TANK_SAVES))
+        end = min(oscillator[-1], every_oscillator[-1]) - 1e-12
+        unit_step = unit_step_of(tank_frequency(oscillator, UNIT_FROM, end)[0],
+                                 tank_frequency(every_oscillator, UNIT_FROM, end)[0])
     return Held(frequency, unit_step, drift, divided[pairs[0]],
                 divided[pairs[0]] - measured[release + 1],
                 divided[pairs[-1]] - measured[first], float(np.median(out_delay)))
@@ -761,6 +752,17 @@ def clear_of_carries(fine, swing=CARRY_SWING):
     return swing <= fine % 64 <= 64 - swing
 
 
+def nudged_code(code, nudge=NUDGE, margin=24):
+    """The code of the same band nearest code whose fine code is clear of the carries of bits 6
+    and 7, within nudge fine codes, or None; the lower of two equally near."""
+    band, fine = code
+    for step in range(nudge + 1):
+        for candidate in (fine - step, fine + step):
+            if margin <= candidate <= 255 - margin and clear_of_carries(candidate):
+                return band, candidate
+    return None
+
+
 def clear_band_code(table, fine_step, code, offset, target, margin=24):
     """A neighbouring band whose fine code for the target, from the band table moved by the
     deck's offset, is clear of the carries of bits 6 and 7, or None."""
@@ -849,6 +851,10 @@ def main():
     offset = first.frequency - (table[band] - fine_step * (fine - 128))
     print(f"deck_offset_mhz = {offset / 1e6:.3f}")
     moved = next_code(table, fine_step, (band, fine), first.frequency, offset, TARGET_HZ)
+    nudged = None if clear_of_carries(moved[1]) else nudged_code(moved)
+    if nudged is not None:
+        print(f"start_nudge_codes = {nudged[1] - moved[1]}")
+        moved = nudged
     other = None if clear_of_carries(moved[1]) else clear_band_code(table, fine_step, moved, offset,
                                                                      TARGET_HZ)
     print(f"start_band_moved_for_carry = {int(other is not None)}")

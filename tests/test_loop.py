@@ -222,31 +222,18 @@ def test_a_settling_run_may_stop_once_it_has_shown_lock():
     assert not loop.shown_lock(early, SUPPLY)
 
 
-def test_unit_step_of_alternating_spans_cancels_a_linear_drift():
-    unit, drift = 8.4e3, 2.0e3
-    levels = [0, 7, 0, 7, 0, 7, 0, 7, 0]
-    readings = [3.2e9 - unit * level + drift * index for index, level in enumerate(levels)]
-    assert loop.unit_step_of(readings) == pytest.approx(unit, rel=1e-9)
-    # every unit on in the outer spans instead gives the sign the other way round
-    assert loop.unit_step_of([3.2e9 - unit * (7 - level) for level in levels]) == pytest.approx(-unit)
+def test_unit_step_of_two_static_readings():
+    # seven units of 9 kHz between one unit on and all eight on; the order of the two matters
+    assert loop.unit_step_of(3.2e9, 3.2e9 - 63e3) == pytest.approx(9e3)
+    assert loop.unit_step_of(3.2e9 - 63e3, 3.2e9) == pytest.approx(-9e3)
+    # a factor of 2 in the difference shows
+    assert loop.unit_step_of(3.2e9, 3.2e9 - 126e3) == pytest.approx(18e3)
 
 
-@pytest.mark.parametrize("readings", [[3.2e9, 3.19e9], [3.2e9] * 4, [3.2e9, float("nan"), 3.2e9]])
-def test_unit_step_of_needs_an_odd_count_of_numbers(readings):
+@pytest.mark.parametrize("readings", [(float("nan"), 3.2e9), (3.2e9, float("inf"))])
+def test_unit_step_of_refuses_a_reading_that_is_not_a_number(readings):
     with pytest.raises(edges.MeasurementError):
-        loop.unit_step_of(readings)
-
-
-def test_unit_spans_alternate_from_one_span_before_the_switch():
-    begins, intervals = loop.unit_spans(1e-6)
-    assert len(begins) == 2 * loop.UNITS_TIMES + 1
-    assert begins[0] == pytest.approx(1e-6 - loop.UNITS_SPAN) and begins[1] == pytest.approx(1e-6)
-    assert [on for on, _ in intervals] == pytest.approx(list(begins[1::2]))
-    assert all(off - on == pytest.approx(loop.UNITS_SPAN) for on, off in intervals)
-    assert intervals[-1][1] == pytest.approx(begins[-1])
-    levels = [7 if any(on < b + loop.UNITS_SPAN / 2 < off for on, off in intervals) else 0
-              for b in begins]
-    assert loop.unit_step_of([3.2e9 - 8e3 * level for level in levels]) == pytest.approx(8e3)
+        loop.unit_step_of(*readings)
 
 
 def test_next_code_stays_in_the_measured_band():
@@ -298,3 +285,18 @@ def test_clear_band_code_picks_a_neighbour_clear_of_carries():
     assert loop.clear_band_code({21: 3.2e9, 23: 3.1854e9}, 65e3, (21, 209), 0.0, 3.2e9 - 5.265e6) is None
     # the offset moves the table the same way as the target
     assert loop.clear_band_code(table, 65e3, (21, 209), 1e6, 3.2e9 - 4.265e6) == (22, 97)
+
+
+def test_nudged_code_moves_to_the_nearest_clear_code_either_way():
+    # CARRY_SWING 20: clear fine codes have a remainder by 64 from 20 to 44
+    assert loop.CARRY_SWING == 20
+    # 209 lies 17 codes above bit 6's carry at 192: up to 212
+    assert loop.nudged_code((21, 209)) == (21, 212)
+    # 47 lies 17 codes below 64: down to 44
+    assert loop.nudged_code((21, 111)) == (21, 108)
+    # already clear: unchanged
+    assert loop.nudged_code((21, 96)) == (21, 96)
+    # 131 is 11 codes from the nearest clear code, beyond six
+    assert loop.nudged_code((23, 131)) is None
+    # never beyond the fine range's margin of 24: from 250 with a wide nudge, 231
+    assert loop.nudged_code((21, 250), nudge=40) == (21, 231)

@@ -53,16 +53,21 @@ data, measures the tank's frequency after the divider's release. The difference 
 comes from the next stages' real loads and the step pattern, so the codes are chosen again: in the
 same band, by the measured frequency and the fitted fine step, unless the target lies beyond that
 band's fine reach, when the band table moved by the difference decides
-(``doc/failures/loop_start_band_offset_ff_cold.md``). A second tank run at the new codes gives the frequency, the first divided
-edge after the release, the delay of ``div_out``, and the unit on transistors. For the unit,
-every proportional unit is switched on and off four times, in spans of 60 ns that start and end
-with one unit on. The mean of the one-unit spans less the mean of the eight-unit spans, over
-seven, is the unit; the two sets of spans share their mean time, so a linear drift cancels. Its
-reference runs on to the end of the run, because stopping it changes the time steps and moves
-the simulated tank by about 20 kHz. On the drawn core at ff_cold, the tank wanders by about
-11 kHz rms between 30 ns readings. A single 45 ns span on each side then read the unit at
-12.2 kHz against a fitted 8.4 kHz (CI run of 4172361), so the spans were made longer and more
-numerous.
+(``doc/failures/loop_start_band_offset_ff_cold.md``). Where that fine code lies within 20 codes
+of a carry of bit 6 or 7 (its remainder by 64 outside 20 to 44), the first acquisition stage's
+swing of about 18 codes either way would cross that carry, whose kick on vcm the tank follows
+over about 10 ns at ff_cold. The bench then takes the nearest clear code of the band within six
+codes, or else a neighbouring band whose code is clear, measured in a tank run of its own; where
+neither exists the start stays (``doc/failures/loop_fine_carry_kick.md``).
+
+A second tank run at the new codes gives the frequency, the first divided edge after the
+release and the delay of ``div_out``. It runs ten reference cycles past the filter's first
+decision, and a third run, the same deck with all eight proportional units on, gives the unit on
+transistors: the two runs' frequencies fitted from 30 ns to their end, their difference over
+seven. Both keep the reference running to the end, because stopping it changes the time steps
+and moves the simulated tank by about 20 kHz. The unit was first read in one run that switched
+the units by turns, which read 0.80 to 1.23 of the fitted unit with the deck's numerical
+settings alone (``doc/failures/loop_unit_reading.md``).
 
 Settling run
 ------------
@@ -125,7 +130,7 @@ whole transistor loop, with the count of 32 tank cycles in every divided period.
    * - ``fine_step_khz``, ``unit_step_khz``
      - fitted at the start code from the dco deck
    * - ``transistor_unit_step_khz``, ``unit_step_ratio``
-     - the unit from the second tank run, and its ratio to the fitted unit
+     - the unit from the second and third tank runs, and its ratio to the fitted unit
    * - ``open_loop_step_khz``, ``open_loop_step_ratio``
      - the frequency step per fine code between the two tank runs, when their codes differ by
        four or more, and its ratio to the fitted step

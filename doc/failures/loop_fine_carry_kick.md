@@ -8,11 +8,11 @@
 
 191 to 224 turns bit 6 on and bits 0 to 4 off. Bit 6's switching kicks vcm (-2.0 mV, 9 ns to within 1 mV at ff_cold on `benches/dco_bias_tb.sp`, `doc/blocks/dco_bias.rst`), and the fine bank's varactor gates follow vcm. Read in 2.5 ns parts after the reference edge, that cycle's frequency moved -566, -472, -645 and -692 kHz from the held frequency and reached about -850 kHz only in the next cycle, so the cycle that the check reads held about two thirds of its correction. The kick is a property of the DCO, and the loop tolerates it (the settling run and the whole-loop runs lock), but the check, which reads one cycle at a time, cannot tell it from a wrong step.
 
-The unit's miss was the simulator's: at reltol 1e-4 the tank's frequency read over 10 ns wandered by about 44 kHz rms at ff_cold, and the same tank run with a fixed step read the unit at 8.75 kHz. At reltol 3e-5 the first held run's frequency followed a smooth settling (17 kHz rms about it, trend included, against 44 at 1e-4).
+The unit's miss was the reading's, not the circuit's: the same tank run with a fixed step read the unit at 8.75 kHz (`doc/failures/loop_unit_reading.md`).
 
 ## Fix
 
-- The bench starts where the first stage's swing stays inside one block of 64 codes: a start fine code whose remainder by 64 lies from 18 to 46 (`loop.clear_of_carries`). Where the band that the first held run measured needs a code outside that, a neighbouring band whose code is clear, from the band table moved by the deck's offset, is measured on the whole deck in a held run of its own and its fine code is set from that run (`loop.clear_band_code`, with tests). The bench prints `start_band_moved_for_carry`.
-- The unit's tank run takes reltol 3e-5, with two turns of the units in place of four.
+- The bench starts where the first stage's swing stays inside one block of 64 codes: a start fine code whose remainder by 64 lies from 20 to 44 (`loop.clear_of_carries`). Where the target's code is not, the bench first takes the nearest clear code of the same band within six codes, about 0.4 MHz (`loop.nudged_code`, printed as `start_nudge_codes`), which puts the start that far off the target; failing that, a neighbouring band whose code is clear, from the band table moved by the deck's offset, is measured on the whole deck in a held run of its own and its fine code set from that run (`loop.clear_band_code`). The bench prints `start_band_moved_for_carry`. Where neither exists the start stays where it is: at ss_hot the start code 131 lies 3 codes above bit 7's carry, and its check run passed across it (ratios 0.93 to 1.01, clean-clone CI run of commit 704cb79). Tests cover each rule.
+- The unit is read from two static tank runs, one unit on and all eight on (`doc/failures/loop_unit_reading.md`).
 
 Not fixed: the kick of the fine bank's large carries on vcm itself. The pending row `fine_carry_kick` carries it.
