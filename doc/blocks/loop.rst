@@ -272,13 +272,65 @@ of 13bbdc3 at tt and one window earlier at ss_hot.
 
 With the degenerated tail and the transistor decks at reltol 1e-5 (``signoff sim signoff/pll.toml
 loop`` on commit 230554b with the deck change of 0121ef6, core extracted), the bench locked at tt
-(``settle_error_pct`` 1.27, ``check_offset_khz`` -73.5, 0 size errors) and missed ``lock`` at
-ss_hot (3 count errors in the check run) and at ff_cold (start codes 2.5 MHz off, settling run
-not locked). It took 2211, 259 and 1275 s of CPU at tt for the tank runs, settling and check,
-1791, 498 and 997 s at ss_hot, and 2734, 955 and 1497 s at ff_cold, against the 100 minutes the
-bench is allowed. The tail gate's start kick and numerical creep behind its filter are the
-cause (``doc/failures/dco_tail_flicker.md``). At the default tolerance the same decks missed at
-every corner.
+and missed ``lock`` at ss_hot and ff_cold, with 3,745 to 5,186 s of CPU a corner
+(``doc/failures/dco_tail_flicker.md``).
+
+On commit 2d789b2 (``signoff sim signoff/pll.toml loop`` at each corner, three corners side by
+side, core extracted), with the decks at reltol 1e-4 and vntol 1e-11, the tank preset at its
+common mode, the start kept in its band and clear of the large carries, and the unit from two
+static runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start band / fine code; nudge (codes)
+     - 25 / 89; none
+     - 23 / 131; none
+     - 21 / 212; +3
+   * - fitted fine step / unit (kHz); unit on transistors, ratio
+     - 76.52 / 9.354; 9.496, 1.015
+     - 80.98 / 9.564; 9.325, 0.975
+     - 62.83 / 9.771; 9.312, 0.953
+   * - tank at the start codes against 3.2 GHz (kHz)
+     - -37.7
+     - -310.9
+     - -65.7
+   * - settling run: start error / balance point (ps); lock flag (µs); tracking cycles
+     - 36.3 / 44.86; 1.12; 71
+     - 628.9 / 69.52; 2.08; 69
+     - -167.5 / 29.63; 1.28; 69
+   * - settling run: early / late, peak-to-peak (ps)
+     - 18 / 14, 1.07
+     - 17 / 15, 1.20
+     - 15 / 17, 0.48
+   * - ``settle_error_pct``
+     - 5.44
+     - 0.19
+     - 0.76
+   * - check run: count, sign and size errors; ratio smallest / largest
+     - 0, 0, 0; 0.903 / 1.002
+     - 0, 0, 0; 0.912 / 1.012
+     - 0, 0, 2; 0.651 / 1.067
+   * - ``locked``
+     - 1
+     - 1
+     - 0
+   * - ``duty_pct``; analog power (mW)
+     - 50.97; 14.86
+     - 50.86; 12.71
+     - 50.87; 16.94
+   * - ngspice CPU (s): start codes and tank runs, settling, check
+     - 1027, 499, 1001
+     - 827, 778, 725
+     - 1408, 538, 1036
+
+The ss_hot start code lies 3 codes above bit 7's carry, with no clear code within six codes and
+no clear neighbouring band in the table, so its check run crossed that carry, and passed.
 
 The whole transistor loop at tt, ``make loop-tt`` (schematic, record in
 ``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``), run on the code of

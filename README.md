@@ -17,41 +17,38 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-The table below is from the design before the tail was degenerated and the core redrawn. The figures of the present design (commit 230554b, `signoff sim` at every corner, core extracted) are in `doc/blocks/dco_bench.rst`, `doc/blocks/blocks.rst`, `doc/blocks/dco_core_layout.rst` and `doc/failures/dco_tail_flicker.md`: every `dco` row met with `device_voltage` at 1.841, 1.752 and 1.929 V, `jitter` 0.299 and 0.421 ps at tt and ss_hot (estimates), the `blocks` bench stopped at ff_cold by the tracking gear, and the `loop` bench (its transistor decks at reltol 1e-5, commit 0121ef6's deck) locked at tt only, so `lock` is missed at ss_hot and ff_cold. No `.ci/run` has passed on this design; the last clean-clone CI run (217956f, the earlier tail) also read `locked = 0` at ss_hot.
-
-The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each other figure below is one of three things: a simulation of those netlists, the loop model run on parameters that such a bench measured at the same corner, or the logic in Icarus. All come from the clean-clone CI run of `signoff run` on each configuration at commit 4172361, unless the row names another run. The `dco` rows come from the `dco` bench. The `core_*` rows come from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`). The `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows come from the `loop` bench, which runs the specification's two closed-loop runs at every corner: a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck (`doc/blocks/loop.rst`). The model rows come from the `blocks` bench, which measures the blocks at its corner and runs the loop model on them (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`). The logic rows come from the `logic` bench, the RTL in Icarus against the plant model (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
+Every figure below comes from the clean-clone CI run of `.ci/run` at commit 704cb79 (`signoff run` on each configuration), unless its row names another run. That run was stopped once its `dco`, `blocks` and `logic` benches had finished, because its `loop` bench read the unit on transistors in a way since replaced (`doc/failures/loop_unit_reading.md`), so the `loop` rows come from `signoff sim` runs of the bench on commit 2d789b2, the code of this README apart from its documents. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.876 | 2.840 | 2.883 | `dco` bench, core extracted |
-| `range_high`, highest frequency (GHz) | at least 3.28 | 3.400 | 3.428 | 3.338 | `dco` bench, core extracted |
-| `band_overlap` (%) | at least 25 | 45.40 | 41.27 | 47.60 | `dco` bench, core extracted |
-| `fine_step`, largest step (kHz) | at most 150 | 113.6 | 115.5 | 104.5 | `dco` bench, core extracted |
-| `fine_monotonic`, smallest step (kHz) | at least 0 | 36.0 | 39.6 | 31.8 | `dco` bench, core extracted |
-| `core_range_high`, top of the range, every bit at 0 (GHz) | at least 3.28 | 3.400 | 3.428 | 3.338 | `core` bench of `signoff/dco_core.toml`, core extracted |
-| `core_area`, drawn core and coarse bank (µm²) | stretch: at most 4,000 | 7,006 (47.8 x 146.6 µm), missed | | | LVS figure of `signoff/dco_core.toml` |
-| `lock_time`, cold start with band search (µs) | at most 80 | 43.74 | 42.78 | 44.42 | `blocks` bench, cold-start model, worst over divider start errors of -0.29 to +1.2 ns |
-| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.261 | 0.581 | 0.168 | `blocks` bench, model with the ISF, `.noise` and detector and path noise, core extracted |
-| jitter with a -150 dBc/Hz reference (ps rms, estimate) | | 0.382 | 0.715 | 0.333 | `blocks` bench, model |
-| jitter with 3.2 GHz in the band's largest fine step (ps rms, estimate) | | 0.346 | 0.473 | 0.344 | `blocks` bench, model |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -116.9 | -116.0 | -118.4 | `blocks` bench, ISF and `.noise`, core extracted |
-| gm/ID maps' 1 MHz phase noise, -117.3 dBc/Hz at tt (estimate), against the line above | | +0.4 dB | +1.3 dB | -1.1 dB | `blocks` bench (`map_phase_noise_error_db`) |
-| `ref_spur` (dBc) | at most -40 at tt | -117.3 | -116.1 | -124.5 | `blocks` bench, model on a 64-point phase grid with the measured code-update kicks |
-| `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.04 | 2.25 | 2.09 | `blocks` bench, model; noiseless reference alone 2.95, 2.59 and 3.78 MHz |
-| `lock_tt`, `lock` | 1 | 1 | 1 | 0 in this run, from the unit cross-check alone; see the note below the table | `loop` bench, settling and check runs, core extracted |
-| lock flag after the divider's release (µs) | | 1.28 | 2.24 | 0.96 | `loop` bench, settling run |
-| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.93 | 0.89 | 0.56 | `loop` bench, settling run |
-| `model_agreement`, settling time of the step (%) | at most 20 | 0.20 | 0.19 | 1.18 | `loop` bench, model against settling run |
-| `duty_cycle` at 200 fF (%) | 47 to 53 | 51.49 | 50.30 | 51.85 | `loop` bench, check run |
-| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.51 | 11.56 | 17.82 | `loop` bench, check run; the logic's share waits for the flow, so `power` is open |
+| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.896 | 2.850 | 2.915 | `dco` bench, core extracted |
+| `range_high`, highest frequency (GHz) | at least 3.28 | 3.457 | 3.476 | 3.387 | `dco` bench, core extracted |
+| `band_overlap` (%) | at least 25 | 46.55 | 47.22 | 54.02 | `dco` bench, core extracted |
+| `fine_step`, largest step (kHz) | at most 150 | 109.0 | 114.3 | 106.0 | `dco` bench, core extracted |
+| `fine_monotonic`, smallest step (kHz) | at least 0 | 42.76 | 50.55 | 36.25 | `dco` bench, core extracted |
+| `device_voltage`, largest across two terminals of a 1.8 V device (V) | at most 1.95 | 1.841 | 1.752 | 1.929 | `dco` bench, eight codes, core extracted |
+| tail current and frequency of band 32 at -40, 27 and 125 °C (mA; GHz) | | 4.565, 4.713, 4.803; 3.1705, 3.1397, 3.1026 | 3.955, 4.104, 4.195; 3.1842, 3.1560, 3.1196 | 5.301, 5.483, 5.628; 3.1232, 3.1001, 3.0726 | `dco` bench, the corner's process and supply |
+| `core_area`, drawn core and coarse bank (µm²) | stretch: at most 4,000 | 12,057 (47.8 x 252.2 µm), missed | | | LVS figure of `signoff/dco_core.toml` |
+| `lock_time`, cold start with band search (µs) | at most 80 | 43.74 | 43.13 | not printed | `blocks` bench, cold-start model |
+| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.299 | 0.421 | not printed | `blocks` bench, model with the ISF, `.noise` of tank, tail and vcm, detector and path noise |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -114.6 | -116.6 | -111.4 | `blocks` bench, ISF and `.noise`, tail term included, core extracted |
+| tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.0; -204 | -45.1; -174 | -71.7; -181 | `blocks` bench, two tank runs; FM check within 0.23 dB (`doc/failures/dco_tail_flicker.md`) |
+| `ref_spur` (dBc) | at most -40 at tt | -101.3 | -106.7 | not printed | `blocks` bench; the figure is noise in one bin and not a line (finding D7), so the row stays open |
+| `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.36 | 2.12 | not printed | `blocks` bench, model; noiseless reference alone 3.24 and 2.53 MHz |
+| `lock_tt`, `lock` | 1 | 1 | 1 | 0 | `signoff sim signoff/pll.toml loop` at each corner on commit 2d789b2, core extracted; settling and check runs |
+| start band / fine code; unit on transistors against fitted (kHz) | | 25 / 89; 9.496 / 9.354 | 23 / 131; 9.325 / 9.564 | 21 / 212; 9.312 / 9.771 | `signoff sim signoff/pll.toml loop` at each corner on commit 2d789b2, core extracted |
+| lock flag after the divider's release (µs) | | 1.12 | 2.08 | 1.28 | `signoff sim signoff/pll.toml loop` at each corner on commit 2d789b2, core extracted, settling run |
+| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 1.07 | 1.20 | 0.48 | `signoff sim signoff/pll.toml loop` at each corner on commit 2d789b2, core extracted, settling run |
+| `model_agreement`, settling time of the step (%) | at most 20 | 5.44 | 0.19 | 0.76 | `signoff sim signoff/pll.toml loop` at each corner on commit 2d789b2, core extracted, model against settling run |
+| `duty_cycle` at 200 fF (%) | 47 to 53 | 50.97 | 50.86 | 50.87 | `signoff sim signoff/pll.toml loop` at each corner on commit 2d789b2, core extracted, check run |
+| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.86 | 12.71 | 16.94 | `signoff sim signoff/pll.toml loop` at each corner on commit 2d789b2, core extracted, check run; the logic's share waits for the flow, so `power` is open |
+| `loop` bench CPU: start codes, settling, check (s) | | 1027, 499, 1001 | 827, 778, 725 | 1408, 538, 1036 | `signoff sim signoff/pll.toml loop` at each corner on commit 2d789b2, core extracted, three corners side by side |
 | `logic_bench` failures, `logic_cases`, `logic_reset` unknown bits | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench |
-| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core |
-| DCO supply current in oscillation, code 32 (mA) | gm/ID maps: 4.57 at tt | 4.85 (+6.1 %) | 3.86 (-15.5 %) | 6.11 (+33.7 %) | `core` bench, core extracted; the maps' point is a tt design, so only tt compares like with like |
+| whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core or on the degenerated tail |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
-| detector balance point, input-referred noise (ps, noise an estimate) | | 48.0, 0.055 | 72.3, 0.127 | 32.4, 0.022 | `blocks` bench |
 
-The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The tracking bandwidth with the noisiest accepted reference lies only 2 % above the specification's 2 MHz at tt (2.04 MHz); it was 2.23 MHz before the core was drawn, and the drawn core's lighter tank moved it. Drawing the core moved three things, each with a note in `doc/failures/`: the top of the range (the fixed MIM went from 7.6 to 5.5 µm plates), the coarse weights (plates of bits 1 to 5 trimmed 1.5 to 6.2 %), and the simulation time (the extraction's parallel fingers are merged for the benches). The plots of the lock transient and the phase noise were made before the core was drawn, on the schematic core. In this run the `loop` bench at ff_cold printed `locked = 0`. Its settling run locked and its check run passed, but its cross-check of the proportional unit read 12.2 kHz against 8.4 kHz, and the cause was the tank's wander under the forced time steps (`doc/failures/loop_unit_wander_ff_cold.md`). In an earlier run at ss_hot, a divided edge in the record's last tank cycle had stopped the check run's analysis; that mend is in 4172361. The unit's mend came after this run, and the ff_cold verdict with it is in the CI run of commit 50928ca. Every row that is not met or not built stands in `signoff/pending` with its reason.
+The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. At ff_cold the `blocks` bench stops: the loop model's run with seed 1 lost its band (its coarse code moved to 16 at cycle 9845, as a new band search does), so `jitter`, `tracking_bw`, `lock_time` and `ref_spur` have no figure there and stand in `signoff/pending` (`doc/failures/blocks_tracking_loss_ff_cold.md`; the tracking unit's resizing is the open work on the tracking gear). The loop bench's transistor decks run at reltol 1e-4 with vntol 1e-11, which holds the filtered tail gate (`doc/blocks/dco_bias.rst`), start the tank at its common mode in oscillation, and choose a start clear of the fine bank's bit-6 and bit-7 carries (`doc/failures/loop_start_common_mode.md`, `doc/failures/loop_fine_carry_kick.md`, `doc/failures/loop_start_band_offset_ff_cold.md`, `doc/failures/loop_count_edge_coincidence.md`). The lock transient was drawn from the whole transistor loop on the schematic core (commit 28db786), and the phase noise by source from the `blocks` bench's parameters at tt of commit 230554b, the same design as this run. `lock` is met at tt and ss_hot and missed at ff_cold, where the check run's first cycle after the fine bank's bit 5 turns on reads 0.65 of its fitted correction, the carry's kick on vcm; after three recorded attempts it stands in `signoff/pending` (`doc/failures/loop_fine_carry_kick.md`). Every row that is not met or not built stands in `signoff/pending` with its reason.
 
 ![The drawn core and coarse bank, 47.8 x 252.2 µm, as layout/dco_core.py draws it](doc/img/dco_core_layout.png)
 
@@ -75,7 +72,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time (40 minutes on 8 cores on a clean clone at commit 4172361, most of it the `loop` bench at three corners in parallel; the longer unit reading since adds about 400 ns to each corner's tank run). ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image.
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. On a clean clone of commit 704cb79 on 8 cores, pytest took 222 s, `signoff/dco_core.toml` about 5 minutes, and the `dco`, `blocks` and `logic` benches of `signoff/pll.toml` ended 25 minutes after it began; that run was stopped before its `loop` bench ended, so no whole CI wall time of the present code is recorded. The benches take about 1,240 s (`dco`), 1,700 s (`blocks`) and 2,300 to 3,000 s (`loop`) of ngspice CPU a corner, about 17,000 s in all with the rest (an estimate from those runs), so a machine with 2 cores would need about 2.4 hours, over the 120 minutes that CI allows. Shortening the benches for that is open.
 
 ## Layout of the tree
 

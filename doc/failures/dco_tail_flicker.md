@@ -35,4 +35,6 @@ The tail term is now within 5 dB of the tank's own at every corner. The `jitter`
 
 ## Closed loop
 
-The `loop` bench on attempt 2 (`signoff sim`, commit 230554b with the loop's transistor decks at reltol 1e-5) locked at tt and missed `lock` at ss_hot (3 count errors in the check run) and ff_cold (start codes 2.5 MHz off, settling run not locked), 3,745 to 5,186 s of CPU a corner. At the default tolerance the same decks missed at every corner. The tail's larger gate behind the 2.3 MΩ filter takes a 94 mV kick as a tank grows from the operating point, and then creeps numerically, 28 mV/µs at the default tolerance and 0.7 mV/µs at reltol 1e-5 at ff_cold (`doc/blocks/dco_bias.rst`). The loop bench's transistor start has not been mended for it. The design before attempt 2 did not hold `lock` either: the clean-clone CI run of commit 217956f, which carried it, read `check_passed = 0` and `locked = 0` at ss_hot (its blocks bench lost the model's band at every corner, as before), so `lock` misses on both.
+The `loop` bench on attempt 2 (`signoff sim`, commit 230554b with the loop's transistor decks at reltol 1e-5) locked at tt and missed `lock` at ss_hot (3 count errors in the check run) and ff_cold (start codes 2.5 MHz off, settling run not locked), 3,745 to 5,186 s of CPU a corner. The tail's larger gate behind the 2.3 MΩ filter takes a kick as a tank grows from the operating point, and then creeps numerically (`doc/blocks/dco_bias.rst`). The design before attempt 2 did not hold `lock` either: the clean-clone CI run of commit 217956f read `check_passed = 0` and `locked = 0` at ss_hot.
+
+The loop bench was then mended without changing the circuit, each step with its own note: vntol 1e-11 at reltol 1e-4, which cut the creep from 27 to 0.5 mV/µs at a quarter of reltol 1e-5's CPU (`doc/blocks/dco_bias.rst`); the tank preset at its common mode in oscillation (`doc/failures/loop_start_common_mode.md`); the start kept in its measured band (`doc/failures/loop_start_band_offset_ff_cold.md`); divided periods counted between tank edges (`doc/failures/loop_count_edge_coincidence.md`); a start clear of the fine bank's large carries (`doc/failures/loop_fine_carry_kick.md`); and the unit read from two static runs (`doc/failures/loop_unit_reading.md`). On commit 2d789b2 the bench locked at tt and ss_hot (`signoff sim`, core extracted; 2,527 and 2,330 s of CPU); the ff_cold figure is in `doc/blocks/loop.rst`.

@@ -16,3 +16,7 @@ The unit's miss was the reading's, not the circuit's: the same tank run with a f
 - The unit is read from two static tank runs, one unit on and all eight on (`doc/failures/loop_unit_reading.md`).
 
 Not fixed: the kick of the fine bank's large carries on vcm itself. The pending row `fine_carry_kick` carries it.
+
+## Third attempt
+
+On commit 2d789b2 (`signoff sim`, ff_cold, core extracted) the start was nudged by 3 codes to 212, clear of bits 6 and 7, and the unit read 0.953 of its fitted value. The settling run locked (0.76 % model agreement), but the check run swung between 194/195 and 227/228, and the two corrections from 194 or 195 to 227, which turn bit 5 on, read 0.651 and 0.754 of their fitted sizes (+1.918 and +2.219 ps against +2.945 ps); the other eight read 0.91 to 1.07. So bit 5's carry kicks the tank the same way at ff_cold, and a start clear of every carry that the first stage's swing of about 33 codes could cross does not exist in a block of 32 codes. `lock` therefore stays missed at ff_cold after three recorded attempts (the first, at reltol 1e-5, in `doc/failures/dco_tail_flicker.md`) and stands in `signoff/pending` with these figures. What would mend it is the circuit: the fine bank's kick on vcm (its decoupling or the varactor gates' bias path), measured first on `benches/dco_bias_tb.sp` at ff_cold.
