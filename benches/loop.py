@@ -48,7 +48,6 @@ HOLD = 5
 # corners (doc/failures/loop_unit_reading.md).
 UNIT_FROM = 30e-9
 UNIT_CYCLES = 10
-RELTOL = 1e-4
 # The first acquisition stage swings the fine code by about 17 codes either way of its start. At
 # ff_cold a swing from 191 to 224 across bit 6's carry kicked vcm, and the tank took about 10 ns to
 # follow: that cycle's correction read 0.66 of its fitted size (doc/failures/loop_fine_carry_kick.md).
@@ -134,7 +133,7 @@ FULL_DECK = """{title}
 * keeps the filtered tail gate from creeping, a Newton error into a node whose only DC path is
 * 2.3 Mohm: on the DCO alone at ff_cold it crept 27 mV/us at reltol 1e-4, 1.6 at 1e-5 and 0.5 at
 * 1e-4 with vntol 1e-11, the last in a quarter of 1e-5's CPU (doc/blocks/dco_bias.rst)
-.options method=trap klu xtrtol=7 reltol={reltol:g} vntol=1e-11
+.options method=trap klu xtrtol=7 reltol=1e-4 vntol=1e-11
 
 * supplies, one ammeter a domain
 vsupply vsupply 0 {{vdd}}
@@ -202,9 +201,9 @@ def full_deck(start, gears, hold, reference, stop):
                  reference_line(reference), transient(stop, FULL_SAVES), start)
 
 
-def tank_deck(start, reference, stop, units_on=None, reltol=RELTOL, units=START_UNITS):
-    """The same deck at fixed codes with the divider released on edge RELEASE_EDGE, and no logic.
-    Every proportional unit is on inside each (on, off) interval of units_on."""
+def tank_deck(start, reference, stop, units=START_UNITS):
+    """The same deck at fixed codes, with units proportional units on, the divider released on
+    edge RELEASE_EDGE, and no logic."""
     codes = {f"c{k}": (start[0] >> k) & 1 for k in range(6)}
     codes.update({f"f{k}": (start[1] >> k) & 1 for k in range(8)})
     codes.update({f"p{k}": int(k < units) for k in range(8)})
@@ -215,19 +214,12 @@ def tank_deck(start, reference, stop, units_on=None, reltol=RELTOL, units=START_
     control = "* fixed codes, and the divider's release data half a cycle before its edge\n"
     sources = []
     for line, value in codes.items():
-        level = f"{{vdd*{value}}}"
-        if units_on is not None and line.startswith("p") and not value:
-            corners = ["0 0"]
-            for on, off in units_on:
-                corners.append(f"{on:.6e} 0 {on + 100e-12:.6e} {{vdd}} {off:.6e} {{vdd}} "
-                               f"{off + 100e-12:.6e} 0")
-            level = "pwl(" + " ".join(corners) + ")"
-        sources.append(f"vdata_{line} {line[0]}d{line[1:]} 0 {level}")
+        sources.append(f"vdata_{line} {line[0]}d{line[1:]} 0 {{vdd*{value}}}")
     control += "\n".join(sources)
     control += (f"\nvrelease rd_source 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"
                 "\nrrelease rd_source rd 1k\nrearly early 0 100k")
     return _deck("pll held at fixed codes on transistors", register, control,
-                 reference_line(reference), transient(stop, TANK_SAVES), start, reltol)
+                 reference_line(reference), transient(stop, TANK_SAVES), start)
 
 
 CHECK_REFERENCE = """* The reference's phase moves by v(shift), which the control block sets during the hold, so
@@ -296,7 +288,7 @@ def tank_presets(code):
     return common, tail
 
 
-def _deck(title, register, control, reference, analysis, start, reltol=RELTOL):
+def _deck(title, register, control, reference, analysis, start):
     common, tail = tank_presets(start)
     ammeters = "\n".join(f"vi_{name} vsupply vdd_{name} 0" for name in SUPPLIES)
     return FULL_DECK.format(title=title, register=register, control=control,
@@ -304,8 +296,7 @@ def _deck(title, register, control, reference, analysis, start, reltol=RELTOL):
                             reset=FIRST_EDGE + RESET_RELEASE * REFERENCE,
                             reset_end=FIRST_EDGE + RESET_RELEASE * REFERENCE + 100e-12,
                             ports=DATA_PORTS, common_plus=common + TANK_PRESET,
-                            common_minus=common - TANK_PRESET, tail=tail, analysis=analysis,
-                            reltol=reltol)
+                            common_minus=common - TANK_PRESET, tail=tail, analysis=analysis)
 
 
 def run_streamed(folder, name, text, enough=None, names=None):
