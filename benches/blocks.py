@@ -1383,12 +1383,22 @@ def model_rows(path, seed=MODEL_SEED):
         print(f"map_phase_noise_1mhz_dbc = {MAP_PHASE_NOISE_DBC:.4g}")
         print(f"map_phase_noise_error_db = "
               f"{noise.phase_noise_tank_1mhz_dbc - MAP_PHASE_NOISE_DBC:.3g}")
-        found = loop_figures.figures(block, seed)
-        for name, value in found._asdict().items():
-            print(f"{name} = {value:.6g}")
     except (ValueError, OSError) as error:
         print(f"blocks bench failed: loop model: {error}", file=sys.stderr)
-        status = 1
+        print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime - start:.0f}")
+        return 1
+    # The jitter records and the jitter-transfer runs are separate runs of the model, so a
+    # transfer run that loses lock leaves the jitter and the spur printed, and still fails.
+    for label, part in (("jitter records", loop_figures.figures),
+                        ("jitter transfer", loop_figures.transfer_figures)):
+        try:
+            found = part(block, seed)
+        except (ValueError, OSError) as error:
+            print(f"blocks bench failed: loop model, {label}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for name, value in found._asdict().items():
+            print(f"{name} = {value:.6g}")
     print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime - start:.0f}")
     return status
 

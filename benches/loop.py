@@ -49,8 +49,10 @@ HOLD = 5
 UNIT_FROM = 30e-9
 UNIT_CYCLES = 10
 # The first acquisition stage swings the fine code by about 17 codes either way of its start. At
-# ff_cold a swing from 191 to 224 across bit 6's carry kicked vcm, and the tank took about 10 ns to
-# follow: that cycle's correction read 0.66 of its fitted size (doc/failures/loop_fine_carry_kick.md).
+# ff_cold, with 10.7 kohm gate resistors in the fine bank, a swing from 191 to 224 across bit 6's
+# carry kicked the varactor gates, and the tank took about 10 ns to follow: that cycle's correction
+# read 0.66 of its fitted size (doc/failures/loop_fine_carry_kick.md). The resistors are 2.4 kohm
+# now; the start is still kept clear of those carries.
 CARRY_SWING = 20
 # A start within NUDGE codes of the target's code may take the nearest code clear of those carries:
 # six codes are about 0.4 MHz, inside the offsets that the settling runs have locked from.

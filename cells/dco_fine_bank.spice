@@ -3,8 +3,8 @@
 * integral bank coupling
 xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm, lsb 61.7 khz (tt, band 32, vcm held)
 xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm, lsb 61.7 khz (tt, band 32, vcm held)
-xrga ga vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
-xrgb gb vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
+xrga ga vcm vss sky130_fd_pr__res_high_po w=0.69 l=4 $ 2.4 kohm: gate common mode back within 3 % of a carry's kick 2 ns after it at ff_cold (10.7 kohm took 6 ns)
+xrgb gb vcm vss sky130_fd_pr__res_high_po w=0.69 l=4 $ as xrga
 cw_ga ga vss 10f $ gate line along 255 units, about 100 um of met1
 cw_gb gb vss 10f $ gate line along 255 units, about 100 um of met1
 

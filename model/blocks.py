@@ -310,20 +310,25 @@ def worse_bandwidth(first, second, window=TRACKING_WINDOW):
 
 
 class Figures(NamedTuple):
+    """The figures of the tracking records: jitter, the spur and the model's own check."""
     jitter_ps: float
     jitter_crystal_ps: float
     crystal_added_ps: float
     jitter_carry_ps: float
     carry_code: int
     ref_spur_dbc: float
+    reference_floor_dbc: float
+    fine_middle_error_khz: float
+
+
+class TransferFigures(NamedTuple):
+    """The tracking bandwidth from the jitter-transfer runs."""
     jtf_bw_mhz: float
     jtf_bw_clean_mhz: float
     jtf_bw_reference_mhz: float
     jtf_bw_linear_mhz: float
     jtf_amplitude_clean_ps: float
     jtf_amplitude_reference_ps: float
-    reference_floor_dbc: float
-    fine_middle_error_khz: float
 
 
 class NoiseFigures(NamedTuple):
@@ -360,8 +365,10 @@ def noise_figures(block, seed=1):
 
 
 def figures(block, seed=1):
+    """Jitter with a noiseless reference, with the accepted one and with the target inside the
+    band's largest step, and the reference spur of the first record (model; jitter is an
+    estimate)."""
     model = model_of(block, seed)
-    seeds = [seed + k for k in range(JTF_SEEDS)]
 
     # jitter with a noiseless reference and with the crystal
     jitter_clean, run, first = jitter(model)
@@ -373,15 +380,6 @@ def figures(block, seed=1):
     carry_block, carry_code = carry_case(block)
     jitter_carry, _, _ = jitter(model_of(carry_block, seed))
 
-    # linearised cross-check
-    linear = linear_loop(block, model)
-
-    # jitter transfer with both references
-    clean, clean_amplitude = jitter_transfer(model, 0.0, seeds)
-    noisy, noisy_amplitude = jitter_transfer(model, accepted, seeds)
-    clean_bw = three_db(JTF_FREQUENCIES, clean)
-    noisy_bw = three_db(JTF_FREQUENCIES, noisy)
-
     return Figures(
         jitter_ps=jitter_clean * 1e12,
         jitter_crystal_ps=jitter_crystal * 1e12,
@@ -389,14 +387,29 @@ def figures(block, seed=1):
         jitter_carry_ps=jitter_carry * 1e12,
         carry_code=carry_code,
         ref_spur_dbc=reference_spur(model, run, first),
+        reference_floor_dbc=REFERENCE_FLOOR_DBC,
+        fine_middle_error_khz=middle_error(block) / 1e3)
+
+
+def transfer_figures(block, seed=1):
+    """Tracking bandwidth from the jitter-transfer runs with a noiseless and with the accepted
+    reference, beside the linearised loop's (model). Its runs are apart from the jitter's, so a
+    run that loses lock here leaves the jitter figures standing."""
+    model = model_of(block, seed)
+    seeds = [seed + k for k in range(JTF_SEEDS)]
+    accepted = reference_sigma(REFERENCE_FLOOR_DBC, 1 / REFERENCE)
+    linear = linear_loop(block, model)
+    clean, clean_amplitude = jitter_transfer(model, 0.0, seeds)
+    noisy, noisy_amplitude = jitter_transfer(model, accepted, seeds)
+    clean_bw = three_db(JTF_FREQUENCIES, clean)
+    noisy_bw = three_db(JTF_FREQUENCIES, noisy)
+    return TransferFigures(
         jtf_bw_mhz=worse_bandwidth(clean_bw, noisy_bw) / 1e6,
         jtf_bw_clean_mhz=clean_bw / 1e6,
         jtf_bw_reference_mhz=noisy_bw / 1e6,
         jtf_bw_linear_mhz=linear.bandwidth() / 1e6,
         jtf_amplitude_clean_ps=clean_amplitude * 1e12,
-        jtf_amplitude_reference_ps=noisy_amplitude * 1e12,
-        reference_floor_dbc=REFERENCE_FLOOR_DBC,
-        fine_middle_error_khz=middle_error(block) / 1e3)
+        jtf_amplitude_reference_ps=noisy_amplitude * 1e12)
 
 
 def linear_loop(block, model, reference=0.0):
@@ -510,12 +523,12 @@ def main(argv=None):
             print(f"{name} = {value:.4g}")
         if arguments.plot:
             plot_noise(block, arguments.plot, arguments.seed)
-        result = figures(block, arguments.seed)
+        for found in (figures, transfer_figures):
+            for name, value in found(block, arguments.seed)._asdict().items():
+                print(f"{name} = {value:.4g}")
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in result._asdict().items():
-        print(f"{name} = {value:.4g}")
     print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
     return 0
 

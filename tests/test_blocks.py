@@ -112,6 +112,7 @@ def test_figures_on_short_records(monkeypatch):
     monkeypatch.setattr(blocks, "JTF_SEEDS", 1)
     monkeypatch.setattr(blocks, "JTF_FREQUENCIES", np.array([1e6, 3e6, 6e6, 12e6, 24e6]))
     result = blocks.figures(read_parameters(SYNTHETIC), seed=2)
+    transfer = blocks.transfer_figures(read_parameters(SYNTHETIC), seed=2)
 
     noise = blocks.noise_figures(read_parameters(SYNTHETIC))
     assert result.jitter_ps == pytest.approx(noise.jitter_linear_ps, rel=0.25)
@@ -119,8 +120,8 @@ def test_figures_on_short_records(monkeypatch):
     assert result.crystal_added_ps == pytest.approx(
         math.sqrt(result.jitter_crystal_ps ** 2 - result.jitter_ps ** 2))
     assert result.ref_spur_dbc < -60
-    assert result.jtf_bw_reference_mhz < result.jtf_bw_clean_mhz
-    assert result.jtf_bw_mhz in (result.jtf_bw_clean_mhz, result.jtf_bw_reference_mhz)
+    assert transfer.jtf_bw_reference_mhz < transfer.jtf_bw_clean_mhz
+    assert transfer.jtf_bw_mhz in (transfer.jtf_bw_clean_mhz, transfer.jtf_bw_reference_mhz)
 
     assert noise.phase_noise_tank_1mhz_dbc == pytest.approx(-121.9, abs=0.1)
     # 20 GHz/A with 50 pA/rtHz and a 100 kHz corner, 2 MHz/V with 50 nV/rtHz and a 10 kHz corner

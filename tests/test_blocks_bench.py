@@ -1,9 +1,11 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 import blocks
+from blocks import loop_figures
 from model.tuning import fine_curve
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -331,6 +333,39 @@ def test_model_rows_fail_on_a_broken_parameter_file(capsys):
         captured = capsys.readouterr()
         assert "blocks bench failed" in captured.err
         assert "jitter_ps" not in captured.out
+
+
+def test_model_rows_keep_the_jitter_when_a_transfer_run_loses_lock(monkeypatch, capsys):
+    """A jitter-transfer run that loses its band fails the bench, but the jitter and the
+    spur, from runs of their own, are still printed; the reverse holds too."""
+    path = Path(__file__).parent / "cases" / "blocks_synthetic_tt.json"
+    figures = loop_figures.Figures(0.3, 0.35, 0.18, 0.31, 120, -110.0, -150.0, 1.0)
+    transfer = loop_figures.TransferFigures(3.1, 3.2, 3.1, 2.9, 0.25, 0.25)
+
+    def lost(block, seed):
+        raise ValueError("the model run with seed 1 lost its band: coarse code moved")
+
+    monkeypatch.setattr(blocks.coldstart, "worst_cold_start",
+                        lambda path, seed: SimpleNamespace(lock_time_us=40.0, start_error=1e-12))
+    monkeypatch.setattr(loop_figures, "figures", lambda block, seed: figures)
+    monkeypatch.setattr(loop_figures, "transfer_figures", lost)
+    assert blocks.model_rows(path) == 1
+    captured = capsys.readouterr()
+    assert "jitter_ps = 0.3" in captured.out and "ref_spur_dbc = -110" in captured.out
+    assert "jtf_bw_mhz" not in captured.out
+    assert "jitter transfer" in captured.err and "lost its band" in captured.err
+
+    monkeypatch.setattr(loop_figures, "figures", lost)
+    monkeypatch.setattr(loop_figures, "transfer_figures", lambda block, seed: transfer)
+    assert blocks.model_rows(path) == 1
+    captured = capsys.readouterr()
+    assert "jtf_bw_mhz = 3.1" in captured.out and "jitter_ps" not in captured.out
+    assert "jitter records" in captured.err
+
+    monkeypatch.setattr(loop_figures, "figures", lambda block, seed: figures)
+    assert blocks.model_rows(path) == 0
+    captured = capsys.readouterr()
+    assert "jitter_ps = 0.3" in captured.out and "jtf_bw_mhz = 3.1" in captured.out
 
 
 # tail, vcm and supply pulling
