@@ -43,11 +43,14 @@ START_UNITS = 1
 TANK_PRESET = 0.04
 HOLD = 5
 # The unit is read from two tank runs at fixed codes, one with one unit on and one with all eight,
-# over the same span from UNIT_FROM to the end, UNIT_CYCLES reference cycles past the filter's
-# first decision. Switching the units inside one run read 0.80 to 1.23 of the fitted unit over the
-# corners (doc/failures/loop_unit_reading.md).
+# over the same span from UNIT_FROM to UNIT_TO, at a fixed step of UNIT_STEP. Switching the units
+# inside one run read 0.80 to 1.23 of the fitted unit over the corners, and two runs at the
+# deck's 6.195 ps, whose error control cut their steps differently, scattered by ±2 kHz a 40 ns
+# window and read 0.76 of it at ff_cold; at 2 ps both runs kept one time grid and every 20 ns
+# window read the same unit (doc/failures/loop_unit_reading.md).
+UNIT_STEP = 2e-12
 UNIT_FROM = 30e-9
-UNIT_CYCLES = 10
+UNIT_TO = 60e-9
 # The first acquisition stage swings the fine code by about 17 codes either way of its start. At
 # ff_cold, with 10.7 kohm gate resistors in the fine bank, a swing from 191 to 224 across bit 6's
 # carry kicked the varactor gates, and the tank took about 10 ns to follow: that cycle's correction
@@ -203,9 +206,9 @@ def full_deck(start, gears, hold, reference, stop):
                  reference_line(reference), transient(stop, FULL_SAVES), start)
 
 
-def tank_deck(start, reference, stop, units=START_UNITS):
+def tank_deck(start, reference, stop, units=START_UNITS, step=None):
     """The same deck at fixed codes, with units proportional units on, the divider released on
-    edge RELEASE_EDGE, and no logic."""
+    edge RELEASE_EDGE, and no logic; step is the time step, STEP unless given."""
     codes = {f"c{k}": (start[0] >> k) & 1 for k in range(6)}
     codes.update({f"f{k}": (start[1] >> k) & 1 for k in range(8)})
     codes.update({f"p{k}": int(k < units) for k in range(8)})
@@ -221,7 +224,7 @@ def tank_deck(start, reference, stop, units=START_UNITS):
     control += (f"\nvrelease rd_source 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"
                 "\nrrelease rd_source rd 1k\nrearly early 0 100k")
     return _deck("pll held at fixed codes on transistors", register, control,
-                 reference_line(reference), transient(stop, TANK_SAVES), start)
+                 reference_line(reference), transient(stop, TANK_SAVES, step), start)
 
 
 CHECK_REFERENCE = """* The reference's phase moves by v(shift), which the control block sets during the hold, so
@@ -274,8 +277,9 @@ def reference_line(reference):
     return f"vref ref_source 0 {reference_pwl(reference)}"
 
 
-def transient(stop, saves):
-    return f".save {' '.join(saves)}\n.tran {STEP:.6g} {stop:.6e} 0 {STEP:.6g}"
+def transient(stop, saves, step=None):
+    step = STEP if step is None else step
+    return f".save {' '.join(saves)}\n.tran {step:.6g} {stop:.6e} 0 {step:.6g}"
 
 
 def tank_presets(code):
@@ -368,15 +372,44 @@ def unit_step_of(one, every):
     return (one - every) / (8 - START_UNITS)
 
 
+def unit_reading(folder, name, start):
+    """The proportional unit on transistors from two tank runs at the codes of start, one with
+    START_UNITS units on and one with all eight, at the fixed step UNIT_STEP, read over UNIT_FROM
+    to UNIT_TO; and the number of time points in which the two runs' grids differ."""
+    # The span ends before the divider's release, so both runs hold the divider in reset; its
+    # load is the same as in the loop, and its toggling moves both runs alike.
+    reference = reference_edges(RELEASE_EDGE + 2)
+    readings, grids = [], []
+    for suffix, units in (("_one", START_UNITS), ("_units", 8)):
+        path = run_streamed(folder, name + suffix, tank_deck(start, reference, UNIT_TO + 1e-9,
+                                                             units=units, step=UNIT_STEP))
+        waves = read_waves(path, TANK_SAVES)
+        readings.append(tank_frequency(dco_edges(waves), UNIT_FROM, UNIT_TO)[0])
+        grids.append(waves["time"])
+    return unit_step_of(*readings), grid_difference(*grids)
+
+
+def grid_difference(first, second, tolerance=1e-15):
+    """Time points of either run's grid that the other's lacks (within tolerance), counted both
+    ways; two runs on one grid give 0."""
+    first, second = (np.sort(np.asarray(grid, dtype=float)) for grid in (first, second))
+    if first.size < 2 or second.size < 2:
+        raise edges.MeasurementError("a unit run holds fewer than two time points")
+
+    def missing(these, those):
+        index = np.clip(np.searchsorted(those, these), 1, those.size - 1)
+        near = np.minimum(np.abs(those[index] - these), np.abs(those[index - 1] - these))
+        return int(np.sum(near > tolerance))
+    return missing(first, second) + missing(second, first)
+
+
 def held_run(folder, name, start, units=True):
     """The deck at fixed codes past the filter's first decision in the check run: the tank's
     frequency after it has settled, the edge errors of the first divided edge and of the
     reference edge whose decision the filter takes first, and with units, the unit measured on
-    transistors from a second run with every proportional unit on."""
-    # The reference runs on to the end: the time steps that its edges force move the simulated
-    # tank by about 20 kHz, more than two units, so both runs keep the same reference and stop.
+    transistors from two runs of its own (unit_reading)."""
     first = CTRL_EDGE + HOLD
-    stop = reference_edges(first + UNIT_CYCLES + 2)[first + (UNIT_CYCLES if units else 1)] + 1e-9
+    stop = reference_edges(first + 2)[first + 1] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
     path = run_streamed(folder, name, tank_deck(start, reference, stop))
     waves = read_waves(path, TANK_SAVES)
@@ -399,17 +432,10 @@ def held_run(folder, name, start, units=True):
     oscillator = dco_edges(waves)
     frequency, drift = tank_frequency(oscillator, measured[release + 1], measured[first])
 
-    # The unit from two static runs that share their codes but the units, their reference and
-    # their time steps' forcing, read over the same span: a run that switched the units inside it
-    # carried the kick of each switch and the tank's wander at the relative tolerance into the
-    # readings.
     unit_step = None
     if units:
-        every = run_streamed(folder, name + "_units", tank_deck(start, reference, stop, units=8))
-        every_oscillator = dco_edges(read_waves(every, TANK_SAVES))
-        end = min(oscillator[-1], every_oscillator[-1]) - 1e-12
-        unit_step = unit_step_of(tank_frequency(oscillator, UNIT_FROM, end)[0],
-                                 tank_frequency(every_oscillator, UNIT_FROM, end)[0])
+        unit_step, differ = unit_reading(folder, name, start)
+        print(f"unit_grid_points_differ = {differ}")
     return Held(frequency, unit_step, drift, divided[pairs[0]],
                 divided[pairs[0]] - measured[release + 1],
                 divided[pairs[-1]] - measured[first], float(np.median(out_delay)))

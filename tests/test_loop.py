@@ -236,6 +236,55 @@ def test_unit_step_of_refuses_a_reading_that_is_not_a_number(readings):
         loop.unit_step_of(*readings)
 
 
+def test_grid_difference_counts_points_missing_either_way():
+    grid = np.arange(0, 100) * 2e-12
+    assert loop.grid_difference(grid, grid.copy()) == 0
+    # one extra point in the second run (a step cut in two) counts once, in either order
+    cut = np.sort(np.append(grid, 51e-12))
+    assert loop.grid_difference(grid, cut) == 1
+    assert loop.grid_difference(cut, grid) == 1
+    # a point moved by 0.5 ps is missing from both grids
+    moved = grid.copy()
+    moved[30] += 0.5e-12
+    assert loop.grid_difference(grid, moved) == 2
+    # below the tolerance nothing differs
+    assert loop.grid_difference(grid, grid + 1e-16) == 0
+    with pytest.raises(edges.MeasurementError):
+        loop.grid_difference(grid, grid[:1])
+
+
+def tank_waves(frequency, stop=61e-9, step=2e-12):
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * frequency * time
+    return {"time": time, "v(xpll.outp)": 1.1 + 0.4 * np.sin(phase),
+            "v(xpll.outn)": 1.1 - 0.4 * np.sin(phase)}
+
+
+def test_unit_reading_from_two_fixed_step_runs(monkeypatch, tmp_path):
+    # one unit on reads 3.2 GHz, all eight 63 kHz lower: a unit of 9 kHz; the runs are told
+    # apart by their units, so swapping the two frequencies changes the sign
+    decks = []
+
+    def run(folder, name, text):
+        decks.append((name, text))
+        return name
+
+    for one, every, unit in ((3.2e9, 3.2e9 - 63e3, 9e3), (3.2e9 - 63e3, 3.2e9, -9e3)):
+        decks.clear()
+        frequency = {"held_one": one, "held_units": every}
+        monkeypatch.setattr(loop, "run_streamed", run)
+        monkeypatch.setattr(loop, "read_waves", lambda path, names: tank_waves(frequency[path]))
+        monkeypatch.setattr(loop, "tank_presets", lambda code: (1.1, 0.45))
+        found, differ = loop.unit_reading(tmp_path, "held", (25, 100))
+        assert found == pytest.approx(unit, rel=0.02)
+        assert differ == 0
+        assert [name for name, _ in decks] == ["held_one", "held_units"]
+        # both decks run at the fixed unit step, and differ in the proportional lines alone
+        for _, text in decks:
+            assert f".tran {loop.UNIT_STEP:.6g} " in text
+        assert "vdata_p1 pd1 0 {vdd*0}" in decks[0][1] and "vdata_p1 pd1 0 {vdd*1}" in decks[1][1]
+
+
 def test_next_code_stays_in_the_measured_band():
     table = {26: 3.209e9, 27: 3.2015e9, 28: 3.194e9}
     # the held run read band 27 at fine 100 3 MHz high: 50 codes of 60 kHz up, in band 27
