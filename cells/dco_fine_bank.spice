@@ -1,8 +1,8 @@
 .subckt dco_fine_bank outp outn f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 vcm vdd vss
 
 * integral bank coupling
-xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm, lsb 61.7 khz (tt, band 32, vcm held)
-xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm, lsb 61.7 khz (tt, band 32, vcm held)
+xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm: mean lsb 76.3 khz in band 32 at tt (dco bench, commit adf5306; 61.7 khz with 10.7 kohm gate resistors and vcm held)
+xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm: mean lsb 76.3 khz in band 32 at tt (dco bench, commit adf5306; 61.7 khz with 10.7 kohm gate resistors and vcm held)
 xrga ga vcm vss sky130_fd_pr__res_high_po w=0.69 l=4 $ 2.4 kohm: gate common mode back within 3 % of a carry's kick 2 ns after it at ff_cold (10.7 kohm took 6 ns)
 xrgb gb vcm vss sky130_fd_pr__res_high_po w=0.69 l=4 $ as xrga
 cw_ga ga vss 10f $ gate line along 255 units, about 100 um of met1

@@ -245,7 +245,7 @@ The landed design was then read netlist by netlist, with small decks of the DCO 
      - +4 µA into nbias moved the tail by 81 µA and the frequency by -5.8 MHz at tt, and the unfiltered mirror's 0.68 nA/√Hz at 1 MHz gave about -89 dBc/Hz, outside the estimate, which held only the tank's differential noise.
      - serious
      - RC filter on the tail gate (2.3 MΩ res_high_po, 12.6 pF of stacked MIM and the tail's gate) with a self-timed fast-charge switch of an nfet and a pfet. The filtered tail's own flicker then set the phase noise, so the tail became 1452/2 µm over 44 Ω of res_high_po, with the bias diode degenerated in the same ratio. The ``blocks`` bench measures the tail and vcm sensitivities from tank runs and their noise from ``.noise``, checks the product with a 1 MHz tone on transistors, and the model adds both terms.
-     - The ``blocks`` bench's phase noise by source and the tone check (within 0.23 dB at every corner, commit 230554b). The tail term at 1 MHz is -116.5, -119.7 and -112.6 dBc/Hz at tt, ss_hot and ff_cold against -100.3 at tt before the degeneration, and ``jitter`` reads 0.299 and 0.421 ps at tt and ss_hot (estimates; ``doc/failures/dco_tail_flicker.md``). At ff_cold the bench stops in its jitter-transfer runs, whose tracking gear loses lock on its run limit, so ``jitter``, ``tracking_bw`` and ``lock_time`` stay in ``signoff/pending`` there (``doc/failures/blocks_tracking_loss_ff_cold.md``).
+     - The ``blocks`` bench's phase noise by source and the tone check (within 0.23 dB at every corner, commit 230554b). The tail term at 1 MHz is -116.5, -119.7 and -112.6 dBc/Hz at tt, ss_hot and ff_cold against -100.3 at tt before the degeneration, and ``jitter`` reads 0.299 and 0.421 ps at tt and ss_hot (estimates; ``doc/failures/dco_tail_flicker.md``). At ff_cold that bench stopped in its jitter-transfer runs, whose tracking gear lost lock on its run limit (``doc/failures/blocks_tracking_loss_ff_cold.md``). On commit adf5306 (2.4 kΩ fine-bank gate resistors) the bench printed every row at every corner: tail term -116.3, -119.6 and -112.5 dBc/Hz, ``jitter`` 0.291, 0.401 and 0.285 ps (estimates), tone check within 0.25 dB (``doc/blocks/blocks.rst``).
    * - D3
      - vdd_dco moved the DCO by -3.4 MHz per 10 mV, nearly all through the resistor-referenced bias current.
      - serious

@@ -498,6 +498,90 @@ larger than the tail's own. The pushing is two to three times that of the undege
 supply noise for 0.1 ps moved less, from 6.8 to 6.2 nV/√Hz at tt, and why it moved so little
 against the pushing was not checked.
 
+The same bench on commit adf5306, whose fine bank has 2.4 kΩ varactor gate resistors in place of
+10.7 kΩ (``doc/failures/loop_fine_carry_kick.md``), ran at the three corners side by side
+(``signoff sim signoff/pll.toml blocks --corner CORNER``, core extracted). The bench now runs the
+jitter records and the jitter-transfer runs apart, and at ff_cold every model run tracked to its
+end, so every model row is printed there (``doc/failures/blocks_tracking_loss_ff_cold.md``).
+The lower resistance raised the fine LSB and lowered the pushing. The vcm term rose by 2.7 dB
+at tt and 5.0 dB at ff_cold, with the gates now closer to vcm at 1 MHz, and stays about 20 dB
+under the tail's there; why it fell at ss_hot was not checked. Phase noise and jitter are
+estimates from the model.
+
+.. list-table:: ``blocks`` bench, core extracted, commit adf5306
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - tail sensitivity (kHz/µA)
+     - −56.86
+     - −45.32
+     - −71.93
+   * - FM check: sidebands measured, predicted (dBc), difference (dB)
+     - −18.86, −18.88, +0.03
+     - −20.61, −20.85, +0.24
+     - −16.95, −16.84, −0.11
+   * - tail current noise at 1 MHz (pA/√Hz)
+     - 25.1
+     - 23.4
+     - 28.7
+   * - vcm sensitivity (kHz/mV), vcm noise at 1 MHz (nV/√Hz)
+     - −2.25, 68.5
+     - +0.11, 66.7
+     - −3.33, 74.9
+   * - pushing (MHz/V)
+     - −192.7
+     - −163.5
+     - −163.9
+   * - DCO at 1 MHz, open loop: tank, tail, vcm (dBc/Hz, estimates)
+     - −119.2, −116.3, −135.7
+     - −119.5, −119.6, −160.1
+     - −117.9, −112.5, −132.5
+   * - DCO at 1 MHz, total, and its flicker corner
+     - −114.5 dBc/Hz, 0.59 MHz
+     - −116.5 dBc/Hz, 0.26 MHz
+     - −111.4 dBc/Hz, 1.12 MHz
+   * - output at 1 MHz, linearised loop: DCO, detector and paths, −150 dBc/Hz reference (dBc/Hz)
+     - −123.8, −121.7, −117.4
+     - −120.6, −115.5, −115.8
+     - −123.6, −126.7, −118.1
+   * - fine LSB mean (kHz, fitted weights), unit (kHz)
+     - 80.5, 9.66
+     - 83.3, 9.33
+     - 76.2, 10.77
+   * - jitter, linearised loop (ps, estimate)
+     - 0.288
+     - 0.403
+     - 0.249
+   * - jitter, sampled model: noiseless reference, −150 dBc/Hz reference, target in the largest step (ps, estimates)
+     - 0.291, 0.444, 0.392
+     - 0.401, 0.528, 0.563
+     - 0.285, 0.497, 0.304
+   * - ``tracking_bw``: worse, noiseless, −150 dBc/Hz reference, linearised (MHz)
+     - 2.36, 3.25, 2.36, 3.41
+     - 2.06, 2.48, 2.06, 2.65
+     - 2.53, 4.27, 2.53, 4.19
+   * - ``ref_spur_dbc`` (noise in one bin, finding D7)
+     - −101.0
+     - −106.6
+     - −95.8
+   * - white vdd_dco noise for 0.1 ps (nV/√Hz, estimate)
+     - 6.5
+     - 6.0
+     - 9.4
+   * - ``lock_time_us`` (cold-start model)
+     - 43.10
+     - 44.01
+     - 43.11
+   * - ngspice CPU (s) and model CPU (s)
+     - 1194, 72
+     - 1185, 71
+     - 1417, 71
+
+
 The first filtered bias, with the 726/0.5 µm tail and no degeneration, gave the figures below
 (commit a5a6fb1, tt and ss_hot). Its tail term was 16 dB above the tank's own at tt
 (``doc/failures/dco_tail_flicker.md``).

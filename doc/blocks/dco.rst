@@ -138,7 +138,7 @@ Devices
      - binary by count, every bit in one width bin
    * - integral series MIM
      - 15 x 15
-     - LSB of 61.7 kHz in band 32 at tt with vcm held at 0.93 V (60.0 kHz at 14.4 µm)
+     - LSB of 61.7 kHz in band 32 at tt with vcm held at 0.93 V and 10.7 kΩ gate resistors (60.0 kHz at 14.4 µm); 76.3 kHz mean with 2.4 kΩ (``dco`` bench, commit adf5306)
    * - proportional varactors
      - W 0.42, L 0.15, one a side per unit
      - smallest varactor of the kit
@@ -147,8 +147,10 @@ Devices
      - unit at 0.10 of the LSB in a sweep of the bank alone, as with the gates at vdd; 8.51 kHz in
        band 32 at tt with vcm held
    * - varactor gate resistors
-     - res_high_po 0.35 x 10
-     - gate bias settles in about 6 ns (integral) and 0.5 ns (proportional)
+     - res_high_po 0.69 x 4 (integral), 0.35 x 10 (proportional)
+     - the integral gates' common mode settles in about 1.3 ns after a large bit's kick (10.7 kΩ
+       took about 6 ns, ``doc/failures/loop_fine_carry_kick.md``); the proportional gates in
+       about 0.5 ns
 
 The pair widths and the tail current are the map's. The tail width was first scaled from the
 1.0 nH design by the ratio of the currents and came out at 4.36 mA in the operating point, so it
@@ -204,7 +206,7 @@ the varactors.
 Testbenches
 -----------
 
-All four are plain decks run with ``python3 benches/spice.py benches/NAME.sp --corner CORNER``.
+All five are plain decks run with ``python3 benches/spice.py benches/NAME.sp --corner CORNER``.
 They drive the code bits from vdd or ground and use trap integration. ``dco_start_tb.sp`` and
 ``dco_margin_tb.sp`` load each tank node with a 3 x 3 µm MIM (20 fF) to vss for the divider and
 output buffer inputs. ``dco_fine_tb.sp`` and ``dco_prop_tb.sp`` use the load of the ``dco``
@@ -256,6 +258,34 @@ variable in a copy of the deck, to check the figures.
 into the tank at the band frequency (3.5, 3.2 and 2.89 GHz for codes 0, 27 and 63). The pair's
 negative conductance is (gmn + gmp)/2, the tank loss is that plus the real part of the measured
 admittance, and the margin is their ratio.
+
+``dco_carry_tb.sp`` steps the whole DCO (schematic core, band 23, four proportional units) at
+60 ns from fine code 194 to 227 (bit 5 on), from 227 to 194 and from 191 to 224 (bit 6's carry),
+with each fine line driven through 200 Ω with a 30 ps edge, about a kit buf_2. It prints
+``held``, the share of the settled step that the tank's phase shows from 61 to 71 ns, the window
+in which the loop bench's check reads a correction, and the mean shift of the varactor gates'
+common mode over that window. The periods before and after the step are each the mean of 32.
+
+.. list-table:: Carry kick (``dco_carry_tb.sp``, commit adf5306, schematic core); ``held`` for 194 to 227, 227 to 194 and 191 to 224, and the gates' shift
+   :header-rows: 1
+
+   * - Gate resistors
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 10.7 kΩ (commit 8a7f9ec's fine bank)
+     - not run
+     - not run
+     - 0.875, 0.904, 0.877; -12.0 mV
+   * - 2.4 kΩ
+     - 0.961, 0.963, 0.962; -3.2 mV
+     - 0.971, 0.965, 0.970; -3.9 mV
+     - 0.955, 0.973, 0.953; -2.6 mV
+
+The 33-code step was 3.01, 3.03 and 2.83 MHz at tt, ss_hot and ff_cold with 2.4 kΩ, and 2.52 MHz
+at ff_cold with 10.7 kΩ: the lower resistance raised the fine step by about 12 %. Each corner took
+roughly 4 to 6 minutes of wall time for its three runs of 110 ns while other simulations shared
+the machine; the CPU time was not recorded.
 
 A variant of ``dco_fine_tb.sp`` was run once and is not kept as a testbench. It steps the fine
 code through the carries 0 to 1, 63 to 64, 127 to 128, 191 to 192 and 254 to 255 in band 0

@@ -61,13 +61,15 @@ codes, or else a neighbouring band whose code is clear, measured in a tank run o
 neither exists the start stays (``doc/failures/loop_fine_carry_kick.md``).
 
 A second tank run at the new codes gives the frequency, the first divided edge after the
-release and the delay of ``div_out``. It runs ten reference cycles past the filter's first
-decision, and a third run, the same deck with all eight proportional units on, gives the unit on
-transistors: the two runs' frequencies fitted from 30 ns to their end, their difference over
-seven. Both keep the reference running to the end, because stopping it changes the time steps
-and moves the simulated tank by about 20 kHz. The unit was first read in one run that switched
-the units by turns, which read 0.80 to 1.23 of the fitted unit with the deck's numerical
-settings alone (``doc/failures/loop_unit_reading.md``).
+release and the delay of ``div_out``. It runs one reference cycle past the filter's first
+decision. Two more runs of the same deck, 61 ns long at a fixed step of 2 ps, one with one
+proportional unit on and one with all eight, give the unit on transistors: their frequencies
+fitted from 30 to 60 ns, their difference over seven. At that step neither run's error control
+cuts a step, so both keep one time grid (``unit_grid_points_differ``) and trap's frequency
+warping is the same in both. The unit was first read in one run that switched the units by
+turns (0.80 to 1.23 of the fitted unit with the deck's numerical settings alone), and then from
+two runs at the decks' 6.195 ps, whose steps were cut in different places (0.76 at ff_cold)
+(``doc/failures/loop_unit_reading.md``).
 
 Settling run
 ------------
@@ -328,6 +330,67 @@ static runs:
      - 1027, 499, 1001
      - 827, 778, 725
      - 1408, 538, 1036
+
+On commit 995a944 (``signoff sim signoff/pll.toml loop`` at each corner, three corners side by
+side, core extracted), with the fine bank's 2.4 kΩ varactor gate resistors of commit adf5306
+(``doc/failures/loop_fine_carry_kick.md``) and the unit read from two runs at a fixed 2 ps step
+(``doc/failures/loop_unit_reading.md``), the bench locked at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start band / fine code; nudge (codes) or band moved for the carries
+     - 25 / 172; -2
+     - 24 / 75; none
+     - 24 / 35; band moved
+   * - fitted fine step / unit (kHz); unit on transistors, ratio; grid points that differ
+     - 77.24 / 9.597; 9.148, 0.953; 0
+     - 87.74 / 10.186; 9.143, 0.898; 0
+     - 81.02 / 10.017; 9.320, 0.930; 0
+   * - tank at the start codes against 3.2 GHz (kHz)
+     - 154.5
+     - -320.6
+     - 131.8
+   * - settling run: start error / balance point (ps); lock flag (µs); tracking cycles
+     - 33.0 / 44.72; 0.64; 73
+     - 629.4 / 69.54; 1.92; 70
+     - -166.6 / 29.57; 1.28; 71
+   * - settling run: early / late, peak-to-peak (ps)
+     - 18 / 14, 1.36
+     - 17 / 15, 1.02
+     - 16 / 16, 0.70
+   * - ``settle_error_pct``
+     - 1.14
+     - 0.19
+     - 0.72
+   * - check run: count, sign and size errors; ratio smallest / largest
+     - 0, 0, 0; 0.912 / 1.007
+     - 0, 0, 0; 0.929 / 1.020
+     - 0, 0, 0; 0.925 / 1.018
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ``duty_pct``; analog power (mW)
+     - 50.97; 14.87
+     - 50.86; 12.71
+     - 50.87; 16.95
+   * - ngspice CPU (s): start codes and tank runs, settling, check
+     - 742, 299, 577
+     - 646, 559, 404
+     - 1115, 379, 743
+
+The unit on transistors reads 0.90 to 0.95 of the unit fitted on the dco deck at every corner, with
+both runs on one time grid, so the two decks differ by up to a tenth in the unit; which part of
+the full deck (its loads, the code register's drivers, or the divider held in reset) makes the
+difference was not isolated. ``open_loop_step_ratio``, the step per fine code between the first two
+held runs, read 0.58 at ss_hot (51.1 against 87.7 kHz) in this run and in the run of commit
+adf5306; it gates nothing, and why it reads low there was not looked into.
 
 The ss_hot start code lies 3 codes above bit 7's carry, with no clear code within six codes and
 no clear neighbouring band in the table, so its check run crossed that carry, and passed.

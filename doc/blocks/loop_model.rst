@@ -475,7 +475,7 @@ corner (``doc/blocks/blocks.rst`` and the README's results).
 
 ``doc/img/phase_noise_tt.png`` shows the DCO's open-loop phase noise by source (tank, tail and
 vcm) and the output phase noise by source from the linearised loop, on the parameters that the
-``blocks`` bench measured at tt at commit 230554b with the core extracted
+``blocks`` bench measured at tt at commit adf5306 with the core extracted
 (``doc/blocks/blocks.rst``). It was written by
 ``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``. The density of
 the model's own record, with a noiseless reference, is drawn beside them only where the model

@@ -10,4 +10,6 @@ The failing runs are the jitter-transfer runs with the accepted reference (-150 
 
 ## Status
 
-Open. The tracking unit, its centre against the integral's carries and the gear's integral gain have not yet been resized for the detector's real noise. Until they are, the three rows stand in `signoff/pending`, missed at ff_cold alone.
+On commit adf5306, whose fine bank has 2.4 kohm varactor gate resistors (`doc/failures/loop_fine_carry_kick.md`), the `blocks` bench at ff_cold (`signoff sim signoff/pll.toml blocks --corner ff_cold`, core extracted) ran every model run to its end: `jitter` 0.285 ps (estimate), `tracking_bw` 2.53 MHz, `lock_time` 43.11 us. The fine LSB there rose from 63.5 to 71.7 kHz (`dco` bench), about 7.2 units against 6.2. The cause above was not redesigned: the tracking gear's unit and integral gain are still sized for about 0.1 ps at the detector, and the bench runs fixed seeds, so this shows that these 52 runs track on this design, not that the gear has margin. `tracking_bw` is 2.06 MHz at ss_hot on the same commit, 3 % above its 2 MHz limit. Resizing the unit and the gear for the detector's real noise is the open work on the tracking gear.
+
+The bench now takes the jitter records and the jitter-transfer runs apart (`benches/blocks.py`, `model/blocks.py`), so a transfer run that loses its band fails the bench but leaves the jitter and the spur printed.

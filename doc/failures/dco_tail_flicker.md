@@ -31,7 +31,7 @@ Attempt 2 at commit 230554b, `blocks` bench, core extracted (estimates):
 | DCO phase noise at 1 MHz, total, tank, tail (dBc/Hz) | -114.6, -119.2, -116.5 | -116.6, -119.4, -119.7 | -111.4, -117.8, -112.6 |
 | `jitter`, 10 kHz to 50 MHz (ps rms) | 0.299 | 0.421 | 0.299, outside the bench |
 
-The tail term is now within 5 dB of the tank's own at every corner. The `jitter` row is met at tt and ss_hot. At ff_cold the bench stops in its jitter-transfer runs, whose tracking gear loses lock (`doc/failures/blocks_tracking_loss_ff_cold.md`), so the figure there was computed with the bench's model functions on that run's parameters, outside the bench, and the row stays pending. The longer tail and its resistors took the drawn core from 7,006 to 12,057 µm².
+The tail term is now within 5 dB of the tank's own at every corner. The `jitter` row is met at tt and ss_hot. At ff_cold the bench stops in its jitter-transfer runs, whose tracking gear loses lock (`doc/failures/blocks_tracking_loss_ff_cold.md`), so the figure there was computed with the bench's model functions on that run's parameters, outside the bench. On commit adf5306, with the fine bank's 2.4 kohm gate resistors, the bench printed every row at ff_cold (`jitter` 0.285 ps, estimate; `doc/blocks/blocks.rst`). The longer tail and its resistors took the drawn core from 7,006 to 12,057 µm².
 
 ## Closed loop
 
