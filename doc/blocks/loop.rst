@@ -385,6 +385,10 @@ side, core extracted), with the fine bank's 2.4 kΩ varactor gate resistors of c
      - 646, 559, 404
      - 1115, 379, 743
 
+The clean-clone CI run of commit 5c37eb2 repeated these figures, all but the check run's ratios: 0.899 / 1.032, 0.928 / 1.020
+and 0.915 / 1.008 at tt, ss_hot and ff_cold, and 643, 454 and 1059 s of CPU for the check. The
+check run does not repeat to the last digit from one run to the next, and why was not found.
+
 The unit on transistors reads 0.90 to 0.95 of the unit fitted on the dco deck at every corner, with
 both runs on one time grid, so the two decks differ by up to a tenth in the unit; which part of
 the full deck (its loads, the code register's drivers, or the divider held in reset) makes the

@@ -72,7 +72,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. The landing CI run of commit 8a7f9ec took 4,096 s. The benches take about 1,080 s (`dco`), 1,260 to 1,490 s (`blocks`) and 1,610 to 2,240 s (`loop`) of CPU a corner (`signoff sim` runs of commits adf5306 and 995a944), about 13,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate from those runs. A machine with 2 cores would need at least 1.8 hours of its 120 minutes even with both cores busy throughout, and no run on 2 cores was made; shortening the benches for that is open (`ci_two_cores` in `signoff/pending`).
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. The landing CI run of commit 8a7f9ec took 4,096 s, and a clean-clone run of `.ci/run` on commit 5c37eb2 with an empty HOME took 4,064 s on 8 cores (`signoff/dco_core.toml` SIGNOFF PASS, `signoff/pll.toml` SIGNOFF OPEN with only the pending rows `power`, `duty_mismatch` and the three `flow_*` rows failing). That run repeated every figure of the table above but the `loop` check run's ratios, which read 0.899 to 1.032 at tt, 0.928 to 1.020 at ss_hot and 0.915 to 1.008 at ff_cold: the check run does not repeat to the last digit from one run to the next, and why was not found. The benches take about 1,080 s (`dco`), 1,260 to 1,490 s (`blocks`) and 1,610 to 2,240 s (`loop`) of CPU a corner (`signoff sim` runs of commits adf5306 and 995a944), about 13,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate from those runs. A machine with 2 cores would need at least 1.8 hours of its 120 minutes even with both cores busy throughout, and no run on 2 cores was made; shortening the benches for that is open (`ci_two_cores` in `signoff/pending`).
 
 ## Layout of the tree
 
