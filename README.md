@@ -48,7 +48,7 @@ Every figure below comes from `signoff sim signoff/pll.toml BENCH --corner CORNE
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
 
-The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The fine bank's varactor gate resistors are 2.4 kΩ (10.7 kΩ before commit adf5306): a large bit's switching kicks the gates' common mode through the varactors' channel charge, and with 10.7 kΩ the tank followed over about 10 ns, so a correction across bit 5 read 0.65 of its size in the loop's check at ff_cold and `lock` missed there (`doc/failures/loop_fine_carry_kick.md`, `benches/dco_carry_tb.sp`). With 2.4 kΩ the check's ratios are 0.91 to 1.02 at every corner and `lock` is met at all three; the fine step rose by about 12 %. On the same design every run of the `blocks` bench's loop model tracked to its end at ff_cold, so `jitter`, `tracking_bw` and `lock_time` are printed at every corner; the tracking gear's unit has not been resized for the detector's real noise, and `tracking_bw` is 2.06 MHz at ss_hot, 3 % above its limit (`doc/failures/blocks_tracking_loss_ff_cold.md`). The loop bench reads the proportional unit on transistors from two runs at a fixed 2 ps step, because two runs at the decks' 6.195 ps scattered by ±2 kHz a window and read 0.76 of the unit at ff_cold (`doc/failures/loop_unit_reading.md`). The loop bench's transistor decks run at reltol 1e-4 with vntol 1e-11, which holds the filtered tail gate (`doc/blocks/dco_bias.rst`), start the tank at its common mode in oscillation, and choose a start clear of the fine bank's bit-6 and bit-7 carries (`doc/failures/loop_start_common_mode.md`, `doc/failures/loop_start_band_offset_ff_cold.md`, `doc/failures/loop_count_edge_coincidence.md`). The lock transient was drawn from the whole transistor loop on the schematic core (commit 28db786), and the phase noise by source from the `blocks` bench's parameters at tt of commit adf5306. Every row that is not met or not built stands in `signoff/pending` with its reason.
+The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The fine bank's varactor gate resistors are 2.4 kΩ (10.7 kΩ before commit adf5306): a large bit's switching kicks the gates' common mode through the varactors' channel charge, and with 10.7 kΩ the tank followed over about 10 ns, so a correction across bit 5 read 0.65 of its size in the loop's check at ff_cold and `lock` missed there (`doc/failures/loop_fine_carry_kick.md`, `benches/dco_carry_tb.sp`). With 2.4 kΩ the check's ratios are 0.90 to 1.03 at every corner over two runs, and `lock` is met at all three; the fine step rose by about 12 %. On the same design every run of the `blocks` bench's loop model tracked to its end at ff_cold, so `jitter`, `tracking_bw` and `lock_time` are printed at every corner; the tracking gear's unit has not been resized for the detector's real noise, and `tracking_bw` is 2.06 MHz at ss_hot, 3 % above its limit (`doc/failures/blocks_tracking_loss_ff_cold.md`). The loop bench reads the proportional unit on transistors from two runs at a fixed 2 ps step, because two runs at the decks' 6.195 ps scattered by ±2 kHz a window and read 0.76 of the unit at ff_cold (`doc/failures/loop_unit_reading.md`). The loop bench's transistor decks run at reltol 1e-4 with vntol 1e-11, which holds the filtered tail gate (`doc/blocks/dco_bias.rst`), start the tank at its common mode in oscillation, and choose a start clear of the fine bank's bit-6 and bit-7 carries (`doc/failures/loop_start_common_mode.md`, `doc/failures/loop_start_band_offset_ff_cold.md`, `doc/failures/loop_count_edge_coincidence.md`). The lock transient was drawn from the whole transistor loop on the schematic core (commit 28db786), and the phase noise by source from the `blocks` bench's parameters at tt of commit adf5306. Every row that is not met or not built stands in `signoff/pending` with its reason.
 
 ![The drawn core and coarse bank, 47.8 x 252.2 µm, as layout/dco_core.py draws it](doc/img/dco_core_layout.png)
 

@@ -39,4 +39,4 @@ The fix is the gate resistors: res_high_po 0.69 x 4, about 2.4 kohm, a time cons
 | 10.7 kohm (commit 8a7f9ec) | 0.875 | 0.904 | 0.877 | -12.0 mV |
 | 2.4 kohm | 0.955 | 0.973 | 0.953 | -2.6 mV |
 
-At tt and ss_hot the same testbench holds 0.961 to 0.971 (`doc/blocks/dco.rst`). The `loop` bench on these resistors (`signoff sim signoff/pll.toml loop` on commit 995a944, core extracted) locked at all three corners, with check ratios of 0.912 to 1.020 and no size error (`doc/blocks/loop.rst`). Its start still keeps clear of the carries of bits 6 and 7, so the loop's check does not itself read a correction across them; that is the pending row `fine_carry_kick`.
+At tt and ss_hot the same testbench holds 0.961 to 0.971 (`doc/blocks/dco.rst`). The `loop` bench on these resistors (`signoff sim signoff/pll.toml loop` on commit 995a944, core extracted) locked at all three corners, with check ratios of 0.912 to 1.020 and no size error, and again in the clean-clone CI run of commit 5c37eb2 with 0.899 to 1.032 (`doc/blocks/loop.rst`). Its start still keeps clear of the carries of bits 6 and 7, so the loop's check does not itself read a correction across them; that is the pending row `fine_carry_kick`.
