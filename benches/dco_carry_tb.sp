@@ -9,7 +9,6 @@ dco fine carry: how much of a correction across a carry the tank holds in its ow
 * and the mean shift of the gates' common mode over the same window.
 * One is an instant step; the loop's check reads a correction as wrong beyond 0.2 of its size.
 .include header.spice
-.include cells.spice
 .include cells/dco_core.spice
 .include cells/dco_fine_bank.spice
 .include cells/dco_bias.spice

@@ -376,8 +376,8 @@ def unit_reading(folder, name, start):
     """The proportional unit on transistors from two tank runs at the codes of start, one with
     START_UNITS units on and one with all eight, at the fixed step UNIT_STEP, read over UNIT_FROM
     to UNIT_TO; and the number of time points in which the two runs' grids differ."""
-    # The span ends before the divider's release, so both runs hold the divider in reset; its
-    # load is the same as in the loop, and its toggling moves both runs alike.
+    # The span ends before the divider's release, so both runs hold the divider in reset, with
+    # div_buf running on the tank and the same load on it as in the loop.
     reference = reference_edges(RELEASE_EDGE + 2)
     readings, grids = [], []
     for suffix, units in (("_one", START_UNITS), ("_units", 8)):

@@ -3,7 +3,7 @@
 * integral bank coupling
 xcsa outp ga sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm: mean lsb 76.3 khz in band 32 at tt (dco bench, commit adf5306; 61.7 khz with 10.7 kohm gate resistors and vcm held)
 xcsb outn gb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ gates at vcm: mean lsb 76.3 khz in band 32 at tt (dco bench, commit adf5306; 61.7 khz with 10.7 kohm gate resistors and vcm held)
-xrga ga vcm vss sky130_fd_pr__res_high_po w=0.69 l=4 $ 2.4 kohm: gate common mode back within 3 % of a carry's kick 2 ns after it at ff_cold (10.7 kohm took 6 ns)
+xrga ga vcm vss sky130_fd_pr__res_high_po w=0.69 l=4 $ 2.4 kohm: the tank holds 0.95 of a bit-5 step in the loop check's window at ff_cold, 0.88 with 10.7 kohm (dco_carry_tb.sp)
 xrgb gb vcm vss sky130_fd_pr__res_high_po w=0.69 l=4 $ as xrga
 cw_ga ga vss 10f $ gate line along 255 units, about 100 um of met1
 cw_gb gb vss 10f $ gate line along 255 units, about 100 um of met1

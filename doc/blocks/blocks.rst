@@ -504,8 +504,8 @@ The same bench on commit adf5306, whose fine bank has 2.4 kΩ varactor gate resi
 jitter records and the jitter-transfer runs apart, and at ff_cold every model run tracked to its
 end, so every model row is printed there (``doc/failures/blocks_tracking_loss_ff_cold.md``).
 The lower resistance raised the fine LSB and lowered the pushing. The vcm term rose by 2.7 dB
-at tt and 5.0 dB at ff_cold, with the gates now closer to vcm at 1 MHz, and stays about 20 dB
-under the tail's there; why it fell at ss_hot was not checked. Phase noise and jitter are
+at tt and 5.0 dB at ff_cold and stays about 20 dB under the tail's there; why it moved, and why
+it fell at ss_hot, was not checked. Phase noise and jitter are
 estimates from the model.
 
 .. list-table:: ``blocks`` bench, core extracted, commit adf5306

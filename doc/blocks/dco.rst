@@ -148,9 +148,10 @@ Devices
        band 32 at tt with vcm held
    * - varactor gate resistors
      - res_high_po 0.69 x 4 (integral), 0.35 x 10 (proportional)
-     - the integral gates' common mode settles in about 1.3 ns after a large bit's kick (10.7 kΩ
-       took about 6 ns, ``doc/failures/loop_fine_carry_kick.md``); the proportional gates in
-       about 0.5 ns
+     - the integral gates' time constant is about 1.3 ns (2.4 kΩ against about 0.55 pF,
+       estimated), so the tank holds 0.95 to 0.97 of a large bit's step in the loop check's
+       window (``dco_carry_tb.sp``; 0.88 to 0.90 at ff_cold with 10.7 kΩ,
+       ``doc/failures/loop_fine_carry_kick.md``); the proportional gates about 0.5 ns
 
 The pair widths and the tail current are the map's. The tail width was first scaled from the
 1.0 nH design by the ratio of the currents and came out at 4.36 mA in the operating point, so it
