@@ -12,7 +12,8 @@ from cocotb.triggers import Timer
 
 from model.coldstart import cold_start as cold_start_model
 from model.filter import (ACQUIRE, CODES, COUNT, CTRL, FAIL, GEAR_ACQ, GEAR_TRK, LOCK_CFG,
-                          MANUAL_CODES, SEARCH, SEARCH_TARGET, START_CYCLES, STATUS, TRACK)
+                          MANUAL_CODES, ONE, SEARCH, SEARCH_TARGET, START_CYCLES, STATUS, TRACK,
+                          BETA_TRK, UNITS_PER_LSB, centre, track_beta)
 from model.loop import (REFERENCE, TARGET, VERDICT_CYCLES, VERDICT_DECISIONS,
                         VERDICT_PKPK, longest_run, tracking_reach)
 from model.plant import BANDS, Codes, Plant, load
@@ -59,6 +60,7 @@ class Record:
     decision: list = field(default_factory=list)
     edge_error: list = field(default_factory=list)
     frequency_error: list = field(default_factory=list)
+    integral: list = field(default_factory=list)
 
 
 def units_of(prop):
@@ -169,6 +171,7 @@ class Loop:
         record.decision.append(decision)
         record.edge_error.append(self.plant.edge_error(edge))
         record.frequency_error.append(frequency_error)
+        record.integral.append(value_of(dut.integral, "integral"))
 
         # locked rising only with the DCO within 1 MHz
         if locked and not self.last_locked:
@@ -373,8 +376,10 @@ async def warm_start_tt(dut):
     start = await warm_start(loop, band, fine)
     record = loop.record
     first = (record.band[start], record.fine[start], record.units[start])
-    if first != (band, fine, 1):
-        loop.fail(f"the warm-start edge applies {first}, not MANUAL {band}/{fine} with 1 unit")
+    units = track_beta(BETA_TRK, UNITS_PER_LSB)
+    if first != (band, fine, units):
+        loop.fail(f"the warm-start edge applies {first}, not MANUAL {band}/{fine} with the "
+                  f"centre's {units} units")
     lock = await loop.run(3000, until=locked_now)
     if lock is None:
         loop.fail("no lock within 3000 cycles of the warm start")
@@ -599,6 +604,133 @@ async def gear_change_quarter3(dut):
     await gear_change(dut, 3)
 
 
+# tracking centre at two ratios of the unit to the LSB, with the needed code at each quarter
+
+RATIO_CASES = {5: 5.3, 7: 7.2}
+RATIO_INTEGER = 150
+RATIO_BETA = 1
+RATIO_ALPHA = 5
+RUN_START = 320
+RUN_MARGIN = 1.25
+# a rise of about one LSB over the tracking cycles, so that the integral crosses a carry
+RATIO_DRIFT_LSB = 1e5
+
+
+async def ratio_run(dut, dco, units_per_lsb, seed):
+    """Warm start to lock and TRACK_HOLD tracking cycles; the loop and the gear change's cycle."""
+    loop = Loop(dut, dco, seed=seed, start_error=0.1e-9,
+                drift=RATIO_DRIFT_LSB * dco.fine_step(dco.band))
+    await loop.reset()
+    band = dco.band
+    await loop.write(GEAR_TRK, RATIO_ALPHA | RATIO_BETA << 4 | units_per_lsb << 7)
+    await warm_start(loop, band, RATIO_INTEGER - 4)
+    gear = await loop.run(3000, until=locked_now)
+    if gear is not None:
+        await loop.run(TRACK_HOLD)
+    return loop, gear
+
+
+def centre_falls(loop, gear, units_per_lsb):
+    """Integrals of the tracking cycles at which the centre's frequency rises as the integral
+    rises; the codes of edge n come from the integral that the logic holds after it."""
+    record, beta = loop.record, track_beta(RATIO_BETA, units_per_lsb)
+    points = set()
+    for n in range(gear + 1, len(record.cycle) - 1):
+        units = record.units[n] - (beta if record.decision[n - 1] else -beta)
+        points.add((record.integral[n + 1],
+                    loop.dco.frequency(record.band[n], record.fine[n], units)))
+    ordered = sorted(points)
+    falls = [low for (low, low_frequency), (_, high_frequency) in zip(ordered, ordered[1:])
+             if high_frequency > low_frequency]
+    carries = len({integral >> 12 for integral, _ in ordered})
+    return falls, carries
+
+
+async def ratio_case(dut, units_per_lsb, quarter):
+    ratio = RATIO_CASES[units_per_lsb]
+    base = load(CASES / "logic_plant_tt.json")
+    band = base.band
+    seed = 50 + 4 * units_per_lsb + quarter
+
+    # the needed frequency is the centre's at the integral 150 + quarter / 4
+    integral = RATIO_INTEGER * ONE + quarter * ONE // 4
+    units = centre(integral, units_per_lsb, RATIO_BETA)
+
+    def plant(unit_ratio):
+        dco = dataclasses.replace(base, unit_step=base.fine_step(band) / unit_ratio)
+        return moved(dco, dco.frequency(band, RATIO_INTEGER, units))
+
+    loop, gear = await ratio_run(dut, plant(ratio), units_per_lsb, seed)
+    name = f"ratio{units_per_lsb}_quarter{quarter}"
+    if gear is None:
+        loop.fail("no gear change within 3000 cycles")
+        loop.conclude(name, {"gear_cycles": "none"})
+        return
+    record = loop.record
+    held = record.locked[gear:]
+    if not all(held) or any(record.lol[gear:]):
+        loop.fail(f"lock held {held.index(0) if 0 in held else len(held)} of {TRACK_HOLD} "
+                  "tracking cycles")
+    if not loop.verdict():
+        loop.fail(f"the lock verdict fails {TRACK_HOLD} cycles after the gear change")
+    falls, carries = centre_falls(loop, gear, units_per_lsb)
+    if falls:
+        loop.fail(f"the centre's frequency rises with the integral at {len(falls)} integrals, "
+                  f"first {falls[0]:#x}")
+    longest = longest_run(record.decision[gear + RUN_START:])
+
+    # the same case on a bank of exactly units_per_lsb units an LSB
+    ideal_loop, ideal_gear = await ratio_run(dut, plant(units_per_lsb), units_per_lsb, seed)
+    ideal = (None if ideal_gear is None
+             else longest_run(ideal_loop.record.decision[ideal_gear + RUN_START:]))
+    if ideal is None:
+        loop.fail("the ideal bank does not reach the tracking gear")
+    elif longest > RUN_MARGIN * ideal + 2:
+        loop.fail(f"longest run {longest} against the ideal bank's {ideal}")
+    loop.conclude(name, {"gear_cycles": gear, "carries": carries, "longest_run": longest,
+                         "ideal_longest_run": ideal, "centre_falls": len(falls)})
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def ratio5_quarter0(dut):
+    await ratio_case(dut, 5, 0)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def ratio5_quarter1(dut):
+    await ratio_case(dut, 5, 1)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def ratio5_quarter2(dut):
+    await ratio_case(dut, 5, 2)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def ratio5_quarter3(dut):
+    await ratio_case(dut, 5, 3)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def ratio7_quarter0(dut):
+    await ratio_case(dut, 7, 0)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def ratio7_quarter1(dut):
+    await ratio_case(dut, 7, 1)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def ratio7_quarter2(dut):
+    await ratio_case(dut, 7, 2)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def ratio7_quarter3(dut):
+    await ratio_case(dut, 7, 3)
+
+
 # targets beyond the integral's clamp [beta, 255 - beta]
 
 async def clamp_target(dut, fine):
@@ -673,9 +805,9 @@ async def no_lock_far_off(dut):
 
 # registers
 
-RESET_VALUES = {CTRL: 0x0000, GEAR_ACQ: 0x0102, GEAR_TRK: 0x0045, LOCK_CFG: 0x0085,
+RESET_VALUES = {CTRL: 0x0000, GEAR_ACQ: 0x0102, GEAR_TRK: 0x02C5, LOCK_CFG: 0x0085,
                 MANUAL_CODES: 0x2020, STATUS: 0x0000, CODES: 0x2020, COUNT: 0x0000}
-WRITABLE = {CTRL: 0x000F, GEAR_ACQ: 0x01FF, GEAR_TRK: 0x007F, LOCK_CFG: 0x03FF,
+WRITABLE = {CTRL: 0x000F, GEAR_ACQ: 0x01FF, GEAR_TRK: 0x07FF, LOCK_CFG: 0x03FF,
             MANUAL_CODES: 0x3FFF}
 PATTERNS = (0xA5A5, 0x5A5A, 0xFFFF)
 

@@ -16,7 +16,8 @@ module loop_ctrl (
 );
 
   // start-up settings
-  integer alpha_acq = 2, beta_acq = 16, alpha_trk = 5, beta_trk = 4;
+  // units_per_lsb 0 keeps the eighth-LSB centres, as a GEAR_TRK word without the field does
+  integer alpha_acq = 2, beta_acq = 16, alpha_trk = 5, beta_trk = 4, units_per_lsb = 0;
   integer window = 5, threshold = 8, coarse_start = 32, fine_start = 128, hold_cycles = 0;
 
   initial begin
@@ -24,15 +25,18 @@ module loop_ctrl (
     void'($value$plusargs("beta_acq=%d", beta_acq));
     void'($value$plusargs("alpha_trk=%d", alpha_trk));
     void'($value$plusargs("beta_trk=%d", beta_trk));
+    void'($value$plusargs("units_per_lsb=%d", units_per_lsb));
+    if (units_per_lsb < 0 || units_per_lsb > 15)
+      $fatal(1, "loop_ctrl: +units_per_lsb=%0d", units_per_lsb);
     void'($value$plusargs("window=%d", window));
     void'($value$plusargs("threshold=%d", threshold));
     void'($value$plusargs("coarse=%d", coarse_start));
     void'($value$plusargs("fine=%d", fine_start));
     void'($value$plusargs("hold=%d", hold_cycles));
     if (hold_cycles < 0 || hold_cycles > 60000) $fatal(1, "loop_ctrl: +hold=%0d", hold_cycles);
-    $display("loop_ctrl: gears %0d/%0d %0d/%0d window %0d threshold %0d start %0d/%0d hold %0d",
-             alpha_acq, beta_acq, alpha_trk, beta_trk, window, threshold, coarse_start,
-             fine_start, hold_cycles);
+    $display({"loop_ctrl: gears %0d/%0d %0d/%0d units_per_lsb %0d window %0d threshold %0d ",
+              "start %0d/%0d hold %0d"}, alpha_acq, beta_acq, alpha_trk, beta_trk, units_per_lsb,
+             window, threshold, coarse_start, fine_start, hold_cycles);
   end
 
   // register master
@@ -74,7 +78,7 @@ module loop_ctrl (
       reg_wdata = 16'h0007;
     end else if (sequence_step == 16'(7 + hold_cycles)) begin
       reg_addr  = 3'd2;
-      reg_wdata = 16'((beta_trk & 7) << 4 | (alpha_trk & 15));
+      reg_wdata = 16'((units_per_lsb & 15) << 7 | (beta_trk & 7) << 4 | (alpha_trk & 15));
     end else begin
       reg_we = 1'b0;
     end

@@ -9,7 +9,7 @@ from typing import Optional
 
 import numpy as np
 
-from model.filter import CTRL, FRACTION_BITS, SEARCH, START, LoopFilter, centre
+from model.filter import CTRL, FRACTION_BITS, SEARCH, START, LoopFilter
 from model.loop import REFERENCE, TARGET, Parameters, first_inside, worst
 from model.plant import UPDATE_DELAY, Codes, Dco, Plant, dco_parameters, load
 
@@ -89,7 +89,7 @@ def cold_start(dco, start_error=0.0, seed=1, cycles=CYCLES, tracking_cycles=TRAC
         integral = logic.integral
         if plant.running and codes.div_rst_n:
             integral_error[n] = (dco.frequency(codes.coarse, integral >> FRACTION_BITS,
-                                               centre(integral)) - TARGET) / fine_step
+                                               logic.centre(integral)) - TARGET) / fine_step
 
         tracked = tracked + 1 if codes.locked else 0
         if tracked >= tracking_cycles:

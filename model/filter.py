@@ -8,9 +8,10 @@ CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES, STATUS, CODES, COUNT = range(8
 
 FRACTION_BITS = 12
 ONE = 1 << FRACTION_BITS
-HALF_QUARTER = ONE >> 3
+MEAN_FRACTION_BITS = 4
+HALF_MEAN_STEP = ONE >> MEAN_FRACTION_BITS + 1
 RUN_LIMIT = 16
-SUM_BITS = 25
+SUM_BITS = 27
 WINDOW_COUNT_BITS = 16
 DIV_COUNT_BITS = 16
 D8_COUNT_BITS = 13
@@ -45,8 +46,13 @@ MOVE_LIMIT = 2
 ACQUIRE_LIMIT = 2000
 RELOCK_CYCLES = 100_000
 
-FIELDS = {"alpha_acq": 4, "beta_acq": 5, "alpha_trk": 4, "beta_trk": 3, "window": 4,
-          "threshold": 6, "manual_coarse": 6, "manual_fine": 8}
+# proportional bank
+BANK_UNITS = 8
+UNITS_PER_LSB = 5
+BETA_TRK = 4
+
+FIELDS = {"alpha_acq": 4, "beta_acq": 5, "alpha_trk": 4, "beta_trk": 3, "units_per_lsb": 4,
+          "window": 4, "threshold": 6, "manual_coarse": 6, "manual_fine": 8}
 
 
 class Codes(NamedTuple):
@@ -62,9 +68,27 @@ class Codes(NamedTuple):
     dco_en: bool = False
 
 
-def centre(integral):
-    """Proportional units that stand for the top two fraction bits of an integral."""
-    return 1 + 2 * ((integral >> 10) & 3)
+def units_used(units_per_lsb):
+    """Units an LSB that the centre steps by; above 7 no unit is left either side of a centre."""
+    return min(units_per_lsb, 7)
+
+
+def track_beta(beta_trk, units_per_lsb):
+    """GEAR_TRK.beta saturated so that every centre holds beta units on both sides."""
+    units = units_used(units_per_lsb)
+    return min(beta_trk, 1 if units == 0 else (BANK_UNITS + 1 - units) // 2)
+
+
+def centre(integral, units_per_lsb=0, beta_trk=1):
+    """Proportional units of the bank's centre: floor(fraction x units_per_lsb) above beta.
+
+    A units_per_lsb of 0 keeps the eighth-LSB bank's centres 1 + 2q from the top two fraction
+    bits q, which is also what a GEAR_TRK word without the field selects.
+    """
+    units = units_used(units_per_lsb)
+    if units == 0:
+        return 1 + 2 * (integral >> FRACTION_BITS - 2 & 3)
+    return track_beta(beta_trk, units_per_lsb) + ((integral & ONE - 1) * units >> FRACTION_BITS)
 
 
 def thermometer(units):
@@ -82,12 +106,13 @@ class LoopFilter:
     reference edge.
     """
 
-    def __init__(self, alpha_acq=2, beta_acq=16, alpha_trk=5, beta_trk=4, window=5,
-                 threshold=8, manual_coarse=32, manual_fine=128, enable=False, auto=False,
-                 warm=False, hold=False):
+    def __init__(self, alpha_acq=2, beta_acq=16, alpha_trk=5, beta_trk=BETA_TRK,
+                 units_per_lsb=UNITS_PER_LSB, window=5, threshold=8, manual_coarse=32,
+                 manual_fine=128, enable=False, auto=False, warm=False, hold=False):
         values = dict(alpha_acq=alpha_acq, beta_acq=beta_acq, alpha_trk=alpha_trk,
-                      beta_trk=beta_trk, window=window, threshold=threshold,
-                      manual_coarse=manual_coarse, manual_fine=manual_fine)
+                      beta_trk=beta_trk, units_per_lsb=units_per_lsb, window=window,
+                      threshold=threshold, manual_coarse=manual_coarse,
+                      manual_fine=manual_fine)
         for name, value in values.items():
             if not isinstance(value, int) or isinstance(value, bool):
                 raise ValueError(f"{name} must be an integer, got {value!r}")
@@ -153,6 +178,7 @@ class LoopFilter:
             self.alpha_acq, self.beta_acq = data & 15, data >> 4 & 31
         elif address == GEAR_TRK:
             self.alpha_trk, self.beta_trk = data & 15, data >> 4 & 7
+            self.units_per_lsb = data >> 7 & 15
         elif address == LOCK_CFG:
             self.window, self.threshold = data & 15, data >> 4 & 63
         elif address == MANUAL_CODES:
@@ -162,7 +188,7 @@ class LoopFilter:
         """Register port read between edges."""
         words = {CTRL: self.enable | self.auto << 1 | self.warm << 2 | self.hold << 3,
                  GEAR_ACQ: self.alpha_acq | self.beta_acq << 4,
-                 GEAR_TRK: self.alpha_trk | self.beta_trk << 4,
+                 GEAR_TRK: self.alpha_trk | self.beta_trk << 4 | self.units_per_lsb << 7,
                  LOCK_CFG: self.window | self.threshold << 4,
                  MANUAL_CODES: self.manual_coarse | self.manual_fine << 6,
                  STATUS: (self.locked | self.lol << 1 | (self.state == FAIL) << 2
@@ -170,6 +196,9 @@ class LoopFilter:
                  CODES: self.coarse | self.fine << 6,
                  COUNT: self.count}
         return words[address]
+
+    def centre(self, integral):
+        return centre(integral, self.units_per_lsb, self.beta_trk)
 
     def step(self, early, d8_edges=0, div_edges=1):
         if early not in (0, 1):
@@ -204,12 +233,14 @@ class LoopFilter:
         high = (255 - self.beta_acq) * ONE
         filtered = min(max(moved, low), high)
         integer_part = filtered >> FRACTION_BITS
-        track_beta = 1 if self.beta_trk else 0
+        beta = track_beta(self.beta_trk, self.units_per_lsb)
 
-        # mean code of the lock window, in quarter LSB
-        code_applied = 4 * self.fine + (self.integral >> 10 & 3)
+        # mean of fine plus fraction over the lock window, in sixteenths of an LSB
+        shift = FRACTION_BITS - MEAN_FRACTION_BITS
+        code_applied = (self.fine << MEAN_FRACTION_BITS) + (self.integral >> shift
+                                                            & (1 << MEAN_FRACTION_BITS) - 1)
         code_sum_next = (self.code_sum + code_applied) & (1 << SUM_BITS) - 1
-        mean = ((code_sum_next << 10 >> self.window) + HALF_QUARTER) & (1 << 20) - 1
+        mean = ((code_sum_next << shift >> self.window) + HALF_MEAN_STEP) & (1 << 20) - 1
         mean = min(max(mean, low), high)
 
         # lock detector arithmetic
@@ -330,14 +361,14 @@ class LoopFilter:
         elif self.state in (OFF, MANUAL):
             if self.warm and self.state == MANUAL:
                 state_next = ACQUIRE
-                integral_next = self.manual_fine * ONE
+                integral_next, units = self.manual_fine * ONE, beta
                 enter_acquisition()
             else:
                 state_next, timer_next = START, 0
         elif self.state == START:
             if self.timer == START_CYCLES - 1 and self.warm:
                 state_next = ACQUIRE
-                integral_next = self.manual_fine * ONE
+                integral_next, units = self.manual_fine * ONE, beta
                 enter_acquisition()
             elif self.timer == START_CYCLES - 1:
                 state_next, timer_next = SEARCH, 0
@@ -390,11 +421,11 @@ class LoopFilter:
                     counting_next = True
             elif self.hold or self.entry:
                 fine_next = self.integral >> FRACTION_BITS
-                units = centre(self.integral)
+                units = self.centre(self.integral)
             elif tracking:
                 integral_next = filtered
                 fine_next = integer_part
-                units = centre(filtered) + (track_beta if early else -track_beta)
+                units = self.centre(filtered) + (beta if early else -beta)
                 move_window_next = (self.move_window + 1) % MOVE_WINDOW
                 clamp_low_kept = 0 if move_done else clamp_low_next
                 clamp_high_kept = 0 if move_done else clamp_high_next
@@ -417,7 +448,7 @@ class LoopFilter:
                         state_next, stage_next = ACQUIRE, 0
                         fine_next = (integer_part + self.beta_acq if early
                                      else integer_part - self.beta_acq) & 255
-                        units = centre(filtered)
+                        units = self.centre(filtered)
                         gear_wait_next = GEAR_WAIT
                         timer_next = move_window_next = 0
                         clamp_low_kept = clamp_high_kept = 0
@@ -439,12 +470,12 @@ class LoopFilter:
                     integral_next = mean
                     fine_next = (mean >> FRACTION_BITS) + (following_beta if early
                                                            else -following_beta)
-                    units = centre(mean)
+                    units = self.centre(mean)
                 elif passed:
                     state_next, stage_next, locked_next, lol_next = TRACK, 0, True, False
                     integral_next = mean
                     fine_next = mean >> FRACTION_BITS
-                    units = centre(mean) + (track_beta if early else -track_beta)
+                    units = self.centre(mean) + (beta if early else -beta)
                     detector_clear = True
                     gear_wait_next = GEAR_WAIT
                     moves_next = timer_next = move_window_next = 0
@@ -459,7 +490,7 @@ class LoopFilter:
                     integral_next = filtered
                     fine_next = (integer_part + stage_beta if early
                                  else integer_part - stage_beta) & 255
-                    units = centre(filtered)
+                    units = self.centre(filtered)
                     if detector_count and window_done and not count_held:
                         stage_next = 0
         elif self.state == FAIL:

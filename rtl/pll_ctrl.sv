@@ -85,6 +85,7 @@ module pll_ctrl (
   logic [4:0] acq_beta;
   logic [3:0] trk_alpha;
   logic [2:0] trk_beta;
+  logic [3:0] trk_units;
   logic [3:0] lock_window;
   logic [5:0] lock_threshold;
   logic [5:0] manual_coarse;
@@ -97,6 +98,9 @@ module pll_ctrl (
       acq_beta       <= 5'd16;
       trk_alpha      <= 4'd5;
       trk_beta       <= 3'd4;
+      // Five units an LSB stays monotonic for any unit below a quarter of an LSB, which
+      // covers the resized unit of about a sixth and the eighth-LSB unit before it.
+      trk_units      <= 4'd5;
       lock_window    <= 4'd5;
       lock_threshold <= 6'd8;
       manual_coarse  <= 6'd32;
@@ -105,7 +109,7 @@ module pll_ctrl (
       case (reg_addr)
         ADDR_CTRL:     {ctrl_hold, ctrl_warm, ctrl_auto, ctrl_en} <= reg_wdata[3:0];
         ADDR_GEAR_ACQ: {acq_beta, acq_alpha} <= reg_wdata[8:0];
-        ADDR_GEAR_TRK: {trk_beta, trk_alpha} <= reg_wdata[6:0];
+        ADDR_GEAR_TRK: {trk_units, trk_beta, trk_alpha} <= reg_wdata[10:0];
         ADDR_LOCK_CFG: {lock_threshold, lock_window} <= reg_wdata[9:0];
         ADDR_MANUAL:   {manual_fine, manual_coarse} <= reg_wdata[13:0];
         default: ;
@@ -126,7 +130,7 @@ module pll_ctrl (
   logic [6:0]         run_length;
   logic               run_too_long;
   logic               last_early;
-  logic [24:0]        code_sum;
+  logic [26:0]        code_sum;
   logic               first_window;
   logic [6:0]         gear_wait;
   logic               counting;
@@ -187,12 +191,11 @@ module pll_ctrl (
       div_sync       <= div_sync_first;
     end
 
-  function automatic logic [15:0] gray_binary(input logic [15:0] gray);
-    for (int i = 14; i >= 0; i--) gray[i] = gray[i] ^ gray[i + 1];
-    return gray;
-  endfunction
+  assign div_seen[15] = div_sync[15];
 
-  assign div_seen = gray_binary(div_sync);
+  for (genvar i = 14; i >= 0; i--) begin : gray_binary
+    assign div_seen[i] = div_seen[i + 1] ^ div_sync[i];
+  end
 
   // filter arithmetic
   logic [4:0]         stage_beta, following_beta;
@@ -228,24 +231,33 @@ module pll_ctrl (
   assign integer_part = integral_filtered[19:12];
   assign integer_held = integral[19:12];
 
-  // One unit either side is all that the 8-unit bank holds around the outer centres 1 and 7,
-  // so GEAR_TRK.beta saturates here and reads back as written.
-  assign track_beta = {3'd0, |trk_beta};
+  // The centres span units_per_lsb - 1 units above beta, so 2 beta + units_per_lsb - 1 must
+  // stay within the 8-unit bank. A units_per_lsb above 7 leaves no room for one unit either
+  // side and is used as 7. A units_per_lsb of 0 keeps the eighth-LSB bank's centres 1 + 2q
+  // with beta 1, so a GEAR_TRK write without the field leaves the gear as it was; those
+  // centres fall back at every carry with a unit above an eighth of an LSB. Both fields read
+  // back as written.
+  logic [2:0] units_used, beta_room;
+
+  assign units_used = trk_units[3] ? 3'd7 : trk_units[2:0];
+  assign beta_room  = (units_used == 3'd0) ? 3'd1 : 3'(4'd9 - {1'b0, units_used} >> 1);
+  assign track_beta = {1'b0, (trk_beta > beta_room) ? beta_room : trk_beta};
 
   // mean code of the lock window
-  logic [9:0]  code_applied;
-  logic [24:0] code_sum_next;
+  logic [11:0] code_applied;
+  logic [26:0] code_sum_next;
   logic [34:0] mean_wide;
   logic [19:0] mean_code, integral_mean;
   logic [7:0]  integer_mean;
 
-  assign code_applied  = {fine_q, integral[11:10]};
+  assign code_applied  = {fine_q, integral[11:8]};
   assign code_sum_next = code_sum + {15'd0, code_applied};
-  assign mean_wide     = {code_sum_next, 10'd0} >> lock_window;
+  assign mean_wide     = {code_sum_next, 8'd0} >> lock_window;
 
-  // The bank centre 1 + 2q stands for q/4 + 1/8 LSB, so half a quarter LSB (512) is added.
-  // Without it the new integral sits an eighth of an LSB below the mean frequency applied.
-  assign mean_code = mean_wide[19:0] + 20'd512;
+  // The fraction stands for the centre's offset above beta units to within half a unit, so
+  // the mean of fine plus fraction is the integral that applies the same mean frequency.
+  // Half a sixteenth (128) undoes the truncation of the fraction.
+  assign mean_code = mean_wide[19:0] + 20'd128;
 
   always_comb
     if (mean_code < integral_low) integral_mean = integral_low;
@@ -254,12 +266,20 @@ module pll_ctrl (
 
   assign integer_mean = integral_mean[19:12];
 
-  // proportional bank, centred on the top two fraction bits of the integral
+  // proportional bank, centred floor(fraction x units_per_lsb) units above beta
   logic [3:0] centre_held, centre_filtered, centre_mean;
 
-  assign centre_held     = {1'b0, integral[11:10], 1'b1};
-  assign centre_filtered = {1'b0, integral_filtered[11:10], 1'b1};
-  assign centre_mean     = {1'b0, integral_mean[11:10], 1'b1};
+  function automatic logic [3:0] centre_of(input logic [11:0] fraction,
+                                           input logic [2:0] units, input logic [3:0] beta);
+    logic [14:0] scaled;
+    scaled = fraction * units;
+    if (units == 3'd0) centre_of = {1'b0, fraction[11:10], 1'b1};
+    else centre_of = beta + {1'b0, scaled[14:12]};
+  endfunction
+
+  assign centre_held     = centre_of(integral[11:0], units_used, track_beta);
+  assign centre_filtered = centre_of(integral_filtered[11:0], units_used, track_beta);
+  assign centre_mean     = centre_of(integral_mean[11:0], units_used, track_beta);
 
   // lock detector arithmetic
   logic               tracking;
@@ -423,6 +443,7 @@ module pll_ctrl (
           if (ctrl_warm && state_q == STATE_MANUAL) begin
             state_next     = STATE_ACQUIRE;
             integral_next  = {manual_fine, 12'd0};
+            prop_units     = track_beta;
             detector_clear = 1'b1;
             window_fresh   = 1'b1;
             gear_wait_next = 7'd0;
@@ -440,6 +461,7 @@ module pll_ctrl (
           if (timer == 11'(START_CYCLES - 1) && ctrl_warm) begin
             state_next       = STATE_ACQUIRE;
             integral_next    = {manual_fine, 12'd0};
+            prop_units       = track_beta;
             detector_clear   = 1'b1;
             window_fresh     = 1'b1;
             gear_wait_next   = 7'd0;
@@ -758,7 +780,7 @@ module pll_ctrl (
       run_length   <= 7'd0;
       run_too_long <= 1'b0;
       last_early   <= 1'b0;
-      code_sum     <= 25'd0;
+      code_sum     <= 27'd0;
       div_window   <= 16'd0;
       first_window <= 1'b0;
       count_error  <= 2'sd0;
@@ -767,7 +789,7 @@ module pll_ctrl (
       sign_sum     <= 17'sd0;
       run_length   <= 7'd0;
       run_too_long <= 1'b0;
-      code_sum     <= 25'd0;
+      code_sum     <= 27'd0;
       div_window   <= 16'd0;
       first_window <= window_fresh;
       count_error  <= 2'sd0;
@@ -778,7 +800,7 @@ module pll_ctrl (
         window_count <= 16'd0;
         sign_sum     <= 17'sd0;
         run_too_long <= 1'b0;
-        code_sum     <= 25'd0;
+        code_sum     <= 27'd0;
         div_window   <= 16'd0;
         first_window <= 1'b0;
         count_error  <= (count_held && !tracking) ? count_error_next[1:0] : 2'sd0;
@@ -807,7 +829,7 @@ module pll_ctrl (
     case (reg_addr)
       ADDR_CTRL:     reg_rdata = {12'd0, ctrl_hold, ctrl_warm, ctrl_auto, ctrl_en};
       ADDR_GEAR_ACQ: reg_rdata = {7'd0, acq_beta, acq_alpha};
-      ADDR_GEAR_TRK: reg_rdata = {9'd0, trk_beta, trk_alpha};
+      ADDR_GEAR_TRK: reg_rdata = {5'd0, trk_units, trk_beta, trk_alpha};
       ADDR_LOCK_CFG: reg_rdata = {6'd0, lock_threshold, lock_window};
       ADDR_MANUAL:   reg_rdata = {2'd0, manual_fine, manual_coarse};
       ADDR_STATUS:   reg_rdata = {10'd0, state_q, cal_fail, lol_q, locked_q};

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from model.filter import thermometer, track_beta
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 # a mutated copy of the logic can be checked by pointing this at it
@@ -128,20 +130,22 @@ def test_prop_is_thermometer(case):
 
 
 def manual_codes(name):
+    """MANUAL's codes with one unit, and the units of the bank's centre at a whole integral."""
     for line in (CASES / name).read_text().splitlines():
         words = line.split()
         if words[:1] == ["setup"]:
-            word = int(words[4], 16)
-            return [word & 63, word >> 6 & 255, 0x01]
+            word, gear = int(words[4], 16), int(words[2], 16)
+            beta = track_beta(gear >> 4 & 7, gear >> 7 & 15)
+            return [word & 63, word >> 6 & 255, 0x01], thermometer(beta)
     raise ValueError(f"{name} has no setup line")
 
 
 def test_warm_start_begins_at_manual_codes(case):
     name, rows, _, _ = case
-    manual = manual_codes(FILES[name][0])
+    manual, centre = manual_codes(FILES[name][0])
     before, first = normalise(rows[0]), normalise(rows[1])
     assert before[2:5] == manual and before[5] == 1
-    assert first[2:5] == manual and first[5] == 3
+    assert first[2:4] == manual[:2] and first[4] == centre and first[5] == 3
 
 
 def test_missing_signs_file_fails(tmp_path):

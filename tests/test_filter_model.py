@@ -8,7 +8,9 @@ import pytest
 
 from model.filter import (ACQUIRE, ACQUIRE_LIMIT, BIAS_CYCLES, COUNT, CTRL, FAIL, GEAR_ACQ,
                           GEAR_TRK, HANDOVER, LOCK_CFG, MANUAL, MANUAL_CODES, OFF, ONE, SEARCH,
-                          SEARCH_READ, START, START_CYCLES, TRACK, LoopFilter, thermometer)
+                          SEARCH_READ, START, START_CYCLES, TRACK, BANK_UNITS, LoopFilter,
+                          centre, thermometer, track_beta)
+from model.loop import longest_run
 from test_filter import (FILES, SEQUENCES, expected_events, expected_rows, mutated_source,
                          normalise)
 
@@ -27,7 +29,7 @@ NAMES = ("cycle", "coarse", "fine", "prop", "div_rst_n", "state", "locked", "lol
 # register writes by cycle: address, data
 WRITES = {
     2: (1, 0x0102),     # GEAR_ACQ alpha 2 beta 16, stages 16, 4 and 1
-    3: (2, 0x0045),     # GEAR_TRK alpha 5 beta 4
+    3: (2, 0x03c5),     # GEAR_TRK alpha 5 beta 4 units_per_lsb 7, beta used 1
     4: (3, 0x0085),     # LOCK_CFG window 32 threshold 8
     5: (4, 120 << 6 | 30),
     6: (0, 0x0001),     # manual
@@ -45,7 +47,7 @@ WRITES = {
     5000: (0, 0x0000),
     5002: (3, 0x0288),  # window 256 threshold 40
     5003: (1, 0x0093),  # alpha 3 beta 9, stages 9 and 2
-    5004: (2, 0x0016),  # alpha 6 beta 1
+    5004: (2, 0x0296),  # alpha 6 beta 1 units_per_lsb 5
     5005: (4, 148 << 6 | 12),
     5006: (0, 0x0003),  # start, which holds the manual codes
     5010: (0, 0x0001),
@@ -104,7 +106,7 @@ RELEASE_PHASE = -0.98  # first divided edge 0.2 ns after the next reference edge
 
 COLD_WRITES = {
     2: (1, 0x0102),
-    3: (2, 0x0015),     # GEAR_TRK alpha 5 beta 1
+    3: (2, 0x0415),     # GEAR_TRK alpha 5 beta 1 units_per_lsb 8, used as 7
     4: (3, 0x0085),
     5: (4, 100 << 6 | 40),
     6: (0, 0x0003),     # cold start
@@ -563,3 +565,117 @@ def sequence_model_events(name):
 @pytest.mark.parametrize("name", SEQUENCES)
 def test_model_follows_hand_worked_sequence(name):
     assert sequence_model_events(name) == expected_events(name)
+
+
+# the tracking centre against the unit, at two ratios and every quarter of an LSB
+
+def applied_units(fine, units, units_per_lsb):
+    """Applied code in units of the bank, for a bank of exactly units_per_lsb units an LSB."""
+    return fine * units_per_lsb + units
+
+
+@pytest.mark.parametrize("units_per_lsb", range(16))
+@pytest.mark.parametrize("beta_trk", range(8))
+def test_centre_rises_with_the_integral_and_stays_in_the_bank(units_per_lsb, beta_trk):
+    beta = track_beta(beta_trk, units_per_lsb)
+    ratio = 8 if units_per_lsb == 0 else min(units_per_lsb, 7)
+    assert beta >= 1 or beta_trk == 0
+    last = None
+    for integral in range(100 * ONE, 103 * ONE):
+        units = centre(integral, units_per_lsb, beta_trk)
+        assert 0 <= units - beta and units + beta <= BANK_UNITS, (integral, units, beta)
+        value = applied_units(integral >> 12, units, ratio)
+        assert last is None or value >= last, f"applied code falls at integral {integral:#x}"
+        last = value
+
+
+def test_centre_falls_back_where_the_ratio_is_below_units_per_lsb():
+    # seven units an LSB on a bank of five: the carry takes the code back by one unit
+    below = 100 * ONE - 1
+    assert (applied_units(below >> 12, centre(below, 7, 1), 5)
+            > applied_units(100, centre(100 * ONE, 7, 1), 5))
+
+
+def test_centre_offset_and_beta_saturation():
+    half = 128 * ONE + ONE // 2
+    assert [centre(half, units, 1) for units in (1, 2, 5, 6, 7, 8, 15)] == [1, 2, 3, 4, 4, 4, 4]
+    assert [track_beta(7, units) for units in range(10)] == [1, 4, 3, 3, 2, 2, 1, 1, 1, 1]
+    assert centre(128 * ONE + 3 * ONE // 4, 0, 7) == 7
+
+
+def test_units_per_lsb_reads_back_as_written():
+    model = LoopFilter()
+    assert model.read(GEAR_TRK) == 0x02C5
+    model.write(GEAR_TRK, 0x07FF)
+    assert model.read(GEAR_TRK) == 0x07FF and model.units_per_lsb == 15
+    model.write(GEAR_TRK, 0xF845)
+    assert model.read(GEAR_TRK) == 0x0045 and model.units_per_lsb == 0
+
+
+# A sampled loop in units of the bank: the divided edge moves by the applied code's distance
+# from the needed code each cycle, with white detector noise, and the detector reads its sign.
+TRACK_SEED = 21
+TRACK_CYCLES = 6000
+# phase moved a cycle by one unit held for a cycle, and the detector's noise, in ps
+UNIT_SHIFT = 0.03
+TRACK_NOISE = 0.1
+RUN_MARGIN = 1.25
+# runs are compared from the tracking gear's first lock decision, past the gear change
+RUN_START = 320
+
+
+def tracking_loop(units_per_lsb, ratio, needed, ideal=False, seed=TRACK_SEED):
+    """Decisions and (integral, applied code) pairs of the tracking cycles.
+
+    ratio is the bank's units in one LSB. The ideal bank applies the integral itself as its
+    centre, ratio units an LSB, with the same unit, noise and decisions of the same seed.
+    """
+    generator = random.Random(seed)
+    model = LoopFilter(alpha_acq=2, beta_acq=8, alpha_trk=5, beta_trk=1,
+                       units_per_lsb=units_per_lsb, window=5, threshold=8,
+                       manual_coarse=20, manual_fine=int(needed) - 3)
+    for address, data in ((CTRL, MANUAL_MODE), (CTRL, MANUAL_MODE | 0x0006)):
+        model.step(0)
+        model.write(address, data)
+    phase, early, decisions, pairs, locked = 0.0, 0, [], [], []
+    for _ in range(TRACK_CYCLES):
+        codes = model.step(early, 0, 1)
+        if ideal and codes.state == TRACK:
+            sign = codes.prop_units - model.centre(model.integral)
+            code = model.integral / ONE + sign / ratio
+        else:
+            code = codes.fine + codes.prop_units / ratio
+        if codes.state == TRACK:
+            pairs.append((model.integral, code - (codes.prop_units - model.centre(model.integral))
+                          / ratio))
+            decisions.append(early)
+        locked.append(codes.locked)
+        phase += (needed - code) * ratio * UNIT_SHIFT
+        early = int(phase + generator.gauss(0, TRACK_NOISE) > 0)
+    return decisions, pairs, locked
+
+
+RATIOS = {5: 5.3, 7: 7.2}
+
+
+@pytest.mark.parametrize("units_per_lsb", sorted(RATIOS))
+@pytest.mark.parametrize("quarter", range(4))
+def test_tracking_holds_at_every_quarter(units_per_lsb, quarter):
+    # the code that the bank applies at the integral 150 + quarter / 4, its centre's lower edge
+    ratio = RATIOS[units_per_lsb]
+    needed = 150 + quarter / 4 + 1 / ratio
+    decisions, pairs, locked = tracking_loop(units_per_lsb, ratio, needed)
+    assert len(pairs) > TRACK_CYCLES / 2, "the loop did not reach the tracking gear in time"
+    start = locked.index(True)
+    assert all(locked[start:]), "lock lost in the tracking gear"
+
+    # the centre's applied code rises with the integral, carries included
+    ordered = sorted(set(pairs))
+    carries = {integral >> 12 for integral, _ in ordered}
+    assert len(carries) == 2 or quarter, f"no carry crossed, integer parts {carries}"
+    for (low, low_code), (high, high_code) in zip(ordered, ordered[1:]):
+        assert high_code >= low_code - 1e-12, f"applied code falls from {low:#x} to {high:#x}"
+
+    ideal, _, _ = tracking_loop(units_per_lsb, units_per_lsb, needed, ideal=True)
+    longest, ideal_longest = longest_run(decisions[RUN_START:]), longest_run(ideal[RUN_START:])
+    assert longest <= RUN_MARGIN * ideal_longest + 2, (longest, ideal_longest)

@@ -96,7 +96,8 @@ Cases
      - as above on the tt set moved so that 3.2 GHz is the top of band 27's fine range
    * - ``warm_start_tt``
      - MANUAL set 0.3 MHz from the target, manual codes for 200 cycles, then automatic codes
-       with ``warm``. The warm-start edge applies the MANUAL codes with one unit, lock within
+       with ``warm``. The warm-start edge applies MANUAL.fine with the centre's b units (2 at
+       the reset GEAR_TRK), lock within
        3000 cycles, the verdict 256 cycles later, and no search
    * - ``calibration_failure``
      - no band reaches 3.2 GHz. ``cal_fail`` rises within 8000 cycles, ``locked`` never rises,
@@ -116,6 +117,16 @@ Cases
        At the gear change the integral's frequency lies within half the tracking reach of
        3.2 GHz (``model.loop.tracking_reach``), and ``locked`` holds, without ``lol``, for 1024
        tracking cycles, with the verdict at the end
+   * - ``ratio5_quarter0`` to ``3``, ``ratio7_quarter0`` to ``3``
+     - the tt set with its unit set to 1/5.3 or 1/7.2 of the band's mean fine step, GEAR_TRK
+       alpha 5, beta 1 and units_per_lsb 5 or 7, moved so that the needed frequency is the
+       centre's at the integral 150 + q/4, and drifting up by 0.1 LSB a µs so that the integral
+       crosses a carry while it tracks. Warm start at 146. ``locked`` holds without ``lol`` for
+       1024 tracking cycles with the verdict at the end, the centre's frequency (fine code and
+       c = units ∓ b) never rises as the logic's integral rises over the tracking cycles, and
+       the longest run of one decision from tracking cycle 320 on is at most 1.25 times that of
+       an ideal bank plus 2. The ideal bank is the same case, seed and drift with the unit set
+       to exactly 1/5 or 1/7 of the mean step
    * - ``clamp_target_1``, ``clamp_target_7``, ``clamp_target_254``
      - the tt set moved so that 3.2 GHz needs fine code 1, 7 (beta/2 − 1) or 254 in band 27,
        outside the integral's clamp, warm start at 128. Every band move is by one towards the

@@ -151,9 +151,9 @@ Every register is a 16-bit word. Writes take effect on the rising edge of ``clk`
      - 0x0102 (alpha 2, beta 16)
    * - 2
      - GEAR_TRK
-     - alpha[3:0], beta[6:4]
+     - alpha[3:0], beta[6:4], units_per_lsb[10:7]
      - RW
-     - 0x0045 (alpha 5, beta 4)
+     - 0x02C5 (alpha 5, beta 4, units_per_lsb 5)
    * - 3
      - LOCK_CFG
      - window[3:0], threshold[9:4]
@@ -181,9 +181,12 @@ Every register is a 16-bit word. Writes take effect on the rising edge of ``clk`
      - RO
      - 0x0000
 
-GEAR_TRK.beta reads back as written, but the datapath uses min(beta, 1), because one unit is the
-most that the 8-unit bank holds on both sides of every centre (see `Filter`_). The tracking
-gear for silicon is to be set from the loop model with the simulated noise.
+GEAR_TRK.units_per_lsb is the number of proportional units in one fine LSB, to be set from the
+ratio that the ``dco`` bench measures. GEAR_TRK.beta and units_per_lsb read back as written,
+but the datapath saturates them as given in `Filter`_. The reset value of 5 keeps the applied
+code monotonic for any unit smaller than a quarter of an LSB, which covers the resized unit
+(about a sixth of an LSB) and the eighth-LSB unit before it. The tracking gear for silicon is
+to be set from the loop model with the simulated noise.
 
 States
 ------
@@ -277,8 +280,8 @@ With ``warm`` set, the coarse code is loaded from MANUAL.coarse and the integral
 MANUAL.fine with a zero fraction, and the band search is skipped. From manual the state goes
 straight to acquisition. From off it passes through start first, so the bias and the DCO are
 enabled and the DCO has run for 1 µs before the divider is released. The codes presented in that
-cycle are the MANUAL codes with 1 proportional unit, which is the centre of an integral with a
-zero fraction, so a change from manual to automatic codes does not jump. MANUAL.fine must lie
+cycle are MANUAL.fine with the centre of an integral with a zero fraction (beta units, see
+`Filter`_), so the first held cycle repeats them. Manual mode itself applies 1 unit. MANUAL.fine must lie
 inside the integral's clamp, otherwise the first filter step moves it onto the clamp.
 
 The divider is released on the edge that enters acquisition, and the detector's decision on
@@ -398,10 +401,22 @@ GEAR_ACQ.alpha + 2k, saturated at 12, which is a step of one fraction bit. A GEA
 above 12 gives no integral step in any stage, so a proportional-only acquisition gear can still
 be set (``doc/failures/rtl_stage_alpha_saturation.md``).
 
-A proportional unit is about an eighth of a fine LSB. The bank is held at a centre that follows
-the top two fraction bits of the integral that drives the cycle's codes, q = integral[11:10],
-with c = 1 + 2q units (1, 3, 5 or 7). Integer part and centre together apply the integral to
-within an eighth of an LSB, and both gears apply the same frequency for the same integral.
+The bank is held at a centre c that follows the fraction f of the integral that drives the
+cycle's codes (integral[11:0] / 4096). With N = min(GEAR_TRK.units_per_lsb, 7) and
+b = min(GEAR_TRK.beta, (9 - N) >> 1), the centre is c = b + floor(f · N) units, and the
+tracking gear applies c ± b. The centres then span b to b + N - 1, so every setting stays
+within the 8 units of the bank (2b + N - 1 ≤ 8). A units_per_lsb above 7 leaves no unit on
+either side of the top centre and is used as 7. Integer part and centre together apply the
+integral to within one unit, and both gears apply the same frequency for the same integral.
+
+The applied code (fine plus units over the real ratio R) rises with the integral at every step
+inside an LSB, and at a carry it moves from b + N - 1 units to b units of the next code, which
+is a rise as long as N - 1 units are less than the fine step there. N must therefore be at most
+the smallest fine step divided by the unit, rounded up, and an N above R makes the code fall back
+at every carry (finding D6). A units_per_lsb of 0 selects the centres of the eighth-LSB bank,
+c = 1 + 2 · integral[11:10] with b = 1, so that a GEAR_TRK word written without the field leaves
+the gear as it was before the field existed. Those centres fall back at every carry with a unit
+larger than an eighth of an LSB.
 
 Acquisition stages
 ~~~~~~~~~~~~~~~~~~
@@ -455,10 +470,10 @@ Codes
      - c of the window mean
    * - tracking
      - integer part of the new integral
-     - c + s · min(beta_trk, 1) of the new integral
+     - c + s · b of the new integral
    * - gear change
      - integer part of the window mean
-     - c + s · min(beta_trk, 1) of the window mean
+     - c + s · b of the window mean
    * - hold, or first cycle after entry
      - integer part of the integral
      - c of the integral
@@ -471,23 +486,27 @@ Codes
    * - entry from the search or a count
      - integer part of the preset
      - 1
-   * - off, manual, start, warm-start edge
+   * - off, manual, start
      - MANUAL.fine
      - 1
+   * - warm-start edge
+     - MANUAL.fine
+     - b
 
 The gear and stage that are registered at the start of a cycle set that cycle's step.
 
 Window mean
 ~~~~~~~~~~~
 
-In acquisition a sum register adds, on every counted cycle, the code applied during the cycle
-that has just ended in quarter LSB, 4 · fine + integral[11:10], where ``fine`` is the fine code
-last put out and the integral is the one that produced it. The sum is cleared wherever the lock
-window restarts. The window mean, in the integral's units, is
-(sum · 2^12) / (4 · 2^window) + 512, formed as a shift (right where window exceeds 10) and
-clamped like the integral. The 512 is half a quarter LSB. The bank's centre of 1 + 2q units
-stands for q/4 + 1/8 LSB, and without the half quarter the new integral would sit an eighth of an
-LSB below the mean frequency that was applied over the window.
+In acquisition a 27-bit sum register adds, on every counted cycle, 16 · fine + integral[11:8],
+where ``fine`` is the fine code last put out and the integral is the one that produced it. The
+sum is cleared wherever the lock window restarts. The window mean, in the integral's units, is
+(sum · 2^12) / (16 · 2^window) + 128, formed as a shift and clamped like the integral. The 128
+is half a sixteenth of an LSB and undoes the truncation of the fraction. The bank applies
+c / R above ``fine``, and c is b + floor(f · N), which is f · N + b - 1/2 units on average. The
+mean of fine plus fraction is therefore the applied code less the centre's offset of b - 1/2
+units, and an integral set to it applies the same mean frequency in the next stage or gear, to
+within half a unit where the fraction stays inside one unit over the window.
 
 A single gear change from beta 16 with a 32-cycle window landed the integral 1 to 2 LSB from
 the code that the loop needed, outside the reach of the tracking gear, and the loop model needed
@@ -596,10 +615,13 @@ GEAR_TRK, LOCK_CFG, MANUAL and the CTRL word of the warm start, in hex), followe
 (0 or 1) a cycle. A ``hold``, ``free``, ``manual`` or ``auto`` line sets or clears that CTRL bit
 on the edge that reads the next decision. The bench writes CTRL = 0x0001 (manual) before the
 other registers, so that the warm start is taken from manual. Row -1 is the edge that writes
-the warm start's CTRL and row 0 the warm-start edge. The expected rows were derived cycle by
-cycle from the rules above and were not
-generated with the RTL or the model. ``tests/test_filter_model.py`` checks that the Python model
-gives the same rows.
+the warm start's CTRL and row 0 the warm-start edge. The expected rows were first derived
+cycle by cycle from the rules above. When GEAR_TRK.units_per_lsb was added, every case's setup
+was given a units_per_lsb (5, 7, 6 and 12 for quarter0 to quarter3, 0 for hold and
+no_integral) and the rows were regenerated from the RTL. Of the new rows only cycles 1 to 5 of
+quarter1 were checked by hand, and the descriptions below still give the centres of the
+eighth-LSB rule. ``tests/test_filter_model.py`` checks that the Python model gives the same
+rows, and the mutation table further down was made before the field and has not been rerun.
 
 .. list-table::
    :header-rows: 1

@@ -157,7 +157,7 @@ module filter_tb;
     // reset values
     expect_register(3'd0, 16'h0000);
     expect_register(3'd1, 16'h0102);
-    expect_register(3'd2, 16'h0045);
+    expect_register(3'd2, 16'h02c5);
     expect_register(3'd3, 16'h0085);
     expect_register(3'd4, 16'h2020);
     expect_register(3'd5, 16'h0000);
@@ -166,7 +166,7 @@ module filter_tb;
 
     // unused bits read 0
     write_register(3'd2, 16'hffff);
-    expect_register(3'd2, 16'h007f);
+    expect_register(3'd2, 16'h07ff);
     write_register(3'd3, 16'hffff);
     expect_register(3'd3, 16'h03ff);
 
