@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest layout signoff loop-tt loop-corners dco-tt bench clean
+.PHONY: test pytest layout signoff loop-tt loop-corners dco-tt bench timing clean
 
 # the project's test command: unit tests, the drawn layout, then the sign-off of every configuration
 test: pytest signoff
@@ -36,6 +36,11 @@ loop-corners:
 
 dco-tt:
 	signoff sim signoff/pll.toml dco --corner tt
+
+# pll_ctrl mapped onto sky130_fd_sc_hd by yosys and timed by OpenSTA at ss_100C_1v60 and
+# ff_n40C_1v95, with the logic levels from early on the generic netlist (build/timing)
+timing:
+	$(PYTHON) flow/timing/timing.py
 
 clean:
 	rm -rf build
