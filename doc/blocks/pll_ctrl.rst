@@ -10,9 +10,10 @@ register beside the banks. Two small counters run in the clock domains of ``d8``
 ``div_out``. ``model/filter.py`` is a Python model of the same logic, bit-true cycle by cycle
 (see `Python model`_).
 
-The source compiles in Icarus Verilog 13 with ``-g2012`` and in Yosys through ``read_slang``
-(0 errors, 0 warnings). A generic ``synth`` gives 369 flip-flops and 3875 cells in all. The
-flow on sky130hd has not been run.
+The source compiles in Icarus Verilog 13 with ``-g2012`` and in Yosys through both
+``read_slang`` and ``read_verilog -sv``. A generic ``synth -flatten`` of commit 96d70a2 gives
+377 flip-flops and 4629 cells through ``read_slang`` and 4456 cells through ``read_verilog``.
+The flow on sky130hd has not been run.
 
 Ports
 -----
@@ -94,6 +95,55 @@ reference edge at which the state enters acquisition.
 The path from the capture flop through the filter to the code register is a half-cycle path
 (5 ns at 100 MHz) and must be constrained as such in the flow. The register port is a
 full-cycle path.
+
+``make timing`` (``flow/timing/timing.py``) reads the RTL with yosys's ``read_slang``, places
+it between a kit ``dfrtn_1`` capture flop on ``early`` and 23 kit ``dfxtp_1`` flops of the code
+register (``flow/timing/timing_top.v``), maps it with ``abc -D 5000`` onto the cells of
+sky130_fd_sc_hd__ss_100C_1v60 and times the one netlist with OpenSTA against that Liberty and
+against ff_n40C_1v95 (``flow/timing/pll_ctrl.sdc``). ``clk`` and ``div_out`` are 10 ns clocks
+and ``d8`` a 2.5 ns (400 MHz) clock, the three are asynchronous to each other, and the late
+derate is 1.05. There is no buffering, sizing or placement, and wires are ideal, so a net of
+high fanout (the synchronised reset, the state register) carries its whole load on one cell.
+The register port's inputs are not constrained. The front end ``read_verilog -sv`` reads the
+same RTL, but the target uses ``read_slang``. The run on the RTL of commit 96d70a2 (GEAR_TRK
+with units_per_lsb, before any timing repair) is kept in ``doc/records/timing_before.txt``.
+
+.. list-table:: Worst register-to-register paths, commit 96d70a2
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Domain
+     - Path at ss (ns)
+     - Slack at ss (ns)
+     - Slack at ff (ns)
+   * - reference, rising to rising (``div_seen`` to ``window_count``)
+     - 30.30
+     - −20.45
+     - 1.23
+   * - half cycle, capture flop to rising (to ``window_count``)
+     - 22.73 from the falling edge
+     - −17.89
+     - −2.32
+   * - ``d8`` (``gate_sync`` to ``d8_count``)
+     - 3.20
+     - −0.87
+     - 1.47
+   * - ``div_out`` (Gray counter)
+     - 4.14
+     - 5.57
+     - 8.67
+   * - reset recovery (``reset_n`` to every flop)
+     - 12.61
+     - −8.33
+     - 1.90
+
+At ss, 216 of the 336 endpoints of ``clk`` and 10 of the 15 of ``d8`` fail. The design review's
+figure (32.5 ns, 330 of 371 flops) came from another run whose script is not in the tree. On the
+generic netlist of ``synth -flatten`` (abc's default gates, inverters counted) ``early`` reaches
+the ``prop`` output through 54 levels, ``fine`` and ``div_rst_n`` through 51, ``dco_en_q``
+through 53 and the integral through 44 (all registers are listed in the record). The reference
+domain has not yet been made shallow (findings D10 and D13), and the ``d8`` counter still misses
+400 MHz, so neither the levels after a repair nor a record after it exist.
 
 Three clocks enter the logic. ``d8`` and ``div_out`` come from ``div32`` and have no fixed phase
 to ``clk``, so every path between their domains and the reference domain crosses as follows.
@@ -1272,9 +1322,8 @@ the Icarus compile and the co-simulation).
 Not run
 -------
 
-The Yosys run above is a generic synthesis only.
-The kit's OpenROAD flow and its timing with the half-cycle path and the false path from the
-``d8`` counter have not been run. The logic bench (``doc/blocks/logic_bench.rst``) runs the RTL
+``make timing`` maps and times the logic without buffering or placement. The kit's OpenROAD
+flow has not been run. The logic bench (``doc/blocks/logic_bench.rst``) runs the RTL
 around a model of the plant. The behavioural loop bench has not been run with the present
 logic. The acquisition's last stage keeps the window of LOCK_CFG, which the loop model finds can
 hand over up to 0.7 LSB off with 16 cycles, and a longer last-stage window is not built. In
