@@ -50,10 +50,10 @@ xminvp7 sd7 f7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 xminvn7 sd7 f7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sd line driver
 
 * proportional bank divider
-xcpa outp pa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ eighth-lsb divider
-xcpb outn pb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ eighth-lsb divider
-xcqa pa vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ eighth-lsb divider with the gates at vcm
-xcqb pb vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ eighth-lsb divider with the gates at vcm
+xcpa outp pa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ series arm of the unit's divider, kept from the eighth-lsb unit
+xcpb outn pb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as xcpa
+xcqa pa vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55 $ unit 1.7 x the 3.25 um shunt's, for the tracking bandwidth: 10.76, 16.08 and 19.63 khz at 3.25, 2.7 and 2.45 um (dco_prop_tb.sp runs 0 and 8 units, tt, band 27, schematic core), 2.55 interpolated
+xcqb pb vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55 $ as xcqa
 xrpa pa vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 xrpb pb vcm vss sky130_fd_pr__res_high_po w=0.35 l=10 $ gate bias
 cw_pa pa vss 3f $ gate line along 8 units
