@@ -182,8 +182,15 @@ class Loop:
         # inputs of the cycle in time order, in ps after the sample before edge 0
         rising = n * PERIOD_PS + SAMPLE_PS
         falling = rising + FALLING_PS
-        events = [(round(item.time * 1e12) + SAMPLE_PS, "d8", item.d8) for item in edges]
-        events += [(round(item.time * 1e12) + SAMPLE_PS, "div_out", item.div_out)
+
+        # An edge that comes before the reference edge by less than half a picosecond would
+        # round onto it, where the logic takes it a cycle later than the plant and the model.
+        def picoseconds(time):
+            value = round(time * 1e12) + SAMPLE_PS
+            return min(value, rising - 1) if time < edge else value
+
+        events = [(picoseconds(item.time), "d8", item.d8) for item in edges]
+        events += [(picoseconds(item.time), "div_out", item.div_out)
                    for item in edges if item.div_out is not None]
         events += [(rising, "clk", 1), (falling, "clk", 0), (falling, "early", decision),
                    (falling, "reg_we", int(write is not None))]
@@ -283,6 +290,9 @@ async def warm_start(loop, band, fine):
 async def cold_start(dut, parameters, name, seed=11, start_error=0.3e-9):
     loop = Loop(dut, parameters, seed=seed, start_error=start_error)
     await loop.reset()
+
+    # the detector's noise restarts with the enable, so that the model draws the same sequence
+    loop.plant.generator = np.random.default_rng(seed)
     await loop.write(CTRL, COLD_START)
     start = loop.cycle - 1
     lock = await loop.run(LOCK_TIME_LIMIT, until=locked_now)

@@ -142,6 +142,14 @@ class LoopFilter:
         self.div_window = 0
         self.count_error = 0
         self.first_window = False
+
+        # verdict registers of the last lock window and the last move window
+        self.result_valid = False
+        self.result_sum = 0
+        self.result_run = False
+        self.result_error = 0
+        self.result_code_sum = 0
+        self.move_low = self.move_high = False
         self.gear_wait = 0
         self.counting = False
 
@@ -168,6 +176,7 @@ class LoopFilter:
         self.div_sync_first = 0
         self.div_sync = 0
         self.div_last = 0
+        self.div_delta = 0
 
     def write(self, address, data):
         """Register port write, taken on the same edge as a step() called just before it."""
@@ -240,7 +249,7 @@ class LoopFilter:
         code_applied = (self.fine << MEAN_FRACTION_BITS) + (self.integral >> shift
                                                             & (1 << MEAN_FRACTION_BITS) - 1)
         code_sum_next = (self.code_sum + code_applied) & (1 << SUM_BITS) - 1
-        mean = ((code_sum_next << shift >> self.window) + HALF_MEAN_STEP) & (1 << 20) - 1
+        mean = ((self.result_code_sum << shift >> self.window) + HALF_MEAN_STEP) & (1 << 20) - 1
         mean = min(max(mean, low), high)
 
         # lock detector arithmetic
@@ -255,19 +264,22 @@ class LoopFilter:
         sign_sum_next = self.sign_sum + 1 if early else self.sign_sum - 1
         window_done = self.window_count == window_last
         mask = (1 << DIV_COUNT_BITS) - 1
-        div_total = (self.div_window + self.div_sync - self.div_last) & mask
-        div_expected = window_last + (0 if self.first_window else 1)
+        div_total = (self.div_window + self.div_delta) & mask
+        div_expected = window_last - 1 if self.first_window else window_last + 1
         div_error = (div_total - div_expected) & mask
-        count_passed = div_error in (0, 1, mask)
 
+        # the verdict of the window that ended on the previous edge
         # In acquisition the edge count must also hold within one edge summed over every window
         # since the entry, so that a loop slipping a cycle every window or two cannot lock.
-        if div_error >> DIV_COUNT_BITS - 1:
-            div_error -= 1 << DIV_COUNT_BITS
-        count_error_next = self.count_error + div_error
+        count_passed = self.result_error in (0, 1, mask)
+        error = self.result_error
+        if error >> DIV_COUNT_BITS - 1:
+            error -= 1 << DIV_COUNT_BITS
+        count_error_next = self.count_error + error
         count_held = abs(count_error_next) <= 1
-        window_passed = (abs(sign_sum_next) <= sign_limit and not run_too_long_next
+        window_passed = (abs(self.result_sum) <= sign_limit and not self.result_run
                          and count_passed and (tracking or count_held))
+        result = self.result_valid
 
         # band search arithmetic
         search_bit = 32 >> self.search_step
@@ -285,8 +297,7 @@ class LoopFilter:
         clamp_high_next = self.clamp_high + (filtered == high)
         move_done = self.move_window == MOVE_WINDOW - 1
         occupancy = TRACK_OCCUPANCY if tracking else MOVE_OCCUPANCY
-        move_low = move_done and clamp_low_next >= occupancy
-        move_high = move_done and clamp_high_next >= occupancy
+        move_low, move_high = self.move_low, self.move_high
         move_failed = (self.moves == MOVE_LIMIT or (move_high and self.coarse == 63)
                        or (move_low and self.coarse == 0))
         if move_high and self.coarse != 63:
@@ -330,6 +341,7 @@ class LoopFilter:
         move_window_next = self.move_window
         clamp_low_kept, clamp_high_kept = self.clamp_low, self.clamp_high
         loss_timer_next = 0
+        result_used = move_low_latch = move_high_latch = False
 
         def enter_acquisition(moves=0):
             nonlocal detector_clear, window_fresh, gear_wait_next, timer_next, moves_next
@@ -429,6 +441,9 @@ class LoopFilter:
                 move_window_next = (self.move_window + 1) % MOVE_WINDOW
                 clamp_low_kept = 0 if move_done else clamp_low_next
                 clamp_high_kept = 0 if move_done else clamp_high_next
+                move_low_latch = move_done and clamp_low_next >= occupancy
+                move_high_latch = move_done and clamp_high_next >= occupancy
+                result_used = True
                 if self.gear_wait:
                     gear_wait_next = self.gear_wait - 1
                 else:
@@ -437,7 +452,7 @@ class LoopFilter:
                     fail(move_band)
                 elif move_low or move_high:
                     count_band(move_band, self.moves)
-                elif detector_count and window_done and not window_passed:
+                elif result and not window_passed:
                     locked_next, lol_next, detector_clear = False, True, True
                     if self.loss_timer:
                         state_next, timer_next = SEARCH, 0
@@ -458,11 +473,14 @@ class LoopFilter:
                 move_window_next = (self.move_window + 1) % MOVE_WINDOW
                 clamp_low_kept = 0 if move_done else clamp_low_next
                 clamp_high_kept = 0 if move_done else clamp_high_next
+                move_low_latch = move_done and clamp_low_next >= occupancy
+                move_high_latch = move_done and clamp_high_next >= occupancy
+                result_used = True
                 if self.gear_wait:
                     gear_wait_next = self.gear_wait - 1
                 else:
                     detector_count = True
-                passed = detector_count and window_done and window_passed
+                passed = result and window_passed
                 timed_out = self.timer == ACQUIRE_LIMIT - 1
 
                 if passed and following_beta:
@@ -491,17 +509,29 @@ class LoopFilter:
                     fine_next = (integer_part + stage_beta if early
                                  else integer_part - stage_beta) & 255
                     units = self.centre(filtered)
-                    if detector_count and window_done and not count_held:
+                    if result and not count_held:
                         stage_next = 0
         elif self.state == FAIL:
             coarse_next, fine_next = self.coarse, 128
 
         div_rst_n = state_next in (SEARCH, ACQUIRE, TRACK) and not handover
 
+        # window verdict, taken on the following edge
+        latch = detector_count and window_done
+        self.result_valid = latch and not detector_clear
+        if latch:
+            self.result_sum, self.result_run = sign_sum_next, run_too_long_next
+            self.result_error, self.result_code_sum = div_error, code_sum_next
+        if detector_clear:
+            self.count_error = 0
+        elif result_used and result:
+            self.count_error = count_error_next if count_held and not tracking else 0
+        self.move_low, self.move_high = move_low_latch, move_high_latch
+
         # lock detector
         if detector_clear:
             self.window_count = self.sign_sum = self.run_length = self.code_sum = 0
-            self.div_window = self.count_error = 0
+            self.div_window = 0
             self.run_too_long = False
             self.first_window = window_fresh
         elif detector_count:
@@ -510,13 +540,13 @@ class LoopFilter:
             if window_done:
                 self.window_count = self.sign_sum = self.code_sum = self.div_window = 0
                 self.run_too_long = self.first_window = False
-                self.count_error = count_error_next if count_held and not tracking else 0
             else:
                 self.window_count = (self.window_count + 1) & (1 << WINDOW_COUNT_BITS) - 1
                 self.sign_sum = sign_sum_next
                 self.run_too_long = run_too_long_next
                 self.code_sum = code_sum_next
                 self.div_window = div_total
+        self.div_delta = (self.div_sync - self.div_last) & mask
         self.div_last = self.div_sync
         self.div_sync, self.div_sync_first = self.div_sync_first, self.div_count
 

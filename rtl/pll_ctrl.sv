@@ -136,6 +136,14 @@ module pll_ctrl (
   logic               counting;
   logic signed [1:0]  count_error;
 
+  // verdict registers of the last lock window and of the last move window
+  logic               result_valid;
+  logic signed [16:0] result_sum;
+  logic               result_run;
+  logic [15:0]        result_error;
+  logic [26:0]        result_code_sum;
+  logic               move_low_q, move_high_q;
+
   // sequencer state
   logic [10:0]        timer;
   logic [2:0]         search_step;
@@ -191,10 +199,10 @@ module pll_ctrl (
       div_sync       <= div_sync_first;
     end
 
-  assign div_seen[15] = div_sync[15];
+  logic [15:0] div_delta;
 
-  for (genvar i = 14; i >= 0; i--) begin : gray_binary
-    assign div_seen[i] = div_seen[i + 1] ^ div_sync[i];
+  for (genvar i = 0; i < 16; i++) begin : gray_binary
+    assign div_seen[i] = ^div_sync[15:i];
   end
 
   // filter arithmetic
@@ -202,9 +210,8 @@ module pll_ctrl (
   logic [4:0]         stage_alpha;
   logic [3:0]         alpha;
   logic [12:0]        step;
-  logic signed [21:0] integral_moved;
-  logic [19:0]        integral_low, integral_high, integral_inside, integral_filtered;
-  logic [7:0]         integer_part, integer_held;
+  logic [19:0]        integral_low, integral_high;
+  logic [7:0]         integer_held;
   logic [3:0]         track_beta;
 
   // acquisition stage k: beta >> 2k, alpha + 2k saturated at 12
@@ -217,19 +224,9 @@ module pll_ctrl (
                : (acq_alpha > 4'd12)      ? acq_alpha
                : (stage_alpha > 5'd12)    ? 4'd12 : stage_alpha[3:0];
   assign step  = 13'h1000 >> alpha;
-  assign integral_moved = early ? $signed({2'b00, integral}) + $signed({9'd0, step})
-                                : $signed({2'b00, integral}) - $signed({9'd0, step});
   assign integral_low  = {3'd0, acq_beta, 12'd0};
   assign integral_high = {8'd255 - {3'd0, acq_beta}, 12'd0};
-  assign integral_inside = integral_moved[19:0];
-
-  always_comb
-    if (integral_moved < $signed({2'b00, integral_low})) integral_filtered = integral_low;
-    else if (integral_moved > $signed({2'b00, integral_high})) integral_filtered = integral_high;
-    else integral_filtered = integral_inside;
-
-  assign integer_part = integral_filtered[19:12];
-  assign integer_held = integral[19:12];
+  assign integer_held  = integral[19:12];
 
   // The centres span units_per_lsb - 1 units above beta, so 2 beta + units_per_lsb - 1 must
   // stay within the 8-unit bank. A units_per_lsb above 7 leaves no room for one unit either
@@ -243,32 +240,7 @@ module pll_ctrl (
   assign beta_room  = (units_used == 3'd0) ? 3'd1 : 3'(4'd9 - {1'b0, units_used} >> 1);
   assign track_beta = {1'b0, (trk_beta > beta_room) ? beta_room : trk_beta};
 
-  // mean code of the lock window
-  logic [11:0] code_applied;
-  logic [26:0] code_sum_next;
-  logic [34:0] mean_wide;
-  logic [19:0] mean_code, integral_mean;
-  logic [7:0]  integer_mean;
-
-  assign code_applied  = {fine_q, integral[11:8]};
-  assign code_sum_next = code_sum + {15'd0, code_applied};
-  assign mean_wide     = {code_sum_next, 8'd0} >> lock_window;
-
-  // The fraction stands for the centre's offset above beta units to within half a unit, so
-  // the mean of fine plus fraction is the integral that applies the same mean frequency.
-  // Half a sixteenth (128) undoes the truncation of the fraction.
-  assign mean_code = mean_wide[19:0] + 20'd128;
-
-  always_comb
-    if (mean_code < integral_low) integral_mean = integral_low;
-    else if (mean_code > integral_high) integral_mean = integral_high;
-    else integral_mean = mean_code;
-
-  assign integer_mean = integral_mean[19:12];
-
   // proportional bank, centred floor(fraction x units_per_lsb) units above beta
-  logic [3:0] centre_held, centre_filtered, centre_mean;
-
   function automatic logic [3:0] centre_of(input logic [11:0] fraction,
                                            input logic [2:0] units, input logic [3:0] beta);
     logic [14:0] scaled;
@@ -277,48 +249,72 @@ module pll_ctrl (
     else centre_of = beta + {1'b0, scaled[14:12]};
   endfunction
 
-  assign centre_held     = centre_of(integral[11:0], units_used, track_beta);
-  assign centre_filtered = centre_of(integral_filtered[11:0], units_used, track_beta);
-  assign centre_mean     = centre_of(integral_mean[11:0], units_used, track_beta);
+  logic [3:0] centre_held, centre_mean;
+
+  assign centre_held = centre_of(integral[11:0], units_used, track_beta);
 
   // lock detector arithmetic
-  logic               tracking;
-  logic [15:0]        window_last, div_expected, div_total, div_error;
-  logic [6:0]         run_limit, run_next;
-  logic               run_too_long_next;
-  logic signed [16:0] sign_sum_next;
-  logic [16:0]        sign_sum_size, sign_limit;
-  logic               count_passed, window_done, window_passed;
+  logic        tracking;
+  logic [15:0] window_last, div_expected, div_total, div_error;
+  logic [6:0]  run_limit;
+  logic [16:0] sign_limit;
+  logic        window_done;
 
-  assign tracking          = state_q == STATE_TRACK;
-  assign window_last       = tracking ? 16'(TRACK_WINDOW - 1) : (16'd1 << lock_window) - 16'd1;
-  assign run_limit         = tracking ? 7'(TRACK_RUN_LIMIT) : 7'(RUN_LIMIT);
-  assign sign_limit        = tracking ? 17'(TRACK_THRESHOLD) : {11'd0, lock_threshold};
-  assign run_next          = (run_length != 7'd0 && early == last_early)
-                             ? ((run_length > run_limit) ? run_length : run_length + 7'd1)
-                             : 7'd1;
-  assign run_too_long_next = run_too_long || run_next > run_limit;
-  assign sign_sum_next     = early ? sign_sum + 17'sd1 : sign_sum - 17'sd1;
-  assign sign_sum_size     = sign_sum_next[16] ? 17'(-sign_sum_next) : 17'(sign_sum_next);
-  assign window_done       = window_count == window_last;
+  assign tracking    = state_q == STATE_TRACK;
+  assign window_last = tracking ? 16'(TRACK_WINDOW - 1) : (16'd1 << lock_window) - 16'd1;
+  assign run_limit   = tracking ? 7'(TRACK_RUN_LIMIT) : 7'(RUN_LIMIT);
+  assign sign_limit  = tracking ? 17'(TRACK_THRESHOLD) : {11'd0, lock_threshold};
+  assign window_done = window_count == window_last;
 
-  // The synchroniser delays the count by two cycles, so the first window after the divider's
-  // release spans one cycle of reset and expects one edge less.
-  assign div_total     = div_window + div_seen - div_last;
-  assign div_expected  = window_last + {15'd0, !first_window};
-  assign div_error     = div_total - div_expected;
-  assign count_passed  = div_error == 16'd0 || div_error == 16'd1 || div_error == 16'hffff;
+  // The count reaches the window three cycles late (two synchroniser stages and the edge
+  // difference register), so the first window after the divider's release spans two cycles
+  // of reset and expects two edges less.
+  assign div_total    = div_window + div_delta;
+  assign div_expected = first_window ? window_last - 16'd1 : window_last + 16'd1;
+  assign div_error    = div_total - div_expected;
+
+  // mean code of the lock window
+  logic [11:0] code_applied;
+  logic [26:0] code_sum_next;
+
+  assign code_applied  = {fine_q, integral[11:8]};
+  assign code_sum_next = code_sum + {15'd0, code_applied};
+
+  // A window's verdict is taken from the registers that hold its sums, one cycle after its last
+  // decision, and the cycle in between is filtered as usual.
+  logic [16:0]        result_size;
+  logic               result_count_passed, result_count_held, result_passed;
+  logic signed [16:0] result_count_error;
+
+  assign result_size         = result_sum[16] ? 17'(-result_sum) : 17'(result_sum);
+  assign result_count_passed = result_error == 16'd0 || result_error == 16'd1
+                               || result_error == 16'hffff;
 
   // In acquisition the edge count must also hold within one edge summed over every window
   // since the entry, so that a loop slipping a cycle every window or two cannot lock.
-  logic signed [16:0] count_error_next;
-  logic               count_held;
+  assign result_count_error = $signed({{15{count_error[1]}}, count_error})
+                              + $signed({result_error[15], result_error});
+  assign result_count_held  = result_count_error >= -17'sd1 && result_count_error <= 17'sd1;
+  assign result_passed      = result_size <= sign_limit && !result_run && result_count_passed
+                              && (tracking || result_count_held);
 
-  assign count_error_next = $signed({{15{count_error[1]}}, count_error})
-                            + $signed({div_error[15], div_error});
-  assign count_held       = count_error_next >= -17'sd1 && count_error_next <= 17'sd1;
-  assign window_passed    = sign_sum_size <= sign_limit && !run_too_long_next && count_passed
-                            && (tracking || count_held);
+  // The fraction stands for the centre's offset above beta units to within half a unit, so
+  // the mean of fine plus fraction is the integral that applies the same mean frequency.
+  // Half a sixteenth (128) undoes the truncation of the fraction.
+  logic [34:0] mean_wide;
+  logic [19:0] mean_code, integral_mean;
+  logic [7:0]  integer_mean;
+
+  assign mean_wide = {result_code_sum, 8'd0} >> lock_window;
+  assign mean_code = mean_wide[19:0] + 20'd128;
+
+  always_comb
+    if (mean_code < integral_low) integral_mean = integral_low;
+    else if (mean_code > integral_high) integral_mean = integral_high;
+    else integral_mean = mean_code;
+
+  assign integer_mean = integral_mean[19:12];
+  assign centre_mean  = centre_of(integral_mean[11:0], units_used, track_beta);
 
   // band search arithmetic
   logic [5:0]  search_bit, search_kept, search_other, search_nearer;
@@ -336,23 +332,17 @@ module pll_ctrl (
                                                              : 13'(SEARCH_TARGET) - search_first;
   assign search_nearer = search_error < first_error ? search_code : search_band;
 
-  // band move arithmetic
-  logic       at_low, at_high, move_done, move_low, move_high, move_failed;
-  logic [6:0] clamp_low_next, clamp_high_next, occupancy;
+  // band move arithmetic, on the clamp counts of the window that ended a cycle earlier
+  logic       move_done, move_failed;
+  logic [6:0] occupancy;
   logic [5:0] move_band;
 
-  assign at_low          = integral_filtered == integral_low;
-  assign at_high         = integral_filtered == integral_high;
-  assign clamp_low_next  = clamp_low + {6'd0, at_low};
-  assign clamp_high_next = clamp_high + {6'd0, at_high};
-  assign move_done       = move_window == 6'd63;
-  assign occupancy       = tracking ? 7'(TRACK_OCCUPANCY) : 7'(MOVE_OCCUPANCY);
-  assign move_low        = move_done && clamp_low_next >= occupancy;
-  assign move_high       = move_done && clamp_high_next >= occupancy;
-  assign move_failed     = moves == 2'(MOVE_LIMIT) || (move_high && coarse_q == 6'd63)
-                           || (move_low && coarse_q == 6'd0);
-  assign move_band       = (move_high && coarse_q != 6'd63) ? coarse_q + 6'd1
-                         : (move_low && coarse_q != 6'd0)   ? coarse_q - 6'd1 : coarse_q;
+  assign move_done   = move_window == 6'd63;
+  assign occupancy   = tracking ? 7'(TRACK_OCCUPANCY) : 7'(MOVE_OCCUPANCY);
+  assign move_failed = moves == 2'(MOVE_LIMIT) || (move_high_q && coarse_q == 6'd63)
+                       || (move_low_q && coarse_q == 6'd0);
+  assign move_band   = (move_high_q && coarse_q != 6'd63) ? coarse_q + 6'd1
+                     : (move_low_q && coarse_q != 6'd0)   ? coarse_q - 6'd1 : coarse_q;
 
   // integral at acquisition entry, from the count of the band kept or moved to
   logic [12:0]        kept_count;
@@ -379,320 +369,416 @@ module pll_ctrl (
   assign reach_band = reach_fast ? ((coarse_q == 6'd63) ? 6'd63 : coarse_q + 6'd1)
                                  : ((coarse_q == 6'd0) ? 6'd0 : coarse_q - 6'd1);
 
-
   // next state and codes
-  logic [2:0]  state_next;
-  logic [1:0]  stage_next;
-  logic        locked_next, lol_next;
-  logic [19:0] integral_next;
-  logic [5:0]  coarse_next;
-  logic [7:0]  fine_next;
-  logic [3:0]  prop_units;
-  logic        divider_run, handover;
-  logic        detector_clear, detector_count, window_fresh;
-  logic [6:0]  gear_wait_next;
-  logic        counting_next;
-  logic [10:0] timer_next;
-  logic [2:0]  search_step_next;
-  logic [5:0]  search_code_next, search_band_next;
-  logic [12:0] search_first_next, count_next;
-  logic [1:0]  moves_next;
-  logic [5:0]  move_window_next;
-  logic [6:0]  clamp_low_kept, clamp_high_kept;
-  logic [16:0] loss_timer_next;
+  logic [2:0]         state_next;
+  logic [1:0]         stage_next;
+  logic               locked_next, lol_next;
+  logic [19:0]        integral_next;
+  logic [5:0]         coarse_next;
+  logic [7:0]         fine_next;
+  logic [3:0]         prop_units;
+  logic               divider_run, handover;
+  logic               detector_clear, detector_count, window_fresh;
+  logic [6:0]         gear_wait_next;
+  logic               counting_next;
+  logic [10:0]        timer_next;
+  logic [2:0]         search_step_next;
+  logic [5:0]         search_code_next, search_band_next;
+  logic [12:0]        search_first_next, count_next;
+  logic [1:0]         moves_next;
+  logic [5:0]         move_window_next;
+  logic [6:0]         clamp_low_kept, clamp_high_kept;
+  logic [16:0]        loss_timer_next;
+  logic               result_used, move_low_latch, move_high_latch;
+  logic [6:0]         run_next;
+  logic               run_too_long_next;
+  logic signed [16:0] sign_sum_next;
 
-  always_comb begin
-    state_next        = state_q;
-    stage_next        = 2'd0;
-    locked_next       = locked_q;
-    lol_next          = lol_q;
-    integral_next     = integral;
-    coarse_next       = manual_coarse;
-    fine_next         = manual_fine;
-    prop_units        = 4'd1;
-    handover          = 1'b0;
-    detector_clear    = 1'b0;
-    detector_count    = 1'b0;
-    window_fresh      = 1'b0;
-    gear_wait_next    = gear_wait;
-    counting_next     = 1'b0;
-    timer_next        = timer;
-    search_step_next  = search_step;
-    search_code_next  = search_code;
-    search_band_next  = search_band;
-    search_first_next = search_first;
-    count_next        = count_q;
-    moves_next        = moves;
-    move_window_next  = move_window;
-    clamp_low_kept    = clamp_low;
-    clamp_high_kept   = clamp_high;
-    loss_timer_next   = 17'd0;
+  localparam int NEXT_BITS = 176;
 
-    if (!ctrl_en) begin
-      state_next  = STATE_OFF;
-      locked_next = 1'b0;
-      lol_next    = 1'b0;
-    end else if (!ctrl_auto) begin
-      state_next  = STATE_MANUAL;
-      locked_next = 1'b0;
-      lol_next    = 1'b0;
-    end else begin
-      case (state_q)
-        // A warm start from OFF passes through the bias and DCO start first.
-        STATE_OFF, STATE_MANUAL:
-          if (ctrl_warm && state_q == STATE_MANUAL) begin
-            state_next     = STATE_ACQUIRE;
-            integral_next  = {manual_fine, 12'd0};
-            prop_units     = track_beta;
-            detector_clear = 1'b1;
-            window_fresh   = 1'b1;
-            gear_wait_next = 7'd0;
-            timer_next     = 11'd0;
-            moves_next     = 2'd0;
-            move_window_next = 6'd0;
-            clamp_low_kept   = 7'd0;
-            clamp_high_kept  = 7'd0;
-          end else begin
-            state_next = STATE_START;
-            timer_next = 11'd0;
-          end
+  // Both next states are formed from registers alone, one for each value of early, and early
+  // only selects between them. The state and sequencer decisions do not depend on early, so
+  // synthesis shares their logic between the two branches.
+  wire [1:0][NEXT_BITS-1:0] branch_next;
+  wire [NEXT_BITS-1:0]      selected_next;
 
-        STATE_START:
-          if (timer == 11'(START_CYCLES - 1) && ctrl_warm) begin
-            state_next       = STATE_ACQUIRE;
-            integral_next    = {manual_fine, 12'd0};
-            prop_units       = track_beta;
-            detector_clear   = 1'b1;
-            window_fresh     = 1'b1;
-            gear_wait_next   = 7'd0;
-            timer_next       = 11'd0;
-            moves_next       = 2'd0;
-            move_window_next = 6'd0;
-            clamp_low_kept   = 7'd0;
-            clamp_high_kept  = 7'd0;
-          end else if (timer == 11'(START_CYCLES - 1)) begin
-            state_next       = STATE_SEARCH;
-            timer_next       = 11'd0;
-            search_step_next = 3'd0;
-            search_code_next = 6'd32;
-            coarse_next      = 6'd32;
-            fine_next        = 8'd128;
-          end else begin
-            timer_next = timer + 11'd1;
-          end
+  for (genvar branch = 0; branch < 2; branch++) begin : next
+    localparam logic decision = branch[0];
 
-        STATE_SEARCH: begin
-          coarse_next = search_code;
-          fine_next   = 8'd128;
-          timer_next  = timer + 11'd1;
-          if (search_step == 3'd7 && end_band) begin
-            state_next  = STATE_FAIL;
-            coarse_next = reach_band;
-            fine_next   = 8'd128;
-          end else if (search_step == 3'd7 && reach_out) begin
-            state_next     = STATE_ACQUIRE;
-            coarse_next    = reach_band;
-            integral_next  = {8'd128, 12'd0};
-            fine_next      = 8'd128;
-            counting_next  = 1'b1;
-            detector_clear = 1'b1;
-            timer_next     = 11'd0;
-            moves_next     = 2'd1;
-          end else if (search_step == 3'd7) begin
-            state_next       = STATE_ACQUIRE;
-            integral_next    = preset;
-            detector_clear   = 1'b1;
-            window_fresh     = 1'b1;
-            gear_wait_next   = 7'd0;
-            timer_next       = 11'd0;
-            moves_next       = 2'd0;
-            move_window_next = 6'd0;
-            clamp_low_kept   = 7'd0;
-            clamp_high_kept  = 7'd0;
-          end else if (timer == 11'(SEARCH_READ)) begin
-            timer_next       = 11'd0;
-            search_step_next = search_step + 3'd1;
-            // d8_count stopped at least two d8 edges ago, so its bits are taken without a
-            // synchroniser and the path is false in the flow.
-            count_next       = d8_count;
-            if (search_step < 3'd5) begin
-              search_code_next = search_kept | (search_bit >> 1);
-            end else if (search_step == 3'd5) begin
-              search_band_next  = search_code;
-              search_first_next = d8_count;
-              search_code_next  = search_other;
+    logic signed [21:0] integral_moved;
+    logic [19:0]        integral_inside, integral_filtered;
+    logic [7:0]         integer_part;
+    logic [3:0]         centre_filtered;
+    logic [6:0]         run_next_b, clamp_low_next, clamp_high_next;
+    logic               run_too_long_next_b;
+    logic signed [16:0] sign_sum_next_b;
+
+    assign integral_moved = decision ? $signed({2'b00, integral}) + $signed({9'd0, step})
+                                     : $signed({2'b00, integral}) - $signed({9'd0, step});
+
+    assign integral_inside = integral_moved[19:0];
+
+    always_comb
+      if (integral_moved < $signed({2'b00, integral_low})) integral_filtered = integral_low;
+      else if (integral_moved > $signed({2'b00, integral_high})) integral_filtered = integral_high;
+      else integral_filtered = integral_inside;
+
+    assign integer_part    = integral_filtered[19:12];
+    assign centre_filtered = centre_of(integral_filtered[11:0], units_used, track_beta);
+    assign clamp_low_next  = clamp_low + {6'd0, integral_filtered == integral_low};
+    assign clamp_high_next = clamp_high + {6'd0, integral_filtered == integral_high};
+
+    assign run_next_b          = (run_length != 7'd0 && decision == last_early)
+                                 ? ((run_length > run_limit) ? run_length : run_length + 7'd1)
+                                 : 7'd1;
+    assign run_too_long_next_b = run_too_long || run_next_b > run_limit;
+    assign sign_sum_next_b     = decision ? sign_sum + 17'sd1 : sign_sum - 17'sd1;
+
+    logic [2:0]  state_next_b;
+    logic [1:0]  stage_next_b;
+    logic        locked_next_b, lol_next_b;
+    logic [19:0] integral_next_b;
+    logic [5:0]  coarse_next_b;
+    logic [7:0]  fine_next_b;
+    logic [3:0]  prop_units_b;
+    logic        handover_b, detector_clear_b, detector_count_b, window_fresh_b;
+    logic [6:0]  gear_wait_next_b;
+    logic        counting_next_b;
+    logic [10:0] timer_next_b;
+    logic [2:0]  search_step_next_b;
+    logic [5:0]  search_code_next_b, search_band_next_b;
+    logic [12:0] search_first_next_b, count_next_b;
+    logic [1:0]  moves_next_b;
+    logic [5:0]  move_window_next_b;
+    logic [6:0]  clamp_low_kept_b, clamp_high_kept_b;
+    logic [16:0] loss_timer_next_b;
+    logic        result_used_b, move_low_latch_b, move_high_latch_b;
+
+    always_comb begin
+      state_next_b        = state_q;
+      stage_next_b        = 2'd0;
+      locked_next_b       = locked_q;
+      lol_next_b          = lol_q;
+      integral_next_b     = integral;
+      coarse_next_b       = manual_coarse;
+      fine_next_b         = manual_fine;
+      prop_units_b        = 4'd1;
+      handover_b          = 1'b0;
+      detector_clear_b    = 1'b0;
+      detector_count_b    = 1'b0;
+      window_fresh_b      = 1'b0;
+      gear_wait_next_b    = gear_wait;
+      counting_next_b     = 1'b0;
+      timer_next_b        = timer;
+      search_step_next_b  = search_step;
+      search_code_next_b  = search_code;
+      search_band_next_b  = search_band;
+      search_first_next_b = search_first;
+      count_next_b        = count_q;
+      moves_next_b        = moves;
+      move_window_next_b  = move_window;
+      clamp_low_kept_b    = clamp_low;
+      clamp_high_kept_b   = clamp_high;
+      loss_timer_next_b   = 17'd0;
+      result_used_b       = 1'b0;
+      move_low_latch_b    = 1'b0;
+      move_high_latch_b   = 1'b0;
+
+      if (!ctrl_en) begin
+        state_next_b  = STATE_OFF;
+        locked_next_b = 1'b0;
+        lol_next_b    = 1'b0;
+      end else if (!ctrl_auto) begin
+        state_next_b  = STATE_MANUAL;
+        locked_next_b = 1'b0;
+        lol_next_b    = 1'b0;
+      end else begin
+        case (state_q)
+          // A warm start from OFF passes through the bias and DCO start first.
+          STATE_OFF, STATE_MANUAL:
+            if (ctrl_warm && state_q == STATE_MANUAL) begin
+              state_next_b     = STATE_ACQUIRE;
+              integral_next_b  = {manual_fine, 12'd0};
+              prop_units_b     = track_beta;
+              detector_clear_b = 1'b1;
+              window_fresh_b   = 1'b1;
+              gear_wait_next_b = 7'd0;
+              timer_next_b     = 11'd0;
+              moves_next_b     = 2'd0;
+              move_window_next_b = 6'd0;
+              clamp_low_kept_b   = 7'd0;
+              clamp_high_kept_b  = 7'd0;
             end else begin
-              // the divider is reset for this one cycle and released on entry
-              search_code_next = search_nearer;
-              handover         = 1'b1;
-            end
-            coarse_next = search_code_next;
-          end
-        end
-
-        STATE_ACQUIRE, STATE_TRACK: begin
-          coarse_next = coarse_q;
-          stage_next  = stage;
-          if (loss_timer != 17'd0 && loss_timer != 17'(RELOCK_CYCLES))
-            loss_timer_next = loss_timer + 17'd1;
-
-          // After a band move the new band is counted as in the search, and acquisition starts
-          // again from the count with the divider reset for one cycle.
-          if (counting) begin
-            fine_next  = 8'd128;
-            timer_next = timer + 11'd1;
-            if (timer == 11'(SEARCH_READ)) begin
-              count_next    = d8_count;
-              handover      = 1'b1;
-              counting_next = 1'b1;
-            end else if (timer == 11'(SEARCH_READ + 1)
-                         && (end_band || (reach_out && moves == 2'(MOVE_LIMIT)))) begin
-              state_next  = STATE_FAIL;
-              coarse_next = reach_band;
-            end else if (timer == 11'(SEARCH_READ + 1) && reach_out) begin
-              coarse_next    = reach_band;
-              integral_next  = {8'd128, 12'd0};
-              counting_next  = 1'b1;
-              detector_clear = 1'b1;
-              timer_next     = 11'd0;
-              moves_next     = moves + 2'd1;
-            end else if (timer == 11'(SEARCH_READ + 1)) begin
-              integral_next    = preset;
-              detector_clear   = 1'b1;
-              window_fresh     = 1'b1;
-              gear_wait_next   = 7'd0;
-              timer_next       = 11'd0;
-              move_window_next = 6'd0;
-              clamp_low_kept   = 7'd0;
-              clamp_high_kept  = 7'd0;
-            end else begin
-              counting_next = 1'b1;
+              state_next_b = STATE_START;
+              timer_next_b = 11'd0;
             end
 
-          // The first decision after entry was taken while the divider was still in reset,
-          // so that cycle is held like CTRL.hold.
-          end else if (ctrl_hold || entry_q) begin
-            fine_next  = integer_held;
-            prop_units = centre_held;
-          end else if (state_q == STATE_TRACK) begin
-            integral_next    = integral_filtered;
-            fine_next        = integer_part;
-            prop_units       = early ? centre_filtered + track_beta : centre_filtered - track_beta;
-            move_window_next = move_window + 6'd1;
-            clamp_low_kept   = move_done ? 7'd0 : clamp_low_next;
-            clamp_high_kept  = move_done ? 7'd0 : clamp_high_next;
-            if (gear_wait != 7'd0) gear_wait_next = gear_wait - 7'd1;
-            else detector_count = 1'b1;
+          STATE_START:
+            if (timer == 11'(START_CYCLES - 1) && ctrl_warm) begin
+              state_next_b       = STATE_ACQUIRE;
+              integral_next_b    = {manual_fine, 12'd0};
+              prop_units_b       = track_beta;
+              detector_clear_b   = 1'b1;
+              window_fresh_b     = 1'b1;
+              gear_wait_next_b   = 7'd0;
+              timer_next_b       = 11'd0;
+              moves_next_b       = 2'd0;
+              move_window_next_b = 6'd0;
+              clamp_low_kept_b   = 7'd0;
+              clamp_high_kept_b  = 7'd0;
+            end else if (timer == 11'(START_CYCLES - 1)) begin
+              state_next_b       = STATE_SEARCH;
+              timer_next_b       = 11'd0;
+              search_step_next_b = 3'd0;
+              search_code_next_b = 6'd32;
+              coarse_next_b      = 6'd32;
+              fine_next_b        = 8'd128;
+            end else begin
+              timer_next_b = timer + 11'd1;
+            end
 
-            // A move is taken ahead of a loss of lock in the same cycle, because the clamp is
-            // what lost it.
-            if ((move_low || move_high) && move_failed) begin
-              state_next  = STATE_FAIL;
-              locked_next = 1'b0;
-              coarse_next = move_band;
-              fine_next   = 8'd128;
-              prop_units  = 4'd1;
-            end else if (move_low || move_high) begin
-              state_next     = STATE_ACQUIRE;
-              locked_next    = 1'b0;
-              coarse_next    = move_band;
-              integral_next  = {8'd128, 12'd0};
-              fine_next      = 8'd128;
-              prop_units     = 4'd1;
-              counting_next  = 1'b1;
-              detector_clear = 1'b1;
-              timer_next     = 11'd0;
-              moves_next     = moves + 2'd1;
-            end else if (detector_count && window_done && !window_passed) begin
-              locked_next    = 1'b0;
-              lol_next       = 1'b1;
-              detector_clear = 1'b1;
-              if (loss_timer != 17'd0) begin
-                state_next       = STATE_SEARCH;
-                timer_next       = 11'd0;
-                search_step_next = 3'd0;
-                search_code_next = 6'd32;
-                coarse_next      = 6'd32;
-                fine_next        = 8'd128;
-                prop_units       = 4'd1;
-                loss_timer_next  = 17'd0;
+          STATE_SEARCH: begin
+            coarse_next_b = search_code;
+            fine_next_b   = 8'd128;
+            timer_next_b  = timer + 11'd1;
+            if (search_step == 3'd7 && end_band) begin
+              state_next_b  = STATE_FAIL;
+              coarse_next_b = reach_band;
+              fine_next_b   = 8'd128;
+            end else if (search_step == 3'd7 && reach_out) begin
+              state_next_b     = STATE_ACQUIRE;
+              coarse_next_b    = reach_band;
+              integral_next_b  = {8'd128, 12'd0};
+              fine_next_b      = 8'd128;
+              counting_next_b  = 1'b1;
+              detector_clear_b = 1'b1;
+              timer_next_b     = 11'd0;
+              moves_next_b     = 2'd1;
+            end else if (search_step == 3'd7) begin
+              state_next_b       = STATE_ACQUIRE;
+              integral_next_b    = preset;
+              detector_clear_b   = 1'b1;
+              window_fresh_b     = 1'b1;
+              gear_wait_next_b   = 7'd0;
+              timer_next_b       = 11'd0;
+              moves_next_b       = 2'd0;
+              move_window_next_b = 6'd0;
+              clamp_low_kept_b   = 7'd0;
+              clamp_high_kept_b  = 7'd0;
+            end else if (timer == 11'(SEARCH_READ)) begin
+              timer_next_b       = 11'd0;
+              search_step_next_b = search_step + 3'd1;
+              // d8_count stopped at least two d8 edges ago, so its bits are taken without a
+              // synchroniser and the path is false in the flow.
+              count_next_b       = d8_count;
+              if (search_step < 3'd5) begin
+                search_code_next_b = search_kept | (search_bit >> 1);
+              end else if (search_step == 3'd5) begin
+                search_band_next_b  = search_code;
+                search_first_next_b = d8_count;
+                search_code_next_b  = search_other;
               end else begin
-                state_next       = STATE_ACQUIRE;
-                stage_next       = 2'd0;
-                fine_next        = early ? integer_part + {3'd0, acq_beta}
-                                         : integer_part - {3'd0, acq_beta};
-                prop_units       = centre_filtered;
-                gear_wait_next   = 7'(GEAR_WAIT);
-                timer_next       = 11'd0;
-                move_window_next = 6'd0;
-                clamp_low_kept   = 7'd0;
-                clamp_high_kept  = 7'd0;
-                loss_timer_next  = 17'd1;
+                // the divider is reset for this one cycle and released on entry
+                search_code_next_b = search_nearer;
+                handover_b         = 1'b1;
+              end
+              coarse_next_b = search_code_next_b;
+            end
+          end
+
+          STATE_ACQUIRE, STATE_TRACK: begin
+            coarse_next_b = coarse_q;
+            stage_next_b  = stage;
+            if (loss_timer != 17'd0 && loss_timer != 17'(RELOCK_CYCLES))
+              loss_timer_next_b = loss_timer + 17'd1;
+
+            // After a band move the new band is counted as in the search, and acquisition starts
+            // again from the count with the divider reset for one cycle.
+            if (counting) begin
+              fine_next_b  = 8'd128;
+              timer_next_b = timer + 11'd1;
+              if (timer == 11'(SEARCH_READ)) begin
+                count_next_b    = d8_count;
+                handover_b      = 1'b1;
+                counting_next_b = 1'b1;
+              end else if (timer == 11'(SEARCH_READ + 1)
+                           && (end_band || (reach_out && moves == 2'(MOVE_LIMIT)))) begin
+                state_next_b  = STATE_FAIL;
+                coarse_next_b = reach_band;
+              end else if (timer == 11'(SEARCH_READ + 1) && reach_out) begin
+                coarse_next_b    = reach_band;
+                integral_next_b  = {8'd128, 12'd0};
+                counting_next_b  = 1'b1;
+                detector_clear_b = 1'b1;
+                timer_next_b     = 11'd0;
+                moves_next_b     = moves + 2'd1;
+              end else if (timer == 11'(SEARCH_READ + 1)) begin
+                integral_next_b    = preset;
+                detector_clear_b   = 1'b1;
+                window_fresh_b     = 1'b1;
+                gear_wait_next_b   = 7'd0;
+                timer_next_b       = 11'd0;
+                move_window_next_b = 6'd0;
+                clamp_low_kept_b   = 7'd0;
+                clamp_high_kept_b  = 7'd0;
+              end else begin
+                counting_next_b = 1'b1;
+              end
+
+            // The first decision after entry was taken while the divider was still in reset,
+            // so that cycle is held like CTRL.hold.
+            end else if (ctrl_hold || entry_q) begin
+              fine_next_b  = integer_held;
+              prop_units_b = centre_held;
+            end else if (state_q == STATE_TRACK) begin
+              integral_next_b    = integral_filtered;
+              fine_next_b        = integer_part;
+              prop_units_b       = decision ? centre_filtered + track_beta
+                                            : centre_filtered - track_beta;
+              move_window_next_b = move_window + 6'd1;
+              clamp_low_kept_b   = move_done ? 7'd0 : clamp_low_next;
+              clamp_high_kept_b  = move_done ? 7'd0 : clamp_high_next;
+              move_low_latch_b   = move_done && clamp_low_next >= occupancy;
+              move_high_latch_b  = move_done && clamp_high_next >= occupancy;
+              result_used_b      = 1'b1;
+              if (gear_wait != 7'd0) gear_wait_next_b = gear_wait - 7'd1;
+              else detector_count_b = 1'b1;
+
+              // A move is taken ahead of a loss of lock in the same cycle, because the clamp is
+              // what lost it.
+              if ((move_low_q || move_high_q) && move_failed) begin
+                state_next_b  = STATE_FAIL;
+                locked_next_b = 1'b0;
+                coarse_next_b = move_band;
+                fine_next_b   = 8'd128;
+                prop_units_b  = 4'd1;
+              end else if (move_low_q || move_high_q) begin
+                state_next_b     = STATE_ACQUIRE;
+                locked_next_b    = 1'b0;
+                coarse_next_b    = move_band;
+                integral_next_b  = {8'd128, 12'd0};
+                fine_next_b      = 8'd128;
+                prop_units_b     = 4'd1;
+                counting_next_b  = 1'b1;
+                detector_clear_b = 1'b1;
+                timer_next_b     = 11'd0;
+                moves_next_b     = moves + 2'd1;
+              end else if (result_valid && !result_passed) begin
+                locked_next_b    = 1'b0;
+                lol_next_b       = 1'b1;
+                detector_clear_b = 1'b1;
+                if (loss_timer != 17'd0) begin
+                  state_next_b       = STATE_SEARCH;
+                  timer_next_b       = 11'd0;
+                  search_step_next_b = 3'd0;
+                  search_code_next_b = 6'd32;
+                  coarse_next_b      = 6'd32;
+                  fine_next_b        = 8'd128;
+                  prop_units_b       = 4'd1;
+                  loss_timer_next_b  = 17'd0;
+                end else begin
+                  state_next_b       = STATE_ACQUIRE;
+                  stage_next_b       = 2'd0;
+                  fine_next_b        = decision ? integer_part + {3'd0, acq_beta}
+                                           : integer_part - {3'd0, acq_beta};
+                  prop_units_b       = centre_filtered;
+                  gear_wait_next_b   = 7'(GEAR_WAIT);
+                  timer_next_b       = 11'd0;
+                  move_window_next_b = 6'd0;
+                  clamp_low_kept_b   = 7'd0;
+                  clamp_high_kept_b  = 7'd0;
+                  loss_timer_next_b  = 17'd1;
+                end
+              end
+            end else begin
+              timer_next_b       = timer + 11'd1;
+              move_window_next_b = move_window + 6'd1;
+              clamp_low_kept_b   = move_done ? 7'd0 : clamp_low_next;
+              clamp_high_kept_b  = move_done ? 7'd0 : clamp_high_next;
+              move_low_latch_b   = move_done && clamp_low_next >= occupancy;
+              move_high_latch_b  = move_done && clamp_high_next >= occupancy;
+              result_used_b      = 1'b1;
+              if (gear_wait != 7'd0) gear_wait_next_b = gear_wait - 7'd1;
+              else detector_count_b = 1'b1;
+
+              if (result_valid && result_passed && following_beta != 5'd0) begin
+                stage_next_b     = stage + 2'd1;
+                integral_next_b  = integral_mean;
+                fine_next_b      = decision ? integer_mean + {3'd0, following_beta}
+                                       : integer_mean - {3'd0, following_beta};
+                prop_units_b     = centre_mean;
+              end else if (result_valid && result_passed) begin
+                state_next_b       = STATE_TRACK;
+                stage_next_b       = 2'd0;
+                locked_next_b      = 1'b1;
+                lol_next_b         = 1'b0;
+                integral_next_b    = integral_mean;
+                fine_next_b        = integer_mean;
+                prop_units_b       = decision ? centre_mean + track_beta : centre_mean - track_beta;
+                detector_clear_b   = 1'b1;
+                gear_wait_next_b   = 7'(GEAR_WAIT);
+                moves_next_b       = 2'd0;
+                timer_next_b       = 11'd0;
+                move_window_next_b = 6'd0;
+                clamp_low_kept_b   = 7'd0;
+                clamp_high_kept_b  = 7'd0;
+              end else if (timer == 11'(ACQUIRE_LIMIT - 1)
+                           || ((move_low_q || move_high_q) && move_failed))
+              begin
+                state_next_b  = STATE_FAIL;
+                stage_next_b  = 2'd0;
+                coarse_next_b = (timer == 11'(ACQUIRE_LIMIT - 1)) ? coarse_q : move_band;
+                fine_next_b   = 8'd128;
+              end else if (move_low_q || move_high_q) begin
+                stage_next_b     = 2'd0;
+                coarse_next_b    = move_band;
+                integral_next_b  = {8'd128, 12'd0};
+                fine_next_b      = 8'd128;
+                counting_next_b  = 1'b1;
+                detector_clear_b = 1'b1;
+                timer_next_b     = 11'd0;
+                moves_next_b     = moves + 2'd1;
+              end else begin
+                integral_next_b  = integral_filtered;
+                fine_next_b      = decision ? integer_part + {3'd0, stage_beta}
+                                       : integer_part - {3'd0, stage_beta};
+                prop_units_b     = centre_filtered;
+                if (result_valid && !result_count_held) stage_next_b = 2'd0;
               end
             end
-          end else begin
-            timer_next       = timer + 11'd1;
-            move_window_next = move_window + 6'd1;
-            clamp_low_kept   = move_done ? 7'd0 : clamp_low_next;
-            clamp_high_kept  = move_done ? 7'd0 : clamp_high_next;
-            if (gear_wait != 7'd0) gear_wait_next = gear_wait - 7'd1;
-            else detector_count = 1'b1;
-
-            if (detector_count && window_done && window_passed && following_beta != 5'd0) begin
-              stage_next     = stage + 2'd1;
-              integral_next  = integral_mean;
-              fine_next      = early ? integer_mean + {3'd0, following_beta}
-                                     : integer_mean - {3'd0, following_beta};
-              prop_units     = centre_mean;
-            end else if (detector_count && window_done && window_passed) begin
-              state_next       = STATE_TRACK;
-              stage_next       = 2'd0;
-              locked_next      = 1'b1;
-              lol_next         = 1'b0;
-              integral_next    = integral_mean;
-              fine_next        = integer_mean;
-              prop_units       = early ? centre_mean + track_beta : centre_mean - track_beta;
-              detector_clear   = 1'b1;
-              gear_wait_next   = 7'(GEAR_WAIT);
-              moves_next       = 2'd0;
-              timer_next       = 11'd0;
-              move_window_next = 6'd0;
-              clamp_low_kept   = 7'd0;
-              clamp_high_kept  = 7'd0;
-            end else if (timer == 11'(ACQUIRE_LIMIT - 1) || ((move_low || move_high) && move_failed))
-            begin
-              state_next  = STATE_FAIL;
-              stage_next  = 2'd0;
-              coarse_next = (timer == 11'(ACQUIRE_LIMIT - 1)) ? coarse_q : move_band;
-              fine_next   = 8'd128;
-            end else if (move_low || move_high) begin
-              stage_next     = 2'd0;
-              coarse_next    = move_band;
-              integral_next  = {8'd128, 12'd0};
-              fine_next      = 8'd128;
-              counting_next  = 1'b1;
-              detector_clear = 1'b1;
-              timer_next     = 11'd0;
-              moves_next     = moves + 2'd1;
-            end else begin
-              integral_next  = integral_filtered;
-              fine_next      = early ? integer_part + {3'd0, stage_beta}
-                                     : integer_part - {3'd0, stage_beta};
-              prop_units     = centre_filtered;
-              if (detector_count && window_done && !count_held) stage_next = 2'd0;
-            end
           end
-        end
 
-        STATE_FAIL: begin
-          coarse_next = coarse_q;
-          fine_next   = 8'd128;
-        end
+          STATE_FAIL: begin
+            coarse_next_b = coarse_q;
+            fine_next_b   = 8'd128;
+          end
 
-        default: ;
-      endcase
+          default: ;
+        endcase
+      end
     end
+
+    assign branch_next[branch] = {state_next_b, stage_next_b, locked_next_b, lol_next_b,
+                                  integral_next_b, coarse_next_b, fine_next_b, prop_units_b,
+                                  handover_b, detector_clear_b, detector_count_b, window_fresh_b,
+                                  gear_wait_next_b, counting_next_b, timer_next_b,
+                                  search_step_next_b, search_code_next_b, search_band_next_b,
+                                  search_first_next_b, count_next_b, moves_next_b,
+                                  move_window_next_b, clamp_low_kept_b, clamp_high_kept_b,
+                                  loss_timer_next_b, result_used_b, move_low_latch_b,
+                                  move_high_latch_b, run_next_b, run_too_long_next_b,
+                                  sign_sum_next_b};
   end
+
+  pll_ctrl_select #(.WIDTH(NEXT_BITS)) select (
+      .branches(branch_next), .early(early), .selected(selected_next));
+
+  assign {state_next, stage_next, locked_next, lol_next, integral_next, coarse_next, fine_next,
+          prop_units, handover, detector_clear, detector_count, window_fresh, gear_wait_next,
+          counting_next, timer_next, search_step_next, search_code_next, search_band_next,
+          search_first_next, count_next, moves_next, move_window_next, clamp_low_kept,
+          clamp_high_kept, loss_timer_next, result_used, move_low_latch, move_high_latch,
+          run_next, run_too_long_next, sign_sum_next} = selected_next;
 
   // divider released while the search counts and in the filter states
   always_comb
@@ -783,7 +869,6 @@ module pll_ctrl (
       code_sum     <= 27'd0;
       div_window   <= 16'd0;
       first_window <= 1'b0;
-      count_error  <= 2'sd0;
     end else if (detector_clear) begin
       window_count <= 16'd0;
       sign_sum     <= 17'sd0;
@@ -792,7 +877,6 @@ module pll_ctrl (
       code_sum     <= 27'd0;
       div_window   <= 16'd0;
       first_window <= window_fresh;
-      count_error  <= 2'sd0;
     end else if (detector_count) begin
       last_early <= early;
       run_length <= run_next;
@@ -803,7 +887,6 @@ module pll_ctrl (
         code_sum     <= 27'd0;
         div_window   <= 16'd0;
         first_window <= 1'b0;
-        count_error  <= (count_held && !tracking) ? count_error_next[1:0] : 2'sd0;
       end else begin
         window_count <= window_count + 16'd1;
         sign_sum     <= sign_sum_next;
@@ -813,9 +896,40 @@ module pll_ctrl (
       end
     end
 
+  // window verdict, taken on the following edge
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) div_last <= 16'd0;
-    else div_last <= div_seen;
+    if (!reset_n) begin
+      result_valid    <= 1'b0;
+      result_sum      <= 17'sd0;
+      result_run      <= 1'b0;
+      result_error    <= 16'd0;
+      result_code_sum <= 27'd0;
+      count_error     <= 2'sd0;
+      move_low_q      <= 1'b0;
+      move_high_q     <= 1'b0;
+    end else begin
+      result_valid <= detector_count && window_done && !detector_clear;
+      if (detector_count && window_done) begin
+        result_sum      <= sign_sum_next;
+        result_run      <= run_too_long_next;
+        result_error    <= div_error;
+        result_code_sum <= code_sum_next;
+      end
+      if (detector_clear) count_error <= 2'sd0;
+      else if (result_used && result_valid)
+        count_error <= (result_count_held && !tracking) ? result_count_error[1:0] : 2'sd0;
+      move_low_q  <= move_low_latch;
+      move_high_q <= move_high_latch;
+    end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      div_last  <= 16'd0;
+      div_delta <= 16'd0;
+    end else begin
+      div_last  <= div_seen;
+      div_delta <= div_seen - div_last;
+    end
 
   assign locked   = locked_q;
   assign lol      = lol_q;
@@ -837,5 +951,20 @@ module pll_ctrl (
       ADDR_COUNT:    reg_rdata = {3'd0, count_q};
       default:       reg_rdata = 16'd0;
     endcase
+
+endmodule
+
+// A separate module, so that synthesis cannot move early back into the arithmetic of the two
+// branches.
+(* keep_hierarchy *)
+module pll_ctrl_select #(
+    parameter int WIDTH = 1
+) (
+    input  logic [1:0][WIDTH-1:0] branches,
+    input  logic                  early,
+    output logic [WIDTH-1:0]      selected
+);
+
+  assign selected = early ? branches[1] : branches[0];
 
 endmodule

@@ -355,8 +355,8 @@ MUTATIONS = {
     "preset_slope": ("COUNT_SLOPE = 24;", "COUNT_SLOPE = 25;"),
     "preset_kept_band": ("(counting || search_code != search_band) ? count_q : search_first",
                          "(counting || search_code == search_band) ? count_q : search_first"),
-    "count_skipped": ("fine_next      = 8'd128;\n              counting_next  = 1'b1;",
-                      "fine_next      = 8'd128;"),
+    "count_skipped": ("fine_next_b      = 8'd128;\n                counting_next_b  = 1'b1;",
+                      "fine_next_b      = 8'd128;"),
     "count_ungated": ("(state_next == STATE_SEARCH || counting_next)", "state_next == STATE_SEARCH"),
 }
 
@@ -391,17 +391,26 @@ def case_rows(signs):
     model = LoopFilter()
     for address, data in zip((CTRL, GEAR_ACQ, GEAR_TRK, LOCK_CFG, MANUAL_CODES),
                              (MANUAL_MODE, *setup)):
-        model.step(0)
+        model.step(0, 0, 0)
         model.write(address, data)
+
+    # filter_tb.sv gives one divided edge in every cycle after an edge that released the divider
+    released = False
+
+    def step(early):
+        nonlocal released
+        codes = model.step(early, 0, int(released))
+        released = codes.div_rst_n
+        return codes
 
     def row(cycle, sign, codes):
         return [cycle, sign, codes.coarse, codes.fine, thermometer(codes.prop_units),
                 codes.state, int(codes.locked), int(codes.div_rst_n)]
 
     control = setup[4]
-    rows = [row(-1, "-", model.step(0))]
+    rows = [row(-1, "-", step(0))]
     model.write(CTRL, control)
-    rows.append(row(0, "-", model.step(0)))
+    rows.append(row(0, "-", step(0)))
     cycle, pending = 0, False
     for word in words[6:]:
         if word in CONTROL_EDITS:
@@ -409,7 +418,7 @@ def case_rows(signs):
             control, pending = control & ~mask | value, True
             continue
         cycle += 1
-        rows.append(row(cycle, word, model.step(int(word))))
+        rows.append(row(cycle, word, step(int(word))))
         if pending:
             model.write(CTRL, control)
             pending = False

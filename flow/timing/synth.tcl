@@ -3,10 +3,12 @@ set slow $::env(SLOW_LIB)
 set out $::env(OUT)
 
 read_liberty -lib $slow
-read_slang rtl/pll_ctrl.sv
+read_slang --keep-hierarchy rtl/pll_ctrl.sv
 read_verilog flow/timing/timing_top.v
 hierarchy -check -top pll_ctrl_timing
-synth -top pll_ctrl_timing -flatten
+synth -top pll_ctrl_timing -flatten -run :fine
+techmap -map +/techmap.v -map +/choices/kogge-stone.v
+synth -top pll_ctrl_timing -flatten -run fine:
 dfflibmap -liberty $slow
 abc -D 5000 -liberty $slow
 setundef -zero

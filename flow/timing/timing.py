@@ -148,12 +148,15 @@ def main():
     run([yosys, "-q", "-c", str(FLOW / "synth.tcl")], out / "yosys.log", environment)
     netlist = out / "pll_ctrl_timing.v"
     stat = (out / "synth_stat.txt").read_text() if (out / "synth_stat.txt").exists() else ""
+    if "=== design hierarchy ===" in stat:
+        stat = stat.split("=== design hierarchy ===")[1]
     cells = re.search(r"^\s+(\d+)\s+\S+\s+cells$", stat, re.MULTILINE)
     flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\S+\s+sky130_fd_sc_hd__df\w+",
                                                    stat, re.MULTILINE))
     if not netlist.is_file() or not cells:
         raise FlowError("yosys wrote no netlist or cell count")
-    print("# front end read_slang, abc -D 5000 on the ss cells, no buffering or placement")
+    print("# front end read_slang --keep-hierarchy, abc -D 5000 on the ss cells, "
+          "no buffering or placement")
     print(f"cells = {cells.group(1)}")
     print(f"flops = {flops}")
 
