@@ -29,6 +29,7 @@ SEARCH_SETTLE = 16
 SEARCH_WINDOW = 512
 SEARCH_DRAIN = 4
 SEARCH_READ = SEARCH_SETTLE + SEARCH_WINDOW + SEARCH_DRAIN - 1
+COUNT_LIMIT = SEARCH_READ + 64
 SEARCH_TARGET = 2048
 HANDOVER = 7
 
@@ -171,7 +172,13 @@ class LoopFilter:
 
         # d8 counter and the synchronised div_out count
         self.d8_count = 0
-        self.d8_fresh = False
+        self.gate_sync = [False, False]
+        self.gate_last = False
+        self.done_toggle = False
+        self.done_sync = [False, False]
+        self.done_seen = False
+        self.count_ready = False
+        self.count_fresh = False
         self.div_count = 0
         self.div_sync_first = 0
         self.div_sync = 0
@@ -219,11 +226,17 @@ class LoopFilter:
 
         # counters in the d8 and div_out domains, up to this edge
         # The counter clears on the first d8 edge of a gate, so it keeps its last count while
-        # no edge comes.
-        if self.gate and d8_edges:
-            start = 0 if self.d8_fresh else self.d8_count
-            self.d8_count = (start + d8_edges) & (1 << D8_COUNT_BITS) - 1
-            self.d8_fresh = False
+        # no edge comes, and the done toggle flips on the edge after it stops.
+        for _ in range(d8_edges):
+            counting = self.gate_sync[1]
+            if counting and not self.gate_last:
+                self.d8_count = 1
+            elif counting:
+                self.d8_count = (self.d8_count + 1) & (1 << D8_COUNT_BITS) - 1
+            if self.gate_last and not counting:
+                self.done_toggle = not self.done_toggle
+            self.gate_last = counting
+            self.gate_sync = [self.gate, self.gate_sync[0]]
         self.div_count = (self.div_count + div_edges) & (1 << DIV_COUNT_BITS) - 1
 
         # filter arithmetic
@@ -283,13 +296,13 @@ class LoopFilter:
 
         # band search arithmetic
         search_bit = 32 >> self.search_step
-        fast = self.d8_count > SEARCH_TARGET
+        fast = self.count > SEARCH_TARGET
         kept = self.search_code if fast else self.search_code & ~search_bit
         if not fast:
             other = self.search_code - 1
         else:
             other = 62 if self.search_code == 63 else self.search_code + 1
-        nearer = (self.search_code if abs(self.d8_count - SEARCH_TARGET)
+        nearer = (self.search_code if abs(self.count - SEARCH_TARGET)
                   < abs(self.search_first - SEARCH_TARGET) else self.search_band)
 
         # band move arithmetic
@@ -341,7 +354,7 @@ class LoopFilter:
         move_window_next = self.move_window
         clamp_low_kept, clamp_high_kept = self.clamp_low, self.clamp_high
         loss_timer_next = 0
-        result_used = move_low_latch = move_high_latch = False
+        result_used = move_low_latch = move_high_latch = count_read = False
 
         def enter_acquisition(moves=0):
             nonlocal detector_clear, window_fresh, gear_wait_next, timer_next, moves_next
@@ -399,18 +412,21 @@ class LoopFilter:
                 state_next = ACQUIRE
                 integral_next = preset
                 enter_acquisition()
-            elif self.timer == SEARCH_READ:
+            elif self.count_fresh:
                 timer_next = 0
                 search_step_next = self.search_step + 1
-                count_next = self.d8_count
                 if self.search_step < 5:
                     search_code_next = kept | search_bit >> 1
                 elif self.search_step == 5:
-                    search_band_next, search_first_next = self.search_code, self.d8_count
+                    search_band_next, search_first_next = self.search_code, self.count
                     search_code_next = other
                 else:
                     search_code_next, handover = nearer, True
                 coarse_next = search_code_next
+            elif self.timer >= SEARCH_READ and self.count_ready:
+                count_next, count_read = self.d8_count, True
+            elif self.timer == COUNT_LIMIT:
+                fail(self.search_code)
         elif self.state in (ACQUIRE, TRACK):
             coarse_next = self.coarse
             stage_next = self.stage
@@ -419,16 +435,19 @@ class LoopFilter:
             if self.counting:
                 fine_next = 128
                 timer_next = self.timer + 1
-                if self.timer == SEARCH_READ:
-                    count_next, handover, counting_next = self.d8_count, True, True
-                elif self.timer == SEARCH_READ + 1 and (end_band or (
+                if self.count_fresh and (end_band or (
                         (reach_fast or reach_slow) and self.moves == MOVE_LIMIT)):
                     fail(reach_band)
-                elif self.timer == SEARCH_READ + 1 and (reach_fast or reach_slow):
+                elif self.count_fresh and (reach_fast or reach_slow):
                     count_band(reach_band, self.moves)
-                elif self.timer == SEARCH_READ + 1:
+                elif self.count_fresh:
                     integral_next = preset
                     enter_acquisition(self.moves)
+                elif self.timer >= SEARCH_READ and self.count_ready:
+                    count_next, count_read = self.d8_count, True
+                    handover = counting_next = True
+                elif self.timer == COUNT_LIMIT:
+                    fail(self.coarse)
                 else:
                     counting_next = True
             elif self.hold or self.entry:
@@ -553,8 +572,11 @@ class LoopFilter:
         # sequencer registers
         gate_next = ((state_next == SEARCH or counting_next)
                      and SEARCH_SETTLE <= timer_next < SEARCH_SETTLE + SEARCH_WINDOW)
-        if gate_next and not self.gate:
-            self.d8_fresh = True
+        done_changed = self.done_sync[1] != self.done_seen
+        self.count_ready = not self.gate and not count_read and (self.count_ready or done_changed)
+        self.count_fresh = count_read
+        self.done_seen = self.done_sync[1]
+        self.done_sync = [self.done_toggle, self.done_sync[0]]
         self.gate = gate_next
         self.timer = timer_next
         self.search_step, self.search_code = search_step_next, search_code_next

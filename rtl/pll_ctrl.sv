@@ -54,6 +54,7 @@ module pll_ctrl (
   localparam int SEARCH_WINDOW = 512;
   localparam int SEARCH_DRAIN  = 4;
   localparam int SEARCH_READ   = SEARCH_SETTLE + SEARCH_WINDOW + SEARCH_DRAIN - 1;
+  localparam int COUNT_LIMIT   = SEARCH_READ + 64;
   localparam int SEARCH_TARGET = 2048;
 
   // fine codes a count of the search, taken the same at every corner
@@ -159,20 +160,61 @@ module pll_ctrl (
   logic               bias_en_q, dco_en_q;
 
   // d8 counter, in its own domain
-  logic [1:0]         gate_sync;
-  logic               gate_last;
-  logic [12:0]        d8_count;
+  // A 4-bit prescaler carries into two short counters through registered carries, and their
+  // increments are formed an edge ahead, so no path in the domain holds more than a 4-bit
+  // increment. The done toggle flips on the edge after the counter stops.
+  logic [1:0]  gate_sync;
+  logic        gate_last, count_start, count_run, done_toggle;
+  logic [3:0]  d8_low, d8_mid, mid_plus;
+  logic [4:0]  d8_high, high_plus;
+  logic        low_full, mid_full, mid_top;
+  logic [12:0] d8_count;
 
   always_ff @(posedge d8 or negedge reset_n)
     if (!reset_n) begin
-      gate_sync <= 2'b00;
-      gate_last <= 1'b0;
-      d8_count  <= 13'd0;
+      gate_sync   <= 2'b00;
+      gate_last   <= 1'b0;
+      count_start <= 1'b0;
+      count_run   <= 1'b0;
+      done_toggle <= 1'b0;
+      d8_low      <= 4'd0;
+      d8_mid      <= 4'd0;
+      d8_high     <= 5'd0;
+      mid_plus    <= 4'd1;
+      high_plus   <= 5'd1;
+      low_full    <= 1'b0;
+      mid_full    <= 1'b0;
+      mid_top     <= 1'b0;
     end else begin
-      gate_sync <= {gate_sync[0], gate_q};
-      gate_last <= gate_sync[1];
-      if (gate_sync[1]) d8_count <= (gate_last ? d8_count : 13'd0) + 13'd1;
+      gate_sync   <= {gate_sync[0], gate_q};
+      gate_last   <= gate_sync[1];
+      count_start <= gate_sync[0] && !gate_sync[1];
+      count_run   <= gate_sync[0];
+      mid_plus    <= d8_mid + 4'd1;
+      high_plus   <= d8_high + 5'd1;
+      mid_top     <= d8_mid == 4'd15;
+      // The carries may change while the counter stands, because only a running counter
+      // takes them.
+      low_full    <= !count_start && d8_low == 4'd14;
+      mid_full    <= !count_start && d8_low == 4'd14 && mid_top;
+      if (count_start) begin
+        d8_low  <= 4'd1;
+        d8_mid  <= 4'd0;
+        d8_high <= 5'd0;
+      end else if (count_run) begin
+        d8_low <= d8_low + 4'd1;
+        if (low_full) d8_mid <= mid_plus;
+        if (mid_full) d8_high <= high_plus;
+      end
+      if (gate_last && !gate_sync[1]) done_toggle <= !done_toggle;
     end
+
+  assign d8_count = {d8_high, d8_mid, d8_low};
+
+  // The count is taken only once the done toggle has come through two flip-flops, so its bits
+  // have stopped by then and need no synchroniser of their own.
+  logic [1:0] done_sync;
+  logic       done_seen, count_ready, count_fresh;
 
   // div_out count, Gray coded in its own domain
   logic [15:0] div_binary, div_gray;
@@ -322,12 +364,12 @@ module pll_ctrl (
   logic        search_fast;
 
   assign search_bit    = 6'd32 >> search_step;
-  assign search_fast   = d8_count > 13'(SEARCH_TARGET);
+  assign search_fast   = count_q > 13'(SEARCH_TARGET);
   assign search_kept   = search_fast ? search_code : search_code & ~search_bit;
   assign search_other  = !search_fast ? search_code - 6'd1
                        : (search_code == 6'd63) ? 6'd62 : search_code + 6'd1;
-  assign search_error  = search_fast ? d8_count - 13'(SEARCH_TARGET)
-                                     : 13'(SEARCH_TARGET) - d8_count;
+  assign search_error  = search_fast ? count_q - 13'(SEARCH_TARGET)
+                                     : 13'(SEARCH_TARGET) - count_q;
   assign first_error   = (search_first > 13'(SEARCH_TARGET)) ? search_first - 13'(SEARCH_TARGET)
                                                              : 13'(SEARCH_TARGET) - search_first;
   assign search_nearer = search_error < first_error ? search_code : search_band;
@@ -389,12 +431,12 @@ module pll_ctrl (
   logic [5:0]         move_window_next;
   logic [6:0]         clamp_low_kept, clamp_high_kept;
   logic [16:0]        loss_timer_next;
-  logic               result_used, move_low_latch, move_high_latch;
+  logic               result_used, move_low_latch, move_high_latch, count_read;
   logic [6:0]         run_next;
   logic               run_too_long_next;
   logic signed [16:0] sign_sum_next;
 
-  localparam int NEXT_BITS = 176;
+  localparam int NEXT_BITS = 177;
 
   // Both next states are formed from registers alone, one for each value of early, and early
   // only selects between them. The state and sequencer decisions do not depend on early, so
@@ -452,7 +494,7 @@ module pll_ctrl (
     logic [5:0]  move_window_next_b;
     logic [6:0]  clamp_low_kept_b, clamp_high_kept_b;
     logic [16:0] loss_timer_next_b;
-    logic        result_used_b, move_low_latch_b, move_high_latch_b;
+    logic        result_used_b, move_low_latch_b, move_high_latch_b, count_read_b;
 
     always_comb begin
       state_next_b        = state_q;
@@ -481,6 +523,7 @@ module pll_ctrl (
       clamp_high_kept_b   = clamp_high;
       loss_timer_next_b   = 17'd0;
       result_used_b       = 1'b0;
+      count_read_b        = 1'b0;
       move_low_latch_b    = 1'b0;
       move_high_latch_b   = 1'b0;
 
@@ -565,17 +608,14 @@ module pll_ctrl (
               move_window_next_b = 6'd0;
               clamp_low_kept_b   = 7'd0;
               clamp_high_kept_b  = 7'd0;
-            end else if (timer == 11'(SEARCH_READ)) begin
+            end else if (count_fresh) begin
               timer_next_b       = 11'd0;
               search_step_next_b = search_step + 3'd1;
-              // d8_count stopped at least two d8 edges ago, so its bits are taken without a
-              // synchroniser and the path is false in the flow.
-              count_next_b       = d8_count;
               if (search_step < 3'd5) begin
                 search_code_next_b = search_kept | (search_bit >> 1);
               end else if (search_step == 3'd5) begin
                 search_band_next_b  = search_code;
-                search_first_next_b = d8_count;
+                search_first_next_b = count_q;
                 search_code_next_b  = search_other;
               end else begin
                 // the divider is reset for this one cycle and released on entry
@@ -583,6 +623,11 @@ module pll_ctrl (
                 handover_b         = 1'b1;
               end
               coarse_next_b = search_code_next_b;
+            end else if (timer >= 11'(SEARCH_READ) && count_ready) begin
+              count_next_b = d8_count;
+              count_read_b = 1'b1;
+            end else if (timer == 11'(COUNT_LIMIT)) begin
+              state_next_b = STATE_FAIL;
             end
           end
 
@@ -597,22 +642,17 @@ module pll_ctrl (
             if (counting) begin
               fine_next_b  = 8'd128;
               timer_next_b = timer + 11'd1;
-              if (timer == 11'(SEARCH_READ)) begin
-                count_next_b    = d8_count;
-                handover_b      = 1'b1;
-                counting_next_b = 1'b1;
-              end else if (timer == 11'(SEARCH_READ + 1)
-                           && (end_band || (reach_out && moves == 2'(MOVE_LIMIT)))) begin
+              if (count_fresh && (end_band || (reach_out && moves == 2'(MOVE_LIMIT)))) begin
                 state_next_b  = STATE_FAIL;
                 coarse_next_b = reach_band;
-              end else if (timer == 11'(SEARCH_READ + 1) && reach_out) begin
+              end else if (count_fresh && reach_out) begin
                 coarse_next_b    = reach_band;
                 integral_next_b  = {8'd128, 12'd0};
                 counting_next_b  = 1'b1;
                 detector_clear_b = 1'b1;
                 timer_next_b     = 11'd0;
                 moves_next_b     = moves + 2'd1;
-              end else if (timer == 11'(SEARCH_READ + 1)) begin
+              end else if (count_fresh) begin
                 integral_next_b    = preset;
                 detector_clear_b   = 1'b1;
                 window_fresh_b     = 1'b1;
@@ -621,6 +661,14 @@ module pll_ctrl (
                 move_window_next_b = 6'd0;
                 clamp_low_kept_b   = 7'd0;
                 clamp_high_kept_b  = 7'd0;
+              end else if (timer >= 11'(SEARCH_READ) && count_ready) begin
+                count_next_b    = d8_count;
+                count_read_b    = 1'b1;
+                handover_b      = 1'b1;
+                counting_next_b = 1'b1;
+              end else if (timer == 11'(COUNT_LIMIT)) begin
+                state_next_b  = STATE_FAIL;
+                stage_next_b  = 2'd0;
               end else begin
                 counting_next_b = 1'b1;
               end
@@ -766,7 +814,8 @@ module pll_ctrl (
                                   search_first_next_b, count_next_b, moves_next_b,
                                   move_window_next_b, clamp_low_kept_b, clamp_high_kept_b,
                                   loss_timer_next_b, result_used_b, move_low_latch_b,
-                                  move_high_latch_b, run_next_b, run_too_long_next_b,
+                                  move_high_latch_b, count_read_b, run_next_b,
+                                  run_too_long_next_b,
                                   sign_sum_next_b};
   end
 
@@ -778,7 +827,7 @@ module pll_ctrl (
           counting_next, timer_next, search_step_next, search_code_next, search_band_next,
           search_first_next, count_next, moves_next, move_window_next, clamp_low_kept,
           clamp_high_kept, loss_timer_next, result_used, move_low_latch, move_high_latch,
-          run_next, run_too_long_next, sign_sum_next} = selected_next;
+          count_read, run_next, run_too_long_next, sign_sum_next} = selected_next;
 
   // divider released while the search counts and in the filter states
   always_comb
@@ -920,6 +969,20 @@ module pll_ctrl (
         count_error <= (result_count_held && !tracking) ? result_count_error[1:0] : 2'sd0;
       move_low_q  <= move_low_latch;
       move_high_q <= move_high_latch;
+    end
+
+  // d8 count handed over on the done toggle
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      done_sync   <= 2'b00;
+      done_seen   <= 1'b0;
+      count_ready <= 1'b0;
+      count_fresh <= 1'b0;
+    end else begin
+      done_sync   <= {done_sync[0], done_toggle};
+      done_seen   <= done_sync[1];
+      count_ready <= !gate_q && !count_read && (count_ready || done_sync[1] != done_seen);
+      count_fresh <= count_read;
     end
 
   always_ff @(posedge clk or negedge reset_n)

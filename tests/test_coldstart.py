@@ -23,14 +23,15 @@ def test_search_path_and_time_base():
     run = cold_start(load(LINEAR), start_error=0.0, seed=1)
     assert run.bands == [32, 16, 24, 28, 30, 31, 32, 31]
 
-    # start, seven counts of SEARCH_READ + 1 cycles, then acquisition on the handover edge
+    # start, seven counts of SEARCH_READ + 2 cycles (the read, then the step on the next edge),
+    # then acquisition on the handover edge
     changes = np.flatnonzero(np.diff(run.state)) + 1
     states = [int(run.state[cycle]) for cycle in changes]
     assert states == [START, SEARCH, ACQUIRE, TRACK]
     assert changes[1] - run.release == START_CYCLES
-    assert changes[2] - changes[1] == 7 * (SEARCH_READ + 1) + 1
+    assert changes[2] - changes[1] == 7 * (SEARCH_READ + 2) + 1
 
-    search_us = (START_CYCLES + 7 * (SEARCH_READ + 1)) * 1e-2
+    search_us = (START_CYCLES + 7 * (SEARCH_READ + 2)) * 1e-2
     assert search_us < run.lock_time_us < search_us + 8
     assert abs(run.integral_error[-1]) < 1 and abs(run.phase_error[-1]) < 5e-12
 

@@ -193,12 +193,13 @@ def test_garbled_row_is_not_parsed():
 
 SEQUENCES = ("sequence_cold", "sequence_search", "sequence_timeout", "sequence_bottom",
              "sequence_occupancy", "sequence_track", "sequence_clear", "sequence_relock",
-             "sequence_warm_off", "sequence_track_move", "sequence_slip")
+             "sequence_warm_off", "sequence_track_move", "sequence_slip", "sequence_d8_stopped",
+             "sequence_d8_slow")
 EVENT_WORDS = 10
 
 # swapped signs and windows one cycle off, each applied to a copy of the logic
 MUTATIONS = {
-    "search_sign": ("search_fast   = d8_count > 13'", "search_fast   = d8_count < 13'"),
+    "search_sign": ("search_fast   = count_q > 13'", "search_fast   = count_q < 13'"),
     "search_window_long": ("SEARCH_WINDOW = 512;", "SEARCH_WINDOW = 513;"),
     "search_window_short": ("SEARCH_WINDOW = 512;", "SEARCH_WINDOW = 511;"),
     "search_drain_short": ("SEARCH_DRAIN  = 4;", "SEARCH_DRAIN  = 3;"),
@@ -231,8 +232,12 @@ MUTATIONS = {
     "reach_wide": ("REACH_COUNTS = 8;", "REACH_COUNTS = 9;"),
     "reach_sign": ("reach_band = reach_fast ? ((coarse_q == 6'd63)",
                    "reach_band = !reach_fast ? ((coarse_q == 6'd63)"),
-    "move_count_short": ("timer == 11'(SEARCH_READ)) begin\n                count_next_b    = d8_count;",
-                         "timer == 11'(SEARCH_READ - 1)) begin\n                count_next_b    = d8_count;"),
+    "move_count_short": ("(timer >= 11'(SEARCH_READ) && count_ready) begin\n                count_next_b",
+                         "(timer >= 11'(SEARCH_READ - 1)) begin\n                count_next_b"),
+    "count_unready": ("(timer >= 11'(SEARCH_READ) && count_ready) begin\n              count_next_b",
+                      "(timer >= 11'(SEARCH_READ)) begin\n              count_next_b"),
+    "count_limit_long": ("COUNT_LIMIT   = SEARCH_READ + 64;", "COUNT_LIMIT   = SEARCH_READ + 65;"),
+    "done_ignored": ("if (gate_last && !gate_sync[1]) done_toggle <= !done_toggle;", ""),
     "warm_from_off": ("if (ctrl_warm && state_q == STATE_MANUAL) begin", "if (ctrl_warm) begin"),
     "warm_start_skipped": ("if (timer == 11'(START_CYCLES - 1) && ctrl_warm) begin", "if (1'b0) begin"),
     "track_occupancy": ("TRACK_OCCUPANCY = 16;", "TRACK_OCCUPANCY = 48;"),

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from model.filter import (ACQUIRE, ACQUIRE_LIMIT, BIAS_CYCLES, COUNT, CTRL, FAIL, GEAR_ACQ,
-                          GEAR_TRK, HANDOVER, LOCK_CFG, MANUAL, MANUAL_CODES, OFF, ONE, SEARCH,
-                          SEARCH_READ, START, START_CYCLES, TRACK, BANK_UNITS, LoopFilter,
+from model.filter import (ACQUIRE, ACQUIRE_LIMIT, BANK_UNITS, BIAS_CYCLES, COUNT, COUNT_LIMIT,
+                          CTRL, FAIL, GEAR_ACQ, GEAR_TRK, HANDOVER, LOCK_CFG, MANUAL, MANUAL_CODES,
+                          OFF, ONE, SEARCH, SEARCH_READ, START, START_CYCLES, TRACK, LoopFilter,
                           centre, thermometer, track_beta)
 from model.loop import longest_run
 from test_filter import (FILES, SEQUENCES, expected_events, expected_rows, mutated_source,
@@ -113,7 +113,7 @@ COLD_WRITES = {
     11_500: (0, 0x0001),
     11_502: (0, 0x0007),  # warm start one band too fast: one band move
     13_000: (0, 0x0001),
-    13_002: (0, 0x0007),  # oscillator stopped, divider held high: a third move fails
+    13_002: (0, 0x0007),  # oscillator stopped: the count of the first move never reports done
     16_000: (0, 0x0001),
     16_002: (0, 0x0007),  # four bands too fast: the acquisition times out
     18_200: (0, 0x0001),
@@ -325,7 +325,7 @@ def test_cold_sequence_covers_search_losses_moves_and_failures(cold_runs):
     # seven counts a search, the divider reset for one cycle before acquisition
     for search, entry in ((states[1][0], states[2][0]), (states[6][0], states[7][0])):
         counts = [cycle for cycle, _ in changes_of(model[search:entry], 1)]
-        assert entry - search == 7 * (SEARCH_READ + 1) + 1, (search, entry)
+        assert entry - search == 7 * (SEARCH_READ + 2) + 1, (search, entry)
         assert [row[4] for row in model[entry - 2:entry + 1]] == [1, 0, 1]
         assert len(counts) >= 5, counts
 
@@ -333,12 +333,13 @@ def test_cold_sequence_covers_search_losses_moves_and_failures(cold_runs):
     losses = [cycle for cycle, value in changes_of(model, 7) if value]
     assert losses == [states[4][0], states[6][0]], losses
 
-    # one move and lock, then two moves and a third that fails, a time-out, a move below band 0
+    # one move and lock, then with the oscillator stopped a move whose count never reports done
+    # and fails at the count limit, a time-out, a move below band 0
     moves = [(cycle, band) for cycle, band in changes_of(model, 1)
              if model[cycle - 1][5] == ACQUIRE and model[cycle][5] in (ACQUIRE, FAIL)]
-    assert [band - model[cycle - 1][1] for cycle, band in moves] == [1, 1, 1, 1], moves
+    assert [band - model[cycle - 1][1] for cycle, band in moves] == [1, 1], moves
     assert states[10][0] < moves[0][0] < states[11][0], moves
-    assert states[14][0] == moves[-1][0] and model[states[14][0]][1] == moves[-1][1]
+    assert states[14] == (moves[-1][0] + COUNT_LIMIT + 1, FAIL), (states[14], moves)
     assert states[17][0] - states[16][0] == ACQUIRE_LIMIT + 1
     assert model[states[20][0]][1] == 0 and states[20][0] - states[19][0] < ACQUIRE_LIMIT
 
