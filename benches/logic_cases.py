@@ -1,6 +1,7 @@
 """Cases of the logic bench: pll_ctrl in Icarus, cycle by cycle against model/plant.py."""
 
 import dataclasses
+import math
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -95,6 +96,7 @@ class Loop:
         self.record = Record()
         self.failures = []
         self.last_locked = 0
+        self.last_frequency_error = math.nan
 
     def fail(self, text):
         self.failures.append(f"cycle {self.cycle}: {text}")
@@ -173,11 +175,13 @@ class Loop:
         record.frequency_error.append(frequency_error)
         record.integral.append(value_of(dut.integral, "integral"))
 
-        # locked rising only with the DCO within 1 MHz
-        if locked and not self.last_locked:
-            if not abs(frequency_error) <= FALSE_LOCK_ERROR:
-                self.fail(f"locked rose {frequency_error / 1e6:.2f} MHz off")
+        # locked only with the DCO within 1 MHz, on every cycle of the flag. The flag read here
+        # was taken on the previous edge, together with the codes applied there.
+        if locked and not abs(self.last_frequency_error) <= FALSE_LOCK_ERROR:
+            self.fail(f"locked {'rose' if not self.last_locked else 'held'} "
+                      f"{self.last_frequency_error / 1e6:.2f} MHz off")
         self.last_locked = locked
+        self.last_frequency_error = frequency_error
 
         # inputs of the cycle in time order, in ps after the sample before edge 0
         rising = n * PERIOD_PS + SAMPLE_PS
@@ -538,6 +542,13 @@ async def phase_step_relock(dut):
         loop.fail("a first loss of lock ran a band search")
     if not loop.record.state[stepped + lost + 1] == ACQUIRE:
         loop.fail(f"state {loop.record.state[stepped + lost + 1]} after lol, not acquisition")
+
+    # lol stays high from the loss to the relock, and low from then on
+    lol = loop.record.lol[stepped:]
+    high = [cycle for cycle, value in enumerate(lol) if value]
+    if status != relock - lost or high != list(range(lost, relock)):
+        loop.fail(f"lol high for {status} cycles from {high[0] if high else None}, not the "
+                  f"{relock - lost} cycles from the loss at {lost} to the relock at {relock}")
     loop.conclude("phase_step_relock", {"lol_cycles": lost, "relock_cycles": relock,
                                         "lol_high_cycles": status})
 
@@ -803,8 +814,9 @@ async def no_lock_far_off(dut):
     record = loop.record
     far = [cycle for cycle in range(start, len(record.locked))
            if abs(record.frequency_error[cycle]) > FALSE_LOCK_ERROR]
-    if lock is None:
-        loop.fail(f"neither lock nor cal_fail within {FAR_LIMIT} cycles")
+    if lock is None or record.cal_fail[-1]:
+        loop.fail(f"no lock within {FAR_LIMIT} cycles"
+                  + ("" if lock is None else f", cal_fail at {lock - start}"))
     dco_start = first_high(np.isfinite(record.frequency_error), start)
     loop.conclude("no_lock_far_off", {
         "dco_start_cycles": "none" if dco_start is None else dco_start - start,

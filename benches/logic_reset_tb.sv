@@ -72,6 +72,19 @@ module logic_reset_tb;
       #1 sample();
     end
 
+    // a cold-start enable, then every output through the start and into the band search,
+    // where the d8 and divided-clock domains first run
+    @(negedge clk);
+    reg_addr  = 3'd0;
+    reg_wdata = 16'h0003;
+    reg_we    = 1'b1;
+    @(negedge clk);
+    reg_we = 1'b0;
+    repeat (260) begin
+      @(negedge clk);
+      #1 sample();
+    end
+
     unknown_bits = 0;
     for (int i = 0; i < PORT_BITS; i++) unknown_bits += port_unknown[i];
     for (int i = 0; i < READ_BITS; i++) unknown_bits += read_unknown[i];
