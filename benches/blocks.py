@@ -4,6 +4,7 @@ import os
 import resource
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import nnls
@@ -19,7 +20,7 @@ import raw  # noqa: E402
 import spice  # noqa: E402
 from model import blocks as loop_figures  # noqa: E402
 from model import coldstart  # noqa: E402
-from model.tuning import FINE_BITS, fine_curve, steps  # noqa: E402
+from model.tuning import FINE_BITS, compressed_curve, fine_curve, steps  # noqa: E402
 
 BANDS = dco.BANDS
 COARSE_BITS = dco.COARSE_BITS
@@ -37,8 +38,13 @@ MODEL_SEED = 1
 # expected fine reach on either side of code 128, for the choice of time step
 FINE_REACH_HZ = 10e6
 
+# A unit is a fifth of a fine step, so its reading gets three times the fitted length of a fine
+# step and twice the settling, for the bias nodes behind the banks.
+UNIT_WINDOW = dco.Window(16e-9, 24e-9, 40e-9)
+
 KEYS = ("corner", "source", "band", "band_frequency_hz", "fine_zero_hz", "fine_weights_hz",
-        "units_measured", "fine_middle_hz", "fine_top_hz", "carry_check_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
+        "units_measured", "fine_middle_hz", "fine_top_hz", "carry_check_hz", "unit_step_hz", "unit_steps_hz", "balance_s", "sigma_s", "path_sigma_s",
+        "path_flicker_s2",
         "dco_frequency_hz", "isf_phase_rad", "isf", "q_max_c", "noise_white_a2_hz",
         "noise_flicker_a2", "update_delay_s", "kick_time_s", "kick_phase_s", "kick_fine_s",
         "tail_sensitivity_hz_a", "tail_noise_white_a2_hz", "tail_noise_flicker_a2",
@@ -94,12 +100,29 @@ def lead_in(band):
 
 
 def weight_codes(band):
-    """Code 0, each bit alone, the proportional bank empty and full at code 128, and the two
-    codes below the top carry and at the top, which check the weights' sum."""
+    """Code 0, each bit alone, and the two codes below the top carry and at the top, which check
+    the weights' sum."""
     codes = [lead_in(band), dco.Code(band, 0)] + [dco.Code(band, 1 << bit)
                                                    for bit in range(FINE_BITS)]
-    codes += [dco.Code(band, FINE_MID, 0), dco.Code(band, FINE_MID, PROP_UNITS)]
     return codes + [dco.Code(band, FINE_MID - 1), dco.Code(band, 2 * FINE_MID - 1)]
+
+
+def unit_codes(band, fine):
+    """0 to 8 proportional units at one fine code, each a unit from the one before."""
+    return [dco.Code(band, fine, units) for units in range(PROP_UNITS + 1)]
+
+
+def unit_steps(found, band, fine):
+    """Drop from k to k + 1 units at one fine code, for k = 0 to 7."""
+    codes = unit_codes(band, fine)
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise MeasurementError(f"unit codes {missing} were not measured")
+    values = np.array([found[codes[k]] - found[codes[k + 1]] for k in range(PROP_UNITS)])
+    if not np.all(values > 0):
+        raise MeasurementError(f"band {band}, fine {fine}: a proportional unit does not lower "
+                               f"the frequency ({', '.join(f'{v / 1e3:.2f}' for v in values)} kHz)")
+    return values
 
 
 def checked_frequencies(folder, name, codes, window, step, guard):
@@ -135,7 +158,21 @@ def measure_tuning(folder, _):
     carry, predicted = worst_carry(curve[0], weights)
     pair = [dco.Code(band, carry), dco.Code(band, carry + 1)]
     direct = dco.frequencies(folder, "carry", [lead_in(band)] + pair, dco.PRECISE, step)
-    unit = (found[dco.Code(band, FINE_MID, 0)] - found[dco.Code(band, FINE_MID, PROP_UNITS)]) / PROP_UNITS
+
+    # each unit at the start code, read over a longer window than a fine step needs
+    start = int(np.argmin(np.abs(compressed_curve(curve[0], weights, curve[2 * FINE_MID - 1])
+                                 - TARGET_HZ)))
+    units = dco.frequencies(folder, "units", [lead_in(band)] + unit_codes(band, start),
+                            UNIT_WINDOW, step)
+    close = [code for code, value in units.items() if dco.grid_distance(value, step) < dco.GRID_GUARD]
+    if close:
+        raise MeasurementError(f"band {band}: {close} ran within {dco.GRID_GUARD} steps of the "
+                               f"time grid at {step * 1e12:.4f} ps")
+    unit_drops = unit_steps(units, band, start)
+    unit = float(np.mean(unit_drops))
+    halves = max(abs(dco.READINGS["units"][code].halves) for code in unit_codes(band, start))
+    print(f"unit_start_code = {start}")
+    print(f"unit_window_halves_hz = {halves:.4g}")
 
     quick = table[band]
     table[band] = curve[FINE_MID]
@@ -148,9 +185,16 @@ def measure_tuning(folder, _):
                   units_measured=PROP_MID, fine_middle_hz=float(curve[FINE_MID - 1]),
                   fine_top_hz=float(curve[2 * FINE_MID - 1]),
                   carry_check_hz=float(direct[pair[0]] - direct[pair[1]]),
-                  unit_step_hz=float(unit))
+                  unit_step_hz=unit, unit_steps_hz=[float(value) for value in unit_drops])
     print(f"# band {band}, time step {step * 1e12:.4f} ps; worst carry {carry} to {carry + 1}, "
           f"{predicted / 1e3:.2f} kHz from the weights")
+    print(f"# unit steps kHz at fine {start}: "
+          + " ".join(f"{k}:{drop / 1e3:.3f}" for k, drop in enumerate(unit_drops)))
+    ratio = loop_figures.unit_ratio(loop_figures.curve_of(values), unit_drops)
+    print(f"fine_lsb_min_hz = {ratio.lsb_min_hz:.6g}")
+    print(f"unit_max_hz = {ratio.unit_max_hz:.6g}")
+    print(f"units_per_lsb_ratio = {ratio.ratio:.4g}")
+    print(f"units_per_lsb = {ratio.units_per_lsb}")
     return values
 
 
@@ -285,8 +329,12 @@ alter vin_ref dc = $reference_trip
 alter vq5 dc = $divided_trip
 noise v(xref.n1) vin_ref dec 20 {low} {high}
 echo "noise reference $&onoise_total"
+setplot previous
+wrdata reference_noise.txt onoise_spectrum
 noise v(xout.mid) vq5 dec 20 {low} {high}
 echo "noise divided $&onoise_total"
+setplot previous
+wrdata divided_noise.txt onoise_spectrum
 noise v(xpd.op, xpd.on) vinp dec 20 {low} {detector_band}
 echo "noise detector $&inoise_total"
 .endc
@@ -300,6 +348,7 @@ FIRST_EDGE = 1e-9
 TEST_EDGE = 5e-9
 NOISE_LOW_HZ = 10e3
 NOISE_HIGH_HZ = 100e9
+PATH_FLICKER_BAND = (NOISE_LOW_HZ, 0.5 / loop.REFERENCE)
 
 
 def bisection_rows(log):
@@ -432,6 +481,15 @@ def measure_detector(folder, _):
     path.write_text(text)
     totals = noise_totals(spice.run(path, folder, timeout=3600))
 
+    # each path's flicker below the loop's Nyquist frequency is kept apart from its white part
+    white, flicker = [], []
+    for part, stage in (("reference", "reference_stage"), ("divided", "divided_stage")):
+        frequency, density = read_spectrum(Path(folder) / f"{part}_noise.txt")
+        split = path_split(frequency, density ** 2, totals[part] ** 2)
+        scale = edge_sigma(1.0, supply, found[stage]) ** 2
+        white.append(split.white_v2 * scale)
+        flicker.append(split.flicker_v2 * scale)
+        print(f"{part}_flicker_share_pct = {100 * split.flicker_share:.4g}")
     reference = edge_sigma(totals["reference"], supply, found["reference_stage"])
     divided = edge_sigma(totals["divided"], supply, found["divided_stage"])
     sigma = edge_sigma(totals["detector"], 2 * supply, found["input_rise"])
@@ -447,8 +505,44 @@ def measure_detector(folder, _):
     print(f"input_crossing_v = {found['crossing']:.6g}")
     print(f"ref_buf_sigma_s = {reference:.6g}")
     print(f"div_out_sigma_s = {divided:.6g}")
+    print(f"path_total_sigma_s = {np.hypot(reference, divided):.6g}")
     return {"balance_s": float(balance), "sigma_s": float(sigma),
-            "path_sigma_s": float(np.hypot(reference, divided))}
+            "path_sigma_s": float(np.sqrt(sum(white))), "path_flicker_s2": float(sum(flicker))}
+
+
+class PathSplit(NamedTuple):
+    white_v2: float
+    flicker_v2: float
+    flicker_share: float
+
+
+def path_split(frequency, density, total, band=PATH_FLICKER_BAND):
+    """White variance and flicker coefficient K (S = K/f) of a path's noise voltage.
+
+    K is fitted with a white floor over band, whose top is the Nyquist frequency of the
+    once-a-cycle samples. The flicker below it stays flicker, and the rest of total, the variance
+    over the whole noise run, is taken as white, because the detector samples it once a cycle
+    and folds it flat. flicker_share is the flicker's part of the fitted power inside band."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1:
+        raise MeasurementError("the path noise spectrum must be two equal columns")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(frequency > 0)):
+        raise MeasurementError("the path noise spectrum holds a value that is not positive")
+    if frequency.min() > band[0] * 1.001 or frequency.max() < band[1]:
+        raise MeasurementError("the path noise spectrum does not cover "
+                               f"{band[0]:.3g} to {band[1]:.3g} Hz")
+    inside = (frequency >= band[0] * 0.999) & (frequency <= band[1])
+    part, level = frequency[inside], density[inside]
+    design = np.column_stack([np.ones_like(part), 1 / part]) / level[:, None]
+    (floor, flicker), _ = nnls(design, np.ones_like(level))
+    low_flicker = flicker * np.log(band[1] / band[0])
+    in_band = low_flicker + floor * (band[1] - band[0])
+    white = total - low_flicker
+    if not (total > 0 and white > 0 and in_band > 0):
+        raise MeasurementError(f"the path noise's total {total:.4g} V^2 does not hold its flicker "
+                               f"{low_flicker:.4g} V^2")
+    return PathSplit(float(white), float(flicker), float(min(low_flicker / in_band, 1.0)))
 
 
 # code update and kicks

@@ -13,6 +13,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import spice  # noqa: E402
+from model.loop import units_per_lsb  # noqa: E402
 from model.tuning import FINE_BITS, FINE_CODES, band_overlap, carry_codes, pair_steps  # noqa: E402
 
 COARSE_BITS = 6
@@ -500,7 +501,8 @@ def band_codes(band):
     if band == 0:
         codes.insert(0, Code(band, 0, 0))
     if band == BANDS // 2:
-        codes[0:0] = [Code(band, 0, 0), Code(band, 0, PROP_UNITS)]
+        # every proportional unit at code 0, the one of the carry pair last, next to its pair
+        codes[0:0] = [Code(band, 0, units) for units in range(PROP_UNITS + 1) if units != PROP_MID]
     return list(dict.fromkeys(codes))
 
 
@@ -586,8 +588,30 @@ def figures(bands, direct):
         "prop_unit_khz": (direct[Code(middle, 0, 0)] - direct[Code(middle, 0, PROP_UNITS)])
                          / PROP_UNITS / 1e3,
     }
+    # the ratio within one band, because the unit and the step both go as the cube of f
+    units = unit_steps(direct, middle)
+    least = pair_steps(curves[middle]).smallest
+    values["prop_unit_min_khz"] = float(units.min()) / 1e3
+    values["prop_unit_max_khz"] = float(units.max()) / 1e3
+    values["units_per_lsb_ratio"] = least / float(units.max())
+    values["units_per_lsb"] = units_per_lsb(least, float(units.max()))
+    notes.append(f"band {middle} unit steps kHz at fine 0: "
+                 + " ".join(f"{k}:{step / 1e3:.2f}" for k, step in enumerate(units)))
     notes.append(f"smallest overlap between bands {overlap.band} and {overlap.band + 1}")
     return values, notes, curves
+
+
+def unit_steps(direct, band, fine=0):
+    """Drop of each proportional unit, from k to k + 1 units, at one band and fine code."""
+    missing = [units for units in range(PROP_UNITS + 1) if Code(band, fine, units) not in direct]
+    if missing:
+        raise MeasurementError(f"band {band}, fine {fine}: units {missing} were not measured")
+    found = np.array([direct[Code(band, fine, units)] - direct[Code(band, fine, units + 1)]
+                      for units in range(PROP_UNITS)])
+    if not np.all(found > 0):
+        raise MeasurementError(f"band {band}, fine {fine}: a proportional unit does not lower the "
+                               "frequency")
+    return found
 
 
 # device voltage and drift

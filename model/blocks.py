@@ -10,8 +10,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.loop import (REFERENCE, TARGET, LinearLoop, measured_kicks, parameters,
-                        phase_grid, simulate, weights_dco)
+from model.loop import (PROP_UNITS, REFERENCE, TARGET, LinearLoop, centre_steps, measured_kicks,
+                        parameters, phase_grid, simulate, units_per_lsb, weights_dco)
 from model.noise import (FrequencyNoise, combined, dco_phase_noise, pulled_noise,
                          reference_sigma)
 from model.spectrum import integrated_jitter, spur_dbc, three_db, transfer
@@ -49,15 +49,16 @@ SUPPLY_JITTER = 0.1e-12
 
 PULLING = ("tail_sensitivity_hz_a", "tail_noise_white_a2_hz", "tail_noise_flicker_a2",
            "vcm_sensitivity_hz_v", "vcm_noise_white_v2_hz", "vcm_noise_flicker_v2", "pushing_hz_v")
-SCALARS = ("fine_zero_hz", "fine_middle_hz", "fine_top_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
-           "dco_frequency_hz", "q_max_c", "update_delay_s") + PULLING
+SCALARS = ("fine_zero_hz", "fine_middle_hz", "fine_top_hz", "unit_step_hz", "balance_s", "sigma_s",
+           "path_sigma_s", "path_flicker_s2", "dco_frequency_hz", "q_max_c",
+           "update_delay_s") + PULLING
 POSITIVE = ("fine_zero_hz", "fine_middle_hz", "fine_top_hz", "unit_step_hz", "dco_frequency_hz", "q_max_c")
-NOT_NEGATIVE = ("sigma_s", "path_sigma_s", "update_delay_s", "tail_noise_white_a2_hz",
+NOT_NEGATIVE = ("sigma_s", "path_sigma_s", "path_flicker_s2", "update_delay_s", "tail_noise_white_a2_hz",
                 "tail_noise_flicker_a2", "vcm_noise_white_v2_hz", "vcm_noise_flicker_v2")
 PHASE_ARRAYS = ("isf_phase_rad", "isf", "noise_white_a2_hz", "noise_flicker_a2")
 KICK_ARRAYS = ("kick_time_s", "kick_phase_s")
 FIXED_ARRAYS = {"band_frequency_hz": BANDS, "fine_weights_hz": FINE_BITS,
-                "kick_fine_s": FINE_BITS}
+                "kick_fine_s": FINE_BITS, "unit_steps_hz": PROP_UNITS}
 TEXTS = ("corner", "source")
 
 
@@ -73,9 +74,11 @@ class BlockParameters:
     fine_top_hz: float
     fine_weights_hz: np.ndarray
     unit_step_hz: float
+    unit_steps_hz: np.ndarray
     balance_s: float
     sigma_s: float
     path_sigma_s: float
+    path_flicker_s2: float
     dco_frequency_hz: float
     isf_phase_rad: np.ndarray
     isf: np.ndarray
@@ -160,6 +163,8 @@ def read_parameters(path):
                 raise ValueError(f"{name} must not be negative, got {checked[name]}")
         if np.any(checked["band_frequency_hz"] <= 0):
             raise ValueError("band_frequency_hz holds a frequency that is not positive")
+        if np.any(checked["unit_steps_hz"] <= 0):
+            raise ValueError("unit_steps_hz holds a unit that does not lower the frequency")
         for name in ("noise_white_a2_hz", "noise_flicker_a2"):
             if np.any(checked[name] < 0):
                 raise ValueError(f"{name} holds a negative density")
@@ -224,7 +229,7 @@ class Model(NamedTuple):
 def model_of(block, seed):
     noise = combined(*dco_sources(block).values())
     dco = weights_dco(block.fine_zero_hz, block.fine_weights_hz, block.unit_step_hz,
-                      block.units_measured, block.fine_top_hz)
+                      block.units_measured, block.fine_top_hz, block.unit_steps_hz)
     curve = np.array([dco(code, block.units_measured) for code in range(256)])
     mean_step = float((curve[0] - curve[-1]) / 255)
     values = dict(fine_step=mean_step, unit_step=block.unit_step_hz, balance=block.balance_s,
@@ -232,7 +237,8 @@ def model_of(block, seed):
                   update_delay=block.update_delay_s, manual_fine=start_code(curve,
                                                                             GEARS["beta_acq"]),
                   dco_white=noise.white, dco_flicker=noise.flicker,
-                  path_sigma=block.path_sigma_s, seed=seed, **GEARS)
+                  path_sigma=block.path_sigma_s, path_flicker=block.path_flicker_s2, seed=seed,
+                  **GEARS)
     return Model(values, dco, kicks_of(block), noise, mean_step)
 
 
@@ -282,11 +288,12 @@ def reference_spur(model, run, first):
 
 
 def jitter_transfer(model, reference, seeds):
-    """|H| at JTF_FREQUENCIES, each the mean over seeds of the complex ratio."""
+    """|H| at JTF_FREQUENCIES, each the mean over seeds of the complex ratio, the stimulus'
+    amplitude and the units on at every cycle of the records."""
     detector = math.sqrt(model.values["sigma"] ** 2 + model.values["path_sigma"] ** 2
                          + reference ** 2)
     amplitude = JTF_SHARE * detector
-    magnitudes = []
+    magnitudes, units = [], []
     for frequency in JTF_FREQUENCIES:
         ratios = []
         for seed in seeds:
@@ -298,8 +305,9 @@ def jitter_transfer(model, reference, seeds):
                                           * np.arange(run.cycles))
             ratios.append(transfer(run.edge_error[stretch], stimulus[stretch], frequency,
                                    REFERENCE))
+            units.append(run.units[stretch])
         magnitudes.append(abs(np.mean(ratios)))
-    return np.array(magnitudes), amplitude
+    return np.array(magnitudes), amplitude, np.concatenate(units)
 
 
 def worse_bandwidth(first, second, window=TRACKING_WINDOW):
@@ -322,13 +330,59 @@ class Figures(NamedTuple):
 
 
 class TransferFigures(NamedTuple):
-    """The tracking bandwidth from the jitter-transfer runs."""
+    """The tracking bandwidth from the jitter-transfer runs at the centres of the smallest and
+    the largest unit, with both references, beside the linearised loop's over every centre."""
     jtf_bw_mhz: float
-    jtf_bw_clean_mhz: float
-    jtf_bw_reference_mhz: float
-    jtf_bw_linear_mhz: float
+    jtf_bw_low_mhz: float
+    jtf_bw_high_mhz: float
+    jtf_margin_low_pct: float
+    jtf_margin_high_pct: float
+    jtf_centre_low: int
+    jtf_centre_high: int
+    jtf_held_low_pct: float
+    jtf_held_high_pct: float
+    jtf_peaking_db: float
+    jtf_bw_linear_low_mhz: float
+    jtf_bw_linear_high_mhz: float
+    jtf_peaking_linear_db: float
+    detector_sigma_low_ps: float
+    detector_sigma_high_ps: float
     jtf_amplitude_clean_ps: float
     jtf_amplitude_reference_ps: float
+
+
+class UnitRatio(NamedTuple):
+    lsb_min_hz: float
+    unit_max_hz: float
+    ratio: float
+    units_per_lsb: int
+
+
+def unit_ratio(curve, unit_steps, clamp=GEARS["beta_acq"], beta_trk=GEARS["beta_trk"]):
+    """Smallest fine step that the clamped integral crosses, the largest unit, their ratio and
+    the GEAR_TRK.units_per_lsb that it gives."""
+    curve = np.asarray(curve, dtype=float)
+    unit_steps = np.asarray(unit_steps, dtype=float)
+    if curve.shape != (256,) or unit_steps.shape != (PROP_UNITS,):
+        raise ValueError("unit_ratio needs a 256-code curve and 8 unit steps")
+    drops = curve[clamp:255 - clamp] - curve[clamp + 1:256 - clamp]
+    least, largest = float(drops.min()), float(unit_steps.max())
+    return UnitRatio(least, largest, least / largest, units_per_lsb(least, largest, beta_trk))
+
+
+def margins(low, high, window=TRACKING_WINDOW):
+    """How far the lowest and the highest bandwidth may move, each as a share of itself, before
+    they leave window (percent)."""
+    return 100 * (low / window[0] - 1), 100 * (window[1] / high - 1)
+
+
+def centred(block, model, units):
+    """The block with its fine curve moved so that the start code with units on lies on the
+    target, which puts the tracking gear's centre there."""
+    shift = TARGET - model.dco(model.values["manual_fine"], units)
+    return replace(block, fine_zero_hz=block.fine_zero_hz + shift,
+                   fine_middle_hz=block.fine_middle_hz + shift,
+                   fine_top_hz=block.fine_top_hz + shift)
 
 
 class NoiseFigures(NamedTuple):
@@ -393,29 +447,64 @@ def figures(block, seed=1):
 
 def transfer_figures(block, seed=1):
     """Tracking bandwidth from the jitter-transfer runs with a noiseless and with the accepted
-    reference, beside the linearised loop's (model). Its runs are apart from the jitter's, so a
-    run that loses lock here leaves the jitter figures standing."""
+    reference, at the centres of the smallest and the largest unit, beside the linearised loop's
+    over every centre (model). Its runs are apart from the jitter's, so a run that loses lock
+    here leaves the jitter figures standing."""
     model = model_of(block, seed)
     seeds = [seed + k for k in range(JTF_SEEDS)]
     accepted = reference_sigma(REFERENCE_FLOOR_DBC, 1 / REFERENCE)
-    linear = linear_loop(block, model)
-    clean, clean_amplitude = jitter_transfer(model, 0.0, seeds)
-    noisy, noisy_amplitude = jitter_transfer(model, accepted, seeds)
-    clean_bw = three_db(JTF_FREQUENCIES, clean)
-    noisy_bw = three_db(JTF_FREQUENCIES, noisy)
+    centres, units = centre_steps(block.unit_steps_hz, GEARS["beta_trk"])
+
+    # linearised, every centre and both references
+    linear, spread = [], []
+    for unit in units:
+        for reference in (0.0, accepted):
+            loop = linear_loop(block, model, reference, unit)
+            gain = loop.gain()
+            linear.append((loop.bandwidth(), loop.peaking_db(gain)))
+            spread.append(math.sqrt(2 / math.pi) / gain)
+
+    # transfer runs at the two outer centres
+    chosen = (int(centres[np.argmin(units)]), int(centres[np.argmax(units)]))
+    found, peaks, held, amplitudes = {}, [], {}, {}
+    for centre in chosen:
+        placed = model_of(centred(block, model, centre), seed)
+        for label, reference in (("clean", 0.0), ("reference", accepted)):
+            magnitudes, amplitudes[label], units_on = jitter_transfer(placed, reference, seeds)
+            held[centre, label] = 100 * float(np.mean(np.abs(units_on - centre)
+                                                      <= GEARS["beta_trk"]))
+            found[centre, label] = three_db(JTF_FREQUENCIES, magnitudes)
+            peaks.append(20 * math.log10(float(np.max(magnitudes))))
+    low_key = min(found, key=found.get)
+    high_key = max(found, key=found.get)
+    low, high = found[low_key], found[high_key]
+    margin_low, margin_high = margins(low, high)
     return TransferFigures(
-        jtf_bw_mhz=worse_bandwidth(clean_bw, noisy_bw) / 1e6,
-        jtf_bw_clean_mhz=clean_bw / 1e6,
-        jtf_bw_reference_mhz=noisy_bw / 1e6,
-        jtf_bw_linear_mhz=linear.bandwidth() / 1e6,
-        jtf_amplitude_clean_ps=clean_amplitude * 1e12,
-        jtf_amplitude_reference_ps=noisy_amplitude * 1e12)
+        jtf_bw_mhz=worse_bandwidth(low, high) / 1e6,
+        jtf_bw_low_mhz=low / 1e6,
+        jtf_bw_high_mhz=high / 1e6,
+        jtf_margin_low_pct=margin_low,
+        jtf_margin_high_pct=margin_high,
+        jtf_centre_low=low_key[0],
+        jtf_centre_high=high_key[0],
+        jtf_held_low_pct=held[low_key],
+        jtf_held_high_pct=held[high_key],
+        jtf_peaking_db=max(max(peaks), 0.0),
+        jtf_bw_linear_low_mhz=min(bw for bw, _ in linear) / 1e6,
+        jtf_bw_linear_high_mhz=max(bw for bw, _ in linear) / 1e6,
+        jtf_peaking_linear_db=max(peak for _, peak in linear),
+        detector_sigma_low_ps=min(spread) * 1e12,
+        detector_sigma_high_ps=max(spread) * 1e12,
+        jtf_amplitude_clean_ps=amplitudes["clean"] * 1e12,
+        jtf_amplitude_reference_ps=amplitudes["reference"] * 1e12)
 
 
-def linear_loop(block, model, reference=0.0):
-    return LinearLoop(block.unit_step_hz, model.mean_step, GEARS["alpha_trk"],
+def linear_loop(block, model, reference=0.0, unit_step=None):
+    """The tracking gear linearised, at the mean unit or at the given one."""
+    unit = block.unit_step_hz if unit_step is None else unit_step
+    return LinearLoop(GEARS["beta_trk"] * unit, model.mean_step, GEARS["alpha_trk"],
                       (block.update_delay_s - block.balance_s) / REFERENCE, block.sigma_s,
-                      block.path_sigma_s, reference, model.noise)
+                      block.path_sigma_s, reference, model.noise, block.path_flicker_s2)
 
 
 def to_dbc(density):

@@ -36,6 +36,12 @@ REGISTER_FIELDS = ("alpha_acq", "beta_acq", "alpha_trk", "beta_trk", "window", "
                    "manual_coarse", "manual_fine")
 REQUIRED = ("fine_step", "unit_step", "balance", "sigma", "start_error")
 
+PROP_UNITS = 8
+UNITS_PER_LSB_GUARD = 0.25
+
+# the path's flicker is sampled once a cycle, so it is drawn up to the Nyquist frequency
+PATH_FLICKER_HIGH = 0.5 / REFERENCE
+
 
 @dataclass(frozen=True)
 class Parameters:
@@ -65,12 +71,13 @@ class Parameters:
     dco_white: float = 0.0
     dco_flicker: float = 0.0
     path_sigma: float = 0.0
+    path_flicker: float = 0.0
     reference_sigma: float = 0.0
     reference_amplitude: float = 0.0
     reference_frequency: float = 0.0
 
 
-NOISE_NAMES = ("dco_white", "dco_flicker", "path_sigma", "reference_sigma",
+NOISE_NAMES = ("dco_white", "dco_flicker", "path_sigma", "path_flicker", "reference_sigma",
                "reference_amplitude", "reference_frequency")
 NAMES = tuple(item.name for item in fields(Parameters))
 INTEGERS = REGISTER_FIELDS + ("cycles", "tracking_cycles", "seed", "held_decision")
@@ -146,22 +153,60 @@ def linear_dco(parameters):
     return frequency
 
 
-def weights_dco(fine_zero, weights, unit_step, units_zero=4, fine_top=None):
+def weights_dco(fine_zero, weights, unit_step, units_zero=4, fine_top=None, unit_steps=None):
     """Tank frequency from the per-bit weights of a band, fine_zero taken at units_zero units.
 
-    With fine_top, the code-255 frequency, the bank's compression is fitted to it.
+    With fine_top, the code-255 frequency, the bank's compression is fitted to it. unit_steps,
+    the drop from k to k + 1 units for k = 0 to 7, replaces the single unit_step where given.
     """
     if fine_top is None:
         curve = fine_curve(fine_zero, weights)
     else:
         curve = compressed_curve(fine_zero, weights, fine_top)
-    if not unit_step > 0:
-        raise ValueError(f"unit_step must be positive, got {unit_step}")
+    if unit_steps is None:
+        if not unit_step > 0:
+            raise ValueError(f"unit_step must be positive, got {unit_step}")
+        unit_steps = [unit_step] * PROP_UNITS
+    unit_steps = np.asarray(unit_steps, dtype=float)
+    if unit_steps.shape != (PROP_UNITS,) or not np.all(np.isfinite(unit_steps)):
+        raise ValueError(f"unit_steps needs {PROP_UNITS} finite values")
+    if np.any(unit_steps <= 0):
+        raise ValueError("every unit step must be positive")
+    drop = np.concatenate(([0.0], np.cumsum(unit_steps)))
 
     def frequency(fine, units):
-        return float(curve[fine]) - unit_step * (units - units_zero)
+        return float(curve[fine] - (drop[units] - drop[units_zero]))
 
     return frequency
+
+
+def centre_steps(unit_steps, beta_trk=1):
+    """Mean drop of one unit either side of every centre from beta_trk to 8 - beta_trk, which the
+    tracking gear toggles around that centre."""
+    unit_steps = np.asarray(unit_steps, dtype=float)
+    if unit_steps.shape != (PROP_UNITS,) or np.any(~(unit_steps > 0)):
+        raise ValueError(f"unit_steps needs {PROP_UNITS} positive values")
+    if not 1 <= beta_trk < PROP_UNITS // 2 + 1:
+        raise ValueError(f"beta_trk must lie from 1 to {PROP_UNITS // 2}, got {beta_trk}")
+    drop = np.concatenate(([0.0], np.cumsum(unit_steps)))
+    centres = np.arange(beta_trk, PROP_UNITS - beta_trk + 1)
+    return centres, (drop[centres + beta_trk] - drop[centres - beta_trk]) / (2 * beta_trk)
+
+
+def units_per_lsb(lsb, unit, beta_trk=1, guard=UNITS_PER_LSB_GUARD):
+    """GEAR_TRK.units_per_lsb from the smallest fine step and the largest proportional unit.
+
+    The centre climbs N - 1 units across one LSB of the integral and falls back at the carry, so
+    the applied frequency keeps falling at the worst carry while (N - 1) unit < lsb. A guard of a
+    quarter unit covers the reading error of both. The largest such N is taken, because a smaller
+    one leaves a carry whose step exceeds the 2 beta units that the gear toggles, and the loop
+    then rides the integral across it.
+    """
+    for name, value in (("lsb", lsb), ("unit", unit)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive frequency, got {value}")
+    count = math.floor(lsb / unit - guard) + 1
+    return int(min(max(count, 1), PROP_UNITS - beta_trk))
 
 
 @dataclass(frozen=True)
@@ -255,10 +300,18 @@ def dco_drift_record(parameters, size):
 
 
 def path_record(parameters, size):
+    """Edge time that ref_buf and div_out add at the detector: white of rms path_sigma, and
+    flicker of one-sided density path_flicker / f (s^2/Hz) up to the Nyquist frequency."""
     p = parameters
-    if p.path_sigma == 0:
-        return np.zeros(size)
-    return np.random.default_rng([p.seed, 2]).normal(0.0, p.path_sigma, size)
+    record = np.zeros(size)
+    if p.path_sigma > 0:
+        record += np.random.default_rng([p.seed, 2]).normal(0.0, p.path_sigma, size)
+    if p.path_flicker > 0:
+        flicker = FrequencyNoise(0.0, p.path_flicker)
+        record += frequency_noise_record(flicker, size, REFERENCE,
+                                         np.random.default_rng([p.seed, 4]),
+                                         high=PATH_FLICKER_HIGH)
+    return record
 
 
 def divided_edge(start, frequency, changes):
@@ -601,6 +654,7 @@ class LinearLoop:
     path_sigma: float = 0.0
     reference_sigma: float = 0.0
     noise: FrequencyNoise = FrequencyNoise(0.0, 0.0)
+    path_flicker: float = 0.0
 
     def plant(self, frequency):
         z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * REFERENCE)
@@ -608,11 +662,12 @@ class LinearLoop:
         return REFERENCE / TARGET * (self.rho / z + 1 - self.rho) * lowering / (z * z - z)
 
     def densities(self, frequency):
-        """One-sided densities of the white edge noise (s^2/Hz), q (1/Hz) and the tank's
-        free-running edge time (s^2/Hz)."""
+        """One-sided densities of the edge noise at the detector, the paths' flicker included
+        (s^2/Hz), q (1/Hz) and the tank's free-running edge time (s^2/Hz)."""
         frequency = np.asarray(frequency, dtype=float)
-        white = 2 * REFERENCE * (self.sigma ** 2 + self.path_sigma ** 2
-                                 + self.reference_sigma ** 2)
+        white = (2 * REFERENCE * (self.sigma ** 2 + self.path_sigma ** 2
+                                  + self.reference_sigma ** 2)
+                 + self.path_flicker / frequency)
         quantization = 2 * REFERENCE * (1 - 2 / math.pi)
         z = np.exp(2j * np.pi * frequency * REFERENCE)
         tank = (REFERENCE / TARGET) ** 2 * self.noise.density(frequency) / np.abs(1 - 1 / z) ** 2
@@ -640,6 +695,12 @@ class LinearLoop:
         gain = self.gain() if gain is None else gain
         open_loop = gain * self.plant(frequency)
         return open_loop / (1 + open_loop)
+
+    def peaking_db(self, gain=None, points=4001):
+        """Largest |H| in dB up to the Nyquist frequency, 0 where |H| never exceeds 1."""
+        frequency = np.geomspace(1e4, 0.5 / REFERENCE, points)
+        peak = float(np.max(np.abs(self.transfer(frequency, gain))))
+        return max(20 * math.log10(peak), 0.0)
 
     def contributions(self, frequency, gain=None):
         """Output edge-time density (s^2/Hz) of the white edge noise, q and the tank."""

@@ -120,8 +120,18 @@ def test_figures_on_short_records(monkeypatch):
     assert result.crystal_added_ps == pytest.approx(
         math.sqrt(result.jitter_crystal_ps ** 2 - result.jitter_ps ** 2))
     assert result.ref_spur_dbc < -60
-    assert transfer.jtf_bw_reference_mhz < transfer.jtf_bw_clean_mhz
-    assert transfer.jtf_bw_mhz in (transfer.jtf_bw_clean_mhz, transfer.jtf_bw_reference_mhz)
+    assert transfer.jtf_bw_low_mhz < transfer.jtf_bw_high_mhz
+    assert transfer.jtf_bw_mhz in (transfer.jtf_bw_low_mhz, transfer.jtf_bw_high_mhz)
+    assert transfer.jtf_margin_low_pct == pytest.approx(50 * transfer.jtf_bw_low_mhz - 100)
+    assert transfer.jtf_margin_high_pct == pytest.approx(800 / transfer.jtf_bw_high_mhz - 100)
+    # the synthetic units shrink towards the full bank, so the outer centres are 7 and 1, and
+    # each transfer run holds the centre it was placed at for most of its cycles
+    assert {transfer.jtf_centre_low, transfer.jtf_centre_high} <= {1, 7}
+    assert transfer.jtf_held_low_pct > 60
+    assert transfer.jtf_held_high_pct > 60
+    assert transfer.jtf_bw_linear_low_mhz < transfer.jtf_bw_linear_high_mhz
+    assert transfer.detector_sigma_low_ps < transfer.detector_sigma_high_ps
+    assert transfer.jtf_peaking_linear_db > 0
 
     assert noise.phase_noise_tank_1mhz_dbc == pytest.approx(-121.9, abs=0.1)
     # 20 GHz/A with 50 pA/rtHz and a 100 kHz corner, 2 MHz/V with 50 nV/rtHz and a 10 kHz corner

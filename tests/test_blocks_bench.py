@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -340,7 +341,8 @@ def test_model_rows_keep_the_jitter_when_a_transfer_run_loses_lock(monkeypatch, 
     spur, from runs of their own, are still printed; the reverse holds too."""
     path = Path(__file__).parent / "cases" / "blocks_synthetic_tt.json"
     figures = loop_figures.Figures(0.3, 0.35, 0.18, 0.31, 120, -110.0, -150.0, 1.0)
-    transfer = loop_figures.TransferFigures(3.1, 3.2, 3.1, 2.9, 0.25, 0.25)
+    transfer = loop_figures.TransferFigures(3.1, 3.1, 4.2, 55.0, 90.5, 7, 1, 95.0, 96.0, 5.2,
+                                            3.0, 4.4, 5.0, 0.4, 0.9, 0.25, 0.25)
 
     def lost(block, seed):
         raise ValueError("the model run with seed 1 lost its band: coarse code moved")
@@ -506,3 +508,77 @@ def test_direct_phase_noise_of_a_white_tail():
     density = np.full(61, 0.68e-9 ** 2)
     assert blocks.direct_phase_noise(-72e9, frequency, density, 1e6) == pytest.approx(-89.2,
                                                                                       abs=0.1)
+
+
+# proportional units and the path's flicker
+
+def unit_readings(band, fine, drops, top=3.2e9):
+    levels = top - np.concatenate(([0.0], np.cumsum(drops)))
+    return {blocks.dco.Code(band, fine, units): level for units, level in enumerate(levels)}
+
+
+def test_unit_steps_at_the_start_code():
+    drops = np.array([17.1, 16.9, 16.8, 16.6, 16.5, 16.3, 16.2, 16.0]) * 1e3
+    for order in (drops, drops[::-1]):
+        found = blocks.unit_steps(unit_readings(25, 170, order), 25, 170)
+        assert found == pytest.approx(order)
+
+
+def test_unit_steps_refuse_a_missing_or_reversed_unit():
+    drops = np.full(8, 16e3)
+    readings = unit_readings(25, 170, drops)
+    del readings[blocks.dco.Code(25, 170, 6)]
+    with pytest.raises(blocks.MeasurementError, match="not measured"):
+        blocks.unit_steps(readings, 25, 170)
+    drops[3] = -1e3
+    with pytest.raises(blocks.MeasurementError, match="does not lower"):
+        blocks.unit_steps(unit_readings(25, 170, drops), 25, 170)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.unit_steps(unit_readings(25, 170, np.full(8, 16e3)), 25, 171)
+
+
+PATH_FREQUENCY = np.geomspace(10e3, 100e9, 141)
+
+
+def test_path_split_recovers_white_and_flicker():
+    white, flicker = 2e-15, 4e-8
+    density = white + flicker / PATH_FREQUENCY
+    total = 7e-6
+    split = blocks.path_split(PATH_FREQUENCY, density, total)
+    low = flicker * math.log(50e6 / 10e3)
+    assert split.flicker_v2 == pytest.approx(flicker, rel=1e-3)
+    assert split.white_v2 == pytest.approx(total - low, rel=1e-3)
+    assert split.flicker_share == pytest.approx(low / (low + white * (50e6 - 10e3)), rel=0.02)
+
+
+def test_path_split_of_a_white_path_keeps_it_white():
+    density = np.full(PATH_FREQUENCY.size, 3e-15)
+    split = blocks.path_split(PATH_FREQUENCY, density, 1e-5)
+    assert split.flicker_v2 == pytest.approx(0.0, abs=1e-12)
+    assert split.white_v2 == pytest.approx(1e-5)
+    assert split.flicker_share == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda f, d, t: (f[40:], d[40:], t),                       # starts above 10 kHz
+    lambda f, d, t: (f[:40], d[:40], t),                       # stops below 50 MHz
+    lambda f, d, t: (f, np.where(f > 1e6, -d, d), t),          # a negative density
+    lambda f, d, t: (f, np.where(f > 1e6, np.nan, d), t),
+    lambda f, d, t: (f, d, 1e-9),                              # a total below the flicker
+    lambda f, d, t: (f, d[:-1], t),
+])
+def test_path_split_refuses_a_bad_spectrum(change):
+    density = 2e-15 + 4e-8 / PATH_FREQUENCY
+    with pytest.raises(blocks.MeasurementError):
+        blocks.path_split(*change(PATH_FREQUENCY, density, 7e-6))
+
+
+def test_path_spectrum_file_is_read(tmp_path):
+    path = tmp_path / "reference_noise.txt"
+    density = np.sqrt(2e-15 + 4e-8 / PATH_FREQUENCY)
+    np.savetxt(path, np.column_stack([PATH_FREQUENCY, density]))
+    frequency, read = blocks.read_spectrum(path)
+    split = blocks.path_split(frequency, read ** 2, 7e-6)
+    assert split.flicker_v2 == pytest.approx(4e-8, rel=1e-3)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.read_spectrum(CASES / "blocks_spectrum_garbled.txt")

@@ -32,6 +32,8 @@ def synthetic():
 
     # unit toggle beyond its static ramp: a small settling kick of 1 fs
     unit_step = 8.5e3
+    # units a little smaller towards the full bank, 2 % from end to end about the mean
+    unit_steps = unit_step * (1 + 0.01 * (3.5 - np.arange(8)) / 3.5)
     time = np.arange(41) * 50e-12
     settling = 1e-15 * (1 - np.exp(-time / 100e-12)) + 2e-15 * (time / 80e-12) * np.exp(
         1 - time / 80e-12)
@@ -44,8 +46,10 @@ def synthetic():
         "units_measured": 4, "fine_zero_hz": fine_zero,
         "fine_middle_hz": fine_zero - float(np.sum(weights[:7])),
         "fine_top_hz": fine_zero - float(np.sum(weights)), "fine_weights_hz": weights.tolist(),
-        "unit_step_hz": unit_step, "balance_s": 42e-12, "sigma_s": 0.1e-12,
-        "path_sigma_s": 0.05e-12, "dco_frequency_hz": TARGET,
+        "unit_step_hz": unit_step, "unit_steps_hz": unit_steps.tolist(), "balance_s": 42e-12,
+        "sigma_s": 0.1e-12, "path_sigma_s": 0.05e-12,
+        # path flicker whose power from 10 kHz to 50 MHz equals the white path's
+        "path_flicker_s2": 0.05e-12 ** 2 / math.log(50e6 / 10e3), "dco_frequency_hz": TARGET,
         "isf_phase_rad": phase.tolist(), "isf": isf.tolist(), "q_max_c": 1.15e-12,
         "noise_white_a2_hz": white.tolist(), "noise_flicker_a2": flicker.tolist(),
         "update_delay_s": 0.4e-9, "kick_time_s": time.tolist(),
