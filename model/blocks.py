@@ -232,13 +232,14 @@ def model_of(block, seed):
                       block.units_measured, block.fine_top_hz, block.unit_steps_hz)
     curve = np.array([dco(code, block.units_measured) for code in range(256)])
     mean_step = float((curve[0] - curve[-1]) / 255)
+    ratio = unit_ratio(curve_of(block), block.unit_steps_hz)
     values = dict(fine_step=mean_step, unit_step=block.unit_step_hz, balance=block.balance_s,
                   sigma=block.sigma_s, start_error=START_ERROR,
                   update_delay=block.update_delay_s, manual_fine=start_code(curve,
                                                                             GEARS["beta_acq"]),
                   dco_white=noise.white, dco_flicker=noise.flicker,
                   path_sigma=block.path_sigma_s, path_flicker=block.path_flicker_s2, seed=seed,
-                  **GEARS)
+                  units_per_lsb=ratio.units_per_lsb, **GEARS)
     return Model(values, dco, kicks_of(block), noise, mean_step)
 
 
@@ -453,7 +454,8 @@ def transfer_figures(block, seed=1):
     model = model_of(block, seed)
     seeds = [seed + k for k in range(JTF_SEEDS)]
     accepted = reference_sigma(REFERENCE_FLOOR_DBC, 1 / REFERENCE)
-    centres, units = centre_steps(block.unit_steps_hz, GEARS["beta_trk"])
+    centres, units = centre_steps(block.unit_steps_hz, GEARS["beta_trk"],
+                                  model.values["units_per_lsb"])
 
     # linearised, every centre and both references
     linear, spread = [], []

@@ -14,7 +14,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model.filter import (ACQUIRE, CTRL, FRACTION_BITS, GEAR_ACQ, GEAR_TRK, LOCK_CFG,
-                          MANUAL_CODES, RUN_LIMIT, TRACK, LoopFilter, centre)
+                          MANUAL_CODES, RUN_LIMIT, TRACK, LoopFilter, track_beta)
 from model.noise import FrequencyNoise, frequency_noise_record
 from model.spectrum import three_db
 from model.tuning import FINE_BITS, compressed_curve, fine_curve
@@ -32,8 +32,8 @@ VERDICT_PKPK = 40e-12
 
 WARM_START = 0b0111
 MANUAL_MODE = 0b0001
-REGISTER_FIELDS = ("alpha_acq", "beta_acq", "alpha_trk", "beta_trk", "window", "threshold",
-                   "manual_coarse", "manual_fine")
+REGISTER_FIELDS = ("alpha_acq", "beta_acq", "alpha_trk", "beta_trk", "units_per_lsb", "window",
+                   "threshold", "manual_coarse", "manual_fine")
 REQUIRED = ("fine_step", "unit_step", "balance", "sigma", "start_error")
 
 PROP_UNITS = 8
@@ -56,6 +56,8 @@ class Parameters:
     beta_acq: int = 16
     alpha_trk: int = 5
     beta_trk: int = 4
+    # 0 writes GEAR_TRK as a word without the field, so the centres stay at 1 + 2q
+    units_per_lsb: int = 0
     window: int = 5
     threshold: int = 8
     manual_coarse: int = 32
@@ -180,16 +182,22 @@ def weights_dco(fine_zero, weights, unit_step, units_zero=4, fine_top=None, unit
     return frequency
 
 
-def centre_steps(unit_steps, beta_trk=1):
-    """Mean drop of one unit either side of every centre from beta_trk to 8 - beta_trk, which the
-    tracking gear toggles around that centre."""
+def centre_steps(unit_steps, beta_trk=1, units_per_lsb=None):
+    """Centres that the tracking gear uses and the mean drop of one unit either side of each,
+    beta units around it. Without units_per_lsb every centre that holds beta on both sides."""
     unit_steps = np.asarray(unit_steps, dtype=float)
     if unit_steps.shape != (PROP_UNITS,) or np.any(~(unit_steps > 0)):
         raise ValueError(f"unit_steps needs {PROP_UNITS} positive values")
-    if not 1 <= beta_trk < PROP_UNITS // 2 + 1:
-        raise ValueError(f"beta_trk must lie from 1 to {PROP_UNITS // 2}, got {beta_trk}")
+    if units_per_lsb is None:
+        if not 1 <= beta_trk <= PROP_UNITS // 2:
+            raise ValueError(f"beta_trk must lie from 1 to {PROP_UNITS // 2}, got {beta_trk}")
+        centres = np.arange(beta_trk, PROP_UNITS - beta_trk + 1)
+    else:
+        if not 1 <= units_per_lsb <= 15:
+            raise ValueError(f"units_per_lsb must lie from 1 to 15, got {units_per_lsb}")
+        beta_trk = track_beta(beta_trk, units_per_lsb)
+        centres = beta_trk + np.arange(min(units_per_lsb, PROP_UNITS - 1))
     drop = np.concatenate(([0.0], np.cumsum(unit_steps)))
-    centres = np.arange(beta_trk, PROP_UNITS - beta_trk + 1)
     return centres, (drop[centres + beta_trk] - drop[centres - beta_trk]) / (2 * beta_trk)
 
 
@@ -206,7 +214,7 @@ def units_per_lsb(lsb, unit, beta_trk=1, guard=UNITS_PER_LSB_GUARD):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be a positive frequency, got {value}")
     count = math.floor(lsb / unit - guard) + 1
-    return int(min(max(count, 1), PROP_UNITS - beta_trk))
+    return int(min(max(count, 1), PROP_UNITS + 1 - 2 * beta_trk))
 
 
 @dataclass(frozen=True)
@@ -361,7 +369,7 @@ def warm_start_writes(parameters):
     p = parameters
     return [(MANUAL_CODES, p.manual_coarse | p.manual_fine << 6),
             (GEAR_ACQ, p.alpha_acq | p.beta_acq << 4),
-            (GEAR_TRK, p.alpha_trk | p.beta_trk << 4),
+            (GEAR_TRK, p.alpha_trk | p.beta_trk << 4 | p.units_per_lsb << 7),
             (LOCK_CFG, p.window | p.threshold << 4),
             (CTRL, MANUAL_MODE),
             (CTRL, WARM_START)]
@@ -421,7 +429,7 @@ def simulate(parameters, dco=None, kicks=None):
                                                   codes.locked)
         frequency_error[n] = applied - TARGET
         integral = loop_filter.integral
-        integral_error[n] = dco(integral >> FRACTION_BITS, centre(integral)) - TARGET
+        integral_error[n] = dco(integral >> FRACTION_BITS, loop_filter.centre(integral)) - TARGET
         if gear_cycle is None and codes.state == TRACK:
             gear_cycle = n
         if n == 0:

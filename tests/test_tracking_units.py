@@ -38,7 +38,7 @@ def test_units_per_lsb_keeps_the_worst_carry_falling():
 
 
 def test_units_per_lsb_room_for_beta():
-    assert units_per_lsb(200e3, 10e3, beta_trk=2) == 6
+    assert units_per_lsb(200e3, 10e3, beta_trk=2) == 5
 
 
 @pytest.mark.parametrize("lsb, unit", [(0.0, 1e4), (7e4, -1e4), (math.nan, 1e4), (7e4, math.inf)])
@@ -165,3 +165,13 @@ def test_peaking_of_the_linear_loop():
     slow = LinearLoop(8e3, 76e3, 7, 0.02, 0.3e-12)
     fast = LinearLoop(24e3, 76e3, 4, 0.02, 0.3e-12)
     assert 0 <= slow.peaking_db() < fast.peaking_db()
+
+
+def test_warm_start_writes_units_per_lsb():
+    from model.filter import GEAR_TRK
+    from model.loop import warm_start_writes
+    values = dict(fine_step=74e3, unit_step=16e3, balance=42e-12, sigma=0.0, start_error=0.0)
+    for count in (0, 4, 7):
+        words = dict(warm_start_writes(parameters(**values, units_per_lsb=count, beta_trk=1)))
+        assert words[GEAR_TRK] >> 7 & 15 == count
+        assert words[GEAR_TRK] >> 4 & 7 == 1
