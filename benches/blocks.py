@@ -112,6 +112,12 @@ def unit_codes(band, fine):
     return [dco.Code(band, fine, units) for units in range(PROP_UNITS + 1)]
 
 
+def units_lead_in(band, start):
+    """The lead-in of the unit runs, moved one code down where the start code would repeat it."""
+    code = lead_in(band)
+    return dco.Code(band, FINE_MID - 1, code.prop) if start == FINE_MID else code
+
+
 def unit_steps(found, band, fine):
     """Drop from k to k + 1 units at one fine code, for k = 0 to 7."""
     codes = unit_codes(band, fine)
@@ -159,20 +165,30 @@ def measure_tuning(folder, _):
     pair = [dco.Code(band, carry), dco.Code(band, carry + 1)]
     direct = dco.frequencies(folder, "carry", [lead_in(band)] + pair, dco.PRECISE, step)
 
-    # each unit at the start code, read over a longer window than a fine step needs
+    # Each unit at the start code, read over a longer window than a fine step needs, rising from
+    # 0 to 8 units and then falling in a second run. The tank still drifts by about a third of a
+    # unit a reading after the jump from the lead-in (ff_cold), and the mean of the two runs
+    # cancels a drift that is the same in both.
     start = int(np.argmin(np.abs(compressed_curve(curve[0], weights, curve[2 * FINE_MID - 1])
                                  - TARGET_HZ)))
-    units = dco.frequencies(folder, "units", [lead_in(band)] + unit_codes(band, start),
-                            UNIT_WINDOW, step)
-    close = [code for code, value in units.items() if dco.grid_distance(value, step) < dco.GRID_GUARD]
+    first = units_lead_in(band, start)
+    rising = dco.frequencies(folder, "units", [first] + unit_codes(band, start), UNIT_WINDOW,
+                             step)
+    falling = dco.frequencies(folder, "units_down", [first] + unit_codes(band, start)[::-1],
+                              UNIT_WINDOW, step)
+    close = [code for found_run in (rising, falling) for code, value in found_run.items()
+             if dco.grid_distance(value, step) < dco.GRID_GUARD]
     if close:
         raise MeasurementError(f"band {band}: {close} ran within {dco.GRID_GUARD} steps of the "
                                f"time grid at {step * 1e12:.4f} ps")
-    unit_drops = unit_steps(units, band, start)
+    up, down = unit_steps(rising, band, start), unit_steps(falling, band, start)
+    unit_drops = (up + down) / 2
     unit = float(np.mean(unit_drops))
-    halves = max(abs(dco.READINGS["units"][code].halves) for code in unit_codes(band, start))
+    halves = max(abs(dco.READINGS[name][code].halves) for name in ("units", "units_down")
+                 for code in unit_codes(band, start))
     print(f"unit_start_code = {start}")
     print(f"unit_window_halves_hz = {halves:.4g}")
+    print(f"unit_drift_hz = {float(np.mean(up - down)) / 2:.4g}")
 
     quick = table[band]
     table[band] = curve[FINE_MID]
@@ -190,7 +206,7 @@ def measure_tuning(folder, _):
           f"{predicted / 1e3:.2f} kHz from the weights")
     print(f"# unit steps kHz at fine {start}: "
           + " ".join(f"{k}:{drop / 1e3:.3f}" for k, drop in enumerate(unit_drops)))
-    ratio = loop_figures.unit_ratio(loop_figures.curve_of(values), unit_drops)
+    ratio = loop_figures.unit_ratio(loop_figures.curve_of(values), unit_drops, start)
     print(f"fine_lsb_min_hz = {ratio.lsb_min_hz:.6g}")
     print(f"unit_max_hz = {ratio.unit_max_hz:.6g}")
     print(f"units_per_lsb_ratio = {ratio.ratio:.4g}")

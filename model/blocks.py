@@ -36,6 +36,10 @@ JTF_CYCLES = 1 << 14
 JTF_SEEDS = 4
 JTF_SHARE = 0.5
 
+# codes either side of the start code whose smallest fine step sets units_per_lsb, the reach of
+# the handover's error with a margin
+RATIO_SPAN = 8
+
 # the specification's tracking bandwidth, which picks the worse reference
 TRACKING_WINDOW = (2e6, 8e6)
 
@@ -232,7 +236,7 @@ def model_of(block, seed):
                       block.units_measured, block.fine_top_hz, block.unit_steps_hz)
     curve = np.array([dco(code, block.units_measured) for code in range(256)])
     mean_step = float((curve[0] - curve[-1]) / 255)
-    ratio = unit_ratio(curve_of(block), block.unit_steps_hz)
+    ratio = unit_ratio(curve, block.unit_steps_hz, start_code(curve, GEARS["beta_acq"]))
     values = dict(fine_step=mean_step, unit_step=block.unit_step_hz, balance=block.balance_s,
                   sigma=block.sigma_s, start_error=START_ERROR,
                   update_delay=block.update_delay_s, manual_fine=start_code(curve,
@@ -359,15 +363,22 @@ class UnitRatio(NamedTuple):
     units_per_lsb: int
 
 
-def unit_ratio(curve, unit_steps, clamp=GEARS["beta_acq"], beta_trk=GEARS["beta_trk"]):
-    """Smallest fine step that the clamped integral crosses, the largest unit, their ratio and
-    the GEAR_TRK.units_per_lsb that it gives."""
+def unit_ratio(curve, unit_steps, start, span=RATIO_SPAN, clamp=GEARS["beta_acq"],
+               beta_trk=GEARS["beta_trk"]):
+    """Smallest fine step within span codes of the start code, inside the integral's clamp, the
+    largest unit, their ratio and the GEAR_TRK.units_per_lsb that it gives."""
     curve = np.asarray(curve, dtype=float)
     unit_steps = np.asarray(unit_steps, dtype=float)
     if curve.shape != (256,) or unit_steps.shape != (PROP_UNITS,):
         raise ValueError("unit_ratio needs a 256-code curve and 8 unit steps")
-    drops = curve[clamp:255 - clamp] - curve[clamp + 1:256 - clamp]
+    first, last = max(start - span, clamp), min(start + span, 255 - clamp)
+    if not first < last:
+        raise ValueError(f"start code {start} leaves no step inside the clamp")
+    drops = curve[first:last] - curve[first + 1:last + 1]
     least, largest = float(drops.min()), float(unit_steps.max())
+    if not least > 0:
+        raise ValueError(f"the fitted fine curve rises by {-least:.4g} Hz within {span} codes of "
+                         f"code {start}")
     return UnitRatio(least, largest, least / largest, units_per_lsb(least, largest, beta_trk))
 
 

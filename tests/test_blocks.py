@@ -128,7 +128,8 @@ def test_figures_on_short_records(monkeypatch):
     # and 1, and each transfer run holds the centre it was placed at for a good part of its cycles,
     # the rest on its neighbours
     block = read_parameters(SYNTHETIC)
-    count = blocks.unit_ratio(blocks.curve_of(block), block.unit_steps_hz).units_per_lsb
+    model = blocks.model_of(block, 2)
+    count = model.values["units_per_lsb"]
     assert count == 6
     assert {transfer.jtf_centre_low, transfer.jtf_centre_high} == {1, count}
     assert transfer.jtf_held_low_pct > 40

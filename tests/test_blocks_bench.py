@@ -582,3 +582,22 @@ def test_path_spectrum_file_is_read(tmp_path):
     assert split.flicker_v2 == pytest.approx(4e-8, rel=1e-3)
     with pytest.raises(blocks.MeasurementError):
         blocks.read_spectrum(CASES / "blocks_spectrum_garbled.txt")
+
+
+def test_drift_cancels_between_the_rising_and_the_falling_unit_runs():
+    drops = np.array([17.1, 16.9, 16.8, 16.6, 16.5, 16.3, 16.2, 16.0]) * 1e3
+    true = unit_readings(25, 170, drops)
+    codes = blocks.unit_codes(25, 170)
+    drift = 3e3
+    rising = {code: true[code] - drift * index for index, code in enumerate(codes)}
+    falling = {code: true[code] - drift * index for index, code in enumerate(codes[::-1])}
+    up = blocks.unit_steps(rising, 25, 170)
+    down = blocks.unit_steps(falling, 25, 170)
+    assert up == pytest.approx(drops + drift)
+    assert down == pytest.approx(drops - drift)
+    assert (up + down) / 2 == pytest.approx(drops)
+
+
+def test_unit_lead_in_never_repeats_a_unit_code():
+    for start in (90, 127, 128, 129, 200):
+        assert blocks.units_lead_in(25, start) not in blocks.unit_codes(25, start)

@@ -82,18 +82,26 @@ def test_weights_dco_refuses_bad_units(units):
         weights_dco(3.21e9, WEIGHTS, 16.3e3, unit_steps=units)
 
 
-def test_unit_ratio_reads_the_smallest_crossed_step_and_the_largest_unit():
+def test_unit_ratio_reads_the_smallest_step_near_the_start_and_the_largest_unit():
     curve = fine_curve(3.21e9, WEIGHTS)
-    curve[200:] += 20e3          # the 199 to 200 step shrinks to 56 kHz
-    curve[:5] += 30e3            # a smaller step at code 4, below the clamp, is never crossed
+    curve[165:] += 20e3          # the 164 to 165 step shrinks to 56 kHz
+    curve[141:] += 30e3          # 46 kHz at 140 to 141, more than 8 codes below the start
     for units in (UNITS, UNITS[::-1]):
-        found = blocks.unit_ratio(curve, units)
+        found = blocks.unit_ratio(curve, units, 160)
         assert found.lsb_min_hz == pytest.approx(56e3)
         assert found.unit_max_hz == pytest.approx(17e3)
         assert found.ratio == pytest.approx(56 / 17)
         assert found.units_per_lsb == 4
+    assert blocks.unit_ratio(curve, UNITS, 145).lsb_min_hz == pytest.approx(46e3)
+    # a step outside the clamp is never crossed
+    curve[12:] += 50e3
+    assert blocks.unit_ratio(curve, UNITS, 16).lsb_min_hz == pytest.approx(LSB)
     with pytest.raises(ValueError):
-        blocks.unit_ratio(curve[:255], UNITS)
+        blocks.unit_ratio(curve[:255], UNITS, 160)
+    rising = fine_curve(3.21e9, WEIGHTS)
+    rising[163:] += 90e3
+    with pytest.raises(ValueError, match="rises"):
+        blocks.unit_ratio(rising, UNITS, 160)
 
 
 def test_margins_of_the_window():
