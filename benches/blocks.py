@@ -118,14 +118,15 @@ def units_lead_in(band, start):
     return dco.Code(band, FINE_MID - 1, code.prop) if start == FINE_MID else code
 
 
-def unit_steps(found, band, fine):
-    """Drop from k to k + 1 units at one fine code, for k = 0 to 7."""
+def unit_steps(found, band, fine, falling=True):
+    """Drop from k to k + 1 units at one fine code, for k = 0 to 7, which must fall unless
+    falling is false (one run of a pair whose drift may outweigh the unit)."""
     codes = unit_codes(band, fine)
     missing = [code for code in codes if code not in found]
     if missing:
         raise MeasurementError(f"unit codes {missing} were not measured")
     values = np.array([found[codes[k]] - found[codes[k + 1]] for k in range(PROP_UNITS)])
-    if not np.all(values > 0):
+    if falling and not np.all(values > 0):
         raise MeasurementError(f"band {band}, fine {fine}: a proportional unit does not lower "
                                f"the frequency ({', '.join(f'{v / 1e3:.2f}' for v in values)} kHz)")
     return values
@@ -181,8 +182,13 @@ def measure_tuning(folder, _):
     if close:
         raise MeasurementError(f"band {band}: {close} ran within {dco.GRID_GUARD} steps of the "
                                f"time grid at {step * 1e12:.4f} ps")
-    up, down = unit_steps(rising, band, start), unit_steps(falling, band, start)
+    up = unit_steps(rising, band, start, falling=False)
+    down = unit_steps(falling, band, start, falling=False)
     unit_drops = (up + down) / 2
+    if not np.all(unit_drops > 0):
+        raise MeasurementError(f"band {band}, fine {start}: a proportional unit does not lower "
+                               f"the frequency in the mean of both runs ("
+                               + ", ".join(f"{value / 1e3:.2f}" for value in unit_drops) + " kHz)")
     unit = float(np.mean(unit_drops))
     halves = max(abs(dco.READINGS[name][code].halves) for name in ("units", "units_down")
                  for code in unit_codes(band, start))

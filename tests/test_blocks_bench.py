@@ -588,14 +588,17 @@ def test_drift_cancels_between_the_rising_and_the_falling_unit_runs():
     drops = np.array([17.1, 16.9, 16.8, 16.6, 16.5, 16.3, 16.2, 16.0]) * 1e3
     true = unit_readings(25, 170, drops)
     codes = blocks.unit_codes(25, 170)
-    drift = 3e3
-    rising = {code: true[code] - drift * index for index, code in enumerate(codes)}
-    falling = {code: true[code] - drift * index for index, code in enumerate(codes[::-1])}
-    up = blocks.unit_steps(rising, 25, 170)
-    down = blocks.unit_steps(falling, 25, 170)
-    assert up == pytest.approx(drops + drift)
-    assert down == pytest.approx(drops - drift)
-    assert (up + down) / 2 == pytest.approx(drops)
+    # a drift larger than the unit, as at ff_cold, turns every falling step over
+    for drift in (3e3, 18e3):
+        rising = {code: true[code] - drift * index for index, code in enumerate(codes)}
+        falling = {code: true[code] - drift * index for index, code in enumerate(codes[::-1])}
+        up = blocks.unit_steps(rising, 25, 170, falling=False)
+        down = blocks.unit_steps(falling, 25, 170, falling=False)
+        assert up == pytest.approx(drops + drift)
+        assert down == pytest.approx(drops - drift)
+        assert (up + down) / 2 == pytest.approx(drops)
+    with pytest.raises(blocks.MeasurementError, match="does not lower"):
+        blocks.unit_steps(falling, 25, 170)
 
 
 def test_unit_lead_in_never_repeats_a_unit_code():
