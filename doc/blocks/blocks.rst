@@ -48,15 +48,22 @@ Parameters
    * - ``carry_check_hz``
      - step between the two codes of the largest step that the weights predict, measured as a
        direct pair
+   * - ``unit_steps_hz``
+     - 8 values: drop from k to k + 1 proportional units, k = 0 to 7, at the start code in
+       ``band`` (the fine code whose fitted frequency lies nearest 3.2 GHz)
    * - ``unit_step_hz``
-     - drop of one proportional unit, all eight units against none at code 128 in ``band``
+     - mean of ``unit_steps_hz``, read by the kick measurement and the cold-start model
    * - ``balance_s``
      - divided edge less reference edge, at vdd/2 on ``div_out`` and ``ref_clk``, at which the
        detector's decision turns from early to late (mean from both stored decisions)
    * - ``sigma_s``
      - detector input-referred rms noise as edge time (estimate, see Noise)
    * - ``path_sigma_s``
-     - root sum of squares of the ``ref_buf`` and ``div_out`` edge noise (estimate, see Noise)
+     - root sum of squares of the white parts of the ``ref_buf`` and ``div_out`` edge noise
+       (estimate, see Noise)
+   * - ``path_flicker_s2``
+     - flicker coefficient K of the same edge noise, S(f) = K/f one-sided in s²/Hz, summed over
+       both paths (estimate, see Noise)
    * - ``dco_frequency_hz``
      - tank frequency of the still impulse-sensitivity run (``band``, fine 128, four units)
    * - ``isf_phase_rad``, ``isf``
@@ -101,9 +108,18 @@ The ``dco`` bench's own deck and schedule (``dco.frequencies``) measure every ba
 period falls within 0.05 steps of a whole number of steps is run again at a step half a step a
 cycle away. In the band nearest 3.2 GHz one transient steps through a lead-in code (fine 128
 with five units, whose operating point the band run has preset, read and not used), code 0,
-each bit alone, code 128 with no unit and with eight, and codes 127 and 255, each read over 8 ns
-after it has settled. A last transient measures, after the same lead-in, the pair of codes at
-the largest step that the weights give. Without the lead-in, code 0 was read 60 ns after a
+each bit alone, and codes 127 and 255, each read over 8 ns after it has settled. A second
+transient measures, after the same lead-in, the pair of codes at the largest step that the
+weights give. Two more, after the lead-in, step from 0 to 8 units at the start code and back
+from 8 to 0, each code read over 24 ns after 16 ns of settling, because a unit is a fifth of
+the fine step that the 8 ns window was set for. The tank still drifts after the lead-in's jump
+of some 40 codes (about 10 kHz in each 44 ns reading at ff_cold), which a single run adds to
+every step, so each unit is the mean of its rising and its falling step, and half their
+difference is printed as ``unit_drift_hz``. The bench prints the start code, the largest
+difference between the two halves of a unit's window (``unit_window_halves_hz``), the smallest
+step of the fitted curve within 8 codes of the start code (``fine_lsb_min_hz``), the largest
+unit (``unit_max_hz``), their ratio and the GEAR_TRK.units_per_lsb that the rule of
+``doc/blocks/loop_model.rst`` gives. Without the lead-in, code 0 was read 60 ns after a
 cold start, and at ss_hot bit 0 then weighed 109 kHz against a step of 91 kHz in the kick run.
 
 Detector balance point
@@ -139,8 +155,16 @@ One ``.noise`` deck holds three parts at their switching points.
   slew of the differential input (80 % of 2 vdd in its 10 to 90 % rise) is ``sigma_s``.
 
 These are estimates. A stage held at its switching point integrates its own noise for longer
-than during an edge, and the first stage of each buffer stands for the whole chain. At tt, 3.5
-of the 4.6 mV of ``ref_buf`` and 0.85 of the 2.3 mV of ``div_out`` lie below 50 MHz (flicker).
+than during an edge, and the first stage of each buffer stands for the whole chain.
+
+The ``ref_buf`` and ``div_out`` spectra are written and split. White and flicker,
+S = W + K/f, are fitted from 10 kHz to 50 MHz, the Nyquist frequency of the detector's
+once-a-cycle samples. The flicker below 50 MHz, K ln(5000), is kept as flicker, because the
+loop tracks it like the reference's own phase, and the rest of the total from 10 kHz to
+100 GHz is taken as white, because the samples fold it flat. Both parts are turned into edge
+time over the same slew. The bench prints each path's flicker share of its fitted power below
+50 MHz (``reference_flicker_share_pct``, ``divided_flicker_share_pct``) and the total as one
+white figure (``path_total_sigma_s``), which is what ``path_sigma_s`` held before the split.
 
 The detector's outputs are held because, left free at DC, the sense amplifier regenerates, its
 internal nodes discharge and its input pair sits in triode, which does not describe a decision

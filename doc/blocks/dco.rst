@@ -82,12 +82,18 @@ wide, the step from fine code 127 to 128 was 1.96 mean LSB, against 1.44 with th
 (band 27, tt, ``dco_fine_tb.sp``, schematic), so every bit is now built from the same unit. The smaller step of a varactor at vcm was made up by the larger series MIM.
 
 Each proportional unit is one minimum varactor per side on a second gate node (pa, pb), driven
-like an integral bit. The node sits between a 2 µm series MIM (9.2 fF) and a 3.25 µm shunt MIM
-(23 fF) to vss and is biased to ``vcm`` through the same resistor as the integral node (about
-11 kΩ, a time constant near 0.5 ns). The divider passes about a fifth of the varactor's swing
-to the tank, so one unit moves the tank by about an eighth of a fine LSB near 3.2 GHz. Every
-unit that is on adds capacitance to the node, so the next one moves the tank slightly less, and
-the step falls by about 10 % from the first unit to the eighth.
+like an integral bit. The node sits between a 2 µm series MIM (9.2 fF) and a 2.55 µm shunt MIM
+(about 15 fF) to vss and is biased to ``vcm`` through the same resistor as the integral node
+(about 11 kΩ). One unit moves the tank by about a fifth of a fine LSB near 3.2 GHz, 1.7 times
+the eighth-LSB unit of the 3.25 µm shunt, because the tracking gear's bandwidth is set by the
+unit against 0.4 to 0.9 ps of noise at the detector (findings D5 and E2). The step goes close
+to the square of the divider ratio. With 0 and 8 units in band 27 at tt (schematic core,
+3.355 GHz, ``dco_prop_tb.sp`` cut to those two runs of 600 ns), shunts of 3.25, 2.7 and
+2.45 µm gave units of 10.76, 16.08 and 19.63 kHz, and 2.55 µm was interpolated from them. The
+smaller shunt lowers the node's capacitance, so its settling after a unit switches is faster
+than the 0.5 ns of the 3.25 µm divider. Every unit that is on adds capacitance to the node, so
+the next one moves the tank slightly less, and the step falls by about 10 % from the first unit
+to the eighth.
 
 The coil is a pi model: 1.13 Ω, 1.5 nH and 1.13 Ω in series between the tank nodes, and at each
 end 150 fF to a 287 Ω substrate resistor. Its differential Q is 9.7 at 2.89 GHz, 10.0 at
@@ -143,9 +149,8 @@ Devices
      - W 0.42, L 0.15, one a side per unit
      - smallest varactor of the kit
    * - proportional series and shunt MIM
-     - 2 x 2 and 3.25 x 3.25
-     - unit at 0.10 of the LSB in a sweep of the bank alone, as with the gates at vdd; 8.51 kHz in
-       band 32 at tt with vcm held
+     - 2 x 2 and 2.55 x 2.55
+     - unit about a fifth of the LSB, 1.7 times that of the 3.25 µm shunt (see Circuit)
    * - varactor gate resistors
      - res_high_po 0.69 x 4 (integral), 0.35 x 10 (proportional)
      - the integral gates' time constant is about 1.3 ns (2.4 kΩ against about 0.55 pF,
@@ -453,6 +458,18 @@ digit.
 Each step at tt agrees with the 6.195 ps run within 0.07 kHz. The steps fall steadily from the
 first unit to the eighth and stay within ±8 % of the mean at every corner. Around the centres
 1, 3, 5 and 7 a step of one unit is 9.0, 8.8, 8.5 and 8.2 kHz at tt.
+
+The two tables above hold the eighth-LSB divider with a 3.8 µm shunt and the gates at vdd, on an
+earlier core. With the 2.55 µm shunt (commit 2531cee) the deck at tt kept band 31, the lowest it
+searches, at 3.3115 GHz with four units, because the schematic core now runs about 180 MHz
+above the extracted one (``doc/failures/dco_prop_bench_band_range.md``). It read a unit of
+17.47 kHz from 0 to 8 units and a mean LSB of 90.0 kHz (0.194 LSB a unit), with steps of 16.2
+to 20.4 kHz from unit to unit. Every run's two windows differed by 14.8 to 15.1 kHz (30.8 kHz at
+fine code 0) with crossing residuals of 47 to 137 fs, so a single step is uncertain by a few
+kHz. The ss_hot and ff_cold runs of the same deck were stopped after 7 and 6 of their 11 long
+runs, when their windows differed by about 40 and 129 kHz, and their figures are not used. The
+unit on the extracted core at the loop's start code is read by the ``blocks`` bench
+(``doc/blocks/blocks.rst``), and in band 32 by the ``dco`` bench.
 
 .. list-table:: Fine steps (``dco_fine_tb.sp``, schematic, four proportional units)
    :header-rows: 1

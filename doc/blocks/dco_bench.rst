@@ -58,8 +58,8 @@ pass. The first transient of a pass without such values runs 60 ns before its wi
      - none
      - 3 ns
    * - ``carries_63``, ``carries_32``, ``carries_0``
-     - the 15 carry pairs of the band, its range end, and in band 32 no and every proportional
-       unit
+     - the 15 carry pairs of the band, its range end, and in band 32 fine code 0 with 0 to 8
+       proportional units, one unit apart, four units last so that it stays next to code 1
      - 40 ns
      - 8 ns + 6 ns · ln(1 + jump)
      - 8 ns
@@ -173,6 +173,13 @@ Figures
      - none
    * - ``prop_unit_khz``
      - band 32, fine code 0, (f with no unit - f with 8 units) / 8
+     - none
+   * - ``prop_unit_min_khz``, ``prop_unit_max_khz``
+     - smallest and largest drop from k to k + 1 units, k = 0 to 7, at the same code
+     - none
+   * - ``units_per_lsb_ratio``, ``units_per_lsb``
+     - smallest f(n) - f(n+1) over the carry pairs of band 32 against the largest unit, and
+       the GEAR_TRK.units_per_lsb that it gives (``doc/blocks/loop_model.rst``)
      - none
    * - ``window_agreement_khz``
      - largest difference between the two halves of a carries window

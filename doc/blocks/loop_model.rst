@@ -38,16 +38,20 @@ error is e\ :sub:`n` − b, where b is the detector's balance offset.
 The terms below are added only when they are switched on.
 
 * Per-bit DCO (``weights_dco``): f = f\ :sub:`0` − Σ bit\ :sub:`j`·w\ :sub:`j` −
-  Δf\ :sub:`unit`·(units − 4), where f\ :sub:`0` is the band's frequency at fine code 0 with four
-  units on and w\ :sub:`j` the drop of bit j set alone (``model.tuning.fine_curve``).
+  (D(units) − D(4)), where f\ :sub:`0` is the band's frequency at fine code 0 with four units on,
+  w\ :sub:`j` the drop of bit j set alone (``model.tuning.fine_curve``) and D(k) the summed drop
+  of the first k units, each unit with its own measured step (Δf\ :sub:`unit`·k where only the
+  mean is given).
 
 * Reference: edge n lies at n·T + r\ :sub:`n`, with r\ :sub:`n` = A·sin(2π·f\ :sub:`m`·n·T)
   plus white noise of rms σ\ :sub:`ref`. The detector compares e\ :sub:`n` − r\ :sub:`n` with
   b, and the code update follows the reference at n·T + r\ :sub:`n` + t\ :sub:`u`.
   e\ :sub:`n` stays the output's own edge error against n·T.
-* Path noise: p\ :sub:`n`, white of rms σ\ :sub:`path`, is added to the edge that the detector
-  sees, so early\ :sub:`n` = 1 when e\ :sub:`n` − r\ :sub:`n` + p\ :sub:`n` < b + w\ :sub:`n`.
-  It does not move the output.
+* Path noise: p\ :sub:`n`, white of rms σ\ :sub:`path` plus flicker of one-sided density
+  K\ :sub:`path`/f (s²/Hz), is added to the edge that the detector sees, so early\ :sub:`n` = 1
+  when e\ :sub:`n` − r\ :sub:`n` + p\ :sub:`n` < b + w\ :sub:`n`. It does not move the output
+  directly, but the loop follows its flicker as it follows the reference. The flicker is drawn
+  like the DCO's below, with sections from 1 kHz up to the Nyquist frequency of 50 MHz.
 * DCO noise: the one-sided frequency noise S\ :sub:`f`\ (f) = S\ :sub:`w` + S\ :sub:`fl`/f
   (Hz²/Hz), the sum of the tank, tail and vcm terms below, moves every divided edge by
   −δf\ :sub:`n`·T/f\ :sub:`0`. The white part is drawn as
@@ -127,10 +131,12 @@ width.
      -
      - 2, 16
      - GEAR_ACQ
-   * - ``alpha_trk``, ``beta_trk``
+   * - ``alpha_trk``, ``beta_trk``, ``units_per_lsb``
      -
-     - 5, 4 (the datapath saturates it at 1)
-     - GEAR_TRK
+     - 5, 4, 0
+     - GEAR_TRK. A ``units_per_lsb`` of 0 is the word without the field, whose centres are 1,
+       3, 5 and 7 from the top two fraction bits. The datapath saturates beta at
+       (9 − units_per_lsb)//2, and at 1 with the field at 0
    * - ``window``, ``threshold``
      -
      - 5, 8
@@ -174,7 +180,11 @@ width.
    * - ``path_sigma``
      - s
      - 0
-     - rms path noise at every edge the detector sees
+     - rms white path noise at every edge the detector sees
+   * - ``path_flicker``
+     - s²
+     - 0
+     - flicker coefficient K\ :sub:`path` of the path noise
    * - ``reference_sigma``
      - s
      - 0
@@ -208,6 +218,8 @@ F = Δf\ :sub:`unit`·s + Δf\ :sub:`fine`·2\ :sup:`−alpha`·Σs from the upd
 
 and G = X/S. With L = K·G the output is X = (L·(R − P + W) + G·Q + N)/(1 + L), where N is the
 tank's free-running edge time, of density (T/f\ :sub:`0`)²·S\ :sub:`f`/\|1 − z\ :sup:`−1`\|².
+P carries the path's flicker density K\ :sub:`path`/f beside its white part, so inside the
+loop's band the flicker reaches the output and stays out of σ\ :sub:`v`.
 σ\ :sub:`v` counts the loop's own error, V = (−R + P − W + G·Q + N)/(1 + L), and is solved
 together with K. With ρ = 0 and no integral, H = L/(1 + L) is g·z\ :sup:`−2`/(1 − z\ :sup:`−1` +
 g·z\ :sup:`−2`) of the tracking-gear section below. The linearised jitter and bandwidth check
@@ -335,13 +347,14 @@ Every run drops its first 1024 tracking cycles.
      - 1, 8
      - frequency at fine code 0 with four proportional units on, and the drop of each bit set
        alone from code 0 (bit 0 first)
-   * - ``unit_step_hz``
-     - 1
-     - frequency drop of one proportional unit
-   * - ``balance_s``, ``sigma_s``, ``path_sigma_s``
+   * - ``unit_step_hz``, ``unit_steps_hz``
+     - 1, 8
+     - mean frequency drop of one proportional unit, and the drop from k to k + 1 units at the
+       start code
+   * - ``balance_s``, ``sigma_s``, ``path_sigma_s``, ``path_flicker_s2``
      - 1 each
-     - detector balance offset, rms detector noise, rms path noise (reference buffer and
-       divider) at the detector
+     - detector balance offset, rms detector noise, rms white path noise (reference buffer and
+       divider) at the detector, and the path's flicker coefficient
    * - ``dco_frequency_hz``
      - 1
      - tank frequency at which the ISF and the kicks were taken
@@ -395,19 +408,33 @@ Every run drops its first 1024 tracking cycles.
        first code of that step
    * - ``ref_spur_dbc``
      - sideband at 100 MHz of the 64-point phase grid over 8192 tracking cycles of the jitter run
-   * - ``jtf_bw_clean_mhz``, ``jtf_bw_reference_mhz``
-     - 3 dB point of \|H\| = \|X/R\| with a noiseless reference and with the accepted floor. The
-       reference is modulated at 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16 and 20 MHz with an
-       amplitude of half the rms white noise at the detector (√(σ² + σ\ :sub:`path`\ ² +
-       σ\ :sub:`ref`\ ²)/2, below the loop's own jitter there), each over 16384 tracking cycles
-       and four seeds. H is the ratio of the Hann-windowed Fourier terms at the modulation
+   * - ``jtf_bw_low_mhz``, ``jtf_bw_high_mhz``
+     - lowest and highest 3 dB point of \|H\| = \|X/R\| over four sets of runs: the centre with
+       the smallest and the one with the largest unit, each with a noiseless reference and with
+       the accepted floor. The target is moved so that the start code with the centre's units
+       on lies on it (``centred``). The reference is modulated at 0.5, 1, 1.5, 2, 3, 4, 5, 6,
+       8, 10, 12, 16 and 20 MHz with an amplitude of half the rms white noise at the detector
+       (√(σ² + σ\ :sub:`path`\ ² + σ\ :sub:`ref`\ ²)/2), each over 16384 tracking cycles and
+       four seeds. H is the ratio of the Hann-windowed Fourier terms at the modulation
        frequency, averaged as a complex number over the seeds, and the 3 dB point is the first
        crossing of −3 dB, interpolated in dB on a log frequency scale
+   * - ``jtf_margin_low_pct``, ``jtf_margin_high_pct``
+     - how far each may move as a share of itself before it leaves 2 to 8 MHz:
+       100·(low/2 MHz − 1) and 100·(8 MHz/high − 1)
    * - ``jtf_bw_mhz``
-     - the worse of the two, the one with the smaller margin inside the specification's
-       tracking window on a log scale
-   * - ``jtf_bw_linear_mhz``
-     - 3 dB point of the linearised loop with a noiseless reference
+     - the one of the two with the smaller margin, on a log scale
+   * - ``jtf_centre_low``, ``jtf_centre_high``, ``jtf_held_low_pct``, ``jtf_held_high_pct``
+     - the centres (units on) of the lowest and highest bandwidth, and the share of their
+       cycles whose units lie within beta of that centre; the rest sit on a neighbouring
+       centre or across a carry
+   * - ``jtf_peaking_db``
+     - largest \|H\| of the four sets of runs at the modulation frequencies (dB)
+   * - ``jtf_bw_linear_low_mhz``, ``jtf_bw_linear_high_mhz``, ``jtf_peaking_linear_db``
+     - lowest and highest 3 dB point and the largest peaking of the linearised loop over every
+       centre that GEAR_TRK.units_per_lsb gives and both references
+   * - ``detector_sigma_low_ps``, ``detector_sigma_high_ps``
+     - the span of σ\ :sub:`v`, the rms at the detector that the linearised loop solves over the
+       same centres and references (estimates)
    * - ``phase_noise_1mhz_dbc``, ``flicker_corner_khz``
      - open-loop DCO phase noise at 1 MHz, tank, tail and vcm together (estimate), and the
        offset where its 1/f³ and 1/f² parts are equal
@@ -645,28 +672,66 @@ the tracking gear's one unit, and the tracking gear then removes the rest with i
 last stage with a longer window would close that gap; it is tied to the loss-of-lock test, which
 is not built yet.
 
-The tracking gear stays at alpha 5, beta 1. The linearised gain g = beta·Δt·√(2/π)/σ, with Δt
-the edge shift of one unit held for a cycle, and the 3 dB frequency of
-g·z\ :sup:`−2`/(1 − z\ :sup:`−1` + g·z\ :sup:`−2`) at σ = 0.1 ps are given below. They are
-linearised figures. The bandwidth is to be judged with the detector noise measured by the benches.
-At this σ a 12 kHz unit would exceed the specification's 8 MHz maximum.
+Tracking gear
+~~~~~~~~~~~~~
 
-.. list-table:: Tracking gear, linearised (σ = 0.1 ps, beta 1)
+The tracking gear toggles beta units around a centre that climbs from beta by
+floor(fraction·N) as the integral's fraction rises, with N the GEAR_TRK.units_per_lsb field,
+and falls back to beta when the integral carries into the next fine code. Across one LSB the
+centre climbs N − 1 units, so the applied frequency keeps falling at a carry while
+(N − 1)·u\ :sub:`max` < Δf\ :sub:`min`, where Δf\ :sub:`min` is the smallest fine step near
+the code the loop holds and u\ :sub:`max` the largest unit. The ``blocks`` bench takes
+Δf\ :sub:`min` on its fitted curve within 8 codes of the start code, inside the clamp, the reach
+of the handover's error with a margin, because that curve's steps at the large carries are not
+reliable (at ff_cold it rose by 11 kHz at one of them). The ``dco`` bench takes the smallest of
+its measured carry steps in band 32, which holds for any code of that band.
+``units_per_lsb`` (``model/loop.py``) takes the largest N that keeps
+(N − 1)·u\ :sub:`max` ≤ Δf\ :sub:`min` − u\ :sub:`max`/4, a quarter unit being kept for the
+reading error of both, and at most 9 − 2·beta. It does not round Δf\ :sub:`min`/u\ :sub:`max`
+down, because a smaller N leaves a jump at every carry larger than the 2·beta units that the gear
+toggles wherever the step is near its mean, and the loop then rides its integral across the
+carry. With a unit near a fifth of the LSB this gives N = 4 where rounding down gives 3. The
+``blocks`` bench sets N from its own reading at each corner, and the ``dco`` bench prints the
+same ratio from band 32.
+
+The unit is sized by the H(z) mapping, not by scaling a bandwidth with the unit. With
+g = beta·Δt·√(2/π)/σ\ :sub:`v`, Δt being the edge shift of one unit held for a cycle, the
+section above gives 2, 4 and 8 MHz at g of 0.10, 0.18 and 0.26. The window spans 2.52 in g, and
+σ\ :sub:`v` spans about 2.2 over the corners and both references, so beta·Δt is put near the
+geometric mean of what the two ends need, and a margin under 10 % at either end means the span
+of σ\ :sub:`v` must be cut (its largest term at ss_hot is ``ref_buf``'s noise) rather than the
+unit moved. The model takes the unit of each centre and reports the lowest and the highest
+bandwidth over them.
+
+GEAR_TRK alpha sets the integral's share of the gear. A lower alpha raises the peaking and the
+top of the range, and a higher one lowers the bottom. Before the resize, in the linearised loop
+on the parameters of commit adf5306 with units 1.6, 1.7 and 1.8 times those read there (±5 %
+about each for the centres) and the path flicker carried as flicker, the range over the three
+corners and both references was 2.50 to 7.01 MHz at alpha 5 and 1.7 times (peaking 3.7 to
+8.6 dB), 3.13 to 7.57 MHz at alpha 4 (7.1 to 13.9 dB) and 1.93 to 6.38 MHz at alpha 6 (1.9 to
+5.4 dB). On the resized unit's own parameters (``blocks`` bench, commit 4ec434b), the
+linearised loop over the centres and both references gives the ranges below. Alpha 6 falls
+below 2 MHz at ss_hot, so alpha stays at 5, the lowest peaking that holds both margins.
+
+.. list-table:: Tracking bandwidth of the linearised loop against GEAR_TRK alpha (commit 4ec434b parameters, model)
    :header-rows: 1
-   :widths: 30 30 40
 
-   * - Unit
-     - g
-     - 3 dB frequency
-   * - 6 kHz
-     - 0.150
-     - 3.2 MHz
-   * - 8.5 kHz
-     - 0.212
-     - 5.4 MHz
-   * - 12 kHz
-     - 0.299
-     - 10.3 MHz
+   * - Alpha
+     - tt
+     - ss_hot
+   * - 4
+     - 3.51 to 5.34 MHz, 12.1 dB
+     - 3.15 to 3.96 MHz, 13.7 dB
+   * - 5
+     - 2.79 to 4.56 MHz, 7.4 dB
+     - 2.51 to 3.25 MHz, 8.4 dB
+   * - 6
+     - 2.17 to 3.82 MHz, 4.5 dB
+     - 1.93 to 2.59 MHz, 5.3 dB The integral
+then moves 2\ :sup:`−5` LSB a decision, and the lock test allows a sign sum of 96 in 256
+decisions, so a steady drift is followed without a loss of lock up to
+0.375·Δf\ :sub:`LSB`·2\ :sup:`−5`/T, about 89 kHz/µs for a 76 kHz LSB. The ``dco`` bench's
+drift of about −0.4 MHz per degree makes that 0.2 °C/µs, far beyond any thermal rate.
 
 Limits of the tracking gear
 ---------------------------
