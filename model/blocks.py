@@ -23,6 +23,9 @@ BANDS = 64
 GEARS = {"alpha_acq": 1, "beta_acq": 16, "alpha_trk": 5, "beta_trk": 1, "window": 4,
          "threshold": 6}
 START_ERROR = 20e-12
+
+# GEAR_TRK.units_per_lsb from the command line, in place of the parameter file's own ratio
+SETTINGS = {"units_per_lsb": None}
 ACQUISITION_CYCLES = 20000
 
 JITTER_BAND = (10e3, 50e6)
@@ -237,13 +240,14 @@ def model_of(block, seed):
     curve = np.array([dco(code, block.units_measured) for code in range(256)])
     mean_step = float((curve[0] - curve[-1]) / 255)
     ratio = unit_ratio(curve, block.unit_steps_hz, start_code(curve, GEARS["beta_acq"]))
+    count = ratio.units_per_lsb if SETTINGS["units_per_lsb"] is None else SETTINGS["units_per_lsb"]
     values = dict(fine_step=mean_step, unit_step=block.unit_step_hz, balance=block.balance_s,
                   sigma=block.sigma_s, start_error=START_ERROR,
                   update_delay=block.update_delay_s, manual_fine=start_code(curve,
                                                                             GEARS["beta_acq"]),
                   dco_white=noise.white, dco_flicker=noise.flicker,
                   path_sigma=block.path_sigma_s, path_flicker=block.path_flicker_s2, seed=seed,
-                  units_per_lsb=ratio.units_per_lsb, **GEARS)
+                  units_per_lsb=count, **GEARS)
     return Model(values, dco, kicks_of(block), noise, mean_step)
 
 
@@ -612,7 +616,11 @@ def main(argv=None):
     parser.add_argument("parameters", help="parameters.json of the blocks bench")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--plot", help="PNG of the output phase noise by source")
+    parser.add_argument("--units-per-lsb", type=int, choices=range(1, 8),
+                        help="GEAR_TRK.units_per_lsb, for example the dco bench's, in place of "
+                             "the one from the file's own ratio")
     arguments = parser.parse_args(argv)
+    SETTINGS["units_per_lsb"] = arguments.units_per_lsb
     try:
         block = read_parameters(arguments.parameters)
     except (ValueError, OSError) as error:
@@ -620,6 +628,11 @@ def main(argv=None):
         return 1
     print(f"# corner {block.corner}, parameters from {block.source}; jitter and phase noise are "
           "estimates (model)")
+    try:
+        print(f"units_per_lsb = {model_of(block, arguments.seed).values['units_per_lsb']}")
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     try:
         for name, value in noise_figures(block, arguments.seed)._asdict().items():
             print(f"{name} = {value:.4g}")

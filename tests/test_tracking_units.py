@@ -183,3 +183,21 @@ def test_warm_start_writes_units_per_lsb():
         words = dict(warm_start_writes(parameters(**values, units_per_lsb=count, beta_trk=1)))
         assert words[GEAR_TRK] >> 7 & 15 == count
         assert words[GEAR_TRK] >> 4 & 7 == 1
+
+
+def test_command_line_sets_units_per_lsb(monkeypatch, capsys):
+    monkeypatch.setattr(blocks, "noise_figures", lambda block, seed: blocks.NoiseFigures(*[0.0] * 10))
+    monkeypatch.setattr(blocks, "figures", lambda block, seed: blocks.Figures(*[0.0] * 8))
+    monkeypatch.setattr(blocks, "transfer_figures",
+                        lambda block, seed: blocks.TransferFigures(*[0.0] * 17))
+    path = str(blocks_synthetic())
+    try:
+        assert blocks.main([path, "--units-per-lsb", "3"]) == 0
+        assert "units_per_lsb = 3" in capsys.readouterr().out
+        assert blocks.main([path]) == 0
+        assert "units_per_lsb = 6" in capsys.readouterr().out
+    finally:
+        blocks.SETTINGS["units_per_lsb"] = None
+    with pytest.raises(SystemExit):
+        blocks.main([path, "--units-per-lsb", "9"])
+    blocks.SETTINGS["units_per_lsb"] = None
