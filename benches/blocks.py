@@ -19,6 +19,7 @@ import raw  # noqa: E402
 import spice  # noqa: E402
 from model import blocks as loop_figures  # noqa: E402
 from model import coldstart  # noqa: E402
+from model.spectrum import cycle_coefficients, cycle_line  # noqa: E402
 from model.tuning import FINE_BITS, fine_curve, steps  # noqa: E402
 
 BANDS = dco.BANDS
@@ -41,6 +42,8 @@ KEYS = ("corner", "source", "band", "band_frequency_hz", "fine_zero_hz", "fine_w
         "units_measured", "fine_middle_hz", "fine_top_hz", "carry_check_hz", "unit_step_hz", "balance_s", "sigma_s", "path_sigma_s",
         "dco_frequency_hz", "isf_phase_rad", "isf", "q_max_c", "noise_white_a2_hz",
         "noise_flicker_a2", "update_delay_s", "kick_time_s", "kick_phase_s", "kick_fine_s",
+        "kick_clear_time_s", "kick_clear_phase_s", "kick_fine_clear_s", "kick_repeat_phase",
+        "kick_repeat_shape_s", "kick_repeat_step_s",
         "tail_sensitivity_hz_a", "tail_noise_white_a2_hz", "tail_noise_flicker_a2",
         "vcm_sensitivity_hz_v", "vcm_noise_white_v2_hz", "vcm_noise_flicker_v2", "pushing_hz_v")
 
@@ -524,31 +527,39 @@ meas tran t_reference when v(ref_clk)=$&half rise=2
 """
 
 KICK_START = 40e-9
-KICK_SPACING = 40e-9
-KICK_SETTLE = 20e-9
+KICK_SPACING = 20e-9
+KICK_SETTLE = 12e-9
 KICK_BASELINE = 20e-9
-KICK_SPAN = 30e-9
 DATA_EDGE = 100e-12
 
 
 def kick_sequence(band):
-    """Start code and the line toggled at each update: one proportional unit, then each fine
-    bit set in turn from code 0."""
+    """Start code and the line toggled at each update: one proportional unit, then each fine bit
+    from code 0, each set and then cleared again, so that every clear finds the code that its
+    set left and the larger bits' slow settling comes after the smaller bits."""
     start = dco.Code(band, 0, PROP_MID)
-    return start, [f"p{PROP_MID}"] + [f"f{bit}" for bit in range(FINE_BITS)]
+    lines = [f"p{PROP_MID}"] + [f"f{bit}" for bit in range(FINE_BITS)]
+    return start, [line for line in lines for _ in range(2)]
 
 
 def data_sources(levels, changes):
-    """Source of every code line's data through kit poly: constant, or a PWL that toggles at its
-    change time when the parameter toggle is 1."""
+    """Source of every code line's data through kit poly: constant, or a PWL that toggles at
+    each of its change times when the parameter toggle is 1."""
     lines = []
     for line in loop.CODE_LINES:
         level = levels[line]
         port = f"{line[0]}d{line[1:]}"
         if line in changes:
-            change = changes[line]
-            source = (f"pwl(0 {{vdd*{level}}} {change:.6e} {{vdd*{level}}} "
-                      f"{change + DATA_EDGE:.6e} {{vdd*({level}+toggle*{1 - 2 * level})}})")
+            times = changes[line]
+            times = [times] if np.isscalar(times) else sorted(times)
+            points = [f"0 {{vdd*{level}}}"]
+            for index, change in enumerate(times):
+                before = f"{{vdd*({level}+toggle*{1 - 2 * level})}}" if index % 2 else \
+                    f"{{vdd*{level}}}"
+                after = f"{{vdd*{level}}}" if index % 2 else \
+                    f"{{vdd*({level}+toggle*{1 - 2 * level})}}"
+                points.append(f"{change:.6e} {before} {change + DATA_EDGE:.6e} {after}")
+            source = "pwl(" + " ".join(points) + ")"
         else:
             source = f"{{vdd*{level}}}"
         lines.append(f"v{port} {port}_source 0 {source}\n"
@@ -562,10 +573,12 @@ def line_wires():
 
 
 def kick_deck(start, toggled, step):
-    changes = {line: KICK_START + KICK_SPACING * index for index, line in enumerate(toggled)}
+    changes = {}
+    for index, line in enumerate(toggled):
+        changes.setdefault(line, []).append(KICK_START + KICK_SPACING * index)
     drivers = "\n".join(f"xdrv_{line} {line[0]}d{line[1:]} 0 0 vdd vdd {line} "
                         "sky130_fd_sc_hd__buf_2" for line in loop.CODE_LINES)
-    saves = " ".join(["v(outp)", "v(outn)"] + [f"v({line})" for line in toggled])
+    saves = " ".join(["v(outp)", "v(outn)"] + [f"v({line})" for line in dict.fromkeys(toggled)])
     stop = KICK_START + KICK_SPACING * len(toggled)
     text = KICK_DECK.format(data=data_sources(start.bits(), changes) + "\n" + drivers,
                             lines=" ".join(loop.CODE_LINES), wires=line_wires(), common=dco.FIRST_COMMON, preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL,
@@ -670,32 +683,41 @@ def kicks(times, shift, updates, settle=KICK_SETTLE, baseline=KICK_BASELINE):
 
 
 def update_instants(waves, toggled, supply):
-    """Instant at which each toggled line crosses vdd/2, which it must do once."""
-    found = []
-    for line in toggled:
+    """Instant of each update in toggled, at which its line crosses vdd/2. A line named n times
+    must cross exactly n times, the updates of every line in time order."""
+    moves = {}
+    for line in dict.fromkeys(toggled):
         value = waves[f"v({line})"]
-        moves = np.concatenate([edges.crossings(waves["time"], value, supply / 2, rising)
-                                for rising in (True, False)])
-        if moves.size != 1:
-            raise MeasurementError(f"line {line} switched {moves.size} times, expected once")
-        found.append(float(moves[0]))
-    return found
+        found = np.sort(np.concatenate([edges.crossings(waves["time"], value, supply / 2, rising)
+                                        for rising in (True, False)]))
+        expected = toggled.count(line)
+        if found.size != expected:
+            raise MeasurementError(f"line {line} switched {found.size} times, expected "
+                                   f"{expected}")
+        moves[line] = list(found)
+    instants = [float(moves[line].pop(0)) for line in toggled]
+    if np.any(np.diff(instants) <= 0):
+        raise MeasurementError("the lines switched out of the order of the updates")
+    return instants
 
 
 def measure_kicks(folder, values):
     supply = loop.vdd()
     start, toggled = kick_sequence(values["band"])
+    lines = list(dict.fromkeys(toggled))
 
     path = Path(folder) / "update.sp"
-    path.write_text(update_deck(start, toggled))
-    delays = update_delays(spice.run(path, folder, timeout=3600), toggled)
+    path.write_text(update_deck(start, lines))
+    delays = update_delays(spice.run(path, folder, timeout=3600), lines)
 
     step = dco.band_step(values["fine_zero_hz"] + 1e6,
                          values["fine_zero_hz"] - sum(values["fine_weights_hz"]) - 1e6, STEP)
     text, saves = kick_deck(start, toggled, step)
     path = Path(folder) / "kicks.sp"
     path.write_text(text)
+    begin = child_cpu()
     spice.run(path, folder, timeout=7200)
+    print(f"kick_cpu_s = {child_cpu() - begin:.0f}")
     try:
         toggle = raw.read(Path(folder) / "kick_toggle.raw", saves)
         still = raw.read(Path(folder) / "kick_still.raw", saves)
@@ -704,22 +726,277 @@ def measure_kicks(folder, values):
     instants = update_instants(toggle, toggled, supply)
     times, shift = edge_shift(rising_crossings(toggle), rising_crossings(still))
     found = kicks(times, shift, instants)
+    set_kicks, clear_kicks = found[0::2], found[1::2]
 
     frequency = values["fine_zero_hz"]
     expected = [values["unit_step_hz"]] + list(values["fine_weights_hz"])
-    for line, result, drop in zip(toggled, found, expected):
-        print(f"# {line}: line {delays[line] * 1e12:.1f} ps after the reference edge, kick "
-              f"{result['kick'] * 1e15:+.2f} fs, step {result['slope'] * frequency / 1e3:.3f} kHz "
-              f"against {drop / 1e3:.3f} kHz")
+    for line, result, clear, drop in zip(lines, set_kicks, clear_kicks, expected):
+        print(f"# {line}: line {delays[line] * 1e12:.1f} ps after the reference edge, set kick "
+              f"{result['kick'] * 1e15:+.2f} fs, clear kick {clear['kick'] * 1e15:+.2f} fs, step "
+              f"{result['slope'] * frequency / 1e3:.3f} and {-clear['slope'] * frequency / 1e3:.3f} "
+              f"kHz against {drop / 1e3:.3f} kHz")
     fine = [delays[f"f{bit}"] for bit in range(FINE_BITS)]
     print(f"fine_line_skew_s = {max(fine) - min(fine):.6g}")
-    unit = found[0]
+    unit, unit_clear = set_kicks[0], clear_kicks[0]
     print(f"kick_unit_ratio = {unit['slope'] * frequency / values['unit_step_hz']:.4f}")
-    inside = unit["time"] <= KICK_SPAN
-    return {"update_delay_s": delays[toggled[0]],
-            "kick_time_s": [float(value) for value in unit["time"][inside]],
-            "kick_phase_s": [float(value) for value in unit["excess"][inside]],
-            "kick_fine_s": [float(result["kick"]) for result in found[1:]]}
+    print(f"kick_unit_clear_ratio = "
+          f"{-unit_clear['slope'] * frequency / values['unit_step_hz']:.4f}")
+    found = {"update_delay_s": delays[lines[0]],
+             "kick_time_s": [float(value) for value in unit["time"]],
+             "kick_phase_s": [float(value) for value in unit["excess"]],
+             "kick_fine_s": [float(result["kick"]) for result in set_kicks[1:]],
+             "kick_clear_time_s": [float(value) for value in unit_clear["time"]],
+             "kick_clear_phase_s": [float(value) for value in unit_clear["excess"]],
+             "kick_fine_clear_s": [float(result["kick"]) for result in clear_kicks[1:]]}
+    found.update(measure_repeat(folder, values))
+    return found
+
+
+# kicks that repeat every reference cycle
+
+REPEAT_DECK = """dco kicks that repeat every reference cycle: the code register clocking unchanged data
+.include header.spice
+.include cells.spice
+.include cells/code_reg.spice
+.include cells/dco.spice
+
+.param clocked=0
+* tight newton tolerance against step noise, large trtol to keep the step fixed
+.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13 trtol=1e4 itl4=50 noinit
+
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* The operating point leaves the flops' slaves undecided, so one reference edge at 2 ns in both
+* runs loads the data. With clocked=0 the reference then stays high on the same breakpoints.
+vref ref_source 0 {clock}
+rref ref_source ref_in 50
+xref ref_in ref_clk vdd 0 ref_buf
+xcap ref_clk bb_q vdd 0 0 vdd vdd early sky130_fd_sc_hd__dfrtn_1
+xreg ref_clk {ports} vdd {lines} div_rst_n vdd 0 code_reg
+xwire_ref ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xwire_rst div_rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xpd ref_clk div_out div_outb bb_q bb_qb vdd 0 bbpd_saff
+
+* unchanged code data through about 3 kohm of kit poly
+{data}
+
+xdco outp outn {lines} en vdd 0 dco
+{wires}
+
+* inputs of div_buf and clk_buf, as in the dco bench
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+
+* Divided clock from a source behind a TSPC stage's output resistance, rising near the
+* detector's balance point in both runs, so that the detector's kickback lands on its edge.
+vq5 q5_source 0 {divided}
+{divided_net}
+
+.ic v(outp)={{{common}*vdd+{preset}}} v(outn)={{{common}*vdd-{preset}}} v({tail_node})={tail}
+
+.control
+save {saves}
+tran {step} {stop} 0 {step}
+write repeat_still.raw {saves}
+alterparam clocked = 1
+reset
+tran {step} {stop} 0 {step}
+write repeat_clocked.raw {saves}
+.endc
+.end
+"""
+
+REPEAT_FIRST = 2e-9
+REPEAT_START = 20e-9
+REPEAT_EDGES = 7
+REPEAT_SKIP = 1
+REPEAT_BINS = 64
+REPEAT_GRID = 64
+REPEAT_RUNS = ("still", "clocked")
+KICKBACK_WINDOW = 1e-9
+# q5 source edge less the divided crossing at the detector's inputs, read from the balance
+# deck's bisection at tt (151.5 ps of source skew for 48.0 ps at the inputs)
+DIVIDED_LEAD = 103.5e-12
+
+
+def held_clock(rising, parameter, first=REPEAT_FIRST, period=loop.REFERENCE, edge=100e-12):
+    """PWL of a clock that starts low, rises at first, and then falls half a period before each
+    rising edge, low at vdd * (1 - parameter), so that parameter 0 holds it high after first."""
+    low = f"{{vdd*(1-{parameter})}}"
+    points = ["0 0", f"{first - edge / 2:.6e} 0 {first + edge / 2:.6e} {{vdd}}"]
+    for time in rising:
+        fall = time - period / 2
+        points.append(f"{fall - edge / 2:.6e} {{vdd}} {fall + edge / 2:.6e} {low}")
+        points.append(f"{time - edge / 2:.6e} {low} {time + edge / 2:.6e} {{vdd}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def repeat_code(values):
+    """The code of the measured band nearest the target, at the bench's proportional centre."""
+    curve = fine_curve(values["fine_zero_hz"], values["fine_weights_hz"])
+    fine = int(np.argmin(np.abs(curve - TARGET_HZ)))
+    return dco.Code(values["band"], fine, PROP_MID), float(curve[fine])
+
+
+def divided_pwl(rising, lead, period=loop.REFERENCE, edge=40e-12):
+    """PWL of the q5 source of a 50 % divided clock that rises lead after each edge in rising."""
+    points = ["0 0"]
+    for time in rising:
+        up = time + lead
+        down = up + period / 2
+        points.append(f"{up - edge / 2:.6e} 0 {up + edge / 2:.6e} {{vdd}}")
+        points.append(f"{down - edge / 2:.6e} {{vdd}} {down + edge / 2:.6e} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def repeat_deck(code, step, balance):
+    """The reference clocks the code register, the capture flop and the detector every cycle
+    with the data unchanged, against a still run whose reference stays high."""
+    rising = REPEAT_START + loop.REFERENCE * np.arange(REPEAT_EDGES)
+    saves = (["v(outp)", "v(outn)", "v(ref_clk)", "v(div_out)", "v(div_outb)"]
+             + [f"v({line})" for line in loop.CODE_LINES])
+    # the reference source leads ref_clk, and the divided clock follows ref_clk by the balance
+    divided = divided_pwl(REPEAT_START + loop.REFERENCE * np.arange(-2, REPEAT_EDGES),
+                          balance + DIVIDED_LEAD)
+    text = REPEAT_DECK.format(
+        clock=held_clock(rising, "clocked"), ports=loop.DATA_PORTS,
+        lines=" ".join(loop.CODE_LINES), data=data_sources(code.bits(), {}), wires=line_wires(),
+        divided=divided, divided_net=DIVIDED_NET, common=dco.FIRST_COMMON,
+        preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL, tail_node=dco.TAIL_NODE,
+        saves=" ".join(saves), step=f"{step:.6g}", stop=f"{rising[-1] + 0.2e-9:.6e}")
+    return text, saves
+
+
+def repeat_kick(times, shift, clock, period=loop.REFERENCE, skip=REPEAT_SKIP, bins=REPEAT_BINS):
+    """Shift added every cycle, in-cycle shape and line of a kick repeated at each clock edge.
+
+    From clock edge skip on, the shift is fitted as a quadratic in time plus a value in each of
+    bins phase slots (fraction of the cycle after the clock edge). The quadratic takes the step
+    of every cycle and the slow drift of the bias nodes behind the banks, which the run is too
+    short to settle, and the slots give the shape, of zero mean, at each slot's mean phase. The
+    step is the quadratic's slope in the middle of the window, and the line and its floor come
+    from the coefficients of the cycles once the quadratic is taken out."""
+    times = np.asarray(times, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if times.shape != shift.shape or not np.all(np.isfinite(shift)):
+        raise MeasurementError("the repeating kick's edge shift is garbled")
+    if clock.size < skip + 5 or np.any(np.diff(clock) <= 0):
+        raise MeasurementError(f"{clock.size} clock edges for the repeating kick, expected at "
+                               f"least {skip + 5} rising")
+    if np.any(np.abs(np.diff(clock) - period) > 0.01 * period):
+        raise MeasurementError("the clock edges of the repeating kick are not a period apart")
+    origin, end = clock[skip], clock[-1]
+    inside = (times >= origin) & (times < end)
+    elapsed = (times[inside] - origin) / period
+    cycle = np.floor(elapsed).astype(int)
+    counts = np.bincount(cycle)
+    if counts.size < 4 or np.any(counts < 8):
+        raise MeasurementError("a cycle of the repeating kick holds fewer than 8 tank edges")
+    fraction = elapsed - cycle
+    slot = np.minimum((fraction * bins).astype(int), bins - 1)
+    used = np.unique(slot)
+    if used.size < 8:
+        raise MeasurementError("the repeating kick's tank edges fill fewer than 8 phases")
+
+    # drift and shape in one least-squares fit, so that neither leaks into the other
+    columns = [elapsed, elapsed ** 2] + [(slot == index).astype(float) for index in used]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), shift[inside], rcond=None)
+    drift = np.array([solution[1], solution[0], 0.0])
+    step = float(np.polyval(np.polyder(drift), (cycle.max() + 1) / 2))
+    residual = shift[inside] - np.polyval(drift, elapsed)
+    phase = np.array([float(np.mean(fraction[slot == index])) for index in used])
+    shape = solution[2:]
+    coefficients = cycle_coefficients(times[inside], residual, period, origin)
+    line = cycle_line(coefficients, TARGET_HZ, batches=coefficients.size)
+    return step, phase, shape - shape.mean(), line
+
+
+def on_grid(phase, shape, points=REPEAT_GRID):
+    grid = np.arange(points) / points
+    return grid, np.interp(grid, phase, shape, period=1.0)
+
+
+def largest_difference(moved, still, names, begin):
+    """Largest change of any named vector of moved against still after begin, and its name."""
+    found = (0.0, None)
+    time = still["time"]
+    after = time >= begin
+    for name in names:
+        change = np.abs(np.interp(time, moved["time"], moved[name]) - still[name])[after]
+        if change.size and float(np.max(change)) > found[0]:
+            found = (float(np.max(change)), name)
+    if found[1] is None:
+        raise MeasurementError("no vector to compare after the first clock edge")
+    return found
+
+
+def kickback(detector, still, clock, supply, skip=REPEAT_SKIP, window=KICKBACK_WINDOW):
+    """Largest change of div_out - div_outb within window after each clock edge from skip on,
+    the mean shift of the divided rising crossings there, and where they lie against the clock
+    edges (divided less clock)."""
+    time = still["time"]
+    moved = (np.interp(time, detector["time"], detector["v(div_out)"])
+             - np.interp(time, detector["time"], detector["v(div_outb)"]))
+    held = still["v(div_out)"] - still["v(div_outb)"]
+    peak = 0.0
+    for edge in clock[skip:]:
+        near = (time >= edge) & (time <= edge + window)
+        if np.any(near):
+            peak = max(peak, float(np.max(np.abs(moved - held)[near])))
+    begin = clock[skip] - loop.REFERENCE / 2
+    kicked = edges.crossings(time, moved, 0.0, True)
+    plain = edges.crossings(time, held, 0.0, True)
+    kicked, plain = kicked[kicked >= begin], plain[plain >= begin]
+    if kicked.size < 3 or kicked.size != plain.size:
+        raise MeasurementError(f"{kicked.size} and {plain.size} divided edges in the detector "
+                               "and still runs")
+    if np.any(np.abs(kicked - plain) > 50e-12):
+        raise MeasurementError("the divided edges of the detector run moved by over 50 ps")
+    nearest = clock[np.argmin(np.abs(plain[:, None] - clock[None, :]), axis=1)]
+    return peak, float(np.mean(kicked - plain)), float(np.mean(plain - nearest))
+
+
+def measure_repeat(folder, values):
+    supply = loop.vdd()
+    code, frequency = repeat_code(values)
+    step = dco.band_step(frequency + 1e6, frequency - 1e6, STEP)
+    text, saves = repeat_deck(code, step, values["balance_s"])
+    path = Path(folder) / "repeat.sp"
+    path.write_text(text)
+    begin = child_cpu()
+    spice.run(path, folder, timeout=7200)
+    print(f"repeat_cpu_s = {child_cpu() - begin:.0f}")
+    try:
+        still, clocked = (raw.read(Path(folder) / f"repeat_{name}.raw", saves)
+                          for name in REPEAT_RUNS)
+    except raw.RawError as error:
+        raise MeasurementError(str(error)) from None
+
+    clock = edges.crossings(clocked["time"], clocked["v(ref_clk)"], supply / 2, True)
+    clock = clock[clock > REPEAT_START - loop.REFERENCE / 2]
+    times, shift = edge_shift(rising_crossings(clocked), rising_crossings(still))
+    step, phase, shape, line = repeat_kick(times, shift, clock)
+    grid, resampled = on_grid(phase, shape)
+    glitch, name = largest_difference(clocked, still,
+                                      [f"v({line})" for line in loop.CODE_LINES],
+                                      clock[0] - loop.REFERENCE / 2)
+    peak, moved, skew = kickback(clocked, still, clock, supply)
+    print(f"# repeating kick at code {code.coarse}/{code.fine}/{code.prop}, "
+          f"{frequency / 1e9:.6f} GHz from the weights; largest line change "
+          f"{glitch * 1e3:.3f} mV on {name}")
+    print(f"register_line_glitch_v = {glitch:.6g}")
+    print(f"repeat_step_s = {step:.6g}")
+    print(f"repeat_pkpk_s = {float(np.ptp(shape)):.6g}")
+    print(f"repeat_line_dbc = {line.dbc:.4g}")
+    print(f"repeat_line_floor_dbc = {line.floor_dbc:.4g}")
+    print(f"kickback_divided_v = {peak:.6g}")
+    print(f"kickback_divided_shift_s = {moved:.6g}")
+    print(f"kickback_divided_skew_s = {skew:.6g}")
+    return {"kick_repeat_phase": [float(value) for value in grid],
+            "kick_repeat_shape_s": [float(value) for value in resampled],
+            "kick_repeat_step_s": float(step)}
 
 
 # impulse sensitivity and tank noise

@@ -11,10 +11,10 @@ from typing import NamedTuple
 import numpy as np
 
 from model.loop import (REFERENCE, TARGET, LinearLoop, measured_kicks, parameters,
-                        phase_grid, simulate, weights_dco)
+                        phase_grid, repeat_of, simulate, weights_dco)
 from model.noise import (FrequencyNoise, combined, dco_phase_noise, pulled_noise,
                          reference_sigma)
-from model.spectrum import integrated_jitter, spur_dbc, three_db, transfer
+from model.spectrum import folded_grid, integrated_jitter, three_db, transfer
 from model.tuning import FINE_BITS, compressed_curve, steps
 
 BANDS = 64
@@ -56,8 +56,10 @@ NOT_NEGATIVE = ("sigma_s", "path_sigma_s", "update_delay_s", "tail_noise_white_a
                 "tail_noise_flicker_a2", "vcm_noise_white_v2_hz", "vcm_noise_flicker_v2")
 PHASE_ARRAYS = ("isf_phase_rad", "isf", "noise_white_a2_hz", "noise_flicker_a2")
 KICK_ARRAYS = ("kick_time_s", "kick_phase_s")
+CLEAR_ARRAYS = ("kick_clear_time_s", "kick_clear_phase_s")
+REPEAT_ARRAYS = ("kick_repeat_phase", "kick_repeat_shape_s")
 FIXED_ARRAYS = {"band_frequency_hz": BANDS, "fine_weights_hz": FINE_BITS,
-                "kick_fine_s": FINE_BITS}
+                "kick_fine_s": FINE_BITS, "kick_fine_clear_s": FINE_BITS}
 TEXTS = ("corner", "source")
 
 
@@ -86,6 +88,12 @@ class BlockParameters:
     kick_time_s: np.ndarray
     kick_phase_s: np.ndarray
     kick_fine_s: np.ndarray
+    kick_clear_time_s: np.ndarray
+    kick_clear_phase_s: np.ndarray
+    kick_fine_clear_s: np.ndarray
+    kick_repeat_phase: np.ndarray
+    kick_repeat_shape_s: np.ndarray
+    kick_repeat_step_s: float
     tail_sensitivity_hz_a: float
     tail_noise_white_a2_hz: float
     tail_noise_flicker_a2: float
@@ -121,7 +129,8 @@ def read_parameters(path):
         raise ValueError(f"{path}: not JSON ({error})") from None
     if not isinstance(values, dict):
         raise ValueError(f"{path}: expected an object of parameter names")
-    names = (TEXTS + ("band", "units_measured") + SCALARS + PHASE_ARRAYS + KICK_ARRAYS + tuple(FIXED_ARRAYS))
+    names = (TEXTS + ("band", "units_measured", "kick_repeat_step_s") + SCALARS + PHASE_ARRAYS
+             + KICK_ARRAYS + CLEAR_ARRAYS + REPEAT_ARRAYS + tuple(FIXED_ARRAYS))
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
@@ -150,6 +159,12 @@ def read_parameters(path):
         kicks = len(values["kick_time_s"]) if isinstance(values["kick_time_s"], list) else 0
         for name in KICK_ARRAYS:
             checked[name] = _array(name, values[name], kicks)
+        for group in (CLEAR_ARRAYS, REPEAT_ARRAYS):
+            size = len(values[group[0]]) if isinstance(values[group[0]], list) else 0
+            for name in group:
+                checked[name] = _array(name, values[name], size)
+        checked["kick_repeat_step_s"] = _number("kick_repeat_step_s",
+                                                values["kick_repeat_step_s"])
 
         # ranges
         for name in POSITIVE:
@@ -200,8 +215,12 @@ def dco_sources(block):
 
 
 def kicks_of(block):
+    repeat = repeat_of(block.kick_repeat_phase, block.kick_repeat_shape_s,
+                       block.kick_repeat_step_s)
     return measured_kicks(block.kick_time_s, block.kick_phase_s, block.kick_fine_s,
-                          block.unit_step_hz, block.dco_frequency_hz)
+                          block.unit_step_hz, block.dco_frequency_hz,
+                          clear=(block.kick_clear_time_s, block.kick_clear_phase_s),
+                          fine_clear=block.kick_fine_clear_s, repeat=repeat)
 
 
 def start_code(curve, clamp):
@@ -277,8 +296,10 @@ def jitter(model, reference=0.0):
 
 
 def reference_spur(model, run, first):
+    """The 100 MHz line of the synchronous average of the in-cycle phase over SPUR_CYCLES,
+    with the floor that the record's noise alone leaves in the same bin."""
     times, values = phase_grid(run, first, first + SPUR_CYCLES, model.kicks, GRID_POINTS)
-    return spur_dbc(times, values, 1 / REFERENCE, TARGET)
+    return folded_grid(times, values, REFERENCE, TARGET, GRID_POINTS)
 
 
 def jitter_transfer(model, reference, seeds):
@@ -317,6 +338,9 @@ class Figures(NamedTuple):
     jitter_carry_ps: float
     carry_code: int
     ref_spur_dbc: float
+    ref_spur_floor_dbc: float
+    ref_spur_quiet_dbc: float
+    ref_spur_quiet_floor_dbc: float
     reference_floor_dbc: float
     fine_middle_error_khz: float
 
@@ -380,13 +404,21 @@ def figures(block, seed=1):
     carry_block, carry_code = carry_case(block)
     jitter_carry, _, _ = jitter(model_of(carry_block, seed))
 
+    # the spur of the first record, and of a run with the tank's noise off, whose floor lies far
+    # enough down to resolve what the kicks alone leave
+    spur = reference_spur(model, run, first)
+    quiet = model._replace(values={**model.values, "dco_white": 0.0, "dco_flicker": 0.0})
+    quiet_spur = reference_spur(quiet, *tracking_run(quiet, SPUR_CYCLES + 1))
     return Figures(
         jitter_ps=jitter_clean * 1e12,
         jitter_crystal_ps=jitter_crystal * 1e12,
         crystal_added_ps=added * 1e12,
         jitter_carry_ps=jitter_carry * 1e12,
         carry_code=carry_code,
-        ref_spur_dbc=reference_spur(model, run, first),
+        ref_spur_dbc=spur.dbc,
+        ref_spur_floor_dbc=spur.floor_dbc,
+        ref_spur_quiet_dbc=quiet_spur.dbc,
+        ref_spur_quiet_floor_dbc=quiet_spur.floor_dbc,
         reference_floor_dbc=REFERENCE_FLOOR_DBC,
         fine_middle_error_khz=middle_error(block) / 1e3)
 

@@ -165,69 +165,159 @@ def weights_dco(fine_zero, weights, unit_step, units_zero=4, fine_top=None):
 
 
 @dataclass(frozen=True)
+class Repeat:
+    """Kick that comes back every reference cycle at the same phase, as excess edge time.
+
+    step is the net shift that one cycle adds, which the loop takes out as a static frequency
+    error, and shape the rest at each phase (cycle fraction after the reference edge), of zero
+    mean. A run that held it for all time would carry step * t / T + shape.
+    """
+    phase: np.ndarray
+    shape: np.ndarray
+    step: float
+
+    def at(self, times):
+        times = np.asarray(times, dtype=float)
+        cycles = times / REFERENCE
+        fraction = cycles - np.floor(cycles)
+        return (self.step * cycles
+                + np.interp(fraction, self.phase, self.shape, period=1.0))
+
+
+@dataclass(frozen=True)
 class Kicks:
     """Code-update kicks as excess edge time (positive late) after the update instant.
 
     unit is the waveform of one proportional unit set, on the lags in time, with the static
-    frequency step already taken out, and fine the settled step of each fine bit set. A bit
-    cleared gives the opposite kick.
+    frequency step already taken out, and fine the settled step of each fine bit set. The
+    clears have their own waveform and steps; without them a clear is taken as the opposite of
+    its set. repeat is the kick of every reference cycle that needs no code change.
     """
     time: np.ndarray
     unit: np.ndarray
     fine: np.ndarray
+    clear_time: Optional[np.ndarray] = None
+    unit_clear: Optional[np.ndarray] = None
+    fine_clear: Optional[np.ndarray] = None
+    repeat: Optional[Repeat] = None
 
     @property
     def span(self):
-        return float(self.time[-1])
+        if self.clear_time is None:
+            return float(self.time[-1])
+        return float(max(self.time[-1], self.clear_time[-1]))
 
     def unit_shift(self, lag):
         return np.interp(lag, self.time, self.unit, left=0.0, right=self.unit[-1])
 
+    def clear_shift(self, lag):
+        if self.unit_clear is None:
+            return -self.unit_shift(lag)
+        return np.interp(lag, self.clear_time, self.unit_clear, left=0.0,
+                         right=self.unit_clear[-1])
+
+    def units_shift(self, units, lag):
+        """Kick of units set (positive) or cleared (negative) at once, lag after the update."""
+        if units > 0:
+            return units * self.unit_shift(lag)
+        if units < 0:
+            return -units * self.clear_shift(lag)
+        return 0.0 * np.asarray(lag, dtype=float)
+
+    @property
+    def settled_clear(self):
+        return -self.unit[-1] if self.unit_clear is None else self.unit_clear[-1]
+
+    def repeat_shift(self, start, end):
+        if self.repeat is None:
+            return 0.0
+        return float(self.repeat.at(end) - self.repeat.at(start))
+
     def toggles(self, previous, present):
         """Units set and the summed fine-bit step between two (fine, units) code pairs."""
         flipped = previous[0] ^ present[0]
+        cleared = -self.fine if self.fine_clear is None else self.fine_clear
         fine = 0.0
         for bit in range(FINE_BITS):
             if flipped >> bit & 1:
-                fine += self.fine[bit] if present[0] >> bit & 1 else -self.fine[bit]
+                fine += self.fine[bit] if present[0] >> bit & 1 else cleared[bit]
         return present[1] - previous[1], fine
 
 
-def measured_kicks(time, phase, fine, unit_step, frequency):
-    """Kicks from a bench record of one unit toggle, taken beyond the static ramp
-    unit_step / f * t of the unit's frequency step. The record must end flat, which catches a
-    record that still holds the ramp, of either sign."""
+def _kick_record(time, phase, name):
     time = np.asarray(time, dtype=float)
     phase = np.asarray(phase, dtype=float)
-    fine = np.asarray(fine, dtype=float)
     if time.ndim != 1 or time.size < 4 or phase.shape != time.shape:
-        raise ValueError("the kick record needs at least 4 times and a phase at each")
-    if fine.shape != (FINE_BITS,):
-        raise ValueError(f"the fine kicks need {FINE_BITS} values, got {fine.size}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase))
-            and np.all(np.isfinite(fine))):
-        raise ValueError("the kick record holds a value that is not finite")
+        raise ValueError(f"the {name} record needs at least 4 times and a phase at each")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase))):
+        raise ValueError(f"the {name} record holds a value that is not finite")
     if time[0] < 0 or np.any(np.diff(time) <= 0):
-        raise ValueError("kick times must rise strictly from 0 or later")
+        raise ValueError(f"{name} times must rise strictly from 0 or later")
+    return time, phase
 
-    ramp = unit_step / frequency
+
+def _flat(time, phase, ramp, name):
     tail = time >= time[0] + 2 * (time[-1] - time[0]) / 3
     slope = np.polyfit(time[tail], phase[tail], 1)[0] if np.sum(tail) >= 2 else math.nan
     if not abs(slope) <= 0.25 * ramp:
-        raise ValueError(f"the kick record ends on a slope of {slope:.4g}, not flat against the "
-                         f"unit's static ramp of {ramp:.4g} (s/s)")
-    return Kicks(time, phase, fine)
+        raise ValueError(f"the {name} record ends on a slope of {slope:.4g}, not flat against "
+                         f"the unit's static ramp of {ramp:.4g} (s/s)")
+
+
+def _fine_steps(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (FINE_BITS,):
+        raise ValueError(f"the {name} kicks need {FINE_BITS} values, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"the {name} kicks hold a value that is not finite")
+    return values
+
+
+def repeat_of(phase, shape, step):
+    """Checked repeating kick: phases rising inside one cycle, a shape at each, finite step."""
+    phase = np.asarray(phase, dtype=float)
+    shape = np.asarray(shape, dtype=float)
+    if phase.ndim != 1 or phase.size < 8 or shape.shape != phase.shape:
+        raise ValueError("the repeating kick needs at least 8 phases and a value at each")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(shape)) and math.isfinite(step)):
+        raise ValueError("the repeating kick holds a value that is not finite")
+    if phase[0] < 0 or phase[-1] >= 1 or np.any(np.diff(phase) <= 0):
+        raise ValueError("repeating kick phases must rise strictly inside [0, 1)")
+    return Repeat(phase, shape - float(np.mean(shape)), float(step))
+
+
+def measured_kicks(time, phase, fine, unit_step, frequency, clear=None, fine_clear=None,
+                   repeat=None):
+    """Kicks from a bench record of one unit toggle, taken beyond the static ramp
+    unit_step / f * t of the unit's frequency step. The record must end flat, which catches a
+    record that still holds the ramp, of either sign. clear is the (time, phase) record of the
+    unit cleared, held to the same test, fine_clear the settled step of each bit cleared, and
+    repeat a checked Repeat."""
+    time, phase = _kick_record(time, phase, "kick")
+    fine = _fine_steps(fine, "fine")
+    ramp = unit_step / frequency
+    _flat(time, phase, ramp, "kick")
+    clear_time = unit_clear = None
+    if clear is not None:
+        clear_time, unit_clear = _kick_record(*clear, "clear kick")
+        _flat(clear_time, unit_clear, ramp, "clear kick")
+    if fine_clear is not None:
+        fine_clear = _fine_steps(fine_clear, "fine clear")
+    if repeat is not None and not isinstance(repeat, Repeat):
+        raise ValueError("the repeating kick must be a Repeat")
+    return Kicks(time, phase, fine, clear_time, unit_clear, fine_clear, repeat)
 
 
 def kick_shift(kicks, events, start, end):
     """Change of the summed kicks between instants start and end, from (instant, units,
-    fine step) events in time order."""
-    shift = 0.0
+    fine step) events in time order, with the repeating kick."""
+    shift = kicks.repeat_shift(start, end)
     for instant, units, fine in reversed(events):
         if instant <= start - kicks.span:
             break
         if units:
-            shift += units * (kicks.unit_shift(end - instant) - kicks.unit_shift(start - instant))
+            shift += kicks.units_shift(units, end - instant) - kicks.units_shift(units,
+                                                                                 start - instant)
         if start < instant <= end:
             shift += fine
     return shift
@@ -448,21 +538,27 @@ def phase_grid(run, first, last, dco_kicks=None, points=64):
                    for n in range(start, last + 1)]
         unit_changes = np.array([units for units, _ in toggles], dtype=float)
         fine_steps = np.array([step for _, step in toggles])
+        sets = np.maximum(unit_changes, 0.0)
+        clears = np.maximum(-unit_changes, 0.0)
 
-        unit_settled = np.concatenate(([0.0], np.cumsum(unit_changes)))
+        settled = np.concatenate(([0.0], np.cumsum(sets * dco_kicks.unit[-1]
+                                                   + clears * dco_kicks.settled_clear)))
         fine_settled = np.concatenate(([0.0], np.cumsum(fine_steps)))
 
         # kicks older than back cycles have settled on their last value
         def kick(times):
             latest = np.searchsorted(kick_updates, times, side="right") - 1
             oldest = np.maximum(latest - back, 0)
-            total = (dco_kicks.unit[-1] * unit_settled[oldest] + fine_settled[latest + 1])
+            total = settled[oldest] + fine_settled[latest + 1]
             for lag in range(back + 1):
                 index = latest - lag
                 active = index >= oldest
                 index = np.where(active, index, 0)
-                total += np.where(active, unit_changes[index]
-                                  * dco_kicks.unit_shift(times - kick_updates[index]), 0.0)
+                lags = times - kick_updates[index]
+                total += np.where(active, sets[index] * dco_kicks.unit_shift(lags)
+                                  + clears[index] * dco_kicks.clear_shift(lags), 0.0)
+            if dco_kicks.repeat is not None:
+                total = total + dco_kicks.repeat.at(times)
             return total
     else:
         def kick(times):

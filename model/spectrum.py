@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 from scipy.signal import welch
@@ -89,3 +90,109 @@ def three_db(frequencies, magnitudes):
     fraction = level[k - 1] / (level[k - 1] - level[k])
     logs = np.log(frequencies[k - 1:k + 1])
     return float(np.exp(logs[0] + fraction * (logs[1] - logs[0])))
+
+
+# folded line and its floor
+
+LINE_BATCHES = 16
+
+
+class Line(NamedTuple):
+    """A line at the fold's period and the expected level of noise alone in the same bin."""
+    dbc: float
+    floor_dbc: float
+    coefficient: complex
+    cycles: int
+
+
+def _dbc(amplitude, carrier):
+    value = 2 * math.pi * carrier * amplitude
+    return 20 * math.log10(value) if value > 0 else -math.inf
+
+
+def cycle_line(coefficients, carrier, batches=LINE_BATCHES):
+    """Line and floor from the complex coefficient of each cycle at the fold's fundamental.
+
+    The line is the mean coefficient, which is the fundamental of the synchronous average. The
+    floor is the standard error of that mean from the spread of batch means, so a slow wander
+    that ties neighbouring cycles together raises it rather than passing as a line.
+    """
+    coefficients = np.asarray(coefficients, dtype=complex)
+    if coefficients.ndim != 1 or coefficients.size < batches:
+        raise ValueError(f"the fold needs at least {batches} cycles, got {coefficients.size}")
+    if not np.all(np.isfinite(coefficients)):
+        raise ValueError("a cycle's coefficient is not finite")
+    mean = complex(np.mean(coefficients))
+    length = coefficients.size // batches
+    means = coefficients[:length * batches].reshape(batches, length).mean(axis=1)
+    spread = float(np.sum(np.abs(means - means.mean()) ** 2)) / (batches * (batches - 1))
+    return Line(_dbc(abs(mean), carrier), _dbc(math.sqrt(spread), carrier), mean,
+                int(coefficients.size))
+
+
+def folded_grid(times, values, period, carrier, points):
+    """Line at 1/period of an excess edge time on points instants a period, whole periods from
+    a multiple of period, in dBc of carrier, with its floor."""
+    times = _record(times, "times", 2 * points)
+    values = _record(values, "values", 2 * points)
+    if times.size != values.size or times.size % points:
+        raise ValueError(f"the grid holds {times.size} instants and {values.size} values, not "
+                         f"whole cycles of {points}")
+    cycles = times.size // points
+    expected = ((times[0] / period) + np.arange(times.size) / points) * period
+    if (abs(times[0] / period - round(times[0] / period)) > 1e-6
+            or not np.allclose(times, expected, rtol=0, atol=1e-6 * period / points)):
+        raise ValueError("the grid instants are not points a period from a multiple of period")
+    rotation = np.exp(-2j * math.pi * np.arange(points) / points)
+    coefficients = values.reshape(cycles, points) @ rotation / points
+    return cycle_line(coefficients, carrier)
+
+
+def cycle_coefficients(times, values, period, origin=0.0, least=8):
+    """Complex coefficient at 1/period of each whole period from origin that holds at least
+    least samples, from a least-squares fit of an offset and the fundamental to its samples.
+
+    No slope is fitted inside a cycle, because the sawtooth of a step repeated every cycle is
+    such a slope and is the line itself.
+    """
+    times = _record(times, "times", least)
+    values = _record(values, "values", least)
+    if times.size != values.size:
+        raise ValueError("times and values differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    cycle = np.floor((times - origin) / period).astype(int)
+    coefficients = []
+    for index in np.unique(cycle):
+        inside = cycle == index
+        if np.sum(inside) < least:
+            continue
+        angle = 2 * math.pi * ((times[inside] - origin) / period - index)
+        design = np.column_stack([np.ones_like(angle), np.cos(angle), np.sin(angle)])
+        solution, *_ = np.linalg.lstsq(design, values[inside], rcond=None)
+        coefficients.append(complex(solution[1], -solution[2]) / 2)
+    return np.array(coefficients)
+
+
+def folded_samples(times, values, period, carrier, origin=0.0):
+    """Line at 1/period of an excess edge time sampled at any instants, with its floor, from
+    the coefficients of the whole periods after origin."""
+    return cycle_line(cycle_coefficients(times, values, period, origin), carrier)
+
+
+def folded_edges(edges, period, carrier=None):
+    """Line at 1/period of a run's crossing instants, folded modulo period, in dBc, with its
+    floor.
+
+    The excess edge time is each edge less a least-squares line through all of them, and the
+    carrier defaults to that line's frequency. Only whole periods after the first edge count.
+    """
+    edges = _record(edges, "edges", 8)
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must rise")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    if carrier is None:
+        carrier = 1 / slope
+    excess = edges - (offset + slope * index)
+    return folded_samples(edges, excess, period, carrier, origin=edges[0])

@@ -147,7 +147,7 @@ def test_kicks_separate_each_update_from_its_frequency_step(kicks):
     drops = [2.7e-6, 20e-6]
     toggled, still = tank_edges(updates, kicks, drops)
     times, shift = blocks.edge_shift(toggled, still)
-    found = blocks.kicks(times, shift, updates)
+    found = blocks.kicks(times, shift, updates, settle=20e-9)
     assert [result["kick"] for result in found] == pytest.approx(list(kicks), abs=0.5e-15)
     assert [result["slope"] for result in found] == pytest.approx(drops, rel=1e-3)
     first = found[0]
@@ -163,7 +163,7 @@ def test_kick_sign_is_late_positive():
 
 
 def test_kicks_refuse_a_record_that_ends_before_settling():
-    toggled, still = tank_edges([60e-9], [40e-15], [1e-6], stop=75e-9)
+    toggled, still = tank_edges([60e-9], [40e-15], [1e-6], stop=60e-9 + blocks.KICK_SETTLE)
     with pytest.raises(blocks.MeasurementError):
         blocks.kicks(*blocks.edge_shift(toggled, still), [60e-9])
 
@@ -339,7 +339,8 @@ def test_model_rows_keep_the_jitter_when_a_transfer_run_loses_lock(monkeypatch, 
     """A jitter-transfer run that loses its band fails the bench, but the jitter and the
     spur, from runs of their own, are still printed; the reverse holds too."""
     path = Path(__file__).parent / "cases" / "blocks_synthetic_tt.json"
-    figures = loop_figures.Figures(0.3, 0.35, 0.18, 0.31, 120, -110.0, -150.0, 1.0)
+    figures = loop_figures.Figures(0.3, 0.35, 0.18, 0.31, 120, -110.0, -104.0, -170.0, -180.0,
+                                    -150.0, 1.0)
     transfer = loop_figures.TransferFigures(3.1, 3.2, 3.1, 2.9, 0.25, 0.25)
 
     def lost(block, seed):

@@ -73,10 +73,21 @@ Parameters
        register and its line driver
    * - ``kick_time_s``, ``kick_phase_s``
      - edge shift of the tank beyond the ideal frequency step after one proportional unit
-       switches on, against time after the line's crossing, for 30 ns, positive when the
-       edges come later
+       switches on, against time after the line's crossing, up to the next update 20 ns later,
+       positive when the edges come later
    * - ``kick_fine_s``
-     - 8 values: the settled edge shift of each fine bit's toggle beyond its frequency step
+     - 8 values: the settled edge shift of each fine bit set beyond its frequency step
+   * - ``kick_clear_time_s``, ``kick_clear_phase_s``
+     - the same record for the unit switched off again
+   * - ``kick_fine_clear_s``
+     - 8 values: the settled edge shift of each fine bit cleared
+   * - ``kick_repeat_phase``, ``kick_repeat_shape_s``
+     - 64 phases i/64 of the reference cycle after the rising ``ref_clk`` at vdd/2, and the
+       edge shift there that the code register and the detector leave when they are clocked
+       with unchanged data, less its ramp and of zero mean
+   * - ``kick_repeat_step_s``
+     - the edge shift that one such cycle adds, which the loop takes out as a static frequency
+       error
    * - ``tail_sensitivity_hz_a``
      - frequency change per ampere drawn out of the tail node (through the pair), from the
        still run and a run with 10 µA drawn
@@ -158,19 +169,55 @@ coarse switch inverters and 5 fF of MIM a line. It measures the delay of the pro
 and of each fine line.
 
 The kick deck is the ``dco`` with the kit ``buf_2`` line drivers of ``code_reg``, their inputs
-driven through kit poly, and it runs twice in one process: once with the lines toggling
-(proportional unit 5, then fine bits 0 to 7 set in turn from code 0, one every 40 ns from
-40 ns), and once with the same sources held, which keeps the same breakpoints and the same
-steps. The flops are left out because they set only the instant of the change, which the
-update deck measures, and they made the deck five times slower. The tank's rising zero
-crossings of the two runs are paired in order, and the edge shift is their difference, which is
-zero to 10⁻²⁰ s before the first update. After each update a line is fitted to the shift from
-20 ns on, and the update's kick is that line at the update less the line of the updates before.
-Its slope is the frequency step, and ``kick_unit_ratio`` compares the unit's step with
-``unit_step_hz``. Read afterwards from the records of the first version of the bench (same kick
-deck), the fitted lines left residuals of 0.1 fs rms for the unit and 1.5 to 6 fs for the fine
-bits at tt, and 0.6 fs and 6 to 14 fs at ff_cold, where the tank's steps beat with the time
-grid, so fine kicks below about 10 fs are not resolved there.
+driven through kit poly, and it runs twice in one process: once with the lines toggling, and
+once with the same sources held, which keeps the same breakpoints and the same steps. The
+toggles come every 20 ns from 40 ns: proportional unit 5 and then fine bits 0 to 7, each set
+from code 0 and cleared again 20 ns later. Every clear thus finds the code that its set left,
+and the larger bits' slow settling comes after the smaller bits have been read. The flops are left out because they set only the instant of the change,
+which the update deck measures, and they made the deck five times slower. The tank's rising
+zero crossings of the two runs are paired in order, and the edge shift is their difference,
+which is zero to 10⁻²⁰ s before the first update. After each update a line is fitted to the
+shift from 12 ns on, and the update's kick is that line at the update less the line of the
+updates before. Its slope is the frequency step, and ``kick_unit_ratio`` and
+``kick_unit_clear_ratio`` compare the unit's steps with ``unit_step_hz``. Read afterwards from
+the records of the first version of the bench (updates 40 ns apart), the fitted lines left
+residuals of 0.1 fs rms for the unit and 1.5 to 6 fs for the fine bits at tt, and 0.6 fs and 6
+to 14 fs at ff_cold, where the tank's steps beat with the time grid, so fine kicks below about
+10 fs are not resolved there. The update deck times the sets only, and the model places a clear
+at the set's delay.
+
+Kicks that repeat every cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The repeat deck (``repeat.sp``) holds the code of the measured band nearest 3.2 GHz at four
+units. The reference comes through 50 Ω into ``ref_buf``, whose output clocks the whole
+``code_reg``, the capture flop and the detector, with the reference wire's MIM load as in the
+balance deck. The register's data are constant behind kit poly, and its lines drive the ``dco``
+with their wires. The detector's inputs come from ``div_out`` driven by a source behind a TSPC
+stage's output resistance, timed so that the divided edge reaches the detector near its balance
+point (the source leads by ``balance_s`` plus the 103.5 ps that the balance deck's bisection
+gives between the source and the detector's inputs at tt). The deck runs twice in one process,
+with the reference clocking from 25 ns and with it held high on the same breakpoints. Both
+start with the clock high, so that the flops' slaves are transparent at the operating point and
+take the data.
+
+The edge shift of the clocked run against the held one is read from the third rising
+``ref_clk`` on, over four cycles. Its per-cycle means rise by ``kick_repeat_step_s`` a cycle,
+and what is left after that ramp is folded onto the cycle in 64 bins. The bench prints the
+largest change of any code line against the held run (``register_line_glitch_v``), the peak
+and peak-to-peak of the shape, its 100 MHz line before any loop (``repeat_line_dbc``, the
+sideband of 2π·3.2 GHz times its fundamental), and three figures of the detector's kickback
+into the divided clock: the largest change of ``div_out - div_outb`` within 1 ns after each
+reference edge (``kickback_divided_v``), the mean shift of the divided rising crossings
+(``kickback_divided_shift_s``), and where those crossings lie against ``ref_clk``
+(``kickback_divided_skew_s``).
+
+The divided clock is a source in this deck, so the kickback cannot reach the tank here. Its
+shift of the divided edge is the same on every cycle, and the balance deck, whose detector loads
+the same ``div_out``, already holds it in ``balance_s``, so the model does not add it again. The
+path back through ``div32`` and ``div_buf`` into the tank was not simulated, because the deck
+with the divider and ``div_buf`` ran at about 2 s of CPU per simulated ns. The supplies are
+ideal, so nothing couples through them.
 
 Impulse sensitivity and tank noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

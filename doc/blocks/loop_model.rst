@@ -192,9 +192,33 @@ rebuilds the excess edge time x(t) on 64 points inside every reference cycle. Be
 edges the tank runs on the applied codes from each update instant, and the kicks add on top:
 x(t) = e\ :sub:`m` − (1/f\ :sub:`0`)·∫(f − f\ :sub:`0`)dt from d\ :sub:`m` to t + K(t) − K(d\ :sub:`m`),
 d\ :sub:`m` being the last divided edge at or before t and K the summed kicks. The tank noise
-enters at the divided edges only. The spur is the sideband of the phase 2π·f\ :sub:`0`·x(t) at
-the reference frequency, taken as the magnitude of its complex Fourier coefficient over a whole
-number of cycles (``model/spectrum.py``), which for narrow-band FM of index β is β/2.
+enters at the divided edges only.
+
+K holds three kinds of kick (``Kicks`` in ``model/loop.py``). A unit set adds the measured set
+waveform from its update instant and a unit cleared adds the measured clear waveform, each as
+many times as units changed. A fine bit set or cleared adds its own settled step at the update.
+The repeating kick R(t) = s·t/T + p(t/T mod 1) comes back every cycle whatever the codes do,
+with s the shift that one cycle adds and p the measured shape of zero mean, interpolated
+around the cycle. ``simulate`` adds the same K(following) − K(edge) to every divided edge, so
+the loop sees s as a static frequency error and takes it out, and what stays in the grid is p.
+Without clear records the model takes a clear as the opposite of its set, as it did before the
+bench measured the clears.
+
+The spur is the line of the synchronous average of x over the record. Each cycle n gives the
+complex coefficient c\ :sub:`n` of its 64 points at the reference frequency, the line is
+ĉ = mean(c\ :sub:`n`), and ``ref_spur_dbc`` is 20·log\ :sub:`10`(2π·f\ :sub:`0`·\|ĉ\|), the
+sideband of the phase 2π·f\ :sub:`0`·x(t), which for narrow-band FM of index β is β/2. The floor
+beside it is the standard error of ĉ: the cycles are split into 16 batches in order, and the
+floor is √(Σ\|b\ :sub:`k` − ĉ\|²/(16·15)) over the batch means b\ :sub:`k`, in the same dBc. For
+independent cycles it equals the expected \|ĉ\| of noise alone, and a slow wander that ties
+neighbouring cycles together raises it. A line under its floor is not resolved, and a line of
+noise alone falls by 10·log\ :sub:`10` of the ratio when the record grows, with its floor.
+``folded_edges`` in ``model/spectrum.py`` does the same for a list of crossing instants, such as
+the tank's rising zero crossings of a held-code transistor run: the excess edge time is each
+edge less a least-squares line through all of them, and each whole period after the first edge
+gives its coefficient from a least-squares fit of an offset and the fundamental to its edges.
+No slope is fitted inside a cycle, because the sawtooth of a step repeated every cycle is such
+a slope and is the line itself. Both need at least 16 cycles.
 
 Linearised loop
 ---------------
@@ -363,6 +387,16 @@ Every run drops its first 1024 tracking cycles.
    * - ``kick_fine_s``
      - 8
      - settled excess edge time after each fine bit is set alone
+   * - ``kick_clear_time_s``, ``kick_clear_phase_s``
+     - M' each
+     - the same record for the unit cleared, held to the same test
+   * - ``kick_fine_clear_s``
+     - 8
+     - settled excess edge time after each fine bit is cleared alone
+   * - ``kick_repeat_phase``, ``kick_repeat_shape_s``, ``kick_repeat_step_s``
+     - P each, 1
+     - phases (fractions of the cycle, rising inside [0, 1)) and the shape p of the kick
+       that repeats every cycle, and its step s a cycle
    * - ``tail_sensitivity_hz_a``, ``tail_noise_white_a2_hz``, ``tail_noise_flicker_a2``
      - 1 each
      - frequency change per ampere drawn through the pair at the tail node, and the one-sided
@@ -393,8 +427,12 @@ Every run drops its first 1024 tracking cycles.
    * - ``jitter_carry_ps``, ``carry_code``
      - jitter with the target moved to the middle of the band's largest fine step, and the
        first code of that step
-   * - ``ref_spur_dbc``
-     - sideband at 100 MHz of the 64-point phase grid over 8192 tracking cycles of the jitter run
+   * - ``ref_spur_dbc``, ``ref_spur_floor_dbc``
+     - line at 100 MHz of the synchronous average of the 64-point phase grid over 8192
+       tracking cycles of the jitter run, and its floor
+   * - ``ref_spur_quiet_dbc``, ``ref_spur_quiet_floor_dbc``
+     - the same from a run of 8192 tracking cycles with the tank's noise off, whose floor is
+       low enough to show what the kicks alone leave
    * - ``jtf_bw_clean_mhz``, ``jtf_bw_reference_mhz``
      - 3 dB point of \|H\| = \|X/R\| with a noiseless reference and with the accepted floor. The
        reference is modulated at 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16 and 20 MHz with an
@@ -561,12 +599,11 @@ Alpha 6 lowers the peaks to 4.3 and 7.9 dB but brings the linearised bandwidth a
 floor to 1.92 MHz, below the specification's minimum, so alpha 5 stays (run
 ``noise/alpha_synthetic_tt``). The specification sets no limit on the peaking.
 
-The code-update kicks are odd, a bit cleared giving the opposite kick of the bit set, so in
-steady tracking their mean over the cycles is zero and they put their power at half the
-reference and in the noise, not at 100 MHz. The model then shows no reference line, only the
-noise in the bin. A disturbance that repeats on every reference edge whatever the codes do (the
-code register's clock, the detector's kickback) and any difference between setting and clearing
-a bit are not in the parameter file, so the spur figure does not yet cover them.
+In steady tracking a unit is set or cleared on every cycle, so the mean of the set and clear
+waveforms repeats every cycle and puts a line at 100 MHz, while their difference goes to half
+the reference and the noise. With a clear that mirrors its set, the model shows no line and only
+the noise in the bin, which is what the figure read before the clears and the repeating kick
+were measured (``doc/failures/blocks_spur_noise_floor.md``).
 
 Acquisition gear and lock window
 --------------------------------
@@ -791,10 +828,11 @@ four workers.
 Not modelled or not run
 -----------------------
 
-The model carries no disturbance that repeats on every reference edge regardless of the codes,
-and takes a bit cleared as the opposite of the bit set, so its reference spur holds the noise in
-the bin and no line. Fine-bit kicks are settled steps at the update instant, without their own
-waveform or the skew between lines. Jitter is sampled once a reference cycle, so tank noise
+The repeating kick is the one that the code register, the capture flop and the detector leave
+in the tank with ideal supplies. The detector's kickback reaches the model only as the constant
+shift of the divided edge inside ``balance_s``, and its path back into the tank through the
+divider was not simulated. Fine-bit kicks are settled steps at the update instant, without their
+own waveform or the skew between lines, and a clear is placed at its set's delay. Jitter is sampled once a reference cycle, so tank noise
 above 50 MHz folds into the band. The ``loop`` bench runs the model on the settling run's start
 at each corner with every new term off and prints the settling-time difference
 (``doc/blocks/loop.rst``). The band search, cold start and loss of lock are not in the logic and

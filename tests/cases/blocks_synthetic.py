@@ -38,6 +38,16 @@ def synthetic():
     kick_phase = settling
     kick_fine = 7e-15 * 2.0 ** np.arange(8)
 
+    # the clear a little smaller than the mirror of the set, and the register's clock every
+    # cycle: a 0.2 fs step 0.3 ns after the reference edge that settles over 1 ns
+    clear_phase = -0.8 * settling
+    kick_fine_clear = -0.9 * kick_fine
+    repeat_phase = np.arange(128) / 128
+    repeat_step = 0.2e-15
+    repeat_shape = (repeat_step * np.clip(1 - np.exp(-(repeat_phase - 0.03) / 0.1), 0, None)
+                    - repeat_step * repeat_phase)
+    repeat_shape -= repeat_shape.mean()
+
     return {
         "corner": "tt", "source": "synthetic", "band": 27,
         "band_frequency_hz": bands.tolist(),
@@ -50,6 +60,10 @@ def synthetic():
         "noise_white_a2_hz": white.tolist(), "noise_flicker_a2": flicker.tolist(),
         "update_delay_s": 0.4e-9, "kick_time_s": time.tolist(),
         "kick_phase_s": kick_phase.tolist(), "kick_fine_s": kick_fine.tolist(),
+        "kick_clear_time_s": time.tolist(), "kick_clear_phase_s": clear_phase.tolist(),
+        "kick_fine_clear_s": kick_fine_clear.tolist(),
+        "kick_repeat_phase": repeat_phase.tolist(), "kick_repeat_shape_s": repeat_shape.tolist(),
+        "kick_repeat_step_s": repeat_step,
         # a filtered tail near -123 dBc/Hz at 1 MHz, vcm near -143, and a repaired bias's pushing
         "tail_sensitivity_hz_a": -20e9, "tail_noise_white_a2_hz": 2.5e-21,
         "tail_noise_flicker_a2": 2.5e-16, "vcm_sensitivity_hz_v": 2e6,
