@@ -183,6 +183,23 @@ class Repeat:
         return (self.step * cycles
                 + np.interp(fraction, self.phase, self.shape, period=1.0))
 
+    def at_instant(self, time):
+        """at() for one instant in plain floats, which the loop calls twice a cycle."""
+        table = self.__dict__.get("_table")
+        if table is None:
+            phase = [float(self.phase[-1]) - 1.0] + [float(value) for value in self.phase]
+            phase.append(float(self.phase[0]) + 1.0)
+            shape = [float(self.shape[-1])] + [float(value) for value in self.shape]
+            shape.append(float(self.shape[0]))
+            table = (phase, shape)
+            object.__setattr__(self, "_table", table)
+        phase, shape = table
+        cycles = time / REFERENCE
+        fraction = cycles - math.floor(cycles)
+        index = bisect.bisect_right(phase, fraction) - 1
+        weight = (fraction - phase[index]) / (phase[index + 1] - phase[index])
+        return self.step * cycles + shape[index] + weight * (shape[index + 1] - shape[index])
+
 
 @dataclass(frozen=True)
 class Kicks:
@@ -231,7 +248,7 @@ class Kicks:
     def repeat_shift(self, start, end):
         if self.repeat is None:
             return 0.0
-        return float(self.repeat.at(end) - self.repeat.at(start))
+        return self.repeat.at_instant(end) - self.repeat.at_instant(start)
 
     def toggles(self, previous, present):
         """Units set and the summed fine-bit step between two (fine, units) code pairs."""

@@ -255,3 +255,33 @@ def test_measured_clear_must_end_flat():
     with pytest.raises(ValueError):
         measured_kicks(time, residual, np.zeros(8), 8.5e3, 3.2e9, repeat=(1, 2, 3))
     assert isinstance(repeat_of(np.arange(8) / 8, np.ones(8), 0.0), Repeat)
+
+
+def test_quiet_run_resolves_the_line_of_the_synthetic_kicks(monkeypatch):
+    # with the clears mirroring the sets, the synthetic register kick alone makes the line,
+    # -125.3 dBc from its shape
+    from dataclasses import replace
+    from pathlib import Path
+
+    from model import blocks
+    monkeypatch.setattr(blocks, "JITTER_CYCLES", 1 << 15)
+    monkeypatch.setattr(blocks, "SPUR_CYCLES", 1 << 13)
+    block = blocks.read_parameters(Path(__file__).resolve().parent / "cases"
+                                   / "blocks_synthetic_tt.json")
+    mirrored = replace(block, kick_clear_time_s=block.kick_time_s,
+                       kick_clear_phase_s=-block.kick_phase_s,
+                       kick_fine_clear_s=-block.kick_fine_s)
+    found = blocks.figures(mirrored)
+    assert found.ref_spur_quiet_floor_dbc < found.ref_spur_quiet_dbc - 3
+    assert found.ref_spur_quiet_dbc == pytest.approx(-125.3, abs=1.0)
+    assert found.ref_spur_floor_dbc > found.ref_spur_quiet_floor_dbc
+
+
+def test_repeating_kick_at_one_instant_matches_the_grid():
+    phase = np.sort(np.random.default_rng(4).uniform(0, 1, 40))
+    repeat = repeat_of(phase, np.sin(7 * phase) * 1e-15, -3e-15)
+    instants = np.concatenate([np.random.default_rng(5).uniform(0, 1e-4, 200),
+                               phase[:3] * REFERENCE, [0.0, 5 * REFERENCE]])
+    for instant in instants:
+        assert repeat.at_instant(instant) == pytest.approx(float(repeat.at(instant)), rel=0,
+                                                            abs=1e-26)
