@@ -184,15 +184,18 @@ def folded_edges(edges, period, carrier=None):
     """Line at 1/period of a run's crossing instants, folded modulo period, in dBc, with its
     floor.
 
-    The excess edge time is each edge less a least-squares line through all of them, and the
-    carrier defaults to that line's frequency. Only whole periods after the first edge count.
+    The excess edge time is each edge less a least-squares quadratic through all of them, which
+    takes out the frequency and a slow settling drift, and the carrier defaults to the frequency
+    of a straight line through them. Only whole periods after the first edge count. A run on a
+    fixed step whose sources have corners every period carries a numerical phase step at each
+    corner, which folds into the line, so such a run must be read against one with the same
+    corners.
     """
     edges = _record(edges, "edges", 8)
     if np.any(np.diff(edges) <= 0):
         raise ValueError("edge times must rise")
     index = np.arange(edges.size)
-    slope, offset = np.polyfit(index, edges, 1)
     if carrier is None:
-        carrier = 1 / slope
-    excess = edges - (offset + slope * index)
+        carrier = 1 / np.polyfit(index, edges, 1)[0]
+    excess = edges - np.polyval(np.polyfit(index, edges, 2), index)
     return folded_samples(edges, excess, period, carrier, origin=edges[0])

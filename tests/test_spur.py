@@ -285,3 +285,13 @@ def test_repeating_kick_at_one_instant_matches_the_grid():
     for instant in instants:
         assert repeat.at_instant(instant) == pytest.approx(float(repeat.at(instant)), rel=0,
                                                             abs=1e-26)
+
+
+def test_folded_edges_take_out_a_settling_drift():
+    # a tank settling by 200 kHz over the record leaves the line of its kick
+    edges = tank_edges(40, 3.2e9, 2e-15, phase=1.0)
+    span = edges[-1] - edges[0]
+    drifted = edges + 0.5 * 200e3 / 3.2e9 * (edges - edges[0]) ** 2 / span
+    line = folded_edges(drifted, REFERENCE, CARRIER)
+    assert line.dbc == pytest.approx(sideband(2e-15), abs=0.1)
+    assert line.floor_dbc < line.dbc - 20

@@ -215,10 +215,19 @@ neighbouring cycles together raises it. A line under its floor is not resolved, 
 noise alone falls by 10·log\ :sub:`10` of the ratio when the record grows, with its floor.
 ``folded_edges`` in ``model/spectrum.py`` does the same for a list of crossing instants, such as
 the tank's rising zero crossings of a held-code transistor run: the excess edge time is each
-edge less a least-squares line through all of them, and each whole period after the first edge
-gives its coefficient from a least-squares fit of an offset and the fundamental to its edges.
-No slope is fitted inside a cycle, because the sawtooth of a step repeated every cycle is such
-a slope and is the line itself. Both need at least 16 cycles.
+edge less a least-squares quadratic through all of them, which takes out the frequency and a
+slow settling drift, and each whole period after the first edge gives its coefficient from a
+least-squares fit of an offset and the fundamental to its edges. No slope is fitted inside a
+cycle, because the sawtooth of a step repeated every cycle is such a slope and is the line
+itself. Both need at least 16 cycles.
+
+A single transient on a fixed step is not a clean reference for such a fold. ngspice shortens
+its steps at every corner of a PWL source, and each shortening leaves a small numerical phase
+step in the tank. The kick deck's held run at tt (commit c2bd942, no reference, the data
+sources' corners every 20 ns) folded modulo 10 ns from 60 ns on reads a line of −89.1 dBc
+against a floor of −111.2 dBc, and its fold modulo 20 ns shows 21 fs peak to peak against 3 fs
+modulo 7 ns. A held-code run whose reference has corners every cycle must therefore be read
+against a run with the same corners, as the repeat deck of the ``blocks`` bench is.
 
 Linearised loop
 ---------------
@@ -604,6 +613,41 @@ waveforms repeats every cycle and puts a line at 100 MHz, while their difference
 the reference and the noise. With a clear that mirrors its set, the model shows no line and only
 the noise in the bin, which is what the figure read before the clears and the repeating kick
 were measured (``doc/failures/blocks_spur_noise_floor.md``).
+
+On the parameters that the ``blocks`` bench measured at commit c2bd942 (core extracted), the
+run with the tank's noise off shows a line of −114.7 dBc at tt and −118.8 dBc at ss_hot, 13.8
+and 4.9 dB above its floor. The run with the tank's noise gives −99.4 dBc at tt against a floor
+of −103.5 dBc, and −104.3 against −107.8 dBc at ss_hot, so there the line is not resolved from
+the noise. The quiet run was repeated by hand on the same files with one kind of kick changed
+at a time (seed 1, model):
+
+.. list-table:: Line of the quiet run with one kind of kick changed (dBc, line and floor)
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Kicks
+     - tt
+     - ss_hot
+   * - as measured
+     - −114.7, −128.5
+     - −118.8, −123.7
+   * - repeating kick removed
+     - −114.6, −131.1
+     - −124.3, −123.5
+   * - unit clear as the mirror of its set
+     - −130.0, −125.3
+     - −123.9, −122.0
+   * - fine clears as the mirrors of their sets
+     - −112.6, −123.5
+     - −118.3, −120.6
+   * - every clear mirrored, repeating kick removed
+     - −139.3, −127.6
+     - −136.5, −124.2
+
+At tt the difference between the unit's set and clear waveforms makes the line, and at ss_hot
+it and the repeating kick add about equally. The unit changes on about 48 % of the tracking
+cycles. The fine bits change on under 1.3 % of them, so their much larger difference between set
+and clear moves the line little.
 
 Acquisition gear and lock window
 --------------------------------

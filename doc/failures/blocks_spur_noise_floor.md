@@ -11,3 +11,7 @@ The figure was the 100 MHz Fourier coefficient of the phase grid over 8192 cycle
 ## Fix
 
 `ref_spur_dbc` is now the 100 MHz component of the synchronous average of the phase grid over the record, and `ref_spur_floor_dbc` beside it is the standard error of that component from the spread of 16 batch means of the per-cycle coefficients, the level that the record's noise alone would leave (`model/spectrum.py`, `folded_grid`). A second run with the tank's noise off prints `ref_spur_quiet_dbc` and its floor. The kick deck of the `blocks` bench now sets and then clears every line, and the model takes each clear with its own measured shape. A new deck clocks the code register, the capture flop and the detector every cycle with the data unchanged against a run whose reference is held, and the model adds that repeating kick to every cycle of its phase grid and its divided edges.
+
+## Result
+
+On the bench of commit c2bd942 (core extracted), `ref_spur_dbc` read -99.4 dBc against a floor of -103.5 dBc at tt and -104.3 against -107.8 dBc at ss_hot, so with the tank's noise the line is still not resolved. With the tank's noise off the line is -114.7 dBc at tt and -118.8 dBc at ss_hot, 13.8 and 4.9 dB above its floor, set at tt by the difference between the unit's set and clear waveforms (`doc/blocks/loop_model.rst`). The row now fails if a kick that repeats every cycle grows past -40 dBc, because such a kick adds a line that the average keeps while the noise falls away with the record.
