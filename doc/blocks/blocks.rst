@@ -630,9 +630,13 @@ estimates from the model.
 
 
 The bench with the clears and the repeat deck ran on commit c2bd942 at tt and ss_hot side by
-side (``signoff sim signoff/pll.toml blocks --corner CORNER``, core extracted, FF_COLD_RUN).
-Its circuits are those of commit adf5306. Its other figures moved by no more than the machine's
-load explains, and the table holds those of the kicks and the spur.
+side and at ff_cold afterwards (``signoff sim signoff/pll.toml blocks --corner CORNER``, core
+extracted).
+Its circuits are those of commit adf5306, and its tuning, detector and ISF stages gave the same
+figures (``unit_step_hz``, ``balance_s`` and the DCO's phase noise at 1 MHz agree to every printed
+digit at the three corners). The model's jitter and tracking bandwidth moved with the new kicks,
+from 0.291 to 0.299 ps and 2.36 to 2.33 MHz at tt, 0.401 to 0.412 ps and 2.06 to 2.09 MHz at
+ss_hot, and 0.285 to 0.288 ps and 2.525 to 2.529 MHz at ff_cold.
 
 .. list-table:: ``blocks`` bench, core extracted, commit c2bd942
    :header-rows: 1
@@ -645,74 +649,77 @@ load explains, and the table holds those of the kicks and the spur.
    * - unit kick, set and clear (fs)
      - −0.00, −0.96
      - +0.04, −0.36
-     - FF_UNIT
+     - −0.68, +0.90
    * - unit step in the kick run, set and clear, against ``unit_step_hz``
      - 0.954, 0.945
      - 0.981, 0.974
-     - FF_RATIO
+     - 0.869, 0.881
    * - fine kicks of bits 4 to 7, set (fs)
      - −134, −272, −530, −1280
      - −215, −343, −662, −1583
-     - FF_FSET
+     - −136, −296, −543, −1231
    * - fine kicks of bits 4 to 7, clear (fs)
      - +29, +113, +172, +67
      - +55, +94, +98, +57
-     - FF_FCLEAR
+     - +29, +91, +140, +191
    * - largest code line change with the register clocked (µV)
      - 30.5 (c4)
      - 12.2 (p3)
-     - FF_GLITCH
+     - 205
    * - repeating kick: step a cycle (fs), shape peak-to-peak (fs)
      - −3.24, 0.083
      - −3.30, 0.198
-     - FF_REPEAT
+     - −12.4, 1.64
    * - repeating kick's line before the loop and its floor (dBc)
      - −129.1, −134.0
      - −124.0, −139.4
-     - FF_RLINE
+     - −127.9, −115.7
    * - detector kickback: ``div_out - div_outb`` change (mV), divided edge shift (ps), edge after ``ref_clk`` (ps)
      - 138, −2.23, 44.1
      - 99, −2.33, 36.4
-     - FF_KICKBACK
+     - 135, −1.32, 55.7
    * - ``ref_spur_dbc`` and its floor (dBc)
      - −99.4, −103.5
      - −104.3, −107.8
-     - FF_SPUR
+     - −99.0, −98.9
    * - ``ref_spur_quiet_dbc`` and its floor, tank noise off (dBc)
      - −114.7, −128.5
      - −118.8, −123.7
-     - FF_QUIET
+     - −106.3, −129.8
    * - ``jitter_ps``, ``jtf_bw_mhz``, ``lock_time_us`` (model, jitter an estimate)
      - 0.299, 2.33, 43.10
      - 0.412, 2.09, 44.01
-     - FF_ROWS
+     - 0.288, 2.53, 43.11
    * - ngspice CPU (s): tuning, detector, kicks with the repeat deck, ISF; all
      - 353, 162, 589, 472; 1577
      - 336, 179, 597, 462; 1574
-     - FF_CPU
+     - 310, 374, 572, 409; 1665
    * - kick deck, repeat deck (ngspice CPU, s); model CPU (s)
      - 309, 269; 160
      - 300, 283; 167
-     - FF_CPU2
+     - 326, 233; 151
 
 With updates 20 ns apart and fits from 12 ns, the set kicks of bits 5 to 7 at tt lie within
 40 fs of those of commit adf5306 (updates 40 ns apart, fits from 20 ns), and bit 4's moved from
-−213 to −134 fs. The fine bits' set and clear kicks are far from mirror images. Setting bit 7 delays the edges
-by 1.28 ps at tt beyond its frequency step, and clearing it advances them by 0.07 ps, where the
-mirror would give 1.28 ps. The unit's kicks are below 1 fs either way. With the register
-clocked every cycle on unchanged data, no code line moved by more than 31 µV, and the tank's
-repeating shape is under 0.2 fs peak to peak. Its line before the loop (−129.1 and −124.0 dBc)
-stands 4.9 and 15.4 dB above a floor taken from only five cycles. The clocked run's frequency
-also drifts over the window, about 3.2 fs a cycle on average with a rising trend, which the
-quadratic takes out; a bias node behind the banks settling slowly would look like this, and
-which node it is was not found. The detector's kickback moves the divided edge that it samples
-by −2.2 to −2.3 ps, the same on every cycle, and is held in ``balance_s``.
+−213 to −134 fs. The fine bits' set and clear kicks are far from mirror images. Setting bit 7
+delays the edges by 1.28 ps at tt beyond its frequency step, and clearing it advances them by
+0.07 ps, where the mirror would give 1.28 ps. The unit's kicks are below 1 fs either way. With the register
+clocked every cycle on unchanged data, no code line moved by more than 31 µV at tt and ss_hot
+and 205 µV at ff_cold. The tank's repeating shape is under 0.2 fs peak to peak at tt and ss_hot,
+and its line before the loop (−129.1 and −124.0 dBc) stands 4.9 and 15.4 dB above a floor taken
+from only five cycles. At ff_cold the line lies 12 dB under its floor, so the 1.6 fs of shape
+there is the residue of the drift and not a resolved kick. The clocked run's frequency drifts
+over the window, 3.2 to 12.4 fs a cycle on average with a rising trend, which the quadratic takes
+out. A bias node behind the banks settling slowly would look like this, and which node it is was
+not found. The detector's kickback moves the divided edge that it samples by −1.3 to −2.3 ps,
+the same on every cycle, which the balance deck already holds in ``balance_s``.
 
-Against the bench of commit adf5306, the ngspice CPU rose by 383 and 389 s (32 %), of which the
-repeat deck takes 269 and 283 s. The model's CPU rose from 72 to 160 s at tt, most of it the
-repeating kick in the loop's per-cycle arithmetic. Commit bf3259d computes it in plain floats,
-and the model rows of the bench (``model_rows`` of ``benches/blocks.py``) then took 84 s on the
-same tt parameters with the same figures.
+Against the bench of commit adf5306, the ngspice CPU rose by 383, 389 and 248 s at tt, ss_hot and
+ff_cold (17 to 33 %), of which the repeat deck takes 269, 283 and 233 s. The model's CPU rose
+from 72 to 160 s at tt (151 to 167 s over the corners), most of it the repeating kick in the
+loop's per-cycle arithmetic. Commit bf3259d computes it in plain floats, and the model rows of
+the bench (``model_rows`` of ``benches/blocks.py``) then took 84 s on the same tt parameters
+with the same figures.
 
 The first filtered bias, with the 726/0.5 µm tail and no degeneration, gave the figures below
 (commit a5a6fb1, tt and ss_hot). Its tail term was 16 dB above the tank's own at tt

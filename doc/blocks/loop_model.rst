@@ -615,37 +615,45 @@ the noise in the bin, which is what the figure read before the clears and the re
 were measured (``doc/failures/blocks_spur_noise_floor.md``).
 
 On the parameters that the ``blocks`` bench measured at commit c2bd942 (core extracted), the
-run with the tank's noise off shows a line of −114.7 dBc at tt and −118.8 dBc at ss_hot, 13.8
-and 4.9 dB above its floor. The run with the tank's noise gives −99.4 dBc at tt against a floor
-of −103.5 dBc, and −104.3 against −107.8 dBc at ss_hot, so there the line is not resolved from
-the noise. The quiet run was repeated by hand on the same files with one kind of kick changed
+run with the tank's noise off shows a line of −114.7, −118.8 and −106.3 dBc at tt, ss_hot and
+ff_cold, 13.8, 4.9 and 23.5 dB above its floor. The run with the tank's noise gives −99.4,
+−104.3 and −99.0 dBc against floors of −103.5, −107.8 and −98.9 dBc, so there the line is not
+resolved from the noise. The quiet run was repeated by hand on the same files with one kind of kick changed
 at a time (seed 1, model):
 
 .. list-table:: Line of the quiet run with one kind of kick changed (dBc, line and floor)
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 40 20 20 20
 
    * - Kicks
      - tt
      - ss_hot
+     - ff_cold
    * - as measured
      - −114.7, −128.5
      - −118.8, −123.7
+     - −106.3, −129.8
    * - repeating kick removed
      - −114.6, −131.1
      - −124.3, −123.5
+     - −112.1, −129.6
    * - unit clear as the mirror of its set
      - −130.0, −125.3
      - −123.9, −122.0
+     - −113.9, −129.7
    * - fine clears as the mirrors of their sets
      - −112.6, −123.5
      - −118.3, −120.6
+     - −106.9, −127.1
    * - every clear mirrored, repeating kick removed
      - −139.3, −127.6
      - −136.5, −124.2
+     - −133.0, −128.0
 
 At tt the difference between the unit's set and clear waveforms makes the line, and at ss_hot
-it and the repeating kick add about equally. The unit changes on about 48 % of the tracking
+and ff_cold it and the repeating kick add about equally. The repeating kick's shape at ff_cold
+lies under the repeat deck's own floor (``doc/blocks/blocks.rst``), so its share there is an
+upper bound. The unit changes on about 48 % of the tracking
 cycles. The fine bits change on under 1.3 % of them, so their much larger difference between set
 and clear moves the line little.
 

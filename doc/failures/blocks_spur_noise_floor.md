@@ -14,4 +14,4 @@ The figure was the 100 MHz Fourier coefficient of the phase grid over 8192 cycle
 
 ## Result
 
-On the bench of commit c2bd942 (core extracted), `ref_spur_dbc` read -99.4 dBc against a floor of -103.5 dBc at tt and -104.3 against -107.8 dBc at ss_hot, so with the tank's noise the line is still not resolved. With the tank's noise off the line is -114.7 dBc at tt and -118.8 dBc at ss_hot, 13.8 and 4.9 dB above its floor, set at tt by the difference between the unit's set and clear waveforms (`doc/blocks/loop_model.rst`). The row now fails if a kick that repeats every cycle grows past -40 dBc, because such a kick adds a line that the average keeps while the noise falls away with the record.
+On the bench of commit c2bd942 (core extracted), `ref_spur_dbc` read -99.4, -104.3 and -99.0 dBc against floors of -103.5, -107.8 and -98.9 dBc at tt, ss_hot and ff_cold, so with the tank's noise the line is still not resolved. With the tank's noise off the line is -114.7, -118.8 and -106.3 dBc, 13.8, 4.9 and 23.5 dB above its floor, set at tt by the difference between the unit's set and clear waveforms (`doc/blocks/loop_model.rst`). The row now fails if a kick that repeats every cycle grows past -40 dBc, because such a kick adds a line that the average keeps while the noise falls away with the record.
