@@ -14,7 +14,7 @@ cold-start model (``model/coldstart.py``, worst over the divider's start errors)
 ``jitter_ps``, ``ref_spur_dbc`` and ``jtf_bw_mhz`` with their parts from ``model/blocks.py``
 (``doc/blocks/loop_model.rst``). A model run that fails (a loop that loses its band, for
 example) prints no figure for its rows and makes the bench exit non-zero. The model takes
-about 70 s of CPU a corner.
+about 85 s of CPU a corner (commit bf3259d, tt).
 
 Every oscillator deck runs trap at a fixed step near 6.195 ps (50.4 steps a cycle at
 3.2 GHz), chosen with the ``dco`` bench's rules to keep the tank off the time grid, without
