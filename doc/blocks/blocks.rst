@@ -14,7 +14,7 @@ cold-start model (``model/coldstart.py``, worst over the divider's start errors)
 ``jitter_ps``, ``ref_spur_dbc`` and ``jtf_bw_mhz`` with their parts from ``model/blocks.py``
 (``doc/blocks/loop_model.rst``). A model run that fails (a loop that loses its band, for
 example) prints no figure for its rows and makes the bench exit non-zero. The model takes
-about 70 s of CPU a corner.
+about 85 s of CPU a corner (commit bf3259d, tt).
 
 Every oscillator deck runs trap at a fixed step near 6.195 ps (50.4 steps a cycle at
 3.2 GHz), chosen with the ``dco`` bench's rules to keep the tank off the time grid, without
@@ -80,10 +80,21 @@ Parameters
        register and its line driver
    * - ``kick_time_s``, ``kick_phase_s``
      - edge shift of the tank beyond the ideal frequency step after one proportional unit
-       switches on, against time after the line's crossing, for 30 ns, positive when the
-       edges come later
+       switches on, against time after the line's crossing, up to the next update 20 ns later,
+       positive when the edges come later
    * - ``kick_fine_s``
-     - 8 values: the settled edge shift of each fine bit's toggle beyond its frequency step
+     - 8 values: the settled edge shift of each fine bit set beyond its frequency step
+   * - ``kick_clear_time_s``, ``kick_clear_phase_s``
+     - the same record for the unit switched off again
+   * - ``kick_fine_clear_s``
+     - 8 values: the settled edge shift of each fine bit cleared
+   * - ``kick_repeat_phase``, ``kick_repeat_shape_s``
+     - 64 phases i/64 of the reference cycle after the rising ``ref_clk`` at vdd/2, and the
+       edge shift there that the code register and the detector leave when they are clocked
+       with unchanged data, less its ramp and of zero mean
+   * - ``kick_repeat_step_s``
+     - the edge shift that one such cycle adds, which the loop takes out as a static frequency
+       error
    * - ``tail_sensitivity_hz_a``
      - frequency change per ampere drawn out of the tail node (through the pair), from the
        still run and a run with 10 µA drawn
@@ -182,19 +193,55 @@ coarse switch inverters and 5 fF of MIM a line. It measures the delay of the pro
 and of each fine line.
 
 The kick deck is the ``dco`` with the kit ``buf_2`` line drivers of ``code_reg``, their inputs
-driven through kit poly, and it runs twice in one process: once with the lines toggling
-(proportional unit 5, then fine bits 0 to 7 set in turn from code 0, one every 40 ns from
-40 ns), and once with the same sources held, which keeps the same breakpoints and the same
-steps. The flops are left out because they set only the instant of the change, which the
-update deck measures, and they made the deck five times slower. The tank's rising zero
-crossings of the two runs are paired in order, and the edge shift is their difference, which is
-zero to 10⁻²⁰ s before the first update. After each update a line is fitted to the shift from
-20 ns on, and the update's kick is that line at the update less the line of the updates before.
-Its slope is the frequency step, and ``kick_unit_ratio`` compares the unit's step with
-``unit_step_hz``. Read afterwards from the records of the first version of the bench (same kick
-deck), the fitted lines left residuals of 0.1 fs rms for the unit and 1.5 to 6 fs for the fine
-bits at tt, and 0.6 fs and 6 to 14 fs at ff_cold, where the tank's steps beat with the time
-grid, so fine kicks below about 10 fs are not resolved there.
+driven through kit poly, and it runs twice in one process: once with the lines toggling, and
+once with the same sources held, which keeps the same breakpoints and the same steps. The
+toggles come every 20 ns from 40 ns: proportional unit 5 and then fine bits 0 to 7, each set
+from code 0 and cleared again 20 ns later. Every clear thus finds the code that its set left,
+and the larger bits' slow settling comes after the smaller bits have been read. The flops are left out because they set only the instant of the change,
+which the update deck measures, and they made the deck five times slower. The tank's rising
+zero crossings of the two runs are paired in order, and the edge shift is their difference,
+which is zero to 10⁻²⁰ s before the first update. After each update a line is fitted to the
+shift from 12 ns on, and the update's kick is that line at the update less the line of the
+updates before. Its slope is the frequency step, and ``kick_unit_ratio`` and
+``kick_unit_clear_ratio`` compare the unit's steps with ``unit_step_hz``. Read afterwards from
+the records of the first version of the bench (updates 40 ns apart), the fitted lines left
+residuals of 0.1 fs rms for the unit and 1.5 to 6 fs for the fine bits at tt, and 0.6 fs and 6
+to 14 fs at ff_cold, where the tank's steps beat with the time grid, so fine kicks below about
+10 fs are not resolved there. The update deck times the sets only, and the model places a clear
+at the set's delay.
+
+Kicks that repeat every cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The repeat deck (``repeat.sp``) holds the code of the measured band nearest 3.2 GHz at four
+units. The reference comes through 50 Ω into ``ref_buf``, whose output clocks the whole
+``code_reg``, the capture flop and the detector, with the reference wire's MIM load as in the
+balance deck. The register's data are constant behind kit poly, and its lines drive the ``dco``
+with their wires. The detector's inputs come from ``div_out`` driven by a source behind a TSPC
+stage's output resistance, timed so that the divided edge reaches the detector near its balance
+point (the source leads by ``balance_s`` plus the 103.5 ps that the balance deck's bisection
+gives between the source and the detector's inputs at tt). The deck runs twice in one process,
+with the reference clocking from 25 ns and with it held high on the same breakpoints. Both
+start with the clock high, so that the flops' slaves are transparent at the operating point and
+take the data.
+
+The edge shift of the clocked run against the held one is read from the third rising
+``ref_clk`` on, over four cycles. Its per-cycle means rise by ``kick_repeat_step_s`` a cycle,
+and what is left after that ramp is folded onto the cycle in 64 bins. The bench prints the
+largest change of any code line against the held run (``register_line_glitch_v``), the peak
+and peak-to-peak of the shape, its 100 MHz line before any loop (``repeat_line_dbc``, the
+sideband of 2π·3.2 GHz times its fundamental), and three figures of the detector's kickback
+into the divided clock: the largest change of ``div_out - div_outb`` within 1 ns after each
+reference edge (``kickback_divided_v``), the mean shift of the divided rising crossings
+(``kickback_divided_shift_s``), and where those crossings lie against ``ref_clk``
+(``kickback_divided_skew_s``).
+
+The divided clock is a source in this deck, so the kickback cannot reach the tank here. Its
+shift of the divided edge is the same on every cycle, and the balance deck, whose detector loads
+the same ``div_out``, already holds it in ``balance_s``, so the model does not add it again. The
+path back through ``div32`` and ``div_buf`` into the tank was not simulated, because the deck
+with the divider and ``div_buf`` ran at about 2 s of CPU per simulated ns. The supplies are
+ideal, so nothing couples through them.
 
 Impulse sensitivity and tank noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -606,6 +653,98 @@ estimates from the model.
      - 1417, 71
 
 
+The bench with the clears and the repeat deck ran on commit c2bd942 at tt and ss_hot side by
+side and at ff_cold afterwards (``signoff sim signoff/pll.toml blocks --corner CORNER``, core
+extracted).
+Its circuits are those of commit adf5306, and its tuning, detector and ISF stages gave the same
+figures (``unit_step_hz``, ``balance_s`` and the DCO's phase noise at 1 MHz agree to every printed
+digit at the three corners). The model's jitter and tracking bandwidth moved with the new kicks,
+from 0.291 to 0.299 ps and 2.36 to 2.33 MHz at tt, 0.401 to 0.412 ps and 2.06 to 2.09 MHz at
+ss_hot, and 0.285 to 0.288 ps and 2.525 to 2.529 MHz at ff_cold.
+
+.. list-table:: ``blocks`` bench, core extracted, commit c2bd942
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - unit kick, set and clear (fs)
+     - −0.00, −0.96
+     - +0.04, −0.36
+     - −0.68, +0.90
+   * - unit step in the kick run, set and clear, against ``unit_step_hz``
+     - 0.954, 0.945
+     - 0.981, 0.974
+     - 0.869, 0.881
+   * - fine kicks of bits 4 to 7, set (fs)
+     - −134, −272, −530, −1280
+     - −215, −343, −662, −1583
+     - −136, −296, −543, −1231
+   * - fine kicks of bits 4 to 7, clear (fs)
+     - +29, +113, +172, +67
+     - +55, +94, +98, +57
+     - +29, +91, +140, +191
+   * - largest code line change with the register clocked (µV)
+     - 30.5 (c4)
+     - 12.2 (p3)
+     - 205
+   * - repeating kick: step a cycle (fs), shape peak-to-peak (fs)
+     - −3.24, 0.083
+     - −3.30, 0.198
+     - −12.4, 1.64
+   * - repeating kick's line before the loop and its floor (dBc)
+     - −129.1, −134.0
+     - −124.0, −139.4
+     - −127.9, −115.7
+   * - detector kickback: ``div_out - div_outb`` change (mV), divided edge shift (ps), edge after ``ref_clk`` (ps)
+     - 138, −2.23, 44.1
+     - 99, −2.33, 36.4
+     - 135, −1.32, 55.7
+   * - ``ref_spur_dbc`` and its floor (dBc)
+     - −99.4, −103.5
+     - −104.3, −107.8
+     - −99.0, −98.9
+   * - ``ref_spur_quiet_dbc`` and its floor, tank noise off (dBc)
+     - −114.7, −128.5
+     - −118.8, −123.7
+     - −106.3, −129.8
+   * - ``jitter_ps``, ``jtf_bw_mhz``, ``lock_time_us`` (model, jitter an estimate)
+     - 0.299, 2.33, 43.10
+     - 0.412, 2.09, 44.01
+     - 0.288, 2.53, 43.11
+   * - ngspice CPU (s): tuning, detector, kicks with the repeat deck, ISF; all
+     - 353, 162, 589, 472; 1577
+     - 336, 179, 597, 462; 1574
+     - 310, 374, 572, 409; 1665
+   * - kick deck, repeat deck (ngspice CPU, s); model CPU (s)
+     - 309, 269; 160
+     - 300, 283; 167
+     - 326, 233; 151
+
+With updates 20 ns apart and fits from 12 ns, the set kicks of bits 5 to 7 at tt lie within
+40 fs of those of commit adf5306 (updates 40 ns apart, fits from 20 ns), and bit 4's moved from
+−213 to −134 fs. The fine bits' set and clear kicks are far from mirror images. Setting bit 7
+delays the edges by 1.28 ps at tt beyond its frequency step, and clearing it advances them by
+0.07 ps, where the mirror would give 1.28 ps. The unit's kicks are below 1 fs either way. With the register
+clocked every cycle on unchanged data, no code line moved by more than 31 µV at tt and ss_hot
+and 205 µV at ff_cold. The tank's repeating shape is under 0.2 fs peak to peak at tt and ss_hot,
+and its line before the loop (−129.1 and −124.0 dBc) stands 4.9 and 15.4 dB above a floor taken
+from only five cycles. At ff_cold the line lies 12 dB under its floor, so the 1.6 fs of shape
+there is the residue of the drift and not a resolved kick. The clocked run's frequency drifts
+over the window, 3.2 to 12.4 fs a cycle on average with a rising trend, which the quadratic takes
+out. A bias node behind the banks settling slowly would look like this, and which node it is was
+not found. The detector's kickback moves the divided edge that it samples by −1.3 to −2.3 ps,
+the same on every cycle, which the balance deck already holds in ``balance_s``.
+
+Against the bench of commit adf5306, the ngspice CPU rose by 383, 389 and 248 s at tt, ss_hot and
+ff_cold (17 to 33 %), of which the repeat deck takes 269, 283 and 233 s. The model's CPU rose
+from 72 to 160 s at tt (151 to 167 s over the corners), most of it the repeating kick in the
+loop's per-cycle arithmetic. Commit bf3259d computes it in plain floats, and the model rows of
+the bench (``model_rows`` of ``benches/blocks.py``) then took 84 s on the same tt parameters
+with the same figures.
+
 The first filtered bias, with the 726/0.5 µm tail and no degeneration, gave the figures below
 (commit a5a6fb1, tt and ss_hot). Its tail term was 16 dB above the tank's own at tt
 (``doc/failures/dco_tail_flicker.md``).
@@ -716,4 +855,9 @@ Limits of these figures
   settling run, where a behavioural stage drives ``div_out`` through 1.5 kΩ, and 44.0 ps in the
   whole transistor loop (``doc/blocks/loop.rst``), so the edge that reaches ``div_out`` moves the
   point by some picoseconds.
+* The repeat deck reads five cycles, from 30 to 80 ns after the tank's preset, so its line's
+  floor rests on five coefficients, and the drift that the quadratic takes out was not followed
+  to its end.
+* The detector's kickback reaches the tank in no deck, since the divider and ``div_buf`` are
+  left out of the repeat deck, and every supply is ideal.
 * No mismatch and no extracted layout were run.
