@@ -186,10 +186,13 @@ def test_warm_start_writes_units_per_lsb():
 
 
 def test_command_line_sets_units_per_lsb(monkeypatch, capsys):
-    monkeypatch.setattr(blocks, "noise_figures", lambda block, seed: blocks.NoiseFigures(*[0.0] * 10))
-    monkeypatch.setattr(blocks, "figures", lambda block, seed: blocks.Figures(*[0.0] * 8))
+    def zeros(kind):
+        return kind(*[0.0] * len(kind._fields))
+
+    monkeypatch.setattr(blocks, "noise_figures", lambda block, seed: zeros(blocks.NoiseFigures))
+    monkeypatch.setattr(blocks, "figures", lambda block, seed: zeros(blocks.Figures))
     monkeypatch.setattr(blocks, "transfer_figures",
-                        lambda block, seed: blocks.TransferFigures(*[0.0] * 17))
+                        lambda block, seed: zeros(blocks.TransferFigures))
     path = str(blocks_synthetic())
     try:
         assert blocks.main([path, "--units-per-lsb", "3"]) == 0
