@@ -407,6 +407,42 @@ async def warm_start_tt(dut):
                                     "start_codes": f"{first[0]}/{first[1]}/{first[2]}"})
 
 
+# bands 31 and 32 out of order, with 3.2 GHz at fine 128 in band 32
+
+SWAPPED_SEEDS = range(60, 70)
+
+
+@cocotb.test(timeout_time=1500, timeout_unit="us")
+async def swapped_bands(dut):
+    base = load(CASES / "logic_plant_tt.json")
+    dco = moved(base, base.frequency(31, 128, 1))
+    bands = dco.band_frequency.copy()
+    bands[31], bands[32] = bands[32], bands[31]
+    dco = dataclasses.replace(dco, band_frequency=bands)
+    locks, outcomes = 0, []
+    for seed in SWAPPED_SEEDS:
+        loop = Loop(dut, dco, seed=seed, start_error=0.3e-9)
+        await loop.reset()
+        await loop.write(CTRL, COLD_START)
+        start = loop.cycle - 1
+        end = await loop.run(LOCK_TIME_LIMIT, until=lambda loop: locked_now(loop)
+                             or loop.record.cal_fail[-1] == 1)
+        record = loop.record
+        if end is not None and record.locked[-1]:
+            await loop.run(256)
+            if loop.verdict() and record.band[-1] == 32 and not any(record.cal_fail[start:]):
+                locks += 1
+        outcome = ("lock" if record.locked[-1] else "cal_fail" if record.cal_fail[-1]
+                   else "none")
+        outcomes.append(f"{seed}:{outcome}/{record.band[-1]}")
+        if loop.failures:
+            break
+    if locks < len(SWAPPED_SEEDS):
+        loop.fail(f"{locks} of {len(SWAPPED_SEEDS)} cold starts lock in band 32 with the verdict")
+    loop.conclude("swapped_bands", {"locks": locks, "starts": len(SWAPPED_SEEDS),
+                                    "outcomes": " ".join(outcomes)})
+
+
 # a target that no band reaches
 
 @cocotb.test(timeout_time=200, timeout_unit="us")

@@ -163,6 +163,7 @@ class LoopFilter:
         self.count = 0
         self.gate = False
         self.moves = 0
+        self.counted_band = 32
         self.move_window = 0
         self.clamp_low = 0
         self.clamp_high = 0
@@ -319,6 +320,9 @@ class LoopFilter:
             move_band = self.coarse - 1
         else:
             move_band = self.coarse
+        move_back = move_band == self.counted_band and move_band != self.coarse
+        beyond = self.coarse + 2 if move_high else self.coarse - 2
+        next_move_band = beyond if move_back and 0 <= beyond <= 63 else move_band
 
         # integral at acquisition entry, from the count of the band kept or moved to
         if self.counting or self.search_code != self.search_band:
@@ -334,6 +338,11 @@ class LoopFilter:
             reach_band = min(self.coarse + 1, 63)
         else:
             reach_band = max(self.coarse - 1, 0)
+
+        # a count that sends the band back to the band counted before it moves on beyond that
+        back_move = reach_band == self.counted_band and reach_band != self.coarse
+        beyond = self.coarse + 2 if reach_fast else self.coarse - 2
+        next_count_band = beyond if back_move and 0 <= beyond <= 63 else reach_band
 
         # next state and codes
         state_next = self.state
@@ -439,7 +448,7 @@ class LoopFilter:
                         (reach_fast or reach_slow) and self.moves == MOVE_LIMIT)):
                     fail(reach_band)
                 elif self.count_fresh and (reach_fast or reach_slow):
-                    count_band(reach_band, self.moves)
+                    count_band(next_count_band, self.moves)
                 elif self.count_fresh:
                     integral_next = preset
                     enter_acquisition(self.moves)
@@ -470,7 +479,7 @@ class LoopFilter:
                 if (move_low or move_high) and move_failed:
                     fail(move_band)
                 elif move_low or move_high:
-                    count_band(move_band, self.moves)
+                    count_band(next_move_band, self.moves)
                 elif result and not window_passed:
                     locked_next, lol_next, detector_clear = False, True, True
                     if self.loss_timer:
@@ -522,7 +531,7 @@ class LoopFilter:
                     coarse_next = self.coarse if timed_out else move_band
                     fine_next = 128
                 elif move_low or move_high:
-                    count_band(move_band, self.moves)
+                    count_band(next_move_band, self.moves)
                 else:
                     integral_next = filtered
                     fine_next = (integer_part + stage_beta if early
@@ -583,6 +592,8 @@ class LoopFilter:
         self.search_band, self.search_first = search_band_next, search_first_next
         self.count = count_next
         self.moves = moves_next
+        if counting_next and coarse_next != self.coarse:
+            self.counted_band = self.coarse
         self.move_window = move_window_next
         self.clamp_low, self.clamp_high = clamp_low_kept, clamp_high_kept
         self.loss_timer = loss_timer_next

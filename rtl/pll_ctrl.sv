@@ -154,6 +154,7 @@ module pll_ctrl (
   logic [12:0]        count_q;
   logic               gate_q;
   logic [1:0]         moves;
+  logic [5:0]         counted_band;
   logic [5:0]         move_window;
   logic [6:0]         clamp_low, clamp_high;
   logic [16:0]        loss_timer;
@@ -411,6 +412,25 @@ module pll_ctrl (
   assign reach_band = reach_fast ? ((coarse_q == 6'd63) ? 6'd63 : coarse_q + 6'd1)
                                  : ((coarse_q == 6'd0) ? 6'd0 : coarse_q - 6'd1);
 
+  // A count that sends the band back to the band counted before it, as two bands out of order
+  // do, moves on to the band beyond that one instead.
+  logic       back_move, beyond_fits;
+  logic [5:0] next_count_band;
+
+  assign back_move       = reach_band == counted_band && reach_band != coarse_q;
+  assign beyond_fits     = reach_fast ? coarse_q <= 6'd61 : coarse_q >= 6'd2;
+  assign next_count_band = !(back_move && beyond_fits) ? reach_band
+                         : reach_fast ? coarse_q + 6'd2 : coarse_q - 6'd2;
+
+  // the same for a move off a clamp
+  logic       move_back, move_fits;
+  logic [5:0] next_move_band;
+
+  assign move_back      = move_band == counted_band && move_band != coarse_q;
+  assign move_fits      = move_high_q ? coarse_q <= 6'd61 : coarse_q >= 6'd2;
+  assign next_move_band = !(move_back && move_fits) ? move_band
+                        : move_high_q ? coarse_q + 6'd2 : coarse_q - 6'd2;
+
   // next state and codes
   logic [2:0]         state_next;
   logic [1:0]         stage_next;
@@ -646,7 +666,7 @@ module pll_ctrl (
                 state_next_b  = STATE_FAIL;
                 coarse_next_b = reach_band;
               end else if (count_fresh && reach_out) begin
-                coarse_next_b    = reach_band;
+                coarse_next_b    = next_count_band;
                 integral_next_b  = {8'd128, 12'd0};
                 counting_next_b  = 1'b1;
                 detector_clear_b = 1'b1;
@@ -703,7 +723,7 @@ module pll_ctrl (
               end else if (move_low_q || move_high_q) begin
                 state_next_b     = STATE_ACQUIRE;
                 locked_next_b    = 1'b0;
-                coarse_next_b    = move_band;
+                coarse_next_b    = next_move_band;
                 integral_next_b  = {8'd128, 12'd0};
                 fine_next_b      = 8'd128;
                 prop_units_b     = 4'd1;
@@ -779,7 +799,7 @@ module pll_ctrl (
                 fine_next_b   = 8'd128;
               end else if (move_low_q || move_high_q) begin
                 stage_next_b     = 2'd0;
-                coarse_next_b    = move_band;
+                coarse_next_b    = next_move_band;
                 integral_next_b  = {8'd128, 12'd0};
                 fine_next_b      = 8'd128;
                 counting_next_b  = 1'b1;
@@ -877,6 +897,7 @@ module pll_ctrl (
       count_q      <= 13'd0;
       gate_q       <= 1'b0;
       moves        <= 2'd0;
+      counted_band <= 6'd32;
       move_window  <= 6'd0;
       clamp_low    <= 7'd0;
       clamp_high   <= 7'd0;
@@ -896,6 +917,7 @@ module pll_ctrl (
                       && timer_next >= 11'(SEARCH_SETTLE)
                       && timer_next < 11'(SEARCH_SETTLE + SEARCH_WINDOW);
       moves        <= moves_next;
+      if (counting_next && coarse_next != coarse_q) counted_band <= coarse_q;
       move_window  <= move_window_next;
       clamp_low    <= clamp_low_kept;
       clamp_high   <= clamp_high_kept;

@@ -60,15 +60,16 @@ Testbench
 
 Each cycle the testbench reads the logic's outputs 1 ns before rising edge n, which is what the
 code register beside the banks takes on that edge, and applies them to the plant at edge n plus
-0.4 ns. It drives ``d8`` and ``div_out`` as clocks at the plant's edge times (rounded to 1 ps)
-and puts the detector's decision of edge n on ``early`` at the falling edge that follows, as the
+0.4 ns. It drives ``d8`` and ``div_out`` as clocks at the plant's edge times (rounded to 1 ps,
+and kept at least 1 ps before a reference edge that they precede, so that rounding never moves
+an edge onto the clock) and puts the detector's decision of edge n on ``early`` at the falling edge that follows, as the
 kit capture flop does, so the logic reads it on edge n + 1. Register writes are driven at a
 falling edge and taken on the next rising edge. Each case resets the logic and counts its own
 cycles, and every limit is a number of reference cycles. A cocotb time-out in simulated time
 stands behind each case.
 
-Every case checks, on every cycle, that ``locked`` never rises while the DCO is more than 1 MHz
-from 3.2 GHz. The lock verdict used below is that of ``model/loop.py``: over the last 32 cycles
+Every case checks, on every cycle on which ``locked`` is high, that the DCO was within 1 MHz of
+3.2 GHz at the codes that the register took on the same edge as the flag. The lock verdict used below is that of ``model/loop.py``: over the last 32 cycles
 both decisions at least 8 times each and the divided edge error within 40 ps peak to peak.
 
 Cases
@@ -85,7 +86,9 @@ Cases
        ``dco_en``, the divider runs from at least 200 cycles after the enable, a band search
        runs, ``locked`` rises within 8000 cycles (80 µs) of the enable, the lock verdict holds
        256 cycles later, COUNT reads 2048 ± 8, and the lock flag of the cold-start model on the
-       same plant and seed comes within 32 cycles (one lock window) of the logic's
+       same plant and seed comes within 32 cycles (one lock window) of the logic's. The
+       detector's noise is drawn afresh from the seed at the enable, so that plant and model
+       draw the same sequence
    * - ``cold_start_ss_hot_late``
      - as above at ss_hot with the latest start error of the divider reset (0.87 ns), with the
        seed of the cold-start model's worst run there
@@ -108,7 +111,8 @@ Cases
        needs, ``locked`` rising again after each, no ``cal_fail`` and no band search
    * - ``phase_step_relock``
      - locked, then a 2 ns step of the reference phase. ``lol`` rises within 6000 cycles, the
-       next state is acquisition, no search, lock again and the verdict 256 cycles later
+       next state is acquisition, no search, lock again and the verdict 256 cycles later.
+       ``lol`` is high on every cycle from the loss to the relock and on no other
    * - ``second_loss_search``
      - as above, then a −2 ns step after the relock, well within 1 ms. A band search runs and
        the loop locks again with the verdict
@@ -133,8 +137,9 @@ Cases
        target (down for 1 and 7, up for 254), at least one move, lock within 8000 cycles with
        the verdict 256 cycles later, and no ``cal_fail``
    * - ``no_lock_far_off``
-     - warm start 14 MHz below 3.2 GHz, beyond the fine reach of the band. Lock or ``cal_fail``
-       within 6000 cycles (the per-cycle check covers the 1 MHz rule)
+     - warm start 14 MHz below 3.2 GHz, beyond the fine reach of the band. Lock within 6000
+       cycles, without ``cal_fail`` (the per-cycle check covers the 1 MHz rule). A listed miss:
+       the logic rings to the 20 µs acquisition limit and sets ``cal_fail``
    * - ``registers``
      - reset values of all 8 registers, writes to STATUS, CODES and COUNT ignored, three
        patterns read back through the field masks of the writable registers, CTRL in manual
@@ -146,8 +151,9 @@ Reset test
 ``benches/logic_reset_tb.sv`` holds every input at a driven level, with ``d8`` and ``div_out``
 running as 400 and 100 MHz clocks, asserts ``rst_n`` between reference edges and releases it on
 a falling edge. It samples all 31 output bits and the read data of all 8 addresses (159 bits)
-once in reset and on 16 cycles after the release, and counts every bit that was X or Z in any
-sample as ``reset_unknown_bits``.
+once in reset, on 16 cycles after the release and on 260 cycles after a cold-start enable
+(CTRL 0x0003), which take the logic through the start into the band search, and counts every bit
+that was X or Z in any sample as ``reset_unknown_bits``.
 
 Bench output
 ------------
