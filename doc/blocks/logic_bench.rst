@@ -100,8 +100,13 @@ Cases
    * - ``warm_start_tt``
      - MANUAL set 0.3 MHz from the target, manual codes for 200 cycles, then automatic codes
        with ``warm``. The warm-start edge applies MANUAL.fine with the centre's b units (2 at
-       the reset GEAR_TRK), lock within
-       3000 cycles, the verdict 256 cycles later, and no search
+       the reset GEAR_TRK), lock within 3000 cycles, the verdict 256 cycles later, and no
+       search
+   * - ``swapped_bands``
+     - the tt set moved so that 3.2 GHz is band 31's frequency at fine 128, then bands 31 and
+       32 swapped, so that 3.2 GHz lies in band 32. Ten cold starts (seeds 60 to 69, start
+       error 0.3 ns), each locking in band 32 within 8000 cycles with the verdict 256 cycles
+       later and no ``cal_fail``
    * - ``calibration_failure``
      - no band reaches 3.2 GHz. ``cal_fail`` rises within 8000 cycles, ``locked`` never rises,
        the state is fail with STATUS bit 2 set, and the codes are band 63 at fine 128
@@ -168,9 +173,9 @@ file.
 Results
 -------
 
-Run ``signoff sim signoff/pll.toml logic --corner tt`` at commit c4bab15 (RTL of 50e9993),
-120 s of CPU (73 to 81 s for the runs before, the extra time being the drift cases, which now
-run to their fourth move). All figures are of the model and the RTL.
+Run ``signoff sim signoff/pll.toml logic --out build/signoff/logic`` on the logic of commit
+1b9ae8c (``python3 benches/logic.py`` on the same logic took 132 s of wall time on one core).
+All figures are of the model and the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -180,59 +185,76 @@ run to their fourth move). All figures are of the model and the RTL.
      - Outcome
      - Figures
    * - ``cold_start_tt``
-     - pass
-     - lock 4184 cycles after the CTRL write (model 4184), band 27, COUNT 2044
+     - miss
+     - lock 4192 cycles after the CTRL write, model 4288, three windows apart
+       (``doc/failures/logic_cold_start_model_decision_flip.md``), band 27, COUNT 2045
    * - ``cold_start_ss_hot``
      - pass
-     - lock 4184 (model 4184), band 24, COUNT 2045
+     - lock 4192 (model 4192), band 24, COUNT 2045
    * - ``cold_start_ff_cold``
      - pass
-     - lock 4184 (model 4184), band 28, COUNT 2046
+     - lock 4256 (model 4256), band 28, COUNT 2046
    * - ``cold_start_ss_hot_late``
      - pass
-     - lock 4408 (model 4376), band 24, COUNT 2045
+     - lock 4352 (model 4352), band 24, COUNT 2045
    * - ``cold_start_between_bands``
      - pass
-     - lock 4184 (model 4216), band 27, COUNT 2045
+     - lock 4192 (model 4160), band 27, COUNT 2045
    * - ``cold_start_band_edge``
      - pass
-     - lock 4216 (model 4216), band 26, COUNT 2050
+     - lock 4288 (model 4288), band 26, COUNT 2049
    * - ``warm_start_tt``
      - pass
-     - lock 226 cycles after the warm start, start codes 27/185/1
+     - lock 163 cycles after the warm start, start codes 27/185 with 2 units
+   * - ``swapped_bands``
+     - pass
+     - 10 of 10 cold starts lock in band 32. On the logic of commit ebf8b4e, before the rule
+       for a move back, all 10 set ``cal_fail`` after moving between bands 30 and 31 (run by
+       hand with the same plant and seeds)
    * - ``calibration_failure``
      - pass
-     - ``cal_fail`` 3927 cycles after the enable, band 63 at fine 128, STATUS 0x0034, no lock
+     - ``cal_fail`` 3934 cycles after the enable, band 63 at fine 128, STATUS 0x0034, no lock
        flag
    * - ``drift_up``, ``drift_down``
      - pass
-     - 4 moves each (bands 27 to 31 and 27 to 23), a relock after each, no search, 101,595 and
-       105,979 cycles
+     - 4 moves each (bands 27 to 31 and 27 to 23), a relock after each, no search, 101,540 and
+       105,892 cycles
    * - ``phase_step_relock``
      - pass
-     - ``lol`` 319 cycles after the step, relock after 959
+     - ``lol`` 320 cycles after the step, relock after 929, ``lol`` high for the 609 cycles in
+       between
    * - ``second_loss_search``
      - pass
-     - second ``lol`` after 319 cycles, relock through the search after 4237
+     - second ``lol`` after 320 cycles, relock through the search after 4246
    * - ``gear_change_quarter0`` to ``3``
      - pass
-     - gear change after 194, 162, 226 and 226 cycles, errors −4.32, 0, 0 and 0 kHz against
-       20.2 kHz, longest runs 13, 12, 13 and 13
+     - gear change after 195, 163, 227 and 227 cycles, errors +12.12, +8.22, +8.22 and +16.44 kHz
+       against 20.24 kHz, longest runs 7, 8, 8 and 11
+   * - ``ratio5_quarter0`` to ``3``
+     - pass
+     - 2, 2, 3 and 3 integer parts crossed, no rise of the centre's frequency, longest runs 8,
+       10, 9 and 9 against the ideal bank's 9, 9, 8 and 10
+   * - ``ratio7_quarter0`` to ``3``
+     - pass
+     - 2, 2, 3 and 2 integer parts crossed, no rise of the centre's frequency, longest runs 14,
+       8, 9 and 13 against the ideal bank's 11, 9, 9 and 15
    * - ``clamp_target_1``, ``7``, ``254``
      - pass
-     - one move each the right way (27 to 26, 26, 28), lock 1784, 1240 and 1208 cycles after
+     - one move each the right way (27 to 26, 26, 28), lock 1882, 1306 and 1210 cycles after
        the warm start
    * - ``no_lock_far_off``
-     - pass
+     - miss
      - ``cal_fail`` at the 20 µs acquisition limit, cycle 2002, no lock flag
+       (``doc/failures/logic_warm_start_far_off_ring.md``)
    * - ``registers``
      - pass
      - 51 reads, none wrong
 
-``failures`` = 0, ``cases`` = 21, ``reset_unknown_bits`` = 0 (of 159). Three cases have a lock
-flag that differs from the model's, by one 32-cycle lock window each. The Python mirror counts
-every divided edge up to a reference edge, while the RTL's synchronisers decide for an edge
-inside their aperture.
+``failures`` = 2, ``cases`` = 30, ``reset_unknown_bits`` = 0 (of 159). The two misses are listed
+and stay in: ``cold_start_tt`` and ``no_lock_far_off``. On the logic of commit 96d70a2 with the
+legacy centres forced on (a copy of the RTL with units_per_lsb taken as 0), the four ``ratio5``
+cases failed on a rise of the centre's frequency at a carry and the four ``ratio7`` cases
+passed, since 1 + 2q units stay monotonic on a bank of 7.2 units an LSB.
 
 The eight misses of the run on the logic of commit 2752404 and their causes are in
 ``doc/failures/logic_cold_start_acquisition_ring.md`` (``cold_start_ss_hot_late``,

@@ -10,4 +10,4 @@ Every decision of a cycle hung off `early` and off the window that ended in it: 
 
 ## Fix
 
-The window and move verdicts are registered and act on the next edge, the logic forms a next state for each value of `early` from its registers alone and `early` only selects between them, and the `d8` count is a 4-bit prescaler with registered carries into two short counters. `early` now reaches every output through at most 5 levels of the generic netlist, and the `d8` domain closes with 0.15 ns to spare at ss (`doc/records/timing_after.txt`). The reference domain itself still misses: its worst path of 29.3 ns runs from the state register through the stage's step, the integral's adder and clamp, the centre's product and the thermometer code, and carries single-cell fanouts of several ns because the target neither buffers nor places. That path needs a further register stage or a buffered netlist, which has not been made.
+The window and move verdicts are registered and act on the next edge, the logic forms a next state for each value of `early` from its registers alone and `early` only selects between them, and the `d8` count is a 4-bit prescaler with registered carries into two short counters. `early` now reaches every output through at most 5 levels of the generic netlist, and the `d8` domain closes with 0.07 ns to spare at ss (`doc/records/timing_after.txt`). The reference domain itself still misses: its worst path of 28.0 ns runs from the state register through the stage's step, the integral's adder and clamp, the centre's product and the thermometer code, and carries single-cell fanouts of several ns because the target neither buffers nor places. That path needs a further register stage or a buffered netlist, which has not been made.
