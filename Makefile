@@ -25,7 +25,8 @@ signoff: layout
 bench:
 	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
-# the whole transistor loop from the divider's release, over an hour of CPU a corner
+# the whole transistor loop from the divider's release, some hours of CPU a corner; the record
+# goes to build/records/loop_full_CORNER.txt line by line
 loop-tt:
 	signoff sim benches/loop.toml loop_full --corner tt --out build/signoff/loop_tt
 

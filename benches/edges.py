@@ -122,6 +122,33 @@ def balance_crossing(times, errors):
     return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
 
 
+def step_crossing(errors, index, window=32):
+    """Balance point and settling of a reference phase step whose first moved edge is errors'
+    index: the mean of the window cycles before it, and the cycles from that edge to the
+    balance crossing of the errors from it on (None if they never reach it)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not 0 <= index - window or index + 2 > errors.size:
+        raise MeasurementError(f"a step at cycle {index} of {errors.size} leaves no window of "
+                               f"{window} cycles before it and two from it")
+    if not np.all(np.isfinite(errors[index - window:])):
+        raise MeasurementError("the errors around the step must be finite")
+    balance = float(np.mean(errors[index - window:index]))
+    after = errors[index:] - balance
+    return balance, balance_crossing(np.arange(after.size, dtype=float), after)
+
+
+def held_from_rise(time, value, threshold):
+    """Time of the first rise of a flag, and whether it stays above threshold from there to the
+    end of the record; None and False when it never rises."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    rising = crossings(time, value, threshold)
+    if rising.size == 0:
+        return None, False
+    after = value[time > rising[0]]
+    return float(rising[0]), bool(after.size and np.all(after >= threshold))
+
+
 def release_edge(reference_edges, releases, window=2e-9):
     """Index of the reference edge that released a line rising at the first of releases,
     which must follow that edge within window."""
@@ -205,3 +232,40 @@ def levels(time, value, instants, threshold):
         raise MeasurementError("an instant lies outside the record")
     return (np.interp(instants, time, value) > threshold).astype(int)
 
+
+
+def folded_line(crossings, period, start, stop, carrier_bins=3):
+    """Line at the reference rate in the phase of an oscillator, from its rising zero crossings
+    between start and stop folded modulo period: the line and the floor beside it in dBc, and
+    the line's peak edge deviation in seconds.
+
+    The edge deviation from a fitted period is projected on the reference rate over the whole
+    periods of the span. The floor is the rms of the same projection at the carrier_bins
+    frequencies on either side that a record of that length resolves, where no line lies."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)):
+        raise MeasurementError("the crossings must be finite times")
+    if np.any(np.diff(crossings) <= 0):
+        raise MeasurementError("the crossings must rise")
+    periods = int(np.floor((stop - start) / period))
+    if periods < 2 * carrier_bins + 2:
+        raise MeasurementError(f"{periods} whole periods are too few to fold")
+    inside = crossings[(crossings >= start) & (crossings < start + periods * period)]
+    if inside.size < 20 * periods:
+        raise MeasurementError("too few crossings to fold")
+    number = np.arange(inside.size, dtype=float)
+    slope, offset = np.polyfit(number, inside, 1)
+    deviation = inside - (offset + slope * number)
+    carrier = 1 / slope
+
+    def projection(frequency):
+        return 2 * abs(np.mean(deviation * np.exp(-2j * np.pi * frequency * inside)))
+
+    line = projection(1 / period)
+    beside = [projection((1 + sign * bin_ / periods) / period)
+              for bin_ in range(1, carrier_bins + 1) for sign in (-1, 1)]
+    floor = float(np.sqrt(np.mean(np.square(beside))))
+
+    def dbc(amplitude):
+        return 20 * np.log10(max(np.pi * carrier * amplitude, 1e-30))
+    return float(dbc(line)), float(dbc(floor)), float(line)

@@ -1,4 +1,6 @@
 import argparse
+import dataclasses
+import json
 import os
 import resource
 import subprocess
@@ -18,6 +20,7 @@ import edges  # noqa: E402
 import raw  # noqa: E402
 import spice  # noqa: E402
 from model import loop as loop_model  # noqa: E402
+from model.filter import GEAR_WAIT, TRACK, TRACK_WINDOW  # noqa: E402
 
 REFERENCE = 10e-9
 DIVIDE = 32
@@ -28,7 +31,6 @@ STEP = 6.195e-12
 FIRST_EDGE = 2e-9
 SUPPLIES = ("dco", "div", "clk", "ref", "reg")
 CODE_LINES = [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(8)] + [f"p{k}" for k in range(8)]
-DATA_PORTS = " ".join(f"{line[0]}d{line[1:]}" for line in CODE_LINES)
 
 # The register master of benches/loop_ctrl.sv writes CTRL on reference edge 8 after a reset
 # released between edges 1 and 2, so the bank register releases the divider on edge 9 and the
@@ -60,12 +62,21 @@ CARRY_SWING = 20
 # A start within NUDGE codes of the target's code may take the nearest code clear of those carries:
 # six codes are about 0.4 MHz, inside the offsets that the settling runs have locked from.
 NUDGE = 6
+# A tank started from its preset settles for about 60 ns, so the spur's fold starts after it.
+SETTLED = 60e-9
 CHECK_CYCLES = 10
 CHECK_OFFSET = 3e-12
 CHECK_TOLERANCE = 0.2
 SETTLE_BAND = 10e-12
-TRACKING_CYCLES = 64
-SETTLING_CYCLES = 450
+# The tracking gear's own loss-of-lock test first decides GEAR_WAIT + TRACK_WINDOW cycles after
+# the gear change. The reference moves late by REFERENCE_STEP on tracking cycle STEP_CYCLE, after
+# that decision, and the run goes on to TRACKING_CYCLES. A 20 ps step would slew one-sided past
+# the tracking run limit and fall back to acquisition; about 1 ps slews off in 7 to 13 cycles.
+DECISION_CYCLE = GEAR_WAIT + TRACK_WINDOW
+STEP_CYCLE = 330
+REFERENCE_STEP = 1e-12
+TRACKING_CYCLES = 400
+SETTLING_CYCLES = 1000
 POLL_SECONDS = 20
 
 PLOT = HERE.parent / "doc" / "img" / "lock_transient.png"
@@ -126,160 +137,83 @@ def compile_logic(folder):
         raise spice.SimulationError(f"the logic did not compile: {error}") from None
 
 
-FULL_DECK = """{title}
-.include header.spice
-.include cells.spice
-.include cells/dco.spice
-.include cells/div32.spice
-{register}
-.include cells/pll_analog.spice
-
-* xtrtol keeps the truncation tolerance that d_cosim would otherwise cut to 1. The tight vntol
-* keeps the filtered tail gate from creeping, a Newton error into a node whose only DC path is
-* 2.3 Mohm: on the DCO alone at ff_cold it crept 27 mV/us at reltol 1e-4, 1.6 at 1e-5 and 0.5 at
-* 1e-4 with vntol 1e-11, the last in a quarter of 1e-5's CPU (doc/blocks/dco_bias.rst)
-.options method=trap klu xtrtol=7 reltol=1e-4 vntol=1e-11
-
-* supplies, one ammeter a domain
-vsupply vsupply 0 {{vdd}}
-{ammeters}
-
-* reference through 50 ohm with 100 ps edges, enable and reset
-{reference}
-rref ref_source ref_in 50
-ven en_source 0 {{vdd}}
-ren en_source en 1k
-vreset reset_source 0 pwl(0 0 {reset:.6e} 0 {reset_end:.6e} {{vdd}})
-rreset reset_source rst_n 1k
-
-xpll ref_in clk_out early d8 div_out ref_clk {ports} rd en rst_n
-+ vdd_dco vdd_div vdd_clk vdd_ref vdd_reg 0 pll_analog
-
-* adc sampling-switch load
-xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-{control}
-
-* the divider's reset is held through the operating point, which it would otherwise stall. The
-* tank's common mode and the tail start at their means in oscillation at these codes, as the dco
-* deck read them, because the tail's gate charge moves with them onto the filtered nbias, which the
-* bias's fast-charge pulse absorbs only in a start from en: from vdd/2 and 0.45 V the tank at
-* ss_hot fell 2 MHz over 150 ns and nbias kept 8 mV, from its means it settled within 10 ns with 2 mV.
-.ic v(xpll.outp)={common_plus:.6g} v(xpll.outn)={common_minus:.6g} v(xpll.div_rst_n)=0 v(xpll.xdco.xcore.tail)={tail:.6g}
-{analysis}
-.end
-"""
-
-LOGIC = """* logic and its warm-start register master
-.include benches/ctrl_bridge.spice
-.model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p
-+ sim_args=["loop_ctrl" {plusargs}]
-xcontrol ref_clk rst_n early d8 div_out {ports} rd locked cal_fail state0 state1 state2
-+ ctrl_bridge rline=1k
-cw_locked locked 0 2f
-cw_cal_fail cal_fail 0 2f
-cw_state0 state0 0 2f
-cw_state1 state1 0 2f
-cw_state2 state2 0 2f"""
-
-# The tank run holds the codes, so the 22 code flops give way to their line drivers alone, which
-# makes the deck several times cheaper. The divider's release keeps its kit flop.
-TANK_REGISTER = """.subckt code_reg clk {ports} rd {lines} div_rst_n vdd vss
-xreg_rd clk rd vss vss vdd vdd q_rd sky130_fd_sc_hd__dfxtp_1
-xdrv_rd q_rd vss vss vdd vdd div_rst_n sky130_fd_sc_hd__buf_2
-{drivers}
-.ends code_reg"""
-
 FULL_SAVES = (["v(ref_clk)", "v(div_out)", "v(xpll.bb_q)", "v(early)", "v(locked)", "v(clk_out)",
                "v(state0)", "v(state1)", "v(state2)", "v(xpll.outp)", "v(xpll.outn)",
                "v(xpll.div_rst_n)"]
               + [f"v(xpll.{line})" for line in CODE_LINES[6:]]
               + [f"i(vi_{name})" for name in SUPPLIES])
+FULL_STEP_SAVES = FULL_SAVES + ["v(step_select)"]
 TANK_SAVES = ["v(ref_clk)", "v(div_out)", "v(xpll.div_rst_n)", "v(xpll.outp)", "v(xpll.outn)",
               "v(xpll.xdiv.q5)"]
 
 
+class Deck(NamedTuple):
+    plain: str
+    values: str
+
+
+def parameter_lines(values):
+    return "\n".join(f".param {name}={value}" for name, value in values.items())
+
+
+def logic_model(start, gears, hold):
+    return ('.model loop_ctrl_cosim d_cosim simulation="ivlng" delay=100p\n'
+            f'+ sim_args=["loop_ctrl" {plusargs(start, gears, hold)}]')
+
+
+def pll_values(start):
+    """Reset, tank preset and tail of the shared part of the transistor decks."""
+    common, tail = tank_presets(start)
+    reset = FIRST_EDGE + RESET_RELEASE * REFERENCE
+    return {"reset": f"{reset:.6e}", "reset_end": f"{reset + 100e-12:.6e}",
+            "tank_plus": f"{common + TANK_PRESET:.6g}", "tank_minus": f"{common - TANK_PRESET:.6g}",
+            "tail": f"{tail:.6g}"}
+
+
+def stepped_values(reference, step=REFERENCE_STEP, cycle=STEP_CYCLE):
+    """Held and moved reference sources of benches/loop_reference_step.spice, the moved one late
+    by step, taken from tracking cycle cycle on."""
+    values = {"period": f"{REFERENCE:.6e}", "step_cycles": cycle}
+    sources = (f"vref_held ref_held 0 {reference_pwl(reference)}\n"
+               f"vref_moved ref_moved 0 {reference_pwl(np.asarray(reference) + step)}")
+    return values, sources
+
+
 def full_deck(start, gears, hold, reference, stop):
-    """The whole transistor loop with the logic in d_cosim."""
-    control = LOGIC.format(plusargs=plusargs(start, gears, hold), ports=DATA_PORTS)
-    return _deck("pll closed loop on transistors", ".include cells/code_reg.spice", control,
-                 reference_line(reference), transient(stop, FULL_SAVES), start)
+    """The whole transistor loop with the logic in d_cosim, from benches/loop_full.sp."""
+    values, sources = stepped_values(reference)
+    values.update(pll_values(start), step=f"{STEP:.6g}", stop=f"{stop:.6e}")
+    return Deck("loop_full.sp", "\n".join([parameter_lines(values), sources,
+                                           logic_model(start, gears, hold)]))
 
 
 def tank_deck(start, reference, stop, units=START_UNITS, step=None):
-    """The same deck at fixed codes, with units proportional units on, the divider released on
-    edge RELEASE_EDGE, and no logic; step is the time step, STEP unless given."""
-    codes = {f"c{k}": (start[0] >> k) & 1 for k in range(6)}
-    codes.update({f"f{k}": (start[1] >> k) & 1 for k in range(8)})
-    codes.update({f"p{k}": int(k < units) for k in range(8)})
-    drivers = "\n".join(f"xdrv_{line} {line[0]}d{line[1:]} vss vss vdd vdd {line} "
-                        "sky130_fd_sc_hd__buf_2" for line in CODE_LINES)
-    register = TANK_REGISTER.format(ports=DATA_PORTS, lines=" ".join(CODE_LINES), drivers=drivers)
+    """benches/loop_tank.sp at fixed codes, with units proportional units on, the divider
+    released on edge RELEASE_EDGE, and no logic; step is the time step, STEP unless given."""
     release = reference[RELEASE_EDGE] - REFERENCE / 2
-    control = "* fixed codes, and the divider's release data half a cycle before its edge\n"
-    sources = []
-    for line, value in codes.items():
-        sources.append(f"vdata_{line} {line[0]}d{line[1:]} 0 {{vdd*{value}}}")
-    control += "\n".join(sources)
-    control += (f"\nvrelease rd_source 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"
-                "\nrrelease rd_source rd 1k\nrearly early 0 100k")
-    return _deck("pll held at fixed codes on transistors", register, control,
-                 reference_line(reference), transient(stop, TANK_SAVES, step), start)
-
-
-CHECK_REFERENCE = """* The reference's phase moves by v(shift), which the control block sets during the hold, so
-* the divided edge meets the first acting reference edge where the check wants it.
-vshift shift 0 0
-bref ref_source 0 v={{vdd}}*min(1, max(0, min({phase}/{edge:.6e},
-+ ({half:.6e} + {edge:.6e} - {phase})/{edge:.6e})))"""
-
-CHECK_CONTROL = """.control
-save {saves}
-stop when time > {pause:.6e}
-tran {step:.6g} {stop:.6e} 0 {step:.6g}
-write check_held.raw {saves}
-meas tran held_first when v(div_out)={threshold} rise=1 td={first:.6e}
-meas tran held_second when v(div_out)={threshold} rise=1 td={second:.6e}
-meas tran held_reference when v(ref_clk)={threshold} rise=1 td={reference:.6e}
-let held_period = held_second - held_first
-let shift = held_second + 2*held_period - (held_reference + 2*{period:.6e}) - {target:.6e}
-echo "check_shift = $&shift"
-alter vshift dc = $&shift
-delete all
-resume
-write check.raw {saves}
-.endc"""
+    values = {"coarse": start[0], "fine": start[1], "units": units, **pll_values(start),
+              "release": f"{release:.6e}", "release_end": f"{release + 100e-12:.6e}",
+              "step": f"{STEP if step is None else step:.6g}", "stop": f"{stop:.6e}"}
+    return Deck("loop_tank.sp", parameter_lines(values)
+                + f"\nvref ref_source 0 {reference_pwl(reference)}")
 
 
 def check_deck(fit, gears, target, supply, edge=100e-12):
-    """The full deck held at its start codes. Two cycles before the filter is released the
-    control block measures the held divided edges, predicts the divided edge of the first
+    """benches/loop_check.sp, held at its start codes. Two cycles before the filter is released
+    the control block measures the held divided edges, predicts the divided edge of the first
     acting reference edge and moves the reference so that the edge error there is target, then
     the run goes on for CHECK_CYCLES cycles of the acquisition gear."""
     first = CTRL_EDGE + HOLD
     source = reference_edges(first + CHECK_CYCLES + 3)
-    offset = FIRST_EDGE - edge / 2
-    wrapped = (f"((time - v(shift) - {offset:.6e}) - {REFERENCE:.6e}*floor((time - v(shift) - "
-               f"{offset:.6e})/{REFERENCE:.6e}))")
-    reference = CHECK_REFERENCE.format(phase=wrapped, edge=edge, half=REFERENCE / 2)
-    control = LOGIC.format(plusargs=plusargs((fit.coarse, fit.fine), gears, HOLD),
-                           ports=DATA_PORTS)
-    analysis = CHECK_CONTROL.format(
-        saves=" ".join(FULL_SAVES), pause=source[first - 2] + 2.5e-9, step=STEP,
-        stop=source[first + CHECK_CYCLES + 1] + 1e-9, threshold=f"{supply / 2:.4g}",
-        first=source[first - 3] - 3e-9, second=source[first - 2] - 3e-9,
-        reference=source[first - 2] - 1e-9, period=REFERENCE, target=target)
-    return _deck("pll check run on transistors", ".include cells/code_reg.spice", control,
-                 reference, analysis, (fit.coarse, fit.fine))
-
-
-def reference_line(reference):
-    return f"vref ref_source 0 {reference_pwl(reference)}"
-
-
-def transient(stop, saves, step=None):
-    step = STEP if step is None else step
-    return f".save {' '.join(saves)}\n.tran {step:.6g} {stop:.6e} 0 {step:.6g}"
+    values = {**pll_values((fit.coarse, fit.fine)), "offset": f"{FIRST_EDGE - edge / 2:.6e}",
+              "period": f"{REFERENCE:.6e}", "edge": f"{edge:.6e}", "step": f"{STEP:.6g}",
+              "pause": f"{source[first - 2] + 2.5e-9:.6e}",
+              "stop": f"{source[first + CHECK_CYCLES + 1] + 1e-9:.6e}",
+              "first_from": f"{source[first - 3] - 3e-9:.6e}",
+              "second_from": f"{source[first - 2] - 3e-9:.6e}",
+              "reference_from": f"{source[first - 2] - 1e-9:.6e}", "target": f"{target:.6e}"}
+    return Deck("loop_check.sp", parameter_lines(values) + "\n"
+                + logic_model((fit.coarse, fit.fine), gears, HOLD))
 
 
 def tank_presets(code):
@@ -294,24 +228,27 @@ def tank_presets(code):
     return common, tail
 
 
-def _deck(title, register, control, reference, analysis, start):
-    common, tail = tank_presets(start)
-    ammeters = "\n".join(f"vi_{name} vsupply vdd_{name} 0" for name in SUPPLIES)
-    return FULL_DECK.format(title=title, register=register, control=control,
-                            ammeters=ammeters, reference=reference,
-                            reset=FIRST_EDGE + RESET_RELEASE * REFERENCE,
-                            reset_end=FIRST_EDGE + RESET_RELEASE * REFERENCE + 100e-12,
-                            ports=DATA_PORTS, common_plus=common + TANK_PRESET,
-                            common_minus=common - TANK_PRESET, tail=tail, analysis=analysis)
+def write_deck(folder, name, deck):
+    """Write deck as name.sp, its plain text from benches/ with the values include renamed to
+    name_values.spice, and those values beside it."""
+    folder = Path(folder)
+    text = (HERE / deck.plain).read_text()
+    include = f".include {Path(deck.plain).stem}_values.spice"
+    if text.count(include) != 1:
+        raise spice.SimulationError(f"benches/{deck.plain} does not include its values once")
+    (folder / f"{name}_values.spice").write_text(deck.values + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(text.replace(include, f".include {name}_values.spice"))
+    return path
 
 
-def run_streamed(folder, name, text, enough=None, names=None):
+def run_streamed(folder, name, deck, enough=None, names=None):
     """Run a deck that writes its raw file as it goes, so a stopped run can still be read.
 
     With enough, the record is read every few seconds while the run goes on, and the run is
     ended as soon as enough(waves) holds, which stops a closed loop once it has shown lock."""
     folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
+    write_deck(folder, name, deck)
     log = folder / f"{name}.log"
     raw_path = folder / f"{name}.raw"
     stopped = False
@@ -403,6 +340,17 @@ def grid_difference(first, second, tolerance=1e-15):
     return missing(first, second) + missing(second, first)
 
 
+def spur_check(path, supply):
+    """Line at 100 MHz in the tank's phase of a held-code run, folded modulo the reference period
+    from the first reference edge after the preset tank has settled to the end of the record."""
+    waves = read_waves(path, TANK_SAVES)
+    reference = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
+    settled = reference[reference > SETTLED]
+    if settled.size == 0:
+        raise edges.MeasurementError(f"{path}: no reference edge after {SETTLED:.1e} s")
+    return edges.folded_line(dco_edges(waves), REFERENCE, settled[0], waves["time"][-1])
+
+
 def held_run(folder, name, start, units=True):
     """The deck at fixed codes past the filter's first decision in the check run: the tank's
     frequency after it has settled, the edge errors of the first divided edge and of the
@@ -441,123 +389,36 @@ def held_run(folder, name, start, units=True):
                 divided[pairs[-1]] - measured[first], float(np.median(out_delay)))
 
 
-SETTLING_DECK = """pll settling run, dco and divider as one behavioural phase accumulator
-.include header.spice
-.include cells.spice
-.include cells/code_reg.spice
-
-.param fstart={f_start:.9e} fine_step={fine_step:.6e} unit_step={unit_step:.6e}
-.param fine_start={fine_start} units_start={units_start} first={first}
-
-* The step opens up to 200 ps between edges, so a tight reltol is what keeps the divided edge
-* at its place: with the default it moved by up to 10 ps with the step's phase, at 3e-5 by 0.4.
-.options method=trap klu xtrtol=7 reltol=3e-5
-
-* supplies
-vsupply vsupply 0 {{vdd}}
-vi_ref vsupply vdd_ref 0
-vi_reg vsupply vdd_reg 0
-vi_div vsupply vdd_div 0
-
-* reference through 50 ohm with 100 ps edges, enable and reset
-vref ref_source 0 {reference}
-rref ref_source ref_in 50
-vreset reset_source 0 pwl(0 0 {reset:.6e} 0 {reset_end:.6e} {{vdd}})
-rreset reset_source rst_n 1k
-
-* reference, detector, capture flop and code register on transistors
-xref ref_in ref_clk vdd_ref 0 ref_buf
-xpd ref_clk div_out div_outb bb_q bb_qb vdd_ref 0 bbpd_saff
-xcap ref_clk bb_q rst_n 0 0 vdd_ref vdd_ref early sky130_fd_sc_hd__dfrtn_1
-xreg ref_clk {ports} rd
-+ {lines} div_rst_n vdd_reg 0 code_reg
-
-* bank lines loaded by the banks' own line inverters, tank nodes and vcm held at the tank's mean
-vtank tank 0 {{vdd*0.62}}
-xbank tank tank f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 p5 p6 p7 tank vdd_reg 0 dco_fine_bank
-xcoarse0 c0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcoarse1 c1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcoarse2 c2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcoarse3 c3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcoarse4 c4 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcoarse5 c5 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xreset_load div_rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-
-* wire estimates as in pll_analog
-cw_ref ref_clk 0 60f
-cw_divout div_out 0 8f
-cw_divoutb div_outb 0 8f
-cw_early early 0 5f
-cw_div_rst div_rst_n 0 10f
-{wires}
-
-* tank frequency from the bank lines, fitted at this corner
-bcode code 0 v=(v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4) + 32*v(f5) + 64*v(f6)
-+ + 128*v(f7))/{{vdd}}
-bunits units 0 v=(v(p0) + v(p1) + v(p2) + v(p3) + v(p4) + v(p5) + v(p6) + v(p7))/{{vdd}}
-bfrequency tank_hz 0 v={{fstart}} - {{fine_step}}*(v(code) - {{fine_start}})
-+ - {{unit_step}}*(v(units) - {{units_start}})
-
-* Advance of the divided edge in ps, the integral of the relative frequency error. It stays
-* small, so the phase keeps its precision over the whole run. Until the code register has
-* taken the start codes on the first reference edge the tank runs at its start frequency.
-badvance 0 advance i=time > {valid:.6e} ? 1e12*(v(tank_hz)/{target:.6e} - 1) : {start_rate:.9e}
-cadvance advance 0 1
-radvance advance 0 1e15
-bphase phase 0 v=(time + 1e-12*v(advance))*{rate:.6e}
-
-* Last divider stage: high in reset, then high until half a period before the first edge,
-* then a square wave that rises at each whole cycle of the phase.
-bsquare square 0 v=0.5*(1 + tanh(60*sin(6.283185307179586*v(phase))))
-bwait wait 0 v=0.5*(1 - tanh(60*(v(phase) - {{first}} + 0.5)))
-bdivided q5 0 v={{vdd}}*(1 - 0.5*(1 + tanh((v(div_rst_n) - {{vdd/2}})/0.05))
-+ *(1 - max(v(square), v(wait))))
-rq5 q5 q5_out 1.5k
-xout q5_out div_out div_outb vdd_div 0 div_out
-rd8 d8 0 1k
-
-{control}
-
-* The logic's bridges keep the operating point from converging, so the run starts with every
-* node at zero but the advance.
-.ic v(advance)={advance_start:.9e}
-.save {saves}
-.tran 50p {stop:.6e} 0 200p uic
-.end
-"""
-
 SETTLING_SAVES = (["v(ref_clk)", "v(div_out)", "v(bb_q)", "v(early)", "v(locked)", "v(state0)",
                    "v(state1)", "v(state2)", "v(div_rst_n)", "v(advance)", "v(phase)",
-                   "v(tank_hz)", "v(code)", "v(units)"])
+                   "v(tank_hz)", "v(code)", "v(units)", "v(step_select)"])
 
 
 def settling_deck(fit, held, gears, cycles):
-    """The settling run at this corner: the tank's frequency in the full deck at the start
-    codes, the measured steps, and the first divided edge where the full deck put it, less the
-    delay of div_out, which stays on transistors."""
+    """benches/loop_settling.sp at this corner: the tank's frequency in the full deck at the
+    start codes, the measured steps, and the first divided edge where the full deck put it,
+    less the delay of div_out, which stays on transistors."""
     reference = reference_edges(cycles + 2)
     first_edge = held.first_edge - held.out_delay
     first = int(round(first_edge / REFERENCE))
     drift = held.frequency / TARGET_HZ - 1
     advance_start = ((first * REFERENCE - first_edge) - drift * first_edge) * 1e12
-    wires = "\n".join(f"cw_{line} {line} 0 6f" for line in CODE_LINES)
-    return SETTLING_DECK.format(
-        f_start=held.frequency, fine_step=fit.fine_step, unit_step=fit.unit_step,
-        fine_start=fit.fine, units_start=START_UNITS, first=first,
-        reference=reference_pwl(reference), reset=FIRST_EDGE + RESET_RELEASE * REFERENCE,
-        reset_end=FIRST_EDGE + RESET_RELEASE * REFERENCE + 100e-12, ports=DATA_PORTS,
-        lines=" ".join(CODE_LINES), wires=wires, target=TARGET_HZ, rate=1 / REFERENCE,
-        control=LOGIC.format(plusargs=plusargs((fit.coarse, fit.fine), gears, 0),
-                             ports=DATA_PORTS),
-        advance_start=advance_start,
-        valid=FIRST_EDGE + 1e-9, start_rate=drift * 1e12,
-        saves=" ".join(SETTLING_SAVES), stop=reference[cycles] + 1e-9)
+    reset = FIRST_EDGE + RESET_RELEASE * REFERENCE
+    values, sources = stepped_values(reference)
+    values.update({"fstart": f"{held.frequency:.9e}", "fine_step": f"{fit.fine_step:.6e}",
+                   "unit_step": f"{fit.unit_step:.6e}", "fine_start": fit.fine,
+                   "units_start": START_UNITS, "first": first, "reset": f"{reset:.6e}",
+                   "reset_end": f"{reset + 100e-12:.6e}", "valid": f"{FIRST_EDGE + 1e-9:.6e}",
+                   "target": f"{TARGET_HZ:.6e}", "start_rate": f"{drift * 1e12:.9e}",
+                   "rate": f"{1 / REFERENCE:.6e}", "advance_start": f"{advance_start:.9e}",
+                   "stop": f"{reference[cycles] + 1e-9:.6e}"})
+    return Deck("loop_settling.sp", "\n".join([parameter_lines(values), sources,
+                                               logic_model((fit.coarse, fit.fine), gears, 0)]))
 
 
 def check_run(folder, fit, target, supply):
     """Run the check deck, and return its record and the reference shift it chose."""
-    path = Path(folder) / "check.sp"
-    path.write_text(check_deck(fit, GEARS, target, supply))
+    path = write_deck(folder, "check", check_deck(fit, GEARS, target, supply))
     # The pause prints a convergence message and an interruption, so those two are let through
     # once, and the record must then reach the deck's own stop time.
     log = spice.run(path, folder, timeout=6 * 3600,
@@ -674,10 +535,12 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
     errors = divided[edges.nearest(judged, divided)] - judged
     decisions = edges.levels(time, waves[names["bb_q"]], judged + 3e-9, supply / 2)
 
-    locked_at = edges.crossings(time, waves["v(locked)"], supply / 2)
+    locked_at, flag_held = edges.held_from_rise(time, waves["v(locked)"], supply / 2)
     result = {"reference": judged, "errors": errors, "decisions": decisions,
               "divided": divided, "start_error": float(errors[0]), "tracking_cycles": 0,
-              "locked": 0, "update_delay": float(released[0] - reference[release])}
+              "locked": 0, "update_delay": float(released[0] - reference[release]),
+              "flag_held": int(flag_held), "state_held": 0, "step_cycle": None,
+              "step_crossing": None}
     if "v(phase)" in waves:
         phase = waves["v(phase)"]
         whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
@@ -685,29 +548,69 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
         instants = instants[(instants > divided[0] - 1e-9) & (instants < divided[-1] - 1e-9)]
         result["accumulator_delay"] = divided[edges.nearest(instants, divided, REFERENCE)] - instants
     verdict = edges.lock_verdict(decisions, errors)
+
+    # reference step, and the balance point from the cycles before it
     balance = float(np.mean(errors[-32:]))
+    if locked_at is not None and "v(step_select)" in waves:
+        moved = edges.crossings(time, waves["v(step_select)"], 0.5)
+        if moved.size:
+            index = int(np.searchsorted(judged, moved[0]))
+            if index < judged.size - 2:
+                balance, crossing = edges.step_crossing(errors, index)
+                result["step_cycle"] = int(np.sum(judged[:index + 1] > locked_at))
+                result["step_crossing"] = crossing
+
     settled = edges.settling_time(judged, errors - balance, SETTLE_BAND)
     crossed = edges.balance_crossing(judged, errors - balance)
     result.update(verdict=verdict, balance=balance,
                   settle=None if settled is None else settled - judged[0],
                   crossing=None if crossed is None else crossed - judged[0])
-    if locked_at.size:
-        result["lock_time"] = float(locked_at[0] - judged[0])
-        result["tracking_cycles"] = int(np.sum(judged > locked_at[0]))
-        result["locked"] = int(verdict["locked"] and result["tracking_cycles"] >= TRACKING_CYCLES)
+
+    # lock flag and tracking state held from the gear change to the end of the run
+    if locked_at is not None:
+        tracked = judged[judged > locked_at]
+        state = sum(edges.levels(time, waves[f"v(state{bit})"], tracked + 3e-9, supply / 2) << bit
+                    for bit in range(3))
+        result["lock_time"] = float(locked_at - judged[0])
+        result["tracking_cycles"] = int(tracked.size)
+        result["state_held"] = int(tracked.size > 0 and np.all(state == TRACK))
+        stepped = result["step_cycle"] is not None and result["step_cycle"] > DECISION_CYCLE
+        result["locked"] = int(verdict["locked"] and flag_held and result["state_held"]
+                               and result["tracking_cycles"] >= TRACKING_CYCLES and stepped)
     return result
 
 
-def model_settle(fit, held, settling, gears):
-    """The model run on the settling run's start (its steps, balance point, start error and
-    code update delay): cycles from the first divided edge to the balance crossing, and to
-    the last entry into the settling band, each None where the run has none."""
-    values = loop_model.parameters(
+def model_values(fit, held, settling, gears, cycles):
+    """Model parameters on the settling run's start: its steps, balance point, start error and
+    code update delay."""
+    return loop_model.parameters(
         fine_step=fit.fine_step, unit_step=fit.unit_step, balance=settling["balance"], sigma=0.0,
         start_error=settling["start_error"] - settling["balance"],
         start_frequency_error=held.frequency - TARGET_HZ, update_delay=settling["update_delay"],
-        manual_fine=fit.fine, manual_coarse=fit.coarse, cycles=settling["errors"].size,
+        manual_fine=fit.fine, manual_coarse=fit.coarse, cycles=cycles,
         settle_band=SETTLE_BAND, **gears)
+
+
+def model_step(values, cycle, step=REFERENCE_STEP, after=64):
+    """The model with the reference moved by step on tracking cycle cycle: its run, and the
+    cycles from that edge to the balance crossing (None where the model never gets there or
+    never changes gear)."""
+    values = dataclasses.replace(values, tracking_cycles=cycle + after,
+                                 cycles=max(values.cycles, 4000))
+    run = loop_model.simulate(values, reference_step=(cycle, step))
+    gear = np.flatnonzero(run.state == TRACK)
+    index = None if gear.size == 0 else int(gear[0]) + cycle
+    if index is None or index + 2 > run.cycles or run.slip_cycle is not None:
+        return run, None
+    errors = run.edge_error - run.reference
+    return run, edges.step_crossing(errors, index)[1]
+
+
+def model_settle(fit, held, settling, gears):
+    """The model run on the settling run's start: cycles from the first divided edge to the
+    balance crossing and to the last entry into the settling band, and cycles from the
+    reference step's edge to its balance crossing, each None where the run has none."""
+    values = model_values(fit, held, settling, gears, settling["errors"].size)
     run = loop_model.simulate(values)
     summary = loop_model.summarize(run)
     # the model's first divided edge is its index 1
@@ -715,17 +618,22 @@ def model_settle(fit, held, settling, gears):
     measured = np.isfinite(phase)
     crossing = edges.balance_crossing(np.arange(phase.size)[measured], phase[measured])
     band = None if summary.settle_cycle is None else summary.settle_cycle - 1
-    return crossing, band
+    step = None
+    if settling["step_cycle"] is not None:
+        step = model_step(values, settling["step_cycle"])[1]
+    return crossing, band, step
 
 
 def shown_lock(waves, supply, names=SETTLING_NAMES):
-    """True once a closed-loop record holds TRACKING_CYCLES + 2 tracking cycles and its last
-    32 cycles pass the lock verdict, so the run can end there."""
+    """True once a closed-loop record is locked (its flag and state held through the first
+    loss-of-lock decision, TRACKING_CYCLES + 2 tracking cycles, and the last 32 cycles passing)
+    and the reference step has settled, so the run can end there."""
     try:
         result = settling_analysis(waves, supply, names)
     except edges.MeasurementError:
         return False
-    return result["locked"] == 1 and result["tracking_cycles"] >= TRACKING_CYCLES + 2
+    return (result["locked"] == 1 and result["tracking_cycles"] >= TRACKING_CYCLES + 2
+            and result["step_crossing"] is not None)
 
 
 def band_table(folder):
@@ -813,20 +721,31 @@ def start_fine(frequency, fine_step, fine, target, margin=24):
     return code
 
 
-def report_agreement(settling, crossing, band):
-    """Settling time of the phase step, model against the settling run: the balance crossing
-    sets the figure, and the last entry into the settling band is printed beside it."""
+def report_agreement(settling, crossing, band, step):
+    """Settling of the two steps, model against the settling run: the acquisition step's balance
+    crossing from the first divided edge and the reference step's from its edge. The figure is
+    the worse of the two; the last entry into the settling band is printed beside it."""
     if band is not None and settling["settle"] is not None:
         print(f"model_band_settle_cycles = {band}")
         print(f"settling_band_settle_cycles = {settling['settle'] / REFERENCE:.0f}")
-    if crossing is None or settling["crossing"] is None:
+    errors = []
+    if crossing is not None and settling["crossing"] is not None:
+        measured = settling["crossing"] / REFERENCE
+        errors.append(100 * abs(crossing - measured) / measured)
+        print(f"model_settle_cycles = {crossing:.2f}")
+        print(f"settling_settle_cycles = {measured:.2f}")
+        print(f"acquisition_error_pct = {errors[-1]:.2f}")
+    if step is not None and settling["step_crossing"] is not None:
+        measured = settling["step_crossing"]
+        errors.append(100 * abs(step - measured) / measured)
+        print(f"model_step_settle_cycles = {step:.2f}")
+        print(f"settling_step_settle_cycles = {measured:.2f}")
+        print(f"step_error_pct = {errors[-1]:.2f}")
+    if len(errors) < 2:
         print("# settle_error_pct not printed: the model or the settling run never reached "
-              "the balance point")
+              "the balance point after one of the two steps")
         return
-    measured = settling["crossing"] / REFERENCE
-    print(f"model_settle_cycles = {crossing:.2f}")
-    print(f"settling_settle_cycles = {measured:.2f}")
-    print(f"settle_error_pct = {100 * abs(crossing - measured) / measured:.2f}")
+    print(f"settle_error_pct = {max(errors):.2f}")
 
 
 def read_waves(path, names):
@@ -847,7 +766,18 @@ def main():
     parser.add_argument("--settling-cycles", type=int, default=SETTLING_CYCLES)
     parser.add_argument("--full", type=int, metavar="CYCLES",
                         help="run the whole transistor loop from the divider reset instead")
+    parser.add_argument("--record", type=Path, metavar="FOLDER",
+                        help="copy the printed lines into FOLDER/loop_full_CORNER.txt as they come")
+    parser.add_argument("--read", type=Path, metavar="FOLDER",
+                        help="print the figures of a stopped whole-loop run from its run folder")
     args = parser.parse_args()
+    if args.read:
+        read_stopped(args.read)
+        return 0
+    if args.record:
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        record = args.record if args.record.is_absolute() else HERE.parent / args.record
+        sys.stdout = Record(sys.stdout, record / f"loop_full_{corner}.txt")
     supply = vdd()
     # the drawn core is simulated from its extraction, never from its schematic (review R3)
     try:
@@ -905,10 +835,15 @@ def main():
     print(f"held_drift_khz = {held.drift / 1e3:.1f}")
     print(f"divider_first_error_ps = {held.first_error * 1e12:.1f}")
     print(f"div_out_delay_ps = {held.out_delay * 1e12:.1f}")
+    line, floor, _ = spur_check(Path(folder) / "held_start.raw", supply)
+    print(f"held_spur_dbc = {line:.1f}")
+    print(f"held_spur_floor_dbc = {floor:.1f}")
     cpu["start"] = child_cpu()
 
     if args.full:
-        full_run(folder, fit, args.full, supply, cpu, args.plot)
+        save_start(folder, fit, held)
+        print(f"# run folder {folder}")
+        full_run(folder, fit, held, args.full, supply, cpu, args.plot)
         return
 
     # settling run
@@ -936,26 +871,68 @@ def main():
         plot(settling, check, PLOT)
 
 
-def full_run(folder, fit, cycles, supply, cpu, plot_it):
-    """The whole transistor loop from the divider's release through the gear change."""
+def full_run(folder, fit, held, cycles, supply, cpu, plot_it):
+    """The whole transistor loop from the divider's release through the gear change and the
+    reference step."""
     reference = reference_edges(cycles + 2)
     path = run_streamed(folder, "full", full_deck((fit.coarse, fit.fine), GEARS, 0, reference,
                                                   reference[cycles] + 1e-9),
                         enough=lambda waves: shown_lock(waves, supply, FULL_NAMES),
-                        names=FULL_SAVES)
-    waves = read_waves(path, FULL_SAVES)
+                        names=FULL_STEP_SAVES)
+    cpu["full"] = child_cpu() - sum(cpu.values())
+    report_full(read_waves(path, FULL_STEP_SAVES), fit, held, supply, plot_it)
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+
+
+def report_full(waves, fit, held, supply, plot_it=False):
     result = settling_analysis(waves, supply, FULL_NAMES)
     counts = edges.cycle_counts(result["divided"], dco_edges(waves))
-    cpu["full"] = child_cpu() - sum(cpu.values())
     report_settling(result, "full")
+    report_agreement(result, *model_settle(fit, held, result, GEARS))
     print(f"full_count_errors = {int(np.sum(counts != DIVIDE))}")
     print(f"locked = {int(result['locked'] and np.all(counts == DIVIDE))}")
     locked_at = result["reference"][0] + result.get("lock_time", np.inf)
     report_output(waves, supply, locked_at)
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.0f}")
     if plot_it:
         plot(result, None, PLOT, "whole transistor loop")
+
+
+def save_start(folder, fit, held):
+    """The start codes and held run of a whole-loop run, so a stopped run can be read later."""
+    text = json.dumps({"fit": fit._asdict(), "held": held._asdict()}, indent=1)
+    (Path(folder) / "loop_start.json").write_text(text + "\n")
+
+
+def read_stopped(folder):
+    """Figures of a whole-loop run from what its streamed raw file holds."""
+    folder = Path(folder)
+    try:
+        start = json.loads((folder / "loop_start.json").read_text())
+        fit, held = Fit(**start["fit"]), Held(**start["held"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise edges.MeasurementError(f"{folder}: no start codes to read ({error})") from None
+    waves = read_waves(folder / "full.raw", FULL_STEP_SAVES)
+    print(f"# read from {folder / 'full.raw'}, {waves['time'][-1] * 1e6:.3f} us")
+    report_full(waves, fit, held, vdd())
+
+
+class Record:
+    """Standard output copied line by line into a file, so a stopped run leaves its lines."""
+
+    def __init__(self, stream, path):
+        self.stream = stream
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.file = open(path, "w")
+
+    def write(self, text):
+        self.stream.write(text)
+        self.file.write(text)
+        self.file.flush()
+
+    def flush(self):
+        self.stream.flush()
+        self.file.flush()
 
 
 def report_settling(settling, run="settling"):
@@ -964,6 +941,10 @@ def report_settling(settling, run="settling"):
     print(f"{run}_start_error_ps = {settling['start_error'] * 1e12:.1f}")
     print(f"{run}_balance_ps = {settling['balance'] * 1e12:.2f}")
     print(f"{run}_tracking_cycles = {settling['tracking_cycles']}")
+    print(f"{run}_flag_held = {settling['flag_held']}")
+    print(f"{run}_state_held = {settling['state_held']}")
+    if settling["step_cycle"] is not None:
+        print(f"{run}_step_cycle = {settling['step_cycle']}")
     if "lock_time" in settling:
         print(f"{run}_lock_us = {settling['lock_time'] * 1e6:.4g}")
     if settling["settle"] is not None:

@@ -314,8 +314,11 @@ def warm_start_writes(parameters):
             (CTRL, WARM_START)]
 
 
-def simulate(parameters, dco=None, kicks=None):
-    """Loop from the warm start, index 0 being the edge at which acquisition starts."""
+def simulate(parameters, dco=None, kicks=None, reference_step=None):
+    """Loop from the warm start, index 0 being the edge at which acquisition starts.
+
+    reference_step, a pair (cycles, seconds), moves every reference edge from that many cycles
+    after the gear change on by that time."""
     p = parameters
     dco = dco or linear_dco(p)
     generator = np.random.default_rng(p.seed)
@@ -351,6 +354,9 @@ def simulate(parameters, dco=None, kicks=None):
     slip_cycle = gear_cycle = None
 
     for n in range(size):
+        if reference_step is not None and gear_cycle is not None \
+                and n == gear_cycle + reference_step[0]:
+            reference[n:] += reference_step[1]
         codes = loop_filter.step(early)
         if n == 0 and not (codes.state == ACQUIRE and codes.div_rst_n):
             raise RuntimeError("the warm start did not enter acquisition")

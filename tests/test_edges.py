@@ -188,3 +188,79 @@ def test_levels_read_a_known_wave_and_refuse_outside_instants():
     with pytest.raises(edges.MeasurementError):
         edges.levels(time, value, [time[-1] + 1e-9], 0.9)
 
+
+
+def test_step_crossing_of_a_known_slew_either_way():
+    # a limit cycle of +-0.2 ps about 45 ps, then 1 ps slewed off at 0.3 ps a cycle
+    before = 45.0 + 0.2 * np.where(np.arange(40) % 2, 1.0, -1.0)
+    after = 45.0 - 1.0 + 0.3 * np.arange(6.0)
+    balance, cycles = edges.step_crossing(np.concatenate([before, after]), 40)
+    assert balance == pytest.approx(45.0)
+    assert cycles == pytest.approx(1.0 / 0.3)
+    balance, cycles = edges.step_crossing(np.concatenate([-before, -after]), 40)
+    assert balance == pytest.approx(-45.0)
+    assert cycles == pytest.approx(1.0 / 0.3)
+    # a step that is never slewed off has no settling
+    assert edges.step_crossing(np.concatenate([before, np.full(6, 44.0)]), 40)[1] is None
+
+
+def test_step_crossing_refuses_a_short_or_garbled_record():
+    errors = np.concatenate([np.full(40, 45.0), 44.0 + 0.3 * np.arange(6.0)])
+    with pytest.raises(edges.MeasurementError):
+        edges.step_crossing(errors, 20)
+    with pytest.raises(edges.MeasurementError):
+        edges.step_crossing(errors, errors.size - 1)
+    errors[30] = np.nan
+    with pytest.raises(edges.MeasurementError):
+        edges.step_crossing(errors, 40)
+
+
+def test_held_from_rise_finds_a_dropped_flag():
+    time = np.arange(100.0)
+    flag = np.where(time >= 20.5, 1.8, 0.0)
+    assert edges.held_from_rise(time, flag, 0.9) == (pytest.approx(20.5), True)
+    dropped = flag.copy()
+    dropped[60] = 0.0
+    assert edges.held_from_rise(time, dropped, 0.9) == (pytest.approx(20.5), False)
+    assert edges.held_from_rise(time, np.zeros(100), 0.9) == (None, False)
+
+
+def modulated_crossings(amplitude, frequency=100e6, jitter=0.0, cycles=40, carrier=3.2e9):
+    times = np.arange(int(cycles * 10e-9 * carrier)) / carrier
+    generator = np.random.default_rng(5)
+    return (times + amplitude * np.sin(2 * np.pi * frequency * times + 0.3)
+            + jitter * generator.standard_normal(times.size))
+
+
+def test_folded_line_of_a_known_modulation():
+    # 1 fs peak at 100 MHz on 3.2 GHz is a modulation index of 2.01e-5, a line at -99.96 dBc
+    line, floor, amplitude = edges.folded_line(modulated_crossings(1e-15), 10e-9, 0.0, 400e-9)
+    assert amplitude == pytest.approx(1e-15, rel=0.01)
+    assert line == pytest.approx(-99.96, abs=0.1)
+    assert floor < line - 40
+    # twice the modulation is 6 dB more, and a tone off the reference rate leaves no line
+    assert edges.folded_line(modulated_crossings(2e-15), 10e-9, 0.0, 400e-9)[0] \
+        == pytest.approx(line + 6.02, abs=0.1)
+    off, floor_off, _ = edges.folded_line(modulated_crossings(1e-15, 137e6), 10e-9, 0.0, 400e-9)
+    assert off < line - 20
+
+
+def test_folded_line_floor_rises_with_random_jitter():
+    quiet = edges.folded_line(modulated_crossings(1e-15), 10e-9, 0.0, 400e-9)[1]
+    noisy_line, noisy, _ = edges.folded_line(modulated_crossings(1e-15, jitter=5e-15), 10e-9,
+                                             0.0, 400e-9)
+    assert noisy > quiet + 20
+    assert noisy_line == pytest.approx(-99.96, abs=1.5)
+    assert noisy < noisy_line - 6
+
+
+def test_folded_line_refuses_a_short_or_garbled_record():
+    crossings = modulated_crossings(1e-15)
+    with pytest.raises(edges.MeasurementError):
+        edges.folded_line(crossings, 10e-9, 0.0, 50e-9)
+    with pytest.raises(edges.MeasurementError):
+        edges.folded_line(crossings[::-1], 10e-9, 0.0, 400e-9)
+    garbled = crossings.copy()
+    garbled[100] = np.nan
+    with pytest.raises(edges.MeasurementError):
+        edges.folded_line(garbled, 10e-9, 0.0, 400e-9)

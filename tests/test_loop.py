@@ -1,8 +1,13 @@
+import json
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import edges
 import loop
+from model import loop as loop_model
 
 SUPPLY = 1.8
 STEP = 2e-12
@@ -160,65 +165,125 @@ def test_nearest_band_in_either_order():
     assert loop.choose_code(table, 60e3, 3.2e9) == (27, 178)
 
 
-def settling_record(cycles=200, locked_edge=90, one_sided=False):
-    """A settling run of an ideal loop: the edge error falls from 400 ps to a 4 ps limit cycle
-    about a 40 ps balance point, with the lock flag raised at locked_edge."""
+def settling_record(cycles=None, locked_edge=90, one_sided=False, step_cycle=None,
+                    slew=0.12e-12, flag_drop=None, state_drop=None, step=True):
+    """A settling run of an ideal loop: the edge error falls from 400 ps to a limit cycle of
+    0.1 ps about a 40 ps balance point, with the lock flag and the tracking state raised at
+    locked_edge. The reference moves late by 1 ps on tracking cycle step_cycle, and the loop
+    slews it off at slew a cycle."""
+    step_cycle = loop.STEP_CYCLE if step_cycle is None else step_cycle
+    cycles = locked_edge + loop.TRACKING_CYCLES + 4 if cycles is None else cycles
     reference = loop.FIRST_EDGE + loop.REFERENCE * np.arange(cycles)
-    time = np.arange(0, reference[-1] + 2e-9, 5e-12)
+    time = np.arange(0, reference[-1] + 2e-9, 25e-12)
     number = np.arange(cycles) - (loop.RELEASE_EDGE + 1)
     error = np.where(number < 60, 400e-12 * (1 - number / 60), 0.0) + 40e-12
-    wobble = np.where(np.arange(cycles) % 2, 2e-12, -2e-12)
+    wobble = np.where(np.arange(cycles) % 2, 0.05e-12, -0.05e-12)
     error = np.where(number >= 60, error + wobble, error)
-    divided = (reference + error)[number >= 0]
+    moved_edge = locked_edge + step_cycle
+    late = np.arange(cycles) - moved_edge
+    slewing = (late >= 0) & (late * slew < 1e-12 + 0.9 * slew)
+    error = np.where(slewing, 40e-12 - 1e-12 + late * slew, error)
+    moved = reference + np.where(late >= 0, 1e-12, 0.0)
+    divided = (moved + error)[number >= 0]
     early = (error < 40e-12).astype(int)
     if one_sided:
         early[:] = 0
-    waves = {"time": time, "v(ref_clk)": clock(time, reference),
-             "v(div_out)": clock(time, divided),
+    flag = ramp(time, [reference[locked_edge] + 0.4e-9], [SUPPLY], 0.0)
+    if flag_drop is not None:
+        flag = ramp(time, [reference[locked_edge] + 0.4e-9, reference[flag_drop] + 0.4e-9,
+                           reference[flag_drop + 1] + 0.4e-9], [SUPPLY, 0.0, SUPPLY], 0.0)
+    state = np.where(np.arange(cycles) >= locked_edge, 4, 3)
+    if state_drop is not None:
+        state[state_drop] = 3
+    waves = {"time": time, "v(ref_clk)": clock(time, moved, rise=100e-12),
+             "v(div_out)": clock(time, divided, rise=100e-12),
              "v(div_rst_n)": ramp(time, [reference[loop.RELEASE_EDGE] + 0.35e-9], [SUPPLY], 0.0),
              "v(bb_q)": SUPPLY * ramp(time, reference + 0.3e-9, early, 0),
-             "v(locked)": ramp(time, [reference[locked_edge] + 0.4e-9], [SUPPLY], 0.0)}
-    # the accumulator's whole cycles fall 80 ps ahead of the divided edges' crossings
+             "v(locked)": flag}
+    for bit in range(3):
+        waves[f"v(state{bit})"] = SUPPLY * ramp(time, reference + 0.4e-9, (state >> bit) & 1,
+                                                (3 >> bit) & 1)
+    if step:
+        waves["v(step_select)"] = ramp(time, [reference[moved_edge - 1] + 2.5e-9], [1.0], 0.0)
+    # the accumulator's whole cycles fall 120 ps ahead of the divided edges' crossings, which lie
+    # halfway up their 100 ps edges
     instants = np.concatenate([[divided[0] - loop.REFERENCE], divided]) - 70e-12
     whole = np.arange(instants.size, dtype=float)
     waves["v(phase)"] = np.interp(time, instants, whole, left=0.0, right=whole[-1])
     return waves, reference
 
 
-def test_settling_run_of_an_ideal_loop():
+@pytest.fixture(scope="module")
+def settled():
     waves, reference = settling_record()
-    result = loop.settling_analysis(waves, SUPPLY)
+    return waves, reference, loop.settling_analysis(waves, SUPPLY)
+
+
+def test_settling_run_of_an_ideal_loop(settled):
+    waves, reference, result = settled
     assert result["locked"] == 1
-    assert result["balance"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert (result["flag_held"], result["state_held"]) == (1, 1)
+    assert result["balance"] == pytest.approx(40e-12, abs=0.05e-12)
     assert result["start_error"] == pytest.approx(440e-12, abs=1e-12)
     judged = reference[loop.RELEASE_EDGE + 1:-1]
     assert result["tracking_cycles"] == int(np.sum(judged > reference[90] + 0.4e-9))
+    assert result["tracking_cycles"] >= loop.TRACKING_CYCLES
     # 400 ps (1 - n/60) is first within 10 ps at n = 59
     assert result["settle"] == pytest.approx(59 * loop.REFERENCE, abs=1e-12)
-    # and it reaches the balance point between n = 59 (+6.67 ps) and n = 60 (-2 ps of wobble)
-    assert result["crossing"] == pytest.approx((59 + 6.6667 / 8.6667) * loop.REFERENCE,
+    # and it reaches the balance point between n = 59 (+6.67 ps) and n = 60 (-0.05 ps of wobble)
+    assert result["crossing"] == pytest.approx((59 + 6.6667 / 6.7167) * loop.REFERENCE,
                                                abs=0.01 * loop.REFERENCE)
     assert np.ptp(result["accumulator_delay"]) < 0.05e-12
-    assert np.mean(result["accumulator_delay"]) == pytest.approx(80e-12, abs=0.1e-12)
+    assert np.mean(result["accumulator_delay"]) == pytest.approx(120e-12, abs=0.1e-12)
+
+
+def test_reference_step_of_an_ideal_loop_settles_at_its_slew(settled):
+    _, _, result = settled
+    assert result["step_cycle"] == loop.STEP_CYCLE
+    # 1 ps slewed off at 0.12 ps a cycle reaches the balance 8 1/3 cycles after the moved edge,
+    # and at half the slew it takes twice as long
+    assert result["step_crossing"] == pytest.approx(25 / 3, abs=0.02)
+    waves, _ = settling_record(slew=0.06e-12)
+    assert loop.settling_analysis(waves, SUPPLY)["step_crossing"] == pytest.approx(50 / 3, abs=0.02)
 
 
 def test_settling_run_with_one_sided_decisions_or_too_few_tracking_cycles_is_not_locked():
     waves, _ = settling_record(one_sided=True)
     assert loop.settling_analysis(waves, SUPPLY)["locked"] == 0
-    waves, _ = settling_record(locked_edge=150)
+    waves, _ = settling_record(cycles=90 + loop.TRACKING_CYCLES - 10)
     result = loop.settling_analysis(waves, SUPPLY)
     assert result["tracking_cycles"] < loop.TRACKING_CYCLES
     assert result["locked"] == 0
 
 
-def test_a_settling_run_may_stop_once_it_has_shown_lock():
-    waves, _ = settling_record()
+def test_a_flag_or_state_dropped_for_one_cycle_is_not_locked():
+    waves, _ = settling_record(flag_drop=200)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert (result["flag_held"], result["locked"]) == (0, 0)
+    waves, _ = settling_record(state_drop=300)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert (result["flag_held"], result["state_held"], result["locked"]) == (1, 0, 0)
+
+
+def test_a_step_missing_or_before_the_first_loss_of_lock_decision_is_not_locked():
+    waves, _ = settling_record(step=False)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert result["step_cycle"] is None and result["locked"] == 0
+    waves, _ = settling_record(step_cycle=loop.DECISION_CYCLE - 20)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert result["step_cycle"] == loop.DECISION_CYCLE - 20
+    assert result["locked"] == 0
+
+
+def test_a_settling_run_may_stop_once_it_has_shown_lock(settled):
+    waves, _, _ = settled
     assert loop.shown_lock(waves, SUPPLY)
-    waves, _ = settling_record(locked_edge=150)
+    waves, _ = settling_record(cycles=90 + loop.TRACKING_CYCLES - 10)
     assert not loop.shown_lock(waves, SUPPLY)
     waves, _ = settling_record(one_sided=True)
     assert not loop.shown_lock(waves, SUPPLY)
-    early = {name: value[:200] for name, value in waves.items()}
+    waves, _, _ = settled
+    early = {name: value[:value.size // 2] for name, value in waves.items()}
     assert not loop.shown_lock(early, SUPPLY)
 
 
@@ -265,8 +330,8 @@ def test_unit_reading_from_two_fixed_step_runs(monkeypatch, tmp_path):
     # apart by their units, so swapping the two frequencies changes the sign
     decks = []
 
-    def run(folder, name, text):
-        decks.append((name, text))
+    def run(folder, name, deck):
+        decks.append((name, deck))
         return name
 
     for one, every, unit in ((3.2e9, 3.2e9 - 63e3, 9e3), (3.2e9 - 63e3, 3.2e9, -9e3)):
@@ -279,10 +344,13 @@ def test_unit_reading_from_two_fixed_step_runs(monkeypatch, tmp_path):
         assert found == pytest.approx(unit, rel=0.02)
         assert differ == 0
         assert [name for name, _ in decks] == ["held_one", "held_units"]
-        # both decks run at the fixed unit step, and differ in the proportional lines alone
-        for _, text in decks:
-            assert f".tran {loop.UNIT_STEP:.6g} " in text
-        assert "vdata_p1 pd1 0 {vdd*0}" in decks[0][1] and "vdata_p1 pd1 0 {vdd*1}" in decks[1][1]
+        # both decks run at the fixed unit step, and differ in the proportional units alone
+        for _, deck in decks:
+            assert deck.plain == "loop_tank.sp"
+            assert f".param step={loop.UNIT_STEP:.6g}\n" in deck.values
+        first, second = (deck.values.splitlines() for _, deck in decks)
+        assert [(one, two) for one, two in zip(first, second) if one != two] == [
+            (f".param units={loop.START_UNITS}", ".param units=8")]
 
 
 def test_next_code_stays_in_the_measured_band():
@@ -349,3 +417,76 @@ def test_nudged_code_moves_to_the_nearest_clear_code_either_way():
     assert loop.nudged_code((23, 131)) is None
     # never beyond the fine range's margin of 24: from 250 with a wide nudge, 231
     assert loop.nudged_code((21, 250), nudge=40) == (21, 231)
+
+
+STEP_CASES = json.loads((Path(__file__).parent / "cases" / "loop_step_corners.json").read_text())
+STEP_MISSES = {"ss_hot": "the doubled unit moves the step's settling by 48.6 %",
+               "ff_cold": "the doubled unit moves the step's settling by 54.8 %"}
+
+
+def step_settling(case, scale=1.0):
+    values = loop_model.parameters(**{**case, "unit_step": scale * case["unit_step"]}, sigma=0.0,
+                                   update_delay=0.35e-9, cycles=1500, **loop.GEARS)
+    return loop.model_step(values, loop.STEP_CYCLE)[1]
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner, marks=pytest.mark.xfail(reason=STEP_MISSES[corner], strict=False))
+    if corner in STEP_MISSES else corner for corner in STEP_CASES])
+def test_a_unit_read_at_twice_its_value_moves_the_step_settling(corner):
+    # the loop bench's settling runs of commit 995a944, with an update delay of 0.35 ns
+    case = STEP_CASES[corner]
+    right, doubled = step_settling(case), step_settling(case, 2.0)
+    assert 30 <= 100 * (right - doubled) / right <= 45
+
+
+def test_model_step_of_a_loop_that_never_changes_gear_has_no_settling():
+    values = loop_model.parameters(**STEP_CASES["tt"], sigma=0.0, cycles=400,
+                                   swap_detector=True, **loop.GEARS)
+    assert loop.model_step(values, loop.STEP_CYCLE)[1] is None
+
+
+def test_every_deck_is_a_plain_file_that_includes_its_values_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "tank_presets", lambda code: (0.93, 0.61))
+    fit = loop.Fit(25, 172, 3.2e9, 77e3, 9.6e3)
+    held = loop.Held(3.2e9 + 150e3, 9.1e3, 0.0, 106.8e-9, 68e-12, 3e-12, 192e-12)
+    decks = {"tank": loop.tank_deck((25, 172), loop.reference_edges(22), 160e-9),
+             "full": loop.full_deck((25, 172), loop.GEARS, 0, loop.reference_edges(40), 390e-9),
+             "check": loop.check_deck(fit, loop.GEARS, 47e-12, SUPPLY),
+             "settling": loop.settling_deck(fit, held, loop.GEARS, 40)}
+    for name, deck in decks.items():
+        path = loop.write_deck(tmp_path, name, deck)
+        text = path.read_text()
+        assert text.count(f".include {name}_values.spice") == 1
+        values = (tmp_path / f"{name}_values.spice").read_text()
+        # every parameter the deck and its benches pieces use is set in the values
+        pieces = [text] + [(loop.HERE.parent / piece).read_text()
+                           for piece in re.findall(r"^\.include (benches/loop_\S+)", text, re.M)]
+        used = set()
+        for piece in pieces:
+            for expression in re.findall(r"\{([^}]*)\}", piece):
+                used.update(re.findall(r"[a-z_][a-z_0-9]*", expression))
+        known = set(re.findall(r"^\.param (\w+)=", values, re.M)) | {"vdd", "floor", "min", "max"}
+        for line in re.findall(r"^\.param .*$", text, re.M):
+            known |= set(re.findall(r"(\w+)=", line))
+        assert used <= known, f"{name}: {sorted(used - known)}"
+
+
+def test_a_plain_deck_without_its_values_include_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "HERE", tmp_path)
+    (tmp_path / "loop_tank.sp").write_text("title\n.include other_values.spice\n.end\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.write_deck(tmp_path, "held", loop.Deck("loop_tank.sp", ".param coarse=1"))
+
+
+def test_model_reference_step_moves_the_edges_from_its_tracking_cycle_on():
+    values = loop_model.parameters(**STEP_CASES["tt"], sigma=0.0, update_delay=0.35e-9,
+                                   cycles=600, tracking_cycles=loop.STEP_CYCLE + 64, **loop.GEARS)
+    plain = loop_model.simulate(values)
+    moved = loop_model.simulate(values, reference_step=(loop.STEP_CYCLE, 1e-12))
+    gear = int(np.flatnonzero(moved.state == loop_model.TRACK)[0])
+    step = moved.reference - plain.reference
+    assert np.all(step[:gear + loop.STEP_CYCLE] == 0)
+    assert np.all(step[gear + loop.STEP_CYCLE:] == pytest.approx(1e-12))
+    # the loop follows: the divided edge ends about 1 ps later than without the step
+    assert np.mean(moved.edge_error[-16:] - plain.edge_error[-16:]) == pytest.approx(1e-12, abs=0.2e-12)

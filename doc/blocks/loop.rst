@@ -14,6 +14,17 @@ later.
 Decks
 -----
 
+Every deck of the bench is a plain file under ``benches/``: ``loop_tank.sp`` (held codes),
+``loop_check.sp``, ``loop_settling.sp`` and ``loop_full.sp`` (the whole loop), with the pieces
+they share (``loop_supplies.spice``, ``loop_pll.spice``, ``loop_logic.spice``,
+``loop_reference_step.spice`` and ``loop_tank_register.spice``). The bench writes each run's
+values (``.param`` lines, the reference's PWL sources and the logic's ``d_cosim`` model with its
+plusargs) into ``NAME_values.spice`` in the run folder, and the deck ``NAME.sp`` beside it differs
+from the plain file only in the name of that include, so any run can be repeated by hand in its
+folder. The reference sources stand where the reference stood in the decks that were written
+from Python strings before, so every element keeps its place in the matrix. On the same inputs
+the tank deck's record (30 ns at tt) is identical to the last sample with both versions.
+
 ``pll_analog`` holds ``ref_buf``, ``bbpd_saff``, the kit capture flip-flop
 (``sky130_fd_sc_hd__dfrtn_1``) on the falling reference edge, ``code_reg`` (23 kit
 ``dfxtp_1`` flip-flops with a kit ``buf_2`` on each line, for the 22 bank lines and the divider
@@ -87,9 +98,18 @@ it, less the delay of ``div_out``. Nothing runs at 3.2 GHz, so the step opens to
 edges, and reltol is 3e-5 so that the divided edge keeps its place to 0.4 ps whatever the step's
 phase.
 
+The tracking gear's own loss-of-lock test waits 64 cycles after the gear change and then counts
+a window of 256 (``GEAR_WAIT`` and ``TRACK_WINDOW`` in ``rtl/pll_ctrl.sv``), so it first decides
+on tracking cycle 320. On tracking cycle 330 the reference moves 1 ps late. A B-source counts the
+cycles that the logic's state lines spend in the tracking state, and a selector passes from a
+held to a moved copy of the reference PWL in the middle of the high phase before that edge, where
+both copies are high, so both keep their breakpoints. The loop slews the step off with runs of
+one sign of about 7 to 13 cycles. A 20 ps step would run one-sided past the tracking gear's run
+limit of 64 and fall back to acquisition (review finding E1).
+
 The run streams its raw file, and the bench reads it every 20 s of wall time and stops the run
-once it holds 66 tracking cycles and its last 32 cycles pass the lock verdict. The deck's own
-stop, 450 cycles, is the model's worst case with margin.
+once the flag and the tracking state have held for 402 tracking cycles, the step has reached the
+balance point and the last 32 cycles pass the lock verdict. The deck's own stop is 1000 cycles.
 
 Check run
 ---------
@@ -115,11 +135,18 @@ Verdicts
 --------
 
 ``locked`` is 1 when the settling run is locked, the check run passes, and the unit measured on
-transistors lies within 20 % of the fitted unit. The settling run is locked when the lock
-detector has changed gear, at least 64 tracking cycles have run, and over the last 32 cycles the
-captured decision was early at least 8 times and late at least 8 times and the edge error at the
-detector's inputs has a peak-to-peak below 40 ps. ``make loop-tt`` gives the same verdict on the
-whole transistor loop, with the count of 32 tank cycles in every divided period.
+transistors lies within 20 % of the fitted unit. The settling run is locked when all of the
+following hold:
+
+* the lock flag, once risen, stays high to the end of the run, and the state lines read the
+  tracking state at every reference edge from then on;
+* at least 400 tracking cycles have run, so the tracking gear's loss-of-lock test has decided
+  at least once, and the reference step came after that decision;
+* over the last 32 cycles the captured decision was early at least 8 times and late at least
+  8 times, and the edge error at the detector's inputs has a peak-to-peak below 40 ps.
+
+``make loop-tt`` gives the same verdict on the whole transistor loop, with the same reference
+step, and with the count of 32 tank cycles in every divided period.
 
 .. list-table:: Figures of the ``loop`` bench
    :header-rows: 1
@@ -141,15 +168,23 @@ whole transistor loop, with the count of 32 tank cycles in every divided period.
    * - ``settling_*``
      - start error, balance point, lock time, settling time within ±10 ps of the balance point,
        tracking cycles, decisions and peak-to-peak of the settling run
+   * - ``settling_flag_held``, ``settling_state_held``, ``settling_step_cycle``
+     - whether the flag and the tracking state held from their rise to the end, and the
+       tracking cycle of the first moved reference edge
    * - ``settle_error_pct``
-     - the model (``model/loop.py``) run on the settling run's start with the same steps,
-       balance point, start error and update delay, against the settling run: the difference of
-       the settling times of the phase step as a share of the settling run's (row
-       ``model_agreement``). The settling time is the instant, interpolated between cycles, at
-       which the edge error first reaches the balance point (``model_settle_cycles``,
-       ``settling_settle_cycles``). A bang-bang loop slews the step off at a nearly constant
-       rate until the detector's sign flips there; what follows is the overshoot and the limit
-       cycle, which the lock verdict judges
+     - the worse of ``acquisition_error_pct`` and ``step_error_pct`` (row ``model_agreement``).
+       Each is the difference of the model's (``model/loop.py``, noiseless) and the settling
+       run's settling time of one step, as a share of the settling run's. The model runs on the
+       settling run's start with the same fitted steps, balance point, start error and update
+       delay, and takes the reference step on the same tracking cycle. The settling time is the
+       instant, interpolated between cycles, at which the edge error first reaches the balance
+       point: from the first divided edge for the acquisition step (``model_settle_cycles``,
+       ``settling_settle_cycles``), and from the first moved reference edge for the reference
+       step (``model_step_settle_cycles``, ``settling_step_settle_cycles``), against the mean of
+       the 32 cycles before it. A bang-bang loop slews a step off at a nearly constant rate until
+       the detector's sign flips there; what follows is the overshoot and the limit cycle, which
+       the lock verdict judges. The tracking gear's slew is set by the proportional unit and the
+       integral, so the reference step is the part of the figure that a wrong unit moves
    * - ``model_band_settle_cycles``, ``settling_band_settle_cycles``
      - the last entry into ±10 ps of the balance point, model and settling run, printed beside
        the figure and not judged: the overshoot after the flip is one or two cycles of slew,
@@ -160,6 +195,11 @@ whole transistor loop, with the count of 32 tank cycles in every divided period.
        largest ratio of a measured to a fitted correction
    * - ``duty_pct``, ``power_*_mw``
      - from the check run
+   * - ``held_spur_dbc``, ``held_spur_floor_dbc``
+     - the line at 100 MHz in the tank's phase of the held run at the start codes, its zero
+       crossings folded modulo 10 ns from the first reference edge after 60 ns to the end of the
+       record, and the rms of the same projection at the three frequencies on either side that
+       the record resolves (``edges.folded_line``)
    * - ``cpu_*_s``
      - ngspice CPU time of each part
 

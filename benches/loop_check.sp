@@ -1,0 +1,58 @@
+pll check run on transistors
+.include header.spice
+.include cells.spice
+.include cells/dco.spice
+.include cells/div32.spice
+.include cells/code_reg.spice
+.include cells/pll_analog.spice
+.include benches/loop_supplies.spice
+.include loop_check_values.spice
+
+* The reference's phase moves by v(shift), which the control block sets during the hold, so
+* the divided edge meets the first acting reference edge where the check wants it.
+vshift shift 0 0
+bref ref_source 0 v={vdd}*min(1, max(0, min(((time - v(shift) - {offset}) - {period}*floor((time - v(shift) - {offset})/{period}))/{edge},
++ ({period/2} + {edge} - ((time - v(shift) - {offset}) - {period}*floor((time - v(shift) - {offset})/{period})))/{edge})))
+
+.include benches/loop_pll.spice
+.include benches/loop_logic.spice
+
+.csparam step={step}
+.csparam pause={pause}
+.csparam stop_time={stop}
+.csparam threshold={vdd/2}
+.csparam first_from={first_from}
+.csparam second_from={second_from}
+.csparam reference_from={reference_from}
+.csparam period={period}
+.csparam target={target}
+
+.control
+save v(ref_clk) v(div_out) v(xpll.bb_q) v(early) v(locked) v(clk_out) v(state0) v(state1)
++ v(state2) v(xpll.outp) v(xpll.outn) v(xpll.div_rst_n) v(xpll.f0) v(xpll.f1) v(xpll.f2)
++ v(xpll.f3) v(xpll.f4) v(xpll.f5) v(xpll.f6) v(xpll.f7) v(xpll.p0) v(xpll.p1) v(xpll.p2)
++ v(xpll.p3) v(xpll.p4) v(xpll.p5) v(xpll.p6) v(xpll.p7) i(vi_dco) i(vi_div) i(vi_clk)
++ i(vi_ref) i(vi_reg)
+stop when time > $&pause
+tran $&step $&stop_time 0 $&step
+write check_held.raw v(ref_clk) v(div_out) v(xpll.bb_q) v(early) v(locked) v(clk_out) v(state0)
++ v(state1) v(state2) v(xpll.outp) v(xpll.outn) v(xpll.div_rst_n) v(xpll.f0) v(xpll.f1) v(xpll.f2)
++ v(xpll.f3) v(xpll.f4) v(xpll.f5) v(xpll.f6) v(xpll.f7) v(xpll.p0) v(xpll.p1) v(xpll.p2)
++ v(xpll.p3) v(xpll.p4) v(xpll.p5) v(xpll.p6) v(xpll.p7) i(vi_dco) i(vi_div) i(vi_clk)
++ i(vi_ref) i(vi_reg)
+meas tran held_first when v(div_out)=$&threshold rise=1 td=$&first_from
+meas tran held_second when v(div_out)=$&threshold rise=1 td=$&second_from
+meas tran held_reference when v(ref_clk)=$&threshold rise=1 td=$&reference_from
+let held_period = held_second - held_first
+let shift = held_second + 2*held_period - (held_reference + 2*period) - target
+echo "check_shift = $&shift"
+alter vshift dc = $&shift
+delete all
+resume
+write check.raw v(ref_clk) v(div_out) v(xpll.bb_q) v(early) v(locked) v(clk_out) v(state0)
++ v(state1) v(state2) v(xpll.outp) v(xpll.outn) v(xpll.div_rst_n) v(xpll.f0) v(xpll.f1) v(xpll.f2)
++ v(xpll.f3) v(xpll.f4) v(xpll.f5) v(xpll.f6) v(xpll.f7) v(xpll.p0) v(xpll.p1) v(xpll.p2)
++ v(xpll.p3) v(xpll.p4) v(xpll.p5) v(xpll.p6) v(xpll.p7) i(vi_dco) i(vi_div) i(vi_clk)
++ i(vi_ref) i(vi_reg)
+.endc
+.end
