@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import dataclasses
 import json
 import os
@@ -228,6 +229,14 @@ def tank_presets(code):
     return common, tail
 
 
+@contextlib.contextmanager
+def timed(name):
+    """Print the CPU of the runs inside, as a comment line."""
+    before = child_cpu()
+    yield
+    print(f"# {name}: {child_cpu() - before:.0f} s of CPU")
+
+
 def write_deck(folder, name, deck):
     """Write deck as name.sp, its plain text from benches/ with the values include renamed to
     name_values.spice, and those values beside it."""
@@ -252,7 +261,7 @@ def run_streamed(folder, name, deck, enough=None, names=None):
     log = folder / f"{name}.log"
     raw_path = folder / f"{name}.raw"
     stopped = False
-    with open(log, "w") as output:
+    with timed(name), open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", "-r", raw_path.name, f"{name}.sp"],
                                    cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         while process.poll() is None:
@@ -421,8 +430,9 @@ def check_run(folder, fit, target, supply):
     path = write_deck(folder, "check", check_deck(fit, GEARS, target, supply))
     # The pause prints a convergence message and an interruption, so those two are let through
     # once, and the record must then reach the deck's own stop time.
-    log = spice.run(path, folder, timeout=6 * 3600,
-                    allow=("simulation interrupted", "Too many iterations"))
+    with timed("check"):
+        log = spice.run(path, folder, timeout=6 * 3600,
+                        allow=("simulation interrupted", "Too many iterations"))
     pauses = sum(line.strip() == "tran simulation interrupted" for line in log.splitlines())
     if pauses != 1:
         raise spice.SimulationError(f"the check run was interrupted {pauses} times, expected "
@@ -609,7 +619,8 @@ def model_step(values, cycle, step=REFERENCE_STEP, after=64):
 def model_settle(fit, held, settling, gears):
     """The model run on the settling run's start: cycles from the first divided edge to the
     balance crossing and to the last entry into the settling band, and cycles from the
-    reference step's edge to its balance crossing, each None where the run has none."""
+    reference step's edge to its balance crossing with the fitted unit and with twice that
+    unit, each None where the run has none."""
     values = model_values(fit, held, settling, gears, settling["errors"].size)
     run = loop_model.simulate(values)
     summary = loop_model.summarize(run)
@@ -618,10 +629,12 @@ def model_settle(fit, held, settling, gears):
     measured = np.isfinite(phase)
     crossing = edges.balance_crossing(np.arange(phase.size)[measured], phase[measured])
     band = None if summary.settle_cycle is None else summary.settle_cycle - 1
-    step = None
+    step = doubled = None
     if settling["step_cycle"] is not None:
         step = model_step(values, settling["step_cycle"])[1]
-    return crossing, band, step
+        doubled = model_step(dataclasses.replace(values, unit_step=2 * fit.unit_step),
+                             settling["step_cycle"])[1]
+    return crossing, band, step, doubled
 
 
 def shown_lock(waves, supply, names=SETTLING_NAMES):
@@ -639,11 +652,13 @@ def shown_lock(waves, supply, names=SETTLING_NAMES):
 def band_table(folder):
     """Frequency of the bands around the target at fine code 128, from the dco bench's deck."""
     scan = [dco.Code(band, 128, START_UNITS) for band in range(0, 64, 8)]
-    found = dco.frequencies(folder, "fit_scan", scan, dco.QUICK, STEP)
+    with timed("fit_scan"):
+        found = dco.frequencies(folder, "fit_scan", scan, dco.QUICK, STEP)
     guess = nearest_band({code.coarse: value for code, value in found.items()}, TARGET_HZ)
     near = [dco.Code(band, 128, START_UNITS)
             for band in range(max(guess - 3, 0), min(guess + 4, 64))]
-    found = dco.frequencies(folder, "fit_bands", near, dco.PRECISE, STEP)
+    with timed("fit_bands"):
+        found = dco.frequencies(folder, "fit_bands", near, dco.PRECISE, STEP)
     return {code.coarse: value for code, value in found.items()}
 
 
@@ -651,7 +666,8 @@ def steps_at(folder, name, band, fine):
     """Fine step around a code and the proportional unit there, from the dco bench's deck."""
     codes = [dco.Code(band, fine - 16, START_UNITS), dco.Code(band, fine + 16, START_UNITS),
              dco.Code(band, fine, 0), dco.Code(band, fine, 8)]
-    found = dco.frequencies(folder, name, codes, dco.PRECISE, STEP)
+    with timed(name):
+        found = dco.frequencies(folder, name, codes, dco.PRECISE, STEP)
     return ((found[codes[0]] - found[codes[1]]) / 32, (found[codes[2]] - found[codes[3]]) / 8)
 
 
@@ -721,7 +737,7 @@ def start_fine(frequency, fine_step, fine, target, margin=24):
     return code
 
 
-def report_agreement(settling, crossing, band, step):
+def report_agreement(settling, crossing, band, step, doubled=None):
     """Settling of the two steps, model against the settling run: the acquisition step's balance
     crossing from the first divided edge and the reference step's from its edge. The figure is
     the worse of the two; the last entry into the settling band is printed beside it."""
@@ -741,6 +757,8 @@ def report_agreement(settling, crossing, band, step):
         print(f"model_step_settle_cycles = {step:.2f}")
         print(f"settling_step_settle_cycles = {measured:.2f}")
         print(f"step_error_pct = {errors[-1]:.2f}")
+    if doubled is not None:
+        print(f"model_step_doubled_unit_cycles = {doubled:.2f}")
     if len(errors) < 2:
         print("# settle_error_pct not printed: the model or the settling run never reached "
               "the balance point after one of the two steps")

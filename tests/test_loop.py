@@ -490,3 +490,24 @@ def test_model_reference_step_moves_the_edges_from_its_tracking_cycle_on():
     assert np.all(step[gear + loop.STEP_CYCLE:] == pytest.approx(1e-12))
     # the loop follows: the divided edge ends about 1 ps later than without the step
     assert np.mean(moved.edge_error[-16:] - plain.edge_error[-16:]) == pytest.approx(1e-12, abs=0.2e-12)
+
+
+def test_a_stopped_run_needs_its_start_codes_and_its_record(tmp_path):
+    with pytest.raises(edges.MeasurementError):
+        loop.read_stopped(tmp_path)
+    loop.save_start(tmp_path, loop.Fit(25, 172, 3.2e9, 77e3, 9.6e3),
+                    loop.Held(3.2e9, 9.1e3, 0.0, 106.8e-9, 68e-12, 3e-12, 192e-12))
+    (tmp_path / "full.raw").write_text("Title: truncated\n")
+    with pytest.raises(edges.MeasurementError):
+        loop.read_stopped(tmp_path)
+
+
+def test_the_record_keeps_every_line_as_it_is_printed(tmp_path, capsys):
+    import sys
+    record = loop.Record(sys.stdout, tmp_path / "records" / "loop_full_tt.txt")
+    record.write("full_locked = 1\n")
+    assert (tmp_path / "records" / "loop_full_tt.txt").read_text() == "full_locked = 1\n"
+    record.write("locked = 1\n")
+    assert (tmp_path / "records" / "loop_full_tt.txt").read_text().splitlines() == [
+        "full_locked = 1", "locked = 1"]
+    assert capsys.readouterr().out == "full_locked = 1\nlocked = 1\n"
