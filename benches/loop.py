@@ -89,6 +89,7 @@ class Fit(NamedTuple):
     frequency: float
     fine_step: float
     unit_step: float
+    units_per_lsb: int = 0
 
 
 class Held(NamedTuple):
@@ -121,6 +122,24 @@ def reference_pwl(rising, edge=100e-12):
         points.append(f"{time - edge / 2:.6e} 0 {time + edge / 2:.6e} {{vdd}}")
         points.append(f"{fall - edge / 2:.6e} {{vdd}} {fall + edge / 2:.6e} 0")
     return "pwl(" + " ".join(points) + ")"
+
+
+def units_per_lsb(fine_steps, unit_steps):
+    """GEAR_TRK.units_per_lsb: the smallest fine step measured over the largest unit, rounded
+    down, so that the tracking centre never steps past an LSB at a carry."""
+    fine_steps, unit_steps = (np.asarray(values, dtype=float) for values in (fine_steps, unit_steps))
+    if (fine_steps.size == 0 or unit_steps.size == 0 or not np.all(np.isfinite(fine_steps))
+            or not np.all(np.isfinite(unit_steps)) or np.any(fine_steps <= 0)
+            or np.any(unit_steps <= 0)):
+        raise edges.MeasurementError("units_per_lsb needs positive fine steps and units")
+    ratio = int(np.floor(fine_steps.min() / unit_steps.max()))
+    if not 1 <= ratio <= 15:
+        raise edges.MeasurementError(f"{ratio} units an LSB does not fit GEAR_TRK.units_per_lsb")
+    return ratio
+
+
+def deck_gears(fit):
+    return {**GEARS, "units_per_lsb": fit.units_per_lsb}
 
 
 def plusargs(start, gears, hold):
@@ -427,7 +446,7 @@ def settling_deck(fit, held, gears, cycles):
 
 def check_run(folder, fit, target, supply):
     """Run the check deck, and return its record and the reference shift it chose."""
-    path = write_deck(folder, "check", check_deck(fit, GEARS, target, supply))
+    path = write_deck(folder, "check", check_deck(fit, deck_gears(fit), target, supply))
     # The pause prints a convergence message and an interruption, so those two are let through
     # once, and the record must then reach the deck's own stop time.
     with timed("check"):
@@ -601,13 +620,13 @@ def model_values(fit, held, settling, gears, cycles):
         settle_band=SETTLE_BAND, **gears)
 
 
-def model_step(values, cycle, step=REFERENCE_STEP, after=64):
+def model_step(values, cycle, step=REFERENCE_STEP, after=64, units=None):
     """The model with the reference moved by step on tracking cycle cycle: its run, and the
     cycles from that edge to the balance crossing (None where the model never gets there or
     never changes gear)."""
     values = dataclasses.replace(values, tracking_cycles=cycle + after,
                                  cycles=max(values.cycles, 4000))
-    run = loop_model.simulate(values, reference_step=(cycle, step))
+    run = loop_model.simulate(values, reference_step=(cycle, step), units_per_lsb=units)
     gear = np.flatnonzero(run.state == TRACK)
     index = None if gear.size == 0 else int(gear[0]) + cycle
     if index is None or index + 2 > run.cycles or run.slip_cycle is not None:
@@ -622,7 +641,7 @@ def model_settle(fit, held, settling, gears):
     reference step's edge to its balance crossing with the fitted unit and with twice that
     unit, each None where the run has none."""
     values = model_values(fit, held, settling, gears, settling["errors"].size)
-    run = loop_model.simulate(values)
+    run = loop_model.simulate(values, units_per_lsb=fit.units_per_lsb)
     summary = loop_model.summarize(run)
     # the model's first divided edge is its index 1
     phase = run.phase_error[1:]
@@ -631,9 +650,9 @@ def model_settle(fit, held, settling, gears):
     band = None if summary.settle_cycle is None else summary.settle_cycle - 1
     step = doubled = None
     if settling["step_cycle"] is not None:
-        step = model_step(values, settling["step_cycle"])[1]
+        step = model_step(values, settling["step_cycle"], units=fit.units_per_lsb)[1]
         doubled = model_step(dataclasses.replace(values, unit_step=2 * fit.unit_step),
-                             settling["step_cycle"])[1]
+                             settling["step_cycle"], units=fit.units_per_lsb)[1]
     return crossing, band, step, doubled
 
 
@@ -849,6 +868,9 @@ def main():
     unit_ratio = held.unit_step / fit.unit_step
     print(f"transistor_unit_step_khz = {held.unit_step / 1e3:.3f}")
     print(f"unit_step_ratio = {unit_ratio:.3f}")
+    fit = fit._replace(units_per_lsb=units_per_lsb([fit.fine_step],
+                                                   [fit.unit_step, held.unit_step]))
+    print(f"units_per_lsb = {fit.units_per_lsb}")
     print(f"start_offset_khz = {(held.frequency - TARGET_HZ) / 1e3:.1f}")
     print(f"held_drift_khz = {held.drift / 1e3:.1f}")
     print(f"divider_first_error_ps = {held.first_error * 1e12:.1f}")
@@ -865,7 +887,8 @@ def main():
         return
 
     # settling run
-    path = run_streamed(folder, "settling", settling_deck(fit, held, GEARS, args.settling_cycles),
+    path = run_streamed(folder, "settling", settling_deck(fit, held, deck_gears(fit),
+                                                          args.settling_cycles),
                         enough=lambda waves: shown_lock(waves, supply), names=SETTLING_SAVES)
     settling = settling_analysis(read_waves(path, SETTLING_SAVES), supply)
     cpu["settling"] = child_cpu() - sum(cpu.values())
@@ -893,8 +916,8 @@ def full_run(folder, fit, held, cycles, supply, cpu, plot_it):
     """The whole transistor loop from the divider's release through the gear change and the
     reference step."""
     reference = reference_edges(cycles + 2)
-    path = run_streamed(folder, "full", full_deck((fit.coarse, fit.fine), GEARS, 0, reference,
-                                                  reference[cycles] + 1e-9),
+    path = run_streamed(folder, "full", full_deck((fit.coarse, fit.fine), deck_gears(fit), 0,
+                                                  reference, reference[cycles] + 1e-9),
                         enough=lambda waves: shown_lock(waves, supply, FULL_NAMES),
                         names=FULL_STEP_SAVES)
     cpu["full"] = child_cpu() - sum(cpu.values())

@@ -314,11 +314,12 @@ def warm_start_writes(parameters):
             (CTRL, WARM_START)]
 
 
-def simulate(parameters, dco=None, kicks=None, reference_step=None):
+def simulate(parameters, dco=None, kicks=None, reference_step=None, units_per_lsb=None):
     """Loop from the warm start, index 0 being the edge at which acquisition starts.
 
     reference_step, a pair (cycles, seconds), moves every reference edge from that many cycles
-    after the gear change on by that time."""
+    after the gear change on by that time. units_per_lsb, where given, goes into the GEAR_TRK
+    write of the warm start."""
     p = parameters
     dco = dco or linear_dco(p)
     generator = np.random.default_rng(p.seed)
@@ -341,6 +342,8 @@ def simulate(parameters, dco=None, kicks=None, reference_step=None):
     # register writes with the divider held
     loop_filter = LoopFilter()
     for address, data in warm_start_writes(p):
+        if address == GEAR_TRK and units_per_lsb is not None:
+            data |= units_per_lsb << 7
         loop_filter.step(p.held_decision)
         loop_filter.write(address, data)
 

@@ -420,14 +420,16 @@ def test_nudged_code_moves_to_the_nearest_clear_code_either_way():
 
 
 STEP_CASES = json.loads((Path(__file__).parent / "cases" / "loop_step_corners.json").read_text())
-STEP_MISSES = {"ss_hot": "the doubled unit moves the step's settling by 48.6 %",
-               "ff_cold": "the doubled unit moves the step's settling by 54.8 %"}
+STEP_MISSES = {"ss_hot": "the doubled unit moves the step's settling by 50.6 %",
+               "ff_cold": "the doubled unit moves the step's settling by 6.1 %"}
 
 
 def step_settling(case, scale=1.0):
+    # the logic keeps the units_per_lsb that the bench reads from the right unit
+    units = loop.units_per_lsb([case["fine_step"]], [case["unit_step"]])
     values = loop_model.parameters(**{**case, "unit_step": scale * case["unit_step"]}, sigma=0.0,
                                    update_delay=0.35e-9, cycles=1500, **loop.GEARS)
-    return loop.model_step(values, loop.STEP_CYCLE)[1]
+    return loop.model_step(values, loop.STEP_CYCLE, units=units)[1]
 
 
 @pytest.mark.parametrize("corner", [
@@ -511,3 +513,31 @@ def test_the_record_keeps_every_line_as_it_is_printed(tmp_path, capsys):
     assert (tmp_path / "records" / "loop_full_tt.txt").read_text().splitlines() == [
         "full_locked = 1", "locked = 1"]
     assert capsys.readouterr().out == "full_locked = 1\nlocked = 1\n"
+
+
+def test_units_per_lsb_is_the_smaller_step_over_the_larger_unit():
+    assert loop.units_per_lsb([77.2e3], [9.6e3, 9.1e3]) == 8
+    assert loop.units_per_lsb([77.2e3], [9.1e3, 9.6e3]) == 8
+    assert loop.units_per_lsb([81e3, 77.2e3], [16.3e3]) == 4
+    assert loop.units_per_lsb([77.2e3, 81e3], [15.5e3, 16.3e3]) == 4
+    with pytest.raises(edges.MeasurementError):
+        loop.units_per_lsb([77.2e3], [np.nan])
+    with pytest.raises(edges.MeasurementError):
+        loop.units_per_lsb([77.2e3], [-9.6e3])
+    with pytest.raises(edges.MeasurementError):
+        loop.units_per_lsb([], [9.6e3])
+    with pytest.raises(edges.MeasurementError):
+        loop.units_per_lsb([9e3], [9.6e3])
+
+
+def test_the_logic_takes_the_bench_units_per_lsb(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "tank_presets", lambda code: (0.93, 0.61))
+    fit = loop.Fit(25, 172, 3.2e9, 77e3, 9.6e3, units_per_lsb=6)
+    deck = loop.check_deck(fit, loop.deck_gears(fit), 47e-12, SUPPLY)
+    assert '"+units_per_lsb=6"' in deck.values
+    values = loop_model.parameters(**STEP_CASES["tt"], sigma=0.0, cycles=300, **loop.GEARS)
+    run = loop_model.simulate(values, units_per_lsb=6)
+    plain = loop_model.simulate(values)
+    gear = int(np.flatnonzero(run.state == loop_model.TRACK)[0])
+    # with six units an LSB the centre leaves the eighth-LSB bank's odd units
+    assert not np.array_equal(run.units[gear:gear + 40], plain.units[gear:gear + 40])
