@@ -225,15 +225,23 @@ def check_deck(fit, gears, target, supply, edge=100e-12):
     the run goes on for CHECK_CYCLES cycles of the acquisition gear."""
     first = CTRL_EDGE + HOLD
     source = reference_edges(first + CHECK_CYCLES + 3)
-    values = {**pll_values((fit.coarse, fit.fine)), "offset": f"{FIRST_EDGE - edge / 2:.6e}",
-              "period": f"{REFERENCE:.6e}", "edge": f"{edge:.6e}", "step": f"{STEP:.6g}",
-              "pause": f"{source[first - 2] + 2.5e-9:.6e}",
-              "stop": f"{source[first + CHECK_CYCLES + 1] + 1e-9:.6e}",
-              "first_from": f"{source[first - 3] - 3e-9:.6e}",
-              "second_from": f"{source[first - 2] - 3e-9:.6e}",
-              "reference_from": f"{source[first - 2] - 1e-9:.6e}", "target": f"{target:.6e}"}
-    return Deck("loop_check.sp", parameter_lines(values) + "\n"
-                + logic_model((fit.coarse, fit.fine), gears, HOLD))
+    times = {"step": f"{STEP:.6g}", "pause": f"{source[first - 2] + 2.5e-9:.6e}",
+             "stop_time": f"{source[first + CHECK_CYCLES + 1] + 1e-9:.6e}",
+             "threshold": f"{supply / 2:.4g}", "first_from": f"{source[first - 3] - 3e-9:.6e}",
+             "second_from": f"{source[first - 2] - 3e-9:.6e}",
+             "reference_from": f"{source[first - 2] - 1e-9:.6e}", "period": f"{REFERENCE:.6e}",
+             "target": f"{target:.6e}"}
+    control = "\n".join([".control"] + [f"let {name} = {value}" for name, value in times.items()]
+                         + [".endc"])
+    offset = FIRST_EDGE - edge / 2
+    wrapped = (f"((time - v(shift) - {offset:.6e}) - {REFERENCE:.6e}*floor((time - v(shift) - "
+               f"{offset:.6e})/{REFERENCE:.6e}))")
+    reference = (f"bref ref_source 0 v={{vdd}}*min(1, max(0, min({wrapped}/{edge:.6e},\n"
+                 f"+ ({REFERENCE / 2:.6e} + {edge:.6e} - {wrapped})/{edge:.6e})))")
+    return Deck("loop_check.sp", "\n".join([parameter_lines(pll_values((fit.coarse, fit.fine))),
+                                            reference,
+                                            logic_model((fit.coarse, fit.fine), gears, HOLD),
+                                            control]))
 
 
 def tank_presets(code):

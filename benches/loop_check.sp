@@ -6,26 +6,16 @@ pll check run on transistors
 .include cells/code_reg.spice
 .include cells/pll_analog.spice
 .include benches/loop_supplies.spice
-.include loop_check_values.spice
 
 * The reference's phase moves by v(shift), which the control block sets during the hold, so
-* the divided edge meets the first acting reference edge where the check wants it.
+* the divided edge meets the first acting reference edge where the check wants it. The values
+* hold the reference's B-source and the control block's times written out, because numparam's
+* substitution moves a time such as 1.95 ns by a few ulps, and the check run's tank follows.
 vshift shift 0 0
-bref ref_source 0 v={vdd}*min(1, max(0, min(((time - v(shift) - {offset}) - {period}*floor((time - v(shift) - {offset})/{period}))/{edge},
-+ ({period/2} + {edge} - ((time - v(shift) - {offset}) - {period}*floor((time - v(shift) - {offset})/{period})))/{edge})))
+.include loop_check_values.spice
 
 .include benches/loop_pll.spice
 .include benches/loop_logic.spice
-
-.csparam step={step}
-.csparam pause={pause}
-.csparam stop_time={stop}
-.csparam threshold={vdd/2}
-.csparam first_from={first_from}
-.csparam second_from={second_from}
-.csparam reference_from={reference_from}
-.csparam period={period}
-.csparam target={target}
 
 .control
 save v(ref_clk) v(div_out) v(xpll.bb_q) v(early) v(locked) v(clk_out) v(state0) v(state1)

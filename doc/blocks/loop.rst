@@ -51,7 +51,11 @@ drives it as follows.
 The bench sets the gears for its runs: GEAR_ACQ alpha 1, beta 16 (stages of 16, 4 and 1 LSB),
 LOCK_CFG a 16-cycle window with a sign-sum threshold of 6, and GEAR_TRK alpha 5, beta 1. The
 model sweep in ``doc/blocks/loop_model.rst`` chose them for the shortest run that passes every
-start error that the divider reset gives at the three corners.
+start error that the divider reset gives at the three corners. GEAR_TRK.units_per_lsb is the
+fine step fitted at the start code divided by the larger of the fitted unit and the unit read on
+transistors, rounded down (``units_per_lsb``), so that the tracking centre never steps past an
+LSB at a carry. The bench prints it and hands it to the logic (plusarg ``units_per_lsb`` of
+``benches/loop_ctrl.sv``) and to the model.
 
 Start codes
 -----------
