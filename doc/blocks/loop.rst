@@ -4,7 +4,7 @@ Closed loop
 The closed loop is judged on transistors in two ways. The whole loop, every analog block on
 transistors with ``pll_ctrl`` in ``d_cosim``, runs from the divider's release through the
 acquisition stages and the gear change into tracking in ``make loop-tt`` (bench ``loop_full`` of
-``benches/loop.toml``). It takes over an hour of CPU a corner, so the sign-off runs the
+``benches/loop.toml``). It takes some hours of CPU a corner, so the sign-off runs the
 specification's two shorter runs in its place at every corner (bench ``loop`` of
 ``signoff/pll.toml``): a settling run with the DCO and dividers as one behavioural phase
 accumulator, and a check run of the whole transistor deck. Both are ``benches/loop.py``, which
@@ -22,8 +22,16 @@ values (``.param`` lines, the reference's PWL sources and the logic's ``d_cosim`
 plusargs) into ``NAME_values.spice`` in the run folder, and the deck ``NAME.sp`` beside it differs
 from the plain file only in the name of that include, so any run can be repeated by hand in its
 folder. The reference sources stand where the reference stood in the decks that were written
-from Python strings before, so every element keeps its place in the matrix. On the same inputs
-the tank deck's record (30 ns at tt) is identical to the last sample with both versions.
+from Python strings before, so every element keeps its place in the matrix, and times that enter
+a B-source or the check run's control block are written out as numbers, because numparam's
+substitution moves a value such as 1.95 ns by a few ulps and a run with a tank follows that.
+Short runs of both versions on the same inputs at tt (scratch runs outside the bench) gave
+identical records for the tank deck (30 ns) and the whole-loop deck (30 ns), and records within
+5e-13 V for the settling deck (150 ns), whose accumulator constants are now parameters. The check
+deck with its reference and times as parameters moved the predicted shift by 0.2 ps
+(-41.2 against -41.0 ps) while a repeat of the old deck gave the same record to the last bit, so
+those values were written out; the check deck in that final form was compared by its text and was
+not rerun against the old one.
 
 ``pll_analog`` holds ``ref_buf``, ``bbpd_saff``, the kit capture flip-flop
 (``sky130_fd_sc_hd__dfrtn_1``) on the falling reference edge, ``code_reg`` (23 kit
@@ -151,6 +159,14 @@ following hold:
 
 ``make loop-tt`` gives the same verdict on the whole transistor loop, with the same reference
 step, and with the count of 32 tank cycles in every divided period.
+
+The whole-loop run (``--full 1000``) stops as the settling run does, and prints the model's
+agreement on its own start beside its verdict. Its printed lines go to
+``build/records/loop_full_CORNER.txt`` as they come, and its raw file streams into its run folder,
+whose path it prints first; ``python3 benches/loop.py --read FOLDER`` prints the figures of a
+stopped run from what that folder holds. At the 15 s of CPU a reference cycle of the run of commit
+28db786 it needs about 2.5 hours of CPU for some 600 cycles at tt, an estimate, because the new
+length has not been run.
 
 .. list-table:: Figures of the ``loop`` bench
    :header-rows: 1
