@@ -72,7 +72,8 @@ SETTLE_BAND = 10e-12
 # The tracking gear's own loss-of-lock test first decides GEAR_WAIT + TRACK_WINDOW cycles after
 # the gear change. The reference moves late by REFERENCE_STEP on tracking cycle STEP_CYCLE, after
 # that decision, and the run goes on to TRACKING_CYCLES. A 20 ps step would slew one-sided past
-# the tracking run limit and fall back to acquisition; about 1 ps slews off in 7 to 13 cycles.
+# the tracking run limit and fall back to acquisition, while about 1 ps slews off in 7 to 13
+# cycles.
 DECISION_CYCLE = GEAR_WAIT + TRACK_WINDOW
 STEP_CYCLE = 330
 REFERENCE_STEP = 1e-12
