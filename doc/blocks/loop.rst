@@ -112,10 +112,13 @@ phase.
 
 The tracking gear's own loss-of-lock test waits 64 cycles after the gear change and then counts
 a window of 256 (``GEAR_WAIT`` and ``TRACK_WINDOW`` in ``rtl/pll_ctrl.sv``), so it first decides
-on tracking cycle 320. On tracking cycle 330 the reference moves 1 ps late. A B-source counts the
-cycles that the logic's state lines spend in the tracking state, and a selector passes from a
-held to a moved copy of the reference PWL in the middle of the high phase before that edge, where
-both copies are high, so both keep their breakpoints. The loop slews the step off with runs of
+on tracking cycle 320. About ten cycles later the reference moves 1 ps late. A B-source counts
+the time that the logic's state lines spend in the tracking state, and once it reaches 329.25
+cycles a selector passes from a held to a moved copy of the reference PWL in the middle of a high
+phase, where both copies are high, so both keep their breakpoints. The count lagged the reference
+by about 1.5 cycles in the runs below, so the first moved edge was tracking cycle 331 there (330
+in a scratch settling run on the start of commit 995a944). The bench reads the edge from the
+record, and the model takes its step on the same tracking cycle. The loop slews the step off with runs of
 one sign of about 7 to 13 cycles. A 20 ps step would run one-sided past the tracking gear's run
 limit of 64 and fall back to acquisition (review finding E1).
 
@@ -459,6 +462,89 @@ adf5306; it gates nothing, and why it reads low there was not looked into.
 The ss_hot start code lies 3 codes above bit 7's carry, with no clear code within six codes and
 no clear neighbouring band in the table, so its check run crossed that carry, and passed.
 
+On commit 421d49a, which holds GEAR_TRK.units_per_lsb and the proportional unit about 1.7 times
+larger (``signoff sim signoff/pll.toml loop``, core extracted, tt and ff_cold side by side, then
+ss_hot beside a scratch run), with the verdicts and the reference step above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start band / fine code; band moved for the carries
+     - 25 / 179; no
+     - SSHOT_START
+     - 24 / 39; yes
+   * - fitted fine step / unit (kHz); unit on transistors, ratio; grid points that differ
+     - 76.91 / 15.97; 15.48, 0.969; 96
+     - SSHOT_UNIT
+     - 80.77 / 16.89; 16.03, 0.949; 0
+   * - ``units_per_lsb``
+     - 4
+     - SSHOT_UPL
+     - 4
+   * - tank at the start codes against 3.2 GHz (kHz)
+     - 12.7
+     - SSHOT_OFFSET
+     - 165.2
+   * - settling run: start error / balance point (ps); lock flag (µs)
+     - 37.2 / 44.77; 0.80
+     - SSHOT_LOCK
+     - -167.5 / 29.61; 1.12
+   * - settling run: tracking cycles with flag and state held; step on tracking cycle
+     - 408, held; 331
+     - SSHOT_HELD
+     - 407, held; 331
+   * - settling run: early / late, peak-to-peak (ps), last 32 cycles
+     - 16 / 16, 0.29
+     - SSHOT_PKPK
+     - 16 / 16, 0.29
+   * - acquisition step, balance crossing, model / settling run (cycles); difference
+     - 2.95 / 2.91; 1.57 %
+     - SSHOT_ACQ
+     - 35.41 / 35.16; 0.71 %
+   * - reference step, balance crossing, model / settling run (cycles); difference
+     - 13.26 / 12.67; 4.65 %
+     - SSHOT_STEP
+     - 11.57 / 10.67; 8.43 %
+   * - ``settle_error_pct``; model with twice the unit (cycles)
+     - 4.65; 8.09
+     - SSHOT_SETTLE
+     - 8.43; 6.24
+   * - check run: count, sign and size errors; ratio smallest / largest
+     - 0, 0, 0; 0.907 / 1.014
+     - SSHOT_CHECK
+     - 0, 0, 0; 0.910 / 1.009
+   * - ``locked``
+     - 1
+     - SSHOT_LOCKED
+     - 1
+   * - ``duty_pct``; analog power (mW)
+     - 50.97; 14.86
+     - SSHOT_DUTY
+     - 50.87; 16.94
+   * - held run's line at 100 MHz / floor (dBc)
+     - -76.3 / -79.5
+     - SSHOT_SPUR
+     - -87.0 / -76.8
+   * - ngspice CPU (s): start codes and tank runs, settling, check
+     - 874, 997, 643
+     - SSHOT_CPU
+     - 1266, 1136, 722
+
+The settling runs lasted 408 and 407 tracking cycles after 80 and 112 cycles of acquisition and
+the ten before the first divided edge, so they cost about 2.0 s of CPU a reference cycle at tt and
+2.1 at ff_cold. The bench prints the CPU of every run as a comment
+line. The held run's fold spans eight reference periods from 60 ns, across the divider's release
+at 92 ns, so its floor lies between -80 and -77 dBc and the line is not resolved below it; the
+run's time grid also restarts at every reference edge. A held run long enough to resolve the
+model's -101 dBc, on a fixed time grid, was not made. The unit runs' grids differed in 96 points
+at tt, so their 2 ps step was cut somewhere in one of them; the unit still read 0.969 of the
+fitted one.
+
 The whole transistor loop at tt, ``make loop-tt`` (schematic, record in
 ``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``), run on the code of
 commit 28db786 with the present logic: ``locked = 1``, start error 177.8 ps against a balance
@@ -468,5 +554,7 @@ cycle of 51.39 % and 14.65 mW of analog power. It took 336 s of CPU for the tank
 2848 s for the loop, 53 min 16 s of wall time. Its edge error reaches the balance point at
 30.27 cycles. The runs are noiseless, so their peak-to-peak says nothing about jitter.
 
-Not run: ``make loop-corners`` (the whole loop at ss_hot and ff_cold), and any run with device
-noise or mismatch.
+The record above predates the held verdicts and the reference step, so it shows 67 tracking
+cycles and no step. Not run: ``make loop-tt`` with them (record in
+``build/records/loop_full_tt.txt``), ``make loop-corners`` (the whole loop at ss_hot and ff_cold),
+and any run with device noise or mismatch.
