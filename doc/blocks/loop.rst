@@ -29,9 +29,9 @@ Short runs of both versions on the same inputs at tt (scratch runs outside the b
 identical records for the tank deck (30 ns) and the whole-loop deck (30 ns), and records within
 5e-13 V for the settling deck (150 ns), whose accumulator constants are now parameters. The check
 deck with its reference and times as parameters moved the predicted shift by 0.2 ps
-(-41.2 against -41.0 ps) while a repeat of the old deck gave the same record to the last bit, so
-those values were written out; the check deck in that final form was compared by its text and was
-not rerun against the old one.
+(-41.2 against -41.0 ps), while a repeat of the old deck gave the same record to the last bit, so
+those values are written out. In that form the check deck (to 125 ns) gave the old held record
+to the last bit, the same shift of -41.2 ps, and a resumed record within 5e-13 V.
 
 ``pll_analog`` holds ``ref_buf``, ``bbpd_saff``, the kit capture flip-flop
 (``sky130_fd_sc_hd__dfrtn_1``) on the falling reference edge, ``code_reg`` (23 kit
