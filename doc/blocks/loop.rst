@@ -183,6 +183,8 @@ length has not been run.
      - fitted at the start code from the dco deck
    * - ``transistor_unit_step_khz``, ``unit_step_ratio``
      - the unit from the second and third tank runs, and its ratio to the fitted unit
+   * - ``units_per_lsb``
+     - GEAR_TRK.units_per_lsb given to the logic and the model
    * - ``open_loop_step_khz``, ``open_loop_step_ratio``
      - the frequency step per fine code between the two tank runs, when their codes differ by
        four or more, and its ratio to the fitted step
@@ -207,7 +209,9 @@ length has not been run.
        the 32 cycles before it. A bang-bang loop slews a step off at a nearly constant rate until
        the detector's sign flips there; what follows is the overshoot and the limit cycle, which
        the lock verdict judges. The tracking gear's slew is set by the proportional unit and the
-       integral, so the reference step is the part of the figure that a wrong unit moves
+       integral, so the reference step is the part of the figure that a wrong unit moves.
+       ``model_step_doubled_unit_cycles`` is the model's step settling with twice the fitted
+       unit, printed beside it (``doc/failures/loop_step_unit_sensitivity.md``)
    * - ``model_band_settle_cycles``, ``settling_band_settle_cycles``
      - the last entry into ±10 ps of the balance point, model and settling run, printed beside
        the figure and not judged: the overshoot after the flip is one or two cycles of slew,
