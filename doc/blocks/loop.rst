@@ -4,7 +4,7 @@ Closed loop
 The closed loop is judged on transistors in two ways. The whole loop, every analog block on
 transistors with ``pll_ctrl`` in ``d_cosim``, runs from the divider's release through the
 acquisition stages and the gear change into tracking in ``make loop-tt`` (bench ``loop_full`` of
-``benches/loop.toml``). It takes over an hour of CPU a corner, so the sign-off runs the
+``benches/loop.toml``). It takes some hours of CPU a corner, so the sign-off runs the
 specification's two shorter runs in its place at every corner (bench ``loop`` of
 ``signoff/pll.toml``): a settling run with the DCO and dividers as one behavioural phase
 accumulator, and a check run of the whole transistor deck. Both are ``benches/loop.py``, which
@@ -13,6 +13,25 @@ later.
 
 Decks
 -----
+
+Every deck of the bench is a plain file under ``benches/``: ``loop_tank.sp`` (held codes),
+``loop_check.sp``, ``loop_settling.sp`` and ``loop_full.sp`` (the whole loop), with the pieces
+they share (``loop_supplies.spice``, ``loop_pll.spice``, ``loop_logic.spice``,
+``loop_reference_step.spice`` and ``loop_tank_register.spice``). The bench writes each run's
+values (``.param`` lines, the reference's PWL sources and the logic's ``d_cosim`` model with its
+plusargs) into ``NAME_values.spice`` in the run folder, and the deck ``NAME.sp`` beside it differs
+from the plain file only in the name of that include, so any run can be repeated by hand in its
+folder. The reference sources stand where the reference stood in the decks that were written
+from Python strings before, so every element keeps its place in the matrix, and times that enter
+a B-source or the check run's control block are written out as numbers, because numparam's
+substitution moves a value such as 1.95 ns by a few ulps and a run with a tank follows that.
+Short runs of both versions on the same inputs at tt (scratch runs outside the bench) gave
+identical records for the tank deck (30 ns) and the whole-loop deck (30 ns), and records within
+5e-13 V for the settling deck (150 ns), whose accumulator constants are now parameters. The check
+deck with its reference and times as parameters moved the predicted shift by 0.2 ps
+(-41.2 against -41.0 ps), while a repeat of the old deck gave the same record to the last bit, so
+those values are written out. In that form the check deck (to 125 ns) gave the old held record
+to the last bit, the same shift of -41.2 ps, and a resumed record within 5e-13 V.
 
 ``pll_analog`` holds ``ref_buf``, ``bbpd_saff``, the kit capture flip-flop
 (``sky130_fd_sc_hd__dfrtn_1``) on the falling reference edge, ``code_reg`` (23 kit
@@ -40,7 +59,11 @@ drives it as follows.
 The bench sets the gears for its runs: GEAR_ACQ alpha 1, beta 16 (stages of 16, 4 and 1 LSB),
 LOCK_CFG a 16-cycle window with a sign-sum threshold of 6, and GEAR_TRK alpha 5, beta 1. The
 model sweep in ``doc/blocks/loop_model.rst`` chose them for the shortest run that passes every
-start error that the divider reset gives at the three corners.
+start error that the divider reset gives at the three corners. GEAR_TRK.units_per_lsb is the
+fine step fitted at the start code divided by the larger of the fitted unit and the unit read on
+transistors, rounded down (``units_per_lsb``), so that the tracking centre never steps past an
+LSB at a carry. The bench prints it and hands it to the logic (plusarg ``units_per_lsb`` of
+``benches/loop_ctrl.sv``) and to the model.
 
 Start codes
 -----------
@@ -87,9 +110,21 @@ it, less the delay of ``div_out``. Nothing runs at 3.2 GHz, so the step opens to
 edges, and reltol is 3e-5 so that the divided edge keeps its place to 0.4 ps whatever the step's
 phase.
 
+The tracking gear's own loss-of-lock test waits 64 cycles after the gear change and then counts
+a window of 256 (``GEAR_WAIT`` and ``TRACK_WINDOW`` in ``rtl/pll_ctrl.sv``), so it first decides
+on tracking cycle 320. About ten cycles later the reference moves 1 ps late. A B-source counts
+the time that the logic's state lines spend in the tracking state, and once it reaches 329.25
+cycles a selector passes from a held to a moved copy of the reference PWL in the middle of a high
+phase, where both copies are high, so both keep their breakpoints. The count lagged the reference
+by about 1.5 cycles in the runs below, so the first moved edge was tracking cycle 331 there (330
+in a scratch settling run on the start of commit 995a944). The bench reads the edge from the
+record, and the model takes its step on the same tracking cycle. The loop slews the step off with runs of
+one sign of about 7 to 13 cycles. A 20 ps step would run one-sided past the tracking gear's run
+limit of 64 and fall back to acquisition (review finding E1).
+
 The run streams its raw file, and the bench reads it every 20 s of wall time and stops the run
-once it holds 66 tracking cycles and its last 32 cycles pass the lock verdict. The deck's own
-stop, 450 cycles, is the model's worst case with margin.
+once the flag and the tracking state have held for 402 tracking cycles, the step has reached the
+balance point and the last 32 cycles pass the lock verdict. The deck's own stop is 1000 cycles.
 
 Check run
 ---------
@@ -115,11 +150,26 @@ Verdicts
 --------
 
 ``locked`` is 1 when the settling run is locked, the check run passes, and the unit measured on
-transistors lies within 20 % of the fitted unit. The settling run is locked when the lock
-detector has changed gear, at least 64 tracking cycles have run, and over the last 32 cycles the
-captured decision was early at least 8 times and late at least 8 times and the edge error at the
-detector's inputs has a peak-to-peak below 40 ps. ``make loop-tt`` gives the same verdict on the
-whole transistor loop, with the count of 32 tank cycles in every divided period.
+transistors lies within 20 % of the fitted unit. The settling run is locked when all of the
+following hold:
+
+* the lock flag, once risen, stays high to the end of the run, and the state lines read the
+  tracking state at every reference edge from then on;
+* at least 400 tracking cycles have run, so the tracking gear's loss-of-lock test has decided
+  at least once, and the reference step came after that decision;
+* over the last 32 cycles the captured decision was early at least 8 times and late at least
+  8 times, and the edge error at the detector's inputs has a peak-to-peak below 40 ps.
+
+``make loop-tt`` gives the same verdict on the whole transistor loop, with the same reference
+step, and with the count of 32 tank cycles in every divided period.
+
+The whole-loop run (``--full 1000``) stops as the settling run does, and prints the model's
+agreement on its own start beside its verdict. Its printed lines go to
+``build/records/loop_full_CORNER.txt`` as they come, and its raw file streams into its run folder,
+whose path it prints first; ``python3 benches/loop.py --read FOLDER`` prints the figures of a
+stopped run from what that folder holds. At the 15 s of CPU a reference cycle of the run of commit
+28db786 it needs about 2.5 hours of CPU for some 600 cycles at tt, an estimate, because the new
+length has not been run.
 
 .. list-table:: Figures of the ``loop`` bench
    :header-rows: 1
@@ -133,6 +183,8 @@ whole transistor loop, with the count of 32 tank cycles in every divided period.
      - fitted at the start code from the dco deck
    * - ``transistor_unit_step_khz``, ``unit_step_ratio``
      - the unit from the second and third tank runs, and its ratio to the fitted unit
+   * - ``units_per_lsb``
+     - GEAR_TRK.units_per_lsb given to the logic and the model
    * - ``open_loop_step_khz``, ``open_loop_step_ratio``
      - the frequency step per fine code between the two tank runs, when their codes differ by
        four or more, and its ratio to the fitted step
@@ -141,15 +193,25 @@ whole transistor loop, with the count of 32 tank cycles in every divided period.
    * - ``settling_*``
      - start error, balance point, lock time, settling time within ±10 ps of the balance point,
        tracking cycles, decisions and peak-to-peak of the settling run
+   * - ``settling_flag_held``, ``settling_state_held``, ``settling_step_cycle``
+     - whether the flag and the tracking state held from their rise to the end, and the
+       tracking cycle of the first moved reference edge
    * - ``settle_error_pct``
-     - the model (``model/loop.py``) run on the settling run's start with the same steps,
-       balance point, start error and update delay, against the settling run: the difference of
-       the settling times of the phase step as a share of the settling run's (row
-       ``model_agreement``). The settling time is the instant, interpolated between cycles, at
-       which the edge error first reaches the balance point (``model_settle_cycles``,
-       ``settling_settle_cycles``). A bang-bang loop slews the step off at a nearly constant
-       rate until the detector's sign flips there; what follows is the overshoot and the limit
-       cycle, which the lock verdict judges
+     - the worse of ``acquisition_error_pct`` and ``step_error_pct`` (row ``model_agreement``).
+       Each is the difference of the model's (``model/loop.py``, noiseless) and the settling
+       run's settling time of one step, as a share of the settling run's. The model runs on the
+       settling run's start with the same fitted steps, balance point, start error and update
+       delay, and takes the reference step on the same tracking cycle. The settling time is the
+       instant, interpolated between cycles, at which the edge error first reaches the balance
+       point: from the first divided edge for the acquisition step (``model_settle_cycles``,
+       ``settling_settle_cycles``), and from the first moved reference edge for the reference
+       step (``model_step_settle_cycles``, ``settling_step_settle_cycles``), against the mean of
+       the 32 cycles before it. A bang-bang loop slews a step off at a nearly constant rate until
+       the detector's sign flips there; what follows is the overshoot and the limit cycle, which
+       the lock verdict judges. The tracking gear's slew is set by the proportional unit and the
+       integral, so the reference step is the part of the figure that a wrong unit moves.
+       ``model_step_doubled_unit_cycles`` is the model's step settling with twice the fitted
+       unit, printed beside it (``doc/failures/loop_step_unit_sensitivity.md``)
    * - ``model_band_settle_cycles``, ``settling_band_settle_cycles``
      - the last entry into ±10 ps of the balance point, model and settling run, printed beside
        the figure and not judged: the overshoot after the flip is one or two cycles of slew,
@@ -160,6 +222,11 @@ whole transistor loop, with the count of 32 tank cycles in every divided period.
        largest ratio of a measured to a fitted correction
    * - ``duty_pct``, ``power_*_mw``
      - from the check run
+   * - ``held_spur_dbc``, ``held_spur_floor_dbc``
+     - the line at 100 MHz in the tank's phase of the held run at the start codes, its zero
+       crossings folded modulo 10 ns from the first reference edge after 60 ns to the end of the
+       record, and the rms of the same projection at the three frequencies on either side that
+       the record resolves (``edges.folded_line``)
    * - ``cpu_*_s``
      - ngspice CPU time of each part
 
@@ -399,6 +466,89 @@ adf5306; it gates nothing, and why it reads low there was not looked into.
 The ss_hot start code lies 3 codes above bit 7's carry, with no clear code within six codes and
 no clear neighbouring band in the table, so its check run crossed that carry, and passed.
 
+On commit 421d49a, which holds GEAR_TRK.units_per_lsb and the proportional unit about 1.7 times
+larger (``signoff sim signoff/pll.toml loop``, core extracted, tt and ff_cold side by side, then
+ss_hot beside a scratch run), with the verdicts and the reference step above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start band / fine code; band moved for the carries
+     - 25 / 179; no
+     - SSHOT_START
+     - 24 / 39; yes
+   * - fitted fine step / unit (kHz); unit on transistors, ratio; grid points that differ
+     - 76.91 / 15.97; 15.48, 0.969; 96
+     - SSHOT_UNIT
+     - 80.77 / 16.89; 16.03, 0.949; 0
+   * - ``units_per_lsb``
+     - 4
+     - SSHOT_UPL
+     - 4
+   * - tank at the start codes against 3.2 GHz (kHz)
+     - 12.7
+     - SSHOT_OFFSET
+     - 165.2
+   * - settling run: start error / balance point (ps); lock flag (µs)
+     - 37.2 / 44.77; 0.80
+     - SSHOT_LOCK
+     - -167.5 / 29.61; 1.12
+   * - settling run: tracking cycles with flag and state held; step on tracking cycle
+     - 408, held; 331
+     - SSHOT_HELD
+     - 407, held; 331
+   * - settling run: early / late, peak-to-peak (ps), last 32 cycles
+     - 16 / 16, 0.29
+     - SSHOT_PKPK
+     - 16 / 16, 0.29
+   * - acquisition step, balance crossing, model / settling run (cycles); difference
+     - 2.95 / 2.91; 1.57 %
+     - SSHOT_ACQ
+     - 35.41 / 35.16; 0.71 %
+   * - reference step, balance crossing, model / settling run (cycles); difference
+     - 13.26 / 12.67; 4.65 %
+     - SSHOT_STEP
+     - 11.57 / 10.67; 8.43 %
+   * - ``settle_error_pct``; model with twice the unit (cycles)
+     - 4.65; 8.09
+     - SSHOT_SETTLE
+     - 8.43; 6.24
+   * - check run: count, sign and size errors; ratio smallest / largest
+     - 0, 0, 0; 0.907 / 1.014
+     - SSHOT_CHECK
+     - 0, 0, 0; 0.910 / 1.009
+   * - ``locked``
+     - 1
+     - SSHOT_LOCKED
+     - 1
+   * - ``duty_pct``; analog power (mW)
+     - 50.97; 14.86
+     - SSHOT_DUTY
+     - 50.87; 16.94
+   * - held run's line at 100 MHz / floor (dBc)
+     - -76.3 / -79.5
+     - SSHOT_SPUR
+     - -87.0 / -76.8
+   * - ngspice CPU (s): start codes and tank runs, settling, check
+     - 874, 997, 643
+     - SSHOT_CPU
+     - 1266, 1136, 722
+
+The settling runs lasted 408 and 407 tracking cycles after 80 and 112 cycles of acquisition and
+the ten before the first divided edge, so they cost about 2.0 s of CPU a reference cycle at tt and
+2.1 at ff_cold. The bench prints the CPU of every run as a comment
+line. The held run's fold spans eight reference periods from 60 ns, across the divider's release
+at 92 ns, so its floor lies between -80 and -77 dBc and the line is not resolved below it; the
+run's time grid also restarts at every reference edge. A held run long enough to resolve the
+model's -101 dBc, on a fixed time grid, was not made. The unit runs' grids differed in 96 points
+at tt, so their 2 ps step was cut somewhere in one of them; the unit still read 0.969 of the
+fitted one.
+
 The whole transistor loop at tt, ``make loop-tt`` (schematic, record in
 ``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``), run on the code of
 commit 28db786 with the present logic: ``locked = 1``, start error 177.8 ps against a balance
@@ -408,5 +558,7 @@ cycle of 51.39 % and 14.65 mW of analog power. It took 336 s of CPU for the tank
 2848 s for the loop, 53 min 16 s of wall time. Its edge error reaches the balance point at
 30.27 cycles. The runs are noiseless, so their peak-to-peak says nothing about jitter.
 
-Not run: ``make loop-corners`` (the whole loop at ss_hot and ff_cold), and any run with device
-noise or mismatch.
+The record above predates the held verdicts and the reference step, so it shows 67 tracking
+cycles and no step. Not run: ``make loop-tt`` with them (record in
+``build/records/loop_full_tt.txt``), ``make loop-corners`` (the whole loop at ss_hot and ff_cold),
+and any run with device noise or mismatch.
