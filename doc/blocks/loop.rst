@@ -480,43 +480,43 @@ ss_hot beside a scratch run), with the verdicts and the reference step above:
      - ff_cold
    * - start band / fine code; band moved for the carries
      - 25 / 179; no
-     - SSHOT_START
+     - 24 / 84; no, nudged by +4
      - 24 / 39; yes
    * - fitted fine step / unit (kHz); unit on transistors, ratio; grid points that differ
      - 76.91 / 15.97; 15.48, 0.969; 96
-     - SSHOT_UNIT
+     - 87.13 / 16.25; 15.21, 0.936; 0
      - 80.77 / 16.89; 16.03, 0.949; 0
    * - ``units_per_lsb``
      - 4
-     - SSHOT_UPL
+     - 5
      - 4
    * - tank at the start codes against 3.2 GHz (kHz)
      - 12.7
-     - SSHOT_OFFSET
+     - -659.1
      - 165.2
    * - settling run: start error / balance point (ps); lock flag (µs)
      - 37.2 / 44.77; 0.80
-     - SSHOT_LOCK
+     - 640.3 / 69.56; 2.24
      - -167.5 / 29.61; 1.12
    * - settling run: tracking cycles with flag and state held; step on tracking cycle
      - 408, held; 331
-     - SSHOT_HELD
+     - 411, held; 331
      - 407, held; 331
    * - settling run: early / late, peak-to-peak (ps), last 32 cycles
      - 16 / 16, 0.29
-     - SSHOT_PKPK
+     - 14 / 18, 0.30
      - 16 / 16, 0.29
    * - acquisition step, balance crossing, model / settling run (cycles); difference
      - 2.95 / 2.91; 1.57 %
-     - SSHOT_ACQ
+     - 76.93 / 77.07; 0.19 %
      - 35.41 / 35.16; 0.71 %
    * - reference step, balance crossing, model / settling run (cycles); difference
      - 13.26 / 12.67; 4.65 %
-     - SSHOT_STEP
+     - 11.92 / 10.01; 19.09 %
      - 11.57 / 10.67; 8.43 %
    * - ``settle_error_pct``; model with twice the unit (cycles)
      - 4.65; 8.09
-     - SSHOT_SETTLE
+     - 19.09; 5.32
      - 8.43; 6.24
    * - check run: count, sign and size errors; ratio smallest / largest
      - 0, 0, 0; 0.907 / 1.014
@@ -532,7 +532,7 @@ ss_hot beside a scratch run), with the verdicts and the reference step above:
      - 50.87; 16.94
    * - held run's line at 100 MHz / floor (dBc)
      - -76.3 / -79.5
-     - SSHOT_SPUR
+     - -91.0 / -92.6
      - -87.0 / -76.8
    * - ngspice CPU (s): start codes and tank runs, settling, check
      - 874, 997, 643
@@ -543,9 +543,23 @@ The settling runs lasted 408 and 407 tracking cycles after 80 and 112 cycles of 
 the ten before the first divided edge, so they cost about 2.0 s of CPU a reference cycle at tt and
 2.1 at ff_cold. The bench prints the CPU of every run as a comment
 line. The held run's fold spans eight reference periods from 60 ns, across the divider's release
-at 92 ns, so its floor lies between -80 and -77 dBc and the line is not resolved below it; the
-run's time grid also restarts at every reference edge. A held run long enough to resolve the
-model's -101 dBc, on a fixed time grid, was not made. The unit runs' grids differed in 96 points
+at 92 ns, and the run's time grid restarts at every reference edge, so its floor lies at -93 to
+-77 dBc and the line is never resolved above it. A scratch run of the same deck at the tt start
+codes of this table (band 25, fine 179, one unit), 401 ns long at a fixed step of 2 ps (829 of
+its 201,000 steps were cut by the error control), folded from reference edge 6, 11 or 13 to its
+end (33, 28 or 26 periods), gave a line of -111.0, -113.7 and -116.7 dBc against floors of
+-111.1, -113.5 and -116.5 dBc. The line falls with the floor as the record grows, as noise in a
+bin does, so on transistors the line at 100 MHz lies below about -116 dBc at tt and was not
+resolved. That run took 862 s of CPU.
+
+At ss_hot the reference step's difference, 19.09 %, lies within one point of the row's 20 %:
+the settling run slewed the step off in 10.01 cycles and the model in 11.92, while the
+acquisition step agreed to 0.19 %. Read from the two records, the model changed gear one lock
+window (16 cycles) before the settling run, so the step, taken on the same tracking cycle, met
+the two limit cycles at different phases: the moved edge's error was -1.10 ps in the model and
+-0.93 ps in the settling run, and both then slewed at about 0.09 ps a cycle. That start is the
+difference, the same sensitivity to the limit cycle's phase that
+``doc/failures/loop_step_unit_sensitivity.md`` records for a doubled unit. The unit runs' grids differed in 96 points
 at tt, so their 2 ps step was cut somewhere in one of them; the unit still read 0.969 of the
 fitted one.
 
