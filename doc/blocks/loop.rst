@@ -461,14 +461,16 @@ both runs on one time grid, so the two decks differ by up to a tenth in the unit
 the full deck (its loads, the code register's drivers, or the divider held in reset) makes the
 difference was not isolated. ``open_loop_step_ratio``, the step per fine code between the first two
 held runs, read 0.58 at ss_hot (51.1 against 87.7 kHz) in this run and in the run of commit
-adf5306; it gates nothing, and why it reads low there was not looked into.
+adf5306, and 0.225 (19.6 against 87.1 kHz) in the ss_hot run of commit 55adc61 below; it gates
+nothing, and why it reads low there was not looked into.
 
 The ss_hot start code lies 3 codes above bit 7's carry, with no clear code within six codes and
 no clear neighbouring band in the table, so its check run crossed that carry, and passed.
 
 On commit 421d49a, which holds GEAR_TRK.units_per_lsb and the proportional unit about 1.7 times
-larger (``signoff sim signoff/pll.toml loop``, core extracted, tt and ff_cold side by side, then
-ss_hot beside a scratch run), with the verdicts and the reference step above:
+larger (``signoff sim signoff/pll.toml loop``, core extracted, tt and ff_cold side by side on
+that commit, then ss_hot beside a scratch run on commit 55adc61, which changes only a comment),
+with the verdicts and the reference step above, the bench locked at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -520,15 +522,15 @@ ss_hot beside a scratch run), with the verdicts and the reference step above:
      - 8.43; 6.24
    * - check run: count, sign and size errors; ratio smallest / largest
      - 0, 0, 0; 0.907 / 1.014
-     - SSHOT_CHECK
+     - 0, 0, 0; 0.930 / 1.017
      - 0, 0, 0; 0.910 / 1.009
    * - ``locked``
      - 1
-     - SSHOT_LOCKED
+     - 1
      - 1
    * - ``duty_pct``; analog power (mW)
      - 50.97; 14.86
-     - SSHOT_DUTY
+     - 50.86; 12.69
      - 50.87; 16.94
    * - held run's line at 100 MHz / floor (dBc)
      - -76.3 / -79.5
@@ -536,12 +538,13 @@ ss_hot beside a scratch run), with the verdicts and the reference step above:
      - -87.0 / -76.8
    * - ngspice CPU (s): start codes and tank runs, settling, check
      - 874, 997, 643
-     - SSHOT_CPU
+     - 656, 1296, 416
      - 1266, 1136, 722
 
-The settling runs lasted 408 and 407 tracking cycles after 80 and 112 cycles of acquisition and
-the ten before the first divided edge, so they cost about 2.0 s of CPU a reference cycle at tt and
-2.1 at ff_cold. The bench prints the CPU of every run as a comment
+The settling runs lasted 408, 411 and 407 tracking cycles after 80, 224 and 112 cycles of
+acquisition and the ten before the first divided edge, so they cost about 2.0 s of CPU a
+reference cycle at tt and ss_hot and 2.1 at ff_cold. The whole bench took 2514, 2368 and 3124 s
+of CPU at tt, ss_hot and ff_cold. The bench prints the CPU of every run as a comment
 line. The held run's fold spans eight reference periods from 60 ns, across the divider's release
 at 92 ns, and the run's time grid restarts at every reference edge, so its floor lies at -93 to
 -77 dBc and the line is never resolved above it. A scratch run of the same deck at the tt start
