@@ -443,6 +443,33 @@ async def swapped_bands(dut):
                                     "outcomes": " ".join(outcomes)})
 
 
+# a warm start 5 MHz fast, within the band's fine reach but beyond the first stage's step
+
+FAR_LIMIT = 6000
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def warm_start_5mhz(dut):
+    loop = Loop(dut, "logic_plant_tt.json", seed=18, start_error=0.1e-9)
+    await loop.reset()
+    band = loop.dco.band
+    fine, _ = fine_code_for(loop.dco, band, TARGET + 5e6)
+    start = await warm_start(loop, band, fine)
+    lock = await loop.run(FAR_LIMIT, until=lambda loop: locked_now(loop)
+                          or loop.record.cal_fail[-1] == 1)
+    record = loop.record
+    if lock is None or record.cal_fail[-1]:
+        loop.fail(f"no lock within {FAR_LIMIT} cycles"
+                  + ("" if lock is None else f", cal_fail at {lock - start}"))
+    else:
+        await loop.run(256)
+        if not loop.verdict():
+            loop.fail("the lock verdict fails 256 cycles after lock")
+    loop.conclude("warm_start_5mhz", {
+        "start_error_mhz": f"{record.frequency_error[start + 1] / 1e6:.2f}",
+        "outcome": "none" if lock is None else
+        f"{'cal_fail' if record.cal_fail[-1] else 'lock'} at {lock - start}"})
+
+
 # a target that no band reaches
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
@@ -835,8 +862,6 @@ async def clamp_target_254(dut):
 
 
 # no lock flag with the DCO far off
-
-FAR_LIMIT = 6000
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")

@@ -102,6 +102,10 @@ Cases
        with ``warm``. The warm-start edge applies MANUAL.fine with the centre's b units (2 at
        the reset GEAR_TRK), lock within 3000 cycles, the verdict 256 cycles later, and no
        search
+   * - ``warm_start_5mhz``
+     - MANUAL set 5 MHz above the target in band 27, within its fine reach but beyond the first
+       stage's proportional term, then a warm start. Lock within 6000 cycles without
+       ``cal_fail``, and the verdict 256 cycles later
    * - ``swapped_bands``
      - the tt set moved so that 3.2 GHz is band 31's frequency at fine 128, then bands 31 and
        32 swapped, so that 3.2 GHz lies in band 32. Ten cold starts (seeds 60 to 69, start
@@ -174,8 +178,9 @@ Results
 -------
 
 Run ``signoff sim signoff/pll.toml logic --out build/signoff/logic`` on the logic of commit
-1b9ae8c (``python3 benches/logic.py`` on the same logic took 132 s of wall time on one core).
-All figures are of the model and the RTL.
+1b9ae8c, 30 cases. The case ``warm_start_5mhz`` was added after that run and its figure comes
+from ``python3 benches/logic.py`` on the same logic (31 cases, 154 s of wall time on one core),
+whose other figures were the same. All figures are of the model and the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +211,9 @@ All figures are of the model and the RTL.
    * - ``warm_start_tt``
      - pass
      - lock 163 cycles after the warm start, start codes 27/185 with 2 units
+   * - ``warm_start_5mhz``
+     - pass
+     - 4.98 MHz off at the warm start, lock 1027 cycles after it
    * - ``swapped_bands``
      - pass
      - 10 of 10 cold starts lock in band 32. On the logic of commit ebf8b4e, before the rule
@@ -250,7 +258,7 @@ All figures are of the model and the RTL.
      - pass
      - 51 reads, none wrong
 
-``failures`` = 2, ``cases`` = 30, ``reset_unknown_bits`` = 0 (of 159). The two misses are listed
+``failures`` = 2, ``cases`` = 30 (31 with ``warm_start_5mhz``), ``reset_unknown_bits`` = 0 (of 159). The two misses are listed
 and stay in: ``cold_start_tt`` and ``no_lock_far_off``. On the logic of commit 96d70a2 with the
 legacy centres forced on (a copy of the RTL with units_per_lsb taken as 0), the four ``ratio5``
 cases failed on a rise of the centre's frequency at a carry and the four ``ratio7`` cases
