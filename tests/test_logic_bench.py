@@ -16,6 +16,24 @@ def test_results_with_a_failure():
     assert (failures, cases) == (1, 3)
 
 
+def test_listed_miss_that_ran_is_not_a_failure():
+    outcomes = logic.read_results(CASES / "logic_results_failure.xml")
+    names = ["warm_start_tt", "registers", "no_lock_far_off"]
+    assert logic.tally(outcomes, names, {"registers": "note"}) == (0, 3)
+    assert logic.listed_misses(outcomes, {"registers": "note"}) == ["registers"]
+    # a listed case that passed or never ran is no miss, and an absent one still fails
+    assert logic.listed_misses(outcomes, {"warm_start_tt": "note", "drift_up": "note"}) == []
+    assert logic.tally(outcomes, names + ["drift_up"], {"drift_up": "note"}) == (2, 3)
+    assert logic.tally(outcomes, names, {"warm_start_tt": "note"}) == (1, 3)
+
+
+def test_listed_misses_are_cases_of_the_bench():
+    names = logic.case_names()
+    assert set(logic.LISTED_MISSES) <= set(names)
+    for note in logic.LISTED_MISSES.values():
+        assert (Path(logic.ROOT) / "doc" / "failures" / note).is_file()
+
+
 def test_absent_case_counts_as_a_failure():
     outcomes = logic.read_results(CASES / "logic_results_failure.xml")
     failures, cases = logic.tally(outcomes, ["warm_start_tt", "registers", "no_lock_far_off",
