@@ -608,6 +608,9 @@ def unit_steps(direct, band, fine=0):
         raise MeasurementError(f"band {band}, fine {fine}: units {missing} were not measured")
     found = np.array([direct[Code(band, fine, units)] - direct[Code(band, fine, units + 1)]
                       for units in range(PROP_UNITS)])
+    # Four units are read last, beside their carry pair, so the tank's drift since the third
+    # reading falls on the two steps either side of them. Each is taken as their mean.
+    found[PROP_MID - 1:PROP_MID + 1] = found[PROP_MID - 1:PROP_MID + 1].mean()
     if not np.all(found > 0):
         raise MeasurementError(f"band {band}, fine {fine}: a proportional unit does not lower the "
                                "frequency")

@@ -13,7 +13,17 @@ def readings(drops, band=32, fine=0, top=3.35e9):
 def test_unit_steps_of_band_32():
     drops = np.array([17.4, 17.2, 17.0, 16.9, 16.7, 16.6, 16.4, 16.2]) * 1e3
     for order in (drops, drops[::-1]):
-        assert dco.unit_steps(readings(order), 32) == pytest.approx(order)
+        expected = order.copy()
+        expected[3:5] = order[3:5].mean()
+        assert dco.unit_steps(readings(order), 32) == pytest.approx(expected)
+
+
+def test_the_unit_code_read_last_shares_its_drift_between_its_two_steps():
+    drops = np.full(8, 16e3)
+    found = readings(drops)
+    found[Code(32, 0, 4)] -= 13e3     # read five readings later, after the tank fell 13 kHz
+    steps = dco.unit_steps(found, 32)
+    assert steps == pytest.approx(drops)
 
 
 def test_unit_steps_refuse_a_missing_or_rising_unit():
