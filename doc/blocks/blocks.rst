@@ -14,7 +14,7 @@ cold-start model (``model/coldstart.py``, worst over the divider's start errors)
 ``jitter_ps``, ``ref_spur_dbc`` and ``jtf_bw_mhz`` with their parts from ``model/blocks.py``
 (``doc/blocks/loop_model.rst``). A model run that fails (a loop that loses its band, for
 example) prints no figure for its rows and makes the bench exit non-zero. The model takes
-about 70 s of CPU a corner.
+about 130 to 150 s of CPU a corner.
 
 Every oscillator deck runs trap at a fixed step near 6.195 ps (50.4 steps a cycle at
 3.2 GHz), chosen with the ``dco`` bench's rules to keep the tank off the time grid, without
@@ -605,6 +605,97 @@ estimates from the model.
      - 1185, 71
      - 1417, 71
 
+
+The bench with the resized proportional unit (2.55 µm shunt) ran at the three corners side by
+side (``signoff sim signoff/pll.toml blocks --corner CORNER``, core extracted), tt and ss_hot at
+commit 4ec434b and ff_cold at commit b915ffd, whose only change lets a single unit run fall
+against the drift (``doc/failures/blocks_unit_reading_drift.md``). Phase noise and jitter are
+estimates from the model. The bands, weights, detector, kicks and ISF are unchanged from commit
+adf5306 within their last digits and are not repeated.
+
+.. list-table:: ``blocks`` bench, core extracted, resized unit
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, start code
+     - 25, 168
+     - 24, 89
+     - 23, 93
+   * - unit steps, 0 to 1 ... 7 to 8 units at the start code (kHz)
+     - 16.84, 16.44, 16.18, 15.68, 15.46, 15.14, 14.73, 14.41
+     - 16.76, 16.24, 15.78, 15.44, 15.16, 14.84, 14.50, 13.98
+     - 17.53, 17.14, 17.17, 16.34, 15.88, 15.79, 14.90, 14.47
+   * - drift a reading, largest halves difference (kHz)
+     - 5.45, 2.04
+     - 3.38, 1.33
+     - 18.23, 6.49
+   * - smallest fitted step within 8 codes, ratio, units_per_lsb
+     - 45.3 kHz, 2.69, 3
+     - 57.3 kHz, 3.42, 4
+     - 17.3 kHz, 0.99, 1
+   * - path noise white, flicker K (estimates)
+     - 0.246 ps, 3.60e-27 s²
+     - 0.389 ps, 1.19e-26 s²
+     - 0.150 ps, 1.34e-27 s²
+   * - flicker share below 50 MHz: ref_buf, div_out
+     - 68.5 %, 58.0 %
+     - 67.1 %, 10.8 %
+     - 70.5 %, 28.3 %
+   * - σ at the detector, linearised, over centres and references (ps, estimate)
+     - 0.35 to 0.67
+     - 0.56 to 0.80
+     - 0.25 to 0.63
+   * - ``tracking_bw``: lowest, highest (MHz)
+     - 2.56, 4.41
+     - 2.58, 3.24
+     - 2.76, 5.86
+   * - margins to 2 and to 8 MHz
+     - 28 %, 81 %
+     - 29 %, 147 %
+     - 38 %, 36 %
+   * - linearised, lowest and highest over every centre (MHz)
+     - 2.79, 4.56
+     - 2.51, 3.25
+     - 2.90, 6.32
+   * - peaking: transfer runs, linearised (dB)
+     - 7.0, 7.4
+     - 7.4, 8.4
+     - 3.2, 6.3
+   * - jitter: noiseless, −150 dBc/Hz reference, target in the largest step (ps, estimates)
+     - 0.275, 0.368, 0.294
+     - 0.484, 0.572, 0.476
+     - 0.460, 0.667, 0.247
+   * - jitter, linearised (ps, estimate)
+     - 0.272
+     - 0.421
+     - 0.217
+   * - ``ref_spur_dbc`` (noise in one bin, finding D7)
+     - −100.9
+     - −106.6
+     - −95.8
+   * - ``lock_time_us`` (cold-start model)
+     - 42.88
+     - 42.82
+     - 43.59
+   * - ngspice CPU (s) and model CPU (s)
+     - 1380, 148
+     - 1383, 148
+     - 1606, 132
+
+The ff_cold ratio comes from a fitted step of 17.3 kHz at the bit-5 carry next to the start
+code, which the weights give (bit 5 less bits 0 to 4) but which the ``dco`` bench's measured
+carries do not show (83.5 kHz from code 31 to 32 in band 32 at ff_cold, commit adf5306). With
+units_per_lsb at 1 the gear holds its centre at one unit, and the noiseless jitter doubles
+against the linearised figure. The model run again on the same ``parameters.json`` with
+``python3 -m model.blocks PARAMETERS --units-per-lsb N`` (commit e2111c4) gave, with N at 3 and
+at 4, 2.78 to 5.98 MHz (margins 39 % and 34 %, peaking 5.8 dB, jitter 0.324 ps) and 2.94 to
+5.74 MHz (47 % and 39 %, 6.9 dB, 0.262 ps). Carried as white, as before, the path noise would
+give a linearised jitter of 0.227, 0.307 and 0.200 ps at tt, ss_hot and ff_cold, against 0.272,
+0.421 and 0.217 ps with its flicker.
 
 The first filtered bias, with the 726/0.5 µm tail and no degeneration, gave the figures below
 (commit a5a6fb1, tt and ss_hot). Its tail term was 16 dB above the tank's own at tt
