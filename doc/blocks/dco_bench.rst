@@ -214,6 +214,57 @@ at half the step has not been repeated on the present bench.
 Results
 -------
 
+With the resized proportional unit (2.55 µm shunt) the bench ran at tt and ss_hot at commit
+b915ffd (``signoff sim signoff/pll.toml dco --corner CORNER``, core extracted). Every ``dco``
+row is met there. The unit figures below were taken again from the lines that the run printed,
+with the two steps either side of the four-unit code taken as their mean
+(``doc/failures/dco_bench_unit_order.md``, commit fa3da13). The first ff_cold run stopped on
+that step. The ff_cold row is the run again on commit 7ac9add.
+
+.. list-table:: dco bench, core extracted, resized unit
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``fmin_ghz``, ``fmax_ghz``
+     - 2.9009, 3.4664
+     - 2.8526, 3.4827
+     - FFMINMAX
+   * - ``band_overlap_pct``
+     - 52.29
+     - 49.32
+     - FFOVERLAP
+   * - ``fine_step_khz``, ``fine_min_step_khz``
+     - 118.09, 46.09
+     - 120.69, 50.65
+     - FFSTEP
+   * - ``fine_lsb_khz``
+     - 76.28
+     - 77.88
+     - FFLSB
+   * - ``prop_unit_khz``, smallest and largest unit (kHz)
+     - 17.62, 16.51, 19.07
+     - 15.86, 14.94, 16.53
+     - FFUNIT
+   * - smallest step of band 32, ``units_per_lsb_ratio``, ``units_per_lsb``
+     - 59.4 kHz, 3.11, 3
+     - 67.4 kHz, 4.08, 4
+     - FFRATIO
+   * - ``max_device_v``
+     - 1.840
+     - 1.751
+     - FFDEVICE
+   * - band 32 at −40, 27 and 125 °C (GHz)
+     - 3.1777, 3.1462, 3.1084
+     - 3.1896, 3.1610, 3.1240
+     - FFDRIFT
+   * - ngspice CPU (s)
+     - 1115
+     - 1075
+     - FFCPU
+
 The figures below come from ``signoff sim signoff/pll.toml dco --corner CORNER`` at commit
 230554b, three corners run side by side, with ``dco_core`` extracted from its drawing (the
 degenerated 1452/2 µm tail, the pair's nfets on the tail in an isolated p-well, fixed plates of

@@ -788,6 +788,16 @@ Tests
 ``tests/test_noise.py``, ``tests/test_spectrum.py``, ``tests/test_loop_noise.py`` and
 ``tests/test_blocks.py`` cover the noise, the phase grid and the figures, in about 6 s together.
 
+``tests/test_tracking_units.py`` covers the tracking gear's settings in about 2 s: the
+units_per_lsb rule at ratios of 3.59, 4.00, 4.24 and 4.30 (4, 4, 4 and 5), its limits and its
+check that the worst carry keeps falling over ratios from 1.3 to 7.9, the mean unit of each
+centre, ``weights_dco`` with eight units, the smallest fitted step near the start code with a
+smaller one further away and outside the clamp, the margins, the target placed on a centre, the
+path flicker's record (K/f within 25 % at 30 kHz, 300 kHz and 3 MHz) and its linearised effect
+(the output carries K/f inside the band, and flicker of the same power as a white path raises
+the jitter and the detector gain), the peaking, GEAR_TRK's field in the warm-start writes and the
+command's ``--units-per-lsb``. A broken input fails in each case.
+
 .. list-table::
    :header-rows: 1
    :widths: 32 68
