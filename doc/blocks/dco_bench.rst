@@ -219,7 +219,9 @@ b915ffd (``signoff sim signoff/pll.toml dco --corner CORNER``, core extracted). 
 row is met there. The unit figures below were taken again from the lines that the run printed,
 with the two steps either side of the four-unit code taken as their mean
 (``doc/failures/dco_bench_unit_order.md``, commit fa3da13). The first ff_cold run stopped on
-that step. The ff_cold row is the run again on commit 7ac9add.
+that step. The ff_cold column is the run again on commit 7ac9add, which met every row too;
+its device voltage of 1.928 V is the closest to the 1.95 V limit. Band 32 falls by about
+0.42, 0.40 and 0.32 MHz a degree from −40 to 125 °C at tt, ss_hot and ff_cold.
 
 .. list-table:: dco bench, core extracted, resized unit
    :header-rows: 1
@@ -231,39 +233,39 @@ that step. The ff_cold row is the run again on commit 7ac9add.
    * - ``fmin_ghz``, ``fmax_ghz``
      - 2.9009, 3.4664
      - 2.8526, 3.4827
-     - FFMINMAX
+     - 2.9220, 3.4013
    * - ``band_overlap_pct``
      - 52.29
      - 49.32
-     - FFOVERLAP
+     - 59.15
    * - ``fine_step_khz``, ``fine_min_step_khz``
      - 118.09, 46.09
      - 120.69, 50.65
-     - FFSTEP
+     - 115.77, 44.25
    * - ``fine_lsb_khz``
      - 76.28
      - 77.88
-     - FFLSB
+     - 71.71
    * - ``prop_unit_khz``, smallest and largest unit (kHz)
      - 17.62, 16.51, 19.07
      - 15.86, 14.94, 16.53
-     - FFUNIT
+     - 20.25, 18.41, 22.27
    * - smallest step of band 32, ``units_per_lsb_ratio``, ``units_per_lsb``
      - 59.4 kHz, 3.11, 3
      - 67.4 kHz, 4.08, 4
-     - FFRATIO
+     - 61.8 kHz, 2.77, 3
    * - ``max_device_v``
      - 1.840
      - 1.751
-     - FFDEVICE
+     - 1.928
    * - band 32 at −40, 27 and 125 °C (GHz)
      - 3.1777, 3.1462, 3.1084
      - 3.1896, 3.1610, 3.1240
-     - FFDRIFT
+     - 3.1328, 3.1084, 3.0797
    * - ngspice CPU (s)
      - 1115
      - 1075
-     - FFCPU
+     - 1090
 
 The figures below come from ``signoff sim signoff/pll.toml dco --corner CORNER`` at commit
 230554b, three corners run side by side, with ``dco_core`` extracted from its drawing (the
