@@ -420,8 +420,7 @@ def test_nudged_code_moves_to_the_nearest_clear_code_either_way():
 
 
 STEP_CASES = json.loads((Path(__file__).parent / "cases" / "loop_step_corners.json").read_text())
-STEP_MISSES = {"ss_hot": "the doubled unit moves the step's settling by 50.6 %",
-               "ff_cold": "the doubled unit moves the step's settling by 6.1 %"}
+STEP_MISSES = {"ff_cold": "the doubled unit moves the step's settling by 15.0 %"}
 
 
 def step_settling(case, scale=1.0):
