@@ -942,8 +942,11 @@ def report_full(waves, fit, held, supply, plot_it=False):
     report_agreement(result, *model_settle(fit, held, result, GEARS))
     print(f"full_count_errors = {int(np.sum(counts != DIVIDE))}")
     print(f"locked = {int(result['locked'] and np.all(counts == DIVIDE))}")
-    locked_at = result["reference"][0] + result.get("lock_time", np.inf)
-    report_output(waves, supply, locked_at)
+    # a stopped record may end before the lock flag, and then has no locked stretch to read
+    if "lock_time" in result:
+        report_output(waves, supply, result["reference"][0] + result["lock_time"])
+    else:
+        print("# no lock flag in the record, so no duty cycle or power")
     if plot_it:
         plot(result, None, PLOT, "whole transistor loop")
 

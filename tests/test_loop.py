@@ -540,3 +540,20 @@ def test_the_logic_takes_the_bench_units_per_lsb(tmp_path, monkeypatch):
     gear = int(np.flatnonzero(run.state == loop_model.TRACK)[0])
     # with six units an LSB the centre leaves the eighth-LSB bank's odd units
     assert not np.array_equal(run.units[gear:gear + 40], plain.units[gear:gear + 40])
+
+
+def test_a_record_without_the_lock_flag_prints_no_output_figures(monkeypatch, capsys):
+    result = {"divided": np.arange(3.0), "reference": np.arange(3.0), "locked": 0}
+    monkeypatch.setattr(loop, "settling_analysis", lambda waves, supply, names: result)
+    monkeypatch.setattr(loop, "dco_edges", lambda waves: np.arange(3.0))
+    monkeypatch.setattr(loop.edges, "cycle_counts", lambda divided, tank: np.full(2, loop.DIVIDE))
+    monkeypatch.setattr(loop, "report_settling", lambda result, run: None)
+    monkeypatch.setattr(loop, "model_settle", lambda *args: (None, None))
+    monkeypatch.setattr(loop, "report_agreement", lambda *args: None)
+    read = []
+    monkeypatch.setattr(loop, "report_output", lambda waves, supply, start: read.append(start))
+    loop.report_full({}, None, None, 1.8)
+    assert read == [] and "no lock flag" in capsys.readouterr().out
+    result["lock_time"] = 1.5
+    loop.report_full({}, None, None, 1.8)
+    assert read == [1.5]

@@ -11,9 +11,9 @@ This IP makes the sampling clock of the ADC on a mixed-signal die. A 100 MHz ref
                                                                           dco_bias        └─ p[7:0]      ► dco_fine_bank
 ```
 
-The oscillator is a complementary cross-coupled pair on a pi-model coil, with a 6-bit binary coarse bank of MIM plates and nfet switches, an 8-bit binary fine bank of inversion-mode varactors built from unit devices and eight proportional units of about an eighth of a fine step. Every node behind a tank plate (an off coarse switch's nodes, the varactor gates) is biased at `vcm`, about 0.95 V near the tank's common mode, so that no 1.8 V device sees more than the kit's 1.95 V, and the pair's nfets sit in an isolated p-well with their bulk on the tail for the same reason. The tail is 1452 µm by 2 µm over 44 Ω of degeneration, because its own flicker otherwise set the phase noise. `dco_bias` holds a threshold voltage across a kit resistor, so the tail current follows neither the supply nor, to within a few percent, the temperature, and it drives the tail gate from a diode degenerated in the tail's ratio through an RC filter with a self-timed fast-charge switch and `vcm` from a source follower. `clk_buf` slices the tank into the ADC's 200 fF with a duty-correction loop, and holds its output low while `en` is low or the tank is still. Its pair is sized by the gm/ID method (`model/gmid.py`): `.dc` sweeps of single kit devices give tables of ID/W, gm/ID, gds/ID and capacitance per width, and the oscillation-condition, amplitude and phase-noise equations turn them into maps of current and 1 MHz phase noise against coil value and gm/ID, from which the design is picked.
+The oscillator is a complementary cross-coupled pair on a pi-model coil, with a 6-bit binary coarse bank of MIM plates and nfet switches, an 8-bit binary fine bank of inversion-mode varactors built from unit devices and eight proportional units of about a fifth of a fine step (15 to 18 kHz). Every node behind a tank plate (an off coarse switch's nodes, the varactor gates) is biased at `vcm`, about 0.95 V near the tank's common mode, so that no 1.8 V device sees more than the kit's 1.95 V, and the pair's nfets sit in an isolated p-well with their bulk on the tail for the same reason. The tail is 1452 µm by 2 µm over 44 Ω of degeneration, because its own flicker otherwise set the phase noise. `dco_bias` holds a threshold voltage across a kit resistor, so the tail current follows neither the supply nor, to within a few percent, the temperature, and it drives the tail gate from a diode degenerated in the tail's ratio through an RC filter with a self-timed fast-charge switch and `vcm` from a source follower. `clk_buf` slices the tank into the ADC's 200 fF with a duty-correction loop, and holds its output low while `en` is low or the tank is still. Its pair is sized by the gm/ID method (`model/gmid.py`): `.dc` sweeps of single kit devices give tables of ID/W, gm/ID, gds/ID and capacitance per width, and the oscillation-condition, amplitude and phase-noise equations turn them into maps of current and 1 MHz phase noise against coil value and gm/ID, from which the design is picked.
 
-The detector is a StrongARM sense amplifier with an SR latch, read by a kit falling-edge flip-flop, so the logic sees each decision exactly one reference cycle before the code register beside the banks takes the new codes. The divider by 32 has a reset that the logic releases on the reference edge at which acquisition starts, which sets the loop's start error. The logic holds the start-up sequencer (bias, then DCO, 2 µs), the coarse-band search (six binary steps counting the divide-by-8 tap over 5.12 µs windows in its own clock domain, and a seventh count that keeps the nearer band), a proportional-integral filter with a stepped acquisition gear on the fine bank (beta quartered and alpha raised by two at each passed lock window) and a tracking gear on the proportional bank centred on the integral's fraction, band moves on the integral's clamp with calibration failure, lock detection with a divided-clock count, a tracking-gear loss-of-lock test with relock and a new search on a second loss within 1 ms, a warm start from the MANUAL register and the register block. A sampled loop model (`model/`) carries the bit-true logic, the plant, the DCO phase noise from the impulse sensitivity function, the detector and path noise, the code-update kicks and a 64-point phase grid inside each reference cycle, and takes its parameters from the `blocks` bench at the same corner.
+The detector is a StrongARM sense amplifier with an SR latch, read by a kit falling-edge flip-flop, so the logic sees each decision exactly one reference cycle before the code register beside the banks takes the new codes. The divider by 32 has a reset that the logic releases on the reference edge at which acquisition starts, which sets the loop's start error. The logic holds the start-up sequencer (bias, then DCO, 2 µs), the coarse-band search (six binary steps counting the divide-by-8 tap over 5.12 µs windows in its own clock domain, and a seventh count that keeps the nearer band), a proportional-integral filter with a stepped acquisition gear on the fine bank (beta quartered and alpha raised by two at each passed lock window) and a tracking gear on the proportional bank whose centre is beta + floor(fraction x N) units, N being GEAR_TRK.units_per_lsb (proportional units in one fine LSB, set from the measured ratio) so that the applied frequency rises with the integral at every carry, band moves on the integral's clamp with calibration failure, lock detection with a divided-clock count, a tracking-gear loss-of-lock test with relock and a new search on a second loss within 1 ms, a warm start from the MANUAL register and the register block. Its window, lock, loss-of-lock and band-move verdicts are registered and act one cycle later, both next states are formed from registers and the detector's decision (`early`) selects between them at the outputs, the divide-by-8 count runs behind a 4-bit prescaler and hands its count over on a done toggle through two flip-flops, and a band move that would return to the band counted just before counts the band beyond it instead. A sampled loop model (`model/`) carries the bit-true logic, the plant, the DCO phase noise from the impulse sensitivity function, the detector and path noise, the code-update kicks and a 64-point phase grid inside each reference cycle, and takes its parameters from the `blocks` bench at the same corner.
 
 ## Results
 
@@ -65,7 +65,8 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `make test` | unit tests (pytest), the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws `dco_core` (`layout/dco_core.py`), has `signoff extract` write Magic's netlist of it and merges its parallel fingers for the benches (`layout/merge_fingers.py`), all into `build/` |
 | `signoff run signoff/dco_core.toml` | DRC, LVS and extraction of the drawn core, its `core` bench at every corner and its layout fault |
-| `make loop-tt` | the whole closed transistor loop at the typical corner (about 53 minutes of CPU); `make loop-corners` runs ss_hot and ff_cold |
+| `make loop-tt` | the whole closed transistor loop at the typical corner through at least 400 tracking cycles and the 1 ps reference step, streamed line by line to `build/records/loop_full_tt.txt`; `make loop-corners` runs ss_hot and ff_cold |
+| `make timing` | `pll_ctrl` synthesised by yosys onto the kit's sky130_fd_sc_hd cells and timed by OpenSTA at ss_100C_1v60 and ff_n40C_1v95, with the logic levels from `early` (`flow/timing/`, record in `doc/records/timing_after.txt`) |
 | `make bench BENCH=dco CORNER=ss_hot` | one sign-off bench at one corner |
 | `python3 benches/spice.py benches/div_tb.sp --corner tt` | one plain block testbench at one corner |
 | `python3 -m model.gmid --plot` | gm/ID sweeps, maps and the pick |
