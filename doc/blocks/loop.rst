@@ -576,6 +576,11 @@ cycle of 51.39 % and 14.65 mW of analog power. It took 336 s of CPU for the tank
 30.27 cycles. The runs are noiseless, so their peak-to-peak says nothing about jitter.
 
 The record above predates the held verdicts and the reference step, so it shows 67 tracking
-cycles and no step. Not run: ``make loop-tt`` with them (record in
-``build/records/loop_full_tt.txt``), ``make loop-corners`` (the whole loop at ss_hot and ff_cold),
-and any run with device noise or mismatch.
+cycles and no step. ``make loop-tt`` and ``make loop-corners`` with them were started on commit
+7cf66a2 (the resized unit, GEAR_TRK.units_per_lsb and the registered verdicts) and stopped by
+hand after about 70 minutes of CPU each, at 1.49, 2.06 and 1.01 µs of simulated time at tt,
+ss_hot and ff_cold. At tt the lock flag rose at 1.13 µs and held for the 22 tracking cycles
+recorded, and the model on the run's own start crossed the balance point within 0.80 % of the
+transistors. The whole loop ran at about 22 s of CPU a reference cycle with other runs on the
+machine, so a run through 400 tracking cycles and the step needs about 3.5 hours of CPU a
+corner. No record of these runs is committed. No run with device noise or mismatch was made.

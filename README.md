@@ -65,7 +65,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `make test` | unit tests (pytest), the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws `dco_core` (`layout/dco_core.py`), has `signoff extract` write Magic's netlist of it and merges its parallel fingers for the benches (`layout/merge_fingers.py`), all into `build/` |
 | `signoff run signoff/dco_core.toml` | DRC, LVS and extraction of the drawn core, its `core` bench at every corner and its layout fault |
-| `make loop-tt` | the whole closed transistor loop at the typical corner through at least 400 tracking cycles and the 1 ps reference step, streamed line by line to `build/records/loop_full_tt.txt`; `make loop-corners` runs ss_hot and ff_cold |
+| `make loop-tt` | the whole closed transistor loop at the typical corner through at least 400 tracking cycles and the 1 ps reference step, streamed line by line to `build/records/loop_full_tt.txt` (about 3.5 hours of CPU, estimated from a stopped run); `make loop-corners` runs ss_hot and ff_cold |
 | `make timing` | `pll_ctrl` synthesised by yosys onto the kit's sky130_fd_sc_hd cells and timed by OpenSTA at ss_100C_1v60 and ff_n40C_1v95, with the logic levels from `early` (`flow/timing/`, record in `doc/records/timing_after.txt`) |
 | `make bench BENCH=dco CORNER=ss_hot` | one sign-off bench at one corner |
 | `python3 benches/spice.py benches/div_tb.sp --corner tt` | one plain block testbench at one corner |
