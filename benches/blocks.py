@@ -226,6 +226,9 @@ def measure_tuning(folder, _):
 # detector and path noise
 
 # the reference net as pll_analog loads it: detector, capture flop, code register, wire
+# data ports of the code register, named after the lines they drive
+DATA_PORTS = " ".join(f"{line[0]}d{line[1:]}" for line in loop.CODE_LINES)
+
 REFERENCE_NET = """xref ref_in ref_clk vdd 0 ref_buf
 xcap ref_clk {detector_q} vdd 0 0 vdd vdd early sky130_fd_sc_hd__dfrtn_1
 xreg ref_clk {data} 0 {lines} div_rst_n vdd 0 code_reg
@@ -707,7 +710,7 @@ def update_deck(start, toggled):
     """Every toggled line changes at once on the second reference edge."""
     reference = loop.reference_edges(2)
     change = reference[1] - loop.REFERENCE / 2
-    net = REFERENCE_NET.format(detector_q="0", data=loop.DATA_PORTS,
+    net = REFERENCE_NET.format(detector_q="0", data=DATA_PORTS,
                                lines=" ".join(loop.CODE_LINES))
     coarse = "\n".join(f"xcoarse{bit} c{bit} 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1"
                        for bit in range(COARSE_BITS))
@@ -976,7 +979,7 @@ def repeat_deck(code, step, balance):
     divided = divided_pwl(REPEAT_START + loop.REFERENCE * np.arange(-2, REPEAT_EDGES),
                           balance + DIVIDED_LEAD)
     text = REPEAT_DECK.format(
-        clock=held_clock(rising, "clocked"), ports=loop.DATA_PORTS,
+        clock=held_clock(rising, "clocked"), ports=DATA_PORTS,
         lines=" ".join(loop.CODE_LINES), data=data_sources(code.bits(), {}), wires=line_wires(),
         divided=divided, divided_net=DIVIDED_NET, common=dco.FIRST_COMMON,
         preset=dco.FIRST_PRESET, tail=dco.FIRST_TAIL, tail_node=dco.TAIL_NODE,

@@ -605,3 +605,14 @@ def test_drift_cancels_between_the_rising_and_the_falling_unit_runs():
 def test_unit_lead_in_never_repeats_a_unit_code():
     for start in (90, 127, 128, 129, 200):
         assert blocks.units_lead_in(25, start) not in blocks.unit_codes(25, start)
+
+
+def test_the_kick_update_and_repeat_decks_build(monkeypatch):
+    # every deck text is formed from names of the loop bench, so a name that moved fails here
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    start, toggled = blocks.kick_sequence(25)
+    lines = list(dict.fromkeys(toggled))
+    update = blocks.update_deck(start, lines)
+    kicks, _ = blocks.kick_deck(start, toggled, 6.2e-12)
+    repeat, _ = blocks.repeat_deck(start, 6.2e-12, 45e-12)
+    assert "cd0" in update and "pd7" in update and "cd0" in repeat
