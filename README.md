@@ -17,15 +17,16 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs, three corners side by side: the `dco` and `blocks` benches on commit adf5306, and the `loop` bench on commit 995a944, whose circuits are those of adf5306 (it changes only the loop bench's reading of the unit). Rows that name another run come from it. The CI run of the commit of this README repeats every bench; its figures were not copied here. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
+The `dco`, `loop` and `logic` rows below come from the clean-clone CI run of commit 91f35ae (`.ci/run` with an empty HOME, 4,964 s of wall time on 8 cores, three corners side by side). In that run the `blocks` bench stopped at every corner on a name that the loop bench's new plain decks no longer define, so its rows come from `signoff sim signoff/pll.toml blocks` runs of the branch commits named in the row until the reruns on commit 374a1cf, which mends it, are written here. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.901 | 2.852 | 2.922 | `dco` bench, core extracted |
-| `range_high`, highest frequency (GHz) | at least 3.28 | 3.466 | 3.482 | 3.401 | `dco` bench, core extracted |
-| `band_overlap` (%) | at least 25 | 52.32 | 49.32 | 58.98 | `dco` bench, core extracted |
-| `fine_step`, largest step (kHz) | at most 150 | 117.8 | 120.6 | 116.7 | `dco` bench, core extracted |
-| `fine_monotonic`, smallest step (kHz) | at least 0 | 45.98 | 50.63 | 44.24 | `dco` bench, core extracted |
+| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.901 | 2.853 | 2.922 | `dco` bench, core extracted |
+| `range_high`, highest frequency (GHz) | at least 3.28 | 3.466 | 3.483 | 3.401 | `dco` bench, core extracted |
+| `band_overlap` (%) | at least 25 | 52.29 | 49.32 | 59.15 | `dco` bench, core extracted |
+| `fine_step`, largest step (kHz) | at most 150 | 118.1 | 120.7 | 115.8 | `dco` bench, core extracted |
+| `fine_monotonic`, smallest step (kHz) | at least 0 | 46.09 | 50.65 | 44.25 |
+| proportional unit, mean of 8 (kHz); `units_per_lsb` from the measured carries | | 17.62; 3 | 15.86; 4 | 20.25; 3 | `dco` bench, band 32, core extracted | `dco` bench, core extracted |
 | `device_voltage`, largest across two terminals of a 1.8 V device (V) | at most 1.95 | 1.840 | 1.751 | 1.928 | `dco` bench, eight codes, core extracted |
 | tail current and frequency of band 32 at -40, 27 and 125 °C (mA; GHz) | | 4.577, 4.721, 4.804; 3.1773, 3.1459, 3.1080 | 3.970, 4.118, 4.200; 3.1892, 3.1605, 3.1236 | 5.311, 5.488, 5.625; 3.1325, 3.1081, 3.0794 | `dco` bench, the corner's process and supply |
 | `core_area`, drawn core and coarse bank (µm²) | stretch: at most 4,000 | 12,057 (47.8 x 252.2 µm), missed | | | LVS figure of `signoff/dco_core.toml` |
@@ -35,20 +36,20 @@ Every figure below comes from `signoff sim signoff/pll.toml BENCH --corner CORNE
 | tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.9; -193 | -45.3; -163 | -71.9; -164 | `blocks` bench, two tank runs; FM check within 0.25 dB |
 | `ref_spur` (dBc) | at most -40 at tt | -101.0 | -106.6 | -95.8 | `blocks` bench; the figure is noise in one bin and not a line (finding D7), so the line stays open as `ref_spur_line` |
 | `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.36 | 2.06 | 2.53 | `blocks` bench, model; noiseless reference alone 3.25, 2.48 and 4.27 MHz |
-| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `signoff sim signoff/pll.toml loop` at each corner on commit 995a944, core extracted; settling and check runs |
-| start band / fine code; unit on transistors against fitted (kHz) | | 25 / 172; 9.148 / 9.597 | 24 / 75; 9.143 / 10.186 | 24 / 35; 9.320 / 10.017 | `signoff sim signoff/pll.toml loop` at each corner on commit 995a944, core extracted; unit from two runs at a fixed 2 ps step |
-| lock flag after the divider's release (µs) | | 0.64 | 1.92 | 1.28 | `signoff sim signoff/pll.toml loop` at each corner on commit 995a944, core extracted, settling run |
-| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 1.36 | 1.02 | 0.70 | `signoff sim signoff/pll.toml loop` at each corner on commit 995a944, core extracted, settling run |
-| `model_agreement`, settling time of the step (%) | at most 20 | 1.14 | 0.19 | 0.72 | `signoff sim signoff/pll.toml loop` at each corner on commit 995a944, core extracted, model against settling run |
-| `duty_cycle` at 200 fF (%) | 47 to 53 | 50.97 | 50.86 | 50.87 | `signoff sim signoff/pll.toml loop` at each corner on commit 995a944, core extracted, check run |
-| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.87 | 12.71 | 16.95 | `signoff sim signoff/pll.toml loop` at each corner on commit 995a944, core extracted, check run; the logic's share waits for the flow, so `power` is open |
-| `loop` bench CPU: start codes, settling, check (s) | | 742, 299, 577 | 646, 559, 404 | 1115, 379, 743 | `signoff sim signoff/pll.toml loop` at each corner on commit 995a944, core extracted, three corners side by side |
-| `logic_bench` failures, `logic_cases`, `logic_reset` unknown bits | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench, clean-clone CI run of commit 704cb79; the logic and the plant model have not changed since |
+| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | clean-clone CI run of commit 91f35ae, core extracted; lock flag and tracking state held through 404, 406 and 407 tracking cycles and a 1 ps reference step |
+| start band / fine code; unit on transistors against fitted (kHz); `units_per_lsb` | | 25 / 179; 15.475 / 15.972; 4 | 24 / 84; 15.210 / 16.251; 5 | 24 / 39; 16.027 / 16.885; 4 | clean-clone CI run of commit 91f35ae, core extracted |
+| lock flag after the divider's release (µs) | | 0.65 | 2.41 | 1.45 | clean-clone CI run of commit 91f35ae, core extracted, settling run |
+| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.29 | 0.30 | 0.29 | clean-clone CI run of commit 91f35ae, core extracted, settling run |
+| `model_agreement`, worse of the acquisition step and the 1 ps reference step (%) | at most 20 | 20.03, missed (acquisition 1.58, step 20.03) | 16.70 (0.19, 16.70) | 12.30 (0.71, 12.30) | clean-clone CI run of commit 91f35ae, core extracted, model against settling run (`doc/failures/loop_step_agreement_registered_logic.md`) |
+| `duty_cycle` at 200 fF (%) | 47 to 53 | 50.97 | 50.86 | 50.87 | clean-clone CI run of commit 91f35ae, core extracted, check run |
+| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.86 | 12.69 | 16.94 | clean-clone CI run of commit 91f35ae, core extracted, check run; the logic's share waits for the flow, so `power` is open |
+| `loop` bench CPU: all runs, settling, check (s) | | 2,744, 1,106, 777 | 2,943, 1,581, 589 | 3,355, 1,398, 940 | clean-clone CI run of commit 91f35ae, core extracted |
+| `logic_bench` failures, listed misses, `logic_cases`, `logic_reset` unknown bits | 0, -, at least 6, 0 | 0, 2, 31, 0 | | | `logic` bench, clean-clone CI run of commit 91f35ae, core extracted; the listed misses are `no_lock_far_off` and `cold_start_tt` |
 | whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core or on the degenerated tail |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
 
-The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The fine bank's varactor gate resistors are 2.4 kΩ (10.7 kΩ before commit adf5306): a large bit's switching kicks the gates' common mode through the varactors' channel charge, and with 10.7 kΩ the tank followed over about 10 ns, so a correction across bit 5 read 0.65 of its size in the loop's check at ff_cold and `lock` missed there (`doc/failures/loop_fine_carry_kick.md`, `benches/dco_carry_tb.sp`). With 2.4 kΩ the check's ratios are 0.90 to 1.03 at every corner over two runs, and `lock` is met at all three; the fine step rose by about 12 %. On the same design every run of the `blocks` bench's loop model tracked to its end at ff_cold, so `jitter`, `tracking_bw` and `lock_time` are printed at every corner; the tracking gear's unit has not been resized for the detector's real noise, and `tracking_bw` is 2.06 MHz at ss_hot, 3 % above its limit (`doc/failures/blocks_tracking_loss_ff_cold.md`). The loop bench reads the proportional unit on transistors from two runs at a fixed 2 ps step, because two runs at the decks' 6.195 ps scattered by ±2 kHz a window and read 0.76 of the unit at ff_cold (`doc/failures/loop_unit_reading.md`). The loop bench's transistor decks run at reltol 1e-4 with vntol 1e-11, which holds the filtered tail gate (`doc/blocks/dco_bias.rst`), start the tank at its common mode in oscillation, and choose a start clear of the fine bank's bit-6 and bit-7 carries (`doc/failures/loop_start_common_mode.md`, `doc/failures/loop_start_band_offset_ff_cold.md`, `doc/failures/loop_count_edge_coincidence.md`). The lock transient was drawn from the whole transistor loop on the schematic core (commit 28db786), and the phase noise by source from the `blocks` bench's parameters at tt of commit adf5306. Every row that is not met or not built stands in `signoff/pending` with its reason.
+The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The fine bank's varactor gate resistors are 2.4 kΩ (10.7 kΩ before commit adf5306): a large bit's switching kicks the gates' common mode through the varactors' channel charge, and with 10.7 kΩ the tank followed over about 10 ns, so a correction across bit 5 read 0.65 of its size in the loop's check at ff_cold and `lock` missed there (`doc/failures/loop_fine_carry_kick.md`, `benches/dco_carry_tb.sp`). With 2.4 kΩ the check's ratios are 0.90 to 1.03 at every corner over two runs, and `lock` is met at all three; the fine step rose by about 12 %. The proportional unit is 1.7 times its former size (the divider's shunt MIM 3.25 to 2.55 µm), sized from the linearised loop over every corner and both references with alpha 5, and the model reports the lowest and highest tracking bandwidth over the centres of the smallest and largest unit with both margins (`doc/blocks/loop_model.rst`, `doc/failures/blocks_tracking_bw_margin.md`). The loop bench's `locked` needs the lock flag and the tracking state held from their first rise through at least 400 tracking cycles and a 1 ps reference step taken after the tracking gear's first loss-of-lock decision, and `model_agreement` is the worse of the acquisition step and that step. On the logic with its verdicts registered the step's settling at tt left the model by 20.03 %, against 4.65 % before, so `model_agreement` is missed at tt in the CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`). The loop bench reads the proportional unit on transistors from two runs at a fixed 2 ps step, because two runs at the decks' 6.195 ps scattered by ±2 kHz a window and read 0.76 of the unit at ff_cold (`doc/failures/loop_unit_reading.md`). The loop bench's transistor decks run at reltol 1e-4 with vntol 1e-11, which holds the filtered tail gate (`doc/blocks/dco_bias.rst`), start the tank at its common mode in oscillation, and choose a start clear of the fine bank's bit-6 and bit-7 carries (`doc/failures/loop_start_common_mode.md`, `doc/failures/loop_start_band_offset_ff_cold.md`, `doc/failures/loop_count_edge_coincidence.md`). The lock transient was drawn from the whole transistor loop on the schematic core (commit 28db786), and the phase noise by source from the `blocks` bench's parameters at tt of commit adf5306; neither has been redrawn for the resized unit, and the whole-loop runs on the present design were stopped before they ended (`loop_full_records` in `signoff/pending`). Every row that is not met or not built stands in `signoff/pending` with its reason.
 
 ![The drawn core and coarse bank, 47.8 x 252.2 µm, as layout/dco_core.py draws it](doc/img/dco_core_layout.png)
 
@@ -73,7 +74,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. The landing CI run of commit 8a7f9ec took 4,096 s, and a clean-clone run of `.ci/run` on commit 5c37eb2 with an empty HOME took 4,064 s on 8 cores (`signoff/dco_core.toml` SIGNOFF PASS, `signoff/pll.toml` SIGNOFF OPEN with only the pending rows `power`, `duty_mismatch` and the three `flow_*` rows failing). That run repeated every figure of the table above but the `loop` check run's ratios, which read 0.899 to 1.032 at tt, 0.928 to 1.020 at ss_hot and 0.915 to 1.008 at ff_cold: the check run does not repeat to the last digit from one run to the next, and why was not found. The benches take about 1,080 s (`dco`), 1,260 to 1,490 s (`blocks`) and 1,610 to 2,240 s (`loop`) of CPU a corner (`signoff sim` runs of commits adf5306 and 995a944), about 13,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate from those runs. A machine with 2 cores would need at least 1.8 hours of its 120 minutes even with both cores busy throughout, and no run on 2 cores was made; shortening the benches for that is open (`ci_two_cores` in `signoff/pending`).
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit 91f35ae with an empty HOME took 4,964 s on 8 cores and failed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF FAIL, because the `blocks` bench stopped at every corner on `loop.DATA_PORTS` (mended in commit 374a1cf) and `model_agreement` read 20.03 % at tt. The benches take about 1,100 s (`dco`), 1,530 to 1,740 s (`blocks`, branch runs) and 2,740 to 3,360 s (`loop`, that CI run) of CPU a corner, about 17,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate. A machine with 2 cores would need well over 2 hours, and no run on 2 cores was made; shortening the benches for that is open (`ci_two_cores` in `signoff/pending`).
 
 ## Layout of the tree
 
