@@ -30,12 +30,12 @@ The `dco`, `loop` and `logic` rows below come from the clean-clone CI run of com
 | `device_voltage`, largest across two terminals of a 1.8 V device (V) | at most 1.95 | 1.840 | 1.751 | 1.928 | `dco` bench, eight codes, core extracted |
 | tail current and frequency of band 32 at -40, 27 and 125 °C (mA; GHz) | | 4.577, 4.721, 4.804; 3.1773, 3.1459, 3.1080 | 3.970, 4.118, 4.200; 3.1892, 3.1605, 3.1236 | 5.311, 5.488, 5.625; 3.1325, 3.1081, 3.0794 | `dco` bench, the corner's process and supply |
 | `core_area`, drawn core and coarse bank (µm²) | stretch: at most 4,000 | 12,057 (47.8 x 252.2 µm), missed | | | LVS figure of `signoff/dco_core.toml` |
-| `lock_time`, cold start with band search (µs) | at most 80 | 43.10 | 44.01 | 43.11 | `blocks` bench, cold-start model |
-| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.291 | 0.401 | 0.285 | `blocks` bench, model with the ISF, `.noise` of tank, tail and vcm, detector and path noise |
+| `lock_time`, cold start with band search (µs) | at most 80 | 42.88 | 42.82 | 43.59 | `blocks` bench, cold-start model, commits 4ec434b (tt, ss_hot) and b915ffd (ff_cold) |
+| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.275 | 0.484 | 0.460 | `blocks` bench, model with the ISF, `.noise` of tank, tail and vcm, detector and path noise (white and flicker), same commits; with a -150 dBc/Hz reference 0.368, 0.572 and 0.667 |
 | DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -114.5 | -116.5 | -111.4 | `blocks` bench, ISF and `.noise`, tail term included, core extracted |
 | tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.9; -193 | -45.3; -163 | -71.9; -164 | `blocks` bench, two tank runs; FM check within 0.25 dB |
-| `ref_spur` (dBc) | at most -40 at tt | -101.0 | -106.6 | -95.8 | `blocks` bench; the figure is noise in one bin and not a line (finding D7), so the line stays open as `ref_spur_line` |
-| `tracking_bw`, worse of a noiseless and a -150 dBc/Hz reference (MHz) | 2 to 8 | 2.36 | 2.06 | 2.53 | `blocks` bench, model; noiseless reference alone 3.25, 2.48 and 4.27 MHz |
+| `ref_spur`, line of the synchronous average / its floor (dBc) | at most -40 at tt | -99.4 / -103.5 | -104.3 / -107.8 | -99.0 / -98.9 | `blocks` bench, commit c2bd942 (unit before the resize); the line is under its floor, and with the tank noise off it is -114.7, -118.8 and -106.3 dBc |
+| `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.56 to 4.41; 28 %, 81 % | 2.58 to 3.24; 29 %, 147 % | 2.76 to 5.86; 38 %, 36 % | `blocks` bench, model, commits 4ec434b and b915ffd; ff_cold with `units_per_lsb` 1 from the bench's fitted curve (2.78 to 5.98 MHz with the dco bench's 3); peaking 7.0, 7.4 and 3.2 dB |
 | `lock_tt`, `lock` | 1 | 1 | 1 | 1 | clean-clone CI run of commit 91f35ae, core extracted; lock flag and tracking state held through 404, 406 and 407 tracking cycles and a 1 ps reference step |
 | start band / fine code; unit on transistors against fitted (kHz); `units_per_lsb` | | 25 / 179; 15.475 / 15.972; 4 | 24 / 84; 15.210 / 16.251; 5 | 24 / 39; 16.027 / 16.885; 4 | clean-clone CI run of commit 91f35ae, core extracted |
 | lock flag after the divider's release (µs) | | 0.65 | 2.41 | 1.45 | clean-clone CI run of commit 91f35ae, core extracted, settling run |
