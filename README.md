@@ -17,7 +17,7 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-The `dco`, `loop` and `logic` rows below come from the clean-clone CI run of commit 91f35ae (`.ci/run` with an empty HOME, 4,964 s of wall time on 8 cores, three corners side by side). In that run the `blocks` bench stopped at every corner on a name that the loop bench's new plain decks no longer define, so its rows come from `signoff sim signoff/pll.toml blocks` runs of the branch commits named in the row until the reruns on commit 374a1cf, which mends it, are written here. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
+The `dco`, `loop` and `logic` rows below come from the clean-clone CI run of commit 91f35ae (`.ci/run` with an empty HOME, 4,964 s of wall time on 8 cores, three corners side by side). In that run the `blocks` bench stopped at every corner on a name that the loop bench's new plain decks no longer define, so its rows come from `signoff sim signoff/pll.toml blocks` runs on a clone of commit 374a1cf, which mends it, where every `blocks` row was met at every corner. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -30,12 +30,12 @@ The `dco`, `loop` and `logic` rows below come from the clean-clone CI run of com
 | `device_voltage`, largest across two terminals of a 1.8 V device (V) | at most 1.95 | 1.840 | 1.751 | 1.928 | `dco` bench, eight codes, core extracted |
 | tail current and frequency of band 32 at -40, 27 and 125 °C (mA; GHz) | | 4.577, 4.721, 4.804; 3.1773, 3.1459, 3.1080 | 3.970, 4.118, 4.200; 3.1892, 3.1605, 3.1236 | 5.311, 5.488, 5.625; 3.1325, 3.1081, 3.0794 | `dco` bench, the corner's process and supply |
 | `core_area`, drawn core and coarse bank (µm²) | stretch: at most 4,000 | 12,057 (47.8 x 252.2 µm), missed | | | LVS figure of `signoff/dco_core.toml` |
-| `lock_time`, cold start with band search (µs) | at most 80 | 42.88 | 42.82 | 43.59 | `blocks` bench, cold-start model, commits 4ec434b (tt, ss_hot) and b915ffd (ff_cold) |
-| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.275 | 0.484 | 0.460 | `blocks` bench, model with the ISF, `.noise` of tank, tail and vcm, detector and path noise (white and flicker), same commits; with a -150 dBc/Hz reference 0.368, 0.572 and 0.667 |
+| `lock_time`, cold start with band search (µs) | at most 80 | 42.90 | 42.93 | 43.79 | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side, cold-start model |
+| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.264 | 0.490 | 0.432 | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side, model with the ISF, `.noise` of tank, tail and vcm, detector and path noise (white and flicker) |
 | DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -114.5 | -116.5 | -111.4 | `blocks` bench, ISF and `.noise`, tail term included, core extracted |
 | tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.9; -193 | -45.3; -163 | -71.9; -164 | `blocks` bench, two tank runs; FM check within 0.25 dB |
-| `ref_spur`, line of the synchronous average / its floor (dBc) | at most -40 at tt | -99.4 / -103.5 | -104.3 / -107.8 | -99.0 / -98.9 | `blocks` bench, commit c2bd942 (unit before the resize); the line is under its floor, and with the tank noise off it is -114.7, -118.8 and -106.3 dBc |
-| `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.56 to 4.41; 28 %, 81 % | 2.58 to 3.24; 29 %, 147 % | 2.76 to 5.86; 38 %, 36 % | `blocks` bench, model, commits 4ec434b and b915ffd; ff_cold with `units_per_lsb` 1 from the bench's fitted curve (2.78 to 5.98 MHz with the dco bench's 3); peaking 7.0, 7.4 and 3.2 dB |
+| `ref_spur`, line of the synchronous average / its floor (dBc) | at most -40 at tt | -99.5 / -103.3 | -105.6 / -107.1 | -94.9 / -98.8 | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side; the line is under its floor (`ref_spur_line` in `signoff/pending`) |
+| `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.45 to 4.53; 23 %, 77 % | 2.54 to 3.27; 27 %, 145 % | 2.96 to 5.96; 48 %, 34 % | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side; `units_per_lsb` 3, 4 and 1 (ff_cold from the bench's fitted curve, `units_per_lsb_fit`); peaking 6.9, 7.9 and 3.3 dB |
 | `lock_tt`, `lock` | 1 | 1 | 1 | 1 | clean-clone CI run of commit 91f35ae, core extracted; lock flag and tracking state held through 404, 406 and 407 tracking cycles and a 1 ps reference step |
 | start band / fine code; unit on transistors against fitted (kHz); `units_per_lsb` | | 25 / 179; 15.475 / 15.972; 4 | 24 / 84; 15.210 / 16.251; 5 | 24 / 39; 16.027 / 16.885; 4 | clean-clone CI run of commit 91f35ae, core extracted |
 | lock flag after the divider's release (µs) | | 0.65 | 2.41 | 1.45 | clean-clone CI run of commit 91f35ae, core extracted, settling run |
