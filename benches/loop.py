@@ -70,12 +70,18 @@ CHECK_OFFSET = 3e-12
 CHECK_TOLERANCE = 0.2
 SETTLE_BAND = 10e-12
 # The tracking gear's own loss-of-lock test first decides GEAR_WAIT + TRACK_WINDOW cycles after
-# the gear change. The reference moves late by REFERENCE_STEP on tracking cycle STEP_CYCLE, after
-# that decision, and the run goes on to TRACKING_CYCLES. A 20 ps step would slew one-sided past
-# the tracking run limit and fall back to acquisition, while about 1 ps slews off in 7 to 13
-# cycles.
+# the gear change. After that decision the reference moves by REFERENCE_STEP on each tracking
+# cycle of STEP_CYCLES, late and back in turn, and the run goes on to TRACKING_CYCLES at least.
+# A 20 ps step would slew one-sided past the tracking run limit and fall back to acquisition,
+# while about 1 ps slews off in 7 to 16 cycles. One such step settles in a time that follows
+# where the limit cycle stands when it lands, by about a cycle either way in the model
+# (doc/failures/loop_step_agreement_registered_logic.md), so the figure is the mean over eight
+# steps. Their spacings of 37 to 47 cycles differ, so that they meet the limit cycle at
+# different phases, and each leaves at least 21 cycles for the one before it to settle ahead of
+# its STEP_WINDOW-cycle balance window.
 DECISION_CYCLE = GEAR_WAIT + TRACK_WINDOW
-STEP_CYCLE = 330
+STEP_CYCLES = (330, 367, 410, 451, 498, 537, 582, 620)
+STEP_WINDOW = 16
 REFERENCE_STEP = 1e-12
 TRACKING_CYCLES = 400
 SETTLING_CYCLES = 1000
@@ -191,10 +197,14 @@ def pll_values(start):
             "tail": f"{tail:.6g}"}
 
 
-def stepped_values(reference, step=REFERENCE_STEP, cycle=STEP_CYCLE):
+def stepped_values(reference, step=REFERENCE_STEP, cycles=STEP_CYCLES):
     """Held and moved reference sources of benches/loop_reference_step.spice, the moved one late
-    by step, taken from tracking cycle cycle on."""
-    values = {"period": f"{REFERENCE:.6e}", "step_cycles": cycle}
+    by step, taken in turn from each tracking cycle of cycles on."""
+    if len(cycles) != 8 or any(later <= earlier for earlier, later in zip(cycles, cycles[1:])):
+        raise edges.MeasurementError(f"the reference step piece takes eight rising cycles, "
+                                     f"not {list(cycles)}")
+    values = {"period": f"{REFERENCE:.6e}"}
+    values.update({f"step_{index + 1}": cycle for index, cycle in enumerate(cycles)})
     sources = (f"vref_held ref_held 0 {reference_pwl(reference)}\n"
                f"vref_moved ref_moved 0 {reference_pwl(np.asarray(reference) + step)}")
     return values, sources
@@ -577,8 +587,8 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
     result = {"reference": judged, "errors": errors, "decisions": decisions,
               "divided": divided, "start_error": float(errors[0]), "tracking_cycles": 0,
               "locked": 0, "update_delay": float(released[0] - reference[release]),
-              "flag_held": int(flag_held), "state_held": 0, "step_cycle": None,
-              "step_crossing": None}
+              "flag_held": int(flag_held), "state_held": 0, "step_cycles": [],
+              "step_crossings": [], "step_crossing": None}
     if "v(phase)" in waves:
         phase = waves["v(phase)"]
         whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
@@ -587,16 +597,23 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
         result["accumulator_delay"] = divided[edges.nearest(instants, divided, REFERENCE)] - instants
     verdict = edges.lock_verdict(decisions, errors)
 
-    # reference step, and the balance point from the cycles before it
+    # reference steps, and the balance point from the 32 cycles before the first
     balance = float(np.mean(errors[-32:]))
     if locked_at is not None and "v(step_select)" in waves:
-        moved = edges.crossings(time, waves["v(step_select)"], 0.5)
-        if moved.size:
-            index = int(np.searchsorted(judged, moved[0]))
-            if index < judged.size - 2:
-                balance, crossing = edges.step_crossing(errors, index)
-                result["step_cycle"] = int(np.sum(judged[:index + 1] > locked_at))
-                result["step_crossing"] = crossing
+        select = waves["v(step_select)"]
+        moved = np.sort(np.concatenate([edges.crossings(time, select, 0.5),
+                                        edges.crossings(time, select, 0.5, rising=False)]))
+        indices = [int(index) for index in np.searchsorted(judged, moved)]
+        if indices and indices[0] < judged.size - 2:
+            balance = edges.step_crossing(errors, indices[0])[0]
+        for number, index in enumerate(indices):
+            end = indices[number + 1] if number + 1 < len(indices) else judged.size
+            if index + 2 > end:
+                break
+            result["step_cycles"].append(int(np.sum(judged[:index + 1] > locked_at)))
+            result["step_crossings"].append(
+                edges.step_crossing(errors[:end], index, STEP_WINDOW)[1])
+        result["step_crossing"] = mean_settling(result["step_crossings"])
 
     settled = edges.settling_time(judged, errors - balance, SETTLE_BAND)
     crossed = edges.balance_crossing(judged, errors - balance)
@@ -612,7 +629,8 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
         result["lock_time"] = float(locked_at - judged[0])
         result["tracking_cycles"] = int(tracked.size)
         result["state_held"] = int(tracked.size > 0 and np.all(state == TRACK))
-        stepped = result["step_cycle"] is not None and result["step_cycle"] > DECISION_CYCLE
+        stepped = (result["step_crossing"] is not None
+                   and result["step_cycles"][0] > DECISION_CYCLE)
         result["locked"] = int(verdict["locked"] and flag_held and result["state_held"]
                                and result["tracking_cycles"] >= TRACKING_CYCLES and stepped)
     return result
@@ -629,19 +647,31 @@ def model_values(fit, held, settling, gears, cycles):
         settle_band=SETTLE_BAND, **gears)
 
 
-def model_step(values, cycle, step=REFERENCE_STEP, after=64, units=None):
-    """The model with the reference moved by step on tracking cycle cycle: its run, and the
-    cycles from that edge to the balance crossing (None where the model never gets there or
-    never changes gear)."""
-    values = dataclasses.replace(values, tracking_cycles=cycle + after,
+def mean_settling(crossings, count=len(STEP_CYCLES)):
+    """Mean of the reference steps' settling, in cycles: None unless all count steps were taken
+    and each reached its balance point."""
+    if len(crossings) != count or any(crossing is None for crossing in crossings):
+        return None
+    return float(np.mean(crossings))
+
+
+def model_step(values, cycles, step=REFERENCE_STEP, after=64, units=None):
+    """The model with the reference moved by step on each tracking cycle of cycles, late and back
+    in turn: its run, and the mean over the steps of the cycles from each step's edge to its
+    balance crossing (None where the model never changes gear, slips, or leaves a step short of
+    its balance point)."""
+    values = dataclasses.replace(values, tracking_cycles=cycles[-1] + after,
                                  cycles=max(values.cycles, 4000))
-    run = loop_model.simulate(values, reference_step=(cycle, step), units_per_lsb=units)
+    steps = [(cycle, step if number % 2 == 0 else -step) for number, cycle in enumerate(cycles)]
+    run = loop_model.simulate(values, reference_steps=steps, units_per_lsb=units)
     gear = np.flatnonzero(run.state == TRACK)
-    index = None if gear.size == 0 else int(gear[0]) + cycle
-    if index is None or index + 2 > run.cycles or run.slip_cycle is not None:
+    if gear.size == 0 or int(gear[0]) + cycles[-1] + 2 > run.cycles or run.slip_cycle is not None:
         return run, None
     errors = run.edge_error - run.reference
-    return run, edges.step_crossing(errors, index)[1]
+    indices = [int(gear[0]) + cycle for cycle in cycles] + [run.cycles]
+    crossings = [edges.step_crossing(errors[:end], index, STEP_WINDOW)[1]
+                 for index, end in zip(indices, indices[1:])]
+    return run, mean_settling(crossings, len(cycles))
 
 
 def model_settle(fit, held, settling, gears):
@@ -658,10 +688,10 @@ def model_settle(fit, held, settling, gears):
     crossing = edges.balance_crossing(np.arange(phase.size)[measured], phase[measured])
     band = None if summary.settle_cycle is None else summary.settle_cycle - 1
     step = doubled = None
-    if settling["step_cycle"] is not None:
-        step = model_step(values, settling["step_cycle"], units=fit.units_per_lsb)[1]
+    if settling["step_crossing"] is not None:
+        step = model_step(values, settling["step_cycles"], units=fit.units_per_lsb)[1]
         doubled = model_step(dataclasses.replace(values, unit_step=2 * fit.unit_step),
-                             settling["step_cycle"], units=fit.units_per_lsb)[1]
+                             settling["step_cycles"], units=fit.units_per_lsb)[1]
     return crossing, band, step, doubled
 
 
@@ -996,8 +1026,12 @@ def report_settling(settling, run="settling"):
     print(f"{run}_tracking_cycles = {settling['tracking_cycles']}")
     print(f"{run}_flag_held = {settling['flag_held']}")
     print(f"{run}_state_held = {settling['state_held']}")
-    if settling["step_cycle"] is not None:
-        print(f"{run}_step_cycle = {settling['step_cycle']}")
+    if settling["step_cycles"]:
+        print(f"{run}_step_cycle = {settling['step_cycles'][0]}")
+        print(f"{run}_step_count = {len(settling['step_cycles'])}")
+        print(f"# {run} step settling, cycles: " + " ".join(
+            "none" if crossing is None else f"{crossing:.2f}"
+            for crossing in settling["step_crossings"]))
     if "lock_time" in settling:
         print(f"{run}_lock_us = {settling['lock_time'] * 1e6:.4g}")
     if settling["settle"] is not None:

@@ -482,12 +482,12 @@ def warm_start_writes(parameters):
             (CTRL, WARM_START)]
 
 
-def simulate(parameters, dco=None, kicks=None, reference_step=None, units_per_lsb=None):
+def simulate(parameters, dco=None, kicks=None, reference_steps=(), units_per_lsb=None):
     """Loop from the warm start, index 0 being the edge at which acquisition starts.
 
-    reference_step, a pair (cycles, seconds), moves every reference edge from that many cycles
-    after the gear change on by that time. units_per_lsb, where given, goes into the GEAR_TRK
-    write of the warm start."""
+    reference_steps, pairs (cycles, seconds), each move every reference edge from that many
+    cycles after the gear change on by that time. units_per_lsb, where given, goes into the
+    GEAR_TRK write of the warm start."""
     p = parameters
     dco = dco or linear_dco(p)
     generator = np.random.default_rng(p.seed)
@@ -525,9 +525,9 @@ def simulate(parameters, dco=None, kicks=None, reference_step=None, units_per_ls
     slip_cycle = gear_cycle = None
 
     for n in range(size):
-        if reference_step is not None and gear_cycle is not None \
-                and n == gear_cycle + reference_step[0]:
-            reference[n:] += reference_step[1]
+        for cycle, moved in reference_steps:
+            if gear_cycle is not None and n == gear_cycle + cycle:
+                reference[n:] += moved
         codes = loop_filter.step(early)
         if n == 0 and not (codes.state == ACQUIRE and codes.div_rst_n):
             raise RuntimeError("the warm start did not enter acquisition")

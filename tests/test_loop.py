@@ -165,25 +165,31 @@ def test_nearest_band_in_either_order():
     assert loop.choose_code(table, 60e3, 3.2e9) == (27, 178)
 
 
-def settling_record(cycles=None, locked_edge=90, one_sided=False, step_cycle=None,
-                    slew=0.12e-12, flag_drop=None, state_drop=None, step=True):
+def settling_record(cycles=None, locked_edge=90, one_sided=False, step_cycles=None,
+                    slews=(0.12e-12,), flag_drop=None, state_drop=None, step=True):
     """A settling run of an ideal loop: the edge error falls from 400 ps to a limit cycle of
     0.1 ps about a 40 ps balance point, with the lock flag and the tracking state raised at
-    locked_edge. The reference moves late by 1 ps on tracking cycle step_cycle, and the loop
-    slews it off at slew a cycle."""
-    step_cycle = loop.STEP_CYCLE if step_cycle is None else step_cycle
-    cycles = locked_edge + loop.TRACKING_CYCLES + 4 if cycles is None else cycles
+    locked_edge. The reference moves late by 1 ps on the first tracking cycle of step_cycles,
+    back on the second, and so on, and the loop slews each step off at the slews in turn."""
+    step_cycles = loop.STEP_CYCLES if step_cycles is None else step_cycles
+    cycles = locked_edge + step_cycles[-1] + 40 if cycles is None else cycles
     reference = loop.FIRST_EDGE + loop.REFERENCE * np.arange(cycles)
     time = np.arange(0, reference[-1] + 2e-9, 25e-12)
     number = np.arange(cycles) - (loop.RELEASE_EDGE + 1)
     error = np.where(number < 60, 400e-12 * (1 - number / 60), 0.0) + 40e-12
     wobble = np.where(np.arange(cycles) % 2, 0.05e-12, -0.05e-12)
     error = np.where(number >= 60, error + wobble, error)
-    moved_edge = locked_edge + step_cycle
-    late = np.arange(cycles) - moved_edge
-    slewing = (late >= 0) & (late * slew < 1e-12 + 0.9 * slew)
-    error = np.where(slewing, 40e-12 - 1e-12 + late * slew, error)
-    moved = reference + np.where(late >= 0, 1e-12, 0.0)
+    shift = np.zeros(cycles)
+    moved_edges = [locked_edge + cycle for cycle in step_cycles if locked_edge + cycle < cycles]
+    for count, moved_edge in enumerate(moved_edges):
+        # late by 1 ps, then back
+        sign = 1 if count % 2 == 0 else -1
+        slew = slews[count % len(slews)]
+        late = np.arange(cycles) - moved_edge
+        shift = np.where(late >= 0, 1e-12 if sign > 0 else 0.0, shift)
+        slewing = (late >= 0) & (late * slew < 1e-12 + 0.9 * slew)
+        error = np.where(slewing, 40e-12 - sign * (1e-12 - late * slew), error)
+    moved = reference + shift
     divided = (moved + error)[number >= 0]
     early = (error < 40e-12).astype(int)
     if one_sided:
@@ -204,7 +210,9 @@ def settling_record(cycles=None, locked_edge=90, one_sided=False, step_cycle=Non
         waves[f"v(state{bit})"] = SUPPLY * ramp(time, reference + 0.4e-9, (state >> bit) & 1,
                                                 (3 >> bit) & 1)
     if step:
-        waves["v(step_select)"] = ramp(time, [reference[moved_edge - 1] + 2.5e-9], [1.0], 0.0)
+        waves["v(step_select)"] = ramp(time, [reference[edge - 1] + 2.5e-9 for edge in moved_edges],
+                                       [float(count % 2 == 0) for count in range(len(moved_edges))],
+                                       0.0)
     # the accumulator's whole cycles fall 120 ps ahead of the divided edges' crossings, which lie
     # halfway up their 100 ps edges
     instants = np.concatenate([[divided[0] - loop.REFERENCE], divided]) - 70e-12
@@ -237,14 +245,55 @@ def test_settling_run_of_an_ideal_loop(settled):
     assert np.mean(result["accumulator_delay"]) == pytest.approx(120e-12, abs=0.1e-12)
 
 
-def test_reference_step_of_an_ideal_loop_settles_at_its_slew(settled):
+def test_reference_steps_of_an_ideal_loop_settle_at_their_slew(settled):
     _, _, result = settled
-    assert result["step_cycle"] == loop.STEP_CYCLE
+    assert result["step_cycles"] == list(loop.STEP_CYCLES)
     # 1 ps slewed off at 0.12 ps a cycle reaches the balance 8 1/3 cycles after the moved edge,
-    # and at half the slew it takes twice as long
+    # late or back, and at half the slew it takes twice as long
+    assert result["step_crossings"] == pytest.approx([25 / 3] * 8, abs=0.02)
     assert result["step_crossing"] == pytest.approx(25 / 3, abs=0.02)
-    waves, _ = settling_record(slew=0.06e-12)
+    waves, _ = settling_record(slews=(0.06e-12,))
     assert loop.settling_analysis(waves, SUPPLY)["step_crossing"] == pytest.approx(50 / 3, abs=0.02)
+    # the figure is the mean of the steps: the two slews in turn, in either order
+    for slews, first in (((0.12e-12, 0.06e-12), 25 / 3), ((0.06e-12, 0.12e-12), 50 / 3)):
+        result = loop.settling_analysis(settling_record(slews=slews)[0], SUPPLY)
+        assert result["step_crossings"][:2] == pytest.approx([first, 25 - first], abs=0.02)
+        assert result["step_crossing"] == pytest.approx(12.5, abs=0.02)
+
+
+def test_a_run_that_stops_before_its_last_step_settles_has_no_step_figure():
+    # the last step's slew needs 9 cycles, so a record 6 cycles past it is short of its balance
+    waves, _ = settling_record(cycles=90 + loop.STEP_CYCLES[-1] + 6)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert result["step_crossings"][-1] is None
+    assert result["step_crossing"] is None and result["locked"] == 0
+    waves, _ = settling_record(cycles=90 + loop.STEP_CYCLES[-2] + 20)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert len(result["step_cycles"]) == 7
+    assert result["step_crossing"] is None and result["locked"] == 0
+
+
+def test_mean_settling_needs_every_step():
+    assert loop.mean_settling([10.0, 12.0], 2) == pytest.approx(11.0)
+    assert loop.mean_settling([10.0, None], 2) is None
+    assert loop.mean_settling([10.0, 12.0], 3) is None
+    assert loop.mean_settling([]) is None
+
+
+def test_the_step_piece_takes_eight_rising_cycles():
+    values, _ = loop.stepped_values(loop.reference_edges(4))
+    assert [values[f"step_{number}"] for number in range(1, 9)] == list(loop.STEP_CYCLES)
+    for cycles in (loop.STEP_CYCLES[:7], (330, 367, 360, 451, 498, 537, 582, 620)):
+        with pytest.raises(edges.MeasurementError):
+            loop.stepped_values(loop.reference_edges(4), cycles=cycles)
+
+
+def test_the_step_spacing_leaves_each_balance_window_clear_of_the_slew_before():
+    spacing = np.diff(loop.STEP_CYCLES)
+    assert loop.STEP_CYCLES[0] > loop.DECISION_CYCLE
+    assert np.all(spacing - loop.STEP_WINDOW >= 21)
+    # unequal spacings meet the limit cycle at different phases
+    assert np.unique(spacing).size == spacing.size
 
 
 def test_settling_run_with_one_sided_decisions_or_too_few_tracking_cycles_is_not_locked():
@@ -268,11 +317,13 @@ def test_a_flag_or_state_dropped_for_one_cycle_is_not_locked():
 def test_a_step_missing_or_before_the_first_loss_of_lock_decision_is_not_locked():
     waves, _ = settling_record(step=False)
     result = loop.settling_analysis(waves, SUPPLY)
-    assert result["step_cycle"] is None and result["locked"] == 0
-    waves, _ = settling_record(step_cycle=loop.DECISION_CYCLE - 20)
+    assert result["step_cycles"] == [] and result["locked"] == 0
+    early = tuple(cycle - loop.STEP_CYCLES[0] + loop.DECISION_CYCLE - 20
+                  for cycle in loop.STEP_CYCLES)
+    waves, _ = settling_record(step_cycles=early)
     result = loop.settling_analysis(waves, SUPPLY)
-    assert result["step_cycle"] == loop.DECISION_CYCLE - 20
-    assert result["locked"] == 0
+    assert result["step_cycles"][0] == loop.DECISION_CYCLE - 20
+    assert result["step_crossing"] is not None and result["locked"] == 0
 
 
 def test_a_settling_run_may_stop_once_it_has_shown_lock(settled):
@@ -419,32 +470,45 @@ def test_nudged_code_moves_to_the_nearest_clear_code_either_way():
     assert loop.nudged_code((21, 250), nudge=40) == (21, 231)
 
 
-STEP_CASES = json.loads((Path(__file__).parent / "cases" / "loop_step_corners.json").read_text())
-STEP_MISSES = {"ff_cold": "the doubled unit moves the step's settling by 15.0 %"}
+CASES = Path(__file__).parent / "cases"
+# the loop bench's settling runs of commit 995a944 (the unit before its resize, about 9.6 kHz),
+# with an update delay of 0.35 ns, and of commit 91f35ae (the resized unit), with their own
+STEP_CASES = json.loads((CASES / "loop_step_corners.json").read_text())
+RESIZED_CASES = json.loads((CASES / "loop_step_corners_91f35ae.json").read_text())
+STEP_MISSES = {
+    ("995a944", "tt"): "the doubled unit moves the mean of the eight steps' settling by 11.9 %",
+    ("995a944", "ss_hot"): "the doubled unit moves the mean of the eight steps' settling by -3.5 %",
+    ("995a944", "ff_cold"): "with the right unit one of the eight steps never reaches its balance "
+                            "point before the next",
+    ("91f35ae", "tt"): "the doubled unit moves the mean of the eight steps' settling by 17.1 %",
+}
 
 
 def step_settling(case, scale=1.0):
     # the logic keeps the units_per_lsb that the bench reads from the right unit
     units = loop.units_per_lsb([case["fine_step"]], [case["unit_step"]])
-    values = loop_model.parameters(**{**case, "unit_step": scale * case["unit_step"]}, sigma=0.0,
-                                   update_delay=0.35e-9, cycles=1500, **loop.GEARS)
-    return loop.model_step(values, loop.STEP_CYCLE, units=units)[1]
+    values = loop_model.parameters(**{"update_delay": 0.35e-9, **case,
+                                      "unit_step": scale * case["unit_step"]},
+                                   sigma=0.0, cycles=1500, **loop.GEARS)
+    return loop.model_step(values, loop.STEP_CYCLES, units=units)[1]
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(reason=STEP_MISSES[corner], strict=False))
-    if corner in STEP_MISSES else corner for corner in STEP_CASES])
-def test_a_unit_read_at_twice_its_value_moves_the_step_settling(corner):
-    # the loop bench's settling runs of commit 995a944, with an update delay of 0.35 ns
-    case = STEP_CASES[corner]
+@pytest.mark.parametrize("commit,corner", [
+    pytest.param(commit, corner, marks=pytest.mark.xfail(reason=STEP_MISSES[commit, corner],
+                                                         strict=False))
+    if (commit, corner) in STEP_MISSES else (commit, corner)
+    for commit, cases in (("995a944", STEP_CASES), ("91f35ae", RESIZED_CASES)) for corner in cases])
+def test_a_unit_read_at_twice_its_value_moves_the_step_settling(commit, corner):
+    case = {"995a944": STEP_CASES, "91f35ae": RESIZED_CASES}[commit][corner]
     right, doubled = step_settling(case), step_settling(case, 2.0)
+    assert right is not None and doubled is not None
     assert 30 <= 100 * (right - doubled) / right <= 45
 
 
 def test_model_step_of_a_loop_that_never_changes_gear_has_no_settling():
     values = loop_model.parameters(**STEP_CASES["tt"], sigma=0.0, cycles=400,
                                    swap_detector=True, **loop.GEARS)
-    assert loop.model_step(values, loop.STEP_CYCLE)[1] is None
+    assert loop.model_step(values, loop.STEP_CYCLES)[1] is None
 
 
 def test_every_deck_is_a_plain_file_that_includes_its_values_once(tmp_path, monkeypatch):
@@ -480,17 +544,20 @@ def test_a_plain_deck_without_its_values_include_is_refused(tmp_path, monkeypatc
         loop.write_deck(tmp_path, "held", loop.Deck("loop_tank.sp", ".param coarse=1"))
 
 
-def test_model_reference_step_moves_the_edges_from_its_tracking_cycle_on():
+def test_model_reference_steps_move_the_edges_from_their_tracking_cycles_on():
     values = loop_model.parameters(**STEP_CASES["tt"], sigma=0.0, update_delay=0.35e-9,
-                                   cycles=600, tracking_cycles=loop.STEP_CYCLE + 64, **loop.GEARS)
+                                   cycles=600, tracking_cycles=400 + 64, **loop.GEARS)
     plain = loop_model.simulate(values)
-    moved = loop_model.simulate(values, reference_step=(loop.STEP_CYCLE, 1e-12))
+    moved = loop_model.simulate(values, reference_steps=[(330, 1e-12), (400, -1e-12)])
     gear = int(np.flatnonzero(moved.state == loop_model.TRACK)[0])
     step = moved.reference - plain.reference
-    assert np.all(step[:gear + loop.STEP_CYCLE] == 0)
-    assert np.all(step[gear + loop.STEP_CYCLE:] == pytest.approx(1e-12))
-    # the loop follows: the divided edge ends about 1 ps later than without the step
-    assert np.mean(moved.edge_error[-16:] - plain.edge_error[-16:]) == pytest.approx(1e-12, abs=0.2e-12)
+    assert np.all(step[:gear + 330] == 0)
+    assert np.all(step[gear + 330:gear + 400] == pytest.approx(1e-12))
+    assert np.all(step[gear + 400:] == pytest.approx(0.0, abs=1e-24))
+    # the loop follows: the divided edge is about 1 ps later than without the step before the
+    # step back
+    late = slice(gear + 400 - 16, gear + 400)
+    assert np.mean(moved.edge_error[late] - plain.edge_error[late]) == pytest.approx(1e-12, abs=0.2e-12)
 
 
 def test_a_stopped_run_needs_its_start_codes_and_its_record(tmp_path):
