@@ -921,9 +921,11 @@ an FM difference of −0.004 dB, −70.7 MHz/V, a DCO at 1 MHz of −115.8 (tank
 −141.4 dBc/Hz (vcm), 3.49 ps from the linearised loop and 7.0 nV/√Hz for 0.1 ps, with 1546 s of
 ngspice CPU. Its loop model lost its band at cycle 2229 as before.
 
-``doc/img/phase_noise_tt.png`` is drawn from the tt run's ``parameters.json`` by
-``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``. It shows the
-linearised loop alone, because the model's own record needs a tracking run.
+``doc/img/phase_noise_tt.png`` is drawn from the ``parameters.json`` of the tt run on a clean
+clone of commit 374a1cf by
+``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png`` (158 s of CPU). It shows the
+linearised loop by source and, beside it, the density of the model's own record with a noiseless
+reference, which reached its tracking gear on those parameters.
 
 Limits of these figures
 -----------------------

@@ -163,7 +163,7 @@ following hold:
 ``make loop-tt`` gives the same verdict on the whole transistor loop, with the same reference
 step, and with the count of 32 tank cycles in every divided period.
 
-The whole-loop run (``--full 1000``) stops as the settling run does, and prints the model's
+The whole-loop run (``--full 1100``) stops as the settling run does, and prints the model's
 agreement on its own start beside its verdict. Its printed lines go to
 ``build/records/loop_full_CORNER.txt`` as they come, and its raw file streams into its run folder,
 whose path it prints first; ``python3 benches/loop.py --read FOLDER`` prints the figures of a

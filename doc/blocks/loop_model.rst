@@ -549,15 +549,15 @@ corner (``doc/blocks/blocks.rst`` and the README's results).
 
 ``doc/img/phase_noise_tt.png`` shows the DCO's open-loop phase noise by source (tank, tail and
 vcm) and the output phase noise by source from the linearised loop, on the parameters that the
-``blocks`` bench measured at tt at commit adf5306 with the core extracted
-(``doc/blocks/blocks.rst``). It was written by
+``blocks`` bench measured at tt on a clean clone of commit 374a1cf (the resized proportional
+unit, units_per_lsb 3) with the core extracted (``doc/blocks/blocks.rst``). It was written by
 ``python3 -m model.blocks PARAMETERS.json --plot doc/img/phase_noise_tt.png``. The density of
 the model's own record, with a noiseless reference, is drawn beside them only where the model
 reaches its tracking gear, which it did on those parameters.
 
 .. figure:: ../img/phase_noise_tt.png
 
-   Phase noise by source, tt, parameters of the blocks bench at commit 230554b, core extracted
+   Phase noise by source, tt, parameters of the blocks bench at commit 374a1cf, core extracted
    (model, estimate).
 
 The bandwidth and the jitter varied with the reference floor as below (run

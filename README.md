@@ -55,7 +55,7 @@ The closed-loop runs are noiseless, so their peak-to-peak says nothing about jit
 
 ![Lock transient of the whole transistor loop at tt, schematic core, commit 28db786](doc/img/lock_transient.png)
 
-![Output phase noise by source at tt, on the parameters measured by the blocks bench at commit adf5306, core extracted (model, estimate)](doc/img/phase_noise_tt.png)
+![Output phase noise by source at tt, on the parameters measured by the blocks bench at commit 374a1cf, core extracted (model, estimate)](doc/img/phase_noise_tt.png)
 
 ## Use
 
