@@ -624,3 +624,12 @@ def test_a_record_without_the_lock_flag_prints_no_output_figures(monkeypatch, ca
     result["lock_time"] = 1.5
     loop.report_full({}, None, None, 1.8)
     assert read == [1.5]
+
+
+def test_step_spread_of_known_settling_times():
+    import loop_step_spread
+    assert loop_step_spread.spread([10.0, 12.0, 11.0]) == pytest.approx((10.0, 12.0, 20.0))
+    assert loop_step_spread.spread([12.0, 10.0]) == pytest.approx((10.0, 12.0, 20.0))
+    for garbled in ([10.0], [10.0, float("nan")], [10.0, 0.0]):
+        with pytest.raises(edges.MeasurementError):
+            loop_step_spread.spread(garbled)

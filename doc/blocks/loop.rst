@@ -112,19 +112,48 @@ phase.
 
 The tracking gear's own loss-of-lock test waits 64 cycles after the gear change and then counts
 a window of 256 (``GEAR_WAIT`` and ``TRACK_WINDOW`` in ``rtl/pll_ctrl.sv``), so it first decides
-on tracking cycle 320. About ten cycles later the reference moves 1 ps late. A B-source counts
-the time that the logic's state lines spend in the tracking state, and once it reaches 329.25
-cycles a selector passes from a held to a moved copy of the reference PWL in the middle of a high
+on tracking cycle 320. About ten cycles later the reference moves 1 ps late, and then back and
+late again in turn, eight steps in all, on tracking cycles 330, 367, 410, 451, 498, 537, 582 and
+620 (``STEP_CYCLES`` in ``benches/loop.py``). A B-source counts the time that the logic's state
+lines spend in the tracking state, and once it reaches each of those counts less 0.75 cycles a
+selector passes between a held and a moved copy of the reference PWL in the middle of a high
 phase, where both copies are high, so both keep their breakpoints. The count lagged the reference
-by about 1.5 cycles in the runs below, so the first moved edge was tracking cycle 331 there (330
-in a scratch settling run on the start of commit 995a944). The bench reads the edge from the
-record, and the model takes its step on the same tracking cycle. The loop slews the step off with runs of
-one sign of about 7 to 13 cycles. A 20 ps step would run one-sided past the tracking gear's run
+by about 1.5 cycles in earlier runs, so the first moved edge was tracking cycle 331 there. The
+bench reads every step's edge from the record, and the model takes its steps on the same tracking
+cycles. The loop slews each step off with runs of one sign of about 7 to 16 cycles. A 20 ps step
+would run one-sided past the tracking gear's run
 limit of 64 and fall back to acquisition (review finding E1).
 
+One 1 ps step is about the size of the limit cycle, so its settling follows the phase at which it
+lands, and the settling run and the model met their single step at tt of commit 91f35ae 3.3
+cycles apart (``doc/failures/loop_step_agreement_registered_logic.md``). The figure is therefore
+the mean over the eight steps. Their spacings of 37 to 47 cycles differ, so that they meet the
+limit cycle at different phases, and each step's balance point is the mean of the 16 cycles
+before it, which start at least 21 cycles after the step before.
+``benches/loop_step_spread.py`` runs the model (noiseless) on 27 starts around a settling run's,
+nine start frequencies 1.5 kHz apart with the steps shifted by 0, 3 and 6 cycles, and prints how
+far apart two starts can put the settling:
+
+.. list-table:: Largest difference of the step settling between two of 27 starts (model)
+   :header-rows: 1
+
+   * - starts
+     - one step, tt / ss_hot / ff_cold
+     - mean of eight, tt / ss_hot / ff_cold
+   * - settling runs of commit 91f35ae, their own units
+     - 46.1 / 58.6 / 68.3 %
+     - 20.5 / 16.2 / 16.1 %
+   * - settling runs of commit 995a944, units of 17.62 / 15.86 / 20.25 kHz
+     - 65.6 / 70.9 / 68.5 %
+     - 12.8 / 13.6 / 15.4 %
+
+Twelve steps cut the first row's 20.5 % to 16.0 % at tt in the same scan, and steps of 1.5 ps
+spread further, so the bench keeps eight of 1 ps.
+
 The run streams its raw file, and the bench reads it every 20 s of wall time and stops the run
-once the flag and the tracking state have held for 402 tracking cycles, the step has reached the
-balance point and the last 32 cycles pass the lock verdict. The deck's own stop is 1000 cycles.
+once the flag and the tracking state have held for 402 tracking cycles, all eight steps have
+reached their balance points and the last 32 cycles pass the lock verdict. The deck's own stop is
+1000 cycles.
 
 Check run
 ---------
@@ -156,12 +185,13 @@ following hold:
 * the lock flag, once risen, stays high to the end of the run, and the state lines read the
   tracking state at every reference edge from then on;
 * at least 400 tracking cycles have run, so the tracking gear's loss-of-lock test has decided
-  at least once, and the reference step came after that decision;
+  at least once, and all eight reference steps came after that decision and reached their
+  balance points;
 * over the last 32 cycles the captured decision was early at least 8 times and late at least
   8 times, and the edge error at the detector's inputs has a peak-to-peak below 40 ps.
 
 ``make loop-tt`` gives the same verdict on the whole transistor loop, with the same reference
-step, and with the count of 32 tank cycles in every divided period.
+steps, and with the count of 32 tank cycles in every divided period.
 
 The whole-loop run (``--full 1100``) stops as the settling run does, and prints the model's
 agreement on its own start beside its verdict. Its printed lines go to
@@ -193,25 +223,28 @@ length has not been run.
    * - ``settling_*``
      - start error, balance point, lock time, settling time within ±10 ps of the balance point,
        tracking cycles, decisions and peak-to-peak of the settling run
-   * - ``settling_flag_held``, ``settling_state_held``, ``settling_step_cycle``
-     - whether the flag and the tracking state held from their rise to the end, and the
-       tracking cycle of the first moved reference edge
+   * - ``settling_flag_held``, ``settling_state_held``, ``settling_step_cycle``,
+       ``settling_step_count``
+     - whether the flag and the tracking state held from their rise to the end, the tracking
+       cycle of the first moved reference edge, and the number of steps taken (the settling of
+       each is printed on a comment line)
    * - ``settle_error_pct``
      - the worse of ``acquisition_error_pct`` and ``step_error_pct`` (row ``model_agreement``).
        Each is the difference of the model's (``model/loop.py``, noiseless) and the settling
-       run's settling time of one step, as a share of the settling run's. The model runs on the
-       settling run's start with the same fitted steps, balance point, start error and update
-       delay, and takes the reference step on the same tracking cycle. The settling time is the
-       instant, interpolated between cycles, at which the edge error first reaches the balance
-       point: from the first divided edge for the acquisition step (``model_settle_cycles``,
-       ``settling_settle_cycles``), and from the first moved reference edge for the reference
-       step (``model_step_settle_cycles``, ``settling_step_settle_cycles``), against the mean of
-       the 32 cycles before it. A bang-bang loop slews a step off at a nearly constant rate until
+       run's settling time, as a share of the settling run's. The model runs on the settling
+       run's start with the same fitted steps, balance point, start error and update delay, and
+       takes the reference steps on the same tracking cycles. The settling time is the instant,
+       interpolated between cycles, at which the edge error first reaches the balance point:
+       from the first divided edge for the acquisition step (``model_settle_cycles``,
+       ``settling_settle_cycles``, against the mean of the 32 cycles before the first reference
+       step), and from each moved reference edge for the reference steps, against the mean of
+       the 16 cycles before it, whose mean over the eight steps is compared
+       (``model_step_settle_cycles``, ``settling_step_settle_cycles``). A bang-bang loop slews a step off at a nearly constant rate until
        the detector's sign flips there; what follows is the overshoot and the limit cycle, which
        the lock verdict judges. The tracking gear's slew is set by the proportional unit and the
        integral, so the reference step is the part of the figure that a wrong unit moves.
-       ``model_step_doubled_unit_cycles`` is the model's step settling with twice the fitted
-       unit, printed beside it (``doc/failures/loop_step_unit_sensitivity.md``)
+       ``model_step_doubled_unit_cycles`` is the model's mean step settling with twice the
+       fitted unit, printed beside it (``doc/failures/loop_step_unit_sensitivity.md``)
    * - ``model_band_settle_cycles``, ``settling_band_settle_cycles``
      - the last entry into ±10 ps of the balance point, model and settling run, printed beside
        the figure and not judged: the overshoot after the flip is one or two cycles of slew,
