@@ -82,9 +82,12 @@ SETTLE_BAND = 10e-12
 DECISION_CYCLE = GEAR_WAIT + TRACK_WINDOW
 STEP_CYCLES = (330, 367, 410, 451, 498, 537, 582, 620)
 STEP_WINDOW = 16
+# The lock verdict judges the last 32 cycles, which must start VERDICT_GAP cycles or more after
+# the last step, so that they hold the limit cycle and not that step's one-sided slew.
+VERDICT_GAP = 40
 REFERENCE_STEP = 1e-12
 TRACKING_CYCLES = 400
-SETTLING_CYCLES = 1000
+SETTLING_CYCLES = 1100
 POLL_SECONDS = 20
 
 PLOT = HERE.parent / "doc" / "img" / "lock_transient.png"
@@ -588,7 +591,7 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
               "divided": divided, "start_error": float(errors[0]), "tracking_cycles": 0,
               "locked": 0, "update_delay": float(released[0] - reference[release]),
               "flag_held": int(flag_held), "state_held": 0, "step_cycles": [],
-              "step_crossings": [], "step_crossing": None}
+              "step_crossings": [], "step_crossing": None, "verdict_clear": 0}
     if "v(phase)" in waves:
         phase = waves["v(phase)"]
         whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
@@ -604,6 +607,8 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
         moved = np.sort(np.concatenate([edges.crossings(time, select, 0.5),
                                         edges.crossings(time, select, 0.5, rising=False)]))
         indices = [int(index) for index in np.searchsorted(judged, moved)]
+        result["verdict_clear"] = int(bool(indices)
+                                      and judged.size - 32 >= indices[-1] + VERDICT_GAP)
         if indices and indices[0] < judged.size - 2:
             balance = edges.step_crossing(errors, indices[0])[0]
         for number, index in enumerate(indices):
@@ -630,7 +635,7 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
         result["tracking_cycles"] = int(tracked.size)
         result["state_held"] = int(tracked.size > 0 and np.all(state == TRACK))
         stepped = (result["step_crossing"] is not None
-                   and result["step_cycles"][0] > DECISION_CYCLE)
+                   and result["step_cycles"][0] > DECISION_CYCLE and result["verdict_clear"])
         result["locked"] = int(verdict["locked"] and flag_held and result["state_held"]
                                and result["tracking_cycles"] >= TRACKING_CYCLES and stepped)
     return result
@@ -697,8 +702,8 @@ def model_settle(fit, held, settling, gears):
 
 def shown_lock(waves, supply, names=SETTLING_NAMES):
     """True once a closed-loop record is locked (its flag and state held through the first
-    loss-of-lock decision, TRACKING_CYCLES + 2 tracking cycles, and the last 32 cycles passing)
-    and the reference step has settled, so the run can end there."""
+    loss-of-lock decision, TRACKING_CYCLES + 2 tracking cycles, every reference step settled,
+    and the last 32 cycles, clear of the last step, passing), so the run can end there."""
     try:
         result = settling_analysis(waves, supply, names)
     except edges.MeasurementError:
@@ -1025,6 +1030,7 @@ def report_settling(settling, run="settling"):
     print(f"{run}_balance_ps = {settling['balance'] * 1e12:.2f}")
     print(f"{run}_tracking_cycles = {settling['tracking_cycles']}")
     print(f"{run}_flag_held = {settling['flag_held']}")
+    print(f"{run}_verdict_clear = {settling['verdict_clear']}")
     print(f"{run}_state_held = {settling['state_held']}")
     if settling["step_cycles"]:
         print(f"{run}_step_cycle = {settling['step_cycles'][0]}")

@@ -172,7 +172,7 @@ def settling_record(cycles=None, locked_edge=90, one_sided=False, step_cycles=No
     locked_edge. The reference moves late by 1 ps on the first tracking cycle of step_cycles,
     back on the second, and so on, and the loop slews each step off at the slews in turn."""
     step_cycles = loop.STEP_CYCLES if step_cycles is None else step_cycles
-    cycles = locked_edge + step_cycles[-1] + 40 if cycles is None else cycles
+    cycles = locked_edge + step_cycles[-1] + 80 if cycles is None else cycles
     reference = loop.FIRST_EDGE + loop.REFERENCE * np.arange(cycles)
     time = np.arange(0, reference[-1] + 2e-9, 25e-12)
     number = np.arange(cycles) - (loop.RELEASE_EDGE + 1)
@@ -271,6 +271,17 @@ def test_a_run_that_stops_before_its_last_step_settles_has_no_step_figure():
     result = loop.settling_analysis(waves, SUPPLY)
     assert len(result["step_cycles"]) == 7
     assert result["step_crossing"] is None and result["locked"] == 0
+
+
+def test_a_verdict_window_that_holds_the_last_step_is_not_locked():
+    # the last 32 cycles must start 40 cycles or more after the last step
+    waves, _ = settling_record(cycles=90 + loop.STEP_CYCLES[-1] + 32 + 38)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert result["step_crossing"] is not None and result["verdict"]["locked"] == 1
+    assert (result["verdict_clear"], result["locked"]) == (0, 0)
+    waves, _ = settling_record(cycles=90 + loop.STEP_CYCLES[-1] + 32 + 44)
+    result = loop.settling_analysis(waves, SUPPLY)
+    assert (result["verdict_clear"], result["locked"]) == (1, 1)
 
 
 def test_mean_settling_needs_every_step():

@@ -152,8 +152,9 @@ spread further, so the bench keeps eight of 1 ps.
 
 The run streams its raw file, and the bench reads it every 20 s of wall time and stops the run
 once the flag and the tracking state have held for 402 tracking cycles, all eight steps have
-reached their balance points and the last 32 cycles pass the lock verdict. The deck's own stop is
-1000 cycles.
+reached their balance points, and the last 32 cycles, which must start 40 cycles or more after
+the last step so that they hold the limit cycle and not that step's slew (``VERDICT_GAP``), pass
+the lock verdict. The deck's own stop is 1100 cycles.
 
 Check run
 ---------
@@ -187,13 +188,14 @@ following hold:
 * at least 400 tracking cycles have run, so the tracking gear's loss-of-lock test has decided
   at least once, and all eight reference steps came after that decision and reached their
   balance points;
-* over the last 32 cycles the captured decision was early at least 8 times and late at least
-  8 times, and the edge error at the detector's inputs has a peak-to-peak below 40 ps.
+* over the last 32 cycles, which start 40 cycles or more after the last step
+  (``settling_verdict_clear``), the captured decision was early at least 8 times and late at
+  least 8 times, and the edge error at the detector's inputs has a peak-to-peak below 40 ps.
 
 ``make loop-tt`` gives the same verdict on the whole transistor loop, with the same reference
 steps, and with the count of 32 tank cycles in every divided period.
 
-The whole-loop run (``--full 1100``) stops as the settling run does, and prints the model's
+The whole-loop run (``--full 1200``) stops as the settling run does, and prints the model's
 agreement on its own start beside its verdict. Its printed lines go to
 ``build/records/loop_full_CORNER.txt`` as they come, and its raw file streams into its run folder,
 whose path it prints first; ``python3 benches/loop.py --read FOLDER`` prints the figures of a
@@ -598,6 +600,56 @@ difference, the same sensitivity to the limit cycle's phase that
 ``doc/failures/loop_step_unit_sensitivity.md`` records for a doubled unit. The unit runs' grids differed in 96 points
 at tt, so their 2 ps step was cut somewhere in one of them; the unit still read 0.969 of the
 fitted one.
+
+On commit 5f229ad, with the eight reference steps and the same design
+(``signoff sim signoff/pll.toml loop``, core extracted, the three corners side by side), the
+bench locked at every corner. The start codes, fitted steps and units repeated those of the
+421d49a table above. The check runs passed with no count, sign or size error, and their ratios
+were 0.902 / 1.025, 0.929 / 1.017 and 0.910 / 1.009.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - settling of the eight steps, settling run (cycles)
+     - 16.17, 8.89, 13.99, 11.51, 13.87, 13.52, 14.15, 12.48
+     - 11.40, 10.62, 10.98, 11.18, 13.31, 10.61, 10.87, 9.93
+     - 12.03, 11.87, 11.62, 10.07, 9.99, 12.50, 12.08, 12.90
+   * - mean step settling, model / settling run (cycles); difference
+     - 11.81 / 13.07; 9.63 %
+     - 10.70 / 11.11; 3.69 %
+     - 11.22 / 11.63; 3.52 %
+   * - acquisition step, model / settling run (cycles); difference
+     - 2.96 / 2.91; 1.58 %
+     - 76.93 / 77.07; 0.19 %
+     - 35.41 / 35.16; 0.71 %
+   * - ``settle_error_pct``; model with twice the unit (cycles)
+     - 9.63; 8.71
+     - 3.69; 7.35
+     - 3.52; 7.14
+   * - tracking cycles; early / late and peak-to-peak (ps) over the last 32 cycles
+     - 635; 8 / 24, 1.37
+     - 638; 15 / 17, 1.22
+     - 640; 15 / 17, 1.63
+   * - ``locked``; ``duty_pct``; analog power (mW)
+     - 1; 50.97; 14.86
+     - 1; 50.86; 12.69
+     - 1; 50.87; 16.94
+   * - ngspice CPU (s): start codes and tank runs, settling, check
+     - 673, 1338, 730
+     - 601, 1818, 523
+     - 1019, 1737, 892
+
+The first step at tt is the single step of the clean-clone run of commit 91f35ae, which read
+16.28 cycles there against the 32 cycles before it and 16.17 here against 16, and the model's mean over the eight lies 1.3 cycles short of the
+settling run's. Those runs stopped about 15 cycles after the last step, so their last 32 cycles
+held that step's one-sided slew (8 early decisions at tt, the least that passes). The bench now
+runs on until the last 32 cycles start 40 cycles after the last step, about 55 cycles more; the
+clean-clone CI run is the first run with that rule.
 
 The whole transistor loop at tt, ``make loop-tt`` (schematic, record in
 ``doc/records/loop_full_tt.txt``, plot in ``doc/img/lock_transient.png``), run on the code of

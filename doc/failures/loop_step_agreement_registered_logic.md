@@ -6,8 +6,8 @@ The clean-clone CI run of commit 91f35ae, whose logic registers its window, lock
 
 ## Cause
 
-Not confirmed by a run. The step is 1 ps, about the size of the tracking gear's limit cycle, so its settling depends on where the limit cycle stands when the reference moves (`doc/failures/loop_step_unit_sensitivity.md`). The registered verdicts move the gear change and the loss-of-lock windows by a cycle, which moves that phase in both the settling run and the model, and the two met the step at different phases.
+The step is 1 ps, about the size of the tracking gear's limit cycle, so its settling depends on where the limit cycle stands when the reference moves (`doc/failures/loop_step_unit_sensitivity.md`). Read from that run's settling record at tt against the model on the same start, the reference moved when the settling run's edge stood 0.01 ps above its balance point with no unit on, and the model's 0.10 ps above with one unit on. The moved edges therefore started 1.12 and 0.94 ps from the balance point. Both slewed at 0.06 ps a cycle, and the integral raised the centre by a unit seven cycles into the slew in the model but ten in the settling run, so the two crossed 3.3 cycles apart. The registered verdicts had moved the gear change by a cycle and with it the phase at which the one step landed in each.
 
 ## Fix
 
-Not fixed. The step must be taken at a phase that the model and the transistors share, for example on the first early decision after a given tracking cycle, or its settling read as a mean over several steps; either needs a new settling run at every corner.
+The reference now steps eight times, late and back in turn, on tracking cycles 330 to 620 with spacings of 37 to 47 cycles, and the figure is the mean of the eight steps' settling, each against the mean of the 16 cycles before it (`benches/loop.py`, `benches/loop_reference_step.spice`). In the model on 27 starts around the settling runs of commit 91f35ae, one step's settling differed between two starts by up to 46 to 68 % and the mean of eight by up to 16 to 21 % (`benches/loop_step_spread.py`, `doc/blocks/loop.rst`).
