@@ -70,8 +70,11 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
 * The operating point holds the preset difference as a current in the coil, which starts the
 * tank near its final swing. The common mode follows the run before.
-.param cm=1.1
-.ic v(outp)={cm+0.045} v(outn)={cm-0.045}
+* The preset common mode also leaves a slow bias offset that holds the tank frequency for the
+* whole run (about 0.17 MHz per mV of preset at ff_cold), so it is handed on in whole millivolts
+* (cm) and microvolts (cm_micro), because $& gives only six digits.
+.param cm=1.1 cm_micro=0
+.ic v(outp)={cm+cm_micro*1e-6+0.045} v(outn)={cm+cm_micro*1e-6-0.045}
 
 * tight newton tolerance, and a trtol so large that the step stays fixed
 .options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13 trtol=1e4 itl4=50
@@ -82,12 +85,20 @@ set numdgt = 15
 set step = 6.25e-12
 setplot new
 set results = $curplot
+let band = 40
+let direction = 0
+let crossed = 0
 let best = -1
-let error = 1e12
+let distance = 1e12
+let runs = 0
 
 * band search, fine 128 and four units, 40 cycles after 20 ns
-foreach band 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam coarse = $band
+* The walk starts at band 40, near 3.2 GHz on the schematic core at tt, and moves one band a run
+* towards 3.2 GHz until it has passed it. Its first run only takes the common mode, because
+* from the default preset band 40 read 10 MHz low at ff_cold.
+while runs < 64
+  set searched = $&band
+  alterparam coarse = $searched
   reset
   tran $step 40n 0 $step
   let vd = v(outp) - v(outn)
@@ -97,23 +108,68 @@ foreach band 20 21 22 23 24 25 26 27 28 29 30 31
   meas tran span trig vd val=0 td=20n rise=1 targ vd val=0 td=20n rise=41
   meas tran common avg vcm from=20n to=40n
   if span <= 0
-    echo error: no oscillation in band $band
+    echo error: no oscillation in band $searched
     quit 1
   end
   let freq = tan(pi * $step * 40 / span) / (pi * $step)
-  alterparam cm = $&common
+  let whole = floor(common * 1000) / 1000
+  let rest = (common - whole) * 1e6
+  alterparam cm = $&whole
+  alterparam cm_micro = $&rest
   set simulation = $curplot
   setplot $results
   let found = {$simulation}.freq
-  echo search band $band frequency $&found
-  if abs(found - 3.2e9) < error
-    let error = abs(found - 3.2e9)
-    let best = $band
-  end
   destroy $simulation
+  echo search band $searched frequency $&found
+
+  if runs > 0
+    if abs(found - 3.2e9) < distance
+      let distance = abs(found - 3.2e9)
+      let best = band
+    end
+
+    * a higher band runs lower
+    let side = 1
+    if found < 3.2e9
+      let side = -1
+    end
+    if direction eq 0
+      let direction = side
+    end
+    if side ne direction
+      let crossed = 1
+      break
+    end
+    let band = band + direction
+    if band < 0 or band > 63
+      echo error: no band on the far side of 3.2 GHz
+      quit 1
+    end
+  end
+  let runs = runs + 1
+end
+if crossed eq 0
+  echo error: band search did not pass 3.2 GHz
+  quit 1
 end
 echo band = $&best
 alterparam coarse = $&best
+
+* two short runs in the kept band with no unit take its own common mode for the first written run
+alterparam prop = 0
+foreach lead 1 2
+  reset
+  tran $step 40n 0 $step
+  let vcm = (v(outp) + v(outn)) / 2
+  let common = 0
+  meas tran common avg vcm from=20n to=40n
+  let whole = floor(common * 1000) / 1000
+  let rest = (common - whole) * 1e6
+  echo lead $lead common $&whole v and $&rest uv
+  alterparam cm = $&whole
+  alterparam cm_micro = $&rest
+  destroy $curplot
+end
 
 * long runs, written from 200 ns on and read in two windows by benches/period.py
 foreach prop 0 1 2 3 4 5 6 7 8
@@ -130,9 +186,12 @@ foreach prop 0 1 2 3 4 5 6 7 8
     echo error: no oscillation at prop $prop
     quit 1
   end
-  echo prop $prop swing $&swing common $&common
+  let whole = floor(common * 1000) / 1000
+  let rest = (common - whole) * 1e6
+  echo prop $prop swing $&swing common $&whole v and $&rest uv
   wrdata prop_{$prop}.txt vd
-  alterparam cm = $&common
+  alterparam cm = $&whole
+  alterparam cm_micro = $&rest
   destroy $curplot
 end
 
@@ -151,9 +210,12 @@ foreach fine 0 255
     echo error: no oscillation at fine $fine
     quit 1
   end
-  echo fine $fine swing $&swing common $&common
+  let whole = floor(common * 1000) / 1000
+  let rest = (common - whole) * 1e6
+  echo fine $fine swing $&swing common $&whole v and $&rest uv
   wrdata fine_{$fine}.txt vd
-  alterparam cm = $&common
+  alterparam cm = $&whole
+  alterparam cm_micro = $&rest
   destroy $curplot
 end
 .endc
