@@ -90,6 +90,7 @@ let direction = 0
 let crossed = 0
 let best = -1
 let distance = 1e12
+let kept = 0
 let runs = 0
 
 * band search, fine 128 and four units, 40 cycles after 20 ns
@@ -126,6 +127,7 @@ while runs < 64
     if abs(found - 3.2e9) < distance
       let distance = abs(found - 3.2e9)
       let best = band
+      let kept = found
     end
 
     * a higher band runs lower
@@ -155,7 +157,13 @@ end
 echo band = $&best
 alterparam coarse = $&best
 
-* two short runs in the kept band with no unit take its own common mode for the first written run
+* The long runs place the kept band's period at 50.382 steps, where the crossings carry no beat
+* with the grid (doc/failures/dco_prop_grid_beat.md). At 6.25 ps band 43 at tt beat 22.6 kHz apart.
+let chosen = 1 / (kept * 50.382)
+set step = $&chosen
+echo step = $step
+
+* two short runs and one long run in the kept band with no unit take its own common mode
 alterparam prop = 0
 foreach lead 1 2
   reset
@@ -170,6 +178,19 @@ foreach lead 1 2
   alterparam cm_micro = $&rest
   destroy $curplot
 end
+reset
+tran $step 1000n 200n $step
+let vd = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+let common = 0
+meas tran common avg vcm from=200n to=1000n
+let whole = floor(common * 1000) / 1000
+let rest = (common - whole) * 1e6
+echo lead 3 common $&whole v and $&rest uv
+wrdata lead_0.txt vd
+alterparam cm = $&whole
+alterparam cm_micro = $&rest
+destroy $curplot
 
 * long runs, written from 200 ns on and read in two windows by benches/period.py
 foreach prop 0 1 2 3 4 5 6 7 8
@@ -198,6 +219,17 @@ end
 alterparam prop = 4
 foreach fine 0 255
   alterparam fine = $fine
+  reset
+  tran $step 40n 0 $step
+  let vcm = (v(outp) + v(outn)) / 2
+  let common = 0
+  meas tran common avg vcm from=20n to=40n
+  let whole = floor(common * 1000) / 1000
+  let rest = (common - whole) * 1e6
+  alterparam cm = $&whole
+  alterparam cm_micro = $&rest
+  destroy $curplot
+
   reset
   tran $step 1000n 200n $step
   let vd = v(outp) - v(outn)
