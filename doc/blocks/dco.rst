@@ -234,18 +234,21 @@ time step, so the frequency warping of trap integration cancels from the steps.
 
 ``dco_prop_tb.sp`` measures the proportional unit and the mean fine LSB in the band nearest
 3.2 GHz. Each code line is driven through about 1 kΩ of res_high_po, as in the ``dco`` bench.
-The deck first runs bands 20 to 31 for 40 ns at fine code 128 with four units and keeps the band
-whose frequency over 40 cycles after 20 ns is nearest 3.2 GHz, as the band search does. In that
-band it runs 0 to 8 units at fine code 128, then fine codes 0 and 255 with four units. Each of
-these runs lasts 1 µs from a preset tank, whose common mode is taken from the run before, and
-is written with ``wrdata`` from 200 ns on. The step is fixed at 6.25 ps. ``benches/period.py``
-then fits the period to every zero crossing of outp - outn in two windows of 399 ns:
+The deck first finds the band with runs of 40 ns at fine code 128 with four units and a step of
+6.25 ps, each read over 40 cycles after 20 ns. It starts at band 40, repeats that run, and then
+moves one band a run towards 3.2 GHz until the frequency has passed it. Of the bands run, it
+keeps the one nearest 3.2 GHz, as the band search does. The walk stops with an error if it
+leaves codes 0 to 63. In the kept band it runs 0 to 8 units at fine code 128, then fine codes 0
+and 255 with four units. Each of these runs lasts 1 µs from a preset tank and is written with
+``wrdata`` from 200 ns on. Their step places the kept band's period at 50.382 steps, and the log
+prints it (``step = ...``). ``benches/period.py`` then fits the period to every zero crossing of
+outp - outn in two windows of 399 ns, with the step from the log (6.21213 ps at tt):
 
 .. code-block:: sh
 
    python3 benches/spice.py benches/dco_prop_tb.sp --corner tt --dir build/run/prop_tt
    python3 benches/period.py build/run/prop_tt/prop_?.txt build/run/prop_tt/fine_0.txt \
-       build/run/prop_tt/fine_255.txt --start 201e-9 --length 399e-9 --step 6.25e-12
+       build/run/prop_tt/fine_255.txt --start 201e-9 --length 399e-9 --step 6.21213e-12
 
 Each crossing is the root of a cubic through the four nearest samples, and the fit has its own
 offset for rising and falling crossings. A crossing that is missing or extra stops the script
@@ -254,11 +257,20 @@ f = tan(πf'h)/(πh). The script prints the frequency of each window, the spread
 the rms residual of the crossing times and the step from the file before. The unit is an eighth
 of f(0 units) - f(8 units), and the mean LSB is (f(fine 0) - f(fine 255))/255.
 
+The preset's common mode leaves a charge on the tail's filtered gate that holds the tank
+frequency for much longer than a run, by about 0.17 MHz per mV at ff_cold
+(``doc/failures/dco_prop_bench_preset_memory.md``). Every run is therefore preset from the common
+mode of the run before, in whole millivolts (``cm``) and microvolts (``cm_micro``), and two runs
+of 40 ns and one of 1 µs with no unit (``lead_0.txt``) come before the written runs. A run of
+40 ns comes before each fine code. The same charge decays during each run, so the frequency
+drifts by tens of kHz a microsecond and the two windows disagree by that drift. It is common to
+the runs at a corner, and the steps are read in each window as well as from the mean.
+
 At 6.25 ps a 3.2 GHz cycle is exactly 50 steps, and near 3.2 GHz the tank frequency can beat
-with the time grid. The beat shows as a residual of tens of fs or more, where a clean run has
-1 to 10 fs (``doc/failures/dco_prop_grid_beat.md``). The windows are long enough to span
-several beat periods, and every corner was also run at 6.195 ps, by changing the ``step``
-variable in a copy of the deck, to check the figures.
+with the time grid (``doc/failures/dco_prop_grid_beat.md``). At ff_cold band 45 at 6.25 ps
+left 46 to 66 fs after the drift was taken out of the fit, which 50.382 steps a period is meant
+to avoid. At tt band 43 left 0.5 fs at 6.25 ps and 1.0 fs at 50.382 steps. The drift makes the
+residual of a plain period fit about 107 fs at tt, so that residual no longer marks a beat.
 
 ``dco_margin_tb.sp`` takes the operating point with en high and a 1 A differential AC current
 into the tank at the band frequency (3.5, 3.2 and 2.89 GHz for codes 0, 27 and 63). The pair's
@@ -378,98 +390,103 @@ overlaps on the extracted core (``doc/blocks/dco_bench.rst``).
 The coarse range covers 3.12 to 3.28 GHz at every corner, with at least 187 MHz to spare at the
 top (ff_cold) and 202 MHz at the bottom (ff_cold).
 
-.. list-table:: Proportional unit and mean fine LSB in the band nearest 3.2 GHz (``dco_prop_tb.sp``, schematic, 6.25 ps)
+.. list-table:: Proportional unit and mean fine LSB in the band nearest 3.2 GHz (``dco_prop_tb.sp``, commit 3152d20, schematic core, long runs at 50.382 steps a period)
    :header-rows: 1
 
-   * - Corner
-     - Band
-     - Frequency, fine 128, 4 units
-     - Unit
-     - Mean LSB
-     - Unit in LSB
-   * - tt
-     - 27
-     - 3.20353 GHz
-     - 8.62 kHz
-     - 67.91 kHz
-     - 0.127
-   * - ss_hot
-     - 24
-     - 3.19861 GHz
-     - 8.44 kHz
-     - 73.05 kHz
-     - 0.116
-   * - ff_cold
-     - 28
-     - 3.19574 GHz
-     - 8.60 kHz
-     - 60.71 kHz
-     - 0.142
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band kept
+     - 43
+     - 37
+     - 45
+   * - search frequency, 40 ns at 6.25 ps
+     - 3.1951 GHz
+     - 3.2055 GHz
+     - 3.2034 GHz
+   * - step of the long runs
+     - 6.21213 ps
+     - not run
+     - not run
+   * - frequency, fine 128, 4 units
+     - 3.195162 GHz
+     - not run
+     - not run
+   * - unit, (f(0) - f(8))/8
+     - 15.71 kHz
+     - not run
+     - not run
+   * - mean LSB, (f(0) - f(255))/255
+     - 80.77 kHz
+     - not run
+     - not run
+   * - unit in LSB
+     - 0.194
+     - not run
+     - not run
 
-The 6.195 ps runs gave the same units within 0.003 kHz and the same LSB within 0.06 kHz. The
-two windows of every 6.25 ps run agreed within 0.044 kHz. The unit runs at tt carry a beat with
-the time grid of about ±12 kHz (26 to 30 fs rms), and fine code 0 at ff_cold one of 144 fs rms.
-Every other run at 6.25 ps stays under 10 fs. The unit scales with the cube of the frequency,
-so it should change by under 1 % over the fine range of a band, which was not measured. The
-larger shunt MIM lowered the tank by 0.55 MHz (tt, band 27, no unit, 6.195 ps), so the band
-edges above, which were simulated with the quarter-LSB divider, move by less than their last
-digit.
+The deck's absolute frequencies carry its preset's charge. A start with the tail node also
+preset, as in the loop decks, ran 16.1 MHz higher at tt, so the kept band is the nearest to
+3.2 GHz for this deck's own start. The ss_hot and ff_cold bands come from the deck's search alone, run in a copy cut before the long
+runs (ff_cold with the search of commit 3152d20, ss_hot with a form that did not yet repeat the
+first run). At tt the two windows gave units of
+15.705 and 15.709 kHz and LSBs of 80.74 and 80.79 kHz. Every run's windows differed by 22.9 to
+23.1 kHz with residuals of 107 fs (fine code 0: 29.7 kHz, 139 fs; fine code 255: 17.6 kHz,
+87 fs), which is the drift of the preset's charge. With a quadratic term in the fit the residuals
+are 1.1 to 1.4 fs for the unit runs, 2.4 fs at fine code 0 and 9.7 fs at fine code 255, whose
+period lies near 50.5 steps. The common mode fell by about 1 µV a unit, so every preset was a
+few µV off its run's own level. At about 0.2 kHz per µV, from the lead-in run against the
+0-unit run, that leaves the unit uncertain by about 0.2 kHz (estimate).
 
-.. list-table:: Step of each proportional unit at fine code 128 (``dco_prop_tb.sp``, schematic, 6.25 ps)
+.. list-table:: Step of each proportional unit at fine code 128 (``dco_prop_tb.sp``, commit 3152d20, tt, band 43, schematic core, 6.21213 ps)
    :header-rows: 1
 
    * - Units
-     - tt, band 27
-     - ss_hot, band 24
-     - ff_cold, band 28
+     - First window
+     - Second window
+     - Mean
    * - 0 to 1
-     - 9.06 kHz
-     - 8.84 kHz
-     - 9.21 kHz
+     - 15.60 kHz
+     - 15.66 kHz
+     - 15.63 kHz
    * - 1 to 2
-     - 9.01 kHz
-     - 8.72 kHz
-     - 9.02 kHz
+     - 16.54 kHz
+     - 16.53 kHz
+     - 16.53 kHz
    * - 2 to 3
-     - 8.83 kHz
-     - 8.60 kHz
-     - 8.85 kHz
+     - 16.16 kHz
+     - 16.15 kHz
+     - 16.16 kHz
    * - 3 to 4
-     - 8.69 kHz
-     - 8.49 kHz
-     - 8.67 kHz
+     - 16.10 kHz
+     - 16.11 kHz
+     - 16.11 kHz
    * - 4 to 5
-     - 8.51 kHz
-     - 8.38 kHz
-     - 8.51 kHz
+     - 15.92 kHz
+     - 15.97 kHz
+     - 15.94 kHz
    * - 5 to 6
-     - 8.44 kHz
-     - 8.27 kHz
-     - 8.33 kHz
+     - 15.31 kHz
+     - 15.28 kHz
+     - 15.29 kHz
    * - 6 to 7
-     - 8.31 kHz
-     - 8.16 kHz
-     - 8.19 kHz
+     - 15.41 kHz
+     - 15.44 kHz
+     - 15.42 kHz
    * - 7 to 8
-     - 8.11 kHz
-     - 8.06 kHz
-     - 8.02 kHz
+     - 14.61 kHz
+     - 14.54 kHz
+     - 14.58 kHz
 
-Each step at tt agrees with the 6.195 ps run within 0.07 kHz. The steps fall steadily from the
-first unit to the eighth and stay within ±8 % of the mean at every corner. Around the centres
-1, 3, 5 and 7 a step of one unit is 9.0, 8.8, 8.5 and 8.2 kHz at tt.
-
-The two tables above hold the eighth-LSB divider with a 3.8 µm shunt and the gates at vdd, on an
-earlier core. With the 2.55 µm shunt (commit 2531cee) the deck at tt kept band 31, the lowest it
-searches, at 3.3115 GHz with four units, because the schematic core now runs about 180 MHz
-above the extracted one (``doc/failures/dco_prop_bench_band_range.md``). It read a unit of
-17.47 kHz from 0 to 8 units and a mean LSB of 90.0 kHz (0.194 LSB a unit), with steps of 16.2
-to 20.4 kHz from unit to unit. Every run's two windows differed by 14.8 to 15.1 kHz (30.8 kHz at
-fine code 0) with crossing residuals of 47 to 137 fs, so a single step is uncertain by a few
-kHz. The ss_hot and ff_cold runs of the same deck were stopped after 7 and 6 of their 11 long
-runs, when their windows differed by about 40 and 129 kHz, and their figures are not used. The
-unit on the extracted core at the loop's start code is read by the ``blocks`` bench
-(``doc/blocks/blocks.rst``), and in band 32 by the ``dco`` bench.
+The windows agree within 0.07 kHz on every step, so the drift cancels from the steps. The steps
+fall from 16.5 kHz at the second unit to 14.6 kHz at the eighth, and the first reads 15.6 kHz.
+All lie within +5 and -7 % of their mean. The earlier
+tables of this deck, on the eighth-LSB divider and in band 27, were made before the schematic
+core moved about 180 MHz above the extracted one, and the deck's band range then left it in
+band 31 at 3.311 GHz (``doc/failures/dco_prop_bench_band_range.md``). The unit on the extracted
+core at the loop's start code is read by the ``blocks`` bench (``doc/blocks/blocks.rst``), and
+in band 32 by the ``dco`` bench.
 
 .. list-table:: Fine steps (``dco_fine_tb.sp``, schematic, four proportional units)
    :header-rows: 1
@@ -587,11 +604,15 @@ shared the machine.
      - 85 s
      - 78 s
      - 72 s
-   * - ``dco_prop_tb.sp`` (12 runs of 40 ns, 11 of 1 µs)
+   * - ``dco_prop_tb.sp``, commit 3152d20 (9 runs of 40 ns and 12 of 1 µs at tt)
+     - 2426 s
+     - not run
+     - not run
+   * - ``dco_prop_tb.sp`` before commit b41fe76 (12 runs of 40 ns, 11 of 1 µs)
      - 1451 s
      - 1519 s
      - 1446 s
-   * - ``dco_prop_tb.sp`` at 6.195 ps (same runs)
+   * - the same at 6.195 ps
      - 1439 s
      - 1530 s
      - 1457 s
@@ -621,7 +642,8 @@ Not run and open
 * At ff_cold the swing is 0.83 to 0.88 V a side, above the 0.5 to 0.8 V of the interface.
 * The proportional unit was measured only in the band nearest 3.2 GHz at each corner. Band 0
   was not run with the present divider.
-* The unit is 0.142 LSB at ff_cold, above an eighth, because the LSB is smallest there.
+* The repaired ``dco_prop_tb.sp`` was run in full at tt only. At ss_hot and ff_cold only its
+  band search was run, and the drift of each run's preset charge is left in the runs.
 * The mean LSB in band 0 at ss_hot is 94.9 kHz, near the 95 kHz top of the window, and in band
   27 at ff_cold it is 61.1 kHz, near the bottom.
 * Per-bit weights in the bottom and middle bands, the carries outside band 0 and the overlap of

@@ -11,3 +11,5 @@ The tank frequency was modulated by its beat with the time grid, not by a bias n
 ## Fix
 
 The runs are 1 µs long and are read in two windows of 399 ns from 201 ns, which span several beat periods. Every setting is also run at 6.195 ps as a check, and the rms residual of the fit, which `benches/period.py` prints, marks a run that carries the beat. With the final divider the beat at 6.25 ps is ±12 kHz at about 16 MHz in band 27 at tt (29 fs rms), and the unit and every single step agree with the 6.195 ps run within 0.07 kHz. The largest beat left is on fine code 0 at ff_cold (3.2046 GHz, 144 fs rms), where the mean LSB differs from the 6.195 ps run by 0.06 kHz.
+
+Since commit 3152d20 the long runs take a step that places the kept band's period at 50.382 steps, near the 6.195 ps runs above. At a fixed 6.25 ps, ff_cold band 45 (3.2032 GHz, no unit, schematic core, a scratch copy of the deck) left 46 to 66 fs after a quadratic term had taken out the drift of its preset (`doc/failures/dco_prop_bench_preset_memory.md`), while tt band 43 (3.1952 GHz) left 0.5 fs. Part of the residual that this note counts as the beat can be that drift, which a straight period fit also turns into tens of fs.
