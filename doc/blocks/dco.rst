@@ -268,8 +268,8 @@ the runs at a corner, and the steps are read in each window as well as from the 
 
 At 6.25 ps a 3.2 GHz cycle is exactly 50 steps, and near 3.2 GHz the tank frequency can beat
 with the time grid (``doc/failures/dco_prop_grid_beat.md``). At ff_cold band 45 at 6.25 ps
-left 46 to 66 fs after the drift was taken out of the fit, which 50.382 steps a period is meant
-to avoid. At tt band 43 left 0.5 fs at 6.25 ps and 1.0 fs at 50.382 steps. The drift makes the
+left 46 to 66 fs after the drift was taken out of the fit, and 4.4 to 5.3 fs at 50.382 steps a
+period. At tt band 43 left 0.5 fs at 6.25 ps and 1.0 fs at 50.382 steps. The drift makes the
 residual of a plain period fit about 107 fs at tt, so that residual no longer marks a beat.
 
 ``dco_margin_tb.sp`` takes the operating point with en high and a 1 A differential AC current
@@ -408,80 +408,74 @@ top (ff_cold) and 202 MHz at the bottom (ff_cold).
    * - step of the long runs
      - 6.21213 ps
      - not run
-     - not run
+     - 6.19611 ps
    * - frequency, fine 128, 4 units
      - 3.195162 GHz
      - not run
-     - not run
+     - 3.203149 GHz
    * - unit, (f(0) - f(8))/8
      - 15.71 kHz
      - not run
-     - not run
+     - 16.71 kHz
    * - mean LSB, (f(0) - f(255))/255
      - 80.77 kHz
      - not run
-     - not run
+     - 76.39 kHz
    * - unit in LSB
      - 0.194
      - not run
-     - not run
+     - 0.219
 
 The deck's absolute frequencies carry its preset's charge. A start with the tail node also
 preset, as in the loop decks, ran 16.1 MHz higher at tt, so the kept band is the nearest to
-3.2 GHz for this deck's own start. The ss_hot and ff_cold bands come from the deck's search alone, run in a copy cut before the long
-runs (ff_cold with the search of commit 3152d20, ss_hot with a form that did not yet repeat the
-first run). At tt the two windows gave units of
-15.705 and 15.709 kHz and LSBs of 80.74 and 80.79 kHz. Every run's windows differed by 22.9 to
+3.2 GHz for this deck's own start. The ss_hot band comes from the deck's search alone, run in a copy cut before the long runs and
+in a form that did not yet repeat the first run. At tt the two windows gave units of 15.705 and
+15.709 kHz and LSBs of 80.74 and 80.79 kHz, and at ff_cold 16.711 and 16.713 kHz and 76.35 and
+76.44 kHz. Every run's windows differed by 22.9 to
 23.1 kHz with residuals of 107 fs (fine code 0: 29.7 kHz, 139 fs; fine code 255: 17.6 kHz,
 87 fs), which is the drift of the preset's charge. With a quadratic term in the fit the residuals
 are 1.1 to 1.4 fs for the unit runs, 2.4 fs at fine code 0 and 9.7 fs at fine code 255, whose
 period lies near 50.5 steps. The common mode fell by about 1 µV a unit, so every preset was a
 few µV off its run's own level. At about 0.2 kHz per µV, from the lead-in run against the
-0-unit run, that leaves the unit uncertain by about 0.2 kHz (estimate).
+0-unit run, that leaves the unit uncertain by about 0.2 kHz (estimate). At ff_cold the windows of every run
+fell by 113.5 to 113.9 kHz (fine code 0: 89.6 kHz) with residuals of 530 to 532 fs, and a fit
+with quadratic and cubic terms left 4.4 to 5.3 fs.
 
-.. list-table:: Step of each proportional unit at fine code 128 (``dco_prop_tb.sp``, commit 3152d20, tt, band 43, schematic core, 6.21213 ps)
+.. list-table:: Step of each proportional unit at fine code 128, mean of the two windows (``dco_prop_tb.sp``, commit 3152d20, schematic core)
    :header-rows: 1
 
    * - Units
-     - First window
-     - Second window
-     - Mean
+     - tt, band 43, 6.21213 ps
+     - ff_cold, band 45, 6.19611 ps
    * - 0 to 1
-     - 15.60 kHz
-     - 15.66 kHz
      - 15.63 kHz
+     - 18.27 kHz
    * - 1 to 2
-     - 16.54 kHz
      - 16.53 kHz
-     - 16.53 kHz
+     - 17.38 kHz
    * - 2 to 3
      - 16.16 kHz
-     - 16.15 kHz
-     - 16.16 kHz
+     - 17.20 kHz
    * - 3 to 4
-     - 16.10 kHz
      - 16.11 kHz
-     - 16.11 kHz
+     - 17.12 kHz
    * - 4 to 5
-     - 15.92 kHz
-     - 15.97 kHz
      - 15.94 kHz
+     - 16.39 kHz
    * - 5 to 6
-     - 15.31 kHz
-     - 15.28 kHz
      - 15.29 kHz
+     - 16.13 kHz
    * - 6 to 7
-     - 15.41 kHz
-     - 15.44 kHz
      - 15.42 kHz
+     - 15.70 kHz
    * - 7 to 8
-     - 14.61 kHz
-     - 14.54 kHz
      - 14.58 kHz
+     - 15.51 kHz
 
-The windows agree within 0.07 kHz on every step, so the drift cancels from the steps. The steps
-fall from 16.5 kHz at the second unit to 14.6 kHz at the eighth, and the first reads 15.6 kHz.
-All lie within +5 and -7 % of their mean. The earlier
+The two windows agree within 0.07 kHz on every step at tt and within 0.35 kHz at ff_cold, so the
+drift cancels from the steps. At tt the steps fall from 16.5 kHz at the second unit to 14.6 kHz
+at the eighth, and the first reads 15.6 kHz. All lie within +5 and -7 % of their mean. At
+ff_cold they fall steadily from 18.3 to 15.5 kHz, within +9 and -7 % of their mean. The earlier
 tables of this deck, on the eighth-LSB divider and in band 27, were made before the schematic
 core moved about 180 MHz above the extracted one, and the deck's band range then left it in
 band 31 at 3.311 GHz (``doc/failures/dco_prop_bench_band_range.md``). The unit on the extracted
@@ -604,10 +598,10 @@ shared the machine.
      - 85 s
      - 78 s
      - 72 s
-   * - ``dco_prop_tb.sp``, commit 3152d20 (9 runs of 40 ns and 12 of 1 µs at tt)
+   * - ``dco_prop_tb.sp``, commit 3152d20 (12 runs of 1 µs; 9 of 40 ns at tt, 12 at ff_cold)
      - 2426 s
      - not run
-     - not run
+     - 2606 s
    * - ``dco_prop_tb.sp`` before commit b41fe76 (12 runs of 40 ns, 11 of 1 µs)
      - 1451 s
      - 1519 s
@@ -642,8 +636,8 @@ Not run and open
 * At ff_cold the swing is 0.83 to 0.88 V a side, above the 0.5 to 0.8 V of the interface.
 * The proportional unit was measured only in the band nearest 3.2 GHz at each corner. Band 0
   was not run with the present divider.
-* The repaired ``dco_prop_tb.sp`` was run in full at tt only. At ss_hot and ff_cold only its
-  band search was run, and the drift of each run's preset charge is left in the runs.
+* The repaired ``dco_prop_tb.sp`` was run in full at tt and ff_cold. At ss_hot only its band
+  search was run, and the drift of each run's preset charge is left in the runs.
 * The mean LSB in band 0 at ss_hot is 94.9 kHz, near the 95 kHz top of the window, and in band
   27 at ff_cold it is 61.1 kHz, near the bottom.
 * Per-bit weights in the bottom and middle bands, the carries outside band 0 and the overlap of

@@ -14,8 +14,8 @@ The window spreads are the charge decaying, not a beat with the time grid. A fit
 
 ## Fix
 
-Every run is preset from the common mode of a run at nearly the same setting, handed on in whole millivolts and microvolts (commits b41fe76 and 3152d20). The walk repeats its first band. In the kept band two 40 ns runs and one 1 µs run with no unit (`lead_0.txt`) come before the written runs, and a 40 ns run comes before each fine code. The long runs place the kept band's period at 50.382 steps, away from the beat. At tt (commit 3152d20) the 0-unit run then read 9.82 kHz above the lead-in run at the same setting, whose preset was 32 µV lower, and the steps from 0 to 5 units read 15.63 to 16.53 kHz.
+Every run is preset from the common mode of a run at nearly the same setting, handed on in whole millivolts and microvolts (commits b41fe76 and 3152d20). The walk repeats its first band. In the kept band two 40 ns runs and one 1 µs run with no unit (`lead_0.txt`) come before the written runs, and a 40 ns run comes before each fine code. The long runs place the kept band's period at 50.382 steps, away from the beat. At tt (commit 3152d20) the 0-unit run then read 9.82 kHz above the lead-in run at the same setting, whose preset was 32 µV lower, and the steps from 0 to 5 units read 15.63 to 16.53 kHz. At ff_cold the 0-unit run read 12.1 kHz below its lead-in run, whose preset was 68 µV higher, about 0.18 kHz per µV, and at 6.19611 ps the residuals after the drift fell to 4.4 to 5.3 fs.
 
-The drift itself is left in the runs. It is common to every run at a corner, so it cancels from the unit and the LSB, which are differences taken over the same windows. At tt the steps read in the two windows agreed within 0.07 kHz.
+The drift itself is left in the runs. It is common to every run at a corner, so it cancels from the unit and the LSB, which are differences taken over the same windows. The steps read in the two windows agreed within 0.07 kHz at tt and within 0.35 kHz at ff_cold.
 
 A preset of the tail node as in the loop decks does not remove the drift. In a scratch copy of the deck at tt (band 43, no unit, 6.21213 ps, tail preset at its mean in oscillation of 0.5044 V) the tank ran at 3.211366 GHz with a common mode of 1.1152 V, 16.1 MHz and 9.2 mV above the deck's own 0-unit run, and fell by 78.8 kHz between the windows (364 fs). Neither start is the steady state, in which nbias sits at the diode's voltage, so the absolute frequencies of the deck, and with them the choice between two bands near 3.2 GHz, are uncertain by up to that much. nbias was not recorded in these runs, and a start that presets it is open.
