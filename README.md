@@ -17,7 +17,7 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-The `dco`, `loop` and `logic` rows below come from the clean-clone CI run of commit 91f35ae (`.ci/run` with an empty HOME, 4,964 s of wall time on 8 cores, three corners side by side). In that run the `blocks` bench stopped at every corner on a name that the loop bench's new plain decks no longer define, so its rows come from `signoff sim signoff/pll.toml blocks` runs on a clone of commit 374a1cf, which mends it, where every `blocks` row was met at every corner. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
+The `loop` rows below come from the clean-clone CI run of commit 2f9e627 (`.ci/run` with an empty HOME, 6,767 s of wall time on 8 cores, with one other single-thread ngspice run on the machine), which passed, and its `dco`, `blocks` and `logic` benches repeated the figures of the runs that the other rows name. The `dco` and `logic` rows come from the clean-clone CI run of commit 91f35ae, and the `blocks` rows from `signoff sim signoff/pll.toml blocks` runs on a clone of commit 374a1cf, where every `blocks` row was met at every corner. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -36,14 +36,14 @@ The `dco`, `loop` and `logic` rows below come from the clean-clone CI run of com
 | tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.9; -193 | -45.3; -163 | -71.9; -164 | `blocks` bench, two tank runs; FM check within 0.25 dB |
 | `ref_spur`, line of the synchronous average / its floor (dBc) | at most -40 at tt | -99.5 / -103.3 | -105.6 / -107.1 | -94.9 / -98.8 | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side; the line is under its floor (`ref_spur_line` in `signoff/pending`) |
 | `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.45 to 4.53; 23 %, 77 % | 2.54 to 3.27; 27 %, 145 % | 2.96 to 5.96; 48 %, 34 % | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side; `units_per_lsb` 3, 4 and 1 (ff_cold from the bench's fitted curve, `units_per_lsb_fit`); peaking 6.9, 7.9 and 3.3 dB |
-| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `loop` bench runs of commit 5f229ad, core extracted; lock flag and tracking state held through 635, 638 and 640 tracking cycles and eight 1 ps reference steps (verdict window before the 40-cycle rule of commit 37ebc68) |
+| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | clean-clone CI run of commit 2f9e627, core extracted; lock flag and tracking state held through 697, 692 and 695 tracking cycles and eight 1 ps reference steps, verdict window 40 cycles or more after the last step |
 | start band / fine code; unit on transistors against fitted (kHz); `units_per_lsb` | | 25 / 179; 15.475 / 15.972; 4 | 24 / 84; 15.210 / 16.251; 5 | 24 / 39; 16.027 / 16.885; 4 | clean-clone CI run of commit 91f35ae, core extracted |
 | lock flag after the divider's release (µs) | | 0.65 | 2.41 | 1.45 | clean-clone CI run of commit 91f35ae, core extracted, settling run |
-| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 1.37 | 1.22 | 1.63 | `loop` bench runs of commit 5f229ad, core extracted, settling run, a window that held the last step's slew |
-| `model_agreement`, worse of the acquisition step and the mean of eight 1 ps reference steps (%) | at most 20 | 9.63 (acquisition 1.58, steps 9.63) | 3.69 (0.19, 3.69) | 3.52 (0.71, 3.52) | `loop` bench runs of commit 5f229ad, core extracted, model against settling run; one step alone read 20.03 % at tt in the clean-clone CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`) |
+| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.27 | 0.26 | 0.29 | clean-clone CI run of commit 2f9e627, core extracted, settling run |
+| `model_agreement`, worse of the acquisition step and the mean of eight 1 ps reference steps (%) | at most 20 | 9.63 (acquisition 1.58, steps 9.63) | 3.69 (0.19, 3.69) | 3.52 (0.71, 3.52) | clean-clone CI run of commit 2f9e627 and `loop` bench runs of commit 5f229ad alike, core extracted, model against settling run; one step alone read 20.03 % at tt in the clean-clone CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`) |
 | `duty_cycle` at 200 fF (%) | 47 to 53 | 50.97 | 50.86 | 50.87 | clean-clone CI run of commit 91f35ae, core extracted, check run |
 | analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.86 | 12.69 | 16.94 | clean-clone CI run of commit 91f35ae, core extracted, check run; the logic's share waits for the flow, so `power` is open |
-| `loop` bench CPU: all runs, settling, check (s) | | 2,741, 1,338, 730 | 2,942, 1,818, 523 | 3,648, 1,737, 892 | `loop` bench runs of commit 5f229ad, core extracted, three corners side by side |
+| `loop` bench CPU: all runs, settling, check (s) | | 3,675, 1,994, 773 | 3,962, 2,562, 591 | 4,934, 2,278, 1,240 | clean-clone CI run of commit 2f9e627, nine benches on 8 cores; 2,741, 2,942 and 3,648 s in all in the runs of commit 5f229ad, three side by side |
 | `logic_bench` failures, listed misses, `logic_cases`, `logic_reset` unknown bits | 0, -, at least 6, 0 | 0, 2, 31, 0 | | | `logic` bench, clean-clone CI run of commit 91f35ae, core extracted; the listed misses are `no_lock_far_off` and `cold_start_tt` |
 | whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core or on the degenerated tail |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
@@ -74,7 +74,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit 91f35ae with an empty HOME took 4,964 s on 8 cores and failed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF FAIL, because the `blocks` bench stopped at every corner on `loop.DATA_PORTS` (mended in commit 374a1cf) and `model_agreement` read 20.03 % at tt. The benches take about 1,100 s (`dco`), 1,530 to 1,740 s (`blocks`, branch runs) and 2,740 to 3,360 s (`loop`, that CI run) of CPU a corner, about 17,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate. A machine with 2 cores would need well over 2 hours, and no run on 2 cores was made; shortening the benches for that is open (`ci_two_cores` in `signoff/pending`).
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit 2f9e627 with an empty HOME took 6,767 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`). One other single-thread ngspice run shared the machine for most of it. The 30-minute aim is missed. signoff ran eight benches at once, so the `loop` bench at ff_cold started only when the first `dco` bench ended, 24 minutes in, and then took 83 minutes (4,934 s of CPU). The benches take about 1,100 s (`dco`), 1,530 to 1,740 s (`blocks`) and 3,680 to 4,930 s (`loop`, that CI run) of CPU a corner, about 21,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate. A machine with 2 cores would need well over 2 hours, and no run on 2 cores was made. Shortening the benches for that is open (`ci_two_cores` in `signoff/pending`).
 
 ## Layout of the tree
 
