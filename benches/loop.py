@@ -82,8 +82,9 @@ SETTLE_BAND = 10e-12
 DECISION_CYCLE = GEAR_WAIT + TRACK_WINDOW
 STEP_CYCLES = (330, 367, 410, 451, 498, 537, 582, 620)
 STEP_WINDOW = 16
-# The lock verdict judges the last 32 cycles, which must start VERDICT_GAP cycles or more after
-# the last step, so that they hold the limit cycle and not that step's one-sided slew.
+# The lock verdict judges the last VERDICT_CYCLES cycles, which must start VERDICT_GAP cycles or
+# more after the last step, so that they hold the limit cycle and not that step's one-sided slew.
+VERDICT_CYCLES = 32
 VERDICT_GAP = 40
 REFERENCE_STEP = 1e-12
 TRACKING_CYCLES = 400
@@ -598,7 +599,7 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
         instants = np.interp(whole, phase, time)
         instants = instants[(instants > divided[0] - 1e-9) & (instants < divided[-1] - 1e-9)]
         result["accumulator_delay"] = divided[edges.nearest(instants, divided, REFERENCE)] - instants
-    verdict = edges.lock_verdict(decisions, errors)
+    verdict = edges.lock_verdict(decisions, errors, VERDICT_CYCLES)
 
     # reference steps, and the balance point from the 32 cycles before the first
     balance = float(np.mean(errors[-32:]))
@@ -607,17 +608,13 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
         moved = np.sort(np.concatenate([edges.crossings(time, select, 0.5),
                                         edges.crossings(time, select, 0.5, rising=False)]))
         indices = [int(index) for index in np.searchsorted(judged, moved)]
-        result["verdict_clear"] = int(bool(indices)
-                                      and judged.size - 32 >= indices[-1] + VERDICT_GAP)
+        result["verdict_clear"] = int(bool(indices) and judged.size - VERDICT_CYCLES
+                                      >= indices[-1] + VERDICT_GAP)
         if indices and indices[0] < judged.size - 2:
             balance = edges.step_crossing(errors, indices[0])[0]
-        for number, index in enumerate(indices):
-            end = indices[number + 1] if number + 1 < len(indices) else judged.size
-            if index + 2 > end:
-                break
-            result["step_cycles"].append(int(np.sum(judged[:index + 1] > locked_at)))
-            result["step_crossings"].append(
-                edges.step_crossing(errors[:end], index, STEP_WINDOW)[1])
+        result["step_crossings"] = steps_settling(errors, indices)
+        result["step_cycles"] = [int(np.sum(judged[:index + 1] > locked_at))
+                                 for index in indices[:len(result["step_crossings"])]]
         result["step_crossing"] = mean_settling(result["step_crossings"])
 
     settled = edges.settling_time(judged, errors - balance, SETTLE_BAND)
@@ -652,6 +649,19 @@ def model_values(fit, held, settling, gears, cycles):
         settle_band=SETTLE_BAND, **gears)
 
 
+def steps_settling(errors, indices):
+    """Cycles from each reference step's first moved edge (indices into errors) to its balance
+    crossing, each read up to the next step against the STEP_WINDOW cycles before it; a step
+    with fewer than two cycles after it ends the list."""
+    crossings = []
+    for number, index in enumerate(indices):
+        end = indices[number + 1] if number + 1 < len(indices) else len(errors)
+        if index + 2 > end:
+            break
+        crossings.append(edges.step_crossing(errors[:end], index, STEP_WINDOW)[1])
+    return crossings
+
+
 def mean_settling(crossings, count=len(STEP_CYCLES)):
     """Mean of the reference steps' settling, in cycles: None unless all count steps were taken
     and each reached its balance point."""
@@ -673,9 +683,7 @@ def model_step(values, cycles, step=REFERENCE_STEP, after=64, units=None):
     if gear.size == 0 or int(gear[0]) + cycles[-1] + 2 > run.cycles or run.slip_cycle is not None:
         return run, None
     errors = run.edge_error - run.reference
-    indices = [int(gear[0]) + cycle for cycle in cycles] + [run.cycles]
-    crossings = [edges.step_crossing(errors[:end], index, STEP_WINDOW)[1]
-                 for index, end in zip(indices, indices[1:])]
+    crossings = steps_settling(errors, [int(gear[0]) + cycle for cycle in cycles])
     return run, mean_settling(crossings, len(cycles))
 
 

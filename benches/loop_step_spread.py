@@ -34,14 +34,14 @@ def spread(values):
     return float(values.min()), float(values.max()), float(100 * np.ptp(values) / values.min())
 
 
-def settling(case, unit_step, shift, cycles):
-    units = loop.units_per_lsb([case["fine_step"]], [unit_step])
+def settling(case, unit_step, shift=0, cycles=loop.STEP_CYCLES):
+    """The model's mean settling of the steps on cycles moved by shift, on a settling run's start
+    with unit_step in place of its unit and the logic's units_per_lsb read from its own unit
+    (None where a step never reaches its balance point)."""
+    units = loop.units_per_lsb([case["fine_step"]], [case["unit_step"]])
     values = loop_model.parameters(**{"update_delay": 0.35e-9, **case, "unit_step": unit_step},
                                    sigma=0.0, cycles=1500, **loop.GEARS)
-    result = loop.model_step(values, [cycle + shift for cycle in cycles], units=units)[1]
-    if result is None:
-        raise edges.MeasurementError(f"a start gave no settling for steps {list(cycles)}")
-    return result
+    return loop.model_step(values, [cycle + shift for cycle in cycles], units=units)[1]
 
 
 def main():
@@ -59,6 +59,9 @@ def main():
             found = [settling({**case, "start_frequency_error":
                                case["start_frequency_error"] + moved}, unit_step, shift, cycles)
                      for moved in FREQUENCY_STEPS for shift in SHIFTS]
+            if None in found:
+                raise edges.MeasurementError(f"{corner}: a start gave no settling for the steps "
+                                             f"on {list(cycles)}")
             low, high, share = spread(found)
             print(f"{corner} {name}: {len(found)} starts, {low:.2f} to {high:.2f} cycles, "
                   f"largest difference {share:.1f} %")

@@ -7,6 +7,7 @@ import pytest
 
 import edges
 import loop
+import loop_step_spread
 from model import loop as loop_model
 
 SUPPLY = 1.8
@@ -497,11 +498,7 @@ STEP_MISSES = {
 
 def step_settling(case, scale=1.0):
     # the logic keeps the units_per_lsb that the bench reads from the right unit
-    units = loop.units_per_lsb([case["fine_step"]], [case["unit_step"]])
-    values = loop_model.parameters(**{"update_delay": 0.35e-9, **case,
-                                      "unit_step": scale * case["unit_step"]},
-                                   sigma=0.0, cycles=1500, **loop.GEARS)
-    return loop.model_step(values, loop.STEP_CYCLES, units=units)[1]
+    return loop_step_spread.settling(case, scale * case["unit_step"])
 
 
 @pytest.mark.parametrize("commit,corner", [
@@ -638,7 +635,6 @@ def test_a_record_without_the_lock_flag_prints_no_output_figures(monkeypatch, ca
 
 
 def test_step_spread_of_known_settling_times():
-    import loop_step_spread
     assert loop_step_spread.spread([10.0, 12.0, 11.0]) == pytest.approx((10.0, 12.0, 20.0))
     assert loop_step_spread.spread([12.0, 10.0]) == pytest.approx((10.0, 12.0, 20.0))
     for garbled in ([10.0], [10.0, float("nan")], [10.0, 0.0]):

@@ -153,8 +153,8 @@ spread further, so the bench keeps eight of 1 ps.
 The run streams its raw file, and the bench reads it every 20 s of wall time and stops the run
 once the flag and the tracking state have held for 402 tracking cycles, all eight steps have
 reached their balance points, and the last 32 cycles, which must start 40 cycles or more after
-the last step so that they hold the limit cycle and not that step's slew (``VERDICT_GAP``), pass
-the lock verdict. The deck's own stop is 1100 cycles.
+the last step so that they hold the limit cycle and not that step's slew (``VERDICT_GAP``,
+``doc/failures/loop_verdict_window_after_steps.md``), pass the lock verdict. The deck's own stop is 1100 cycles.
 
 Check run
 ---------
