@@ -25,7 +25,7 @@ The `loop` rows below come from the clean-clone CI run of commit 2f9e627 (`.ci/r
 | `range_high`, highest frequency (GHz) | at least 3.28 | 3.466 | 3.483 | 3.401 | `dco` bench, core extracted |
 | `band_overlap` (%) | at least 25 | 52.29 | 49.32 | 59.15 | `dco` bench, core extracted |
 | `fine_step`, largest step (kHz) | at most 150 | 118.1 | 120.7 | 115.8 | `dco` bench, core extracted |
-| `fine_monotonic`, smallest step (kHz) | at least 0 | 46.09 | 50.65 | 44.25 |
+| `fine_monotonic`, smallest step (kHz) | at least 0 | 46.09 | 50.65 | 44.25 | `dco` bench, core extracted |
 | proportional unit, mean of 8 (kHz); `units_per_lsb` from the measured carries | | 17.62; 3 | 15.86; 4 | 20.25; 3 | `dco` bench, band 32, core extracted | `dco` bench, core extracted |
 | `device_voltage`, largest across two terminals of a 1.8 V device (V) | at most 1.95 | 1.840 | 1.751 | 1.928 | `dco` bench, eight codes, core extracted |
 | tail current and frequency of band 32 at -40, 27 and 125 °C (mA; GHz) | | 4.577, 4.721, 4.804; 3.1773, 3.1459, 3.1080 | 3.970, 4.118, 4.200; 3.1892, 3.1605, 3.1236 | 5.311, 5.488, 5.625; 3.1325, 3.1081, 3.0794 | `dco` bench, the corner's process and supply |
