@@ -851,29 +851,31 @@ destroy all
 """
 
 
-def extremes_deck(name, devices, tail, step=STEP):
+def extremes_deck(name, devices, tail, step=STEP, codes=STRESS_CODES, temperatures=TEMPERATURES):
     """Runs of the stress codes that record every terminal of every device, then the drift code
     at each temperature."""
+    if not codes and not temperatures:
+        raise MeasurementError("neither stress codes nor drift temperatures to run")
     nodes = sorted({node for device in devices for node in device.nodes if node != "0"} | {"outp", "outn"})
-    vectors = " ".join(f"v({node})" for node in nodes)
+    vectors = " ".join(f"v({node})" for node in nodes) if codes else "v(outp) v(outn)"
     current = " + ".join(tail)
     saves = f"{vectors} {' '.join(tail)} i(vdd)"
     runs, bodies = [], []
-    for code in STRESS_CODES:
+    for code in codes:
         settle = STRESS_SETTLE if known_presets(code) else WARM_UP
         runs.append([Slot(code, 0.0, settle, settle + STRESS_WINDOW)])
-    for _ in TEMPERATURES:
+    for _ in temperatures:
         runs.append([Slot(DRIFT_CODE, 0.0, DRIFT.start, DRIFT.start + DRIFT.length)])
     alter = alterations(runs, 1)
     for index, run in enumerate(runs):
         slot = run[0]
         stop = slot.end + GAP
-        if index < len(STRESS_CODES):
+        if index < len(codes):
             bodies.append(STRESS_RUN.format(alter=alter[index], step=f"{step:.6g}", stop=f"{stop:.9g}",
                                             start=f"{slot.begin:.9g}", file=f"{name}_{index}.txt",
                                             vectors=vectors, saves=saves))
         else:
-            temp = TEMPERATURES[index - len(STRESS_CODES)]
+            temp = temperatures[index - len(codes)]
             bodies.append(DRIFT_RUN.format(alter=alter[index], temp=temp, step=f"{step:.6g}",
                                            stop=f"{stop:.9g}", start=f"{slot.begin - 1e-9:.9g}",
                                            begin=f"{slot.begin:.9g}", current=current, index=index,
@@ -903,12 +905,14 @@ def read_drift(log, first, count):
     return [currents[index] for index in range(first, first + count)]
 
 
-def extremes(folder, netlist, step=STEP, name="extremes"):
+def extremes(folder, netlist, step=STEP, name="extremes", stress=True, drift=True):
     """Worst device voltage and forward junction bias over the stress codes, and the tail current
     and frequency of the drift code at each temperature."""
     devices = rated_devices(netlist, PARENT.read_text())
     tail = tail_devices(netlist)
-    text, runs = extremes_deck(name, devices, tail, step)
+    codes = STRESS_CODES if stress else ()
+    temperatures = TEMPERATURES if drift else ()
+    text, runs = extremes_deck(name, devices, tail, step, codes, temperatures)
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -917,7 +921,7 @@ def extremes(folder, netlist, step=STEP, name="extremes"):
     CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + child_cpu() - start
 
     stresses, junctions, by_cell = [], [], {}
-    for index, code in enumerate(STRESS_CODES):
+    for index, code in enumerate(codes):
         table = read_table(folder / f"{name}_{index}.txt")
         inside = table["time"] >= runs[index][0].begin - 0.5 * step
         if table["time"][-1] < runs[index][0].end - step or np.count_nonzero(inside) < 16:
@@ -935,9 +939,9 @@ def extremes(folder, netlist, step=STEP, name="extremes"):
                 by_cell[cell] = (found, label)
 
     drift = {}
-    first = len(STRESS_CODES)
-    currents = read_drift(log, first, len(TEMPERATURES))
-    for offset, (temp, current) in enumerate(zip(TEMPERATURES, currents)):
+    first = len(codes)
+    currents = read_drift(log, first, len(temperatures)) if temperatures else []
+    for offset, (temp, current) in enumerate(zip(temperatures, currents)):
         slot = runs[first + offset][0]
         time, value = read_wave(folder / f"{name}_{first + offset}.txt")
         reading = window_reading(time, value, slot.begin, slot.end, step)
@@ -954,22 +958,27 @@ def cells_of(devices):
 
 
 def extremes_figures(devices, stresses, junctions, drift, by_cell=None):
-    worst, label = max(stresses, key=lambda item: item[0].volts)
-    forward, where = max(junctions, key=lambda item: item[0].volts)
-    values = {"max_device_v": worst.volts}
+    values, notes = {}, []
+    if stresses:
+        worst, label = max(stresses, key=lambda item: item[0].volts)
+        forward, where = max(junctions, key=lambda item: item[0].volts)
+        values["max_device_v"] = worst.volts
+        notes += [f"largest device voltage {worst.volts:.3f} V across {worst.pair} of {worst.device} "
+                  f"at code {label} (coarse/fine/units), over {len(devices)} devices",
+                  f"largest forward junction bias {forward.volts:+.3f} V at {forward.pair} of "
+                  f"{forward.device}, code {where}"]
+        notes += [f"code {label}: {stress.volts:.3f} V across {stress.pair} of {stress.device}"
+                  for stress, label in stresses]
+        notes += [f"worst in {cell}: {stress.volts:.3f} V across {stress.pair} of {stress.device} at code {label}"
+                  for cell, (stress, label) in sorted((by_cell or {}).items())]
     for temp, (current, frequency) in drift.items():
         tag = f"m{-temp}" if temp < 0 else f"{temp}"
         values[f"tail_ma_{tag}"] = current * 1e3
         values[f"f_ghz_{tag}"] = frequency / 1e9
-    notes = [f"largest device voltage {worst.volts:.3f} V across {worst.pair} of {worst.device} "
-             f"at code {label} (coarse/fine/units), over {len(devices)} devices",
-             f"largest forward junction bias {forward.volts:+.3f} V at {forward.pair} of "
-             f"{forward.device}, code {where}"]
-    notes += [f"code {label}: {stress.volts:.3f} V across {stress.pair} of {stress.device}"
-              for stress, label in stresses]
-    notes += [f"worst in {cell}: {stress.volts:.3f} V across {stress.pair} of {stress.device} at code {label}"
-              for cell, (stress, label) in sorted((by_cell or {}).items())]
-    notes.append(f"drift at band {DRIFT_CODE.coarse}, fine {DRIFT_CODE.fine}, {DRIFT_CODE.prop} units")
+    if drift:
+        notes.append(f"drift at band {DRIFT_CODE.coarse}, fine {DRIFT_CODE.fine}, {DRIFT_CODE.prop} units")
+    if not values:
+        raise MeasurementError("no device voltage and no drift to report")
     return values, notes
 
 
@@ -1002,8 +1011,9 @@ def main():
     parser = argparse.ArgumentParser(description="DCO tuning figures at one corner")
     parser.add_argument("--plot", action="store_true", help=f"also write {PLOT.relative_to(HERE.parent)}")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
-    parser.add_argument("--only", choices=("tuning", "extremes"),
-                        help="run one part alone while designing (the sign-off run takes both)")
+    parser.add_argument("--only", choices=("tuning", "stress"),
+                        help="the tuning passes with the temperature drift (dco bench), or the device "
+                             "voltage at the stress codes (stress bench); both when not given")
     args = parser.parse_args()
     step = args.step_ps * 1e-12
 
@@ -1018,14 +1028,16 @@ def main():
         # the drawn core is simulated from its extraction, never from its schematic (review R3)
         spice.require_extracted(Path(netlist).read_text(), "dco_core")
         spice.run_folder(folder, header=header, netlist=netlist)
-        if args.only != "extremes":
+        if args.only != "stress":
             bands, direct, step_notes = measure(folder, step)
             values, notes, curves = figures(bands, direct)
             values["window_agreement_khz"] = agreement(readings_of("carries")) / 1e3
-        if args.only != "tuning":
-            extra, extra_notes = extremes_figures(*extremes(folder, Path(netlist).read_text(), step))
-            values.update(extra)
-            notes += extra_notes
+        stress, drift = args.only != "tuning", args.only != "stress"
+        name = {(True, False): "stress", (False, True): "drift"}.get((stress, drift), "extremes")
+        extra, extra_notes = extremes_figures(*extremes(folder, Path(netlist).read_text(), step, name,
+                                                        stress, drift))
+        values.update(extra)
+        notes += extra_notes
     except (spice.SimulationError, MeasurementError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -1043,7 +1055,7 @@ def main():
     passes = ", ".join(f"{name} {seconds:.0f} s" for name, seconds in CPU_SECONDS.items())
     print(f"# ngspice cpu {child_cpu():.0f} s ({passes})")
 
-    if args.plot and args.only is None:
+    if args.plot and args.only != "stress":
         plot(bands, curves, PLOT)
     return 0
 

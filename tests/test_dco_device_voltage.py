@@ -181,3 +181,28 @@ def test_stress_codes_span_both_band_ends_fine_ends_and_units():
     assert {(code.coarse, code.fine, code.prop) for code in dco.STRESS_CODES} >= {
         (0, 0, 0), (63, 255, 8), (0, 255, 8), (63, 0, 0)}
     assert Code(32, 128) == dco.DRIFT_CODE
+
+
+def test_the_stress_bench_reports_no_drift_and_the_dco_bench_no_device_voltage():
+    stresses = [(dco.Stress(1.62, "xdco.xcore.xm2", "db"), "63/255/8")]
+    junctions = [(dco.Stress(-0.1, "b", "sb"), "63/255/8")]
+    drift = {-40: (3.1e-3, 3.25e9), 27: (4.4e-3, 3.2e9), 125: (5.9e-3, 3.1e9)}
+    stress_only, _ = dco.extremes_figures(devices(), stresses, junctions, {})
+    assert stress_only == {"max_device_v": 1.62}
+    drift_only, notes = dco.extremes_figures(devices(), [], [], drift)
+    assert "max_device_v" not in drift_only and drift_only["tail_ma_27"] == pytest.approx(4.4)
+    with pytest.raises(MeasurementError):
+        dco.extremes_figures(devices(), [], [], {})
+
+
+def test_a_deck_with_neither_stress_codes_nor_temperatures_fails():
+    with pytest.raises(MeasurementError):
+        dco.extremes_deck("none", [], [], codes=(), temperatures=())
+
+
+def test_the_stress_deck_holds_only_the_stress_codes():
+    device = dco.Device("xdco.xcore.xm1", "sky130_fd_pr__nfet_01v8", ("outp", "outn", "xdco.xcore.tail", "0"))
+    text, runs = dco.extremes_deck("stress", [device], ["@m.xdco.xcore.xm1[id]"], temperatures=())
+    assert len(runs) == len(dco.STRESS_CODES) and "drift" not in text
+    text, runs = dco.extremes_deck("drift", [device], ["@m.xdco.xcore.xm1[id]"], codes=())
+    assert len(runs) == len(dco.TEMPERATURES) and "v(xdco.xcore.tail)" not in text.split("save", 1)[1].split("\n")[0]

@@ -2,10 +2,12 @@ DCO tuning bench
 ================
 
 The ``dco`` bench measures the tuning of the oscillator: the ends of the range, the overlap of
-adjacent coarse bands, and the largest and smallest step between adjacent fine codes. It also
-reads the largest voltage across any two terminals of the DCO's 1.8 V transistors at the extreme
-codes, and the tail current and frequency of one code at three temperatures. It is a
-command bench (``benches/dco.py``) run once a corner by the sign-off command. It includes
+adjacent coarse bands, and the largest and smallest step between adjacent fine codes, and it
+reads the tail current and frequency of one code at three temperatures. The same script, run
+as the ``stress`` bench (``benches/dco.py --only stress``), reads the largest voltage across any
+two terminals of the DCO's 1.8 V transistors at the extreme codes, so that a fault planted in the
+DCO reruns only those eight codes. The ``dco`` bench runs ``benches/dco.py --only tuning``, and
+each is run once a corner by the sign-off command. The script includes
 ``$SIGNOFF_NETLIST`` for ``dco_core``, ``dco_fine_bank`` and ``dco_bias`` and the parent
 ``cells/dco.spice`` from the project, so the same script serves the schematic now and the
 extracted cells later. The selection of carry pairs and the pick of the worst step are in
@@ -105,12 +107,12 @@ example ``xdco.xcore.sa5`` inside a cell or ``outp`` at a port. A transistor wit
 four nodes, a cell that the netlist lacks or a transistor model that the bench does not know
 stops the bench.
 
-The ``extremes`` pass runs each of the eight codes below as its own transient from an operating
-point, with the presets that the band passes left for the same band and fine code. The record
-holds every terminal net and starts 40 ns after the operating point, three time constants of the
-slowest bias behind a plate (the switch nodes of bits 0 to 3), and lasts 1 ns, about three
-cycles. Without those presets, as under ``--only extremes``, which runs this pass alone while
-designing, each run warms up for 60 ns instead.
+The ``stress`` pass runs each of the eight codes below as its own transient from an operating
+point. The record holds every terminal net and lasts 1 ns, about three cycles. It starts 60 ns
+after the operating point in the ``stress`` bench, which has no band passes before it. Where the
+band passes have left presets for the same band and fine code (both passes in one run, without
+``--only``), it starts 40 ns after it, three time constants of the slowest bias behind a plate
+(the switch nodes of bits 0 to 3).
 
 .. list-table:: Codes of the device voltage
    :header-rows: 1
@@ -132,8 +134,8 @@ worst device and pair of every code, and the largest forward bias of a drain or 
 Temperature drift
 -----------------
 
-The same ngspice process then runs band 32, fine code 128 and four units at -40, 27 and 125 °C,
-at the corner's process and supply, each from an operating point with 60 ns of warm-up and an
+After the band passes, one more ngspice process runs band 32, fine code 128 and four units at
+-40, 27 and 125 °C, at the corner's process and supply, each from an operating point with 60 ns of warm-up and an
 8 ns window. ``option temp`` is set after each ``reset``, because a reset restores the header's
 ``.temp``. The tail current is the mean drain current of the core's transistors that join
 ``tail`` to vss over the window (``@m...[id]``, which includes the merged fingers' ``m``), and
@@ -185,7 +187,7 @@ Figures
      - largest difference between the two halves of a carries window
      - none
    * - ``max_device_v``
-     - largest voltage across two terminals of a 1.8 V transistor, eight codes
+     - largest voltage across two terminals of a 1.8 V transistor, eight codes (``stress`` bench)
      - at most 1.95 (``device_voltage``)
    * - ``tail_ma_m40``, ``tail_ma_27``, ``tail_ma_125``
      - tail current of band 32, fine 128, four units at -40, 27 and 125 °C (mA)
