@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest layout signoff loop-tt loop-corners dco-tt bench timing clean
+.PHONY: test pytest layout signoff loop-tt loop-corners dco-tt bench timing crossings clean
 
 # the project's test command: unit tests, the drawn layout, then the sign-off of every configuration
 test: pytest signoff
@@ -45,3 +45,10 @@ timing:
 
 clean:
 	rm -rf build
+
+# each block's testbenches at every crossing of the supply and temperature ranges with tt, ss and
+# ff transistors and high and low passives (benches/crossings.py); the record is kept in doc/records
+JOBS ?= $(shell nproc)
+crossings:
+	$(PYTHON) benches/crossings.py --jobs $(JOBS) --record doc/records/crossings_clk_buf.txt \
+	    benches/clk_buf_tb.sp benches/clk_buf_start_tb.sp

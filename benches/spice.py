@@ -23,10 +23,36 @@ def corners():
         return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
 
 
+def tag(value):
+    """1.71 as 1v71, -40 as m40."""
+    text = f"{value:g}".replace(".", "v")
+    return "m" + text[1:] if text.startswith("-") else text
+
+
+def crossings():
+    """Every crossing of the corners' supply and temperature ranges with typical, slow and fast
+    transistors, named like ss_1v71_m40_high. Slow and fast transistors each take high and low
+    resistors and capacitors, so the passives are also crossed against the transistors."""
+    found = corners().values()
+    supplies = sorted({min(c["vdd"] for c in found), max(c["vdd"] for c in found)})
+    temperatures = sorted({min(c["temp"] for c in found), max(c["temp"] for c in found)})
+    table = {}
+    for process in ("tt", "ss", "ff"):
+        for vdd in supplies:
+            for temp in temperatures:
+                for passives in ((None,) if process == "tt" else ("high", "low")):
+                    name = f"{process}_{tag(vdd)}_{tag(temp)}" + (f"_{passives}" if passives else "")
+                    corner = {"name": name, "process": process, "vdd": vdd, "temp": temp}
+                    if passives:
+                        corner.update(res=passives, cap=passives)
+                    table[name] = corner
+    return table
+
+
 def corner_header(name):
-    """Model header of a corner, laid out as the sign-off command lays it out."""
+    """Model header of a corner or a crossing, laid out as the sign-off command lays it out."""
     try:
-        corner = corners()[name]
+        corner = {**crossings(), **corners()}[name]
     except KeyError:
         raise SimulationError(f"unknown corner {name!r}") from None
     process = corner["process"]
