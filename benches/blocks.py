@@ -597,8 +597,8 @@ xdco outp outn {lines} en vdd 0 dco
 {wires}
 
 * inputs of div_buf and clk_buf, as in the dco bench
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 .ic v(outp)={{{common}*vdd+{preset}}} v(outn)={{{common}*vdd-{preset}}} v({tail_node})={tail}
 
@@ -904,8 +904,8 @@ xdco outp outn {lines} en vdd 0 dco
 {wires}
 
 * inputs of div_buf and clk_buf, as in the dco bench
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * Divided clock from a source behind a TSPC stage's output resistance, rising near the
 * detector's balance point in both runs, so that the detector's kickback lands on its edge.
@@ -1139,8 +1139,8 @@ ven en 0 {{vdd}}
 xdco outp outn {lines} en vdd 0 dco
 
 * inputs of div_buf and clk_buf, as in the dco bench
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * charge kicks from outn into outp, scaled by kick
 ikick outn outp {kicks}

@@ -275,10 +275,10 @@ ven en 0 {{vdd}}
 
 xdco outp outn {ports} en vdd vss dco
 
-* Inputs of div_buf and clk_buf, about 2 fF and 4 fF a side at the bias point. Their cells
+* Inputs of div_buf and clk_buf, about 2 fF and 9 fF a side at the bias point. Their cells
 * stay out because rail-to-rail edges at a fixed step and these tolerances stop the run at ss_hot.
-xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * the operating point holds the preset difference as a current in the coil, which starts the
 * tank near its swing. The common mode and the tail come from the end of the run before, or from

@@ -5,56 +5,75 @@ xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum, static
 
 * ac coupling
-xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; 21 fF, about 4 times the gate load
-xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; matches the p side
+xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 ; about 60 fF, five times the input stage's gate
+xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 ; matches the p side
 
 * trip replicas
-* the gates are biased from replicas of the input inverter instead of from their own outputs,
-* because a self-bias resistor around a cross-coupled first stage made a relaxation oscillator
-* that free-ran near 630 MHz with a still tank
-xnrp tripp tripp rsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; ratio of the input stage, so it sits at its trip
-xtrp tripp ctl rsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; duty trim, -9 to -54 mV on tripp per 100 mV of ctl at tt
-xprp tripp tripp vdd vdd sky130_fd_pr__pfet_01v8 w=0.92 l=0.15 ad=0.267 as=0.267 pd=2.42 ps=2.42 ; ratio of the input stage, so it sits at its trip
-xnrn tripn tripn rsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches the p side
-xtrn tripn tripn rsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches xtrp at ctl = tripn
-xprn tripn tripn vdd vdd sky130_fd_pr__pfet_01v8 w=0.92 l=0.15 ad=0.267 as=0.267 pd=2.42 ps=2.42 ; matches the p side
-xsrep rsrc en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 11 mV drop at the replicas' 29 uA (tt)
+* each replica is a copy of the input stage at the duty trim's preset, where the gates of xtrp and
+* xtpp sit on their drains, so both replicas rest within 13 mV of the input stage's trip point.
+* Half-size replicas of 0.5 um nfets sat up to 38 mV above it, and an nfet trim alone could raise
+* tripp by only 18 to 40 mV, which mismatch used up at tt.
+xhdr vrep enb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; small drop at both replicas' current
+xnrp tripp tripp rsrc vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; with xtrp, as xn1p
+xtrp tripp ctl rsrc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; duty trim, with xtpp
+xprp tripp tripp vrep vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; with xtpp, as xp1p
+xtpp tripp ctl vrep vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; duty trim, with xtrp 0.2 to 0.3 V either way
+xnrn tripn tripn rsrc vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches the p side
+xtrn tripn tripn rsrc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches xtrp at the preset
+xprn tripn tripn vrep vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matches the p side
+xtpn tripn tripn vrep vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches xtpp at the preset
+xsrep rsrc en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; small drop at both replicas' current
+xhp tripp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; grounds the bias while en is low
+xhn tripn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; grounds the bias while en is low
 
-* gate bias
-xsbn1 tripp run bp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; no dc current, minimum
-xsbp1 tripp runb bp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; passes bp where the nfet cannot
-xsbn2 tripn en bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches the p side
-xsbp2 tripn enb bn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches the p side
-xrp bp gp vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 50 kohm, 1.2 ns with the coupling cap
-xrn bn gn vss sky130_fd_pr__res_high_po w=0.35 l=50 ; matches the p side
+* detector offset
+* the n side is biased a few percent below the trip point, so with a still tank its chain rests
+* at the rails. A ratio offset was too small at ss and -40 C, where the trip point lies in weak
+* inversion, and 10 % gave no edges there at 0.5 V a side.
+xro1 tripn boff vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.75 ; about 64 kohm, 5 % of the divider
+xro2 boff vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=157 ; 1.16 Mohm, 0.7 uA at tt
+xcbn boff vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, keeps the tank off the divider
+xrn boff gn vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 50 kohm, 3.6 ns with the coupling cap
 
-* squelch and hold
-xhp bp runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; grounds the gate bias while squelched
-xsq a1p run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds a1p high while gp swings about 0 V
-xsqn a1n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; loads a1n like xsq, always off
-xhn gn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum, static
+* p-side gate bias
+* while squelched the p side takes the offset bias too, so it rests without crowbar current and
+* its gate stays near mid-rail with a running tank
+xsbn1 tripp run bp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; no dc current, small
+xsbp1 tripp runb bp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; passes bp where the nfet cannot
+xson bp runb boff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; offset bias while squelched
+xsop bp run boff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; offset bias while squelched
+xcbp bp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, keeps the tank off the bias node
+xrp bp gp vss sky130_fd_pr__res_high_po w=0.35 l=50 ; matches the n side
 
 * input inverters
-xn1p a1p gp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input cap against gain
-xp1p a1p gp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; trip near mid-rail
-xn1n a1n gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the p side
-xp1n a1n gn vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; matches the p side
+* pfet three times the nfet, because at ss and -40 C the pfet is the weaker device at full swing
+xn1p a1p gp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; full swing into stage two at ss, -40 C, 3.5 GHz
+xp1p a1p gp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; full swing into stage two at ss, -40 C, 3.5 GHz
+xn1n a1n gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the p side
+xp1n a1n gn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches the p side
 
 * second stage
-xn2p a2p a1p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1.5 times the input stage, drives stage three at 3.4
-xp2p a2p a1p vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; 1.5 times the input stage, drives stage three at 3.4
-xn2n a2n a1n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weaker than the p side, so a2n rests high with a still tank, 64 uA in all at tt
-xp2n a2n a1n vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; matches the p side
+xn2p a2p a1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fan-out of one, the input stage slews only this
+xp2p a2p a1p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fan-out of one, the input stage slews only this
+xn2n a2n a1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads a1n like a1p
+xp2n a2n a1n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; loads a1n like a1p
 
-* third stage and its dummy
-xn3p a3p a2p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; drives the output driver at 3.1
-xp3p a3p a2p vdd vdd sky130_fd_pr__pfet_01v8 w=11.5 l=0.15 ad=3.335 as=3.335 pd=23.58 ps=23.58 ; drives the output driver at 3.1
-xn3n a3n a2n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; dummy load for a2n
-xp3n a3n a2n vdd vdd sky130_fd_pr__pfet_01v8 w=11.5 l=0.15 ad=3.335 as=3.335 pd=23.58 ps=23.58 ; dummy load for a2n
+* third stage
+xn3p a3p a2p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fan-out of three
+xp3p a3p a2p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; fan-out of three
+xn3n a3n a2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the detector and xca3n
+xp3n a3n a2n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drives the detector and xca3n
+xca3n a3n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; slows a3n, or its edges overshoot the rails by 0.2 V in the detector
+
+* fourth stage, a nand that holds out low while squelched
+xn4p a4p a3p n4p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two in series act as 6 um
+xn4r n4p run vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two in series act as 6 um
+xp4p a4p a3p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; drives the output driver at 2.7
+xp4r a4p run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static, nothing opposes it while squelched
 
 * output driver
-xn4 out a3p vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; 200 fF edge, 49 ps fall at tt
-xp4 out a3p vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58 ; rise matched to fall, 50 ps at tt
+xn5 out a4p vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 200 fF edge
+xp5 out a4p vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; rise matched to fall at ss, -40 C
 
 * activity detector on the n side
 * each rising edge of a3n discharges idle for three inverter delays, so idle stays low only
@@ -87,8 +106,8 @@ xnrd2 ready rdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xprd2 ready rdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum, static
 
 * trim preset while squelched, on the integrator itself to skip the zero resistor
-xtn zero runb tripn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges the 1 pF within the ready delay
-xtp zero run tripn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges the 1 pF within the ready delay
+xtn zero runb tripp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges the 1 pF within the ready delay
+xtp zero run tripp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges the 1 pF within the ready delay
 
 * duty loop filter and reference
 xrf out lpf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 2.5 ns with the cap below
@@ -99,13 +118,14 @@ xrb ref refb vss sky130_fd_pr__res_high_po w=0.35 l=100 ; mid-rail divider
 xsf refb run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; equal drops, ref 0.896 V at tt
 
 * duty loop amplifier
-* lpf drives the diode side, because a higher ctl lowers tripp and with it the duty cycle
+* lpf drives the output side, because out follows the inverse of gp and a higher ctl lowers
+* tripp, so it raises the duty cycle
 xsb nbt runb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small drop at 5.5 uA
 xrbias nbt nb vss sky130_fd_pr__res_high_po w=0.35 l=200 ; about 5.5 uA
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror diode
 xnt tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; slews the integrator at 5 mV/ns
-xnr mir lpf tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset near 1.2 mV
-xnf ctl ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset near 1.2 mV
+xnr mir ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset near 1.2 mV
+xnf ctl lpf tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset near 1.2 mV
 xpr mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; rests near the input trip
 xpf ctl mir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; rests near the input trip
 xrz ctl zero vss sky130_fd_pr__res_high_po w=0.35 l=10 ; zero near 15 MHz, damps the loop at ss_hot

@@ -301,6 +301,11 @@ The landed design was then read netlist by netlist, with small decks of the DCO 
      - serious
      - The window, loss-of-lock, lock and move verdicts are registered and act a cycle later, and the d8 count runs behind a 4-bit prescaler with registered carries.
      - ``make timing`` at ss and ff: the d8 domain closes at ss with 0.07 ns to spare, but the reference domain still reads 27.99 ns at ss (29.91 ns before the repairs), so the finding stays open as ``logic_depth`` in ``signoff/pending`` (``doc/failures/rtl_reference_domain_timing.md``).
+   * - D14
+     - At ss, 1.71 V, -40 °C ``clk_buf`` gave no clock: its input stage sat in weak inversion.
+     - serious
+     - Five stages, full replicas, a divider offset for the detector (``doc/failures/clk_buf_cold_swing.md``).
+     - ``clk_buf_cold_*`` rows, ``make crossings``.
    * - E1
      - A 20 ps tracking-gear step runs 54 to 75 one-sided decisions, past the run limit, and falls back to acquisition.
      - serious

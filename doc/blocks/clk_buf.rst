@@ -5,62 +5,74 @@ Circuit
 -------
 
 ``clk_buf`` turns the DCO tank voltages into the CMOS sampling clock of the ADC.
-Each tank node (``inp``, ``inn``) is AC-coupled through a 21 fF MIM capacitor into an inverter.
-Each gate is biased through a 50 kohm ``res_high_po`` resistor from a replica of the input
-inverter, a diode-connected inverter with the same n to p ratio, so it rests at the inverter's
-trip point without a resistor around the inverter itself.
-The p side slices ``inp`` and drives a second inverter, a third inverter and the output driver into
-the 200 fF load at ``out``. The n side slices ``inn`` through the same first stage and a second and
-third inverter, and its output ``a3n`` drives only the activity detector. The two tank nodes see
-nearly the same load, and only ``inp`` sets the edges at ``out``.
+Each tank node (``inp``, ``inn``) is AC-coupled through a 60 fF MIM capacitor into an inverter of
+2/6 um. Each gate is biased through a 50 kohm ``res_high_po`` resistor from a replica of that
+inverter, a diode-connected copy of it, so it rests at the inverter's trip point without a
+resistor around the inverter itself. Both bias nodes carry 50 fF, so the tank's swing stays off
+them.
+The p side slices ``inp`` through five inverting stages into the 200 fF load at ``out``: the input
+stage, a second stage of the same size, a third stage of 6/18 um, a NAND whose second input is the
+squelch, and a 16/48 um driver. The n side slices ``inn`` through the same first two stages and a
+2/6 um third stage, whose output ``a3n`` drives only the activity detector. The two tank nodes see
+the same load, and only ``inp`` sets the edges at ``out``.
 
 .. code-block:: text
 
-   inp ─┤21 fF├─ gp ─[1/2.2]─ a1p ─[1.5/3.3]─ a2p ─[5/11.5]─ a3p ─[13/38]─ out ── 200 fF load
-                 │              └ pfet to vdd while squelched
-                 └ 50 k ─ bp ─┬ switch ─ tripp  (replica, its nfet trim on ctl)
-                              └ nfet to vss while squelched
-   inn ─┤21 fF├─ gn ─[1/2.2]─ a1n ─[1.0/3.3]─ a2n ─[5/11.5]─ a3n ─► edge pulses ─► idle ─► run
-                 └ 50 k ─ bn ── switch ─ tripn  (replica)                 ready ◄─ RC ◄─ en
+   inp ─┤60 fF├─ gp ─[2/6]─ a1p ─[2/6]─ a2p ─[6/18]─ a3p ─[nand]─ a4p ─[16/48]─ out ── 200 fF
+                 │                                           run ┘
+                 └ 50 k ─ bp ─┬ switch ─ tripp  (replica, its trim on ctl)
+                              └ switch ─ boff   (while squelched)
+   inn ─┤60 fF├─ gn ─[2/6]─ a1n ─[2/6]─ a2n ─[2/6]─ a3n ─► edge pulses ─► idle ─► run
+                 └ 50 k ─ boff ◄─ 5 % divider ◄─ tripn  (replica)    ready ◄─ RC ◄─ en
    out ─ 25 k, 100 fF ─ lpf ─► amplifier ◄─ ref
-                                  └─► ctl ─ 10 k ─ 1 pF, preset to tripn while squelched
+                                  └─► ctl ─ 10 k ─ 1 pF, preset to tripp while squelched
 
-Inverter widths are nfet/pfet in um, at the minimum length.
+Inverter widths are nfet/pfet in um, at the minimum length. The pfets are three times the nfets,
+because at ss and -40 C the pfet's threshold is about 0.9 V and it is the weaker device at full
+swing. The input stage drives a fan-out of one, because at that crossing its trip point lies in
+weak inversion and it could not slew a larger stage within a half cycle.
 
 A slow duty loop trims the p-side replica. ``out`` is low-pass filtered (25 kohm, 100 fF) and
 compared with a ``res_high_po`` divider near vdd/2 by a five-transistor amplifier. The amplifier
 charges a 1 pF integrator through a 10 kohm zero resistor, and its output (``ctl``) drives an nfet
-beside the p-side replica's nfet. A higher ``ctl`` lowers the p-side gate bias (``tripp``) and with
-it the duty cycle. The n-side replica carries the same nfet with its gate on its own output
-(``tripn``), so the two replicas match when ``ctl`` equals ``tripn``. The loop holds the average of
-``out`` at the divider's level (0.896 V at tt). The crossing duty cycle differs from the average by
-the asymmetry of the output edges, about +0.8 % at tt (see Results).
+and a pfet beside the replica's own devices, a quarter of it. A higher ``ctl`` lowers the p-side
+gate bias (``tripp``), and since ``out`` follows the inverse of ``gp``, it raises the duty cycle.
+The trim moves ``tripp`` by 0.2 to 0.3 V either way. While squelched, the integrator is preset to
+``tripp`` itself, where the trim devices act as diodes and the replica rests within 13 mV of the
+input stage's trip point. The loop holds the average of ``out`` at the divider's level (0.896 V
+at tt). The crossing duty cycle differs from the average by the asymmetry of the output edges,
+about +0.8 % at tt (see Results).
 
 The activity detector turns each rising edge of ``a3n`` into a pulse of three inverter delays,
 which discharges the node ``idle`` against a 1.2 uA long-channel pfet. While the tank drives the
-n side, ``idle`` stays low. When the edges stop, ``idle`` rises and the squelch acts:
+n side, ``idle`` stays low. The n side is biased 5 % below its trip point (43 to 52 mV at every
+crossing) through a ``res_xhigh_po`` divider of 64 kohm and 1.16 Mohm hung on its replica, so with
+a still tank its chain rests at the rails and gives no edge. A ratio offset in the replica gave
+only 12 mV at ss and -40 C, where the trip point lies in weak inversion. When the edges stop,
+``idle`` rises and the squelch acts:
 
-* the p-side gate bias is switched from ``tripp`` to ``vss``, and a pfet holds ``a1p`` high, so
-  ``out`` is held low,
+* the NAND holds ``a4p`` high, so ``out`` is held low,
+* the p-side gate bias is switched from ``tripp`` to the n side's offset bias ``boff``, so the p
+  side also rests at the rails, and every gate stays near mid-rail with a running tank,
 * the amplifier's bias and the reference divider are switched off,
-* the integrator is preset to ``tripn``, so that the loop starts near its balance when the edges
+* the integrator is preset to ``tripp``, so that the loop starts near its balance when the edges
   return.
 
-The n side is not squelched, so the detector keeps watching the tank. Its second-stage nfet is
-narrower than the p side's, so ``a2n`` rests high with a still tank and the larger n-side
-stages draw no crowbar current.
+The n side is not squelched, so the detector keeps watching the tank.
 
-``en`` low switches off both replicas, opens the n-side gate bias, pulls ``gn`` to ``vdd`` and
-forces ``idle`` high, so the squelch holds ``out`` low at once and no device carries a DC
-current. ``en`` also reaches the detector's discharge path through an RC delay (about 180 kohm
-and a 14 by 14 um MIM capacitor). The squelch therefore stays on for 40 to 90 ns after ``en`` rises, which the
+``en`` low switches off both replicas at their header and foot, grounds both bias nodes and forces
+``idle`` high, so the squelch holds ``out`` low at once and no device carries a DC current. ``en``
+also reaches the detector's discharge path through an RC delay (about 180 kohm and a 14 by 14 um
+MIM capacitor). The squelch therefore stays on for 40 to 90 ns after ``en`` rises, which the
 preset needs because the replicas have just been switched on. Without the delay a tank that
 already runs would release the squelch at once, and the loop would start from the preset's
 floating level.
 
-The previous cell self-biased each input inverter from its own output and joined the two first
-stages with a cross-coupled pair. With a still tank it free-ran near 630 MHz, and the reasons for
-each part of the present cell are in ``doc/failures/clk_buf_free_running.md``.
+An earlier cell self-biased each input inverter from its own output and joined the two first
+stages with a cross-coupled pair. With a still tank it free-ran near 630 MHz
+(``doc/failures/clk_buf_free_running.md``). The cell that followed, with four minimum-size stages,
+a weak n-side second stage as the detector's offset and the squelch on the p-side gate bias, gave
+no clock at ss and -40 C (``doc/failures/clk_buf_cold_swing.md``).
 
 Every device is a kit device. The sizes and their reasons are in ``cells/clk_buf.spice``.
 
@@ -72,7 +84,7 @@ Every device is a kit device. The sizes and their reasons are in ``cells/clk_buf
      - Description
    * - ``inp``, ``inn``
      - input
-     - DCO tank nodes, 0.5 to 0.8 V peak a side at any common mode
+     - DCO tank nodes, 0.5 to 0.8 V peak a side at any common mode, 2.9 to 3.5 GHz
    * - ``en``
      - input
      - enable from the sequencer's DCO enable, active high
@@ -93,15 +105,15 @@ Every device is a kit device. The sizes and their reasons are in ``cells/clk_buf
    * - low
      - any
      - low
-     - 7 nA with a still tank
+     - 8 nA with a still tank
    * - high
      - still, or too small to drive the n side
      - low
-     - 64 uA
+     - 216 uA
    * - high
      - running
-     - clock, from 60 ns after ``en`` rises at tt
-     - 2.30 mA at 3.2 GHz
+     - clock, from 57 ns after ``en`` rises at tt
+     - 3.21 mA at 3.2 GHz
 
 Testbenches
 -----------
@@ -172,8 +184,8 @@ cases run at a 20 ps step, the others at 5 ps.
 
 ``growing`` also prints the first rising edge of ``out`` and the tank amplitude at that time,
 ``enable_running`` the delay from ``en`` to the first rising edge, and ``tank_stop`` and
-``enable_falling`` the last falling edge after the tank stops or ``en`` falls. A case whose duty cycle cannot be measured stops the deck with
-an error, so the swing cases run last.
+``enable_falling`` the last falling edge after the tank stops or ``en`` falls. A case whose duty
+cycle cannot be measured stops the deck with an error, so the swing cases run last.
 
 ``benches/clk_buf_mc_tb.sp`` places ten instances, each with its own source resistors and load and
 ``en`` tied to ``vdd``, in one deck at tt with ``MC_MM_SWITCH=1``. Each instance draws its own
@@ -185,11 +197,24 @@ on every reload.
 held at vdd/2. With DC inputs the cell is squelched, so the figure is the input of the squelched
 p side. The input capacitance is the imaginary part of the input admittance over 2πf.
 
+The sign-off configuration runs ``clk_buf_tb`` as the ``clk_buf`` bench (``benches/block.py``,
+which swaps the deck's include of the cell for the netlist it is given) at ss_hot's process,
+supply and passives at -40 C, and its rows ``clk_buf_cold_0p5``, ``clk_buf_cold_0p65`` and
+``clk_buf_cold_0p8`` hold the duty cycle at 0.5, 0.65 and 0.8 V a side to 47 to 53 %. ``make
+crossings`` runs ``clk_buf_tb`` and ``clk_buf_start_tb`` at the 20 crossings of 1.71 and 1.89 V,
+-40 and 125 C, tt, ss and ff transistors, and high and low passives with ss and ff
+(``benches/crossings.py``), and writes ``doc/records/crossings_clk_buf.txt`` as the runs end. A
+run misses where a duty cycle lies outside 47 to 53 %, where a still, disabled or stopped case
+toggles, where a running case at 0.5 V or more gives fewer than 319 toggles in 50 ns, or where a
+figure is missing. The cases of 0.4 and 0.3 V lie below the cell's input range and are printed
+only.
+
 Results
 -------
 
-All figures are schematic simulations at commit 576ae73, run with
-``python3 benches/spice.py DECK --corner CORNER``.
+All figures are schematic simulations of the cell of this note, run with
+``python3 benches/spice.py DECK --corner CORNER`` at tt, ss_hot and ff_cold and with ``make
+crossings`` at the 20 crossings (``doc/records/crossings_clk_buf.txt``).
 
 .. list-table:: Still tank and enable, ``clk_buf_start_tb``
    :header-rows: 1
@@ -208,33 +233,32 @@ All figures are schematic simulations at commit 576ae73, run with
      - 0.0000
      - 0.0000
    * - supply current, ``still_off`` (uA)
-     - 0.007
-     - 0.12
+     - 0.008
+     - 0.14
      - 0.002
    * - supply current, ``still_on`` and ``still_tank`` (uA)
-     - 64
-     - 73
-     - 93
+     - 216
+     - 205
+     - 306
    * - first edge after ``en`` rises, ``enable_running`` (ns)
-     - 60.2
-     - 90.9
-     - 41.8
+     - 56.7
+     - 83.5
+     - 40.0
    * - last edge after the tank stops, ``tank_stop`` (ns)
-     - 0.06
-     - 28.8
-     - 0.01
+     - 0.43
+     - 29.7
+     - 0.31
    * - last edge after ``en`` falls, ``enable_falling`` (ns)
-     - 0.95
-     - 1.03
-     - 0.62
+     - 1.47
+     - 2.97
+     - 0.80
    * - first edge of ``growing`` (ns), and the amplitude then (mV a side)
-     - 50.3, 457
-     - 52.8, 588
-     - 47.4, 344
+     - 46.0, 298
+     - 49.0, 401
+     - 43.1, 224
 
 The amplitude at the first edge of ``growing`` is an upper bound, because the squelch waits for
-several edges of the n side, and the tank grows by a third in 3 ns. The swing cases give the
-threshold more closely.
+several edges of the n side, and the tank grows by a third in 3 ns.
 
 .. list-table:: Duty cycle at the 200 fF load (%)
    :header-rows: 1
@@ -243,52 +267,67 @@ threshold more closely.
      - tt
      - ss_hot
      - ff_cold
+     - 20 crossings
    * - ``clk_buf_tb``, 3.2 GHz, 0.65 V
-     - 50.86
-     - 51.06
-     - 50.71
-   * - ``clk_buf_tb``, 2.9 GHz, 0.65 V
-     - 50.78
-     - 51.37
-     - 50.63
-   * - ``clk_buf_tb``, 3.5 GHz, 0.65 V
-     - 50.96
-     - 50.86
-     - 50.79
-   * - ``clk_buf_tb``, 3.2 GHz, 0.5 V
-     - 50.81
      - 50.83
-     - 50.69
-   * - ``clk_buf_tb``, 3.2 GHz, 0.8 V
-     - 50.95
-     - 51.51
-     - 50.73
-   * - ``clk_buf_start_tb``, ``nominal``
-     - 50.82
-     - 50.86
-     - 50.69
-   * - ``clk_buf_start_tb``, ``growing``
-     - 50.82
-     - 50.85
-     - 50.69
-   * - ``clk_buf_start_tb``, ``enable_running``
-     - 50.82
-     - 50.93
-     - 50.69
-   * - ``clk_buf_start_tb``, ``swing_0p5``
+     - 50.37
+     - 50.80
+     - 50.10 to 51.73
+   * - ``clk_buf_tb``, 2.9 GHz, 0.65 V
+     - 50.80
+     - 50.52
+     - 50.71
+     - 50.11 to 51.70
+   * - ``clk_buf_tb``, 3.5 GHz, 0.65 V
      - 50.81
-     - 50.78
-     - 50.68
+     - 50.32
+     - 50.87
+     - 50.15 to 51.71
+   * - ``clk_buf_tb``, 3.2 GHz, 0.5 V
+     - 50.48
+     - 50.24
+     - 50.57
+     - 50.10 to 51.26
+   * - ``clk_buf_tb``, 3.2 GHz, 0.8 V
+     - 51.22
+     - 50.61
+     - 51.04
+     - 50.20 to 52.04
+   * - ``clk_buf_start_tb``, ``nominal``
+     - 50.62
+     - 50.35
+     - 50.64
+     - 50.12 to 51.24
+   * - ``clk_buf_start_tb``, ``growing``
+     - 50.59
+     - 50.34
+     - 50.60
+     - 50.11 to 51.15
+   * - ``clk_buf_start_tb``, ``enable_running``
+     - 50.62
+     - 50.32
+     - 50.60
+     - 50.11 to 51.49
+   * - ``clk_buf_start_tb``, ``swing_0p5``
+     - 50.42
+     - 50.30
+     - 50.50
+     - 50.11 to 50.97
    * - ``clk_buf_start_tb``, ``swing_0p4``
-     - 50.79
-     - 43.76, missed (124 toggles in 50 ns)
-     - 50.68
+     - 50.37
+     - 50.31
+     - 50.46
+     - 50.03 to 50.82 where it runs, no edge (squelched) at ss, 1.71 V, -40 C, both passives
    * - ``clk_buf_start_tb``, ``swing_0p3``
-     - 47.68, missed (191 toggles in 50 ns)
-     - missed, no edges
-     - 50.66
+     - 50.35
+     - no edge (squelched)
+     - 50.44
+     - 49.99 to 50.76 where it runs, no edge (squelched) at 7 crossings
 
-A clean 3.2 GHz clock gives 320 toggles in 50 ns, and every case not marked missed gave 319 or 320.
+A clean 3.2 GHz clock gives 320 toggles in 50 ns. Every case with a duty cycle in the table gave
+319 or 320, and at every crossing every still, disabled or stopped case gave none. The 0.4 and
+0.3 V cases give either a clean clock or none: where the n side does not toggle, the squelch
+holds ``out`` low.
 
 .. list-table:: Edges and current at 3.2 GHz, 0.65 V, ``clk_buf_tb``
    :header-rows: 1
@@ -298,26 +337,30 @@ A clean 3.2 GHz clock gives 320 toggles in 50 ns, and every case not marked miss
      - ss_hot
      - ff_cold
    * - rise, 20 to 80 % (ps)
-     - 49.8
-     - 65.9
-     - 37.5
+     - 42.5
+     - 55.8
+     - 30.7
    * - fall, 80 to 20 % (ps)
-     - 48.8
-     - 70.0
-     - 33.1
+     - 41.0
+     - 58.3
+     - 27.7
    * - supply current (mA)
-     - 2.30
-     - 2.14
-     - 2.32
+     - 3.21
+     - 3.13
+     - 3.22
    * - supply current, 3.5 GHz (mA)
-     - 2.46
-     - 2.19
-     - 2.52
+     - 3.46
+     - 3.32
+     - 3.49
 
-Under mismatch (``clk_buf_mc_tb``, tt, ten samples) the duty cycle spans 50.68 to 51.33 %.
+Over the 20 crossings the supply current at 3.2 GHz and 0.65 V spans 2.67 mA (ss, 1.71 V,
+-40 C) to 3.96 mA (ff, 1.89 V, 125 C).
+
+Under mismatch (``clk_buf_mc_tb``, tt, ten samples) the duty cycle spans 50.40 to 50.99 %.
 
 The small-signal input capacitance of the squelched p side at 3.2 GHz (``clk_buf_cin_tb``) is
-3.95 fF at tt, 4.16 fF at ss_hot and 3.74 fF at ff_cold, in parallel with 72, 80 and 66 kohm.
+9.00 fF at tt, 9.46 fF at ss_hot and 8.97 fF at ff_cold, in parallel with 21.7, 19.9 and
+26.8 kohm.
 
 .. list-table:: CPU time
    :header-rows: 1
@@ -327,30 +370,36 @@ The small-signal input capacitance of the squelched p side at 3.2 GHz (``clk_buf
      - Time (``/usr/bin/time``, user)
    * - ``clk_buf_start_tb``, twelve cases
      - tt, ss_hot, ff_cold
-     - 199 s, 204 s, 243 s
+     - 248 s, 234 s, 265 s
    * - ``clk_buf_tb``, five cases
      - tt, ss_hot, ff_cold
-     - 76 s, 67 s, 70 s
+     - 80 s, 76 s, 85 s
    * - ``clk_buf_mc_tb``, ten instances
      - tt
-     - 288 s
-   * - ``clk_buf_cin_tb``
-     - each corner
-     - 0.4 to 0.6 s
+     - 323 s
+   * - ``make crossings``, 40 runs on 7 workers
+     - 20 crossings
+     - 1,019 s of wall time
 
 Limitations
 -----------
 
-The cell does not give a clean clock at 0.4 V a side at ss_hot, nor at 0.3 V a side at tt and
-ss_hot. The DCO's schematic bench gives at least 0.53 V a side at ss_hot, and 0.5 V is met at every
-corner, so the margin at ss_hot is small. At those amplitudes the squelch may release while the
-p side still drops edges, so ``out`` can carry a broken clock while a tank grows through them.
+The cell draws 3.21 mA at tt against 2.30 mA for the cell before it, and 216 uA with ``en`` high
+and a still tank against 64 uA, because the replicas are full copies of the input stage and
+five stages drive the load. Its input capacitance rose from 3.95 to 9.0 fF a side, and the
+``dco`` and ``blocks`` benches carry that as a 2.2 by 2.2 um MIM on each tank node.
 
-The duty cycle sits 0.7 to 1.5 % above 50 %, because the loop regulates the average of ``out``
+With ``en`` low and a tank still running, which the product does not enter because ``en`` also
+disables the DCO, the gates swing about ground, and with 0.9 V a side the input devices see up to
+2.6 V. With the tank running and ``en`` high, the edges overshoot the rails, so with 0.9 V a side
+the largest voltage across two terminals of a device is 1.96 V at tt and 2.05 to 2.09 V at 1.89 V,
+in the detector's inverters and for tens of picoseconds (scratch decks, schematic). The ``stress``
+bench reads the DCO's devices only.
+
+The duty cycle sits 0.1 to 2.1 % above 50 %, because the loop regulates the average of ``out``
 and the rising edge has a slower tail than the falling edge.
-The ``loop`` bench's duty cycle in the README was measured with the previous cell and has not
-been rerun at a commit with this one.
 The input capacitance is the small-signal value of the squelched cell. The large-signal value over
 a cycle of the running cell was not measured.
 Mismatch was run at tt only, with a running tank. The still cases were not run under mismatch or
-with device noise, so the detector's margin against noise with a still tank is not known.
+with device noise, so the detector's margin against noise with a still tank is not known beyond
+its 43 to 52 mV offset.

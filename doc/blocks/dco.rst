@@ -216,8 +216,8 @@ All five are plain decks run with ``python3 benches/spice.py benches/NAME.sp --c
 They drive the code bits from vdd or ground and use trap integration. ``dco_start_tb.sp`` and
 ``dco_margin_tb.sp`` load each tank node with a 3 x 3 µm MIM (20 fF) to vss for the divider and
 output buffer inputs. ``dco_fine_tb.sp`` and ``dco_prop_tb.sp`` use the load of the ``dco``
-bench, a 1.7 x 1.7 µm MIM (about 6 fF), which is the input capacitance of ``div_buf`` and
-``clk_buf`` at their bias point.
+bench at the time they were run, a 1.7 x 1.7 µm MIM (about 6 fF), which was the input
+capacitance of ``div_buf`` and of the earlier ``clk_buf`` at their bias point.
 
 ``dco_start_tb.sp`` raises en at 0.2 ns through 50 Ω with a 30 ps edge and starts the tank from a
 10 mV imbalance. It runs 60 ns at 5 ps steps for coarse codes 0, 32 and 63 with the fine code at

@@ -16,10 +16,12 @@ extracted cells later. The selection of carry pairs and the pick of the worst st
 Testbench
 ---------
 
-The parent ``dco`` is supplied from ``{vdd}`` and enabled. Each tank node carries a 1.7 µm by
-1.7 µm cap_mim_m3_1 to vss (about 6 fF), the input capacitance of ``div_buf`` and ``clk_buf`` at
-their bias point. The cells themselves are left out, because their rail-to-rail edges at a fixed
-step and the tight tolerances below stopped a run at ss_hot with a time step too small. Each of
+The parent ``dco`` is supplied from ``{vdd}`` and enabled. Each tank node carries a 2.2 µm by
+2.2 µm cap_mim_m3_1 to vss (about 11 fF), the input capacitance of ``div_buf`` and ``clk_buf`` at
+their bias point (about 2 fF and 9 fF). The results below were run with a 1.7 µm plate (about
+6 fF), the input of the earlier ``clk_buf``, unless they say otherwise. The cells themselves
+are left out, because their rail-to-rail edges at a fixed step and the tight tolerances below
+stopped a run at ss_hot with a time step too small. Each of
 the 22 code lines is driven through a kit res_high_po of about 3 kΩ, close to the output
 resistance of a kit buffer, from a PWL source with 50 ps edges.
 
