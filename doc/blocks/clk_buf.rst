@@ -377,9 +377,9 @@ The small-signal input capacitance of the squelched p side at 3.2 GHz (``clk_buf
    * - ``clk_buf_mc_tb``, ten instances
      - tt
      - 323 s
-   * - ``make crossings``, 40 runs on 7 workers
+   * - ``make crossings``, 40 runs on 8 workers
      - 20 crossings
-     - 1,019 s of wall time
+     - 956 s of wall time (commit 3013b2d)
 
 Limitations
 -----------

@@ -69,6 +69,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `make loop-tt` | the whole closed transistor loop at the typical corner through at least 400 tracking cycles and the 1 ps reference step, streamed line by line to `build/records/loop_full_tt.txt` (about 3.5 hours of CPU, estimated from a stopped run); `make loop-corners` runs ss_hot and ff_cold |
 | `make timing` | `pll_ctrl` synthesised by yosys onto the kit's sky130_fd_sc_hd cells and timed by OpenSTA at ss_100C_1v60 and ff_n40C_1v95, with the logic levels from `early` (`flow/timing/`, record in `doc/records/timing_after.txt`) |
 | `make bench BENCH=dco CORNER=ss_hot` | one sign-off bench at one corner |
+| `make crossings` | `clk_buf`'s two testbenches at the 20 crossings of 1.71 and 1.89 V, -40 and 125 °C, tt, ss and ff transistors and high and low passives, recorded in `doc/records/crossings_clk_buf.txt` (956 s of wall time on 8 cores at commit 3013b2d) |
 | `python3 benches/spice.py benches/div_tb.sp --corner tt` | one plain block testbench at one corner |
 | `python3 -m model.gmid --plot` | gm/ID sweeps, maps and the pick |
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
