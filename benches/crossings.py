@@ -13,7 +13,7 @@ sys.path.insert(0, str(HERE))
 
 import spice  # noqa: E402
 
-# limits of the figures that a deck prints, by deck; a figure that a rule names must be printed
+# limits of the figures that each deck prints, and the figures it must print
 RUNNING = r"nominal|growing|enable_running|swing_0p5"
 STILL = r"still_off|still_on|still_tank|still_enable|tank_stop|enable_falling|\w+_disabled"
 RULES = {
@@ -22,7 +22,7 @@ RULES = {
                          (rf"toggles_({STILL})", 0, 0),
                          (rf"toggles_({RUNNING})", 319, 321)],
 }
-# cases below the 0.5 V a side that the cell must take, which may give no clock to measure
+# cases below the 0.5 V a side that the cell takes, which may give no clock to measure
 ALLOWED = {"clk_buf_start_tb": ("duty_swing_0p4", "duty_swing_0p3")}
 EXPECTED = {
     "clk_buf_tb": ["duty_nominal", "duty_f2p9", "duty_f3p5", "duty_a0p5", "duty_a0p8"],

@@ -233,21 +233,21 @@ def tank_deck(start, reference, stop, units=START_UNITS, step=None):
                 + f"\nvref ref_source 0 {reference_pwl(reference)}")
 
 
-def check_deck(fit, gears, target, supply, edge=100e-12):
+def check_deck(fit, gears, supply, edge=100e-12):
     """benches/loop_check.sp, held at its start codes. Two cycles before the filter is released
-    the control block measures the held divided edges, predicts the divided edge of the first
-    acting reference edge and moves the reference so that the edge error there is target, then
-    the run goes on for CHECK_CYCLES cycles of the acquisition gear."""
+    the control block waits for the target that check_release writes, measures the held divided
+    edges, predicts the divided edge of the first acting reference edge and moves the reference
+    so that the edge error there is the target, then the run goes on for CHECK_CYCLES cycles of
+    the acquisition gear."""
     first = CTRL_EDGE + HOLD
     source = reference_edges(first + CHECK_CYCLES + 3)
     times = {"step": f"{STEP:.6g}", "pause": f"{source[first - 2] + 2.5e-9:.6e}",
              "stop_time": f"{source[first + CHECK_CYCLES + 1] + 1e-9:.6e}",
              "threshold": f"{supply / 2:.4g}", "first_from": f"{source[first - 3] - 3e-9:.6e}",
              "second_from": f"{source[first - 2] - 3e-9:.6e}",
-             "reference_from": f"{source[first - 2] - 1e-9:.6e}", "period": f"{REFERENCE:.6e}",
-             "target": f"{target:.6e}"}
+             "reference_from": f"{source[first - 2] - 1e-9:.6e}", "period": f"{REFERENCE:.6e}"}
     control = "\n".join([".control"] + [f"let {name} = {value}" for name, value in times.items()]
-                         + [".endc"])
+                         + [f"set bench_pid = {os.getpid()}", ".endc"])
     offset = FIRST_EDGE - edge / 2
     wrapped = (f"((time - v(shift) - {offset:.6e}) - {REFERENCE:.6e}*floor((time - v(shift) - "
                f"{offset:.6e})/{REFERENCE:.6e}))")
@@ -293,19 +293,36 @@ def write_deck(folder, name, deck):
     return path
 
 
+def start_run(folder, name, deck):
+    """Start a deck that writes its raw file as it goes, its log streaming into name.log."""
+    folder = Path(folder)
+    write_deck(folder, name, deck)
+    with open(folder / f"{name}.log", "w") as output:
+        return subprocess.Popen(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"],
+                                cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def end_run(process, folder, name, stopped=False):
+    """Wait for a run of start_run, fail on any error in its log, and return its raw file."""
+    process.wait()
+    log = Path(folder) / f"{name}.log"
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in text.splitlines() if spice.ERROR.search(line)]
+    if bad or (process.returncode != 0 and not stopped):
+        raise spice.SimulationError(f"{name} failed (exit {process.returncode}): "
+                                    + "; ".join(bad[:5]) + f"; see {log}")
+    return Path(folder) / f"{name}.raw"
+
+
 def run_streamed(folder, name, deck, enough=None, names=None):
     """Run a deck that writes its raw file as it goes, so a stopped run can still be read.
 
     With enough, the record is read every few seconds while the run goes on, and the run is
     ended as soon as enough(waves) holds, which stops a closed loop once it has shown lock."""
-    folder = Path(folder)
-    write_deck(folder, name, deck)
-    log = folder / f"{name}.log"
-    raw_path = folder / f"{name}.raw"
+    raw_path = Path(folder) / f"{name}.raw"
     stopped = False
-    with timed(name), open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", "-r", raw_path.name, f"{name}.sp"],
-                                   cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    with timed(name):
+        process = start_run(folder, name, deck)
         while process.poll() is None:
             try:
                 process.wait(timeout=POLL_SECONDS)
@@ -321,12 +338,7 @@ def run_streamed(folder, name, deck, enough=None, names=None):
                 process.terminate()
                 process.wait()
                 stopped = True
-    text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if spice.ERROR.search(line)]
-    if bad or (process.returncode != 0 and not stopped):
-        raise spice.SimulationError(f"{name} failed (exit {process.returncode}): "
-                                    + "; ".join(bad[:5]) + f"; see {log}")
-    return raw_path
+        return end_run(process, folder, name, stopped)
 
 
 def releases(time, line, supply):
@@ -360,17 +372,28 @@ def unit_step_of(one, every):
     return (one - every) / (8 - START_UNITS)
 
 
-def unit_reading(folder, name, start):
-    """The proportional unit on transistors from two tank runs at the codes of start, one with
-    START_UNITS units on and one with all eight, at the fixed step UNIT_STEP, read over UNIT_FROM
-    to UNIT_TO; and the number of time points in which the two runs' grids differ."""
+UNIT_RUNS = (("_one", START_UNITS), ("_units", 8))
+
+
+def unit_runs(folder, name, start):
+    """Start the two tank runs of unit_reading side by side, at the codes of start, one with
+    START_UNITS units on and one with all eight, at the fixed step UNIT_STEP."""
     # The span ends before the divider's release, so both runs hold the divider in reset, with
     # div_buf running on the tank and the same load on it as in the loop.
     reference = reference_edges(RELEASE_EDGE + 2)
+    return [start_run(folder, name + suffix, tank_deck(start, reference, UNIT_TO + 1e-9,
+                                                        units=units, step=UNIT_STEP))
+            for suffix, units in UNIT_RUNS]
+
+
+def unit_reading(folder, name, processes):
+    """The proportional unit on transistors from the two runs of unit_runs, read over UNIT_FROM
+    to UNIT_TO; and the number of time points in which the two runs' grids differ."""
     readings, grids = [], []
-    for suffix, units in (("_one", START_UNITS), ("_units", 8)):
-        path = run_streamed(folder, name + suffix, tank_deck(start, reference, UNIT_TO + 1e-9,
-                                                             units=units, step=UNIT_STEP))
+    names = [name + suffix for suffix, _ in UNIT_RUNS]
+    with timed(" and ".join(names)):
+        paths = [end_run(process, folder, each) for process, each in zip(processes, names)]
+    for path in paths:
         waves = read_waves(path, TANK_SAVES)
         readings.append(tank_frequency(dco_edges(waves), UNIT_FROM, UNIT_TO)[0])
         grids.append(waves["time"])
@@ -410,7 +433,15 @@ def held_run(folder, name, start, units=True):
     first = CTRL_EDGE + HOLD
     stop = reference_edges(first + 2)[first + 1] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
-    path = run_streamed(folder, name, tank_deck(start, reference, stop))
+    # the two unit runs go beside the held run, which does not wait for them
+    processes = unit_runs(folder, name, start) if units else []
+    try:
+        path = run_streamed(folder, name, tank_deck(start, reference, stop))
+    except BaseException:
+        for process in processes:
+            process.kill()
+            process.wait()
+        raise
     waves = read_waves(path, TANK_SAVES)
     supply = vdd()
     measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
@@ -433,7 +464,7 @@ def held_run(folder, name, start, units=True):
 
     unit_step = None
     if units:
-        unit_step, differ = unit_reading(folder, name, start)
+        unit_step, differ = unit_reading(folder, name, processes)
         print(f"unit_grid_points_differ = {differ}")
     return Held(frequency, unit_step, drift, divided[pairs[0]],
                 divided[pairs[0]] - measured[release + 1],
@@ -467,14 +498,45 @@ def settling_deck(fit, held, gears, cycles):
                                                logic_model((fit.coarse, fit.fine), gears, 0)]))
 
 
-def check_run(folder, fit, target, supply):
-    """Run the check deck, and return its record and the reference shift it chose."""
-    path = write_deck(folder, "check", check_deck(fit, deck_gears(fit), target, supply))
+CHECK_TARGET = "check_target.script"
+
+
+def check_start(folder, fit, supply):
+    """Start the check deck beside the settling run. It runs its held part, then waits at its
+    pause for the target that check_release writes; its log streams into check.log."""
+    folder = Path(folder)
+    (folder / CHECK_TARGET).unlink(missing_ok=True)
+    path = write_deck(folder, "check", check_deck(fit, deck_gears(fit), supply))
+    with open(folder / "check.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+
+
+def check_release(folder, target):
+    """Write the check run's target, the edge error it sets on the first acting reference edge,
+    as an ngspice script; the rename makes it appear whole."""
+    folder = Path(folder)
+    part = folder / (CHECK_TARGET + ".part")
+    part.write_text(f"*ng_script\nlet target = {target:.6e}\n")
+    part.replace(folder / CHECK_TARGET)
+
+
+def check_finish(process, folder, timeout=6 * 3600):
+    """Wait for the check run, and return its record and the reference shift it chose."""
+    folder = Path(folder)
+    try:
+        process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise spice.SimulationError(f"the check run timed out after {timeout} s") from None
+    log = (folder / "check.log").read_text(errors="replace")
     # The pause prints a convergence message and an interruption, so those two are let through
     # once, and the record must then reach the deck's own stop time.
-    with timed("check"):
-        log = spice.run(path, folder, timeout=6 * 3600,
-                        allow=("simulation interrupted", "Too many iterations"))
+    bad = spice.problems(log, allow=("simulation interrupted", "Too many iterations"))
+    if process.returncode != 0 or bad:
+        raise spice.SimulationError(f"the check run failed (exit {process.returncode}): "
+                                    + "; ".join(bad[:5]) + f"; see {folder / 'check.log'}")
     pauses = sum(line.strip() == "tran simulation interrupted" for line in log.splitlines())
     if pauses != 1:
         raise spice.SimulationError(f"the check run was interrupted {pauses} times, expected "
@@ -483,7 +545,7 @@ def check_run(folder, fit, target, supply):
     if shift is None or not abs(shift) < 2.4e-9:
         raise edges.MeasurementError(f"the check run moved its reference by {shift}, outside the "
                                      "flat part of the reference's high phase")
-    waves = read_waves(Path(folder) / "check.raw", FULL_SAVES)
+    waves = read_waves(folder / "check.raw", FULL_SAVES)
     first = CTRL_EDGE + HOLD
     stop = reference_edges(first + CHECK_CYCLES + 3)[first + CHECK_CYCLES + 1] + 1e-9
     if waves["time"][-1] < stop - 2 * STEP:
@@ -938,17 +1000,24 @@ def main():
         full_run(folder, fit, held, args.full, supply, cpu, args.plot)
         return
 
-    # settling run
-    path = run_streamed(folder, "settling", settling_deck(fit, held, deck_gears(fit),
-                                                          args.settling_cycles),
-                        enough=lambda waves: shown_lock(waves, supply), names=SETTLING_SAVES)
-    settling = settling_analysis(read_waves(path, SETTLING_SAVES), supply)
-    cpu["settling"] = child_cpu() - sum(cpu.values())
-    report_settling(settling)
-    report_agreement(settling, *model_settle(fit, held, settling, GEARS))
-
-    # check run on transistors
-    waves, shift = check_run(folder, fit, settling["balance"] + CHECK_OFFSET, supply)
+    # The check run on transistors goes beside the settling run: its held part needs only the
+    # start codes, and it waits at its pause for the settling run's balance point.
+    checking = check_start(folder, fit, supply)
+    try:
+        path = run_streamed(folder, "settling", settling_deck(fit, held, deck_gears(fit),
+                                                              args.settling_cycles),
+                            enough=lambda waves: shown_lock(waves, supply), names=SETTLING_SAVES)
+        settling = settling_analysis(read_waves(path, SETTLING_SAVES), supply)
+        cpu["settling"] = child_cpu() - sum(cpu.values())
+        report_settling(settling)
+        report_agreement(settling, *model_settle(fit, held, settling, GEARS))
+        check_release(folder, settling["balance"] + CHECK_OFFSET)
+        with timed("check"):
+            waves, shift = check_finish(checking, folder)
+    finally:
+        if checking.poll() is None:
+            checking.kill()
+            checking.wait()
     check = check_analysis(waves, fit, supply)
     verdict = check_verdict(check)
     cpu["check"] = child_cpu() - sum(cpu.values())

@@ -11,6 +11,9 @@ pll check run on transistors
 * the divided edge meets the first acting reference edge where the check wants it. The values
 * hold the reference's B-source and the control block's times written out, because numparam's
 * substitution moves a time such as 1.95 ns by a few ulps, and the check run's tank follows.
+* The run goes on beside the settling run, whose balance point sets its target: at its pause it
+* waits for check_target.script, which benches/loop.py writes once the settling run is read, or
+* for the bench process bench_pid to end, when the source of the missing script fails the run.
 vshift shift 0 0
 .include loop_check_values.spice
 
@@ -30,6 +33,9 @@ write check_held.raw v(ref_clk) v(div_out) v(xpll.bb_q) v(early) v(locked) v(clk
 + v(xpll.f3) v(xpll.f4) v(xpll.f5) v(xpll.f6) v(xpll.f7) v(xpll.p0) v(xpll.p1) v(xpll.p2)
 + v(xpll.p3) v(xpll.p4) v(xpll.p5) v(xpll.p6) v(xpll.p7) i(vi_dco) i(vi_div) i(vi_clk)
 + i(vi_ref) i(vi_reg)
+* the target comes from the settling run, which runs beside this one; wait for it here
+shell sh benches/loop_check_wait.sh $bench_pid
+source check_target.script
 meas tran held_first when v(div_out)=$&threshold rise=1 td=$&first_from
 meas tran held_second when v(div_out)=$&threshold rise=1 td=$&second_from
 meas tran held_reference when v(ref_clk)=$&threshold rise=1 td=$&reference_from

@@ -137,16 +137,21 @@ def run(deck, folder, timeout=3600, allow=()):
         raise SimulationError(f"{deck.name} timed out after {timeout} s") from None
     text = result.stdout + result.stderr
     log.write_text(text)
-    hits = [m for m in re.finditer(ERROR, text)]
-    bad = []
-    for match in hits:
-        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-        if not any(word in line for word in allow):
-            bad.append(line.strip())
+    bad = problems(text, allow)
     if result.returncode != 0 or bad:
         raise SimulationError(f"{deck.name} failed (exit {result.returncode}): "
                               + "; ".join(bad[:5]) + f"; see {log}")
     return text
+
+
+def problems(text, allow=()):
+    """The lines of an ngspice log that report an error, less those holding a word of allow."""
+    bad = []
+    for match in re.finditer(ERROR, text):
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+        if not any(word in line for word in allow):
+            bad.append(line.strip())
+    return bad
 
 
 def measures(text):

@@ -1,5 +1,7 @@
 import json
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -393,17 +395,19 @@ def test_unit_reading_from_two_fixed_step_runs(monkeypatch, tmp_path):
     # apart by their units, so swapping the two frequencies changes the sign
     decks = []
 
-    def run(folder, name, deck):
+    def start(folder, name, deck):
         decks.append((name, deck))
         return name
 
     for one, every, unit in ((3.2e9, 3.2e9 - 63e3, 9e3), (3.2e9 - 63e3, 3.2e9, -9e3)):
         decks.clear()
         frequency = {"held_one": one, "held_units": every}
-        monkeypatch.setattr(loop, "run_streamed", run)
+        monkeypatch.setattr(loop, "start_run", start)
+        monkeypatch.setattr(loop, "end_run", lambda process, folder, name: process)
         monkeypatch.setattr(loop, "read_waves", lambda path, names: tank_waves(frequency[path]))
         monkeypatch.setattr(loop, "tank_presets", lambda code: (1.1, 0.45))
-        found, differ = loop.unit_reading(tmp_path, "held", (25, 100))
+        processes = loop.unit_runs(tmp_path, "held", (25, 100))
+        found, differ = loop.unit_reading(tmp_path, "held", processes)
         assert found == pytest.approx(unit, rel=0.02)
         assert differ == 0
         assert [name for name, _ in decks] == ["held_one", "held_units"]
@@ -525,7 +529,7 @@ def test_every_deck_is_a_plain_file_that_includes_its_values_once(tmp_path, monk
     held = loop.Held(3.2e9 + 150e3, 9.1e3, 0.0, 106.8e-9, 68e-12, 3e-12, 192e-12)
     decks = {"tank": loop.tank_deck((25, 172), loop.reference_edges(22), 160e-9),
              "full": loop.full_deck((25, 172), loop.GEARS, 0, loop.reference_edges(40), 390e-9),
-             "check": loop.check_deck(fit, loop.GEARS, 47e-12, SUPPLY),
+             "check": loop.check_deck(fit, loop.GEARS, SUPPLY),
              "settling": loop.settling_deck(fit, held, loop.GEARS, 40)}
     for name, deck in decks.items():
         path = loop.write_deck(tmp_path, name, deck)
@@ -607,7 +611,7 @@ def test_units_per_lsb_is_the_smaller_step_over_the_larger_unit():
 def test_the_logic_takes_the_bench_units_per_lsb(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "tank_presets", lambda code: (0.93, 0.61))
     fit = loop.Fit(25, 172, 3.2e9, 77e3, 9.6e3, units_per_lsb=6)
-    deck = loop.check_deck(fit, loop.deck_gears(fit), 47e-12, SUPPLY)
+    deck = loop.check_deck(fit, loop.deck_gears(fit), SUPPLY)
     assert '"+units_per_lsb=6"' in deck.values
     values = loop_model.parameters(**STEP_CASES["tt"], sigma=0.0, cycles=300, **loop.GEARS)
     run = loop_model.simulate(values, units_per_lsb=6)
@@ -640,3 +644,89 @@ def test_step_spread_of_known_settling_times():
     for garbled in ([10.0], [10.0, float("nan")], [10.0, 0.0]):
         with pytest.raises(edges.MeasurementError):
             loop_step_spread.spread(garbled)
+
+
+CHECK_PAUSE = Path(__file__).parent / "cases" / "loop_check_pause.sp"
+
+
+def start_pause_deck(folder, pid):
+    """tests/cases/loop_check_pause.sp in folder, waiting for the bench process pid."""
+    (folder / "benches").symlink_to(loop.HERE)
+    (folder / "pause.sp").write_text(CHECK_PAUSE.read_text().replace("BENCH_PID", str(pid)))
+    log = open(folder / "check.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "pause.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT)
+
+
+def test_the_check_deck_waits_at_its_pause_until_the_target_is_written(tmp_path):
+    process = start_pause_deck(tmp_path, os.getpid())
+    try:
+        for _ in range(400):
+            if ("tran simulation interrupted" in (tmp_path / "check.log").read_text()
+                    or process.poll() is not None):
+                break
+            try:
+                process.wait(timeout=0.05)
+            except subprocess.TimeoutExpired:
+                pass
+        waiting = process.poll() is None
+    finally:
+        loop.check_release(tmp_path, 4.2e-12)
+        process.wait(timeout=60)
+    assert waiting
+    assert process.returncode == 0
+    text = (tmp_path / "check.log").read_text()
+    assert loop.spice.measures(text)["check_shift"] == pytest.approx(8.4e-12)
+    assert not (tmp_path / (loop.CHECK_TARGET + ".part")).exists()
+
+
+def test_the_check_deck_fails_when_the_bench_is_gone(tmp_path):
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    process = start_pause_deck(tmp_path, gone.pid)
+    process.wait(timeout=60)
+    assert process.returncode != 0
+    assert loop.spice.problems((tmp_path / "check.log").read_text())
+
+
+class FinishedRun:
+    def __init__(self, returncode):
+        self.returncode = returncode
+
+    def wait(self, timeout=None):
+        return self.returncode
+
+
+CHECK_LOG = "tran simulation interrupted\ncheck_shift = 1.2e-10\n"
+
+
+@pytest.mark.parametrize("log, code, error", [
+    (CHECK_LOG + "tran simulation interrupted\n", 0, loop.spice.SimulationError),
+    (CHECK_LOG + "Error: no such vector target\n", 0, loop.spice.SimulationError),
+    (CHECK_LOG, 1, loop.spice.SimulationError),
+    ("tran simulation interrupted\n", 0, loop.edges.MeasurementError),
+    ("tran simulation interrupted\ncheck_shift = 3e-9\n", 0, loop.edges.MeasurementError),
+    (CHECK_LOG, 0, loop.edges.MeasurementError),
+])
+def test_a_check_run_that_did_not_run_as_planned_fails(tmp_path, log, code, error):
+    # the last case has no check.raw
+    (tmp_path / "check.log").write_text(log)
+    with pytest.raises(error):
+        loop.check_finish(FinishedRun(code), tmp_path)
+
+
+@pytest.mark.parametrize("log, code, stopped, fails", [
+    ("No. of Data Rows : 10\n", 0, False, False),
+    ("No. of Data Rows : 10\n", 1, False, True),
+    ("No. of Data Rows : 10\n", -15, True, False),
+    ("Error: unknown subckt xpll\n", 0, False, True),
+    ("Error: unknown subckt xpll\n", -15, True, True),
+])
+def test_a_streamed_run_fails_on_an_error_or_an_exit_it_did_not_ask_for(tmp_path, log, code,
+                                                                        stopped, fails):
+    (tmp_path / "held.log").write_text(log)
+    if fails:
+        with pytest.raises(loop.spice.SimulationError):
+            loop.end_run(FinishedRun(code), tmp_path, "held", stopped)
+    else:
+        assert loop.end_run(FinishedRun(code), tmp_path, "held", stopped) == tmp_path / "held.raw"

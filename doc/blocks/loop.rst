@@ -86,8 +86,8 @@ neither exists the start stays (``doc/failures/loop_fine_carry_kick.md``).
 A second tank run at the new codes gives the frequency, the first divided edge after the
 release and the delay of ``div_out``. It runs one reference cycle past the filter's first
 decision. Two more runs of the same deck, 61 ns long at a fixed step of 2 ps, one with one
-proportional unit on and one with all eight, give the unit on transistors: their frequencies
-fitted from 30 to 60 ns, their difference over seven. At that step neither run's error control
+proportional unit on and one with all eight, run beside it and give the unit on transistors:
+their frequencies fitted from 30 to 60 ns, their difference over seven. At that step neither run's error control
 cuts a step, so both keep one time grid (``unit_grid_points_differ``) and trap's frequency
 warping is the same in both. The unit was first read in one run that switched the units by
 turns (0.80 to 1.23 of the fitted unit with the deck's numerical settings alone), and then from
@@ -167,6 +167,14 @@ whose phase is a DC source that the block alters) so that edge 13's divided edge
 of the settling run's balance point. The run then goes on through ten cycles of the first
 acquisition stage. Its held part is written before the reference moves, so a stopped run still
 leaves its start.
+
+The check run starts beside the settling run, since its held part needs only the start codes.
+At its pause the deck waits (``benches/loop_check_wait.sh``) until the bench has read the
+settling run and written the target as an ngspice script, ``check_target.script``, which the
+deck then sources; if the bench process has gone, the wait ends and the source of the missing
+script fails the run. So the bench's wall time is the start codes' runs, the settling run and the
+check run's part after its pause, not all three runs one after the other. The two runs keep
+their own CPU lines.
 
 Each released cycle's frequency is fitted to the tank's zero crossings from 1 ns after the
 reference edge, when the bank lines have switched, to the next reference edge, and compared with
