@@ -501,15 +501,20 @@ def settling_deck(fit, held, gears, cycles):
 CHECK_TARGET = "check_target.script"
 
 
+# The check run's held part has the settling run's length to finish in, so it runs at a lower
+# priority and takes only the CPU that the settling runs and the other benches leave.
+CHECK_NICE = 10
+
+
 def check_start(folder, fit, supply):
-    """Start the check deck beside the settling run. It runs its held part, then waits at its
-    pause for the target that check_release writes; its log streams into check.log."""
+    """Start the check deck beside the settling run, at CHECK_NICE. It runs its held part, then
+    waits at its pause for the target that check_release writes; its log streams into check.log."""
     folder = Path(folder)
     (folder / CHECK_TARGET).unlink(missing_ok=True)
     path = write_deck(folder, "check", check_deck(fit, deck_gears(fit), supply))
     with open(folder / "check.log", "w") as log:
         return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(CHECK_NICE))
 
 
 def check_release(folder, target):

@@ -730,3 +730,20 @@ def test_a_streamed_run_fails_on_an_error_or_an_exit_it_did_not_ask_for(tmp_path
             loop.end_run(FinishedRun(code), tmp_path, "held", stopped)
     else:
         assert loop.end_run(FinishedRun(code), tmp_path, "held", stopped) == tmp_path / "held.raw"
+
+
+def test_the_check_run_starts_at_a_lower_priority(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "tank_presets", lambda code: (0.93, 0.61))
+    popen = subprocess.Popen
+    monkeypatch.setattr(loop.subprocess, "Popen",
+                        lambda command, cwd, stdout, stderr, preexec_fn: popen(
+                            ["sleep", "30"], preexec_fn=preexec_fn))
+    fit = loop.Fit(25, 172, 3.2e9, 77e3, 9.6e3, units_per_lsb=4)
+    process = loop.check_start(tmp_path, fit, SUPPLY)
+    try:
+        assert os.getpriority(os.PRIO_PROCESS, process.pid) == os.getpriority(
+            os.PRIO_PROCESS, 0) + loop.CHECK_NICE
+        assert (tmp_path / "check.sp").exists()
+    finally:
+        process.kill()
+        process.wait()

@@ -145,6 +145,14 @@ it must lie between zero and the DCO's supply current, so a failed measure stops
 frequency is read from the window as in the band passes. These figures are printed beside the
 rows and gate nothing.
 
+The tail's gate is filtered with a time constant of tens of microseconds, so in 68 ns the tail
+current and the frequency still follow the operating point that the preset of the tail node
+sets. The band passes leave no preset for band 32, fine code 128 and four units, so the drift
+runs start from the deck's first preset. While the stress pass ran in the same process, they
+started from the values that its last code (band 63) left: the tail then read 0.9 to 3.1 %
+lower and band 32 4 to 11 MHz higher than in the clean-clone CI run of commit 9e696dd. The
+figures show the drift's direction and size at one start, not the settled tail.
+
 Figures
 -------
 

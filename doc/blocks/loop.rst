@@ -172,9 +172,10 @@ The check run starts beside the settling run, since its held part needs only the
 At its pause the deck waits (``benches/loop_check_wait.sh``) until the bench has read the
 settling run and written the target as an ngspice script, ``check_target.script``, which the
 deck then sources; if the bench process has gone, the wait ends and the source of the missing
-script fails the run. So the bench's wall time is the start codes' runs, the settling run and the
-check run's part after its pause, not all three runs one after the other. The two runs keep
-their own CPU lines.
+script fails the run. The check run runs at nice 10, so its held part takes only the CPU that
+the settling runs and the other benches leave. So the bench's wall time is the start codes' runs,
+the settling run and the check run's part after its pause, not all three runs one after the
+other. The two runs keep their own CPU lines.
 
 Each released cycle's frequency is fitted to the tank's zero crossings from 1 ns after the
 reference edge, when the bank lines have switched, to the next reference edge, and compared with
