@@ -17,39 +17,40 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-The `loop` rows below come from the clean-clone CI run of commit 2f9e627 (`.ci/run` with an empty HOME, 6,767 s of wall time on 8 cores, with one other single-thread ngspice run on the machine), which passed, and its `dco`, `blocks` and `logic` benches repeated the figures of the runs that the other rows name. The `dco` and `logic` rows come from the clean-clone CI run of commit 91f35ae, and the `blocks` rows from `signoff sim signoff/pll.toml blocks` runs on a clone of commit 374a1cf, where every `blocks` row was met at every corner. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
+The rows below that name no other run come from the clean-clone CI run of commit c0fd8e7 (`.ci/run` with an empty HOME, 5,343 s of wall time on 8 cores), which passed: `signoff/pll.toml` gave SIGNOFF OPEN with only the rows of `signoff/pending` open. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, `device_voltage` from the `stress` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.901 | 2.853 | 2.922 | `dco` bench, core extracted |
-| `range_high`, highest frequency (GHz) | at least 3.28 | 3.466 | 3.483 | 3.401 | `dco` bench, core extracted |
-| `band_overlap` (%) | at least 25 | 52.29 | 49.32 | 59.15 | `dco` bench, core extracted |
-| `fine_step`, largest step (kHz) | at most 150 | 118.1 | 120.7 | 115.8 | `dco` bench, core extracted |
-| `fine_monotonic`, smallest step (kHz) | at least 0 | 46.09 | 50.65 | 44.25 | `dco` bench, core extracted |
-| proportional unit, mean of 8 (kHz); `units_per_lsb` from the measured carries | | 17.62; 3 | 15.86; 4 | 20.25; 3 | `dco` bench, band 32, core extracted | `dco` bench, core extracted |
-| `device_voltage`, largest across two terminals of a 1.8 V device (V) | at most 1.95 | 1.840 | 1.751 | 1.928 | `dco` bench, eight codes, core extracted |
-| tail current and frequency of band 32 at -40, 27 and 125 °C (mA; GHz) | | 4.577, 4.721, 4.804; 3.1773, 3.1459, 3.1080 | 3.970, 4.118, 4.200; 3.1892, 3.1605, 3.1236 | 5.311, 5.488, 5.625; 3.1325, 3.1081, 3.0794 | `dco` bench, the corner's process and supply |
+| `range_low`, lowest frequency (GHz) | at most 3.12 | 2.899 | 2.851 | 2.921 | `dco` bench, core extracted |
+| `range_high`, highest frequency (GHz) | at least 3.28 | 3.464 | 3.480 | 3.399 | `dco` bench, core extracted |
+| `band_overlap` (%) | at least 25 | 52.82 | 49.32 | 58.60 | `dco` bench, core extracted |
+| `fine_step`, largest step (kHz) | at most 150 | 118.2 | 121.1 | 115.7 | `dco` bench, core extracted |
+| `fine_monotonic`, smallest step (kHz) | at least 0 | 45.94 | 50.58 | 43.68 | `dco` bench, core extracted |
+| proportional unit, mean of 8 (kHz); `units_per_lsb` from the measured carries | | 17.64; 3 | 15.88; 4 | 20.22; 3 | `dco` bench, band 32, core extracted |
+| `device_voltage`, largest across two terminals of a 1.8 V device (V) | at most 1.95 | 1.841 | 1.752 | 1.928 | `stress` bench, eight extreme codes, core extracted |
+| tail current and frequency of band 32 at -40, 27 and 125 °C (mA; GHz) | | 4.618, 4.787, 4.917; 3.1728, 3.1404, 3.1006 | 4.010, 4.175, 4.308; 3.1853, 3.1555, 3.1164 | 5.383, 5.591, 5.799; 3.1261, 3.1004, 3.0689 | `dco` bench, the corner's process and supply, 68 ns from the deck's first preset, so not the settled tail (`doc/blocks/dco_bench.rst`) |
 | `core_area`, drawn core and coarse bank (µm²) | stretch: at most 4,000 | 12,057 (47.8 x 252.2 µm), missed | | | LVS figure of `signoff/dco_core.toml` |
-| `lock_time`, cold start with band search (µs) | at most 80 | 42.90 | 42.93 | 43.79 | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side, cold-start model |
-| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.264 | 0.490 | 0.432 | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side, model with the ISF, `.noise` of tank, tail and vcm, detector and path noise (white and flicker) |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -114.5 | -116.5 | -111.4 | `blocks` bench, ISF and `.noise`, tail term included, core extracted |
-| tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.9; -193 | -45.3; -163 | -71.9; -164 | `blocks` bench, two tank runs; FM check within 0.25 dB |
-| `ref_spur`, line of the synchronous average / its floor (dBc) | at most -40 at tt | -99.5 / -103.3 | -105.6 / -107.1 | -94.9 / -98.8 | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side; the line is under its floor (`ref_spur_line` in `signoff/pending`) |
-| `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.45 to 4.53; 23 %, 77 % | 2.54 to 3.27; 27 %, 145 % | 2.96 to 5.96; 48 %, 34 % | `signoff sim signoff/pll.toml blocks` on a clone of commit 374a1cf, three corners side by side; `units_per_lsb` 3, 4 and 1 (ff_cold from the bench's fitted curve, `units_per_lsb_fit`); peaking 6.9, 7.9 and 3.3 dB |
-| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | clean-clone CI run of commit 2f9e627, core extracted; lock flag and tracking state held through 697, 692 and 695 tracking cycles and eight 1 ps reference steps, verdict window 40 cycles or more after the last step |
-| start band / fine code; unit on transistors against fitted (kHz); `units_per_lsb` | | 25 / 179; 15.475 / 15.972; 4 | 24 / 84; 15.210 / 16.251; 5 | 24 / 39; 16.027 / 16.885; 4 | clean-clone CI run of commit 91f35ae, core extracted |
-| lock flag after the divider's release (µs) | | 0.65 | 2.41 | 1.45 | clean-clone CI run of commit 91f35ae, core extracted, settling run |
-| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.27 | 0.26 | 0.29 | clean-clone CI run of commit 2f9e627, core extracted, settling run |
-| `model_agreement`, worse of the acquisition step and the mean of eight 1 ps reference steps (%) | at most 20 | 9.63 (acquisition 1.58, steps 9.63) | 3.69 (0.19, 3.69) | 3.52 (0.71, 3.52) | clean-clone CI run of commit 2f9e627 and `loop` bench runs of commit 5f229ad alike, core extracted, model against settling run; one step alone read 20.03 % at tt in the clean-clone CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`) |
-| `duty_cycle` at 200 fF (%) | 47 to 53 | 50.97 | 50.86 | 50.87 | clean-clone CI run of commit 91f35ae, core extracted, check run |
-| analog power (mW) | total at most 36 at tt with the logic (stretch 24) | 14.86 | 12.69 | 16.94 | clean-clone CI run of commit 91f35ae, core extracted, check run; the logic's share waits for the flow, so `power` is open |
-| `loop` bench CPU: all runs, settling, check (s) | | 3,675, 1,994, 773 | 3,962, 2,562, 591 | 4,934, 2,278, 1,240 | clean-clone CI run of commit 2f9e627, nine benches on 8 cores; 2,741, 2,942 and 3,648 s in all in the runs of commit 5f229ad, three side by side |
-| `logic_bench` failures, listed misses, `logic_cases`, `logic_reset` unknown bits | 0, -, at least 6, 0 | 0, 2, 31, 0 | | | `logic` bench, clean-clone CI run of commit 91f35ae, core extracted; the listed misses are `no_lock_far_off` and `cold_start_tt` |
+| `lock_time`, cold start with band search (µs) | at most 80 | 42.89 | 42.86 | 43.19 | `blocks` bench, cold-start model |
+| `jitter`, 10 kHz to 50 MHz (ps rms, estimate) | at most 1.5 (stretch 1.2) | 0.303 | 0.472 | 0.299 | `blocks` bench, model with the ISF, `.noise` of tank, tail and vcm, detector and path noise (white and flicker) |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -114.5 | -116.5 | -111.3 | `blocks` bench, ISF and `.noise`, tail term included, core extracted |
+| tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.8; -192 | -45.5; -167 | -72.3; -165 | `blocks` bench, two tank runs |
+| `ref_spur`, line of the synchronous average / its floor (dBc) | at most -40 at tt | -100.1 / -103.6 | -106.0 / -107.2 | -96.4 / -99.0 | `blocks` bench; the line is under its floor (`ref_spur_line` in `signoff/pending`) |
+| `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.22 to 4.51; 11 %, 77 % | 2.55 to 3.20; 28 %, 150 % | 2.43 to 5.84; 22 %, 37 % | `blocks` bench; `units_per_lsb` 3, 4 and 2 (from the bench's fitted curve, `units_per_lsb_fit`); peaking 6.7, 7.1 and 4.7 dB |
+| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `loop` bench, core extracted; lock flag and tracking state held through 694, 696 and 693 tracking cycles and eight 1 ps reference steps, verdict window 40 cycles or more after the last step |
+| start band / fine code; unit on transistors against fitted (kHz); `units_per_lsb` | | 25 / 156; 15.480 / 15.939; 4 | 23 / 166; 15.220 / 16.227; 5 | 22 / 218; 16.001 / 16.810; 4 | `loop` bench, core extracted |
+| lock flag after the divider's release (µs) | | 0.65 | 2.09 | 1.45 | `loop` bench, core extracted, settling run |
+| edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.27 | 0.23 | 0.28 | `loop` bench, core extracted, settling run |
+| `model_agreement`, worse of the acquisition step and the mean of eight 1 ps reference steps (%) | at most 20 | 9.46 (acquisition 1.44, steps 9.46) | 2.90 (0.19, 2.90) | 0.77 (0.77, 0.17) | `loop` bench, core extracted, model against settling run; one step alone read 20.03 % at tt in the clean-clone CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`) |
+| `duty_cycle` at 200 fF (%) | 47 to 53 | 50.90 | 50.35 | 51.03 | `loop` bench, core extracted, check run |
+| `clk_buf_cold_0p5`, `_0p65`, `_0p8`: `clk_buf` alone, duty at 200 fF, 3.2 GHz, 0.5, 0.65 and 0.8 V a side, ss, 1.71 V, -40 °C (%) | 47 to 53 | | 50.71, 50.74, 50.77 | | `clk_buf` bench (`benches/clk_buf_tb.sp`, schematic) at ss_hot's process and supply and -40 °C; `make crossings` gives 50.10 to 52.04 % at the 20 crossings (`doc/records/crossings_clk_buf.txt`) |
+| analog power (mW); of it `clk_buf` | total at most 36 at tt with the logic (stretch 24) | 16.51; 6.03 | 14.45; 5.53 | 18.63; 6.39 | `loop` bench, core extracted, check run; the logic's share waits for the flow, so `power` is open |
+| `loop` bench CPU: start codes and tank runs, settling, check (s) | | 1,529, 2,408, 1,203 | 1,265, 3,158, 847 | 1,669, 2,775, 1,552 | clean-clone CI run of commit c0fd8e7, fourteen benches on 8 cores |
+| `logic_bench` failures, listed misses, `logic_cases`, `logic_reset` unknown bits | 0, -, at least 6, 0 | 0, 2, 31, 0 | | | `logic` bench; the listed misses are `no_lock_far_off` and `cold_start_tt` |
 | whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core or on the degenerated tail |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
 
-The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The fine bank's varactor gate resistors are 2.4 kΩ (10.7 kΩ before commit adf5306): a large bit's switching kicks the gates' common mode through the varactors' channel charge, and with 10.7 kΩ the tank followed over about 10 ns, so a correction across bit 5 read 0.65 of its size in the loop's check at ff_cold and `lock` missed there (`doc/failures/loop_fine_carry_kick.md`, `benches/dco_carry_tb.sp`). With 2.4 kΩ the check's ratios are 0.90 to 1.03 at every corner over two runs, and `lock` is met at all three; the fine step rose by about 12 %. The proportional unit is 1.7 times its former size (the divider's shunt MIM 3.25 to 2.55 µm), sized from the linearised loop over every corner and both references with alpha 5, and the model reports the lowest and highest tracking bandwidth over the centres of the smallest and largest unit with both margins (`doc/blocks/loop_model.rst`, `doc/failures/blocks_tracking_bw_margin.md`). The loop bench's `locked` needs the lock flag and the tracking state held from their first rise through at least 400 tracking cycles and eight 1 ps reference steps, late and back in turn, taken after the tracking gear's first loss-of-lock decision, and `model_agreement` is the worse of the acquisition step and the mean of the eight steps' settling. One step of the limit cycle's size settles in a time that follows the phase at which it lands, and with one step the figure read 20.03 % at tt in the CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`). The loop bench reads the proportional unit on transistors from two runs at a fixed 2 ps step, because two runs at the decks' 6.195 ps scattered by ±2 kHz a window and read 0.76 of the unit at ff_cold (`doc/failures/loop_unit_reading.md`). The loop bench's transistor decks run at reltol 1e-4 with vntol 1e-11, which holds the filtered tail gate (`doc/blocks/dco_bias.rst`), start the tank at its common mode in oscillation, and choose a start clear of the fine bank's bit-6 and bit-7 carries (`doc/failures/loop_start_common_mode.md`, `doc/failures/loop_start_band_offset_ff_cold.md`, `doc/failures/loop_count_edge_coincidence.md`). The lock transient was drawn from the whole transistor loop on the schematic core (commit 28db786) and has not been redrawn for the resized unit, because the whole-loop runs on the present design were stopped before they ended (`loop_full_records` in `signoff/pending`). The phase noise by source is drawn from the `blocks` bench's parameters at tt of commit 374a1cf. Every row that is not met or not built stands in `signoff/pending` with its reason.
+The closed-loop runs are noiseless, so their peak-to-peak says nothing about jitter. Random jitter and phase noise come only from the model, on the impulse sensitivity function from charge kicks and `.noise` at bias points of the simulated netlists (core extracted), and are estimates. The fine bank's varactor gate resistors are 2.4 kΩ (10.7 kΩ before commit adf5306): a large bit's switching kicks the gates' common mode through the varactors' channel charge, and with 10.7 kΩ the tank followed over about 10 ns, so a correction across bit 5 read 0.65 of its size in the loop's check at ff_cold and `lock` missed there (`doc/failures/loop_fine_carry_kick.md`, `benches/dco_carry_tb.sp`). With 2.4 kΩ the check's ratios are 0.93 to 1.01, 0.93 to 0.97 and 0.89 to 1.09 at tt, ss_hot and ff_cold, and `lock` is met at all three; the fine step rose by about 12 %. The proportional unit is 1.7 times its former size (the divider's shunt MIM 3.25 to 2.55 µm), sized from the linearised loop over every corner and both references with alpha 5, and the model reports the lowest and highest tracking bandwidth over the centres of the smallest and largest unit with both margins (`doc/blocks/loop_model.rst`, `doc/failures/blocks_tracking_bw_margin.md`). The loop bench's `locked` needs the lock flag and the tracking state held from their first rise through at least 400 tracking cycles and eight 1 ps reference steps, late and back in turn, taken after the tracking gear's first loss-of-lock decision, and `model_agreement` is the worse of the acquisition step and the mean of the eight steps' settling. One step of the limit cycle's size settles in a time that follows the phase at which it lands, and with one step the figure read 20.03 % at tt in the CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`). The loop bench reads the proportional unit on transistors from two runs at a fixed 2 ps step, because two runs at the decks' 6.195 ps scattered by ±2 kHz a window and read 0.76 of the unit at ff_cold (`doc/failures/loop_unit_reading.md`). The loop bench's transistor decks run at reltol 1e-4 with vntol 1e-11, which holds the filtered tail gate (`doc/blocks/dco_bias.rst`), start the tank at its common mode in oscillation, and choose a start clear of the fine bank's bit-6 and bit-7 carries (`doc/failures/loop_start_common_mode.md`, `doc/failures/loop_start_band_offset_ff_cold.md`, `doc/failures/loop_count_edge_coincidence.md`). The lock transient was drawn from the whole transistor loop on the schematic core (commit 28db786) and has not been redrawn for the resized unit, because the whole-loop runs on the present design were stopped before they ended (`loop_full_records` in `signoff/pending`). The phase noise by source is drawn from the `blocks` bench's parameters at tt of commit 374a1cf. Every row that is not met or not built stands in `signoff/pending` with its reason.
 
 ![The drawn core and coarse bank, 47.8 x 252.2 µm, as layout/dco_core.py draws it](doc/img/dco_core_layout.png)
 
@@ -75,7 +76,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit 2f9e627 with an empty HOME took 6,767 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`). One other single-thread ngspice run shared the machine for most of it. The 30-minute aim is missed. signoff ran eight benches at once, so the `loop` bench at ff_cold started only when the first `dco` bench ended, 24 minutes in, and then took 83 minutes (4,934 s of CPU). The benches take about 1,100 s (`dco`), 1,530 to 1,740 s (`blocks`) and 3,680 to 4,930 s (`loop`, that CI run) of CPU a corner, about 21,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate. A machine with 2 cores would need well over 2 hours, and no run on 2 cores was made. Shortening the benches for that is open (`ci_two_cores` in `signoff/pending`).
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit c0fd8e7 with an empty HOME took 5,343 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`). signoff runs eight benches at once, the three `loop` benches first. The `loop` bench is the longest: its check run goes beside its settling run at nice 10, and its two unit runs beside its held run, and at ff_cold it took 82.5 minutes; its limit is 110 minutes (100 in that run), which keeps the whole CI within 7,200 s. The clean-clone run of commit 9e696dd, the same bench with the check run at normal priority, took 6,046 s, and its `loop` bench at ff_cold 95 minutes; the run of commit bafe434, with all of the bench's runs one after the other, failed its spec check after 6,424 s, a failure whose printed tail names no row. In that run the benches took 1,200 to 1,320 s (`dco`), 2,790 to 3,150 s (`blocks`) and 5,140 to 6,000 s (`loop`) of CPU a corner, about 30,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate from the printed figures. A machine with 2 cores would need over 4 hours, and no run on 2 cores was made (`ci_two_cores` in `signoff/pending`).
 
 ## Layout of the tree
 
