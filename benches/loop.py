@@ -293,25 +293,28 @@ def write_deck(folder, name, deck):
     return path
 
 
-def start_run(folder, name, deck):
-    """Start a deck that writes its raw file as it goes, its log streaming into name.log."""
+def start_run(folder, name, deck, raw=True, nice=0):
+    """Start a deck, its log streaming into name.log; with raw, its record streams into
+    name.raw, so a stopped run can still be read; with nice, at that lower priority."""
     folder = Path(folder)
-    write_deck(folder, name, deck)
+    path = write_deck(folder, name, deck)
+    command = ["ngspice", "-b"] + (["-r", f"{name}.raw"] if raw else []) + [path.name]
     with open(folder / f"{name}.log", "w") as output:
-        return subprocess.Popen(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"],
-                                cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        return subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                preexec_fn=(lambda: os.nice(nice)) if nice else None)
 
 
-def end_run(process, folder, name, stopped=False):
-    """Wait for a run of start_run, fail on any error in its log, and return its raw file."""
+def end_run(process, folder, name, stopped=False, allow=()):
+    """Wait for a run of start_run, fail on any error in its log (less the lines that hold a
+    word of allow) or on an exit it did not ask for, and return the log's text."""
     process.wait()
     log = Path(folder) / f"{name}.log"
     text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if spice.ERROR.search(line)]
+    bad = spice.problems(text, allow)
     if bad or (process.returncode != 0 and not stopped):
         raise spice.SimulationError(f"{name} failed (exit {process.returncode}): "
                                     + "; ".join(bad[:5]) + f"; see {log}")
-    return Path(folder) / f"{name}.raw"
+    return text
 
 
 def run_streamed(folder, name, deck, enough=None, names=None):
@@ -338,7 +341,8 @@ def run_streamed(folder, name, deck, enough=None, names=None):
                 process.terminate()
                 process.wait()
                 stopped = True
-        return end_run(process, folder, name, stopped)
+        end_run(process, folder, name, stopped)
+    return raw_path
 
 
 def releases(time, line, supply):
@@ -372,28 +376,17 @@ def unit_step_of(one, every):
     return (one - every) / (8 - START_UNITS)
 
 
-UNIT_RUNS = (("_one", START_UNITS), ("_units", 8))
-
-
-def unit_runs(folder, name, start):
-    """Start the two tank runs of unit_reading side by side, at the codes of start, one with
-    START_UNITS units on and one with all eight, at the fixed step UNIT_STEP."""
+def unit_reading(folder, name, start):
+    """The proportional unit on transistors from two tank runs at the codes of start, one with
+    START_UNITS units on and one with all eight, at the fixed step UNIT_STEP, read over UNIT_FROM
+    to UNIT_TO; and the number of time points in which the two runs' grids differ."""
     # The span ends before the divider's release, so both runs hold the divider in reset, with
     # div_buf running on the tank and the same load on it as in the loop.
     reference = reference_edges(RELEASE_EDGE + 2)
-    return [start_run(folder, name + suffix, tank_deck(start, reference, UNIT_TO + 1e-9,
-                                                        units=units, step=UNIT_STEP))
-            for suffix, units in UNIT_RUNS]
-
-
-def unit_reading(folder, name, processes):
-    """The proportional unit on transistors from the two runs of unit_runs, read over UNIT_FROM
-    to UNIT_TO; and the number of time points in which the two runs' grids differ."""
     readings, grids = [], []
-    names = [name + suffix for suffix, _ in UNIT_RUNS]
-    with timed(" and ".join(names)):
-        paths = [end_run(process, folder, each) for process, each in zip(processes, names)]
-    for path in paths:
+    for suffix, units in (("_one", START_UNITS), ("_units", 8)):
+        path = run_streamed(folder, name + suffix, tank_deck(start, reference, UNIT_TO + 1e-9,
+                                                             units=units, step=UNIT_STEP))
         waves = read_waves(path, TANK_SAVES)
         readings.append(tank_frequency(dco_edges(waves), UNIT_FROM, UNIT_TO)[0])
         grids.append(waves["time"])
@@ -433,15 +426,7 @@ def held_run(folder, name, start, units=True):
     first = CTRL_EDGE + HOLD
     stop = reference_edges(first + 2)[first + 1] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
-    # the two unit runs go beside the held run, which does not wait for them
-    processes = unit_runs(folder, name, start) if units else []
-    try:
-        path = run_streamed(folder, name, tank_deck(start, reference, stop))
-    except BaseException:
-        for process in processes:
-            process.kill()
-            process.wait()
-        raise
+    path = run_streamed(folder, name, tank_deck(start, reference, stop))
     waves = read_waves(path, TANK_SAVES)
     supply = vdd()
     measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
@@ -464,7 +449,7 @@ def held_run(folder, name, start, units=True):
 
     unit_step = None
     if units:
-        unit_step, differ = unit_reading(folder, name, processes)
+        unit_step, differ = unit_reading(folder, name, start)
         print(f"unit_grid_points_differ = {differ}")
     return Held(frequency, unit_step, drift, divided[pairs[0]],
                 divided[pairs[0]] - measured[release + 1],
@@ -508,13 +493,11 @@ CHECK_NICE = 10
 
 def check_start(folder, fit, supply):
     """Start the check deck beside the settling run, at CHECK_NICE. It runs its held part, then
-    waits at its pause for the target that check_release writes; its log streams into check.log."""
-    folder = Path(folder)
-    (folder / CHECK_TARGET).unlink(missing_ok=True)
-    path = write_deck(folder, "check", check_deck(fit, deck_gears(fit), supply))
-    with open(folder / "check.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(CHECK_NICE))
+    waits at its pause for the target that check_release writes. The deck writes its own
+    records, check_held.raw and check.raw."""
+    (Path(folder) / CHECK_TARGET).unlink(missing_ok=True)
+    return start_run(folder, "check", check_deck(fit, deck_gears(fit), supply), raw=False,
+                     nice=CHECK_NICE)
 
 
 def check_release(folder, target):
@@ -535,13 +518,9 @@ def check_finish(process, folder, timeout=6 * 3600):
         process.kill()
         process.wait()
         raise spice.SimulationError(f"the check run timed out after {timeout} s") from None
-    log = (folder / "check.log").read_text(errors="replace")
     # The pause prints a convergence message and an interruption, so those two are let through
     # once, and the record must then reach the deck's own stop time.
-    bad = spice.problems(log, allow=("simulation interrupted", "Too many iterations"))
-    if process.returncode != 0 or bad:
-        raise spice.SimulationError(f"the check run failed (exit {process.returncode}): "
-                                    + "; ".join(bad[:5]) + f"; see {folder / 'check.log'}")
+    log = end_run(process, folder, "check", allow=("simulation interrupted", "Too many iterations"))
     pauses = sum(line.strip() == "tran simulation interrupted" for line in log.splitlines())
     if pauses != 1:
         raise spice.SimulationError(f"the check run was interrupted {pauses} times, expected "

@@ -395,19 +395,17 @@ def test_unit_reading_from_two_fixed_step_runs(monkeypatch, tmp_path):
     # apart by their units, so swapping the two frequencies changes the sign
     decks = []
 
-    def start(folder, name, deck):
+    def run(folder, name, deck):
         decks.append((name, deck))
         return name
 
     for one, every, unit in ((3.2e9, 3.2e9 - 63e3, 9e3), (3.2e9 - 63e3, 3.2e9, -9e3)):
         decks.clear()
         frequency = {"held_one": one, "held_units": every}
-        monkeypatch.setattr(loop, "start_run", start)
-        monkeypatch.setattr(loop, "end_run", lambda process, folder, name: process)
+        monkeypatch.setattr(loop, "run_streamed", run)
         monkeypatch.setattr(loop, "read_waves", lambda path, names: tank_waves(frequency[path]))
         monkeypatch.setattr(loop, "tank_presets", lambda code: (1.1, 0.45))
-        processes = loop.unit_runs(tmp_path, "held", (25, 100))
-        found, differ = loop.unit_reading(tmp_path, "held", processes)
+        found, differ = loop.unit_reading(tmp_path, "held", (25, 100))
         assert found == pytest.approx(unit, rel=0.02)
         assert differ == 0
         assert [name for name, _ in decks] == ["held_one", "held_units"]
@@ -729,21 +727,37 @@ def test_a_streamed_run_fails_on_an_error_or_an_exit_it_did_not_ask_for(tmp_path
         with pytest.raises(loop.spice.SimulationError):
             loop.end_run(FinishedRun(code), tmp_path, "held", stopped)
     else:
-        assert loop.end_run(FinishedRun(code), tmp_path, "held", stopped) == tmp_path / "held.raw"
+        assert loop.end_run(FinishedRun(code), tmp_path, "held", stopped) == log
 
 
 def test_the_check_run_starts_at_a_lower_priority(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "tank_presets", lambda code: (0.93, 0.61))
     popen = subprocess.Popen
-    monkeypatch.setattr(loop.subprocess, "Popen",
-                        lambda command, cwd, stdout, stderr, preexec_fn: popen(
-                            ["sleep", "30"], preexec_fn=preexec_fn))
+    commands = []
+
+    def started(command, cwd, stdout, stderr, preexec_fn):
+        commands.append(command)
+        return popen(["sleep", "30"], preexec_fn=preexec_fn)
+
+    monkeypatch.setattr(loop.subprocess, "Popen", started)
     fit = loop.Fit(25, 172, 3.2e9, 77e3, 9.6e3, units_per_lsb=4)
     process = loop.check_start(tmp_path, fit, SUPPLY)
     try:
         assert os.getpriority(os.PRIO_PROCESS, process.pid) == os.getpriority(
             os.PRIO_PROCESS, 0) + loop.CHECK_NICE
         assert (tmp_path / "check.sp").exists()
+        # the check deck writes its own records, so ngspice gets no -r
+        assert commands == [["ngspice", "-b", "check.sp"]]
     finally:
         process.kill()
         process.wait()
+
+
+def test_a_streamed_run_gets_its_raw_file_and_the_normal_priority(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "tank_presets", lambda code: (0.93, 0.61))
+    seen = []
+    monkeypatch.setattr(loop.subprocess, "Popen",
+                        lambda command, cwd, stdout, stderr, preexec_fn: seen.append(
+                            (command, preexec_fn)))
+    loop.start_run(tmp_path, "held", loop.tank_deck((25, 172), loop.reference_edges(22), 160e-9))
+    assert seen == [(["ngspice", "-b", "-r", "held.raw", "held.sp"], None)]

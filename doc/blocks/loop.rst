@@ -86,8 +86,8 @@ neither exists the start stays (``doc/failures/loop_fine_carry_kick.md``).
 A second tank run at the new codes gives the frequency, the first divided edge after the
 release and the delay of ``div_out``. It runs one reference cycle past the filter's first
 decision. Two more runs of the same deck, 61 ns long at a fixed step of 2 ps, one with one
-proportional unit on and one with all eight, run beside it and give the unit on transistors:
-their frequencies fitted from 30 to 60 ns, their difference over seven. At that step neither run's error control
+proportional unit on and one with all eight, give the unit on transistors: their frequencies
+fitted from 30 to 60 ns, their difference over seven. At that step neither run's error control
 cuts a step, so both keep one time grid (``unit_grid_points_differ``) and trap's frequency
 warping is the same in both. The unit was first read in one run that switched the units by
 turns (0.80 to 1.23 of the fitted unit with the deck's numerical settings alone), and then from

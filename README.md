@@ -76,7 +76,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit c0fd8e7 with an empty HOME took 5,343 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`). signoff runs eight benches at once, the three `loop` benches first. The `loop` bench is the longest: its check run goes beside its settling run at nice 10, and its two unit runs beside its held run, and at ff_cold it took 82.5 minutes; its limit is 110 minutes (100 in that run), which keeps the whole CI within 7,200 s. The clean-clone run of commit 9e696dd, the same bench with the check run at normal priority, took 6,046 s, and its `loop` bench at ff_cold 95 minutes; the run of commit bafe434, with all of the bench's runs one after the other, failed its spec check after 6,424 s, a failure whose printed tail names no row. In that run the benches took 1,200 to 1,320 s (`dco`), 2,790 to 3,150 s (`blocks`) and 5,140 to 6,000 s (`loop`) of CPU a corner, about 30,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate from the printed figures. A machine with 2 cores would need over 4 hours, and no run on 2 cores was made (`ci_two_cores` in `signoff/pending`).
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit c0fd8e7 with an empty HOME took 5,343 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`). signoff runs eight benches at once, the three `loop` benches first. The `loop` bench is the longest: its check run goes beside its settling run at nice 10, and at ff_cold it took 82.5 minutes (with its two unit runs beside its held run, which the bench no longer does: on a full machine they did not shorten its start); its limit is 110 minutes (100 in that run), which keeps the whole CI within 7,200 s. The clean-clone run of commit 9e696dd, the same bench with the check run at normal priority, took 6,046 s, and its `loop` bench at ff_cold 95 minutes; the run of commit bafe434, with all of the bench's runs one after the other, failed its spec check after 6,424 s, a failure whose printed tail names no row. In that run the benches took 1,200 to 1,320 s (`dco`), 2,790 to 3,150 s (`blocks`) and 5,140 to 6,000 s (`loop`) of CPU a corner, about 30,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate from the printed figures. A machine with 2 cores would need over 4 hours, and no run on 2 cores was made (`ci_two_cores` in `signoff/pending`).
 
 ## Layout of the tree
 

@@ -14,4 +14,4 @@ The repaired `clk_buf` (five stages, replicas, divider and trim) sits on the tan
 
 ## Fix
 
-The check run runs at nice 10 (commit c0fd8e7). Its held part then takes only the CPU that the other runs leave, and it has the settling run's length to finish in. The bench's wall time is the start codes' runs, the settling run and the part of the check run after its pause. In the clean-clone CI run of that commit the rows' figures were those of commit 9e696dd (the settling runs' lengths differ by a cycle or two, `settling_stop_poll` in `signoff/pending`), the `loop` bench took 70, 76 and 82.5 minutes at tt, ss_hot and ff_cold, the `blocks` benches 44 to 50 minutes, and the whole run 5,343 s. The bench's limit is now 110 minutes, which keeps the whole CI within 7,200 s; a machine slower than this one by more than about a fifth would still reach it. The parallel unit runs did not shorten the start codes' runs on a full machine (23 minutes at ff_cold in both runs, 18 when they ran one after the other).
+The check run runs at nice 10 (commit c0fd8e7). Its held part then takes only the CPU that the other runs leave, and it has the settling run's length to finish in. The bench's wall time is the start codes' runs, the settling run and the part of the check run after its pause. In the clean-clone CI run of that commit the rows' figures were those of commit 9e696dd (the settling runs' lengths differ by a cycle or two, `settling_stop_poll` in `signoff/pending`), the `loop` bench took 70, 76 and 82.5 minutes at tt, ss_hot and ff_cold, the `blocks` benches 44 to 50 minutes, and the whole run 5,343 s. The bench's limit is now 110 minutes, which keeps the whole CI within 7,200 s; a machine slower than this one by more than about a fifth would still reach it. The parallel unit runs did not shorten the start codes' runs on a full machine (23 minutes at ff_cold in both runs, 18 when they ran one after the other in the local run of commit bafe434), so the bench runs them one after the other again, as in that commit.
