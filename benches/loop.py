@@ -317,11 +317,12 @@ def end_run(process, folder, name, stopped=False, allow=()):
     return text
 
 
-def run_streamed(folder, name, deck, enough=None, names=None):
+def run_streamed(folder, name, deck, enough=None, names=None, seen=None):
     """Run a deck that writes its raw file as it goes, so a stopped run can still be read.
 
     With enough, the record is read every few seconds while the run goes on, and the run is
-    ended as soon as enough(waves) holds, which stops a closed loop once it has shown lock."""
+    ended as soon as enough(waves) holds, which stops a closed loop once it has shown lock.
+    seen(waves) is called on every such reading before enough."""
     raw_path = Path(folder) / f"{name}.raw"
     stopped = False
     with timed(name):
@@ -337,6 +338,8 @@ def run_streamed(folder, name, deck, enough=None, names=None):
                 waves = raw.read(raw_path, names)
             except raw.RawError:
                 continue
+            if seen is not None:
+                seen(waves)
             if enough(waves):
                 process.terminate()
                 process.wait()
@@ -376,18 +379,30 @@ def unit_step_of(one, every):
     return (one - every) / (8 - START_UNITS)
 
 
-def unit_reading(folder, name, start):
-    """The proportional unit on transistors from two tank runs at the codes of start, one with
-    START_UNITS units on and one with all eight, at the fixed step UNIT_STEP, read over UNIT_FROM
-    to UNIT_TO; and the number of time points in which the two runs' grids differ."""
+UNIT_RUNS = (("_one", START_UNITS), ("_units", 8))
+
+
+def unit_runs(folder, name, start):
+    """Start the two tank runs of unit_reading side by side at the codes of start, one with
+    START_UNITS units on and one with all eight, at the fixed step UNIT_STEP."""
     # The span ends before the divider's release, so both runs hold the divider in reset, with
     # div_buf running on the tank and the same load on it as in the loop.
     reference = reference_edges(RELEASE_EDGE + 2)
+    return [start_run(folder, name + suffix, tank_deck(start, reference, UNIT_TO + 1e-9,
+                                                        units=units, step=UNIT_STEP))
+            for suffix, units in UNIT_RUNS]
+
+
+def unit_reading(folder, name, processes):
+    """The proportional unit on transistors from the two runs of unit_runs, read over UNIT_FROM
+    to UNIT_TO, and the number of time points in which the two runs' grids differ."""
+    names = [name + suffix for suffix, _ in UNIT_RUNS]
+    with timed(" and ".join(names)):
+        for process, each in zip(processes, names):
+            end_run(process, folder, each)
     readings, grids = [], []
-    for suffix, units in (("_one", START_UNITS), ("_units", 8)):
-        path = run_streamed(folder, name + suffix, tank_deck(start, reference, UNIT_TO + 1e-9,
-                                                             units=units, step=UNIT_STEP))
-        waves = read_waves(path, TANK_SAVES)
+    for each in names:
+        waves = read_waves(Path(folder) / f"{each}.raw", TANK_SAVES)
         readings.append(tank_frequency(dco_edges(waves), UNIT_FROM, UNIT_TO)[0])
         grids.append(waves["time"])
     return unit_step_of(*readings), grid_difference(*grids)
@@ -426,7 +441,16 @@ def held_run(folder, name, start, units=True):
     first = CTRL_EDGE + HOLD
     stop = reference_edges(first + 2)[first + 1] + 1e-9
     reference = reference_edges(int(stop / REFERENCE) + 2)
-    path = run_streamed(folder, name, tank_deck(start, reference, stop))
+
+    # the two unit runs go beside the held run
+    processes = unit_runs(folder, name, start) if units else []
+    try:
+        path = run_streamed(folder, name, tank_deck(start, reference, stop))
+    except BaseException:
+        for process in processes:
+            process.kill()
+            process.wait()
+        raise
     waves = read_waves(path, TANK_SAVES)
     supply = vdd()
     measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
@@ -449,7 +473,7 @@ def held_run(folder, name, start, units=True):
 
     unit_step = None
     if units:
-        unit_step, differ = unit_reading(folder, name, start)
+        unit_step, differ = unit_reading(folder, name, processes)
         print(f"unit_grid_points_differ = {differ}")
     return Held(frequency, unit_step, drift, divided[pairs[0]],
                 divided[pairs[0]] - measured[release + 1],
@@ -486,9 +510,12 @@ def settling_deck(fit, held, gears, cycles):
 CHECK_TARGET = "check_target.script"
 
 
-# The check run's held part has the settling run's length to finish in, so it runs at a lower
-# priority and takes only the CPU that the settling runs and the other benches leave.
-CHECK_NICE = 10
+# The check run's held part has the settling run's length to finish in, so it runs at the other
+# benches' lower priority and leaves the settling runs a core each.
+CHECK_NICE = 5
+# The check run is released once the settling record holds this many cycles from the first
+# reference step, since the balance point is the mean of the 32 cycles before that step.
+RELEASE_CYCLES = 4
 
 
 def check_start(folder, fit, supply):
@@ -507,6 +534,39 @@ def check_release(folder, target):
     part = folder / (CHECK_TARGET + ".part")
     part.write_text(f"*ng_script\nlet target = {target:.6e}\n")
     part.replace(folder / CHECK_TARGET)
+
+
+class CheckRelease:
+    """Releases the check run from the streamed settling record as soon as that record holds
+    its balance point, which the rest of the run leaves as it is, and holds the settling run's
+    final balance point to the one released."""
+
+    def __init__(self, folder, supply):
+        self.folder, self.supply = folder, supply
+        self.balance = None
+
+    def __call__(self, waves):
+        if self.balance is not None:
+            return
+        try:
+            result = settling_analysis(waves, self.supply)
+        except (edges.MeasurementError, KeyError):
+            return
+        if result["balance_from_step"]:
+            check_release(self.folder, result["balance"] + CHECK_OFFSET)
+            self.balance = result["balance"]
+
+    def finish(self, balance):
+        """Release with the final balance point where no reading held it; else fail unless the
+        final balance point is the one released."""
+        if self.balance is None:
+            check_release(self.folder, balance + CHECK_OFFSET)
+            self.balance = balance
+        elif abs(balance - self.balance) > 1e-15:
+            raise edges.MeasurementError(
+                f"the settling run's balance point moved from {self.balance * 1e12:.4f} ps, "
+                f"with which the check run was released, to {balance * 1e12:.4f} ps")
+        return self.balance
 
 
 def check_finish(process, folder, timeout=6 * 3600):
@@ -638,7 +698,8 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
               "divided": divided, "start_error": float(errors[0]), "tracking_cycles": 0,
               "locked": 0, "update_delay": float(released[0] - reference[release]),
               "flag_held": int(flag_held), "state_held": 0, "step_cycles": [],
-              "step_crossings": [], "step_crossing": None, "verdict_clear": 0}
+              "step_crossings": [], "step_crossing": None, "verdict_clear": 0,
+              "balance_from_step": 0}
     if "v(phase)" in waves:
         phase = waves["v(phase)"]
         whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
@@ -658,6 +719,7 @@ def settling_analysis(waves, supply, names=SETTLING_NAMES):
                                       >= indices[-1] + VERDICT_GAP)
         if indices and indices[0] < judged.size - 2:
             balance = edges.step_crossing(errors, indices[0])[0]
+            result["balance_from_step"] = int(indices[0] + RELEASE_CYCLES <= judged.size)
         result["step_crossings"] = steps_settling(errors, indices)
         result["step_cycles"] = [int(np.sum(judged[:index + 1] > locked_at))
                                  for index in indices[:len(result["step_crossings"])]]
@@ -987,15 +1049,17 @@ def main():
     # The check run on transistors goes beside the settling run: its held part needs only the
     # start codes, and it waits at its pause for the settling run's balance point.
     checking = check_start(folder, fit, supply)
+    release = CheckRelease(folder, supply)
     try:
         path = run_streamed(folder, "settling", settling_deck(fit, held, deck_gears(fit),
                                                               args.settling_cycles),
-                            enough=lambda waves: shown_lock(waves, supply), names=SETTLING_SAVES)
+                            enough=lambda waves: shown_lock(waves, supply), names=SETTLING_SAVES,
+                            seen=release)
         settling = settling_analysis(read_waves(path, SETTLING_SAVES), supply)
         cpu["settling"] = child_cpu() - sum(cpu.values())
+        release.finish(settling["balance"])
         report_settling(settling)
         report_agreement(settling, *model_settle(fit, held, settling, GEARS))
-        check_release(folder, settling["balance"] + CHECK_OFFSET)
         with timed("check"):
             waves, shift = check_finish(checking, folder)
     finally:

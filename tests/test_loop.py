@@ -352,6 +352,56 @@ def test_a_settling_run_may_stop_once_it_has_shown_lock(settled):
     assert not loop.shown_lock(early, SUPPLY)
 
 
+def cut(waves, stop):
+    return {name: value[waves["time"] < stop] for name, value in waves.items()}
+
+
+def target_of(folder):
+    text = (folder / loop.CHECK_TARGET).read_text()
+    return float(re.search(r"let target = (\S+)", text).group(1))
+
+
+def test_the_check_run_is_released_from_the_first_step_with_the_final_balance(settled, tmp_path):
+    waves, reference, result = settled
+    release = loop.CheckRelease(tmp_path, SUPPLY)
+    first = 90 + loop.STEP_CYCLES[0]
+
+    # before the first step, and one cycle short of the cycles it waits for
+    release(cut(waves, reference[first]))
+    release(cut(waves, reference[first + loop.RELEASE_CYCLES - 1] + loop.REFERENCE / 2))
+    assert release.balance is None and not (tmp_path / loop.CHECK_TARGET).exists()
+
+    release(cut(waves, reference[first + loop.RELEASE_CYCLES] + loop.REFERENCE / 2))
+    assert release.balance == pytest.approx(40e-12, abs=0.05e-12)
+    assert target_of(tmp_path) == pytest.approx(release.balance + loop.CHECK_OFFSET, abs=1e-18)
+    assert release.finish(result["balance"]) == result["balance"]
+
+
+def test_a_balance_point_that_moves_after_the_release_fails(settled, tmp_path):
+    waves, reference, result = settled
+    release = loop.CheckRelease(tmp_path, SUPPLY)
+    release(cut(waves, reference[90 + loop.STEP_CYCLES[1]]))
+    released = target_of(tmp_path)
+    # a later reading never releases again
+    moved = dict(waves, **{"v(div_out)": np.roll(waves["v(div_out)"], 40)})
+    release(moved)
+    assert target_of(tmp_path) == released
+    for offset in (0.01e-12, -0.01e-12):
+        with pytest.raises(edges.MeasurementError):
+            release.finish(result["balance"] + offset)
+
+
+def test_a_run_that_never_shows_its_balance_is_released_at_its_end(settled, tmp_path):
+    waves, reference, _ = settled
+    release = loop.CheckRelease(tmp_path, SUPPLY)
+    release(cut(waves, reference[60]))
+    release({name: value for name, value in waves.items() if name != "v(step_select)"})
+    release({"time": waves["time"]})
+    assert release.balance is None
+    assert release.finish(41e-12) == 41e-12
+    assert target_of(tmp_path) == pytest.approx(44e-12, abs=1e-18)
+
+
 def test_unit_step_of_two_static_readings():
     # seven units of 9 kHz between one unit on and all eight on; the order of the two matters
     assert loop.unit_step_of(3.2e9, 3.2e9 - 63e3) == pytest.approx(9e3)
@@ -395,17 +445,25 @@ def test_unit_reading_from_two_fixed_step_runs(monkeypatch, tmp_path):
     # apart by their units, so swapping the two frequencies changes the sign
     decks = []
 
-    def run(folder, name, deck):
+    ended = []
+
+    def start(folder, name, deck):
         decks.append((name, deck))
         return name
 
     for one, every, unit in ((3.2e9, 3.2e9 - 63e3, 9e3), (3.2e9 - 63e3, 3.2e9, -9e3)):
         decks.clear()
+        ended.clear()
         frequency = {"held_one": one, "held_units": every}
-        monkeypatch.setattr(loop, "run_streamed", run)
-        monkeypatch.setattr(loop, "read_waves", lambda path, names: tank_waves(frequency[path]))
+        monkeypatch.setattr(loop, "start_run", start)
+        monkeypatch.setattr(loop, "end_run",
+                            lambda process, folder, name: ended.append((process, name)))
+        monkeypatch.setattr(loop, "read_waves",
+                            lambda path, names: tank_waves(frequency[Path(path).stem]))
         monkeypatch.setattr(loop, "tank_presets", lambda code: (1.1, 0.45))
-        found, differ = loop.unit_reading(tmp_path, "held", (25, 100))
+        processes = loop.unit_runs(tmp_path, "held", (25, 100))
+        found, differ = loop.unit_reading(tmp_path, "held", processes)
+        assert ended == [("held_one", "held_one"), ("held_units", "held_units")]
         assert found == pytest.approx(unit, rel=0.02)
         assert differ == 0
         assert [name for name, _ in decks] == ["held_one", "held_units"]

@@ -85,8 +85,8 @@ neither exists the start stays (``doc/failures/loop_fine_carry_kick.md``).
 
 A second tank run at the new codes gives the frequency, the first divided edge after the
 release and the delay of ``div_out``. It runs one reference cycle past the filter's first
-decision. Two more runs of the same deck, 61 ns long at a fixed step of 2 ps, one with one
-proportional unit on and one with all eight, give the unit on transistors: their frequencies
+decision. Two more runs of the same deck beside it, 61 ns long at a fixed step of 2 ps, one with
+one proportional unit on and one with all eight, give the unit on transistors: their frequencies
 fitted from 30 to 60 ns, their difference over seven. At that step neither run's error control
 cuts a step, so both keep one time grid (``unit_grid_points_differ``) and trap's frequency
 warping is the same in both. The unit was first read in one run that switched the units by
@@ -169,13 +169,17 @@ acquisition stage. Its held part is written before the reference moves, so a sto
 leaves its start.
 
 The check run starts beside the settling run, since its held part needs only the start codes.
-At its pause the deck waits (``benches/loop_check_wait.sh``) until the bench has read the
-settling run and written the target as an ngspice script, ``check_target.script``, which the
-deck then sources; if the bench process has gone, the wait ends and the source of the missing
-script fails the run. The check run runs at nice 10, so its held part takes only the CPU that
-the settling runs and the other benches leave. So the bench's wall time is the start codes' runs,
-the settling run and the check run's part after its pause, not all three runs one after the
-other. The two runs keep their own CPU lines.
+At its pause the deck waits (``benches/loop_check_wait.sh``) until the bench has written the
+target as an ngspice script, ``check_target.script``, which the deck then sources; if the bench
+process has gone, the wait ends and the source of the missing script fails the run. The target
+needs only the settling run's balance point, the mean of the 32 cycles before the first reference
+step, so the bench writes it as soon as the streamed settling record holds four cycles past that
+step, and the rest of the check run goes on beside the rest of the settling run. Once the
+settling run has ended, the bench fails if its balance point differs from the one released by
+more than 1 fs. Where no reading held it, the target is written at the end. The check run runs
+at nice 5, as every bench but this one does (``signoff/pll.toml``), so the settling run keeps a
+core. The bench's wall time is then the start codes' runs and the settling run. The two runs
+keep their own CPU lines.
 
 Each released cycle's frequency is fitted to the tank's zero crossings from 1 ns after the
 reference edge, when the bank lines have switched, to the next reference edge, and compared with
