@@ -21,6 +21,7 @@ RULES = {
     "clk_buf_start_tb": [(rf"duty_({RUNNING})", 47, 53),
                          (rf"toggles_({STILL})", 0, 0),
                          (rf"toggles_({RUNNING})", 319, 321)],
+    "dco_bias_cold_tb": [(r"nbias_error_(end|search)_mv", -3, 3)],
 }
 # cases below the 0.5 V a side that the cell takes, which may give no clock to measure
 ALLOWED = {"clk_buf_start_tb": ("duty_swing_0p4", "duty_swing_0p3")}
@@ -30,6 +31,7 @@ EXPECTED = {
         "still_off", "still_on", "still_tank", "still_enable", "still_enable_disabled", "growing",
         "enable_running", "enable_running_disabled", "nominal", "tank_stop", "enable_falling",
         "swing_0p5")] + [f"duty_{case}" for case in ("nominal", "growing", "enable_running", "swing_0p5")],
+    "dco_bias_cold_tb": ["pulse_us", "nbias_error_search_mv", "nbias_error_end_mv", "nbias_error_late_mv"],
 }
 
 
@@ -96,7 +98,7 @@ def main(argv=None):
         out.flush()
         for (deck, corner), (figures, misses) in zip(work, pool.map(lambda item: run_one(*item, root), work)):
             shown = " ".join(f"{name}={value:.4g}" for name, value in sorted(figures.items())
-                             if name.startswith(("duty_", "toggles_", "current_ma_")))
+                             if name.startswith(("duty_", "toggles_", "current_ma_", "pulse_", "nbias_error_")))
             verdict = "met" if not misses else "MISSED: " + "; ".join(misses)
             out.write(f"{deck.stem} {corner}: {verdict}\n  {shown}\n")
             out.flush()

@@ -17,7 +17,7 @@ from model.filter import (ACQUIRE, CODES, COUNT, CTRL, FAIL, GEAR_ACQ, GEAR_TRK,
                           BETA_TRK, UNITS_PER_LSB, centre, track_beta)
 from model.loop import (REFERENCE, TARGET, VERDICT_CYCLES, VERDICT_DECISIONS,
                         VERDICT_PKPK, longest_run, tracking_reach)
-from model.plant import BANDS, Codes, Plant, load
+from model.plant import BANDS, BIAS_TIME_CONSTANT, Codes, Plant, load
 
 ENABLE, AUTO, WARM = 1, 2, 4
 COLD_START = ENABLE | AUTO
@@ -291,8 +291,9 @@ async def warm_start(loop, band, fine):
 
 # cold start to lock at each corner
 
-async def cold_start(dut, parameters, name, seed=11, start_error=0.3e-9):
-    loop = Loop(dut, parameters, seed=seed, start_error=start_error)
+async def cold_start_run(dut, parameters, seed, start_error, **plant_options):
+    """One cold start to lock and 256 cycles on, checked; the loop and its figures."""
+    loop = Loop(dut, parameters, seed=seed, start_error=start_error, **plant_options)
     await loop.reset()
 
     # the detector's noise restarts with the enable, so that the model draws the same sequence
@@ -326,7 +327,7 @@ async def cold_start(dut, parameters, name, seed=11, start_error=0.3e-9):
 
     # The cold-start model runs the bit-true mirror on the same plant and seed. Its lock flag
     # may differ by one lock window, where a divided edge falls in a synchroniser's aperture.
-    model = cold_start_model(loop.dco, start_error, seed)
+    model = cold_start_model(loop.dco, start_error, seed, **plant_options)
     flags = np.flatnonzero(model.locked)
     model_lock = int(flags[0]) - model.release + FLAG_OFFSET if flags.size else None
     if (model_lock is None) != (lock is None) or (
@@ -338,6 +339,11 @@ async def cold_start(dut, parameters, name, seed=11, start_error=0.3e-9):
                "model_lock_cycles": "none" if model_lock is None else model_lock,
                "band": record.band[-1], "count": count,
                "frequency_error_khz": f"{np.nanmean(record.frequency_error[-64:]) / 1e3:.1f}"}
+    return loop, start, lock, figures
+
+
+async def cold_start(dut, parameters, name, seed=11, start_error=0.3e-9):
+    loop, _, _, figures = await cold_start_run(dut, parameters, seed, start_error)
     loop.conclude(name, figures)
 
 
@@ -361,6 +367,73 @@ async def cold_start_ff_cold(dut):
 async def cold_start_ss_hot_late(dut):
     await cold_start(dut, "logic_plant_ss_hot.json", "cold_start_ss_hot_late", seed=5,
                      start_error=0.87e-9)
+
+
+# cold starts at 1.71 V and -40 C with the tail bias's start-up error
+
+BIAS_SEEDS = (11, 12, 13)
+# the unmended bias: error at the end of its fast-charge pulse, and the pulse after dco_en
+UNMENDED_BIAS = {"ss_cold": (11.9e6, 2.22e-6), "tt_cold": (8.7e6, 2.18e-6)}
+# The bias row admits 3 mV at the pulse end. It is taken at the steepest pushing measured at
+# each corner (51.8 mV for 19.69 MHz at ss, 14.9 mV for 8.7 MHz at tt), so the error is the
+# largest that the row lets through.
+BIAS_ROW_VOLTS = 3e-3
+PUSHING = {"ss_cold": 19.69e6 / 51.8e-3, "tt_cold": 8.7e6 / 14.9e-3}
+# lock held to 100 us after the enable, where less than a third of the error is left
+BIAS_HOLD = 10000
+
+
+async def bias_cold_start(dut, corner, offset, name):
+    pulse = UNMENDED_BIAS[corner][1]
+    failures, runs = [], []
+    for seed in BIAS_SEEDS:
+        loop, start, lock, figures = await cold_start_run(
+            dut, f"logic_plant_{corner}.json", seed, 0.3e-9, bias_offset=offset,
+            bias_pulse=pulse, bias_time_constant=BIAS_TIME_CONSTANT)
+        record = loop.record
+        if lock is not None:
+            await loop.run(start + BIAS_HOLD - loop.cycle)
+            held = record.locked[lock:]
+            lost = first_high(record.lol, lock)
+            if not all(held) or lost is not None:
+                lost = lock + held.index(0) if lost is None else lost
+                loop.fail(f"lock lost {lost - start} cycles after the enable, before {BIAS_HOLD}")
+            elif not loop.verdict():
+                loop.fail(f"the lock verdict fails {BIAS_HOLD} cycles after the enable")
+        cal_fail = first_high(record.cal_fail, start)
+        figures["cal_fail_cycles"] = "none" if cal_fail is None else cal_fail - start
+        failures += [f"seed {seed}: {text}" for text in loop.failures]
+        runs.append(figures)
+
+    loop.failures = failures
+    merged = {"bias_offset_mhz": f"{offset / 1e6:.2f}", "pulse_us": f"{pulse * 1e6:.2f}",
+              "seeds": "/".join(str(seed) for seed in BIAS_SEEDS)}
+    merged.update({key: "/".join(str(figures[key]) for figures in runs) for key in runs[0]})
+    loop.conclude(name, merged)
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def cold_start_ss_cold_unmended_bias(dut):
+    await bias_cold_start(dut, "ss_cold", UNMENDED_BIAS["ss_cold"][0],
+                          "cold_start_ss_cold_unmended_bias")
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def cold_start_tt_cold_unmended_bias(dut):
+    await bias_cold_start(dut, "tt_cold", UNMENDED_BIAS["tt_cold"][0],
+                          "cold_start_tt_cold_unmended_bias")
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def cold_start_ss_cold_bias_row(dut):
+    await bias_cold_start(dut, "ss_cold", BIAS_ROW_VOLTS * PUSHING["ss_cold"],
+                          "cold_start_ss_cold_bias_row")
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def cold_start_tt_cold_bias_row(dut):
+    await bias_cold_start(dut, "tt_cold", BIAS_ROW_VOLTS * PUSHING["tt_cold"],
+                          "cold_start_tt_cold_bias_row")
 
 
 # 3.2 GHz half way between the fine-128 frequencies of two bands, where the seventh count

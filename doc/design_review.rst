@@ -306,6 +306,11 @@ The landed design was then read netlist by netlist, with small decks of the DCO 
      - serious
      - Five stages, full replicas, a divider offset for the detector (``doc/failures/clk_buf_cold_swing.md``).
      - ``clk_buf_cold_*`` rows, ``make crossings``.
+   * - D15
+     - At 1.71 V and -40 °C the fast-charge pulse ended with nbias 14 to 35 mV below the diode, and cold starts set ``cal_fail``.
+     - serious
+     - A switch ten times wider (``doc/failures/dco_bias_cold_fast_charge.md``).
+     - ``dco_bias_cold_settle`` rows; the logic bench's cold cases.
    * - E1
      - A 20 ps tracking-gear step runs 54 to 75 one-sided decisions, past the run limit, and falls back to acquisition.
      - serious

@@ -41,14 +41,16 @@ class ColdRun:
         return (self.lock_cycle - self.release) * REFERENCE * 1e6
 
 
-def cold_start(dco, start_error=0.0, seed=1, cycles=CYCLES, tracking_cycles=TRACKING_CYCLES):
+def cold_start(dco, start_error=0.0, seed=1, cycles=CYCLES, tracking_cycles=TRACKING_CYCLES,
+               **plant_options):
     """One cold start: enable written, then one step of the logic and plant a reference cycle.
 
     Lock is the first cycle from which the phase error stays within the loop model's phase band
     and the integral's frequency within its band of fine steps, to the end of the run, which
-    stops tracking_cycles after the gear first reached tracking with lock held.
+    stops tracking_cycles after the gear first reached tracking with lock held. plant_options
+    go to the Plant, for example the bias's start-up error.
     """
-    plant = Plant(dco, seed=seed, start_error=start_error)
+    plant = Plant(dco, seed=seed, start_error=start_error, **plant_options)
     logic = LoopFilter()
     fine_step = dco.fine_step(dco.band)
 

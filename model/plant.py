@@ -23,6 +23,10 @@ UPDATE_DELAY = 0.4e-9
 BIAS_SETTLE = 1.0e-6
 DCO_START = 0.5e-6
 
+# fast-charge pulse of dco_bias after en, and its filter's time constant
+BIAS_PULSE = 2.2e-6
+BIAS_TIME_CONSTANT = 75e-6
+
 REQUIRED = ("band_frequency_hz", "band", "fine_zero_hz", "fine_weights_hz", "unit_step_hz",
             "balance_s", "sigma_s")
 
@@ -82,6 +86,18 @@ def _numbers(values, name, length):
     if not isinstance(items, list) or len(items) != length:
         raise ValueError(f"{name} must be a list of {length} numbers")
     return np.array([_number({name: item}, name) for item in items])
+
+
+def bias_error(offset, pulse, time_constant, since_enable):
+    """Frequency error of the tail bias at a time since dco_en.
+
+    The error is offset from the start to the end of the fast-charge pulse, then
+    offset * exp(-(t - pulse) / time_constant). It is positive while nbias is below the diode,
+    where the DCO runs fast.
+    """
+    if since_enable <= pulse:
+        return offset
+    return offset * math.exp(-(since_enable - pulse) / time_constant)
 
 
 def dco_parameters(values):
@@ -171,13 +187,24 @@ class Plant:
     """
 
     def __init__(self, dco, seed=1, start_error=0.0, drift=0.0, update_delay=UPDATE_DELAY,
-                 bias_settle=BIAS_SETTLE, dco_start=DCO_START):
+                 bias_settle=BIAS_SETTLE, dco_start=DCO_START, bias_offset=0.0,
+                 bias_pulse=BIAS_PULSE, bias_time_constant=BIAS_TIME_CONSTANT):
         self.dco = dco
         self.generator = np.random.default_rng(seed)
         self.drift = drift
         self.update_delay = update_delay
         self.bias_settle = bias_settle
         self.dco_start = dco_start
+
+        # start-up error of the tail bias
+        values = {"bias_offset": bias_offset, "bias_pulse": bias_pulse,
+                  "bias_time_constant": bias_time_constant}
+        self.bias_offset, self.bias_pulse, self.bias_time_constant = (
+            _number(values, name) for name in values)
+        if self.bias_pulse < 0 or not self.bias_time_constant > 0:
+            raise ValueError(f"bias_pulse {bias_pulse} s must not be negative and "
+                             f"bias_time_constant {bias_time_constant} s must be positive")
+        self.enable_time = None
         self.first_cycles = (REFERENCE - update_delay + dco.balance + start_error) * TARGET
         if not 0 < self.first_cycles < 2 * DIVIDE:
             raise ValueError(f"start_error {start_error} s puts the first edge outside two "
@@ -225,6 +252,10 @@ class Plant:
             self.bias_time = time
         if not codes.bias_en:
             self.bias_time = None
+        if codes.dco_en and not previous.dco_en:
+            self.enable_time = time
+        if not codes.dco_en:
+            self.enable_time = None
         if codes.dco_en and not previous.dco_en and self.bias_time is None:
             self.sequence_errors += 1
         if not (codes.dco_en and codes.bias_en):
@@ -246,7 +277,9 @@ class Plant:
             self.release(max(time, self.run_time))
 
     def tank(self, codes, time):
-        return self.dco.frequency(codes.band, codes.fine, codes.units) + self.drift * time
+        return (self.dco.frequency(codes.band, codes.fine, codes.units) + self.drift * time
+                + bias_error(self.bias_offset, self.bias_pulse, self.bias_time_constant,
+                             time - self.enable_time))
 
     def stop(self, time):
         self.run_time = None

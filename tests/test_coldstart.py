@@ -36,6 +36,17 @@ def test_search_path_and_time_base():
     assert abs(run.integral_error[-1]) < 1 and abs(run.phase_error[-1]) < 5e-12
 
 
+def test_bias_error_reaches_the_plant():
+    # held 10 MHz fast, one band of the linear set, so the search keeps band 32 in place of 31
+    dco = load(LINEAR)
+    held = {"bias_pulse": 1.0}
+    assert cold_start(dco, 0.0, 1, bias_offset=0.0, **held).bands == [32, 16, 24, 28, 30, 31,
+                                                                       32, 31]
+    assert cold_start(dco, 0.0, 1, bias_offset=10e6, **held).bands[-1] == 32
+    with pytest.raises(ValueError):
+        cold_start(dco, 0.0, 1, bias_offset="10e6")
+
+
 def test_lock_time_of_the_linear_set():
     time = lock_time_us(json.loads(LINEAR.read_text()), start_errors=(0.0, 0.6e-9))
     assert 39.2 < time < coldstart.LIMIT_US

@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 import json
 import math
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 from model.loop import DIVIDE, REFERENCE, TARGET, divided_edge
-from model.plant import UPDATE_DELAY, Codes, Plant, dco_parameters, load
+from model.plant import UPDATE_DELAY, Codes, Plant, bias_error, dco_parameters, load
 
 CASES = Path(__file__).parent / "cases"
 TT = CASES / "logic_plant_tt.json"
@@ -175,6 +176,81 @@ def test_drift():
             == pytest.approx(10e6, abs=1e-3))
 
 
+# start-up error of the tail bias, 12 MHz at the end of a 2.2 us pulse, 75 us after it
+
+BIAS = {"bias_offset": 12e6, "bias_pulse": 2.2e-6, "bias_time_constant": 75e-6}
+
+
+def bias_errors(enable, times, **options):
+    """Frequency errors of the biased plant less those of the same plant without the error."""
+    dco = load(TT)
+    errors = []
+    for values in (options, {}):
+        plant = Plant(dco, bias_settle=1e-6, dco_start=0.5e-6, **values)
+        plant.apply(0.0, Codes(27, 128, 1, False, True, False))
+        plant.apply(enable, Codes(27, 128, 1, False, True, True))
+        for time in times:
+            plant.apply(time, Codes(27, 128, 1, False, True, True))
+        errors.append(np.array([plant.frequency_error(time) for time in times]))
+    return errors[0] - errors[1]
+
+
+def test_bias_error_held_through_the_pulse_then_decaying():
+    # DCO enabled at 3 us: it starts at 3.5 us, the pulse ends at 5.2 us
+    times = [3.5e-6, 5.2e-6, 5.2e-6 + 75e-6, 5.2e-6 + 150e-6]
+    errors = bias_errors(3e-6, times, **BIAS)
+    assert errors == pytest.approx([12e6, 12e6, 12e6 / math.e, 12e6 / math.e ** 2], rel=1e-9)
+
+
+def test_bias_error_counts_from_dco_en():
+    assert bias_error(12e6, 2.2e-6, 75e-6, 2.2e-6) == 12e6
+    assert bias_error(12e6, 2.2e-6, 75e-6, 77.2e-6) == pytest.approx(12e6 / math.e, rel=1e-12)
+    assert bias_error(-3e6, 0.0, 10e-6, 20e-6) == pytest.approx(-3e6 * math.exp(-2), rel=1e-12)
+
+    # a second enable starts a new pulse
+    dco = load(TT)
+    plant = Plant(dco, bias_settle=1e-6, dco_start=0.5e-6, **BIAS)
+    plant.apply(0.0, Codes(27, 128, 1, False, True, True))
+    plant.apply(50e-6, Codes(27, 128, 1, False, True, False))
+    plant.apply(60e-6, Codes(27, 128, 1, False, True, True))
+    plant.apply(61e-6, Codes(27, 128, 1, False, True, True))
+    assert plant.frequency_error(61e-6) == pytest.approx(
+        dco.frequency(27, 128, 1) - TARGET + 12e6, abs=1e-3)
+
+
+def test_bias_error_moves_the_divided_edges():
+    dco = at_target(27, 128, 1)
+    plant = started(dco, running(27, 128), start_error=0.0, bias_offset=2e6, bias_pulse=1e-6)
+    plant.edges(20 * REFERENCE)
+    assert np.diff(plant.rises[2:10]) == pytest.approx(np.full(7, DIVIDE / (TARGET + 2e6)),
+                                                       abs=1e-16)
+
+
+def test_no_bias_error_leaves_the_plant_unchanged():
+    times = [3.5e-6, 5.2e-6, 40e-6]
+    assert np.all(bias_errors(3e-6, times, bias_offset=0.0) == 0.0)
+    dco = at_target(27, 128, 1)
+    plants = [started(dco, running(27, 128), start_error=0.0, **options)
+              for options in ({}, {"bias_offset": 0.0, "bias_pulse": 1e-6})]
+    for plant in plants:
+        plant.edges(20 * REFERENCE)
+    assert plants[0].rises == plants[1].rises
+
+
+@pytest.mark.parametrize("options", [
+    {"bias_offset": "12e6"},
+    {"bias_offset": True},
+    {"bias_offset": math.nan},
+    {"bias_pulse": -1e-6},
+    {"bias_pulse": None},
+    {"bias_time_constant": 0.0},
+    {"bias_time_constant": math.inf},
+])
+def test_bad_bias_error_fails(options):
+    with pytest.raises(ValueError):
+        Plant(load(TT), **options)
+
+
 def test_codes_before_the_generated_edges_fail():
     plant = started(load(TT), running(27, 128))
     plant.edges(2 * REFERENCE)
@@ -218,7 +294,15 @@ def test_garbled_and_missing_files_fail(tmp_path):
         dco_parameters([1, 2, 3])
 
 
+def test_corner_sets_are_the_generator_output():
+    spec = importlib.util.spec_from_file_location("corners", CASES / "logic_plant_corners.py")
+    corners = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(corners)
+    for name, values in corners.sets().items():
+        assert json.loads((CASES / f"logic_plant_{name}.json").read_text()) == values
+
+
 def test_corner_sets_load():
-    for corner in ("tt", "ss_hot", "ff_cold", "high"):
+    for corner in ("tt", "ss_hot", "ff_cold", "high", "ss_cold", "tt_cold"):
         dco = load(CASES / f"logic_plant_{corner}.json")
         assert 2.8e9 < dco.band_frequency[-1] < dco.band_frequency[0] < 4e9

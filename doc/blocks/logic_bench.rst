@@ -51,9 +51,16 @@ the balance point plus seeded Gaussian noise, so it reads 1 (early) when the div
 first. A reference phase step shifts that instant, and a drift adds a frequency proportional to
 time.
 
-The parameter sets of the cases are in ``tests/cases/logic_plant_*.json``. They are typed-in
-figures in the range of the ``dco`` bench's schematic figures at tt, ss_hot and ff_cold
-(``tests/cases/logic_plant.md``), and ``logic_plant_high.json`` has every band above 3.2 GHz.
+The parameter sets of the cases are in ``tests/cases/logic_plant_*.json``. Those of tt, ss_hot
+and ff_cold are typed-in figures in the range of the ``dco`` bench's schematic figures there,
+and ``logic_plant_high.json`` has every band above 3.2 GHz. The two sets at 1.71 V and −40 °C
+(``logic_plant_ss_cold.json``, ``logic_plant_tt_cold.json``) are read from the ``dco`` bench's
+records at those conditions with the core extracted (``tests/cases/logic_plant.md``).
+
+A plant may also carry the tail bias's start-up error, a frequency offset held from the DCO's
+start to the end of the fast-charge pulse after ``dco_en`` and then decaying with the bias
+filter's time constant (``bias_offset``, ``bias_pulse`` and ``bias_time_constant``). It is zero
+unless a case sets it.
 
 Testbench
 ---------
@@ -92,6 +99,23 @@ Cases
    * - ``cold_start_ss_hot_late``
      - as above at ss_hot with the latest start error of the divider reset (0.87 ns), with the
        seed of the cold-start model's worst run there
+   * - ``cold_start_ss_cold_unmended_bias``, ``cold_start_tt_cold_unmended_bias``
+     - as above on the ss and tt sets at 1.71 V and −40 °C (``logic_plant_ss_cold.json``,
+       ``logic_plant_tt_cold.json``), seeds 11, 12 and 13, with the tail bias's start-up error
+       of the circuit before its fast-charge switch was widened: 11.9 MHz (ss) and 8.7 MHz
+       (tt) fast from the DCO's start to the end of the pulse, 2.22 and 2.18 µs after
+       ``dco_en``, then decaying with 75 µs. Each seed must also hold ``locked`` without
+       ``lol`` to 10,000 cycles after the enable, with the verdict there. Listed misses
+       (``doc/failures/dco_bias_cold_fast_charge.md``). Every ss seed and tt seeds 11 and 13
+       set ``cal_fail`` 5935 cycles after the enable, and tt seed 12 locked at 4160 and held
+   * - ``cold_start_ss_cold_bias_row``, ``cold_start_tt_cold_bias_row``
+     - as above with the largest error that the bias row admits, 3 mV at the end of the same
+       pulse, taken at the steepest pushing measured at each corner (0.380 MHz/mV at ss and
+       0.584 MHz/mV at tt), so 1.14 MHz and 1.75 MHz. Every seed locked within 8000 cycles,
+       with the verdict 256 cycles later and at 10,000 cycles: at 4192, 4192 and 4192 cycles
+       (ss) and 4160, 4256 and 4224 (tt). The model's flag came 64 cycles from the logic's on
+       ss seed 12 and tt seeds 12 and 13, so both are listed misses
+       (``doc/failures/logic_cold_start_model_decision_flip.md``)
    * - ``cold_start_between_bands``
      - as above on the tt set moved so that 3.2 GHz lies half way between the fine-128
        frequencies of bands 27 and 28, where the seventh count decides
@@ -153,6 +177,11 @@ Cases
      - reset values of all 8 registers, writes to STATUS, CODES and COUNT ignored, three
        patterns read back through the field masks of the writable registers, CTRL in manual
        mode, and STATUS and CODES equal to the outputs and bank codes once locked
+
+The four cases at 1.71 V and −40 °C run the cold-start model with the same bias error as the
+plant. Their lock figures are cycles after the CTRL write from one run of
+``python3 benches/logic.py`` on the model and the RTL (35 cases, 322 s of CPU), with no
+transistor simulated.
 
 Reset test
 ----------
