@@ -311,6 +311,11 @@ The landed design was then read netlist by netlist, with small decks of the DCO 
      - serious
      - A switch ten times wider (``doc/failures/dco_bias_cold_fast_charge.md``).
      - ``dco_bias_cold_settle`` rows; the logic bench's cold cases.
+   * - D16
+     - No GEAR_TRK word was named for the tracking figures; the reset word doubles their step.
+     - minor
+     - ``doc/blocks/pll_ctrl.rst`` and the README name 0x0195, 0x0215 and 0x0115.
+     - Documents only, no run.
    * - E1
      - A 20 ps tracking-gear step runs 54 to 75 one-sided decisions, past the run limit, and falls back to acquisition.
      - serious

@@ -274,8 +274,19 @@ GEAR_TRK.units_per_lsb is the number of proportional units in one fine LSB, to b
 ratio that the ``dco`` bench measures. GEAR_TRK.beta and units_per_lsb read back as written,
 but the datapath saturates them as given in `Filter`_. The reset value of 5 keeps the applied
 code monotonic for any unit smaller than a quarter of an LSB, which covers the resized unit
-(about a sixth of an LSB) and the eighth-LSB unit before it. The tracking gear for silicon is
-to be set from the loop model with the simulated noise.
+(about a sixth of an LSB) and the eighth-LSB unit before it.
+
+The README's ``tracking_bw``, ``jitter`` and peaking figures hold for GEAR_TRK with alpha 5,
+beta 1 and the units_per_lsb that the ``blocks`` bench takes from its fitted fine curve, 3, 4 and
+2 at tt, ss_hot and ff_cold, that is 0x0195, 0x0215 and 0x0115 (model on the bench's parameters,
+clean-clone CI run of commit c0fd8e7, core extracted). For silicon, units_per_lsb is set by the
+rule in `Filter`_ from the ``dco`` bench's measured carries, which give 3, 4 and 3 in the same
+run, so the word is 0x0195 at tt, 0x0215 at ss_hot and 0x0195 at ff_cold. At ff_cold the
+figures were computed with 2. The model on the ff_cold parameters of commit b915ffd gave 2.78 to
+5.98 MHz with 3 (``doc/blocks/blocks.rst``). The reset word 0x02C5 (alpha 5, beta 4,
+units_per_lsb 5) is not that setting. Its beta saturates at (9 - 5) >> 1 = 2 units, twice the
+proportional step of the figures, and no figure covers it. Its N of 5 also lies above the 3
+that the measured carries give at tt (``units_per_lsb_ratio`` 3.11 in the same run).
 
 States
 ------

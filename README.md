@@ -35,7 +35,7 @@ The rows below that name no other run come from the clean-clone CI run of commit
 | DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -114.5 | -116.5 | -111.3 | `blocks` bench, ISF and `.noise`, tail term included, core extracted |
 | tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.8; -192 | -45.5; -167 | -72.3; -165 | `blocks` bench, two tank runs |
 | `ref_spur`, line of the synchronous average / its floor (dBc) | at most -40 at tt | -100.1 / -103.6 | -106.0 / -107.2 | -96.4 / -99.0 | `blocks` bench; the line is under its floor (`ref_spur_line` in `signoff/pending`) |
-| `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.22 to 4.51; 11 %, 77 % | 2.55 to 3.20; 28 %, 150 % | 2.43 to 5.84; 22 %, 37 % | `blocks` bench; `units_per_lsb` 3, 4 and 2 (from the bench's fitted curve, `units_per_lsb_fit`); peaking 6.7, 7.1 and 4.7 dB |
+| `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.22 to 4.51; 11 %, 77 % | 2.55 to 3.20; 28 %, 150 % | 2.43 to 5.84; 22 %, 37 % | `blocks` bench; GEAR_TRK 0x0195, 0x0215 and 0x0115 (alpha 5, beta 1, `units_per_lsb` 3, 4 and 2 from the bench's fitted curve, `units_per_lsb_fit`), not the reset word 0x02C5 (`doc/blocks/pll_ctrl.rst`); peaking 6.7, 7.1 and 4.7 dB |
 | `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `loop` bench, core extracted; lock flag and tracking state held through 694, 696 and 693 tracking cycles and eight 1 ps reference steps, verdict window 40 cycles or more after the last step |
 | start band / fine code; unit on transistors against fitted (kHz); `units_per_lsb` | | 25 / 156; 15.480 / 15.939; 4 | 23 / 166; 15.220 / 16.227; 5 | 22 / 218; 16.001 / 16.810; 4 | `loop` bench, core extracted |
 | lock flag after the divider's release (µs) | | 0.65 | 2.09 | 1.45 | `loop` bench, core extracted, settling run |
