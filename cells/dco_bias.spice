@@ -31,8 +31,8 @@ xrdd4 dse vss vss sky130_fd_pr__res_high_po w=5.73 l=5.1 $ as xrdd0
 xrfilt diode nbias vss sky130_fd_pr__res_high_po w=0.35 l=2306 $ 2.3 Mohm, high_po because the xhigh_po model has no noise
 xcfilta nbias vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ mim, an nfet gate leaks 0.12 nA at 125 c
 xcfiltb nbias vss sky130_fd_pr__cap_mim_m3_2 w=56 l=56 $ stacked on xcfilta
-xmfast diode fast nbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ passes the low end, wide because its source sits high at the end
-xmfastp diode fastb nbias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the final approach near 1.07 V, wide for the body effect at ss, -40 c
+xmfast diode fast nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the low end
+xmfastp diode fastb nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nbias sits near 1.05 V, where the nfet alone left it 17 mV short at tt
 
 * one-shot for the switch
 xrdelay en delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=340 $ 2.5 Mohm

@@ -309,8 +309,8 @@ The landed design was then read netlist by netlist, with small decks of the DCO 
    * - D15
      - At 1.71 V and -40 °C the fast-charge pulse ended with nbias 14 to 35 mV below the diode, and cold starts set ``cal_fail``.
      - serious
-     - A switch ten times wider (``doc/failures/dco_bias_cold_fast_charge.md``).
-     - ``dco_bias_cold_settle`` rows; the logic bench's cold cases.
+     - Open: a switch ten times wider mended it but broke the ff_cold loop check (``doc/failures/dco_bias_cold_fast_charge.md``).
+     - ``dco_bias_cold_settle`` rows, not met; the logic bench's cold cases.
    * - D16
      - No GEAR_TRK word was named for the tracking figures; the reset word doubles their step.
      - minor

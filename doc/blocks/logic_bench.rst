@@ -102,7 +102,7 @@ Cases
    * - ``cold_start_ss_cold_unmended_bias``, ``cold_start_tt_cold_unmended_bias``
      - as above on the ss and tt sets at 1.71 V and −40 °C (``logic_plant_ss_cold.json``,
        ``logic_plant_tt_cold.json``), seeds 11, 12 and 13, with the tail bias's start-up error
-       of the circuit before its fast-charge switch was widened: 11.9 MHz (ss) and 8.7 MHz
+       measured on the cell's fast-charge switch: 11.9 MHz (ss) and 8.7 MHz
        (tt) fast from the DCO's start to the end of the pulse, 2.22 and 2.18 µs after
        ``dco_en``, then decaying with 75 µs. Each seed must also hold ``locked`` without
        ``lol`` to 10,000 cycles after the enable, with the verdict there. Listed misses

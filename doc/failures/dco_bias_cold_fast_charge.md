@@ -1,4 +1,4 @@
-# Tail bias still settling when the fast-charge pulse ended at -40 °C
+# Tail bias still settling when the fast-charge pulse ends at -40 °C
 
 ## What failed
 
@@ -11,23 +11,16 @@
 | nbias less the diode 50 to 100 ns after the pulse (mV) | -35.3 | -14.2 |
 | the same 1 µs later (mV) | -36.6 | -14.9 |
 
-The rest decays with the filter's time constant of about 70 µs, so the DCO ran the whole band search with its tail current set by an nbias tens of mV low.
+The rest decays with the filter's time constant of about 70 µs, so the DCO runs the band search with its tail current set by an nbias tens of mV low. In the logic bench, with the start-up error that this gives (11.9 MHz at ss, 8.7 MHz at tt, decaying with 75 µs from the end of the pulse), every ss seed and two of three tt seeds set `cal_fail` 5935 cycles after the enable (`cold_start_ss_cold_unmended_bias`, `cold_start_tt_cold_unmended_bias`).
 
 ## Cause
 
-Near the end of the charge both switch devices have about 1.05 to 1.09 V on their channel. The nfet's source is then high, and the pfet, with its bulk on vdd, has about 0.6 V of body bias. At -40 °C on slow transistors at 1.71 V neither has much overdrive left, so while the switch was closed the error shrank with a time constant of about 0.55 µs at tt and 1 to 1.3 µs at ss, and the one-shot ended before nbias arrived. At 27 °C the same switch settled within the pulse.
+Near the end of the charge both switch devices have about 1.05 to 1.09 V on their channel. The nfet's source is then high, and the pfet, with its bulk on vdd, has about 0.6 V of body bias. At -40 °C on slow transistors at 1.71 V neither has much overdrive left, so while the switch is closed the error shrinks with a time constant of about 0.55 µs at tt and 1 to 1.3 µs at ss, and the one-shot ends before nbias arrives. At 27 °C the same switch settles within the pulse.
+
+## Attempts
+
+1. A switch of 20 µm (nfet) and 40 µm (pfet) at 0.15 µm, the one-shot, filter and mirror unchanged. On the same bench the error 50 to 100 ns after the pulse was -0.79 mV at ss and -1.61 mV at tt (2 µs after en -0.38 and -0.59 mV), and with the schematic core six of seven crossings met ±3 mV (ss, 1.71 V, -40 °C with low resistors read -3.00 mV, `doc/records/crossings_dco_bias.txt`). With the tank running nbias still moved 2 to 3 mV once the switch opened at -40 °C, against 0.08 mV without the tank. The logic bench's cold cases at the 3 mV that the row admits locked on every seed in 41.6 to 42.6 µs. But in the clean-clone CI run of commit a1cada4 the `loop` bench at ff_cold gave `locked` 0: its held run drifted -13.4 kHz against -1.9 kHz with the old switch, and the check run's correction across the bit-5 carry (fine 200 to 233) read 0.742 of the fitted step against 0.886, outside the check's 20 %. tt and ss_hot passed. The cause of the larger drift was not found, and the switch went back to 2 µm and 4 µm.
 
 ## Fix
 
-The switch is now 20 µm (nfet) and 40 µm (pfet) at 0.15 µm. The one-shot, the filter and the mirror are unchanged. On the same bench:
-
-| Figure | ss (high resistors) | tt |
-| --- | --- | --- |
-| fast-charge pulse (µs) | 2.861 | 2.177 |
-| nbias less the diode 2 µs after en (mV) | -0.38 | -0.59 |
-| nbias less the diode 50 to 100 ns after the pulse (mV) | -0.79 | -1.61 |
-| the same 1 µs later (mV) | -3.26 | +1.42 |
-
-The wider switch leaks more into nbias and injects more charge at turn-off. Both leave nbias slightly above the diode. The leakage is 0.08 to 0.1 nA at 125 °C (0.18 to 0.22 mV through the filter resistor), and the turn-off step is at most 0.2 mV, which then decays with the filter. The bench is a sign-off row at ss and tt, 1.71 V, -40 °C, with a limit of ±3 mV at the pulse end.
-
-The fix does not cover a second effect. With the tank running, nbias moves 2 to 3 mV away from the diode as the switch opens at -40 °C, and at ss, 1.71 V with low resistors, a crossing outside CI, it leaves the pulse 3.00 mV below the diode and is 3.35 mV below 2 µs after en (schematic core, `doc/records/crossings_dco_bias.txt`). Without the tank the same turn-off moves it by 0.08 mV.
+Not yet. The row `dco_bias_cold_settle` stays open in `signoff/pending`.
