@@ -17,7 +17,7 @@ The detector is a StrongARM sense amplifier with an SR latch, read by a kit fall
 
 ## Results
 
-The rows below that name no other run come from the clean-clone CI run of commit c0fd8e7 (`.ci/run` with an empty HOME, 5,343 s of wall time on 8 cores), which passed: `signoff/pll.toml` gave SIGNOFF OPEN with only the rows of `signoff/pending` open. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, `device_voltage` from the `stress` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
+The rows below that name no other run come from the clean-clone CI run of commit ae719cc (`.ci/run` with an empty HOME, 3,953 s of wall time on 8 cores), which passed: `signoff/pll.toml` gave SIGNOFF OPEN with only the rows of `signoff/pending` open. Rows that name another run come from it. The DCO's core and coarse bank (`dco_core`) are drawn, and every bench that holds them simulates Magic's extraction of the drawing with its parallel fingers merged. The coil stays a pi model, and the fine bank, the bias, the divider, the detector and the buffers are schematics with wire estimates. Each figure is one of three things: a simulation of those netlists, the loop model run on parameters that a bench measured at the same corner, or the logic in Icarus. The `dco` rows come from the `dco` bench, `device_voltage` from the `stress` bench, the `core_*` rows from the `core` bench of `signoff/dco_core.toml` (`doc/blocks/dco_core_layout.rst`), the `lock_tt`, `lock`, `duty_cycle`, power and `model_agreement` rows from the `loop` bench (a settling run with the DCO and dividers as a phase accumulator fitted at that corner, and a check run of the whole transistor deck, `doc/blocks/loop.rst`), the model rows from the `blocks` bench (`doc/blocks/blocks.rst`, `doc/blocks/loop_model.rst`), and the logic rows from the `logic` bench (`doc/blocks/logic_bench.rst`). The remaining block figures come from each block's own schematic testbench (`doc/blocks/`), run before the core was drawn.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -36,16 +36,17 @@ The rows below that name no other run come from the clean-clone CI run of commit
 | tail sensitivity (kHz/µA); supply pushing (MHz/V) | | -56.8; -192 | -45.5; -167 | -72.3; -165 | `blocks` bench, two tank runs |
 | `ref_spur`, line of the synchronous average / its floor (dBc) | at most -40 at tt | -100.1 / -103.6 | -106.0 / -107.2 | -96.4 / -99.0 | `blocks` bench; the line is under its floor (`ref_spur_line` in `signoff/pending`) |
 | `tracking_bw`, lowest and highest over the outer centres and both references (MHz); margins to 2 and 8 MHz | 2 to 8 | 2.22 to 4.51; 11 %, 77 % | 2.55 to 3.20; 28 %, 150 % | 2.43 to 5.84; 22 %, 37 % | `blocks` bench; GEAR_TRK 0x0195, 0x0215 and 0x0115 (alpha 5, beta 1, `units_per_lsb` 3, 4 and 2 from the bench's fitted curve, `units_per_lsb_fit`), not the reset word 0x02C5 (`doc/blocks/pll_ctrl.rst`); peaking 6.7, 7.1 and 4.7 dB |
-| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `loop` bench, core extracted; lock flag and tracking state held through 694, 696 and 693 tracking cycles and eight 1 ps reference steps, verdict window 40 cycles or more after the last step |
+| `lock_tt`, `lock` | 1 | 1 | 1 | 1 | `loop` bench, core extracted; lock flag and tracking state held through 693, 693 and 696 tracking cycles and eight 1 ps reference steps, verdict window 40 cycles or more after the last step |
 | start band / fine code; unit on transistors against fitted (kHz); `units_per_lsb` | | 25 / 156; 15.480 / 15.939; 4 | 23 / 166; 15.220 / 16.227; 5 | 22 / 218; 16.001 / 16.810; 4 | `loop` bench, core extracted |
 | lock flag after the divider's release (µs) | | 0.65 | 2.09 | 1.45 | `loop` bench, core extracted, settling run |
 | edge error peak-to-peak, last 32 cycles (ps, noiseless) | below 40 | 0.27 | 0.23 | 0.28 | `loop` bench, core extracted, settling run |
 | `model_agreement`, worse of the acquisition step and the mean of eight 1 ps reference steps (%) | at most 20 | 9.46 (acquisition 1.44, steps 9.46) | 2.90 (0.19, 2.90) | 0.77 (0.77, 0.17) | `loop` bench, core extracted, model against settling run; one step alone read 20.03 % at tt in the clean-clone CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`) |
 | `duty_cycle` at 200 fF (%) | 47 to 53 | 50.90 | 50.35 | 51.03 | `loop` bench, core extracted, check run |
 | `clk_buf_cold_0p5`, `_0p65`, `_0p8`: `clk_buf` alone, duty at 200 fF, 3.2 GHz, 0.5, 0.65 and 0.8 V a side, ss, 1.71 V, -40 °C (%) | 47 to 53 | | 50.71, 50.74, 50.77 | | `clk_buf` bench (`benches/clk_buf_tb.sp`, schematic) at ss_hot's process and supply and -40 °C; `make crossings` gives 50.10 to 52.04 % at the 20 crossings (`doc/records/crossings_clk_buf.txt`) |
+| `dco_bias_cold_settle`: nbias less its diode 50 to 100 ns after the fast-charge pulse, DCO started from en, 1.71 V, -40 °C (mV) | -3 to 3 | -14.15, not met | -35.29 (ss), not met | | `dco_bias_cold` bench (`benches/dco_bias_cold_tb.sp`), core extracted; open in `signoff/pending` |
 | analog power (mW); of it `clk_buf` | total at most 36 at tt with the logic (stretch 24) | 16.51; 6.03 | 14.45; 5.53 | 18.63; 6.39 | `loop` bench, core extracted, check run; the logic's share waits for the flow, so `power` is open |
-| `loop` bench CPU: start codes and tank runs, settling, check (s) | | 1,529, 2,408, 1,203 | 1,265, 3,158, 847 | 1,669, 2,775, 1,552 | clean-clone CI run of commit c0fd8e7, fourteen benches on 8 cores |
-| `logic_bench` failures, listed misses, `logic_cases`, `logic_reset` unknown bits | 0, -, at least 6, 0 | 0, 2, 31, 0 | | | `logic` bench; the listed misses are `no_lock_far_off` and `cold_start_tt` |
+| `loop` bench CPU: start codes and tank runs, settling, check (s) | | 975, 2,477, 1,301 | 843, 3,009, 868 | 1,168, 2,677, 1,711 | sixteen bench runs on 8 cores, every bench but `loop` at nice 5 |
+| `logic_bench` failures, listed misses, `logic_cases`, `logic_reset` unknown bits | 0, -, at least 6, 0 | 0, 6, 35, 0 | | | `logic` bench; the listed misses are `no_lock_far_off`, `cold_start_tt` and the four cold starts at 1.71 V and -40 °C with the bias's start-up error (`doc/blocks/logic_bench.rst`) |
 | whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core or on the degenerated tail |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
@@ -76,7 +77,7 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit c0fd8e7 with an empty HOME took 5,343 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`). signoff runs eight benches at once, the three `loop` benches first. The `loop` bench is the longest: its check run goes beside its settling run at nice 10, and at ff_cold it took 82.5 minutes (with its two unit runs beside its held run, which the bench no longer does: on a full machine they did not shorten its start); its limit is 110 minutes (100 in that run), which keeps the whole CI within 7,200 s. The clean-clone run of commit 9e696dd, the same bench with the check run at normal priority, took 6,046 s, and its `loop` bench at ff_cold 95 minutes; the run of commit bafe434, with all of the bench's runs one after the other, failed its spec check after 6,424 s, a failure whose printed tail names no row. In that run the benches took 1,200 to 1,320 s (`dco`), 2,790 to 3,150 s (`blocks`) and 5,140 to 6,000 s (`loop`) of CPU a corner, about 30,000 s in all with pytest, the logic bench and `signoff/dco_core.toml`, an estimate from the printed figures. A machine with 2 cores would need over 4 hours, and no run on 2 cores was made (`ci_two_cores` in `signoff/pending`).
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit ae719cc with an empty HOME took 3,953 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`, `dco_bias_cold_settle`). signoff runs eight benches at once, the three `loop` benches first, and every other bench runs at nice 5. The `loop` bench is the longest: its check run is released from the streamed settling record once that holds the balance point, so it ends beside the settling run, and the bench took 52.5, 59.3 and 59.5 minutes at tt, ss_hot and ff_cold (limit 110). The `blocks` bench took up to 58.7 minutes at nice 5, so its limit is now 80 minutes, set after that run. The benches took about 30,000 s of CPU in all, so a machine with 2 cores would need over 4 hours, and no run on 2 cores was made (`ci_two_cores` in `signoff/pending`).
 
 ## Layout of the tree
 
