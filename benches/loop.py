@@ -440,17 +440,23 @@ def held_run(folder, name, start, units=True):
     transistors from two runs of its own (unit_reading)."""
     first = CTRL_EDGE + HOLD
     stop = reference_edges(first + 2)[first + 1] + 1e-9
-    reference = reference_edges(int(stop / REFERENCE) + 2)
 
-    # the two unit runs go beside the held run
+    # the two unit runs go beside the held run, and none outlives a failed reading
     processes = unit_runs(folder, name, start) if units else []
     try:
-        path = run_streamed(folder, name, tank_deck(start, reference, stop))
-    except BaseException:
+        return held_reading(folder, name, start, stop, processes)
+    finally:
         for process in processes:
-            process.kill()
-            process.wait()
-        raise
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+
+def held_reading(folder, name, start, stop, processes):
+    """held_run's own run and readings, with the unit runs of processes already started."""
+    first = CTRL_EDGE + HOLD
+    reference = reference_edges(int(stop / REFERENCE) + 2)
+    path = run_streamed(folder, name, tank_deck(start, reference, stop))
     waves = read_waves(path, TANK_SAVES)
     supply = vdd()
     measured = edges.crossings(waves["time"], waves["v(ref_clk)"], supply / 2)
@@ -472,7 +478,7 @@ def held_run(folder, name, start, units=True):
     frequency, drift = tank_frequency(oscillator, measured[release + 1], measured[first])
 
     unit_step = None
-    if units:
+    if processes:
         unit_step, differ = unit_reading(folder, name, processes)
         print(f"unit_grid_points_differ = {differ}")
     return Held(frequency, unit_step, drift, divided[pairs[0]],

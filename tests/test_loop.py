@@ -819,3 +819,23 @@ def test_a_streamed_run_gets_its_raw_file_and_the_normal_priority(tmp_path, monk
                             (command, preexec_fn)))
     loop.start_run(tmp_path, "held", loop.tank_deck((25, 172), loop.reference_edges(22), 160e-9))
     assert seen == [(["ngspice", "-b", "-r", "held.raw", "held.sp"], None)]
+
+
+def test_a_failed_held_reading_leaves_no_unit_run_behind(monkeypatch, tmp_path):
+    started = []
+
+    def start(folder, name, deck):
+        process = subprocess.Popen(["sleep", "60"])
+        started.append(process)
+        return process
+
+    def fail(*args, **kwargs):
+        raise edges.MeasurementError("held run failed")
+
+    monkeypatch.setattr(loop, "start_run", start)
+    monkeypatch.setattr(loop, "run_streamed", fail)
+    monkeypatch.setattr(loop, "tank_presets", lambda code: (1.1, 0.45))
+    with pytest.raises(edges.MeasurementError):
+        loop.held_run(tmp_path, "held", (25, 100))
+    assert len(started) == 2
+    assert all(process.poll() is not None for process in started)
