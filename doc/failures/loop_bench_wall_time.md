@@ -21,3 +21,5 @@ A run's CPU also grows when the machine is loaded. The settling run at ff_cold t
 The check run runs at nice 10 (commit c0fd8e7). Its held part then takes only the CPU that the other runs leave, and it has the settling run's length to finish in. The bench's wall time is the start codes' runs, the settling run and the part of the check run after its pause. In the clean-clone CI run of that commit the rows' figures were those of commit 9e696dd (the settling runs' lengths differ by a cycle or two, `settling_stop_poll` in `signoff/pending`), the `loop` bench took 70, 76 and 82.5 minutes at tt, ss_hot and ff_cold, the `blocks` benches 44 to 50 minutes, and the whole run 5,343 s. The bench's limit is now 110 minutes, which keeps the whole CI within 7,200 s; a machine slower than this one by more than about a fifth would still reach it. The parallel unit runs did not shorten the start codes' runs on a full machine (23 minutes at ff_cold in both runs, 18 when they ran one after the other in the local run of commit bafe434), so the bench runs them one after the other again, as in that commit.
 
 After the failure of f0db07e, the check run is released as soon as the streamed settling record holds its balance point, the mean of the 32 cycles before the first reference step, four cycles past that step. Its part after the pause then runs beside the rest of the settling run, and the bench fails if the settling run's final balance point differs from the one released. The unit runs go beside the second held run again, and every other bench runs at nice 5 (`signoff/pll.toml`), the check run too, so that the `loop` bench's own runs take a core first. A run of the `loop` bench at ff_cold with the early release, its unit runs still one after the other, gave the figures of the CI run of c0fd8e7 (balance 29.58 ps, check shift -150.5 ps, locked 1, duty cycle 51.03 %, model agreement 0.77 %). Its check run ended 8 minutes before its settling run, and the bench took 94 minutes beside up to five other ngspice runs, 31 on its start codes and 63 on its settling run.
+
+In the clean-clone CI run of commit ae719cc, with all three changes, the `loop` bench took 52.5, 59.3 and 59.5 minutes at tt, ss_hot and ff_cold and the whole run 3,953 s, with the figures of the run of c0fd8e7. The `blocks` bench at nice 5 took 58.7 of its 60 minutes there, so its limit is 80 minutes since that run.
