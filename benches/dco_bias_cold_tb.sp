@@ -52,7 +52,7 @@ ikick outn outp pulse(0 10u 300n 100p 100p 100p)
 * At this reltol the mean of nbias wanders by about 2 mV once the switch has opened.
 .options method=trap klu reltol=1e-3 vntol=1e-11
 .save v(en) v(xdco.nbias) v(xdco.xbias.diode) v(xdco.xbias.fast) v(outp) v(outn)
-.tran 50p 4.2u
+.tran 50p 7.3u
 
 * The run is a plain deck of its own that streams its raw file, so a stopped run can still be
 * read. The first shell line copies this deck up to the control block, without quotes, which

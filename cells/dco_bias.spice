@@ -32,11 +32,14 @@ xrfilt diode nbias vss sky130_fd_pr__res_high_po w=0.35 l=2306 $ 2.3 Mohm, high_
 xcfilta nbias vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ mim, an nfet gate leaks 0.12 nA at 125 c
 xcfiltb nbias vss sky130_fd_pr__cap_mim_m3_2 w=56 l=56 $ stacked on xcfilta
 xmfast diode fast nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the low end
-xmfastp diode fastb nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nbias sits near 1.05 V, where the nfet alone left it 17 mV short at tt
+* the pfet sits in an n-well of its own on the diode, so it carries no body bias: with the well
+* on vdd it had about 0.6 V of it near the end of the charge, and at ss, 1.71 V, -40 c nbias was
+* still 35 mV short when the pulse ended
+xmfastp diode fastb nbias diode sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nbias sits near 1.05 V, where the nfet alone left it 17 mV short at tt
 
 * one-shot for the switch
 xrdelay en delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=340 $ 2.5 Mohm
-xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ mim, an nfet gate below threshold cut the pulse to 30 ns
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ mim, as an nfet gate below threshold cut the pulse to 30 ns; 42 um so the pulse outlasts the tank's and vcm's settling at 1.71 V, -40 c
 xmdelayrst delay enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rearms at once
 xmdinvp delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l against crowbar current
 xmdinvn delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l against crowbar current
