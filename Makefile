@@ -52,3 +52,5 @@ JOBS ?= $(shell nproc)
 crossings:
 	$(PYTHON) benches/crossings.py --jobs $(JOBS) --record doc/records/crossings_clk_buf.txt \
 	    benches/clk_buf_tb.sp benches/clk_buf_start_tb.sp
+	$(PYTHON) benches/crossings.py --jobs $(JOBS) --record doc/records/crossings_dco_bias.txt \
+	    benches/dco_bias_cold_tb.sp

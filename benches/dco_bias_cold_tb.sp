@@ -48,8 +48,9 @@ ren enx en 50
 ikick outn outp pulse(0 10u 300n 100p 100p 100p)
 
 * vntol 1e-11, because at the default the 2.3 Mohm node creeps by several mV/us. The step is
-* left to the truncation error, 20 to 40 ps on the running tank, to hold the run near 10 minutes.
-* At this reltol the mean of nbias wanders by about 2 mV once the switch has opened.
+* left to the truncation error, 20 to 40 ps on the running tank, to hold the run near 15 minutes
+* of CPU. At this reltol the mean of nbias wanders by about 2 mV once the switch has opened, and
+* creeps by up to 5 mV in the microsecond after it. The run ends 1.4 us after the longest pulse.
 .options method=trap klu reltol=1e-3 vntol=1e-11
 .save v(en) v(xdco.nbias) v(xdco.xbias.diode) v(xdco.xbias.fast) v(outp) v(outn)
 .tran 50p 7.3u

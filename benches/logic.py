@@ -21,12 +21,14 @@ SEED = 1
 LISTED_MISSES = {
     "no_lock_far_off": "logic_warm_start_far_off_ring.md",
     "cold_start_tt": "logic_cold_start_model_decision_flip.md",
-    # the start-up error of the shipped bias at 1.71 V and -40 C
+    # the start-up error of the bias before its mend at 1.71 V and -40 C
     "cold_start_ss_cold_unmended_bias": "dco_bias_cold_fast_charge.md",
     "cold_start_tt_cold_unmended_bias": "dco_bias_cold_fast_charge.md",
-    # every seed locks with the verdict, but the model's flag parts by two windows on some
+    # every seed locks with the verdict, but the model's flag parts by two or three windows on some
     "cold_start_ss_cold_bias_row": "logic_cold_start_model_decision_flip.md",
     "cold_start_tt_cold_bias_row": "logic_cold_start_model_decision_flip.md",
+    "cold_start_ss_cold_mended_bias": "logic_cold_start_model_decision_flip.md",
+    "cold_start_tt_cold_mended_bias": "logic_cold_start_model_decision_flip.md",
 }
 
 

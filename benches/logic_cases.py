@@ -372,19 +372,26 @@ async def cold_start_ss_hot_late(dut):
 # cold starts at 1.71 V and -40 C with the tail bias's start-up error
 
 BIAS_SEEDS = (11, 12, 13)
-# the unmended bias: error at the end of its fast-charge pulse, and the pulse after dco_en
+# the bias before its mend, with the fast-charge pfet's well on vdd: error at the end of its
+# fast-charge pulse, and the pulse after dco_en
 UNMENDED_BIAS = {"ss_cold": (11.9e6, 2.22e-6), "tt_cold": (8.7e6, 2.18e-6)}
 # The bias row admits 3 mV at the pulse end. It is taken at the steepest pushing measured at
 # each corner (51.8 mV for 19.69 MHz at ss, 14.9 mV for 8.7 MHz at tt), so the error is the
 # largest that the row lets through.
 BIAS_ROW_VOLTS = 3e-3
 PUSHING = {"ss_cold": 19.69e6 / 51.8e-3, "tt_cold": 8.7e6 / 14.9e-3}
+# the shipped bias, with the fast-charge pfet's well on the diode and the longer pulse: the larger
+# of its errors 2 us after en and 50 to 100 ns after the pulse on the dco_bias_cold bench (signoff
+# sim, commit 0db3a72, core extracted: +1.79 mV at ss and -1.54 mV at tt, positive when nbias is
+# above the diode, where the DCO runs slow) at the same pushing, and its pulse after dco_en
+MENDED_BIAS = {"ss_cold": (-1.79e-3 * PUSHING["ss_cold"], 5.52e-6),
+               "tt_cold": (1.54e-3 * PUSHING["tt_cold"], 4.21e-6)}
 # lock held to 100 us after the enable, where less than a third of the error is left
 BIAS_HOLD = 10000
 
 
-async def bias_cold_start(dut, corner, offset, name):
-    pulse = UNMENDED_BIAS[corner][1]
+async def bias_cold_start(dut, corner, offset, name, pulse=None):
+    pulse = UNMENDED_BIAS[corner][1] if pulse is None else pulse
     failures, runs = [], []
     for seed in BIAS_SEEDS:
         loop, start, lock, figures = await cold_start_run(
@@ -434,6 +441,18 @@ async def cold_start_ss_cold_bias_row(dut):
 async def cold_start_tt_cold_bias_row(dut):
     await bias_cold_start(dut, "tt_cold", BIAS_ROW_VOLTS * PUSHING["tt_cold"],
                           "cold_start_tt_cold_bias_row")
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def cold_start_ss_cold_mended_bias(dut):
+    offset, pulse = MENDED_BIAS["ss_cold"]
+    await bias_cold_start(dut, "ss_cold", offset, "cold_start_ss_cold_mended_bias", pulse)
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def cold_start_tt_cold_mended_bias(dut):
+    offset, pulse = MENDED_BIAS["tt_cold"]
+    await bias_cold_start(dut, "tt_cold", offset, "cold_start_tt_cold_mended_bias", pulse)
 
 
 # 3.2 GHz half way between the fine-128 frequencies of two bands, where the seventh count

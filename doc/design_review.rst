@@ -307,10 +307,10 @@ The landed design was then read netlist by netlist, with small decks of the DCO 
      - Five stages, full replicas, a divider offset for the detector (``doc/failures/clk_buf_cold_swing.md``).
      - ``clk_buf_cold_*`` rows, ``make crossings``.
    * - D15
-     - At 1.71 V and -40 °C the fast-charge pulse ended with nbias 14 to 35 mV below the diode, and cold starts set ``cal_fail``.
+     - At 1.71 V, -40 °C nbias ended the fast-charge pulse 14 to 35 mV short; cold starts set ``cal_fail``.
      - serious
-     - Open: a switch ten times wider mended it but broke the ff_cold loop check (``doc/failures/dco_bias_cold_fast_charge.md``).
-     - ``dco_bias_cold_settle`` rows, not met; the logic bench's cold cases.
+     - Fast-charge pfet's well on the diode; a 3.1 to 5.9 µs pulse (``doc/failures/dco_bias_cold_fast_charge.md``).
+     - ``dco_bias_cold_settle``, ``make crossings``, logic cold cases.
    * - D16
      - No GEAR_TRK word was named for the tracking figures; the reset word doubles their step.
      - minor

@@ -23,8 +23,8 @@ UPDATE_DELAY = 0.4e-9
 BIAS_SETTLE = 1.0e-6
 DCO_START = 0.5e-6
 
-# fast-charge pulse of dco_bias after en, and its filter's time constant
-BIAS_PULSE = 2.2e-6
+# fast-charge pulse of dco_bias after en at tt, 27 C, and its filter's time constant
+BIAS_PULSE = 4.3e-6
 BIAS_TIME_CONSTANT = 75e-6
 
 REQUIRED = ("band_frequency_hz", "band", "fine_zero_hz", "fine_weights_hz", "unit_step_hz",

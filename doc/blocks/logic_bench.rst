@@ -102,7 +102,8 @@ Cases
    * - ``cold_start_ss_cold_unmended_bias``, ``cold_start_tt_cold_unmended_bias``
      - as above on the ss and tt sets at 1.71 V and −40 °C (``logic_plant_ss_cold.json``,
        ``logic_plant_tt_cold.json``), seeds 11, 12 and 13, with the tail bias's start-up error
-       measured on the cell's fast-charge switch: 11.9 MHz (ss) and 8.7 MHz
+       measured on the cell before its mend, with the fast-charge pfet's well on vdd: 11.9 MHz
+       (ss) and 8.7 MHz
        (tt) fast from the DCO's start to the end of the pulse, 2.22 and 2.18 µs after
        ``dco_en``, then decaying with 75 µs. Each seed must also hold ``locked`` without
        ``lol`` to 10,000 cycles after the enable, with the verdict there. Listed misses
@@ -116,6 +117,15 @@ Cases
        (ss) and 4160, 4256 and 4224 (tt). The model's flag came 64 cycles from the logic's on
        ss seed 12 and tt seeds 12 and 13, so both are listed misses
        (``doc/failures/logic_cold_start_model_decision_flip.md``)
+   * - ``cold_start_ss_cold_mended_bias``, ``cold_start_tt_cold_mended_bias``
+     - as above with the shipped bias's error, the larger of its errors 2 µs after ``en`` and
+       50 to 100 ns after the pulse on the ``dco_bias_cold`` bench (commit 0db3a72, +1.79 mV at
+       ss and -1.54 mV at tt) at the same pushing, so 0.68 MHz slow (ss) and 0.90 MHz fast (tt),
+       held to the end of the shipped pulse, 5.52 and 4.21 µs after ``dco_en``. Every seed
+       locked within 8000 cycles, with the verdict 256 cycles later and at 10,000 cycles, and
+       none set ``cal_fail``: at 4192, 4192 and 4256 cycles (ss) and 4256, 4192 and 4224 (tt).
+       The model's flag came 96 cycles from the logic's on ss seed 13 and 64 cycles on tt seed
+       11, so both are listed misses (``doc/failures/logic_cold_start_model_decision_flip.md``)
    * - ``cold_start_between_bands``
      - as above on the tt set moved so that 3.2 GHz lies half way between the fine-128
        frequencies of bands 27 and 28, where the seventh count decides
@@ -178,10 +188,11 @@ Cases
        patterns read back through the field masks of the writable registers, CTRL in manual
        mode, and STATUS and CODES equal to the outputs and bank codes once locked
 
-The four cases at 1.71 V and −40 °C run the cold-start model with the same bias error as the
+The six cases at 1.71 V and −40 °C run the cold-start model with the same bias error as the
 plant. Their lock figures are cycles after the CTRL write from one run of
-``python3 benches/logic.py`` on the model and the RTL (35 cases, 322 s of CPU), with no
-transistor simulated.
+``python3 benches/logic.py`` on the model and the RTL (35 cases, 322 s of CPU; the two
+``mended_bias`` cases from a run of 37 cases at commit 0db3a72 with the cases added, 299 s of
+CPU, in which the other four read the same), with no transistor simulated.
 
 Reset test
 ----------

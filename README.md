@@ -43,10 +43,10 @@ The rows below that name no other run come from the clean-clone CI run of commit
 | `model_agreement`, worse of the acquisition step and the mean of eight 1 ps reference steps (%) | at most 20 | 9.46 (acquisition 1.44, steps 9.46) | 2.90 (0.19, 2.90) | 0.77 (0.77, 0.17) | `loop` bench, core extracted, model against settling run; one step alone read 20.03 % at tt in the clean-clone CI run of commit 91f35ae (`doc/failures/loop_step_agreement_registered_logic.md`) |
 | `duty_cycle` at 200 fF (%) | 47 to 53 | 50.90 | 50.35 | 51.03 | `loop` bench, core extracted, check run |
 | `clk_buf_cold_0p5`, `_0p65`, `_0p8`: `clk_buf` alone, duty at 200 fF, 3.2 GHz, 0.5, 0.65 and 0.8 V a side, ss, 1.71 V, -40 °C (%) | 47 to 53 | | 50.71, 50.74, 50.77 | | `clk_buf` bench (`benches/clk_buf_tb.sp`, schematic) at ss_hot's process and supply and -40 °C; `make crossings` gives 50.10 to 52.04 % at the 20 crossings (`doc/records/crossings_clk_buf.txt`) |
-| `dco_bias_cold_settle`: nbias less its diode 50 to 100 ns after the fast-charge pulse, DCO started from en, 1.71 V, -40 °C (mV) | -3 to 3 | -14.15, not met | -35.29 (ss), not met | | `dco_bias_cold` bench (`benches/dco_bias_cold_tb.sp`), core extracted; open in `signoff/pending` |
+| `dco_bias_cold_settle`: nbias less its diode 50 to 100 ns after the fast-charge pulse, DCO started from en, 1.71 V, -40 °C (mV) | -3 to 3 | -0.94 | +1.79 (ss) | | `dco_bias_cold` bench (`benches/dco_bias_cold_tb.sp`), core extracted, signoff sim at commit 0db3a72; `make crossings` runs the deck at the 20 crossings (`doc/records/crossings_dco_bias.txt`) |
 | analog power (mW); of it `clk_buf` | total at most 36 at tt with the logic (stretch 24) | 16.51; 6.03 | 14.45; 5.53 | 18.63; 6.39 | `loop` bench, core extracted, check run; the logic's share waits for the flow, so `power` is open |
 | `loop` bench CPU: start codes and tank runs, settling, check (s) | | 975, 2,477, 1,301 | 843, 3,009, 868 | 1,168, 2,677, 1,711 | sixteen bench runs on 8 cores, every bench but `loop` at nice 5 |
-| `logic_bench` failures, listed misses, `logic_cases`, `logic_reset` unknown bits | 0, -, at least 6, 0 | 0, 6, 35, 0 | | | `logic` bench; the listed misses are `no_lock_far_off`, `cold_start_tt` and the four cold starts at 1.71 V and -40 °C with the bias's start-up error (`doc/blocks/logic_bench.rst`) |
+| `logic_bench` failures, listed misses, `logic_cases`, `logic_reset` unknown bits | 0, -, at least 6, 0 | 0, 8, 37, 0 | | | `logic` bench; the listed misses are `no_lock_far_off`, `cold_start_tt` and the six cold starts at 1.71 V and -40 °C with the bias's start-up error: two with the error of the bias before its mend, which set `cal_fail`, and four that lock on every seed but whose cold-start model sets its flag two or three windows from the logic's (`doc/blocks/logic_bench.rst`) |
 | whole transistor loop: `locked`, lock flag, peak-to-peak | | 1, 1.12 µs, 0.52 ps | not run | not run | `make loop-tt` on the schematic core, commit 28db786 (`doc/records/loop_full_tt.txt`); not run on the drawn core or on the degenerated tail |
 | divider, first stage toggle behind `div_buf` | 3.6 GHz needed | 6.0 GHz or more | 4.75 GHz | 6.0 GHz or more | `div_toggle_tb` |
 | detector clock-to-output, ±50 ps | | 162 / 197 ps | 217 / 276 ps | 126 / 150 ps | `bbpd_tb` |
