@@ -71,13 +71,13 @@ The sign-off command `signoff` must be installed on the machine; the project use
 | `make loop-tt` | the whole closed transistor loop at the typical corner through at least 400 tracking cycles and the 1 ps reference step, streamed line by line to `build/records/loop_full_tt.txt` (about 3.5 hours of CPU, estimated from a stopped run); `make loop-corners` runs ss_hot and ff_cold |
 | `make timing` | `pll_ctrl` synthesised by yosys onto the kit's sky130_fd_sc_hd cells and timed by OpenSTA at ss_100C_1v60 and ff_n40C_1v95, with the logic levels from `early` (`flow/timing/`, record in `doc/records/timing_after.txt`) |
 | `make bench BENCH=dco CORNER=ss_hot` | one sign-off bench at one corner |
-| `make crossings` | `clk_buf`'s two testbenches at the 20 crossings of 1.71 and 1.89 V, -40 and 125 °C, tt, ss and ff transistors and high and low passives, recorded in `doc/records/crossings_clk_buf.txt` (956 s of wall time on 8 cores at commit 3013b2d) |
+| `make crossings` | `clk_buf`'s two testbenches at the 20 crossings of 1.71 and 1.89 V, -40 and 125 °C, tt, ss and ff transistors and high and low passives, recorded in `doc/records/crossings_clk_buf.txt` (956 s of wall time on 8 cores at commit 3013b2d); and `benches/dco_bias_cold_tb.sp` there, recorded in `doc/records/crossings_dco_bias.txt` (commit 0db3a72: 18 crossings met, two timed out on a shared machine and were not read) |
 | `python3 benches/spice.py benches/div_tb.sp --corner tt` | one plain block testbench at one corner |
 | `python3 -m model.gmid --plot` | gm/ID sweeps, maps and the pick |
 | `python3 -m model.blocks PARAMETERS.json` | jitter, reference spur and tracking bandwidth of the loop model from a `blocks` bench's parameters (jitter and phase noise are estimates) |
 | `python3 -m model.coldstart PARAMETERS.json` | lock time of the cold start, band search included (model) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit ae719cc with an empty HOME took 3,953 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`, `dco_bias_cold_settle`). signoff runs eight benches at once, the three `loop` benches first, and every other bench runs at nice 5. The `loop` bench is the longest: its check run is released from the streamed settling record once that holds the balance point, so it ends beside the settling run, and the bench took 52.5, 59.3 and 59.5 minutes at tt, ss_hot and ff_cold (limit 110). The `blocks` bench took up to 58.7 minutes at nice 5, so its limit is now 80 minutes, set after that run. The benches took about 30,000 s of CPU in all, so a machine with 2 cores would need over 4 hours, and no run on 2 cores was made (`ci_two_cores` in `signoff/pending`).
+`.ci/run` installs the Python packages in `requirements.txt`, runs `make test`, prints `signoff/pending` and its wall time. ngspice, Icarus Verilog and the SKY130 PDK (`$PDK_ROOT`) come with the machine image. A clean-clone run of `.ci/run` on commit ae719cc with an empty HOME took 3,953 s on 8 cores and passed: `signoff/dco_core.toml` SIGNOFF PASS, and `signoff/pll.toml` SIGNOFF OPEN, with only the rows of `signoff/pending` open (`power`, `duty_mismatch`, `flow_setup`, `flow_hold`, `flow_violations`, `dco_bias_cold_settle`). signoff runs eight benches at once, the three `loop` benches first, and every other bench runs at nice 5. The `loop` bench is the longest: its check run is released from the streamed settling record once that holds the balance point, so it ends beside the settling run, and the bench took 52.5, 59.3 and 59.5 minutes at tt, ss_hot and ff_cold (limit 110). The `blocks` bench took up to 58.7 minutes at nice 5, so its limit is now 80 minutes, set after that run. The benches took about 30,000 s of CPU in all, so a machine with 2 cores would need over 4 hours, and no run on 2 cores was made (`ci_two_cores` in `signoff/pending`). A clean-clone run on commit 0ae682e, made while four crossing runs shared the machine, failed: the `blocks` bench passed its 80 minutes at every corner and the `dco` bench its 50 minutes at two, while the `loop` bench locked at all three corners.
 
 ## Layout of the tree
 
